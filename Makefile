@@ -1,0 +1,44 @@
+# Foyl: quadrature clock PLL for a DDR PHY on SKY130.
+# make loop [CORNER=tt] [RATE=400] [VIEW=tran|behav]   the whole loop (main job)
+# make test                                          what CI runs
+SHELL := /bin/bash
+CORNER ?= tt
+RATE ?= 400
+VIEW ?= tran
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := bias pfd cp lpf reg ring tap ilfd cml2cmos psdiv obuf
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: netlists loop ilfd cal layout model datasheet test clean
+
+netlists: $(NETLISTS)
+
+# One leaf a schematic; 'set undo_type memory' keeps parallel xschem runs from clashing.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+loop: netlists
+	$(PYTHON) model/foyl.py loop --corner $(CORNER) --rate $(RATE) --view $(VIEW)
+
+# What CI runs: the netlists, the behavioural loop at each rate, then the sign-off run.
+# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
+test: netlists
+	@mkdir -p build
+	@for r in 320 360 400; do echo "== behavioural loop at $$r MHz"; \
+	  $(PYTHON) model/foyl.py loop --view behav --rate $$r > build/loop_behav_$$r.txt || exit 1; \
+	  grep -E '^(locked|f_i_mhz|quad_err_deg)' build/loop_behav_$$r.txt; \
+	  grep -q '^locked = 1' build/loop_behav_$$r.txt \
+	    || { echo "behavioural loop did not lock at $$r MHz"; exit 1; }; done
+	@echo "== pending list (signoff/pending): what is not met or not built yet"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+	signoff run signoff/foyl.toml 2>&1 | tee build/signoff_run.txt; \
+	  st=$${PIPESTATUS[0]}; \
+	  echo "== core-minutes by bench (R13)"; $(PYTHON) benches/core_minutes.py || st=1; \
+	  tail -n 1 build/signoff_run.txt; exit $$st
+
+clean:
+	rm -rf build

@@ -1,0 +1,140 @@
+"""Run ngspice decks for Foyl's command benches and `make loop`.
+
+Under signoff a bench gets its corner as $SIGNOFF_HEADER (models, temperature, .param vdd and
+rate) and the leaf cells as $SIGNOFF_NETLIST. Outside signoff (make loop, make ilfd) the same two
+files are written here from the project's corner table (signoff/foyl.limits.toml) and from the
+exported schematics in build/netlist/, in the same form, so a deck reads alike either way.
+"""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+LEAVES = ["bias", "pfd", "cp", "lpf", "reg", "ring", "tap", "ilfd", "cml2cmos", "psdiv", "obuf"]
+RATES = (320, 360, 400)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimError(RuntimeError):
+    """An ngspice run that failed: the bench must exit non-zero."""
+
+
+def corners():
+    """The corners of the specification, by name, as the locked limits give them."""
+    with open(ROOT / "signoff/foyl.limits.toml", "rb") as f:
+        table = tomllib.load(f)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def under_signoff():
+    return bool(os.environ.get("SIGNOFF_HEADER")) and bool(os.environ.get("SIGNOFF_NETLIST"))
+
+
+def condition():
+    """Corner name, vdd, temperature, rate and seed of this run."""
+    if under_signoff():
+        return {
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "rate": int(float(os.environ.get("SIGNOFF_RATE") or 400)),
+            "seed": os.environ.get("SIGNOFF_SEED") or "",
+        }
+    return None
+
+
+def write_header(path, corner, rate, temp=None, seed=""):
+    """The corner's models in the same form as signoff's header (combined, continuous models)."""
+    table = corners()
+    if corner not in table:
+        raise SystemExit(f"unknown corner '{corner}': valid corners are {', '.join(table)}")
+    c = table[corner]
+    res, cap = c.get("res", "typical"), c.get("cap", "typical")
+    rpar = {"typical": "nom"}.get(res, res)
+    cpar = {"typical": "nom"}.get(cap, cap)
+    proc = c["process"] + ("_mm" if seed else "")
+    lines = [f"* {corner} rate={rate} (written by model/spice.py)"]
+    mm = 1 if seed else 0
+    lines += [f".param MC_MM_SWITCH={mm}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+              ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    cont = KIT / "continuous"
+    lines += [f".include {cont}/parameters_fet_{c['process']}.spice",
+              f".include {cont}/parameters_res_{rpar}.spice",
+              f".include {cont}/parameters_cap_{cpar}.spice"]
+    for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {cont}/models_{m}.spice")
+    lines += [f".include {KIT}/corners/{c['process']}.spice",
+              f".include {KIT}/corners/{c['process']}/specialized_cells.spice",
+              f".include {KIT}/rescap/res_{res}__cap_{cap}.spice",
+              f".include {KIT}/rescap/res_{res}__cap_{cap}__lin.spice",
+              f".option seed={seed or 1}",
+              f".temp {c['temp'] if temp is None else temp}",
+              f".param vdd={c['vdd']}",
+              f".param rate={rate}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return {"corner": corner, "vdd": c["vdd"], "temp": c["temp"] if temp is None else temp,
+            "rate": rate, "seed": seed}
+
+
+def write_netlist(path, cells=LEAVES):
+    """The exported leaf schematics, one after another (what signoff gives as $SIGNOFF_NETLIST)."""
+    out = ["* leaf cells from build/netlist (written by model/spice.py)"]
+    for cell in cells:
+        f = ROOT / "build/netlist" / f"{cell}.spice"
+        if not f.exists():
+            raise SystemExit(f"{f} is missing: run 'make netlists' first")
+        out.append(f.read_text())
+    Path(path).write_text("\n".join(out) + "\n")
+
+
+class Sim:
+    """One corner's simulations in one work folder: each deck gets the header, cells and levels."""
+
+    def __init__(self, workdir, corner=None, rate=None, temp=None, cells=LEAVES):
+        self.dir = Path(workdir)
+        self.dir.mkdir(parents=True, exist_ok=True)
+        cond = condition()
+        if cond:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.cond = cond
+        else:
+            self.header = str(self.dir / "header.spice")
+            self.netlist = str(self.dir / "cells.spice")
+            self.cond = write_header(self.header, corner or "tt", rate or 400, temp)
+            write_netlist(self.netlist, cells)
+        self.runs = 0
+
+    def run(self, name, body, levels=("netlist/foyl_analog.spice",), timeout=3600):
+        """Run a deck body (elements, .tran/.control); return its printed 'name = number' figures.
+
+        The body's .control block must print figures with echo/print; a failed ngspice run,
+        an 'Error' line or a time-out raises SimError.
+        """
+        inc = [f".include {self.header}", f".include {self.netlist}"]
+        inc += [f".include {ROOT / lv}" for lv in levels]
+        deck = f"* Foyl {name}\n" + "\n".join(inc) + "\n" + body.strip() + "\n.end\n"
+        sp = self.dir / f"{name}.sp"
+        sp.write_text(deck)
+        log = self.dir / f"{name}.log"
+        try:
+            p = subprocess.run(["ngspice", "-b", str(sp)], cwd=self.dir, capture_output=True,
+                               text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as e:
+            raise SimError(f"{name}: ngspice time-out after {timeout} s") from e
+        log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+        self.runs += 1
+        bad = [l for l in (p.stdout + p.stderr).splitlines()
+               if re.search(r"\berror\b", l, re.I) and "no error" not in l.lower()]
+        if p.returncode != 0 or bad:
+            raise SimError(f"{name}: ngspice failed (exit {p.returncode}); see {log}: "
+                           + "; ".join(bad[:3]))
+        figs = {}
+        for line in p.stdout.splitlines():
+            m = FIGURE.match(line)
+            if m:
+                figs[m.group(1)] = float(m.group(2))
+        return figs

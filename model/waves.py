@@ -1,0 +1,66 @@
+"""Waveform arithmetic for the benches: crossings, periods, pulse widths, phase drift.
+
+ngspice writes the saved vectors with `wrdata` (one time column, `set wr_singlescale`);
+these functions read that table and work on numpy arrays.
+"""
+import numpy as np
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as a dict of arrays."""
+    data = np.loadtxt(path, skiprows=1)
+    cols = {"time": data[:, 0]}
+    for i, n in enumerate(names):
+        cols[n] = data[:, i + 1]
+    return cols
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (linear interpolation between samples)."""
+    s = v - level
+    if rising:
+        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
+    return t0 + (t1 - t0) * (-s0) / (s1 - s0)
+
+
+def high_time(t, v, level, t_from, t_to):
+    """Time that v spends above level within [t_from, t_to] (piecewise-linear waveform)."""
+    m = (t >= t_from) & (t <= t_to)
+    tt, hi = t[m], (v[m] > level).astype(float)
+    if len(tt) < 2:
+        return 0.0
+    return float(np.sum(np.diff(tt) * hi[:-1]))
+
+
+def mean_period(edges):
+    """Mean period of a list of edge times (least squares over all edges)."""
+    if len(edges) < 3:
+        return float("nan")
+    k = np.arange(len(edges))
+    return float(np.polyfit(k, edges, 1)[0])
+
+
+def phase_drift_turns(edges, period):
+    """How far a clock's edges drift against an ideal clock of the given period, in turns.
+
+    A locked divider keeps its phase against the injection (drift near 0); one that beats
+    against it turns at the difference frequency.
+    """
+    if len(edges) < 3:
+        return float("inf")
+    ph = (edges - edges[0]) / period
+    ph = ph - np.round(ph)              # the fraction of a turn at each edge
+    ph = np.unwrap(ph * 2 * np.pi) / (2 * np.pi)
+    return float(np.max(ph) - np.min(ph))
+
+
+def duty(t, v, level, t_from, t_to):
+    """Duty cycle in % of a clock over whole periods within [t_from, t_to]."""
+    r = crossings(t, v, level, True)
+    r = r[(r >= t_from) & (r <= t_to)]
+    if len(r) < 2:
+        return float("nan")
+    return 100.0 * high_time(t, v, level, r[0], r[-1]) / (r[-1] - r[0])
