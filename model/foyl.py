@@ -79,48 +79,44 @@ TOP = ("Xtop ref pd en_cp preset i0 i1 b0 b1 b2 t0 t1 t2 t3 sel_tap s0 s1 rst_di
 def divider_locked(sim, band, vctrl, code, rate, tag):
     """One trim test: ring held at vctrl (the filter held), divider at this code.
 
-    The pump and detector are off and vctrl is held by a source (what the held filter does);
-    the test looks at I against the ring over 400 ns after 150 ns of settling. The code
-    matches when I runs at half the ring and its phase against the injection drifts by less
-    than a quarter turn (no quadrant turn), so a free-running divider near the target does
-    not match.
+    Bias, reg, ring, the divider, both converters and the tap on transistors, wired as the
+    top wires them (model/measure.py's circuit); vctrl is held by a source, as the held
+    filter holds it with the pump tristated. The test looks at I against the ring over
+    W_TEST after T_SET of settling. A code matches when I runs at half the ring within one
+    count of the window and its phase against the injection drifts by less than a quarter
+    turn (no quadrant turn), so a free-running divider near the target does not match
+    (issue 4, case 2).
     """
+    import measure
     t_set, t_win = 150e-9, 400e-9
-    body = f"""
-Vvdd vdd 0 {{vdd}}
-Vref ref 0 0
-Vvc vctrl 0 {vctrl:.5f}
-Ven en_cp 0 0
-Vrst rst_div 0 {{vdd}}
-{logic_sources(band, code, rate, 1, {"en_o": 0})}
-{TOP}
-Cli clk_i_n 0 10f
-Clq clk_q_n 0 10f
+    body = "\n".join(measure.circuit(sim, band, vctrl, True, code)) + f"""
+.ic v(op)=0 v(on)={sim.cond['vdd']}
 .options method=trap
 .tran 20p {t_set + t_win:.4g} 0 20p
-.save v(xtop.op) v(xtop.ip) v(xtop.in)
+.save v(op) v(ip) v(in)
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/{tag}.dat v(xtop.op) v(xtop.ip) v(xtop.in)
+wrdata {sim.dir}/{tag}.dat v(op) v(ip) v(in)
 echo "done = 1"
 .endc
 """
-    sim.run(tag, body)
+    sim.run(tag, body, levels=())
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["op", "ip", "in"])
     t = w["time"]
     m = t > t_set
-    vreg_mid = 0.5 * (np.max(w["op"][m]) + np.min(w["op"][m]))
-    ring = waves.crossings(t[m], w["op"][m], vreg_mid)
+    mid = 0.5 * (np.max(w["op"][m]) + np.min(w["op"][m]))
+    ring = waves.crossings(t[m], w["op"][m], mid)
     i_edges = waves.crossings(t[m], w["ip"][m] - w["in"][m], 0.0)
     if len(ring) < 10 or len(i_edges) < 5:
         return False, {"f_i_mhz": 0.0}
     t_ring = waves.mean_period(ring)
     t_i = waves.mean_period(i_edges)
+    n_win = t_win / (2 * t_ring)          # I cycles the window should hold
     drift = waves.phase_drift_turns(i_edges, 2 * t_ring)
-    ok = abs(t_i / (2 * t_ring) - 1) < 1.0 / W and drift < 0.25
+    ok = abs(t_i / (2 * t_ring) - 1) * n_win < 1.0 and drift < 0.25
     return ok, {"f_i_mhz": 1e-6 / t_i, "drift_turns": drift}
 
 
@@ -307,20 +303,18 @@ def cmd_loop(args):
 
 
 def behav_loop(rate):
-    """The behavioural loop (behav/ views, benches/loop_behav.sp): seconds, no kit models."""
+    """The behavioural loop (behav/ views, benches/loop_behav.sp): no kit models, ~40 s."""
     import subprocess
     work = spice.ROOT / "build/loop_behav"
     work.mkdir(parents=True, exist_ok=True)
-    (work / "rate.spice").write_text(f".param rate={rate}\n")
-    p = subprocess.run(["ngspice", "-b", str(spice.ROOT / "benches/loop_behav.sp")],
-                       cwd=work, capture_output=True, text=True,
-                       env={**os.environ, "FOYL_RATE": str(rate)})
-    (work / "run.log").write_text(p.stdout + p.stderr)
+    p = subprocess.run(["ngspice", "-b", "-D", f"rate={rate}", "benches/loop_behav.sp"],
+                       cwd=spice.ROOT, capture_output=True, text=True)
+    (work / f"run_{rate}.log").write_text(p.stdout + p.stderr)
     for line in p.stdout.splitlines():
         if spice.FIGURE.match(line):
             print(line.strip())
     if p.returncode:
-        raise SystemExit(f"behavioural loop failed: see {work}/run.log")
+        raise SystemExit(f"behavioural loop failed: see {work}/run_{rate}.log")
     return 0
 
 

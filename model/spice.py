@@ -94,7 +94,7 @@ class Sim:
     """One corner's simulations in one work folder: each deck gets the header, cells and levels."""
 
     def __init__(self, workdir, corner=None, rate=None, temp=None, cells=LEAVES):
-        self.dir = Path(workdir)
+        self.dir = Path(workdir).resolve()
         self.dir.mkdir(parents=True, exist_ok=True)
         cond = condition()
         if cond:

@@ -28,7 +28,7 @@ Xtap op ip qp vreg vdd vss tap_o q0 q1 tap
 * converters: I feeds psdiv and the I buffer, Q carries a dummy equal to psdiv's load on I
 Xci ip in iclk ib_conv vdd vss cml2cmos
 Xcq qp qn qclk ib_conv vdd vss cml2cmos
-Cqdum qclk vss 3f
+Cqdum qclk vss 2f    $ equal to psdiv's iclk input, 1.9 fF (psdiv bench, iclk_cap_ff)
 Xps iclk tap_o sel_tap s0 s1 rst_div fb vdd vss psdiv
 Xoi iclk ref byp en_o clk_i vdd vss obuf
 Xoq qclk ref byp en_o clk_q vdd vss obuf

@@ -1,0 +1,85 @@
+* Foyl pfd bench: reset pulse, late (R9), miss (R8, issue 4 case 1), vctrl step after a lost ref
+* pfd, cp and lpf of transistors. bias is not yet drawn: an ideal 10 uA into ib and an ideal
+* 1.0 V vmid stand in for it. Every figure comes from one transient; a failed measure fails.
+* Period 25 ns (40 MHz), edges 50 ps. Figures: pfd_reset_ps, late_fb_early, late_fb_late,
+* late_in_lock, miss_in_lock, miss_on_lost_ref, lost_ref_step_mv.
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* en rises at 5 ns: every flip-flop starts from its reset
+Ven en 0 PWL(0 0 5n 0 5.1n {vdd})
+Vh  half 0 {vdd/2}
+
+* A: ref and fb together -> reset pulse; B: fb 50 ps late and 50 ps early -> no late
+Vr   ref 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
+Vf0  fb0 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
+Vf1  fb1 0 PULSE(0 {vdd} 25.05n 50p 50p 12.45n 25n)
+Vf2  fb2 0 PULSE(0 {vdd} 24.95n 50p 50p 12.45n 25n)
+* C: fb 1.5 ns early and 1.5 ns late -> late
+Vf3  fb3 0 PULSE(0 {vdd} 23.5n 50p 50p 12.45n 25n)
+Vf4  fb4 0 PULSE(0 {vdd} 26.5n 50p 50p 12.45n 25n)
+* D: ref, fb, fb, ref: fb alternately 10 ps after and 10 ps before ref -> no miss
+Vf5  fb5 0 PWL(0 0 25.010n 0 25.060n {vdd} 37.510n {vdd} 37.560n 0 49.990n 0 50.040n {vdd}
++ 62.490n {vdd} 62.540n 0 75.010n 0 75.060n {vdd} 87.510n {vdd} 87.560n 0 99.990n 0
++ 100.040n {vdd} 112.490n {vdd} 112.540n 0 125.010n 0 125.060n {vdd} 137.510n {vdd} 137.560n 0
++ 149.990n 0 150.040n {vdd} 162.490n {vdd} 162.540n 0 175.010n 0 175.060n {vdd} 187.510n {vdd}
++ 187.560n 0 199.990n 0 200.040n {vdd} 212.490n {vdd} 212.540n 0)
+* E: locked loop piece (pfd, cp at 20 uA, lpf at 1.0 V); the last ref edge is at 75 ns
+Vr6  ref6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n 3)
+Vf6  fb6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
+
+Xa ref fb0 en up0 upb0 dn0 dnb0 late0 miss0 vdd vss pfd
+Xb1 ref fb1 en up1 upb1 dn1 dnb1 late1 miss1 vdd vss pfd
+Xb2 ref fb2 en up2 upb2 dn2 dnb2 late2 miss2 vdd vss pfd
+Xc3 ref fb3 en up3 upb3 dn3 dnb3 late3 miss3 vdd vss pfd
+Xc4 ref fb4 en up4 upb4 dn4 dnb4 late4 miss4 vdd vss pfd
+Xd5 ref fb5 en up5 upb5 dn5 dnb5 late5 miss5 vdd vss pfd
+Xe6 ref6 fb6 en up6 upb6 dn6 dnb6 late6 miss6 vdd vss pfd
+Xcp up6 upb6 dn6 dnb6 en 0 vmid ib vdd 0 vctrl vdd vss cp
+Xlpf vctrl vss lpf
+* stand-ins for bias (until bias is drawn)
+Ib vdd ib DC 10u
+Vmid vmid 0 1.0
+* wire loads as in the top: 20 um pfd to cp, 1 gate; 100 um to the logic
+Cu up6 vss 5f
+Cub upb6 vss 5f
+Cd dn6 vss 5f
+Cdb dnb6 vss 5f
+Cvc vctrl vss 10f
+.ic v(vctrl)=1.0 v(xlpf.nz)=1.0
+
+.options method=trap
+.control
+set num_threads=1
+save half up0 dn0 late1 late2 late3 late4 miss5 miss6 vctrl
+tran 10p 175n
+let h = v(half)[0]
+* A: reset pulse = width of up (and dn) with ref and fb together, second cycle on
+meas tran wu trig v(up0) val=$&h td=45n rise=1 targ v(up0) val=$&h td=45n fall=1
+meas tran wd trig v(dn0) val=$&h td=45n rise=1 targ v(dn0) val=$&h td=45n fall=1
+let pfd_reset_ps = 1e12 * wu
+if wd lt wu
+  let pfd_reset_ps = 1e12 * wd
+end
+* B: late stays low with 50 ps error either way (from the second cycle on)
+meas tran l1 max v(late1) from=40n to=175n
+meas tran l2 max v(late2) from=40n to=175n
+let late_in_lock = (l1 gt h) or (l2 gt h)
+* C: late rises with fb 1.5 ns early and 1.5 ns late
+meas tran l3 max v(late3) from=40n to=175n
+meas tran l4 max v(late4) from=40n to=175n
+let late_fb_early = l3 gt h
+let late_fb_late = l4 gt h
+* D: miss never fires in the ref, fb, fb, ref order
+meas tran m5 max v(miss5) from=20n to=175n
+let miss_in_lock = m5 gt h
+* E: ref stops after 75 ns; miss fires; vctrl step from just before the next missing edge
+* to the end (pump off by then)
+meas tran m6 max v(miss6) from=105n to=175n
+let miss_on_lost_ref = m6 gt h
+meas tran v0 find v(vctrl) at=99n
+meas tran v1 find v(vctrl) at=174n
+let lost_ref_step_mv = 1e3 * abs(v1 - v0)
+print pfd_reset_ps late_fb_early late_fb_late late_in_lock miss_in_lock miss_on_lost_ref lost_ref_step_mv
+.endc
+.end

@@ -1,0 +1,79 @@
+* Foyl psdiv bench: division ratio for S = 0, 1, 2 with iclk and with tap selected; first fb edge after rst
+* Six dividers in one run. iclk 400 MHz; tap 350 MHz, so a mux that takes the wrong clock shows in the ratio.
+* rst falls at 10.2 ns; iclk rises at 11.25 + k*2.5 ns (50 % threshold). Figures:
+*   ratio_sK / ratio_tap_sK: fb period over the selected clock's period, mean of 2 fb periods (8 + S expected)
+*   first_fb_cycles: rising iclk edges after rst falls up to the one that makes fb's first edge (3 expected)
+*   fb_delay_ns: that iclk edge to fb's edge; iclk_cap_ff: charge into iclk on one rising edge over vdd,
+*   divided by the six dividers it drives
+*   psdiv_power_mw: divider at S = 2 on iclk (400 MHz), from its own supply
+
+.param tin=2.5n ttap={1/350e6}
+Vdd vdd 0 {vdd}
+Vdp vdp 0 {vdd}
+Vic iclk 0 pulse(0 {vdd} 10n 50p 50p {tin/2-50p} {tin})
+Vtp tap 0 pulse(0 {vdd} 10.3n 50p 50p {ttap/2-50p} {ttap})
+Vrs rst 0 pwl(0 {vdd} 10.15n {vdd} 10.25n 0)
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* S = 2*s1 + s0; sel_tap = 0 takes iclk
+X0 iclk tap lo lo lo rst fb0 vdd 0 psdiv
+X1 iclk tap lo hi lo rst fb1 vdd 0 psdiv
+X2 iclk tap lo lo hi rst fb2 vdp 0 psdiv
+X3 iclk tap hi lo lo rst fb3 vdd 0 psdiv
+X4 iclk tap hi hi lo rst fb4 vdd 0 psdiv
+X5 iclk tap hi lo hi rst fb5 vdd 0 psdiv
+* each fb carries the pfd's input and its route (about 20 fF)
+C0 fb0 0 20f
+C1 fb1 0 20f
+C2 fb2 0 20f
+C3 fb3 0 20f
+C4 fb4 0 20f
+C5 fb5 0 20f
+
+.tran 10p 110n
+.options method=trap
+.control
+set num_threads=1
+run
+let th = {vdd}/2
+meas tran a0 when v(fb0)=th rise=2
+meas tran b0 when v(fb0)=th rise=4
+meas tran a1 when v(fb1)=th rise=2
+meas tran b1 when v(fb1)=th rise=4
+meas tran a2 when v(fb2)=th rise=2
+meas tran b2 when v(fb2)=th rise=4
+meas tran a3 when v(fb3)=th rise=2
+meas tran b3 when v(fb3)=th rise=4
+meas tran a4 when v(fb4)=th rise=2
+meas tran b4 when v(fb4)=th rise=4
+meas tran a5 when v(fb5)=th rise=2
+meas tran b5 when v(fb5)=th rise=4
+meas tran tfb1 when v(fb0)=th rise=1
+meas tran ic1 when v(iclk)=th rise=2
+meas tran qin integ i(vic) from=12.45n to=13.0n
+meas tran ip2 avg i(vdp) from=50n to=100n
+let tin = 2.5e-9
+let ttap = 1/350e6
+let r0 = (b0-a0)/2/tin
+let r1 = (b1-a1)/2/tin
+let r2 = (b2-a2)/2/tin
+let r3 = (b3-a3)/2/ttap
+let r4 = (b4-a4)/2/ttap
+let r5 = (b5-a5)/2/ttap
+let nfirst = floor((tfb1-ic1)/tin) + 1
+let dfb = (tfb1 - (ic1 + (nfirst-1)*tin))*1e9
+let cin = abs(qin)/{vdd}*1e15/6
+let pw = -ip2*{vdd}*1e3
+echo "ratio_s0 = $&r0"
+echo "ratio_s1 = $&r1"
+echo "ratio_s2 = $&r2"
+echo "ratio_tap_s0 = $&r3"
+echo "ratio_tap_s1 = $&r4"
+echo "ratio_tap_s2 = $&r5"
+echo "first_fb_cycles = $&nfirst"
+echo "fb_delay_ns = $&dfb"
+echo "iclk_cap_ff = $&cin"
+echo "psdiv_power_mw = $&pw"
+.endc
+.end

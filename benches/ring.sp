@@ -1,0 +1,261 @@
+* Foyl ring bench: bias, reg, ring and the ring's real loads (ilfd at trim code 8 with its two
+* cml2cmos, the tap), wired as netlist/foyl_analog.spice wires them, wire loads included.
+* Each band at vctrl = 0.8 and 1.2 V: one transient per point from the operating point, the
+* ring kicked by .ic, 40 ns (400 ns for a ring under ~150 MHz), frequency of op - on counted over
+* up to 12 whole cycles after 22 ns (150 ns); rises are first counted on the vector, so no measure
+* runs that could fail.
+* Prints f_b<k>_lo_mhz, f_b<k>_hi_mhz, kvco_b<k>_mhz_per_v, f_low_mhz, f_high_mhz,
+* overlap_pct, ring power from vdd (ring current through the pass device times vdd).
+* Figures a failed point would leave are set to -1 first, so a dead ring fails its row.
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Vctl vctrl 0 1.0
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+* divider trim code 8: t3 = 1, others 0
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 {vdd}
+
+Xbias pd vmid ib_cp ib_reg ib_ilfd ib_conv vdd vss bias
+Xreg vctrl vreg pd ib_reg vdd vss reg
+* ring current is sensed by Vsr between vreg and the ring's supply pin
+Vsr vreg vreg_r 0
+Xring vreg_r b0 b1 b2 op on vss ring
+Xilfd op on t0 t1 t2 t3 ib_ilfd ip in qp qn vreg vss ilfd
+* tap: clock input on op, samplers on ip and qp
+Xtap op ip qp vreg vdd vss tap_o q0 q1 tap
+Cw_tap tap_o vss 21f
+Xci ip in iclk ib_conv vdd vss cml2cmos
+Xcq qp qn qclk ib_conv vdd vss cml2cmos
+* the Q converter's dummy for psdiv's load, and psdiv's and the I obuf's gates on iclk
+Cqdum qclk vss 3f
+Cpsd iclk vss 3f
+* ib_cp is sunk by a diode as the pump would
+XDcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
+
+* wire loads as in foyl_analog.spice
+Cw_vmid  vmid  vss 10f
+Cw_ibcp  ib_cp vss 10f
+Cw_ibrg  ib_reg vss 10f
+Cw_ibil  ib_ilfd vss 10f
+Cw_ibcv  ib_conv vss 20f
+Cw_vctl  vctrl vss 10f
+Cw_op    op    vss 12f
+Cw_on    on    vss 12f
+Cw_ip    ip    vss 8f
+Cw_in    in    vss 8f
+Cw_qp    qp    vss 8f
+Cw_qn    qn    vss 8f
+Cw_iclk  iclk  vss 22f
+Cw_qclk  qclk  vss 22f
+
+.ic v(op)=0 v(on)={vdd}
+.options method=trap
+
+.control
+set num_threads=1
+* vdd of the corner from the operating point (the header's .param vdd)
+let vd = 0
+op
+setplot const
+let vd = op1.v(vdd)
+destroy op1
+let fl = vector(8)
+let fh = vector(8)
+let pl = vector(8)
+let ph = vector(8)
+let k = 0
+while k < 8
+  let b0v = vd * (k - 2 * floor(k / 2))
+  let b1v = vd * (floor(k / 2) - 2 * floor(k / 4))
+  let b2v = vd * floor(k / 4)
+  alter vb0 dc = $&b0v
+  alter vb1 dc = $&b1v
+  alter vb2 dc = $&b2v
+  let j = 0
+  while j < 2
+    let vc = 0.8 + 0.4 * j
+    alter vctl dc = $&vc
+    * 50 steps a cycle at 1 GHz; the ring settles with the regulator in ~15 ns
+    tran 20p 40n 0 20p
+    let tdv = 22n
+    let nr = 0
+    let f = -1
+    let p = -1
+    * rises of op - on after tdv, counted on the vector so no measure can fail
+    let d = v(op) - v(on)
+    let n1 = length(d) - 1
+    let n2 = n1 - 1
+    let q = pos(d)[1,$&n1] - pos(d)[0,$&n2]
+    let nr = mean(pos(q) * pos(time[1,$&n1] - tdv)) * n1
+    if nr < 4
+      * a slow point (low band, 0.8 V, cold slow corner): a longer run at 20 steps a ns
+      destroy all
+      tran 50p 400n 0 50p
+      let tdv = 150n
+      let d = v(op) - v(on)
+      let n1 = length(d) - 1
+      let n2 = n1 - 1
+      let q = pos(d)[1,$&n1] - pos(d)[0,$&n2]
+      let nr = mean(pos(q) * pos(time[1,$&n1] - tdv)) * n1
+    end
+    if nr >= 4
+      let ncyc = floor(nr) - 2
+      if ncyc > 12
+        let ncyc = 12
+      end
+      let nlast = ncyc + 1
+      meas tran ta when d=0 rise=1 td=$&tdv
+      meas tran tc when d=0 rise=$&nlast td=$&tdv
+      let f = ncyc / (tc - ta) / 1e6
+      meas tran ir avg i(vsr) from=$&ta to=$&tc
+      let p = ir * vd * 1e3
+    end
+    if j = 0
+      let fl[k] = f
+      let pl[k] = p
+    else
+      let fh[k] = f
+      let ph[k] = p
+    end
+    destroy all
+    let j = j + 1
+  end
+  let k = k + 1
+end
+let x = fl[0]
+echo f_b0_lo_mhz = $&x
+let x = fh[0]
+echo f_b0_hi_mhz = $&x
+let x = (fh[0] - fl[0]) / 0.4
+echo kvco_b0_mhz_per_v = $&x
+let x = pl[0]
+echo p_b0_lo_mw = $&x
+let x = ph[0]
+echo p_b0_hi_mw = $&x
+let x = fl[1]
+echo f_b1_lo_mhz = $&x
+let x = fh[1]
+echo f_b1_hi_mhz = $&x
+let x = (fh[1] - fl[1]) / 0.4
+echo kvco_b1_mhz_per_v = $&x
+let x = pl[1]
+echo p_b1_lo_mw = $&x
+let x = ph[1]
+echo p_b1_hi_mw = $&x
+let x = fl[2]
+echo f_b2_lo_mhz = $&x
+let x = fh[2]
+echo f_b2_hi_mhz = $&x
+let x = (fh[2] - fl[2]) / 0.4
+echo kvco_b2_mhz_per_v = $&x
+let x = pl[2]
+echo p_b2_lo_mw = $&x
+let x = ph[2]
+echo p_b2_hi_mw = $&x
+let x = fl[3]
+echo f_b3_lo_mhz = $&x
+let x = fh[3]
+echo f_b3_hi_mhz = $&x
+let x = (fh[3] - fl[3]) / 0.4
+echo kvco_b3_mhz_per_v = $&x
+let x = pl[3]
+echo p_b3_lo_mw = $&x
+let x = ph[3]
+echo p_b3_hi_mw = $&x
+let x = fl[4]
+echo f_b4_lo_mhz = $&x
+let x = fh[4]
+echo f_b4_hi_mhz = $&x
+let x = (fh[4] - fl[4]) / 0.4
+echo kvco_b4_mhz_per_v = $&x
+let x = pl[4]
+echo p_b4_lo_mw = $&x
+let x = ph[4]
+echo p_b4_hi_mw = $&x
+let x = fl[5]
+echo f_b5_lo_mhz = $&x
+let x = fh[5]
+echo f_b5_hi_mhz = $&x
+let x = (fh[5] - fl[5]) / 0.4
+echo kvco_b5_mhz_per_v = $&x
+let x = pl[5]
+echo p_b5_lo_mw = $&x
+let x = ph[5]
+echo p_b5_hi_mw = $&x
+let x = fl[6]
+echo f_b6_lo_mhz = $&x
+let x = fh[6]
+echo f_b6_hi_mhz = $&x
+let x = (fh[6] - fl[6]) / 0.4
+echo kvco_b6_mhz_per_v = $&x
+let x = pl[6]
+echo p_b6_lo_mw = $&x
+let x = ph[6]
+echo p_b6_hi_mw = $&x
+let x = fl[7]
+echo f_b7_lo_mhz = $&x
+let x = fh[7]
+echo f_b7_hi_mhz = $&x
+let x = (fh[7] - fl[7]) / 0.4
+echo kvco_b7_mhz_per_v = $&x
+let x = pl[7]
+echo p_b7_lo_mw = $&x
+let x = ph[7]
+echo p_b7_hi_mw = $&x
+* band rows: a failed point (-1) fails them
+let flow = fl[0]
+let fhigh = fh[7]
+let ov = 1e3
+let k = 0
+while k < 7
+  let o = 100 * (fh[k] / fl[k + 1] - 1)
+  if (fl[k + 1] <= 0) | (fh[k] <= 0)
+    let o = -100
+  end
+  if o < ov
+    let ov = o
+  end
+  let k = k + 1
+end
+let ok = 1
+let k = 0
+while k < 8
+  if (fl[k] <= 0) | (fh[k] <= 0)
+    let ok = 0
+  end
+  let k = k + 1
+end
+if ok = 0
+  let flow = 1e4
+  let fhigh = -1
+  let ov = -100
+end
+echo f_low_mhz = $&flow
+echo f_high_mhz = $&fhigh
+echo overlap_pct = $&ov
+* ring power from vdd at 800 MHz: in each band that spans 800 MHz, linear in f between the
+* window's ends; the band whose 800 MHz point lies nearest vmid (1.0 V) is kept
+let p800 = -1
+let best = 1e3
+let k = 0
+while k < 8
+  if (fl[k] <= 800) & (fh[k] >= 800) & (fl[k] > 0)
+    let x = (800 - fl[k]) / (fh[k] - fl[k])
+    let dv = abs(0.8 + 0.4 * x - 1.0)
+    if dv < best
+      let best = dv
+      let p800 = pl[k] + x * (ph[k] - pl[k])
+    end
+  end
+  let k = k + 1
+end
+echo ring_p800_mw = $&p800
+let pmax = vecmax(ph)
+echo ring_pmax_mw = $&pmax
+.endc

@@ -1,0 +1,51 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 280 {fill=false}
+T {@symname} -60 285 0 0 0.3 0.3 {}
+T {@name} -90 -45 0 0 0.25 0.25 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=up dir=in}
+L 4 -120 0 -100 0 {}
+T {up} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=upb dir=in}
+L 4 -120 20 -100 20 {}
+T {upb} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=dn dir=in}
+L 4 -120 40 -100 40 {}
+T {dn} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=dnb dir=in}
+L 4 -120 60 -100 60 {}
+T {dnb} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=en dir=in}
+L 4 -120 80 -100 80 {}
+T {en} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=preset dir=in}
+L 4 -120 100 -100 100 {}
+T {preset} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=vmid dir=inout}
+L 4 -120 120 -100 120 {}
+T {vmid} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=ib dir=inout}
+L 4 -120 140 -100 140 {}
+T {ib} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=i0 dir=in}
+L 4 -120 160 -100 160 {}
+T {i0} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=i1 dir=in}
+L 4 -120 180 -100 180 {}
+T {i1} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=vctrl dir=inout}
+L 4 -120 200 -100 200 {}
+T {vctrl} -95 194 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=vdd dir=inout}
+L 4 -120 220 -100 220 {}
+T {vdd} -95 214 0 0 0.2 0.2 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=vss dir=inout}
+L 4 -120 240 -100 240 {}
+T {vss} -95 234 0 0 0.2 0.2 {}
