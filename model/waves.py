@@ -27,12 +27,23 @@ def crossings(t, v, level, rising=True):
 
 
 def high_time(t, v, level, t_from, t_to):
-    """Time that v spends above level within [t_from, t_to] (piecewise-linear waveform)."""
+    """Time that v spends above level within [t_from, t_to], from interpolated crossings."""
     m = (t >= t_from) & (t <= t_to)
-    tt, hi = t[m], (v[m] > level).astype(float)
-    if len(tt) < 2:
+    if np.count_nonzero(m) < 2:
         return 0.0
-    return float(np.sum(np.diff(tt) * hi[:-1]))
+    tt, vv = t[m], v[m]
+    edges = sorted([(x, 1) for x in crossings(tt, vv, level, True)]
+                   + [(x, 0) for x in crossings(tt, vv, level, False)])
+    high, start = 0.0, (tt[0] if vv[0] > level else None)
+    for x, rising in edges:
+        if rising:
+            start = x
+        elif start is not None:
+            high += x - start
+            start = None
+    if start is not None:
+        high += tt[-1] - start
+    return float(high)
 
 
 def mean_period(edges):
@@ -58,9 +69,20 @@ def phase_drift_turns(edges, period):
 
 
 def duty(t, v, level, t_from, t_to):
-    """Duty cycle in % of a clock over whole periods within [t_from, t_to]."""
+    """Duty cycle in % of a clock over whole periods within [t_from, t_to].
+
+    From interpolated crossings: each high time is a falling crossing less the rising one
+    before it, over the periods between the first and the last rising crossing.
+    """
     r = crossings(t, v, level, True)
+    f = crossings(t, v, level, False)
     r = r[(r >= t_from) & (r <= t_to)]
     if len(r) < 2:
         return float("nan")
-    return 100.0 * high_time(t, v, level, r[0], r[-1]) / (r[-1] - r[0])
+    high = 0.0
+    for a, b in zip(r[:-1], r[1:]):
+        fall = f[(f > a) & (f < b)]
+        if len(fall) != 1:
+            return float("nan")
+        high += fall[0] - a
+    return 100.0 * high / (r[-1] - r[0])
