@@ -120,19 +120,16 @@ echo "done = 1"
     return ok, {"f_i_mhz": 1e-6 / t_i, "drift_turns": drift}
 
 
-def loop_run(sim, band, trim, lk, rate, icode, tag="loop"):
-    """The whole transistor deck for 2.5 us from the lock vctrl, 1 ns reference step."""
-    t_i = 1.0 / (rate * 1e6)
-    # psdiv is released at T_PRE; its first fb edge follows a known number of input cycles
-    # later; the reference's first edge is put STEP_NS after where fb's edge falls, so the
-    # loop starts with a 1 ns phase error (reference late) and pulls it in.
-    t_ref0 = T_PRE + 8 * t_i + STEP_NS * 1e-9
-    t_stop = t_ref0 + T_LOOP
-    body = f"""
+def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail):
+    """The whole transistor deck: codes as DC sources, psdiv released at T_PRE, the pump
+    and detector enabled 2 ns before the first fb edge, the reference starting at t_ref0."""
+    ref = (f"PULSE(0 {{vdd}} {t_ref0:.6g} 50p 50p 12.45n 25n)" if t_ref0 is not None else "0")
+    t_en = (t_ref0 - STEP_NS * 1e-9 - 2e-9) if t_ref0 is not None else t_stop
+    return f"""
 Vvdd vdd 0 {{vdd}}
-Vref ref 0 PULSE(0 {{vdd}} {t_ref0:.5g} 50p 50p 12.45n 25n)
-Ven en_cp 0 PWL(0 0 {t_ref0 - 2e-9:.5g} 0 {t_ref0 - 1.95e-9:.5g} {{vdd}})
-Vrst rst_div 0 PWL(0 {{vdd}} {T_PRE:.5g} {{vdd}} {T_PRE + 50e-12:.5g} 0)
+Vref ref 0 {ref}
+Ven en_cp 0 PWL(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {{vdd}})
+Vrst rst_div 0 PWL(0 {{vdd}} {T_PRE:.6g} {{vdd}} {T_PRE + 50e-12:.6g} 0)
 {logic_sources(band, trim, rate, icode)}
 {TOP}
 .include {spice.ROOT / 'benches/strobe_route.spice'}
@@ -140,19 +137,56 @@ Xri clk_i_n clk_i 0 strobe_route
 Xrq clk_q_n clk_q 0 strobe_route
 .ic v(vctrl)={lk['vctrl']:.5f}
 .options method=trap
-.tran 20p {t_stop:.5g} 0 20p
-.save v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) i(vvdd) v(late) v(miss)
+.tran 25p {t_stop:.6g} 0 25p
+.save {save}
 .control
 set num_threads=1
 run
-meas tran ivdd avg i(vvdd) from={t_stop - 0.5e-6:.5g} to={t_stop:.5g}
+{tail}
+.endc
+"""
+
+
+def first_fb(sim, band, trim, lk, rate, icode):
+    """When psdiv's first fb edge falls after its release (a short run of the same deck).
+
+    The same deck up to T_PRE + 15 ns, with the reference and pump still off, so the main
+    run's fb edge falls at the same time; the main run puts the reference STEP_NS after it.
+    """
+    t_stop = T_PRE + 15e-9
+    tail = f"""set wr_singlescale
+set wr_vecnames
+wrdata {sim.dir}/align.dat v(fb)
+echo "done = 1"
+"""
+    sim.run("align", loop_deck(band, trim, lk, rate, icode, None, t_stop, "v(fb)", tail))
+    w = waves.read_wrdata(sim.dir / "align.dat", ["fb"])
+    e = waves.crossings(w["time"], w["fb"], sim.cond["vdd"] / 2)
+    e = e[e > T_PRE]
+    if not len(e):
+        raise spice.SimError("align: psdiv gave no fb edge within 15 ns of its release")
+    return float(e[0])
+
+
+def loop_run(sim, band, trim, lk, rate, icode, tag="loop"):
+    """The whole transistor deck for 2.5 us from the lock vctrl, 1 ns reference step.
+
+    psdiv is released at T_PRE; the reference's first edge comes STEP_NS after psdiv's first
+    fb edge (found by first_fb), so the loop starts with the reference 1 ns late and pulls
+    it in.
+    """
+    t_fb1 = first_fb(sim, band, trim, lk, rate, icode)
+    t_ref0 = t_fb1 + STEP_NS * 1e-9
+    t_stop = t_ref0 + T_LOOP
+    save = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) i(vvdd) "
+            "v(late) v(miss)")
+    tail = f"""meas tran ivdd avg i(vvdd) from={t_stop - 0.5e-6:.6g} to={t_stop:.6g}
 let p_mw = -ivdd * {sim.cond['vdd']} * 1000
 echo "power_mw = $&p_mw"
 set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/{tag}.dat v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) v(late) v(miss)
-.endc
-"""
+wrdata {sim.dir}/{tag}.dat v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) v(late) v(miss)"""
+    body = loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail)
     t0 = time.time()
     figs = sim.run(tag, body)
     names = ["ref", "fb", "clk_i", "clk_q", "vctrl", "vreg", "up", "dn", "late", "miss"]
@@ -254,8 +288,12 @@ def cmd_loop(args):
     sim = spice.Sim(workdir, corner=corner, rate=rate)
     t0 = time.time()
     log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz")
-    band = measure.band_search(sim, rate)
-    log(f"band search at vmid: band {band}")
+    band = getattr(args, "band", None)
+    if band is None:
+        band = measure.band_search(sim, rate)
+        log(f"band search at vmid: band {band}")
+    else:
+        log(f"band {band} (override)")
     lk = measure.lock_vctrl(sim, band, rate)
     log(f"lock on the tap: vctrl {lk['vctrl']:.4f} V, vreg {lk['vreg']:.4f} V, "
         f"ring {lk['f_mhz']:.1f} MHz")
@@ -268,8 +306,11 @@ def cmd_loop(args):
             f"(I {info['f_i_mhz']:.1f} MHz)")
         return ok
 
-    picked = trim.trim_pick(matches)
-    code = picked[0] if isinstance(picked, tuple) else picked
+    if getattr(args, "trim", None) is not None:
+        code = args.trim
+        log(f"trim code {code} (override)")
+    else:
+        code, _ = trim.trim_pick(matches)
     if code is None:
         log("no trim code locks the divider: calibration failure")
         print("locked = 0")
@@ -325,6 +366,10 @@ def main():
     lp.add_argument("--corner", default="tt")
     lp.add_argument("--rate", type=int, default=400)
     lp.add_argument("--view", default="tran", choices=["tran", "behav"])
+    lp.add_argument("--band", type=int, default=None,
+                    help="override the band (as the register override does): no band search")
+    lp.add_argument("--trim", type=int, default=None,
+                    help="override the trim code: no trim search")
     args = ap.parse_args()
     try:
         return cmd_loop(args)

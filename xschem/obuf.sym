@@ -1,0 +1,33 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 160 {fill=false}
+T {@symname} -60 165 0 0 0.3 0.3 {}
+T {@name} -90 -45 0 0 0.25 0.25 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=in dir=in}
+L 4 -120 0 -100 0 {}
+T {in} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=ref dir=in}
+L 4 -120 20 -100 20 {}
+T {ref} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=byp dir=in}
+L 4 -120 40 -100 40 {}
+T {byp} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=en dir=in}
+L 4 -120 60 -100 60 {}
+T {en} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=out dir=out}
+L 4 -120 80 -100 80 {}
+T {out} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=vdd dir=inout}
+L 4 -120 100 -100 100 {}
+T {vdd} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=vss dir=inout}
+L 4 -120 120 -100 120 {}
+T {vss} -95 114 0 0 0.2 0.2 {}

@@ -1,0 +1,573 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=in}
+C {devices/ipin.sym} -200 -370 0 0 {name=p2 lab=ip}
+C {devices/ipin.sym} -200 -340 0 0 {name=p3 lab=qp}
+C {devices/iopin.sym} -80 -310 0 0 {name=p4 lab=vreg}
+C {devices/iopin.sym} -80 -280 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -80 -250 0 0 {name=p6 lab=vss}
+C {devices/opin.sym} -80 -220 0 0 {name=p7 lab=out}
+C {devices/opin.sym} -80 -190 0 0 {name=p8 lab=q0}
+C {devices/opin.sym} -80 -160 0 0 {name=p9 lab=q1}
+T {tap: the ring's op divided by two in a 9-transistor TSPC toggle on vreg (lvt devices, as the ring, so it keeps up at vreg = 0.8 V),} 200 -560 0 0 0.3 0.3 {}
+T {then a cross-coupled level shifter to vdd: out = ring/2, CMOS at vdd, the logic's clock for the slip detector (issue 4, case 3).} 200 -535 0 0 0.3 0.3 {}
+T {On each rising edge of the shifted clock two StrongARM comparators sample ip and qp, each AC-coupled (40 fF MIM, 200 kOhm to vb)} 200 -510 0 0 0.3 0.3 {}
+T {and compared with vb through an equal RC, i.e. each against its own mean, whatever the divider's common mode (vreg - 0.2..0.4 V).} 200 -485 0 0 0.3 0.3 {}
+T {NAND latches hold the decisions; q0 = not I, q1 = not Q: the signs of I and Q are a Gray code of the quadrant (one bit per boundary).} 200 -460 0 0 0.3 0.3 {}
+T {vb = 0.55 vdd from a res_high_po divider keeps the NMOS comparators in their fast range at every corner.} 200 -435 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MT1 L=0.35 W=2.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 2 0 {name=l1 lab=tx1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=t}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 lab=vreg}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=vreg}
+T {W=2 L=0.35 (lvt minimum): stage-1 PMOS pair in series, fills n1 within 600 ps at vreg = 0.8 V} 60 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MT2 L=0.35 W=2.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 30 2 0 {name=l5 lab=n1}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=in}
+C {devices/lab_pin.sym} 440 -30 2 0 {name=l7 lab=tx1}
+C {devices/lab_pin.sym} 440 0 2 0 {name=l8 lab=vreg}
+T {W=2: clocked PMOS of the p-latch} 480 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 0 0 0 {name=MT3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 -30 2 0 {name=l9 lab=n1}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=t}
+C {devices/lab_pin.sym} 860 30 2 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 860 0 2 0 {name=l12 lab=vss}
+T {W=0.5: stage-1 pull-down} 900 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=MT4 L=0.35 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1280 30 2 0 {name=l13 lab=n2}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=in}
+C {devices/lab_pin.sym} 1280 -30 2 0 {name=l15 lab=vreg}
+C {devices/lab_pin.sym} 1280 0 2 0 {name=l16 lab=vreg}
+T {W=0.7: moderate precharge, so n2 rises after MT8 is off on the falling clock (else t leaks away at vreg = 0.8 V)} 1320 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 0 0 0 {name=MT5 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -30 2 0 {name=l17 lab=n2}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=n1}
+C {devices/lab_pin.sym} 1700 30 2 0 {name=l19 lab=tx2}
+C {devices/lab_pin.sym} 1700 0 2 0 {name=l20 lab=vss}
+T {W=1: evaluate pair in series, twice the unit} 1740 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MT6 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 2 0 {name=l21 lab=tx2}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=in}
+C {devices/lab_pin.sym} 2120 30 2 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 2120 0 2 0 {name=l24 lab=vss}
+T {W=1: clocked foot} 2160 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 0 0 0 {name=MT7 L=0.35 W=2.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2540 30 2 0 {name=l25 lab=t}
+C {devices/lab_pin.sym} 2500 0 0 0 {name=l26 lab=n2}
+C {devices/lab_pin.sym} 2540 -30 2 0 {name=l27 lab=vreg}
+C {devices/lab_pin.sym} 2540 0 2 0 {name=l28 lab=vreg}
+T {W=2: output stage pull-up, lvt PMOS is slow at L=0.35} 2580 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 0 0 0 {name=MT8 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2960 -30 2 0 {name=l29 lab=t}
+C {devices/lab_pin.sym} 2920 0 0 0 {name=l30 lab=in}
+C {devices/lab_pin.sym} 2960 30 2 0 {name=l31 lab=tx3}
+C {devices/lab_pin.sym} 2960 0 2 0 {name=l32 lab=vss}
+T {W=1: clocked n-latch, in series} 3000 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MT9 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 2 0 {name=l33 lab=tx3}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l34 lab=n2}
+C {devices/lab_pin.sym} 20 230 2 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 20 200 2 0 {name=l36 lab=vss}
+T {W=1: n-latch pull-down} 60 140 0 0 0.15 0.15 {}
+C {devices/capa.sym} 420 200 0 0 {name=CW_n1 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l37 lab=n1}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l38 lab=vss}
+T {3 fF: 5 um and two gates} 480 140 0 0 0.15 0.15 {}
+C {devices/capa.sym} 840 200 0 0 {name=CW_n2 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 840 170 0 0 {name=l39 lab=n2}
+C {devices/lab_pin.sym} 840 230 0 0 {name=l40 lab=vss}
+T {3 fF: 5 um and two gates} 900 140 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1260 200 0 0 {name=CW_t m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1260 170 0 0 {name=l41 lab=t}
+C {devices/lab_pin.sym} 1260 230 0 0 {name=l42 lab=vss}
+T {3 fF: 5 um and two gates} 1320 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 200 0 0 {name=MNb1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1700 170 2 0 {name=l43 lab=tb}
+C {devices/lab_pin.sym} 1660 200 0 0 {name=l44 lab=t}
+C {devices/lab_pin.sym} 1700 230 2 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 1700 200 2 0 {name=l46 lab=vss}
+T {W=0.5/1: first buffer on vreg, light load on t} 1740 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 200 0 0 {name=MPb1 L=0.35 W=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 230 2 0 {name=l47 lab=tb}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l48 lab=t}
+C {devices/lab_pin.sym} 2120 170 2 0 {name=l49 lab=vreg}
+C {devices/lab_pin.sym} 2120 200 2 0 {name=l50 lab=vreg}
+T {W=0.5/1: first buffer on vreg, light load on t} 2160 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 200 0 0 {name=MNb2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2540 170 2 0 {name=l51 lab=tp}
+C {devices/lab_pin.sym} 2500 200 0 0 {name=l52 lab=tb}
+C {devices/lab_pin.sym} 2540 230 2 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 2540 200 2 0 {name=l54 lab=vss}
+T {W=1.5/3: drives one shifter input (6 um of gate)} 2580 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 200 0 0 {name=MPb2 L=0.35 W=3.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2960 230 2 0 {name=l55 lab=tp}
+C {devices/lab_pin.sym} 2920 200 0 0 {name=l56 lab=tb}
+C {devices/lab_pin.sym} 2960 170 2 0 {name=l57 lab=vreg}
+C {devices/lab_pin.sym} 2960 200 2 0 {name=l58 lab=vreg}
+T {W=1.5/3: drives one shifter input (6 um of gate)} 3000 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MNb4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 2 0 {name=l59 lab=tbx}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l60 lab=tb}
+C {devices/lab_pin.sym} 20 430 2 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 20 400 2 0 {name=l62 lab=vss}
+T {W=0.5/1: second branch, so t itself sees one small gate} 60 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 400 0 0 {name=MPb4 L=0.35 W=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 430 2 0 {name=l63 lab=tbx}
+C {devices/lab_pin.sym} 400 400 0 0 {name=l64 lab=tb}
+C {devices/lab_pin.sym} 440 370 2 0 {name=l65 lab=vreg}
+C {devices/lab_pin.sym} 440 400 2 0 {name=l66 lab=vreg}
+T {W=0.5/1: second branch, so t itself sees one small gate} 480 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 400 0 0 {name=MNb3 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 370 2 0 {name=l67 lab=tbd}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l68 lab=tbx}
+C {devices/lab_pin.sym} 860 430 2 0 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 860 400 2 0 {name=l70 lab=vss}
+T {W=1.5/3: drives the other shifter input (6 um of gate)} 900 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 400 0 0 {name=MPb3 L=0.35 W=3.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1280 430 2 0 {name=l71 lab=tbd}
+C {devices/lab_pin.sym} 1240 400 0 0 {name=l72 lab=tbx}
+C {devices/lab_pin.sym} 1280 370 2 0 {name=l73 lab=vreg}
+C {devices/lab_pin.sym} 1280 400 2 0 {name=l74 lab=vreg}
+T {W=1.5/3: drives the other shifter input (6 um of gate)} 1320 340 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1680 400 0 0 {name=CW_tp m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1680 370 0 0 {name=l75 lab=tp}
+C {devices/lab_pin.sym} 1680 430 0 0 {name=l76 lab=vss}
+T {2 fF} 1740 340 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2100 400 0 0 {name=CW_tbd m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2100 370 0 0 {name=l77 lab=tbd}
+C {devices/lab_pin.sym} 2100 430 0 0 {name=l78 lab=vss}
+T {2 fF} 2160 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 400 0 0 {name=MLN1 L=0.15 W=3.0 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2540 370 2 0 {name=l79 lab=ya}
+C {devices/lab_pin.sym} 2500 400 0 0 {name=l80 lab=tp}
+C {devices/lab_pin.sym} 2540 430 2 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 2540 400 2 0 {name=l82 lab=vss}
+T {W=2 x 3 lvt: must beat the PMOS with only 0.8 V of gate at ff -40 C} 2580 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 400 0 0 {name=MLN2 L=0.15 W=3.0 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2960 370 2 0 {name=l83 lab=yb}
+C {devices/lab_pin.sym} 2920 400 0 0 {name=l84 lab=tbd}
+C {devices/lab_pin.sym} 2960 430 2 0 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 2960 400 2 0 {name=l86 lab=vss}
+T {W=2 x 3 lvt: the other side, equal} 3000 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MLP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 2 0 {name=l87 lab=ya}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l88 lab=yb}
+C {devices/lab_pin.sym} 20 570 2 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 20 600 2 0 {name=l90 lab=vdd}
+T {W=0.42: cross-coupled load, loses to the NMOS yet lifts 10 fF in 300 ps} 60 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 600 0 0 {name=MLP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 630 2 0 {name=l91 lab=yb}
+C {devices/lab_pin.sym} 400 600 0 0 {name=l92 lab=ya}
+C {devices/lab_pin.sym} 440 570 2 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 440 600 2 0 {name=l94 lab=vdd}
+T {W=0.42: cross-coupled load} 480 540 0 0 0.15 0.15 {}
+C {devices/capa.sym} 840 600 0 0 {name=CW_ya m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 840 570 0 0 {name=l95 lab=ya}
+C {devices/lab_pin.sym} 840 630 0 0 {name=l96 lab=vss}
+T {2 fF} 900 540 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1260 600 0 0 {name=CW_yb m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1260 570 0 0 {name=l97 lab=yb}
+C {devices/lab_pin.sym} 1260 630 0 0 {name=l98 lab=vss}
+T {2 fF} 1320 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 600 0 0 {name=MNla L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 570 2 0 {name=l99 lab=ya_n}
+C {devices/lab_pin.sym} 1660 600 0 0 {name=l100 lab=ya}
+C {devices/lab_pin.sym} 1700 630 2 0 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 1700 600 2 0 {name=l102 lab=vss}
+T {W=0.42/0.84: equal load on ya} 1740 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=MPla L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 630 2 0 {name=l103 lab=ya_n}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l104 lab=ya}
+C {devices/lab_pin.sym} 2120 570 2 0 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 2120 600 2 0 {name=l106 lab=vdd}
+T {W=0.42/0.84: equal load on ya} 2160 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 600 0 0 {name=MNo1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 570 2 0 {name=l107 lab=ob}
+C {devices/lab_pin.sym} 2500 600 0 0 {name=l108 lab=yb}
+C {devices/lab_pin.sym} 2540 630 2 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 2540 600 2 0 {name=l110 lab=vss}
+T {W=0.42/0.84: squares the shifter's slow rise} 2580 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 600 0 0 {name=MPo1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2960 630 2 0 {name=l111 lab=ob}
+C {devices/lab_pin.sym} 2920 600 0 0 {name=l112 lab=yb}
+C {devices/lab_pin.sym} 2960 570 2 0 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 2960 600 2 0 {name=l114 lab=vdd}
+T {W=0.42/0.84: squares the shifter's slow rise} 3000 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNo2 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 2 0 {name=l115 lab=out}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l116 lab=ob}
+C {devices/lab_pin.sym} 20 830 2 0 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 20 800 2 0 {name=l118 lab=vss}
+T {W=1/2: drives 21 fF of route and psdiv's mux} 60 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MPo2 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 830 2 0 {name=l119 lab=out}
+C {devices/lab_pin.sym} 400 800 0 0 {name=l120 lab=ob}
+C {devices/lab_pin.sym} 440 770 2 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 440 800 2 0 {name=l122 lab=vdd}
+T {W=1/2: drives 21 fF of route and psdiv's mux} 480 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 800 0 0 {name=MNk1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 770 2 0 {name=l123 lab=kb}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l124 lab=yb}
+C {devices/lab_pin.sym} 860 830 2 0 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 860 800 2 0 {name=l126 lab=vss}
+T {W=0.42/0.84: comparator clock, apart from out} 900 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 800 0 0 {name=MPk1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 830 2 0 {name=l127 lab=kb}
+C {devices/lab_pin.sym} 1240 800 0 0 {name=l128 lab=yb}
+C {devices/lab_pin.sym} 1280 770 2 0 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 1280 800 2 0 {name=l130 lab=vdd}
+T {W=0.42/0.84: comparator clock, apart from out} 1320 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 800 0 0 {name=MNk2 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 770 2 0 {name=l131 lab=ck}
+C {devices/lab_pin.sym} 1660 800 0 0 {name=l132 lab=kb}
+C {devices/lab_pin.sym} 1700 830 2 0 {name=l133 lab=vss}
+C {devices/lab_pin.sym} 1700 800 2 0 {name=l134 lab=vss}
+T {W=1/2: two comparators' tails and resets} 1740 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=MPk2 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 830 2 0 {name=l135 lab=ck}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=l136 lab=kb}
+C {devices/lab_pin.sym} 2120 770 2 0 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} 2120 800 2 0 {name=l138 lab=vdd}
+T {W=1/2: two comparators' tails and resets} 2160 740 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2520 800 0 0 {name=CW_ck m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2520 770 0 0 {name=l139 lab=ck}
+C {devices/lab_pin.sym} 2520 830 0 0 {name=l140 lab=vss}
+T {5 fF: 15 um, 2 tails and 8 reset gates' share} 2580 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2940 800 0 0 {name=RB1 W=0.35 L=97 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 2940 770 0 0 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 2940 830 0 0 {name=l142 lab=vb}
+C {devices/lab_pin.sym} 2920 800 0 0 {name=l143 lab=vss}
+T {90 kOhm (0.35 x 97 um): vb = 0.55 vdd, 9 uA} 3000 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RB2 W=0.35 L=118 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l144 lab=vb}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=l145 lab=vss}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l146 lab=vss}
+T {110 kOhm (0.35 x 118 um)} 60 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1000 0 0 {name=CB W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l147 lab=vb}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l148 lab=vss}
+T {200 fF MIM: holds vb against the four RC legs} 480 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1000 0 0 {name=CIi W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 970 0 0 {name=l149 lab=ip}
+C {devices/lab_pin.sym} 840 1030 0 0 {name=l150 lab=cii}
+T {40 fF MIM: AC coupling, the only load on the divider output (with the node's 5 fF in series)} 900 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RIi W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1260 970 0 0 {name=l151 lab=cii}
+C {devices/lab_pin.sym} 1260 1030 0 0 {name=l152 lab=vb}
+C {devices/lab_pin.sym} 1240 1000 0 0 {name=l153 lab=vss}
+T {200 kOhm: 8 ns with 40 fF, corner 20 MHz, 3.6 deg at 320 MHz} 1320 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1000 0 0 {name=RRi W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1680 970 0 0 {name=l154 lab=vb}
+C {devices/lab_pin.sym} 1680 1030 0 0 {name=l155 lab=cri}
+C {devices/lab_pin.sym} 1660 1000 0 0 {name=l156 lab=vss}
+T {200 kOhm: the mean side sees the same RC} 1740 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1000 0 0 {name=CRi W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 970 0 0 {name=l157 lab=cri}
+C {devices/lab_pin.sym} 2100 1030 0 0 {name=l158 lab=vss}
+T {40 fF MIM: equal kickback on both inputs} 2160 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 1000 0 0 {name=MCit L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 970 2 0 {name=l159 lab=tli}
+C {devices/lab_pin.sym} 2500 1000 0 0 {name=l160 lab=ck}
+C {devices/lab_pin.sym} 2540 1030 2 0 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 2540 1000 2 0 {name=l162 lab=vss}
+T {W=1: clocked tail} 2580 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 1000 0 0 {name=MCi1 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2960 970 2 0 {name=l163 lab=dai}
+C {devices/lab_pin.sym} 2920 1000 0 0 {name=l164 lab=cii}
+C {devices/lab_pin.sym} 2960 1030 2 0 {name=l165 lab=tli}
+C {devices/lab_pin.sym} 2960 1000 2 0 {name=l166 lab=vss}
+T {W=2 L=0.3: input pair, sigma(offset) near 5 mV, 15 % of the least amplitude} 3000 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MCi2 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 2 0 {name=l167 lab=dbi}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l168 lab=cri}
+C {devices/lab_pin.sym} 20 1230 2 0 {name=l169 lab=tli}
+C {devices/lab_pin.sym} 20 1200 2 0 {name=l170 lab=vss}
+T {W=2 L=0.3: input pair} 60 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1200 0 0 {name=MCi3 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1170 2 0 {name=l171 lab=xai}
+C {devices/lab_pin.sym} 400 1200 0 0 {name=l172 lab=xbi}
+C {devices/lab_pin.sym} 440 1230 2 0 {name=l173 lab=dai}
+C {devices/lab_pin.sym} 440 1200 2 0 {name=l174 lab=vss}
+T {W=1: latch NMOS} 480 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1200 0 0 {name=MCi4 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1170 2 0 {name=l175 lab=xbi}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l176 lab=xai}
+C {devices/lab_pin.sym} 860 1230 2 0 {name=l177 lab=dbi}
+C {devices/lab_pin.sym} 860 1200 2 0 {name=l178 lab=vss}
+T {W=1: latch NMOS} 900 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=MCi5 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1230 2 0 {name=l179 lab=xai}
+C {devices/lab_pin.sym} 1240 1200 0 0 {name=l180 lab=xbi}
+C {devices/lab_pin.sym} 1280 1170 2 0 {name=l181 lab=vdd}
+C {devices/lab_pin.sym} 1280 1200 2 0 {name=l182 lab=vdd}
+T {W=1: latch PMOS} 1320 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1200 0 0 {name=MCi6 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1230 2 0 {name=l183 lab=xbi}
+C {devices/lab_pin.sym} 1660 1200 0 0 {name=l184 lab=xai}
+C {devices/lab_pin.sym} 1700 1170 2 0 {name=l185 lab=vdd}
+C {devices/lab_pin.sym} 1700 1200 2 0 {name=l186 lab=vdd}
+T {W=1: latch PMOS} 1740 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MCir0 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1230 2 0 {name=l187 lab=xai}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l188 lab=ck}
+C {devices/lab_pin.sym} 2120 1170 2 0 {name=l189 lab=vdd}
+C {devices/lab_pin.sym} 2120 1200 2 0 {name=l190 lab=vdd}
+T {W=0.5: reset to vdd while ck is low} 2160 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 1200 0 0 {name=MCir1 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 1230 2 0 {name=l191 lab=xbi}
+C {devices/lab_pin.sym} 2500 1200 0 0 {name=l192 lab=ck}
+C {devices/lab_pin.sym} 2540 1170 2 0 {name=l193 lab=vdd}
+C {devices/lab_pin.sym} 2540 1200 2 0 {name=l194 lab=vdd}
+T {W=0.5: reset to vdd while ck is low} 2580 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 1200 0 0 {name=MCir2 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2960 1230 2 0 {name=l195 lab=dai}
+C {devices/lab_pin.sym} 2920 1200 0 0 {name=l196 lab=ck}
+C {devices/lab_pin.sym} 2960 1170 2 0 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 2960 1200 2 0 {name=l198 lab=vdd}
+T {W=0.5: reset to vdd while ck is low} 3000 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MCir3 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1430 2 0 {name=l199 lab=dbi}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l200 lab=ck}
+C {devices/lab_pin.sym} 20 1370 2 0 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 20 1400 2 0 {name=l202 lab=vdd}
+T {W=0.5: reset to vdd while ck is low} 60 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1400 0 0 {name=MNSRiaa L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1370 2 0 {name=l203 lab=qpi}
+C {devices/lab_pin.sym} 400 1400 0 0 {name=l204 lab=xai}
+C {devices/lab_pin.sym} 440 1430 2 0 {name=l205 lab=SRia_x}
+C {devices/lab_pin.sym} 440 1400 2 0 {name=l206 lab=vss}
+T {W=0.42: two in series, twice the inverter NMOS (NAND latch, set by xa)} 480 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1400 0 0 {name=MNSRiab L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1370 2 0 {name=l207 lab=SRia_x}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l208 lab=qmi}
+C {devices/lab_pin.sym} 860 1430 2 0 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 860 1400 2 0 {name=l210 lab=vss}
+T {W=0.42: series pull-down (NAND latch, set by xa)} 900 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1400 0 0 {name=MPSRiaa L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1430 2 0 {name=l211 lab=qpi}
+C {devices/lab_pin.sym} 1240 1400 0 0 {name=l212 lab=xai}
+C {devices/lab_pin.sym} 1280 1370 2 0 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 1280 1400 2 0 {name=l214 lab=vdd}
+T {W=0.42: parallel pull-up, one PMOS alone matches the NMOS stack} 1320 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1400 0 0 {name=MPSRiab L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1430 2 0 {name=l215 lab=qpi}
+C {devices/lab_pin.sym} 1660 1400 0 0 {name=l216 lab=qmi}
+C {devices/lab_pin.sym} 1700 1370 2 0 {name=l217 lab=vdd}
+C {devices/lab_pin.sym} 1700 1400 2 0 {name=l218 lab=vdd}
+T {W=0.42: parallel pull-up (NAND latch, set by xa)} 1740 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1400 0 0 {name=MNSRiba L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1370 2 0 {name=l219 lab=qmi}
+C {devices/lab_pin.sym} 2080 1400 0 0 {name=l220 lab=xbi}
+C {devices/lab_pin.sym} 2120 1430 2 0 {name=l221 lab=SRib_x}
+C {devices/lab_pin.sym} 2120 1400 2 0 {name=l222 lab=vss}
+T {W=0.42: two in series, twice the inverter NMOS (NAND latch, set by xb)} 2160 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 1400 0 0 {name=MNSRibb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 1370 2 0 {name=l223 lab=SRib_x}
+C {devices/lab_pin.sym} 2500 1400 0 0 {name=l224 lab=qpi}
+C {devices/lab_pin.sym} 2540 1430 2 0 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 2540 1400 2 0 {name=l226 lab=vss}
+T {W=0.42: series pull-down (NAND latch, set by xb)} 2580 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 1400 0 0 {name=MPSRiba L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2960 1430 2 0 {name=l227 lab=qmi}
+C {devices/lab_pin.sym} 2920 1400 0 0 {name=l228 lab=xbi}
+C {devices/lab_pin.sym} 2960 1370 2 0 {name=l229 lab=vdd}
+C {devices/lab_pin.sym} 2960 1400 2 0 {name=l230 lab=vdd}
+T {W=0.42: parallel pull-up, one PMOS alone matches the NMOS stack} 3000 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPSRibb L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1630 2 0 {name=l231 lab=qmi}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l232 lab=qpi}
+C {devices/lab_pin.sym} 20 1570 2 0 {name=l233 lab=vdd}
+C {devices/lab_pin.sym} 20 1600 2 0 {name=l234 lab=vdd}
+T {W=0.42: parallel pull-up (NAND latch, set by xb)} 60 1540 0 0 0.15 0.15 {}
+C {devices/capa.sym} 420 1600 0 0 {name=CW_cii m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l235 lab=cii}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l236 lab=vss}
+T {2 fF: 5 um and one gate} 480 1540 0 0 0.15 0.15 {}
+C {devices/capa.sym} 840 1600 0 0 {name=CW_cri m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 840 1570 0 0 {name=l237 lab=cri}
+C {devices/lab_pin.sym} 840 1630 0 0 {name=l238 lab=vss}
+T {2 fF: 5 um and one gate} 900 1540 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1260 1600 0 0 {name=CW_xai m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1260 1570 0 0 {name=l239 lab=xai}
+C {devices/lab_pin.sym} 1260 1630 0 0 {name=l240 lab=vss}
+T {2 fF} 1320 1540 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1680 1600 0 0 {name=CW_xbi m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1680 1570 0 0 {name=l241 lab=xbi}
+C {devices/lab_pin.sym} 1680 1630 0 0 {name=l242 lab=vss}
+T {2 fF} 1740 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1600 0 0 {name=CIq W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1570 0 0 {name=l243 lab=qp}
+C {devices/lab_pin.sym} 2100 1630 0 0 {name=l244 lab=ciq}
+T {40 fF MIM: AC coupling, the only load on the divider output (with the node's 5 fF in series)} 2160 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 1600 0 0 {name=RIq W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1570 0 0 {name=l245 lab=ciq}
+C {devices/lab_pin.sym} 2520 1630 0 0 {name=l246 lab=vb}
+C {devices/lab_pin.sym} 2500 1600 0 0 {name=l247 lab=vss}
+T {200 kOhm: 8 ns with 40 fF, corner 20 MHz, 3.6 deg at 320 MHz} 2580 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2940 1600 0 0 {name=RRq W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 2940 1570 0 0 {name=l248 lab=vb}
+C {devices/lab_pin.sym} 2940 1630 0 0 {name=l249 lab=crq}
+C {devices/lab_pin.sym} 2920 1600 0 0 {name=l250 lab=vss}
+T {200 kOhm: the mean side sees the same RC} 3000 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CRq W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l251 lab=crq}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l252 lab=vss}
+T {40 fF MIM: equal kickback on both inputs} 60 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=MCqt L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1770 2 0 {name=l253 lab=tlq}
+C {devices/lab_pin.sym} 400 1800 0 0 {name=l254 lab=ck}
+C {devices/lab_pin.sym} 440 1830 2 0 {name=l255 lab=vss}
+C {devices/lab_pin.sym} 440 1800 2 0 {name=l256 lab=vss}
+T {W=1: clocked tail} 480 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1800 0 0 {name=MCq1 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1770 2 0 {name=l257 lab=daq}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l258 lab=ciq}
+C {devices/lab_pin.sym} 860 1830 2 0 {name=l259 lab=tlq}
+C {devices/lab_pin.sym} 860 1800 2 0 {name=l260 lab=vss}
+T {W=2 L=0.3: input pair, sigma(offset) near 5 mV, 15 % of the least amplitude} 900 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1800 0 0 {name=MCq2 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1770 2 0 {name=l261 lab=dbq}
+C {devices/lab_pin.sym} 1240 1800 0 0 {name=l262 lab=crq}
+C {devices/lab_pin.sym} 1280 1830 2 0 {name=l263 lab=tlq}
+C {devices/lab_pin.sym} 1280 1800 2 0 {name=l264 lab=vss}
+T {W=2 L=0.3: input pair} 1320 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1800 0 0 {name=MCq3 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1770 2 0 {name=l265 lab=xaq}
+C {devices/lab_pin.sym} 1660 1800 0 0 {name=l266 lab=xbq}
+C {devices/lab_pin.sym} 1700 1830 2 0 {name=l267 lab=daq}
+C {devices/lab_pin.sym} 1700 1800 2 0 {name=l268 lab=vss}
+T {W=1: latch NMOS} 1740 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1800 0 0 {name=MCq4 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1770 2 0 {name=l269 lab=xbq}
+C {devices/lab_pin.sym} 2080 1800 0 0 {name=l270 lab=xaq}
+C {devices/lab_pin.sym} 2120 1830 2 0 {name=l271 lab=dbq}
+C {devices/lab_pin.sym} 2120 1800 2 0 {name=l272 lab=vss}
+T {W=1: latch NMOS} 2160 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 1800 0 0 {name=MCq5 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 1830 2 0 {name=l273 lab=xaq}
+C {devices/lab_pin.sym} 2500 1800 0 0 {name=l274 lab=xbq}
+C {devices/lab_pin.sym} 2540 1770 2 0 {name=l275 lab=vdd}
+C {devices/lab_pin.sym} 2540 1800 2 0 {name=l276 lab=vdd}
+T {W=1: latch PMOS} 2580 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 1800 0 0 {name=MCq6 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2960 1830 2 0 {name=l277 lab=xbq}
+C {devices/lab_pin.sym} 2920 1800 0 0 {name=l278 lab=xaq}
+C {devices/lab_pin.sym} 2960 1770 2 0 {name=l279 lab=vdd}
+C {devices/lab_pin.sym} 2960 1800 2 0 {name=l280 lab=vdd}
+T {W=1: latch PMOS} 3000 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MCqr0 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2030 2 0 {name=l281 lab=xaq}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l282 lab=ck}
+C {devices/lab_pin.sym} 20 1970 2 0 {name=l283 lab=vdd}
+C {devices/lab_pin.sym} 20 2000 2 0 {name=l284 lab=vdd}
+T {W=0.5: reset to vdd while ck is low} 60 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2000 0 0 {name=MCqr1 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2030 2 0 {name=l285 lab=xbq}
+C {devices/lab_pin.sym} 400 2000 0 0 {name=l286 lab=ck}
+C {devices/lab_pin.sym} 440 1970 2 0 {name=l287 lab=vdd}
+C {devices/lab_pin.sym} 440 2000 2 0 {name=l288 lab=vdd}
+T {W=0.5: reset to vdd while ck is low} 480 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2000 0 0 {name=MCqr2 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 2030 2 0 {name=l289 lab=daq}
+C {devices/lab_pin.sym} 820 2000 0 0 {name=l290 lab=ck}
+C {devices/lab_pin.sym} 860 1970 2 0 {name=l291 lab=vdd}
+C {devices/lab_pin.sym} 860 2000 2 0 {name=l292 lab=vdd}
+T {W=0.5: reset to vdd while ck is low} 900 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2000 0 0 {name=MCqr3 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2030 2 0 {name=l293 lab=dbq}
+C {devices/lab_pin.sym} 1240 2000 0 0 {name=l294 lab=ck}
+C {devices/lab_pin.sym} 1280 1970 2 0 {name=l295 lab=vdd}
+C {devices/lab_pin.sym} 1280 2000 2 0 {name=l296 lab=vdd}
+T {W=0.5: reset to vdd while ck is low} 1320 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2000 0 0 {name=MNSRqaa L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1970 2 0 {name=l297 lab=qpq}
+C {devices/lab_pin.sym} 1660 2000 0 0 {name=l298 lab=xaq}
+C {devices/lab_pin.sym} 1700 2030 2 0 {name=l299 lab=SRqa_x}
+C {devices/lab_pin.sym} 1700 2000 2 0 {name=l300 lab=vss}
+T {W=0.42: two in series, twice the inverter NMOS (NAND latch, set by xa)} 1740 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2000 0 0 {name=MNSRqab L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1970 2 0 {name=l301 lab=SRqa_x}
+C {devices/lab_pin.sym} 2080 2000 0 0 {name=l302 lab=qmq}
+C {devices/lab_pin.sym} 2120 2030 2 0 {name=l303 lab=vss}
+C {devices/lab_pin.sym} 2120 2000 2 0 {name=l304 lab=vss}
+T {W=0.42: series pull-down (NAND latch, set by xa)} 2160 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 2000 0 0 {name=MPSRqaa L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 2030 2 0 {name=l305 lab=qpq}
+C {devices/lab_pin.sym} 2500 2000 0 0 {name=l306 lab=xaq}
+C {devices/lab_pin.sym} 2540 1970 2 0 {name=l307 lab=vdd}
+C {devices/lab_pin.sym} 2540 2000 2 0 {name=l308 lab=vdd}
+T {W=0.42: parallel pull-up, one PMOS alone matches the NMOS stack} 2580 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 2000 0 0 {name=MPSRqab L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2960 2030 2 0 {name=l309 lab=qpq}
+C {devices/lab_pin.sym} 2920 2000 0 0 {name=l310 lab=qmq}
+C {devices/lab_pin.sym} 2960 1970 2 0 {name=l311 lab=vdd}
+C {devices/lab_pin.sym} 2960 2000 2 0 {name=l312 lab=vdd}
+T {W=0.42: parallel pull-up (NAND latch, set by xa)} 3000 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MNSRqba L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 2 0 {name=l313 lab=qmq}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l314 lab=xbq}
+C {devices/lab_pin.sym} 20 2230 2 0 {name=l315 lab=SRqb_x}
+C {devices/lab_pin.sym} 20 2200 2 0 {name=l316 lab=vss}
+T {W=0.42: two in series, twice the inverter NMOS (NAND latch, set by xb)} 60 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2200 0 0 {name=MNSRqbb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2170 2 0 {name=l317 lab=SRqb_x}
+C {devices/lab_pin.sym} 400 2200 0 0 {name=l318 lab=qpq}
+C {devices/lab_pin.sym} 440 2230 2 0 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 440 2200 2 0 {name=l320 lab=vss}
+T {W=0.42: series pull-down (NAND latch, set by xb)} 480 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2200 0 0 {name=MPSRqba L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 2230 2 0 {name=l321 lab=qmq}
+C {devices/lab_pin.sym} 820 2200 0 0 {name=l322 lab=xbq}
+C {devices/lab_pin.sym} 860 2170 2 0 {name=l323 lab=vdd}
+C {devices/lab_pin.sym} 860 2200 2 0 {name=l324 lab=vdd}
+T {W=0.42: parallel pull-up, one PMOS alone matches the NMOS stack} 900 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2200 0 0 {name=MPSRqbb L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2230 2 0 {name=l325 lab=qmq}
+C {devices/lab_pin.sym} 1240 2200 0 0 {name=l326 lab=qpq}
+C {devices/lab_pin.sym} 1280 2170 2 0 {name=l327 lab=vdd}
+C {devices/lab_pin.sym} 1280 2200 2 0 {name=l328 lab=vdd}
+T {W=0.42: parallel pull-up (NAND latch, set by xb)} 1320 2140 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1680 2200 0 0 {name=CW_ciq m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1680 2170 0 0 {name=l329 lab=ciq}
+C {devices/lab_pin.sym} 1680 2230 0 0 {name=l330 lab=vss}
+T {2 fF: 5 um and one gate} 1740 2140 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2100 2200 0 0 {name=CW_crq m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2100 2170 0 0 {name=l331 lab=crq}
+C {devices/lab_pin.sym} 2100 2230 0 0 {name=l332 lab=vss}
+T {2 fF: 5 um and one gate} 2160 2140 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2520 2200 0 0 {name=CW_xaq m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2520 2170 0 0 {name=l333 lab=xaq}
+C {devices/lab_pin.sym} 2520 2230 0 0 {name=l334 lab=vss}
+T {2 fF} 2580 2140 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2940 2200 0 0 {name=CW_xbq m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2940 2170 0 0 {name=l335 lab=xbq}
+C {devices/lab_pin.sym} 2940 2230 0 0 {name=l336 lab=vss}
+T {2 fF} 3000 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MNq0o L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 2 0 {name=l337 lab=q0}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l338 lab=qpi}
+C {devices/lab_pin.sym} 20 2430 2 0 {name=l339 lab=vss}
+C {devices/lab_pin.sym} 20 2400 2 0 {name=l340 lab=vss}
+T {W=0.42/0.84: q0 = not I, to the logic} 60 2340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2400 0 0 {name=MPq0o L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2430 2 0 {name=l341 lab=q0}
+C {devices/lab_pin.sym} 400 2400 0 0 {name=l342 lab=qpi}
+C {devices/lab_pin.sym} 440 2370 2 0 {name=l343 lab=vdd}
+C {devices/lab_pin.sym} 440 2400 2 0 {name=l344 lab=vdd}
+T {W=0.42/0.84: q0 = not I, to the logic} 480 2340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2400 0 0 {name=MNq1o L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 2370 2 0 {name=l345 lab=q1}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l346 lab=qpq}
+C {devices/lab_pin.sym} 860 2430 2 0 {name=l347 lab=vss}
+C {devices/lab_pin.sym} 860 2400 2 0 {name=l348 lab=vss}
+T {W=0.42/0.84: q1 = not Q, to the logic} 900 2340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2400 0 0 {name=MPq1o L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2430 2 0 {name=l349 lab=q1}
+C {devices/lab_pin.sym} 1240 2400 0 0 {name=l350 lab=qpq}
+C {devices/lab_pin.sym} 1280 2370 2 0 {name=l351 lab=vdd}
+C {devices/lab_pin.sym} 1280 2400 2 0 {name=l352 lab=vdd}
+T {W=0.42/0.84: q1 = not Q, to the logic} 1320 2340 0 0 0.15 0.15 {}
