@@ -1,16 +1,32 @@
 * Foyl tap bench: ring/2 at vdd, and the quadrant of the divider against the ring
-* The ring's op: 800 MHz (the top of the range), 0..vreg, 100 ps edges. The divider's ip, qp: sine waves,
-* common mode vreg - 0.3 V, 75 mV peak to peak (the least single-ended swing), Q 90 deg behind I.
-* Three vreg (0.8, 1.0, 1.2 V), each with a locked pair (400 MHz, 45 deg) and a slipping pair
-* (410 MHz: one full turn of phase in 100 ns, 40 tap cycles). Figures:
+* What drives the tap, and why:
+* - tap_ratio: the tap's `in` is driven by the transistor ring (cell ring, on an ideal vreg source, 12 fF of
+*   route on op and on, as netlist/foyl_analog.spice), its real op (0..vreg, near-sinusoidal, a little
+*   overshoot), because that is all the tap ever sees: at vreg = 0.8, 1.0 and 1.2 V (the control window's
+*   ends and vmid) in band 0 (slowest) and band 7 (fastest), six points, so band search and the window's
+*   ends are covered. The ring here carries no ilfd, so it runs a little faster than in the product
+*   (the harder case for the divider). Each point: op's rising edges counted between out's first and
+*   last rising edge after 20 ns, over out's periods there (exactly 2 for a true divide-by-two, whatever
+*   the ring's drift as it starts); a point with fewer than 4 op or 3 out edges scores 0. tap_ratio is the
+*   worst point (farthest from 2). The ring's own frequency is printed per point (tap_fin_mhz_<k>).
+* - quadrant cases: an ideal sine clock on `in` (0..vreg, the ring's shape), since a locked pair needs a
+*   clock at exactly twice the divider's frequency: 800 MHz at vreg = 1.0 and 1.2 V, and 400 MHz at
+*   0.8 V, where the ring cannot reach 800 MHz (band 7 makes about 410 MHz at ss, 530 at tt at 0.8 V).
+*   ip, qp: sine waves, common mode vreg - 0.3 V, 75 mV peak to peak (the least single-ended swing), Q 90 deg
+*   behind I; each vreg with a locked pair (fd = half the clock, I at 45 deg) and a slipping pair (fd + 10 MHz:
+*   one full turn of phase in 100 ns).
+* Figures:
 *   quadrant_steady = 1 when q1 q0 hold still from 60 to 260 ns in all three locked cases
 *   quadrant_turns  = 1 when, in all three slipping cases, the quadrant steps one bit at a time, always the same
 *                     way round, six steps or more after 40 ns (a Gray count going round, one and a half turns)
-*   tap_ratio: out's period over in's (2 expected, vreg = 0.8 V, the slowest); tap_duty_pct_v08, tap_duty_pct
-*   (1.0 V), tap_duty_pct_v12: out's high share of 60..260 ns; slip_turn_ns: one turn at 0.8 V; tap_power_mw: vreg = 1.0 V,
-*   locked, (I(vdd) + I(vreg)) * vdd, the vreg current being drawn from vdd through the regulator's pass device
+*   tap_ratio: the worst of the six ring-driven points (2 expected); tap_ratio_<k> and tap_fin_mhz_<k> per point
+*   (k = 0..5: 0.8 V b0, 0.8 V b7, 1.0 V b0, 1.0 V b7, 1.2 V b0, 1.2 V b7)
+*   tap_duty_pct_v08, tap_duty_pct (1.0 V), tap_duty_pct_v12: out's high share of 60..260 ns, locked cases
+*   slip_turn_ns: one turn at 0.8 V; tap_power_mw: vreg = 1.0 V, locked, 800 MHz (the lock point),
+*   (I(vdd) + I(vreg)) * vdd, the vreg current being drawn from vdd through the regulator's pass device
 
 .param fr=800e6 fd=400e6 fs=410e6 a=0.0375
+.param fr1=400e6 fd1=200e6 fs1=210e6
 .param v1=0.8 v2=1.0 v3=1.2
 Vd1 vd1 0 {vdd}
 Vd2 vd2 0 {vdd}
@@ -19,19 +35,19 @@ Vr1 vr1 0 {v1}
 Vr2 vr2 0 {v2}
 Vr3 vr3 0 {v3}
 Vx vdx 0 {vdd}
-Vin1 in1 0 pulse(0 {v1} 0.2n 100p 100p {0.5/fr-100p} {1/fr})
-Vin2 in2 0 pulse(0 {v2} 0.2n 100p 100p {0.5/fr-100p} {1/fr})
-Vin3 in3 0 pulse(0 {v3} 0.2n 100p 100p {0.5/fr-100p} {1/fr})
+Vin1 in1 0 sin({v1/2} {v1/2} {fr1})
+Vin2 in2 0 sin({v2/2} {v2/2} {fr})
+Vin3 in3 0 sin({v3/2} {v3/2} {fr})
 * locked pairs
-Vil1 il1 0 sin({v1-0.3} {a} {fd} 0 0 45)
-Vql1 ql1 0 sin({v1-0.3} {a} {fd} 0 0 -45)
+Vil1 il1 0 sin({v1-0.3} {a} {fd1} 0 0 45)
+Vql1 ql1 0 sin({v1-0.3} {a} {fd1} 0 0 -45)
 Vil2 il2 0 sin({v2-0.3} {a} {fd} 0 0 45)
 Vql2 ql2 0 sin({v2-0.3} {a} {fd} 0 0 -45)
 Vil3 il3 0 sin({v3-0.3} {a} {fd} 0 0 45)
 Vql3 ql3 0 sin({v3-0.3} {a} {fd} 0 0 -45)
 * slipping pairs
-Vis1 is1 0 sin({v1-0.3} {a} {fs} 0 0 45)
-Vqs1 qs1 0 sin({v1-0.3} {a} {fs} 0 0 -45)
+Vis1 is1 0 sin({v1-0.3} {a} {fs1} 0 0 45)
+Vqs1 qs1 0 sin({v1-0.3} {a} {fs1} 0 0 -45)
 Vis2 is2 0 sin({v2-0.3} {a} {fs} 0 0 45)
 Vqs2 qs2 0 sin({v2-0.3} {a} {fs} 0 0 -45)
 Vis3 is3 0 sin({v3-0.3} {a} {fs} 0 0 45)
@@ -50,6 +66,56 @@ C3 out3 0 21f
 C4 os1 0 21f
 C5 os2 0 21f
 C6 os3 0 21f
+
+* the ring-driven points: ring on an ideal vreg, band 0 (b2 b1 b0 = 000) or band 7 (111), its op into a tap
+Vrr0 vrr0 0 0.8
+XR0 vrr0 0 0 0 rop0 ron0 0 ring
+Cop0 rop0 0 12f
+Con0 ron0 0 12f
+Vrp0 rip0 0 0.5
+XT0 rop0 rip0 rip0 vrr0 vdx 0 rout0 r00 r10 tap
+Cro0 rout0 0 21f
+.ic v(rop0)=0 v(ron0)=0.8
+Vrr1 vrr1 0 0.8
+XR1 vrr1 vdx vdx vdx rop1 ron1 0 ring
+Cop1 rop1 0 12f
+Con1 ron1 0 12f
+Vrp1 rip1 0 0.5
+XT1 rop1 rip1 rip1 vrr1 vdx 0 rout1 r01 r11 tap
+Cro1 rout1 0 21f
+.ic v(rop1)=0 v(ron1)=0.8
+Vrr2 vrr2 0 1.0
+XR2 vrr2 0 0 0 rop2 ron2 0 ring
+Cop2 rop2 0 12f
+Con2 ron2 0 12f
+Vrp2 rip2 0 0.7
+XT2 rop2 rip2 rip2 vrr2 vdx 0 rout2 r02 r12 tap
+Cro2 rout2 0 21f
+.ic v(rop2)=0 v(ron2)=1.0
+Vrr3 vrr3 0 1.0
+XR3 vrr3 vdx vdx vdx rop3 ron3 0 ring
+Cop3 rop3 0 12f
+Con3 ron3 0 12f
+Vrp3 rip3 0 0.7
+XT3 rop3 rip3 rip3 vrr3 vdx 0 rout3 r03 r13 tap
+Cro3 rout3 0 21f
+.ic v(rop3)=0 v(ron3)=1.0
+Vrr4 vrr4 0 1.2
+XR4 vrr4 0 0 0 rop4 ron4 0 ring
+Cop4 rop4 0 12f
+Con4 ron4 0 12f
+Vrp4 rip4 0 0.9
+XT4 rop4 rip4 rip4 vrr4 vdx 0 rout4 r04 r14 tap
+Cro4 rout4 0 21f
+.ic v(rop4)=0 v(ron4)=1.2
+Vrr5 vrr5 0 1.2
+XR5 vrr5 vdx vdx vdx rop5 ron5 0 ring
+Cop5 rop5 0 12f
+Con5 ron5 0 12f
+Vrp5 rip5 0 0.9
+XT5 rop5 rip5 rip5 vrr5 vdx 0 rout5 r05 r15 tap
+Cro5 rout5 0 21f
+.ic v(rop5)=0 v(ron5)=1.2
 
 .tran 10p 260n
 .options method=trap
@@ -122,16 +188,174 @@ end
 * duty of out at each vreg as its high share of 60..260 ns. Vector counts again: no meas to fail.
 let tq = time[1,n-1] gt 60n
 let dt = (time[1,n-1] - time[0,n-2]) * tq
-let y = v(out1) gt th
-let fr1 = (y[1,n-1] - y[0,n-2] gt 0) * tq
-let nr = mean(fr1)*length(fr1)
-let tr = time[1,n-1] * fr1
-let tra = vecmax(tr)
-let trb = vecmin(tr + 1*(tr eq 0))
-let ratio = 0
-if nr gt 1
-  let ratio = (tra - trb)/(nr - 1)*800e6
+* ring-driven points: mean period of out over that of op, rising edges after 20 ns, counted on the vectors
+let tz = time[1,n-1] gt 20n
+let rw = 2
+let ew = -1
+let y = v(rout0) gt th
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let no = mean(e)*length(e)
+let te = time[1,n-1] * e
+let tao = vecmax(te)
+let tbo = vecmin(te + 1*(te eq 0))
+let y = v(rop0) gt 0.4
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let ni = mean(e)*length(e)
+let te = time[1,n-1] * e
+let pin = (vecmax(te) - vecmin(te + 1*(te eq 0)))/(ni - 1 + 1e-12)
+let e = e * (time[1,n-1] ge tbo) * (time[1,n-1] lt tao)
+let nw = mean(e)*length(e)
+let r = 0
+let fin = 0
+if ni gt 3.5
+  let fin = 1e-6/pin
+  if no gt 2.5
+    let r = nw/(no - 1)
+  end
 end
+echo "tap_ratio_0 = $&r"
+echo "tap_fin_mhz_0 = $&fin"
+if abs(r - 2) gt ew
+  let ew = abs(r - 2)
+  let rw = r
+end
+let y = v(rout1) gt th
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let no = mean(e)*length(e)
+let te = time[1,n-1] * e
+let tao = vecmax(te)
+let tbo = vecmin(te + 1*(te eq 0))
+let y = v(rop1) gt 0.4
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let ni = mean(e)*length(e)
+let te = time[1,n-1] * e
+let pin = (vecmax(te) - vecmin(te + 1*(te eq 0)))/(ni - 1 + 1e-12)
+let e = e * (time[1,n-1] ge tbo) * (time[1,n-1] lt tao)
+let nw = mean(e)*length(e)
+let r = 0
+let fin = 0
+if ni gt 3.5
+  let fin = 1e-6/pin
+  if no gt 2.5
+    let r = nw/(no - 1)
+  end
+end
+echo "tap_ratio_1 = $&r"
+echo "tap_fin_mhz_1 = $&fin"
+if abs(r - 2) gt ew
+  let ew = abs(r - 2)
+  let rw = r
+end
+let y = v(rout2) gt th
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let no = mean(e)*length(e)
+let te = time[1,n-1] * e
+let tao = vecmax(te)
+let tbo = vecmin(te + 1*(te eq 0))
+let y = v(rop2) gt 0.5
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let ni = mean(e)*length(e)
+let te = time[1,n-1] * e
+let pin = (vecmax(te) - vecmin(te + 1*(te eq 0)))/(ni - 1 + 1e-12)
+let e = e * (time[1,n-1] ge tbo) * (time[1,n-1] lt tao)
+let nw = mean(e)*length(e)
+let r = 0
+let fin = 0
+if ni gt 3.5
+  let fin = 1e-6/pin
+  if no gt 2.5
+    let r = nw/(no - 1)
+  end
+end
+echo "tap_ratio_2 = $&r"
+echo "tap_fin_mhz_2 = $&fin"
+if abs(r - 2) gt ew
+  let ew = abs(r - 2)
+  let rw = r
+end
+let y = v(rout3) gt th
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let no = mean(e)*length(e)
+let te = time[1,n-1] * e
+let tao = vecmax(te)
+let tbo = vecmin(te + 1*(te eq 0))
+let y = v(rop3) gt 0.5
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let ni = mean(e)*length(e)
+let te = time[1,n-1] * e
+let pin = (vecmax(te) - vecmin(te + 1*(te eq 0)))/(ni - 1 + 1e-12)
+let e = e * (time[1,n-1] ge tbo) * (time[1,n-1] lt tao)
+let nw = mean(e)*length(e)
+let r = 0
+let fin = 0
+if ni gt 3.5
+  let fin = 1e-6/pin
+  if no gt 2.5
+    let r = nw/(no - 1)
+  end
+end
+echo "tap_ratio_3 = $&r"
+echo "tap_fin_mhz_3 = $&fin"
+if abs(r - 2) gt ew
+  let ew = abs(r - 2)
+  let rw = r
+end
+let y = v(rout4) gt th
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let no = mean(e)*length(e)
+let te = time[1,n-1] * e
+let tao = vecmax(te)
+let tbo = vecmin(te + 1*(te eq 0))
+let y = v(rop4) gt 0.6
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let ni = mean(e)*length(e)
+let te = time[1,n-1] * e
+let pin = (vecmax(te) - vecmin(te + 1*(te eq 0)))/(ni - 1 + 1e-12)
+let e = e * (time[1,n-1] ge tbo) * (time[1,n-1] lt tao)
+let nw = mean(e)*length(e)
+let r = 0
+let fin = 0
+if ni gt 3.5
+  let fin = 1e-6/pin
+  if no gt 2.5
+    let r = nw/(no - 1)
+  end
+end
+echo "tap_ratio_4 = $&r"
+echo "tap_fin_mhz_4 = $&fin"
+if abs(r - 2) gt ew
+  let ew = abs(r - 2)
+  let rw = r
+end
+let y = v(rout5) gt th
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let no = mean(e)*length(e)
+let te = time[1,n-1] * e
+let tao = vecmax(te)
+let tbo = vecmin(te + 1*(te eq 0))
+let y = v(rop5) gt 0.6
+let e = (y[1,n-1] - y[0,n-2] gt 0) * tz
+let ni = mean(e)*length(e)
+let te = time[1,n-1] * e
+let pin = (vecmax(te) - vecmin(te + 1*(te eq 0)))/(ni - 1 + 1e-12)
+let e = e * (time[1,n-1] ge tbo) * (time[1,n-1] lt tao)
+let nw = mean(e)*length(e)
+let r = 0
+let fin = 0
+if ni gt 3.5
+  let fin = 1e-6/pin
+  if no gt 2.5
+    let r = nw/(no - 1)
+  end
+end
+echo "tap_ratio_5 = $&r"
+echo "tap_fin_mhz_5 = $&fin"
+if abs(r - 2) gt ew
+  let ew = abs(r - 2)
+  let rw = r
+end
+let ratio = rw
+let y = v(out1) gt th
 let duty08 = mean(y[0,n-2]*dt)/mean(dt)*100
 let y = v(out2) gt th
 let duty = mean(y[0,n-2]*dt)/mean(dt)*100

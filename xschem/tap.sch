@@ -13,190 +13,148 @@ C {devices/iopin.sym} -80 -250 0 0 {name=p6 lab=vss}
 C {devices/opin.sym} -80 -220 0 0 {name=p7 lab=out}
 C {devices/opin.sym} -80 -190 0 0 {name=p8 lab=q0}
 C {devices/opin.sym} -80 -160 0 0 {name=p9 lab=q1}
-T {tap: the ring's op divided by two in a 9-transistor TSPC toggle on vreg (lvt devices, as the ring, so it keeps up at vreg = 0.8 V),} 200 -560 0 0 0.3 0.3 {}
-T {then a cross-coupled level shifter to vdd: out = ring/2, CMOS at vdd, the logic's clock for the slip detector (issue 4, case 3).} 200 -535 0 0 0.3 0.3 {}
-T {On each rising edge of the shifted clock two StrongARM comparators sample ip and qp, each AC-coupled (40 fF MIM, 200 kOhm to vb)} 200 -510 0 0 0.3 0.3 {}
+T {tap: the ring's op AC-coupled (100 fF MIM) into a self-biased inverter on vdd: the level shift is the coupling, whatever vreg (0.8..1.2 V).} 200 -585 0 0 0.3 0.3 {}
+T {A second inverter squares the clock cl; a 9-transistor TSPC toggle on vdd divides it by two (at vdd the TSPC has no falling-edge race),} 200 -560 0 0 0.3 0.3 {}
+T {and t, buffered to yb, gives out = ring/2 (CMOS at vdd, the logic's clock) and the comparators' clock ck. The vreg pin is kept for the port list and carries nothing.} 200 -535 0 0 0.3 0.3 {}
+T {On each rising edge of ck two StrongARM comparators sample ip and qp, each AC-coupled (40 fF MIM, 200 kOhm to vb)} 200 -510 0 0 0.3 0.3 {}
 T {and compared with vb through an equal RC, i.e. each against its own mean, whatever the divider's common mode (vreg - 0.2..0.4 V).} 200 -485 0 0 0.3 0.3 {}
 T {NAND latches hold the decisions; q0 = not I, q1 = not Q: the signs of I and Q are a Gray code of the quadrant (one bit per boundary).} 200 -460 0 0 0.3 0.3 {}
 T {vb = 0.55 vdd from a res_high_po divider keeps the NMOS comparators in their fast range at every corner.} 200 -435 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MT1 L=0.35 W=2.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 2 0 {name=l1 lab=tx1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=t}
-C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 lab=vreg}
-C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=vreg}
-T {W=2 L=0.35 (lvt minimum): stage-1 PMOS pair in series, fills n1 within 600 ps at vreg = 0.8 V} 60 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MT2 L=0.35 W=2.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 30 2 0 {name=l5 lab=n1}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=in}
-C {devices/lab_pin.sym} 440 -30 2 0 {name=l7 lab=tx1}
-C {devices/lab_pin.sym} 440 0 2 0 {name=l8 lab=vreg}
-T {W=2: clocked PMOS of the p-latch} 480 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 0 0 0 {name=MT3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 -30 2 0 {name=l9 lab=n1}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=t}
-C {devices/lab_pin.sym} 860 30 2 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 860 0 2 0 {name=l12 lab=vss}
-T {W=0.5: stage-1 pull-down} 900 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=MT4 L=0.35 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1280 30 2 0 {name=l13 lab=n2}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=in}
-C {devices/lab_pin.sym} 1280 -30 2 0 {name=l15 lab=vreg}
-C {devices/lab_pin.sym} 1280 0 2 0 {name=l16 lab=vreg}
-T {W=0.7: moderate precharge, so n2 rises after MT8 is off on the falling clock (else t leaks away at vreg = 0.8 V)} 1320 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 0 0 0 {name=MT5 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -30 2 0 {name=l17 lab=n2}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=n1}
-C {devices/lab_pin.sym} 1700 30 2 0 {name=l19 lab=tx2}
-C {devices/lab_pin.sym} 1700 0 2 0 {name=l20 lab=vss}
-T {W=1: evaluate pair in series, twice the unit} 1740 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MT6 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -30 2 0 {name=l21 lab=tx2}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=in}
-C {devices/lab_pin.sym} 2120 30 2 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 2120 0 2 0 {name=l24 lab=vss}
-T {W=1: clocked foot} 2160 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 0 0 0 {name=MT7 L=0.35 W=2.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2540 30 2 0 {name=l25 lab=t}
-C {devices/lab_pin.sym} 2500 0 0 0 {name=l26 lab=n2}
-C {devices/lab_pin.sym} 2540 -30 2 0 {name=l27 lab=vreg}
-C {devices/lab_pin.sym} 2540 0 2 0 {name=l28 lab=vreg}
-T {W=2: output stage pull-up, lvt PMOS is slow at L=0.35} 2580 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 0 0 0 {name=MT8 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2960 -30 2 0 {name=l29 lab=t}
-C {devices/lab_pin.sym} 2920 0 0 0 {name=l30 lab=in}
-C {devices/lab_pin.sym} 2960 30 2 0 {name=l31 lab=tx3}
-C {devices/lab_pin.sym} 2960 0 2 0 {name=l32 lab=vss}
-T {W=1: clocked n-latch, in series} 3000 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MT9 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 2 0 {name=l33 lab=tx3}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l34 lab=n2}
-C {devices/lab_pin.sym} 20 230 2 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 20 200 2 0 {name=l36 lab=vss}
-T {W=1: n-latch pull-down} 60 140 0 0 0.15 0.15 {}
-C {devices/capa.sym} 420 200 0 0 {name=CW_n1 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l37 lab=n1}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l38 lab=vss}
-T {3 fF: 5 um and two gates} 480 140 0 0 0.15 0.15 {}
-C {devices/capa.sym} 840 200 0 0 {name=CW_n2 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 840 170 0 0 {name=l39 lab=n2}
-C {devices/lab_pin.sym} 840 230 0 0 {name=l40 lab=vss}
-T {3 fF: 5 um and two gates} 900 140 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1260 200 0 0 {name=CW_t m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1260 170 0 0 {name=l41 lab=t}
-C {devices/lab_pin.sym} 1260 230 0 0 {name=l42 lab=vss}
-T {3 fF: 5 um and two gates} 1320 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 200 0 0 {name=MNb1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1700 170 2 0 {name=l43 lab=tb}
-C {devices/lab_pin.sym} 1660 200 0 0 {name=l44 lab=t}
-C {devices/lab_pin.sym} 1700 230 2 0 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 1700 200 2 0 {name=l46 lab=vss}
-T {W=0.5/1: first buffer on vreg, light load on t} 1740 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 200 0 0 {name=MPb1 L=0.35 W=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 230 2 0 {name=l47 lab=tb}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l48 lab=t}
-C {devices/lab_pin.sym} 2120 170 2 0 {name=l49 lab=vreg}
-C {devices/lab_pin.sym} 2120 200 2 0 {name=l50 lab=vreg}
-T {W=0.5/1: first buffer on vreg, light load on t} 2160 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 200 0 0 {name=MNb2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2540 170 2 0 {name=l51 lab=tp}
-C {devices/lab_pin.sym} 2500 200 0 0 {name=l52 lab=tb}
-C {devices/lab_pin.sym} 2540 230 2 0 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 2540 200 2 0 {name=l54 lab=vss}
-T {W=1.5/3: drives one shifter input (6 um of gate)} 2580 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 200 0 0 {name=MPb2 L=0.35 W=3.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2960 230 2 0 {name=l55 lab=tp}
-C {devices/lab_pin.sym} 2920 200 0 0 {name=l56 lab=tb}
-C {devices/lab_pin.sym} 2960 170 2 0 {name=l57 lab=vreg}
-C {devices/lab_pin.sym} 2960 200 2 0 {name=l58 lab=vreg}
-T {W=1.5/3: drives one shifter input (6 um of gate)} 3000 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MNb4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 2 0 {name=l59 lab=tbx}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l60 lab=tb}
-C {devices/lab_pin.sym} 20 430 2 0 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 20 400 2 0 {name=l62 lab=vss}
-T {W=0.5/1: second branch, so t itself sees one small gate} 60 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 400 0 0 {name=MPb4 L=0.35 W=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 430 2 0 {name=l63 lab=tbx}
-C {devices/lab_pin.sym} 400 400 0 0 {name=l64 lab=tb}
-C {devices/lab_pin.sym} 440 370 2 0 {name=l65 lab=vreg}
-C {devices/lab_pin.sym} 440 400 2 0 {name=l66 lab=vreg}
-T {W=0.5/1: second branch, so t itself sees one small gate} 480 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 400 0 0 {name=MNb3 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 370 2 0 {name=l67 lab=tbd}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l68 lab=tbx}
-C {devices/lab_pin.sym} 860 430 2 0 {name=l69 lab=vss}
-C {devices/lab_pin.sym} 860 400 2 0 {name=l70 lab=vss}
-T {W=1.5/3: drives the other shifter input (6 um of gate)} 900 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 400 0 0 {name=MPb3 L=0.35 W=3.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1280 430 2 0 {name=l71 lab=tbd}
-C {devices/lab_pin.sym} 1240 400 0 0 {name=l72 lab=tbx}
-C {devices/lab_pin.sym} 1280 370 2 0 {name=l73 lab=vreg}
-C {devices/lab_pin.sym} 1280 400 2 0 {name=l74 lab=vreg}
-T {W=1.5/3: drives the other shifter input (6 um of gate)} 1320 340 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1680 400 0 0 {name=CW_tp m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1680 370 0 0 {name=l75 lab=tp}
-C {devices/lab_pin.sym} 1680 430 0 0 {name=l76 lab=vss}
-T {2 fF} 1740 340 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2100 400 0 0 {name=CW_tbd m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2100 370 0 0 {name=l77 lab=tbd}
-C {devices/lab_pin.sym} 2100 430 0 0 {name=l78 lab=vss}
-T {2 fF} 2160 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 400 0 0 {name=MLN1 L=0.15 W=3.0 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2540 370 2 0 {name=l79 lab=ya}
-C {devices/lab_pin.sym} 2500 400 0 0 {name=l80 lab=tp}
-C {devices/lab_pin.sym} 2540 430 2 0 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 2540 400 2 0 {name=l82 lab=vss}
-T {W=2 x 3 lvt: must beat the PMOS with only 0.8 V of gate at ff -40 C} 2580 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 400 0 0 {name=MLN2 L=0.15 W=3.0 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2960 370 2 0 {name=l83 lab=yb}
-C {devices/lab_pin.sym} 2920 400 0 0 {name=l84 lab=tbd}
-C {devices/lab_pin.sym} 2960 430 2 0 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 2960 400 2 0 {name=l86 lab=vss}
-T {W=2 x 3 lvt: the other side, equal} 3000 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MLP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 2 0 {name=l87 lab=ya}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l88 lab=yb}
-C {devices/lab_pin.sym} 20 570 2 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 20 600 2 0 {name=l90 lab=vdd}
-T {W=0.42: cross-coupled load, loses to the NMOS yet lifts 10 fF in 300 ps} 60 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 600 0 0 {name=MLP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 630 2 0 {name=l91 lab=yb}
-C {devices/lab_pin.sym} 400 600 0 0 {name=l92 lab=ya}
-C {devices/lab_pin.sym} 440 570 2 0 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 440 600 2 0 {name=l94 lab=vdd}
-T {W=0.42: cross-coupled load} 480 540 0 0 0.15 0.15 {}
-C {devices/capa.sym} 840 600 0 0 {name=CW_ya m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 840 570 0 0 {name=l95 lab=ya}
-C {devices/lab_pin.sym} 840 630 0 0 {name=l96 lab=vss}
-T {2 fF} 900 540 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1260 600 0 0 {name=CW_yb m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1260 570 0 0 {name=l97 lab=yb}
-C {devices/lab_pin.sym} 1260 630 0 0 {name=l98 lab=vss}
-T {2 fF} 1320 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 600 0 0 {name=MNla L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 570 2 0 {name=l99 lab=ya_n}
-C {devices/lab_pin.sym} 1660 600 0 0 {name=l100 lab=ya}
-C {devices/lab_pin.sym} 1700 630 2 0 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 1700 600 2 0 {name=l102 lab=vss}
-T {W=0.42/0.84: equal load on ya} 1740 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=MPla L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 630 2 0 {name=l103 lab=ya_n}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l104 lab=ya}
-C {devices/lab_pin.sym} 2120 570 2 0 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 2120 600 2 0 {name=l106 lab=vdd}
-T {W=0.42/0.84: equal load on ya} 2160 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -1600 0 0 {name=CC W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -1630 0 0 {name=lx1 lab=in}
+C {devices/lab_pin.sym} 0 -1570 0 0 {name=lx2 lab=xi}
+T {100 fF MIM: AC coupling of op; in series with xi's 3 fF the ring sees about 3 fF} 60 -1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 420 -1600 0 0 {name=RF W=0.35 L=70 mult=1 model=res_xhigh_po spiceprefix=X}
+C {devices/lab_pin.sym} 420 -1630 0 0 {name=lx3 lab=xi}
+C {devices/lab_pin.sym} 420 -1570 0 0 {name=lx4 lab=x1}
+C {devices/lab_pin.sym} 400 -1600 0 0 {name=lx5 lab=vss}
+T {~400 kOhm: holds xi at the inverter's own trip point; with the gain, the high-pass sits near 30 MHz, below band 0 at 0.8 V, ss (105 MHz)} 480 -1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -1600 0 0 {name=MA1n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -1630 2 0 {name=lx6 lab=x1}
+C {devices/lab_pin.sym} 820 -1600 0 0 {name=lx7 lab=xi}
+C {devices/lab_pin.sym} 860 -1570 2 0 {name=lx8 lab=vss}
+C {devices/lab_pin.sym} 860 -1600 2 0 {name=lx9 lab=vss}
+T {W=0.42 (min): input inverter on vdd, biased at its trip point; least gate load on op} 900 -1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -1600 0 0 {name=MA1p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -1570 2 0 {name=lx10 lab=x1}
+C {devices/lab_pin.sym} 1240 -1600 0 0 {name=lx11 lab=xi}
+C {devices/lab_pin.sym} 1280 -1630 2 0 {name=lx12 lab=vdd}
+C {devices/lab_pin.sym} 1280 -1600 2 0 {name=lx13 lab=vdd}
+T {W=0.84: 2:1 for a trip point near vdd/2} 1320 -1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -1600 0 0 {name=MA2n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -1630 2 0 {name=lx14 lab=cl}
+C {devices/lab_pin.sym} 1660 -1600 0 0 {name=lx15 lab=x1}
+C {devices/lab_pin.sym} 1700 -1570 2 0 {name=lx16 lab=vss}
+C {devices/lab_pin.sym} 1700 -1600 2 0 {name=lx17 lab=vss}
+T {W=0.42: squares x1 into the TSPC clock cl} 1740 -1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1600 0 0 {name=MA2p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -1570 2 0 {name=lx18 lab=cl}
+C {devices/lab_pin.sym} 2080 -1600 0 0 {name=lx19 lab=x1}
+C {devices/lab_pin.sym} 2120 -1630 2 0 {name=lx20 lab=vdd}
+C {devices/lab_pin.sym} 2120 -1600 2 0 {name=lx21 lab=vdd}
+T {W=0.84} 2160 -1660 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2520 -1600 0 0 {name=CW_xi m=1 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2520 -1630 0 0 {name=lx22 lab=xi}
+C {devices/lab_pin.sym} 2520 -1570 0 0 {name=lx23 lab=vss}
+T {1 fF: 3 um of route} 2580 -1660 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2940 -1600 0 0 {name=CW_cl m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2940 -1630 0 0 {name=lx24 lab=cl}
+C {devices/lab_pin.sym} 2940 -1570 0 0 {name=lx25 lab=vss}
+T {2 fF: 8 um, four clock gates} 3000 -1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1400 0 0 {name=MT1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1370 2 0 {name=lx26 lab=tx1}
+C {devices/lab_pin.sym} -20 -1400 0 0 {name=lx27 lab=t}
+C {devices/lab_pin.sym} 20 -1430 2 0 {name=lx28 lab=vdd}
+C {devices/lab_pin.sym} 20 -1400 2 0 {name=lx29 lab=vdd}
+T {W=0.84: stage-1 PMOS pair in series (D = t); at vdd, 2.1 GHz ring (1.2 V, band 7, ff) is 4 GHz of margin} 60 -1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -1400 0 0 {name=MT2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -1370 2 0 {name=lx30 lab=n1}
+C {devices/lab_pin.sym} 400 -1400 0 0 {name=lx31 lab=cl}
+C {devices/lab_pin.sym} 440 -1430 2 0 {name=lx32 lab=tx1}
+C {devices/lab_pin.sym} 440 -1400 2 0 {name=lx33 lab=vdd}
+T {W=0.84: clocked PMOS of the p-latch} 480 -1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -1400 0 0 {name=MT3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -1430 2 0 {name=lx34 lab=n1}
+C {devices/lab_pin.sym} 820 -1400 0 0 {name=lx35 lab=t}
+C {devices/lab_pin.sym} 860 -1370 2 0 {name=lx36 lab=vss}
+C {devices/lab_pin.sym} 860 -1400 2 0 {name=lx37 lab=vss}
+T {W=0.42: stage-1 pull-down} 900 -1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -1400 0 0 {name=MT4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -1370 2 0 {name=lx38 lab=n2}
+C {devices/lab_pin.sym} 1240 -1400 0 0 {name=lx39 lab=cl}
+C {devices/lab_pin.sym} 1280 -1430 2 0 {name=lx40 lab=vdd}
+C {devices/lab_pin.sym} 1280 -1400 2 0 {name=lx41 lab=vdd}
+T {W=0.84: precharge of n2 while cl is low} 1320 -1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -1400 0 0 {name=MT5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -1430 2 0 {name=lx42 lab=n2}
+C {devices/lab_pin.sym} 1660 -1400 0 0 {name=lx43 lab=n1}
+C {devices/lab_pin.sym} 1700 -1370 2 0 {name=lx44 lab=tx2}
+C {devices/lab_pin.sym} 1700 -1400 2 0 {name=lx45 lab=vss}
+T {W=0.84: evaluation pair of stage 2} 1740 -1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -1400 0 0 {name=MT6 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -1430 2 0 {name=lx46 lab=tx2}
+C {devices/lab_pin.sym} 2080 -1400 0 0 {name=lx47 lab=cl}
+C {devices/lab_pin.sym} 2120 -1370 2 0 {name=lx48 lab=vss}
+C {devices/lab_pin.sym} 2120 -1400 2 0 {name=lx49 lab=vss}
+T {W=0.84: clocked foot} 2160 -1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1200 0 0 {name=MT7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1170 2 0 {name=lx50 lab=t}
+C {devices/lab_pin.sym} -20 -1200 0 0 {name=lx51 lab=n2}
+C {devices/lab_pin.sym} 20 -1230 2 0 {name=lx52 lab=vdd}
+C {devices/lab_pin.sym} 20 -1200 2 0 {name=lx53 lab=vdd}
+T {W=0.84: output pull-up} 60 -1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -1200 0 0 {name=MT8 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -1230 2 0 {name=lx54 lab=t}
+C {devices/lab_pin.sym} 400 -1200 0 0 {name=lx55 lab=cl}
+C {devices/lab_pin.sym} 440 -1170 2 0 {name=lx56 lab=tx3}
+C {devices/lab_pin.sym} 440 -1200 2 0 {name=lx57 lab=vss}
+T {W=0.84: clocked output pull-down} 480 -1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -1200 0 0 {name=MT9 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -1230 2 0 {name=lx58 lab=tx3}
+C {devices/lab_pin.sym} 820 -1200 0 0 {name=lx59 lab=n2}
+C {devices/lab_pin.sym} 860 -1170 2 0 {name=lx60 lab=vss}
+C {devices/lab_pin.sym} 860 -1200 2 0 {name=lx61 lab=vss}
+T {W=0.84} 900 -1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -1200 0 0 {name=MYn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -1230 2 0 {name=lx62 lab=yb}
+C {devices/lab_pin.sym} 1240 -1200 0 0 {name=lx63 lab=t}
+C {devices/lab_pin.sym} 1280 -1170 2 0 {name=lx64 lab=vss}
+C {devices/lab_pin.sym} 1280 -1200 2 0 {name=lx65 lab=vss}
+T {W=0.42/0.84: buffers t (dynamic) to yb, which drives the out and ck chains} 1320 -1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -1200 0 0 {name=MYp L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -1170 2 0 {name=lx66 lab=yb}
+C {devices/lab_pin.sym} 1660 -1200 0 0 {name=lx67 lab=t}
+C {devices/lab_pin.sym} 1700 -1230 2 0 {name=lx68 lab=vdd}
+C {devices/lab_pin.sym} 1700 -1200 2 0 {name=lx69 lab=vdd}
+T {W=0.84} 1740 -1260 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2100 -1200 0 0 {name=CW_n1 m=1 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2100 -1230 0 0 {name=lx70 lab=n1}
+C {devices/lab_pin.sym} 2100 -1170 0 0 {name=lx71 lab=vss}
+T {1 fF: 3 um and two gates} 2160 -1260 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2520 -1200 0 0 {name=CW_n2 m=1 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2520 -1230 0 0 {name=lx72 lab=n2}
+C {devices/lab_pin.sym} 2520 -1170 0 0 {name=lx73 lab=vss}
+T {1 fF} 2580 -1260 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2940 -1200 0 0 {name=CW_t m=1 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2940 -1230 0 0 {name=lx74 lab=t}
+C {devices/lab_pin.sym} 2940 -1170 0 0 {name=lx75 lab=vss}
+T {1 fF} 3000 -1260 0 0 0.15 0.15 {}
+C {devices/capa.sym} 3360 -1200 0 0 {name=CW_yb m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3360 -1230 0 0 {name=lx76 lab=yb}
+C {devices/lab_pin.sym} 3360 -1170 0 0 {name=lx77 lab=vss}
+T {2 fF: 8 um to the two chains} 3420 -1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 600 0 0 {name=MNo1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 570 2 0 {name=l107 lab=ob}
 C {devices/lab_pin.sym} 2500 600 0 0 {name=l108 lab=yb}
 C {devices/lab_pin.sym} 2540 630 2 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 2540 600 2 0 {name=l110 lab=vss}
-T {W=0.42/0.84: squares the shifter's slow rise} 2580 540 0 0 0.15 0.15 {}
+T {W=0.42/0.84: inverter from yb towards out} 2580 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 600 0 0 {name=MPo1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2960 630 2 0 {name=l111 lab=ob}
 C {devices/lab_pin.sym} 2920 600 0 0 {name=l112 lab=yb}
 C {devices/lab_pin.sym} 2960 570 2 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 2960 600 2 0 {name=l114 lab=vdd}
-T {W=0.42/0.84: squares the shifter's slow rise} 3000 540 0 0 0.15 0.15 {}
+T {W=0.42/0.84: inverter from yb towards the comparators' clock ck} 3000 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNo2 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 2 0 {name=l115 lab=out}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l116 lab=ob}
