@@ -24,6 +24,16 @@ build/netlist/%.spice: xschem/%.sch
 loop: netlists
 	$(PYTHON) model/foyl.py loop --corner $(CORNER) --rate $(RATE) --view $(VIEW)
 
+# The divider bench at one corner and rate; MC=1 (the fixed-seed mismatch run) is not built yet.
+MC ?= 0
+ilfd: netlists
+	@if [ "$(MC)" != "0" ]; then echo "make ilfd MC=1: the mismatch run is not built yet (signoff/pending: iq bench)"; exit 1; fi
+	$(PYTHON) benches/ilfd.py --corner $(CORNER) --rate $(RATE)
+
+# Parts of the specification not built yet: each says so and fails (signoff/pending).
+cal layout model datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
 # What CI runs: the netlists, the behavioural loop at each rate, then the sign-off run.
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
 test: netlists

@@ -46,32 +46,23 @@ def trim_pick(matches, kept=None):
     if first is None:
         return None, tested
 
-    # lowest matching code: matches at hi, search below it
-    lo, hi = min(CODES) - 1, first          # lo: known (or assumed) non-matching bound
-    for c in range(first - 1, min(CODES) - 1, -1):
-        if c in seen and not seen[c]:
-            lo = c
-            break
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if test(mid):
-            hi = mid
-        else:
-            lo = mid
-    low = hi
+    def edge(step):
+        """Bisect from the first match to the last matching code in one direction."""
+        inside = first
+        outside = min(CODES) - 1 if step < 0 else max(CODES) + 1
+        for c in range(first + step, outside, step):   # a failure already seen bounds it
+            if c in seen and not seen[c]:
+                outside = c
+                break
+        while abs(outside - inside) > 1:
+            mid = (inside + outside) // 2
+            if test(mid):
+                inside = mid
+            else:
+                outside = mid
+        return inside
 
-    lo, hi = first, max(CODES) + 1
-    for c in range(first + 1, max(CODES) + 1):
-        if c in seen and not seen[c]:
-            hi = c
-            break
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if test(mid):
-            lo = mid
-        else:
-            hi = mid
-    high = lo
+    low, high = edge(-1), edge(+1)
     return (low + high) // 2, tested
 
 

@@ -1,0 +1,39 @@
+# cml2cmos — AC-coupled, self-biased CML to CMOS converter (first cut)
+
+Ports: `inp inn out ib vdd vss` (schematic `xschem/cml2cmos.sch`, symbol `xschem/cml2cmos.sym`).
+
+## Topology
+Each input is AC-coupled by a ~100 fF MIM (7 × 7 µm) onto a node biased through a res_high_po
+(W 0.35 L 40) from `vb`, the output of a shorted replica of the first inverter, so each first
+inverter sits at its own trip point whatever the divider's common mode. The first inverters (and
+the replica) are current-limited on both sides, NMOS footers and PMOS headers of 4 × ib (40 µA), so
+rise and fall slew alike. Second inverters restore full swing; a cross-coupled inverter pair as
+strong as the second inverters joins the two sides and averages their edges: the divider's outputs
+carry a 2f common mode (200 mV p-p at tt, from the switched tails), which moves each single-ended
+slice but not their average. The output inverter (P 4 / N 2) drives `out`; a dummy of equal size
+with a 25 fF MIM loads the other side.
+
+## Figures
+Run: `build/work/ilfd/convtest.py` (scratch deck: ideal differential sine at 400 MHz plus a 0.1 V
+common mode at 800 MHz, 25 fF load, tt), after the stronger cross-coupled pair:
+duty 49.4 % (0.4 V diff p-p, CM 0.8 V, phase 0), 50.0 % (phase 90°), 49.4 % (0.3 V, CM 0.7 V);
+power 0.42–0.45 mW (target ≤ 0.7 mW).
+Before that fix, in the ilfd bench (tt, 400 MHz) the converters' outputs had 58 % duty.
+
+## Figures at the ilfd bench's load (round 2)
+Runs: `python3 benches/ilfd.py --corner C --rate R --work build/work/ilfd2/bench_C_R`, both
+converters on the divider's outputs at the picked code, each output loaded with 25 fF, tails
+driven at the ring's point. Duty is the mean high time over the mean period from interpolated
+crossings at vdd/2 over the 32-cycle window (the bench's `duty_pct`; model/waves.py's sample
+count quantised it to 1 %). Power is the vdd current over the second half of the run, halved:
+it includes each converter's own 10 µA bias source and half of the divider's (about 27 µW each).
+
+| figure | tt 320 | tt 400 | ss 320 | ss 400 | ff 320 | ff 400 | target |
+|---|---|---|---|---|---|---|---|
+| duty of the I clock, % | 51.25 | 51.40 | 50.74 | 50.72 | 51.10 | 51.38 | 50 ± 2 |
+| duty of the Q clock, % | 51.25 | 51.40 | 50.74 | 50.72 | 51.10 | 51.38 | 50 ± 2 |
+| power per converter, mW | 0.337 | 0.377 | 0.333 | 0.372 | 0.402 | 0.428 | ≤ 0.7 |
+
+The duty is inside 50 ± 2 % at every run, but high by 0.7–1.4 % (the I and Q figures are equal at every run), above the budget's 0.8 %
+systematic share at tt. Not yet traced (the divider's output shape at the slow ring edges, or
+the output inverter's threshold against vdd/2): open.

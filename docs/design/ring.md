@@ -1,0 +1,75 @@
+# ring: pseudo-differential three-stage ring with eight bands
+
+Ports: `vreg b0 b1 b2 op on vss` (xschem/ring.sch, symbol xschem/ring.sym).
+
+## Topology
+
+Two three-inverter rings (p1 → p2 → op → p1 and n1 → n2 → on → n1) on vreg, held in antiphase by
+back-to-back coupling inverters between p1/n1, p2/n2 and op/on. Every ring inverter is a base of
+3 units plus three switched fingers of 1.5, 3 and 6 units (band = 4·b2 + 2·b1 + b0, band 0 slowest,
+band 7 fastest, strength 3 + 1.5·band units, so monotonic). A finger is a tristate leg: an NMOS
+switch to vss gated by b_k (at vdd, above vreg) and a PMOS switch to vreg gated by the complement
+bb_k, made on vreg by three small inverters inside the cell. op and on are rail to rail on vreg;
+`on` carries a dummy gate equal to the tap's clock input on `op`, so the two outputs see the same
+load (the divider's two tails are equal).
+
+## Sizes and why
+
+| device | size | reason |
+|---|---|---|
+| base NMOS | nfet_01v8_lvt 3 × 0.6/0.15 | lvt: at vreg = 0.8 V a standard-Vt device barely conducts (failure 1) |
+| base PMOS | pfet_01v8_lvt 3 × 1.6/0.35 | ~2.7 × the NMOS width for equal edges; 0.35 is the lvt PMOS minimum |
+| finger NMOS/PMOS | 0.9/0.15 and 2.4/0.35, ×1, ×2, ×4 | 1.5 units a bit: band 7 is 4.5 × band 0 in strength |
+| NMOS switches | nfet_01v8 1.8/0.15 | gate at vdd: low on-resistance at minimum length |
+| PMOS switches | pfet_01v8_lvt 4.8/0.35 | twice the finger: their Vgs is only vreg |
+| couplers | lvt 0.6/0.15 and 1.6/0.35 | one third of the band 0 base: antiphase without latching |
+| dummy on `on` | nfet 1/0.15, pfet 1/0.15 | first estimate of the tap's clock input; to be matched to tap.sch |
+
+**Length.** The ring uses L = 0.15 (NMOS) and 0.35 (lvt PMOS minimum), not twice the minimum:
+with L = 0.3 the band 7 frequency at vctrl = 1.0 V was 666 MHz at ss 125 °C (scratch sweep with an
+ideal vreg, `build/work/ring/explore.py`), so speed did not allow it. Flicker noise is the price;
+the noise model should take it from `.noise` of this sizing.
+
+## First-cut figures (ring bench, on the schematic)
+
+`signoff sim signoff/foyl.toml ring --corner <c>` (benches/ring.sp: bias, reg, ring, ilfd at trim 8
+with both cml2cmos; the tap as 3 fF/1 fF/1 fF placeholders on op/ip/qp because tap.spice did not
+exist yet). tt and ss ran with the final bench; ff ran with the previous revision of the same
+bench, which measured the same way but had no slow-point rerun.
+
+| corner, temp | f_low_mhz (≤ 640) | f_high_mhz (≥ 800) | overlap_pct (≥ 10) | ring power at 800 MHz |
+|---|---|---|---|---|
+| tt −40 °C | 131.2 | 1747 | 188 | 0.86 mW |
+| tt 125 °C | 187.4 | 1458 | 57.8 | 1.11 mW |
+| ss −40 °C | 62.2 | 1410 | 368 | 0.79 mW |
+| ss 125 °C | 121.8 | 1211 | 96.6 | 0.93 mW |
+| ff −40 °C | 213.7 | 2093 | 110 | 1.00 mW |
+| ff 125 °C | 276.3 | 1754 | 29.7 | 1.29 mW |
+
+Ring power is the ring's current through the pass device times vdd, interpolated to 800 MHz in the
+band whose 800 MHz point is nearest vmid; at tt it is 0.86–1.11 mW, against the 2 mW budget.
+
+Measured gain per band, kvco_b<k>_mhz_per_v = (f(1.2 V) − f(0.8 V))/0.4 V:
+
+| band | ss −40 | ss 125 | ff −40 | ff 125 |
+|---|---|---|---|---|
+| 0 | 889 | 537 | 995 | 541 |
+| 1 | 1233 | 762 | 1416 | 781 |
+| 2 | 1559 | 1019 | 1812 | 1020 |
+| 3 | 1865 | 1240 | 2182 | 1251 |
+| 4 | 2153 | 1438 | 2521 | 1469 |
+| 5 | 2423 | 1620 | 2832 | 1670 |
+| 6 | 2676 | 1807 | 3115 | 1852 |
+| 7 | 2911 | 1960 | 3373 | 2019 |
+
+The ring runs near threshold at the bottom of the window, so f rises about 2.5–6 × from 0.8 to
+1.2 V and the gain is large (0.5–3.4 GHz/V), steeper at low temperature. These are averages over
+the window; the slope at the lock point is larger than at 0.8 V. The loop designer should take
+Kvco at the lock point from `model/measure.py` (two `ring_freq` runs around `lock_vctrl`), and
+remember that an extracted ring runs at 0.45–0.8 of this schematic.
+
+## Calibration functions (model/measure.py)
+
+`ring_freq`, `band_search` (3 counts + 1 at the bias's vmid) and `lock_vctrl` (secant on ln f,
+≤ 5 runs, 0.2 %). They have not been run yet in this cut; the first run is
+`python3 model/measure.py --corner tt --rate 400`.
