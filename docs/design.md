@@ -35,7 +35,31 @@ deck), so the loop starts from a 1 ns phase step and the pump is on before that 
 (issue 4 case 4). The phase error per reference cycle (up width − dn width, R7) is written to
 `phase_error_per_cycle.csv` in the run folder for the model issue.
 
-LOOP_FIGURES
+Run A (`bash .ci/run` on a clean clone of 27db66e, the `loop` bench under `signoff run`; first-cut
+tap in the loop):
+
+| corner, rate | band | trim | locked | f_I (MHz) | first-cycle error | last 10 cycles, max | quadrature error | power | wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 320 | 3 | 7 | 1 | 320.001 | −1011 ps | 22.4 ps | 0.94° | 3.63 mW | 61 min |
+| tt 360 | 4 | 7 | 1 | 360.000 | −1011 ps | 22.8 ps | 1.21° | 3.87 mW | 54 min |
+| tt 400 | 4 | 7 | 1 | 400.000 | −1010 ps | 25.8 ps | 3.04° | 4.23 mW | 60 min |
+| ss 320 | 6 | 7 | 1 | 319.999 | −1001 ps | 12.8 ps | 1.66° | 3.26 mW | 54 min |
+| ss 400 | 7 | 7 | 1 | 399.999 | −1001 ps | 19.7 ps | 0.96° | 3.87 mW | 51 min |
+| ff 320 | 1 | 7 | 1 | 320.000 | −1024 ps | 30.8 ps | 2.19° | 4.21 mW | 58 min |
+| ff 400 | 2 | 7 | 1 | 400.000 | −1018 ps | 33.3 ps | 2.78° | 4.73 mW | 60 min |
+
+Wall times are on a machine shared with the other benches and with design runs (load 8–16 on
+8 cores); on a lightly loaded machine the 2.5 µs transient alone took 18 min (an early
+`make loop` at tt 400 with the trim code given, before the divider's round 2). The quadrature error is the worst cycle in the last
+0.5 µs at the far ends of the routes, without mismatch; at tt 400 it is already at the 3° of the
+quadrature row, which the iq bench will judge with mismatch (pending). The residual 13–33 ps
+phase error is static (pump and reset-path offsets), inside the 50 ps lock criterion.
+
+The tap was redesigned after run A (round 3, [tap.md](design/tap.md)): the architecture's TSPC
+divide-by-two on vreg cannot divide the ring's fastest band at the window's ends on this kit, so
+the ring's op is AC-coupled into a self-biased inverter on vdd and divided there; the `vreg`
+port stays in the port list but carries nothing. The ring's frequency with the new tap is within
+0.3 % of that with the old one (tap bench, scratch comparison in tap.md).
 
 ## Ring gain and the loop
 

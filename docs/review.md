@@ -20,7 +20,7 @@ names the item of `signoff/pending` that holds it.
 | R10 | divider slip unbudgeted and unseen | tap always on, samples I and Q into a Gray quadrant | `tap` bench: quadrant_steady = quadrant_turns = 1 at tt/ss/ff, tap always on; the drift bench is pending (drift-bench) | tap done; drift pending |
 | R11 | bypass retimed on the wrong clock | glitch-free two-source switch in obuf | `obuf` bench: obuf_min_pulse_pct 49.96/48.63/49.35, obuf_switched_dead = 1 at tt/ss/ff (rows of foyl.toml) | done |
 | R12 | quadrature and duty budgeted at 2.2σ | σ_quad ≤ 0.9°, σ_duty ≤ 0.37 %, m ≥ 0.5 | `ilfd` bench: m = 1.66–1.75 ≥ 0.5; the σ budget is judged by the quadrature and duty rows of the iq bench | m done; rows pending |
-| R13 | CI could not hold the runs | loop from the lock vctrl, 2.5 µs; rows at 320/400 plus 360 at tt | `loop` bench runs 2.5 µs from the measured lock vctrl with codes picked on transistors; rows at 320/400 and 360 at tt; `.ci/run` prints core-minutes by bench and the total | CORE_MIN_STATE |
+| R13 | CI could not hold the runs | loop from the lock vctrl, 2.5 µs; rows at 320/400 plus 360 at tt | `loop` bench runs 2.5 µs from the measured lock vctrl with codes picked on transistors; rows at 320/400 and 360 at tt; `.ci/run` prints core-minutes by bench and the total | loop run done; budget unmet: 540 core-minutes in run A (pending R13-ci-budget) |
 | S1 | `miss` fired in normal lock on a late-to-early change | miss = an fb edge while dn is still set by the previous fb edge, cleared at the next ref | `pfd` bench: miss_in_lock = 0 (ref, fb, fb, ref with ±10 ps) and miss_on_lost_ref = 1 at tt/ss/ff (rows of foyl.toml) | fixed |
 | S2 | trim accepted an unlocked divider | a code matches only if the count agrees and the quadrant makes no full turn | model/trim.py and the benches' lock test: count within one and drift under a quarter turn of I against the injection; the cal case of an in-range uninjected divider comes with the RTL (cal-unlockable) | fixed in the rule; cal case pending |
 | S3 | slips faster than ~10 MHz unseen | slip detector clocked by the tap's own output | slip detector clocked by the tap's `out`, in the RTL (slip-at-tap-clock) | pending |
