@@ -28,7 +28,9 @@ All figures are on the schematic (no block is drawn yet). Runs:
 `build/signoff/foyl/spec/values.csv`); it ended SIGNOFF OPEN. The tap was redesigned after run A
 (commit 6529dae); the loop, ring and divider figures below are run A's, with the first-cut tap
 in the loop. **B** = `signoff sim signoff/foyl.toml tap --corner C` on the tap of 6529dae.
-**C** = `make loop` (tt, 400 MHz) on the final tree, which draws `docs/plots/lock_transient_tt_400.png`.
+**C** = `make loop` (tt, 400 MHz) on commit 7d47e26 with the round-3 tap: locked, power 4.18 mW,
+quadrature error 0.46°, duty 51.3 / 51.1 %, last-ten-cycle phase error 25.3 ps, 38 min on a
+shared machine; it drew `docs/plots/lock_transient_tt_400.png`.
 "pending" rows are on `signoff/pending` with their reason.
 
 | row | limit | tt | ss | ff | state (run) |
@@ -51,7 +53,9 @@ in the loop. **B** = `signoff sim signoff/foyl.toml tap --corner C` on the tap o
 | cal_failures, cal_lock_time | 0, ≤ 25 µs | — | — | — | pending: RTL and cocotb bench not built |
 | flow_* (8 rows) | periods, slack, 0 violations | — | — | — | pending: logic flow not built |
 
-The loop bench's other figures (run A; quadrature and duty at the far ends of the strobe routes,
+![lock transient, tt, 400 MHz, run C](docs/plots/lock_transient_tt_400.png)
+
+The loop bench's other figures (run A, first-cut tap; quadrature and duty at the far ends of the strobe routes,
 no mismatch, not a row of their own here): quadrature error 0.94 / 3.04° at tt 320 / 400, 1.21° at
 tt 360, 1.66 / 0.96° at ss, 2.19 / 2.78° at ff; phase error in the last ten reference cycles
 12.8–33.3 ps (lock criterion 50 ps); first-cycle error −1.00 to −1.02 ns (the 1 ns step); power
