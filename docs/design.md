@@ -61,9 +61,9 @@ the ring's op is AC-coupled into a self-biased inverter on vdd and divided there
 port stays in the port list but carries nothing. The ring's frequency with the new tap is within
 0.3 % of that with the old one (tap bench, scratch comparison in tap.md). With the round-3 tap
 the loop at tt 400 MHz (run C, `make loop` on 7d47e26) locks with band 4, code 7, power 4.18 mW,
-a 25.3 ps residual error and 0.46° of quadrature error (3.04° with the first-cut tap in run A:
-the first tap's samplers loaded I and Q unequally at their sampling instant, issue 4 case 5's
-concern, to be judged by the iq bench with mismatch).
+a 25.3 ps residual error and 0.46° of quadrature error (3.04° with the first-cut tap in run A;
+the cause of the difference has not been traced: issue 4 case 5 names the tap's sampling load on
+I and Q as one candidate, for the iq bench to judge with mismatch).
 
 ## Ring gain and the loop
 
