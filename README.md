@@ -53,6 +53,11 @@ shared machine; it drew `docs/plots/lock_transient_tt_400.png`.
 | cal_failures, cal_lock_time | 0, ≤ 25 µs | — | — | — | pending: RTL and cocotb bench not built |
 | flow_* (8 rows) | periods, slack, 0 violations | — | — | — | pending: logic flow not built |
 
+**D** = `bash .ci/run` on a clean clone of 7d47e26 (the final design), read while it ran: every
+loop run locked again with the round-3 tap (power 4.17 mW at tt 400; quadrature error without
+mismatch 0.15–3.48°, the largest at ss 400), and the tap rows were met at tt, ss and ff
+(tap_ratio 2, 0.16–0.20 mW).
+
 ![lock transient, tt, 400 MHz, run C](docs/plots/lock_transient_tt_400.png)
 
 The loop bench's other figures (run A, first-cut tap; quadrature and duty at the far ends of the strobe routes,
