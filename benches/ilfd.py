@@ -11,8 +11,8 @@ Steps: (1) vreg and edge from model/measure.py (lock_vctrl) when it exists, else
 driven mean tail current; (5) m (the input-pair tail current at 2f over its mean) and the fit of
 wp, wz to the opened stage's .ac response, with the latch active and with the cross-coupled pair's
 gates held at the output common mode, and m/SL, SL = 2/(wp + wz), of Tedesco et al., section 2.2,
-printed beside the simulated lock range. The ring's edge is taken modulo its period (see
-ring_point); duty comes from interpolated crossings.
+printed beside the simulated lock range. The ring's vreg and edge come from model/measure.py;
+duty comes from model/waves.py's interpolated crossings.
 
 A lock test: over W = 32 reference cycles after settling, the I output's count equals the
 injection's half-frequency count within 1 and the phase of I against the injection drifts less
@@ -40,18 +40,6 @@ SETTLE = 150e-9        # settling before the window
 SPAN_PCT = 40.0        # the lock search looks this far out
 RESOLUTION_PCT = 0.6   # bisection stops at this step
 PARALLEL = 3           # ngspice processes at once (the machine allows 3 a worker)
-
-
-def duty_pct(t, v, level, t_from, t_to):
-    """Duty in %: mean high time (rising to the next falling crossing, both interpolated) over
-    the mean period. Sample counting would quantise it to one time step (1 % at 50 steps a cycle)."""
-    r = waves.crossings(t, v, level, True)
-    f = waves.crossings(t, v, level, False)
-    r = r[(r >= t_from) & (r <= t_to)]
-    if len(r) < 3:
-        return float("nan")
-    high = [f[f > x][0] - x for x in r[:-1] if np.any(f > x)]
-    return float(100 * np.mean(high) / np.mean(np.diff(r)))
 
 
 class Bench:
@@ -129,8 +117,8 @@ print -ivdd
             res["quad_deg"] = float(np.median(((eq[:len(edges)][:, None] - edges[None, :]) / (1 / fout)
                                                % 1.0).min(axis=1)) * 360) if len(eq) else float("nan")
             res["iclk_edges"] = len(ci)
-            res["duty_i_pct"] = duty_pct(t, d["iclk"], self.vdd / 2, SETTLE, SETTLE + win)
-            res["duty_q_pct"] = duty_pct(t, d["qclk"], self.vdd / 2, SETTLE, SETTLE + win)
+            res["duty_i_pct"] = waves.duty(t, d["iclk"], self.vdd / 2, SETTLE, SETTLE + win)
+            res["duty_q_pct"] = waves.duty(t, d["qclk"], self.vdd / 2, SETTLE, SETTLE + win)
         return res
 
     def edge_search(self, code, sign, pool_tag):
@@ -260,24 +248,16 @@ wrdata {name}.txt real(h) imag(h)
 
 
 def ring_point(sim, rate):
-    """vreg and edge of the ring at twice the target (model/measure.py), else the assumed ones."""
-    try:
-        import measure  # noqa: F401
-        band = measure.band_search(sim, rate)
-        lk = measure.lock_vctrl(sim, band, rate)
-        edge = float(lk["edge_ps"])
-        per = 1e6 / float(lk["f_mhz"])          # ring period, ps
-        if not 0 < edge < per / 2:
-            # measure.py takes the first 10 % and the first 90 % crossing after its start time;
-            # when the run starts mid-edge the 90 % one belongs to the earlier edge: one period off
-            print(f"edge_ps_raw = {edge:.1f}")
-            edge = edge % per
-        if not 0 < edge < per / 2:
-            raise SimError(f"ring edge {edge:.1f} ps is not a rising edge of a {per:.0f} ps cycle")
-        print(f"ring_band = {band}")
-        return float(lk["vreg"]), edge, 1
-    except ImportError:
-        return 1.0, 60.0, 0
+    """vreg and 10-90 % edge of the ring at twice the target, on transistors (model/measure.py)."""
+    import measure
+    band = measure.band_search(sim, rate)
+    lk = measure.lock_vctrl(sim, band, rate)
+    edge = float(lk["edge_ps"])
+    per = 1e6 / float(lk["f_mhz"])          # ring period, ps
+    if not 0 < edge < per / 2:
+        raise SimError(f"ring edge {edge:.1f} ps is not a rising edge of a {per:.0f} ps cycle")
+    print(f"ring_band = {band}")
+    return float(lk["vreg"]), edge, 1
 
 
 def main():
