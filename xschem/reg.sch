@@ -21,37 +21,37 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 220 30 2 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l4 lab=vss}
 T {diode of the 10 uA input, L=1 for matching} 140 45 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MT L=1 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MT L=1 W=2 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -30 2 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 480 30 2 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 480 0 2 0 {name=l8 lab=vss}
-T {tail: 8 x 10 uA sets the OTA gm} 400 45 0 0 0.18 0.18 {}
+T {tail: 12 x 10 uA; with the x4 pair, crossover 29 MHz at ss 125 C, 0.3 mA} 400 45 0 0 0.18 0.18 {}
 T {OTA: vreg on the diode side (non-inverting to the gate), vctrl on the output side} 180 90 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M1 L=1 W=4 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M1 L=1 W=4 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 2 0 {name=l9 lab=dm}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l10 lab=vreg}
 C {devices/lab_pin.sym} 220 230 2 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 220 200 2 0 {name=l12 lab=vss}
 T {pair: lvt keeps the tail in saturation at vctrl=0.8 V} 140 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 200 0 0 {name=M2 L=1 W=4 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 200 0 0 {name=M2 L=1 W=4 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 480 170 2 0 {name=l13 lab=gp}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l14 lab=vctrl}
 C {devices/lab_pin.sym} 480 230 2 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 480 200 2 0 {name=l16 lab=vss}
-T {pair: weak inversion, gm close to I/(n Vt)} 400 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 200 0 0 {name=M3 L=1 W=4 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+T {pair 4 x 4/1: 3.75 uA a square, near weak inversion, gm close to I/(n Vt)} 400 245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 200 0 0 {name=M3 L=1 W=4 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 170 2 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l18 lab=dm}
 C {devices/lab_pin.sym} 740 230 2 0 {name=l19 lab=dm}
 C {devices/lab_pin.sym} 740 200 2 0 {name=l20 lab=vdd}
 T {mirror diode, lvt: dm stays high so M1 keeps its Vds at vctrl=1.2} 660 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 200 0 0 {name=M4 L=1 W=4 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 200 0 0 {name=M4 L=1 W=4 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 2 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 960 200 0 0 {name=l22 lab=dm}
 C {devices/lab_pin.sym} 1000 230 2 0 {name=l23 lab=gp}
 C {devices/lab_pin.sym} 1000 200 2 0 {name=l24 lab=vdd}
-T {mirror output: drives the pass gate} 920 245 0 0 0.18 0.18 {}
+T {mirror output, 4 x 4/1: low Vsg lets gp rise near vdd to shut the pass at light load (offset)} 920 245 0 0 0.18 0.18 {}
 T {pass device, compensation, output capacitor, bleeder} 180 290 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MPASS L=0.35 W=5 nf=1 mult=64 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 2 0 {name=l25 lab=vdd}
@@ -66,12 +66,12 @@ T {Miller: dominant pole on the pass gate} 400 445 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=COUT model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 0 {name=l31 lab=vreg}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l32 lab=vss}
-T {~15 pF: holds vreg through each ring edge} 660 445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 980 400 0 0 {name=RBL W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+T {~11 pF (6 x 1.82 pF): holds vreg through each ring edge; output pole at light load} 660 445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 980 400 0 0 {name=RBL W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 370 0 0 {name=l33 lab=vreg}
 C {devices/lab_pin.sym} 980 430 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 960 400 0 0 {name=l35 lab=vss}
-T {bleeder: least load when the ring is slow or off} 920 445 0 0 0.18 0.18 {}
+T {bleeder: raises the least load, so the pass gm and the output pole stay up at 0.3 mA} 920 445 0 0 0.18 0.18 {}
 T {power-down} 180 490 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MPDN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 2 0 {name=l36 lab=pdb}

@@ -1,0 +1,67 @@
+* Foyl reg bench: loop crossover, phase margin and Kreg at the least and the largest load
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vc vctrl 0 dc 1.0 ac 1
+* the real bias: the OTA's tail follows its 10 uA over corner and temperature
+Xbias pd vmid ib_cp ib_reg ib_ilfd ib_conv vdd 0 bias
+Xreg vctrl vreg pd ib_reg vdd 0 reg
+* the ring and divider as a DC load, 0.3 or 3 mA (the cell's bleeder comes on top)
+Il vreg 0 0.3m
+Cw_vctl vctrl 0 10f
+
+* Loop gain from the closed loop: M1's gate is vreg inside the cell, so no L/C break or
+* Middlebrook probe can be placed from here. The OTA sees vctrl and vreg through the same pair,
+* so vreg = A (vctrl - vreg), H = A/(1 + A) and T = A = H/(1 - H). Against a copy of the cell
+* with a 1 GH / 1 F break at M1's gate this reads the crossover within 4 % and the margin
+* within 4 degrees, low rather than high (the mirror's pole is on the vreg side only).
+.options method=trap
+.control
+set num_threads=1
+let fcmin = 1e12
+let pmmin = 1e3
+let f3min = 1e12
+let kmin = 10
+let kmax = 0
+foreach il 0.3m 3m
+  alter Il dc = $il
+  dc Vc 0.8 1.2 0.01
+  let kreg = (v(vreg)[40] - v(vreg)[0]) / 0.4
+  echo "load $il: kreg $&kreg"
+  if kreg lt kmin
+    let kmin = kreg
+  end
+  if kreg gt kmax
+    let kmax = kreg
+  end
+  foreach vc 0.8 1.0 1.2
+    alter Vc dc = $vc
+    ac dec 50 1e5 1e9
+    let tl = v(vreg) / (1 - v(vreg))
+    let tdb = db(tl)
+    let hdb = db(v(vreg))
+    let tph = 180 + 180 / pi * cph(tl)
+    meas ac fc when tdb=0
+    meas ac pm find tph at=fc
+    meas ac f3 when hdb=-3
+    echo "load $il vctrl $vc: crossover $&fc Hz, margin $&pm deg, closed-loop -3 dB $&f3 Hz"
+    if fc lt fcmin
+      let fcmin = fc
+    end
+    if pm lt pmmin
+      let pmmin = pm
+    end
+    if f3 lt f3min
+      let f3min = f3
+    end
+  end
+  alter Vc dc = 1.0
+end
+let reg_bw_min_mhz = fcmin / 1e6
+let reg_pm_min_deg = pmmin
+let reg_f3db_min_mhz = f3min / 1e6
+let reg_kreg_min = kmin
+let reg_kreg_max = kmax
+print reg_bw_min_mhz reg_pm_min_deg reg_f3db_min_mhz reg_kreg_min reg_kreg_max
+.endc
+.end
