@@ -192,12 +192,12 @@ module foyl_seq
       end else if (rate_r != rate_cur) begin
         rate_cur <= rate_r;            // a rate write: step 1's preset wait, then a full cal (R16)
         band_ok  <= 1'b0;
-        if (st != STANDBY) begin
+        if (st != STANDBY && st != OFF && st != BIAS) begin  // bias time is never cut short
           st <= PRESET; tmr <= '0; fast <= 1'b0; do_band <= 1'b1; do_trim <= 1'b1;
         end
       end else if (recal_r != recal_d) begin
         band_ok <= 1'b0;
-        if (st != STANDBY) begin
+        if (st != STANDBY && st != OFF && st != BIAS) begin
           st <= PRESET; tmr <= '0; fast <= 1'b0; do_band <= 1'b1; do_trim <= 1'b1;
         end
       end else if (lor_r && st != OFF && st != STANDBY && st != FAIL && st != LOR_WAIT) begin

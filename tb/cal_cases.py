@@ -1,0 +1,496 @@
+# Foyl cal bench: the cases, each closing the sequencer's loops around the plant.
+import json
+import os
+import random
+import sys
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange
+from cocotb.utils import get_sim_time
+
+sys.path.insert(0, os.path.join(os.environ["FOYL_ROOT"], "model"))
+from trim import trim_pick  # noqa: E402  the bench's copy of the trim rule
+
+from plant import BAND_STEP, F_REF, HALF_REF_PS, VMID, Plant  # noqa: E402
+
+SEED = 20261222
+ST_BAND, ST_TRIM, ST_LOCKED, ST_FAIL = 3, 6, 9, 10
+A_CTRL, A_OVR, A_STATUS = 0x0, 0x4, 0x8
+US = 1_000_000   # ps
+DEBUG = os.environ.get("CAL_DEBUG") == "1"
+
+
+def record(case, ok, why, lock_us=None, rate=False):
+    with open(os.environ["CAL_RESULTS"], "a") as f:
+        f.write(json.dumps({"case": case, "ok": bool(ok), "why": why, "lock_us": lock_us,
+                            "rate": rate}) + "\n")
+
+
+async def apb_write(dut, addr, data):
+    await FallingEdge(dut.pclk)
+    dut.paddr.value, dut.pwdata.value, dut.pwrite.value, dut.psel.value = addr, data, 1, 1
+    await FallingEdge(dut.pclk)
+    dut.penable.value = 1
+    await FallingEdge(dut.pclk)
+    dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+
+
+async def apb_read(dut, addr):
+    await FallingEdge(dut.pclk)
+    dut.paddr.value, dut.pwrite.value, dut.psel.value = addr, 0, 1
+    await FallingEdge(dut.pclk)
+    dut.penable.value = 1
+    v = int(dut.prdata.value)
+    await FallingEdge(dut.pclk)
+    dut.psel.value, dut.penable.value = 0, 0
+    return v
+
+
+def status(v):
+    return {"lock": v & 1, "lol": (v >> 1) & 1, "slip": (v >> 2) & 1, "lor": (v >> 3) & 1,
+            "lor_st": (v >> 4) & 1, "cal_fail": (v >> 5) & 1, "band": (v >> 6) & 7,
+            "trim": (v >> 9) & 15, "state": (v >> 13) & 15}
+
+
+class Judge:
+    """Watches the logic against the plant's truth every 12.5 ns."""
+
+    def __init__(self, dut, plant):
+        self.dut, self.plant = dut, plant
+        self.t_lock = None
+        self.errors = []
+        self.trim_tests = []
+        self.states = set()
+        self.bad_lock = self.bad_en = None
+
+    def err(self, msg):
+        if msg not in self.errors:
+            self.errors.append(msg)
+
+    async def run(self):
+        d, seq = self.dut, self.dut.u_logic.u_seq
+        prev_ws = 0
+        while True:
+            await Timer(HALF_REF_PS, "ps")
+            t = get_sim_time("ps")
+            lock, en_o, byp = int(d.lock.value), int(d.en_o.value), int(d.byp.value)
+            st = int(seq.st.value)
+            if DEBUG and st not in self.states or (DEBUG and st != getattr(self, "last_st", None)):
+                p = self.plant
+                self.dut._log.info(f"state {st} band {p.band} trim {p.trim} v1 {p.v1:.3f} "
+                                   f"f_in {p.f_in/1e6:.2f} div_locked {p.div_locked} q {p.q} "
+                                   f"slip {self.dut.u_logic.u_lock.slip_r.value} "
+                                   f"seen {self.dut.u_logic.u_lock.seen_r.value} "
+                                   f"pass {seq.pass_.value if hasattr(seq, 'pass_') else seq.seen.value} "
+                                   f"tests {self.trim_tests}")
+            self.last_st = st
+            self.states.add(st)
+            truth = self.plant.true_locked()
+            if lock and self.t_lock is None:
+                self.t_lock = t
+            # a lock claim, or the PLL's clock on the outputs, with the plant unlocked for 1 us
+            if lock and not truth:
+                self.bad_lock = t if self.bad_lock is None else self.bad_lock
+                if t - self.bad_lock > US:
+                    self.err("lock claimed with the plant unlocked")
+            else:
+                self.bad_lock = None
+            if en_o and not byp and not truth:
+                self.bad_en = t if self.bad_en is None else self.bad_en
+                if t - self.bad_en > US:
+                    self.err("outputs on with the plant unlocked")
+            else:
+                self.bad_en = None
+            ws = int(seq.win_start.value)
+            if ws and not prev_ws and st == ST_TRIM:
+                self.trim_tests.append(int(seq.tcode.value))
+            prev_ws = ws
+
+    async def watch_byp(self):
+        while True:
+            await ValueChange(self.dut.byp)
+            if int(self.dut.en_o.value):
+                self.err("byp switched with the outputs on")
+
+
+async def start(dut, rate=2, ref_on=True, **plant_kw):
+    """Power-up with every flop unknown, reset, then the plant and the judge."""
+    plant = Plant(dut, seed=SEED, **plant_kw)
+    plant.ref_on = ref_on
+    dut.rst_n.value = 0
+    dut.psel.value = dut.penable.value = dut.pwrite.value = 0
+    dut.late.value = dut.miss.value = dut.fb.value = dut.q0.value = dut.q1.value = 0
+    dut.ref_clk.value = 0
+    dut.tap_en.value = 0
+    await Timer(200_000, "ps")
+    judge = Judge(dut, plant)
+    cocotb.start_soon(plant.run((8 + rate) * F_REF))
+    cocotb.start_soon(judge.run())
+    cocotb.start_soon(judge.watch_byp())
+    await Timer(100_000, "ps")
+    dut.rst_n.value = 1
+    t0 = get_sim_time("ps")
+    if rate != 2:
+        await apb_write(dut, A_CTRL, rate)
+    return plant, judge, t0
+
+
+async def wait_for(cond, limit_us, step_ps=25_000):
+    """Polls cond every step up to limit_us of simulated time; True when it held."""
+    for _ in range(int(limit_us * US / step_ps)):
+        if cond():
+            return True
+        await Timer(step_ps, "ps")
+    return cond()
+
+
+def locked(dut):
+    return lambda: int(dut.lock.value) == 1
+
+
+async def lock_time(dut, judge, limit_us):
+    """Sim time of the lock flag's rise, or None within limit_us."""
+    if not await wait_for(locked(dut), limit_us):
+        return None
+    if judge.t_lock is None:
+        judge.t_lock = get_sim_time("ps")
+    return judge.t_lock
+
+
+def best_band(plant, target):
+    """Bands whose ring at vmid is within a band step and a count of twice the target."""
+    ok = []
+    for b in range(8):
+        f = plant.ring_freq(b, VMID) / 2
+        if abs(f / target - 1) <= (BAND_STEP - 1) / 2 + 1.5 / 32:
+            ok.append(b)
+    return ok
+
+
+def rule_pick(plant, target, kept=None):
+    return trim_pick(lambda c: plant.div_locks(c, target), kept)
+
+
+async def lock_from_reset(dut, name, rate, plant_kw, rate_case=True):
+    plant, judge, t0 = await start(dut, rate=rate, **plant_kw)
+    target = (8 + rate) * F_REF
+    got = await lock_time(dut, judge, 40)
+    why = []
+    lock_us = None
+    if not got:
+        why.append("no lock within 40 us")
+    else:
+        lock_us = (judge.t_lock - t0) / US
+        await Timer(3 * US, "ps")
+        if not plant.true_locked():
+            why.append("plant not locked 3 us after the lock flag")
+        code, tested = rule_pick(plant, target)
+        if plant.trim != code:
+            why.append(f"trim {plant.trim}, model/trim.py picks {code}")
+        if judge.trim_tests != tested:
+            why.append(f"codes tested {judge.trim_tests}, model/trim.py tests {tested}")
+        if plant.band not in best_band(plant, target):
+            why.append(f"band {plant.band} not nearest the target at vmid")
+        s = status(await apb_read(dut, A_STATUS))
+        if not s["lock"] or s["band"] != plant.band or s["trim"] != plant.trim or s["cal_fail"]:
+            why.append(f"status {s}")
+        if not int(dut.en_o.value):
+            why.append("outputs not enabled at lock")
+    why += judge.errors
+    return plant, judge, t0, lock_us, why
+
+
+async def finish(name, why, lock_us=None, rate=False):
+    ok = not why
+    record(name, ok, "; ".join(why) if why else "ok", lock_us, rate)
+    assert ok, "; ".join(why)
+
+
+# ---- each rate from reset (lock_us is the worst of these) ----
+RATE_CASES = {
+    "rate_320": (0, {}),
+    "rate_360": (1, {}),
+    "rate_400": (2, {}),
+    "rate_320_slow": (0, {"ring_scale": 0.8, "div_scale": 0.85}),
+    "rate_400_fast": (2, {"ring_scale": 1.25, "div_scale": 1.2}),
+}
+
+
+def make_rate_case(name, rate, kw):
+    async def case(dut):
+        _, _, _, lock_us, why = await lock_from_reset(dut, name, rate, kw)
+        if lock_us is not None and lock_us > 25:
+            why.append(f"lock at {lock_us:.2f} us")
+        await finish(name, why, lock_us, rate=True)
+    case.__name__ = case.__qualname__ = "test_" + name
+    return cocotb.test()(case)
+
+
+for _n, (_r, _kw) in RATE_CASES.items():
+    globals()["test_" + _n] = make_rate_case(_n, _r, _kw)
+
+
+async def ends_in_cal_fail(dut, name, plant_kw, limit_us=60):
+    plant, judge, t0 = await start(dut, rate=2, **plant_kw)
+    seq = dut.u_logic.u_seq
+    why = []
+    if not await wait_for(lambda: int(seq.st.value) == ST_FAIL, limit_us):
+        why.append(f"no cal_fail within {limit_us} us (state {int(seq.st.value)})")
+    await Timer(2 * US, "ps")
+    if judge.t_lock is not None:
+        why.append(f"lock claimed at {(judge.t_lock - t0) / US:.2f} us")
+    if int(dut.en_o.value):
+        why.append("outputs not gated")
+    s = status(await apb_read(dut, A_STATUS))
+    if not s["cal_fail"] or s["lock"]:
+        why.append(f"status {s}")
+    return why + judge.errors
+
+
+@cocotb.test()
+async def test_no_code_locks(dut):
+    # every code free-runs 2x the middle: 536 MHz and up at code 15, beyond 400 MHz + 18 %
+    why = await ends_in_cal_fail(dut, "no_code_locks", {"div_scale": 2.0})
+    await finish("no_code_locks", why)
+
+
+@cocotb.test()
+async def test_no_injection(dut):
+    # codes 4 and 5 free-run 3.2 % and 0.75 % from 400 MHz: their counts match W +- 1,
+    # and only the quadrant's turn refuses them (S2)
+    why = await ends_in_cal_fail(dut, "no_injection", {"inject": False})
+    await finish("no_injection", why)
+
+
+@cocotb.test()
+async def test_stuck_fast(dut):
+    # the ring cannot run below 2.5 % over twice the target: fb leads by under 3 % (R9)
+    why = await ends_in_cal_fail(dut, "stuck_fast", {"ring_floor": 1.025 * 2 * 400e6})
+    await finish("stuck_fast", why)
+
+
+@cocotb.test()
+async def test_no_ref_at_reset(dut):
+    plant, judge, t0 = await start(dut, rate=2, ref_on=False)
+    why = []
+    await Timer(5 * US, "ps")
+    s = status(await apb_read(dut, A_STATUS))
+    if not (s["lor"] and s["lor_st"]) or s["lock"]:
+        why.append(f"no loss of reference seen with no ref at reset: {s}")
+    for sig in ("pd", "en_cp", "en_o", "rst_div", "lock"):
+        if not getattr(dut, sig).value.is_resolvable:
+            why.append(f"{sig} unknown with no ref")
+    if int(dut.en_cp.value) or int(dut.en_o.value):
+        why.append("pump or outputs on with no ref")
+    plant.ref_on = True
+    t1 = get_sim_time("ps")
+    if await lock_time(dut, judge, 40) is None:
+        why.append("no lock after the ref came")
+    else:
+        dt = (judge.t_lock - t1) / US
+        if dt > 25:
+            why.append(f"lock {dt:.2f} us after the ref came")
+    s = status(await apb_read(dut, A_STATUS))
+    if s["lor"] or not s["lor_st"]:
+        why.append(f"status after the ref came {s}")
+    await finish("no_ref_at_reset", why + judge.errors)
+
+
+async def lose_ref(dut, plant, judge, rng, off_us, why):
+    await Timer(rng.randrange(0, 2 * HALF_REF_PS), "ps")       # a random phase of ref
+    plant.ref_on = False
+    t_off = get_sim_time("ps")
+    seen = await wait_for(lambda: int(dut.en_cp.value) == 0 and int(dut.lock.value) == 0, 0.5,
+                          step_ps=10_000)
+    if not seen:
+        why.append("pump or lock flag still on 0.5 us after the ref stopped")
+    s = status(await apb_read(dut, A_STATUS))
+    if not s["lor"]:
+        why.append(f"loss of reference not in status: {s}")
+    await Timer(int(off_us * US) - (get_sim_time("ps") - t_off), "ps")
+    plant.next_tick = get_sim_time("ps") + rng.randrange(1, 2 * HALF_REF_PS)  # back at random
+    plant.ref_on = True
+
+
+@cocotb.test()
+async def test_ref_lost_locked(dut):
+    rng = random.Random(SEED + 1)
+    plant, judge, _, lock_us, why = await lock_from_reset(dut, "ref_lost_locked", 2, {},
+                                                           rate_case=False)
+    if lock_us is not None:
+        band, trim = plant.band, plant.trim
+        await lose_ref(dut, plant, judge, rng, 3, why)
+        t1 = get_sim_time("ps")
+        judge.t_lock = None
+        if await lock_time(dut, judge, 40) is None:
+            why.append("no lock after the ref returned")
+        else:
+            dt = (judge.t_lock - t1) / US
+            if dt > 15:
+                why.append(f"relock {dt:.2f} us after the ref returned")
+            if (plant.band, plant.trim) != (band, trim):
+                why.append("codes changed on a plain re-close")
+    await finish("ref_lost_locked", why + [e for e in judge.errors if e not in why])
+
+
+@cocotb.test()
+async def test_ref_lost_standby(dut):
+    rng = random.Random(SEED + 2)
+    plant, judge, _, lock_us, why = await lock_from_reset(dut, "ref_lost_standby", 2, {},
+                                                           rate_case=False)
+    if lock_us is not None:
+        band, trim = plant.band, plant.trim
+        await apb_write(dut, A_CTRL, 2 | 4)
+        await Timer(US, "ps")
+        if not int(dut.pd.value):
+            why.append("standby did not power the analog off")
+        await lose_ref(dut, plant, judge, rng, 2, why)
+        await Timer(US, "ps")
+        judge.t_lock = None
+        await apb_write(dut, A_CTRL, 2)
+        t1 = get_sim_time("ps")
+        if await lock_time(dut, judge, 40) is None:
+            why.append("no lock after wake")
+        else:
+            dt = (judge.t_lock - t1) / US
+            if dt > 15:
+                why.append(f"wake to lock {dt:.2f} us")
+            if (plant.band, plant.trim) != (band, trim):
+                why.append("kept codes not used on wake")
+    await finish("ref_lost_standby", why + [e for e in judge.errors if e not in why])
+
+
+@cocotb.test()
+async def test_standby_wake(dut):
+    plant, judge, _, lock_us, why = await lock_from_reset(dut, "standby_wake", 1, {},
+                                                           rate_case=False)
+    if lock_us is not None:
+        band, trim = plant.band, plant.trim
+        await apb_write(dut, A_CTRL, 1 | 4)
+        await Timer(3 * US, "ps")
+        if not int(dut.pd.value) or int(dut.en_o.value) or int(dut.lock.value):
+            why.append("standby: analog on, outputs on or lock claimed")
+        judge.t_lock = None
+        judge.states.clear()
+        await apb_write(dut, A_CTRL, 1)
+        t1 = get_sim_time("ps")
+        if await lock_time(dut, judge, 40) is None:
+            why.append("no lock after wake")
+        else:
+            dt = (judge.t_lock - t1) / US
+            if dt > 15:
+                why.append(f"wake to lock {dt:.2f} us")
+            if (plant.band, plant.trim) != (band, trim):
+                why.append("kept codes not used on wake")
+            if ST_BAND in judge.states or ST_TRIM in judge.states:
+                why.append("wake searched again")
+    await finish("standby_wake", why + [e for e in judge.errors if e not in why])
+
+
+@cocotb.test()
+async def test_slip(dut):
+    plant, judge, _, lock_us, why = await lock_from_reset(dut, "slip", 2, {}, rate_case=False)
+    if lock_us is not None:
+        await Timer(2 * US, "ps")
+        old = plant.trim
+        plant.div_scale *= 1.2        # the divider drifts 20 % up: its code no longer locks (R10)
+        t1 = get_sim_time("ps")
+        judge.t_lock = None
+        judge.trim_tests = []
+        await Timer(US, "ps")
+        s = status(await apb_read(dut, A_STATUS))
+        if not s["slip"]:
+            why.append(f"no slip in status: {s}")
+        if not await wait_for(lambda: judge.t_lock is not None and plant.true_locked(), 40):
+            why.append("no lock after the slip")
+        else:
+            dt = (judge.t_lock - t1) / US
+            if dt > 25:
+                why.append(f"slip to lock {dt:.2f} us")
+            code, tested = rule_pick(plant, 400e6, kept=old)
+            if plant.trim != code:
+                why.append(f"trim {plant.trim} after the slip, model/trim.py picks {code}")
+            if judge.trim_tests != tested:
+                why.append(f"codes tested {judge.trim_tests}, model/trim.py tests {tested}")
+    await finish("slip", why + [e for e in judge.errors if e not in why])
+
+
+@cocotb.test()
+async def test_wide_range(dut):
+    # a divider that locks +-40 %: 14 codes match, and the rule still takes at most 9 counts (R3)
+    plant, judge, _, lock_us, why = await lock_from_reset(dut, "wide_range", 2,
+                                                           {"lock_range": 0.40}, rate_case=False)
+    if len(judge.trim_tests) > 9:
+        why.append(f"{len(judge.trim_tests)} trim counts")
+    if lock_us is not None and lock_us > 25:
+        why.append(f"lock at {lock_us:.2f} us")
+    await finish("wide_range", why)
+
+
+@cocotb.test()
+async def test_rate_change(dut):
+    plant, judge, _, lock_us, why = await lock_from_reset(dut, "rate_change", 2, {},
+                                                           rate_case=False)
+    if lock_us is not None:
+        judge.t_lock = None
+        judge.trim_tests = []
+        await apb_write(dut, A_CTRL, 0)
+        plant.target = 320e6
+        t1 = get_sim_time("ps")
+        await Timer(200_000, "ps")
+        if int(dut.en_o.value) or int(dut.lock.value):
+            why.append("outputs or lock not dropped on a rate write")
+        if await lock_time(dut, judge, 40) is None:
+            why.append("no lock at the new rate")
+        else:
+            dt = (judge.t_lock - t1) / US
+            if dt > 25:
+                why.append(f"rate write to lock {dt:.2f} us")
+            if plant.s != 0:
+                why.append(f"S = {plant.s} at 320 MHz")
+            await Timer(2 * US, "ps")
+            if not plant.true_locked():
+                why.append("plant not locked at 320 MHz")
+    await finish("rate_change", why + [e for e in judge.errors if e not in why])
+
+
+@cocotb.test()
+async def test_bypass(dut):
+    plant, judge, _, lock_us, why = await lock_from_reset(dut, "bypass", 2, {}, rate_case=False)
+    if lock_us is not None:
+        await apb_write(dut, A_CTRL, 2 | 8)
+        await Timer(500_000, "ps")
+        if not (int(dut.byp.value) and int(dut.en_o.value)):
+            why.append("bypass: byp or en_o not set")
+        await apb_write(dut, A_CTRL, 2)
+        await Timer(500_000, "ps")
+        if int(dut.byp.value) or not int(dut.en_o.value):
+            why.append("bypass left: byp still set or outputs off")
+    await finish("bypass", why + [e for e in judge.errors if e not in why])
+
+
+@cocotb.test()
+async def test_overrides(dut):
+    plant, judge, _, lock_us, why = await lock_from_reset(dut, "overrides", 2, {},
+                                                           rate_case=False)
+    if lock_us is not None:
+        band = plant.band
+        trim = 6                        # a locking code other than the rule's pick
+        ovr = (1 << 3 | band) | (1 << 8 | trim << 4) | (1 << 11 | 2 << 9) | (1 << 14 | 2 << 12)
+        await apb_write(dut, A_OVR, ovr)
+        judge.states.clear()
+        judge.t_lock = None
+        await apb_write(dut, A_CTRL, 2 | 16)      # recalibrate
+        t1 = get_sim_time("ps")
+        if await lock_time(dut, judge, 40) is None:
+            why.append("no lock with overrides")
+        else:
+            if (plant.band, plant.trim, plant.cpi, plant.s) != (band, trim, 2, 2):
+                why.append(f"outputs {plant.band, plant.trim, plant.cpi, plant.s} "
+                           f"not the overrides {band, trim, 2, 2}")
+            if ST_BAND in judge.states or ST_TRIM in judge.states:
+                why.append("a search ran under its override")
+            dt = (judge.t_lock - t1) / US
+            if dt > 25:
+                why.append(f"recalibrate to lock {dt:.2f} us")
+    await finish("overrides", why + [e for e in judge.errors if e not in why])

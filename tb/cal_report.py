@@ -1,0 +1,64 @@
+# Foyl cal bench figures: failures and lock_us from the cases' records.
+import json
+import sys
+
+CASES = ["rate_320", "rate_360", "rate_400", "rate_320_slow", "rate_400_fast",
+         "no_code_locks", "no_injection", "stuck_fast", "no_ref_at_reset", "ref_lost_locked",
+         "ref_lost_standby", "standby_wake", "slip", "wide_range", "rate_change", "bypass",
+         "overrides"]
+RATE_CASES = CASES[:5]
+
+
+class ReportError(Exception):
+    pass
+
+
+def summarize(text):
+    """Returns (failures, lock_us or None, misses); raises ReportError on a record it cannot read
+    or a case with no record."""
+    got = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            r = json.loads(line)
+            name, ok, why = r["case"], r["ok"], r["why"]
+            lock_us = r["lock_us"]
+        except (ValueError, KeyError, TypeError) as e:
+            raise ReportError(f"record {n} unreadable: {e}")
+        if name not in CASES or not isinstance(ok, bool) or not isinstance(why, str):
+            raise ReportError(f"record {n} unreadable: {line[:80]}")
+        if lock_us is not None and (not isinstance(lock_us, (int, float)) or lock_us != lock_us
+                                    or lock_us <= 0):
+            raise ReportError(f"record {n}: lock_us {lock_us!r}")
+        if name in got:
+            raise ReportError(f"case {name} recorded twice")
+        got[name] = (ok, why, lock_us)
+    missing = [c for c in CASES if c not in got]
+    if missing:
+        raise ReportError("no record of " + ", ".join(missing))
+    misses = [(c, got[c][1]) for c in CASES if not got[c][0]]
+    times = [got[c][2] for c in RATE_CASES]
+    lock_us = None if any(t is None for t in times) else max(times)
+    return len(misses), lock_us, misses
+
+
+def main(path):
+    try:
+        with open(path) as f:
+            failures, lock_us, misses = summarize(f.read())
+    except (OSError, ReportError) as e:
+        print(f"cal: {e}", file=sys.stderr)
+        return 1
+    for c, why in misses:
+        print(f"miss: {c}: {why}")
+    print(f"failures = {failures}")
+    if lock_us is None:
+        print("cal: a rate case never locked: lock_us not computed", file=sys.stderr)
+        return 1
+    print(f"lock_us = {lock_us:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))
