@@ -1,12 +1,12 @@
-"""Run ngspice decks for Foyl's command benches and `make loop`.
-
-Under signoff a bench gets its corner as $SIGNOFF_HEADER (models, temperature, .param vdd and
-rate) and the leaf cells as $SIGNOFF_NETLIST. Outside signoff (make loop, make ilfd) the same two
-files are written here from the project's corner table (signoff/foyl.limits.toml) and from the
-exported schematics in build/netlist/, in the same form, so a deck reads alike either way.
-"""
+"""Running ngspice decks for Foyl's command benches and make loop."""
+# Under signoff a bench gets its corner as $SIGNOFF_HEADER (models, temperature, .param vdd and
+# rate) and the leaf cells as $SIGNOFF_NETLIST. Outside signoff (make loop, make ilfd) the same
+# two files are written here from the corner table of the locked limits and from the exported
+# schematics in build/netlist/, in the same form, so a deck reads alike either way.
+import atexit
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -20,6 +20,28 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 
 class SimError(RuntimeError):
     """An ngspice run that failed: the bench must exit non-zero."""
+
+
+CPU_FILE = "cpu_seconds.txt"
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for (ngspice runs)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def _write_cpu():
+    d = os.environ.get("SIGNOFF_DIR")
+    if d and os.path.isdir(d):
+        with open(os.path.join(d, CPU_FILE), "w") as f:
+            f.write(f"cpu_seconds {cpu_seconds():.2f}\n")
+
+
+# A command bench's own accounting: its CPU time, children included, in its run folder
+# (benches/core_minutes.py adds these up for CI).
+atexit.register(_write_cpu)
 
 
 def corners():
@@ -108,23 +130,21 @@ class Sim:
             write_netlist(self.netlist, cells)
         self.runs = 0
 
-    def run(self, name, body, levels=("netlist/foyl_analog.spice",), timeout=3600):
+    def run(self, name, body, levels=("netlist/foyl_analog.spice",), netlist=None):
         """Run a deck body (elements, .tran/.control); return its printed 'name = number' figures.
 
-        The body's .control block must print figures with echo/print; a failed ngspice run,
-        an 'Error' line or a time-out raises SimError.
+        The body's .control block must print figures with echo/print; a failed ngspice run or
+        an 'Error' line raises SimError. No run is stopped by a clock: a long run is waited for.
+        netlist replaces the leaf cells (a mixed view for the settling run).
         """
-        inc = [f".include {self.header}", f".include {self.netlist}"]
+        inc = [f".include {self.header}", f".include {netlist or self.netlist}"]
         inc += [f".include {ROOT / lv}" for lv in levels]
         deck = f"* Foyl {name}\n" + "\n".join(inc) + "\n" + body.strip() + "\n.end\n"
         sp = self.dir / f"{name}.sp"
         sp.write_text(deck)
         log = self.dir / f"{name}.log"
-        try:
-            p = subprocess.run(["ngspice", "-b", str(sp)], cwd=self.dir, capture_output=True,
-                               text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as e:
-            raise SimError(f"{name}: ngspice time-out after {timeout} s") from e
+        p = subprocess.run(["ngspice", "-b", str(sp)], cwd=self.dir, capture_output=True,
+                           text=True)
         log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
         self.runs += 1
         bad = [l for l in (p.stdout + p.stderr).splitlines()
