@@ -1,9 +1,4 @@
-* Foyl cp bench: up and down current against vctrl, 0.8 to 1.2 V, at each code {i1,i0}
-* Eight pumps: code 00..11, one with up held on, one with dn held on; each pump's vctrl is the
-* swept source vc through its own ammeter. bias is not yet drawn: an ideal 10 uA into each ib and
-* an ideal 1.0 V vmid stand in for it. Figures: cp_i_ua_cK (mean of up and dn at 1.0 V, code K),
-* cp_mismatch_mid_pct (worst |up - dn| / mean over 0.85-1.15 V, all codes),
-* cp_mismatch_end_pct (worst at 0.8 and 1.2 V, all codes).
+* Foyl cp bench: pump currents and mismatch against vctrl, tristate leakage, preset settling
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -20,7 +15,9 @@ Vi20 a20 0 0
 Vi21 a21 0 {vdd}
 Vi30 a30 0 {vdd}
 Vi31 a31 0 {vdd}
-* pumps: up on (up=1 upb=0 dn=0 dnb=1) and dn on (up=0 upb=1 dn=1 dnb=0)
+* Eight pumps, codes 00..11, one with up held on (up=1 upb=0 dn=0 dnb=1), one with dn held on
+* (up=0 upb=1 dn=1 dnb=0); each pump's vctrl is the swept vc through its own ammeter. An ideal
+* 10 uA into each ib and an ideal 1.0 V vmid stand in for the bias here.
 Xu0 on off off on on off vmid ibu0 a00 a01 vu0 vdd vss cp
 Xd0 off on on off on off vmid ibd0 a00 a01 vd0 vdd vss cp
 Xu1 on off off on on off vmid ibu1 a10 a11 vu1 vdd vss cp
@@ -46,6 +43,24 @@ Vmu2 vc vu2 0
 Vmd2 vc vd2 0
 Vmu3 vc vu3 0
 Vmd3 vc vd3 0
+* tristated pump (en = 0, preset = 0): what the pump and the preset follower leak into vctrl
+Xo off on off on off off vmid ibo a30 a31 vo vdd vss cp
+Io vdd ibo 10u
+Vmo vc vo 0
+
+* Preset (R16): the real bias and the real filter; preset rises at 100 ns with the filter
+* discharged (vp0, nz at 0 V) and, for a rate change, charged to 1.2 V (vp1). The two pumps take
+* the bias's two equal 10 uA outputs ib_cp and ib_reg.
+Vpr pr 0 PWL(0 0 100n 0 100.1n {vdd})
+Xbias off vmidr ibr0 ibr1 ib_il ib_cv vdd vss bias
+Xp0 off on off on on pr vmidr ibr0 a10 a11 vp0 vdd vss cp
+Xl0 vp0 vss lpf
+Xp1 off on off on on pr vmidr ibr1 a10 a11 vp1 vdd vss cp
+Xl1 vp1 vss lpf
+Cw_vp0 vp0 vss 10f
+Cw_vp1 vp1 vss 10f
+Cw_vm vmidr vss 10f
+.ic v(vp0)=0 v(xl0.nz)=0 v(vp1)=1.2 v(xl1.nz)=1.2
 
 .options method=trap
 .control
@@ -69,13 +84,25 @@ foreach k 0 1 2 3
   if e1 gt endp
     let endp = e1
   end
+  * Icp of code k: the mean of up and dn at 1.0 V
   meas dc iu$k find iu at=1.0
   meas dc id$k find id at=1.0
   let cp_i_ua_c$k = 0.5e6 * (iu$k + id$k)
   print cp_i_ua_c$k
 end
+* mismatch: worst |up - dn| / mean over 0.85-1.15 V, and at 0.8 and 1.2 V, all codes
 let cp_mismatch_mid_pct = mid
 let cp_mismatch_end_pct = endp
-print cp_mismatch_mid_pct cp_mismatch_end_pct
+let cp_off_leak_na = 1e9 * vecmax(abs(i(Vmo)))
+print cp_mismatch_mid_pct cp_mismatch_end_pct cp_off_leak_na
+* |vctrl - vmid| 0.5 us after preset rises
+tran 0.5n 700n
+let ev0 = v(vp0) - v(vmidr)
+let ev1 = v(vp1) - v(vmidr)
+meas tran e0 find ev0 at=600n
+meas tran e1 find ev1 at=600n
+let cp_preset_settle_mv = 1e3 * abs(e0)
+let cp_preset_from_hi_mv = 1e3 * abs(e1)
+print cp_preset_settle_mv cp_preset_from_hi_mv
 .endc
 .end

@@ -20,7 +20,7 @@ C {devices/iopin.sym} -80 -240 0 0 {name=p13 lab=vss}
 T {cp: current-steering pump, Icp = (3 + i0 + 2 i1) x 5 uA = 15/20/25/30 uA} 200 -700 0 0 0.3 0.3 {}
 T {up source copies a replica of the sink code through a PMOS diode; L=2 mirrors} 200 -675 0 0 0.3 0.3 {}
 T {dum follows vctrl through a unity-gain lvt buffer, so the sources never see a step} 200 -650 0 0 0.3 0.3 {}
-T {en = 0 or preset = 1 turns the mirrors off; preset ties vctrl to vmid} 200 -625 0 0 0.3 0.3 {}
+T {en = 0 or preset = 1 turns the mirrors off; preset = 1 drives vctrl to vmid through a two-stage follower} 200 -625 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNen L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 2 0 {name=l1 lab=enb}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=en}
@@ -74,13 +74,13 @@ C {devices/lab_pin.sym} 220 170 2 0 {name=l33 lab=presetb}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l34 lab=preset}
 C {devices/lab_pin.sym} 220 230 2 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 220 200 2 0 {name=l36 lab=vss}
-T {preset complement for the pass gate} 140 245 0 0 0.18 0.18 {}
+T {preset complement: pulls the follower bias off} 140 245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 200 0 0 {name=MPprb L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 170 2 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l38 lab=preset}
 C {devices/lab_pin.sym} 480 230 2 0 {name=l39 lab=presetb}
 C {devices/lab_pin.sym} 480 200 2 0 {name=l40 lab=vdd}
-T {preset complement for the pass gate} 400 245 0 0 0.18 0.18 {}
+T {preset complement: pulls the follower bias off} 400 245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MNib L=2 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 170 2 0 {name=l41 lab=ib}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l42 lab=ib}
@@ -247,18 +247,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=Cdum model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1500 770 2 0 {name=l149 lab=dum}
 C {devices/lab_pin.sym} 1500 830 2 0 {name=l150 lab=vss}
 T {0.8 pF: dominant pole, holds dum through pulses} 1440 845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 800 0 0 {name=MNpr L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 770 2 0 {name=l151 lab=vctrl}
-C {devices/lab_pin.sym} 1740 800 0 0 {name=l152 lab=preset}
-C {devices/lab_pin.sym} 1780 830 2 0 {name=l153 lab=vmid}
-C {devices/lab_pin.sym} 1780 800 2 0 {name=l154 lab=vss}
-T {preset pass gate} 1700 845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 800 0 0 {name=MPpr L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 770 2 0 {name=l155 lab=vmid}
-C {devices/lab_pin.sym} 2000 800 0 0 {name=l156 lab=presetb}
-C {devices/lab_pin.sym} 2040 830 2 0 {name=l157 lab=vctrl}
-C {devices/lab_pin.sym} 2040 800 2 0 {name=l158 lab=vdd}
-T {preset pass gate} 1960 845 0 0 0.18 0.18 {}
 C {devices/capa.sym} 200 1000 0 0 {name=Cw_dum value=2.5f}
 C {devices/lab_pin.sym} 200 970 2 0 {name=l159 lab=dum}
 C {devices/lab_pin.sym} 200 1030 2 0 {name=l160 lab=vss}
@@ -311,10 +299,10 @@ C {devices/capa.sym} 1240 1200 0 0 {name=Cw_onb value=2.5f}
 C {devices/lab_pin.sym} 1240 1170 2 0 {name=l183 lab=onb}
 C {devices/lab_pin.sym} 1240 1230 2 0 {name=l184 lab=vss}
 T {wire load: 1 fF a gate input (1 transistor gates) + 10 um} 1180 1245 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1500 1200 0 0 {name=Cw_presetb value=2.5f}
+C {devices/capa.sym} 1500 1200 0 0 {name=Cw_presetb value=3.5f}
 C {devices/lab_pin.sym} 1500 1170 2 0 {name=l185 lab=presetb}
 C {devices/lab_pin.sym} 1500 1230 2 0 {name=l186 lab=vss}
-T {wire load: 1 fF a gate input (1 transistor gates) + 10 um} 1440 1245 0 0 0.18 0.18 {}
+T {wire load: 1 fF a gate input (2 transistor gates) + 10 um} 1440 1245 0 0 0.18 0.18 {}
 C {devices/capa.sym} 1760 1200 0 0 {name=Cw_ps value=2.0f}
 C {devices/lab_pin.sym} 1760 1170 2 0 {name=l187 lab=ps}
 C {devices/lab_pin.sym} 1760 1230 2 0 {name=l188 lab=vss}
@@ -331,3 +319,100 @@ C {devices/capa.sym} 460 1400 0 0 {name=Cw_vbp value=3.0f}
 C {devices/lab_pin.sym} 460 1370 2 0 {name=l193 lab=vbp}
 C {devices/lab_pin.sym} 460 1430 2 0 {name=l194 lab=vss}
 T {wire load: 1 fF a gate input (2 transistor gates) + 10 um} 400 1445 0 0 0.18 0.18 {}
+T {preset follower (R16): 5T stage from ib, PMOS source and NMOS sink on vctrl, on only while preset = 1} 180 1520 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MNbg L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1570 2 0 {name=l301 lab=ib}
+C {devices/lab_pin.sym} 180 1600 0 0 {name=l302 lab=preset}
+C {devices/lab_pin.sym} 220 1630 2 0 {name=l303 lab=pbb}
+C {devices/lab_pin.sym} 220 1600 2 0 {name=l304 lab=vss}
+T {bias switch: follower mirror gate follows ib while preset} 140 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1600 0 0 {name=MNbd L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 1570 2 0 {name=l305 lab=pbb}
+C {devices/lab_pin.sym} 440 1600 0 0 {name=l306 lab=presetb}
+C {devices/lab_pin.sym} 480 1630 2 0 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 480 1600 2 0 {name=l308 lab=vss}
+T {bias pull-down: follower off while preset = 0} 400 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1600 0 0 {name=MNbt L=2 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1570 2 0 {name=l309 lab=pbt}
+C {devices/lab_pin.sym} 700 1600 0 0 {name=l310 lab=pbb}
+C {devices/lab_pin.sym} 740 1630 2 0 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 740 1600 2 0 {name=l312 lab=vss}
+T {tail 4 units = 20 uA: slews pbo at 20 V/us into Cb} 660 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 1600 0 0 {name=MNbi L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1570 2 0 {name=l313 lab=pbo}
+C {devices/lab_pin.sym} 960 1600 0 0 {name=l314 lab=vmid}
+C {devices/lab_pin.sym} 1000 1630 2 0 {name=l315 lab=pbt}
+C {devices/lab_pin.sym} 1000 1600 2 0 {name=l316 lab=vss}
+T {+ input, lvt 4/1: tail in saturation at vmid 0.93 V (ss)} 920 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1600 0 0 {name=MNbf L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1570 2 0 {name=l317 lab=pbd}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l318 lab=vctrl}
+C {devices/lab_pin.sym} 1260 1630 2 0 {name=l319 lab=pbt}
+C {devices/lab_pin.sym} 1260 1600 2 0 {name=l320 lab=vss}
+T {- input from vctrl (unity feedback)} 1180 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MPbd L=1 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1570 2 0 {name=l321 lab=vdd}
+C {devices/lab_pin.sym} 1480 1600 0 0 {name=l322 lab=pbd}
+C {devices/lab_pin.sym} 1520 1630 2 0 {name=l323 lab=pbd}
+C {devices/lab_pin.sym} 1520 1600 2 0 {name=l324 lab=vdd}
+T {mirror diode, 4/1 at 10 uA} 1440 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1600 0 0 {name=MPbm L=1 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1570 2 0 {name=l325 lab=vdd}
+C {devices/lab_pin.sym} 1740 1600 0 0 {name=l326 lab=pbd}
+C {devices/lab_pin.sym} 1780 1630 2 0 {name=l327 lab=pbo}
+C {devices/lab_pin.sym} 1780 1600 2 0 {name=l328 lab=vdd}
+T {mirror output: first stage out pbo} 1700 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1600 0 0 {name=MPbu L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 1570 2 0 {name=l329 lab=vdd}
+C {devices/lab_pin.sym} 2000 1600 0 0 {name=l330 lab=preset}
+C {devices/lab_pin.sym} 2040 1630 2 0 {name=l331 lab=pbo}
+C {devices/lab_pin.sym} 2040 1600 2 0 {name=l332 lab=vdd}
+T {pbo to vdd while preset = 0: source off} 1960 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPbo L=0.5 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1770 2 0 {name=l333 lab=vdd}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l334 lab=pbo}
+C {devices/lab_pin.sym} 220 1830 2 0 {name=l335 lab=vctrl}
+C {devices/lab_pin.sym} 220 1800 2 0 {name=l336 lab=vdd}
+T {source 8/0.5: 0.15-1 mA into R1 and C1 from a discharged filter; off at vdd} 140 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1800 0 0 {name=MNbs L=2 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 1770 2 0 {name=l337 lab=vctrl}
+C {devices/lab_pin.sym} 440 1800 0 0 {name=l338 lab=pbb}
+C {devices/lab_pin.sym} 480 1830 2 0 {name=l339 lab=vss}
+C {devices/lab_pin.sym} 480 1800 2 0 {name=l340 lab=vss}
+T {sink 4 units = 20 uA: class A pull-down and gm of the output at rest} 400 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1800 0 0 {name=Cb model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1770 2 0 {name=l341 lab=pbo}
+C {devices/lab_pin.sym} 720 1830 2 0 {name=l342 lab=pbc}
+T {~1 pF Miller cap pbo to vctrl through the switch: the filter C2 pole (20-30 MHz) is the output pole, so split it} 660 1845 0 0 0.18 0.18 {}
+C {devices/capa.sym} 200 2000 0 0 {name=Cw_pbb value=10.0f}
+C {devices/lab_pin.sym} 200 1970 2 0 {name=l343 lab=pbb}
+C {devices/lab_pin.sym} 200 2030 2 0 {name=l344 lab=vss}
+T {wire load: 1 fF a gate input (8 transistor gates) + 10 um} 140 2045 0 0 0.18 0.18 {}
+C {devices/capa.sym} 460 2000 0 0 {name=Cw_pbt value=2.0f}
+C {devices/lab_pin.sym} 460 1970 2 0 {name=l345 lab=pbt}
+C {devices/lab_pin.sym} 460 2030 2 0 {name=l346 lab=vss}
+T {wire load: 1 fF a gate input (0 transistor gates) + 10 um} 400 2045 0 0 0.18 0.18 {}
+C {devices/capa.sym} 720 2000 0 0 {name=Cw_pbd value=4.0f}
+C {devices/lab_pin.sym} 720 1970 2 0 {name=l347 lab=pbd}
+C {devices/lab_pin.sym} 720 2030 2 0 {name=l348 lab=vss}
+T {wire load: 1 fF a gate input (2 transistor gates) + 10 um} 660 2045 0 0 0.18 0.18 {}
+C {devices/capa.sym} 980 2000 0 0 {name=Cw_pbo value=3.0f}
+C {devices/lab_pin.sym} 980 1970 2 0 {name=l349 lab=pbo}
+C {devices/lab_pin.sym} 980 2030 2 0 {name=l350 lab=vss}
+T {wire load: 1 fF a gate input (1 transistor gates) + 10 um} 920 2045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1800 0 0 {name=MNbc L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1770 2 0 {name=l401 lab=pbc}
+C {devices/lab_pin.sym} 960 1800 0 0 {name=l402 lab=preset}
+C {devices/lab_pin.sym} 1000 1830 2 0 {name=l403 lab=vctrl}
+C {devices/lab_pin.sym} 1000 1800 2 0 {name=l404 lab=vss}
+T {Miller switch: open while preset = 0, so vdd does not reach vctrl} 920 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 1800 0 0 {name=MPbc L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1770 2 0 {name=l405 lab=vctrl}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=l406 lab=presetb}
+C {devices/lab_pin.sym} 1260 1830 2 0 {name=l407 lab=pbc}
+C {devices/lab_pin.sym} 1260 1800 2 0 {name=l408 lab=vdd}
+T {Miller switch, PMOS half; its kOhms act as the nulling resistor} 1180 1845 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1240 2000 0 0 {name=Cw_pbc value=2.0f}
+C {devices/lab_pin.sym} 1240 1970 2 0 {name=l409 lab=pbc}
+C {devices/lab_pin.sym} 1240 2030 2 0 {name=l410 lab=vss}
+T {wire load: 1 fF a gate input (0 transistor gates) + 10 um} 1180 2045 0 0 0.18 0.18 {}
