@@ -76,6 +76,7 @@ module foyl_logic
   logic [2:0]           band_s;
   logic [3:0]           trim_s, state_s;
   logic [1:0]           cpi_s, s_s;
+  logic                 ref_t, hold_ref, div_hold, held, held_r;
 
   foyl_fcnt u_fcnt (.fb(fb), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
                     .win_start(win_start), .cnt_valid(cnt_valid), .count(count));
@@ -89,14 +90,22 @@ module foyl_logic
                   .bypass_r(bypass_r), .recal_r(recal_r), .ovr_r(ovr_r), .lor_r(lor_r),
                   .win_start(win_start), .cnt_valid(cnt_valid), .count(count), .lock_en(lock_en),
                   .locked(locked), .lol(lol), .slip_r(slip_r), .slip_clr(slip_clr),
-                  .pd(pd_s), .preset(preset), .en_cp(en_cp_s), .rst_div(rst_div), .sel_tap(sel_tap),
+                  .pd(pd_s), .preset(preset), .en_cp(en_cp_s), .hold_ref(hold_ref),
+                  .div_hold(div_hold), .held_r(held_r), .sel_tap(sel_tap),
                   .band_o(band_s), .trim_o(trim_s), .cpi_o(cpi_s), .s_o(s_s), .byp(byp),
                   .en_o(en_o_s), .state_o(state_s), .lock(lock_s), .cal_fail(cal_fail_s),
                   .lol_tgl(lol_tgl_s), .slip_tgl(slip_tgl_s));
 
   // ---- loss of reference (pclk): acts at once, with the ref domain stopped ----
   foyl_lor u_lor (.ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .pclk(pclk), .p_rst_n(p_rst_n),
-                  .lor(lor), .lor_tgl(lor_tgl));
+                  .lor(lor), .lor_tgl(lor_tgl), .ref_t(ref_t));
+
+  // ---- psdiv's release, timed on the tap (S4) ----
+  foyl_align u_align (.tap_o(tap_o), .tap_rst_n(tap_rst_n), .ref_t(ref_t), .hold(div_hold),
+                      .s(s_s), .held(held));
+  foyl_sync #(.N(1), .INIT(1'b1)) u_s_held (.clk(ref_clk), .rst_n(ref_rst_n), .d(held), .q(held_r));
+  // both flops: the ref domain's hold covers the analog off (no tap clock), the tap's the release
+  assign rst_div = hold_ref | held;
 
   // both are flop outputs: the pump and the outputs go off as soon as pclk sees the ref gone
   assign pd    = pd_s;

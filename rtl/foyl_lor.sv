@@ -7,10 +7,10 @@ module foyl_lor
   input  logic pclk,
   input  logic p_rst_n,
   output logic lor,        // pclk domain: no ref edge for LOR_PCLK pclk cycles
-  output logic lor_tgl     // pclk domain: toggles at each new loss (sticky status)
+  output logic lor_tgl,    // pclk domain: toggles at each new loss (sticky status)
+  output logic ref_t       // ref domain: toggles at each ref rise (also read by foyl_align)
 );
   // ref domain: a toggle per ref edge; with no ref at all (even held in reset) it never moves
-  logic ref_t;
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) ref_t <= 1'b0;
     else            ref_t <= ~ref_t;

@@ -24,7 +24,9 @@ module foyl_seq
   output logic                 pd,
   output logic                 preset,
   output logic                 en_cp,        // retimed on ref's falling edge
-  output logic                 rst_div,      // retimed on ref's falling edge
+  output logic                 hold_ref,     // psdiv held while the analog is off or starting
+  output logic                 div_hold,     // to foyl_align: hold psdiv; its fall asks a release
+  input  logic                 held_r,       // foyl_align's psdiv hold, synchronised to ref
   output logic                 sel_tap,
   output logic [2:0]           band_o,
   output logic [3:0]           trim_o,
@@ -54,6 +56,7 @@ module foyl_seq
   logic       was_locked;         // LOR_WAIT entered from LOCKED
   logic [1:0] rate_cur;
   logic       recal_d;
+  logic       hs;         // the alignment's hold was seen in the tap domain
 
   // overrides
   logic       band_en, trim_en, cpi_en, s_en;
@@ -146,6 +149,7 @@ module foyl_seq
       was_locked <= 1'b0;
       rate_cur   <= 2'd2;
       recal_d    <= 1'b0;
+      hs         <= 1'b0;
       cwait      <= 1'b0;
       ctmr       <= '0;
       win_start  <= 1'b0;
@@ -255,8 +259,13 @@ module foyl_seq
                 st <= TAP_ALIGN; tmr <= '0;
               end
             end
-          TAP_ALIGN:
-            if (tmr == 10'(T_ALIGN - 1)) begin st <= TAP_LOCK; tmr <= '0; end
+          TAP_ALIGN: begin
+            // psdiv held for T_ALIGN cycles, then released by foyl_align on the tap (S4)
+            if (held_r) hs <= 1'b1;
+            if (tmr >= 10'(T_ALIGN) && hs && !held_r) begin
+              st <= TAP_LOCK; tmr <= '0; hs <= 1'b0;
+            end else if (tmr == 10'(T_RELOCK_MAX) && !fast) st <= FAIL;   // no tap clock
+          end
           TAP_LOCK:
             if (tmr >= 10'(T_TAP_LOCK - 1) && locked) begin
               tmr <= '0;
@@ -311,8 +320,12 @@ module foyl_seq
               trim_reg <= 4'((5'(low) + 5'(t_in[3:0])) >> 1);
               st <= CLOSE_ALIGN; tmr <= '0;
             end
-          CLOSE_ALIGN:
-            if (tmr == 10'(T_ALIGN - 1)) begin st <= CLOSE; tmr <= '0; end
+          CLOSE_ALIGN: begin
+            if (held_r) hs <= 1'b1;
+            if (tmr >= 10'(T_ALIGN) && hs && !held_r) begin
+              st <= CLOSE; tmr <= '0; hs <= 1'b0;
+            end else if (tmr == 10'(T_RELOCK_MAX) && !fast) st <= FAIL;
+          end
           CLOSE:
             if (locked) begin
               st <= LOCKED; band_ok <= 1'b1; trim_ok <= 1'b1; fast <= 1'b0;
@@ -342,7 +355,7 @@ module foyl_seq
     end
 
   // ---- outputs, registered from the state ----
-  logic en_cp_p, rst_div_p;   // posedge decode, moved to the falling edge below
+  logic en_cp_p;              // posedge decode, moved to the falling edge below
   logic [1:0] bsw;            // bypass switch: gate, switch, ungate
   logic       want_o;
   always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -351,7 +364,8 @@ module foyl_seq
       preset    <= 1'b0;
       sel_tap   <= 1'b0;
       en_cp_p   <= 1'b0;
-      rst_div_p <= 1'b1;
+      hold_ref  <= 1'b1;
+      div_hold  <= 1'b1;
       lock_en   <= 1'b0;
       slip_clr  <= 1'b1;
       band_o    <= 3'd0;
@@ -369,8 +383,9 @@ module foyl_seq
       preset    <= (st == BIAS) || (st == PRESET) || (st == BAND) || (st == TAP_ALIGN);
       sel_tap   <= (st == BAND) || (st == TAP_ALIGN) || (st == TAP_LOCK);
       en_cp_p   <= (st == TAP_LOCK) || (st == CLOSE) || (st == LOCKED);
-      rst_div_p <= (st == OFF) || (st == STANDBY) || (st == BIAS) || (st == PRESET) ||
-                   (st == TAP_ALIGN) || (st == CLOSE_ALIGN);
+      hold_ref  <= (st == OFF) || (st == STANDBY) || (st == BIAS) || (st == PRESET);
+      div_hold  <= (st == OFF) || (st == STANDBY) || (st == BIAS) || (st == PRESET) ||
+                   ((st == TAP_ALIGN || st == CLOSE_ALIGN) && tmr < 10'(T_ALIGN));
       lock_en   <= (st == TAP_LOCK) || (st == CLOSE) || (st == LOCKED);
       // the slip detector is cleared before each trim count and in each alignment (S4)
       slip_clr  <= (st == TAP_ALIGN) || (st == CLOSE_ALIGN) || (st == OFF) || (st == STANDBY) ||
@@ -392,16 +407,11 @@ module foyl_seq
       end
     end
 
-  // en_cp and rst_div change on ref's falling edge: psdiv's first fb edge, three input cycles
-  // after rst_div falls, lands 3.1-5 ns before the next ref edge at 400-320 MHz, not at random (S4)
+  // en_cp rises on ref's falling edge, after psdiv's aligned release: the detector then pairs
+  // each ref edge with the fb edge next to it
   always_ff @(negedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      en_cp   <= 1'b0;
-      rst_div <= 1'b1;
-    end else begin
-      en_cp   <= en_cp_p;
-      rst_div <= rst_div_p;
-    end
+    if (!ref_rst_n) en_cp <= 1'b0;
+    else            en_cp <= en_cp_p;
 
   assign state_o = st;
 endmodule

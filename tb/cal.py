@@ -8,7 +8,7 @@ import cal_report
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = ["foyl_pkg", "foyl_sync", "foyl_rstsync", "foyl_fcnt", "foyl_slip", "foyl_lock",
-       "foyl_lor", "foyl_regs", "foyl_seq", "foyl_logic"]
+       "foyl_lor", "foyl_align", "foyl_regs", "foyl_seq", "foyl_logic"]
 
 
 def main():

@@ -121,7 +121,7 @@ async def start(dut, rate=2, ref_on=True, **plant_kw):
     dut.psel.value = dut.penable.value = dut.pwrite.value = 0
     dut.late.value = dut.miss.value = dut.fb.value = dut.q0.value = dut.q1.value = 0
     dut.ref_clk.value = 0
-    dut.tap_en.value = 0
+    dut.tap_o.value = 0
     await Timer(200_000, "ps")
     judge = Judge(dut, plant)
     cocotb.start_soon(plant.run((8 + rate) * F_REF))
@@ -130,6 +130,7 @@ async def start(dut, rate=2, ref_on=True, **plant_kw):
     await Timer(100_000, "ps")
     dut.rst_n.value = 1
     t0 = get_sim_time("ps")
+    await Timer(100_000, "ps")                  # the register block's reset release
     if rate != 2:
         await apb_write(dut, A_CTRL, rate)
     return plant, judge, t0
@@ -304,9 +305,15 @@ async def lose_ref(dut, plant, judge, rng, off_us, why):
                           step_ps=10_000)
     if not seen:
         why.append("pump or lock flag still on 0.5 us after the ref stopped")
-    s = status(await apb_read(dut, A_STATUS))
-    if not s["lor"]:
-        why.append(f"loss of reference not in status: {s}")
+    st_lor = False
+    for _ in range(10):                          # status within 1 us, read every 100 ns
+        await Timer(100_000, "ps")
+        s = status(await apb_read(dut, A_STATUS))
+        if s["lor"]:
+            st_lor = True
+            break
+    if not st_lor:
+        why.append(f"loss of reference not in status within 1 us: {s}")
     await Timer(int(off_us * US) - (get_sim_time("ps") - t_off), "ps")
     plant.next_tick = get_sim_time("ps") + rng.randrange(1, 2 * HALF_REF_PS)  # back at random
     plant.ref_on = True
@@ -482,6 +489,9 @@ async def test_overrides(dut):
         judge.t_lock = None
         await apb_write(dut, A_CTRL, 2 | 16)      # recalibrate
         t1 = get_sim_time("ps")
+        await Timer(200_000, "ps")
+        if int(dut.lock.value) or int(dut.en_o.value):
+            why.append("lock or outputs not dropped on recalibrate")
         if await lock_time(dut, judge, 40) is None:
             why.append("no lock with overrides")
         else:

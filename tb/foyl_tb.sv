@@ -1,4 +1,4 @@
-// Foyl cal bench harness: the logic with its pclk and the tap clock; the plant drives the rest.
+// Foyl cal bench harness: the logic with its pclk; the plant drives the analog side.
 `timescale 1ps / 1ps
 module foyl_tb;
   logic        rst_n;             // unknown at power-up; the bench drives it low
@@ -12,17 +12,6 @@ module foyl_tb;
   logic        tap_o = 1'b0;
   logic        pd, en_cp, preset, i0, i1, b0, b1, b2, t0, t1, t2, t3, sel_tap, s0, s1, rst_div;
   logic        byp, en_o, lock;
-
-  // the tap runs at ring / 2; the plant sets its half period in ps and stops it with the ring
-  integer tap_half = 1250;
-  logic   tap_en = 1'b0;
-  always begin
-    if (tap_en) begin
-      #(tap_half) tap_o = ~tap_o;
-    end else begin
-      #(1000) tap_o = tap_o;
-    end
-  end
 
   always #5000 pclk = ~pclk;   // APB at 100 MHz
 

@@ -66,7 +66,8 @@ class Plant:
         self.phi_0 = (seed * 0.137) % 1.0   # where the tap samples I and Q, a fixed offset
         self.dphi = 0.0        # d(phi_d)/dt, Hz
         self.q = 0
-        self.tap_half = None
+        self.phi_tap = 0.0     # tap (ring / 2) phase, cycles
+        self.tap = 0
         self.good_run = 0      # fb edges in a row within 1 ns of ref, divider locked
         self.f_in = self.f_div = self.f_fb = 0.0
         self.div_locked = False
@@ -145,6 +146,7 @@ class Plant:
             step = self.adler(self.phi_d) * h
             self.phi_d += step
             dphi_sum += step
+        self.phi_tap += self.f_in * dt
         if not self.rst_div:
             src = self.f_in * dt + (0.0 if self.sel_tap else dphi_sum)
             self.phi_fb += src / self.ratio()
@@ -199,6 +201,8 @@ class Plant:
                      + int(d.t0.value))
         self.sel_tap = int(d.sel_tap.value)
         self.s = int(d.s1.value) * 2 + int(d.s0.value)
+        if rst_div or pd or not en_cp:
+            self.good_run = 0
         if en_cp == 0 or pd:
             self.pfd = 0
             self.miss = 0
@@ -206,24 +210,19 @@ class Plant:
             d.miss.value = 0
             d.late.value = 0
         self.en_cp = en_cp
-        if pd != self.pd:
-            self.pd = pd
-            d.tap_en.value = 0 if pd else 1
+        self.pd = pd
         if rst_div and not self.rst_div:
             self.fb = 0
             d.fb.value = 0
         if self.rst_div and not rst_div:
-            self.phi_fb = 1.0 - FB_FIRST / self.ratio()   # first rise FB_FIRST input cycles on
+            # psdiv starts on its input's next rising edge and rises FB_FIRST - 1 cycles later: the
+            # tap, or the I clock, which is the tap moved by the divider's phase
+            src = self.phi_tap + (0.0 if self.sel_tap else self.phi_d + self.phi_0)
+            first = math.floor(src) + 1 + (FB_FIRST - 1)
+            self.phi_fb = 1.0 - (first - src) / self.ratio()
         self.rst_div = rst_div
         if rst_div:
             self.phi_fb = 0.0
-
-    def set_tap(self):
-        if self.f_in > 0:
-            half = int(round(1e12 / (4 * self.f_in)))    # tap = ring / 2 = f_in: half period
-            if half != self.tap_half:
-                self.tap_half = half
-                self.dut.tap_half.value = half
 
     def true_locked(self):
         return self.good_run >= 8
@@ -244,6 +243,11 @@ class Plant:
                 nxt = math.floor(self.phi_fb * 2 + 1e-9) / 2 + 0.5
                 t_fb = self.t + max(1, int(math.ceil((nxt - self.phi_fb) / self.f_fb * 1e12)))
                 evs.append(t_fb)
+            t_tap = None
+            if self.f_in > 0:
+                nxt = math.floor(self.phi_tap * 2 + 1e-9) / 2 + 0.5
+                t_tap = self.t + max(1, int(math.ceil((nxt - self.phi_tap) / self.f_in * 1e12)))
+                evs.append(t_tap)
             t_q = None
             beat = self.dphi
             if not self.pd and abs(beat) > 1e3:
@@ -283,6 +287,10 @@ class Plant:
                 d.fb.value = self.fb
                 if self.fb:
                     self.fb_rise()
+            if t_tap is not None and t_next == t_tap:
+                self.phi_tap = round(self.phi_tap * 2) / 2
+                self.tap = 1 if abs(self.phi_tap - round(self.phi_tap)) < 1e-6 else 0
+                d.tap_o.value = self.tap
             if not self.pd:
                 q = gray2(int(math.floor((self.phi_d + self.phi_0) * 4)) & 3)
                 if q != self.q:
@@ -293,4 +301,3 @@ class Plant:
                 self.late = 1
                 d.late.value = 1
             self.recompute()
-            self.set_tap()

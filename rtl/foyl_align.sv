@@ -1,0 +1,44 @@
+// Foyl psdiv release, timed on the tap so that fb's first edge lands near a ref edge (S4).
+module foyl_align (
+  input  logic       tap_o,      // ring / 2, the rate of psdiv's input in either mux position
+  input  logic       tap_rst_n,  // reset synchronised to tap_o
+  input  logic       ref_t,      // ref domain: toggles at each ref rise
+  input  logic       hold,       // ref domain: 1 holds psdiv; its fall asks for an aligned release
+  input  logic [1:0] s,          // swallow count S: psdiv divides by 8 + S
+  output logic       held        // psdiv held in reset (tap domain)
+);
+  logic hold_t, ref_s, ref_d;
+  foyl_sync #(.N(1), .INIT(1'b1)) u_hold (.clk(tap_o), .rst_n(tap_rst_n), .d(hold), .q(hold_t));
+  foyl_sync #(.N(1)) u_ref (.clk(tap_o), .rst_n(tap_rst_n), .d(ref_t), .q(ref_s));
+
+  // A ref edge at time 0 is seen (ref_s != ref_d) at the tap edge u + 2T, u in (0, T]. psdiv's
+  // first fb edge comes two input cycles after the first input edge that follows the release.
+  // Released at the edge u + (2 + K) T, fb rises at u + (4 + K) T + d, where d in (0, T] is the
+  // wait for psdiv's next input edge (on the I clock, the divider's phase against the tap).
+  // K = 3 + S puts it at (8 + S) T, the next ref edge, + (u + d - T): within one input cycle,
+  // and within half of one three times in four.
+  logic [3:0] cnt;
+  logic       pend;
+  always_ff @(posedge tap_o or negedge tap_rst_n)
+    if (!tap_rst_n) begin
+      ref_d <= 1'b0;
+      held  <= 1'b1;
+      pend  <= 1'b0;
+      cnt   <= '0;
+    end else begin
+      ref_d <= ref_s;
+      if (hold_t) begin
+        held <= 1'b1;
+        pend <= 1'b1;
+        cnt  <= '0;
+      end else if (pend) begin
+        if (cnt == 4'd0) begin
+          if (ref_s != ref_d) cnt <= 4'd3 + {2'b00, s};   // K cycles to the release
+        end else if (cnt == 4'd1) begin
+          held <= 1'b0;
+          pend <= 1'b0;
+          cnt  <= '0;
+        end else cnt <= cnt - 1'b1;
+      end
+    end
+endmodule
