@@ -20,10 +20,15 @@ US = 1_000_000   # ps
 DEBUG = os.environ.get("CAL_DEBUG") == "1"
 
 
+CURRENT = {}
+
+
 def record(case, ok, why, lock_us=None, rate=False):
+    # first_fb_ps: fb's first edge against the nearest ref rise after each psdiv release (S4)
+    first = CURRENT["plant"].first_err if "plant" in CURRENT else []
     with open(os.environ["CAL_RESULTS"], "a") as f:
         f.write(json.dumps({"case": case, "ok": bool(ok), "why": why, "lock_us": lock_us,
-                            "rate": rate}) + "\n")
+                            "rate": rate, "first_fb_ps": first}) + "\n")
 
 
 async def apb_write(dut, addr, data):
@@ -116,6 +121,7 @@ class Judge:
 async def start(dut, rate=2, ref_on=True, **plant_kw):
     """Power-up with every flop unknown, reset, then the plant and the judge."""
     plant = Plant(dut, seed=SEED, **plant_kw)
+    CURRENT["plant"] = plant
     plant.ref_on = ref_on
     dut.rst_n.value = 0
     dut.psel.value = dut.penable.value = dut.pwrite.value = 0

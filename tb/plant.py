@@ -69,6 +69,8 @@ class Plant:
         self.phi_tap = 0.0     # tap (ring / 2) phase, cycles
         self.tap = 0
         self.good_run = 0      # fb edges in a row within 1 ns of ref, divider locked
+        self.first_err = []    # ps from the nearest ref rise to fb's first edge after each release
+        self.first_pending = False
         self.f_in = self.f_div = self.f_fb = 0.0
         self.div_locked = False
         self.recompute()
@@ -173,6 +175,9 @@ class Plant:
         if self.last_ref_rise is not None:
             e = self.t - self.last_ref_rise
             e = e - 2 * HALF_REF_PS if e > HALF_REF_PS else e
+            if self.first_pending:
+                self.first_err.append(e)
+                self.first_pending = False
             ok = (abs(e) < LATE_PS and self.div_locked and not self.sel_tap and self.en_cp
                   and self.ref_on and abs(self.f_in / self.target - 1) < 0.005)
             self.good_run = self.good_run + 1 if ok else 0
@@ -211,6 +216,10 @@ class Plant:
             d.late.value = 0
         self.en_cp = en_cp
         self.pd = pd
+        self.set_rst_div(rst_div)
+
+    def set_rst_div(self, rst_div):
+        d = self.dut
         if rst_div and not self.rst_div:
             self.fb = 0
             d.fb.value = 0
@@ -220,9 +229,12 @@ class Plant:
             src = self.phi_tap + (0.0 if self.sel_tap else self.phi_d + self.phi_0)
             first = math.floor(src) + 1 + (FB_FIRST - 1)
             self.phi_fb = 1.0 - (first - src) / self.ratio()
+            self.first_pending = True
         self.rst_div = rst_div
         if rst_div:
             self.phi_fb = 0.0
+        if rst_div and not self.pd:
+            self.good_run = 0
 
     def true_locked(self):
         return self.good_run >= 8
@@ -234,10 +246,13 @@ class Plant:
         self.t = get_sim_time("ps")
         self.next_tick = self.t + HALF_REF_PS
         sample_at = None
+        tap_sample = None      # rst_div is released on a tap edge (foyl_align): read it just after
         while True:
             evs = [self.next_tick]
             if sample_at is not None:
                 evs.append(sample_at)
+            if tap_sample is not None:
+                evs.append(tap_sample)
             t_fb = None
             if self.f_fb > 0:
                 nxt = math.floor(self.phi_fb * 2 + 1e-9) / 2 + 0.5
@@ -291,6 +306,11 @@ class Plant:
                 self.phi_tap = round(self.phi_tap * 2) / 2
                 self.tap = 1 if abs(self.phi_tap - round(self.phi_tap)) < 1e-6 else 0
                 d.tap_o.value = self.tap
+                if self.tap:
+                    tap_sample = self.t + 1
+            if tap_sample is not None and t_next == tap_sample:
+                tap_sample = None
+                self.set_rst_div(int(d.rst_div.value))
             if not self.pd:
                 q = gray2(int(math.floor((self.phi_d + self.phi_0) * 4)) & 3)
                 if q != self.q:
