@@ -1,22 +1,20 @@
-* Foyl psdiv bench: division ratio for S = 0, 1, 2 with iclk and with tap selected; first fb edge after rst
-* Six dividers in one run. iclk 400 MHz; tap 350 MHz, so a mux that takes the wrong clock shows in the ratio.
-* rst falls at 10.2 ns; iclk rises at 11.25 + k*2.5 ns (50 % threshold). Figures:
-*   ratio_sK / ratio_tap_sK: fb period over the selected clock's period, mean of 2 fb periods (8 + S expected)
-*   first_fb_cycles: rising iclk edges after rst falls up to the one that makes fb's first edge (3 expected)
-*   fb_delay_ns: that iclk edge to fb's edge; iclk_cap_ff: charge into iclk on one rising edge over vdd,
-*   divided by the six dividers it drives
-*   psdiv_power_mw: divider at S = 2 on iclk (400 MHz), from its own supply
+* Foyl psdiv bench: ratio 8 + S from iclk and from tap, first fb edge after rst, iclk load, power
 
+* iclk 400 MHz; tap 350 MHz, so a mux that takes the wrong clock shows in the ratio
 .param tin=2.5n ttap={1/350e6}
 Vdd vdd 0 {vdd}
+* X2 alone on its own supply: the power figure is one divider at S = 2 on iclk
 Vdp vdp 0 {vdd}
 Vic iclk 0 pulse(0 {vdd} 10n 50p 50p {tin/2-50p} {tin})
 Vtp tap 0 pulse(0 {vdd} 10.3n 50p 50p {ttap/2-50p} {ttap})
+* rst falls at 10.2 ns, while iclk is high (the release the prescaler must not count);
+* the first rising iclk edge after it is at 12.525 ns (50 %)
 Vrs rst 0 pwl(0 {vdd} 10.15n {vdd} 10.25n 0)
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
 * S = 2*s1 + s0; sel_tap = 0 takes iclk
+* six dividers in one run
 X0 iclk tap lo lo lo rst fb0 vdd 0 psdiv
 X1 iclk tap lo hi lo rst fb1 vdd 0 psdiv
 X2 iclk tap lo lo hi rst fb2 vdp 0 psdiv
@@ -36,7 +34,10 @@ C5 fb5 0 20f
 .control
 set num_threads=1
 run
-let th = {vdd}/2
+* the supply from its node: {vdd} is not a vector inside .control
+meas tran vsup avg v(vdd) from=1n to=9n
+let th = vsup/2
+* ratio: fb period over the selected clock period, mean of the 2nd to 4th fb edges (8 + S)
 meas tran a0 when v(fb0)=th rise=2
 meas tran b0 when v(fb0)=th rise=4
 meas tran a1 when v(fb1)=th rise=2
@@ -49,8 +50,10 @@ meas tran a4 when v(fb4)=th rise=2
 meas tran b4 when v(fb4)=th rise=4
 meas tran a5 when v(fb5)=th rise=2
 meas tran b5 when v(fb5)=th rise=4
+* first fb edge against the 2nd iclk edge, the first after rst falls
 meas tran tfb1 when v(fb0)=th rise=1
 meas tran ic1 when v(iclk)=th rise=2
+* iclk load: charge drawn through iclk on one rising edge over the supply, a sixth for each divider
 meas tran qin integ i(vic) from=12.45n to=13.0n
 meas tran ip2 avg i(vdp) from=50n to=100n
 let tin = 2.5e-9
@@ -61,10 +64,12 @@ let r2 = (b2-a2)/2/tin
 let r3 = (b3-a3)/2/ttap
 let r4 = (b4-a4)/2/ttap
 let r5 = (b5-a5)/2/ttap
+* first_fb_cycles: iclk rising edges after rst falls up to the one that makes fb's first edge (3);
+* fb_delay_ns: that edge to fb's edge
 let nfirst = floor((tfb1-ic1)/tin) + 1
 let dfb = (tfb1 - (ic1 + (nfirst-1)*tin))*1e9
-let cin = abs(qin)/{vdd}*1e15/6
-let pw = -ip2*{vdd}*1e3
+let cin = abs(qin)/vsup*1e15/6
+let pw = -ip2*vsup*1e3
 echo "ratio_s0 = $&r0"
 echo "ratio_s1 = $&r1"
 echo "ratio_s2 = $&r2"
