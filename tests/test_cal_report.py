@@ -1,0 +1,73 @@
+# Known-answer tests of the cal bench's figures (tb/cal_report.py).
+import json
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tb"))
+import cal_report  # noqa: E402
+from cal_report import CASES, RATE_CASES, ReportError, summarize  # noqa: E402
+
+
+def log(skip=(), fail=(), lock=None, extra=""):
+    lines = []
+    for i, c in enumerate(CASES):
+        if c in skip:
+            continue
+        t = (lock or {}).get(c, 10.0 + i) if c in RATE_CASES else None
+        lines.append(json.dumps({"case": c, "ok": c not in fail, "why": "x" if c in fail else "ok",
+                                 "lock_us": t, "rate": c in RATE_CASES}))
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_clean_log():
+    n, lock_us, misses = summarize(log())
+    assert n == 0 and misses == []
+    assert lock_us == pytest.approx(10.0 + len(RATE_CASES) - 1)
+
+
+def test_failures_counted_and_listed():
+    n, _, misses = summarize(log(fail=("slip", "bypass")))
+    assert n == 2 and [m[0] for m in misses] == ["slip", "bypass"]
+
+
+def test_worst_rate_case():
+    _, lock_us, _ = summarize(log(lock={"rate_360": 24.5}))
+    assert lock_us == 24.5
+
+
+@pytest.mark.parametrize("text", [
+    "",                                               # no records at all
+    log(skip=("rate_400",)),                          # a case with no record
+    log(extra="failures = 0\n"),                      # a line that is no record
+    log(extra='{"case": "slip", "ok": true}\n'),      # a record cut short (and a repeat)
+    log().replace('"ok": true', '"ok": "yes"', 1),    # a flag that is not a flag
+    log(lock={"rate_320": float("nan")}),             # nan is never a time
+    log(lock={"rate_320": -1.0}),
+    log().replace('"case": "rate_320"', '"case": "rate_999"'),   # an unknown case
+])
+def test_garbled_or_missing_fails(text):
+    with pytest.raises(ReportError):
+        summarize(text)
+
+
+def test_main_prints_nothing_on_missing_file(tmp_path, capsys):
+    assert cal_report.main(str(tmp_path / "none.jsonl")) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_main_no_lock_time_when_a_rate_case_never_locked(tmp_path, capsys):
+    p = tmp_path / "r.jsonl"
+    p.write_text(log(fail=("rate_320",), lock={"rate_320": None}))
+    assert cal_report.main(str(p)) == 1
+    out = capsys.readouterr().out
+    assert "failures = 1" in out and "lock_us" not in out
+
+
+def test_main_prints_both(tmp_path, capsys):
+    p = tmp_path / "r.jsonl"
+    p.write_text(log())
+    assert cal_report.main(str(p)) == 0
+    out = capsys.readouterr().out
+    assert "failures = 0" in out and "lock_us = 14.000" in out
