@@ -1,23 +1,4 @@
-#!/usr/bin/env python3
-"""ilfd bench: the quadrature divider with both converters as load, its tails driven by an ideal
-complementary pair with the ring's swing (0..vreg) and edge rate, at the vreg where the ring makes
-twice the target.
-
-Steps: (1) vreg and edge from model/measure.py (lock_vctrl) when it exists, else vreg = 1.0 V and
-60 ps edges (printed as vreg_from_ring = 0); (2) every code's lock test at exactly the target
-(for the swing over the locking codes), the code picked by the sequencer's rule (model/trim.py);
-(3) at the picked code the injection is moved down and up by bisection until lock is lost;
-(4) free-running frequency of every code with the tail gates held at the DC level that gives the
-driven mean tail current; (5) m (the input-pair tail current at 2f over its mean) and the fit of
-wp, wz to the opened stage's .ac response, with the latch active and with the cross-coupled pair's
-gates held at the output common mode, and m/SL, SL = 2/(wp + wz), of Tedesco et al., section 2.2,
-printed beside the simulated lock range. The ring's vreg and edge come from model/measure.py;
-duty comes from model/waves.py's interpolated crossings.
-
-A lock test: over W = 32 reference cycles after settling, the I output's count equals the
-injection's half-frequency count within 1 and the phase of I against the injection drifts less
-than a quarter turn (no full turn, with margin). Figures are printed as 'name = number'.
-"""
+# ilfd bench: the injection-locked divider with its converters, at the ring's point, trimmed by the sequencer's rule
 import argparse
 import math
 import os
@@ -31,43 +12,69 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 from spice import Sim, SimError  # noqa: E402
-from trim import trim_pick  # noqa: E402
+from trim import trim_pick, lock_test  # noqa: E402
 import waves  # noqa: E402
 
-FREF = 40e6
-W = 32                 # reference cycles in a lock window
-SETTLE = 150e-9        # settling before the window
-SPAN_PCT = 40.0        # the lock search looks this far out
-RESOLUTION_PCT = 0.6   # bisection stops at this step
-PARALLEL = 3           # ngspice processes at once (the machine allows 3 a worker)
+SETTLE = 60e-9         # injection locking settles within a few tens of ns (lock bandwidth tens of MHz)
+WINDOW = 200e-9        # 64-80 I cycles: a beat of 1.25 MHz or more drifts past a quarter turn
+FREE_STOP = 110e-9     # free-running run: 30 ns for the kick to grow, 80 ns (>= 10 cycles) to count
+FREE_FROM = 30e-9
+SPAN_PCT = 40.0        # the edge search looks this far from the target
+RESOLUTION_PCT = 0.5   # and stops at this step (7 tests a side)
+PARALLEL = 2           # ngspice processes at once (this bench's share of the machine)
+RING_LEAVES = ["bias", "reg", "ring", "tap", "ilfd", "cml2cmos"]
+TAIL = ("@m.xd.xm1i.msky130_fd_pr__nfet_01v8_lvt[id]", "@m.xd.xm2i.msky130_fd_pr__nfet_01v8_lvt[id]")
+
+
+class BenchError(RuntimeError):
+    """A figure the bench could not compute: it prints nothing for it and exits non-zero."""
+
+
+def complete_netlist(sim, cells):
+    """Under a configuration that lists the divider alone, add the leaves it needs from build/netlist."""
+    text = Path(sim.netlist).read_text()
+    have = {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    extra = []
+    for c in cells:
+        if c in have:
+            continue
+        f = ROOT / "build/netlist" / f"{c}.spice"
+        if not f.exists():
+            if c == "tap":        # measure.circuit loads the ring with the tap's gates instead
+                continue
+            raise BenchError(f"leaf {c} is neither in {sim.netlist} nor in build/netlist (make netlists)")
+        extra.append(f.read_text())
+    if extra:
+        out = sim.dir / "cells_all.spice"
+        out.write_text(text + "\n" + "\n".join(extra) + "\n")
+        sim.netlist = str(out)
 
 
 class Bench:
     def __init__(self, sim, rate, vreg, edge_ps):
         self.sim, self.rate, self.vreg, self.edge = sim, rate, vreg, edge_ps * 1e-12
         self.vdd = sim.cond["vdd"]
-        self.ftarget = rate * 1e6
+        self.ftarget = rate * 1e6          # the I clock's target; the ring runs at twice it
 
-    def deck(self, code, fin, tstop, veq=None, extra="", save=("ip", "in", "qp", "qn", "iclk", "qclk"),
-             out="w.txt"):
-        """The divider, both converters and the drive; veq set: tails held at DC (free-running)."""
+    def circuit(self, code, fin):
+        """The divider and both converters; fin None: tail gates held (AC-coupled: any DC level)."""
         vdd, vr, e = self.vdd, self.vreg, self.edge
         bits = "\n".join(f"Vt{k} t{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(4))
-        if veq is None:
+        if fin:
             per = 1.0 / fin
             drive = (f"Vip injp 0 pulse(0 {vr} 0 {e} {e} {per/2 - e} {per})\n"
                      f"Vin injn 0 pulse({vr} 0 0 {e} {e} {per/2 - e} {per})")
         else:
-            drive = f"Vip injp 0 {veq}\nVin injn 0 {veq}"
-        step = min(1.0 / fin, 1.0 / (2 * self.ftarget)) / 50
+            drive = f"Vip injp 0 {vr / 2}\nVin injn 0 {vr / 2}"
         return f"""
 Vdd vdd 0 {vdd}
+Vbs vbs 0 {vdd}
 Vreg vreg 0 {vr}
 {bits}
 {drive}
-Iib vdd ibd 10u
-Iic vdd ibi 10u
-Iiq vdd ibq 10u
+Iib vbs ibd 10u
+Iic vbs ibi 10u
+Iiq vbs ibq 10u
 Xd injp injn t0 t1 t2 t3 ibd ip in qp qn vreg 0 ilfd
 Xci ip in iclk ibi vdd 0 cml2cmos
 Xcq qp qn qclk ibq vdd 0 cml2cmos
@@ -77,174 +84,218 @@ Cqp qp 0 8f
 Cqn qn 0 8f
 Cic iclk 0 25f
 Ciq qclk 0 25f
-{extra}
-.ic v(ip)={vr*0.95} v(in)={vr*0.75}
+Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)
+"""
+
+    def tran(self, name, code, fin, t_stop, save, step):
+        cols = " ".join(save)
+        body = self.circuit(code, fin) + f"""
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {step:.4g} {tstop:.4g} 0 {step:.4g} uic
-wrdata {out} {' '.join('v(%s)' % s for s in save)}
-meas tran ivreg avg i(vreg) from={tstop/2:.4g} to={tstop:.4g}
-meas tran ivdd avg i(vdd) from={tstop/2:.4g} to={tstop:.4g}
+save {cols} i(vreg) i(vdd)
+tran {step:.4g} {t_stop:.4g} 0 {step:.4g}
+meas tran ivreg avg i(vreg) from={t_stop / 2:.4g} to={t_stop:.4g}
+meas tran ivdd avg i(vdd) from={t_stop / 2:.4g} to={t_stop:.4g}
 print -ivreg
 print -ivdd
+wrdata {name}.txt {cols}
 .endc
 """
+        self.sim.run(name, body, levels=())
+        d = np.loadtxt(self.sim.dir / f"{name}.txt", skiprows=1)
+        if d.ndim != 2 or d.shape[0] < 10 or not np.all(np.isfinite(d)):
+            raise BenchError(f"{name}: no waveform")
+        log = (self.sim.dir / f"{name}.log").read_text()
+        cur = {k: float(v) for k, v in re.findall(r"^-(ivreg|ivdd)\s*=\s*(\S+)", log, re.M)}
+        if set(cur) != {"ivreg", "ivdd"}:
+            raise BenchError(f"{name}: no supply currents in the log")
+        # wrdata with wr_singlescale: one time column, then one column a vector
+        return d[:, 0], {s: d[:, i + 1] for i, s in enumerate(save)}, cur
 
-    def lock_test(self, name, code, fin):
-        """One lock test at injection frequency fin; returns dict(locked, swing_mv, ...)."""
-        win = W / FREF
-        tstop = SETTLE + win
-        out = f"{name}.txt"
-        self.sim.run(name, self.deck(code, fin, tstop, out=out), levels=())
-        d = waves.read_wrdata(self.sim.dir / out, ["ip", "in", "qp", "qn", "iclk", "qclk"])
-        t = d["time"]
-        vd = d["ip"] - d["in"]
+    def lock_run(self, name, code, fin, tail=False):
+        """One lock test at injection frequency fin (model/trim.py's lock_test on edge times)."""
+        save = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(injp)", "v(iclk)", "v(qclk)"] + (list(TAIL) if tail else [])
+        t_stop = SETTLE + WINDOW
+        t, v, cur = self.tran(name, code, fin, t_stop, save, 1.0 / fin / 50)
+        vi = v["v(ip)"] - v["v(in)"]
+        out = waves.crossings(t, vi, 0.0, True)
+        inj = waves.crossings(t, v["v(injp)"], self.vreg / 2, True)
         m = t >= SETTLE
-        edges = waves.crossings(t[m], vd[m], 0.0, True)
-        expect = win * fin / 2
-        fout = fin / 2
-        drift = waves.phase_drift_turns(edges, 1.0 / fout) if len(edges) > 2 else float("inf")
-        locked = abs(len(edges) - expect) <= 1 and drift < 0.25
-        swing = 1e3 * (vd[m].max() - vd[m].min()) / 2
-        res = dict(locked=locked, swing_mv=swing, edges=len(edges), expect=expect, drift=drift)
-        if locked:
-            # quadrature of the divider and the converters' output, for the notes
-            eq = waves.crossings(t[m], (d["qp"] - d["qn"])[m], 0.0, True)
-            ci = waves.crossings(t[m], d["iclk"][m], self.vdd / 2, True)
-            res["quad_deg"] = float(np.median(((eq[:len(edges)][:, None] - edges[None, :]) / (1 / fout)
-                                               % 1.0).min(axis=1)) * 360) if len(eq) else float("nan")
-            res["iclk_edges"] = len(ci)
-            res["duty_i_pct"] = waves.duty(t, d["iclk"], self.vdd / 2, SETTLE, SETTLE + win)
-            res["duty_q_pct"] = waves.duty(t, d["qclk"], self.vdd / 2, SETTLE, SETTLE + win)
-        return res
+        t_to = inj[-1]                                # the window ends on the last injection edge
+        if np.count_nonzero(out >= SETTLE) < 3:       # a dead divider: not locked (no edges to judge)
+            ok, info = False, {"drift_turns": float("inf"), "n_out": int(np.count_nonzero(out >= SETTLE))}
+        else:
+            ok, info = lock_test(out, inj, SETTLE, t_to)
+        info["swing_mv"] = 1e3 * (vi[m].max() - vi[m].min()) / 2
+        info["t"], info["v"], info["cur"] = t, v, cur
+        return ok, info
 
-    def edge_search(self, code, sign, pool_tag):
-        """Bisect the injection frequency away from the target until lock is lost; in %."""
-        lo, hi = 0.0, SPAN_PCT
-        r = self.lock_test(f"edge{pool_tag}_{hi:.2f}", code, 2 * self.ftarget * (1 + sign * hi / 100))
-        if r["locked"]:
-            return hi
-        while hi - lo > RESOLUTION_PCT:
-            mid = (lo + hi) / 2
-            r = self.lock_test(f"edge{pool_tag}_{mid:.2f}", code, 2 * self.ftarget * (1 + sign * mid / 100))
-            if r["locked"]:
-                lo = mid
-            else:
-                hi = mid
-        return lo
+    def free_running(self, code):
+        """Free-running frequency and swing of one code: tails at their DC bias, a kick at 0.5 ns."""
+        t, v, cur = self.tran(f"free{code}", code, None, FREE_STOP, ["v(ip)", "v(in)"], 20e-12)
+        vi = v["v(ip)"] - v["v(in)"]
+        m = t >= FREE_FROM
+        e = waves.crossings(t[m], vi[m], 0.0, True)
+        swing = (vi[m].max() - vi[m].min()) / 2
+        if len(e) < 6 or swing < 0.02:
+            raise BenchError(f"code {code} does not free-run ({len(e)} edges, swing {1e3 * swing:.1f} mV)")
+        return 1.0 / waves.mean_period(e), 1e3 * swing
 
-    def free_running(self, code, veq):
-        tstop = 200e-9
-        name = f"free{code}"
-        self.sim.run(name, self.deck(code, 2 * self.ftarget, tstop, veq=veq, out=f"{name}.txt",
-                                     save=("ip", "in")), levels=())
-        d = waves.read_wrdata(self.sim.dir / f"{name}.txt", ["ip", "in"])
-        t, vd = d["time"], d["ip"] - d["in"]
-        m = t >= tstop / 2
-        e = waves.crossings(t[m], vd[m], 0.0, True)
-        if len(e) < 4 or (vd[m].max() - vd[m].min()) < 0.02:
-            return float("nan")   # no oscillation
-        return 1.0 / waves.mean_period(e)
+    def edge_search(self, code, sign):
+        """How far the injection moves from the target, one way, with the divider still locked."""
+        def locked(pct):
+            tag = f"edge_{'lo' if sign < 0 else 'hi'}_{pct:.3f}".replace(".", "p")
+            return self.lock_run(tag, code, 2 * self.ftarget * (1 + sign * pct / 100))[0]
+        return search_edge(locked)
 
-    def tail_veq(self, code):
-        """DC level on the tail gates whose tail current equals the driven mean (free-running bias)."""
-        fin = 2 * self.ftarget
-        vr = self.vreg
-        body = self.deck(code, fin, 100e-9, out="veq_tran.txt", save=("ip",))
-        self.sim.run("veq_tran", body, levels=())
-        driven = float(re.search(r"-ivreg\s*=\s*(\S+)", (self.sim.dir / "veq_tran.log").read_text()).group(1))
-        dc = self.deck(code, fin, 1e-9, veq=0.0, out="veq_dc.txt", save=("ip",))
-        dc = re.sub(r"\.control.*\.endc", f""".control
-set num_threads=1
-dc Vip 0 {vr} 0.005 Vin 0 {vr} {vr}
-let ir = -i(vreg)
-wrdata veq_dc.txt ir
-.endc""", dc, flags=re.S).replace("Vin injn 0 0.0", "Vin injn 0 0.0")
-        # sweep both tails together: tie injn to injp for the DC sweep
-        dc = dc.replace("Vin injn 0 0.0", "Vin injn injp 0")
-        dc = dc.replace(f"dc Vip 0 {vr} 0.005 Vin 0 {vr} {vr}", f"dc Vip 0 {vr} 0.005")
-        self.sim.run("veq_dc", dc, levels=())
-        a = np.loadtxt(self.sim.dir / "veq_dc.txt", skiprows=1)
-        v, i = a[:, 0], a[:, 1]
-        return float(np.interp(driven, i, v)), driven
-
-    def injection_ratio(self, code):
-        """m = |i(2f)| / i(dc) of the input-pair tail (M5I), locked at the target."""
-        fin = 2 * self.ftarget
-        tstop = SETTLE + 20 / fin
-        extra = ".save @m.xd.xm5i.msky130_fd_pr__nfet_01v8[id] i(vreg) i(vdd) v(ip)"
-        body = self.deck(code, fin, tstop, extra=extra, out="m.txt", save=("ip",))
-        body = body.replace("wrdata m.txt v(ip)", "wrdata m.txt @m.xd.xm5i.msky130_fd_pr__nfet_01v8[id]")
-        self.sim.run("inj_ratio", body, levels=())
-        a = np.loadtxt(self.sim.dir / "m.txt", skiprows=1)
-        t, i = a[:, 0], a[:, 1]
-        per = 1 / fin
-        t0 = tstop - 10 * per
-        tu = np.linspace(t0, tstop, 2001)[:-1]
-        iu = np.interp(tu, t, i)
-        dcv = iu.mean()
-        c = 2 * np.abs(np.mean(iu * np.exp(-2j * np.pi * fin * tu)))
-        return float(c / dcv), float(dcv)
-
-    def stage_fit(self, code, veq, hold_latch=False):
-        """Open the ring before stage I (its input pair driven from outside at the common mode of
-        stage Q's outputs) and fit T(jw) = T0 (1 - jw/wz)/(1 + jw/wp) to the .ac response of
-        stage I, with the tails held at veq. hold_latch: the cross-coupled pair's gates sit at the
-        common mode of stage I's outputs, so it keeps its DC current but gives no small-signal
-        negative conductance (wp is then the load's 1/RC with all the stage's capacitance)."""
-        net = Path(self.sim.netlist).read_text()
-        sub = re.search(r"^\.subckt ilfd .*?^\.ends", net, re.S | re.M | re.I).group(0)
-        sub = sub.replace(".subckt ilfd ", ".subckt ilfd_open xn xp ", 1)
-        sub = re.sub(r"^(XM1I \S+) qn ", r"\1 xn ", sub, flags=re.M)
-        sub = re.sub(r"^(XM2I \S+) qp ", r"\1 xp ", sub, flags=re.M)
-        if hold_latch:
-            sub = re.sub(r"^(XM3I \S+) ip ", r"\1 chi ", sub, flags=re.M)
-            sub = re.sub(r"^(XM4I \S+) in ", r"\1 chi ", sub, flags=re.M)
-            sub = sub.replace("\n.ends", "\nBch chi 0 V=0.5*(v(ip)+v(in))\n.ends")
-        vdd, vr = self.vdd, self.vreg
+    def stage_ac(self, code):
+        """Small-signal T(jw) of stage I at the balanced point, the ring opened before its input
+        pair (driven at stage Q's output common mode), tails at their DC bias."""
+        sub, vdd = self.open_stage(), self.vdd
         bits = "\n".join(f"Vt{k} t{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(4))
-        name = "stage_ac_held" if hold_latch else "stage_ac"
         body = f"""
 {sub}
-Vreg vreg 0 {vr}
-{bits}
-Vip injp 0 {veq}
-Vin injn 0 {veq}
-Iib vdd ibd 10u
 Vdd vdd 0 {vdd}
+Vbs vbs 0 {vdd}
+Vreg vreg 0 {self.vreg}
+{bits}
+Vip injp 0 {self.vreg / 2}
+Vin injn 0 {self.vreg / 2}
+Iib vbs ibd 10u
+Iic vbs ibi 10u
 Bx xp 0 V=v(cmx) - 0.5*v(ac1)
 By xn 0 V=v(cmx) + 0.5*v(ac1)
 Vac ac1 0 dc 0 ac 1
 Bcm cmx 0 V=0.5*(v(qp)+v(qn))
 Xd xn xp injp injn t0 t1 t2 t3 ibd ip in qp qn vreg 0 ilfd_open
-Xci ip in iclk ibd2 vdd 0 cml2cmos
-Iib2 vdd ibd2 10u
+Xci ip in iclk ibi vdd 0 cml2cmos
 Cip ip 0 8f
 Cin in 0 8f
+Cic iclk 0 25f
+.control
+set num_threads=1
+set wr_singlescale
+ac dec 20 1e7 2e10
+let h = v(ip) - v(in)
+wrdata stage_ac.txt real(h) imag(h)
+.endc
+"""
+        self.sim.run("stage_ac", body, levels=())
+        a = np.loadtxt(self.sim.dir / "stage_ac.txt")
+        f, h = a[:, 0], a[:, 1] + 1j * a[:, 2]
+        sel = (f > 0.1 * self.ftarget) & (f < 5 * self.ftarget)
+        return fit_stage(2 * np.pi * f[sel], h[sel])
+
+    def open_stage(self):
+        net = Path(self.sim.netlist).read_text()
+        sub = re.search(r"^\.subckt ilfd .*?^\.ends", net, re.S | re.M | re.I)
+        if not sub:
+            raise BenchError("no .subckt ilfd in the netlist")
+        sub = sub.group(0).replace(".subckt ilfd ", ".subckt ilfd_open xn xp ", 1)
+        sub, n1 = re.subn(r"^(XM1I \S+) qn ", r"\1 xn ", sub, flags=re.M | re.I)
+        sub, n2 = re.subn(r"^(XM2I \S+) qp ", r"\1 xp ", sub, flags=re.M | re.I)
+        if n1 != 1 or n2 != 1:
+            raise BenchError("stage I's input pair (XM1I gate qn, XM2I gate qp) not found in the netlist")
+        return sub
+
+    def stage_large(self, code, amp, cm, f0, tag):
+        """T(jw) of stage I at the ring's own amplitude (describing function): stage I opened, its
+        input pair driven by a sine of the differential amplitude amp of stage Q's outputs about
+        their common mode cm, at one frequency; returns the fundamental of ip - in over amp."""
+        sub, vdd = self.open_stage(), self.vdd
+        bits = "\n".join(f"Vt{k} t{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(4))
+        per = 1.0 / f0
+        t_stop = 14 * per
+        body = f"""
+{sub}
+Vdd vdd 0 {vdd}
+Vbs vbs 0 {vdd}
+Vreg vreg 0 {self.vreg}
+{bits}
+Vip injp 0 {self.vreg / 2}
+Vin injn 0 {self.vreg / 2}
+Iib vbs ibd 10u
+Iic vbs ibi 10u
+Vx xn 0 sin({cm} {amp / 2} {f0})
+Vy xp 0 sin({cm} {-amp / 2} {f0})
+Xd xn xp injp injn t0 t1 t2 t3 ibd ip in qp qn vreg 0 ilfd_open
+Xci ip in iclk ibi vdd 0 cml2cmos
+Cip ip 0 8f
+Cin in 0 8f
+Cic iclk 0 25f
 .options method=trap
 .control
 set num_threads=1
-ac dec 40 1e7 1e11
-let h = v(ip) - v(in)
-wrdata {name}.txt real(h) imag(h)
+set wr_singlescale
+save v(ip) v(in)
+tran {per / 100:.4g} {t_stop:.4g} 0 {per / 100:.4g}
+wrdata {tag}.txt v(ip) v(in)
 .endc
 """
-        self.sim.run(name, body, levels=())
-        a = np.loadtxt(self.sim.dir / f"{name}.txt", skiprows=1)
-        f, h = a[:, 0], a[:, 1] + 1j * a[:, 3] if a.shape[1] > 3 else a[:, 1] + 1j * a[:, 2]
-        w = 2 * np.pi * f
-        # linear least squares: h (1 + jw/wp) = T0 - jw T0/wz  ->  h = T0 - jw (T0/wz) - jw h / wp
-        sel = f < 5 * self.ftarget
-        A = np.column_stack([np.ones(sel.sum()), -1j * w[sel], -1j * w[sel] * h[sel]])
-        AA = np.vstack([A.real, A.imag])
-        bb = np.concatenate([h[sel].real, h[sel].imag])
-        x, *_ = np.linalg.lstsq(AA, bb, rcond=None)
-        t0, a1, b1 = x
-        wp, wz = 1 / b1, t0 / a1
-        return float(t0), float(wp), float(wz)
+        self.sim.run(tag, body, levels=())
+        a = np.loadtxt(self.sim.dir / f"{tag}.txt")
+        t, vo = a[:, 0], a[:, 1] - a[:, 2]
+        tu = np.linspace(t_stop - 6 * per, t_stop, 1201)[:-1]
+        vu = np.interp(tu, t, vo)
+        # input xn - xp = amp sin(w t) = amp Im(e^{jwt}): the phasor of the output over that of the input
+        c_out = 2 * np.mean(vu * np.exp(-2j * np.pi * f0 * tu))
+        c_in = amp * (-1j)
+        return c_out / c_in
+
+
+def search_edge(locked, span=SPAN_PCT, resolution=RESOLUTION_PCT):
+    """Bisection on the offset from the target (%, the target itself locked): returns the largest
+    offset seen locked, within resolution of the edge and never past it; span if that locks."""
+    if locked(span):
+        return span
+    lo, hi = 0.0, span
+    while hi - lo > resolution:
+        mid = (lo + hi) / 2
+        if locked(mid):
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+def trim_figures(f):
+    """Span f[15]/f[0] and the largest and least step between adjacent codes (%), of the
+    free-running frequencies f of codes 0..15, which must rise from code to code."""
+    f = np.asarray(f, dtype=float)
+    if f.shape != (16,) or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise BenchError("free-running frequencies: 16 positive numbers expected")
+    steps = 100 * (f[1:] / f[:-1] - 1)
+    if np.any(steps <= 0):
+        raise BenchError("the free-running frequency does not rise from code to code")
+    return float(f[15] / f[0]), float(steps.max()), float(steps.min())
+
+
+def fit_stage(w, h):
+    """Least-squares T(jw) = T0 (1 - jw/wz)/(1 + jw/wp) (Tedesco et al., section 2.1, eq. 1):
+    h (1 + jw/wp) = T0 - jw T0/wz is linear in T0, T0/wz and 1/wp. Returns T0, wp, wz and the rms
+    relative error of the fitted T against h."""
+    A = np.column_stack([np.ones_like(w), -1j * w, -1j * w * h])
+    x, *_ = np.linalg.lstsq(np.vstack([A.real, A.imag]), np.concatenate([h.real, h.imag]), rcond=None)
+    t0, a1, b1 = x
+    wp, wz = 1.0 / b1, t0 / a1
+    model = t0 * (1 - 1j * w / wz) / (1 + 1j * w / wp)
+    err = float(np.sqrt(np.mean(np.abs(model - h) ** 2 / np.abs(h) ** 2)))
+    return float(t0), float(wp), float(wz), err
+
+
+def injection_ratio(t, i_tail, fin, cycles=10):
+    """m = |i(2f)| / i(dc) of the input-pair tail over the last cycles of the injection, and the
+    least tail current there (the tail never cut off)."""
+    tu = np.linspace(t[-1] - cycles / fin, t[-1], 200 * cycles + 1)[:-1]
+    iu = np.interp(tu, t, i_tail)
+    dc = iu.mean()
+    if not dc > 0:
+        raise BenchError("no input-pair tail current")
+    c = 2 * np.abs(np.mean(iu * np.exp(-2j * np.pi * fin * tu)))
+    return float(c / dc), float(dc), float(iu.min())
 
 
 def ring_point(sim, rate):
@@ -252,19 +303,19 @@ def ring_point(sim, rate):
     import measure
     band = measure.band_search(sim, rate)
     lk = measure.lock_vctrl(sim, band, rate)
-    edge = float(lk["edge_ps"])
     per = 1e6 / float(lk["f_mhz"])          # ring period, ps
+    edge = float(lk["edge_ps"]) % per       # measure.py may take the 90 % crossing of an earlier edge
     if not 0 < edge < per / 2:
-        raise SimError(f"ring edge {edge:.1f} ps is not a rising edge of a {per:.0f} ps cycle")
+        raise BenchError(f"ring edge {lk['edge_ps']} ps is not a rising edge of a {per:.0f} ps cycle")
     print(f"ring_band = {band}")
-    return float(lk["vreg"]), edge, 1
+    return float(lk["vreg"]), edge
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="ilfd bench")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--rate", type=int, default=400)
-    ap.add_argument("--vreg", type=float, default=None, help="override the ring's vreg")
+    ap.add_argument("--vreg", type=float, default=None, help="skip the ring: this vreg, 370 ps edges")
     ap.add_argument("--no-fit", action="store_true")
     ap.add_argument("--work", default=None, help="work folder (default build/work/ilfd/CORNER_RATE)")
     args = ap.parse_args()
@@ -272,100 +323,120 @@ def main():
         work = Path(os.environ["SIGNOFF_DIR"])
     else:
         work = Path(args.work).resolve() if args.work else ROOT / "build/work/ilfd" / f"{args.corner}_{args.rate}"
-    cells = ["bias", "reg", "ring", "tap", "ilfd", "cml2cmos"]
-    if not os.environ.get("SIGNOFF_HEADER"):
-        have = [c for c in cells if (ROOT / "build/netlist" / f"{c}.spice").exists()]
-        cells = have if "ilfd" in have and "cml2cmos" in have else ["ilfd", "cml2cmos"]
-    sim = Sim(work, corner=args.corner, rate=args.rate, cells=cells)
+    sim = Sim(work, corner=args.corner, rate=args.rate,
+              cells=[c for c in RING_LEAVES if (ROOT / "build/netlist" / f"{c}.spice").exists()])
+    complete_netlist(sim, RING_LEAVES)
     rate = sim.cond["rate"]
     if args.vreg is not None:
-        vreg, edge, from_ring = args.vreg, 60.0, 0
+        vreg, edge = args.vreg, 370.0
     else:
-        vreg, edge, from_ring = ring_point(sim, rate)
+        vreg, edge = ring_point(sim, rate)
+    print(f"vreg_v = {vreg:.4f}")
+    print(f"edge_ps = {edge:.1f}")
     b = Bench(sim, rate, vreg, edge)
     ft = 2 * b.ftarget
 
-    # every code at exactly the target: locking codes and their swing
+    # free-running frequency and swing of every code (tails at their DC bias)
     with ThreadPoolExecutor(PARALLEL) as ex:
-        tests = list(ex.map(lambda c: b.lock_test(f"code{c}", c, ft), range(16)))
-    used = []
-    code, tested = trim_pick(lambda c: used.append(c) or tests[c]["locked"])
-    locking = [c for c in range(16) if tests[c]["locked"]]
-    print(f"vreg_v = {vreg:.4f}")
-    print(f"edge_ps = {edge:.1f}")
-    print(f"vreg_from_ring = {from_ring}")
-    print(f"codes_locking = {len(locking)}")
-    print(f"codes_tested = {len(tested)}")
-    if code is None:
-        print("picked_code = -1")
-        print("lock_below_pct = 0")
-        print("lock_above_pct = 0")
-        print("calibration failed: no trim code locks at the target", file=sys.stderr)
-        return 1
-    print(f"picked_code = {code}")
-    print(f"swing_min_mv = {min(tests[c]['swing_mv'] for c in locking):.1f}")
-    t = tests[code]
-    print(f"quad_deg = {t.get('quad_deg', float('nan')):.2f}")
-    print(f"duty_i_pct = {t.get('duty_i_pct', float('nan')):.2f}")
-    print(f"duty_q_pct = {t.get('duty_q_pct', float('nan')):.2f}")
-    ivreg = float(re.search(r"-ivreg\s*=\s*(\S+)", (sim.dir / f"code{code}.log").read_text()).group(1))
-    ivdd = float(re.search(r"-ivdd\s*=\s*(\S+)", (sim.dir / f"code{code}.log").read_text()).group(1))
-    print(f"ilfd_power_mw = {1e3 * ivreg * b.vdd:.3f}")
-    print(f"conv_power_mw = {1e3 * ivdd * b.vdd / 2:.3f}")
-
-    with ThreadPoolExecutor(PARALLEL) as ex:
-        below, above = ex.map(lambda s: b.edge_search(code, s, "lo" if s < 0 else "hi"), (-1, 1))
-    print(f"lock_below_pct = {below:.2f}")
-    print(f"lock_above_pct = {above:.2f}")
-
-    veq, idrv = b.tail_veq(code)
-    with ThreadPoolExecutor(PARALLEL) as ex:
-        ff = list(ex.map(lambda c: b.free_running(c, veq), range(16)))
-    print(f"tail_veq_v = {veq:.4f}")
-    print(f"f_free_code0_mhz = {ff[0] / 1e6:.1f}")
-    print(f"f_free_code15_mhz = {ff[15] / 1e6:.1f}")
-    print(f"f_free_picked_mhz = {ff[code] / 1e6:.1f}")
-    print(f"trim_span = {ff[0] / ff[15]:.3f}" if ff[0] > ff[15] else f"trim_span = {ff[15] / ff[0]:.3f}")
-    steps = [abs(ff[c + 1] / ff[c] - 1) * 100 for c in range(15)]
-    print(f"trim_step_max_pct = {max(steps):.2f}")
+        free = list(ex.map(b.free_running, range(16)))
+    ff = [f for f, _ in free]
     for c in range(16):
         print(f"f_free_{c}_mhz = {ff[c] / 1e6:.1f}")
-        print(f"swing_{c}_mv = {tests[c]['swing_mv']:.1f}")
-        print(f"locks_{c} = {int(tests[c]['locked'])}")
+    for c in range(16):
+        print(f"swing_free_{c}_mv = {free[c][1]:.1f}")
+    span, step_max, step_min = trim_figures(ff)
+    print(f"trim_span = {span:.3f}")
+    print(f"trim_step_max_pct = {step_max:.2f}")
+    print(f"trim_step_min_pct = {step_min:.2f}")
 
-    if not args.no_fit:
-        # Tedesco et al., section 2.2: lock range dw = m/SL, SL = 2/(wp + wz), w0 = sqrt(wp wz)
-        m, idc = b.injection_ratio(code)
-        t0, wp, wz = b.stage_fit(code, veq)
-        t0h, wph, wzh = b.stage_fit(code, veq, hold_latch=True)
-        w0 = 2 * math.pi * ff[code]
-        print(f"m = {m:.3f}")
-        print(f"fit_t0 = {t0:.3f}")
-        print(f"fit_fp_mhz = {wp / 2 / math.pi / 1e6:.1f}")
-        print(f"fit_fz_mhz = {wz / 2 / math.pi / 1e6:.1f}")
-        print(f"held_t0 = {t0h:.3f}")
-        print(f"held_fp_mhz = {wph / 2 / math.pi / 1e6:.1f}")
-        print(f"held_fz_mhz = {wzh / 2 / math.pi / 1e6:.1f}")
-        ok = t0 > 0 and wp > 0 and wz > 0
-        print(f"fit_ok = {int(ok)}")
-        if ok:
-            print(f"w0_fit_mhz = {math.sqrt(wp * wz) / 2 / math.pi / 1e6:.1f}")
-            print(f"lock_pred_pct = {100 * (m * (wp + wz) / 2) / (2 * math.pi * b.ftarget):.1f}")
-        else:
-            print("stage fit with the latch active: wp < 0 (the latch's negative conductance "
-                  "exceeds the load's at the balanced point)", file=sys.stderr)
-        if wph > 0 and wzh > 0:
-            # section 2.2 with the held stage's pole and zero: w0 = sqrt(wp wz), dw = m/SL
-            print(f"held_f0_mhz = {math.sqrt(wph * wzh) / 2 / math.pi / 1e6:.1f}")
-            print(f"held_m_over_sl_pct = {100 * (m * (wph + wzh) / 2) / (2 * math.pi * b.ftarget):.1f}")
-        print(f"f_free_sim_mhz = {w0 / 2 / math.pi / 1e6:.1f}")
-        print(f"lock_sim_pct = {(below + above) / 2:.1f}")
+    # the sequencer's rule at exactly the target (model/trim.py)
+    tests = {}
+
+    def matches(c):
+        tests[c] = b.lock_run(f"code{c}", c, ft, tail=True)
+        return tests[c][0]
+    code, tested = trim_pick(matches)
+    print(f"codes_tested = {len(tested)}")
+    if code is None:
+        raise BenchError("calibration failed: no trim code locks at the target")
+    print(f"picked_code = {code}")
+    matching = sorted(c for c in tests if tests[c][0])
+    run = range(min(matching), max(matching) + 1)
+    print(f"codes_matching_low = {min(matching)}")
+    print(f"codes_matching_high = {max(matching)}")
+    print(f"swing_min_mv = {min(free[c][1] for c in run):.1f}")
+    if code not in tests:
+        matches(code)
+    ok, info = tests[code]
+    if not ok:
+        raise BenchError(f"the picked code {code} does not lock at the target")
+    t, v, cur = info["t"], info["v"], info["cur"]
+    print(f"swing_picked_mv = {info['swing_mv']:.1f}")
+    print(f"drift_picked_turns = {info['drift_turns']:.4f}")
+    m, idc, imin = injection_ratio(t, v[TAIL[0]] + v[TAIL[1]], ft)
+    print(f"m = {m:.3f}")
+    print(f"itail_dc_ua = {1e6 * idc:.1f}")
+    print(f"itail_min_ua = {1e6 * imin:.1f}")
+    print(f"ilfd_power_mw = {1e3 * (cur['ivreg'] + 10e-6) * b.vdd:.3f}")
+    print(f"conv_power_mw = {1e3 * (cur['ivdd'] + 10e-6) * b.vdd / 2:.3f}")
+    sel = t >= SETTLE
+    ei = waves.crossings(t[sel], (v["v(ip)"] - v["v(in)"])[sel], 0.0, True)
+    eq = waves.crossings(t[sel], (v["v(qp)"] - v["v(qn)"])[sel], 0.0, True)
+    tout = 1.0 / b.ftarget
+    lag = np.array([((eq[eq > x][0] - x) / tout) % 1.0 for x in ei[:-1] if np.any(eq > x)])
+    print(f"quad_deg = {360 * float(np.median(lag)):.2f}")
+    for tag, node in (("i", "v(iclk)"), ("q", "v(qclk)")):
+        d = waves.duty(t, v[node], b.vdd / 2, SETTLE, t[-1])
+        if not math.isfinite(d):
+            raise BenchError(f"no duty on {node}")
+        print(f"duty_{tag}_pct = {d:.2f}")
+
+    with ThreadPoolExecutor(PARALLEL) as ex:
+        below, above = ex.map(lambda s: b.edge_search(code, s), (-1, 1))
+    print(f"lock_below_pct = {below:.2f}")
+    print(f"lock_above_pct = {above:.2f}")
+    lock_total = below + above
+    if not lock_total > 0:
+        raise BenchError("no lock range at the picked code")
+    print(f"trim_step_over_lock = {step_max / lock_total:.3f}")
+
+    if args.no_fit:
+        return 0
+    # Tedesco et al., sections 2.1-2.2: T(jw) = T0 (1 - jw/wz)/(1 + jw/wp), w0 = sqrt(wp wz),
+    # lock range dw = m/SL, SL = 2/(wp + wz)
+    t0s, wps, wzs, errs = b.stage_ac(code)
+    print(f"ac_t0 = {t0s:.3f}")
+    print(f"ac_fp_mhz = {wps / 2 / math.pi / 1e6:.1f}")
+    print(f"ac_fz_mhz = {wzs / 2 / math.pi / 1e6:.1f}")
+    print(f"ac_fit_err = {errs:.3f}")
+    # at the ring's own amplitude: stage Q's outputs in the locked run at the target
+    vq = (v["v(qp)"] - v["v(qn)"])[sel]
+    amp = (vq.max() - vq.min()) / 2
+    cm = float(np.mean(0.5 * (v["v(qp)"] + v["v(qn)"])[sel]))
+    f0 = ff[code]
+    fs = [f0 * k for k in (0.5, 0.7, 1.0, 1.4, 2.0)]
+    with ThreadPoolExecutor(PARALLEL) as ex:
+        hs = list(ex.map(lambda a: b.stage_large(code, amp, cm, a[1], f"stage_ls{a[0]}"), enumerate(fs)))
+    t0, wp, wz, err = fit_stage(2 * np.pi * np.array(fs), np.array(hs))
+    print(f"ls_amp_mv = {1e3 * amp:.1f}")
+    print(f"ls_t0 = {t0:.3f}")
+    print(f"ls_fp_mhz = {wp / 2 / math.pi / 1e6:.1f}")
+    print(f"ls_fz_mhz = {wz / 2 / math.pi / 1e6:.1f}")
+    print(f"ls_fit_err = {err:.3f}")
+    if not (wp > 0 and wz > 0):
+        raise BenchError("the large-signal fit gives a pole or zero that is not positive")
+    w0 = math.sqrt(wp * wz)
+    sl = 2.0 / (wp + wz)
+    print(f"ls_f0_mhz = {w0 / 2 / math.pi / 1e6:.1f}")
+    print(f"f_free_picked_mhz = {f0 / 1e6:.1f}")
+    print(f"lock_pred_pct = {100 * m / sl / w0:.1f}")
+    print(f"lock_sim_pct = {lock_total / 2:.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except SimError as e:
-        print(f"simulation failed: {e}", file=sys.stderr)
+    except (SimError, BenchError, ValueError) as e:
+        print(f"ilfd bench failed: {e}", file=sys.stderr)
         sys.exit(2)

@@ -7,10 +7,63 @@ and must not match). From the kept code, else the middle code 8, the rule tests 
 code matches; from there it bisects to the lowest and the highest matching code (the matching
 codes are taken as contiguous) and takes the centre, rounded down.
 """
+import numpy as np
 
 CODES = range(16)
 MIDDLE = 8
 MAX_TESTS = 9  # design review R3: at most 9 counts of 0.9 us
+COUNT_TOL = 1  # the I clock's count may differ from half the injection's by one
+DRIFT_MAX = 0.25  # turns of I against the injection: a quarter turn (no quadrant turn, S2)
+
+
+def _edges(name, e):
+    """A 1-D, finite, strictly increasing array of edge times, or ValueError."""
+    a = np.asarray(e, dtype=float)
+    if a.ndim != 1 or a.size == 0:
+        raise ValueError(f"{name}: expected a 1-D array of edge times, got shape {a.shape}")
+    if not np.all(np.isfinite(a)):
+        raise ValueError(f"{name}: edge times must be finite")
+    if a.size > 1 and np.any(np.diff(a) <= 0):
+        raise ValueError(f"{name}: edge times must increase strictly")
+    return a
+
+
+def lock_test(out_edges, inj_edges, t_from, t_to):
+    """One lock test of a trim code from edge times (seconds): the divider's I-clock rising edges
+    and the injection's (the ring's) rising edges, judged over the window [t_from, t_to].
+
+    Locked when both hold (architecture, start-up step 4; design review S2):
+      count: the I edges in the window equal half the injection cycles in it within COUNT_TOL;
+      phase: the phase of each I edge against the injection, in I turns, k(t)/2 - i with k(t)
+      the injection cycle count at t (interpolated between its edges) and i the I edge's index,
+      spans less than DRIFT_MAX. A divider that beats against the injection drifts by the beat's
+      turns over the window (a slip adds a whole turn), so a free-running divider near the
+      target does not pass even when its count matches.
+    Returns (ok, info); info holds n_out, n_expect, drift_turns, f_out_hz, f_inj_hz.
+    Raises ValueError on a missing or garbled input (empty, unsorted, non-finite edges, a window
+    the injection's edges do not cover, or under three I edges in it).
+    """
+    out = _edges("out_edges", out_edges)
+    inj = _edges("inj_edges", inj_edges)
+    t_from, t_to = float(t_from), float(t_to)
+    if not (np.isfinite(t_from) and np.isfinite(t_to) and t_to > t_from):
+        raise ValueError(f"window [{t_from}, {t_to}] is empty or not finite")
+    if inj[0] > t_from or inj[-1] < t_to:
+        raise ValueError("the injection's edges do not cover the window")
+    w = out[(out >= t_from) & (out <= t_to)]
+    if w.size < 3:
+        raise ValueError(f"{w.size} I edges in the window: too few to judge")
+    k = np.arange(inj.size, dtype=float)
+    cycles = np.interp(t_to, inj, k) - np.interp(t_from, inj, k)
+    n_expect = cycles / 2.0
+    phase = np.interp(w, inj, k) / 2.0 - np.arange(w.size)
+    drift = float(phase.max() - phase.min())
+    count_ok = abs(w.size - n_expect) <= COUNT_TOL
+    ok = bool(count_ok and drift < DRIFT_MAX)
+    f_out = (w.size - 1) / (w[-1] - w[0])
+    f_inj = cycles / (t_to - t_from)
+    return ok, {"n_out": int(w.size), "n_expect": float(n_expect), "drift_turns": drift,
+                "f_out_hz": float(f_out), "f_inj_hz": float(f_inj)}
 
 
 def outward(start):

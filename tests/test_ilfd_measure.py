@@ -1,0 +1,216 @@
+# Known-answer tests of the divider bench's measurements: lock test, edge search, m, stage fit, span and step
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import trim  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("ilfd_bench", ROOT / "benches/ilfd.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+FIN = 800e6                    # injection (the ring) at twice a 400 MHz target
+T_FROM, T_TO = 60e-9, 260e-9   # the bench's window
+
+
+def ring_edges(f=FIN, t_stop=300e-9, t0=0.2e-9):
+    return np.arange(t0, t_stop, 1.0 / f)
+
+
+def divider_edges(f_out, t_stop=300e-9, t0=0.7e-9, wobble=0.0):
+    e = np.arange(t0, t_stop, 1.0 / f_out)
+    return e + wobble * np.sin(2 * np.pi * 3e6 * e) / f_out
+
+
+def window_of(inj):
+    return T_FROM, inj[inj <= T_TO][-1]
+
+
+# ---- the lock test (model/trim.py) ----
+
+def test_locked_divider_passes():
+    inj = ring_edges()
+    ok, info = trim.lock_test(divider_edges(FIN / 2), inj, *window_of(inj))
+    assert ok
+    assert info["drift_turns"] < 1e-9
+    assert abs(info["n_out"] - info["n_expect"]) <= 1
+    assert info["f_out_hz"] == pytest.approx(FIN / 2, rel=1e-9)
+
+
+def test_locked_with_phase_wobble_passes():
+    # a locked divider whose phase wanders by 0.05 turn still passes
+    inj = ring_edges()
+    ok, info = trim.lock_test(divider_edges(FIN / 2, wobble=0.05), inj, *window_of(inj))
+    assert ok and 0.05 < info["drift_turns"] < 0.15
+
+
+def test_beating_divider_fails_on_count():
+    # 3 % off: the count is 2.4 edges off over the window, and the phase turns 2.4 times
+    inj = ring_edges()
+    ok, info = trim.lock_test(divider_edges(FIN / 2 * 1.03), inj, *window_of(inj))
+    assert not ok
+    assert info["n_out"] - info["n_expect"] > 1
+    assert info["drift_turns"] > 2.0
+
+
+def test_free_running_near_target_fails_on_phase():
+    # 0.5 % off: the count is within one (80.4 against 80), but the phase drifts 0.4 turn (S2)
+    inj = ring_edges()
+    ok, info = trim.lock_test(divider_edges(FIN / 2 * 1.005), inj, *window_of(inj))
+    assert abs(info["n_out"] - info["n_expect"]) <= 1
+    assert info["drift_turns"] == pytest.approx(0.4, abs=0.02)
+    assert not ok
+
+
+def test_slow_divider_drifts_the_other_way_and_fails():
+    inj = ring_edges()
+    ok, info = trim.lock_test(divider_edges(FIN / 2 / 1.005), inj, *window_of(inj))
+    assert not ok and info["drift_turns"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_divider_at_the_injection_rate_fails():
+    # a stage that follows the ring (divide by one) has twice the edges
+    inj = ring_edges()
+    ok, info = trim.lock_test(divider_edges(FIN), inj, *window_of(inj))
+    assert not ok and info["n_out"] == pytest.approx(2 * info["n_expect"], abs=1)
+
+
+def test_one_slipped_cycle_fails():
+    # a locked divider that loses one edge in the window has slipped a whole turn
+    inj = ring_edges()
+    out = divider_edges(FIN / 2)
+    out = np.delete(out, np.searchsorted(out, 150e-9))
+    ok, info = trim.lock_test(out, inj, *window_of(inj))
+    assert not ok and info["drift_turns"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("out,inj", [
+    (np.array([]), ring_edges()),                               # missing divider edges
+    (divider_edges(FIN / 2), np.array([])),                     # missing injection edges
+    (divider_edges(FIN / 2)[::-1], ring_edges()),               # unsorted
+    (np.append(divider_edges(FIN / 2), np.nan), ring_edges()),  # not a number
+    (np.vstack([divider_edges(FIN / 2)] * 2), ring_edges()),    # not 1-D
+    (divider_edges(FIN / 2), ring_edges(t_stop=200e-9)),        # injection stops inside the window
+    (divider_edges(FIN / 2, t_stop=61e-9), ring_edges()),       # under three I edges in the window
+])
+def test_missing_or_garbled_input_raises(out, inj):
+    with pytest.raises(ValueError):
+        trim.lock_test(out, inj, T_FROM, 259e-9)
+
+
+def test_empty_window_raises():
+    inj = ring_edges()
+    with pytest.raises(ValueError):
+        trim.lock_test(divider_edges(FIN / 2), inj, 200e-9, 100e-9)
+
+
+# ---- the edge search of the lock range ----
+
+@pytest.mark.parametrize("edge", [0.3, 7.77, 17.3, 33.1])
+def test_edge_search_finds_the_edge_from_inside(edge):
+    seen = []
+    got = bench.search_edge(lambda p: seen.append(p) or p <= edge)
+    assert got <= edge < got + bench.RESOLUTION_PCT
+    assert len(seen) <= 8                     # the bench's cost: at most 8 tests a side
+
+
+def test_edge_search_at_the_limit_returns_the_limit():
+    assert bench.search_edge(lambda p: p <= 55.0) == bench.SPAN_PCT
+
+
+def test_edge_search_with_no_lock_off_the_target_returns_zero():
+    assert bench.search_edge(lambda p: p == 0.0) == 0.0
+
+
+# ---- m, the injection ratio of the input-pair tail ----
+
+@pytest.mark.parametrize("m_true", [0.35, 0.8])
+def test_injection_ratio(m_true):
+    t = np.linspace(0, 100e-9, 40001)
+    i = 150e-6 * (1 + m_true * np.cos(2 * np.pi * FIN * t + 0.7)) + 5e-6 * np.cos(4 * np.pi * FIN * t)
+    m, dc, imin = bench.injection_ratio(t, i, FIN)
+    assert m == pytest.approx(m_true, rel=1e-3)
+    assert dc == pytest.approx(150e-6, rel=1e-3)
+    assert imin == pytest.approx(150e-6 * (1 - m_true), rel=0.05)
+
+
+def test_injection_ratio_ignores_the_output_frequency():
+    # a component at the I clock's rate (the mixing) is not injection
+    t = np.linspace(0, 100e-9, 40001)
+    i = 150e-6 * (1 + 0.3 * np.cos(np.pi * FIN * t))
+    assert bench.injection_ratio(t, i, FIN)[0] < 1e-3
+
+
+# ---- the fit of Tedesco et al., section 2.1 ----
+
+def synth(t0, fp, fz, w):
+    return t0 * (1 - 1j * w / (2 * np.pi * fz)) / (1 + 1j * w / (2 * np.pi * fp))
+
+
+@pytest.mark.parametrize("fp,fz", [(150e6, 1.2e9), (1.2e9, 150e6)])
+def test_stage_fit_recovers_pole_and_zero_in_either_order(fp, fz):
+    w = 2 * np.pi * np.array([200e6, 280e6, 400e6, 560e6, 800e6])
+    t0, wp, wz, err = bench.fit_stage(w, synth(2.5, fp, fz, w))
+    assert t0 == pytest.approx(2.5, rel=1e-6)
+    assert wp / 2 / np.pi == pytest.approx(fp, rel=1e-6)
+    assert wz / 2 / np.pi == pytest.approx(fz, rel=1e-6)
+    assert err < 1e-9
+
+
+def test_stage_fit_tells_a_left_half_plane_zero():
+    w = 2 * np.pi * np.logspace(8, 9.5, 12)
+    h = 2.5 * (1 + 1j * w / (2 * np.pi * 1e9)) / (1 + 1j * w / (2 * np.pi * 1e8))
+    t0, wp, wz, err = bench.fit_stage(w, h)
+    assert wz < 0 and wz / 2 / np.pi == pytest.approx(-1e9, rel=1e-6)
+
+
+def test_stage_fit_of_a_regenerative_stage_gives_a_negative_pole():
+    w = 2 * np.pi * np.logspace(8, 9.5, 12)
+    t0, wp, wz, err = bench.fit_stage(w, synth(-4.0, -100e6, 30e9, w))
+    assert t0 == pytest.approx(-4.0, rel=1e-6) and wp < 0
+
+
+def test_section_2_relations():
+    # w0 = sqrt(wp wz) is where the stage lags 90 degrees; SL = 2/(wp + wz) is its phase slope
+    fp, fz = 150e6, 1.2e9
+    w0 = 2 * np.pi * np.sqrt(fp * fz)
+    ph = lambda w: np.angle(synth(1.0, fp, fz, w))
+    assert np.degrees(ph(w0)) == pytest.approx(-90.0, abs=1e-9)
+    slope = (ph(w0 * 1.0001) - ph(w0 * 0.9999)) / (w0 * 0.0002)
+    assert -slope == pytest.approx(2 / (2 * np.pi * (fp + fz)), rel=1e-6)
+
+
+# ---- span and step of the trim ----
+
+def test_span_and_steps_of_a_geometric_trim():
+    f = 200e6 * 1.07 ** np.arange(16)
+    span, smax, smin = bench.trim_figures(f)
+    assert span == pytest.approx(1.07 ** 15, rel=1e-9)
+    assert smax == pytest.approx(7.0, rel=1e-9) and smin == pytest.approx(7.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("where", [0, 14])
+def test_largest_and_least_step_found_in_either_order(where):
+    steps = np.full(15, 1.05)
+    steps[where] = 1.20
+    steps[14 - where] = 1.01
+    f = 100e6 * np.concatenate([[1.0], np.cumprod(steps)])
+    span, smax, smin = bench.trim_figures(f)
+    assert smax == pytest.approx(20.0, rel=1e-9)
+    assert smin == pytest.approx(1.0, rel=1e-9)
+    assert span == pytest.approx(f[15] / f[0], rel=1e-12) and span > 1
+
+
+@pytest.mark.parametrize("f", [
+    200e6 * 1.07 ** np.arange(16)[::-1],                        # falling with code
+    np.concatenate([200e6 * 1.07 ** np.arange(15), [np.nan]]),  # a code with no frequency
+    200e6 * 1.07 ** np.arange(15),                              # a code missing
+])
+def test_trim_figures_refuse_what_they_cannot_judge(f):
+    with pytest.raises(bench.BenchError):
+        bench.trim_figures(f)
