@@ -14,7 +14,7 @@ from trim import trim_pick  # noqa: E402  the bench's copy of the trim rule
 from plant import BAND_STEP, F_REF, HALF_REF_PS, VMID, Plant  # noqa: E402
 
 SEED = 20261222
-ST_BAND, ST_TRIM, ST_LOCKED, ST_FAIL = 3, 6, 9, 10
+ST_BAND, ST_TRIM, ST_CLOSE, ST_LOCKED, ST_FAIL = 3, 6, 8, 9, 10
 A_CTRL, A_OVR, A_STATUS = 0x0, 0x4, 0x8
 US = 1_000_000   # ps
 DEBUG = os.environ.get("CAL_DEBUG") == "1"
@@ -248,6 +248,8 @@ async def ends_in_cal_fail(dut, name, plant_kw, limit_us=60):
         why.append(f"lock claimed at {(judge.t_lock - t0) / US:.2f} us")
     if int(dut.en_o.value):
         why.append("outputs not gated")
+    if ST_CLOSE in judge.states:
+        why.append("a trim code was accepted though none locks the divider")
     s = status(await apb_read(dut, A_STATUS))
     if not s["cal_fail"] or s["lock"]:
         why.append(f"status {s}")
