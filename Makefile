@@ -30,8 +30,14 @@ ilfd: netlists
 	@if [ "$(MC)" != "0" ]; then echo "make ilfd MC=1: the mismatch run is not built yet (signoff/pending: iq bench)"; exit 1; fi
 	$(PYTHON) benches/ilfd.py --corner $(CORNER) --rate $(RATE)
 
+# The cocotb bench of the logic around the plant model (Icarus): every case, then failures
+# and lock_us; known-answer tests of its figures first.
+cal:
+	$(PYTHON) -m pytest -q tests/test_cal_report.py
+	$(PYTHON) tb/cal.py
+
 # Parts of the specification not built yet: each says so and fails (signoff/pending).
-cal layout model datasheet:
+layout model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # What CI runs: the netlists, the behavioural loop at each rate, then the sign-off run.
