@@ -29,7 +29,8 @@ def main():
                 build_dir=os.path.join(out, "sim_build"), test_filter=only,
                 extra_env={"CAL_RESULTS": results, "FOYL_ROOT": ROOT,
                            "PYTHONPATH": os.path.join(ROOT, "tb")},
-                log_file=os.path.join(out, "sim.log"), seed=20261222)
+                log_file=os.path.join(out, "sim.log"), seed=20261222,
+                results_xml=os.path.join(out, "results.xml"))
     if only:
         with open(results) as f:
             print(f.read())
