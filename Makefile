@@ -24,11 +24,15 @@ build/netlist/%.spice: xschem/%.sch
 loop: netlists
 	$(PYTHON) model/foyl.py loop --corner $(CORNER) --rate $(RATE) --view $(VIEW)
 
-# The divider bench at one corner and rate; MC=1 (the fixed-seed mismatch run) is not built yet.
+# The divider bench at one corner and rate; MC=1 runs the iq bench's fixed-seed mismatch run
+# instead: seeds 1-30, two at a time, in build/work/iq/CORNER_RATE/, and prints the worst.
 MC ?= 0
 ilfd: netlists
-	@if [ "$(MC)" != "0" ]; then echo "make ilfd MC=1: the mismatch run is not built yet (signoff/pending: iq bench)"; exit 1; fi
+ifneq ($(MC),0)
+	$(PYTHON) benches/iq.py --mc 30 --parallel 2 --corner $(CORNER) --rate $(RATE)
+else
 	$(PYTHON) benches/ilfd.py --corner $(CORNER) --rate $(RATE)
+endif
 
 # The cocotb bench of the logic around the plant model (Icarus): every case, then failures
 # and lock_us; known-answer tests of its figures first.

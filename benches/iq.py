@@ -1,0 +1,368 @@
+#!/usr/bin/env python3
+"""iq bench: quadrature and duty of the I and Q clocks at the far ends of the strobe routes."""
+import argparse
+import math
+import os
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import foyl  # noqa: E402  divider_locked (the trim test), swallow
+import measure  # noqa: E402  circuit, band_search, lock_vctrl
+import spice  # noqa: E402
+import trim  # noqa: E402  the sequencer's trim rule
+import waves  # noqa: E402
+
+FREF = 40e6
+STEP = 20e-12          # 50 steps a ring cycle at 1 GHz, as the ring and trim runs use
+# The ring starts from its .ic kick and the regulator settles within ~20 ns (model/measure.py);
+# the slowest node after that is the tap's AC-coupled input (7 x 7 um MIM into a W 0.35 L 70
+# xhigh_po feedback resistor, tau ~40 ns); psdiv is released once iclk runs. The settled edge
+# times move by < 0.05 deg between 120 ns and 250 ns (docs/design/iq.md, settling run).
+T_RST = 30e-9          # psdiv held in reset while the ring and divider start (as the loop does)
+T_SETTLE = 120e-9
+# One reference period holds the whole repeating pattern of the bench: psdiv's divide by 8 + S
+# and the 40 MHz reference into the obufs both repeat every 25 ns, so each I cycle's place in
+# that pattern is seen once; more cycles would repeat the same edges (no noise in the run).
+T_WIN = 1.0 / FREF
+TAP_PHASES = (0, 1)    # the tap's divide-by-two starts with its output node low, then high
+
+
+class MeasureError(RuntimeError):
+    """A figure that cannot be computed from the waveforms: the run fails, it never prints nan."""
+
+
+def log(msg):
+    print(f"[iq] {msg}", file=sys.stderr if spice.under_signoff() else sys.stdout, flush=True)
+
+
+def cpu_s():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+# ---- measurements on edge times and waveforms -------------------------------------------------
+
+def quad_errors(i_edges, q_edges):
+    """Q - I - 90 deg at each whole I cycle: the one Q rising edge inside it, over that cycle."""
+    i_edges, q_edges = np.asarray(i_edges, float), np.asarray(q_edges, float)
+    if len(i_edges) < 2:
+        raise MeasureError(f"{len(i_edges)} I edges: no whole I cycle to measure")
+    err = []
+    for a, b in zip(i_edges[:-1], i_edges[1:]):
+        q = q_edges[(q_edges > a) & (q_edges <= b)]
+        if len(q) != 1:
+            raise MeasureError(f"{len(q)} Q edges in the I cycle at {a * 1e9:.3f} ns (one expected)")
+        err.append((q[0] - a) / (b - a) * 360.0 - 90.0)
+    return np.array(err)
+
+
+def quad_err_deg(i_edges, q_edges):
+    """Worst |Q - I - 90 deg| over the whole I cycles given."""
+    return float(np.max(np.abs(quad_errors(i_edges, q_edges))))
+
+
+def duty_pct(t, v, level, t_from, t_to):
+    """Duty in % over whole periods (model/waves.py's duty), raising where it cannot be read."""
+    d = waves.duty(t, v, level, t_from, t_to)
+    if not math.isfinite(d):
+        raise MeasureError("duty: the clock has no two whole periods with one fall in each")
+    return d
+
+
+def worse(a, b):
+    """The worse of two runs' figures (the tap's two starting phases)."""
+    return {"quad_err_deg": max(a["quad_err_deg"], b["quad_err_deg"]),
+            "duty_min_pct": min(a["duty_min_pct"], b["duty_min_pct"]),
+            "duty_max_pct": max(a["duty_max_pct"], b["duty_max_pct"])}
+
+
+def ring_cycles_per_i(i_edges, ring_edges):
+    """Ring rising edges inside each I cycle: 2 in every cycle when the divider is locked."""
+    i_edges, ring_edges = np.asarray(i_edges), np.asarray(ring_edges)
+    return np.array([np.count_nonzero((ring_edges > a) & (ring_edges <= b))
+                     for a, b in zip(i_edges[:-1], i_edges[1:])])
+
+
+def tap_phase_turns(i_edges, tap_edges):
+    """Mean place of the tap's rising edges in the I cycle, in turns (0..1)."""
+    i_edges, tap_edges = np.asarray(i_edges), np.asarray(tap_edges)
+    ph = []
+    for e in tap_edges:
+        k = np.searchsorted(i_edges, e) - 1
+        if 0 <= k < len(i_edges) - 1:
+            ph.append((e - i_edges[k]) / (i_edges[k + 1] - i_edges[k]))
+    if not ph:
+        raise MeasureError("no tap edge inside a whole I cycle")
+    z = np.mean(np.exp(2j * np.pi * np.array(ph)))        # circular mean
+    return float(np.angle(z) / (2 * np.pi) % 1.0)
+
+
+def judge(w, vdd, rate, t_from, t_to):
+    """Figures of one run from its waveforms at the far ends of the routes."""
+    t, half = w["time"], vdd / 2
+    m = (t >= t_from) & (t <= t_to)
+    ri = waves.crossings(t[m], w["clk_i"][m], half)
+    rq = waves.crossings(t[m], w["clk_q"][m], half)
+    mid = 0.5 * (np.max(w["op"][m]) + np.min(w["op"][m]))
+    ring = waves.crossings(t[m], w["op"][m], mid)
+    n = ring_cycles_per_i(ri, ring)
+    if len(n) < 2 or np.any(n != 2):
+        raise MeasureError(f"the divider is not locked to the ring in the window "
+                           f"(ring edges per I cycle: {n.tolist()})")
+    f_i = 1e-6 / waves.mean_period(ri)
+    if not abs(f_i / rate - 1) < 0.005:        # lock_vctrl holds the ring within 0.2 %
+        raise MeasureError(f"I runs at {f_i:.2f} MHz, not at {rate} MHz: the ring is off its point")
+    di = duty_pct(t, w["clk_i"], half, t_from, t_to)
+    dq = duty_pct(t, w["clk_q"], half, t_from, t_to)
+    tap = waves.crossings(t[m], w["tap_o"][m], half)
+    return {"quad_err_deg": quad_err_deg(ri, rq), "duty_i_pct": di, "duty_q_pct": dq,
+            "duty_min_pct": min(di, dq), "duty_max_pct": max(di, dq),
+            "tap_phase": tap_phase_turns(ri, tap), "f_i_mhz": f_i}
+
+
+# ---- the circuit ------------------------------------------------------------------------------
+
+def circuit(sim, band, vctrl, code, rate):
+    """measure.circuit (bias, reg, ring, ilfd, both converters, tap) with psdiv, both obufs and
+    their strobe routes appended after it.
+
+    Appended, not interleaved: the kit's mismatch is drawn device by device in netlist order from
+    the run's seed, so the blocks that the band, vctrl and trim runs hold keep the same mismatch
+    here as there (a run with every block appended gives the same .op to nine digits).
+    """
+    lines = measure.circuit(sim, band, vctrl, True, code)
+    need = {"Cpsd iclk vss 3f", "Cqdum qclk vss 3f"}
+    if not need <= set(lines) or not any(l.startswith("Xtap ") for l in lines):
+        raise spice.SimError("measure.circuit no longer holds the tap and psdiv's stand-in load")
+    lines = [l for l in lines if l not in need]
+    s = foyl.swallow(rate)
+    vdd = sim.cond["vdd"]
+    lines += [
+        "Cqdum qclk vss 2f",                       # Q's dummy: psdiv's iclk input, 1.9 fF
+        f"Vref ref 0 PULSE(0 {vdd} 5n 50p 50p 12.45n 25n)",   # 40 MHz into both obufs' bypass
+        "Vsel sel_tap 0 0",                        # psdiv counts the I clock
+        f"Vs0 s0 0 {vdd if s & 1 else 0}", f"Vs1 s1 0 {vdd if s & 2 else 0}",
+        f"Vrst rst_div 0 PWL(0 {vdd} {T_RST:.4g} {vdd} {T_RST + 50e-12:.4g} 0)",
+        "Vbyp byp 0 0", f"Ven en_o 0 {vdd}",
+        "Xps iclk tap_o sel_tap s0 s1 rst_div fb vdd vss psdiv",
+        "Xoi iclk ref byp en_o clk_i_n vdd vss obuf",
+        "Xoq qclk ref byp en_o clk_q_n vdd vss obuf",
+        "Xri clk_i_n clk_i vss strobe_route",
+        "Xrq clk_q_n clk_q vss strobe_route",
+        "Cw_ref ref vss 42f", "Cw_fb fb vss 21f",   # netlist/foyl_analog.spice's wire loads
+    ]
+    return lines
+
+
+SAVED = ["op", "clk_i", "clk_q", "tap_o"]
+
+
+def iq_run(sim, band, vctrl, code, rate, phase, tag):
+    """One run of the bench with the tap started in one phase; returns judge()'s figures."""
+    vdd = sim.cond["vdd"]
+    t_stop = T_SETTLE + T_WIN
+    body = "\n".join(circuit(sim, band, vctrl, code, rate)) + f"""
+.ic v(op)=0 v(on)={vdd} v(xtap.t)={vdd if phase else 0}
+.options method=trap
+.tran {STEP:.4g} {t_stop:.4g} {T_SETTLE - 2e-9:.4g} {STEP:.4g}
+.save {' '.join(f'v({s})' for s in SAVED)}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {sim.dir}/{tag}.dat {' '.join(f'v({s})' for s in SAVED)}
+echo "done = 1"
+.endc
+"""
+    sim.run(tag, body, levels=("benches/strobe_route.spice",))
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", SAVED)
+    return judge(w, vdd, rate, T_SETTLE, t_stop)
+
+
+def both_phases(sim, band, vctrl, code, rate, pool, tag):
+    """The run in both starting phases of the tap; the figures of each and the worse of the two."""
+    runs = list(pool.map(lambda p: iq_run(sim, band, vctrl, code, rate, p, f"{tag}_tap{p}"),
+                         TAP_PHASES))
+    d = abs((runs[1]["tap_phase"] - runs[0]["tap_phase"] + 0.5) % 1.0 - 0.5)
+    if abs(d - 0.5) > 0.2:
+        raise MeasureError(f"{tag}: the tap started in the same phase both times "
+                           f"({runs[0]['tap_phase']:.3f} and {runs[1]['tap_phase']:.3f} turns of I)")
+    return runs, worse(*runs)
+
+
+# ---- the ring's point and the trim code, as the sequencer finds them --------------------------
+
+def ring_point(sim, rate):
+    band = measure.band_search(sim, rate)
+    lk = measure.lock_vctrl(sim, band, rate)
+    log(f"band {band}; ring at {lk['f_mhz']:.1f} MHz with vctrl {lk['vctrl']:.4f} V "
+        f"(vreg {lk['vreg']:.4f} V)")
+    return band, lk
+
+
+def locks(sim, band, vctrl, code, rate):
+    ok, info = foyl.divider_locked(sim, band, vctrl, code, rate, f"trim{code}")
+    log(f"trim code {code}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz)")
+    return ok
+
+
+def mismatch_sample(sim, rate, pool):
+    """One seed: band, vctrl and trim code found with this run's mismatch, then both tap phases."""
+    band, lk = ring_point(sim, rate)
+    code, tested = trim.trim_pick(lambda c: locks(sim, band, lk["vctrl"], c, rate))
+    if code is None:
+        raise MeasureError("no trim code locks the divider at the target")
+    log(f"trim code {code} after {len(tested)} tests")
+    runs, fig = both_phases(sim, band, lk["vctrl"], code, rate, pool, f"iq_c{code}")
+    out = dict(fig)
+    for p, r in zip(TAP_PHASES, runs):
+        out[f"quad_err_deg_tap{p}"] = r["quad_err_deg"]
+        out[f"duty_i_pct_tap{p}"] = r["duty_i_pct"]
+        out[f"duty_q_pct_tap{p}"] = r["duty_q_pct"]
+    out.update(band=band, vctrl=lk["vctrl"], trim_code=code, trim_tests=len(tested))
+    return out
+
+
+def trim_sweep(sim, rate, pool):
+    """No mismatch: every code that locks at the target, in both tap phases."""
+    band, lk = ring_point(sim, rate)
+    ok = dict(zip(trim.CODES, pool.map(lambda c: locks(sim, band, lk["vctrl"], c, rate),
+                                       trim.CODES)))
+    codes = [c for c in trim.CODES if ok[c]]
+    if not codes:
+        raise MeasureError("no trim code locks the divider at the target")
+    figs = {}
+    for c in codes:
+        runs, figs[c] = both_phases(sim, band, lk["vctrl"], c, rate, pool, f"iq_c{c}")
+        log(f"code {c}: quadrature error {figs[c]['quad_err_deg']:.3f} deg, duty "
+            f"{figs[c]['duty_min_pct']:.2f}-{figs[c]['duty_max_pct']:.2f} %")
+    picked, _ = trim.trim_pick(lambda c: ok[c])
+    worst_q = max(codes, key=lambda c: figs[c]["quad_err_deg"])
+    dev = {c: max(abs(figs[c]["duty_min_pct"] - 50), abs(figs[c]["duty_max_pct"] - 50)) for c in codes}
+    worst_d = max(codes, key=lambda c: dev[c])
+    return {"trim_quad_err_deg": figs[worst_q]["quad_err_deg"],
+            "trim_duty_err_pct": dev[worst_d],
+            "trim_codes_locked": len(codes), "trim_code_lowest": min(codes),
+            "trim_code_highest": max(codes), "trim_quad_worst_code": worst_q,
+            "trim_duty_worst_code": worst_d, "trim_code": picked,
+            "quad_err_deg_picked": figs[picked]["quad_err_deg"],
+            "duty_min_pct_picked": figs[picked]["duty_min_pct"],
+            "duty_max_pct_picked": figs[picked]["duty_max_pct"],
+            "band": band, "vctrl": lk["vctrl"]}
+
+
+# ---- the command ------------------------------------------------------------------------------
+
+def bench(args):
+    if spice.under_signoff():
+        cond = spice.condition()
+        corner, rate, seed = cond["corner"], cond["rate"], cond["seed"]
+        work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    else:
+        corner, rate, seed = args.corner, args.rate, args.seed
+        work = Path(args.work) if args.work else (
+            ROOT / "build/work/iq" / f"{corner}_{rate}" / (f"seed{seed}" if seed else "nominal"))
+    if rate not in spice.RATES:
+        raise SystemExit(f"unknown rate {rate}: valid rates are {', '.join(map(str, spice.RATES))}")
+    sim = spice.Sim(work, corner=corner, rate=rate,
+                    cells=["bias", "reg", "ring", "ilfd", "cml2cmos", "tap", "psdiv", "obuf"])
+    if seed and not spice.under_signoff():      # signoff's header carries its own seed
+        sim.cond = spice.write_header(sim.header, corner, rate, seed=str(seed))
+    t0, c0 = time.time(), cpu_s()
+    log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz, "
+        f"{'seed ' + str(seed) if seed else 'no mismatch'}")
+    # one ngspice at a time for a seed (seeds run side by side); two for the sweep's codes
+    jobs = args.jobs or (1 if seed else 2)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        out = mismatch_sample(sim, rate, pool) if seed else trim_sweep(sim, rate, pool)
+    out["sims"] = sim.runs
+    out["cpu_min"] = (cpu_s() - c0) / 60
+    out["wall_min"] = (time.time() - t0) / 60
+    for k, v in out.items():
+        if isinstance(v, float) and not math.isfinite(v):
+            raise MeasureError(f"{k} could not be computed")
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
+    return 0
+
+
+def mc(args):
+    """The fixed-seed run outside signoff: seeds 1..N, args.parallel at a time, one ngspice each."""
+    seeds = list(range(1, args.mc + 1))
+    base = ROOT / "build/work/iq" / f"{args.corner}_{args.rate}"
+
+    def one(seed):
+        d = base / f"seed{seed}"
+        d.mkdir(parents=True, exist_ok=True)
+        cmd = [sys.executable, str(Path(__file__).resolve()), "--corner", args.corner,
+               "--rate", str(args.rate), "--seed", str(seed), "--jobs", "1", "--work", str(d)]
+        p = subprocess.run(cmd, capture_output=True, text=True, env={
+            k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")})
+        (d / "bench.log").write_text(p.stdout + p.stderr)
+        figs = {m.group(1): float(m.group(2)) for m in map(spice.FIGURE.match, p.stdout.splitlines())
+                if m}
+        ok = p.returncode == 0 and all(k in figs for k in ("quad_err_deg", "duty_min_pct",
+                                                            "duty_max_pct"))
+        print(f"seed {seed}: " + (f"quad_err_deg {figs['quad_err_deg']:.3f}, duty "
+                                  f"{figs['duty_min_pct']:.2f}-{figs['duty_max_pct']:.2f} %, "
+                                  f"code {figs.get('trim_code', -1):.0f}, "
+                                  f"{figs.get('cpu_min', 0):.1f} CPU-min"
+                                  if ok else f"FAILED (see {d / 'bench.log'})"), flush=True)
+        return figs if ok else None
+
+    with ThreadPoolExecutor(max_workers=args.parallel) as pool:
+        res = list(pool.map(one, seeds))
+    good = [r for r in res if r]
+    if good:
+        q = np.array([r["quad_err_deg"] for r in good])
+        dlo = np.array([r["duty_min_pct"] for r in good])
+        dhi = np.array([r["duty_max_pct"] for r in good])
+        duties = np.array([[r[f"duty_{c}_pct_tap{p}"] for c in "iq" for p in TAP_PHASES]
+                           for r in good])
+        print(f"seeds_run = {len(good)}")
+        print(f"quad_err_deg = {q.max():.6g}")
+        print(f"duty_min_pct = {dlo.min():.6g}")
+        print(f"duty_max_pct = {dhi.max():.6g}")
+        print(f"quad_err_sigma_deg = {q.std(ddof=1) if len(q) > 1 else 0:.6g}")
+        print(f"duty_sigma_pct = {duties.std(ddof=1):.6g}")
+        print(f"cpu_min_per_seed = {np.mean([r['cpu_min'] for r in good]):.6g}")
+    failed = [s for s, r in zip(seeds, res) if r is None]
+    if failed:
+        print(f"seeds failed: {' '.join(map(str, failed))}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--rate", type=int, default=400)
+    ap.add_argument("--seed", type=int, default=0, help="mismatch seed (0: none, the trim sweep)")
+    ap.add_argument("--mc", type=int, default=0, help="run seeds 1..MC and print the worst")
+    ap.add_argument("--parallel", type=int, default=2, help="seeds at once with --mc")
+    ap.add_argument("--jobs", type=int, default=0, help="ngspice runs at once within a run")
+    ap.add_argument("--work", default=None)
+    args = ap.parse_args()
+    if not spice.under_signoff() and args.corner not in spice.corners():
+        raise SystemExit(f"unknown corner '{args.corner}': valid corners are "
+                         f"{', '.join(spice.corners())}")
+    if not spice.under_signoff() and args.rate not in spice.RATES:
+        raise SystemExit(f"unknown rate {args.rate}: valid rates are "
+                         f"{', '.join(map(str, spice.RATES))} (MHz)")
+    try:
+        return mc(args) if args.mc else bench(args)
+    except (spice.SimError, MeasureError) as e:
+        print(f"iq bench failed: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
