@@ -34,6 +34,11 @@ else
 	$(PYTHON) benches/ilfd.py --corner $(CORNER) --rate $(RATE)
 endif
 
+# The loop model at one corner and rate: block figures on transistors, bandwidth, margin,
+# lock time, the jitter table by source, and the tuning-curve and phase-noise plots.
+model: netlists
+	$(PYTHON) model/foyl.py model --corner $(CORNER) --rate $(RATE) --noise --plots docs/plots
+
 # The cocotb bench of the logic around the plant model (Icarus): every case, then failures
 # and lock_us; known-answer tests of its figures first.
 cal:
@@ -41,13 +46,16 @@ cal:
 	$(PYTHON) tb/cal.py
 
 # Parts of the specification not built yet: each says so and fails (signoff/pending).
-layout model datasheet:
+layout datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
-# What CI runs: the netlists, the behavioural loop at each rate, then the sign-off run.
+# What CI runs: the netlists, the known-answer tests, the behavioural loop at each rate, the
+# pending list, then signoff run on each configuration in signoff/ and the CPU-minutes by bench.
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 test: netlists
 	@mkdir -p build
+	$(PYTHON) -m pytest -q tests
 	@for r in 320 360 400; do echo "== behavioural loop at $$r MHz"; \
 	  $(PYTHON) model/foyl.py loop --view behav --rate $$r > build/loop_behav_$$r.txt || exit 1; \
 	  grep -E '^(locked|f_i_mhz|quad_err_deg)' build/loop_behav_$$r.txt; \
@@ -55,10 +63,12 @@ test: netlists
 	    || { echo "behavioural loop did not lock at $$r MHz"; exit 1; }; done
 	@echo "== pending list (signoff/pending): what is not met or not built yet"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
-	signoff run signoff/foyl.toml 2>&1 | tee build/signoff_run.txt; \
-	  st=$${PIPESTATUS[0]}; \
-	  echo "== core-minutes by bench (R13)"; $(PYTHON) benches/core_minutes.py || st=1; \
-	  tail -n 1 build/signoff_run.txt; exit $$st
+	@st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  signoff run $$c > build/signoff_run_$$n.txt 2>&1; rc=$$?; cat build/signoff_run_$$n.txt; \
+	  [ $$rc -eq 0 ] || st=1; done; \
+	  echo "== CPU-minutes by bench (R19, R25)"; $(PYTHON) benches/core_minutes.py || st=1; \
+	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "$$c: $$(tail -n 1 build/signoff_run_$$n.txt)"; done; \
+	  exit $$st
 
 clean:
 	rm -rf build

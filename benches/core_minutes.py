@@ -1,37 +1,77 @@
 #!/usr/bin/env python3
-"""Core-minutes of each bench of the last signoff run (design review R13).
-
-Every run of a bench is one single-threaded ngspice or command process in its own folder
-under build/signoff/foyl/spec/<bench>/<run>/; its time is taken from the first file written
-there to the last, so a bench's core-minutes are the sum over its runs.
-Usage: python3 benches/core_minutes.py [build/signoff/foyl/spec]
-"""
+"""CPU-minutes of each bench of the last sign-off runs, from the runs' own accounting."""
+import re
 import sys
 from pathlib import Path
 
-BUDGET = 200  # core-minutes, architecture's budget table
+BUDGET = 240  # CPU-minutes for CI (architecture, Budgets; design review R19, R25)
+NGSPICE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+OWN = re.compile(r"^cpu_seconds ([0-9.eE+-]+)\s*$", re.M)
 
 
-def main():
-    root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/foyl/spec")
-    if not root.is_dir():
-        print(f"core-minutes: no run folders under {root}")
+class NoAccounting(RuntimeError):
+    """A run folder that holds no CPU figure of its own."""
+
+
+def run_seconds(run):
+    """CPU seconds of one run folder: a command bench's cpu_seconds.txt (its process and every
+    ngspice child), else the last 'Total analysis time' that `rusage time` made ngspice print
+    in the deck's run.log (cumulative over the run's analyses)."""
+    own = run / "cpu_seconds.txt"
+    if own.is_file():
+        m = OWN.findall(own.read_text())
+        if len(m) != 1:
+            raise NoAccounting(f"{own}: not one 'cpu_seconds N' line")
+        return float(m[0])
+    log = run / "run.log"
+    if log.is_file():
+        m = NGSPICE.findall(log.read_text(errors="replace"))
+        if m:
+            return float(m[-1])
+    raise NoAccounting(f"{run}: no cpu_seconds.txt and no 'Total analysis time' in run.log")
+
+
+def runs(spec):
+    """Each run folder under a configuration's spec/ folder, with its bench's name."""
+    for d in sorted(p for p in spec.rglob("*") if p.is_dir()):
+        if (d / "run.log").is_file() or (d / "cpu_seconds.txt").is_file():
+            yield d.relative_to(spec).parts[0], d
+
+
+def tally(roots):
+    """{(configuration, bench): [runs, seconds]} over the configurations' spec folders."""
+    out = {}
+    for spec in roots:
+        for bench, d in runs(spec):
+            key = (spec.parent.name, bench)
+            n, s = out.get(key, (0, 0.0))
+            out[key] = (n + 1, s + run_seconds(d))
+    return out
+
+
+def main(argv):
+    roots = [Path(a) for a in argv] or sorted(Path("build/signoff").glob("*/spec"))
+    roots = [r for r in roots if not r.parent.name.startswith("foyl.sim.")]   # signoff sim, not CI
+    if not roots or not all(r.is_dir() for r in roots):
+        print(f"core-minutes: no sign-off run folders ({', '.join(map(str, roots)) or 'none'})")
+        return 1
+    try:
+        table = tally(roots)
+    except NoAccounting as e:
+        print(f"core-minutes: {e}")
+        return 1
+    if not table:
+        print("core-minutes: no runs in the sign-off folders")
         return 1
     total = 0.0
-    print(f"{'bench':<10} {'runs':>5} {'core-min':>9}")
-    for bench in sorted(p for p in root.iterdir() if p.is_dir()):
-        runs, mins = 0, 0.0
-        for run in sorted(p for p in bench.iterdir() if p.is_dir()):
-            times = [f.stat().st_mtime for f in run.rglob("*") if f.is_file()]
-            if not times:
-                continue
-            runs += 1
-            mins += (max(times) - min(times)) / 60.0
-        total += mins
-        print(f"{bench.name:<10} {runs:>5} {mins:>9.1f}")
-    print(f"{'total':<10} {'':>5} {total:>9.1f}  (budget {BUDGET})")
+    print(f"{'configuration':<14} {'bench':<10} {'runs':>5} {'CPU-min':>8}")
+    for (conf, bench), (n, s) in sorted(table.items()):
+        total += s / 60
+        print(f"{conf:<14} {bench:<10} {n:>5} {s / 60:>8.1f}")
+    state = "within" if total <= BUDGET else "OVER"
+    print(f"{'total':<14} {'':<10} {'':>5} {total:>8.1f}  ({state} the budget of {BUDGET})")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

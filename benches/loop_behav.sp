@@ -1,9 +1,4 @@
-* Foyl behavioural loop: every leaf as its behavioural view (behav/), wired by the
-* hand-written top netlist, locking from the sequencer's codes at one rate.
-* Run from the repository root:   ngspice -b -D rate=360 benches/loop_behav.sp
-* (rate = 320, 360 or 400; without -D the default below; -D vdd=1.71 and -D tstop=4u also work).
-* No kit models are needed. Exit status 1 when a measurement fails (then locked = 0 too).
-* Prints locked, f_i_mhz, quad_err_deg, lock_us, and the codes, vctrl, power_mw, cpu_s.
+* Foyl behavioural loop: every leaf as its behavioural view, wired by the hand-written top
 
 .include ../behav/bias.spice
 .include ../behav/pfd.spice

@@ -1,6 +1,6 @@
-* Strobe route: the SoC's wire from an obuf to the DDR PHY's receivers, as the architecture gives it:
-* 100 Ohm and 250 fF in all, in ten RC sections (10 Ohm, 25 fF each), and 100 fF of receivers at the
-* far end. Ideal R and C: this is the SoC's wire, not a block of Foyl.
+* Strobe route: the SoC's wire from an obuf to the DDR PHY's receivers
+* 100 Ohm and 250 fF in all (architecture), in ten RC sections of 10 Ohm and 25 fF; ideal R and C,
+* as it is the SoC's wire and not a block of Foyl.
 .subckt strobe_route near far vss
 R1  near n1  10
 C1  n1   vss 25f

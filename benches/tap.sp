@@ -1,30 +1,10 @@
 * Foyl tap bench: ring/2 at vdd, and the quadrant of the divider against the ring
-* What drives the tap, and why:
-* - tap_ratio: the tap's `in` is driven by the transistor ring (cell ring, on an ideal vreg source, 12 fF of
-*   route on op and on, as netlist/foyl_analog.spice), its real op (0..vreg, near-sinusoidal, a little
-*   overshoot), because that is all the tap ever sees: at vreg = 0.8, 1.0 and 1.2 V (the control window's
-*   ends and vmid) in band 0 (slowest) and band 7 (fastest), six points, so band search and the window's
-*   ends are covered. The ring here carries no ilfd, so it runs a little faster than in the product
-*   (the harder case for the divider). Each point: op's rising edges counted between out's first and
-*   last rising edge after 20 ns, over out's periods there (exactly 2 for a true divide-by-two, whatever
-*   the ring's drift as it starts); a point with fewer than 4 op or 3 out edges scores 0. tap_ratio is the
-*   worst point (farthest from 2). The ring's own frequency is printed per point (tap_fin_mhz_<k>).
-* - quadrant cases: an ideal sine clock on `in` (0..vreg, the ring's shape), since a locked pair needs a
-*   clock at exactly twice the divider's frequency: 800 MHz at vreg = 1.0 and 1.2 V, and 400 MHz at
-*   0.8 V, where the ring cannot reach 800 MHz (band 7 makes about 410 MHz at ss, 530 at tt at 0.8 V).
-*   ip, qp: sine waves, common mode vreg - 0.3 V, 75 mV peak to peak (the least single-ended swing), Q 90 deg
-*   behind I; each vreg with a locked pair (fd = half the clock, I at 45 deg) and a slipping pair (fd + 10 MHz:
-*   one full turn of phase in 100 ns).
-* Figures:
-*   quadrant_steady = 1 when q1 q0 hold still from 60 to 260 ns in all three locked cases
-*   quadrant_turns  = 1 when, in all three slipping cases, the quadrant steps one bit at a time, always the same
-*                     way round, six steps or more after 40 ns (a Gray count going round, one and a half turns)
-*   tap_ratio: the worst of the six ring-driven points (2 expected); tap_ratio_<k> and tap_fin_mhz_<k> per point
-*   (k = 0..5: 0.8 V b0, 0.8 V b7, 1.0 V b0, 1.0 V b7, 1.2 V b0, 1.2 V b7)
-*   tap_duty_pct_v08, tap_duty_pct (1.0 V), tap_duty_pct_v12: out's high share of 60..260 ns, locked cases
-*   slip_turn_ns: one turn at 0.8 V; tap_power_mw: vreg = 1.0 V, locked, 800 MHz (the lock point),
-*   (I(vdd) + I(vreg)) * vdd, the vreg current being drawn from vdd through the regulator's pass device
-
+* quadrant cases: an ideal sine clock on `in` (0..vreg, the ring's shape), since a locked pair needs a
+* clock at exactly twice the divider's frequency: 800 MHz at vreg = 1.0 and 1.2 V, and 400 MHz at
+* 0.8 V, where the ring cannot reach 800 MHz (band 7 makes about 410 MHz at ss, 530 at tt at 0.8 V).
+* ip, qp: sine waves, common mode vreg - 0.3 V, 75 mV peak to peak (the least single-ended swing), Q 90 deg
+* behind I; each vreg with a locked pair (fd = half the clock, I at 45 deg) and a slipping pair (fd + 10 MHz:
+* one full turn of phase in 100 ns).
 .param fr=800e6 fd=400e6 fs=410e6 a=0.0375
 .param fr1=400e6 fd1=200e6 fs1=210e6
 .param v1=0.8 v2=1.0 v3=1.2
@@ -67,6 +47,15 @@ C4 os1 0 21f
 C5 os2 0 21f
 C6 os3 0 21f
 
+* tap_ratio: the tap's `in` is driven by the transistor ring (cell ring, on an ideal vreg source, 12 fF of
+* route on op and on, as netlist/foyl_analog.spice), its real op (0..vreg, near-sinusoidal, a little
+* overshoot), because that is all the tap ever sees: at vreg = 0.8, 1.0 and 1.2 V (the control window's
+* ends and vmid) in band 0 (slowest) and band 7 (fastest), six points, so band search and the window's
+* ends are covered. The ring here carries no ilfd, so it runs a little faster than in the product
+* (the harder case for the divider). Each point: op's rising edges counted between out's first and
+* last rising edge after 20 ns, over out's periods there (exactly 2 for a true divide-by-two, whatever
+* the ring's drift as it starts); a point with fewer than 4 op or 3 out edges scores 0. tap_ratio is the
+* worst point (farthest from 2). The ring's own frequency is printed per point (tap_fin_mhz_<k>).
 * the ring-driven points: ring on an ideal vreg, band 0 (b2 b1 b0 = 000) or band 7 (111), its op into a tap
 Vrr0 vrr0 0 0.8
 XR0 vrr0 0 0 0 rop0 ron0 0 ring
@@ -119,6 +108,15 @@ Cro5 rout5 0 21f
 
 .tran 10p 260n
 .options method=trap
+* Figures:
+*   quadrant_steady = 1 when q1 q0 hold still from 60 to 260 ns in all three locked cases
+*   quadrant_turns  = 1 when, in all three slipping cases, the quadrant steps one bit at a time, always the same
+*                     way round, six steps or more after 40 ns (a Gray count going round, one and a half turns)
+*   tap_ratio: the worst of the six ring-driven points (2 expected); tap_ratio_<k> and tap_fin_mhz_<k> per point
+*   (k = 0..5: 0.8 V b0, 0.8 V b7, 1.0 V b0, 1.0 V b7, 1.2 V b0, 1.2 V b7)
+*   tap_duty_pct_v08, tap_duty_pct (1.0 V), tap_duty_pct_v12: out's high share of 60..260 ns, locked cases
+*   slip_turn_ns: one turn at 0.8 V; tap_power_mw: vreg = 1.0 V, locked, 800 MHz (the lock point),
+*   (I(vdd) + I(vreg)) * vdd, the vreg current being drawn from vdd through the regulator's pass device
 .control
 set num_threads=1
 run

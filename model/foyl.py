@@ -1,24 +1,7 @@
-#!/usr/bin/env python3
-"""Foyl's command bench and the `make loop` job.
-
-    python3 model/foyl.py loop [--corner tt] [--rate 400] [--view tran|behav]
-
-`loop` runs the whole PLL on transistors at one corner and rate, the way the start-up
-sequencer brings it up (architecture, Start-up; design review R1 and R13):
-  1. band search at vctrl = vmid (3 counts + 1),
-  2. lock on the tap: the vctrl where the ring makes exactly twice the target,
-  3. divider trim with the filter held at that vctrl: the trim rule of model/trim.py, a code
-     matching when the divider is locked to the ring (count agrees and the quadrant of I
-     against the injection makes no full turn: issue 4, case 2),
-  4. the whole transistor deck for 2.5 us from vctrl preset at the lock value, with a 1 ns
-     reference phase step at the start: prints locked, power_mw, quad_err_deg, the picked
-     codes and the phase error per reference cycle (up width - dn width).
-Under signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) it prints figures for the
-`loop` bench; outside (make loop) it writes its own header and prints the same, with a line
-for each stage, and draws the lock transient.
-"""
+"""Foyl's loop and model command bench (make loop, make model)."""
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -30,11 +13,18 @@ import spice  # noqa: E402
 import waves  # noqa: E402
 
 FREF = 40e6
-T_LOOP = 2.5e-6          # the loop run (R13)
+TREF = 1 / FREF
+T_LOOP = 2.5e-6          # the whole run and the settling run (R13)
+N_SHORT = 10             # reference cycles of the short transistor run (R19, R24)
 T_PRE = 60e-9            # ring and divider settle with the pump off and psdiv held
 STEP_NS = 1.0            # the reference phase step at the start
-LOCK_PS = 50.0           # locked: phase error under 50 ps over the last 10 reference cycles
+LOCK_PS = 50.0           # R18: fb within 50 ps of ref in each of the last ten cycles
+N_LAST = 10
 W = 32                   # reference cycles in a count window (foyl_pkg)
+T_TRIM_SET = 100e-9      # a trim test: settling, then the window in which I is judged
+T_TRIM_WIN = 200e-9      # 80 I cycles at 400 MHz: one count is 1.25 %, a beat of 1.25 MHz shows
+ILFD_LOCK_FIT = 0.12     # the settling run's divider: the least lock range its rows allow
+WHOLE_AT = ("tt", 400)   # the whole transistor run in CI (the power row's point, R24)
 
 
 def log(msg):
@@ -51,9 +41,82 @@ def swallow(rate):
 
 
 def cp_code(rate, band):
-    """Pump current code {i1,i0} from the foyl_pkg table by rate and band (first cut: 1x)."""
-    return 1
+    """Pump current code {i1,i0} from the foyl_pkg table by rate and band."""
+    import startup
+    return startup.cp_table(startup.read_pkg())[(swallow(rate), band)]
 
+
+# ---- measurements on edge times and waveforms (known-answer tests: tests/test_loop_judge.py) ----
+
+def per_cycle_error(t, up, dn, level, ref_edges):
+    """Phase error per reference cycle (R7): up width - dn width within half a reference
+    period either side of each ref edge but the last."""
+    pe = []
+    for tr in ref_edges[:-1]:
+        a, b = tr - TREF / 2, tr + TREF / 2
+        pe.append(waves.high_time(t, up, level, a, b) - waves.high_time(t, dn, level, a, b))
+    return np.array(pe)
+
+
+def pulses_per_cycle(pulse_edges, ref_edges):
+    """Rising edges of a detector output within half a reference period of each ref edge
+    but the last."""
+    pulse_edges = np.asarray(pulse_edges, float)
+    return np.array([np.count_nonzero((pulse_edges >= tr - TREF / 2) & (pulse_edges < tr + TREF / 2))
+                     for tr in ref_edges[:-1]])
+
+
+def judge_lock(ref_edges, fb_edges, up_edges, dn_edges, tol=LOCK_PS * 1e-12, n_last=N_LAST):
+    """Lock from edge times (R18): fb within tol of ref in each of the last n_last cycles,
+    equal ref and fb edge counts over those cycles, and the detector's reset pulse on both
+    up and dn in every cycle of the run (a dead detector or an open pump never passes).
+
+    ref_edges, fb_edges, up_edges, dn_edges: rising-edge times (s). Returns a dict.
+    """
+    ref_edges = np.asarray(ref_edges, float)
+    fb_edges = np.asarray(fb_edges, float)
+    for name, e in (("ref", ref_edges), ("fb", fb_edges), ("up", up_edges), ("dn", dn_edges)):
+        if not np.all(np.isfinite(np.asarray(e, float))):
+            raise ValueError(f"judge_lock: {name} edges are not finite")
+    if len(ref_edges) < n_last + 1:
+        raise ValueError(f"judge_lock: {len(ref_edges)} ref edges, {n_last + 1} needed")
+    last = ref_edges[-(n_last + 1):-1]
+    err = []
+    for tr in last:
+        near = fb_edges[np.abs(fb_edges - tr) < TREF / 2]
+        err.append(float(np.min(np.abs(near - tr))) if len(near) else float("inf"))
+    err = np.array(err)
+    a, b = last[0] - TREF / 2, last[-1] + TREF / 2
+    n_ref = int(np.count_nonzero((ref_edges >= a) & (ref_edges < b)))
+    n_fb = int(np.count_nonzero((fb_edges >= a) & (fb_edges < b)))
+    up_n = pulses_per_cycle(up_edges, ref_edges)
+    dn_n = pulses_per_cycle(dn_edges, ref_edges)
+    no_pulse = int(np.count_nonzero((up_n == 0) | (dn_n == 0)))
+    locked = int(bool(np.all(err < tol)) and n_ref == n_fb == n_last and no_pulse == 0)
+    return {"locked": locked, "fb_err_max_ps": float(np.max(err) * 1e12), "n_ref": n_ref,
+            "n_fb": n_fb, "cycles_without_pulse": no_pulse}
+
+
+def quad_err_deg(ri, rq, t_i):
+    """Worst |Q - I - 90 deg| over the I edges, Q's next rising edge after each I edge."""
+    ri, rq = np.asarray(ri, float), np.asarray(rq, float)
+    if len(ri) < 3 or len(rq) < 3 or not t_i > 0:
+        raise ValueError("quadrature: fewer than three edges on I or Q")
+    d = [(rq[rq > e][0] - e) / t_i * 360.0 for e in ri if np.any(rq > e)]
+    return float(np.max(np.abs(np.array(d) % 360.0 - 90.0)))
+
+
+def correction_sign(pe, vctrl_start, vctrl_end):
+    """1 when the loop corrects a phase step the right way: vctrl moves with the sign of the
+    first cycle's error (dn wider: vctrl falls) and the last cycle's error is smaller."""
+    pe = np.asarray(pe, float)
+    if len(pe) < 2 or pe[0] == 0:
+        raise ValueError("correction_sign: no step in the first cycle")
+    dv = vctrl_end - vctrl_start
+    return int(np.sign(dv) == np.sign(pe[0]) and abs(pe[-1]) < abs(pe[0]))
+
+
+# ---- the codes, picked on the ring and the divider alone (R1, R25) ----
 
 def logic_sources(band, trim, rate, icode, extra=None):
     """DC sources for the codes the logic would set (CMOS at vdd)."""
@@ -77,22 +140,19 @@ TOP = ("Xtop ref pd en_cp preset i0 i1 b0 b1 b2 t0 t1 t2 t3 sel_tap s0 s1 rst_di
 
 
 def divider_locked(sim, band, vctrl, code, rate, tag):
-    """One trim test: ring held at vctrl (the filter held), divider at this code.
+    """One trim test on the ring and divider alone, vctrl held as the held filter holds it.
 
-    Bias, reg, ring, the divider, both converters and the tap on transistors, wired as the
-    top wires them (model/measure.py's circuit); vctrl is held by a source, as the held
-    filter holds it with the pump tristated. The test looks at I against the ring over
-    W_TEST after T_SET of settling. A code matches when I runs at half the ring within one
-    count of the window and its phase against the injection drifts by less than a quarter
-    turn (no quadrant turn), so a free-running divider near the target does not match
-    (issue 4, case 2).
+    Bias, reg, ring, the divider at this code, both converters and the tap on transistors
+    (model/measure.py's circuit). I is judged against the ring over T_TRIM_WIN after
+    T_TRIM_SET by the divider's lock test (model/trim.py): count within one and no quadrant
+    turn, so a free-running divider near the target does not match (S2).
     """
     import measure
-    t_set, t_win = 150e-9, 400e-9
+    import trim
     body = "\n".join(measure.circuit(sim, band, vctrl, True, code)) + f"""
 .ic v(op)=0 v(on)={sim.cond['vdd']}
 .options method=trap
-.tran 20p {t_set + t_win:.4g} 0 20p
+.tran 20p {T_TRIM_SET + T_TRIM_WIN:.4g} 0 20p
 .save v(op) v(ip) v(in)
 .control
 set num_threads=1
@@ -106,23 +166,52 @@ echo "done = 1"
     sim.run(tag, body, levels=())
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["op", "ip", "in"])
     t = w["time"]
-    m = t > t_set
+    m = t > T_TRIM_SET
     mid = 0.5 * (np.max(w["op"][m]) + np.min(w["op"][m]))
-    ring = waves.crossings(t[m], w["op"][m], mid)
-    i_edges = waves.crossings(t[m], w["ip"][m] - w["in"][m], 0.0)
-    if len(ring) < 10 or len(i_edges) < 5:
-        return False, {"f_i_mhz": 0.0}
-    t_ring = waves.mean_period(ring)
-    t_i = waves.mean_period(i_edges)
-    n_win = t_win / (2 * t_ring)          # I cycles the window should hold
-    drift = waves.phase_drift_turns(i_edges, 2 * t_ring)
-    ok = abs(t_i / (2 * t_ring) - 1) * n_win < 1.0 and drift < 0.25
-    return ok, {"f_i_mhz": 1e-6 / t_i, "drift_turns": drift}
+    inj = waves.crossings(t, w["op"], mid)
+    if len(inj) < 10 or inj[0] > T_TRIM_SET:
+        raise spice.SimError(f"{tag}: the ring gave too few edges in the trim test")
+    out = waves.crossings(t, w["ip"] - w["in"], 0.0)
+    t_to = inj[-1]
+    if np.count_nonzero((out >= T_TRIM_SET) & (out <= t_to)) < 3:
+        return False, {"f_i_mhz": 0.0}          # the divider does not run at this code
+    ok, info = trim.lock_test(out, inj, T_TRIM_SET, t_to)
+    return ok, {"f_i_mhz": info["f_out_hz"] / 1e6, "drift_turns": info["drift_turns"]}
 
+
+def pick_codes(sim, rate, band=None, code=None):
+    """Band search at vmid, the lock vctrl (lock on the tap), then the trim rule with the
+    filter held there: the sequencer's steps 2 to 4 on transistors, ring and divider alone."""
+    import measure
+    import trim
+    if band is None:
+        band = measure.band_search(sim, rate)
+        log(f"band search at vmid: band {band}")
+    else:
+        log(f"band {band} (override)")
+    lk = measure.lock_vctrl(sim, band, rate)
+    log(f"lock on the tap: vctrl {lk['vctrl']:.4f} V, vreg {lk['vreg']:.4f} V, "
+        f"ring {lk['f_mhz']:.1f} MHz")
+    tests = {}
+
+    def matches(c):
+        ok, info = divider_locked(sim, band, lk["vctrl"], c, rate, f"trim{c}")
+        tests[c] = ok
+        log(f"trim code {c}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz)")
+        return ok
+
+    if code is not None:
+        log(f"trim code {code} (override)")
+    else:
+        code, _ = trim.trim_pick(matches)
+    return band, lk, code, len(tests)
+
+
+# ---- the loop runs ----
 
 def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail):
-    """The whole transistor deck: codes as DC sources, psdiv released at T_PRE, the pump
-    and detector enabled 2 ns before the first fb edge, the reference starting at t_ref0."""
+    """The whole deck: codes as DC sources, psdiv released at T_PRE, the pump and detector
+    enabled 2 ns before the first fb edge, the reference starting at t_ref0."""
     ref = (f"PULSE(0 {{vdd}} {t_ref0:.6g} 50p 50p 12.45n 25n)" if t_ref0 is not None else "0")
     t_en = (t_ref0 - STEP_NS * 1e-9 - 2e-9) if t_ref0 is not None else t_stop
     return f"""
@@ -147,102 +236,237 @@ run
 """
 
 
-def first_fb(sim, band, trim, lk, rate, icode):
-    """When psdiv's first fb edge falls after its release (a short run of the same deck).
-
-    The same deck up to T_PRE + 15 ns, with the reference and pump still off, so the main
-    run's fb edge falls at the same time; the main run puts the reference STEP_NS after it.
-    """
+def first_fb(sim, band, trim, lk, rate, icode, netlist=None, tag="align"):
+    """When psdiv's first fb edge falls after its release: the same deck up to T_PRE + 15 ns
+    with the reference and pump still off, so the main run's fb edge falls at the same time."""
     t_stop = T_PRE + 15e-9
     tail = f"""set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/align.dat v(fb)
+wrdata {sim.dir}/{tag}.dat v(fb)
 echo "done = 1"
 """
-    sim.run("align", loop_deck(band, trim, lk, rate, icode, None, t_stop, "v(fb)", tail))
-    w = waves.read_wrdata(sim.dir / "align.dat", ["fb"])
+    sim.run(tag, loop_deck(band, trim, lk, rate, icode, None, t_stop, "v(fb)", tail),
+            netlist=netlist)
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["fb"])
     e = waves.crossings(w["time"], w["fb"], sim.cond["vdd"] / 2)
     e = e[e > T_PRE]
     if not len(e):
-        raise spice.SimError("align: psdiv gave no fb edge within 15 ns of its release")
+        raise spice.SimError(f"{tag}: psdiv gave no fb edge within 15 ns of its release")
     return float(e[0])
 
 
-def loop_run(sim, band, trim, lk, rate, icode, tag="loop"):
-    """The whole transistor deck for 2.5 us from the lock vctrl, 1 ns reference step.
+NAMES = ["ref", "fb", "clk_i", "clk_q", "vctrl", "vreg", "up", "dn", "late", "miss"]
 
-    psdiv is released at T_PRE; the reference's first edge comes STEP_NS after psdiv's first
-    fb edge (found by first_fb), so the loop starts with the reference 1 ns late and pulls
-    it in.
-    """
-    t_fb1 = first_fb(sim, band, trim, lk, rate, icode)
+
+def loop_run(sim, band, trim, lk, rate, icode, t_run, tag, netlist=None):
+    """The deck for t_run from the lock vctrl with the reference STEP_NS after psdiv's first
+    fb edge, so the loop starts from a 1 ns phase step with the pump already on."""
+    t_fb1 = first_fb(sim, band, trim, lk, rate, icode, netlist, tag + "_align")
     t_ref0 = t_fb1 + STEP_NS * 1e-9
-    t_stop = t_ref0 + T_LOOP
+    t_stop = t_ref0 + t_run
+    t_pw = min(0.5e-6, t_run / 2)
     save = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) i(vvdd) "
             "v(late) v(miss)")
-    tail = f"""meas tran ivdd avg i(vvdd) from={t_stop - 0.5e-6:.6g} to={t_stop:.6g}
+    tail = f"""meas tran ivdd avg i(vvdd) from={t_stop - t_pw:.6g} to={t_stop:.6g}
 let p_mw = -ivdd * {sim.cond['vdd']} * 1000
 echo "power_mw = $&p_mw"
 set wr_singlescale
 set wr_vecnames
 wrdata {sim.dir}/{tag}.dat v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) v(late) v(miss)"""
     body = loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail)
-    t0 = time.time()
-    figs = sim.run(tag, body)
-    names = ["ref", "fb", "clk_i", "clk_q", "vctrl", "vreg", "up", "dn", "late", "miss"]
-    w = waves.read_wrdata(sim.dir / f"{tag}.dat", names)
-    res = judge(w, rate, sim.cond["vdd"], t_ref0, t_stop)
+    t0 = spice.cpu_seconds()
+    figs = sim.run(tag, body, netlist=netlist)
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", NAMES)
+    res = judge(w, rate, sim.cond["vdd"], t_ref0, t_stop, t_pw)
     res["power_mw"] = figs["power_mw"]
-    res["cpu_s"] = time.time() - t0
+    res["cpu_s"] = spice.cpu_seconds() - t0
     return res, w
 
 
-def judge(w, rate, vdd, t_ref0, t_stop):
-    """Lock, phase error per reference cycle, quadrature and duty from the loop's waveforms."""
+def judge(w, rate, vdd, t_ref0, t_stop, t_meas):
+    """Lock (R18), phase error per reference cycle, I frequency, quadrature and duty."""
     t = w["time"]
     half = vdd / 2
     ref_edges = waves.crossings(t, w["ref"], half)
     ref_edges = ref_edges[ref_edges >= t_ref0 - 1e-12]
-    # phase error per reference cycle: up width - dn width in a window around each ref edge
-    pe = []
-    tref = 1 / FREF
-    for tr in ref_edges[:-1]:
-        a, b = tr - tref / 2, tr + tref / 2
-        pe.append(waves.high_time(t, w["up"], half, a, b) - waves.high_time(t, w["dn"], half, a, b))
-    pe = np.array(pe)
-    last = pe[-10:]
-    # I clock at the far end of its route: frequency and quadrature over the last 0.5 us
-    t_from = t_stop - 0.5e-6
+    fb_edges = waves.crossings(t, w["fb"], half)
+    fb_edges = fb_edges[fb_edges >= t_ref0 - TREF / 2]
+    pe = per_cycle_error(t, w["up"], w["dn"], half, ref_edges)
+    lock = judge_lock(ref_edges, fb_edges, waves.crossings(t, w["up"], half),
+                      waves.crossings(t, w["dn"], half), n_last=min(N_LAST, len(ref_edges) - 1))
+    t_from = t_stop - t_meas
     ri = waves.crossings(t, w["clk_i"], half)
     rq = waves.crossings(t, w["clk_q"], half)
     ri, rq = ri[ri > t_from], rq[rq > t_from]
     t_i = waves.mean_period(ri)
-    f_i = 1e-6 / t_i if np.isfinite(t_i) else 0.0
-    f_ok = abs(f_i / rate - 1) < 1e-3
-    quad = float("nan")
-    if len(ri) > 3 and len(rq) > 3:
-        d = []
-        for e in ri:
-            nxt = rq[rq > e]
-            if len(nxt):
-                d.append((nxt[0] - e) / t_i * 360.0)
-        quad = float(np.max(np.abs(np.array(d) % 360.0 - 90.0)))
-    locked = int(len(last) == 10 and np.all(np.abs(last) < LOCK_PS * 1e-12) and f_ok)
-    return {
-        "locked": locked,
-        "f_i_mhz": f_i,
-        "quad_err_deg": quad,
-        "duty_i_pct": waves.duty(t, w["clk_i"], half, t_from, t_stop),
-        "duty_q_pct": waves.duty(t, w["clk_q"], half, t_from, t_stop),
-        "pe_first_ps": float(pe[0] * 1e12) if len(pe) else float("nan"),
-        "pe_peak_ps": float(np.max(np.abs(pe)) * 1e12) if len(pe) else float("nan"),
-        "pe_last_max_ps": float(np.max(np.abs(last)) * 1e12) if len(last) else float("nan"),
-        "late_seen": int(np.max(w["late"][t > t_stop - 0.5e-6]) > half),
-        "vctrl_final": float(np.mean(w["vctrl"][t > t_from])),
-        "vreg_final": float(np.mean(w["vreg"][t > t_from])),
-        "pe": pe,
-        "ref_edges": ref_edges,
-    }
+    if not np.isfinite(t_i):
+        raise spice.SimError("the I clock has fewer than three edges at the run's end")
+    return {**lock,
+            "f_i_mhz": 1e-6 / t_i,
+            "quad_err_deg": quad_err_deg(ri, rq, t_i),
+            "duty_i_pct": waves.duty(t, w["clk_i"], half, t_from, t_stop),
+            "duty_q_pct": waves.duty(t, w["clk_q"], half, t_from, t_stop),
+            "pe_first_ps": float(pe[0] * 1e12),
+            "pe_peak_ps": float(np.max(np.abs(pe)) * 1e12),
+            "pe_last_ps": float(pe[-1] * 1e12),
+            "late_at_end": int(np.max(w["late"][t > t_from]) > half),
+            "vctrl_final": float(np.mean(w["vctrl"][t > t_from])),
+            "vreg_final": float(np.mean(w["vreg"][t > t_from])),
+            "pe": pe, "ref_edges": ref_edges}
+
+
+# ---- the settling run: ring, divider and psdiv behavioural, fitted at this corner (R19) ----
+
+BEHAV_FITTED = ("ring", "ilfd", "psdiv")
+
+
+def set_params(text, values):
+    """The behavioural view's text with .param values replaced (each must be there)."""
+    for k, v in values.items():
+        text, n = re.subn(rf"(\b{k}\s*=\s*)[^\s]+", rf"\g<1>{v:.6g}", text, count=1)
+        if n != 1:
+            raise spice.SimError(f"behavioural view has no parameter {k}")
+    return text
+
+
+def drop_subckts(text, names):
+    """The netlist without the .subckt ... .ends blocks of these cells."""
+    out, skip = [], False
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt "):
+            skip = low.split()[1] in names
+        if not skip:
+            out.append(line)
+        if low.startswith(".ends"):
+            skip = False
+    return "\n".join(out) + "\n"
+
+
+def ring_fit(rg, vdd):
+    """The behavioural ring's band frequency, gain and switched capacitance from the ring's
+    transistor runs at the lock point: f = f_band (1 + kv (vreg - 1)), I = ceff vreg f."""
+    f_lock, vreg, kvco = rg["f_mhz"] * 1e6, rg["vreg"], rg["kvco"]
+    f_band = f_lock - kvco * (vreg - 1.0)
+    if not (f_band > 0 and kvco > 0):
+        raise spice.SimError(f"ring fit: f_band {f_band:.4g} Hz, Kvco {kvco:.4g} Hz/V")
+    return {"f_band": f_band, "kv": kvco / f_band, "ceff": rg["i_ring"] / (vreg * f_lock)}
+
+
+def mixed_netlist(sim, band, code, rate, rg):
+    """The leaf cells with ring, ilfd and psdiv as their behavioural views, fitted to this
+    corner: the ring to its transistor runs at the lock point; the divider free-running at
+    the target at the picked code at the lock vreg, with the least lock range of its rows;
+    psdiv counts 8 + S exactly (its bench's ratio rows)."""
+    fit = ring_fit(rg, sim.cond["vdd"])
+    ring = (spice.ROOT / "behav/ring.spice").read_text()
+    ring = set_params(ring, {f"ring_f{k}": fit["f_band"] for k in range(8)}
+                      | {"ring_kv": fit["kv"], "ring_ceff": fit["ceff"]})
+    ilfd = (spice.ROOT / "behav/ilfd.spice").read_text()
+    step = float(re.search(r"ilfd_step\s*=\s*([^\s]+)", ilfd).group(1))
+    kv = float(re.search(r"ilfd_kv\s*=\s*([^\s]+)", ilfd).group(1))
+    fmin = rate * 1e6 / (step ** code * (1 + kv * (rg["vreg"] - 1.0)))
+    ilfd = set_params(ilfd, {"ilfd_fmin": fmin, "ilfd_lock": ILFD_LOCK_FIT})
+    cells = drop_subckts(Path(sim.netlist).read_text(), BEHAV_FITTED)
+    path = sim.dir / "cells_settle.spice"
+    path.write_text(cells + ring + ilfd + (spice.ROOT / "behav/psdiv.spice").read_text())
+    return str(path), fit
+
+
+# ---- the command ----
+
+def print_figures(out):
+    for k, v in out.items():
+        if isinstance(v, float) and not np.isfinite(v):
+            raise spice.SimError(f"loop: {k} is not finite")
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+def model_step(sim, rate, band, lk, icode, pe):
+    """The model's phase error per cycle after the 1 ns step, from the blocks measured at this
+    lock point (model/measure.py loop_params), against the transistors' pe: step_err_pct."""
+    import loop
+    import measure
+    p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode)
+    pe_model = loop.step_error_per_cycle(p, STEP_NS * 1e-9, len(pe))
+    return loop.step_err_pct(pe_model, pe), pe_model, blk
+
+
+def cmd_loop(args):
+    table = spice.corners()
+    if spice.under_signoff():
+        cond = spice.condition()
+        corner, rate = cond["corner"], cond["rate"]
+        workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+        whole = (corner, rate) == WHOLE_AT
+    else:
+        corner, rate = args.corner, args.rate
+        if corner not in table:
+            raise SystemExit(f"unknown CORNER '{corner}': valid corners are {', '.join(table)}")
+        if rate not in spice.RATES:
+            raise SystemExit(f"unknown RATE '{rate}': valid rates are "
+                             f"{', '.join(map(str, spice.RATES))} (MHz)")
+        workdir = spice.ROOT / "build/loop" / f"{corner}_{rate}"
+        whole = not args.two_runs
+    if args.view == "behav":
+        return behav_loop(rate)
+    sim = spice.Sim(workdir, corner=corner, rate=rate)
+    log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz, "
+        f"{'the whole transistor run' if whole else 'two runs (settling, ten cycles)'}")
+    band, lk, code, n_tests = pick_codes(sim, rate, args.band, args.trim)
+    if code is None:
+        log("no trim code locks the divider: calibration failure")
+        print_figures({"locked": 0, "cal_fail": 1})
+        return 0
+    icode = cp_code(rate, band)
+    log(f"trim picked: code {code} after {n_tests} tests; pump code {icode}")
+    out = {"band": band, "trim_code": code, "cp_code": icode, "trim_tests": n_tests,
+           "vctrl_lock": lk["vctrl"]}
+    if whole:
+        log(f"whole loop on transistors for {T_LOOP * 1e6:.1f} us ...")
+        res, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "loop")
+        log(f"transient done: {res['cpu_s']:.0f} CPU-s")
+        err, pe_model, _ = model_step(sim, rate, band, lk, icode, res["pe"])
+        out |= {"locked": res["locked"], "power_mw": res["power_mw"], "step_err_pct": err}
+        keep = ("fb_err_max_ps", "n_ref", "n_fb", "cycles_without_pulse", "f_i_mhz",
+                "quad_err_deg", "duty_i_pct", "duty_q_pct", "pe_first_ps", "pe_peak_ps",
+                "pe_last_ps", "late_at_end", "vctrl_final", "vreg_final")
+        out |= {k: res[k] for k in keep}
+    else:
+        import measure
+        p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode)
+        cells, fit = mixed_netlist(sim, band, code, rate, blk["ring"])
+        log(f"settling run: ring fitted at {fit['f_band'] / 1e6:.1f} MHz (vreg 1 V), "
+            f"kv {fit['kv']:.3f} /V; {T_LOOP * 1e6:.1f} us ...")
+        st, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "settle", netlist=cells)
+        log(f"settling run: locked {st['locked']}, {st['cpu_s']:.0f} CPU-s; "
+            f"ten cycles on transistors ...")
+        res, _ = loop_run(sim, band, code, lk, rate, icode, N_SHORT * TREF, "tencyc")
+        sign_ok = correction_sign(res["pe"], lk["vctrl"], res["vctrl_final"])
+        count_ok = int(res["n_ref"] == res["n_fb"] == N_SHORT)
+        import loop
+        pe_model = loop.step_error_per_cycle(p, STEP_NS * 1e-9, len(res["pe"]))
+        err = loop.step_err_pct(pe_model, res["pe"])
+        out |= {"locked": int(st["locked"] and sign_ok and count_ok), "step_err_pct": err,
+                "settle_locked": st["locked"], "settle_fb_err_max_ps": st["fb_err_max_ps"],
+                "settle_cycles_without_pulse": st["cycles_without_pulse"],
+                "settle_f_i_mhz": st["f_i_mhz"],
+                "tencyc_count_ok": count_ok, "tencyc_sign_ok": sign_ok,
+                "tencyc_pe_first_ps": res["pe_first_ps"], "tencyc_pe_last_ps": res["pe_last_ps"],
+                "tencyc_quad_err_deg": res["quad_err_deg"]}
+    out["cpu_s"] = round(spice.cpu_seconds())
+    print_figures(out)
+    np.savetxt(workdir / "phase_error_per_cycle.csv",
+               np.column_stack([res["ref_edges"][:len(res["pe"])], res["pe"],
+                                np.asarray(pe_model)[:len(res["pe"])]]),
+               delimiter=",", header="ref_edge_s,transistors_up_minus_dn_s,model_up_minus_dn_s",
+               comments="")
+    if whole and not spice.under_signoff():
+        png = workdir / f"lock_transient_{corner}_{rate}.png"
+        plot_lock(w, res, png, corner, rate)
+        log(f"lock: {'yes' if res['locked'] else 'NO'}; power {res['power_mw']:.2f} mW; "
+            f"quadrature error {res['quad_err_deg']:.2f} deg; plot {png}")
+    return 0
 
 
 def plot_lock(w, res, path, corner, rate):
@@ -267,82 +491,6 @@ def plot_lock(w, res, path, corner, rate):
     plt.close(fig)
 
 
-def cmd_loop(args):
-    table = spice.corners()
-    if spice.under_signoff():
-        cond = spice.condition()
-        corner, rate = cond["corner"], cond["rate"]
-        workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    else:
-        corner, rate = args.corner, args.rate
-        if corner not in table:
-            raise SystemExit(f"unknown CORNER '{corner}': valid corners are {', '.join(table)}")
-        if rate not in spice.RATES:
-            raise SystemExit(f"unknown RATE '{rate}': valid rates are "
-                             f"{', '.join(map(str, spice.RATES))} (MHz)")
-        workdir = spice.ROOT / "build/loop" / f"{corner}_{rate}"
-    if args.view == "behav":
-        return behav_loop(rate)
-    import measure
-    import trim
-    sim = spice.Sim(workdir, corner=corner, rate=rate)
-    t0 = time.time()
-    log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz")
-    band = getattr(args, "band", None)
-    if band is None:
-        band = measure.band_search(sim, rate)
-        log(f"band search at vmid: band {band}")
-    else:
-        log(f"band {band} (override)")
-    lk = measure.lock_vctrl(sim, band, rate)
-    log(f"lock on the tap: vctrl {lk['vctrl']:.4f} V, vreg {lk['vreg']:.4f} V, "
-        f"ring {lk['f_mhz']:.1f} MHz")
-    tests = {}
-
-    def matches(code):
-        ok, info = divider_locked(sim, band, lk["vctrl"], code, rate, f"trim{code}")
-        tests[code] = (ok, info)
-        log(f"trim code {code}: {'locked' if ok else 'not locked'} "
-            f"(I {info['f_i_mhz']:.1f} MHz)")
-        return ok
-
-    if getattr(args, "trim", None) is not None:
-        code = args.trim
-        log(f"trim code {code} (override)")
-    else:
-        code, _ = trim.trim_pick(matches)
-    if code is None:
-        log("no trim code locks the divider: calibration failure")
-        print("locked = 0")
-        print("cal_fail = 1")
-        return 0
-    log(f"trim picked: code {code} after {len(tests)} tests")
-    icode = cp_code(rate, band)
-    log(f"whole loop on transistors for {T_LOOP * 1e6:.1f} us (pump code {icode}) ...")
-    res, w = loop_run(sim, band, code, lk, rate, icode)
-    log(f"transient done in {res['cpu_s']:.0f} s")
-    np.savetxt(workdir / "phase_error_per_cycle.csv",
-               np.column_stack([res["ref_edges"][:len(res["pe"])], res["pe"]]),
-               delimiter=",", header="ref_edge_s,up_minus_dn_s", comments="")
-    out = {"locked": res["locked"], "power_mw": res["power_mw"],
-           "quad_err_deg": res["quad_err_deg"], "f_i_mhz": res["f_i_mhz"],
-           "duty_i_pct": res["duty_i_pct"], "duty_q_pct": res["duty_q_pct"],
-           "band": band, "trim_code": code, "cp_code": icode,
-           "trim_tests": len(tests), "vctrl_lock": lk["vctrl"],
-           "vctrl_final": res["vctrl_final"], "vreg_final": res["vreg_final"],
-           "pe_first_ps": res["pe_first_ps"], "pe_peak_ps": res["pe_peak_ps"],
-           "pe_last_max_ps": res["pe_last_max_ps"], "late_at_end": res["late_seen"],
-           "sims": sim.runs, "wall_s": round(time.time() - t0)}
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    if not spice.under_signoff():
-        png = workdir / f"lock_transient_{corner}_{rate}.png"
-        plot_lock(w, res, png, corner, rate)
-        log(f"lock: {'yes' if res['locked'] else 'NO'}; power {res['power_mw']:.2f} mW; "
-            f"quadrature error {res['quad_err_deg']:.2f} deg; plot {png}")
-    return 0
-
-
 def behav_loop(rate):
     """The behavioural loop (behav/ views, benches/loop_behav.sp): no kit models, ~40 s."""
     import subprocess
@@ -359,6 +507,123 @@ def behav_loop(rate):
     return 0
 
 
+def model_workdir(args):
+    """Corner, rate and work folder of a model run, under signoff or from the command line."""
+    table = spice.corners()
+    if spice.under_signoff():
+        cond = spice.condition()
+        return cond["corner"], cond["rate"], Path(os.environ.get("SIGNOFF_DIR", "."))
+    if args.corner not in table:
+        raise SystemExit(f"unknown CORNER '{args.corner}': valid corners are {', '.join(table)}")
+    if args.rate not in spice.RATES:
+        raise SystemExit(f"unknown RATE '{args.rate}': valid rates are "
+                         f"{', '.join(map(str, spice.RATES))} (MHz)")
+    return args.corner, args.rate, spice.ROOT / "build/model" / f"{args.corner}_{args.rate}"
+
+
+def out_jitter(temp_c, vdd, f_i):
+    """Edge jitter of the divider, converters and buffers, and of pfd and psdiv (s rms): kT/C
+    estimates at their switching nodes, not simulated. The divider's output is a sine of
+    0.15 V amplitude at f_i (a 0.3 V differential swing) on the 8 fF of its route plus 5 fF of
+    gates; a converter's CMOS edge is vdd over 60 ps on 22 fF; the buffer drives the strobe
+    route's 350 fF at vdd over 100 ps; pfd and psdiv are four CMOS nodes of 10 fF at 60 ps."""
+    import noise
+    ilfd = noise.ktc_jitter(temp_c, [13e-15], 2 * np.pi * f_i * 0.15)
+    conv = noise.ktc_jitter(temp_c, [22e-15], vdd / 60e-12)
+    obuf = noise.ktc_jitter(temp_c, [350e-15, 20e-15], vdd / 100e-12)
+    fb = noise.ktc_jitter(temp_c, [10e-15] * 4, vdd / 60e-12)
+    return float(np.sqrt(ilfd ** 2 + conv ** 2 + obuf ** 2)), fb
+
+
+def cmd_model(args):
+    """The model bench: block figures on transistors at this corner, then the loop model."""
+    import loop
+    import measure
+    import noise
+    import startup
+    corner, rate, workdir = model_workdir(args)
+    sim = spice.Sim(workdir, corner=corner, rate=rate)
+    cond = sim.cond
+    pkg = startup.read_pkg()
+    log(f"model: corner {corner}, {cond['vdd']} V, {cond['temp']} C, rate {rate} MHz")
+    band = measure.band_search(sim, rate)
+    lk = measure.lock_vctrl(sim, band, rate)
+    f_vmid = measure.ring_freq(sim, band, None)["f_mhz"]
+    log(f"band {band}; lock vctrl {lk['vctrl']:.4f} V; ring at vmid {f_vmid:.1f} MHz")
+    p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=cp_code(rate, band),
+                                 reg_loads=[0.3e-3, 3e-3])
+    np.savez(workdir / "loop_params.npz", **p)       # for the cp_i table and the fault check
+    fc, pm = loop.bandwidth_margin(p)
+    out = {"bw_mhz": fc / 1e6, "pm_deg": pm}
+    f_i = rate * 1e6
+    # start-up: the worst of three phases at the close (psdiv's first fb three I cycles after
+    # its release, and either end of the detector's range)
+    phases = [3 / f_i, loop.TREF / 2 - 1e-9, -(loop.TREF / 2 - 1e-9)]
+    runs = [startup.lock_time(p, pkg, (f_vmid - 2 * rate) * 1e6, ph) for ph in phases]
+    st = max(runs, key=lambda r: r["total"])
+    out["lock_us"] = st["total"] * 1e6
+    do_noise = args.noise or (corner == "ss" and rate == 400)
+    if do_noise:
+        rows, f, parts = jitter_table(sim, band, lk, p, blk, cond, f_i)
+        out["jitter_ps"] = rows["total"] * 1e12
+    figs = {"band": band, "cp_code": blk["icode"], "vctrl_lock": lk["vctrl"],
+            "vreg_lock": blk["ring"]["vreg"], "ring_mhz": blk["ring"]["f_mhz"],
+            "kvco_mhz_per_v": p["kvco"] / 1e6, "kreg0": blk["ring"]["kreg0"],
+            "icp_ua": p["icp"] * 1e6, "cp_mismatch_pct": blk["pump"]["mismatch_pct"],
+            "r_kohm": p["r"] / 1e3, "c1_pf": p["c1"] * 1e12, "c2_pf": p["c2"] * 1e12,
+            "i_ring_ma": blk["ring"]["i_ring"] * 1e3}
+    for tag, r in zip(("lock", "lo", "hi"), blk["reg"]):
+        rfc, rpm = measure.reg_loop_gain(r["f"], r["h"])
+        figs[f"reg_fc_mhz_{tag}"] = rfc / 1e6
+        figs[f"reg_pm_deg_{tag}"] = rpm
+    for k, v in st.items():
+        figs["t_" + k.replace(" ", "_").replace("+", "_") + "_us"] = v * 1e6
+    if do_noise:
+        for k, v in rows.items():
+            if k != "total":
+                figs["jit_" + k.replace(" ", "_").replace("+", "_") + "_ps"] = v * 1e12
+    for k, v in {**out, **figs}.items():
+        if not np.isfinite(v):
+            raise spice.SimError(f"model: {k} is not finite")
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    if do_noise:
+        print("\njitter by source (I clock, 10 kHz-20 MHz, ps rms):", file=sys.stderr)
+        for k, v in rows.items():
+            print(f"  {k:16s} {v * 1e12:7.2f}", file=sys.stderr)
+    if args.plots:
+        plot_dir = Path(args.plots)
+        if do_noise:
+            noise.plot(f, parts, rows, plot_dir / "phase_noise_by_source.png", corner, rate)
+        tune = measure.tuning_curves(sim, [0.8, 0.9, 1.0, 1.1, 1.2])
+        measure.plot_tuning(tune, plot_dir / "tuning_curves.png", corner)
+        log(f"plots in {plot_dir}")
+    log(f"{sim.runs} transistor runs")
+    return 0
+
+
+def jitter_table(sim, band, lk, p, blk, cond, f_i):
+    """The noise of every source at this lock point, through its transfer function."""
+    import loop
+    import measure
+    import noise
+    isf = measure.ring_isf(sim, band, lk["vctrl"], blk["ring"]["f_mhz"])
+    rn = measure.ring_noise(sim, band, lk["vctrl"], isf["wave"])
+    t_on = measure.pfd_reset(sim)
+    f = np.logspace(np.log10(noise.F_LO), np.log10(noise.F_HI), 400)
+    out_j, fb_j = out_jitter(cond["temp"], cond["vdd"], f_i)
+    cp = blk["pump"]
+    src = {"ring": noise.ring_sphi(f, isf["x"], isf["dphi_per_fc"] * 1e15, rn["x"], rn["s_op"],
+                                   rn["s_on"], rn["f"]),
+           "reg_v": noise.loglog(f, blk["reg"][0]["fn"], blk["reg"][0]["s_v"]),
+           "lpf_v": noise.loglog(f, blk["lpf"]["f"], blk["lpf"]["s_v"]),
+           "cp_i": noise.loglog(f, cp["f"], cp["s_up"] + cp["s_dn"]),
+           "cp_duty": t_on / loop.TREF, "ref_dbc": noise.REF_FLOOR_DBC,
+           "fb_jit_s": fb_j, "out_jit_s": out_j}
+    log(f"ring ISF: {len(isf['x'])} kicks, |dphi/dq| up to "
+        f"{np.max(np.abs(isf['dphi_per_fc'])) * 1e3:.1f} mrad/fC; detector reset {t_on * 1e12:.0f} ps")
+    return noise.table(p, src, f)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -370,8 +635,18 @@ def main():
                     help="override the band (as the register override does): no band search")
     lp.add_argument("--trim", type=int, default=None,
                     help="override the trim code: no trim search")
+    lp.add_argument("--two-runs", action="store_true",
+                    help="the settling run and the ten transistor cycles (CI's way off tt 400)")
+    mp = sub.add_parser("model", help="block figures on transistors and the loop model")
+    mp.add_argument("--corner", default="tt")
+    mp.add_argument("--rate", type=int, default=400)
+    mp.add_argument("--noise", action="store_true",
+                    help="the noise estimate at any corner (always at ss 400 MHz)")
+    mp.add_argument("--plots", default=None, help="draw the model's plots into this folder")
     args = ap.parse_args()
     try:
+        if args.cmd == "model":
+            return cmd_model(args)
         return cmd_loop(args)
     except spice.SimError as e:
         print(f"simulation failed: {e}", file=sys.stderr)

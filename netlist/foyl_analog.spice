@@ -1,15 +1,4 @@
-* Foyl analog top: the leaf blocks wired as the architecture's loop (hand-written).
-* Every net between blocks carries its wire load: 0.2 fF/um of planned route plus 1 fF per
-* gate input on it. Planned routes (um) come from the first floorplan: the loop blocks
-* (pfd, cp, lpf, reg) in one column beside the ring, ilfd and tap abutting the ring, the
-* converters and psdiv beside the ilfd, the two obufs at the PHY edge.
-*
-* Inputs (CMOS at vdd): ref, pd (1 = analog off), en_cp (pump and detector on), preset
-* (vctrl tied to vmid), i0 i1 (pump current), b0 b1 b2 (ring band), t0..t3 (divider trim),
-* sel_tap (1 = tap into psdiv), s0 s1 (swallow count S), rst_div (psdiv held), byp (outputs
-* carry ref), en_o (outputs on).
-* Outputs: clk_i clk_q (obuf outputs, to the strobe routes), fb, late, miss, q0 q1
-* (quadrant), tap_o (ring/2 at vdd), and the analog nodes vctrl vreg for observation.
+* Foyl analog top: the leaf blocks wired as the architecture's loop (hand-written)
 .subckt foyl_analog ref pd en_cp preset i0 i1 b0 b1 b2 t0 t1 t2 t3 sel_tap s0 s1 rst_div
 + byp en_o clk_i clk_q fb late miss q0 q1 tap_o vctrl vreg vdd vss
 
@@ -33,7 +22,10 @@ Xps iclk tap_o sel_tap s0 s1 rst_div fb vdd vss psdiv
 Xoi iclk ref byp en_o clk_i vdd vss obuf
 Xoq qclk ref byp en_o clk_q vdd vss obuf
 
-* wire loads between blocks: 0.2 fF/um of route + 1 fF a gate input
+* Wire loads between blocks: 0.2 fF/um of planned route plus 1 fF per gate input on the net.
+* Planned routes come from the first floorplan: the loop blocks (pfd, cp, lpf, reg) in one column
+* beside the ring, ilfd and tap abutting the ring, the converters and psdiv beside the ilfd, the
+* two obufs at the PHY edge.
 Cw_ref   ref   vss 42f   $ 200 um from the pad ring to pfd and both obufs, 2 gates
 Cw_fb    fb    vss 21f   $ 100 um psdiv to pfd, 1 gate
 Cw_up    up    vss 5f    $ 20 um pfd to cp, 1 gate
