@@ -62,10 +62,10 @@ module foyl_logic
   logic        standby_r, bypass_r, recal_r, lor_r;
   logic [14:0] ovr_r;
   logic        late_r, miss_r;
-  foyl_sync #(.N(2), .INIT(2'd2)) u_s_rate (.clk(ref_clk), .rst_n(ref_rst_n), .d(rate), .q(rate_r));
-  foyl_sync #(.N(19)) u_s_ctl (.clk(ref_clk), .rst_n(ref_rst_n),
-                               .d({standby, bypass, recal_tgl, lor, ovr}),
-                               .q({standby_r, bypass_r, recal_r, lor_r, ovr_r}));
+  // the registers' words cross whole; lor is one bit
+  foyl_bus_sync #(.N(20), .INIT({2'd2, 18'd0})) u_s_ctl (.clk(ref_clk), .rst_n(ref_rst_n),
+      .d({rate, standby, bypass, recal_tgl, ovr}), .q({rate_r, standby_r, bypass_r, recal_r, ovr_r}));
+  foyl_sync #(.N(1)) u_s_lor (.clk(ref_clk), .rst_n(ref_rst_n), .d(lor), .q(lor_r));
   // late is held by the detector until just after the next ref rise, so ref samples it whole
   foyl_sync #(.N(2)) u_s_pfd (.clk(ref_clk), .rst_n(ref_rst_n), .d({late, miss}), .q({late_r, miss_r}));
 
@@ -118,9 +118,11 @@ module foyl_logic
   assign {s1, s0}         = s_s;
 
   // ---- status into pclk: levels quasi-static, events as toggles ----
-  foyl_sync #(.N(15)) u_s_st (.clk(pclk), .rst_n(p_rst_n),
-                              .d({lock_s, cal_fail_s, band_s, trim_s, state_s, lol_tgl_s, slip_tgl_s}),
-                              .q({lock_p, cal_fail_p, band_p, trim_p, state_p, lol_tgl_p, slip_tgl_p}));
+  foyl_bus_sync #(.N(13)) u_s_st (.clk(pclk), .rst_n(p_rst_n),
+                                  .d({lock_s, cal_fail_s, band_s, trim_s, state_s}),
+                                  .q({lock_p, cal_fail_p, band_p, trim_p, state_p}));
+  foyl_sync #(.N(2)) u_s_ev (.clk(pclk), .rst_n(p_rst_n), .d({lol_tgl_s, slip_tgl_s}),
+                             .q({lol_tgl_p, slip_tgl_p}));
 
   foyl_regs u_regs (.pclk(pclk), .p_rst_n(p_rst_n), .psel(psel), .penable(penable), .pwrite(pwrite),
                     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),

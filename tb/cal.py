@@ -7,7 +7,7 @@ from cocotb_tools.runner import get_runner
 import cal_report
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RTL = ["foyl_pkg", "foyl_sync", "foyl_rstsync", "foyl_fcnt", "foyl_slip", "foyl_lock",
+RTL = ["foyl_pkg", "foyl_sync", "foyl_bus_sync", "foyl_rstsync", "foyl_fcnt", "foyl_slip", "foyl_lock",
        "foyl_lor", "foyl_align", "foyl_regs", "foyl_seq", "foyl_logic"]
 
 
