@@ -51,7 +51,8 @@ def main(path):
         print(f"cal: {e}", file=sys.stderr)
         return 1
     for c, why in misses:
-        print(f"miss: {c}: {why}")
+        print(f"miss: {c}: {why.replace('=', ' is ')}")   # only figures carry ' = '
+
     print(f"failures = {failures}")
     if lock_us is None:
         print("cal: a rate case never locked: lock_us not computed", file=sys.stderr)

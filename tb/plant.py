@@ -1,7 +1,6 @@
 # Foyl cal bench plant: regulator and ring, pump and filter, divider, tap and psdiv, event by event.
 import math
 
-import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
@@ -22,7 +21,7 @@ TAU_OFF = 1e-6        # analog off: the filter discharges (a bench choice)
 F_DIV0 = 360e6        # divider free-running between codes 7 and 8: the middle rate (architecture, ilfd row)
 TRIM_STEP = 1.04      # free-running step a code, at most 4 % (design review R2); code 0 fastest
 LOCK_RANGE = 0.18     # divider lock range, +-18 % in the plan (architecture, budgets: ilfd lock)
-ADLER_STEP = 0.5e-12 * 1000   # 0.5 ns: the divider's phase equation is stepped finer than 1/lock range
+ADLER_STEP = 0.5e-9   # the divider's phase equation stepped finer than its locking time, 1/(2 pi 0.18 f)
 FB_FIRST = 3          # psdiv's first fb edge 3 input cycles after rst_div falls (psdiv_first_fb row)
 LATE_PS = 1000        # late: an up or dn pulse wider than 1 ns (architecture, pfd row)
 Q_MIN_PS = 1000       # the quadrant is updated at most once a ns in a fast beat
