@@ -1,8 +1,9 @@
 * psdiv (behavioural view): the clock mux (sel_tap = 1 takes tap) and a synchronous counter of
 * 8 + S states, S = 2*s1 + s0 (the count runs 0..7+S and clears), with fb = count bit 2:
-* fb rises once per 8 + S input cycles (at count 4). rst = 1 clears the count: fb held low.
-* Gate-level XSPICE of the same ratio as the drawn 2/3 prescaler, P = 4 and S counter
-* (N*P + S with N = 2, P = 4), not of its structure.
+* fb rises once per 8 + S input cycles (at count 4). rst = 1 sets the count to 1 (fb low), so
+* fb's first edge comes on the 3rd input edge after rst falls, as in the transistor view.
+* Gate-level XSPICE of the same ratio as the drawn TSPC 2/3 prescaler, P = 4 counter and swallow
+* decode (N*P + S with N = 2, P = 4), not of its structure.
 .param ps_td=10p ps_tr=30p ps_iq=100u
 .subckt psdiv iclk tap sel_tap s0 s1 rst fb vdd vss
 Bn1 n1 vss V = {v(iclk,vss)/max(v(vdd,vss), 0.1)}
@@ -36,7 +37,8 @@ Ad0 [q0 tc] d0 ps_nor
 Ad1 [x1 ~tc] d1 ps_and
 Ad2 [x2 ~tc] d2 ps_and
 Ad3 [x3 ~tc] d3 ps_and
-Af0 d0 ck null dr q0 null ps_ff
+* q0 is set, not cleared, by rst: the count leaves reset at 1
+Af0 d0 ck dr null q0 null ps_ff
 Af1 d1 ck null dr q1 null ps_ff
 Af2 d2 ck null dr q2 null ps_ff
 Af3 d3 ck null dr q3 null ps_ff
