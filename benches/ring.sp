@@ -258,4 +258,6 @@ end
 echo ring_p800_mw = $&p800
 let pmax = vecmax(ph)
 echo ring_pmax_mw = $&pmax
+* the run's own CPU accounting, read by benches/core_minutes.py
+rusage time
 .endc

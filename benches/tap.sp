@@ -370,5 +370,7 @@ echo "tap_duty_pct = $&duty"
 echo "tap_duty_pct_v08 = $&duty08"
 echo "tap_duty_pct_v12 = $&duty12"
 echo "tap_power_mw = $&pw"
+* the run's own CPU accounting, read by benches/core_minutes.py
+rusage time
 .endc
 .end
