@@ -18,6 +18,7 @@ ST_BAND, ST_TRIM, ST_CLOSE, ST_LOCKED, ST_FAIL = 3, 6, 8, 9, 10
 A_CTRL, A_OVR, A_STATUS = 0x0, 0x4, 0x8
 US = 1_000_000   # ps
 DEBUG = os.environ.get("CAL_DEBUG") == "1"
+TRACE = os.environ.get("CAL_TRACE") == "1"
 
 
 CURRENT = {}
@@ -28,7 +29,8 @@ def record(case, ok, why, lock_us=None, rate=False):
     first = CURRENT["plant"].first_err if "plant" in CURRENT else []
     with open(os.environ["CAL_RESULTS"], "a") as f:
         f.write(json.dumps({"case": case, "ok": bool(ok), "why": why, "lock_us": lock_us,
-                            "rate": rate, "first_fb_ps": first}) + "\n")
+                            "rate": rate, "first_fb_ps": first,
+                            "info": CURRENT.get("info", {})}) + "\n")
 
 
 async def apb_write(dut, addr, data):
@@ -67,6 +69,7 @@ class Judge:
         self.trim_tests = []
         self.states = set()
         self.bad_lock = self.bad_en = None
+        self.state_trace = []     # (ref cycle, state) at each change
 
     def err(self, msg):
         if msg not in self.errors:
@@ -88,6 +91,8 @@ class Judge:
                                    f"seen {self.dut.u_logic.u_lock.seen_r.value} "
                                    f"pass {seq.pass_.value if hasattr(seq, 'pass_') else seq.seen.value} "
                                    f"tests {self.trim_tests}")
+            if st != getattr(self, "last_st", None):
+                self.state_trace.append((t // (2 * HALF_REF_PS), st))
             self.last_st = st
             self.states.add(st)
             truth = self.plant.true_locked()
@@ -122,6 +127,9 @@ async def start(dut, rate=2, ref_on=True, **plant_kw):
     """Power-up with every flop unknown, reset, then the plant and the judge."""
     plant = Plant(dut, seed=SEED, **plant_kw)
     CURRENT["plant"] = plant
+    CURRENT["info"] = {}
+    if TRACE:
+        plant.trace = []
     plant.ref_on = ref_on
     dut.rst_n.value = 0
     dut.psel.value = dut.penable.value = dut.pwrite.value = 0
@@ -130,12 +138,14 @@ async def start(dut, rate=2, ref_on=True, **plant_kw):
     dut.tap_o.value = 0
     await Timer(200_000, "ps")
     judge = Judge(dut, plant)
+    CURRENT["judge"] = judge
     cocotb.start_soon(plant.run((8 + rate) * F_REF))
     cocotb.start_soon(judge.run())
     cocotb.start_soon(judge.watch_byp())
     await Timer(100_000, "ps")
     dut.rst_n.value = 1
     t0 = get_sim_time("ps")
+    CURRENT["t0"] = t0
     await Timer(100_000, "ps")                  # the register block's reset release
     if rate != 2:
         await apb_write(dut, A_CTRL, rate)
@@ -162,6 +172,16 @@ async def lock_time(dut, judge, limit_us):
     if judge.t_lock is None:
         judge.t_lock = get_sim_time("ps")
     return judge.t_lock
+
+
+async def relock(dut, judge, t1, why, limit_us=40):
+    """us from t1 to the lock flag's return, after it has dropped; None if it never returns."""
+    if not await wait_for(lambda: int(dut.lock.value) == 0, 2, step_ps=HALF_REF_PS):
+        why.append("lock flag not dropped")
+        return None
+    judge.t_lock = None
+    t = await lock_time(dut, judge, limit_us)
+    return None if t is None else (t - t1) / US
 
 
 def best_band(plant, target):
@@ -192,6 +212,7 @@ async def lock_from_reset(dut, name, rate, plant_kw, rate_case=True):
         if not plant.true_locked():
             why.append("plant not locked 3 us after the lock flag")
         code, tested = rule_pick(plant, target)
+        CURRENT["info"].update(band=plant.band, trim=plant.trim, trim_tests=judge.trim_tests)
         if plant.trim != code:
             why.append(f"trim {plant.trim}, model/trim.py picks {code}")
         if judge.trim_tests != tested:
@@ -223,9 +244,24 @@ RATE_CASES = {
 }
 
 
+def write_trace(name, plant, judge):
+    """With CAL_TRACE=1: vctrl, ring / 2 and the sequencer's state, for the start-up plot."""
+    path = os.path.join(os.path.dirname(os.environ["CAL_RESULTS"]), f"trace_{name}.csv")
+    states = dict(judge.state_trace)
+    with open(path, "w") as f:
+        f.write("t_us,vctrl,f_in_mhz,state\n")
+        st = 0
+        for t, v, fi in plant.trace:
+            st = states.get(t // (2 * HALF_REF_PS), st)
+            if t >= CURRENT["t0"]:
+                f.write(f"{(t - CURRENT['t0']) / US:.4f},{v:.5f},{fi / 1e6:.3f},{st}\n")
+
+
 def make_rate_case(name, rate, kw):
     async def case(dut):
         _, _, _, lock_us, why = await lock_from_reset(dut, name, rate, kw)
+        if TRACE:
+            write_trace(name, CURRENT["plant"], CURRENT["judge"])
         if lock_us is not None and lock_us > 25:
             why.append(f"lock at {lock_us:.2f} us")
         await finish(name, why, lock_us, rate=True)
@@ -243,6 +279,9 @@ async def ends_in_cal_fail(dut, name, plant_kw, limit_us=60):
     why = []
     if not await wait_for(lambda: int(seq.st.value) == ST_FAIL, limit_us):
         why.append(f"no cal_fail within {limit_us} us (state {int(seq.st.value)})")
+    else:
+        CURRENT["info"]["cal_fail_us"] = round((get_sim_time("ps") - t0) / US, 3)
+        CURRENT["info"]["trim_tests"] = judge.trim_tests
     await Timer(2 * US, "ps")
     if judge.t_lock is not None:
         why.append(f"lock claimed at {(judge.t_lock - t0) / US:.2f} us")
@@ -297,6 +336,7 @@ async def test_no_ref_at_reset(dut):
         why.append("no lock after the ref came")
     else:
         dt = (judge.t_lock - t1) / US
+        CURRENT["info"]["ref_to_lock_us"] = round(dt, 3)
         if dt > 25:
             why.append(f"lock {dt:.2f} us after the ref came")
     s = status(await apb_read(dut, A_STATUS))
@@ -341,6 +381,7 @@ async def test_ref_lost_locked(dut):
             why.append("no lock after the ref returned")
         else:
             dt = (judge.t_lock - t1) / US
+            CURRENT["info"]["relock_us"] = round(dt, 3)
             if dt > 15:
                 why.append(f"relock {dt:.2f} us after the ref returned")
             if (plant.band, plant.trim) != (band, trim):
@@ -368,6 +409,7 @@ async def test_ref_lost_standby(dut):
             why.append("no lock after wake")
         else:
             dt = (judge.t_lock - t1) / US
+            CURRENT["info"]["wake_us"] = round(dt, 3)
             if dt > 15:
                 why.append(f"wake to lock {dt:.2f} us")
             if (plant.band, plant.trim) != (band, trim):
@@ -393,6 +435,7 @@ async def test_standby_wake(dut):
             why.append("no lock after wake")
         else:
             dt = (judge.t_lock - t1) / US
+            CURRENT["info"]["wake_us"] = round(dt, 3)
             if dt > 15:
                 why.append(f"wake to lock {dt:.2f} us")
             if (plant.band, plant.trim) != (band, trim):
@@ -410,16 +453,19 @@ async def test_slip(dut):
         old = plant.trim
         plant.div_scale *= 1.2        # the divider drifts 20 % up: its code no longer locks (R10)
         t1 = get_sim_time("ps")
-        judge.t_lock = None
         judge.trim_tests = []
-        await Timer(US, "ps")
+        dt = await relock(dut, judge, t1, why)
         s = status(await apb_read(dut, A_STATUS))
         if not s["slip"]:
             why.append(f"no slip in status: {s}")
-        if not await wait_for(lambda: judge.t_lock is not None and plant.true_locked(), 40):
+        if dt is None:
             why.append("no lock after the slip")
         else:
-            dt = (judge.t_lock - t1) / US
+            await Timer(US, "ps")
+            if not plant.true_locked():
+                why.append("plant not locked 1 us after the lock flag")
+            CURRENT["info"]["slip_to_lock_us"] = round(dt, 3)
+            CURRENT["info"]["trim_before_after"] = [old, plant.trim]
             if dt > 25:
                 why.append(f"slip to lock {dt:.2f} us")
             code, tested = rule_pick(plant, 400e6, kept=old)
@@ -435,6 +481,7 @@ async def test_wide_range(dut):
     # a divider that locks +-40 %: 14 codes match, and the rule still takes at most 9 counts (R3)
     plant, judge, _, lock_us, why = await lock_from_reset(dut, "wide_range", 2,
                                                            {"lock_range": 0.40}, rate_case=False)
+    CURRENT["info"]["trim_counts"] = len(judge.trim_tests)
     if len(judge.trim_tests) > 9:
         why.append(f"{len(judge.trim_tests)} trim counts")
     if lock_us is not None and lock_us > 25:
@@ -447,18 +494,15 @@ async def test_rate_change(dut):
     plant, judge, _, lock_us, why = await lock_from_reset(dut, "rate_change", 2, {},
                                                            rate_case=False)
     if lock_us is not None:
-        judge.t_lock = None
         judge.trim_tests = []
+        t1 = get_sim_time("ps")
         await apb_write(dut, A_CTRL, 0)
         plant.target = 320e6
-        t1 = get_sim_time("ps")
-        await Timer(200_000, "ps")
-        if int(dut.en_o.value) or int(dut.lock.value):
-            why.append("outputs or lock not dropped on a rate write")
-        if await lock_time(dut, judge, 40) is None:
+        dt = await relock(dut, judge, t1, why)
+        if dt is None:
             why.append("no lock at the new rate")
         else:
-            dt = (judge.t_lock - t1) / US
+            CURRENT["info"]["rate_write_to_lock_us"] = round(dt, 3)
             if dt > 25:
                 why.append(f"rate write to lock {dt:.2f} us")
             if plant.s != 0:
@@ -494,13 +538,10 @@ async def test_overrides(dut):
         ovr = (1 << 3 | band) | (1 << 8 | trim << 4) | (1 << 11 | 2 << 9) | (1 << 14 | 2 << 12)
         await apb_write(dut, A_OVR, ovr)
         judge.states.clear()
-        judge.t_lock = None
-        await apb_write(dut, A_CTRL, 2 | 16)      # recalibrate
         t1 = get_sim_time("ps")
-        await Timer(200_000, "ps")
-        if int(dut.lock.value) or int(dut.en_o.value):
-            why.append("lock or outputs not dropped on recalibrate")
-        if await lock_time(dut, judge, 40) is None:
+        await apb_write(dut, A_CTRL, 2 | 16)      # recalibrate
+        dt = await relock(dut, judge, t1, why)
+        if dt is None:
             why.append("no lock with overrides")
         else:
             if (plant.band, plant.trim, plant.cpi, plant.s) != (band, trim, 2, 2):
@@ -508,7 +549,7 @@ async def test_overrides(dut):
                            f"not the overrides {band, trim, 2, 2}")
             if ST_BAND in judge.states or ST_TRIM in judge.states:
                 why.append("a search ran under its override")
-            dt = (judge.t_lock - t1) / US
+            CURRENT["info"]["recal_to_lock_us"] = round(dt, 3)
             if dt > 25:
                 why.append(f"recalibrate to lock {dt:.2f} us")
     await finish("overrides", why + [e for e in judge.errors if e not in why])

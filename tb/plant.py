@@ -70,6 +70,7 @@ class Plant:
         self.good_run = 0      # fb edges in a row within 1 ns of ref, divider locked
         self.first_err = []    # ps from the nearest ref rise to fb's first edge after each release
         self.first_pending = False
+        self.trace = None      # a list to fill with (ps, vctrl, ring / 2) at each ref half-cycle
         self.f_in = self.f_div = self.f_fb = 0.0
         self.div_locked = False
         self.recompute()
@@ -290,6 +291,8 @@ class Plant:
             elif sample_at is not None and t_next == sample_at:
                 sample_at = None
                 self.read_controls()
+                if self.trace is not None:
+                    self.trace.append((self.t, self.v2, self.f_in))
                 # late is cleared just after each ref rise, unless a pulse still holds it
                 if self.late and self.last_ref_rise == self.t - 1 and not (
                         self.pfd and self.t - self.pulse_start >= LATE_PS):
