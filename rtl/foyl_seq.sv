@@ -189,6 +189,7 @@ module foyl_seq
       end
 
       if (lol && st == LOCKED) lol_tgl <= ~lol_tgl;
+      if (st != TAP_ALIGN && st != CLOSE_ALIGN) hs <= 1'b0;   // each alignment sees its own hold
 
       // ---- mode changes first: standby, rate, recalibrate, lost reference ----
       if (standby_r && st != STANDBY) begin
@@ -205,7 +206,7 @@ module foyl_seq
           st <= PRESET; tmr <= '0; fast <= 1'b0; do_band <= 1'b1; do_trim <= 1'b1;
         end
       end else if (lor_r && st != OFF && st != STANDBY && st != FAIL && st != LOR_WAIT) begin
-        was_locked <= (st == LOCKED) || (fast && band_ok && trim_ok);
+        was_locked <= (st == LOCKED);
         st <= LOR_WAIT;
       end else if (fast && rtmr == 10'(T_RELOCK_MAX) && st != LOCKED && st != LOR_WAIT &&
                    st != STANDBY && st != FAIL) begin
@@ -345,7 +346,11 @@ module foyl_seq
               if (was_locked) begin
                 st <= CLOSE_ALIGN; fast <= 1'b1; // re-close; full cal if no lock in 15 us
               end else begin
-                st <= PRESET; fast <= 1'b0; do_band <= 1'b1; do_trim <= 1'b1;
+                // lost while starting: step 1's preset wait again, with the kept codes if any
+                st <= PRESET;
+                fast    <= band_ok && trim_ok;
+                do_band <= !(band_ok && trim_ok);
+                do_trim <= !(band_ok && trim_ok);
               end
             end
           FAIL: ;                                // left by recalibrate, a rate write or standby
@@ -401,7 +406,7 @@ module foyl_seq
       if (byp != bypass_r || bsw != 2'd0) begin
         en_o <= 1'b0;
         bsw  <= bsw + 1'b1;
-        if (bsw == 2'd1) byp <= bypass_r;   // two cycles gated before and after the switch
+        if (bsw == 2'd2) byp <= bypass_r;   // gated two ref cycles before the switch and two after
       end else begin
         en_o <= want_o;
       end
