@@ -251,6 +251,22 @@ Each entry: what failed, the run that showed it, the cause, the fix (or that it 
   run `build/work/tap3/run.py`). The quadrant cases keep an ideal clock, now a sine 0..vreg, at 400 MHz
   at 0.8 V (in the ring's reach at every corner) and 800 MHz at 1.0 and 1.2 V.
 
+### psdiv bench: iclk_cap_ff and psdiv_power_mw not printed under signoff (fixed)
+- Run: `signoff sim signoff/foyl.toml psdiv --corner tt` on the first-cut deck (commit 80d3723):
+  "echo: too many args" twice; the ratios and the first edge printed, the iclk load and the power
+  did not. The design note's 1.9 fF came from the scratch runner, which replaced `{vdd}` in the text.
+- Cause: `{vdd}` inside `.control` (the same fault as the obuf and tap entries above).
+- Fix: the supply measured from its node (`meas tran vsup avg v(vdd)`) for the threshold, the
+  capacitance and the power; the TSPC runs at tt, ss and ff print both figures.
+
+### psdiv: no 2/3 state machine on the TSPC's inverting outputs alone (design step, fixed)
+- Run: `build/work/psdiv/search.py` (scratch): every pull-down function of up to four literals of
+  A, B, mc and its complement in stage 1 of both flip-flops, checked for ÷2 with one mc and ÷3
+  with the other from every state: none.
+- Cause: the nine-transistor TSPC's output is its stage 1 node, the complement of its pull-down
+  function, so with only the outputs and mc every loop of two such flip-flops has the wrong parity.
+- Fix: one inverter (`qab`) between A and B; A⁺ = ¬(A + B·mc), B⁺ = A, the first cut's logic.
+
 ## Failures: behavioural views and loop
 
 Each entry: what the run showed, its cause, the fix.

@@ -1,74 +1,101 @@
 # psdiv: clock mux and pulse-swallow divider
 
 Ports, in order: `iclk tap sel_tap s0 s1 rst fb vdd vss`. Schematic `xschem/psdiv.sch`, symbol
-`xschem/psdiv.sym`, bench `benches/psdiv.sp`.
+`xschem/psdiv.sym`, bench `benches/psdiv.sp`, behavioural view `behav/psdiv.spice`.
 
 `fb` rises once per 8 + S cycles of the selected clock, S = 2·s1 + s0 ∈ {0, 1, 2} (s1 = s0 = 1 is
 not a legal code). This is the N·P + S divider of "A Design of RF-Based Programmable Frequency
-Divider for IEEE 802.11a Wireless Access", section V, with N = 2 and P = 4.
+Divider for IEEE 802.11a Wireless Access", section V, with N = 2 and P = 4: the prescaler divides
+by N + 1 for S of the program counter's P periods and by N for the rest, (N + 1)·S + N·(P − S).
 
 ## Topology
 
 - **Mux.** NAND–NAND: `ck = (tap · sel_tap) + (iclk · ¬sel_tap)`, then two inverters (fan-out 4)
-  to the prescaler's two flip-flops. `iclk` sees one NAND input (W = 0.84 n + 0.84 p).
-- **2/3 prescaler.** Two flip-flops A and B on `ck`: A⁺ = ¬(A + B·mc) (one AOI21), B⁺ = A. It
-  divides by 2 with mc = 0 and by 3 with mc = 1; mc is sampled two `ck` cycles after A's rising
-  edge, so the counter has two full input periods (5 ns at 400 MHz) to settle it.
-- **Program counter, P = 4.** A 2-bit Johnson counter (c1 c0: 00 → 01 → 11 → 10) clocked by A's
-  rising edge; no decoding glitches, one flip-flop changes per step.
-- **Swallow.** The swallow counter is folded into the program counter as a comparison:
-  mc = c1 · (s1 + s0·c0) makes the prescaler divide by 3 in state 11 when S ≥ 1 and in state 10
-  when S = 2, so a cycle of four prescaler periods holds S periods of 3 and 4 − S of 2:
-  3S + 2(4 − S) = 8 + S. Putting the swallowed periods in states 11 and 10, after fb's edge, makes
-  the first edge after reset independent of S.
-- **fb** = c1 through two inverters (1.26/2.52 µm last stage) into the pfd's 20 fF: a clean single
-  edge per period from one flip-flop output, high for two of the four prescaler periods (duty
-  4/8 at S = 0, 5/9 at S = 1, 6/10 at S = 2).
-- **Flip-flops.** Static master–slave, transmission-gate, with asynchronous reset (NAND with rb in
-  the master, NOR with r in the slave, so a reset flop holds 0 in both latches and cannot leak a 1
-  out when reset falls with the clock high). Static rather than TSPC, a deliberate choice: the
-  divider must hold its state with the clock stopped and through a long reset at 125 °C, and a
-  static flip-flop at ss still has about six gate delays per half cycle at 400 MHz. The
-  architecture's table says "TSPC 2/3 prescaler": the brief allowed either; the lead may want the
-  table to say "static".
+  to the prescaler's eight clocked gates. `iclk` sees one NAND input (W = 0.84 n + 0.84 p).
+- **TSPC 2/3 prescaler.** Two true-single-phase-clock flip-flops A and B on `ck`, each the
+  nine-transistor form (stage 1 a p-latch transparent while `ck` is low, stage 2 a precharged
+  n-stage, stage 3 a clocked inverter), whose output is stage 1's node sampled on the rising
+  edge. The prescaler's logic sits in stage 1 of A:
+  A⁺ = ¬(A + B·mc), B⁺ = A. With mc = 0 A toggles (÷2); with mc = 1 the state runs
+  00 → 10 → 01 → 00 (÷3). B takes A through one inverter (`qab`), since its stage 1 inverts.
+  Stage 1 of A is four PMOS in series (reset, A, mc ∥ B, clock), 1.26 µm each; the n-side is A in
+  parallel with the series pair mc·B.
+- **No output glitch.** The nine-transistor TSPC glitches low on its output when it holds a 1
+  across a rising edge (stage 3 starts to pull down before stage 2 has discharged). Neither A nor B
+  ever holds a 1 across an edge in this state machine (A = 1 always goes to 0; B copies A), so
+  neither output, and in particular A's rising edge that clocks the counter, can glitch.
+- **Reset.** Four devices in each flip-flop make the reset static, independent of the clock:
+  rst opens stage 1's pull-up and holds its node low, rb holds stage 2's node high, and an NMOS
+  clears the output. With stage 1 held at the reset value, a release of rst while `ck` is high
+  does not count that half cycle: the output stays 0 until the next rising edge (the bench
+  releases rst with `iclk` high). With the clock stopped the reset still holds A = B = 0.
+- **Program counter, P = 4.** A 2-bit Johnson counter (c1 c0: 00 → 01 → 11 → 10) of static
+  master–slave flip-flops with asynchronous reset, clocked by A's rising edge; one bit changes a
+  step, so its decode has no glitch.
+- **Swallow.** mc = c1 · (s1 + s0·c0): the prescaler divides by 3 in state 11 when S ≥ 1 and in
+  state 10 when S = 2, so a cycle of four prescaler periods holds S periods of 3 and 4 − S of 2:
+  3S + 2(4 − S) = 8 + S. This is the swallow counter folded into the program counter: with S ≤ 2
+  < P, a separate swallow counter would count the same prescaler periods from the same edge, a
+  second copy of the program counter. Its role, ending the N + 1 periods after S of them, is the
+  comparison. mc is sampled by A two `ck` edges after A's rising edge (at the edge after, A = 1
+  forces A⁺ = 0 whatever mc is), so the counter and the decode have two input periods to settle
+  and a glitch of mc in between is harmless.
+- **fb** = c1 through two inverters (1.26/2.52 µm last stage) into the pfd's 21 fF: one edge per
+  period from one flip-flop output, high for two of the four prescaler periods.
+- **Dynamic nodes.** Stage 1 and 2 of each TSPC hold their charge for at most half a clock period
+  while running. A TSPC loses its state if the clock stops for long with rst low; the divider's
+  state matters only from a release of rst, which the sequencer makes before every count and
+  before closing the loop (architecture, start-up steps 2–5), so no state has to survive a
+  stopped clock.
+
+Why TSPC: the specification names a TSPC 2/3 prescaler. Against the first cut's static
+master–slave flip-flops (round 1 of this block) it has eight clocked gates instead of two local
+clock inverters and eight transmission-gate devices, one clock phase (no skew between ck and its
+complement), and a shorter clock-to-output: at tt fb_delay_ns fell from 0.876 ns (the static
+design under `signoff sim signoff/foyl.toml psdiv --corner tt`, commit 80d3723) to 0.744 ns, and
+power from 0.113 mW (the first version of this note, scratch runner) to 0.098 mW (figures below).
 
 ## Reset and the first edge
 
-rst = 1 clears all four flip-flops (fb low). The first fb rising edge comes from the **3rd rising
+rst = 1 clears A, B, c0 and c1 (fb low). The first fb rising edge comes from the **3rd rising
 edge of the selected clock after rst falls**, for every S: edge 1 sets A (counter 00 → 01), the
 prescaler then runs one period of 2 (mc = 0 in state 01), and edge 3 sets A again (01 → 11, fb
-rises). fb follows that edge by fb_delay_ns (A's and c1's clock-to-output and the buffer). After
-that the period is 8 + S. The logic counts from the first clock edge that meets rst's release;
-rst is not resynchronised inside psdiv, so releasing rst within a gate delay of a clock edge leaves
-one cycle of uncertainty, which the logic must avoid (release rst on a ref edge while the
-selected clock is phase-locked, or accept ±1 cycle in the alignment).
+rises). fb follows that edge by fb_delay_ns. After that the period is 8 + S. Unchanged from the
+first cut (row psdiv_first_fb = 3). The logic counts from the first clock edge after rst's
+release; rst is not resynchronised inside psdiv, so a release within a gate delay of a rising
+edge leaves one cycle of uncertainty, which the logic avoids by timing the release on the tap
+(cal bench).
 
 ## Figures
 
-Run: `python3 build/work/digital/runb.py psdiv <corner> psdiv` (a scratch runner that feeds
-`benches/psdiv.sp` to `model/spice.py`'s `Sim` with the corner's header and the exported
-`build/netlist/psdiv.spice`; `{vdd}` replaced by the corner's supply). The deck is a signoff deck
-bench and will give the same lines under `signoff sim signoff/foyl.toml psdiv --corner <c>` once
-its `[[bench]]` entry is added. iclk 400 MHz, tap 350 MHz, 20 fF on fb.
+Runs: `signoff sim signoff/foyl.toml psdiv --corner C` on `benches/psdiv.sp` and the TSPC
+schematic of commit 7307c15 (the deck's comments were reworded after these runs, its lines
+are the same). iclk 400 MHz, tap 350 MHz, 20 fF on fb, rst released with iclk high.
 
-| figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) |
-|---|---|---|---|
-| ratio_s0 / s1 / s2 (iclk) | 8 / 9 / 10 | 8 / 9 / 10 | 8 / 9 / 10 |
-| ratio_tap_s0 / s1 / s2 | 8 / 9 / 10 | 8 / 9 / 10 | 8 / 9 / 10 |
-| first_fb_cycles | 3 | 3 | 3 |
-| fb_delay_ns (3rd edge to fb) | 0.876 | 1.148 | 0.689 |
-| iclk_cap_ff | 1.90 | 1.91 | 1.91 |
-| psdiv_power_mw (S = 2, 400 MHz) | 0.113 | 0.106 | 0.122 |
+| figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) | row |
+|---|---|---|---|---|
+| ratio_s0 / s1 / s2 (iclk) | 8 / 9 / 10 | 8 / 9 / 10 | 8 / 9 / 10 | 8 + S ± 0.01 |
+| ratio_tap_s0 / s1 / s2 | 8 / 9 / 10 | 8 / 9 / 10 | 8 / 9 / 10 | 8 + S ± 0.01 |
+| first_fb_cycles | 3 | 3 | 3 | 3 |
+| fb_delay_ns (3rd edge to fb) | 0.744 | 0.964 | 0.594 | — |
+| iclk_cap_ff | 1.900 | 1.911 | 1.913 | — |
+| psdiv_power_mw (S = 2, 400 MHz) | 0.098 | 0.092 | 0.106 | — |
 
-The ratios print as exact integers: each is the mean of two fb periods over the selected clock's
-period, so a wrong mux choice (tap runs at 350 MHz) or a double fb edge would show.
+The ratios are the mean of two fb periods over the selected clock's period (exact integers to
+five digits), so a wrong mux choice (tap at 350 MHz) or a double fb edge would show.
 
-**Input capacitance of iclk**: 1.9 fF (charge drawn through iclk on one rising edge over vdd, all
-corners). The Q converter's dummy in `netlist/foyl_analog.spice` is 3 fF (Cqdum), 1.1 fF more than
-psdiv's measured load; the I converter also drives the I obuf, which the Q converter's obuf matches.
+**Input capacitance of iclk**: 1.90–1.91 fF (charge drawn through iclk on one rising edge over the
+supply), unchanged by the TSPC since iclk sees only the mux's NAND input. The Q converter's dummy
+`Cqdum` in `netlist/foyl_analog.spice` (2 fF) stays equal to it. The bench printed this figure only
+outside signoff before (`{vdd}` inside `.control`, see docs/failures.md); it now reads the supply
+from its node.
+
+**Fault** `tests/faults/psdiv_swallow_decode.patch` (the swallow decode takes c1 where it should
+take c0): on a clean copy of commit 7307c15's tree in `build/work/psdiv/faultcopy`, `patch -p1`,
+`make netlists`, `signoff sim signoff/foyl.toml psdiv --corner tt`: ratio_s1 = 10.00 and
+ratio_tap_s1 = 10.00, rows psdiv_ratio_s1 and psdiv_ratio_tap_s1 missed, the other five met.
 
 ## Not done
 
-- No mismatch run, no run of psdiv inside the loop deck (the loop bench is the lead's).
-- Jitter of fb was not simulated (budget pfd + psdiv 2 ps; fb is retimed by no flip-flop on the
-  input clock, so it carries two flip-flop delays of supply sensitivity).
+- No mismatch run, and no run of the TSPC psdiv inside the loop deck (the loop bench is the lead's).
+- Jitter of fb was not simulated (budget pfd + psdiv 2 ps).
