@@ -67,11 +67,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=COUT model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 720 370 0 0 {name=l31 lab=vreg}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l32 lab=vss}
 T {~11 pF (6 x 1.82 pF): holds vreg through each ring edge; output pole at light load} 660 445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 980 400 0 0 {name=RBL W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 980 400 0 0 {name=RBL W=1.41 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 370 0 0 {name=l33 lab=vreg}
 C {devices/lab_pin.sym} 980 430 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 960 400 0 0 {name=l35 lab=vss}
-T {bleeder: raises the least load, so the pass gm and the output pole stay up at 0.3 mA} 920 445 0 0 0.18 0.18 {}
+T {bleeder ~1.9 kOhm, 0.53 mA at 1 V (tt): raises the least load, so the pass gm and output pole stay up at 0.3 mA} 920 445 0 0 0.18 0.18 {}
 T {power-down} 180 490 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MPDN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 2 0 {name=l36 lab=pdb}
