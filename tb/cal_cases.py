@@ -553,3 +553,30 @@ async def test_overrides(dut):
             if dt > 25:
                 why.append(f"recalibrate to lock {dt:.2f} us")
     await finish("overrides", why + [e for e in judge.errors if e not in why])
+
+
+@cocotb.test()
+async def test_loss_of_lock(dut):
+    # the pump dies and the filter leaks (20 us): the ring drifts, late rises, lock is lost;
+    # status keeps it, and the loop stays closed (no recalibration starts)
+    plant, judge, _, lock_us, why = await lock_from_reset(dut, "loss_of_lock", 2, {},
+                                                           rate_case=False)
+    if lock_us is not None:
+        plant.pump_dead = True
+        t1 = get_sim_time("ps")
+        if not await wait_for(lambda: int(dut.lock.value) == 0, 2, step_ps=HALF_REF_PS):
+            why.append("lock flag still up 2 us after the pump died")
+        else:
+            CURRENT["info"]["lol_after_us"] = round((get_sim_time("ps") - t1) / US, 3)
+            await Timer(100_000, "ps")             # status crosses into pclk
+            s = status(await apb_read(dut, A_STATUS))
+            if not s["lol"] or s["lock"]:
+                why.append(f"status {s}")
+            seq = dut.u_logic.u_seq
+            if int(seq.st.value) != ST_LOCKED or not int(dut.en_cp.value):
+                why.append("the loop did not stay closed")
+            await apb_write(dut, A_STATUS, 2)      # clear the sticky bit
+            s = status(await apb_read(dut, A_STATUS))
+            if s["lol"]:
+                why.append("sticky loss of lock not cleared by writing 1")
+    await finish("loss_of_lock", why + [e for e in judge.errors if e not in why])

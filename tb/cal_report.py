@@ -5,7 +5,7 @@ import sys
 CASES = ["rate_320", "rate_360", "rate_400", "rate_320_slow", "rate_400_fast",
          "no_code_locks", "no_injection", "stuck_fast", "no_ref_at_reset", "ref_lost_locked",
          "ref_lost_standby", "standby_wake", "slip", "wide_range", "rate_change", "bypass",
-         "overrides"]
+         "overrides", "loss_of_lock"]
 RATE_CASES = CASES[:5]
 
 

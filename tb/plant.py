@@ -71,6 +71,8 @@ class Plant:
         self.first_err = []    # ps from the nearest ref rise to fb's first edge after each release
         self.first_pending = False
         self.trace = None      # a list to fill with (ps, vctrl, ring / 2) at each ref half-cycle
+        self.pump_dead = False # a fault case: the pump stops and the filter leaks
+        self.tau_leak = 20e-6
         self.f_in = self.f_div = self.f_fb = 0.0
         self.div_locked = False
         self.recompute()
@@ -126,6 +128,10 @@ class Plant:
             k = math.exp(-dt / TAU_PRESET)
             self.v1 = VMID + (self.v1 - VMID) * k
             self.v2 = VMID + (self.v2 - VMID) * k
+        elif self.pump_dead:
+            k = math.exp(-dt / self.tau_leak)
+            self.v1 *= k
+            self.v2 *= k
         else:
             # the pump's current i into C2, and through R into C1: the charge grows as i t, and
             # the difference d = v2 - v1 settles to i tau / C2 with tau = R C1 C2 / (C1 + C2)
