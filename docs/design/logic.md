@@ -1,0 +1,185 @@
+# logic: sequencer, lock and slip, loss of reference, registers
+
+SystemVerilog in `rtl/`, one block a file; `foyl_logic` is the top. Its outputs are the inputs of
+`netlist/foyl_analog.spice` (pd, en_cp, preset, i0 i1, b0 b1 b2, t0..t3, sel_tap, s0 s1, rst_div,
+byp, en_o), its analog inputs are ref, fb, late, miss, q0 q1 and tap_o, and it adds an APB port
+(pclk, 100 MHz) and a `lock` output for the PHY. Runs named below:
+**L1** = `make cal` on commit 7b5191e (2026-12-22; every case and figure below);
+**L2** = `signoff sim signoff/foyl.toml cal --corner tt` and `... reset --corner tt` on the same
+commit; **L3** = `yosys -p "read_slang rtl/*.sv; synth -top foyl_logic; stat"` (files in the
+order of `tb/reset.py`) on the same commit; **L4** = the fault on a copy (below).
+
+| file | what |
+|---|---|
+| `foyl_pkg` | windows, counts, step times, lock and trim constants, the `cp_i` table (read by the model too) |
+| `foyl_seq` | start-up sequencer and modes, ref domain |
+| `foyl_fcnt` | Gray counter of fb in the fb domain, read in the ref domain over W reference cycles |
+| `foyl_lock` | lock rule, loss of lock; holds `foyl_slip` |
+| `foyl_slip` | divider-slip detector clocked by `tap_o` (S3) |
+| `foyl_align` | psdiv's release timed on `tap_o`, so fb's first edge lands near a ref edge (S4) |
+| `foyl_lor` | loss of reference timed in pclk (R8) |
+| `foyl_regs` | APB registers |
+| `foyl_sync`, `foyl_bus_sync`, `foyl_rstsync` | two-flop synchroniser; a word taken only when two samples agree; reset release |
+
+## Clock domains and crossings
+
+Four clocks: ref (40 MHz), fb (32-67 MHz while searching), tap_o (ring / 2, 320-400 MHz in lock)
+and pclk. `rst_n` asserts every flop at once and is released through `foyl_rstsync` in each
+domain, so a domain with no clock stays in reset (no ref at reset: the ref domain waits; the
+loss of reference is still seen, in pclk).
+
+| from → to | what | how |
+|---|---|---|
+| fb → ref | fb count | registered Gray word, two flops, Gray to binary; the same latency at both ends of a window |
+| tap → ref | slip flag, quadrants seen; psdiv hold | two flops |
+| ref → tap | slip clear, psdiv hold, ref toggle | two flops |
+| analog → ref | late, miss | two flops; `late` is held by the detector until just after the next ref rise (pfd notes) |
+| analog → tap | q1 q0 | two flops (the tap samples them on this clock) |
+| pclk → ref | rate, standby, bypass, recalibrate toggle, overrides | `foyl_bus_sync`: a word caught between two values never lasts two samples |
+| ref → pclk | lock, cal_fail, band, trim, state | `foyl_bus_sync`; loss of lock and slip as toggles through two flops, made sticky in pclk |
+| pclk → outputs | loss of reference | `en_cp`, `en_o` and `lock` are ANDed with the pclk flop `lor`, so they drop with ref stopped and the ref domain frozen |
+
+`rst_div` is the OR of two flops: the ref domain's hold while the analog is off or starting (no
+tap clock then) and `foyl_align`'s hold. `en_cp` is retimed on ref's falling edge.
+
+## Start-up and modes (`foyl_seq`)
+
+| state | outputs | leaves when | time (pkg) |
+|---|---|---|---|
+| OFF | pd, psdiv held | at once after reset | |
+| BIAS (step 1) | pd = 0, preset | T_BIAS | 40 cycles, 1 µs |
+| PRESET (step 1) | preset | T_PRESET (R16: the buffered preset settles in 0.5 µs) | 40, 1 µs |
+| BAND (step 2) | preset, sel_tap, psdiv running | bisection and the nearer of two bands | 3-4 counts of 36 |
+| TAP_ALIGN | preset, sel_tap, psdiv held, then released by `foyl_align` | the release is seen | 6-8 cycles |
+| TAP_LOCK (step 3) | pump on, sel_tap | T_TAP_LOCK and the lock rule; T_RELOCK_MAX ⇒ FAIL | ≥ 120, 3 µs |
+| TRIM (step 4) | pump tristated (filter held), sel_tap = 0 | the trim rule; no match ⇒ FAIL | ≤ 9 counts from the middle |
+| CLOSE_ALIGN | psdiv held, detector cleared (en_cp = 0), slip detector cleared | the release is seen | 6-8 cycles |
+| CLOSE (step 5) | pump on | the lock rule; T_RELOCK_MAX ⇒ FAIL | |
+| LOCKED | pump on, en_o | slip ⇒ TAP_ALIGN with the kept band | |
+| FAIL | outputs gated, no lock claimed, cal_fail | recalibrate, a rate write or standby | |
+| LOR_WAIT | pump off | ref back (pclk) ⇒ CLOSE_ALIGN if it was locked, else PRESET | |
+| STANDBY | pd, codes kept | standby cleared ⇒ BIAS | |
+
+A count is W_SETTLE = 4 cycles for the code and the crossing to settle, then a window of W = 32:
+0.9 µs. **Band search**: band 0 is the slowest; three counts set the bits of the highest band
+whose count is at most W; the count of that band and of the next one up (the fourth, only when
+one of the two has not been counted) pick the nearer to W at vmid. **Trim** (`model/trim.py` is
+the bench's copy): from the kept code, else 8, test outward (start, start−1, start+1, …) until a
+code matches; bisect to each edge, a failure already seen bounding it and a code already tested
+costing no count; take the centre, rounded down. A code matches when its fb count is W ± 1 and
+the slip detector saw no full turn of the quadrant over the count (S2). A free-running divider
+turns the quadrant at its beat; one that beats slower than about 1 MHz (0.25 % at 400 MHz) does
+not go round within a window and is the limit of this test.
+
+**Lock rule** (`foyl_lock`): a window with count = W ending a run of 32 ref cycles with neither
+`late` nor `miss`. **Loss of lock**: 4 of 16 cycles with `late` or `miss`, or a count 2 or more
+from W; it raises a sticky bit and leaves the loop closed. **Slip** (`foyl_slip`): on each tap
+edge the quadrant q1 q0 is recorded; all four seen since the last clear is a full turn, and the
+flag holds until the sequencer clears it (before each trim count and in each alignment).
+**Loss of reference** (`foyl_lor`): no ref edge for 16 pclk cycles (160 ns); it clears after 8
+ref edges in a row. The pump is off within 160 ns plus two pclk cycles even with the ref domain
+stopped; `miss` has already stopped it within a cycle (pfd notes).
+
+**psdiv's release (S4).** A ref edge at 0 is seen in the tap domain at u + 2T, u in (0, T]; the
+release is K = 3 + S tap cycles later, and psdiv's first fb edge comes two input cycles after its
+next input edge, d in (0, T] later. fb's first edge then lands at (8 + S)·T, the next ref edge,
+plus u + d − T: within one input cycle, and within half of one three times in four. The first cut
+released psdiv on ref's falling edge instead (see Failures). Measured in L1, fb's first edge
+against the nearest ref rise after step 5's release: −1.32 to +1.78 ns over the five rate cases
+(−0.24 ns at tt 400); after step 3's, with the ring at its band's vmid frequency rather than the
+target, −0.65 to +3.64 ns.
+
+**Modes.** A rate write or recalibrate goes to PRESET (step 1's preset wait), then a full
+calibration with outputs gated (R16); during BIAS only the rate is taken, so the bias wait is
+never cut short. Standby keeps band and trim; wake runs steps 1, 3 and 5 with them, and any
+step not locking within 15 µs of the wake falls back to a full calibration. A lost reference
+re-closes (step 5) on its return with the same 15 µs fallback; lost while starting, it goes
+back to the preset wait. A slip re-runs steps 3-5 with the kept band, the trim starting from the
+kept code. Bypass gates `en_o`, switches `byp` two ref cycles later and ungates two cycles after
+(R11). Overrides replace band, trim, cp_i or S and skip the band or trim search.
+
+**Registers** (byte address): 0 CTRL — [1:0] rate S (3 is refused with pslverr), [2] standby,
+[3] bypass, [4] recalibrate (write 1); 4 OVR — [2:0] band, [3] its enable, [7:4] trim, [8] its
+enable, [10:9] cp_i, [11] its enable, [13:12] S, [14] its enable; 8 STATUS — [0] lock, [1] loss
+of lock (sticky), [2] slip (sticky), [3] loss of reference, [4] loss of reference (sticky),
+[5] calibration failure, [8:6] band, [12:9] trim, [16:13] state; write 1 to a sticky bit to
+clear it.
+
+**Synthesis** (L3): no error or warning; 2458 cells, 514 flip-flops (yosys's generic cells).
+
+## Cal bench (`make cal`, bench `cal`)
+
+`tb/cal.py` builds the RTL and `tb/foyl_tb.sv` in Icarus and runs `tb/cal_cases.py` (cocotb)
+around `tb/plant.py`, an event-by-event plant: ref and the tap are its own clocks; the pump and
+the filter (R 8 kΩ, C1 45 pF, C2 0.7 pF, the architecture's lpf row) are solved exactly between
+events; the ring is 720 MHz × 1.12^(band − 3.5) × e^(2.5·(vctrl − 1.0)) (the frequency plan, R1's
+band step, the ring row's 2.5 /V); the buffered preset settles in 0.5 µs (R16); the divider
+follows Adler's equation, dφ/dt = (f0 − f_in) − L·f0·sin 2πφ, with f0 = 360 MHz × 1.04^(7.5 −
+code) (R2's step) and L = 18 % (the plan's lock range); the tap's quadrant is φ, Gray-coded;
+psdiv starts on its input's next edge and rises two cycles later (psdiv_first_fb); the detector
+pairs edges as the pfd notes describe, with `late` at 1 ns and `miss` on a second fb edge. Each
+case resets the logic from unknown flops; a judge checks every 12.5 ns that no lock is claimed,
+and the outputs are not on, with the plant unlocked for more than 1 µs, and that `byp` never
+moves with the outputs on. Seeds are fixed (20261222). Each case writes one record;
+`tb/cal_report.py` prints a `miss:` line for each failing case, `failures = N` and
+`lock_us = X` (the worst reset-to-lock of the rate cases), and exits non-zero without a figure
+on a garbled record, a missing case or a rate case that never locked
+(`tests/test_cal_report.py`, run first by `make cal`). About 20 s on one core.
+
+Results, L1 (all 18 cases passed; `failures = 0`, `lock_us = 16.600`; L2 printed the same):
+
+| case | what is checked | result |
+|---|---|---|
+| rate_320, rate_360, rate_400 | from reset: lock ≤ 25 µs; band nearest at vmid; trim and codes tested equal `model/trim.py`'s; status | 16.60 µs each; band 2 / 4 / 4, trim 10 / 7 / 4, 7 counts |
+| rate_320_slow, rate_400_fast | the same with the ring × 0.8 / 1.25 and the divider × 0.85 / 1.2 | 16.60 µs; band 4 / 2, trim 6 / 9 |
+| no_code_locks | every code free-runs 2× the middle: cal_fail, no lock claimed, outputs gated, no code accepted | cal_fail at 24.1 µs after 16 counts |
+| no_injection | codes 4 and 5 free-run 3.2 % and 0.75 % from 400 MHz, counting W ± 1: refused on the quadrant | cal_fail at 24.1 µs |
+| stuck_fast | the ring cannot run below 2.5 % over the target (R9) | no lock claimed; cal_fail at 20.1 µs (step 3's timeout) |
+| no_ref_at_reset | loss of reference in status with no ref at all; outputs known; lock after ref comes | lock 15.9 µs after ref came |
+| ref_lost_locked | ref stopped at a random phase for 3 µs: pump off and lock down within 0.5 µs, status within 1 µs; back at a random phase | re-closed 1.75 µs after ref returned, same codes |
+| ref_lost_standby | ref lost in standby: status in pclk; wake with the kept codes | lock 6.91 µs after wake |
+| standby_wake | standby 3 µs (analog off); wake without search, kept codes | lock 6.73 µs after wake |
+| slip | the divider drifts 20 % up after lock (R10): slip status, steps 3-5 from the kept code | lock 10.8 µs after the drift; trim 4 → 9 as `model/trim.py` picks |
+| wide_range | a divider locking ±40 %: ≤ 9 counts (R3) | 7 counts, trim 6 |
+| rate_change | 400 → 320 MHz by a write | lock 17.6 µs after the write, S = 0 |
+| bypass | byp and en_o in bypass and back, never switched with the outputs on | passed |
+| overrides | band, trim 6, cp_i 2, S 2 forced, then recalibrate: no search, codes as forced | lock 5.73 µs after the write |
+| loss_of_lock | the pump dies and the filter leaks (20 µs): sticky loss of lock, loop left closed, cleared by writing 1 | lock flag down 0.31 µs after the fault |
+
+Rate-case timing (L1, rate_400, `docs/plots/cal_startup_tt_400.png`, drawn by
+`CAL_TRACE=1 CAL_CASE='test_rate_400$' python3 tb/cal.py` and `tb/plot_startup.py`): bias and
+preset 2.0 µs, band search 2.9 µs (three counts), alignment 0.15 µs and lock on the tap 3.0 µs,
+trim 6.9 µs (seven counts), alignment 0.15 µs and close 1.45 µs; the lock flag at 16.6 µs,
+against the plan's 19.5 µs and the limit of 25.
+
+![cal bench start-up, rate_400, run L1](../plots/cal_startup_tt_400.png)
+
+What the plant leaves out: the regulator's response (Kreg = 1, instant), the ring's gain by band
+and corner (one 2.5 /V), the detector's dead zone and the pump's mismatch, and the `cp_i` table
+(still the placeholder, code 1). Its figures are the plan's, not the transistors'; the model's
+start-up (`model/startup.py`) carries the measured ones.
+
+## Reset test (bench `reset`)
+
+`tb/foyl_reset_tb.sv` leaves every flop unknown, drives `rst_n` low with every clock stopped,
+runs the clocks 1 µs in reset, releases it for 2 µs and applies it again, and checks all 54
+output bits (prdata reading STATUS) at each step. L2: `unknown_outputs = 0`. With the reset of
+`byp` removed on a scratch copy it printed 1 (bit 2, `byp`).
+
+## Fault (L4)
+
+`tests/faults/trim_count_only.patch`: the trim accepts a code on its count alone, the quadrant
+ignored. On a copy of the tree (build/work/rtl/faultcopy, `patch -p1`, `python3 tb/cal.py`) it
+printed `failures = 4`: no_injection (a code accepted), rate_360, rate_320_slow and standby_wake
+(a code at the edge of the locking run accepted, so the pick differs from `model/trim.py`'s).
+
+## Failures
+
+- **psdiv released on ref's falling edge.** The first cut released `rst_div` on ref's falling
+  edge, so fb's first edge in step 5 came 3-5 ns before the ref edge; the first detector pulse
+  put 0.085 V on C2, the ring moved 19 % for a few ns, beyond the divider's 18 %, and at 360 MHz
+  the divider slipped during step 5 (cal bench, rate_360: the slip detector fired at lock and the
+  sequencer re-ran steps 3-5). Fix: `foyl_align` releases psdiv on the tap, so the first edge lands
+  within one input cycle of the ref edge (−1.3 to +1.8 ns in L1).
+- **A rate write in the first microsecond cut the bias wait short.** A write during BIAS sent the
+  sequencer to the preset wait at once. Fix: during OFF and BIAS only the rate is taken.
