@@ -201,3 +201,339 @@ if __name__ == "__main__":
     for k, v in lk.items():
         print(f"lock_{k} = {v:.6g}")
     print(f"runs = {s.runs}")
+
+
+# ---- block figures for the loop model (model/loop.py, model/noise.py) ----
+
+import numpy as np  # noqa: E402
+
+K_B = 1.380649e-23
+NOISE_SPAN = "dec 10 1e3 1e9"      # .noise from 1 kHz to 1 GHz: the 10 kHz-20 MHz band and the ring's
+BIAS_LOADS = ["XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
+              "XDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
+              "XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4"]
+
+
+def _wrdata(path, ncol):
+    """A wrdata table (wr_singlescale, wr_vecnames) as an array; raises if missing or short."""
+    try:
+        d = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise SimError(f"{path}: no table ({e})") from e
+    if d.shape[1] < ncol or d.shape[0] < 4 or not np.all(np.isfinite(d)):
+        raise SimError(f"{path}: {d.shape[1]} columns, {d.shape[0]} rows, or a non-finite value")
+    return d
+
+
+def _noise_lines(out, src, fname):
+    """A .noise of v(out) with src as input, its spectrum written to fname (A or V per rt Hz)."""
+    return [f"noise v({out}) {src} {NOISE_SPAN}",
+            "setplot previous",
+            f"wrdata {fname} onoise_spectrum",
+            "setplot const"]
+
+
+def pump(sim, icode, vctrl):
+    """The pump from the real bias at vctrl: up held on and dn held on, each pump on its own
+    bias, the current into vctrl by an ammeter, and each one's output current noise.
+
+    Returns dict(icp (A, mean of up and dn), mismatch_pct, f, s_up, s_dn (A^2/Hz)).
+    """
+    vdd = sim.cond["vdd"]
+    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vpd pd 0 0", f"Von on 0 {vdd}", "Voff off 0 0",
+             f"Va0 a0 0 {vdd * (icode & 1)}", f"Va1 a1 0 {vdd * (icode >> 1 & 1)}",
+             f"Vc vc 0 dc {vctrl:.5f} ac 1"]
+    for tag, pins in (("u", "on off off on"), ("d", "off on on off")):
+        lines += [f"Xb{tag} pd vmid{tag} ib{tag} ib_reg ib_ilfd ib_conv vdd vss bias",
+                  f"Xcp{tag} {pins} on off vmid{tag} ib{tag} a0 a1 v{tag} vdd vss cp",
+                  f"Vm{tag} vc v{tag} 0", f"H{tag} n{tag} 0 Vm{tag} 1", f"Cwv{tag} vmid{tag} vss 10f"]
+    lines += [l.replace("XD", "XDu") for l in BIAS_LOADS]
+    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "op", "let iup = -i(Vmu)", "let idn = i(Vmd)",
+              "echo iup = $&iup", "echo idn = $&idn"]
+    lines += _noise_lines("nu", "Vc", f"{sim.dir}/pump_nu.dat")
+    lines += _noise_lines("nd", "Vc", f"{sim.dir}/pump_nd.dat")
+    lines += [".endc"]
+    fig = sim.run(f"pump_c{icode}", "\n".join(lines), levels=())
+    if not all(k in fig for k in ("iup", "idn")):
+        raise SimError("pump: no current printed")
+    iu, idn = fig["iup"], fig["idn"]
+    if not (iu > 0 and idn > 0):
+        raise SimError(f"pump: up {iu:.3g} A, dn {idn:.3g} A: a pump is off")
+    nu = _wrdata(sim.dir / "pump_nu.dat", 2)
+    nd = _wrdata(sim.dir / "pump_nd.dat", 2)
+    return {"icp": 0.5 * (iu + idn), "mismatch_pct": 200 * abs(iu - idn) / (iu + idn),
+            "f": nu[:, 0], "s_up": nu[:, 1] ** 2, "s_dn": nd[:, 1] ** 2}
+
+
+def filter_rc(sim):
+    """R, C1, C2 of the filter from its impedance at vctrl (ac, 1 A in), and its open-circuit
+    noise at vctrl (the resistor's, as the pump sees the filter with no pulse on).
+
+    Y(s) = s C2 + s C1 / (1 + s R C1): C1 + C2 from the lowest point, C2 and 1/R from the
+    highest, then a least-squares polish over all points. Returns dict(r, c1, c2, f, s_v).
+    """
+    from scipy.optimize import least_squares
+    lines = ["Xlpf vctrl 0 lpf", "Iin 0 vctrl dc 0 ac 1", "Rdc vctrl 0 1e13",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "ac dec 10 1e3 1e10", f"wrdata {sim.dir}/lpf_z.dat v(vctrl)"]
+    lines += _noise_lines("vctrl", "Iin", f"{sim.dir}/lpf_noise.dat")
+    lines += ["echo done = 1", ".endc"]
+    sim.run("lpf", "\n".join(lines), levels=())
+    d = _wrdata(sim.dir / "lpf_z.dat", 3)
+    f, z = d[:, 0], d[:, 1] + 1j * d[:, 2]
+    y = 1 / z
+    w = 2 * np.pi * f
+    c_all = y[0].imag / w[0]
+    c2 = y[-1].imag / w[-1]
+    r = 1 / y[-1].real
+    x0 = np.log([r, c_all - c2, c2])
+
+    def res(x):
+        rr, cc1, cc2 = np.exp(x)
+        ym = 1j * w * cc2 + 1j * w * cc1 / (1 + 1j * w * rr * cc1)
+        e = (ym - y) / np.abs(y)
+        return np.concatenate([e.real, e.imag])
+
+    sol = least_squares(res, x0)
+    r, c1, c2 = np.exp(sol.x)
+    if not (sol.success and np.max(np.abs(res(sol.x))) < 0.05):
+        raise SimError(f"lpf: R-C1-C2 does not fit the impedance within 5 % "
+                       f"(worst {np.max(np.abs(res(sol.x))):.2%})")
+    n = _wrdata(sim.dir / "lpf_noise.dat", 2)
+    return {"r": float(r), "c1": float(c1), "c2": float(c2), "f": n[:, 0], "s_v": n[:, 1] ** 2}
+
+
+def regulator(sim, vctrl, loads):
+    """The regulator's closed-loop response vreg/vctrl (ac) and its output noise at vreg
+    (vctrl held by a source) with each DC load current on vreg, from the real bias.
+
+    Returns a list of dict(i_load, f, h (complex), fn, s_v (V^2/Hz)).
+    """
+    vdd = sim.cond["vdd"]
+    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vpd pd 0 0",
+             f"Vctl vctrl 0 dc {vctrl:.5f} ac 1", "Iload vreg 0 dc 0.3m",
+             "Xbias pd vmid ib_cp ib_reg ib_ilfd ib_conv vdd vss bias",
+             "XDcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
+             "Xreg vctrl vreg pd ib_reg vdd vss reg",
+             "XDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
+             "XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4",
+             "Cw_vmid vmid vss 10f",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for k, il in enumerate(loads):
+        lines += [f"alter Iload dc = {il:.6g}", "op", "let vr = v(vreg)", f"echo vreg_{k} = $&vr",
+                  "ac dec 20 1e4 1e9", f"wrdata {sim.dir}/reg_h{k}.dat v(vreg)", "setplot const"]
+        lines += _noise_lines("vreg", "Vctl", f"{sim.dir}/reg_n{k}.dat")
+    lines += [".endc"]
+    fig = sim.run("reg", "\n".join(lines), levels=())
+    out = []
+    for k, il in enumerate(loads):
+        if f"vreg_{k}" not in fig:
+            raise SimError(f"reg: no operating point at {il * 1e3:.2f} mA")
+        d = _wrdata(sim.dir / f"reg_h{k}.dat", 3)
+        n = _wrdata(sim.dir / f"reg_n{k}.dat", 2)
+        out.append({"i_load": il, "vreg": fig[f"vreg_{k}"], "f": d[:, 0],
+                    "h": d[:, 1] + 1j * d[:, 2], "fn": n[:, 0], "s_v": n[:, 1] ** 2})
+    return out
+
+
+def reg_loop_gain(f, h):
+    """The regulator's loop gain from its closed-loop response: a unity-feedback follower
+    has H = A / (1 + A), so A = H / (1 - H). Returns (crossover Hz, margin deg) of A."""
+    import loop
+    f = np.asarray(f, float)
+    h = np.asarray(h, complex)
+    if len(f) < 4 or not (np.all(np.isfinite(h)) and np.all(np.diff(f) > 0)):
+        raise ValueError("regulator response: too short, unordered or non-finite")
+    a = h / (1 - h)
+    fc, ph = loop.crossover(f, a)
+    return fc, 180.0 + ph
+
+
+def ring_gain(sim, band, vctrl, dv=0.015):
+    """The ring's gain at the lock point: two ring runs at vctrl -+ dv with its loads.
+
+    Kvco = d f_ring / d vreg (Hz/V), Kreg0 = d vreg / d vctrl, and the ring's supply
+    current at lock (A). Returns dict(kvco, kreg0, f_mhz, vreg, i_ring)."""
+    lo = ring_freq(sim, band, vctrl - dv)
+    hi = ring_freq(sim, band, vctrl + dv)
+    dvr = hi["vreg"] - lo["vreg"]
+    if not dvr > 0:
+        raise SimError(f"ring_gain: vreg does not rise with vctrl ({lo['vreg']:.4f} -> {hi['vreg']:.4f} V)")
+    vdd = sim.cond["vdd"]
+    return {"kvco": (hi["f_mhz"] - lo["f_mhz"]) * 1e6 / dvr, "kreg0": dvr / (2 * dv),
+            "f_mhz": 0.5 * (lo["f_mhz"] + hi["f_mhz"]), "vreg": 0.5 * (lo["vreg"] + hi["vreg"]),
+            "i_ring": 0.5 * (lo["p_mw"] + hi["p_mw"]) * 1e-3 / vdd}
+
+
+def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6):
+    """The ring's impulse sensitivity at op: n_kicks small charge kicks in one transient.
+
+    The ring with its loads runs at the lock point; a 5 ps current pulse of q_fc into op
+    every spacing + 1/n_kicks cycles sweeps the cycle. The kick's phase x is its time after
+    the last rising zero of op - on, over the period; its phase shift is how far the zeros
+    2-5 cycles after it lead the line fitted through the 4 zeros before it (rad of the ring,
+    positive = advanced). Returns dict(x, dphi_per_fc (rad/fC), t_ring, wave (t, op, on) of
+    one unkicked cycle).
+    """
+    vdd = sim.cond["vdd"]
+    t_ring = 1e-6 / f_mhz
+    t0 = 60e-9                                   # vreg and the ring have settled (ring_freq: 22 ns)
+    step = t_ring / 200                          # 200 steps a ring cycle (kit notes, for jitter;
+    step = float(f"{step:.3g}")                  # the kick's edge is read by interpolation)
+    kicks = [t0 + 4 * t_ring + k * (spacing + 1 / n_kicks) * t_ring for k in range(n_kicks)]
+    t_stop = kicks[-1] + 7 * t_ring
+    amp = q_fc * 1e-15 / 5e-12
+    pwl = ["0 0"]
+    for tk in kicks:
+        pwl += [f"{tk - 1e-12:.6e} 0", f"{tk:.6e} {amp:.4g}", f"{tk + 5e-12:.6e} {amp:.4g}",
+                f"{tk + 6e-12:.6e} 0"]
+    lines = circuit(sim, band, vctrl, True)
+    lines += ["Ikick 0 op PWL(" + " ".join(pwl) + ")",
+              f".ic v(op)=0 v(on)={vdd}", ".options method=trap",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.4g} {t_stop:.6e} 30n {step:.4g}",
+              f"wrdata {sim.dir}/isf.dat v(op) v(on)", "echo done = 1", ".endc"]
+    sim.run(f"isf_b{band}", "\n".join(lines))
+    d = _wrdata(sim.dir / "isf.dat", 3)
+    t, op, on = d[:, 0], d[:, 1], d[:, 2]
+    x, dphi, t_cyc = isf_from_wave(t, op - on, kicks, t_ring)
+    m = (t > kicks[0] - 2 * t_ring) & (t < kicks[0])
+    return {"x": x, "dphi_per_fc": dphi / q_fc, "t_ring": t_cyc, "wave": (t[m], op[m], on[m])}
+
+
+def isf_from_wave(t, v, kicks, t_ring):
+    """Phase shift of each kick from a differential wave v(t) (rad, positive = advanced) and
+    the kick's phase in the cycle (0 at a rising zero of v). The zeros 2-5 cycles after a kick
+    are compared with the line through the 4 zeros before it. Returns (x, dphi, period) sorted
+    by x; raises if a kick lacks zeros on either side."""
+    import waves
+    z = waves.crossings(t, v, 0.0, True)      # rising zeros only: the duty of v plays no part
+    xs, dphi, periods = [], [], []
+    for tk in kicks:
+        pre = z[z < tk - 1e-12][-4:]
+        post = z[(z > tk + 2 * t_ring) & (z < tk + 5.5 * t_ring)]
+        if len(pre) < 4 or len(post) < 3:
+            raise SimError(f"isf: too few zeros around the kick at {tk * 1e9:.2f} ns")
+        k = np.arange(len(pre))
+        per, icpt = np.polyfit(k, pre, 1)
+        n_post = np.round((post - pre[-1]) / per) + k[-1]
+        lead = np.mean(icpt + per * n_post - post)      # s the zeros came early
+        xs.append(((tk - pre[-1]) / per) % 1.0)
+        dphi.append(2 * np.pi * lead / per)
+        periods.append(per)
+    order = np.argsort(xs)
+    return np.array(xs)[order], np.array(dphi)[order], float(np.mean(periods))
+
+
+def ring_noise(sim, band, vctrl, wave, n_points=12):
+    """Noise current into op and into on at the cycle's bias points: op and on held by sources
+    at their values at n_points phases of one rising cycle of op - on (from ring_isf's wave),
+    the ring's inner nodes at their DC answer, the current read by noiseless CCVS.
+
+    Returns dict(x (phases), f, s_op, s_on (A^2/Hz, shape points x freqs)).
+    """
+    import waves
+    t, op, on = wave
+    zr = waves.crossings(t, op - on, 0.0, True)
+    if len(zr) < 2:
+        raise SimError("ring_noise: the unkicked wave holds no whole cycle")
+    ta, tb = zr[-2], zr[-1]
+    xs = np.arange(n_points) / n_points
+    vop = np.interp(ta + xs * (tb - ta), t, op)
+    von = np.interp(ta + xs * (tb - ta), t, on)
+    lines = [l for l in circuit(sim, band, vctrl, False)]
+    lines += ["Vfop opf 0 dc 0.5 ac 1", "Vsop opf op 0", "Hop nop 0 Vsop 1",
+              "Vfon onf 0 dc 0.5", "Vson onf on 0", "Hon non 0 Vson 1",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for k in range(n_points):
+        lines += [f"alter Vfop dc = {vop[k]:.5f}", f"alter Vfon dc = {von[k]:.5f}"]
+        lines += _noise_lines("nop", "Vfop", f"{sim.dir}/rn_op{k}.dat")
+        lines += _noise_lines("non", "Vfop", f"{sim.dir}/rn_on{k}.dat")
+    lines += ["echo done = 1", ".endc"]
+    sim.run(f"ringnoise_b{band}", "\n".join(lines))
+    s_op, s_on = [], []
+    for k in range(n_points):
+        a = _wrdata(sim.dir / f"rn_op{k}.dat", 2)
+        b = _wrdata(sim.dir / f"rn_on{k}.dat", 2)
+        s_op.append(a[:, 1] ** 2)
+        s_on.append(b[:, 1] ** 2)
+        f = a[:, 0]
+    return {"x": xs, "f": f, "s_op": np.array(s_op), "s_on": np.array(s_on),
+            "vop": vop, "von": von}
+
+
+def pfd_reset(sim):
+    """The detector's reset pulse (s): up's width with ref and fb rising together, the pump's
+    on-time each cycle in lock (both currents flow for it)."""
+    vdd = sim.cond["vdd"]
+    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ven en 0 PWL(0 0 5n 0 5.1n {vdd})",
+             f"Vr ref 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)",
+             f"Vf fb 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)",
+             "Xpfd ref fb en up upb dn dnb late miss vdd vss pfd",
+             "Cu up vss 5f", "Cub upb vss 5f", "Cd dn vss 5f", "Cdb dnb vss 5f",
+             ".options method=trap", ".control", "set num_threads=1",
+             "tran 10p 60n 0 10p",
+             f"meas tran tu1 when v(up)={vdd / 2} rise=1 td=49n",
+             f"meas tran tu2 when v(up)={vdd / 2} fall=1 td=49n",
+             "let w_ps = (tu2 - tu1) * 1e12", "echo reset_ps = $&w_ps", ".endc"]
+    fig = sim.run("pfd_reset", "\n".join(lines), levels=())
+    if "reset_ps" not in fig or not fig["reset_ps"] > 0:
+        raise SimError("pfd_reset: no reset pulse on up")
+    return fig["reset_ps"] * 1e-12
+
+
+def loop_params(sim, rate, band, vctrl, icode=None, reg_loads=None):
+    """What model/loop.py needs at one lock point, on transistors (about 3 ring-sized runs):
+    the ring's gain and current (two ring runs), the pump from the real bias at its cp_i code
+    (foyl_pkg's table unless icode is given), the filter, and the regulator's response at the
+    ring's lock current (and at reg_loads, when given, for its margin).
+
+    Returns (params for loop.py, dict of the block figures).
+    """
+    import startup
+    s = round(rate * 1e6 / 40e6) - 8
+    if icode is None:
+        icode = startup.cp_table(startup.read_pkg())[(s, band)]
+    rg = ring_gain(sim, band, vctrl)
+    cp = pump(sim, icode, vctrl)
+    rc = filter_rc(sim)
+    loads = [rg["i_ring"]] + list(reg_loads or [])
+    regs = regulator(sim, vctrl, loads)
+    h = regs[0]["h"]
+    kreg_h = h / abs(h[0]) * rg["kreg0"]     # the shape from ac, the DC gain from the ring runs
+    p = {"icp": cp["icp"], "r": rc["r"], "c1": rc["c1"], "c2": rc["c2"], "kvco": rg["kvco"],
+         "kreg_f": regs[0]["f"], "kreg_h": kreg_h, "n": 2 * (8 + s)}
+    blocks = {"icode": icode, "pump": cp, "lpf": rc, "ring": rg, "reg": regs}
+    return p, blocks
+
+
+def tuning_curves(sim, vctrls, workers=2):
+    """Ring frequency of every band at each vctrl (two ngspice runs at a time).
+    Returns dict(vctrl, f_mhz (bands x points), vreg)."""
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = [(b, v) for b in range(8) for v in vctrls]
+    with ThreadPoolExecutor(workers) as ex:
+        res = list(ex.map(lambda bv: ring_freq(sim, bv[0], bv[1]), jobs))
+    f = np.array([r["f_mhz"] for r in res]).reshape(8, len(vctrls))
+    vr = np.array([r["vreg"] for r in res]).reshape(8, len(vctrls))
+    return {"vctrl": np.array(vctrls), "f_mhz": f, "vreg": vr}
+
+
+def plot_tuning(tc, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4.2))
+    for b in range(8):
+        ax.plot(tc["vctrl"], tc["f_mhz"][b], "o-", ms=3, label=f"band {b}")
+    for r in (320, 360, 400):
+        ax.axhline(2 * r, ls=":", c="k", lw=0.8)
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("ring frequency (MHz)")
+    ax.set_title(f"Foyl ring tuning curves on transistors, {corner} (make model)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
