@@ -39,31 +39,33 @@ package foyl_pkg;
   localparam int FCNT_BITS = 8;
 
   // cp_i by rate (S) and band: pump current code i1 i0 (0.75, 1, 1.25, 1.5 x 20 uA).
-  // Placeholder: code 1 (20 uA) everywhere until the model sets the table (architecture, R17).
-  localparam logic [1:0] CP_I_S0_B0 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S0_B1 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S0_B2 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S0_B3 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S0_B4 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S0_B5 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S0_B6 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S0_B7 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S1_B0 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S1_B1 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S1_B2 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S1_B3 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S1_B4 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S1_B5 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S1_B6 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S1_B7 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S2_B0 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S2_B1 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S2_B2 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S2_B3 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S2_B4 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S2_B5 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S2_B6 = 2'd1;  // placeholder
-  localparam logic [1:0] CP_I_S2_B7 = 2'd1;  // placeholder
+  // From the model bench (tt, ss, ff x 320, 360, 400 MHz): Icp Kvco / N spreads 1.26x at 20 uA;
+  // 20 uA put ss 320 (band 7) at 3.33 MHz, so the bands the slow and typical corners pick take
+  // 15 uA (bandwidth 2.0-2.5 MHz), and bands 0-2, picked at ff with the least gain, keep 20 uA.
+  localparam logic [1:0] CP_I_S0_B0 = 2'd1;  // 20 uA: ff: low band, least gain
+  localparam logic [1:0] CP_I_S0_B1 = 2'd1;  // 20 uA: ff: low band, least gain
+  localparam logic [1:0] CP_I_S0_B2 = 2'd1;  // 20 uA: ff: low band, least gain
+  localparam logic [1:0] CP_I_S0_B3 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S0_B4 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S0_B5 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S0_B6 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S0_B7 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S1_B0 = 2'd1;  // 20 uA: ff: low band, least gain
+  localparam logic [1:0] CP_I_S1_B1 = 2'd1;  // 20 uA: ff: low band, least gain
+  localparam logic [1:0] CP_I_S1_B2 = 2'd1;  // 20 uA: ff: low band, least gain
+  localparam logic [1:0] CP_I_S1_B3 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S1_B4 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S1_B5 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S1_B6 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S1_B7 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S2_B0 = 2'd1;  // 20 uA: ff: low band, least gain
+  localparam logic [1:0] CP_I_S2_B1 = 2'd1;  // 20 uA: ff: low band, least gain
+  localparam logic [1:0] CP_I_S2_B2 = 2'd1;  // 20 uA: ff: low band, least gain
+  localparam logic [1:0] CP_I_S2_B3 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S2_B4 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S2_B5 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S2_B6 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S2_B7 = 2'd0;  // 15 uA: tt and ss
 
   function automatic logic [1:0] cp_i_code(input logic [1:0] s, input logic [2:0] band);
     logic [1:0] t [0:23];
