@@ -55,7 +55,7 @@ module foyl_logic
   logic        lor, lor_tgl;
   logic        lock_p, cal_fail_p, lol_tgl_p, slip_tgl_p;
   logic [2:0]  band_p;
-  logic [3:0]  trim_p, state_p;
+  logic [3:0]  trim_p, state_p, seen_p;
 
   // ---- sequencer and its inputs (ref) ----
   logic [1:0]  rate_r;
@@ -118,9 +118,9 @@ module foyl_logic
   assign {s1, s0}         = s_s;
 
   // ---- status into pclk: levels quasi-static, events as toggles ----
-  foyl_bus_sync #(.N(13)) u_s_st (.clk(pclk), .rst_n(p_rst_n),
-                                  .d({lock_s, cal_fail_s, band_s, trim_s, state_s}),
-                                  .q({lock_p, cal_fail_p, band_p, trim_p, state_p}));
+  foyl_bus_sync #(.N(17)) u_s_st (.clk(pclk), .rst_n(p_rst_n),
+                                  .d({lock_s, cal_fail_s, band_s, trim_s, state_s, seen_r}),
+                                  .q({lock_p, cal_fail_p, band_p, trim_p, state_p, seen_p}));
   foyl_sync #(.N(2)) u_s_ev (.clk(pclk), .rst_n(p_rst_n), .d({lol_tgl_s, slip_tgl_s}),
                              .q({lol_tgl_p, slip_tgl_p}));
 
@@ -128,6 +128,6 @@ module foyl_logic
                     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
                     .pslverr(pslverr), .rate(rate), .standby(standby), .bypass(bypass),
                     .recal_tgl(recal_tgl), .ovr(ovr), .lock(lock_p & ~lor), .cal_fail(cal_fail_p),
-                    .band(band_p), .trim(trim_p), .state(state_p), .lol_tgl(lol_tgl_p),
+                    .band(band_p), .trim(trim_p), .state(state_p), .seen(seen_p), .lol_tgl(lol_tgl_p),
                     .slip_tgl(slip_tgl_p), .lor(lor), .lor_tgl(lor_tgl));
 endmodule

@@ -5,7 +5,7 @@ package foyl_pkg;
   // W_SETTLE cycles for a code change to settle and the fb count to cross into the ref domain.
   localparam int W = 32;             // fb edges in W ref cycles when fb is on target
   localparam int W_SETTLE = 4;       // 100 ns: code change, psdiv and two synchroniser stages
-  localparam int W_STEP = 36;        // one count, W + W_SETTLE = 0.9 us
+  localparam int W_STEP = 36;        // one count, W + W_SETTLE = 0.9 us (the model's start-up)
 
   // Step times of the start-up, in reference cycles (25 ns).
   localparam int T_BIAS = 40;        // step 1: bias on, 1 us
@@ -69,13 +69,15 @@ package foyl_pkg;
 
   function automatic logic [1:0] cp_i_code(input logic [1:0] s, input logic [2:0] band);
     logic [1:0] t [0:23];
+    logic [4:0] base;
     t = '{CP_I_S0_B0, CP_I_S0_B1, CP_I_S0_B2, CP_I_S0_B3,
           CP_I_S0_B4, CP_I_S0_B5, CP_I_S0_B6, CP_I_S0_B7,
           CP_I_S1_B0, CP_I_S1_B1, CP_I_S1_B2, CP_I_S1_B3,
           CP_I_S1_B4, CP_I_S1_B5, CP_I_S1_B6, CP_I_S1_B7,
           CP_I_S2_B0, CP_I_S2_B1, CP_I_S2_B2, CP_I_S2_B3,
           CP_I_S2_B4, CP_I_S2_B5, CP_I_S2_B6, CP_I_S2_B7};
-    return t[(s > 2'd2 ? 5'd16 : {1'b0, s, 3'b000}) + {2'b00, band}];
+    base = (s > 2'd2) ? 5'd16 : {s, 3'b000};     // S = 3 is not a rate: the 400 MHz row
+    return t[base + {2'b00, band}];
   endfunction
 
 endpackage

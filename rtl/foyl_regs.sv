@@ -22,6 +22,7 @@ module foyl_regs (
   input  logic [2:0]  band,
   input  logic [3:0]  trim,
   input  logic [3:0]  state,
+  input  logic [3:0]  seen,        // quadrants the slip detector has seen since its last clear
   input  logic        lol_tgl,     // toggles at each loss of lock
   input  logic        slip_tgl,    // toggles at each divider slip
   input  logic        lor,
@@ -31,7 +32,7 @@ module foyl_regs (
   // OVR    [3:0] band_en+band, [8:4] trim_en+trim, [11:9] cpi_en+cpi, [14:12] s_en+s
   // STATUS [0] lock, [1] loss of lock (sticky), [2] divider slip (sticky), [3] loss of ref,
   //        [4] loss of ref (sticky), [5] calibration failure, [8:6] band, [12:9] trim,
-  //        [16:13] state; write 1 to a sticky bit to clear it
+  //        [16:13] state, [20:17] quadrants seen; write 1 to a sticky bit to clear it
   logic wr, rd;
   assign wr = psel & penable & pwrite;
   assign rd = psel & ~pwrite;
@@ -78,7 +79,7 @@ module foyl_regs (
       case (paddr)
         4'h0: prdata = {27'd0, 1'b0, bypass, standby, rate};
         4'h4: prdata = {17'd0, ovr};
-        4'h8: prdata = {15'd0, state, trim, band, cal_fail, lor_st, lor, slip_st, lol_st, lock};
+        4'h8: prdata = {11'd0, seen, state, trim, band, cal_fail, lor_st, lor, slip_st, lol_st, lock};
         default: prdata = '0;
       endcase
     end

@@ -7,7 +7,7 @@ module foyl_slip (
   output logic [3:0] seen,       // quadrants seen since the last clear
   output logic       slip        // held once all four quadrants were seen: a full turn
 );
-  logic [1:0] q_meta, q_r;
+  logic [1:0] q_r;
   logic       clr_r;
   // q comes from the tap's samplers on this clock; two flops keep the model's free timing safe
   foyl_sync #(.N(2)) u_q   (.clk(tap_o), .rst_n(tap_rst_n), .d(q),   .q(q_r));

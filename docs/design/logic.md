@@ -102,10 +102,12 @@ kept code. Bypass gates `en_o`, switches `byp` two ref cycles later and ungates 
 [3] bypass, [4] recalibrate (write 1); 4 OVR — [2:0] band, [3] its enable, [7:4] trim, [8] its
 enable, [10:9] cp_i, [11] its enable, [13:12] S, [14] its enable; 8 STATUS — [0] lock, [1] loss
 of lock (sticky), [2] slip (sticky), [3] loss of reference, [4] loss of reference (sticky),
-[5] calibration failure, [8:6] band, [12:9] trim, [16:13] state; write 1 to a sticky bit to
-clear it.
+[5] calibration failure, [8:6] band, [12:9] trim, [16:13] state, [20:17] quadrants the slip
+detector has seen since its last clear; write 1 to a sticky bit to clear it.
 
-**Synthesis** (L3): no error or warning; 2458 cells, 514 flip-flops (yosys's generic cells).
+**Synthesis** (L3): no error or warning; 2518 cells, 538 flip-flops (yosys's generic cells).
+`verilator --lint-only -Wall` leaves four unused constants of `foyl_pkg` (W_STEP, BAND_COUNTS,
+TRIM_MAX_TESTS, T_CLOSE, read by the model's start-up) and the unused upper bits of `pwdata`.
 
 ## Cal bench (`make cal`, bench `cal`)
 
