@@ -161,13 +161,15 @@ def main():
         cond = spice.condition()
         corner, rate = cond["corner"], cond["rate"]
         workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+        plot = None
     else:
         import argparse
         ap = argparse.ArgumentParser(description=__doc__)
         ap.add_argument("--corner", default="tt")
         ap.add_argument("--rate", type=int, default=400)
+        ap.add_argument("--plot", default=None, help="draw the run's phase error and ripple here (PNG)")
         a = ap.parse_args()
-        corner, rate = a.corner, a.rate
+        corner, rate, plot = a.corner, a.rate, a.plot
         workdir = ROOT / "build/work/spur" / f"{corner}_{rate}"
     import foyl
     n_div = 8 + foyl.swallow(rate)
@@ -198,7 +200,30 @@ def main():
            "sims": sim.runs, "cpu_s": time.process_time() - t0 + _child_cpu()}
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    if plot:
+        draw(w, ref_e, fb_e, (t_a, t_b), out, corner, rate, plot)
     return 0
+
+
+def draw(w, ref_e, fb_e, window, out, corner, rate, path):
+    """fb - ref per reference cycle over the run, and vctrl over the judged window."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    d = [fb_e[int(np.argmin(np.abs(fb_e - r)))] - r for r in ref_e]
+    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.6))
+    ax[0].plot(ref_e * 1e6, np.array(d) * 1e12, ".-")
+    ax[0].set_xlabel("time (us)")
+    ax[0].set_ylabel("fb - ref (ps)")
+    ax[0].set_title(f"spur bench, {corner}, {rate} MHz: static phase {out['static_phase_signed_ps']:.1f} ps, "
+                    f"spur {out['ref_spur_dbc']:.1f} dBc", fontsize=9)
+    m = (w["time"] >= window[0]) & (w["time"] <= window[1])
+    ax[1].plot((w["time"][m] - window[0]) * 1e9, (w["vctrl"][m] - np.mean(w["vctrl"][m])) * 1e3)
+    ax[1].set_xlabel("time in the last ten reference cycles (ns)")
+    ax[1].set_ylabel("vctrl - mean (mV)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
 
 
 def _child_cpu():
