@@ -42,6 +42,8 @@ package foyl_pkg;
   // From the model bench (tt, ss, ff x 320, 360, 400 MHz): Icp Kvco / N spreads 1.26x at 20 uA;
   // 20 uA put ss 320 (band 7) at 3.33 MHz, so the bands the slow and typical corners pick take
   // 15 uA (bandwidth 2.0-2.5 MHz), and bands 0-2, picked at ff with the least gain, keep 20 uA.
+  // At 400 MHz bands 6-7 (ss) keep 20 uA: 2.7 MHz holds the ring's noise to 13 ps against 15 at
+  // 15 uA (jitter row, ss 400).
   localparam logic [1:0] CP_I_S0_B0 = 2'd1;  // 20 uA: ff: low band, least gain
   localparam logic [1:0] CP_I_S0_B1 = 2'd1;  // 20 uA: ff: low band, least gain
   localparam logic [1:0] CP_I_S0_B2 = 2'd1;  // 20 uA: ff: low band, least gain
@@ -64,8 +66,8 @@ package foyl_pkg;
   localparam logic [1:0] CP_I_S2_B3 = 2'd0;  // 15 uA: tt and ss
   localparam logic [1:0] CP_I_S2_B4 = 2'd0;  // 15 uA: tt and ss
   localparam logic [1:0] CP_I_S2_B5 = 2'd0;  // 15 uA: tt and ss
-  localparam logic [1:0] CP_I_S2_B6 = 2'd0;  // 15 uA: tt and ss
-  localparam logic [1:0] CP_I_S2_B7 = 2'd0;  // 15 uA: tt and ss
+  localparam logic [1:0] CP_I_S2_B6 = 2'd1;  // 20 uA: ss at 400 MHz, for jitter
+  localparam logic [1:0] CP_I_S2_B7 = 2'd1;  // 20 uA: ss at 400 MHz, for jitter
 
   function automatic logic [1:0] cp_i_code(input logic [1:0] s, input logic [2:0] band);
     logic [1:0] t [0:23];
