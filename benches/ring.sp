@@ -1,12 +1,4 @@
-* Foyl ring bench: bias, reg, ring and the ring's real loads (ilfd at trim code 8 with its two
-* cml2cmos, the tap), wired as netlist/foyl_analog.spice wires them, wire loads included.
-* Each band at vctrl = 0.8 and 1.2 V: one transient per point from the operating point, the
-* ring kicked by .ic, 40 ns (400 ns for a ring under ~150 MHz), frequency of op - on counted over
-* up to 12 whole cycles after 22 ns (150 ns); rises are first counted on the vector, so no measure
-* runs that could fail.
-* Prints f_b<k>_lo_mhz, f_b<k>_hi_mhz, kvco_b<k>_mhz_per_v, f_low_mhz, f_high_mhz,
-* overlap_pct, ring power from vdd (ring current through the pass device times vdd).
-* Figures a failed point would leave are set to -1 first, so a dead ring fails its row.
+* Foyl ring bench: every band at vctrl = 0.8 and 1.2 V, through the regulator, with the ring's real loads
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -10,43 +10,62 @@ output side takes vctrl) and lvt PMOS mirror (M3, M4) drive the pass gate `gp`. 
 capacitor CC from `gp` to vreg makes the gate the dominant pole and splits the output pole
 (gm_pass/COUT) away from the crossover. COUT (cap_mim_m3_1) holds vreg through the ring's edges;
 RBL (res_high_po) is the bleeder, the least load when the ring is slow or stopped. `ib` is the
-drain and gate of MB, the 10 µA input diode; MT mirrors it ×8 into the tail. pd = 1 pulls the pass
+drain and gate of MB, the 10 µA input diode; MT mirrors it ×12 into the tail. pd = 1 pulls the pass
 gate to vdd (MOFF) and shorts the tail mirror (MOFFT).
 
 ## Sizes and why
 
 | device | size | reason |
 |---|---|---|
-| M1, M2 | nfet_01v8_lvt 2 × 4/1 | lvt keeps the tail node at 0.35 V for vctrl = 0.8 V; weak inversion, gm near I/(n·Vt) |
-| M3, M4 | pfet_01v8_lvt 2 × 4/1 | lvt: the diode node stays near 1.2 V so M1 keeps its Vds at vctrl = 1.2 V (failure 4) |
-| MB, MT | nfet_01v8 2/1, ×1 and ×8 | 10 µA in, 80 µA tail: the OTA's gm sets the 16–45 MHz crossover with CC |
+| M1, M2 | nfet_01v8_lvt 4 × 4/1 | 15 µA a finger, near weak inversion: gm close to I/(n·Vt); lvt keeps the tail node at 0.35 V for vctrl = 0.8 V |
+| M3, M4 | pfet_01v8_lvt 4 × 4/1 | lvt: the diode node stays near 1.2 V so M1 keeps its Vds at vctrl = 1.2 V (failure 4); ×4 lowers M4's Vsg, so gp can rise close enough to vdd to shut the pass at light load (failure 7) |
+| MB, MT | nfet_01v8 2/1, ×1 and ×12 | 10 µA in, 120 µA tail: with the ×4 pair, the crossover is 29.7 MHz at ss 125 °C, 0.3 mA |
 | MPASS | pfet_01v8_lvt 64 × 5/0.35 | 3 mA at Vsd = 0.5 V (ss, 1.71 V, vreg 1.2 V) with the gate no lower than the OTA can pull it |
 | CC | cap_mim_m3_1 28 × 28 µm (~1.6 pF) | larger than the pass gate's ~1.5 pF, so the Miller pole splitting works (failure 5) |
-| COUT | cap_mim_m3_1 6 × 30 × 30 µm (~10.8 pF) | the lower end of the 10–20 pF range keeps the output pole high at 0.3 mA |
-| RBL | res_high_po 0.35 × 12 µm | bleeder |
+| COUT | cap_mim_m3_1 6 × 30 × 30 µm (~10.9 pF) | the lower end of the 10–20 pF range keeps the output pole high at 0.3 mA |
+| RBL | res_high_po 1.41 × 7 µm (~1.9 kΩ) | bleeder, 0.53 mA at 1 V (tt): the pass carries at least 0.8 mA, so its gm and the output pole stay high at the least load (failures 7, 8) |
 
-## First-cut figures
+Current from vdd with no external load, vctrl = 1.0 V (scratch `.op`, real bias): 0.65 mA at tt
+(120 µA tail, the rest the bleeder), 1.2 mW; the bleeder's share grows and shrinks with vreg.
 
-Open-loop gain broken at M1's gate (1 GΩ/1 F), from `build/work/ring/treg.py` (scratch; bias and
-reg exported netlists, corners from `model/spice.py`'s header, a DC load current source on vreg):
+## Figures
 
-| corner, temp | load | vctrl 0.8 / 1.0 / 1.2 V: vreg | crossover | phase margin |
-|---|---|---|---|---|
-| tt 27 °C | 0.3 mA | 0.815 / 1.016 / 1.216 | 25–28 MHz | 58–59° |
-| tt 27 °C | 3 mA | 0.804 / 1.005 / 1.205 | 29–32 MHz | 75–76° |
-| ss 125 °C | 0.3 mA | 0.825 / 1.029 / 1.229 | 15.8–17.6 MHz | 65–66° |
-| ss 125 °C | 3 mA | 0.804 / 1.005 / 1.205 | 20–22 MHz | 77–78° |
-| ss −40 °C | 0.3 mA | 0.807 / 1.007 / 1.207 | 24–27 MHz | 60–62° |
-| ss −40 °C | 3 mA | 0.802 / 1.002 / 1.203 | 26–29 MHz | 78° |
-| ff −40 °C | 0.3 mA | 0.812 / 1.013 / 1.212 | 36–40 MHz | 55–57° |
-| ff −40 °C | 3 mA | 0.805 / 1.005 / 1.205 | 41–45 MHz | 73–74° |
+Bench `benches/reg.sp`: the real bias, a DC load of 0.3 and 3 mA on vreg, vctrl at 0.8, 1.0 and
+1.2 V. M1's gate is vreg inside the cell, so the loop cannot be broken from the bench; the deck
+takes the loop gain from the closed loop, T = H/(1 − H) with H = vreg/vctrl, which holds when the
+pair sees vctrl and vreg alike. On a scratch copy of the cell with a 1 GH / 1 F break at M1's gate
+(`build/work/loopfix/runx.py`), the identity read the crossover within 4 % and the margin within
+4°, mostly low (the mirror's pole is on the vreg side only).
+Run: `signoff sim signoff/foyl.toml reg --corner C --at temp=T`; least over both loads and the
+three vctrl points:
 
-Kreg (the DC slope of vreg on vctrl) is 1.00–1.01 from these operating points; the offset is
-+2 to +29 mV (largest at ss 125 °C, light load: the mirror's Vds mismatch at 35–56 dB of gain).
-The dynamic Kreg(s) for the loop model is the closed-loop response, which `model/foyl.py` measures.
+| corner | temp | crossover (MHz) | margin (°) | closed-loop −3 dB (MHz) | Kreg (DC slope) |
+|---|---|---|---|---|---|
+| tt | −40 | 49.8 | 56.5 | 86.0 | 0.999 |
+| tt | 27 | 43.8 | 54.9 | 77.1 | 0.999–1.000 |
+| tt | 125 | 32.1 | 60.1 | 55.4 | 0.989–1.001 |
+| ss | −40 | 40.3 | 59.4 | 64.8 | 0.999–1.000 |
+| ss | 27 | 36.0 | 57.4 | 60.8 | 1.000 |
+| ss | 125 | 29.7 | 58.0 | 51.7 | 0.999–1.000 |
+| ff | −40 | 61.3 | 53.8 | 108.1 | 0.998–0.999 |
+| ff | 27 | 51.0 | 54.8 | 89.6 | 0.994–1.000 |
+| ff | 125 | 31.9 | 64.7 | 52.2 | 0.964–1.001 |
 
-**Misses:** at ss 125 °C and the least load the crossover is 15.8–17.6 MHz, under the 20 MHz
-target of R5 (the closed-loop −3 dB bandwidth was not measured separately in this cut). The tail
-at ×10 only reached 16.4 MHz and raised the offset to +38 mV, so ×8 was kept; the next step is a
-larger OTA gm at the same CC (wider pair, ×12 tail) with the margin rechecked at ff −40 °C.
-Not run: ff 125 °C, tt −40/125 °C, the transient response to the ring's load steps, pd.
+Rows `reg_bw_min` (≥ 20 MHz), `reg_pm_min` (≥ 50°), `reg_kreg_min` (≥ 0.95), `reg_kreg_max`
+(≤ 1.05), at −40, 27 and 125 °C at each corner: met in every run above. The least margin is at ff
+−40 °C and the least load; the least crossover at ss 125 °C and the least load.
+
+Offset (scratch runs `build/work/loopfix/runx.py`, same sizes, tt/ss/ff at −40 and 125 °C and tt
+27 °C): vreg − vctrl is +1 to +30 mV, except at ff 125 °C with 0.3 mA, where the lvt pass leaks
+enough that vreg sits +57 to +72 mV above vctrl; the ring bench sees this offset through the real
+regulator.
+
+The dynamic Kreg(s) for the loop model is the closed-loop response H, which `model/foyl.py`
+measures; the behavioural view takes one pole at 77 MHz (the least −3 dB at tt 27 °C).
+
+## Not yet shown
+
+- The transient response to the ring's load steps; pd; the regulator's noise (for the jitter
+  estimate).
+- The ring bench has not been rerun with this regulator (band rows of run A are with the first
+  cut; the offsets differ by tens of millivolts).

@@ -23,7 +23,13 @@ load (the divider's two tails are equal).
 | NMOS switches | nfet_01v8 1.8/0.15 | gate at vdd: low on-resistance at minimum length |
 | PMOS switches | pfet_01v8_lvt 4.8/0.35 | twice the finger: their Vgs is only vreg |
 | couplers | lvt 0.6/0.15 and 1.6/0.35 | one third of the band 0 base: antiphase without latching |
-| dummy on `on` | nfet 1/0.15, pfet 1/0.15 | first estimate of the tap's clock input; to be matched to tap.sch |
+| dummy on `on` | nfet 1/0.15, pfet 1/0.15 | the first-cut tap's clock input; the round-3 tap loads `op` with a 7 × 7 µm MIM (AC coupling) instead, so the two outputs' loads now differ; left as drawn (the band rows are met), for the lead to decide |
+
+**Notes in the schematic.** Every note beside a device now states what is drawn: L = 0.15 for the
+NMOS and 0.35 (the lvt minimum) for the PMOS, fingers in base units (1.5, 3, 6), the base PMOS
+2.7× the NMOS width (W/L 1.14×), couplers one third of the base, the wire loads' stub count
+against the gates each net drives. The devices are unchanged (the netlist exported before and
+after is the same line for line).
 
 **Length.** The ring uses L = 0.15 (NMOS) and 0.35 (lvt PMOS minimum), not twice the minimum:
 with L = 0.3 the band 7 frequency at vctrl = 1.0 V was 666 MHz at ss 125 °C (scratch sweep with an
