@@ -286,15 +286,7 @@ class Plant:
             await Timer(t_next - self.t, "ps")
             self.advance(t_next - self.t)
             self.t = t_next
-            if t_next == self.next_tick:
-                self.next_tick += HALF_REF_PS
-                if self.ref_on:
-                    self.ref ^= 1
-                    d.ref_clk.value = self.ref
-                    if self.ref:
-                        self.ref_rise()
-                sample_at = self.t + 1
-            elif sample_at is not None and t_next == sample_at:
+            if sample_at is not None and t_next >= sample_at:
                 sample_at = None
                 self.read_controls()
                 if self.trace is not None:
@@ -304,6 +296,14 @@ class Plant:
                         self.pfd and self.t - self.pulse_start >= LATE_PS):
                     self.late = 0
                     d.late.value = 0
+            if t_next >= self.next_tick:
+                self.next_tick += HALF_REF_PS
+                if self.ref_on:
+                    self.ref ^= 1
+                    d.ref_clk.value = self.ref
+                    if self.ref:
+                        self.ref_rise()
+                sample_at = self.t + 1
             if t_fb is not None and t_next == t_fb:
                 self.phi_fb = round(self.phi_fb * 2) / 2
                 self.fb = 1 if abs(self.phi_fb - round(self.phi_fb)) < 1e-6 else 0
@@ -316,7 +316,7 @@ class Plant:
                 d.tap_o.value = self.tap
                 if self.tap:
                     tap_sample = self.t + 1
-            if tap_sample is not None and t_next == tap_sample:
+            if tap_sample is not None and t_next >= tap_sample:
                 tap_sample = None
                 self.set_rst_div(int(d.rst_div.value))
             if not self.pd:
