@@ -45,19 +45,34 @@ here. Not in the bench: mismatch (no seeded run), the ring's and psdiv's own jit
 
 ## Figures
 
-Runs: `signoff sim signoff/foyl.toml spur --corner C --at rate=R` with the bench of commit
-d272e1d, on the working tree of 05:40–05:52 (the other blocks as their designers had them then).
+Runs: `signoff sim signoff/foyl.toml spur --corner C --at rate=R`, 05:40–06:05, with the bench of
+commits d272e1d and 1a5b01d (the same deck; 1a5b01d adds the plot option) on the working tree of
+that time, the other blocks as their designers had them. The pump code is whatever `cp_code`
+returned then (its table was being filled in: code 1 is 20 µA, code 0 is 15 µA).
 
-| corner, rate | band | Kvco_I (MHz/V) | vctrl lock (V) | A at 40 MHz (µV) | ref_spur_dbc | static phase (ps, fb − ref) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt 400 | 5 | 1041.8 | 0.994 | 12.8 | −75.6 | +10.4 | 64.9 |
-| ss 320 | 7 | 912.4 | 0.937 | 29.2 | −69.6 | −2.0 | 73.1 |
-| ff 360 | 2 | 875.6 | 1.026 | 9.2 | −80.0 | +11.8 | 85.6 |
+| corner, rate | band | cp code | Kvco_I (MHz/V) | vctrl lock (V) | A at 40 MHz (µV) | ref_spur_dbc | static phase (ps, fb − ref) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt 320 | 3 | 1 | 801.2 | 1.020 | 28.5 | −70.9 | +7.1 | 79.0 |
+| tt 360 | 4 | 0 | 925.6 | 1.004 | 10.2 | −78.6 | +10.6 | 77.3 |
+| tt 400 | 5 | 1 | 1041.8 | 0.994 | 12.8 | −75.6 | +10.4 | 64.9 |
+| ss 320 | 7 | 1 | 912.4 | 0.937 | 29.2 | −69.6 | −2.0 | 73.1 |
+| ss 360 | 7 | 0 | 908.8 | 0.980 | 37.1 | −67.5 | +2.7 | 76.6 |
+| ss 400 | 7 | 0 | 914.1 | 1.024 | 17.2 | −74.1 | +18.8 | 82.6 |
+| ff 320 | 1 | 1 | 680.2 | 1.081 | 9.2 | −82.1 | +16.9 | 71.2 |
+| ff 360 | 2 | 1 | 875.6 | 1.026 | 9.2 | −80.0 | +11.8 | 85.6 |
+| ff 400 | 2 | 1 | 870.8 | 1.071 | 9.5 | −79.7 | +15.6 | 77.0 |
 
-Every run meets ref_spur with 35–45 dB to spare, and static_phase_error (judged at tt) with
-20 ps. The spur comes from the pump's residual pulses: with up and dn both on for the detector's
-reset pulse, their mismatch and the small net pulse that holds the static phase cross R (8 kΩ)
-and C2 each cycle.
+Every run meets ref_spur with 32–47 dB to spare; static_phase_error (judged at tt) is 7–11 ps
+against 30 ps. The spur comes from the pump's residual pulses: with up and dn both on for the
+detector's reset pulse, their mismatch and the small net pulse that holds the static phase cross
+R (8 kΩ) and C2 each cycle (the ±0.8 mV spikes and the steps after them in the plot).
+
+![spur bench, tt 400 MHz](../plots/spur_tt_400.png)
+
+The plot is from `python3 benches/spur.py --corner tt --rate 400 --plot docs/plots/spur_tt_400.png`
+(outside signoff, 06:05, same tree): band 5, code 0, −76.6 dBc, static phase 13.0 ps, 62 CPU-s.
+fb starts 29 ps late at the pfd's input (θ0 aligns the source before fb's 1 kΩ and 21 fF) and
+pulls in to 13 ps with the loop's slow tail.
 
 **The ripple is still settling at 1.2 µs.** A scratch run of the same loop deck at tt 400
 (band 4 in that run, 50 ps largest step, trtol = 1, 1.5 µs; `build/work/spur/tt_400/v_c.sp`,
@@ -65,14 +80,15 @@ not committed) gave a static phase that rises from 0 to 12 ps with the type-II l
 (the zero at R·C1 = 364 ns) and a 40 MHz amplitude, over ten cycles ending at 0.5, 0.8, 1.1 and
 1.5 µs, of 84, 34, 14 and 4.5 µV (−59.7, −67.6, −75.0, −85.2 dBc): the correction pulses of a loop
 still pulling in its last picoseconds add to the steady ripple. The bench's figure is therefore an
-upper bound on the settled spur; the static phase reads low by the last 1–3 ps of the tail.
+upper bound on the settled spur, and the static phase is within the last 1–3 ps of its tail
+(approached from below in that scratch run, from above in the plotted run).
 
-**Cost.** 65–86 CPU-s a run (tt, ss, ff above) against the 30 s the brief sets (5 CPU-minutes
+**Cost.** 62–86 CPU-s a run (the nine runs above) against the 30 s the brief sets (5 CPU-minutes
 for nine runs in CI): six or seven ring runs of about 6 s each (band search 3–4, lock 2–3, gain
 1) and the loop's 1.2 µs, about 25 s. The ring runs are those of `model/measure.py`, imported and
 not changed here; the loop's length is what the settling above needs.
 
 ## Not done
 
-- The `cp_i` table (a team mate's): every run used code 1 (20 µA).
-- Rates 320/360/400 at every corner: one rate a corner was run while designing.
+- The `cp_i` table (a team mate's): the runs used `cp_code()` as it stood (codes 0 and 1).
+- The regulator's dynamic response and mismatch (see above).
