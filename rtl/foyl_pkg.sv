@@ -16,6 +16,7 @@ package foyl_pkg;
   localparam int T_CLOSE = 112;      // step 5: 2.8 us planned to the lock rule
   localparam int T_RELOCK_MAX = 600; // 15 us: wake, ref return or a step that has not locked
   localparam int T_ALIGN = 2;        // step 5: detector cleared, psdiv held, ref cycles
+  localparam int T_SLIP_ARM = 6;     // at lock: 2 cycles of clear, its crossing there and back
 
   // Band search (step 2): bands 0..7, band 0 slowest.
   localparam int BAND_MIDDLE = 4;    // first bisection probe

@@ -329,12 +329,13 @@ module foyl_seq
           end
           CLOSE:
             if (locked) begin
-              st <= LOCKED; band_ok <= 1'b1; trim_ok <= 1'b1; fast <= 1'b0;
+              st <= LOCKED; tmr <= '0; band_ok <= 1'b1; trim_ok <= 1'b1; fast <= 1'b0;
             end else if (tmr == 10'(T_RELOCK_MAX) && !fast) begin
               st <= FAIL;
             end
           LOCKED:
-            if (slip_r) begin
+            // the slip detector restarts at lock: a turn while the loop settled is no slip
+            if (slip_r && tmr >= 10'(T_SLIP_ARM)) begin
               // divider slip: steps 3-5 with the kept band, trim from the kept code (R10)
               slip_tgl <= ~slip_tgl;
               st <= TAP_ALIGN; tmr <= '0; rtmr <= '0;
@@ -394,7 +395,8 @@ module foyl_seq
       lock_en   <= (st == TAP_LOCK) || (st == CLOSE) || (st == LOCKED);
       // the slip detector is cleared before each trim count and in each alignment (S4)
       slip_clr  <= (st == TAP_ALIGN) || (st == CLOSE_ALIGN) || (st == OFF) || (st == STANDBY) ||
-                   (st == TRIM && ttest && !cwait && ctmr < 3'd2);
+                   (st == TRIM && ttest && !cwait && ctmr < 3'd2) ||
+                   (st == LOCKED && tmr < 10'd2);
       band_o    <= band_en ? band_ov : band_reg;
       trim_o    <= trim_en ? trim_ov : trim_reg;
       cpi_o     <= cpi_en ? cpi_ov : cp_i_code(s_en ? s_ov : rate_cur, band_en ? band_ov : band_reg);

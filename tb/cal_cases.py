@@ -70,6 +70,7 @@ class Judge:
         self.states = set()
         self.bad_lock = self.bad_en = None
         self.state_trace = []     # (ref cycle, state) at each change
+        self.f_trim = None        # ring / 2 while the trim runs: the rule's lock tests see it
 
     def err(self, msg):
         if msg not in self.errors:
@@ -95,6 +96,8 @@ class Judge:
                 self.state_trace.append((t // (2 * HALF_REF_PS), st))
             self.last_st = st
             self.states.add(st)
+            if st == ST_TRIM and self.f_trim is None:
+                self.f_trim = self.plant.f_in
             truth = self.plant.true_locked()
             if lock and self.t_lock is None:
                 self.t_lock = t
@@ -194,8 +197,11 @@ def best_band(plant, target):
     return ok
 
 
-def rule_pick(plant, target, kept=None):
-    return trim_pick(lambda c: plant.div_locks(c, target), kept)
+def rule_pick(plant, judge, target, kept=None):
+    """model/trim.py's pick, each lock test the plant's at ring / 2 as the trim saw it (the
+    filter held after the lock on the tap: the target within the loop's last error)."""
+    f = judge.f_trim if judge.f_trim is not None else target
+    return trim_pick(lambda c: plant.div_locks(c, f), kept)
 
 
 async def lock_from_reset(dut, name, rate, plant_kw, rate_case=True):
@@ -211,7 +217,7 @@ async def lock_from_reset(dut, name, rate, plant_kw, rate_case=True):
         await Timer(3 * US, "ps")
         if not plant.true_locked():
             why.append("plant not locked 3 us after the lock flag")
-        code, tested = rule_pick(plant, target)
+        code, tested = rule_pick(plant, judge, target)
         CURRENT["info"].update(band=plant.band, trim=plant.trim, trim_tests=judge.trim_tests)
         if plant.trim != code:
             why.append(f"trim {plant.trim}, model/trim.py picks {code}")
@@ -454,6 +460,7 @@ async def test_slip(dut):
         plant.div_scale *= 1.2        # the divider drifts 20 % up: its code no longer locks (R10)
         t1 = get_sim_time("ps")
         judge.trim_tests = []
+        judge.f_trim = None
         dt = await relock(dut, judge, t1, why)
         s = status(await apb_read(dut, A_STATUS))
         if not s["slip"]:
@@ -468,7 +475,7 @@ async def test_slip(dut):
             CURRENT["info"]["trim_before_after"] = [old, plant.trim]
             if dt > 25:
                 why.append(f"slip to lock {dt:.2f} us")
-            code, tested = rule_pick(plant, 400e6, kept=old)
+            code, tested = rule_pick(plant, judge, 400e6, kept=old)
             if plant.trim != code:
                 why.append(f"trim {plant.trim} after the slip, model/trim.py picks {code}")
             if judge.trim_tests != tested:
