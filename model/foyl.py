@@ -106,14 +106,15 @@ def quad_err_deg(ri, rq, t_i):
     return float(np.max(np.abs(np.array(d) % 360.0 - 90.0)))
 
 
-def correction_sign(pe, vctrl_start, vctrl_end):
-    """1 when the loop corrects a phase step the right way: vctrl moves with the sign of the
-    first cycle's error (dn wider: vctrl falls) and the last cycle's error is smaller."""
+def correction_sign(pe):
+    """1 when the loop corrects a phase step the right way: from the first cycle on, the error
+    per cycle moves against the first cycle's error (fb is pulled toward ref), in the second
+    cycle and in the last. vctrl itself is no witness: a 1 ns step puts 20 fC on 45 pF, under
+    its ripple."""
     pe = np.asarray(pe, float)
-    if len(pe) < 2 or pe[0] == 0:
-        raise ValueError("correction_sign: no step in the first cycle")
-    dv = vctrl_end - vctrl_start
-    return int(np.sign(dv) == np.sign(pe[0]) and abs(pe[-1]) < abs(pe[0]))
+    if len(pe) < 3 or pe[0] == 0 or not np.all(np.isfinite(pe)):
+        raise ValueError("correction_sign: no step in the first cycle, or too few cycles")
+    return int((pe[1] - pe[0]) * pe[0] < 0 and (pe[-1] - pe[0]) * pe[0] < 0)
 
 
 # ---- the codes, picked on the ring and the divider alone (R1, R25) ----
@@ -315,9 +316,13 @@ def judge(w, rate, vdd, t_ref0, t_stop, t_meas):
             "pe": pe, "ref_edges": ref_edges}
 
 
-# ---- the settling run: ring, divider and psdiv behavioural, fitted at this corner (R19) ----
+# ---- the settling run: the blocks at the ring's rate behavioural, fitted at this corner (R19) ----
 
+# The ring, the divider and psdiv carry the loop's dynamics and are fitted below; the tap, the
+# converters and the buffers only load or buffer them, and are taken as their views stand.
+# pfd, cp, lpf, reg and bias stay on transistors.
 BEHAV_FITTED = ("ring", "ilfd", "psdiv")
+BEHAV_AS_IS = ("tap", "cml2cmos", "obuf")
 
 
 def set_params(text, values):
@@ -354,10 +359,10 @@ def ring_fit(rg, vdd):
 
 
 def mixed_netlist(sim, band, code, rate, rg):
-    """The leaf cells with ring, ilfd and psdiv as their behavioural views, fitted to this
+    """The leaf cells with the ring, ilfd and psdiv as their behavioural views, fitted to this
     corner: the ring to its transistor runs at the lock point; the divider free-running at
     the target at the picked code at the lock vreg, with the least lock range of its rows;
-    psdiv counts 8 + S exactly (its bench's ratio rows)."""
+    psdiv counts 8 + S exactly (its bench's ratio rows). tap, cml2cmos and obuf as views."""
     fit = ring_fit(rg, sim.cond["vdd"])
     ring = (spice.ROOT / "behav/ring.spice").read_text()
     ring = set_params(ring, {f"ring_f{k}": fit["f_band"] for k in range(8)}
@@ -367,9 +372,11 @@ def mixed_netlist(sim, band, code, rate, rg):
     kv = float(re.search(r"ilfd_kv\s*=\s*([^\s]+)", ilfd).group(1))
     fmin = rate * 1e6 / (step ** code * (1 + kv * (rg["vreg"] - 1.0)))
     ilfd = set_params(ilfd, {"ilfd_fmin": fmin, "ilfd_lock": ILFD_LOCK_FIT})
-    cells = drop_subckts(Path(sim.netlist).read_text(), BEHAV_FITTED)
+    cells = drop_subckts(Path(sim.netlist).read_text(), BEHAV_FITTED + BEHAV_AS_IS)
+    views = [ring, ilfd] + [(spice.ROOT / f"behav/{c}.spice").read_text()
+                            for c in ("psdiv",) + BEHAV_AS_IS]
     path = sim.dir / "cells_settle.spice"
-    path.write_text(cells + ring + ilfd + (spice.ROOT / "behav/psdiv.spice").read_text())
+    path.write_text(cells + "".join(views))
     return str(path), fit
 
 
@@ -441,8 +448,9 @@ def cmd_loop(args):
         st, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "settle", netlist=cells)
         log(f"settling run: locked {st['locked']}, {st['cpu_s']:.0f} CPU-s; "
             f"ten cycles on transistors ...")
-        res, _ = loop_run(sim, band, code, lk, rate, icode, N_SHORT * TREF, "tencyc")
-        sign_ok = correction_sign(res["pe"], lk["vctrl"], res["vctrl_final"])
+        # half a cycle more than ten, so the run holds eleven ref edges and ten whole cycles
+        res, _ = loop_run(sim, band, code, lk, rate, icode, (N_SHORT + 0.5) * TREF, "tencyc")
+        sign_ok = correction_sign(res["pe"])
         count_ok = int(res["n_ref"] == res["n_fb"] == N_SHORT)
         import loop
         pe_model = loop.step_error_per_cycle(p, STEP_NS * 1e-9, len(res["pe"]))
@@ -562,7 +570,7 @@ def cmd_model(args):
     runs = [startup.lock_time(p, pkg, (f_vmid - 2 * rate) * 1e6, ph) for ph in phases]
     st = max(runs, key=lambda r: r["total"])
     out["lock_us"] = st["total"] * 1e6
-    do_noise = args.noise or (corner == "ss" and rate == 400)
+    do_noise = args.noise or rate == 400        # the jitter row is ss 400; tt and ff beside it
     if do_noise:
         rows, f, parts = jitter_table(sim, band, lk, p, blk, cond, f_i)
         out["jitter_ps"] = rows["total"] * 1e12
@@ -641,7 +649,7 @@ def main():
     mp.add_argument("--corner", default="tt")
     mp.add_argument("--rate", type=int, default=400)
     mp.add_argument("--noise", action="store_true",
-                    help="the noise estimate at any corner (always at ss 400 MHz)")
+                    help="the noise estimate at any rate (always at 400 MHz)")
     mp.add_argument("--plots", default=None, help="draw the model's plots into this folder")
     args = ap.parse_args()
     try:

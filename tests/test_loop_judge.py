@@ -97,13 +97,17 @@ def test_quadrature_error_known_and_swapped():
 
 
 def test_correction_sign():
-    # fb early by 1 ns: dn wide (pe < 0), vctrl must fall and the error shrink
-    assert foyl.correction_sign([-1e-9, -0.8e-9, -0.5e-9], 1.00, 0.99) == 1
-    assert foyl.correction_sign([-1e-9, -0.8e-9, -0.5e-9], 1.00, 1.01) == 0
-    assert foyl.correction_sign([-1e-9, -1.1e-9, -1.2e-9], 1.00, 0.99) == 0
-    assert foyl.correction_sign([1e-9, 0.5e-9], 1.00, 1.01) == 1
+    # fb early by 1 ns: dn wide (pe < 0); the error must move toward zero (overshoot allowed)
+    assert foyl.correction_sign([-1e-9, -0.9e-9, -0.4e-9, 0.1e-9]) == 1
+    assert foyl.correction_sign([1e-9, 0.8e-9, 0.2e-9]) == 1
+    # the wrong way: the error grows, or the first cycle moves away
+    assert foyl.correction_sign([-1e-9, -1.1e-9, -1.3e-9]) == 0
+    assert foyl.correction_sign([-1e-9, -1.05e-9, -0.5e-9]) == 0
+    assert foyl.correction_sign([1e-9, 1.2e-9, 1.4e-9]) == 0
     with pytest.raises(ValueError):
-        foyl.correction_sign([0.0, 0.0], 1.0, 1.0)
+        foyl.correction_sign([0.0, 0.0, 0.0])
+    with pytest.raises(ValueError):
+        foyl.correction_sign([-1e-9, np.nan, 0.0])
 
 
 def test_ring_fit_reads_back_the_behavioural_law():
