@@ -366,6 +366,9 @@ def ring_gain(sim, band, vctrl, dv=0.015):
             "i_ring": 0.5 * (lo["p_mw"] + hi["p_mw"]) * 1e-3 / vdd}
 
 
+RING_NODES = ("op", "on", "xring.p1", "xring.p2", "xring.n1", "xring.n2")   # circuit()'s Xring
+
+
 def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6):
     """The ring's impulse sensitivity at op: n_kicks small charge kicks in one transient.
 
@@ -373,8 +376,8 @@ def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6):
     every spacing + 1/n_kicks cycles sweeps the cycle. The kick's phase x is its time after
     the last rising zero of op - on, over the period; its phase shift is how far the zeros
     2-5 cycles after it lead the line fitted through the 4 zeros before it (rad of the ring,
-    positive = advanced). Returns dict(x, dphi_per_fc (rad/fC), t_ring, wave (t, op, on) of
-    one unkicked cycle).
+    positive = advanced). Returns dict(x, dphi_per_fc (rad/fC), t_ring, wave (time and every
+    ring node over the cycles before the first kick).
     """
     vdd = sim.cond["vdd"]
     t_ring = 1e-6 / f_mhz
@@ -393,13 +396,16 @@ def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6):
               f".ic v(op)=0 v(on)={vdd}", ".options method=trap",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.4g} {t_stop:.6e} 30n {step:.4g}",
-              f"wrdata {sim.dir}/isf.dat v(op) v(on)", "echo done = 1", ".endc"]
+              f"wrdata {sim.dir}/isf.dat " + " ".join(f"v({n})" for n in RING_NODES),
+              "echo done = 1", ".endc"]
     sim.run(f"isf_b{band}", "\n".join(lines))
-    d = _wrdata(sim.dir / "isf.dat", 3)
-    t, op, on = d[:, 0], d[:, 1], d[:, 2]
-    x, dphi, t_cyc = isf_from_wave(t, op - on, kicks, t_ring)
+    d = _wrdata(sim.dir / "isf.dat", 1 + len(RING_NODES))
+    t = d[:, 0]
+    nodes = {n: d[:, 1 + k] for k, n in enumerate(RING_NODES)}
+    x, dphi, t_cyc = isf_from_wave(t, nodes["op"] - nodes["on"], kicks, t_ring)
     m = (t > kicks[0] - 2 * t_ring) & (t < kicks[0])
-    return {"x": x, "dphi_per_fc": dphi / q_fc, "t_ring": t_cyc, "wave": (t[m], op[m], on[m])}
+    return {"x": x, "dphi_per_fc": dphi / q_fc, "t_ring": t_cyc,
+            "wave": {"time": t[m], **{n: v[m] for n, v in nodes.items()}}}
 
 
 def isf_from_wave(t, v, kicks, t_ring):
@@ -427,27 +433,30 @@ def isf_from_wave(t, v, kicks, t_ring):
 
 
 def ring_noise(sim, band, vctrl, wave, n_points=12):
-    """Noise current into op and into on at the cycle's bias points: op and on held by sources
-    at their values at n_points phases of one rising cycle of op - on (from ring_isf's wave),
-    the ring's inner nodes at their DC answer, the current read by noiseless CCVS.
+    """Noise current into op and into on at the cycle's bias points: every node of both rings
+    (op, on and the inner p1 p2 n1 n2) held by a source at its value at n_points phases of one
+    rising cycle of op - on (ring_isf's unkicked wave), so each device sits where the cycle
+    puts it; the currents into op and on are read by noiseless CCVS.
 
     Returns dict(x (phases), f, s_op, s_on (A^2/Hz, shape points x freqs)).
     """
     import waves
-    t, op, on = wave
-    zr = waves.crossings(t, op - on, 0.0, True)
+    t = wave["time"]
+    zr = waves.crossings(t, wave["op"] - wave["on"], 0.0, True)
     if len(zr) < 2:
         raise SimError("ring_noise: the unkicked wave holds no whole cycle")
     ta, tb = zr[-2], zr[-1]
     xs = np.arange(n_points) / n_points
-    vop = np.interp(ta + xs * (tb - ta), t, op)
-    von = np.interp(ta + xs * (tb - ta), t, on)
-    lines = [l for l in circuit(sim, band, vctrl, False)]
+    at = {n: np.interp(ta + xs * (tb - ta), t, wave[n]) for n in RING_NODES}
+    lines = list(circuit(sim, band, vctrl, False))
     lines += ["Vfop opf 0 dc 0.5 ac 1", "Vsop opf op 0", "Hop nop 0 Vsop 1",
-              "Vfon onf 0 dc 0.5", "Vson onf on 0", "Hon non 0 Vson 1",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+              "Vfon onf 0 dc 0.5", "Vson onf on 0", "Hon non 0 Vson 1"]
+    inner = [n for n in RING_NODES if n not in ("op", "on")]
+    lines += [f"Vf{k} {n} 0 dc 0.5" for k, n in enumerate(inner)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for k in range(n_points):
-        lines += [f"alter Vfop dc = {vop[k]:.5f}", f"alter Vfon dc = {von[k]:.5f}"]
+        lines += [f"alter Vfop dc = {at['op'][k]:.5f}", f"alter Vfon dc = {at['on'][k]:.5f}"]
+        lines += [f"alter Vf{j} dc = {at[n][k]:.5f}" for j, n in enumerate(inner)]
         lines += _noise_lines("nop", "Vfop", f"{sim.dir}/rn_op{k}.dat")
         lines += _noise_lines("non", "Vfop", f"{sim.dir}/rn_on{k}.dat")
     lines += ["echo done = 1", ".endc"]
@@ -459,8 +468,7 @@ def ring_noise(sim, band, vctrl, wave, n_points=12):
         s_op.append(a[:, 1] ** 2)
         s_on.append(b[:, 1] ** 2)
         f = a[:, 0]
-    return {"x": xs, "f": f, "s_op": np.array(s_op), "s_on": np.array(s_on),
-            "vop": vop, "von": von}
+    return {"x": xs, "f": f, "s_op": np.array(s_op), "s_on": np.array(s_on), "at": at}
 
 
 def pfd_reset(sim):
