@@ -2,7 +2,6 @@
 import math
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -156,7 +155,6 @@ def measure_gain(sim, rate):
 
 
 def main():
-    t0 = time.process_time()
     if spice.under_signoff():
         cond = spice.condition()
         corner, rate = cond["corner"], cond["rate"]
@@ -197,7 +195,7 @@ def main():
            "static_phase_signed_ps": ph * 1e12, "vctrl_ripple_40m_uv": amp * 1e6,
            "kvco_i_mhz_per_v": kvco_i / 1e6, "band": band, "cp_code": icode,
            "vctrl_lock": lk["vctrl"], "vctrl_end": float(np.mean(w["vctrl"][m])),
-           "sims": sim.runs, "cpu_s": time.process_time() - t0 + _child_cpu()}
+           "sims": sim.runs, "cpu_s": spice.cpu_seconds()}
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     if plot:
@@ -224,11 +222,6 @@ def draw(w, ref_e, fb_e, window, out, corner, rate, path):
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)
-
-
-def _child_cpu():
-    r = os.times()
-    return r.children_user + r.children_system
 
 
 if __name__ == "__main__":
