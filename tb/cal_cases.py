@@ -11,6 +11,7 @@ from cocotb.utils import get_sim_time
 sys.path.insert(0, os.path.join(os.environ["FOYL_ROOT"], "model"))
 from trim import trim_pick  # noqa: E402  the bench's copy of the trim rule
 
+from cal_report import SPREAD, spread_name  # noqa: E402
 from plant import BAND_STEP, F_REF, HALF_REF_PS, VMID, Plant  # noqa: E402
 
 SEED = 20261222
@@ -248,6 +249,8 @@ RATE_CASES = {
     "rate_320_slow": (0, {"ring_scale": 0.8, "div_scale": 0.85}),
     "rate_400_fast": (2, {"ring_scale": 1.25, "div_scale": 1.2}),
 }
+for _s, _ring, _div in SPREAD:
+    RATE_CASES[spread_name(_s, _ring, _div)] = (_s, {"ring_scale": _ring, "div_scale": _div})
 
 
 def write_trace(name, plant, judge):

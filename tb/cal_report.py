@@ -2,11 +2,20 @@
 import json
 import sys
 
-CASES = ["rate_320", "rate_360", "rate_400", "rate_320_slow", "rate_400_fast",
-         "no_code_locks", "no_injection", "stuck_fast", "no_ref_at_reset", "ref_lost_locked",
-         "ref_lost_standby", "standby_wake", "slip", "wide_range", "rate_change", "bypass",
-         "overrides", "loss_of_lock"]
-RATE_CASES = CASES[:5]
+# the plant's spread: each rate with the ring and the divider scaled at both ends
+SPREAD = [(s, ring, div) for s in (0, 1, 2) for ring in (0.7, 1.4) for div in (0.8, 1.25)]
+
+
+def spread_name(s, ring, div):
+    return f"rate_{320 + 40 * s}_ring{ring}_div{div}"
+
+
+RATE_CASES = (["rate_320", "rate_360", "rate_400", "rate_320_slow", "rate_400_fast"]
+              + [spread_name(*x) for x in SPREAD])
+CASES = RATE_CASES + [
+    "no_code_locks", "no_injection", "stuck_fast", "no_ref_at_reset", "ref_lost_locked",
+    "ref_lost_standby", "standby_wake", "slip", "wide_range", "rate_change", "bypass",
+    "overrides", "loss_of_lock"]
 
 
 class ReportError(Exception):

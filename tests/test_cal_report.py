@@ -11,11 +11,12 @@ from cal_report import CASES, RATE_CASES, ReportError, summarize  # noqa: E402
 
 
 def log(skip=(), fail=(), lock=None, extra=""):
+    """A record a case; rate case i locked at 10 + i / 10 us unless lock says otherwise."""
     lines = []
     for i, c in enumerate(CASES):
         if c in skip:
             continue
-        t = (lock or {}).get(c, 10.0 + i) if c in RATE_CASES else None
+        t = (lock or {}).get(c, 10.0 + i / 10) if c in RATE_CASES else None
         lines.append(json.dumps({"case": c, "ok": c not in fail, "why": "x" if c in fail else "ok",
                                  "lock_us": t, "rate": c in RATE_CASES}))
     return "\n".join(lines) + "\n" + extra
@@ -24,7 +25,7 @@ def log(skip=(), fail=(), lock=None, extra=""):
 def test_clean_log():
     n, lock_us, misses = summarize(log())
     assert n == 0 and misses == []
-    assert lock_us == pytest.approx(10.0 + len(RATE_CASES) - 1)
+    assert lock_us == pytest.approx(10.0 + (len(RATE_CASES) - 1) / 10)
 
 
 def test_failures_counted_and_listed():
@@ -70,4 +71,4 @@ def test_main_prints_both(tmp_path, capsys):
     p.write_text(log())
     assert cal_report.main(str(p)) == 0
     out = capsys.readouterr().out
-    assert "failures = 0" in out and "lock_us = 14.000" in out
+    assert "failures = 0" in out and f"lock_us = {10.0 + (len(RATE_CASES) - 1) / 10:.3f}" in out
