@@ -590,3 +590,30 @@ async def test_loss_of_lock(dut):
             if s["lol"]:
                 why.append("sticky loss of lock not cleared by writing 1")
     await finish("loss_of_lock", why + [e for e in judge.errors if e not in why])
+
+
+@cocotb.test()
+async def test_wake_after_drift(dut):
+    # the divider drifts 20 % up while in standby: the kept trim no longer locks, so the wake
+    # must find it (a slip at lock, or no lock within 15 us and a full calibration) and lock
+    plant, judge, _, lock_us, why = await lock_from_reset(dut, "wake_after_drift", 2, {},
+                                                           rate_case=False)
+    if lock_us is not None:
+        old = plant.trim
+        await apb_write(dut, A_CTRL, 2 | 4)
+        await Timer(2 * US, "ps")
+        plant.div_scale *= 1.2
+        judge.t_lock = None
+        await apb_write(dut, A_CTRL, 2)
+        t1 = get_sim_time("ps")
+        if not await wait_for(lambda: judge.t_lock is not None and plant.true_locked(), 60):
+            why.append("no lock after the wake")
+        else:
+            await Timer(2 * US, "ps")
+            CURRENT["info"]["wake_to_lock_us"] = round((judge.t_lock - t1) / US, 3)
+            CURRENT["info"]["trim_before_after"] = [old, plant.trim]
+            if not plant.true_locked() or not int(dut.lock.value):
+                why.append("not locked 2 us after the lock flag")
+            if plant.trim == old:
+                why.append("the trim was not found again")
+    await finish("wake_after_drift", why + [e for e in judge.errors if e not in why])
