@@ -69,10 +69,18 @@ R (8 kΩ) and C2 each cycle (the ±0.8 mV spikes and the steps after them in the
 
 ![spur bench, tt 400 MHz](../plots/spur_tt_400.png)
 
-The plot is from `python3 benches/spur.py --corner tt --rate 400 --plot docs/plots/spur_tt_400.png`
-(outside signoff, 06:05, same tree): band 5, code 0, −76.6 dBc, static phase 13.0 ps, 62 CPU-s.
+The plot: `signoff sim signoff/foyl.toml spur --corner tt --at rate=400` at 06:08 (bench of
+commit 8a742bb, cp code 0 by then: −74.2 dBc, static phase 12.5 ps, 69 CPU-s), drawn from that
+run's `spur_loop.dat` with the bench's own `draw` (scratch script `build/work/psdiv/plot_from_run.py`).
 fb starts 29 ps late at the pfd's input (θ0 aligns the source before fb's 1 kΩ and 21 fF) and
-pulls in to 13 ps with the loop's slow tail.
+pulls in to 12.5 ps with the loop's slow tail.
+
+**Outside signoff the same deck gives other numbers.** signoff runs ngspice with its own
+`.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`, `numdgt=10`); `model/spice.py`'s runs outside
+signoff (`--plot`, scratch runs, `make loop`) have none. The 06:08 loop deck, rerun by hand in a
+scratch folder with the same header and cells, gave 8.7 µV and 11.7 ps against the run's 15.1 µV
+and 12.5 ps. Every figure in the table is from signoff; the scratch comparisons below ran outside
+it and are read for their trend only.
 
 **The ripple is still settling at 1.2 µs.** A scratch run of the same loop deck at tt 400
 (band 4 in that run, 50 ps largest step, trtol = 1, 1.5 µs; `build/work/spur/tt_400/v_c.sp`,
