@@ -69,8 +69,8 @@ edge leaves one cycle of uncertainty, which the logic avoids by timing the relea
 ## Figures
 
 Runs: `signoff sim signoff/foyl.toml psdiv --corner C` on `benches/psdiv.sp` and the TSPC
-schematic of commit 7307c15 (the deck's comments were reworded after these runs, its lines
-are the same). iclk 400 MHz, tap 350 MHz, 20 fF on fb, rst released with iclk high.
+schematic of commit 7307c15 (ss and ff ran on the deck before its comments were reworded, its
+lines the same; tt ran again on the committed deck at 06:15 with the same figures). iclk 400 MHz, tap 350 MHz, 20 fF on fb, rst released with iclk high.
 
 | figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) | row |
 |---|---|---|---|---|
@@ -93,7 +93,14 @@ from its node.
 **Fault** `tests/faults/psdiv_swallow_decode.patch` (the swallow decode takes c1 where it should
 take c0): on a clean copy of commit 7307c15's tree in `build/work/psdiv/faultcopy`, `patch -p1`,
 `make netlists`, `signoff sim signoff/foyl.toml psdiv --corner tt`: ratio_s1 = 10.00 and
-ratio_tap_s1 = 10.00, rows psdiv_ratio_s1 and psdiv_ratio_tap_s1 missed, the other five met.
+ratio_tap_s1 = 10.00, rows psdiv_ratio_s1 and psdiv_ratio_tap_s1 missed, the other five met;
+the same at ss (`--corner ss` on the same copy).
+
+**Faster clocks** (band search feeds the tap at the ring's half rate in whatever band it tries):
+the bench's deck with iclk at 800 MHz (tt), 625 MHz (ss) and 909 MHz (ff) and the tap 10 % slower,
+run outside signoff by the scratch runner `build/work/psdiv/hf.py` through `model/spice.py`'s
+`Sim` (so without signoff's `.spiceinit`): every ratio 8 / 9 / 10 on both clocks and the first
+edge on the 3rd cycle at all three.
 
 ## Not done
 
