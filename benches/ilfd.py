@@ -414,7 +414,7 @@ def main():
     amp = (vq.max() - vq.min()) / 2
     cm = float(np.mean(0.5 * (v["v(qp)"] + v["v(qn)"])[sel]))
     f0 = ff[code]
-    fs = [f0 * k for k in (0.5, 0.7, 1.0, 1.4, 2.0)]
+    fs = [f0 * k for k in (0.7, 0.85, 1.0, 1.2, 1.4)]    # about w0, where SL is taken
     with ThreadPoolExecutor(PARALLEL) as ex:
         hs = list(ex.map(lambda a: b.stage_large(code, amp, cm, a[1], f"stage_ls{a[0]}"), enumerate(fs)))
     t0, wp, wz, err = fit_stage(2 * np.pi * np.array(fs), np.array(hs))
@@ -427,9 +427,16 @@ def main():
         raise BenchError("the large-signal fit gives a pole or zero that is not positive")
     w0 = math.sqrt(wp * wz)
     sl = 2.0 / (wp + wz)
+    # the stage's own phase slope about f0 at the ring's amplitude, against the fit's SL
+    ph = np.unwrap(np.angle(np.array(hs)))
+    sl_meas = -(ph[3] - ph[1]) / (2 * math.pi * (fs[3] - fs[1]))
+    wt = 2 * math.pi * b.ftarget
     print(f"ls_f0_mhz = {w0 / 2 / math.pi / 1e6:.1f}")
     print(f"f_free_picked_mhz = {f0 / 1e6:.1f}")
-    print(f"lock_pred_pct = {100 * m / sl / w0:.1f}")
+    print(f"sl_fit_ns = {1e9 * sl:.4f}")
+    print(f"sl_meas_ns = {1e9 * sl_meas:.4f}")
+    print(f"lock_pred_pct = {100 * m / sl / wt:.1f}")
+    print(f"lock_pred_meas_pct = {100 * m / sl_meas / wt:.1f}")
     print(f"lock_sim_pct = {lock_total / 2:.2f}")
     return 0
 
