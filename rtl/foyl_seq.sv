@@ -393,9 +393,10 @@ module foyl_seq
       div_hold  <= (st == OFF) || (st == STANDBY) || (st == BIAS) || (st == PRESET) ||
                    ((st == TAP_ALIGN || st == CLOSE_ALIGN) && tmr < 10'(T_ALIGN));
       lock_en   <= (st == TAP_LOCK) || (st == CLOSE) || (st == LOCKED);
-      // the slip detector is cleared before each trim count and in each alignment (S4)
+      // the slip detector is cleared in each alignment (S4) and at the end of each trim count's
+      // settling, after the divider has pulled in to the new code
       slip_clr  <= (st == TAP_ALIGN) || (st == CLOSE_ALIGN) || (st == OFF) || (st == STANDBY) ||
-                   (st == TRIM && ttest && !cwait && ctmr < 3'd2) ||
+                   (st == TRIM && ttest && !cwait && ctmr >= 3'(W_SETTLE - 3)) ||
                    (st == LOCKED && tmr < 10'd2);
       band_o    <= band_en ? band_ov : band_reg;
       trim_o    <= trim_en ? trim_ov : trim_reg;

@@ -24,7 +24,8 @@ module foyl_slip (
   // Net turn in quarters. A divider beating just outside its lock range whips round fast at one
   // point of its beat, and the tap's samples can skip a quadrant there: a step of two is taken
   // in the direction of the last single step. A locked divider dithering at a quadrant's edge
-  // nets zero; a full turn either way is a slip.
+  // nets zero. A divider pulling in to a new code turns by under one turn, which can cross four
+  // quadrant edges; five crossings are more than a full turn: a slip.
   logic signed [3:0] turn;
   logic              dir_neg, started;
   always_ff @(posedge tap_o or negedge tap_rst_n)
@@ -53,6 +54,6 @@ module foyl_slip (
           default: ;
         endcase
       end
-      if (turn >= 4'sd4 || turn <= -4'sd4) slip <= 1'b1;   // held until the logic clears it
+      if (turn >= 4'sd5 || turn <= -4'sd5) slip <= 1'b1;   // held until the logic clears it
     end
 endmodule
