@@ -35,6 +35,23 @@ Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/wor
    two edges in the 18 ns window; the failed measure voids the run). Cause: the ring at ss, cold,
    0.8 V runs below 110 MHz. Fix: the bench counts rises on the vector first (no measure that can
    fail) and reruns a slow point for 400 ns.
+7. **Regulator crossover 15.8 MHz at ss 125 °C, and 12.2 MHz with vreg 160 mV high at ff 125 °C**,
+   both at 0.3 mA (R5; scratch `build/work/loopfix/runx.py`, the cell with a 1 GH / 1 F break at
+   M1's gate, first cut). Cause: the OTA's gm (80 µA tail, 2 × 4/1 pair) was too low for the
+   1.6 pF Miller capacitor at ss hot; at ff hot the lvt pass device leaks more than the least load
+   takes even with its gate as high as the 2 × 4/1 mirror lets the OTA pull it, so the OTA rails.
+   Fix: tail × 12, pair and mirror 4 × 4/1, and a bleeder of about 0.5 mA: crossover 29.7 MHz at
+   ss 125 °C, margin ≥ 53.8°, Kreg 0.964–1.001 everywhere (`benches/reg.sp`, tt/ss/ff at −40, 27,
+   125 °C). A larger tail alone (× 16) starved the tail at vctrl = 1.2 V at ss 125 °C.
+8. **The first bleeder drew 0.7 mA** (res_high_po 1.41 × 5 µm: 1.26 mW, more than the plan's
+   0.9 mW for pfd, cp, reg and bias together); 1.41 × 12 µm (0.3 mA) left 49.6° at ff −40 °C and
+   0.3 mA (scratch, same runner). Cause: the least-load margin rests on the pass device's gm at its
+   least current. Fix: 1.41 × 7 µm (0.53 mA at tt), margin 53.8°.
+9. **The regulator's loop cannot be broken from a bench**: M1's gate is vreg inside the cell, and
+   the ports are fixed, so neither an L/C break nor a Middlebrook probe fits. Fix: the bench reads
+   T = H/(1 − H) from the closed-loop response, exact for a follower whose pair sees vctrl and vreg
+   alike; against the scratch break it read the crossover within 4 % and the margin within 4°,
+   mostly low.
 
 ## ilfd and cml2cmos: design failures met
 
@@ -101,6 +118,62 @@ Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/wor
     (one step is 1 % at 50 steps a cycle), so 51.00 % read for 50.80 %. Fix: the bench computes
     duty from interpolated rising and falling crossings.
 
+Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
+`build/work/ilfd/`, not committed, unless a bench is named):
+
+16. **No ring with a stable balanced point** (ωp > 0). To follow section 2.1 literally (gmc·R < 1,
+    the −90° from the pole and the right-half-plane zero), a gate-drain MIM of 4–14 µm a side was
+    added to the input pair to bring ωz near 1–3 GHz. Scratch free-running runs at tt (vreg 1.0 V,
+    more than a dozen configurations of R, the pairs' widths, the cross-coupled tail and the MIM): either the kick
+    decayed (loop gain 0.7 at the −90° point, period 1.05 ns) or the ring oscillated at 22–72 mV,
+    with the stage fit at balance giving a gain at ω0 = √(ωp·ωz), T0·√(ωp/ωz), of 0.72–1.06
+    against the 1 the ring needs before the converter's and the tail's extra lag.
+    Cause: at vreg ≈ 1 V the stage's gain is small (gm1·R ≈ 1.3 with the devices' gds at L 0.15 to
+    0.25), and every femtofarad that lowers ωz also loads the output. Fix taken: the cross-coupled
+    pair is regenerative at the balanced point (bench: `ac_t0` < 0, `ac_fp_mhz` < 0), so it starts
+    the ring; at the ring's amplitude its effective transconductance falls and the stage has a
+    positive pole (`ls_fp_mhz`), as section 2.1 describes for the limiter. The input pair carries at
+    least 80 µA plus the injection against the cross-coupled pair's 120 µA and every code
+    free-runs, so no code holds a static state. The opened stage at balance is still regenerative:
+    open, see the design note.
+17. **Free-running test lost its kick** (scratch): the run used `uic` with `.ic` on the outputs, so
+    the bias (diode, AC-coupled tail gates through 21 kΩ) charged from 0 V for about 70 ns and the
+    kick died before the tails carried current. Fix: start from the operating point and kick with
+    a 100 µA, 0.5 ns current pulse across ip, in.
+18. **Slow codes read as latched** (scratch): a 40 ns run counted over its second half saw three
+    edges of a 160 MHz code and printed no frequency, which looked like a static latch. Fix: the
+    bench counts over 80 ns after 30 ns (at least ten cycles of the slowest code) and fails the run
+    if a code gives fewer than six edges.
+19. **The lock test refused its own window** (bench, tt 400, first run): the window ran to the end
+    of the transient, past the ring's last rising edge, so the injection did not cover it and
+    `lock_test` raised. Fix: the window ends on the last injection edge.
+20. **m spreads 0.38–0.91 over the corners** (bench `signoff sim signoff/foyl.toml ilfd`, 400 MHz:
+    ff 0.377, tt 0.682, ss 0.910), outside 0.5–0.8 at ss and ff. Not the coupling: the tail units
+    alone (the 19 units of code 11 on their AC-coupled gate, Vds held at 0.15 V, the same MIM and
+    drive; scratch `mu_C.sp`) give m = 0.55 / 0.53 / 0.53 at tt / ss / ff. Cause: headroom. At
+    vreg 1.0–1.08 V the loads drop 0.26 V, the lvt input pair needs Vgs ≈ 0.63 V (Vth 0.55 V at
+    W 16), and the tail node sits at 0.07 V (ss) to 0.10 V (tt) (`.op`, code 15), so the units run at
+    the edge of triode and the pair's own 2f common mode on the tail node modulates their current
+    by an amount and phase that change with the corner. An 8 × 8 µm MIM on the tail node moved m the
+    wrong way (ff 0.23, ss 1.04, scratch); a weaker cross-coupled tail with wider devices did not
+    change the spread (ss 0.85–1.01, ff 0.36–0.43, scratch). At 320 MHz m is 0.39–0.76 (bench).
+    Tried next: native pairs (nfet_03v3_nvt L 0.5, scratch, tt): the tail rises to 0.62 V, but the
+    pair's gate and drain share one DC level in the ring, so its Vds equals its Vgs, 0.07–0.10 V
+    with Vth −0.14 V (`.op`: gds 0.49–0.69 mS against gm 0.55 mS), and the ring did not oscillate;
+    with a native input pair and the lvt cross-coupled pair it oscillated at 52–143 mV only. The
+    headroom (vreg − load drop = Vgs of the pair + the tail's Vds) needs a pair Vth between the
+    lvt's 0.55 V and the native's −0.14 V. Open.
+21. **Swing under 150 mV at high codes** (bench): the least free-running swing over the matching
+    codes is 147.3 / 149.1 mV at tt 320 / 400 and 129.5 / 99.3 mV at ff 320 / 400 (ss: 167–192 mV). The top codes add tail
+    current that the squeezed tails (item 20) do not pass, and the ring runs faster there, so the
+    load's R·C filters more. Open, with item 20.
+22. **First trim steps of 16–18 %**: the free-running frequency rises about linearly with the
+    input pair's tail current above an offset (tt: 170 MHz at 80 µA, 433 MHz at 160 µA), so a
+    binary trim in equal units gives its largest relative step at code 0 (17.2 % tt, 16.4 % ss,
+    17.9 % ff at 400 MHz). Against the lock range measured at the picked code (below + above) this
+    is 0.21–0.24 at tt, 0.29–0.31 at ss and 0.23–0.27 at ff, above the quarter of R22 at ss and at
+    ff 400. Open: a larger base with smaller units trades span (2.61× at ss 320) for step.
+
 ## Design failures: pfd, cp, lpf
 
 Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/work/pfd/` unless
@@ -135,6 +208,34 @@ a bench is named.
    (25 µA) and not 01 (20 µA). Fix: i0 = vdd, i1 = 0; 11.0/11.2/12.1 mV. The step is Icp × one
    reference period / (C1 + C2), so at code 11 (30 µA) it is about 1.5 × these (see
    docs/design/pfd.md).
+9. **Preset follower slow from a discharged filter at ss** (scratch `build/work/loopfix/pre.sp`:
+   −30 mV at 150 ns after preset, −4 mV at 400 ns). Cause: its PMOS source (8/0.5) topped out
+   near 85 µA at ss while R1 asked for (vmid − v(nz))/R1 ≈ 90 µA. Fix: 24/0.5.
+10. **Preset follower offset +4.9 mV at ss** (same deck, settled). Cause: the mirror (4/1 at
+    10 µA) and the source (48 squares at 20 µA) ran at different current densities, so the first
+    stage sat unbalanced. Fix: mirror 12/1, sink 40 µA; +0.7 mV.
+11. **Preset follower margin 27–31°** (scratch `cpac.sp`, a break at its feedback gate, tt/ss/ff)
+    with a 1 pF capacitor from the first stage to vdd. Cause: the filter's R1·C2 pole is the
+    follower's output pole (20–40 MHz), and R1 gives the output stage a mid-band gain near 5, so
+    the crossover sat at 28–50 MHz. A Miller capacitor straight to `vctrl` would tie `vctrl` to vdd
+    through the off source's gate. Fix: the Miller capacitor through a transmission gate that opens
+    with preset (its resistance the nulling resistor): 85–96°.
+12. **Lost-reference peak 163 mV at tt** (R21; `benches/pfd.sp` with the peak added, C2 18 × 18
+    µm). Cause: dn runs a whole reference period before `miss`, and `vctrl` follows Icp·R within a
+    few R·C2. Fix: up and dn end when held longer than the late line (third input of the output
+    NANDs); step 0.4–0.9 mV (R8 at code 11 met too).
+13. **The pulse limit at the late line's first length still let 54 mV through at ss** (code 11,
+    `benches/pfd.sp` with L = 0.45 in the line: 42.0 (C2 18 × 18 µm) / 54.0 / 39.4 mV, pulses 1.21 / 1.61 /
+    0.92 ns at tt / ss / ff). Cause: at ss the line is 1.3 ns and R·C2 is 7.6 ns, so 30 µA
+    reaches 287·(1 − e^(−1.6/7.6)) mV. Fix: the line's four slow inverters at L = 0.35 (scratch
+    `build/work/loopfix/clip.sp`: 0.98 / 1.29 / 0.75 ns, 38 / 44 / 33 mV); L = 0.40 gave 48.9 mV
+    at ss, too close.
+14. **The C2 pole fell to 19.3 MHz at ss on the real node** (scratch `vcc.sp`, `.ac` on `vctrl`
+    with pump, regulator and wire, C2 18 × 18 µm). Cause: about 0.12 pF of drains, gates and wire
+    on `vctrl`. Fix: C2 17 × 17 µm, 21.2 MHz.
+15. **Bench slips**: `meas ... find v(a,b)` in a control block is not a vector (ngspice: "no such
+    vector"): take the difference with `let` first. Two `signoff sim` runs of one bench at once
+    share its folder, which each empties: run one corner at a time.
 
 ## Design failures: tap, psdiv, obuf (digital-edge leaves)
 
@@ -293,3 +394,34 @@ Each entry: what the run showed, its cause, the fix.
 6. **`power_mw` silently missing.** After `tran`, the name `vdd` in `.control` is the node's vector
    of the transient plot, not the supply value read before it. Fix: the deck's values are read
    after the run into `vsup`, `rate`, … from the `Vp_*` sources.
+
+## Failures: the loop model (model/)
+
+Each entry: what the run showed, its cause, the fix. Runs are `python3 model/foyl.py model` at the
+named corner and rate unless said otherwise.
+
+1. **A sawtooth impulse sensitivity and 15.9 ps of ring jitter** (ss 400, first model run). The ISF
+   jumped sign at the rising and falling zeros of op − on with a flat ±30 mrad/fC between them.
+   Cause: each kick's phase was read from rising and falling zeros together, and op − on is not
+   50 % duty near threshold, so the line through mixed zeros was off by the duty error and its
+   parity decided the sign. Fix: rising zeros only (`measure.isf_from_wave`); the ISF became a
+   smooth −6.5 to +8.1 mrad/fC, and the synthetic-kick test reads a known ISF back within 4e-4 rad.
+2. **Two kicks read 76 and 10 mrad/fC among neighbours of −6** (ss 400, second run). Cause: the
+   first kicks fell while vreg and the ring were still settling (the residual of the ring's zeros
+   against a straight line drifted 5 ps over 60 ns), so the line before each kick mispredicted
+   the zeros after it. Fix: the first kick at 60 ns plus four cycles.
+3. **The start-up model took 200 s for its tests, 14.6 s for 100 reference cycles.** Cause:
+   `scipy.linalg.expm` took 22 ms a 6 × 6 matrix on the shared machine (load 13 on 8 cores: its
+   LAPACK calls run threaded); with one BLAS thread it took 0.2 s. Fix: `loop.expm`, scaling and
+   squaring with a Taylor series in NumPy: 2 s for all the model's tests.
+4. **`fb edge search did not converge`** (ss 320, start-up step 5). Cause: an unguarded Newton step
+   on fb's arrival time cycled against the clamp to the interval. Fix: Newton kept inside a
+   bracket, bisection when it leaves it.
+5. **The regulator's fit gave K0 = 0.52 for a response flat at 0.99** (tt 400). Cause: Levy's
+   linear least squares on K0 (1 + a1 s)/(1 + b1 s + b2 s²) weights the high frequencies, and the
+   regulator has a third pole above its −3 dB point. Fix: a nonlinear fit up to the −3 dB
+   frequency, started from the −90° point; within 5 % or the run fails.
+6. **ss 320 MHz at 3.33 MHz of bandwidth** with the pump at 20 µA everywhere (margin 55.6°).
+   Cause: the slow corner picks band 7, whose gain at the lock point (1842 MHz/V) is the highest
+   of the rates' lock points against the least N. Fix: the `cp_i` table in `foyl_pkg` (15 µA in
+   bands 3–7, 20 µA in bands 0–2 and in bands 6–7 at 400 MHz, for the jitter at ss 400).

@@ -1,4 +1,4 @@
-# cml2cmos — AC-coupled, self-biased CML to CMOS converter (first cut)
+# cml2cmos — AC-coupled, self-biased CML to CMOS converter
 
 Ports: `inp inn out ib vdd vss` (schematic `xschem/cml2cmos.sch`, symbol `xschem/cml2cmos.sym`).
 
@@ -37,3 +37,27 @@ it includes each converter's own 10 µA bias source and half of the divider's (a
 The duty is inside 50 ± 2 % at every run, but high by 0.7–1.4 % (the I and Q figures are equal at every run), above the budget's 0.8 %
 systematic share at tt. Not yet traced (the divider's output shape at the slow ring edges, or
 the output inverter's threshold against vdd/2): open.
+
+## Round 3: junction areas, and the duty at the re-cut divider
+Every device now carries its junction areas and perimeters (the kit's symbols compute them from W
+and nf; the first cut set them to 0). Sizes are unchanged.
+
+Runs: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=R` on the round-3 divider (DC
+tails, ring AC-coupled onto their gates), converters as before with 25 fF each, duty over the
+200 ns lock window at the picked code from interpolated crossings at vdd/2.
+
+| figure | tt 320 | ss 320 | ff 320 | tt 400 | ss 400 | ff 400 |
+|---|---|---|---|---|---|---|
+| duty of the I clock, % | 50.85 | 50.21 | 50.57 | 50.50 | 49.26 | 50.68 |
+| duty of the Q clock, % | 50.85 | 50.21 | 50.57 | 50.51 | 49.27 | 50.68 |
+| power per converter, mW | 0.338 | 0.331 | 0.416 | 0.392 | 0.387 | 0.457 |
+
+Trace of the 0.7–1.4 % excess of round 2 (`conv-duty`): round 2 measured it on the switched-tail
+divider, whose outputs were square with a 2f common mode of about 200 mV p-p; on the re-cut
+divider the I and Q duty is 49.3–50.9 % over the six runs (50.5 % at tt 400), spread both ways. The converter alone (scratch deck `build/work/ilfd/duty.py`: one
+converter, an ideal differential sine at 400 MHz of the divider's amplitude at that corner, 0.264 /
+0.236 / 0.244 V peak, about its common mode, 25 fF load) gives 50.08 / 50.09 / 50.25 % at tt / ss /
+ff, and 50.27 / 50.39 / 50.37 % with a 20 mV 800 MHz common mode added. So the converter itself
+sits within 0.25 % of 50 %; the rest of the spread, −0.74 to +0.85 %, comes with the divider's
+waveform (its shape at each corner and rate), not with the converter's threshold. Not traced
+further.

@@ -1,114 +1,142 @@
-# ilfd — injection-locked two-stage ring divider (round 2)
+# ilfd — injection-locked two-stage ring divider (round 3)
 
 Ports: `injp injn t0 t1 t2 t3 ib ip in qp qn vreg vss` (schematic `xschem/ilfd.sch`, symbol
-`xschem/ilfd.sym`). After "A 11-15 GHz CMOS ÷2 frequency divider for broad-band I/Q generation"
-(Tedesco, Bonfanti, Panseri, Lacaita), sections 2.1 and 2.2.
+`xschem/ilfd.sym`, unchanged). After "A 11-15 GHz CMOS ÷2 frequency divider for broad-band I/Q
+generation" (Tedesco, Bonfanti, Panseri, Lacaita), sections 2.1 and 2.2. Round 3 answers design
+review R14, R22 and R23: the round-2 divider switched its input-pair tails rail to rail (m = 1.72),
+latched between edges, and every code divided statically.
 
 ## Topology
-Two equal stages on `vreg`. Each stage: res_high_po loads (R1, R2), an NMOS lvt input pair
-(M1, M2) on tail `ti`, a cross-coupled lvt pair (M3, M4) on its own tail `tc`, a differential MIM
-(CD) between the outputs. Stage I takes Q crossed (the loop's one inversion), stage Q takes I
-straight, so Q lags I by 90°. The ring drives the input-pair tails: M5I gate = `injp`, M5Q gate
-= `injn`. The 4-bit binary DAC sits on the latch tail `tc` of each stage: 18 base units + t0..t3 ×
-1, 2, 4, 8 units, a unit being ib/3 (3.3 µA; diode MD is 3 units of W 0.5/L 1). More latch
-current slows the stage, so code 0 is the fastest.
+Two equal stages on `vreg`, each: res_high_po loads R1, R2; an lvt input pair M1, M2 on tail
+`ti`; an lvt cross-coupled pair M3, M4 on its own DC tail `tc`; a differential MIM CL. Stage I
+takes Q crossed (the loop's one inversion), stage Q takes I straight, so Q lags I by 90°.
 
-How it works at the ring's real drive. The ring's outputs swing 0..vreg with slow edges (nearly
-sinusoidal), so M5 is a switch: while a stage's tail is on, its input pair drives it; while off,
-its latch holds it. Below its free-running frequency the divider therefore divides like a static
-CML divider (lock below reaches the bench's 40 % search limit at every run so far), and it loses
-lock a few per cent above its free-running frequency (scratch edge search, tt 400, code 15:
-free-running 539 MHz, lock up to +41 %, i.e. 564 MHz). The free-running frequency is set by the
-load's R·C and the latch current (the trim).
+The ring drives the input-pair tails through their gates, not as switches: each stage's tail is
+a bank of mirror units (nfet_01v8 W 8 L 0.5, 10 µA each, the same device as the diode MD on `ib`)
+whose common gate `vg` is biased from the diode through RB (21 kΩ) and AC-coupled to the ring's
+output (`injp` for stage I, `injn` for stage Q) by CC. The ring's 0..vreg swing reaches the gate
+as about 20 mV against ~0.9 pF of unit gates, so the injected 2f current rides on the DC current
+and the tail never cuts off. The 4-bit trim switches units of that same bank (8 base units plus
+1, 2, 4, 8 units behind switches MS0..MS3, W 2 µm a unit): every unit carries DC and injection
+alike, so m does not depend on the code, and the trim moves the input pair's current from 80 to
+230 µA. The cross-coupled pair's tail is 12 units (120 µA), DC only, not trimmed.
 
-## What changed from the first cut, and why (see `docs/failures.md`, items 9–13)
-The first cut missed at ss for two reasons, not for headroom: its tt figures had come from 60 ps
-edges (with the ring's 372 ps edges it free-ran at 150–298 MHz at tt too), and the load's R·C
-moves 1.36× at ss and 0.73× at ff against tt (res_high_po 3.35/3.95/2.84 kΩ, MIM 75.6/87.0/65.3
-fF at tt/ss/ff for the first cut's sizes, `.ac` at 100 MHz). The `.op` at ss 125 °C with the
-tails at 1.0 V showed the input pair at 78 µA against 96 µA at tt and the tail nodes at 0.08–0.13
-V: no starved device.
+| device | size | reason |
+|---|---|---|
+| R1, R2 (each stage) | res_high_po W 2.85 L 16, 45.6 µm², 2.15 kΩ (tt) | R23 asks ≥ 20 µm² at the same squares; R with CL and the gates sets the speed, (Ii + Ic)·R the swing |
+| M1, M2 | nfet_01v8_lvt W 16 L 0.15 | the lowest Vgs (0.63 V at 80 µA) leaves the tail its 0.07–0.10 V at vreg 1.0 V; its Cgd gives ωz |
+| M3, M4 | nfet_01v8_lvt W 10 L 0.15 | regenerative at balance so the ring starts (see the fit), weaker than the input pair at every code so no code holds a state |
+| CL | MIM 8.5 × 8.5 µm | free-running at mid-code near 400 MHz at tt |
+| MC | 12 units, 120 µA | cross-coupled tail |
+| MB, MU0..MU3 | 8 + 1, 2, 4, 8 units on `vg` | input-pair tail: 80–230 µA over the codes |
+| MS0..MS3 | nfet_01v8 W 2, 4, 8, 16, L 0.15 | switches, gates at vdd logic; the same drop a unit |
+| CC | MIM 3.5 × 3.5 µm (~26 fF) | sets m |
+| RB | res_high_po W 0.35 L 20, 21 kΩ | gate bias; with the gate load a ~10 MHz high-pass, far below 2f |
+| MD | 1 unit | the 10 µA diode |
 
-| device | first cut | now | reason |
-|---|---|---|---|
-| CD | MIM 6 × 6 µm | MIM 3 × 3 µm (~19 fF) | every code's free-running frequency above 400 MHz at ss (R·C +36 %), so the ss target lies in the static-division range |
-| MB | 18 units | 18 units (a cut with 16 was run) | with 16, codes 0–1 did not free-run at ss |
-| MS0..3 | W 1 each | W 1, 1, 2, 4 | same drop across each switch per unit: the 7→8 step was a third short |
+Every device carries its junction areas and perimeters: the kit's symbols compute them (the
+schematic no longer sets them to 0).
 
-Unchanged: R1, R2 res_high_po W 0.69 L 6; M1–M4 nfet_01v8_lvt W 4 L 0.15; M5 nfet_01v8 W 3 L
-0.15; DAC units nfet_01v8 W 0.5 L 1. Reasons are beside each device in the schematic.
+## How it runs
+The cross-coupled pair is regenerative at the balanced point (the bench's `.ac` fit of the opened
+stage: T0 −5.3, ωp/2π −112 MHz at tt 400), so a kick grows; as the amplitude rises its effective
+transconductance falls until the stage, driven at the ring's own amplitude, has a positive pole
+(`ls_fp_mhz`, 57–145 MHz over the runs), as section 2.1 describes for the amplitude limiter. The
+input pair's current (80 µA and up, plus the injection) overrides what the cross-coupled pair
+holds: every code free-runs at every corner and rate run, and none holds a static state. The
+free-running frequency rises about linearly with the input pair's current above an offset (tt
+400: 170 MHz at code 0, 433 MHz at code 8, 598 MHz at code 15, where the squeezed tails flatten
+it; at ss the top codes flatten more, 0.5–0.6 % steps).
 
-Free-running convention: the bench holds both tail gates at the DC level `tail_veq_v` that draws
-the same mean `vreg` current as the driven divider at the picked code, at the target.
+A locked divider sits where the ring's 2f tail current, mixed down by the input pair, supplies the
+phase the stage lacks at the injection's half-frequency (section 2.2). The lock range is wide
+(26–40 % a side, the table), so the sequencer's run of matching codes is wide too (8 to 13
+codes) and its centre, the picked code, sits below the code whose free-running frequency is the
+target: a divider running fast locks further than one running slow. The picked code differs
+between ss and ff at both rates (11 and 7 at 400 MHz, 10 and 3 at 320 MHz).
 
 ## Figures (bench `benches/ilfd.py`)
-Runs: `python3 benches/ilfd.py --corner C --rate R --work build/work/ilfd2/bench_C_R`
-(standalone, model/spice.py's Sim with the combined models; the ring's point from
-model/measure.py: `vreg_from_ring = 1`). The tails are driven by an ideal complementary pair with
-the ring's swing and 10–90 % edge at that vreg; ib is an ideal 10 µA.
+Runs: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=R` (round 3 schematic; the ring's
+point from `model/measure.py` on the transistor ring loaded by this divider, tails driven by an
+ideal complementary pair with the ring's swing and 10–90 % edge; `ib` an ideal 10 µA; both
+converters as load). Free-running: tails at their DC bias (the AC coupling makes that the
+injection's DC level), a 0.5 ns kick, counted 30–110 ns. Lock test: `model/trim.py`'s
+`lock_test` over 200 ns after 60 ns. Swing: differential peak. CPU: the run's `cpu_seconds`.
 
-| figure | tt 320 | tt 400 | ss 320 | ss 400 | ff 320 | ff 400 | target |
-|---|---|---|---|---|---|---|---|
-| ring band / vreg V / edge ps | 3 / 0.998 / 464 | 4 / 1.024 / 376 | 6 / 0.955 / 414 | 7 / 1.001 / 329 | 1 / 1.059 / 507 | 2 / 1.050 / 402 | |
-| codes locking at the target | 16 | 16 | 16 | 16 | 16 | 16 | |
-| picked code (codes tested) | 7 (7) | 7 (7) | 7 (7) | 7 (7) | 7 (7) | 7 (7) | not 0 or 15 |
-| lock_below_pct | ≥ 40.0 | ≥ 40.0 | ≥ 40.0 | ≥ 40.0 | ≥ 40.0 | ≥ 40.0 | ≥ 12 |
-| lock_above_pct | ≥ 40.0 | ≥ 40.0 | 26.9 | 25.9 | ≥ 40.0 | ≥ 40.0 | ≥ 12 |
-| swing_min_mv (locking codes) | 399.8 | 406.3 | 248.1 | 279.7 | 468.3 | 462.2 | ≥ 150 |
-| free-running, code 0 / 15, MHz | 856.5 / 501.2 | 926.5 / 540.1 | none / 366.1 (codes 0, 1 do not free-run) | 665.6 / 423.9 | 1414.0 / 767.1 | 1386.9 / 749.7 | |
-| trim_span | 1.709 | 1.716 | undefined | 1.570 | 1.843 | 1.850 | ≥ 1.8 |
-| trim_step_max_pct | 4.42 | 4.40 | undefined | 3.91 | 4.57 | 4.64 | ≤ 4 |
-| m | 1.725 | 1.720 | 1.673 | 1.656 | 1.744 | 1.746 | ≥ 0.5 |
-| ilfd power, mW (vreg current × vdd) | 0.409 | 0.438 | 0.295 | 0.340 | 0.556 | 0.547 | ≤ 2.5 |
-| quadrature, deg | 90.00 | 90.00 | 90.00 | 90.00 | 89.98 | 90.00 | |
+| figure | tt 320 | ss 320 | ff 320 | tt 400 | ss 400 | ff 400 |
+|---|---|---|---|---|---|---|
+| ring band / vreg V / edge ps | 3 / 1.0267 / 508.1 | 7 / 0.9450 / 420.2 | 1 / 1.0861 / 541.2 | 5 / 0.9998 / 384.7 | 7 / 1.0315 / 362.5 | 2 / 1.0764 / 431.2 |
+| f free-running, code 0 / 8 / 15, MHz | 168.7 / 433.0 / 623.2 | 133.5 / 296.2 / 349.0 | 231.3 / 615.4 / 961.0 | 169.9 / 433.1 / 598.0 | 127.4 / 308.6 / 390.3 | 231.7 / 615.3 / 958.8 |
+| trim_span | 3.695 | 2.614 | 4.154 | 3.520 | 3.064 | 4.138 |
+| trim_step_max_pct / min | 17.22 / 2.21 | 16.19 / 0.60 | 17.92 / 4.65 | 17.15 / 1.61 | 16.36 / 0.52 | 17.89 / 4.61 |
+| matching codes (tests) | 2–14 (7) | 5–15 (7) | 0–7 (5) | 3–15 (7) | 7–15 (8) | 1–14 (7) |
+| picked_code | 8 | 10 | 3 | 9 | 11 | 7 |
+| f free-running at the picked code, MHz | 433.0 | 320.7 | 361.0 | 468.0 | 362.6 | 561.9 |
+| lock_below_pct | 32.81 | 30.31 | 38.44 | 40.00 | 40.00 | 27.50 |
+| lock_above_pct | 40.00 | 22.50 | 40.00 | 40.00 | 15.62 | 40.00 |
+| trim_step_over_lock | 0.237 | 0.307 | 0.228 | 0.214 | 0.294 | 0.265 |
+| m | 0.461 | 0.763 | 0.389 | 0.682 | 0.910 | 0.377 |
+| tail current DC / least, µA | 150.9 / 79.8 | 142.0 / 42.7 | 106.7 / 62.6 | 157.5 / 49.3 | 162.0 / 29.7 | 144.1 / 89.3 |
+| swing_min_mv (matching run) / picked | 147.3 / 297.4 | 167.3 / 244.6 | 129.5 / 225.4 | 149.1 / 264.9 | 191.5 / 237.9 | 99.3 / 244.1 |
+| ilfd_power_mw | 0.943 | 0.798 | 0.840 | 0.955 | 0.903 | 0.977 |
+| quad_deg | 90.00 | 90.00 | 90.00 | 90.00 | 90.00 | 90.00 |
+| CPU s | 176.67 | 240.82 | 159.75 | 187.81 | 225.57 | 196.15 |
 
-"≥ 40.0" is the bench's search limit (SPAN_PCT): the divider still locked there. Free-running
-at the picked code 7: 642.6 (tt 320), 694.4 (tt 400), 450.7 (ss 320), 522.5 (ss 400), 1035.0
-(ff 320), 1012.1 MHz (ff 400), at tail_veq_v 0.858, 0.868, 0.826, 0.850, 0.874, 0.872 V. Wall
-time of a run: 191–400 s (3 ngspice processes). Signoff run: see the end of this note.
+"40.00" is the bench's search limit (`SPAN_PCT`): the divider still locked there.
+`swing_min_mv` is the least free-running swing over the run of matching codes (the codes between
+the rule's lowest and highest match); `swing_picked_mv` is the locked swing at the picked code.
+`trim_step_over_lock` is the largest step over the lock range measured at the picked code
+(below + above).
 
 ## Fit of ωp, ωz and m/SL against the simulated range
-The bench fits T(jω) = T0(1 − jω/ωz)/(1 + jω/ωp) to the `.ac` response of stage I with the ring
-opened before it (input pair driven at stage Q's output common mode, tails at `tail_veq_v`),
-below 5× the target, twice: with the latch active and with the cross-coupled pair's gates held at
-the output common mode (its DC current kept, no small-signal negative conductance).
+Section 2.1: T(jω) = T0(1 − jω/ωz)/(1 + jω/ωp), ω0 = √(ωp·ωz); section 2.2: Δω ≈ m/SL,
+SL = 2/(ωp + ωz). The bench fits T(jω) of stage I with the ring opened before its input pair
+(driven about stage Q's output common mode, tails at their DC bias, code picked) twice:
+- `ac_*`: the small-signal `.ac` at the balanced point, 0.1–5× the target;
+- `ls_*`: at the ring's own amplitude (`ls_amp_mv`, stage Q's swing in the locked run), the
+  fundamental of ip − in over that of the drive at 0.7, 0.85, 1, 1.2, 1.4 × the picked code's
+  free-running frequency (a describing function), then the same least squares.
+It also measures the opened stage's phase slope about f0 at that amplitude (`sl_meas_ns`, from
+0.85 and 1.2 × f0) and prints m/SL against the target, with the fitted and the measured slope.
 
-| figure | tt 320 | tt 400 | ss 320 | ss 400 | ff 320 | ff 400 |
+| figure | tt 320 | ss 320 | ff 320 | tt 400 | ss 400 | ff 400 |
 |---|---|---|---|---|---|---|
-| latch active: fp, MHz (fit_ok = 0 at every run) | −314 | −336 | −95 | −126 | −534 | −525 |
-| latch held: T0 | 1.25 | 1.35 | 0.95 | 1.13 | 1.49 | 1.46 |
-| latch held: fp, MHz | 848 | 867 | 616 | 629 | 1185 | 1207 |
-| latch held: fz, GHz | not resolved (< 0) | not resolved | 68.2 | 65.5 | not resolved | not resolved |
-| m | 1.725 | 1.720 | 1.673 | 1.656 | 1.744 | 1.746 |
-| m/SL from the held fit, % of the output frequency | — | — | 17 991 | 13 701 | — | — |
-| simulated free-running at the picked code, MHz | 642.6 | 694.4 | 450.7 | 522.5 | 1035.0 | 1012.1 |
-| simulated lock, mean of below and above, % | ≥ 40 | ≥ 40 | 33.4 | 33.0 | ≥ 40 | ≥ 40 |
+| ac: T0 / fp MHz / fz MHz / err | -4.674 / -123.1 / 43521.4 / 0.016 | -9.366 / -38.9 / 25494.8 / 0.017 | -3.455 / -177.2 / 42589.6 / 0.017 | -5.260 / -112.4 / 37853.1 / 0.014 | -6.598 / -65.0 / 28093.9 / 0.012 | -5.212 / -150.8 / 52269.2 / 0.017 |
+| ls: amplitude mV | 296.1 | 243.1 | 224.9 | 263.9 | 236.4 | 243.6 |
+| ls: T0 / fp MHz / fz MHz / err | 3.121 / 94.5 / 6230.2 / 0.035 | 4.691 / 57.9 / 3210.6 / 0.015 | 1.995 / 144.3 / 1881.5 / 0.130 | 3.655 / 92.6 / 6199.7 / 0.034 | 5.674 / 56.5 / 3929.6 / 0.031 | 2.601 / 145.2 / 6969.1 / 0.078 |
+| ls: √(fp·fz) MHz / free-running at the code MHz | 767.3 / 433.0 | 431.1 / 320.7 | 521.1 / 361.0 | 757.6 / 468.0 | 471.1 / 362.6 | 1005.8 / 561.9 |
+| SL fit / measured, ns | 0.0503 / 0.1058 | 0.0974 / 0.1250 | 0.1571 / 0.2125 | 0.0506 / 0.0909 | 0.0799 / 0.0970 | 0.0447 / 0.0756 |
+| m/SL fit / measured slope, % of target | 455.7 / 216.8 | 389.7 / 303.5 | 123.0 / 90.9 | 536.3 / 298.6 | 453.6 / 373.3 | 335.5 / 198.5 |
+| simulated lock, mean of below and above, % | 36.41 | 26.41 | 39.22 | 40.00 | 27.81 | 33.75 |
 
-Reading: with the latch active the balanced point has ωp < 0 (gmc·R > 1), so the stage is
-regenerative, not the single-pole stage of section 2.1. Held, the stage is one pole near 1/RC
-(629 MHz at ss); its right-half-plane zero from the input pair's Cgd lies far above the fit band
-(about 65 GHz where the fit places it at ss; at tt and ff it comes out negative, i.e. it lies
-beyond what the fit band can resolve), so ω0 = √(ωp·ωz) of section 2.1 (6.4 GHz at ss) is
-not this divider's frequency, and m/SL is no prediction of its lock range. In this divider the
-−90° per stage comes from the latch, and the lock range is the simulated one above. The paper's
-quadrature relation dα = dφ(1 + m² + 2m·cos α)/(m(m + cos α)) still applies with m ≈ 1.7 (R12).
+Where the fit holds. The one-pole, one-zero form fits each response (`*_fit_err`, the rms
+relative error: 1.2–1.7 % for `.ac`, 1.5–13 % at the ring's amplitude), but what it describes is
+not section 2.1's stage:
+- at the balanced point T0 (−3.5 to −9.4) and ωp (−39 to −177 MHz) are negative: the stage is
+  regenerative there and ω0 = √(ωp·ωz) does not exist; the cross-coupled pair starts the ring
+  (`docs/failures.md`, item 16). The zero it finds (25–52 GHz) is the input pair's gm/Cgd.
+- at the ring's amplitude ωp is positive (57–145 MHz), the limiter's effect of section 2.1, but
+  the fitted zero (1.9–7.0 GHz) lies far below gm/Cgd: the fit folds the lag of the converters'
+  inputs, the tail node and the load into ωz. So √(ωp·ωz) lands 1.3–1.8× above the free-running
+  frequency, and the fit's SL is 0.48–0.82 of the stage's measured phase slope.
+- m/SL over-predicts the simulated range 2.3–13× with the measured slope (more with the fitted
+  one), and it does not even rank the runs: the largest predictions (ss, 304–373 %) go with the
+  narrowest simulated ranges (26–28 %). Section 2.2's φmax ≈ m holds for a small m and an
+  injection that reaches the output at the weight of the DC current; here m is 0.4–0.9, the 2f
+  current reaches the fundamental through the input pair's mixing at a half to a third of that
+  weight (a soft to a hard switching pair), and the simulated range ends where the ring's
+  amplitude gives way, not at φmax.
+The design therefore takes the lock range from the bench, never from m/SL (R22), and the fit is
+reported as a description of the limit cycle's phase slope, not as a predictor.
 
-## Signoff run
-`cd /work/main && signoff sim signoff/foyl.toml ilfd --corner ss` (schematic of bias, reg, ring,
-ilfd, cml2cmos, tap; both rates; 394 s wall): ilfd_lock_below met, 40 % at 320 and 400 (the
-search limit); ilfd_lock_above met, 27.19 % at ss 400 and 27.81 % at ss 320. (The standalone
-bench gave 25.94 and 26.88 %: its corner header is model/spice.py's, not signoff's.) tt and ff
-were not run under signoff in round 2.
-
-## Tracking of the ring through vreg
-Not measured in round 2 (no run of the divider's free-running frequency against vreg). To run:
-free-running at one code at vreg ± 0.1 V about the ring's point, against the ring's own
-d ln f/d vreg.
-
-## Open
-- R2 trim span: see the table (`trim_span`, `trim_step_max_pct`) and `docs/failures.md`,
-  item 13.
-- ss 320 (vreg 0.955 V): codes 0 and 1 do not free-run with the tails held at 0.826 V, so the
-  trim span is undefined there (they still lock at the target). A larger base would cost span.
-- At ff the free-running frequency is 2.2–4.4× the 320 MHz target: the trim does not centre the
-  divider there, every code locks and the rule picks code 7.
+## Open (see `docs/failures.md`, items 16–22, and the pending keys in the round-3 report)
+- m is 0.38–0.91 over the six runs against 0.5–0.8 (in range only at tt 400 and ss 320): the tails
+  have 0.07–0.10 V of headroom at vreg ≈ 1 V and the pair's own 2f common mode modulates them
+  (item 20).
+- The least free-running swing over the matching codes is under 150 mV at tt (147–149 mV) and ff
+  (99–130 mV) (item 21).
+- The largest trim step (the first, 16–18 %) is above a quarter of the lock range measured at the
+  picked code at ss (0.29–0.31) and ff 400 (0.27) (item 22).
+- The opened stage is regenerative at the balanced point (item 16); the fit of section 2.1 does
+  not predict this divider's lock range.
+- Tracking of the ring through vreg: not measured.
