@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {bias diode: one unit (W 8 L 0.5) at ib = 10 uA, so every unit mirrors 10 uA; weak inversion keeps the tails out of triode at vreg 0.95 V} 140 50 0 0 0.15 0.15 {}
+T {bias diode: one unit (W 8 L 0.5) at ib = 10 uA, so every unit mirrors 10 uA; W 8 puts the units in weak inversion, Vdsat near 4 kT/q} 140 50 0 0 0.15 0.15 {}
 C {devices/capa.sym} 560 0 0 0 {name=CIB m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 560 -30 0 0 {name=l5 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 1660 -30 0 0 {name=l13 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l14 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 1660 30 0 0 {name=l15 sig_type=std_logic lab=tii}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {input pair, lvt W 16: low Vgs leaves the tail 0.2 V at vreg 0.95 V; its Cgd gives the RHP zero wz; mixes the 2f tail current down to f} 1580 50 0 0 0.15 0.15 {}
+T {input pair, lvt W 16: Vgs 0.63 V at 80 uA (Vth 0.55 V at this W) leaves the tail only 0.07-0.10 V at vreg 1.0 V; its Cgd gives the RHP zero wz; mixes the 2f tail current down to f} 1580 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M2I L=0.15 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l17 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 1980 0 0 1 {name=l18 sig_type=std_logic lab=qp}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 220 270 0 0 {name=l21 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 180 300 0 1 {name=l22 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l23 sig_type=std_logic lab=tci}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {cross-coupled pair W 10 on 120 uA: boosts the loop gain to start the ring, then limits the amplitude; the input pair's current (>= 80 uA plus injection) overrides it every half cycle} 140 350 0 0 0.15 0.15 {}
+T {cross-coupled pair W 10 on 120 uA: regenerative at balance so the ring starts, then limits the amplitude; the input pair (80-230 uA plus injection) overrides it, every code free-runs} 140 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 300 0 0 {name=M4I L=0.15 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 270 0 0 {name=l25 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 540 300 0 1 {name=l26 sig_type=std_logic lab=in}
@@ -65,7 +65,7 @@ T {cross-coupled pair, equal to M3} 500 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 300 0 0 {name=CLI W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l29 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l30 sig_type=std_logic lab=in}
-T {differential MIM ~150 fF: with R and the gates sets the free-running frequency; mid-code near 400 MHz at tt} 860 350 0 0 0.15 0.15 {}
+T {differential MIM ~150 fF: with R and the gates sets the free-running frequency; codes 7-8 at 398-433 MHz at tt} 860 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=MCI L=0.5 W=8 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l31 sig_type=std_logic lab=tci}
 C {devices/lab_pin.sym} 1260 300 0 1 {name=l32 sig_type=std_logic lab=ib}
@@ -75,7 +75,7 @@ T {cross-coupled tail: 12 units, 120 uA DC, not trimmed} 1220 350 0 0 0.15 0.15 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 300 0 0 {name=CCI W=3.5 L=3.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 270 0 0 {name=l35 sig_type=std_logic lab=injp}
 C {devices/lab_pin.sym} 1640 330 0 0 {name=l36 sig_type=std_logic lab=vgi}
-T {injection: ~26 fF from the ring (0..vreg) onto the tail gates (~0.9 pF of unit gates): about 20 mV at the gate, m near 0.6-0.8, the tail never cut off} 1580 350 0 0 0.15 0.15 {}
+T {injection: ~26 fF from the ring (0..vreg) onto the tail gates (~0.9 pF of unit gates): about 20 mV at the gate, m 0.53-0.55 on the units alone, 0.38-0.91 in the ring (tail headroom), the tail never cut off} 1580 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=RBI W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l37 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l38 sig_type=std_logic lab=vgi}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 220 570 0 0 {name=l40 sig_type=std_logic lab=tii}
 C {devices/lab_pin.sym} 180 600 0 1 {name=l41 sig_type=std_logic lab=vgi}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {input-pair tail base: 8 units (80 uA) so code 0 still overrides the cross-coupled pair} 140 650 0 0 0.15 0.15 {}
+T {input-pair tail base: 8 units (80 uA): code 0 still free-runs at every corner (127-232 MHz)} 140 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=MU0I L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 570 0 0 {name=l44 sig_type=std_logic lab=x0i}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l45 sig_type=std_logic lab=vgi}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 1300 1170 0 0 {name=l90 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 1260 1200 0 1 {name=l91 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 1300 1230 0 0 {name=l92 sig_type=std_logic lab=tiq}
 C {devices/lab_pin.sym} 1300 1200 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {input pair, lvt W 16: low Vgs leaves the tail 0.2 V at vreg 0.95 V; its Cgd gives the RHP zero wz; mixes the 2f tail current down to f} 1220 1250 0 0 0.15 0.15 {}
+T {input pair, lvt W 16: Vgs 0.63 V at 80 uA (Vth 0.55 V at this W) leaves the tail only 0.07-0.10 V at vreg 1.0 V; its Cgd gives the RHP zero wz; mixes the 2f tail current down to f} 1220 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 1200 0 0 {name=M2Q L=0.15 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1660 1170 0 0 {name=l94 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l95 sig_type=std_logic lab=in}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 2020 1170 0 0 {name=l98 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 1980 1200 0 1 {name=l99 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l100 sig_type=std_logic lab=tcq}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {cross-coupled pair W 10 on 120 uA: boosts the loop gain to start the ring, then limits the amplitude; the input pair's current (>= 80 uA plus injection) overrides it every half cycle} 1940 1250 0 0 0.15 0.15 {}
+T {cross-coupled pair W 10 on 120 uA: regenerative at balance so the ring starts, then limits the amplitude; the input pair (80-230 uA plus injection) overrides it, every code free-runs} 1940 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1500 0 0 {name=M4Q L=0.15 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1470 0 0 {name=l102 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 180 1500 0 1 {name=l103 sig_type=std_logic lab=qn}
@@ -188,7 +188,7 @@ T {cross-coupled pair, equal to M3} 140 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1500 0 0 {name=CLQ W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 1470 0 0 {name=l106 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 560 1530 0 0 {name=l107 sig_type=std_logic lab=qn}
-T {differential MIM ~150 fF: with R and the gates sets the free-running frequency; mid-code near 400 MHz at tt} 500 1550 0 0 0.15 0.15 {}
+T {differential MIM ~150 fF: with R and the gates sets the free-running frequency; codes 7-8 at 398-433 MHz at tt} 500 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 1500 0 0 {name=MCQ L=0.5 W=8 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 1470 0 0 {name=l108 sig_type=std_logic lab=tcq}
 C {devices/lab_pin.sym} 900 1500 0 1 {name=l109 sig_type=std_logic lab=ib}
@@ -198,7 +198,7 @@ T {cross-coupled tail: 12 units, 120 uA DC, not trimmed} 860 1550 0 0 0.15 0.15 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1500 0 0 {name=CCQ W=3.5 L=3.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1470 0 0 {name=l112 sig_type=std_logic lab=injn}
 C {devices/lab_pin.sym} 1280 1530 0 0 {name=l113 sig_type=std_logic lab=vgq}
-T {injection: ~26 fF from the ring (0..vreg) onto the tail gates (~0.9 pF of unit gates): about 20 mV at the gate, m near 0.6-0.8, the tail never cut off} 1220 1550 0 0 0.15 0.15 {}
+T {injection: ~26 fF from the ring (0..vreg) onto the tail gates (~0.9 pF of unit gates): about 20 mV at the gate, m 0.53-0.55 on the units alone, 0.38-0.91 in the ring (tail headroom), the tail never cut off} 1220 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1640 1500 0 0 {name=RBQ W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1640 1470 0 0 {name=l114 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1640 1530 0 0 {name=l115 sig_type=std_logic lab=vgq}
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 2020 1470 0 0 {name=l117 sig_type=std_logic lab=tiq}
 C {devices/lab_pin.sym} 1980 1500 0 1 {name=l118 sig_type=std_logic lab=vgq}
 C {devices/lab_pin.sym} 2020 1530 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {input-pair tail base: 8 units (80 uA) so code 0 still overrides the cross-coupled pair} 1940 1550 0 0 0.15 0.15 {}
+T {input-pair tail base: 8 units (80 uA): code 0 still free-runs at every corner (127-232 MHz)} 1940 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=MU0Q L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1770 0 0 {name=l121 sig_type=std_logic lab=x0q}
 C {devices/lab_pin.sym} 180 1800 0 1 {name=l122 sig_type=std_logic lab=vgq}
