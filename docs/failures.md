@@ -425,3 +425,13 @@ named corner and rate unless said otherwise.
    Cause: the slow corner picks band 7, whose gain at the lock point (1842 MHz/V) is the highest
    of the rates' lock points against the least N. Fix: the `cp_i` table in `foyl_pkg` (15 µA in
    bands 3–7, 20 µA in bands 0–2 and in bands 6–7 at 400 MHz, for the jitter at ss 400).
+7. **21.7 ps of jitter at ss 400, 20 ps of it the ring** (`signoff sim ... model --corner ss --at
+   rate=400`), and 12 ps in the run before at another pump current. The ring's noise current at
+   the two phases where op and on cross read 30–52 nA/√Hz at 1 kHz against about 1 nA at the
+   others, and differed between runs. Cause: only op and on were held at their cycle values; the
+   inner nodes p1, p2, n1, n2 settled at their DC answer, which at the crossing is every
+   inverter at its trip point, so the chain's gain amplified its own noise into op; in the cycle
+   p2 is near a rail there. Fix: every node of both rings held at its value in the cycle (the
+   kit's flattened names, `xring.p1` and so on); the noise currents became 0.1–0.8 nA/√Hz at
+   1 kHz with no outlier, the ring 3.3 ps and the total 9.0 ps at ss 400 (run M of
+   docs/design/model.md).

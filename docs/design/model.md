@@ -1,0 +1,143 @@
+# model: the loop model and the `model` bench
+
+Files: `model/loop.py` (the loop's equations), `model/noise.py` (noise by source),
+`model/startup.py` (the sequencer's steps), `model/measure.py` (the block measurements it takes
+from transistors), `model/foyl.py model` (the command bench). Known-answer tests:
+`tests/test_model_loop.py`, `tests/test_model_noise.py`, `tests/test_model_startup.py`.
+
+## The loop
+
+    G(s) = Icp/2π · Z(s) · Kreg(s) · 2π·Kvco/s · e^(−sT/2) / N
+    Z(s) = (1 + sRC1) / (s(C1 + C2)(1 + sR·C1C2/(C1 + C2)))
+
+Kvco is d f_ring / d vreg at the lock point (Hz/V), N = 2(8 + S) ring cycles per fb cycle, T the
+reference period; the sampling delay e^(−sT/2) costs π·fc/fref (design review R6). Kreg(s) is the
+regulator's measured closed-loop response vreg/vctrl, its DC gain taken from the two ring runs
+around the lock point and its shape from the ac run at the ring's lock current; between measured
+points it is interpolated in log f, and outside them it is an error. The bandwidth is the first
+unity-gain frequency of G, the margin 180° + arg G there.
+
+**Phase step** (`loop.step_error_per_cycle(params, step_s, n_cycles)`). The loop in events: a
+tristate detector and the pump in current pulses, the filter, a second-order fit of Kreg(s)
+(`loop.fit_kreg`, within 5 % up to its −3 dB point) and the ring as a phase integrator, propagated
+exactly between events by the matrix exponential of its state equations (`loop.state_matrices`).
+Up is high from a ref edge to the next fb edge, dn from a fb edge to the next ref edge; the
+phase error per reference cycle is up width − dn width within half a period of each ref edge,
+as the loop bench's `judge` reads it, so the reference 1 ns late gives −1 ns in the first cycle.
+`loop.step_err_pct(pe_model, pe_transistors)` is the row `model_agreement`'s figure.
+`measure.loop_params(sim, rate, band, vctrl, icode=None)` measures what it needs (two ring runs,
+the pump, the filter, the regulator at the ring's current; about 40 CPU-s at tt) for the loop bench.
+
+## The block figures (`model/measure.py`)
+
+| figure | how it is measured |
+|---|---|
+| band, lock vctrl | `band_search` at the bias's vmid, `lock_vctrl` (ring bench functions) |
+| Kvco, Kreg0, ring current | `ring_gain`: two ring runs with its loads at vctrl ∓ 15 mV |
+| Icp, up/dn mismatch, pump noise | `pump`: the real bias into the pump at the lock vctrl, up held on and dn held on, each on its own bias; .noise of the current into vctrl |
+| R, C1, C2, filter noise | `filter_rc`: ac impedance at vctrl, Y = sC2 + sC1/(1 + sRC1) fitted within 5 %; .noise open-circuit at vctrl |
+| Kreg(s), regulator margin, OTA noise | `regulator`: the real bias, a DC load on vreg (the ring's lock current, 0.3 and 3 mA), ac vreg/vctrl; the loop gain A = H/(1 − H) of a unity-feedback follower; .noise at vreg with vctrl held |
+| ring ISF | `ring_isf`: 24 kicks of 0.5 fC (5 ps) into op in one 200-steps-a-cycle transient, 6 cycles apart, sweeping the cycle; each kick's phase from the rising zeros of op − on 2–5 cycles after it against the line through the four before it |
+| ring noise | `ring_noise`: at 12 phases of one unkicked cycle, every node of both rings (op, on, p1, p2, n1, n2) held at its value there; .noise of the currents into op and on |
+| detector on-time | `pfd_reset`: up's width with ref and fb together |
+
+## Noise (`model/noise.py`)
+
+Each source goes to the I clock's phase (the ring's over 2) through its own transfer function:
+the ring, the regulator's OTA (vreg noise · 2πKvco/s) and the filter (its open-circuit vctrl
+noise · Kreg · 2πKvco/s) through the high-pass 1/(1 + G); the pump (its noise while on, times the
+detector's on-time share, referred to the reference by 2π/Icp), the reference floor
+(−140 dBc/Hz) and the detector and psdiv edges through the low-pass N·G/(1 + G); the divider,
+converters and buffers as a white floor after the loop. The ring's free phase noise
+(Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", section IV):
+for each node, S_φ(f) = [mean_x(Γ'² S_w) + mean_x(Γ'·√S_fl(f))²]/(2πf)², with Γ' = dφ/dq from the
+kicks, S_w the node's white current noise at each bias point (its value at 1 GHz) and S_fl the
+rest; on's Γ' is op's half a cycle on, and each ring's three nodes are taken as its output's
+(3 × (op + on)). Jitter is the rms of the I clock's phase from 10 kHz to 20 MHz.
+
+Not simulated: the divider, converter and buffer floor, and the detector and psdiv edges, are
+kT/C estimates at their switching nodes (`foyl.py out_jitter`: the divider a 0.15 V sine on
+13 fF, a converter vdd over 60 ps on 22 fF, the buffer the route's 350 fF at vdd over 100 ps,
+pfd and psdiv four 10 fF nodes at 60 ps). They come to 0.4–0.55 ps and 0.03 ps.
+
+## Start-up (`model/startup.py`)
+
+The counts come from `rtl/foyl_pkg.sv` (parsed; a missing file or count fails the run): bias and
+preset T_BIAS + T_PRESET; band search BAND_COUNTS × W_STEP; lock on the tap from vmid, with the
+ring off twice the target by its measured frequency at vmid in the picked band, run in events
+until the lock rule (LOCK_RUN cycles in a row without a pulse over 1 ns, and W + 1 fb edges over
+the last W reference cycles) holds, asked from T_TAP_LOCK on; trim at its worst, TRIM_MAX_TESTS ×
+W_STEP; the close after T_ALIGN, in events from the worst of three starting phases (fb three I
+cycles late, and ±(T/2 − 1 ns)) until the lock rule holds.
+
+## The `cp_i` table (R17)
+
+With 20 µA everywhere, Icp·Kvco/N spread only 1.26× over the nine points (1802–2262 A·Hz/V), but
+ss 320 MHz (band 7) ran at 3.33 MHz. The table in `foyl_pkg` (read by `foyl.py cp_code()` and
+the RTL): 15 µA in bands 3–7, 20 µA in bands 0–2 (picked at ff, least gain) and in bands 6–7 at
+400 MHz (ss: the wider loop holds the ring's noise). With it, Icp·Kvco/N spreads 1.37× (1508 at
+ss 360 to 2062 at ff 360).
+
+## Figures
+
+Run **M** = `signoff sim signoff/foyl.toml model --corner tt,ss,ff -j 2 --out
+build/work/model/so_all` on commit 2b84f30 (the schematics of 06:10; 15.0 CPU-minutes for the
+nine runs, 2.6–3.0 at 400 MHz with the noise, 1.0–1.2 elsewhere).
+
+| corner, rate | band | cp_i | Kvco (MHz/V) | Icp (µA) | bw (MHz) | margin (°) | lock (µs) | jitter (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt 320 | 3 | 15 µA | 1613 | 15.71 | 2.02 | 63.1 | 18.06 | |
+| tt 360 | 4 | 15 µA | 1865 | 15.71 | 2.08 | 63.0 | 18.06 | |
+| tt 400 | 5 | 15 µA | 2098 | 15.71 | 2.10 | 63.0 | 18.04 | 8.77 |
+| ss 320 | 7 | 15 µA | 1848 | 14.76 | 2.53 | 61.5 | 17.89 | |
+| ss 360 | 7 | 15 µA | 1843 | 14.76 | 2.25 | 63.0 | 17.96 | |
+| ss 400 | 7 | 20 µA | 1839 | 19.63 | 2.69 | 60.7 | 17.86 | 9.04 |
+| ff 320 | 1 | 20 µA | 1368 | 21.08 | 1.97 | 60.5 | 18.06 | |
+| ff 360 | 2 | 20 µA | 1761 | 21.08 | 2.24 | 60.7 | 18.01 | |
+| ff 400 | 2 | 20 µA | 1754 | 21.08 | 2.02 | 60.6 | 18.06 | 7.04 |
+
+Rows: bandwidth 1–3 MHz, margin ≥ 50°, lock ≤ 25 µs, jitter ≤ 15 ps at ss 400: all met in M.
+The lock time is 2 (bias, preset) + 3.6 (band search) + 3.01 (tap lock) + 8.1 (trim, worst) +
+1.15–1.35 µs (close).
+
+Jitter by source (I clock, 10 kHz–20 MHz, ps rms; run M):
+
+| source | ss 400 | tt 400 | ff 400 | budget |
+|---|---|---|---|---|
+| ring (ISF and .noise) | 3.27 | 3.12 | 2.33 | 8 |
+| regulator OTA | 5.18 | 4.77 | 3.14 | 5 |
+| filter resistor | 4.72 | 4.67 | 3.22 | 3 |
+| pump | 4.41 | 4.57 | 4.70 | 4 |
+| reference floor | 1.44 | 1.25 | 1.24 | 1 |
+| pfd + psdiv (kT/C estimate) | 0.03 | 0.02 | 0.02 | 2 |
+| ilfd + converters + buffers (kT/C estimate) | 0.55 | 0.47 | 0.42 | 3 |
+| total (rss) | 9.04 | 8.77 | 7.04 | 11.3 |
+
+The ring's free phase noise at ss 400 is −98 dBc/Hz at 1 MHz (−79 at 100 kHz, −118 at 10 MHz),
+flicker-dominated below a few MHz; the loop's high-pass removes most of it. The regulator's OTA
+and the filter resistor sit above their budget shares, which the ring's leaves room for.
+
+Regulator (R5), from the same runs, crossover / margin of A = H/(1 − H):
+
+| corner | 0.3 mA | 3 mA | at the ring's lock current |
+|---|---|---|---|
+| tt | 46.8–47.0 MHz / 55.4–55.5° | 52.9–53.0 MHz / 67.2° | 47.8–48.1 MHz / 56.6–57.2° |
+| ss | 31.6–32.2 MHz / 58.6–58.8° | 37.3–37.4 MHz / 69.6–69.7° | 32.3–33.8 MHz / 59.4–60.7° |
+| ff | 64.9–65.4 MHz / 54.1–54.2° | 71.5–71.8 MHz / 64.9° | 65.9–66.8 MHz / 55.4–56.0° |
+
+Pump up/dn mismatch at the lock vctrl: 0.15–0.50 % (tt, ss), 1.08–1.20 % (ff). Filter: R 8.01 /
+9.55 / 6.72 kΩ, C1 45.5 / 51.0 / 40.2 pF, C2 0.59 / 0.66 / 0.52 pF at tt / ss / ff.
+
+![phase noise by source, ss 400 MHz](../plots/phase_noise_by_source.png)
+![ring tuning curves, ss](../plots/tuning_curves.png)
+
+## Limits of the model
+
+- The ISF is measured at op and taken for every node of its side; on's is op's half a cycle on.
+- Flicker upconverts through mean_x(Γ'·√S_fl): a node's noise is taken as one source whose
+  strength follows the cycle. Where the pull-up and pull-down that carry it are different devices,
+  their flicker is not correlated, and the estimate is low by what their cancellation hides.
+- The pump's noise is its held-on noise times the detector's on-time share (its reset pulse:
+  233 / 375 / 292 ps at ff / ss / tt 400, run M's logs); the ring's pull-in from vmid in step 3 uses the gain at the lock point.
+- The close of step 5 starts from a phase the sequencer's alignment bounds; the model takes the
+  worst of three.
