@@ -130,7 +130,7 @@ def judge(w, vdd, rate, t_from, t_to):
 
 # ---- the circuit ------------------------------------------------------------------------------
 
-def circuit(sim, band, vctrl, code, rate):
+def circuit(sim, band, vctrl, code, rate, ref_delay=5e-9):
     """measure.circuit (bias, reg, ring, ilfd, both converters, tap) with psdiv, both obufs and
     their strobe routes appended after it.
 
@@ -147,7 +147,7 @@ def circuit(sim, band, vctrl, code, rate):
     vdd = sim.cond["vdd"]
     lines += [
         "Cqdum qclk vss 2f",                       # Q's dummy: psdiv's iclk input, 1.9 fF
-        f"Vref ref 0 PULSE(0 {vdd} 5n 50p 50p 12.45n 25n)",   # 40 MHz into both obufs' bypass
+        f"Vref ref 0 PULSE(0 {vdd} {ref_delay:.5g} 100p 100p 12.4n 25n)",   # 40 MHz, obufs' bypass
         "Vsel sel_tap 0 0",                        # psdiv counts the I clock
         f"Vs0 s0 0 {vdd if s & 1 else 0}", f"Vs1 s1 0 {vdd if s & 2 else 0}",
         f"Vrst rst_div 0 PWL(0 {vdd} {T_RST:.4g} {vdd} {T_RST + 50e-12:.4g} 0)",
@@ -163,14 +163,35 @@ def circuit(sim, band, vctrl, code, rate):
 
 
 SAVED = ["op", "clk_i", "clk_q", "tap_o"]
+# The reference runs free against the ring here, so its phase is arbitrary. At some breakpoints
+# (a reference edge, the stop time) trap integration of the whole deck stops with 'timestep too
+# small' (tt, no mismatch: at the 117.5 ns edge, and at the stop with the reference held; gear
+# runs through). Such a run is repeated with the reference moved by 137 ps, at most twice.
+REF_RETRIES = 2
 
 
-def iq_run(sim, band, vctrl, code, rate, phase, tag):
+def iq_run(sim, band, lk, code, rate, phase, tag):
     """One run of the bench with the tap started in one phase; returns judge()'s figures."""
-    vdd = sim.cond["vdd"]
+    for k in range(REF_RETRIES + 1):
+        try:
+            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12)
+            fig["ref_retries"] = k
+            return fig
+        except spice.SimError:
+            log_text = (sim.dir / f"{tag}.log").read_text(errors="replace").lower()
+            if "timestep too small" not in log_text or k == REF_RETRIES:
+                raise
+            log(f"{tag}: timestep too small; the reference moved by {(k + 1) * 137} ps")
+
+
+def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay):
+    vdd, vctrl, vr = sim.cond["vdd"], lk["vctrl"], lk["vreg"]
     t_stop = T_SETTLE + T_WIN
-    body = "\n".join(circuit(sim, band, vctrl, code, rate)) + f"""
-.ic v(op)=0 v(on)={vdd} v(xtap.t)={vdd if phase else 0}
+    body = "\n".join(circuit(sim, band, vctrl, code, rate, ref_delay)) + f"""
+* the ring's kick; the divider's start set by a 0.1 V kick on I (at its balanced point the
+* tap's start would pick it, and the two would keep one relative phase); the tap's start
+.ic v(op)=0 v(on)={vdd} v(ip)={vr - 0.15:.4f} v(in)={vr - 0.25:.4f} v(qp)={vr - 0.2:.4f}
++ v(qn)={vr - 0.2:.4f} v(xtap.t)={vdd if phase else 0}
 .options method=trap
 .tran {STEP:.4g} {t_stop:.4g} {T_SETTLE - 2e-9:.4g} {STEP:.4g}
 .save {' '.join(f'v({s})' for s in SAVED)}
@@ -188,9 +209,9 @@ echo "done = 1"
     return judge(w, vdd, rate, T_SETTLE, t_stop)
 
 
-def both_phases(sim, band, vctrl, code, rate, pool, tag):
+def both_phases(sim, band, lk, code, rate, pool, tag):
     """The run in both starting phases of the tap; the figures of each and the worse of the two."""
-    runs = list(pool.map(lambda p: iq_run(sim, band, vctrl, code, rate, p, f"{tag}_tap{p}"),
+    runs = list(pool.map(lambda p: iq_run(sim, band, lk, code, rate, p, f"{tag}_tap{p}"),
                          TAP_PHASES))
     d = abs((runs[1]["tap_phase"] - runs[0]["tap_phase"] + 0.5) % 1.0 - 0.5)
     if abs(d - 0.5) > 0.2:
@@ -222,13 +243,14 @@ def mismatch_sample(sim, rate, pool):
     if code is None:
         raise MeasureError("no trim code locks the divider at the target")
     log(f"trim code {code} after {len(tested)} tests")
-    runs, fig = both_phases(sim, band, lk["vctrl"], code, rate, pool, f"iq_c{code}")
+    runs, fig = both_phases(sim, band, lk, code, rate, pool, f"iq_c{code}")
     out = dict(fig)
     for p, r in zip(TAP_PHASES, runs):
         out[f"quad_err_deg_tap{p}"] = r["quad_err_deg"]
         out[f"duty_i_pct_tap{p}"] = r["duty_i_pct"]
         out[f"duty_q_pct_tap{p}"] = r["duty_q_pct"]
-    out.update(band=band, vctrl=lk["vctrl"], trim_code=code, trim_tests=len(tested))
+    out.update(band=band, vctrl=lk["vctrl"], trim_code=code, trim_tests=len(tested),
+               ref_retries=sum(r["ref_retries"] for r in runs))
     return out
 
 
@@ -240,9 +262,10 @@ def trim_sweep(sim, rate, pool):
     codes = [c for c in trim.CODES if ok[c]]
     if not codes:
         raise MeasureError("no trim code locks the divider at the target")
-    figs = {}
+    figs, retries = {}, 0
     for c in codes:
-        runs, figs[c] = both_phases(sim, band, lk["vctrl"], c, rate, pool, f"iq_c{c}")
+        runs, figs[c] = both_phases(sim, band, lk, c, rate, pool, f"iq_c{c}")
+        retries += sum(r["ref_retries"] for r in runs)
         log(f"code {c}: quadrature error {figs[c]['quad_err_deg']:.3f} deg, duty "
             f"{figs[c]['duty_min_pct']:.2f}-{figs[c]['duty_max_pct']:.2f} %")
     picked, _ = trim.trim_pick(lambda c: ok[c])
@@ -257,7 +280,7 @@ def trim_sweep(sim, rate, pool):
             "quad_err_deg_picked": figs[picked]["quad_err_deg"],
             "duty_min_pct_picked": figs[picked]["duty_min_pct"],
             "duty_max_pct_picked": figs[picked]["duty_max_pct"],
-            "band": band, "vctrl": lk["vctrl"]}
+            "band": band, "vctrl": lk["vctrl"], "ref_retries": retries}
 
 
 # ---- the command ------------------------------------------------------------------------------
