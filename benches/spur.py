@@ -14,11 +14,13 @@ import waves  # noqa: E402
 FREF = 40e6
 CELLS = ["bias", "pfd", "cp", "lpf", "reg", "ring", "ilfd", "cml2cmos", "tap"]
 DV_GAIN = 0.02       # second ring point, 20 mV above the lock vctrl: the gain is a 20 mV secant
-T_SETTLE = 1.2e-6    # transient length; the last N_WIN reference cycles are judged
+T_SETTLE = 0.6e-6    # transient length: the phase settles in about 0.2 us; the last N_WIN cycles are judged
 T_MAX = "200p"       # largest step; trtol=1 keeps the pump pulses resolved (failures: spur bench)
 N_WIN = 10
 T_REF0 = 5e-9        # first reference edge (50 % at T_REF0 + 25 ps)
 K_EDGE = 160         # fb = tanh(K_EDGE * sin(2 pi theta)): 10-90 % in about 50 ps at 40 MHz
+T_FB_PATH = 29e-12   # fb's source to the pfd's input, 50 % to 50 % (1 kOhm, 21 fF and the pfd's gate):
+                     # the first cycle of the tt 400 run, before the loop has moved pe
 
 
 class SpurError(ValueError):
@@ -28,8 +30,11 @@ class SpurError(ValueError):
 def tone_amplitude(t, v, f, harmonics=5):
     """Amplitude of the tone at f in v(t), over whole periods, beside an offset and a ramp.
 
-    Least squares of v on 1, t and cos/sin of f, 2f, ... harmonics*f, so a ramp (the loop still
-    settling) and the ripple's harmonics leave the fundamental's amplitude alone.
+    Least squares of v on 1, t and cos/sin of f, 2f, ... harmonics*f over the first whole
+    periods of the record, each sample weighted by the time it stands for (trapezoid rule), so
+    ngspice's uneven steps count as the continuous waveform does: the pump's 20-50 ps spikes,
+    sampled densely, keep their area, and a ramp (the loop still settling) and the ripple's
+    harmonics leave the fundamental's amplitude alone.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -39,18 +44,25 @@ def tone_amplitude(t, v, f, harmonics=5):
         raise SpurError("tone_amplitude: non-finite samples")
     if not f > 0:
         raise SpurError("tone_amplitude: the tone's frequency must be positive")
-    span = t[-1] - t[0]
-    if span * f < 1 - 1e-6:
+    if np.any(np.diff(t) < 0):
+        raise SpurError("tone_amplitude: time runs backwards")
+    n_per = math.floor((t[-1] - t[0]) * f + 1e-6)
+    if n_per < 1:
         raise SpurError("tone_amplitude: the record holds less than one period")
-    # a uniform grid of whole periods (ngspice's steps are not uniform)
-    n_per = math.floor(span * f + 1e-6)
-    tu = t[0] + np.arange(n_per * 200) * (n_per / f) / (n_per * 200)
-    vu = np.interp(tu, t, v)
-    x = tu - tu.mean()
+    t_end = t[0] + n_per / f
+    keep = t < t_end
+    tw = np.append(t[keep], t_end)
+    vw = np.append(v[keep], np.interp(t_end, t, v))
+    dt = np.diff(tw)
+    wgt = np.zeros_like(tw)
+    wgt[:-1] += dt / 2
+    wgt[1:] += dt / 2
+    x = tw - 0.5 * (tw[0] + t_end)
     cols = [np.ones_like(x), x]
     for h in range(1, harmonics + 1):
-        cols += [np.cos(2 * np.pi * h * f * tu), np.sin(2 * np.pi * h * f * tu)]
-    coef, *_ = np.linalg.lstsq(np.column_stack(cols), vu, rcond=None)
+        cols += [np.cos(2 * np.pi * h * f * tw), np.sin(2 * np.pi * h * f * tw)]
+    sw = np.sqrt(wgt)
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols) * sw[:, None], vw * sw, rcond=None)
     return float(math.hypot(coef[2], coef[3]))
 
 
@@ -83,14 +95,14 @@ def static_phase(ref_edges, fb_edges, n=N_WIN):
     return float(np.mean(d))
 
 
-def loop_deck(sim, v0, f_i0, kvco_i, n_div, icode, tag):
+def loop_deck(sim, v_lock, v0, f_i0, kvco_i, n_div, icode, tag):
     """pfd, cp and lpf on transistors, with bias; the I clock and psdiv as one phase integrator.
 
-    The I clock runs at f_I = f_i0 + kvco_i (vctrl - v0) (the regulator-and-ring gain measured
+    The I clock runs at f_I = f_i0 + kvco_i (vctrl - v_lock) (the regulator-and-ring gain measured
     in this run, the regulator's own response left out); fb's phase in reference cycles is
     theta = fref t + pe, pe integrating (f_I - N fref) / N, so pe is the loop's phase error.
     """
-    th0 = -FREF * (T_REF0 + 25e-12)
+    th0 = -FREF * (T_REF0 + 25e-12 - T_FB_PATH)    # fb's first edge on ref's at the pfd's inputs
     i0, i1 = icode & 1, icode >> 1 & 1
     t_stop = T_SETTLE
     return f"""
@@ -121,7 +133,7 @@ Cw_vmid vmid vss 10f
 Cw_ibcp ib_cp vss 10f
 Cw_vctl vctrl vss 10f
 * pe in reference cycles: 1 nF integrates 1 nA per cycle a second
-Bpe 0 pe I = 1e-9 * ({f_i0:.9g} + {kvco_i:.9g} * (v(vctrl) - {v0:.6f}) - {n_div * FREF:.9g}) / {n_div}
+Bpe 0 pe I = 1e-9 * ({f_i0:.9g} + {kvco_i:.9g} * (v(vctrl) - {v_lock:.6f}) - {n_div * FREF:.9g}) / {n_div}
 Cpe pe 0 1n
 Rpe pe 0 1e12
 * fb through 1 kOhm into its 21 fF, so the solver's step control sees its edges
@@ -177,7 +189,7 @@ def main():
     # the I clock's line through the lock point; the loop starts where it makes exactly N fref
     f_i0 = lk["f_mhz"] * 1e6 / 2
     v0 = lk["vctrl"] + (n_div * FREF - f_i0) / kvco_i
-    sim.run("spur_loop", loop_deck(sim, v0, f_i0, kvco_i, n_div, icode, "spur_loop"))
+    sim.run("spur_loop", loop_deck(sim, lk["vctrl"], v0, f_i0, kvco_i, n_div, icode, "spur_loop"))
     w = waves.read_wrdata(sim.dir / "spur_loop.dat", ["ref", "fb", "vctrl", "pe"])
     t, vdd = w["time"], sim.cond["vdd"]
     ref_e = waves.crossings(t, w["ref"], vdd / 2)
@@ -191,8 +203,10 @@ def main():
     amp = tone_amplitude(t[m], w["vctrl"][m], FREF)
     spur = spur_dbc(kvco_i, amp)
     ph = static_phase(ref_e, fb_e)
+    drift = ph - static_phase(ref_e[:-N_WIN], fb_e)     # against the ten cycles before: settled?
     out = {"ref_spur_dbc": spur, "static_phase_ps": abs(ph) * 1e12,
-           "static_phase_signed_ps": ph * 1e12, "vctrl_ripple_40m_uv": amp * 1e6,
+           "static_phase_signed_ps": ph * 1e12,
+           "static_phase_drift_ps": drift * 1e12, "vctrl_ripple_40m_uv": amp * 1e6,
            "kvco_i_mhz_per_v": kvco_i / 1e6, "band": band, "cp_code": icode,
            "vctrl_lock": lk["vctrl"], "vctrl_end": float(np.mean(w["vctrl"][m])),
            "sims": sim.runs, "cpu_s": spice.cpu_seconds()}

@@ -101,3 +101,19 @@ def test_static_phase_of_an_unlocked_loop_raises():
     ref = np.arange(40) / FREF
     with pytest.raises(spur.SpurError):
         spur.static_phase(ref, ref + 0.4 / FREF)
+
+
+def test_narrow_pulses_on_uneven_steps_keep_their_area():
+    # a 40 ps triangle of 1 mV each cycle, sampled every 1 ns between pulses and every 2 ps on
+    # them, as ngspice steps: the fundamental of a narrow pulse train is 2 fref times its area
+    per, w, h = 1 / FREF, 40e-12, 1e-3
+    t = []
+    for k in range(10):
+        t0 = k * per
+        t += list(t0 + np.arange(0, 10e-9, 1e-9)) + list(t0 + 10e-9 + np.arange(0, w, 2e-12))
+        t += list(t0 + 10e-9 + w + np.arange(0, per - 10e-9 - w, 1e-9))
+    t = np.array(sorted(set(np.round(np.append(t, 10 * per), 15))))
+    ph = (t % per) - 10e-9
+    v = np.where((ph >= 0) & (ph <= w), h * (1 - np.abs(ph - w / 2) / (w / 2)), 0.0)
+    want = 2 * FREF * h * w / 2 * np.sinc(FREF * w / 2) ** 2
+    assert spur.tone_amplitude(t, v, FREF) == pytest.approx(want, rel=0.02)
