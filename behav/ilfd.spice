@@ -4,26 +4,26 @@
 * with u = (injp - injn)/vreg the injection, whose fundamental has amplitude ilfd_a1.
 * Averaged over a cycle: d(2*theta - phi_inj)/dt = 2 f0 - f_inj - 2*ilfd_lock*f0*sin(...),
 * so it locks (theta = phi_inj/2 + const) while |f_inj - 2 f0| <= ilfd_lock * 2 f0, and beats
-* (free-runs, pulled) outside. f0 = (ilfd_fmin + ilfd_df*code - ilfd_dfc*code^2) * (1 + ilfd_kv*(vreg - 1)).
+* (free-runs, pulled) outside. f0 = ilfd_fmin * ilfd_step^code * (1 + ilfd_kv*(vreg - 1)).
 * I = cos(2*pi*(theta - phoff)), Q = sin(...) (Q lags I by 90 degrees), CML around vreg - vdrop.
-.param ilfd_fmin=165e6   $ free-running frequency at code 0, vreg = 1.0 V (ilfd bench, tt 400: 170 MHz)
-.param ilfd_df=36.5e6    $ per code: the trim adds tail current in equal units (433 MHz at code 8)
-.param ilfd_dfc=0.5e6    $ the top codes flatten as the tails near triode (598 MHz at code 15)
+.param ilfd_fmin=170e6   $ free-running frequency at code 0, vreg = 1.0 V (ilfd bench, tt 400: 169.9 MHz)
+.param ilfd_step=1.0875  $ per code: 16 codes span 1.0875^15 = 3.52x (tt 400: 598 MHz at code 15)
+* the transistor curve is closer to linear in the code: 433 MHz at code 8 against 332 here
 .param ilfd_kv=0.5       $ fractional gain per volt of vreg (shares the ring's supply)
-.param ilfd_lock=0.40    $ lock range, fraction of 2*f0 each side (ilfd bench, tt 400: at least 40 %)
+.param ilfd_lock=0.30    $ lock range, fraction of 2*f0 each side (ilfd bench: 26-40 % over corners and rates)
 .param ilfd_a1=1.2134    $ fundamental of the ring view's tanh(3*sin)/tanh(3) output
-.param ilfd_vdrop=0.26   $ output common mode below vreg (resistive loads)
-.param ilfd_amp=0.10     $ single-ended amplitude: 0.2 V differential peak (150-265 mV over the codes)
+.param ilfd_vdrop=0.3    $ output common mode below vreg (resistive loads; transistors about 0.26)
+.param ilfd_amp=0.15     $ single-ended amplitude: 0.3 V differential peak (transistors, locked: 225-297 mV;
+* 0.12 with ilfd_vdrop 0.26 left the behavioural loop unlocked at 400 MHz: 60 ps in its last ten cycles)
 .param ilfd_edge=2.5     $ output edge sharpness (tanh of the cosine)
 .param ilfd_phoff=0.0625 $ output delay behind the injection, in output cycles (22.5 degrees)
-.param ilfd_i0=0.36m     $ current drawn from vreg at code 0 (both stages, both tails)
-.param ilfd_di=0.011m    $ per code (one 10 uA unit in each stage's input-pair tail, less the tails' squeeze)
+.param ilfd_itail=0.50m  $ current drawn from vreg at the middle code (ilfd bench: 0.44-0.54 mA at the picked code)
 .subckt ilfd injp injn t0 t1 t2 t3 ib ip in qp qn vreg vss
 Rib ib vss 65k           $ the diode input: 0.65 V at 10 uA
 Bcode code vss V = {(v(t0,vss) > 0.5*v(vreg,vss) ? 1 : 0) + (v(t1,vss) > 0.5*v(vreg,vss) ? 2 : 0)
 +                 + (v(t2,vss) > 0.5*v(vreg,vss) ? 4 : 0) + (v(t3,vss) > 0.5*v(vreg,vss) ? 8 : 0)}
 * free-running frequency in GHz, stopped below ~0.5 V of vreg
-Bf f0 vss V = {(ilfd_fmin + ilfd_df*v(code,vss) - ilfd_dfc*v(code,vss)*v(code,vss))*1e-9*max(0, 1 + ilfd_kv*(v(vreg,vss) - 1.0))
+Bf f0 vss V = {ilfd_fmin*1e-9*pow(ilfd_step, v(code,vss))*max(0, 1 + ilfd_kv*(v(vreg,vss) - 1.0))
 +             *0.5*(1 + tanh((v(vreg,vss) - 0.5)/0.03))}
 Bu u vss V = {(v(injp,vss) - v(injn,vss))/max(v(vreg,vss), 0.1)}
 * phase integrator, 1 V a cycle, 0 in the DC point
@@ -36,6 +36,6 @@ Bip ip vss V = {v(vreg,vss) - ilfd_vdrop + ilfd_amp*v(ci,vss)}
 Bin in vss V = {v(vreg,vss) - ilfd_vdrop - ilfd_amp*v(ci,vss)}
 Bqp qp vss V = {v(vreg,vss) - ilfd_vdrop + ilfd_amp*v(cq,vss)}
 Bqn qn vss V = {v(vreg,vss) - ilfd_vdrop - ilfd_amp*v(cq,vss)}
-* current from vreg, rising with the trim (the input-pair tail DAC sets frequency)
-Bsup vreg vss I = {(ilfd_i0 + ilfd_di*v(code,vss))*0.5*(1 + tanh((v(vreg,vss) - 0.5)/0.03))}
+* tail current from vreg, scaled with the trim (the tail DAC sets frequency)
+Bsup vreg vss I = {ilfd_itail*pow(ilfd_step, v(code,vss) - 7.5)*0.5*(1 + tanh((v(vreg,vss) - 0.5)/0.03))}
 .ends ilfd

@@ -173,6 +173,13 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     17.9 % ff at 400 MHz). Against the lock range measured at the picked code (below + above) this
     is 0.21–0.24 at tt, 0.29–0.31 at ss and 0.23–0.27 at ff, above the quarter of R22 at ss and at
     ff 400. Open: a larger base with smaller units trades span (2.61× at ss 320) for step.
+23. **The behavioural loop stopped** (`python3 model/foyl.py loop --view behav --rate 400`): a
+    linear tuning law in `behav/ilfd.spice` dropped `ilfd_step`, which `benches/loop_behav.sp` reads
+    to pick its trim code, so ngspice stopped on an undefined parameter; with the geometric law
+    back, an amplitude of 0.12 V and a common mode 0.26 V below vreg (the transistors' figures)
+    left the loop unlocked at 400 MHz (60.5 ps in the last ten cycles against 50). Fix: the
+    geometric law fitted to codes 0 and 15 at tt 400 and round 2's 0.15 V and 0.3 V; the
+    behavioural loop locks at 320, 360 and 400 MHz (31.6, 21.6, 25.3 ps).
 
 ## Design failures: pfd, cp, lpf
 
