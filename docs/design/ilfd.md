@@ -14,9 +14,10 @@ takes Q crossed (the loop's one inversion), stage Q takes I straight, so Q lags 
 The ring drives the input-pair tails through their gates, not as switches: each stage's tail is
 a bank of mirror units (nfet_01v8 W 8 L 0.5, 10 µA each, the same device as the diode MD on `ib`)
 whose common gate `vg` is biased from the diode through RB (21 kΩ) and AC-coupled to the ring's
-output (`injp` for stage I, `injn` for stage Q) by CC. The ring's 0..vreg swing reaches the gate
-as about 20 mV against ~0.9 pF of unit gates, so the injected 2f current rides on the DC current
-and the tail never cuts off. The 4-bit trim switches units of that same bank (8 base units plus
+output (`injp` for stage I, `injn` for stage Q) by CC. CC against the unit gates (0.38 pF for
+19 units at tt, `.op` of a scratch deck) passes a few tens of mV of the ring's 0..vreg swing, so
+the injected 2f current rides on the DC current and the tail never cuts off (least tail current
+30–89 µA over the runs, the table). The 4-bit trim switches units of that same bank (8 base units plus
 1, 2, 4, 8 units behind switches MS0..MS3, W 2 µm a unit): every unit carries DC and injection
 alike, so m does not depend on the code, and the trim moves the input pair's current from 80 to
 230 µA. The cross-coupled pair's tail is 12 units (120 µA), DC only, not trimmed.
@@ -50,10 +51,10 @@ it; at ss the top codes flatten more, 0.5–0.6 % steps).
 
 A locked divider sits where the ring's 2f tail current, mixed down by the input pair, supplies the
 phase the stage lacks at the injection's half-frequency (section 2.2). The lock range is wide
-(26–40 % a side, the table), so the sequencer's run of matching codes is wide too (8 to 13
-codes) and its centre, the picked code, sits below the code whose free-running frequency is the
-target: a divider running fast locks further than one running slow. The picked code differs
-between ss and ff at both rates (11 and 7 at 400 MHz, 10 and 3 at 320 MHz).
+(15.6–40 % a side, the table), so the sequencer's run of matching codes is wide too (8 to 14
+codes), and its centre, the picked code, free-runs −9 to +40 % from the target (ss 400 and
+ff 400). The picked code differs between ss and ff at both rates (11 and 7 at 400 MHz, 10 and 3
+at 320 MHz).
 
 ## Figures (bench `benches/ilfd.py`)
 Runs: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=R` (round 3 schematic; the ring's
@@ -86,7 +87,10 @@ injection's DC level), a 0.5 ns kick, counted 30–110 ns. Lock test: `model/tri
 `swing_min_mv` is the least free-running swing over the run of matching codes (the codes between
 the rule's lowest and highest match); `swing_picked_mv` is the locked swing at the picked code.
 `trim_step_over_lock` is the largest step over the lock range measured at the picked code
-(below + above).
+(below + above). The six runs cost 1188 CPU-seconds (19.8 of the 20 CPU-minutes CI gives the
+ilfd rows). Under the divider's own configuration, `signoff sim signoff/foyl_ilfd.toml ilfd
+--corner ss --at rate=400` (the netlist holds `ilfd` alone; the bench adds bias, reg, ring, tap
+and cml2cmos from `build/netlist/`) gave the same figures (lock 40.00 / 15.62 %, picked code 11).
 
 ## Fit of ωp, ωz and m/SL against the simulated range
 Section 2.1: T(jω) = T0(1 − jω/ωz)/(1 + jω/ωp), ω0 = √(ωp·ωz); section 2.2: Δω ≈ m/SL,
@@ -116,16 +120,17 @@ not section 2.1's stage:
   regenerative there and ω0 = √(ωp·ωz) does not exist; the cross-coupled pair starts the ring
   (`docs/failures.md`, item 16). The zero it finds (25–52 GHz) is the input pair's gm/Cgd.
 - at the ring's amplitude ωp is positive (57–145 MHz), the limiter's effect of section 2.1, but
-  the fitted zero (1.9–7.0 GHz) lies far below gm/Cgd: the fit folds the lag of the converters'
-  inputs, the tail node and the load into ωz. So √(ωp·ωz) lands 1.3–1.8× above the free-running
-  frequency, and the fit's SL is 0.48–0.82 of the stage's measured phase slope.
+  the fitted zero (1.9–7.0 GHz) lies far below gm/Cgd: it stands for lag that the one-pole,
+  one-zero form does not have (not traced; the converters' inputs, the tail node and the load
+  are the candidates). So √(ωp·ωz) lands 1.3–1.8× above the free-running frequency, and the
+  fit's SL is 0.48–0.82 of the stage's measured phase slope.
 - m/SL over-predicts the simulated range 2.3–13× with the measured slope (more with the fitted
   one), and it does not even rank the runs: the largest predictions (ss, 304–373 %) go with the
   narrowest simulated ranges (26–28 %). Section 2.2's φmax ≈ m holds for a small m and an
   injection that reaches the output at the weight of the DC current; here m is 0.4–0.9, the 2f
   current reaches the fundamental through the input pair's mixing at a half to a third of that
-  weight (a soft to a hard switching pair), and the simulated range ends where the ring's
-  amplitude gives way, not at φmax.
+  weight (a soft to a hard switching pair). These two do not close a gap of 2.3–13×; what ends
+  the simulated range was not traced.
 The design therefore takes the lock range from the bench, never from m/SL (R22), and the fit is
 reported as a description of the limit cycle's phase slope, not as a predictor.
 
