@@ -128,6 +128,10 @@ Regulator (R5), from the same runs, crossover / margin of A = H/(1 − H):
 Pump up/dn mismatch at the lock vctrl: 0.15–0.50 % (tt, ss), 1.08–1.20 % (ff). Filter: R 8.01 /
 9.55 / 6.72 kΩ, C1 45.5 / 51.0 / 40.2 pF, C2 0.59 / 0.66 / 0.52 pF at tt / ss / ff.
 
+The plots are from `make model CORNER=ss RATE=400` (06:26, the model's sources of 2b84f30); its
+figures equal run M's at ss 400 within 1 % (bandwidth 2.69 MHz, jitter 9.04 ps, ring 3.29 ps). The tuning curves are every band at vctrl
+0.8–1.2 V in 0.1 V steps, on transistors with the ring's loads).
+
 ![phase noise by source, ss 400 MHz](../plots/phase_noise_by_source.png)
 ![ring tuning curves, ss](../plots/tuning_curves.png)
 
@@ -138,6 +142,7 @@ Pump up/dn mismatch at the lock vctrl: 0.15–0.50 % (tt, ss), 1.08–1.20 % (ff
   strength follows the cycle. Where the pull-up and pull-down that carry it are different devices,
   their flicker is not correlated, and the estimate is low by what their cancellation hides.
 - The pump's noise is its held-on noise times the detector's on-time share (its reset pulse:
-  233 / 375 / 292 ps at ff / ss / tt 400, run M's logs); the ring's pull-in from vmid in step 3 uses the gain at the lock point.
+  233 / 375 / 292 ps at ff / ss / tt 400, run M's logs); the ring's pull-in from vmid in step 3
+  uses the gain at the lock point.
 - The close of step 5 starts from a phase the sequencer's alignment bounds; the model takes the
   worst of three.
