@@ -72,6 +72,8 @@ class Judge:
         self.bad_lock = self.bad_en = None
         self.state_trace = []     # (ref cycle, state) at each change
         self.f_trim = None        # ring / 2 while the trim runs: the rule's lock tests see it
+        self.trim_seen = 0        # the sequencer's record of the codes tested and passed
+        self.trim_pass = 0
 
     def err(self, msg):
         if msg not in self.errors:
@@ -91,14 +93,17 @@ class Judge:
                                    f"f_in {p.f_in/1e6:.2f} div_locked {p.div_locked} q {p.q} "
                                    f"slip {self.dut.u_logic.u_lock.slip_r.value} "
                                    f"seen {self.dut.u_logic.u_lock.seen_r.value} "
-                                   f"pass {seq.pass_.value if hasattr(seq, 'pass_') else seq.seen.value} "
+                                   f"pass {getattr(seq, 'pass').value} "
                                    f"tests {self.trim_tests}")
             if st != getattr(self, "last_st", None):
                 self.state_trace.append((t // (2 * HALF_REF_PS), st))
             self.last_st = st
             self.states.add(st)
-            if st == ST_TRIM and self.f_trim is None:
-                self.f_trim = self.plant.f_in
+            if st == ST_TRIM:
+                if self.f_trim is None:
+                    self.f_trim = self.plant.f_in
+                self.trim_seen = int(seq.seen.value)
+                self.trim_pass = int(getattr(seq, "pass").value)   # "pass" is a Python keyword
             truth = self.plant.true_locked()
             if lock and self.t_lock is None:
                 self.t_lock = t
@@ -198,11 +203,40 @@ def best_band(plant, target):
     return ok
 
 
-def rule_pick(plant, judge, target, kept=None):
-    """model/trim.py's pick, each lock test the plant's at ring / 2 as the trim saw it (the
-    filter held after the lock on the tap: the target within the loop's last error)."""
+BEAT_MUST_FAIL = 3e6   # a code beating this fast crosses five quadrant edges in any window
+
+
+def check_trim(plant, judge, target, kept, why):
+    """The trim against model/trim.py and against the plant.
+
+    The rule: model/trim.py fed with the sequencer's own lock-test results must test the same
+    codes in the same order and pick the same code. The tests: each code the plant locks at
+    ring / 2 as the trim saw it (the filter held after step 3) must pass; each beating at
+    BEAT_MUST_FAIL or more must fail; one beating slower lies within the test's resolution
+    (logic notes) and may go either way."""
+    res = {c: bool(judge.trim_pass >> c & 1) for c in range(16) if judge.trim_seen >> c & 1}
+    asked = []
+
+    def rtl_result(c):
+        if c not in res:
+            asked.append(c)
+            return False
+        return res[c]
+
+    code, tested = trim_pick(rtl_result, kept)
+    if asked:
+        why.append(f"model/trim.py asks for codes {asked} the sequencer did not test")
+    if plant.trim != code or judge.trim_tests != tested:
+        why.append(f"trim {plant.trim} after {judge.trim_tests}; model/trim.py on the same "
+                   f"results picks {code} after {tested}")
     f = judge.f_trim if judge.f_trim is not None else target
-    return trim_pick(lambda c: plant.div_locks(c, f), kept)
+    for c, ok in sorted(res.items()):
+        b = plant.beat(c, f)
+        if b == 0.0 and not ok:
+            why.append(f"code {c} locks but was refused")
+        if b >= BEAT_MUST_FAIL and ok:
+            why.append(f"code {c} beats at {b / 1e6:.2f} MHz but was accepted")
+    CURRENT["info"]["rule_pick_static"] = trim_pick(lambda c: plant.div_locks(c, f), kept)[0]
 
 
 async def lock_from_reset(dut, name, rate, plant_kw, rate_case=True):
@@ -218,12 +252,8 @@ async def lock_from_reset(dut, name, rate, plant_kw, rate_case=True):
         await Timer(3 * US, "ps")
         if not plant.true_locked():
             why.append("plant not locked 3 us after the lock flag")
-        code, tested = rule_pick(plant, judge, target)
         CURRENT["info"].update(band=plant.band, trim=plant.trim, trim_tests=judge.trim_tests)
-        if plant.trim != code:
-            why.append(f"trim {plant.trim}, model/trim.py picks {code}")
-        if judge.trim_tests != tested:
-            why.append(f"codes tested {judge.trim_tests}, model/trim.py tests {tested}")
+        check_trim(plant, judge, target, None, why)
         if plant.band not in best_band(plant, target):
             why.append(f"band {plant.band} not nearest the target at vmid")
         s = status(await apb_read(dut, A_STATUS))
@@ -478,11 +508,7 @@ async def test_slip(dut):
             CURRENT["info"]["trim_before_after"] = [old, plant.trim]
             if dt > 25:
                 why.append(f"slip to lock {dt:.2f} us")
-            code, tested = rule_pick(plant, judge, 400e6, kept=old)
-            if plant.trim != code:
-                why.append(f"trim {plant.trim} after the slip, model/trim.py picks {code}")
-            if judge.trim_tests != tested:
-                why.append(f"codes tested {judge.trim_tests}, model/trim.py tests {tested}")
+            check_trim(plant, judge, 400e6, old, why)
     await finish("slip", why + [e for e in judge.errors if e not in why])
 
 

@@ -97,6 +97,13 @@ class Plant:
         f0 = self.div_free(code)
         return self.inject and abs(f_in / f0 - 1.0) <= self.lock_range
 
+    def beat(self, code, f_in):
+        """The divider's mean beat against ring / 2 at a code, Hz: 0 when it locks (Adler)."""
+        f0 = self.div_free(code)
+        lock = self.lock_range * f0 if self.inject else 0.0
+        d = abs(f0 - f_in)
+        return 0.0 if d <= lock else math.sqrt(d * d - lock * lock)
+
     def adler(self, phi):
         """Adler's equation of the injection-locked divider: d(phi)/dt, Hz."""
         f0 = self.div_free(self.trim)
