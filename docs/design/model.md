@@ -129,8 +129,9 @@ Pump up/dn mismatch at the lock vctrl: 0.15–0.50 % (tt, ss), 1.08–1.20 % (ff
 9.55 / 6.72 kΩ, C1 45.5 / 51.0 / 40.2 pF, C2 0.59 / 0.66 / 0.52 pF at tt / ss / ff.
 
 The plots are from `make model CORNER=ss RATE=400` (06:26, the model's sources of 2b84f30); its
-figures equal run M's at ss 400 within 1 % (bandwidth 2.69 MHz, jitter 9.04 ps, ring 3.29 ps). The tuning curves are every band at vctrl
-0.8–1.2 V in 0.1 V steps, on transistors with the ring's loads).
+figures equal run M's at ss 400 within 1 % (bandwidth 2.69 MHz, jitter 9.04 ps, ring 3.29 ps).
+The tuning curves are every band at vctrl 0.8–1.2 V in 0.1 V steps, on transistors with the
+ring's loads.
 
 ![phase noise by source, ss 400 MHz](../plots/phase_noise_by_source.png)
 ![ring tuning curves, ss](../plots/tuning_curves.png)
