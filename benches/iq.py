@@ -123,7 +123,9 @@ def judge(w, vdd, rate, t_from, t_to):
     di = duty_pct(t, w["clk_i"], half, t_from, t_to)
     dq = duty_pct(t, w["clk_q"], half, t_from, t_to)
     tap = waves.crossings(t[m], w["tap_o"][m], half)
-    return {"quad_err_deg": quad_err_deg(ri, rq), "duty_i_pct": di, "duty_q_pct": dq,
+    err = quad_errors(ri, rq)
+    return {"quad_err_deg": float(np.max(np.abs(err))), "quad_mean_deg": float(np.mean(err)),
+            "duty_i_pct": di, "duty_q_pct": dq,
             "duty_min_pct": min(di, dq), "duty_max_pct": max(di, dq),
             "tap_phase": tap_phase_turns(ri, tap), "f_i_mhz": f_i}
 
@@ -247,6 +249,7 @@ def mismatch_sample(sim, rate, pool):
     out = dict(fig)
     for p, r in zip(TAP_PHASES, runs):
         out[f"quad_err_deg_tap{p}"] = r["quad_err_deg"]
+        out[f"quad_mean_deg_tap{p}"] = r["quad_mean_deg"]          # signed, for sigma
         out[f"duty_i_pct_tap{p}"] = r["duty_i_pct"]
         out[f"duty_q_pct_tap{p}"] = r["duty_q_pct"]
     out.update(band=band, vctrl=lk["vctrl"], trim_code=code, trim_tests=len(tested),
@@ -348,14 +351,17 @@ def mc(args):
         q = np.array([r["quad_err_deg"] for r in good])
         dlo = np.array([r["duty_min_pct"] for r in good])
         dhi = np.array([r["duty_max_pct"] for r in good])
-        duties = np.array([[r[f"duty_{c}_pct_tap{p}"] for c in "iq" for p in TAP_PHASES]
-                           for r in good])
+        # sigma over the seeds of the signed error and of each clock's duty, in each tap phase
+        sq = np.array([[r[f"quad_mean_deg_tap{p}"] for p in TAP_PHASES] for r in good])
+        sd = np.array([[r[f"duty_{c}_pct_tap{p}"] for c in "iq" for p in TAP_PHASES]
+                       for r in good])
         print(f"seeds_run = {len(good)}")
         print(f"quad_err_deg = {q.max():.6g}")
         print(f"duty_min_pct = {dlo.min():.6g}")
         print(f"duty_max_pct = {dhi.max():.6g}")
-        print(f"quad_err_sigma_deg = {q.std(ddof=1) if len(q) > 1 else 0:.6g}")
-        print(f"duty_sigma_pct = {duties.std(ddof=1):.6g}")
+        if len(good) > 1:
+            print(f"quad_sigma_deg = {np.max(sq.std(axis=0, ddof=1)):.6g}")
+            print(f"duty_sigma_pct = {np.max(sd.std(axis=0, ddof=1)):.6g}")
         print(f"cpu_min_per_seed = {np.mean([r['cpu_min'] for r in good]):.6g}")
     failed = [s for s, r in zip(seeds, res) if r is None]
     if failed:
