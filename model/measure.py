@@ -369,15 +369,17 @@ def ring_gain(sim, band, vctrl, dv=0.015):
 RING_NODES = ("op", "on", "xring.p1", "xring.p2", "xring.n1", "xring.n2")   # circuit()'s Xring
 
 
-def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6):
+def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6, _retry=True):
     """The ring's impulse sensitivity at op: n_kicks small charge kicks in one transient.
 
     The ring with its loads runs at the lock point; a 5 ps current pulse of q_fc into op
     every spacing + 1/n_kicks cycles sweeps the cycle. The kick's phase x is its time after
     the last rising zero of op - on, over the period; its phase shift is how far the zeros
     2-5 cycles after it lead the line fitted through the 4 zeros before it (rad of the ring,
-    positive = advanced). Returns dict(x, dphi_per_fc (rad/fC), t_ring, wave (time and every
-    ring node over the cycles before the first kick).
+    positive = advanced). The kicks are placed from f_mhz; if the ring runs a little off it at
+    this time step and the kicks leave a gap of more than 2.5/n_kicks of the cycle, the run is
+    made once more with the period it measured. Returns dict(x, dphi_per_fc (rad/fC), t_ring,
+    wave (time and every ring node over the cycles before the first kick)).
     """
     vdd = sim.cond["vdd"]
     t_ring = 1e-6 / f_mhz
@@ -403,6 +405,11 @@ def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6):
     t = d[:, 0]
     nodes = {n: d[:, 1 + k] for k, n in enumerate(RING_NODES)}
     x, dphi, t_cyc = isf_from_wave(t, nodes["op"] - nodes["on"], kicks, t_ring)
+    gap = np.max(np.diff(np.concatenate([x, [x[0] + 1]])))
+    if gap > 2.5 / n_kicks:
+        if not _retry:
+            raise SimError(f"isf: the kicks leave {gap:.2f} of the cycle untouched")
+        return ring_isf(sim, band, vctrl, 1e-6 / t_cyc, n_kicks, q_fc, spacing, _retry=False)
     m = (t > kicks[0] - 2 * t_ring) & (t < kicks[0])
     return {"x": x, "dphi_per_fc": dphi / q_fc, "t_ring": t_cyc,
             "wave": {"time": t[m], **{n: v[m] for n, v in nodes.items()}}}
