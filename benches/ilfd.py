@@ -30,6 +30,14 @@ class BenchError(RuntimeError):
     """A figure the bench could not compute: it prints nothing for it and exits non-zero."""
 
 
+def out(line):
+    """Print one 'name = number' figure; a figure that is not a finite number fails the run."""
+    name, value = (x.strip() for x in line.split("=", 1))
+    if not math.isfinite(float(value)):
+        raise BenchError(f"{name} could not be computed")
+    print(line, flush=True)
+
+
 def complete_netlist(sim, cells):
     """Under a configuration that lists the divider alone, add the leaves it needs from build/netlist."""
     text = Path(sim.netlist).read_text()
@@ -307,7 +315,7 @@ def ring_point(sim, rate):
     edge = float(lk["edge_ps"]) % per       # measure.py may take the 90 % crossing of an earlier edge
     if not 0 < edge < per / 2:
         raise BenchError(f"ring edge {lk['edge_ps']} ps is not a rising edge of a {per:.0f} ps cycle")
-    print(f"ring_band = {band}")
+    out(f"ring_band = {band}")
     return float(lk["vreg"]), edge
 
 
@@ -331,8 +339,8 @@ def main():
         vreg, edge = args.vreg, 370.0
     else:
         vreg, edge = ring_point(sim, rate)
-    print(f"vreg_v = {vreg:.4f}")
-    print(f"edge_ps = {edge:.1f}")
+    out(f"vreg_v = {vreg:.4f}")
+    out(f"edge_ps = {edge:.1f}")
     b = Bench(sim, rate, vreg, edge)
     ft = 2 * b.ftarget
 
@@ -341,13 +349,13 @@ def main():
         free = list(ex.map(b.free_running, range(16)))
     ff = [f for f, _ in free]
     for c in range(16):
-        print(f"f_free_{c}_mhz = {ff[c] / 1e6:.1f}")
+        out(f"f_free_{c}_mhz = {ff[c] / 1e6:.1f}")
     for c in range(16):
-        print(f"swing_free_{c}_mv = {free[c][1]:.1f}")
+        out(f"swing_free_{c}_mv = {free[c][1]:.1f}")
     span, step_max, step_min = trim_figures(ff)
-    print(f"trim_span = {span:.3f}")
-    print(f"trim_step_max_pct = {step_max:.2f}")
-    print(f"trim_step_min_pct = {step_min:.2f}")
+    out(f"trim_span = {span:.3f}")
+    out(f"trim_step_max_pct = {step_max:.2f}")
+    out(f"trim_step_min_pct = {step_min:.2f}")
 
     # the sequencer's rule at exactly the target (model/trim.py)
     tests = {}
@@ -356,59 +364,61 @@ def main():
         tests[c] = b.lock_run(f"code{c}", c, ft, tail=True)
         return tests[c][0]
     code, tested = trim_pick(matches)
-    print(f"codes_tested = {len(tested)}")
+    out(f"codes_tested = {len(tested)}")
     if code is None:
         raise BenchError("calibration failed: no trim code locks at the target")
-    print(f"picked_code = {code}")
+    out(f"picked_code = {code}")
     matching = sorted(c for c in tests if tests[c][0])
     run = range(min(matching), max(matching) + 1)
-    print(f"codes_matching_low = {min(matching)}")
-    print(f"codes_matching_high = {max(matching)}")
-    print(f"swing_min_mv = {min(free[c][1] for c in run):.1f}")
+    out(f"codes_matching_low = {min(matching)}")
+    out(f"codes_matching_high = {max(matching)}")
+    out(f"swing_min_mv = {min(free[c][1] for c in run):.1f}")
     if code not in tests:
         matches(code)
     ok, info = tests[code]
     if not ok:
         raise BenchError(f"the picked code {code} does not lock at the target")
     t, v, cur = info["t"], info["v"], info["cur"]
-    print(f"swing_picked_mv = {info['swing_mv']:.1f}")
-    print(f"drift_picked_turns = {info['drift_turns']:.4f}")
+    out(f"swing_picked_mv = {info['swing_mv']:.1f}")
+    out(f"drift_picked_turns = {info['drift_turns']:.4f}")
     m, idc, imin = injection_ratio(t, v[TAIL[0]] + v[TAIL[1]], ft)
-    print(f"m = {m:.3f}")
-    print(f"itail_dc_ua = {1e6 * idc:.1f}")
-    print(f"itail_min_ua = {1e6 * imin:.1f}")
-    print(f"ilfd_power_mw = {1e3 * (cur['ivreg'] + 10e-6) * b.vdd:.3f}")
-    print(f"conv_power_mw = {1e3 * (cur['ivdd'] + 10e-6) * b.vdd / 2:.3f}")
+    out(f"m = {m:.3f}")
+    out(f"itail_dc_ua = {1e6 * idc:.1f}")
+    out(f"itail_min_ua = {1e6 * imin:.1f}")
+    out(f"ilfd_power_mw = {1e3 * (cur['ivreg'] + 10e-6) * b.vdd:.3f}")
+    out(f"conv_power_mw = {1e3 * (cur['ivdd'] + 10e-6) * b.vdd / 2:.3f}")
     sel = t >= SETTLE
     ei = waves.crossings(t[sel], (v["v(ip)"] - v["v(in)"])[sel], 0.0, True)
     eq = waves.crossings(t[sel], (v["v(qp)"] - v["v(qn)"])[sel], 0.0, True)
     tout = 1.0 / b.ftarget
     lag = np.array([((eq[eq > x][0] - x) / tout) % 1.0 for x in ei[:-1] if np.any(eq > x)])
-    print(f"quad_deg = {360 * float(np.median(lag)):.2f}")
+    if lag.size < 3:
+        raise BenchError("too few Q edges after I edges for the quadrature")
+    out(f"quad_deg = {360 * float(np.median(lag)):.2f}")
     for tag, node in (("i", "v(iclk)"), ("q", "v(qclk)")):
         d = waves.duty(t, v[node], b.vdd / 2, SETTLE, t[-1])
         if not math.isfinite(d):
             raise BenchError(f"no duty on {node}")
-        print(f"duty_{tag}_pct = {d:.2f}")
+        out(f"duty_{tag}_pct = {d:.2f}")
 
     with ThreadPoolExecutor(PARALLEL) as ex:
         below, above = ex.map(lambda s: b.edge_search(code, s), (-1, 1))
-    print(f"lock_below_pct = {below:.2f}")
-    print(f"lock_above_pct = {above:.2f}")
+    out(f"lock_below_pct = {below:.2f}")
+    out(f"lock_above_pct = {above:.2f}")
     lock_total = below + above
     if not lock_total > 0:
         raise BenchError("no lock range at the picked code")
-    print(f"trim_step_over_lock = {step_max / lock_total:.3f}")
+    out(f"trim_step_over_lock = {step_max / lock_total:.3f}")
 
     if args.no_fit:
         return 0
     # Tedesco et al., sections 2.1-2.2: T(jw) = T0 (1 - jw/wz)/(1 + jw/wp), w0 = sqrt(wp wz),
     # lock range dw = m/SL, SL = 2/(wp + wz)
     t0s, wps, wzs, errs = b.stage_ac(code)
-    print(f"ac_t0 = {t0s:.3f}")
-    print(f"ac_fp_mhz = {wps / 2 / math.pi / 1e6:.1f}")
-    print(f"ac_fz_mhz = {wzs / 2 / math.pi / 1e6:.1f}")
-    print(f"ac_fit_err = {errs:.3f}")
+    out(f"ac_t0 = {t0s:.3f}")
+    out(f"ac_fp_mhz = {wps / 2 / math.pi / 1e6:.1f}")
+    out(f"ac_fz_mhz = {wzs / 2 / math.pi / 1e6:.1f}")
+    out(f"ac_fit_err = {errs:.3f}")
     # at the ring's own amplitude: stage Q's outputs in the locked run at the target
     vq = (v["v(qp)"] - v["v(qn)"])[sel]
     amp = (vq.max() - vq.min()) / 2
@@ -418,11 +428,11 @@ def main():
     with ThreadPoolExecutor(PARALLEL) as ex:
         hs = list(ex.map(lambda a: b.stage_large(code, amp, cm, a[1], f"stage_ls{a[0]}"), enumerate(fs)))
     t0, wp, wz, err = fit_stage(2 * np.pi * np.array(fs), np.array(hs))
-    print(f"ls_amp_mv = {1e3 * amp:.1f}")
-    print(f"ls_t0 = {t0:.3f}")
-    print(f"ls_fp_mhz = {wp / 2 / math.pi / 1e6:.1f}")
-    print(f"ls_fz_mhz = {wz / 2 / math.pi / 1e6:.1f}")
-    print(f"ls_fit_err = {err:.3f}")
+    out(f"ls_amp_mv = {1e3 * amp:.1f}")
+    out(f"ls_t0 = {t0:.3f}")
+    out(f"ls_fp_mhz = {wp / 2 / math.pi / 1e6:.1f}")
+    out(f"ls_fz_mhz = {wz / 2 / math.pi / 1e6:.1f}")
+    out(f"ls_fit_err = {err:.3f}")
     if not (wp > 0 and wz > 0):
         raise BenchError("the large-signal fit gives a pole or zero that is not positive")
     w0 = math.sqrt(wp * wz)
@@ -431,13 +441,13 @@ def main():
     ph = np.unwrap(np.angle(np.array(hs)))
     sl_meas = -(ph[3] - ph[1]) / (2 * math.pi * (fs[3] - fs[1]))
     wt = 2 * math.pi * b.ftarget
-    print(f"ls_f0_mhz = {w0 / 2 / math.pi / 1e6:.1f}")
-    print(f"f_free_picked_mhz = {f0 / 1e6:.1f}")
-    print(f"sl_fit_ns = {1e9 * sl:.4f}")
-    print(f"sl_meas_ns = {1e9 * sl_meas:.4f}")
-    print(f"lock_pred_pct = {100 * m / sl / wt:.1f}")
-    print(f"lock_pred_meas_pct = {100 * m / sl_meas / wt:.1f}")
-    print(f"lock_sim_pct = {lock_total / 2:.2f}")
+    out(f"ls_f0_mhz = {w0 / 2 / math.pi / 1e6:.1f}")
+    out(f"f_free_picked_mhz = {f0 / 1e6:.1f}")
+    out(f"sl_fit_ns = {1e9 * sl:.4f}")
+    out(f"sl_meas_ns = {1e9 * sl_meas:.4f}")
+    out(f"lock_pred_pct = {100 * m / sl / wt:.1f}")
+    out(f"lock_pred_meas_pct = {100 * m / sl_meas / wt:.1f}")
+    out(f"lock_sim_pct = {lock_total / 2:.2f}")
     return 0
 
 

@@ -214,3 +214,17 @@ def test_largest_and_least_step_found_in_either_order(where):
 def test_trim_figures_refuse_what_they_cannot_judge(f):
     with pytest.raises(bench.BenchError):
         bench.trim_figures(f)
+
+
+# ---- a figure that is not a number fails the run ----
+
+@pytest.mark.parametrize("line", ["trim_span = nan", "m = inf", "lock_below_pct = -inf"])
+def test_a_figure_that_is_not_a_number_fails(line, capsys):
+    with pytest.raises(bench.BenchError):
+        bench.out(line)
+    assert capsys.readouterr().out == ""
+
+
+def test_a_number_is_printed(capsys):
+    bench.out("m = 0.682")
+    assert capsys.readouterr().out == "m = 0.682\n"
