@@ -28,7 +28,9 @@ by N + 1 for S of the program counter's P periods and by N for the rest, (N + 1)
   rst opens stage 1's pull-up and holds its node low, rb holds stage 2's node high, and an NMOS
   clears the output. With stage 1 held at the reset value, a release of rst while `ck` is high
   does not count that half cycle: the output stays 0 until the next rising edge (the bench
-  releases rst with `iclk` high). With the clock stopped the reset still holds A = B = 0.
+  releases rst with `iclk` high). With the clock stopped the reset still holds A = B = 0 (by
+  construction: stage 2 is held high, so stage 3's PMOS is off against the clearing NMOS; not
+  simulated).
 - **Program counter, P = 4.** A 2-bit Johnson counter (c1 c0: 00 → 01 → 11 → 10) of static
   master–slave flip-flops with asynchronous reset, clocked by A's rising edge; one bit changes a
   step, so its decode has no glitch.
@@ -49,9 +51,10 @@ by N + 1 for S of the program counter's P periods and by N for the rest, (N + 1)
   stopped clock.
 
 Why TSPC: the specification names a TSPC 2/3 prescaler. Against the first cut's static
-master–slave flip-flops (round 1 of this block) it has eight clocked gates instead of two local
-clock inverters and eight transmission-gate devices, one clock phase (no skew between ck and its
-complement), and a shorter clock-to-output: at tt fb_delay_ns fell from 0.876 ns (the static
+master–slave flip-flops (round 1 of this block), `ck` drives eight gates directly where each
+static flip-flop had a local two-inverter clock buffer switching eight transmission-gate devices;
+there is one clock phase (no skew between ck and a local complement), and a shorter
+clock-to-output: at tt fb_delay_ns fell from 0.876 ns (the static
 design under `signoff sim signoff/foyl.toml psdiv --corner tt`, commit 80d3723) to 0.744 ns, and
 power from 0.113 mW (the first version of this note, scratch runner) to 0.098 mW (figures below).
 
