@@ -223,7 +223,7 @@ at 15-23 MHz, its count still within W ± 1, was accepted at an edge of the lock
   a full turn, and the code was refused (the codes tested differed from `model/trim.py`'s). Fix:
   the detector is released at the end of the settling, and a slip is five crossings.
 - **A code beating at 2.3 MHz passed the lock test.** After the five-crossing rule, in the
-  60-case sweep (rate_360, ring × 1.15, divider × 1.15), code 6, 0.05 % outside its lock range,
+  60-case sweep (rate_360, ring × 1.15, divider × 1.15), code 6, 0.04 % beyond the edge of its lock range,
   sat near one quadrant for 400 ns between whips; one whip fell in the window and the second at
   its end, so the code was accepted where the bench's reference, `model/trim.py` on the plant's
   static lock condition, refused it. One whip in a window cannot be told from a pull-in; this is
