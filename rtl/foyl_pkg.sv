@@ -71,16 +71,35 @@ package foyl_pkg;
   localparam logic [1:0] CP_I_S2_B7 = 2'd1;  // 20 uA: ss at 400 MHz, for jitter
 
   function automatic logic [1:0] cp_i_code(input logic [1:0] s, input logic [2:0] band);
-    logic [1:0] t [0:23];
-    logic [4:0] base;
-    t = '{CP_I_S0_B0, CP_I_S0_B1, CP_I_S0_B2, CP_I_S0_B3,
-          CP_I_S0_B4, CP_I_S0_B5, CP_I_S0_B6, CP_I_S0_B7,
-          CP_I_S1_B0, CP_I_S1_B1, CP_I_S1_B2, CP_I_S1_B3,
-          CP_I_S1_B4, CP_I_S1_B5, CP_I_S1_B6, CP_I_S1_B7,
-          CP_I_S2_B0, CP_I_S2_B1, CP_I_S2_B2, CP_I_S2_B3,
-          CP_I_S2_B4, CP_I_S2_B5, CP_I_S2_B6, CP_I_S2_B7};
-    base = (s > 2'd2) ? 5'd16 : {s, 3'b000};     // S = 3 is not a rate: the 400 MHz row
-    return t[base + {2'b00, band}];
+    logic [1:0] r;
+    case ({(s == 2'd3) ? 2'd2 : s, band})   // S = 3 is not a rate: the 400 MHz row
+      {2'd0, 3'd0}: r = CP_I_S0_B0;
+      {2'd0, 3'd1}: r = CP_I_S0_B1;
+      {2'd0, 3'd2}: r = CP_I_S0_B2;
+      {2'd0, 3'd3}: r = CP_I_S0_B3;
+      {2'd0, 3'd4}: r = CP_I_S0_B4;
+      {2'd0, 3'd5}: r = CP_I_S0_B5;
+      {2'd0, 3'd6}: r = CP_I_S0_B6;
+      {2'd0, 3'd7}: r = CP_I_S0_B7;
+      {2'd1, 3'd0}: r = CP_I_S1_B0;
+      {2'd1, 3'd1}: r = CP_I_S1_B1;
+      {2'd1, 3'd2}: r = CP_I_S1_B2;
+      {2'd1, 3'd3}: r = CP_I_S1_B3;
+      {2'd1, 3'd4}: r = CP_I_S1_B4;
+      {2'd1, 3'd5}: r = CP_I_S1_B5;
+      {2'd1, 3'd6}: r = CP_I_S1_B6;
+      {2'd1, 3'd7}: r = CP_I_S1_B7;
+      {2'd2, 3'd0}: r = CP_I_S2_B0;
+      {2'd2, 3'd1}: r = CP_I_S2_B1;
+      {2'd2, 3'd2}: r = CP_I_S2_B2;
+      {2'd2, 3'd3}: r = CP_I_S2_B3;
+      {2'd2, 3'd4}: r = CP_I_S2_B4;
+      {2'd2, 3'd5}: r = CP_I_S2_B5;
+      {2'd2, 3'd6}: r = CP_I_S2_B6;
+      {2'd2, 3'd7}: r = CP_I_S2_B7;
+      default: r = 2'd1;
+    endcase
+    return r;
   endfunction
 
 endpackage
