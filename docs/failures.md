@@ -180,6 +180,12 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     left the loop unlocked at 400 MHz (60.5 ps in the last ten cycles against 50). Fix: the
     geometric law fitted to codes 0 and 15 at tt 400 and round 2's 0.15 V and 0.3 V; the
     behavioural loop locks at 320, 360 and 400 MHz (31.6, 21.6, 25.3 ps).
+24. **The converter stops at 100 mV** (scratch `build/work/ilfd/duty2.py`, the converter alone): at
+    100 mV differential peak its output stays at vdd at tt, ss and ff; at 150 mV and above it runs
+    at 50.1–50.3 % whatever the common mode (0.65 or 0.85 V). With item 21 this means that at
+    ff 400 the top matching codes (free-running swing 99–120 mV) may not reach the I clock, so a
+    sequencer counting through the converter could end its run of matching codes lower than the
+    bench, which counts ip − in. Open, with item 21.
 
 ## Design failures: pfd, cp, lpf
 

@@ -61,3 +61,12 @@ ff, and 50.27 / 50.39 / 50.37 % with a 20 mV 800 MHz common mode added. So the c
 sits within 0.25 % of 50 %; the rest of the spread, −0.74 to +0.85 %, comes with the divider's
 waveform (its shape at each corner and rate), not with the converter's threshold. Not traced
 further.
+
+Indifference to common mode and swing (scratch deck `build/work/ilfd/duty2.py`, the converter
+alone, ideal differential sine at 400 MHz, 25 fF): at 150 and 200 mV differential peak and a
+common mode of 0.65 or 0.85 V the duty is 50.14 / 50.12 % (tt), 50.11 / 50.12 % (ss), 50.26 /
+50.26 % (ff), the same to 0.01 % at either common mode. At 100 mV peak the output does not toggle
+at any corner (it stays at vdd). The divider's least free-running swing over its matching codes
+is 99–130 mV at ff (`docs/design/ilfd.md`), so the converter's sensitivity, between 100 and
+150 mV, is the reason the divider's swing row asks 150 mV; the locked swing at the picked code is
+225–297 mV.
