@@ -183,7 +183,7 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
 24. **The converter stops at 100 mV** (scratch `build/work/ilfd/duty2.py`, the converter alone): at
     100 mV differential peak its output stays at vdd at tt, ss and ff; at 150 mV and above it runs
     at 50.1–50.3 % whatever the common mode (0.65 or 0.85 V). With item 21 this means that at
-    ff 400 the top matching codes (free-running swing 99–120 mV) may not reach the I clock, so a
+    ff 400 the upper matching codes (free-running swing 99–117 mV at codes 9–14) may not reach the I clock, so a
     sequencer counting through the converter could end its run of matching codes lower than the
     bench, which counts ip − in. Open, with item 21.
 
