@@ -4,7 +4,8 @@ SystemVerilog in `rtl/`, one block a file; `foyl_logic` is the top. Its outputs 
 `netlist/foyl_analog.spice` (pd, en_cp, preset, i0 i1, b0 b1 b2, t0..t3, sel_tap, s0 s1, rst_div,
 byp, en_o), its analog inputs are ref, fb, late, miss, q0 q1 and tap_o, and it adds an APB port
 (pclk, 100 MHz) and a `lock` output for the PHY. Runs named below (2026-12-22): **L1** =
-`make cal` on commit 960a12e (every case and figure of the cal bench below); **L2** =
+`make cal` on commit 960a12e (every case and figure of the cal bench below; repeated on
+a28128a with the same 31 records, with Icarus 13.0 and with Debian's 12.0); **L2** =
 `signoff sim signoff/foyl.toml cal --corner tt` and `... reset --corner tt` on 039bdf2 (rtl/ and
 tb/ unchanged since 960a12e); **L3** = `yosys -p "read_slang ...; synth -top
 foyl_logic; stat"` over the files in the order of `tb/reset.py`, on 039bdf2; **L4** = the fault
@@ -181,8 +182,9 @@ against the plan's 19.5 µs and the limit of 25.
 ![cal bench start-up, rate_400, run L1](../plots/cal_startup_tt_400.png)
 
 What the plant leaves out: the regulator's response (Kreg = 1, instant), the ring's gain by band
-and corner (one 2.5 /V), the detector's dead zone and the pump's mismatch, and the `cp_i` table
-(still the placeholder, code 1). Its figures are the plan's, not the transistors'.
+and corner (one 2.5 /V), the detector's dead zone and the pump's mismatch. Its pump follows the
+`cp_i` code the logic drives, from `foyl_pkg`'s table as the model set it. Its figures are the
+plan's, not the transistors'.
 
 ## Reset test (bench `reset`)
 
