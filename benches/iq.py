@@ -127,7 +127,9 @@ def judge(w, vdd, rate, t_from, t_to):
     return {"quad_err_deg": float(np.max(np.abs(err))), "quad_mean_deg": float(np.mean(err)),
             "duty_i_pct": di, "duty_q_pct": dq,
             "duty_min_pct": min(di, dq), "duty_max_pct": max(di, dq),
-            "tap_phase": tap_phase_turns(ri, tap), "f_i_mhz": f_i}
+            "tap_phase": tap_phase_turns(ri, tap), "f_i_mhz": f_i,
+            # the tap against the ring's first edge of the window, which both starts share
+            "tap_ring": tap_phase_turns(ring[0] + np.arange(len(ri) + 2) / (f_i * 1e6), tap)}
 
 
 # ---- the circuit ------------------------------------------------------------------------------
@@ -172,11 +174,11 @@ SAVED = ["op", "clk_i", "clk_q", "tap_o"]
 REF_RETRIES = 2
 
 
-def iq_run(sim, band, lk, code, rate, phase, tag):
+def iq_run(sim, band, lk, code, rate, phase, tag, kick=1):
     """One run of the bench with the tap started in one phase; returns judge()'s figures."""
     for k in range(REF_RETRIES + 1):
         try:
-            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12)
+            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12, kick)
             fig["ref_retries"] = k
             return fig
         except spice.SimError:
@@ -186,13 +188,14 @@ def iq_run(sim, band, lk, code, rate, phase, tag):
             log(f"{tag}: timestep too small; the reference moved by {(k + 1) * 137} ps")
 
 
-def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay):
+def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick):
     vdd, vctrl, vr = sim.cond["vdd"], lk["vctrl"], lk["vreg"]
+    v_ip, v_in = (vr - 0.15, vr - 0.25) if kick > 0 else (vr - 0.25, vr - 0.15)
     t_stop = T_SETTLE + T_WIN
     body = "\n".join(circuit(sim, band, vctrl, code, rate, ref_delay)) + f"""
-* the ring's kick; the divider's start set by a 0.1 V kick on I (at its balanced point the
-* tap's start would pick it, and the two would keep one relative phase); the tap's start
-.ic v(op)=0 v(on)={vdd} v(ip)={vr - 0.15:.4f} v(in)={vr - 0.25:.4f} v(qp)={vr - 0.2:.4f}
+* the ring's kick; a 0.1 V kick on I, so the divider's start does not rest on the tap's
+* kickback at its balanced point; the tap's start
+.ic v(op)=0 v(on)={vdd} v(ip)={v_ip:.4f} v(in)={v_in:.4f} v(qp)={vr - 0.2:.4f}
 + v(qn)={vr - 0.2:.4f} v(xtap.t)={vdd if phase else 0}
 .options method=trap
 .tran {STEP:.4g} {t_stop:.4g} {T_SETTLE - 2e-9:.4g} {STEP:.4g}
@@ -211,15 +214,34 @@ echo "done = 1"
     return judge(w, vdd, rate, T_SETTLE, t_stop)
 
 
+def turns_apart(a, b):
+    return abs((a - b + 0.5) % 1.0 - 0.5)
+
+
 def both_phases(sim, band, lk, code, rate, pool, tag):
-    """The run in both starting phases of the tap; the figures of each and the worse of the two."""
+    """The run in both starting phases of the tap; the figures of each and the worse of them.
+
+    The tap's .ic must move its edges by half an I cycle against the ring, else its start was not
+    set and the run fails. Near a lock edge the divider can settle into the tap's phase whichever
+    way it was kicked, so both starts give one relative phase; then a third run kicks the divider
+    the other way. phases_seen says how many relative phases of tap and I the runs met.
+    """
     runs = list(pool.map(lambda p: iq_run(sim, band, lk, code, rate, p, f"{tag}_tap{p}"),
                          TAP_PHASES))
-    d = abs((runs[1]["tap_phase"] - runs[0]["tap_phase"] + 0.5) % 1.0 - 0.5)
-    if abs(d - 0.5) > 0.2:
-        raise MeasureError(f"{tag}: the tap started in the same phase both times "
-                           f"({runs[0]['tap_phase']:.3f} and {runs[1]['tap_phase']:.3f} turns of I)")
-    return runs, worse(*runs)
+    if abs(turns_apart(runs[0]["tap_ring"], runs[1]["tap_ring"]) - 0.5) > 0.2:
+        raise MeasureError(f"{tag}: the tap's start was not set: its edges sit at "
+                           f"{runs[0]['tap_ring']:.3f} and {runs[1]['tap_ring']:.3f} of an I cycle "
+                           f"after the ring's edge in both runs")
+    if turns_apart(runs[0]["tap_phase"], runs[1]["tap_phase"]) < 0.25:
+        log(f"{tag}: I followed the tap's start; the divider kicked the other way")
+        runs.append(iq_run(sim, band, lk, code, rate, 0, f"{tag}_tap0_kick", kick=-1))
+    rel = [r["tap_phase"] for r in runs]
+    seen = 1 + any(turns_apart(a, rel[0]) > 0.25 for a in rel[1:])
+    fig = runs[0]
+    for r in runs[1:]:
+        fig = worse(fig, r)
+    fig = dict(fig, phases_seen=seen)
+    return runs, fig
 
 
 # ---- the ring's point and the trim code, as the sequencer finds them --------------------------
@@ -283,7 +305,8 @@ def trim_sweep(sim, rate, pool):
             "quad_err_deg_picked": figs[picked]["quad_err_deg"],
             "duty_min_pct_picked": figs[picked]["duty_min_pct"],
             "duty_max_pct_picked": figs[picked]["duty_max_pct"],
-            "band": band, "vctrl": lk["vctrl"], "ref_retries": retries}
+            "band": band, "vctrl": lk["vctrl"], "ref_retries": retries,
+            "trim_phases_seen_min": min(figs[c]["phases_seen"] for c in codes)}
 
 
 # ---- the command ------------------------------------------------------------------------------
