@@ -72,8 +72,8 @@ edge leaves one cycle of uncertainty, which the logic avoids by timing the relea
 ## Figures
 
 Runs: `signoff sim signoff/foyl.toml psdiv --corner C` on `benches/psdiv.sp` and the TSPC
-schematic of commit 7307c15 (ss and ff ran on the deck before its comments were reworded, its
-lines the same; tt ran again on the committed deck at 06:15 with the same figures). iclk 400 MHz, tap 350 MHz, 20 fF on fb, rst released with iclk high.
+schematic of commit 7307c15 (06:15–06:50, the committed deck; the same figures as the first runs
+of 05:32–05:40). iclk 400 MHz, tap 350 MHz, 20 fF on fb, rst released with iclk high.
 
 | figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) | row |
 |---|---|---|---|---|
