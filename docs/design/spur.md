@@ -41,9 +41,10 @@ Known-answer tests: `tests/test_spur_arithmetic.py`.
    A figure that cannot be computed (no edges, fb over a quarter cycle from ref, a non-positive
    gain or amplitude, a NaN) raises; the bench then prints nothing for it and exits 1.
 
-Left out: the regulator's own response (vctrl's 40 MHz ripple reaches the ring through a
-regulator of 16–20 MHz or more closed-loop bandwidth, which attenuates it; the bench takes its DC
-gain, so the spur reads high), mismatch (no seeded run), and the ring's and psdiv's own jitter.
+Left out: the regulator's own response (vctrl's 40 MHz ripple reaches the ring through the
+regulator, whose crossover is 16–20 MHz or more; the bench takes its DC gain, and its response
+at 40 MHz, likely under 1 past the crossover, was not measured here), mismatch (no seeded run),
+and the ring's and psdiv's own jitter.
 
 ## Figures
 
