@@ -471,13 +471,13 @@ def cmd_loop(args):
                comments="")
     if whole and not spice.under_signoff():
         png = workdir / f"lock_transient_{corner}_{rate}.png"
-        plot_lock(w, res, png, corner, rate)
+        plot_lock(w, res, png, corner, rate, pe_model)
         log(f"lock: {'yes' if res['locked'] else 'NO'}; power {res['power_mw']:.2f} mW; "
             f"quadrature error {res['quad_err_deg']:.2f} deg; plot {png}")
     return 0
 
 
-def plot_lock(w, res, path, corner, rate):
+def plot_lock(w, res, path, corner, rate, pe_model=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -489,7 +489,11 @@ def plot_lock(w, res, path, corner, rate):
     ax[0].legend(loc="best")
     ax[0].set_title(f"Foyl loop on transistors, {corner}, {rate} MHz (model/foyl.py loop)")
     n = len(res["pe"])
-    ax[1].plot(res["ref_edges"][:n] * 1e6, res["pe"] * 1e12, ".-")
+    ax[1].plot(res["ref_edges"][:n] * 1e6, res["pe"] * 1e12, ".-", label="transistors")
+    if pe_model is not None:
+        ax[1].plot(res["ref_edges"][:n] * 1e6, np.asarray(pe_model)[:n] * 1e12, "--",
+                   label="model (model/loop.py)")
+        ax[1].legend(loc="best")
     ax[1].axhline(LOCK_PS, ls=":", c="k")
     ax[1].axhline(-LOCK_PS, ls=":", c="k")
     ax[1].set_ylabel("phase error per cycle (ps)")
