@@ -5,7 +5,7 @@ import random
 import sys
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange
+from cocotb.triggers import FallingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
 sys.path.insert(0, os.path.join(os.environ["FOYL_ROOT"], "model"))
