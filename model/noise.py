@@ -47,7 +47,8 @@ def ring_sphi(f, x, dphi_per_c, x_n, s_op, s_on, f_n, nodes_per_side=3):
     The phase moves by Gamma'(x) = dphi/dq (rad/C) for a charge at phase x of the cycle.
     A node's noise current at phase x, S(x, f), splits into its white part S_w(x) (its value
     at the highest frequency) and its flicker part S(x, f) - S_w(x). Then, each node
-    (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", sec. IV):
+    (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", its sections on
+    cyclostationary noise and on the upconversion of 1/f noise):
         S_phi(f) = [ mean_x(Gamma'^2 S_w) + mean_x(Gamma' sqrt(S_fl(f)))^2 ] / (2 pi f)^2
     op's kicks give Gamma' at op, and on's is the same half a cycle on; each of the three
     nodes of a side is taken as op's (or on's), so the sum is 3 x (op + on).

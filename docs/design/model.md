@@ -49,7 +49,8 @@ noise · Kreg · 2πKvco/s) through the high-pass 1/(1 + G); the pump (its noise
 detector's on-time share, referred to the reference by 2π/Icp), the reference floor
 (−140 dBc/Hz) and the detector and psdiv edges through the low-pass N·G/(1 + G); the divider,
 converters and buffers as a white floor after the loop. The ring's free phase noise
-(Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", section IV):
+(Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", its sections on
+cyclostationary noise and on the upconversion of 1/f noise):
 for each node, S_φ(f) = [mean_x(Γ'² S_w) + mean_x(Γ'·√S_fl(f))²]/(2πf)², with Γ' = dφ/dq from the
 kicks, S_w the node's white current noise at each bias point (its value at 1 GHz) and S_fl the
 rest; on's Γ' is op's half a cycle on, and each ring's three nodes are taken as its output's
