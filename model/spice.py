@@ -112,6 +112,15 @@ def write_netlist(path, cells=LEAVES):
     Path(path).write_text("\n".join(out) + "\n")
 
 
+def write_spiceinit(folder):
+    """The start-up file that signoff gives ngspice for this kit, so that a run outside signoff
+    (make loop, make ilfd) reads expressions and models as the signed-off run does."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                       "set numdgt=10\nset ngbehavior=hsa\n"
+                                       f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
 class Sim:
     """One corner's simulations in one work folder: each deck gets the header, cells and levels."""
 
@@ -128,6 +137,7 @@ class Sim:
             self.netlist = str(self.dir / "cells.spice")
             self.cond = write_header(self.header, corner or "tt", rate or 400, temp)
             write_netlist(self.netlist, cells)
+            write_spiceinit(self.dir / "spiceinit")
         self.runs = 0
 
     def run(self, name, body, levels=("netlist/foyl_analog.spice",), netlist=None):
@@ -143,8 +153,9 @@ class Sim:
         sp = self.dir / f"{name}.sp"
         sp.write_text(deck)
         log = self.dir / f"{name}.log"
+        env = None if under_signoff() else os.environ | {"SPICE_USERINIT_DIR": str(self.dir / "spiceinit")}
         p = subprocess.run(["ngspice", "-b", str(sp)], cwd=self.dir, capture_output=True,
-                           text=True)
+                           text=True, env=env)
         log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
         self.runs += 1
         bad = [l for l in (p.stdout + p.stderr).splitlines()
