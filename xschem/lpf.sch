@@ -16,7 +16,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=3
 C {devices/lab_pin.sym} 460 -30 2 0 {name=l4 lab=nz}
 C {devices/lab_pin.sym} 460 30 2 0 {name=l5 lab=vss}
 T {45 pF: 25 x 1.8 pF} 400 45 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 2 0 {name=l6 lab=vctrl}
 C {devices/lab_pin.sym} 720 30 2 0 {name=l7 lab=vss}
-T {0.66 pF at tt (0.75 at ss): with R1 its pole stays above 20 MHz at ss (R17)} 660 45 0 0 0.18 0.18 {}
+T {0.59 pF at tt: with the 0.1 pF of pump, regulator and wire on vctrl, the pole with R1 stays above 20 MHz at ss (R17)} 660 45 0 0 0.18 0.18 {}
