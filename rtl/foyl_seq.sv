@@ -73,6 +73,7 @@ module foyl_seq
 
   // ---- band search (step 2) ----
   logic [2:0] band_reg;
+  logic [2:0] band_kept;   // the band of the last lock
   logic [2:0] cur;         // bisection result so far: highest band with count <= W
   logic [1:0] bidx;        // bit under test; 3 = bisection over
   logic       bcount;      // a band count is asked for
@@ -92,6 +93,7 @@ module foyl_seq
 
   // ---- trim rule (step 4, model/trim.py) ----
   logic [3:0]        trim_reg;
+  logic [3:0]        trim_kept;    // the code of the last lock: where the next search starts
   logic [1:0]        tph;          // 0 outward search, 1 low edge, 2 high edge
   logic [4:0]        kidx;         // outward index: start, start-1, start+1, start-2, ...
   logic [3:0]        tstart, first, low;
@@ -154,12 +156,14 @@ module foyl_seq
       ctmr       <= '0;
       win_start  <= 1'b0;
       band_reg   <= 3'd0;
+      band_kept  <= 3'd0;
       cur        <= 3'd0;
       bidx       <= 2'd2;
       bcount     <= 1'b0;
       has_b      <= '0;
       for (int i = 0; i < 8; i++) cnt_b[i] <= '0;
       trim_reg   <= 4'(TRIM_MIDDLE);
+      trim_kept  <= 4'(TRIM_MIDDLE);
       tph        <= '0;
       kidx       <= '0;
       tstart     <= 4'(TRIM_MIDDLE);
@@ -190,6 +194,10 @@ module foyl_seq
 
       if (lol && st == LOCKED) lol_tgl <= ~lol_tgl;
       if (st != TAP_ALIGN && st != CLOSE_ALIGN) hs <= 1'b0;   // each alignment sees its own hold
+      if (st == FAIL) begin          // a failed calibration keeps no codes: a wake searches again
+        band_ok <= 1'b0;
+        trim_ok <= 1'b0;
+      end
 
       // ---- mode changes first: standby, rate, recalibrate, lost reference ----
       if (standby_r && st != STANDBY) begin
@@ -223,6 +231,8 @@ module foyl_seq
               fast    <= band_ok && trim_ok;     // wake: steps 1, 3, 5 with the kept codes
               do_band <= !(band_ok && trim_ok);
               do_trim <= !(band_ok && trim_ok);
+              band_reg <= band_kept;             // as the last lock left them, whatever
+              trim_reg <= trim_kept;             // a search cut short by standby had tried
             end
           BIAS:
             if (tmr == 10'(T_BIAS - 1)) begin st <= PRESET; tmr <= '0; end
@@ -272,7 +282,7 @@ module foyl_seq
               tmr <= '0;
               if (do_trim && !trim_en) begin
                 st <= TRIM; tph <= 2'd0; kidx <= '0;
-                tstart <= trim_ok ? trim_reg : 4'(TRIM_MIDDLE);
+                tstart <= trim_ok ? trim_kept : 4'(TRIM_MIDDLE);
                 seen <= '0; pass <= '0; ttest <= 1'b0; cwait <= 1'b0; ctmr <= '0;
               end else st <= CLOSE_ALIGN;
             end else if (tmr == 10'(T_RELOCK_MAX) && !fast) begin
@@ -330,6 +340,8 @@ module foyl_seq
           CLOSE:
             if (locked) begin
               st <= LOCKED; tmr <= '0; band_ok <= 1'b1; trim_ok <= 1'b1; fast <= 1'b0;
+              trim_kept <= trim_reg;
+              band_kept <= band_reg;
             end else if (tmr == 10'(T_RELOCK_MAX) && !fast) begin
               st <= FAIL;
             end
@@ -352,6 +364,10 @@ module foyl_seq
                 fast    <= band_ok && trim_ok;
                 do_band <= !(band_ok && trim_ok);
                 do_trim <= !(band_ok && trim_ok);
+                if (band_ok && trim_ok) begin
+                  band_reg <= band_kept;
+                  trim_reg <= trim_kept;
+                end
               end
             end
           FAIL: ;                                // left by recalibrate, a rate write or standby
