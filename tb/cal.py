@@ -24,7 +24,19 @@ def main():
     runner.build(sources=sources, hdl_toplevel="foyl_tb", build_dir=os.path.join(out, "sim_build"),
                  build_args=["-g2012"], timescale=("1ps", "1ps"), always=True,
                  log_file=os.path.join(out, "build.log"))
+    # the trim rule on foyl_seq alone, every run of matching codes (one record, trim_rule)
+    rule_dir = os.path.join(out, "rule_build")
+    runner.build(sources=[os.path.join(ROOT, "rtl", m + ".sv") for m in ("foyl_pkg", "foyl_seq")],
+                 hdl_toplevel="foyl_seq", build_dir=rule_dir, build_args=["-g2012"],
+                 timescale=("1ps", "1ps"), always=True, log_file=os.path.join(out, "rule_build.log"))
     only = os.environ.get("CAL_CASE")
+    if not only or "trim_rule" in only:
+        runner.test(hdl_toplevel="foyl_seq", test_module="trim_rule",
+                    test_dir=os.path.join(ROOT, "tb"), build_dir=rule_dir,
+                    extra_env={"CAL_RESULTS": results, "FOYL_ROOT": ROOT,
+                               "PYTHONPATH": os.path.join(ROOT, "tb")},
+                    log_file=os.path.join(out, "rule_sim.log"), seed=20261222,
+                    results_xml=os.path.join(out, "rule_results.xml"))
     runner.test(hdl_toplevel="foyl_tb", test_module="cal_cases", test_dir=os.path.join(ROOT, "tb"),
                 build_dir=os.path.join(out, "sim_build"), test_filter=only,
                 extra_env={"CAL_RESULTS": results, "FOYL_ROOT": ROOT,

@@ -15,7 +15,7 @@ RATE_CASES = (["rate_320", "rate_360", "rate_400", "rate_320_slow", "rate_400_fa
 CASES = RATE_CASES + [
     "no_code_locks", "no_injection", "stuck_fast", "no_ref_at_reset", "ref_lost_locked",
     "ref_lost_standby", "standby_wake", "slip", "wide_range", "rate_change", "bypass",
-    "overrides", "loss_of_lock", "wake_after_drift"]
+    "overrides", "loss_of_lock", "wake_after_drift", "trim_rule"]
 
 
 class ReportError(Exception):
