@@ -1,8 +1,4 @@
-* Foyl pfd bench: reset pulse, late (R9), miss (R8, issue 4 case 1), vctrl step after a lost ref
-* pfd, cp and lpf of transistors. bias is not yet drawn: an ideal 10 uA into ib and an ideal
-* 1.0 V vmid stand in for it. Every figure comes from one transient; a failed measure fails.
-* Period 25 ns (40 MHz), edges 50 ps. Figures: pfd_reset_ps, late_fb_early, late_fb_late,
-* late_in_lock, miss_in_lock, miss_on_lost_ref, lost_ref_step_mv.
+* Foyl pfd bench: reset pulse, late (R9), miss (R8), vctrl after a lost reference (R8, R21)
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -24,7 +20,8 @@ Vf5  fb5 0 PWL(0 0 25.010n 0 25.060n {vdd} 37.510n {vdd} 37.560n 0 49.990n 0 50.
 + 100.040n {vdd} 112.490n {vdd} 112.540n 0 125.010n 0 125.060n {vdd} 137.510n {vdd} 137.560n 0
 + 149.990n 0 150.040n {vdd} 162.490n {vdd} 162.540n 0 175.010n 0 175.060n {vdd} 187.510n {vdd}
 + 187.560n 0 199.990n 0 200.040n {vdd} 212.490n {vdd} 212.540n 0)
-* E: locked loop piece (pfd, cp at 20 uA, lpf at 1.0 V); the last ref edge is at 75 ns
+* E: locked loop piece (pfd, cp at 20 uA, lpf at 1.0 V); the last ref edge is at 75 ns.
+* An ideal 10 uA into ib and an ideal 1.0 V vmid stand in for the bias.
 Vr6  ref6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n 3)
 Vf6  fb6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
 
@@ -37,6 +34,16 @@ Xd5 ref fb5 en up5 upb5 dn5 dnb5 late5 miss5 vdd vss pfd
 Xe6 ref6 fb6 en up6 upb6 dn6 dnb6 late6 miss6 vdd vss pfd
 Xcp up6 upb6 dn6 dnb6 en 0 vmid ib vdd 0 vctrl vdd vss cp
 Xlpf vctrl vss lpf
+* the same at the largest pump code, 11 = 30 uA (R8)
+Xe7 ref6 fb6 en up7 upb7 dn7 dnb7 late7 miss7 vdd vss pfd
+Xcp7 up7 upb7 dn7 dnb7 en 0 vmid ib7 vdd vdd vctrl7 vdd vss cp
+Xlpf7 vctrl7 vss lpf
+Ib7 vdd ib7 DC 10u
+Cu7 up7 vss 5f
+Cub7 upb7 vss 5f
+Cd7 dn7 vss 5f
+Cdb7 dnb7 vss 5f
+Cvc7 vctrl7 vss 10f
 * stand-ins for bias (until bias is drawn)
 Ib vdd ib DC 10u
 Vmid vmid 0 1.0
@@ -46,12 +53,12 @@ Cub upb6 vss 5f
 Cd dn6 vss 5f
 Cdb dnb6 vss 5f
 Cvc vctrl vss 10f
-.ic v(vctrl)=1.0 v(xlpf.nz)=1.0
+.ic v(vctrl)=1.0 v(xlpf.nz)=1.0 v(vctrl7)=1.0 v(xlpf7.nz)=1.0
 
 .options method=trap
 .control
 set num_threads=1
-save half up0 dn0 late1 late2 late3 late4 miss5 miss6 vctrl
+save half up0 dn0 up4 dn3 late1 late2 late3 late4 miss5 miss6 vctrl vctrl7
 tran 10p 175n
 let h = v(half)[0]
 * A: reset pulse = width of up (and dn) with ref and fb together, second cycle on
@@ -70,16 +77,43 @@ meas tran l3 max v(late3) from=40n to=175n
 meas tran l4 max v(late4) from=40n to=175n
 let late_fb_early = l3 gt h
 let late_fb_late = l4 gt h
+* the longest pulse the pump sees: dn with fb 1.5 ns early, up with fb 1.5 ns late, both cut
+* at the late line (R21); the model's detector saturates here
+meas tran wdl trig v(dn3) val=$&h td=45n rise=1 targ v(dn3) val=$&h td=45n fall=1
+meas tran wul trig v(up4) val=$&h td=45n rise=1 targ v(up4) val=$&h td=45n fall=1
+let pfd_pulse_max_ps = 1e12 * wdl
+if wul gt wdl
+  let pfd_pulse_max_ps = 1e12 * wul
+end
 * D: miss never fires in the ref, fb, fb, ref order
 meas tran m5 max v(miss5) from=20n to=175n
 let miss_in_lock = m5 gt h
 * E: ref stops after 75 ns; miss fires; vctrl step from just before the next missing edge
-* to the end (pump off by then)
+* to the end (pump off by then), and the peak excursion on the way (R21: the proportional kick
+* Icp R while dn runs, which the ring sees through the regulator)
 meas tran m6 max v(miss6) from=105n to=175n
 let miss_on_lost_ref = m6 gt h
 meas tran v0 find v(vctrl) at=99n
 meas tran v1 find v(vctrl) at=174n
 let lost_ref_step_mv = 1e3 * abs(v1 - v0)
-print pfd_reset_ps late_fb_early late_fb_late late_in_lock miss_in_lock miss_on_lost_ref lost_ref_step_mv
+meas tran vhi max v(vctrl) from=99n to=175n
+meas tran vlo min v(vctrl) from=99n to=175n
+meas tran v70 find v(vctrl7) at=99n
+meas tran v71 find v(vctrl7) at=174n
+meas tran vhi7 max v(vctrl7) from=99n to=175n
+meas tran vlo7 min v(vctrl7) from=99n to=175n
+let lost_ref_step_c3_mv = 1e3 * abs(v71 - v70)
+* the peak: the largest excursion from the pre-loss value at either code, either way
+let lost_ref_peak_mv = 1e3 * abs(vhi - v0)
+if abs(vlo - v0) gt abs(vhi - v0)
+  let lost_ref_peak_mv = 1e3 * abs(vlo - v0)
+end
+if 1e3 * abs(vhi7 - v70) gt lost_ref_peak_mv
+  let lost_ref_peak_mv = 1e3 * abs(vhi7 - v70)
+end
+if 1e3 * abs(vlo7 - v70) gt lost_ref_peak_mv
+  let lost_ref_peak_mv = 1e3 * abs(vlo7 - v70)
+end
+print pfd_reset_ps late_fb_early late_fb_late late_in_lock miss_in_lock miss_on_lost_ref lost_ref_step_mv lost_ref_step_c3_mv lost_ref_peak_mv pfd_pulse_max_ps
 .endc
 .end

@@ -23,10 +23,23 @@ wire loads of the developers' guide on every inner net (1 fF a gate input + 2 fF
   In lock with jitter (ref, fb, fb, ref with fb 10 ps after then 10 ps before ref) qd was
   already reset by the first ref edge, so the sample is 0 and `miss` does not fire.
 - **late** (R9): `set = qu·qu(t − τ) + qd·qd(t − τ)` with τ a six-inverter line (two of
-  L = 0.15, four of L = 0.45), about 1 ns at tt; a short pulse is swallowed by the line. A
+  L = 0.15, four of L = 0.35 since R21, 0.45 before), about 1 ns at tt with its gates (the limited
+  pulse measures 0.98 ns); a short pulse is swallowed by the line. A
   set-dominant latch holds `late`; it is cleared by a pulse from 2 to 5 inverter delays after each
   ref rise (after reference-domain logic has sampled it), or by en = 0. So `late` rises on an up
   or dn pulse wider than the line and stays high until just after the next ref edge.
+- **Pulse limit** (R21): the output NANDs take a third input, the line's own `NOT(qu·qu(t − τ))`
+  and `NOT(qd·qd(t − τ))`, so `up = qu·NOT miss·NOT qu(t − τ)` and likewise `dn`: no pump pulse
+  outlasts the late line (0.98 ns at tt, from the fb 1.5 ns early/late cases). When the
+  reference stops, the first fb edge with no ref sets dn as before, but the pump now stops after
+  τ instead of a whole reference period, so `vctrl` sees Icp·R·(1 − e^(−τ/(R·C2))) for about a
+  nanosecond instead of the full Icp·R (163 mV at tt before) for 25 ns; `miss` still holds the pump
+  off at the next fb edge until ref returns. The cost: the detector's gain saturates at ±τ.
+  Pulses in lock (tens of ps) and the reset pulse pass unchanged; the 1 ns phase step of the loop
+  bench (1 ns + the reset pulse) is trimmed slightly at tt and more at ff, where the line is
+  shortest; acquisition from a frequency error runs on pulses of τ, an average current of
+  Icp·τ/T (about 5 % of Icp). The loop model must carry the limit. Stacked NMOS of the 3-input
+  NANDs 1.26 µm (was 0.84 in the 2-input NAND), so their fall is no slower.
 - **Outputs**: up/dn through three inverters, upb/dnb through one inverter, an always-on pass
   gate and one inverter, so the complements cross within ~45 ps of each other (upb is
   measured 46 ps shorter than up at tt, `build/work/pfd/dbg.sp`). Last stages 1.0/2.0 µm for the
@@ -42,45 +55,53 @@ wire loads of the developers' guide on every inner net (1 fF a gate input + 2 fF
 | AOI21 | 0.84 N stack, 0.42 N, 1.68 P | as NAND/NOR |
 | slave NOR | 0.84 N, 2.5 P | short reset: its fall ends the reset pulse |
 | reset NANDs | 1.68/0.15 N and P | drive the four reset inputs quickly |
-| late line | 4 × 0.42/0.45 N, 0.84/0.45 P | ~1 ns at tt (1.07 ns at L = 0.5, trimmed to 0.45) |
+| late line | 4 × 0.42/0.35 N, 0.84/0.35 P after two minimum inverters | the pulse limit and `late`: 0.98 ns at tt, 1.29 at ss, 0.75 at ff on the pulse (1.07 ns at L = 0.5 and ~1 ns at 0.45 in the first cut; 0.35 keeps the lost-reference peak under 50 mV at ss) |
 | output inverters | 1.0 N, 2.0 P | the pump's steering switches + 5 fF of route |
 
 ## Figures
 
-Bench `benches/pfd.sp` (pfd, cp at code 01 = 20 µA, lpf; an ideal 10 µA into `ib` and an ideal
-1.0 V `vmid` stand in for `bias`). Run with the deck body through `model/spice.py`'s `Sim` at each
-corner (the corner header of the locked limits, fast combined models; scratch runner
-`build/work/pfd/run.py pfd <corner>`), `tran 10p 175n`, about 3.5 min a corner. At ff it was run again
-with `signoff sim build/work/pfd/foyl_try.toml pfd --corner ff` (scratch copy of signoff/foyl.toml
-with the proposed entries, the final 8.0 kΩ filter): the same figures (reset 225.8 ps, step 12.10 mV).
+Bench `benches/pfd.sp` (pfd, cp at code 01 = 20 µA and at code 11 = 30 µA for the lost reference,
+lpf; an ideal 10 µA into `ib` and an ideal 1.0 V `vmid` stand in for `bias`), `tran 10p 175n`.
+Run `signoff sim signoff/foyl.toml pfd --corner C` with the pulse limit, the line's slow inverters
+at L = 0.35 and C2 17 × 17 µm:
 
 | figure | tt | ss | ff | want |
 |---|---|---|---|---|
-| pfd_reset_ps | 279 | 356 | 226 | ≥ 150 |
+| pfd_reset_ps | 293 | 376 | 236 | ≥ 150 |
 | late_fb_early (fb 1.5 ns early) | 1 | 1 | 1 | 1 |
 | late_fb_late (fb 1.5 ns late) | 1 | 1 | 1 | 1 |
 | late_in_lock (±50 ps) | 0 | 0 | 0 | 0 |
 | miss_in_lock (ref, fb, fb, ref, ±10 ps) | 0 | 0 | 0 | 0 |
 | miss_on_lost_ref | 1 | 1 | 1 | 1 |
-| lost_ref_step_mv | 11.0 | 11.2 | 12.1 | ≤ 15 |
+| lost_ref_step_mv (20 µA) | 0.41 | 0.44 | 0.36 | ≤ 15 |
+| lost_ref_step_c3_mv (30 µA) | 0.61 | 0.68 | 0.54 | ≤ 15 |
+| lost_ref_peak_mv (worst of 20 and 30 µA) | 38.1 | 44.2 | 33.0 | ≤ 50 |
+| pfd_pulse_max_ps (longest pulse the pump sees) | 980 | 1291 | 752 | figure |
 
-The bench ran with the filter's first R (L = 22 µm, 7.5 kΩ); the step after settling is
-Q/(C1 + C2), which R does not change. An earlier run of the same bench had the pump at code 10
-(25 µA) by a wiring slip and gave 13.7/14.0/15.1 mV at tt/ss/ff (`docs/failures.md`).
+Every pfd row is met at tt, ss and ff. The peak is at code 11 everywhere (code 01: about 2/3 of
+it). Before the pulse limit the same bench at tt gave a 163 mV peak and a 10.7 mV step (C2
+18 × 18 µm); with the limit at the line's first length (L = 0.45) 42.0 / 54.0 / 39.4 mV at
+tt / ss / ff (failure 13). The reset pulse is 14–20 ps longer than before (the 3-input output
+NANDs); the step is now the charge of one limited pulse, Icp·τ/(C1 + C2), so R8 holds at every
+pump code and the pump-code table need avoid none for it.
 
-Scratch runs (`build/work/pfd/dbg.sp`, one pfd, `tran 20p 60n`, same runner): late-line delay
-(buffered qu to the line's end) 0.96 ns tt, 1.28 ns ss, 0.72 ns ff; reset pulse 280/355/227 ps
-at tt/ss/ff; in the same deck late rose with fb 1.4 ns and 1.8 ns late at every corner and with
-1.0 ns late at tt and ff, not at ss.
+Against the divider: about 50 mV moves the ring about 12 % at its ~2.5 /V, the divider's least
+lock range; the worst peak, 44 mV at ss and 30 µA, lasts about a nanosecond before the filter
+shares it out, and the regulator (crossover 30 MHz at ss) passes part of it to `vreg`.
+
+Whole loop on transistors with the first pulse limit (L = 0.45), the new regulator, follower and
+17 × 17 µm C2: `make loop CORNER=tt RATE=400` on a copy of HEAD with these files
+(`build/work/loopfix/wt`): locked = 1, band 5, trim 9, pump code 0, power 5.65 mW, quadrature
+0.70°, fb within 11.6 ps of ref in the last ten cycles, first-cycle phase error −898 ps for the
+1 ns step (the limit trims it), step_err_pct 24.4 against the loop bench's model without the limit.
 
 ## Limits of this cut
 
-- `lost_ref_step_mv` is measured at 20 µA (code 01). The dn pulse before `miss` lasts one
-  reference period (25 ns), so the step scales with Icp: at code 11 (30 µA) the same bench at ff
-  gives 18.1 mV, over the 15 mV of R8 (scratch copy `build/work/pfd/pfd11.sp`, i0 = i1 = vdd,
-  same runner). With `miss` defined as issue 4 asks, R8 holds only for Icp ≤ ~24 µA at ff
-  (codes 00 and 01) unless C1 + C2 grows; not fixed in this cut.
+- The detector's gain saturates at ±τ, the line's length (0.75–1.29 ns over corners): the loop
+  model must carry this limit for the 1 ns step and for acquisition; the behavioural view
+  (behav/pfd.spice) does not have it yet.
 - Not in the bench: en = 0 holding up = dn = 0 beyond the first 5 ns (it holds both flip-flops
   in reset by construction), `late` and `miss` cleared by en = 0.
-- The late threshold follows the corner (gate delays): ~0.8 ns at ff to ~1.4 ns at ss.
+- The late threshold follows the corner (gate delays), and is now shorter: the same line sets
+  both, 0.75 ns at ff to 1.29 ns at ss as measured on the pulse.
 - `bias` is not in the bench yet (ideal 10 µA and 1.0 V).
