@@ -3,17 +3,15 @@
 SystemVerilog in `rtl/`, one block a file; `foyl_logic` is the top. Its outputs are the inputs of
 `netlist/foyl_analog.spice` (pd, en_cp, preset, i0 i1, b0 b1 b2, t0..t3, sel_tap, s0 s1, rst_div,
 byp, en_o), its analog inputs are ref, fb, late, miss, q0 q1 and tap_o, and it adds an APB port
-(pclk, 100 MHz) and a `lock` output for the PHY. Runs named below (2026-12-22): **L1** =
-`make cal` on commit 960a12e (every case and figure of the cal bench below; repeated on
-a28128a with the same 31 records, with Icarus 13.0 and with Debian's 12.0); **L2** =
-`signoff sim signoff/foyl.toml cal --corner tt` and `... reset --corner tt` on 039bdf2 (rtl/ and
-tb/ unchanged since 960a12e); **L3** = `yosys -p "read_slang ...; synth -top
-foyl_logic; stat"` over the files in the order of `tb/reset.py`, on 039bdf2; **L4** = the fault
-on a copy of the tree at 960a12e (below); **L5** = `tb/cal.py` on scratch copies of the tree at
-960a12e: with the bench's seed set to 11, 777, 12345 and 4242 in place of 20261222, `failures =
-0` and `lock_us = 21.475` each; with the rate cases replaced by a sweep of 60 (each rate, the ring
-× 0.7, 0.85, 1.15, 1.4, the divider × 0.8, 0.9, 1.1, 1.15, 1.25), all passed, the worst lock
-22.25 µs.
+(pclk, 100 MHz) and a `lock` output for the PHY. Runs named below (2026-12-22), on commit
+7dab9ee: **L1** = `make cal` (every case and figure of the cal bench below; its records were the
+same with Debian's Icarus 12.0 on a28128a); **L2** = `signoff sim signoff/foyl.toml cal --corner
+tt` and `... reset --corner tt`; **L3** = `yosys -p "read_slang ...; synth -top foyl_logic;
+stat"` over the files in the order of `tb/reset.py`; **L4** = the fault on a copy of the tree
+(below); **L5** = `tb/cal.py` on scratch copies of the tree: with the bench's seed set to 11,
+777, 12345 and 4242 in place of 20261222 (`failures = 0`, `lock_us = 21.475` each), and with
+the rate cases replaced by a sweep of 60 (each rate, the ring × 0.7, 0.85, 1.15, 1.4, the
+divider × 0.8, 0.9, 1.1, 1.15, 1.25: all passed, lock 15.6-22.25 µs).
 
 | file | what |
 |---|---|
@@ -105,8 +103,9 @@ the target, −0.99 to +3.64 ns.
 
 **Modes.** A rate write or recalibrate goes to PRESET (step 1's preset wait), then a full
 calibration with outputs gated (R16); during BIAS only the rate is taken, so the bias wait is
-never cut short. Standby keeps band and trim; wake runs steps 1, 3 and 5 with them, and any
-step not locking within 15 µs of the wake falls back to a full calibration. A lost reference
+never cut short. The band and trim of the last lock are kept apart from the search's registers;
+standby keeps them, and wake restores them and runs steps 1, 3 and 5, any step not locking
+within 15 µs of the wake falling back to a full calibration. A failed calibration keeps none. A lost reference
 re-closes (step 5) on its return with the same 15 µs fallback; lost while starting, it goes
 back to the preset wait. A slip re-runs steps 3-5 with the kept band, the trim starting from the
 kept code. Bypass gates `en_o`, switches `byp` two ref cycles later and ungates two cycles after
@@ -119,7 +118,7 @@ of lock (sticky), [2] slip (sticky), [3] loss of reference, [4] loss of referenc
 [5] calibration failure, [8:6] band, [12:9] trim, [16:13] state, [20:17] quadrants the slip
 detector has seen since its last clear; write 1 to a sticky bit to clear it.
 
-**Synthesis** (L3): no error or warning; 2584 cells, 546 flip-flops (yosys's generic cells).
+**Synthesis** (L3): no error or warning; 2661 cells, 553 flip-flops (yosys's generic cells).
 `verilator --lint-only -Wall` leaves four unused constants of `foyl_pkg` (W_STEP, BAND_COUNTS,
 TRIM_MAX_TESTS, T_CLOSE, read by the model's start-up) and the unused upper bits of `pwdata`.
 
@@ -148,7 +147,14 @@ Seeds are fixed (20261222). Each case writes one record;
 on a garbled record, a missing case or a rate case that never locked
 (`tests/test_cal_report.py`, run first by `make cal`). About 40 s on one core.
 
-Results, L1 (all 31 cases passed; `failures = 0`, `lock_us = 22.250`; L2 printed the same):
+`tb/trim_rule.py` adds one more record, `trim_rule`: `foyl_seq` alone, the rest of the logic
+and the plant reduced to what it asks (every loop locks, psdiv's hold comes back two cycles
+later, a trim count is W for a code in the matching run and W + 5 for any other), through all
+136 runs of matching codes and one with none, each calibration started by a recalibrate write
+from the code the last lock kept: the codes tested and the pick must equal `model/trim.py`'s.
+On a scratch copy with the bisection's midpoint rounded up it reported 129 mismatches.
+
+Results, L1 (all 32 records passed; `failures = 0`, `lock_us = 22.250`; L2 printed the same):
 
 | case | what is checked | result |
 |---|---|---|
@@ -168,6 +174,7 @@ Results, L1 (all 31 cases passed; `failures = 0`, `lock_us = 22.250`; L2 printed
 | bypass | byp and en_o in bypass and back, never switched with the outputs on | passed |
 | overrides | band, trim 6, cp_i 2, S 2 forced, then recalibrate: no search, codes as forced | lock 5.73 µs after the write |
 | loss_of_lock | the pump dies and the filter leaks (20 µs): sticky loss of lock, loop left closed, cleared by writing 1 | lock flag down 0.31 µs after the fault |
+| trim_rule | `foyl_seq` against `model/trim.py`, 137 runs | no mismatch |
 | wake_after_drift | the divider drifts 20 % up in standby: the kept trim no longer locks | no lock within 15 µs of the wake, then a full calibration from the kept code: lock 29.7 µs after the wake, trim 4 → 9 |
 
 The trim takes more than R3's 9 counts only where the matching codes do not hold the middle
@@ -232,6 +239,10 @@ at 15-23 MHz, its count still within W ± 1, was accepted at an edge of the lock
   the test's resolution, not fixed in the logic. The bench was changed to check what the logic
   can be held to: the rule on the sequencer's own results, and each result against the plant
   (locking codes pass, beats of 3 MHz or more fail); the sweep then passed.
+- **The kept codes were the search's last.** Read while writing `tb/trim_rule.py`: after a
+  failed search, or a standby during one, the "kept" trim a new search or a wake started from
+  was the last code tested, not the last lock's. Fix: the last lock's band and trim in their own
+  registers, restored on wake; a failed calibration keeps none.
 - **A rate write in the first microsecond cut the bias wait short.** A write during BIAS sent the
   sequencer to the preset wait at once. Fix: during OFF and BIAS only the rate is taken.
 - **Bench: a sample due at a moved ref tick was dropped.** When a case moved the reference's
