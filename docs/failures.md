@@ -448,3 +448,10 @@ named corner and rate unless said otherwise.
    kit's flattened names, `xring.p1` and so on); the noise currents became 0.1–0.8 nA/√Hz at
    1 kHz with no outlier, the ring 3.3 ps and the total 9.0 ps at ss 400 (run M of
    docs/design/model.md).
+8. **model_agreement 41.9 % at tt 320** (open; run L of docs/design/model.md, the loop bench's
+   ten cycles). The transistors' first cycle reads −0.707 ns for a 1.025 ns fb-to-ref gap and
+   corrects nothing (the pump and detector are enabled 2 ns before it; vctrl steps 8 mV at the
+   enable); later cycles correct 10–25 % less than the model and overshoot less. Cause not yet
+   settled: the enable transient in the bench, and possibly the pump's charge on short pulses
+   (the model takes Icp × width). Next: the step after some cycles in lock, and a pump bench of
+   charge against pulse width.

@@ -137,6 +137,28 @@ ring's loads.
 ![phase noise by source, ss 400 MHz](../plots/phase_noise_by_source.png)
 ![ring tuning curves, ss](../plots/tuning_curves.png)
 
+## Against transistors (row model_agreement)
+
+Run **L** = `signoff sim signoff/foyl.toml loop --corner tt --at rate=320 -j 1 --out
+build/work/model/so_loop_tt320` (the lead's loop bench, 06:35, 19.5 CPU-minutes): step_err_pct
+41.9 %, against 20 %. Phase error per reference cycle (ns, up width − dn width), and the time
+from fb's edge to ref's in the same run:
+
+| cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| transistors | −0.707 | −0.705 | −0.650 | −0.552 | −0.366 | −0.220 | −0.111 | −0.024 | 0.040 | 0.068 |
+| ref − fb (transistors) | 1.025 | 1.056 | 0.759 | 0.569 | 0.381 | 0.237 | 0.130 | 0.052 | 0.001 | −0.024 |
+| model | −1.000 | −0.677 | −0.434 | −0.256 | −0.127 | −0.035 | 0.030 | 0.075 | 0.104 | 0.122 |
+
+Read from the run's waveforms: the pump and detector are enabled 2 ns before the first fb edge;
+vctrl rises 8 mV at the enable, the first dn pulse reads 0.707 ns for a 1.025 ns gap, and the
+I clock leads 126 ps more after it instead of falling back. From the second pulse on, the
+transistors correct each cycle by 0.30, 0.19, 0.19, 0.14, 0.11 ns where the model, started
+from the same 1.056 ns, corrects by 0.34, 0.26, 0.19, 0.14, 0.10 ns, and they overshoot less.
+Open: the enable transient is the bench's (the step should come after the pump has run in lock
+for some cycles); the slower first corrections may be the pump's charge on short pulses, which
+the model takes as Icp times the width; a pump bench of charge against pulse width would say.
+
 ## Limits of the model
 
 - The ISF is measured at op and taken for every node of its side; on's is op's half a cycle on.
