@@ -13,8 +13,8 @@ Cw_vctl vctrl 0 10f
 * Loop gain from the closed loop: M1's gate is vreg inside the cell, so no L/C break or
 * Middlebrook probe can be placed from here. The OTA sees vctrl and vreg through the same pair,
 * so vreg = A (vctrl - vreg), H = A/(1 + A) and T = A = H/(1 - H). Against a copy of the cell
-* with a 1 GH / 1 F break at M1's gate this reads the crossover within 4 % and the margin
-* within 4 degrees, low rather than high (the mirror's pole is on the vreg side only).
+* with a 1 GH / 1 F break at M1's gate this reads the crossover up to 11 % high and the margin
+* up to 7 degrees low, the most at 125 C, 0.3 mA and vctrl 0.8 V, where the pair sits apart.
 .options method=trap
 .control
 set num_threads=1

@@ -50,8 +50,8 @@ Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/wor
 9. **The regulator's loop cannot be broken from a bench**: M1's gate is vreg inside the cell, and
    the ports are fixed, so neither an L/C break nor a Middlebrook probe fits. Fix: the bench reads
    T = H/(1 − H) from the closed-loop response, exact for a follower whose pair sees vctrl and vreg
-   alike; against the scratch break it read the crossover within 4 % and the margin within 4°,
-   mostly low.
+   alike; against the scratch break it reads the crossover up to 11 % high and the margin up to
+   7° low (125 °C, 0.3 mA, vctrl 0.8 V); the break itself gives at least 28.6 MHz and 53.8°.
 
 ## ilfd and cml2cmos: design failures met
 

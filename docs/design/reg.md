@@ -34,8 +34,10 @@ Bench `benches/reg.sp`: the real bias, a DC load of 0.3 and 3 mA on vreg, vctrl 
 1.2 V. M1's gate is vreg inside the cell, so the loop cannot be broken from the bench; the deck
 takes the loop gain from the closed loop, T = H/(1 − H) with H = vreg/vctrl, which holds when the
 pair sees vctrl and vreg alike. On a scratch copy of the cell with a 1 GH / 1 F break at M1's gate
-(`build/work/loopfix/runx.py`), the identity read the crossover within 4 % and the margin within
-4°, mostly low (the mirror's pole is on the vreg side only).
+(`build/work/loopfix/runx.py`, tt/ss/ff at −40 and 125 °C and tt 27 °C, both loads, three vctrl
+points), the identity reads the crossover 0.1–11 % high and the margin up to 7° low and 0.7° high;
+the largest differences are at 125 °C, 0.3 mA and vctrl = 0.8 V, where the pair sits apart. With
+the break, the least crossover is 28.6 MHz and the least margin 53.8° over those points.
 Run: `signoff sim signoff/foyl.toml reg --corner C --at temp=T`; least over both loads and the
 three vctrl points:
 
