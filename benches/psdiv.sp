@@ -80,5 +80,7 @@ echo "first_fb_cycles = $&nfirst"
 echo "fb_delay_ns = $&dfb"
 echo "iclk_cap_ff = $&cin"
 echo "psdiv_power_mw = $&pw"
+* the run's own CPU accounting, read by benches/core_minutes.py
+rusage time
 .endc
 .end

@@ -3,13 +3,13 @@
 # rate) and the leaf cells as $SIGNOFF_NETLIST. Outside signoff (make loop, make ilfd) the same
 # two files are written here from the corner table of the locked limits and from the exported
 # schematics in build/netlist/, in the same form, so a deck reads alike either way.
-import atexit
 import os
 import re
-import resource
 import subprocess
 import tomllib
 from pathlib import Path
+
+from accounting import cpu_seconds  # noqa: F401  (also records the run's CPU time at exit)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -22,26 +22,6 @@ class SimError(RuntimeError):
     """An ngspice run that failed: the bench must exit non-zero."""
 
 
-CPU_FILE = "cpu_seconds.txt"
-
-
-def cpu_seconds():
-    """CPU time of this process and of every child it has waited for (ngspice runs)."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
-
-
-def _write_cpu():
-    d = os.environ.get("SIGNOFF_DIR")
-    if d and os.path.isdir(d):
-        with open(os.path.join(d, CPU_FILE), "w") as f:
-            f.write(f"cpu_seconds {cpu_seconds():.2f}\n")
-
-
-# A command bench's own accounting: its CPU time, children included, in its run folder
-# (benches/core_minutes.py adds these up for CI).
-atexit.register(_write_cpu)
 
 
 def corners():
