@@ -69,5 +69,6 @@ measures; the behavioural view takes one pole at 77 MHz (the least −3 dB at tt
 
 - The transient response to the ring's load steps; pd; the regulator's noise (for the jitter
   estimate).
-- The ring bench has not been rerun with this regulator (band rows of run A are with the first
-  cut; the offsets differ by tens of millivolts).
+- The ring bench with this regulator ran only at ff and ss, 125 °C (`signoff sim
+  signoff/foyl.toml ring --corner C --at temp=125`): f_low 220.8 / 101.3 MHz, f_high 1630 / 1114
+  MHz, overlap 45.6 / 112 %, every band row met; the other points stand from run A.

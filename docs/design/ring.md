@@ -52,6 +52,10 @@ bench, which measured the same way but had no slow-point rerun.
 | ff −40 °C | 213.7 | 2093 | 110 | 1.00 mW |
 | ff 125 °C | 276.3 | 1754 | 29.7 | 1.29 mW |
 
+With the round-2 regulator (R5) and the round-3 tap, `signoff sim signoff/foyl.toml ring --corner
+C --at temp=125` gave at ff: f_low 220.8 MHz, f_high 1630 MHz, overlap 45.6 %; at ss: 101.3,
+1114 MHz, 112 % (every band row met; the other points not rerun).
+
 Ring power is the ring's current through the pass device times vdd, interpolated to 800 MHz in the
 band whose 800 MHz point is nearest vmid; at tt it is 0.86–1.11 mW, against the 2 mW budget.
 
