@@ -84,6 +84,9 @@ ss 360 to 2062 at ff 360).
 Run **M** = `signoff sim signoff/foyl.toml model --corner tt,ss,ff -j 2 --out
 build/work/model/so_all` on commit 2b84f30 (the schematics of 06:10; 15.0 CPU-minutes for the
 nine runs, 2.6–3.0 at 400 MHz with the noise, 1.0–1.2 elsewhere).
+Run **M2**, the same command on commit a15b51a after `make netlists` (filter C2 17 × 17 µm,
+07:06, `--out build/work/model/so_all2`, 16.5 CPU-minutes), gave the same figures to the digits
+printed below.
 
 | corner, rate | band | cp_i | Kvco (MHz/V) | Icp (µA) | bw (MHz) | margin (°) | lock (µs) | jitter (ps) |
 |---|---|---|---|---|---|---|---|---|
