@@ -17,6 +17,7 @@ from plant import BAND_STEP, F_REF, HALF_REF_PS, VMID, Plant  # noqa: E402
 SEED = 20261222
 ST_BAND, ST_TRIM, ST_CLOSE, ST_LOCKED, ST_FAIL = 3, 6, 8, 9, 10
 A_CTRL, A_OVR, A_STATUS = 0x0, 0x4, 0x8
+STANDBY, BYPASS, RECAL = 4, 8, 16   # A_CTRL bits above the rate
 US = 1_000_000   # ps
 DEBUG = os.environ.get("CAL_DEBUG") == "1"
 TRACE = os.environ.get("CAL_TRACE") == "1"
@@ -183,14 +184,22 @@ async def lock_time(dut, judge, limit_us):
     return judge.t_lock
 
 
-async def relock(dut, judge, t1, why, limit_us=40):
-    """us from t1 to the lock flag's return, after it has dropped; None if it never returns."""
-    if not await wait_for(lambda: int(dut.lock.value) == 0, 2, step_ps=HALF_REF_PS):
-        why.append("lock flag not dropped")
+async def lock_after(dut, judge, t1, why, key, most_us, no_lock, late, drop=False):
+    """us from t1 to the lock flag's rise (with drop, after it has dropped), kept as info[key];
+    None with no lock within 40 us. A miss, or a lock later than most_us, goes into why."""
+    if drop:
+        if not await wait_for(lambda: int(dut.lock.value) == 0, 2, step_ps=HALF_REF_PS):
+            why += ["lock flag not dropped", no_lock]
+            return None
+        judge.t_lock = None
+    if await lock_time(dut, judge, 40) is None:
+        why.append(no_lock)
         return None
-    judge.t_lock = None
-    t = await lock_time(dut, judge, limit_us)
-    return None if t is None else (t - t1) / US
+    dt = (judge.t_lock - t1) / US
+    CURRENT["info"][key] = round(dt, 3)
+    if dt > most_us:
+        why.append(late.format(dt))
+    return dt
 
 
 def best_band(plant, target):
@@ -334,26 +343,20 @@ async def ends_in_cal_fail(dut, name, plant_kw, limit_us=60):
     return why + judge.errors
 
 
-@cocotb.test()
-async def test_no_code_locks(dut):
-    # every code free-runs 2x the middle: 536 MHz and up at code 15, beyond 400 MHz + 18 %
-    why = await ends_in_cal_fail(dut, "no_code_locks", {"div_scale": 2.0})
-    await finish("no_code_locks", why)
+def cal_fail_case(name, plant_kw):
+    async def case(dut):
+        await finish(name, await ends_in_cal_fail(dut, name, plant_kw))
+    case.__name__ = case.__qualname__ = "test_" + name
+    return cocotb.test()(case)
 
 
-@cocotb.test()
-async def test_no_injection(dut):
-    # codes 4 and 5 free-run 3.2 % and 0.75 % from 400 MHz: their counts match W +- 1,
-    # and only the quadrant's turn refuses them (S2)
-    why = await ends_in_cal_fail(dut, "no_injection", {"inject": False})
-    await finish("no_injection", why)
-
-
-@cocotb.test()
-async def test_stuck_fast(dut):
-    # the ring cannot run below 2.5 % over twice the target: fb leads by under 3 % (R9)
-    why = await ends_in_cal_fail(dut, "stuck_fast", {"ring_floor": 1.025 * 2 * 400e6})
-    await finish("stuck_fast", why)
+# every code free-runs 2x the middle: 536 MHz and up at code 15, beyond 400 MHz + 18 %
+test_no_code_locks = cal_fail_case("no_code_locks", {"div_scale": 2.0})
+# codes 4 and 5 free-run 3.2 % and 0.75 % from 400 MHz: their counts match W +- 1,
+# and only the quadrant's turn refuses them (S2)
+test_no_injection = cal_fail_case("no_injection", {"inject": False})
+# the ring cannot run below 2.5 % over twice the target: fb leads by under 3 % (R9)
+test_stuck_fast = cal_fail_case("stuck_fast", {"ring_floor": 1.025 * 2 * 400e6})
 
 
 @cocotb.test()
@@ -370,14 +373,8 @@ async def test_no_ref_at_reset(dut):
     if int(dut.en_cp.value) or int(dut.en_o.value):
         why.append("pump or outputs on with no ref")
     plant.ref_on = True
-    t1 = get_sim_time("ps")
-    if await lock_time(dut, judge, 40) is None:
-        why.append("no lock after the ref came")
-    else:
-        dt = (judge.t_lock - t1) / US
-        CURRENT["info"]["ref_to_lock_us"] = round(dt, 3)
-        if dt > 25:
-            why.append(f"lock {dt:.2f} us after the ref came")
+    await lock_after(dut, judge, get_sim_time("ps"), why, "ref_to_lock_us", 25,
+                     "no lock after the ref came", "lock {:.2f} us after the ref came")
     s = status(await apb_read(dut, A_STATUS))
     if s["lor"] or not s["lor_st"]:
         why.append(f"status after the ref came {s}")
@@ -406,110 +403,87 @@ async def lose_ref(dut, plant, judge, rng, off_us, why):
     plant.ref_on = True
 
 
-@cocotb.test()
-async def test_ref_lost_locked(dut):
-    rng = random.Random(SEED + 1)
-    plant, judge, _, lock_us, why = await lock_from_reset(dut, "ref_lost_locked", 2, {},
-                                                           rate_case=False)
-    if lock_us is not None:
-        band, trim = plant.band, plant.trim
-        await lose_ref(dut, plant, judge, rng, 3, why)
-        t1 = get_sim_time("ps")
-        judge.t_lock = None
-        if await lock_time(dut, judge, 40) is None:
-            why.append("no lock after the ref returned")
-        else:
-            dt = (judge.t_lock - t1) / US
-            CURRENT["info"]["relock_us"] = round(dt, 3)
-            if dt > 15:
-                why.append(f"relock {dt:.2f} us after the ref returned")
-            if (plant.band, plant.trim) != (band, trim):
-                why.append("codes changed on a plain re-close")
-    await finish("ref_lost_locked", why + [e for e in judge.errors if e not in why])
+def after_lock(name, rate=2, **plant_kw):
+    """A case that locks from reset, then runs its scenario (not when the lock failed); the
+    judge's errors since the lock join the scenario's own."""
+    def wrap(scenario):
+        async def case(dut):
+            plant, judge, _, lock_us, why = await lock_from_reset(dut, name, rate, plant_kw,
+                                                                   rate_case=False)
+            if lock_us is not None:
+                await scenario(dut, plant, judge, why)
+            await finish(name, why + [e for e in judge.errors if e not in why])
+        case.__name__ = case.__qualname__ = "test_" + name
+        return cocotb.test()(case)
+    return wrap
 
 
-@cocotb.test()
-async def test_ref_lost_standby(dut):
-    rng = random.Random(SEED + 2)
-    plant, judge, _, lock_us, why = await lock_from_reset(dut, "ref_lost_standby", 2, {},
-                                                           rate_case=False)
-    if lock_us is not None:
-        band, trim = plant.band, plant.trim
-        await apb_write(dut, A_CTRL, 2 | 4)
+@after_lock("ref_lost_locked")
+async def test_ref_lost_locked(dut, plant, judge, why):
+    codes = plant.band, plant.trim
+    await lose_ref(dut, plant, judge, random.Random(SEED + 1), 3, why)
+    t1 = get_sim_time("ps")
+    judge.t_lock = None
+    if (await lock_after(dut, judge, t1, why, "relock_us", 15, "no lock after the ref returned",
+                         "relock {:.2f} us after the ref returned") is not None
+            and (plant.band, plant.trim) != codes):
+        why.append("codes changed on a plain re-close")
+
+
+@after_lock("ref_lost_standby")
+async def test_ref_lost_standby(dut, plant, judge, why):
+    codes = plant.band, plant.trim
+    await apb_write(dut, A_CTRL, 2 | STANDBY)
+    await Timer(US, "ps")
+    if not int(dut.pd.value):
+        why.append("standby did not power the analog off")
+    await lose_ref(dut, plant, judge, random.Random(SEED + 2), 2, why)
+    await Timer(US, "ps")
+    judge.t_lock = None
+    await apb_write(dut, A_CTRL, 2)
+    if (await lock_after(dut, judge, get_sim_time("ps"), why, "wake_us", 15, "no lock after wake",
+                         "wake to lock {:.2f} us") is not None
+            and (plant.band, plant.trim) != codes):
+        why.append("kept codes not used on wake")
+
+
+@after_lock("standby_wake", rate=1)
+async def test_standby_wake(dut, plant, judge, why):
+    codes = plant.band, plant.trim
+    await apb_write(dut, A_CTRL, 1 | STANDBY)
+    await Timer(3 * US, "ps")
+    if not int(dut.pd.value) or int(dut.en_o.value) or int(dut.lock.value):
+        why.append("standby: analog on, outputs on or lock claimed")
+    judge.t_lock = None
+    judge.states.clear()
+    await apb_write(dut, A_CTRL, 1)
+    if await lock_after(dut, judge, get_sim_time("ps"), why, "wake_us", 15, "no lock after wake",
+                        "wake to lock {:.2f} us") is not None:
+        if (plant.band, plant.trim) != codes:
+            why.append("kept codes not used on wake")
+        if ST_BAND in judge.states or ST_TRIM in judge.states:
+            why.append("wake searched again")
+
+
+@after_lock("slip")
+async def test_slip(dut, plant, judge, why):
+    await Timer(2 * US, "ps")
+    old = plant.trim
+    plant.div_scale *= 1.2        # the divider drifts 20 % up: its code no longer locks (R10)
+    t1 = get_sim_time("ps")
+    judge.trim_tests = []
+    judge.f_trim = None
+    dt = await lock_after(dut, judge, t1, why, "slip_to_lock_us", 25, "no lock after the slip",
+                          "slip to lock {:.2f} us", drop=True)
+    s = status(await apb_read(dut, A_STATUS))
+    if not s["slip"]:
+        why.append(f"no slip in status: {s}")
+    if dt is not None:
         await Timer(US, "ps")
-        if not int(dut.pd.value):
-            why.append("standby did not power the analog off")
-        await lose_ref(dut, plant, judge, rng, 2, why)
-        await Timer(US, "ps")
-        judge.t_lock = None
-        await apb_write(dut, A_CTRL, 2)
-        t1 = get_sim_time("ps")
-        if await lock_time(dut, judge, 40) is None:
-            why.append("no lock after wake")
-        else:
-            dt = (judge.t_lock - t1) / US
-            CURRENT["info"]["wake_us"] = round(dt, 3)
-            if dt > 15:
-                why.append(f"wake to lock {dt:.2f} us")
-            if (plant.band, plant.trim) != (band, trim):
-                why.append("kept codes not used on wake")
-    await finish("ref_lost_standby", why + [e for e in judge.errors if e not in why])
-
-
-@cocotb.test()
-async def test_standby_wake(dut):
-    plant, judge, _, lock_us, why = await lock_from_reset(dut, "standby_wake", 1, {},
-                                                           rate_case=False)
-    if lock_us is not None:
-        band, trim = plant.band, plant.trim
-        await apb_write(dut, A_CTRL, 1 | 4)
-        await Timer(3 * US, "ps")
-        if not int(dut.pd.value) or int(dut.en_o.value) or int(dut.lock.value):
-            why.append("standby: analog on, outputs on or lock claimed")
-        judge.t_lock = None
-        judge.states.clear()
-        await apb_write(dut, A_CTRL, 1)
-        t1 = get_sim_time("ps")
-        if await lock_time(dut, judge, 40) is None:
-            why.append("no lock after wake")
-        else:
-            dt = (judge.t_lock - t1) / US
-            CURRENT["info"]["wake_us"] = round(dt, 3)
-            if dt > 15:
-                why.append(f"wake to lock {dt:.2f} us")
-            if (plant.band, plant.trim) != (band, trim):
-                why.append("kept codes not used on wake")
-            if ST_BAND in judge.states or ST_TRIM in judge.states:
-                why.append("wake searched again")
-    await finish("standby_wake", why + [e for e in judge.errors if e not in why])
-
-
-@cocotb.test()
-async def test_slip(dut):
-    plant, judge, _, lock_us, why = await lock_from_reset(dut, "slip", 2, {}, rate_case=False)
-    if lock_us is not None:
-        await Timer(2 * US, "ps")
-        old = plant.trim
-        plant.div_scale *= 1.2        # the divider drifts 20 % up: its code no longer locks (R10)
-        t1 = get_sim_time("ps")
-        judge.trim_tests = []
-        judge.f_trim = None
-        dt = await relock(dut, judge, t1, why)
-        s = status(await apb_read(dut, A_STATUS))
-        if not s["slip"]:
-            why.append(f"no slip in status: {s}")
-        if dt is None:
-            why.append("no lock after the slip")
-        else:
-            await Timer(US, "ps")
-            if not plant.true_locked():
-                why.append("plant not locked 1 us after the lock flag")
-            CURRENT["info"]["slip_to_lock_us"] = round(dt, 3)
-            CURRENT["info"]["trim_before_after"] = [old, plant.trim]
-            if dt > 25:
-                why.append(f"slip to lock {dt:.2f} us")
-            check_trim(plant, judge, 400e6, old, why)
-    await finish("slip", why + [e for e in judge.errors if e not in why])
+        if not plant.true_locked():
+            why.append("plant not locked 1 us after the lock flag")
+        CURRENT["info"]["trim_before_after"] = [old, plant.trim]
+        check_trim(plant, judge, 400e6, old, why)
 
 
 @cocotb.test()
@@ -525,121 +499,91 @@ async def test_wide_range(dut):
     await finish("wide_range", why)
 
 
-@cocotb.test()
-async def test_rate_change(dut):
-    plant, judge, _, lock_us, why = await lock_from_reset(dut, "rate_change", 2, {},
-                                                           rate_case=False)
-    if lock_us is not None:
-        judge.trim_tests = []
-        t1 = get_sim_time("ps")
-        await apb_write(dut, A_CTRL, 0)
-        plant.target = 320e6
-        dt = await relock(dut, judge, t1, why)
-        if dt is None:
-            why.append("no lock at the new rate")
-        else:
-            CURRENT["info"]["rate_write_to_lock_us"] = round(dt, 3)
-            if dt > 25:
-                why.append(f"rate write to lock {dt:.2f} us")
-            if plant.s != 0:
-                why.append(f"S = {plant.s} at 320 MHz")
-            await Timer(2 * US, "ps")
-            if not plant.true_locked():
-                why.append("plant not locked at 320 MHz")
-    await finish("rate_change", why + [e for e in judge.errors if e not in why])
+@after_lock("rate_change")
+async def test_rate_change(dut, plant, judge, why):
+    judge.trim_tests = []
+    t1 = get_sim_time("ps")
+    await apb_write(dut, A_CTRL, 0)
+    plant.target = 320e6
+    if await lock_after(dut, judge, t1, why, "rate_write_to_lock_us", 25,
+                        "no lock at the new rate", "rate write to lock {:.2f} us",
+                        drop=True) is not None:
+        if plant.s != 0:
+            why.append(f"S = {plant.s} at 320 MHz")
+        await Timer(2 * US, "ps")
+        if not plant.true_locked():
+            why.append("plant not locked at 320 MHz")
 
 
-@cocotb.test()
-async def test_bypass(dut):
-    plant, judge, _, lock_us, why = await lock_from_reset(dut, "bypass", 2, {}, rate_case=False)
-    if lock_us is not None:
-        await apb_write(dut, A_CTRL, 2 | 8)
-        await Timer(500_000, "ps")
-        if not (int(dut.byp.value) and int(dut.en_o.value)):
-            why.append("bypass: byp or en_o not set")
-        await apb_write(dut, A_CTRL, 2)
-        await Timer(500_000, "ps")
-        if int(dut.byp.value) or not int(dut.en_o.value):
-            why.append("bypass left: byp still set or outputs off")
-    await finish("bypass", why + [e for e in judge.errors if e not in why])
+@after_lock("bypass")
+async def test_bypass(dut, plant, judge, why):
+    await apb_write(dut, A_CTRL, 2 | BYPASS)
+    await Timer(500_000, "ps")
+    if not (int(dut.byp.value) and int(dut.en_o.value)):
+        why.append("bypass: byp or en_o not set")
+    await apb_write(dut, A_CTRL, 2)
+    await Timer(500_000, "ps")
+    if int(dut.byp.value) or not int(dut.en_o.value):
+        why.append("bypass left: byp still set or outputs off")
 
 
-@cocotb.test()
-async def test_overrides(dut):
-    plant, judge, _, lock_us, why = await lock_from_reset(dut, "overrides", 2, {},
-                                                           rate_case=False)
-    if lock_us is not None:
-        band = plant.band
-        trim = 6                        # a locking code other than the rule's pick
-        ovr = (1 << 3 | band) | (1 << 8 | trim << 4) | (1 << 11 | 2 << 9) | (1 << 14 | 2 << 12)
-        await apb_write(dut, A_OVR, ovr)
-        judge.states.clear()
-        t1 = get_sim_time("ps")
-        await apb_write(dut, A_CTRL, 2 | 16)      # recalibrate
-        dt = await relock(dut, judge, t1, why)
-        if dt is None:
-            why.append("no lock with overrides")
-        else:
-            if (plant.band, plant.trim, plant.cpi, plant.s) != (band, trim, 2, 2):
-                why.append(f"outputs {plant.band, plant.trim, plant.cpi, plant.s} "
-                           f"not the overrides {band, trim, 2, 2}")
-            if ST_BAND in judge.states or ST_TRIM in judge.states:
-                why.append("a search ran under its override")
-            CURRENT["info"]["recal_to_lock_us"] = round(dt, 3)
-            if dt > 25:
-                why.append(f"recalibrate to lock {dt:.2f} us")
-    await finish("overrides", why + [e for e in judge.errors if e not in why])
+@after_lock("overrides")
+async def test_overrides(dut, plant, judge, why):
+    band = plant.band
+    trim = 6                        # a locking code other than the rule's pick
+    ovr = (1 << 3 | band) | (1 << 8 | trim << 4) | (1 << 11 | 2 << 9) | (1 << 14 | 2 << 12)
+    await apb_write(dut, A_OVR, ovr)
+    judge.states.clear()
+    t1 = get_sim_time("ps")
+    await apb_write(dut, A_CTRL, 2 | RECAL)
+    if await lock_after(dut, judge, t1, why, "recal_to_lock_us", 25, "no lock with overrides",
+                        "recalibrate to lock {:.2f} us", drop=True) is not None:
+        if (plant.band, plant.trim, plant.cpi, plant.s) != (band, trim, 2, 2):
+            why.append(f"outputs {plant.band, plant.trim, plant.cpi, plant.s} "
+                       f"not the overrides {band, trim, 2, 2}")
+        if ST_BAND in judge.states or ST_TRIM in judge.states:
+            why.append("a search ran under its override")
 
 
-@cocotb.test()
-async def test_loss_of_lock(dut):
+@after_lock("loss_of_lock")
+async def test_loss_of_lock(dut, plant, judge, why):
     # the pump dies and the filter leaks (20 us): the ring drifts, late rises, lock is lost;
     # status keeps it, and the loop stays closed (no recalibration starts)
-    plant, judge, _, lock_us, why = await lock_from_reset(dut, "loss_of_lock", 2, {},
-                                                           rate_case=False)
-    if lock_us is not None:
-        plant.pump_dead = True
-        t1 = get_sim_time("ps")
-        if not await wait_for(lambda: int(dut.lock.value) == 0, 2, step_ps=HALF_REF_PS):
-            why.append("lock flag still up 2 us after the pump died")
-        else:
-            CURRENT["info"]["lol_after_us"] = round((get_sim_time("ps") - t1) / US, 3)
-            await Timer(100_000, "ps")             # status crosses into pclk
-            s = status(await apb_read(dut, A_STATUS))
-            if not s["lol"] or s["lock"]:
-                why.append(f"status {s}")
-            seq = dut.u_logic.u_seq
-            if int(seq.st.value) != ST_LOCKED or not int(dut.en_cp.value):
-                why.append("the loop did not stay closed")
-            await apb_write(dut, A_STATUS, 2)      # clear the sticky bit
-            s = status(await apb_read(dut, A_STATUS))
-            if s["lol"]:
-                why.append("sticky loss of lock not cleared by writing 1")
-    await finish("loss_of_lock", why + [e for e in judge.errors if e not in why])
+    plant.pump_dead = True
+    t1 = get_sim_time("ps")
+    if not await wait_for(lambda: int(dut.lock.value) == 0, 2, step_ps=HALF_REF_PS):
+        why.append("lock flag still up 2 us after the pump died")
+        return
+    CURRENT["info"]["lol_after_us"] = round((get_sim_time("ps") - t1) / US, 3)
+    await Timer(100_000, "ps")             # status crosses into pclk
+    s = status(await apb_read(dut, A_STATUS))
+    if not s["lol"] or s["lock"]:
+        why.append(f"status {s}")
+    if int(dut.u_logic.u_seq.st.value) != ST_LOCKED or not int(dut.en_cp.value):
+        why.append("the loop did not stay closed")
+    await apb_write(dut, A_STATUS, 2)      # clear the sticky bit
+    if status(await apb_read(dut, A_STATUS))["lol"]:
+        why.append("sticky loss of lock not cleared by writing 1")
 
 
-@cocotb.test()
-async def test_wake_after_drift(dut):
+@after_lock("wake_after_drift")
+async def test_wake_after_drift(dut, plant, judge, why):
     # the divider drifts 20 % up while in standby: the kept trim no longer locks, so the wake
     # must find it (a slip at lock, or no lock within 15 us and a full calibration) and lock
-    plant, judge, _, lock_us, why = await lock_from_reset(dut, "wake_after_drift", 2, {},
-                                                           rate_case=False)
-    if lock_us is not None:
-        old = plant.trim
-        await apb_write(dut, A_CTRL, 2 | 4)
-        await Timer(2 * US, "ps")
-        plant.div_scale *= 1.2
-        judge.t_lock = None
-        await apb_write(dut, A_CTRL, 2)
-        t1 = get_sim_time("ps")
-        if not await wait_for(lambda: judge.t_lock is not None and plant.true_locked(), 60):
-            why.append("no lock after the wake")
-        else:
-            await Timer(2 * US, "ps")
-            CURRENT["info"]["wake_to_lock_us"] = round((judge.t_lock - t1) / US, 3)
-            CURRENT["info"]["trim_before_after"] = [old, plant.trim]
-            if not plant.true_locked() or not int(dut.lock.value):
-                why.append("not locked 2 us after the lock flag")
-            if plant.trim == old:
-                why.append("the trim was not found again")
-    await finish("wake_after_drift", why + [e for e in judge.errors if e not in why])
+    old = plant.trim
+    await apb_write(dut, A_CTRL, 2 | STANDBY)
+    await Timer(2 * US, "ps")
+    plant.div_scale *= 1.2
+    judge.t_lock = None
+    await apb_write(dut, A_CTRL, 2)
+    t1 = get_sim_time("ps")
+    if not await wait_for(lambda: judge.t_lock is not None and plant.true_locked(), 60):
+        why.append("no lock after the wake")
+        return
+    await Timer(2 * US, "ps")
+    CURRENT["info"]["wake_to_lock_us"] = round((judge.t_lock - t1) / US, 3)
+    CURRENT["info"]["trim_before_after"] = [old, plant.trim]
+    if not plant.true_locked() or not int(dut.lock.value):
+        why.append("not locked 2 us after the lock flag")
+    if plant.trim == old:
+        why.append("the trim was not found again")
