@@ -270,11 +270,14 @@ module foyl_seq
                 st <= TAP_ALIGN; tmr <= '0;
               end
             end
-          TAP_ALIGN: begin
-            // psdiv held for T_ALIGN cycles, then released by foyl_align on the tap (S4)
+          TAP_ALIGN, CLOSE_ALIGN: begin
+            // psdiv held for T_ALIGN cycles, then released by foyl_align on the tap (S4); on to
+            // the lock step the alignment is for
             if (held_r) hs <= 1'b1;
             if (tmr >= 10'(T_ALIGN) && hs && !held_r) begin
-              st <= TAP_LOCK; tmr <= '0; hs <= 1'b0;
+              if (st == TAP_ALIGN) st <= TAP_LOCK;
+              else st <= CLOSE;
+              tmr <= '0; hs <= 1'b0;
             end else if (tmr == 10'(T_RELOCK_MAX) && !fast) st <= FAIL;   // no tap clock
           end
           TAP_LOCK:
@@ -331,12 +334,6 @@ module foyl_seq
               trim_reg <= 4'((5'(low) + 5'(t_in[3:0])) >> 1);
               st <= CLOSE_ALIGN; tmr <= '0;
             end
-          CLOSE_ALIGN: begin
-            if (held_r) hs <= 1'b1;
-            if (tmr >= 10'(T_ALIGN) && hs && !held_r) begin
-              st <= CLOSE; tmr <= '0; hs <= 1'b0;
-            end else if (tmr == 10'(T_RELOCK_MAX) && !fast) st <= FAIL;
-          end
           CLOSE:
             if (locked) begin
               st <= LOCKED; tmr <= '0; band_ok <= 1'b1; trim_ok <= 1'b1; fast <= 1'b0;
