@@ -7,8 +7,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import accounting  # noqa: E402,F401  (this run's CPU time goes into its run folder at exit)
-RTL = ["foyl_pkg", "foyl_sync", "foyl_bus_sync", "foyl_rstsync", "foyl_fcnt", "foyl_slip", "foyl_lock",
-       "foyl_lor", "foyl_align", "foyl_regs", "foyl_seq", "foyl_logic"]
+from cal import RTL, rtl_sources  # noqa: E402  the logic's files, in the cal bench's order
 NOUT = 54   # output bits of foyl_logic, as the test lists them
 
 
@@ -16,7 +15,7 @@ def main():
     out = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "reset"))
     os.makedirs(out, exist_ok=True)
     vvp = os.path.join(out, "reset.vvp")
-    src = [os.path.join(ROOT, "rtl", m + ".sv") for m in RTL] + [os.path.join(ROOT, "tb", "foyl_reset_tb.sv")]
+    src = rtl_sources(RTL) + [os.path.join(ROOT, "tb", "foyl_reset_tb.sv")]
     r = subprocess.run(["iverilog", "-g2012", "-s", "foyl_reset_tb", "-o", vvp] + src,
                        capture_output=True, text=True)
     if r.returncode != 0:

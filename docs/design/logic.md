@@ -7,7 +7,7 @@ byp, en_o), its analog inputs are ref, fb, late, miss, q0 q1 and tap_o, and it a
 7dab9ee: **L1** = `make cal` (every case and figure of the cal bench below; its records were the
 same with Debian's Icarus 12.0 on a28128a); **L2** = `signoff sim signoff/foyl.toml cal --corner
 tt` and `... reset --corner tt`; **L3** = `yosys -p "read_slang ...; synth -top foyl_logic;
-stat"` over the files in the order of `tb/reset.py`; **L4** = the fault on a copy of the tree
+stat"` over the files in the order of `RTL` in `tb/cal.py`; **L4** = the fault on a copy of the tree
 (below); **L5** = `tb/cal.py` on scratch copies of the tree: with the bench's seed set to 11,
 777, 12345 and 4242 in place of 20261222 (`failures = 0`, `lock_us = 21.475` each), and with
 the rate cases replaced by a sweep of 60 (each rate, the ring × 0.7, 0.85, 1.15, 1.4, the
