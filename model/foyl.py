@@ -17,7 +17,8 @@ TREF = 1 / FREF
 T_LOOP = 2.5e-6          # the whole run and the settling run (R13)
 N_SHORT = 10             # reference cycles of the short transistor run (R19, R24)
 T_PRE = 60e-9            # ring and divider settle with the pump off and psdiv held
-STEP_NS = 1.0            # the reference phase step at the start
+STEP_NS = 1.0            # the reference phase step
+K_LOCK = 4               # reference cycles in lock before the step: the pump's enable settles
 LOCK_PS = 50.0           # R18: fb within 50 ps of ref in each of the last ten cycles
 N_LAST = 10
 W = 32                   # reference cycles in a count window (foyl_pkg)
@@ -210,11 +211,25 @@ def pick_codes(sim, rate, band=None, code=None):
 
 # ---- the loop runs ----
 
+def ref_source(t_ref0, t_stop):
+    """The reference: rising edges at t_ref0 + k T for K_LOCK cycles, then STEP_NS later from
+    the step on (edges of 50 ps, high for half a period)."""
+    pts, k = ["0 0"], 0
+    while True:
+        t = t_ref0 + k * TREF + (STEP_NS * 1e-9 if k >= K_LOCK else 0.0)
+        if t > t_stop:
+            break
+        pts += [f"{t:.6e} 0", f"{t + 50e-12:.6e} {{vdd}}", f"{t + TREF / 2:.6e} {{vdd}}",
+                f"{t + TREF / 2 + 50e-12:.6e} 0"]
+        k += 1
+    return "PWL(" + " ".join(pts) + ")"
+
+
 def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail):
     """The whole deck: codes as DC sources, psdiv released at T_PRE, the pump and detector
-    enabled 2 ns before the first fb edge, the reference starting at t_ref0."""
-    ref = (f"PULSE(0 {{vdd}} {t_ref0:.6g} 50p 50p 12.45n 25n)" if t_ref0 is not None else "0")
-    t_en = (t_ref0 - STEP_NS * 1e-9 - 2e-9) if t_ref0 is not None else t_stop
+    enabled 2 ns before the first fb edge, the reference from t_ref0 (ref_source)."""
+    ref = ref_source(t_ref0, t_stop) if t_ref0 is not None else "0"
+    t_en = (t_ref0 - 2e-9) if t_ref0 is not None else t_stop
     return f"""
 Vvdd vdd 0 {{vdd}}
 Vref ref 0 {ref}
@@ -260,11 +275,11 @@ NAMES = ["ref", "fb", "clk_i", "clk_q", "vctrl", "vreg", "up", "dn", "late", "mi
 
 
 def loop_run(sim, band, trim, lk, rate, icode, t_run, tag, netlist=None):
-    """The deck for t_run from the lock vctrl with the reference STEP_NS after psdiv's first
-    fb edge, so the loop starts from a 1 ns phase step with the pump already on."""
+    """The deck from the lock vctrl with the reference on psdiv's first fb edge: K_LOCK cycles
+    in lock, then the 1 ns phase step and t_run more."""
     t_fb1 = first_fb(sim, band, trim, lk, rate, icode, netlist, tag + "_align")
-    t_ref0 = t_fb1 + STEP_NS * 1e-9
-    t_stop = t_ref0 + t_run
+    t_ref0 = t_fb1
+    t_stop = t_ref0 + K_LOCK * TREF + t_run
     t_pw = min(0.5e-6, t_run / 2)
     save = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) i(vvdd) "
             "v(late) v(miss)")
@@ -289,7 +304,7 @@ def judge(w, rate, vdd, t_ref0, t_stop, t_meas):
     t = w["time"]
     half = vdd / 2
     ref_edges = waves.crossings(t, w["ref"], half)
-    ref_edges = ref_edges[ref_edges >= t_ref0 - 1e-12]
+    ref_edges = ref_edges[ref_edges >= t_ref0 - 1e-12][K_LOCK:]     # from the step on
     fb_edges = waves.crossings(t, w["fb"], half)
     fb_edges = fb_edges[fb_edges >= t_ref0 - TREF / 2]
     pe = per_cycle_error(t, w["up"], w["dn"], half, ref_edges)

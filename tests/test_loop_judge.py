@@ -128,3 +128,17 @@ def test_set_params_and_drop_subckts():
         foyl.set_params(text, {"c": 1})
     kept = foyl.drop_subckts(text, ("ring",))
     assert ".subckt ring" not in kept and "R1" not in kept and ".subckt keep x" in kept
+
+
+def test_reference_steps_after_the_cycles_in_lock():
+    pwl = foyl.ref_source(100e-9, 100e-9 + 8 * TREF)
+    pts = pwl[4:-1].split()
+    times = [float(x) for x in pts[0::2]]
+    levels = pts[1::2]
+    rises = [times[i] for i in range(1, len(times)) if levels[i] != "0" and levels[i - 1] == "0"]
+    gaps = np.diff(rises)
+    k = foyl.K_LOCK
+    assert rises[0] == pytest.approx(100e-9 + 50e-12)
+    assert np.allclose(gaps[:k - 1], TREF)
+    assert gaps[k - 1] == pytest.approx(TREF + foyl.STEP_NS * 1e-9)     # the step, late
+    assert np.allclose(gaps[k:], TREF)
