@@ -455,3 +455,37 @@ named corner and rate unless said otherwise.
    settled: the enable transient in the bench, and possibly the pump's charge on short pulses
    (the model takes Icp × width). Next: the step after some cycles in lock, and a pump bench of
    charge against pulse width.
+
+## Failures: the loop bench and CI (model/foyl.py, benches/)
+
+1. **The settling run cost as much as the whole deck** (scratch run, tt 320: 75 ns of the mixed
+   deck in 1 min). Cause: with only the ring, divider and psdiv behavioural, the tap, both
+   converters and both buffers still switched on transistors at the ring's rate. Fix: their
+   behavioural views too (they only load or buffer the ring and divider); 2.5 µs then took
+   382–425 CPU-s (tt 320, ss 400, ff 320 with `make loop ... --two-runs` options, scratch).
+2. **The ten-cycle run failed its count with the loop correcting** (tt 320, scratch). Cause:
+   a run of exactly ten periods holds ten ref edges, so nine whole cycles. Fix: half a period
+   more.
+3. **The correction's sign read wrong** (same run). Cause: it was read from vctrl's mean, but a
+   1 ns step puts 20 fC on 45 pF (0.4 mV), under vctrl's ripple. Fix: read from the phase error
+   per cycle (`correction_sign`): the error moves against the step in the second and last cycle.
+4. **model_agreement 38.6 % (tt 320) and 41.1 % (ss 400)** with the step at the first fb edge
+   (scratch runs), 41.9 % in the model's run L. Cause: the pump and detector are enabled 2 ns
+   before that edge; vctrl steps 8 mV at the enable and the first cycle reads −0.71 ns for a
+   1 ns step. Fix: four reference cycles in lock before the step (`K_LOCK`): 16.4 % at ss 400
+   (scratch run of the ten cycles, build/tencyc_test.py in a worktree of 3fbb716's parent).
+5. **The obuf bench took 7 CPU-minutes a corner** (`signoff sim ... obuf --corner tt`). Cause:
+   an interpreted `while` loop over 84 000 points in the deck's control section, and a 10 ps
+   step. Fix: the least pulse in a post script (`benches/obuf_pulse.py`), a 20 ps step (125 a
+   PLL cycle): 2.4 CPU-minutes, the same figures within 0.01 %.
+
+## Failures: the logic and the spur bench
+
+The logic's failures (psdiv released on ref's falling edge; a turn while step 5 settled taken
+for a slip; "all four quadrants seen" missing slips; a divider settling onto a new code taken
+for a slip; a code beating at 2.3 MHz passing the lock test; the kept codes being the search's
+last; a rate write cutting the bias wait short; a dropped control sample in the bench) are
+written with their causes and fixes in [design/logic.md](design/logic.md), section Failures.
+The spur bench's (fb stepped over by ngspice; a slow pull-in from a misplaced reference line; a
+tone fit that under-sampled the pump's spikes) are in [design/spur.md](design/spur.md), section
+Failures met.
