@@ -1,0 +1,90 @@
+# iq — quadrature and duty at the far ends of the strobe routes
+
+Bench `benches/iq.py` (command bench `iq` of `signoff/foyl.toml`), known-answer tests
+`tests/test_iq_measure.py`. Rows: quadrature, duty_low, duty_high (30 fixed seeds at 400 MHz),
+trim_phase, trim_duty (tt, ss, ff at 400 MHz, no mismatch). Architecture, Benches, `iq`; design
+review R15 and issue 4 case 5 (S5).
+
+## What one run holds
+
+`model/measure.py`'s `circuit` (bias, reg, ring, ilfd at the code under test, both converters,
+the tap, the pump's bias load), with psdiv, both obufs and both strobe routes appended after it,
+wired and wire-loaded as `netlist/foyl_analog.spice` wires them: the Q converter's dummy is
+2 fF (psdiv's iclk input) in place of measure.py's 3 fF stand-ins, psdiv counts the I clock
+(sel_tap = 0, S of the rate) after a reset released at 30 ns, both obufs are enabled and not
+bypassed, and a free-running 40 MHz reference drives their bypass inputs. `vctrl` is held by a
+source at the value `measure.lock_vctrl` finds (the ring at twice the rate, as with the filter
+held after lock on the tap). Quadrature and duty are read on `clk_i` and `clk_q`, the far ends of
+the routes, at vdd/2.
+
+Per seed the bench does what the sequencer does, on transistors, with that seed's mismatch:
+`measure.band_search` at vmid, `measure.lock_vctrl` in that band, the trim rule
+`trim.trim_pick` with `foyl.divider_locked` as its test, then the whole circuit at the picked
+code in both starting phases of the tap. With no seed it tests every code with
+`foyl.divider_locked` and runs every locking code in both phases.
+
+**One mismatch sample through every run.** The kit draws its mismatch device by device, in
+netlist order, from the run's seed, so separate ngspice runs of one seed share a sample only if
+the devices come in the same order. The band, vctrl and trim runs use measure.py's circuit, and
+this bench appends its extra blocks after that circuit (and drops only ideal capacitors), so the
+shared blocks keep their draws. Checked with seeds 7 and 8 at tt: the `.op` of `circuit` alone
+and with psdiv and both obufs appended agree to nine digits in `v(ip) − v(in)` (5.574 and
+36.650 mV), `v(qp) − v(qn)`, `v(op) − v(on)` and vmid (scratch run, build/work/iq/mmtest2.py).
+
+**Both starting phases of the tap.** The tap's divide-by-two and the divider each start in one
+of two states, so the tap samples I and Q in one of two places in the I cycle. The run sets the
+tap's state with `.ic v(xtap.t)` = 0 or vdd and kicks the divider's I by 0.1 V
+(`v(ip) − v(in)`). The bench fails unless the tap's edges in the two runs sit half an I cycle
+apart against the ring (whose start both runs share), so a start that did not take is never
+judged as two. Without the kick the divider's balanced start was decided by the tap itself and
+both runs came out in one relative phase (tt, no mismatch, code 3: the tap's edge at 0.939 of
+the I cycle both times); with it, code 8 gives the two (0.096 and 0.593). At code 3, the lowest
+code that locks at tt, I still follows the tap's start: the two runs and a third with the
+divider kicked the other way all settle with the tap's edge at 0.884 of the I cycle (scratch
+run of `both_phases`, tt, no mismatch), so the bench then adds that third run and prints
+`phases_seen`. Each figure is the worst over the runs.
+
+**Windows.** The run starts from the ring's `.ic` kick; the slowest settling is the tap's
+AC-coupled input (7 × 7 µm MIM into a 0.35 × 70 µm xhigh_po feedback resistor, about 40 ns).
+Settling run (tt, no mismatch, first-cut divider at code 7, 300 ns, both phases): the worst
+quadrature error over a 25 ns window starting at 100 / 120 / 150 / 250 ns was 1.972 / 1.949 /
+1.945 / 1.947° in one phase and 0.724 / 0.684 / 0.662 / 0.664° in the other; duty moved by
+under 0.01 %. The bench judges the window 120–145 ns: one reference period, which holds the whole
+repeating pattern of the run (psdiv's divide by 8 + S and the free reference), so each I cycle's
+place in it is seen once; without noise, more cycles repeat the same edges.
+
+**Measurements.** Quadrature error: for each whole I cycle (rising edges), the one Q rising edge
+inside it, (t_Q − t_I)/T_cycle · 360° − 90°; the figure is the worst |error| of the window. A Q
+that leads I reads 180°. Duty: `waves.duty` over whole periods. The run is refused (the bench
+exits non-zero) when an I cycle does not hold exactly two ring cycles (divider not locked),
+when an I cycle holds no Q edge or two, when I is not within 0.5 % of the rate, or when a clock
+has fewer than two rising edges.
+
+**Trap integration.** On the re-cut divider and psdiv, trap stopped the whole deck with
+"timestep too small" at a breakpoint (tt, no mismatch: at the reference edge at 117.5 ns, and
+at the stop time with the reference held; gear ran through, 0.02° and 0.05 % from trap and a
+0.15 % slower ring). The cause is not traced. Since the reference runs free against the ring
+here, such a run is repeated with the reference moved by 137 ps, at most twice; the bench prints
+`ref_retries`.
+
+## Figures
+
+**Trim sweep, tt, 400 MHz, no mismatch.** Run: `signoff sim signoff/foyl.toml iq --corner tt
+--samples 0 -j 1` (netlists of 06:45, re-cut divider): band 5, vctrl 0.9936 V, ring at
+799.6 MHz; codes 0–2 do not lock (I free at 180, 214, 254 MHz), codes 3–15 lock, the rule picks
+code 9. Worst of the runs of each code, at the far ends of the routes:
+
+| code | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| quadrature error, ° | 1.290 | 1.192 | 1.103 | 0.976 | 0.947 | 0.861 | 0.796 | 0.729 | 0.697 | 0.662 | 0.632 | 0.766 | 0.668 |
+| lower duty, % | 48.66 | 48.97 | 49.34 | 49.66 | 49.94 | 50.20 | 50.42 | 50.57 | 50.70 | 50.80 | 50.88 | 50.97 | 51.09 |
+| higher duty, % | 49.60 | 49.27 | 49.55 | 49.88 | 50.14 | 50.40 | 50.58 | 50.74 | 50.88 | 51.00 | 51.09 | 51.21 | 51.31 |
+
+trim_quad_err_deg = 1.29° (code 3; row ≤ 3°, met), trim_duty_err_pct = 1.34 % (code 3; row
+≤ 2 %, met). Codes 3–6 met one relative phase of tap and I only (a third run each); codes 7–15
+both. The duty walks by 0.2 % a code, from 1.3 % low at code 3 to 1.3 % high at code 15: the
+trim still moves duty (R4), and the lowest locking code carries the largest quadrature error,
+at the lock edge. No run needed a reference move (ref_retries = 0). Cost: 64.0 CPU-minutes,
+35.9 minutes on two cores (50 ngspice runs).
+
+**Mismatch run, tt, 400 MHz.** See the figures of `make ilfd MC=1`'s driver below.
