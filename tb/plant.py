@@ -249,6 +249,13 @@ class Plant:
         if rst_div and not self.pd:
             self.good_run = 0
 
+    def next_half(self, phi, f):
+        """ps of the next half-cycle edge of a clock at phase phi (cycles) and f; None if stopped."""
+        if not f > 0:
+            return None
+        nxt = math.floor(phi * 2 + 1e-9) / 2 + 0.5
+        return self.t + max(1, int(math.ceil((nxt - phi) / f * 1e12)))
+
     def true_locked(self):
         return self.good_run >= 8
 
@@ -266,16 +273,9 @@ class Plant:
                 evs.append(sample_at)
             if tap_sample is not None:
                 evs.append(tap_sample)
-            t_fb = None
-            if self.f_fb > 0:
-                nxt = math.floor(self.phi_fb * 2 + 1e-9) / 2 + 0.5
-                t_fb = self.t + max(1, int(math.ceil((nxt - self.phi_fb) / self.f_fb * 1e12)))
-                evs.append(t_fb)
-            t_tap = None
-            if self.f_in > 0:
-                nxt = math.floor(self.phi_tap * 2 + 1e-9) / 2 + 0.5
-                t_tap = self.t + max(1, int(math.ceil((nxt - self.phi_tap) / self.f_in * 1e12)))
-                evs.append(t_tap)
+            t_fb = self.next_half(self.phi_fb, self.f_fb)
+            t_tap = self.next_half(self.phi_tap, self.f_in)
+            evs += [t for t in (t_fb, t_tap) if t is not None]
             t_q = None
             beat = self.dphi
             if not self.pd and abs(beat) > 1e3:
