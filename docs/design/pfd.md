@@ -94,6 +94,9 @@ Whole loop on transistors with the first pulse limit (L = 0.45), the new regulat
 (`build/work/loopfix/wt`): locked = 1, band 5, trim 9, pump code 0, power 5.65 mW, quadrature
 0.70°, fb within 11.6 ps of ref in the last ten cycles, first-cycle phase error −898 ps for the
 1 ns step (the limit trims it), step_err_pct 24.4 against the loop bench's model without the limit.
+The same run with the final line (L = 0.35): locked = 1, power 5.65 mW, quadrature 0.69°, fb
+within 11.1 ps of ref in the last ten cycles, first-cycle phase error −707 ps, step_err_pct 41.5:
+the loop locks, but `model_agreement` needs the limit in the model.
 
 ## Limits of this cut
 
