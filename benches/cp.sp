@@ -104,5 +104,7 @@ meas tran e1 find ev1 at=600n
 let cp_preset_settle_mv = 1e3 * abs(e0)
 let cp_preset_from_hi_mv = 1e3 * abs(e1)
 print cp_preset_settle_mv cp_preset_from_hi_mv
+* the run's own CPU accounting, read by benches/core_minutes.py
+rusage time
 .endc
 .end

@@ -115,5 +115,7 @@ if 1e3 * abs(vlo7 - v70) gt lost_ref_peak_mv
   let lost_ref_peak_mv = 1e3 * abs(vlo7 - v70)
 end
 print pfd_reset_ps late_fb_early late_fb_late late_in_lock miss_in_lock miss_on_lost_ref lost_ref_step_mv lost_ref_step_c3_mv lost_ref_peak_mv pfd_pulse_max_ps
+* the run's own CPU accounting, read by benches/core_minutes.py
+rusage time
 .endc
 .end

@@ -63,5 +63,7 @@ let reg_f3db_min_mhz = f3min / 1e6
 let reg_kreg_min = kmin
 let reg_kreg_max = kmax
 print reg_bw_min_mhz reg_pm_min_deg reg_f3db_min_mhz reg_kreg_min reg_kreg_max
+* the run's own CPU accounting, read by benches/core_minutes.py
+rusage time
 .endc
 .end
