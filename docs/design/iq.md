@@ -87,4 +87,21 @@ trim still moves duty (R4), and the lowest locking code carries the largest quad
 at the lock edge. No run needed a reference move (ref_retries = 0). Cost: 64.0 CPU-minutes,
 35.9 minutes on two cores (50 ngspice runs).
 
-**Mismatch run, tt, 400 MHz.** See the figures of `make ilfd MC=1`'s driver below.
+**Mismatch run, tt, 400 MHz.** Run: `python3 benches/iq.py --mc 4 --parallel 2` (the driver
+of `make ilfd MC=1`, seeds 1–4; 30 were not run for lack of time). Every seed picked code 9.
+
+| seed | quadrature error, ° | duty I / Q (tap start 0), % | CPU-min |
+|---|---|---|---|
+| 1 | 5.73 | 48.64 / 54.33 | 9.4 |
+| 2 | 19.74 | 50.33 / 59.73 | 9.7 |
+| 3 | 21.00 | 44.23–54.68 (both clocks, both starts) | 9.1 |
+| 4 | 7.96 | 52.78–55.73 (both clocks, both starts) | 9.2 |
+
+Worst 21.0° against 3° and duty 44.2–59.7 % against 48–52 %: the quadrature, duty_low and
+duty_high rows are missed. σ over the four seeds: 17.2° (signed error) and 6.4 % (duty of one
+clock), against the budget's 0.9° and 0.37 %. The duty errors account for the quadrature error:
+a threshold offset in a converter moves the rising edge by half the duty change (seed 2: Q duty
++9.7 % moves Q's rising edge by about −17.5°, measured −19.3°), so the converters' offset on the
+divider's slow edges dominates. This is read from the figures, not yet checked by a run that
+saves the divider's own outputs. Cost: 9.35 CPU-minutes a seed (about 280 for 30) against the
+budget's one.
