@@ -280,7 +280,10 @@ def mismatch_sample(sim, rate, pool):
 
 
 def trim_sweep(sim, rate, pool):
-    """No mismatch: every code that locks at the target, in both tap phases."""
+    """No mismatch: every code that locks at the target, with the tap started in one phase.
+
+    The trim rows ask whether the trim moves quadrature or duty, code against code; the tap's two
+    starts are the mismatch run's question (S5), and one start here halves the sweep's cost."""
     band, lk = ring_point(sim, rate)
     ok = dict(zip(trim.CODES, pool.map(lambda c: locks(sim, band, lk["vctrl"], c, rate),
                                        trim.CODES)))
@@ -288,9 +291,10 @@ def trim_sweep(sim, rate, pool):
     if not codes:
         raise MeasureError("no trim code locks the divider at the target")
     figs, retries = {}, 0
-    for c in codes:
-        runs, figs[c] = both_phases(sim, band, lk, c, rate, pool, f"iq_c{c}")
-        retries += sum(r["ref_retries"] for r in runs)
+    for c, fig in zip(codes, pool.map(lambda c: iq_run(sim, band, lk, c, rate, TAP_PHASES[0],
+                                                         f"iq_c{c}_tap{TAP_PHASES[0]}"), codes)):
+        figs[c] = fig
+        retries += fig["ref_retries"]
         log(f"code {c}: quadrature error {figs[c]['quad_err_deg']:.3f} deg, duty "
             f"{figs[c]['duty_min_pct']:.2f}-{figs[c]['duty_max_pct']:.2f} %")
     picked, _ = trim.trim_pick(lambda c: ok[c])
@@ -305,8 +309,7 @@ def trim_sweep(sim, rate, pool):
             "quad_err_deg_picked": figs[picked]["quad_err_deg"],
             "duty_min_pct_picked": figs[picked]["duty_min_pct"],
             "duty_max_pct_picked": figs[picked]["duty_max_pct"],
-            "band": band, "vctrl": lk["vctrl"], "ref_retries": retries,
-            "trim_phases_seen_min": min(figs[c]["phases_seen"] for c in codes)}
+            "band": band, "vctrl": lk["vctrl"], "ref_retries": retries}
 
 
 # ---- the command ------------------------------------------------------------------------------
@@ -329,8 +332,9 @@ def bench(args):
     t0, c0 = time.time(), cpu_s()
     log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz, "
         f"{'seed ' + str(seed) if seed else 'no mismatch'}")
-    # one ngspice at a time for a seed (seeds run side by side); two for the sweep's codes
-    jobs = args.jobs or (1 if seed else 2)
+    # one ngspice at a time under signoff, which counts a command bench's run as one core;
+    # outside it two for the sweep's codes (seeds run side by side)
+    jobs = args.jobs or (1 if seed or spice.under_signoff() else 2)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         out = mismatch_sample(sim, rate, pool) if seed else trim_sweep(sim, rate, pool)
     out["sims"] = sim.runs

@@ -489,3 +489,21 @@ written with their causes and fixes in [design/logic.md](design/logic.md), secti
 The spur bench's (fb stepped over by ngspice; a slow pull-in from a misplaced reference line; a
 tone fit that under-sampled the pump's spikes) are in [design/spur.md](design/spur.md), section
 Failures met.
+
+## Failures: the iq bench (benches/iq.py)
+
+1. **The tap's two starts gave one phase.** Setting the tap's divide-by-two with `.ic` alone
+   gave the same tap-to-I phase both times: the divider's balanced start followed the tap. Fix:
+   a 0.1 V kick on I, a check against the ring that the tap's start took, and a third run with
+   the divider kicked the other way when I still follows (`phases_seen`).
+2. **Trap stopped with "timestep too small" at a reference edge** on the re-cut divider and the
+   TSPC psdiv (cause not traced; gear ran through). The bench moves the free-running reference
+   by 137 ps and retries, at most twice, and prints `ref_retries` (0 in every run so far).
+3. **Quadrature 5.7-21.0 deg and duty 44.2-59.7 % over seeds 1-4** (open; `make ilfd MC=1`,
+   tt 400, seeds 1-4). The duty errors predict the quadrature error (seed 2: Q duty +9.7 %
+   gives about -17.5 deg; -19.3 deg measured): the converters' threshold offset under mismatch on
+   the divider's slow edges is the first suspect. Next: the converter's offset against its input
+   slope, and a faster edge from the divider.
+4. **The iq bench cost 9.35 CPU-minutes a seed and 64 a trim sweep** against the 35 of the CI
+   budget in all. The sweep now runs each locking code with the tap started in one phase (the
+   tap's two starts are the mismatch run's question); the seeds' cost stands (R19, listed).
