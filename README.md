@@ -22,73 +22,82 @@ complete the loop.
 
 ## Results
 
-Every binding row of the specification, its limit, its figure where it was run, and its state.
-All figures are on the schematic (no block is drawn yet). Runs:
-**A** = `bash .ci/run` on a clean clone of commit 27db66e (2026-12-22, its `signoff run`,
-`build/signoff/foyl/spec/values.csv`); it ended SIGNOFF OPEN. The tap was redesigned after run A
-(commit 6529dae); the loop, ring and divider figures below are run A's, with the first-cut tap
-in the loop. **B** = `signoff sim signoff/foyl.toml tap --corner C` on the tap of 6529dae.
-**C** = `make loop` (tt, 400 MHz) on commit 7d47e26 with the round-3 tap: locked, power 4.18 mW,
-quadrature error 0.46°, duty 51.3 / 51.1 %, last-ten-cycle phase error 25.3 ps, 38 min on a
-shared machine; it drew `docs/plots/lock_transient_tt_400.png`.
-"pending" rows are on `signoff/pending` with their reason.
+Every binding row of the specification, its limit, its figure at each corner where it ran, and
+its state. All figures are on the schematic (no block is drawn yet). **Run E** is the final CI
+run of this issue: `bash .ci/run` on a clean clone of commit 3446c8c (2026-12-22), its
+`signoff run signoff/foyl.toml` (figures from `build/signoff/foyl/spec/values.csv`); it ended
+with foyl_ilfd SIGNOFF OPEN and foyl SIGNOFF FAIL only because five missed rows (trim_phase, trim_duty, loop_lock at ff 400, model_agreement, and the R19 budget) were not yet on the pending list; the list was mended in the next commit, with no other change that a bench reads. Where a row runs at several points, the figure is the worst; "pending" rows stand on
+`signoff/pending` with their reasons.
 
-| row | limit | tt | ss | ff | state (run) |
+| row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| band_low (−40 / 125 °C) | ≤ 640 MHz | 130.7 / 185.7 | 61.9 / 121.0 | 212.4 / 273.5 | met (A) |
-| band_high (−40 / 125 °C) | ≥ 800 MHz | 1741 / 1450 | 1405 / 1205 | 2086 / 1742 | met (A) |
-| band_overlap (−40 / 125 °C) | ≥ 10 % | 187 / 58.3 | 367 / 96.9 | 110 / 30.4 | met (A) |
-| ilfd_lock_below (320 / 400) | ≥ 12 % | ≥ 40 / ≥ 40 | ≥ 40 / ≥ 40 | ≥ 40 / ≥ 40 | met (A; 40 % is the bench's search limit) |
-| ilfd_lock_above (320 / 400) | ≥ 12 % | ≥ 40 / ≥ 40 | 27.8 / 27.2 | ≥ 40 / ≥ 40 | met (A) |
-| loop_lock (320 / 400) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met (A) |
-| loop_lock_swallow (360) | 1 | 1 | — | — | met (A) |
-| power (400) | ≤ 14 mW | 4.23 | — | — | met (A) |
-| quadrature, duty_low, duty_high | ≤ 3°, 48–52 % | — | — | — | pending: iq bench not built |
-| trim_phase, trim_duty | ≤ 3°, ≤ 2 % | — | — | — | pending: iq bench not built |
-| bandwidth, phase_margin | 1–3 MHz, ≥ 50° | — | — | — | pending: model not built |
-| jitter (ss) | ≤ 15 ps | — | — | — | pending: model not built |
-| lock_time | ≤ 25 µs | — | — | — | pending: model not built |
-| ref_spur | ≤ −35 dBc | — | — | — | pending: spur bench not built |
-| model_agreement (320 / 400) | ≤ 20 % | — | — | — | pending: the loop bench writes the per-cycle phase error; the model comes next |
-| cal_failures, cal_lock_time | 0, ≤ 25 µs | — | — | — | pending: RTL and cocotb bench not built |
-| flow_* (8 rows) | periods, slack, 0 violations | — | — | — | pending: logic flow not built |
+| band_low (−40 / 125 °C) | ≤ 640 MHz | 116.3 / 152.7 | 52.5 / 101.3 | 192.1 / 220.8 | met |
+| band_high (−40 / 125 °C) | ≥ 800 MHz | 1618 / 1354 | 1279 / 1114 | 1970 / 1630 | met |
+| band_overlap (−40 / 125 °C) | ≥ 10 % | 195 / 72.5 | 389 / 112 | 116 / 45.6 | met |
+| ilfd_lock_below (320 / 400) | ≥ 12 % | 32.8 / ≥ 40 | 30.3 / ≥ 40 | 38.4 / 27.5 | met (40 % is the search limit) |
+| ilfd_lock_above (320 / 400) | ≥ 12 % | ≥ 40 / ≥ 40 | 22.5 / 15.6 | ≥ 40 / ≥ 40 | met |
+| quadrature (30 seeds, 400) | ≤ 3° | 1.1–33.5°, seed 11 failed | — | — | pending |
+| duty_low / duty_high (30 seeds) | 48–52 % | 42.6 / 61.5 % | — | — | pending |
+| trim_phase / trim_duty (400) | ≤ 3°, ≤ 2 % | 1.23° / 1.34 % | 1.29° / 1.55 % | sweep failed | pending (ff) |
+| bandwidth (320/360/400) | 1–3 MHz | 2.02 / 2.08 / 2.10 | 2.53 / 2.25 / 2.69 | 1.97 / 2.24 / 2.02 | met (model) |
+| phase_margin | ≥ 50° | 63.0–63.1 | 60.7–63.0 | 60.5–60.7 | met (model) |
+| jitter (ss 400) | ≤ 15 ps | — | 9.04 | — | met (model) |
+| lock_time | ≤ 25 µs | 18.0–18.1 | 17.9–18.0 | 18.0–18.1 | met (model) |
+| ref_spur (320/360/400) | ≤ −35 dBc | −80.4 / −76.1 / −80.6 | −77.0 / −75.2 / −72.1 | −92.1 / −88.8 / −91.4 | met |
+| loop_lock (320 / 400) | 1 | 1 / 1 (whole run at 400) | 1 / 1 | 1 / 0 | pending (ff 400) |
+| loop_lock_swallow (360) | 1 | 1 | — | — | met |
+| model_agreement (320 / 400) | ≤ 20 % | 41.2 / 41.0 | 14.9 / 15.5 | 87.7 / 88.4 | pending |
+| power (400) | ≤ 14 mW | 5.64 | — | — | met (whole run) |
+| power_stretch (stretch) | ≤ 10 mW | 5.64 | — | — | met |
+| static_phase_error (stretch) | ≤ 30 ps | 12.5–17.7 | — | — | met |
+| cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs | — | — | met (RTL around the plant) |
+| reset_unknowns | 0 | 0 | — | — | met |
+| flow_* (8 rows) | periods, slack, 0 violations | — | — | — | pending: flow not built |
+| ilfd_lock_*_extracted (foyl_ilfd) | ≥ 12 % at ss | — | met on the schematic | — | pending: not drawn |
 
-**D** = `bash .ci/run` on a clean clone of 7d47e26 (the final design), read while it ran: every
-loop run locked again with the round-3 tap (power 4.17 mW at tt 400; quadrature error without
-mismatch 0.15–3.48°, the largest at ss 400), and the tap rows were met at tt, ss and ff
-(tap_ratio 2, 0.16–0.20 mW).
+Other figures of run E: the project's own rows (psdiv, tap, obuf, pfd, cp, reg) are met at tt, ss and ff, among them
+pfd_reset 236–376 ps, lost_ref_peak 33–44 mV, cp_preset_settle 0.44–0.72 mV, the regulator's
+crossover 29.7–61.3 MHz with 53.8–64.7° of margin, tap power 0.16–0.20 mW, obuf least pulse
+48.6 %. The three planted faults (psdiv swallow decode, the filter resistor at half length, a
+trim taking a code on its count alone) were each caught. 142 known-answer tests passed. The
+whole-loop run at tt 400 locked with 5.64 mW; the iq bench's seeds read 1.1–33.5° of quadrature
+error, dominated by the converters' offset under mismatch (docs/design/iq.md).
 
-![lock transient, tt, 400 MHz, run C](docs/plots/lock_transient_tt_400.png)
+**CPU-minutes by bench (run E, from each run's own accounting, R19):** iq 289.4 (33 runs), loop 133.7 (7), tap 29.0, pfd 17.1, ilfd 17.3 + 7.3 (foyl_ilfd), ring 12.9,
+model 12.2, spur 7.5, obuf 5.5, psdiv 3.9, cp 1.1, cal 0.6, reg 0.2, reset 0.0: 537.8 in all,
+over the budget of 240 (R19, on `signoff/pending`); the run took 95 minutes on 8 cores.
 
-The loop bench's other figures (run A, first-cut tap; quadrature and duty at the far ends of the strobe routes,
-no mismatch, not a row of their own here): quadrature error 0.94 / 3.04° at tt 320 / 400, 1.21° at
-tt 360, 1.66 / 0.96° at ss, 2.19 / 2.78° at ff; phase error in the last ten reference cycles
-12.8–33.3 ps (lock criterion 50 ps); first-cycle error −1.00 to −1.02 ns (the 1 ns step); power
-3.26–4.73 mW over corners and rates. The project's own block rows (pfd, cp, psdiv, obuf, tap) are
-met at tt, ss and ff (A; tap: B), with their figures in `docs/design.md`.
+![lock transient at tt 400 MHz: transistors and the model's phase error per cycle (make loop on 8239672)](docs/plots/lock_transient_tt_400.png)
 
 ## Two commands
 
 ```
 make loop            # the main job: the whole loop on transistors at tt, 400 MHz
-make test            # what CI runs (.ci/run): netlists, behavioural loop, sign-off run
+make test            # what CI runs (.ci/run): tests, netlists, behavioural loop, sign-off runs
 ```
 
 `make loop CORNER=ss RATE=320` picks another corner (tt, ss, ff) and rate (320, 360, 400);
-an unknown one stops at once with the valid list. `make loop VIEW=behav RATE=360` runs the
-behavioural view (`behav/`, `benches/loop_behav.sp`) in under a minute with no kit loaded.
-`make loop` prints a line for each stage (band search, lock on the tap, each trim test, the
-2.5 µs transient), then lock, power and quadrature, and draws the lock transient in
-`build/loop/<corner>_<rate>/`.
+an unknown one stops at once with the valid list. `make loop` always runs the whole transistor
+loop (about 35 CPU-minutes); `python3 model/foyl.py loop --two-runs` runs CI's settling run and
+ten transistor cycles instead. `make loop VIEW=behav RATE=360` runs the behavioural view
+(`behav/`, `benches/loop_behav.sp`) in under a minute with no kit loaded.
 
-The project needs the machine's sign-off command, `signoff` (`signoff help`): `make test` ends
-with `signoff run signoff/foyl.toml`, which checks the binding rows of the specification
-against the locked limits `signoff/foyl.limits.toml`. Only a last line of **SIGNOFF PASS** is
-signed off; SIGNOFF OPEN means every failing item is on the pending list `signoff/pending`,
-which CI prints, each with its reason.
+Other targets: `make netlists` (the leaves from xschem), `make ilfd` (the divider bench at
+CORNER and RATE; `MC=1` runs the iq bench's 30 fixed seeds outside signoff), `make model` (the
+loop model at CORNER and RATE, its jitter table by source and the plots), `make cal` (the
+logic's cocotb bench around the plant model). `make layout` and `make datasheet` say that they
+are not built yet (the next issues) and fail.
 
-It also needs ngspice, xschem and the SKY130 kit under `$PDK_ROOT` (the machine's own), and the
-Python packages of `requirements.txt`, which `.ci/run` installs.
+The project needs the machine's sign-off command, `signoff` (`signoff help`): `make test` runs
+the known-answer tests (`tests/`, pytest), the behavioural loop at each rate, then
+`signoff run` on each configuration in `signoff/` (`foyl.toml`, and `foyl_ilfd.toml`, the
+divider as it will be drawn), each checking its rows against the locked limits
+(`signoff/*.limits.toml`), and prints the CPU-minutes by bench. Only a last line of **SIGNOFF
+PASS** is signed off; SIGNOFF OPEN means every failing item is on the pending list
+`signoff/pending`, which CI prints, each with its reason.
+
+It also needs ngspice, xschem, Icarus (iverilog, vvp) and the SKY130 kit under `$PDK_ROOT` (the
+machine's own), and the Python packages of `requirements.txt`, which `.ci/run` installs.
 
 ## Layout of the tree
 
@@ -98,7 +107,9 @@ Python packages of `requirements.txt`, which `.ci/run` installs.
 | `netlist/` | `foyl_analog.spice`, the hand-written level that wires the leaves with their wire loads |
 | `behav/` | the behavioural view of every leaf, for SoC simulation |
 | `benches/` | ngspice decks and command benches of the sign-off configuration |
-| `model/` | `foyl.py` (the loop bench and `make loop`), `measure.py` (ring calibration on transistors), `trim.py` (the trim rule), `spice.py`, `waves.py` |
-| `signoff/` | `foyl.toml` (cells, benches), the locked `foyl.limits.toml`, `pending` |
+| `model/` | `foyl.py` (the loop and model benches, `make loop`, `make model`), `loop.py`, `noise.py`, `startup.py` (the loop model), `measure.py` (block measurements on transistors), `trim.py` (the trim rule and the divider's lock test), `spice.py`, `waves.py`, `accounting.py` |
+| `signoff/` | `foyl.toml` (cells, benches, faults), `foyl_ilfd.toml` (the divider alone, to be drawn), the locked `*.limits.toml`, `pending` |
+| `rtl/`, `tb/` | the logic in SystemVerilog; its cocotb cal bench, plant model and reset test |
+| `tests/` | known-answer tests of every measurement (`pytest`), their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `docs/` | `design.md` (design notes per block), `failures.md`, `review.md` (design-review table), plots |
-| `rtl/`, `tb/`, `layout/`, `flow/` | the logic, its bench, the divider's layout and the logic's flow: not built yet (see `signoff/pending`) |
+| `layout/`, `flow/` | the divider's layout and the logic's flow: not built yet (see `signoff/pending`) |
