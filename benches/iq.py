@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -41,11 +40,6 @@ class MeasureError(RuntimeError):
 
 def log(msg):
     print(f"[iq] {msg}", file=sys.stderr if spice.under_signoff() else sys.stdout, flush=True)
-
-
-def cpu_s():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
 
 
 # ---- measurements on edge times and waveforms -------------------------------------------------
@@ -329,7 +323,7 @@ def bench(args):
                     cells=["bias", "reg", "ring", "ilfd", "cml2cmos", "tap", "psdiv", "obuf"])
     if seed and not spice.under_signoff():      # signoff's header carries its own seed
         sim.cond = spice.write_header(sim.header, corner, rate, seed=str(seed))
-    t0, c0 = time.time(), cpu_s()
+    t0, c0 = time.time(), spice.cpu_seconds()
     log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz, "
         f"{'seed ' + str(seed) if seed else 'no mismatch'}")
     # one ngspice at a time under signoff, which counts a command bench's run as one core;
@@ -338,7 +332,7 @@ def bench(args):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         out = mismatch_sample(sim, rate, pool) if seed else trim_sweep(sim, rate, pool)
     out["sims"] = sim.runs
-    out["cpu_min"] = (cpu_s() - c0) / 60
+    out["cpu_min"] = (spice.cpu_seconds() - c0) / 60
     out["wall_min"] = (time.time() - t0) / 60
     for k, v in out.items():
         if isinstance(v, float) and not math.isfinite(v):

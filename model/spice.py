@@ -23,7 +23,6 @@ class SimError(RuntimeError):
 
 
 
-
 def corners():
     """The corners of the specification, by name, as the locked limits give them."""
     with open(ROOT / "signoff/foyl.limits.toml", "rb") as f:
@@ -133,7 +132,8 @@ class Sim:
         sp = self.dir / f"{name}.sp"
         sp.write_text(deck)
         log = self.dir / f"{name}.log"
-        env = None if under_signoff() else os.environ | {"SPICE_USERINIT_DIR": str(self.dir / "spiceinit")}
+        env = None if under_signoff() else (
+            os.environ | {"SPICE_USERINIT_DIR": str(self.dir / "spiceinit")})
         p = subprocess.run(["ngspice", "-b", str(sp)], cwd=self.dir, capture_output=True,
                            text=True, env=env)
         log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
