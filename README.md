@@ -67,10 +67,11 @@ error, dominated by the converters' offset under mismatch (docs/design/iq.md).
 model 12.2, spur 7.5, obuf 5.5, psdiv 3.9, cp 1.1, cal 0.6, reg 0.2, reset 0.0: 537.8 in all,
 over the budget of 240 (R19, on `signoff/pending`); the run took 95 minutes on 8 cores.
 
-Run F (`bash .ci/run` on a clean clone of 7ce9d61, the same sources as run E's) gave the same
-row figures and ended SIGNOFF OPEN for both configurations, with 142 tests passed. It counted
-729.5 CPU-minutes: iq 399.6, loop 176.3, tap 41.0, pfd 24.2, ring 21.4. The run took 110 minutes
-on 8 cores, close to the 120-minute limit.
+Run F (`bash .ci/run` on a clean clone of 7ce9d61) ended SIGNOFF OPEN for both configurations,
+with 142 tests passed. Its loop_lock and model_agreement figures equal run E's; its other rows
+were not compared with run E, so the table above still names run E. It counted 729.5
+CPU-minutes: iq 399.6, loop 176.3, tap 41.0, pfd 24.2, ring 21.4. The difference from run E's
+537.8 was not traced. The run took 110 minutes on 8 cores, close to the 120-minute limit.
 
 ![lock transient at tt 400 MHz: transistors and the model's phase error per cycle (make loop on 8239672)](docs/plots/lock_transient_tt_400.png)
 
