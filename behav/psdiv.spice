@@ -1,9 +1,6 @@
-* psdiv (behavioural view): the clock mux (sel_tap = 1 takes tap) and a synchronous counter of
-* 8 + S states, S = 2*s1 + s0 (the count runs 0..7+S and clears), with fb = count bit 2:
-* fb rises once per 8 + S input cycles (at count 4). rst = 1 sets the count to 1 (fb low), so
-* fb's first edge comes on the 3rd input edge after rst falls, as in the transistor view.
-* Gate-level XSPICE of the same ratio as the drawn TSPC 2/3 prescaler, P = 4 counter and swallow
-* decode (N*P + S with N = 2, P = 4), not of its structure.
+* psdiv (behavioural view)
+* Gate-level XSPICE of the same ratio as the drawn TSPC 2/3 prescaler, P = 4 counter and
+* swallow decode (N*P + S with N = 2, P = 4), not of its structure.
 .param ps_td=10p ps_tr=30p ps_iq=100u
 .subckt psdiv iclk tap sel_tap s0 s1 rst fb vdd vss
 Bn1 n1 vss V = {v(iclk,vss)/max(v(vdd,vss), 0.1)}
@@ -13,10 +10,14 @@ Bn4 n4 vss V = {v(s0,vss)/max(v(vdd,vss), 0.1)}
 Bn5 n5 vss V = {v(s1,vss)/max(v(vdd,vss), 0.1)}
 Bn6 n6 vss V = {v(rst,vss)/max(v(vdd,vss), 0.1)}
 Ain [n1 n2 n3 n4 n5 n6] [di dt ds ds0 ds1 dr] ps_adc
-* 2:1 clock mux
+* 2:1 clock mux: sel_tap = 1 takes tap
 Am1 [di ~ds] m1 ps_and
 Am2 [dt ds] m2 ps_and
 Amx [m1 m2] ck ps_or
+* a synchronous counter of 8 + S states, S = 2*s1 + s0 (the count runs 0..7+S and clears), with
+* fb = count bit 2: fb rises once per 8 + S input cycles (at count 4). rst = 1 sets the count to
+* 1 (fb low), so fb's first edge comes on the 3rd input edge after rst falls, as in the
+* transistor view.
 * terminal count: the state equals 7 + S = {T3 T2 T1 T0}
 At0 ~ds0 tt0 ps_buf
 At1 [ds1 ds0] tt1 ps_xnor
