@@ -1,12 +1,4 @@
-"""The sequencer's divider-trim rule (architecture, start-up step 4; design review R1, R3).
-
-With the pump tristated the ring runs at exactly twice the target. A code matches when one lock
-test passes: the count of the I clock over the window equals the target's, and the quadrant of
-the divider against the ring makes no full turn (a free-running divider near the target beats
-and must not match). From the kept code, else the middle code 8, the rule tests outward until a
-code matches; from there it bisects to the lowest and the highest matching code (the matching
-codes are taken as contiguous) and takes the centre, rounded down.
-"""
+"""The sequencer's divider-trim rule (architecture, start-up step 4; design review R1, R3)."""
 import numpy as np
 
 CODES = range(16)
@@ -78,6 +70,13 @@ def outward(start):
 
 def trim_pick(matches, kept=None):
     """Pick the trim code; matches(code) -> bool runs one lock test.
+
+    With the pump tristated the ring runs at exactly twice the target. A code matches when one
+    lock test passes: the count of the I clock over the window equals the target's, and the
+    quadrant of the divider against the ring makes no full turn (a free-running divider near the
+    target beats and must not match). From the kept code, else the middle code 8, the rule tests
+    outward until a code matches; from there it bisects to the lowest and the highest matching
+    code (the matching codes are taken as contiguous) and takes the centre, rounded down.
 
     Returns (code, tested): the centre of the matching run and the codes tested in order,
     or (None, tested) when no code matches (calibration failure).

@@ -1,13 +1,13 @@
-"""Waveform arithmetic for the benches: crossings, periods, pulse widths, phase drift.
-
-ngspice writes the saved vectors with `wrdata` (one time column, `set wr_singlescale`);
-these functions read that table and work on numpy arrays.
-"""
+"""Waveform arithmetic for the benches: crossings, periods, pulse widths, phase drift."""
 import numpy as np
 
 
 def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as a dict of arrays."""
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as a dict of arrays.
+
+    ngspice writes the saved vectors with `wrdata` (one time column, `set wr_singlescale`); the
+    other functions here work on the numpy arrays read from that table.
+    """
     data = np.loadtxt(path, skiprows=1)
     cols = {"time": data[:, 0]}
     for i, n in enumerate(names):
