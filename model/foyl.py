@@ -59,6 +59,19 @@ def per_cycle_error(t, up, dn, level, ref_edges):
     return np.array(pe)
 
 
+def edge_error_per_cycle(ref_edges, fb_edges):
+    """The true phase error per reference cycle: the time of the fb edge nearest each ref edge
+    but the last, less the ref edge's (negative when fb leads, the sign of up - dn); nan where
+    no fb edge falls within half a period (a slipped cycle)."""
+    ref_edges = np.asarray(ref_edges, float)
+    fb_edges = np.asarray(fb_edges, float)
+    ee = []
+    for tr in ref_edges[:-1]:
+        near = fb_edges[np.abs(fb_edges - tr) < TREF / 2]
+        ee.append(float(near[np.argmin(np.abs(near - tr))] - tr) if len(near) else np.nan)
+    return np.array(ee)
+
+
 def pulses_per_cycle(pulse_edges, ref_edges):
     """Rising edges of a detector output within half a reference period of each ref edge
     but the last."""
@@ -107,15 +120,25 @@ def quad_err_deg(ri, rq, t_i):
     return float(np.max(np.abs(np.array(d) % 360.0 - 90.0)))
 
 
-def correction_sign(pe):
-    """1 when the loop corrects a phase step the right way: from the first cycle on, the error
-    per cycle moves against the first cycle's error (fb is pulled toward ref), in the second
-    cycle and in the last. vctrl itself is no witness: a 1 ns step puts 20 fC on 45 pF, under
-    its ripple."""
+def correction_sign(ee, pe):
+    """1 when the loop corrects a phase step the right way, judged on the true phase error per
+    cycle, ee = fb - ref edge times: from the first cycle on it moves against the first
+    cycle's error (fb is pulled toward ref), in the second cycle and in the last; and the
+    detector's first output, pe = up - dn width, has the first error's sign.
+
+    Not on pe alone: the detector ends its pulses at its limit (R21, 0.5-0.9 ns net), so after
+    a 1 ns step pe sits at the limit for cycles while the edges close in. A slipped cycle (no
+    fb edge near ref, nan) or a dead first cycle (pe 0) is no correction: 0. vctrl itself is
+    no witness: a 1 ns step puts 20 fC on 45 pF, under its ripple."""
+    ee = np.asarray(ee, float)
     pe = np.asarray(pe, float)
-    if len(pe) < 3 or pe[0] == 0 or not np.all(np.isfinite(pe)):
-        raise ValueError("correction_sign: no step in the first cycle, or too few cycles")
-    return int((pe[1] - pe[0]) * pe[0] < 0 and (pe[-1] - pe[0]) * pe[0] < 0)
+    if len(ee) < 3 or len(pe) < 1 or not np.all(np.isfinite(pe)):
+        raise ValueError("correction_sign: too few cycles, or a non-finite pulse width")
+    if not np.isfinite(ee[0]) or ee[0] == 0:
+        raise ValueError("correction_sign: no step in the first cycle's edges")
+    if not np.all(np.isfinite(ee)) or pe[0] * ee[0] <= 0:
+        return 0
+    return int((ee[1] - ee[0]) * ee[0] < 0 and (ee[-1] - ee[0]) * ee[0] < 0)
 
 
 # ---- the codes, picked on the ring and the divider alone (R1, R25) ----
@@ -308,6 +331,7 @@ def judge(w, rate, vdd, t_ref0, t_stop, t_meas):
     fb_edges = waves.crossings(t, w["fb"], half)
     fb_edges = fb_edges[fb_edges >= t_ref0 - TREF / 2]
     pe = per_cycle_error(t, w["up"], w["dn"], half, ref_edges)
+    ee = edge_error_per_cycle(ref_edges, fb_edges)
     lock = judge_lock(ref_edges, fb_edges, waves.crossings(t, w["up"], half),
                       waves.crossings(t, w["dn"], half), n_last=min(N_LAST, len(ref_edges) - 1))
     t_from = t_stop - t_meas
@@ -328,7 +352,7 @@ def judge(w, rate, vdd, t_ref0, t_stop, t_meas):
             "late_at_end": int(np.max(w["late"][t > t_from]) > half),
             "vctrl_final": float(np.mean(w["vctrl"][t > t_from])),
             "vreg_final": float(np.mean(w["vreg"][t > t_from])),
-            "pe": pe, "ref_edges": ref_edges}
+            "pe": pe, "ee": ee, "ref_edges": ref_edges}
 
 
 # ---- the settling run: the blocks at the ring's rate behavioural, fitted at this corner (R19) ----
@@ -404,14 +428,42 @@ def print_figures(out):
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
 
 
-def model_step(sim, rate, band, lk, icode, pe):
+def with_limit(p, lim):
+    """The model's parameters with the detector's pulse limit measured in this run."""
+    return {**p, "pfd_lim_up": lim["lim_up"], "pfd_lim_dn": lim["lim_dn"]}
+
+
+def model_step(sim, rate, band, lk, icode, pe, lim):
     """The model's phase error per cycle after the 1 ns step, from the blocks measured at this
-    lock point (model/measure.py loop_params), against the transistors' pe: step_err_pct."""
+    lock point (model/measure.py loop_params) and the detector's pulse limit measured in this
+    run (lim, measure.pfd_limit), against the transistors' pe: step_err_pct.
+    Returns (step_err_pct, the model's pe, the model's fb - ref per cycle, block figures)."""
     import loop
     import measure
     p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode)
-    pe_model = loop.step_error_per_cycle(p, STEP_NS * 1e-9, len(pe))
-    return loop.step_err_pct(pe_model, pe), pe_model, blk
+    pe_model, ee_model = loop.step_error_per_cycle(with_limit(p, lim), STEP_NS * 1e-9, len(pe),
+                                                   edges=True)
+    return loop.step_err_pct(pe_model, pe), pe_model, ee_model, blk
+
+
+def limit_figures(lim):
+    """The pulse limit's figures as printed (ps)."""
+    return {"pfd_tau_up_ps": lim["tau_up"] * 1e12, "pfd_tau_dn_ps": lim["tau_dn"] * 1e12,
+            "pfd_reset_ps": lim["reset_up"] * 1e12, "pfd_lim_up_ps": lim["lim_up"] * 1e12,
+            "pfd_lim_dn_ps": lim["lim_dn"] * 1e12, "pfd_pe_step_ps": lim["pe_step"] * 1e12}
+
+
+def edge_figures(prefix, res, ee_model):
+    """The true phase error's figures (ps), where finite, and the model's difference from the
+    transistors on it as a share of its peak (for reading, not a row's figure)."""
+    import loop
+    ee = res["ee"]
+    out = {}
+    if np.all(np.isfinite(ee)):
+        out[f"{prefix}ee_first_ps"] = float(ee[0] * 1e12)
+        out[f"{prefix}ee_last_ps"] = float(ee[-1] * 1e12)
+        out[f"{prefix}edge_err_pct"] = loop.step_err_pct(ee_model, ee)
+    return out
 
 
 def cmd_loop(args):
@@ -442,20 +494,25 @@ def cmd_loop(args):
         return 0
     icode = cp_code(rate, band)
     log(f"trim picked: code {code} after {n_tests} tests; pump code {icode}")
+    import measure
+    lim = measure.pfd_limit(sim, icode, lk["vctrl"])
+    log(f"pulse limit (pfd, cp, lpf on transistors): up {lim['tau_up'] * 1e12:.0f} ps, "
+        f"dn {lim['tau_dn'] * 1e12:.0f} ps, reset {lim['reset_up'] * 1e12:.0f} ps; "
+        f"net up - dn limit +{lim['lim_up'] * 1e12:.0f} / -{lim['lim_dn'] * 1e12:.0f} ps")
     out = {"band": band, "trim_code": code, "cp_code": icode, "trim_tests": n_tests,
-           "vctrl_lock": lk["vctrl"]}
+           "vctrl_lock": lk["vctrl"]} | limit_figures(lim)
     if whole:
         log(f"whole loop on transistors for {T_LOOP * 1e6:.1f} us ...")
         res, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "loop")
         log(f"transient done: {res['cpu_s']:.0f} CPU-s")
-        err, pe_model, _ = model_step(sim, rate, band, lk, icode, res["pe"])
+        err, pe_model, ee_model, _ = model_step(sim, rate, band, lk, icode, res["pe"], lim)
         out |= {"locked": res["locked"], "power_mw": res["power_mw"], "step_err_pct": err}
+        out |= edge_figures("", res, ee_model)
         keep = ("fb_err_max_ps", "n_ref", "n_fb", "cycles_without_pulse", "f_i_mhz",
                 "quad_err_deg", "duty_i_pct", "duty_q_pct", "pe_first_ps", "pe_peak_ps",
                 "pe_last_ps", "late_at_end", "vctrl_final", "vreg_final")
         out |= {k: res[k] for k in keep}
     else:
-        import measure
         p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode)
         cells, fit = mixed_netlist(sim, band, code, rate, blk["ring"])
         log(f"settling run: ring fitted at {fit['f_band'] / 1e6:.1f} MHz (vreg 1 V), "
@@ -465,25 +522,32 @@ def cmd_loop(args):
             f"ten cycles on transistors ...")
         # half a cycle more than ten, so the run holds eleven ref edges and ten whole cycles
         res, _ = loop_run(sim, band, code, lk, rate, icode, (N_SHORT + 0.5) * TREF, "tencyc")
-        sign_ok = correction_sign(res["pe"])
+        # the sign on the edges (the true phase error), the detector pulsing on both outputs
+        # in every one of the ten cycles (a dead detector or pump never passes)
+        sign_ok = correction_sign(res["ee"], res["pe"])
         count_ok = int(res["n_ref"] == res["n_fb"] == N_SHORT)
+        pulse_ok = int(res["cycles_without_pulse"] == 0)
         import loop
-        pe_model = loop.step_error_per_cycle(p, STEP_NS * 1e-9, len(res["pe"]))
+        pe_model, ee_model = loop.step_error_per_cycle(with_limit(p, lim), STEP_NS * 1e-9,
+                                                       len(res["pe"]), edges=True)
         err = loop.step_err_pct(pe_model, res["pe"])
-        out |= {"locked": int(st["locked"] and sign_ok and count_ok), "step_err_pct": err,
+        out |= {"locked": int(st["locked"] and sign_ok and count_ok and pulse_ok),
+                "step_err_pct": err,
                 "settle_locked": st["locked"], "settle_fb_err_max_ps": st["fb_err_max_ps"],
                 "settle_cycles_without_pulse": st["cycles_without_pulse"],
                 "settle_f_i_mhz": st["f_i_mhz"],
-                "tencyc_count_ok": count_ok, "tencyc_sign_ok": sign_ok,
+                "tencyc_count_ok": count_ok, "tencyc_sign_ok": sign_ok, "tencyc_pulse_ok": pulse_ok,
                 "tencyc_pe_first_ps": res["pe_first_ps"], "tencyc_pe_last_ps": res["pe_last_ps"],
                 "tencyc_quad_err_deg": res["quad_err_deg"]}
+        out |= edge_figures("tencyc_", res, ee_model)
     out["cpu_s"] = round(spice.cpu_seconds())
     print_figures(out)
+    n = len(res["pe"])
     np.savetxt(workdir / "phase_error_per_cycle.csv",
-               np.column_stack([res["ref_edges"][:len(res["pe"])], res["pe"],
-                                np.asarray(pe_model)[:len(res["pe"])]]),
-               delimiter=",", header="ref_edge_s,transistors_up_minus_dn_s,model_up_minus_dn_s",
-               comments="")
+               np.column_stack([res["ref_edges"][:n], res["pe"], np.asarray(pe_model)[:n],
+                                res["ee"], np.asarray(ee_model)[:n]]),
+               delimiter=",", header="ref_edge_s,transistors_up_minus_dn_s,model_up_minus_dn_s,"
+               "transistors_fb_minus_ref_s,model_fb_minus_ref_s", comments="")
     if whole and not spice.under_signoff():
         png = workdir / f"lock_transient_{corner}_{rate}.png"
         plot_lock(w, res, png, corner, rate, pe_model)

@@ -204,36 +204,60 @@ def simulate(p, n_cycles, step_s=0.0, df_hz=0.0, x0=None, icp_scale=1.0):
 
     The reference rises at k T + step_s; fb rises each time th + k_fb reaches the next whole
     fb cycle, where th is the plant's phase state and the ring starts df_hz off its lock
-    frequency (th grows by df/N a second). Up is high from a ref edge until the next fb edge,
-    dn from a fb edge until the next ref edge (reset instant: both high together cancel).
-    Returns dict(t_ref, t_fb, pulses [(t_start, t_end, +1 up / -1 dn)], pe per ref edge).
+    frequency (th grows by df/N a second). Up is set by a ref edge and reset by the next fb
+    edge, dn set by a fb edge and reset by the next ref edge (reset instant: both high together
+    cancel). The pulse limit (design review R21): the detector ends its output tau after the
+    leading edge, whatever the lagging edge does, so the pump's net charge a cycle is
+
+        Q = Icp clip(e, -lim_dn, lim_up),   lim = tau - reset pulse,
+
+    with e = t_fb - t_ref (the reset pulse flows in both outputs and cancels). p["pfd_lim_up"]
+    and p["pfd_lim_dn"] (s) carry the limit; absent, the detector is unlimited.
+    Returns dict(t_ref, t_fb, pulses [(t_start, t_end, +1 up / -1 dn)] of the net current,
+    pe per ref edge (up width - dn width), ee per ref edge (fb - ref edge times), late per ref
+    edge (a pulse reached the limit: the late line, which the same limit is)).
     """
     plant = Plant(p)
     icp = p["icp"] * icp_scale
+    lim = {+1: p.get("pfd_lim_up", math.inf), -1: p.get("pfd_lim_dn", math.inf)}
+    for v in lim.values():
+        if not v > 0:
+            raise ValueError(f"loop parameters: pulse limit {v!r} is not a positive number")
     x = np.zeros(5) if x0 is None else np.array(x0, float)
     drift = df_hz / p["n"]                 # fb cycles a second from the frequency offset
     t = -TREF / 2
     k_ref, k_fb = 0, 0                     # edges seen so far
     up = dn = False
-    pulses, t_ref, t_fb = [], [], []
+    on = False                             # the set output still drives the pump (not clipped)
+    pulses, t_ref, t_fb, t_clip = [], [], [], []
     start = None
 
     def th(xx, tt):
         return xx[4] + drift * (tt + TREF / 2)
 
     def current():
+        if not on:
+            return 0.0
         return icp * ((1 if up else 0) - (1 if dn else 0))
+
+    def end_pulse(t_end):
+        nonlocal on
+        if on:
+            pulses.append((start, t_end, +1 if up else -1))
+        on = False
 
     while k_ref < n_cycles + 1:
         t_r = k_ref * TREF + step_s
+        t_c = start + lim[+1 if up else -1] if on else math.inf
+        t_next = min(t_r, t_c)             # the next fixed event: a ref edge or the clip
         i = current()
-        x_r = plant.step(x, t_r - t, i)
+        x_r = plant.step(x, t_next - t, i)
         # fb's next edge: th(t) + t/T... the ideal fb rises at k T, so its edge is where
         # k_fb T - t = th (seconds of advance = th fb cycles x T)
         def lag(xx, tt):
             return tt - (k_fb * TREF - th(xx, tt) * TREF)
-        if lag(x_r, t_r) >= 0:            # fb comes first: safeguarded Newton on lag
-            lo, hi, tb = t, t_r, t_r
+        if lag(x_r, t_next) >= 0:         # fb comes first: safeguarded Newton on lag
+            lo, hi, tb = t, t_next, t_next
             for _ in range(200):
                 xm = plant.step(x, tb - t, i)
                 g = lag(xm, tb)
@@ -259,22 +283,43 @@ def simulate(p, n_cycles, step_s=0.0, df_hz=0.0, x0=None, icp_scale=1.0):
             t_fb.append(t)
             k_fb += 1
             if up:
-                pulses.append((start, t, +1))
+                end_pulse(t)
                 up = False
-            else:
-                dn, start = True, t
+            elif not dn:                   # a second fb edge finds dn set already
+                dn, start, on = True, t, True
             continue
-        x, t = x_r, t_r
+        x, t = x_r, t_next
+        if t_c < t_r:                      # the limit ends the pulse; the flip-flop stays set
+            end_pulse(t)
+            t_clip.append(t)               # the late line fired (R9: late)
+            continue
         t_ref.append(t)
         k_ref += 1
         if dn:
-            pulses.append((start, t, -1))
+            end_pulse(t)
             dn = False
-        else:
-            up, start = True, t
+        elif not up:                       # a second ref edge finds up set already
+            up, start, on = True, t, True
     t_ref = np.array(t_ref)
-    pe = per_cycle(pulses, t_ref)
-    return {"t_ref": t_ref, "t_fb": np.array(t_fb), "pulses": pulses, "pe": pe}
+    t_fb = np.array(t_fb)
+    t_clip = np.array(t_clip)
+    late = np.array([bool(np.any((t_clip >= tr - TREF / 2) & (t_clip < tr + TREF / 2)))
+                     for tr in t_ref[:-1]], bool)
+    return {"t_ref": t_ref, "t_fb": t_fb, "pulses": pulses, "pe": per_cycle(pulses, t_ref),
+            "ee": edge_error(t_ref, t_fb), "late": late}
+
+
+def edge_error(t_ref, t_fb):
+    """The true phase error per reference cycle: fb's edge time less ref's, for the fb edge
+    nearest each ref edge but the last; nan where none is within half a period (a slip).
+    Negative when fb leads, the sign of up width - dn width."""
+    t_ref = np.asarray(t_ref, float)
+    t_fb = np.asarray(t_fb, float)
+    ee = []
+    for tr in t_ref[:-1]:
+        near = t_fb[np.abs(t_fb - tr) < TREF / 2]
+        ee.append(float(near[np.argmin(np.abs(near - tr))] - tr) if len(near) else np.nan)
+    return np.array(ee)
 
 
 def per_cycle(pulses, t_ref):
@@ -290,10 +335,13 @@ def per_cycle(pulses, t_ref):
     return np.array(pe)
 
 
-def step_error_per_cycle(p, step_s=1e-9, n_cycles=10):
+def step_error_per_cycle(p, step_s=1e-9, n_cycles=10, edges=False):
     """Phase error per reference cycle (s, up width - dn width) after the reference steps
-    step_s late from lock: the first entry is about -step_s (fb leads, dn pulses)."""
-    return simulate(p, n_cycles, step_s=step_s)["pe"][:n_cycles]
+    step_s late from lock: the first entry is about -step_s (fb leads, dn pulses), or
+    -min(step_s, limit) with the detector's pulse limit. edges=True also returns the edge
+    times' error fb - ref per cycle (the true phase error)."""
+    r = simulate(p, n_cycles, step_s=step_s)
+    return (r["pe"][:n_cycles], r["ee"][:n_cycles]) if edges else r["pe"][:n_cycles]
 
 
 def step_err_pct(pe_model, pe_meas):

@@ -498,6 +498,74 @@ def pfd_reset(sim):
     return fig["reset_ps"] * 1e-12
 
 
+# fb against ref in the pulse-limit deck: together (the reset pulse), far late and far early
+# (up or dn ends at the limit at every corner: 2.5 ns against 0.75-1.29 ns), and the loop
+# bench's 1 ns step (fb early)
+PFD_CASES = {"rst": 0.0, "late": 2.5e-9, "early": -2.5e-9, "step": -1e-9}
+
+
+def pulse_limit(w):
+    """The detector's pulse limit from its output widths (s) in the PFD_CASES, as the pump's
+    net charge sees it: the leading output is high min(|e| + reset, tau), the other for the
+    reset pulse, so up - dn = clip(e, -lim_dn, lim_up) with lim = tau - reset.
+
+    w: {case: (up width, dn width)}. Raises when a far case was not cut (no limit acted) or a
+    width is missing, so a deck that measured nothing never gives a limit.
+    """
+    for c in PFD_CASES:
+        if c not in w or not all(np.isfinite(v) and v > 0 for v in w[c]):
+            raise SimError(f"pulse_limit: no widths for case '{c}'")
+    tau_up, tau_dn = w["late"][0], w["early"][1]
+    for name, tau, e, rst in (("up", tau_up, PFD_CASES["late"], w["late"][1]),
+                              ("dn", tau_dn, -PFD_CASES["early"], w["early"][0])):
+        if tau > e + rst - 100e-12:
+            raise SimError(f"pulse_limit: {name} ran {tau * 1e12:.0f} ps for an error of "
+                           f"{e * 1e12:.0f} ps: the limit did not act")
+    lim_up = w["late"][0] - w["late"][1]
+    lim_dn = w["early"][1] - w["early"][0]
+    if not (lim_up > 0 and lim_dn > 0):
+        raise SimError(f"pulse_limit: net limits {lim_up:.3g} / {lim_dn:.3g} s")
+    return {"tau_up": tau_up, "tau_dn": tau_dn, "reset_up": w["rst"][0], "reset_dn": w["rst"][1],
+            "lim_up": lim_up, "lim_dn": lim_dn, "pe_step": w["step"][0] - w["step"][1]}
+
+
+def pfd_limit(sim, icode, vctrl):
+    """The detector's pulse limit on transistors at this corner (R21): pfd, cp at its code and
+    lpf from vctrl, with the top's wire loads and an ideal 10 uA bias, once per PFD_CASES
+    (fb offset from ref); up and dn widths at vdd/2 in the second cycle. Returns pulse_limit()."""
+    vdd = sim.cond["vdd"]
+    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ven en 0 PWL(0 0 5n 0 5.1n {vdd})",
+             f"Va0 a0 0 {vdd * (icode & 1)}", f"Va1 a1 0 {vdd * (icode >> 1 & 1)}",
+             f"Vmid vmid 0 {vctrl:.5f}",
+             f"Vr ref 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)", "Cwr ref vss 42f"]
+    ic = []
+    for k, (c, e) in enumerate(PFD_CASES.items()):
+        lines += [f"Vf{k} fb{k} 0 PULSE(0 {vdd} {25e-9 + e:.5g} 50p 50p 12.45n 25n)",
+                  f"Cwf{k} fb{k} vss 21f",
+                  f"Xpfd{k} ref fb{k} en up{k} upb{k} dn{k} dnb{k} late{k} miss{k} vdd vss pfd",
+                  f"Xcp{k} up{k} upb{k} dn{k} dnb{k} en 0 vmid ib{k} a0 a1 vc{k} vdd vss cp",
+                  f"Xlpf{k} vc{k} vss lpf", f"Ib{k} vdd ib{k} DC 10u"]
+        lines += [f"Cw{n}{k} {n}{k} vss 5f" for n in ("up", "upb", "dn", "dnb")]
+        ic.append(f"v(vc{k})={vctrl:.5f}")
+    lines += [".ic " + " ".join(ic), ".options method=trap", ".control", "set num_threads=1",
+              "tran 10p 75n 0 10p"]
+    h = vdd / 2
+    for k in range(len(PFD_CASES)):
+        for n in ("up", "dn"):
+            lines += [f"meas tran w{n}{k} trig v({n}{k}) val={h} td=45n rise=1 "
+                      f"targ v({n}{k}) val={h} td=45n fall=1",
+                      f"let ps_{n}{k} = w{n}{k} * 1e12", f"echo w{n}{k}_ps = $&ps_{n}{k}"]
+    lines += [".endc"]
+    fig = sim.run("pfd_limit", "\n".join(lines), levels=())
+    w = {}
+    for k, c in enumerate(PFD_CASES):
+        try:
+            w[c] = (fig[f"wup{k}_ps"] * 1e-12, fig[f"wdn{k}_ps"] * 1e-12)
+        except KeyError:
+            raise SimError(f"pfd_limit: case '{c}' printed no width") from None
+    return pulse_limit(w)
+
+
 def loop_params(sim, rate, band, vctrl, icode=None, reg_loads=None):
     """What model/loop.py needs at one lock point, on transistors (about 3 ring-sized runs):
     the ring's gain and current (two ring runs), the pump from the real bias at its cp_i code

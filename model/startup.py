@@ -50,7 +50,8 @@ def lock_rule_time(sim, t_from, lock_run, w):
     pe = sim["pe"]
     t_ref = sim["t_ref"][:len(pe)]
     t_fb = sim["t_fb"]
-    ok = np.abs(pe) < LATE_S
+    # late: a pulse over the 1 ns line, or one that the detector's limit ended (the same line)
+    ok = (np.abs(pe) < LATE_S) & ~np.asarray(sim["late"][:len(pe)], bool)
     run = 0
     for k, tr in enumerate(t_ref):
         run = run + 1 if ok[k] else 0

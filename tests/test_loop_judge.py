@@ -96,18 +96,86 @@ def test_quadrature_error_known_and_swapped():
         foyl.quad_err_deg(ri[:2], rq[:2], t_i)
 
 
-def test_correction_sign():
-    # fb early by 1 ns: dn wide (pe < 0); the error must move toward zero (overshoot allowed)
-    assert foyl.correction_sign([-1e-9, -0.9e-9, -0.4e-9, 0.1e-9]) == 1
-    assert foyl.correction_sign([1e-9, 0.8e-9, 0.2e-9]) == 1
-    # the wrong way: the error grows, or the first cycle moves away
-    assert foyl.correction_sign([-1e-9, -1.1e-9, -1.3e-9]) == 0
-    assert foyl.correction_sign([-1e-9, -1.05e-9, -0.5e-9]) == 0
-    assert foyl.correction_sign([1e-9, 1.2e-9, 1.4e-9]) == 0
+def test_edge_error_sign_and_a_swapped_edge():
+    """fb 1 ns early reads -1 ns (the sign of up - dn: dn pulses); ref and fb swapped read +1 ns;
+    a slipped cycle (no fb edge within half a period) reads nan."""
+    fb = REF - 1e-9
+    fb[3] = REF[3] - 0.5e-9
+    ee = foyl.edge_error_per_cycle(REF[:6], fb)
+    assert np.allclose(ee, [-1e-9, -1e-9, -1e-9, -0.5e-9, -1e-9], atol=1e-15)
+    assert np.allclose(foyl.edge_error_per_cycle(fb[:6], REF), -ee, atol=1e-15)
+    slipped = np.delete(fb, 2)
+    assert np.isnan(foyl.edge_error_per_cycle(REF[:6], slipped)[2])
+
+
+# After a 1 ns step with the detector's limit at 0.52 ns (ff): the pulse sits at the limit for
+# three cycles while the edges close in, then follows them (a loop that corrects the right way)
+EE_RIGHT = np.array([-1.0, -0.85, -0.68, -0.52, -0.36, -0.22, -0.10, 0.0, 0.07, 0.10]) * 1e-9
+PE_CLIPPED = np.clip(EE_RIGHT, -0.52e-9, 0.52e-9)
+
+
+def test_correction_sign_on_edges_with_the_pulse_at_its_limit():
+    assert foyl.correction_sign(EE_RIGHT, PE_CLIPPED) == 1
+    assert foyl.correction_sign(-EE_RIGHT, -PE_CLIPPED) == 1          # the step the other way
+    # the clipped pulse alone reads no change from cycle 1 to 2 (the old rule's ff 400 failure)
+    assert PE_CLIPPED[1] == PE_CLIPPED[0]
+    # overshoot allowed: the last cycle past zero
+    assert foyl.correction_sign([-1e-9, -0.9e-9, -0.4e-9, 0.1e-9], [-0.5e-9] * 4) == 1
+
+
+def test_correction_sign_wrong_way_loop_fails():
+    """The error grows, or the first cycle moves away, or the last ends beyond the first."""
+    assert foyl.correction_sign([-1e-9, -1.1e-9, -1.3e-9], [-0.5e-9] * 3) == 0
+    assert foyl.correction_sign([-1e-9, -1.05e-9, -0.5e-9], [-0.5e-9] * 3) == 0
+    assert foyl.correction_sign([1e-9, 1.2e-9, 1.4e-9], [0.5e-9] * 3) == 0
+    assert foyl.correction_sign([-1e-9, -0.9e-9, -1.1e-9], [-0.5e-9] * 3) == 0
+    wrong = EE_RIGHT[0] - (EE_RIGHT - EE_RIGHT[0])              # mirrored: moving away
+    assert foyl.correction_sign(wrong, np.clip(wrong, -0.52e-9, 0.52e-9)) == 0
+
+
+def test_correction_sign_dead_loop_fails():
+    """A dead pump: the edges stay where the step put them; a dead detector: no pulse either."""
+    ee = np.full(10, -1e-9)
+    assert foyl.correction_sign(ee, np.full(10, -0.52e-9)) == 0
+    assert foyl.correction_sign(EE_RIGHT, np.zeros(10)) == 0
+
+
+def test_correction_sign_swapped_edge_or_output_fails():
+    """ref and fb swapped in the edges (or up and dn swapped) disagree with the pulse's sign;
+    a cycle with no fb edge near ref is no correction."""
+    assert foyl.correction_sign(-EE_RIGHT, PE_CLIPPED) == 0
+    assert foyl.correction_sign(EE_RIGHT, -PE_CLIPPED) == 0
+    slipped = EE_RIGHT.copy()
+    slipped[4] = np.nan
+    assert foyl.correction_sign(slipped, PE_CLIPPED) == 0
+
+
+def test_correction_sign_refuses_no_step_or_garbled_input():
     with pytest.raises(ValueError):
-        foyl.correction_sign([0.0, 0.0, 0.0])
+        foyl.correction_sign([0.0, 0.0, 0.0], [0.0, 0.0, 0.0])
     with pytest.raises(ValueError):
-        foyl.correction_sign([-1e-9, np.nan, 0.0])
+        foyl.correction_sign([-1e-9, -0.5e-9], [-0.5e-9, -0.5e-9])
+    with pytest.raises(ValueError):
+        foyl.correction_sign(EE_RIGHT, [-0.5e-9, np.nan, 0.0])
+
+
+def test_per_cycle_error_reads_the_clipped_pulse():
+    """The pulse limit on transistors: the leading output ends tau after its edge, the other is
+    the reset pulse, so up - dn reads -(tau - reset) for a step past the limit, not the step;
+    a factor of 2 in the step below the limit reads a factor of 2."""
+    reset, tau = 150e-12, 0.75e-9
+    t = np.arange(0, REF[-1] + TREF, 2e-12)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    steps = [-1e-9, -0.3e-9, -0.15e-9, 1e-9]
+    for tr, e in zip(REF, steps):
+        lead, lag = (tr + e, tr) if e < 0 else (tr, tr + e)
+        end_lead = min(lag + reset, lead + tau)
+        hi_lead, hi_lag = (dn, up) if e < 0 else (up, dn)
+        hi_lead[(t >= lead) & (t < end_lead)] = 1.8
+        hi_lag[(t >= lag) & (t < lag + reset)] = 1.8
+    pe = foyl.per_cycle_error(t, up, dn, 0.9, REF[:5])
+    assert np.allclose(pe, [-(tau - reset), -0.3e-9, -0.15e-9, tau - reset], atol=5e-12)
 
 
 def test_ring_fit_reads_back_the_behavioural_law():
@@ -142,3 +210,25 @@ def test_reference_steps_after_the_cycles_in_lock():
     assert np.allclose(gaps[:k - 1], TREF)
     assert gaps[k - 1] == pytest.approx(TREF + foyl.STEP_NS * 1e-9)     # the step, late
     assert np.allclose(gaps[k:], TREF)
+
+
+def test_pulse_limit_from_widths():
+    """The net limit of up - dn from the detector's widths (tt-like figures): the leading
+    output's width less the reset pulse on the other; a far case that was not cut, or a missing
+    width, is an error; a factor of 2 in tau moves the limit by tau."""
+    import measure
+    w = {"rst": (290e-12, 300e-12), "late": (980e-12, 300e-12), "early": (290e-12, 990e-12),
+         "step": (290e-12, 990e-12)}
+    lim = measure.pulse_limit(w)
+    assert lim["lim_up"] == pytest.approx(680e-12)
+    assert lim["lim_dn"] == pytest.approx(700e-12)
+    assert lim["tau_up"] == pytest.approx(980e-12) and lim["tau_dn"] == pytest.approx(990e-12)
+    assert lim["pe_step"] == pytest.approx(-700e-12)
+    double = measure.pulse_limit({**w, "late": (1960e-12, 300e-12)})
+    assert double["lim_up"] == pytest.approx(1660e-12)
+    with pytest.raises(measure.SimError):           # 2.5 ns + reset: the limit did not act
+        measure.pulse_limit({**w, "late": (2.75e-9, 300e-12)})
+    with pytest.raises(measure.SimError):
+        measure.pulse_limit({k: v for k, v in w.items() if k != "early"})
+    with pytest.raises(measure.SimError):
+        measure.pulse_limit({**w, "rst": (float("nan"), 300e-12)})

@@ -97,6 +97,67 @@ def test_step_sign_follows_the_step():
     assert np.all(np.sign(late[:3]) == -1) and np.all(np.sign(early[:3]) == 1)
 
 
+def hand_step_limited(a, step, n, lim):
+    """hand_step with the detector's pulse limit: the charge a cycle is Icp clip(e_k, -lim, lim),
+        e_(k+1) = e_k - a sum_(j<=k) clip(e_j),   pe_k = clip(e_k),   e_0 = -step."""
+    e = [-step]
+    acc = 0.0
+    for _ in range(n - 1):
+        acc += np.clip(e[-1], -lim, lim)
+        e.append(e[-1] - a * acc)
+    e = np.array(e)
+    return np.clip(e, -lim, lim), e
+
+
+def integrating(a=0.2):
+    c1, c2, n, icp = 10e-12, 1e-12, 20, 20e-6
+    kv = a * n * (c1 + c2) / (icp * loop.TREF ** 2)
+    w0 = 2 * np.pi * 500e6
+    return flat(r=10.0, c1=c1, c2=c2, kvco=kv, icp=icp, kreg_fit=(1.0, 0.0, 1.4 / w0, 1 / w0 ** 2))
+
+
+def test_pulse_limit_by_hand():
+    """A 1 ns step past a 0.4 ns limit: the pulse sits at the limit while the edges close in,
+    and the edges close in more slowly than without the limit."""
+    p = integrating(a=0.05)
+    lim = 0.4e-9
+    pe, ee = loop.step_error_per_cycle({**p, "pfd_lim_up": lim, "pfd_lim_dn": lim}, 1e-9, 8,
+                                       edges=True)
+    hpe, hee = hand_step_limited(0.05, 1e-9, 8, lim)
+    assert pe[0] == pytest.approx(-lim, rel=1e-3)          # the pulse, not the step
+    assert ee[0] == pytest.approx(-1e-9, rel=1e-3)         # the edges, the step
+    np.testing.assert_allclose(ee, hee, atol=0.02e-9)
+    np.testing.assert_allclose(pe, hpe, atol=0.02e-9)
+    assert np.all(pe[:4] == pytest.approx(-lim, rel=1e-3))
+    free = loop.step_error_per_cycle(p, 1e-9, 8)
+    assert abs(ee[3]) > abs(free[3]) + 0.1e-9            # the limit slows the correction
+
+
+def test_pulse_limit_off_and_far_is_the_unlimited_loop():
+    p = integrating()
+    free, free_ee = loop.step_error_per_cycle(p, 0.1e-9, 6, edges=True)
+    far = loop.step_error_per_cycle({**p, "pfd_lim_up": 5e-9, "pfd_lim_dn": 5e-9}, 0.1e-9, 6)
+    np.testing.assert_allclose(far, free, atol=1e-15)
+    np.testing.assert_allclose(free_ee, free, atol=1e-13)   # unlimited: the pulse is the error
+
+
+def test_pulse_limit_factor_two_and_side():
+    """Each side has its own limit; halving it halves the first pulse, a step smaller than it
+    passes whole."""
+    p = flat(c2=0.7e-12)
+    lp = {**p, "pfd_lim_up": 0.3e-9, "pfd_lim_dn": 0.6e-9}
+    late = loop.step_error_per_cycle(lp, 1e-9, 3)
+    early = loop.step_error_per_cycle(lp, -1e-9, 3)
+    half = loop.step_error_per_cycle({**lp, "pfd_lim_dn": 0.3e-9}, 1e-9, 3)
+    small = loop.step_error_per_cycle(lp, 0.2e-9, 3)
+    assert late[0] == pytest.approx(-0.6e-9, rel=1e-3)      # ref late: dn, its limit
+    assert early[0] == pytest.approx(0.3e-9, rel=1e-3)      # ref early: up, its limit
+    assert half[0] == pytest.approx(-0.3e-9, rel=1e-3)
+    assert small[0] == pytest.approx(-0.2e-9, rel=1e-3)
+    with pytest.raises(ValueError):
+        loop.step_error_per_cycle({**p, "pfd_lim_up": 0.0, "pfd_lim_dn": 1e-9}, 1e-9, 3)
+
+
 def test_step_err_pct():
     assert loop.step_err_pct([-1e-9, -0.5e-9], [-1e-9, -0.4e-9]) == pytest.approx(10.0)
     with pytest.raises(ValueError):

@@ -61,3 +61,23 @@ def test_a_loop_that_never_locks_raises():
     pkg = startup.read_pkg(CASES / "pkg_ok.sv")
     with pytest.raises(RuntimeError):
         startup.lock_time(params(icp=1e-9), pkg, 40e6, 1e-9)
+
+
+def test_a_limited_pulse_is_late_and_holds_off_lock():
+    """With the detector's pulse limit a 5 ns phase error gives pulses of the limit, never over
+    1 ns: the cycles the limit ends are late (the same line), so the lock rule does not count
+    them; without the limit the same cycles are late by their width."""
+    lim = 0.6e-9
+    p = params()
+    free = loop.simulate(p, 60, step_s=5e-9)
+    cut = loop.simulate({**p, "pfd_lim_up": lim, "pfd_lim_dn": lim}, 60, step_s=5e-9)
+    assert np.max(np.abs(cut["pe"])) <= lim * (1 + 1e-6)
+    assert cut["late"][0] and not free["late"].any()
+    # the first cycle of each is late by one rule or the other
+    assert np.abs(free["pe"][0]) > startup.LATE_S
+    n_late = int(np.count_nonzero(cut["late"]))
+    assert n_late >= 3                                    # 5 ns closes at under 0.6 ns a cycle
+    assert np.all(np.abs(cut["ee"][cut["late"]]) >= lim * (1 - 1e-6))
+    t_cut = startup.lock_rule_time(cut, 0.0, 8, 8)
+    last_late = cut["t_ref"][np.nonzero(cut["late"])[0][-1]]
+    assert t_cut is not None and t_cut >= last_late + 8 * loop.TREF - 1e-12
