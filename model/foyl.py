@@ -443,7 +443,7 @@ def model_step(sim, rate, band, lk, icode, pe, lim):
     p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode)
     pe_model, ee_model = loop.step_error_per_cycle(with_limit(p, lim), STEP_NS * 1e-9, len(pe),
                                                    edges=True)
-    return loop.step_err_pct(pe_model, pe), pe_model, ee_model, blk
+    return loop.step_err_pct(pe_model, pe), pe_model, ee_model, with_limit(p, lim)
 
 
 def limit_figures(lim):
@@ -453,9 +453,11 @@ def limit_figures(lim):
             "pfd_lim_dn_ps": lim["lim_dn"] * 1e12, "pfd_pe_step_ps": lim["pe_step"] * 1e12}
 
 
-def edge_figures(prefix, res, ee_model):
-    """The true phase error's figures (ps), where finite, and the model's difference from the
-    transistors on it as a share of its peak (for reading, not a row's figure)."""
+def edge_figures(prefix, res, ee_model, p_lim):
+    """For reading, not a row's figure: the true phase error's first and last cycles (ps), the
+    model's difference from the transistors on it as a share of its peak, and step_err_pct
+    again with the model started from the transistors' own first-cycle edge error in place of
+    the 1 ns step (the bench's loop is not quite settled when the step comes)."""
     import loop
     ee = res["ee"]
     out = {}
@@ -463,6 +465,8 @@ def edge_figures(prefix, res, ee_model):
         out[f"{prefix}ee_first_ps"] = float(ee[0] * 1e12)
         out[f"{prefix}ee_last_ps"] = float(ee[-1] * 1e12)
         out[f"{prefix}edge_err_pct"] = loop.step_err_pct(ee_model, ee)
+        pe0 = loop.step_error_per_cycle(p_lim, -ee[0], len(res["pe"]))
+        out[f"{prefix}step_err_from_ee0_pct"] = loop.step_err_pct(pe0, res["pe"])
     return out
 
 
@@ -505,9 +509,9 @@ def cmd_loop(args):
         log(f"whole loop on transistors for {T_LOOP * 1e6:.1f} us ...")
         res, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "loop")
         log(f"transient done: {res['cpu_s']:.0f} CPU-s")
-        err, pe_model, ee_model, _ = model_step(sim, rate, band, lk, icode, res["pe"], lim)
+        err, pe_model, ee_model, p_lim = model_step(sim, rate, band, lk, icode, res["pe"], lim)
         out |= {"locked": res["locked"], "power_mw": res["power_mw"], "step_err_pct": err}
-        out |= edge_figures("", res, ee_model)
+        out |= edge_figures("", res, ee_model, p_lim)
         keep = ("fb_err_max_ps", "n_ref", "n_fb", "cycles_without_pulse", "f_i_mhz",
                 "quad_err_deg", "duty_i_pct", "duty_q_pct", "pe_first_ps", "pe_peak_ps",
                 "pe_last_ps", "late_at_end", "vctrl_final", "vreg_final")
@@ -539,7 +543,7 @@ def cmd_loop(args):
                 "tencyc_count_ok": count_ok, "tencyc_sign_ok": sign_ok, "tencyc_pulse_ok": pulse_ok,
                 "tencyc_pe_first_ps": res["pe_first_ps"], "tencyc_pe_last_ps": res["pe_last_ps"],
                 "tencyc_quad_err_deg": res["quad_err_deg"]}
-        out |= edge_figures("tencyc_", res, ee_model)
+        out |= edge_figures("tencyc_", res, ee_model, with_limit(p, lim))
     out["cpu_s"] = round(spice.cpu_seconds())
     print_figures(out)
     n = len(res["pe"])
