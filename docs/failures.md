@@ -455,6 +455,18 @@ named corner and rate unless said otherwise.
    settled: the enable transient in the bench, and possibly the pump's charge on short pulses
    (the model takes Icp × width). Next: the step after some cycles in lock, and a pump bench of
    charge against pulse width.
+9. **model_agreement 88.4 % at ff 400 and 14.9 % at ss 320 with the first cycle at −870 ps for a
+   1001 ps edge error** (scratch runs `python3 model/foyl.py loop --two-runs --corner ff --rate 400`
+   and `--corner ss --rate 320` on the sources of dcc02f7, re-judged from their saved waveforms by
+   `build/work/loopjudge/rejudge.py` and `replay.py`). Cause: the model had no pulse limit, and the
+   limit acts on the net pulse: the leading output ends τ after its edge while the other carries
+   the reset pulse, so up − dn saturates at τ − reset (0.53 ns at ff, not τ = 0.75 ns). At ss a
+   1 ns error sits on the knee: the pfd deck at −1 ns reads dn 1242 ps against 1292 ps when cut
+   by the line, ended by the reset 135 ps before up (−892 ps net against the far limit's −942).
+   Fix: `loop.simulate` clips the net charge, Icp·clip(e, −lim_dn, lim_up), with the limits
+   measured in the loop bench's own run (`measure.pfd_limit`); the start-up model counts a cycle
+   the limit ends as late. The knee at ss is not in the equation (figures in
+   docs/design/model.md, section "Against transistors").
 
 ## Failures: the loop bench and CI (model/foyl.py, benches/)
 
@@ -474,6 +486,15 @@ named corner and rate unless said otherwise.
    before that edge; vctrl steps 8 mV at the enable and the first cycle reads −0.71 ns for a
    1 ns step. Fix: four reference cycles in lock before the step (`K_LOCK`): 16.4 % at ss 400
    (scratch run of the ten cycles, build/tencyc_test.py in a worktree of 3fbb716's parent).
+6. **loop_lock read the correction the wrong way at ff 400 with the loop correcting** (run E, and
+   scratch `python3 model/foyl.py loop --two-runs --corner ff --rate 400` on the sources of
+   dcc02f7: up − dn per cycle −530.4, −531.5, −466.7, −312.4 … +195.3 ps). Cause: the detector's
+   pulse limit (R21, net 0.53 ns at ff) holds up − dn at its limit while the edges close in: fb −
+   ref read −951, −749, −538, −321 … +159 ps in the same run, so the old rule on the clipped
+   pulse saw no shrink from cycle 1 to 2. Fix: `correction_sign(ee, pe)` judges fb − ref edge
+   times per cycle, asks the first pulse to have the first error's sign (a swapped edge or
+   output fails), and the ten-cycle run also needs both outputs pulsing in every cycle (a dead
+   detector or pump fails); the same waveforms re-judged read 1.
 5. **The obuf bench took 7 CPU-minutes a corner** (`signoff sim ... obuf --corner tt`). Cause:
    an interpreted `while` loop over 84 000 points in the deck's control section, and a 10 ps
    step. Fix: the least pulse in a post script (`benches/obuf_pulse.py`), a 20 ps step (125 a

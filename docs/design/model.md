@@ -25,6 +25,23 @@ Up is high from a ref edge to the next fb edge, dn from a fb edge to the next re
 phase error per reference cycle is up width − dn width within half a period of each ref edge,
 as the loop bench's `judge` reads it, so the reference 1 ns late gives −1 ns in the first cycle.
 `loop.step_err_pct(pe_model, pe_transistors)` is the row `model_agreement`'s figure.
+
+**The detector's pulse limit** (design review R21). The detector ends up or dn τ after its own
+edge, whatever the other input does; the flip-flops stay set until the reset, so the lagging
+output still carries the reset pulse. The leading output is high min(|e| + reset, τ) and the other
+for the reset, and the pump's net charge a cycle is
+
+    Q = Icp · clip(e, −lim_dn, lim_up),   lim = τ − reset,   e = t_fb − t_ref
+
+(`loop.simulate` with `pfd_lim_up` and `pfd_lim_dn`; without them the detector is unlimited).
+The net pulse starts on the leading edge and lasts clip(|e|, lim); a cycle the limit ends is
+late (the same line sets `late`), which the start-up model's lock rule counts. The loop bench
+measures the limit in its own run at the corner (`measure.pfd_limit`, not read from the pfd
+bench): pfd, cp at the run's code and lpf from the lock vctrl, with the top's wire loads and an
+ideal 10 µA bias, fb against ref together, 2.5 ns late and early, and 1 ns early (the step);
+up and dn widths at vdd/2 in the second cycle, so lim_up = up − dn with fb 2.5 ns late and
+lim_dn = dn − up with fb 2.5 ns early. `step_error_per_cycle(p, step, n, edges=True)` also gives
+the model's fb − ref per cycle, the true phase error, which the pulse under-reads past the limit.
 `measure.loop_params(sim, rate, band, vctrl, icode=None)` measures what it needs (two ring runs,
 the pump, the filter, the regulator at the ring's current; about 40 CPU-s at tt) for the loop bench.
 

@@ -38,7 +38,9 @@ wire loads of the developers' guide on every inner net (1 fF a gate input + 2 fF
   Pulses in lock (tens of ps) and the reset pulse pass unchanged; the 1 ns phase step of the loop
   bench (1 ns + the reset pulse) is trimmed slightly at tt and more at ff, where the line is
   shortest; acquisition from a frequency error runs on pulses of τ, an average current of
-  Icp·τ/T (about 5 % of Icp). The loop model must carry the limit. Stacked NMOS of the 3-input
+  Icp·τ/T (about 5 % of Icp). The loop model carries the limit as the clip of the net charge,
+  Icp·clip(e, ±(τ − reset)), measured in the loop bench's own run (docs/design/model.md, "The
+  detector's pulse limit"), and the behavioural view ends its outputs after its late line. Stacked NMOS of the 3-input
   NANDs 1.26 µm (was 0.84 in the 2-input NAND), so their fall is no slower.
 - **Outputs**: up/dn through three inverters, upb/dnb through one inverter, an always-on pass
   gate and one inverter, so the complements cross within ~45 ps of each other (upb is
@@ -100,9 +102,13 @@ the loop locks, but `model_agreement` needs the limit in the model.
 
 ## Limits of this cut
 
-- The detector's gain saturates at ±τ, the line's length (0.75–1.29 ns over corners): the loop
-  model must carry this limit for the 1 ns step and for acquisition; the behavioural view
-  (behav/pfd.spice) does not have it yet.
+- The detector's gain saturates at ±τ, the line's length (0.75–1.29 ns over corners), and the
+  pump's net pulse at ±(τ − reset): +509 / −532 ps at ff and +680 / −706 ps at tt 400, +910 /
+  −942 ps at ss (the loop bench's pfd deck, `measure.pfd_limit`; ff and tt in the loop runs of
+  docs/design/model.md, ss in the scratch run `build/work/loopjudge/pfdlim.py ss 320 0 0.9362`).
+  The knee is soft at ss: with fb 1 ns early dn is ended by the reset 135 ps before up (1242 ps
+  against 1292 ps when cut by the line), so up − dn reads −892 ps where the clip gives −942.
+  `model/loop.py` and `behav/pfd.spice` carry the limit; the soft knee is not modelled.
 - Not in the bench: en = 0 holding up = dn = 0 beyond the first 5 ns (it holds both flip-flops
   in reset by construction), `late` and `miss` cleared by en = 0.
 - The late threshold follows the corner (gate delays), and is now shorter: the same line sets
