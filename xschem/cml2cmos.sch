@@ -17,42 +17,42 @@ C {devices/lab_pin.sym} 180 0 0 1 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {load of the ib line (10 uA shared by both converters), as before; the stage below is self-biased} 140 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MN1 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MN1 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 -30 0 0 {name=l5 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l6 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 580 30 0 0 {name=l7 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {input pair, DC-coupled: lvt so it conducts at the divider's 0.65-0.85 V common mode; 8 um2 for Pelgrom (5.5 mV um: 2.7 mV pair sigma); it carries most of the gm} 500 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 0 0 0 {name=MN2 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair, DC-coupled: lvt so it conducts at the divider's 0.65-0.85 V common mode; 4 um2: Pelgrom 5.5 mV um gives 3.9 mV pair sigma, 2.0 mV at the output with MP1 (duty sigma 0.46 %); larger loads the divider beyond its ss lock} 500 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 0 0 0 {name=MN2 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 -30 0 0 {name=l9 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 940 30 0 0 {name=l11 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {equal to MN1} 860 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=MP1 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=MP1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l13 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l14 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l15 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {complementary pair, lvt (Vsg up to 1 V at 0.75 V gates); half the area of MN1: lvt PMOS mismatch is 2.5x worse, so it takes the smaller gm share} 1220 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 0 0 0 {name=MP2 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {complementary pair, lvt (Vsg up to 1 V at 0.75 V gates); half the width of MN1: lvt PMOS mismatch is 2.5x worse, so it takes the smaller gm share} 1220 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 0 0 0 {name=MP2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1660 -30 0 0 {name=l17 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l18 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1660 30 0 0 {name=l19 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {equal to MP1} 1580 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNT L=0.15 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNT L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {NMOS tail, gate on the self-bias node vb: CM feedback that centres vb and o1 between the rails at any input common mode} 1940 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MPT L=0.15 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MPT L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 300 0 1 {name=l26 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l27 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {PMOS tail, gate on vb, twice MNT for hole mobility; about 170 uA at tt} 140 350 0 0 0.15 0.15 {}
+T {PMOS tail, gate on vb, twice MNT for hole mobility; about 90 uA at tt} 140 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 300 0 0 {name=MPI L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 270 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 300 0 1 {name=l30 sig_type=std_logic lab=o1}

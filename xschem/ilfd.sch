@@ -62,10 +62,10 @@ C {devices/lab_pin.sym} 540 300 0 1 {name=l26 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 580 330 0 0 {name=l27 sig_type=std_logic lab=tci}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {cross-coupled pair, equal to M3} 500 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 300 0 0 {name=CLI W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 300 0 0 {name=CLI W=7.8 L=7.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l29 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l30 sig_type=std_logic lab=in}
-T {differential MIM ~150 fF: with R and the gates sets the free-running frequency; codes 7-8 at 398-433 MHz at tt} 860 350 0 0 0.15 0.15 {}
+T {differential MIM ~125 fF (7.8 um): with R, the gates and the converters' inputs sets the free-running frequency; 8.5 um before the differential converters, whose inputs add ~40 fF a side} 860 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=MCI L=0.5 W=8 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l31 sig_type=std_logic lab=tci}
 C {devices/lab_pin.sym} 1260 300 0 1 {name=l32 sig_type=std_logic lab=ib}
@@ -185,10 +185,10 @@ C {devices/lab_pin.sym} 180 1500 0 1 {name=l103 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 220 1530 0 0 {name=l104 sig_type=std_logic lab=tcq}
 C {devices/lab_pin.sym} 220 1500 0 0 {name=l105 sig_type=std_logic lab=vss}
 T {cross-coupled pair, equal to M3} 140 1550 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1500 0 0 {name=CLQ W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1500 0 0 {name=CLQ W=7.8 L=7.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 1470 0 0 {name=l106 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 560 1530 0 0 {name=l107 sig_type=std_logic lab=qn}
-T {differential MIM ~150 fF: with R and the gates sets the free-running frequency; codes 7-8 at 398-433 MHz at tt} 500 1550 0 0 0.15 0.15 {}
+T {differential MIM ~125 fF (7.8 um): with R, the gates and the converters' inputs sets the free-running frequency; 8.5 um before the differential converters, whose inputs add ~40 fF a side} 500 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 1500 0 0 {name=MCQ L=0.5 W=8 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 1470 0 0 {name=l108 sig_type=std_logic lab=tcq}
 C {devices/lab_pin.sym} 900 1500 0 1 {name=l109 sig_type=std_logic lab=ib}
