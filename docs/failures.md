@@ -186,6 +186,19 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     ff 400 the upper matching codes (free-running swing 99–117 mV at codes 9–14) may not reach the I clock, so a
     sequencer counting through the converter could end its run of matching codes lower than the
     bench, which counts ip − in. Open, with item 21.
+25. **Quadrature 1.1–33.5° and duty 42.6–61.5 % under mismatch** (iq bench, tt 400, 30 seeds;
+    seed 11 lost a whole I period). Cause, from a run that saved the divider's outputs and the
+    converters' nodes (seeds 2, 3, 11): the divider's own quadrature stayed within 3° and its
+    duty within 49.2–50.9 %, while each converter's output moved by up to 10 % of duty and 22°:
+    each single-ended side sliced its AC-coupled input against a replica inverter's trip point,
+    with L 0.15 devices whose trip points mismatch by tens of mV on a 125 mV single-ended peak.
+    Fix: the converter slices the differential signal with a DC-coupled complementary
+    self-biased lvt pair (W 8 / 4, L 0.5; duty σ 0.45 %, delay σ 0.96° on the converter-alone
+    mismatch deck at tt). A pair twice that size (σ 0.32 % / 0.70°) loaded the divider so that no
+    trim code locked at ss 400; at the chosen size the divider's differential MIMs went from 8.5
+    to 7.8 µm to keep ss 400's lock_above at 13.75 % (4.69 % without). Seeds after the fix:
+    `docs/design/iq.md`, round 4. Open: the quadrature σ a converter is above the budget's share,
+    and the input load is unequal (`inn` 91 fF, `inp` 11 fF).
 
 ## Design failures: pfd, cp, lpf
 

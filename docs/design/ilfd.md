@@ -145,3 +145,28 @@ reported as a description of the limit cycle's phase slope, not as a predictor.
 - The opened stage is regenerative at the balanced point (item 16); the fit of section 2.1 does
   not predict this divider's lock range.
 - Tracking of the ring through vreg: not measured.
+
+## Round 4: differential MIMs 8.5 → 7.8 µm for the new converters' load
+The converters now slice the differential signal with a DC-coupled complementary pair
+(`docs/design/cml2cmos.md`, round 4), which loads each output more than the AC-coupled inverters
+did (tt, converter alone: 10.9 fF on `inp`, 91.0 fF on `inn`, against 8.1 fF each before). With
+the MIMs at 8.5 µm the ss 400 run kept its band but code 15 free-ran at 339.4 MHz and
+lock_above fell to 4.69 %; CLI and CLQ at 7.8 µm (about 20 fF less across each stage) take it back.
+Runs: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=400`, commit 806b663.
+
+| figure | tt 400 | ss 400 |
+|---|---|---|
+| f free-running, code 0 / 8 / 15, MHz | 166.8 / 431.3 / 580.1 | 127.5 / 310.8 / 383.7 |
+| matching codes / picked code | 3–15 / 9 | 8–15 / 11 |
+| f free-running at the picked code, MHz | 464.1 | 360.3 |
+| lock_below_pct / lock_above_pct | 40.00 / 40.00 | 40.00 / 13.75 |
+| trim_step_over_lock | 0.214 | 0.303 |
+| m | 0.721 | 0.870 |
+| swing_min_mv / picked | 151.1 / 269.2 | 198.3 / 233.8 |
+| quad_deg (ip − in against qp − qn) | 88.84 | 86.30 |
+| ilfd_power_mw | 0.953 | 0.898 |
+| CPU s | 106.95 | 155.64 |
+
+The lock rows hold at tt and ss 400 (ss lock_above 13.75 % against 12, 15.62 % before). The
+divider's own quadrature is no longer 90.00°: the converters load `ip` and `in` (and `qp`, `qn`)
+unequally. Not run with these sizes: ff 400 and the 320 and 360 MHz points.
