@@ -27,11 +27,16 @@ STEP = 20e-12          # 50 steps a ring cycle at 1 GHz, as the ring and trim ru
 # times move by < 0.05 deg between 120 ns and 250 ns (docs/design/iq.md, settling run).
 T_RST = 30e-9          # psdiv held in reset while the ring and divider start (as the loop does)
 T_SETTLE = 120e-9
+T_SETTLE_TAP = 60e-9   # the same with the tap's input started settled (docs/design/iq.md)
 # One reference period holds the whole repeating pattern of the bench: psdiv's divide by 8 + S
 # and the 40 MHz reference into the obufs both repeat every 25 ns, so each I cycle's place in
 # that pattern is seen once; more cycles would repeat the same edges (no noise in the run).
 T_WIN = 1.0 / FREF
 TAP_PHASES = (0, 1)    # the tap's divide-by-two starts with its output node low, then high
+# A guess of the lowest and highest codes that lock (the trim sweep's at tt 400, no mismatch:
+# docs/design/iq.md); it only orders the trim runs (TrimTests), never decides a code.
+EDGE_GUESS = (3, 15)
+GUESS_RUNS = 3         # runs a side may spend following the guess before it asks as the rule does
 
 
 class MeasureError(RuntimeError):
@@ -168,11 +173,13 @@ SAVED = ["op", "clk_i", "clk_q", "tap_o"]
 REF_RETRIES = 2
 
 
-def iq_run(sim, band, lk, code, rate, phase, tag, kick=1):
+def iq_run(sim, band, lk, code, rate, phase, tag, kick=1, tap_cap=None, t_settle=None,
+           t_win=T_WIN, extra=()):
     """One run of the bench with the tap started in one phase; returns judge()'s figures."""
     for k in range(REF_RETRIES + 1):
         try:
-            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12, kick)
+            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12, kick,
+                          tap_cap, t_settle, t_win, extra)
             fig["ref_retries"] = k
             return fig
         except spice.SimError:
@@ -182,37 +189,47 @@ def iq_run(sim, band, lk, code, rate, phase, tag, kick=1):
             log(f"{tag}: timestep too small; the reference moved by {(k + 1) * 137} ps")
 
 
-def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick):
+def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick, tap_cap, t_settle, t_win,
+            extra):
     vdd, vctrl, vr = sim.cond["vdd"], lk["vctrl"], lk["vreg"]
     v_ip, v_in = (vr - 0.15, vr - 0.25) if kick > 0 else (vr - 0.25, vr - 0.15)
-    t_stop = T_SETTLE + T_WIN
+    if t_settle is None:
+        t_settle = T_SETTLE if tap_cap is None else T_SETTLE_TAP
+    t_stop = t_settle + t_win
+    # the tap's input: with op held at 0 for the operating point, -tap_cap puts the settled
+    # voltage across its coupling capacitor
+    xi = "" if tap_cap is None else f" v(xtap.xi)={-tap_cap:.4f}"
+    saved = SAVED + [s for s in extra if s not in SAVED]
     body = "\n".join(circuit(sim, band, vctrl, code, rate, ref_delay)) + f"""
 * the ring's kick; a 0.1 V kick on I, so the divider's start does not rest on the tap's
 * kickback at its balanced point; the tap's start
 .ic v(op)=0 v(on)={vdd} v(ip)={v_ip:.4f} v(in)={v_in:.4f} v(qp)={vr - 0.2:.4f}
-+ v(qn)={vr - 0.2:.4f} v(xtap.t)={vdd if phase else 0}
++ v(qn)={vr - 0.2:.4f} v(xtap.t)={vdd if phase else 0}{xi}
 .options method=trap
-.tran {STEP:.4g} {t_stop:.4g} {T_SETTLE - 2e-9:.4g} {STEP:.4g}
-.save {' '.join(f'v({s})' for s in SAVED)}
+.tran {STEP:.4g} {t_stop:.4g} {0 if extra else t_settle - 2e-9:.4g} {STEP:.4g}
+.save {' '.join(f'v({s})' for s in saved)}
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/{tag}.dat {' '.join(f'v({s})' for s in SAVED)}
+wrdata {sim.dir}/{tag}.dat {' '.join(f'v({s})' for s in saved)}
 echo "done = 1"
 .endc
 """
     sim.run(tag, body, levels=("benches/strobe_route.spice",))
-    w = waves.read_wrdata(sim.dir / f"{tag}.dat", SAVED)
-    return judge(w, vdd, rate, T_SETTLE, t_stop)
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", saved)
+    fig = judge(w, vdd, rate, t_settle, t_stop)
+    if extra:
+        fig["wave"] = w
+    return fig
 
 
 def turns_apart(a, b):
     return abs((a - b + 0.5) % 1.0 - 0.5)
 
 
-def both_phases(sim, band, lk, code, rate, pool, tag):
+def both_phases(sim, band, lk, code, rate, pool, tag, tap_cap=None):
     """The run in both starting phases of the tap; the figures of each and the worse of them.
 
     The tap's .ic must move its edges by half an I cycle against the ring, else its start was not
@@ -220,15 +237,16 @@ def both_phases(sim, band, lk, code, rate, pool, tag):
     way it was kicked, so both starts give one relative phase; then a third run kicks the divider
     the other way. phases_seen says how many relative phases of tap and I the runs met.
     """
-    runs = list(pool.map(lambda p: iq_run(sim, band, lk, code, rate, p, f"{tag}_tap{p}"),
-                         TAP_PHASES))
+    runs = list(pool.map(lambda p: iq_run(sim, band, lk, code, rate, p, f"{tag}_tap{p}",
+                                          tap_cap=tap_cap), TAP_PHASES))
     if abs(turns_apart(runs[0]["tap_ring"], runs[1]["tap_ring"]) - 0.5) > 0.2:
         raise MeasureError(f"{tag}: the tap's start was not set: its edges sit at "
                            f"{runs[0]['tap_ring']:.3f} and {runs[1]['tap_ring']:.3f} of an I cycle "
                            f"after the ring's edge in both runs")
     if turns_apart(runs[0]["tap_phase"], runs[1]["tap_phase"]) < 0.25:
         log(f"{tag}: I followed the tap's start; the divider kicked the other way")
-        runs.append(iq_run(sim, band, lk, code, rate, 0, f"{tag}_tap0_kick", kick=-1))
+        runs.append(iq_run(sim, band, lk, code, rate, 0, f"{tag}_tap0_kick", kick=-1,
+                           tap_cap=tap_cap))
     rel = [r["tap_phase"] for r in runs]
     seen = 1 + any(turns_apart(a, rel[0]) > 0.25 for a in rel[1:])
     fig = runs[0]
@@ -248,50 +266,111 @@ def ring_point(sim, rate):
     return band, lk
 
 
-def locks(sim, band, vctrl, code, rate):
-    ok, info = foyl.divider_locked(sim, band, vctrl, code, rate, f"trim{code}")
-    log(f"trim code {code}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz)")
-    return ok
+class TrimTests:
+    """The trim rule's lock tests (foyl.divider_locked), asked by model/trim.py's rule, with
+    answers the rule's own premise settles taken without a run.
 
+    The rule takes the matching codes as one contiguous run (model/trim.py), and so does this:
+    a code between two matching codes matches, and a code beyond a failing one, seen from a
+    matching one, fails. Where a question is not settled so, a guess of the lock range's ends
+    (EDGE_GUESS) picks the run: on the low side, for a code at or above the guessed lowest
+    match, that guessed code; below it, the code just under the guess (the high side alike).
+    A run that does not settle the question moves the guess one code the way the run showed,
+    and after GUESS_RUNS such runs on a side, the code asked is run itself. The rule's answer,
+    its questions and their number are what they would be with every question run; only the
+    runs are fewer. Each locking run also gives the settled voltage across the tap's coupling
+    capacitor (tap_cap).
+    """
 
-def mismatch_sample(sim, rate, pool):
-    """One seed: band, vctrl and trim code found with this run's mismatch, then both tap phases."""
-    band, lk = ring_point(sim, rate)
-    code, tested = trim.trim_pick(lambda c: locks(sim, band, lk["vctrl"], c, rate))
-    if code is None:
-        raise MeasureError("no trim code locks the divider at the target")
-    log(f"trim code {code} after {len(tested)} tests")
-    runs, fig = both_phases(sim, band, lk, code, rate, pool, f"iq_c{code}")
-    out = dict(fig)
-    for p, r in zip(TAP_PHASES, runs):
-        out[f"quad_err_deg_tap{p}"] = r["quad_err_deg"]
-        out[f"quad_mean_deg_tap{p}"] = r["quad_mean_deg"]          # signed, for sigma
-        out[f"duty_i_pct_tap{p}"] = r["duty_i_pct"]
-        out[f"duty_q_pct_tap{p}"] = r["duty_q_pct"]
-    out.update(band=band, vctrl=lk["vctrl"], trim_code=code, trim_tests=len(tested),
-               ref_retries=sum(r["ref_retries"] for r in runs))
-    return out
+    def __init__(self, sim, band, vctrl, rate, guess):
+        self.sim, self.band, self.vctrl, self.rate = sim, band, vctrl, rate
+        self.guess = {"low": guess[0], "high": guess[1]}
+        self.spent = {"low": 0, "high": 0}
+        self.ok, self.cap = {}, {}
+
+    def run(self, code):
+        ok, info = foyl.divider_locked(self.sim, self.band, self.vctrl, code, self.rate,
+                                       f"trim{code}", tap_cap=True)
+        log(f"trim code {code}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz"
+            + (f", tap_cap {info['tap_cap']:.4f} V)" if ok else ")"))
+        self.ok[code] = ok
+        if ok:
+            self.cap[code] = info["tap_cap"]
+        return ok
+
+    def known(self, code):
+        """The answer for code if a run gave it or the contiguous run settles it, else None."""
+        if code in self.ok:
+            return self.ok[code]
+        hits = [c for c, v in self.ok.items() if v]
+        if not hits:
+            return None
+        lo, hi = min(hits), max(hits)
+        if lo <= code <= hi:
+            return True
+        if any(not v and (code <= c < lo or hi < c <= code) for c, v in self.ok.items()):
+            return False
+        return None
+
+    def __call__(self, code):
+        k = self.known(code)
+        while k is None:
+            hits = [c for c, v in self.ok.items() if v]
+            if not hits:               # the rule's outward search for its first match
+                return self.run(code)
+            side = "low" if code < min(hits) else "high"
+            g, step = self.guess[side], (-1 if side == "low" else 1)
+            if g is None or self.spent[side] >= GUESS_RUNS:
+                return self.run(code)
+            # the guessed end if it would settle the code asked, else the code just past it
+            t = g if (code - g) * step <= 0 else g + step
+            if t not in trim.CODES or self.known(t) is not None:
+                return self.run(code)
+            self.spent[side] += 1
+            ok = self.run(t)
+            if ok and t == g + step:   # the end lies further out than guessed
+                self.guess[side] = g + step
+            elif not ok and t == g:    # it lies further in
+                self.guess[side] = g - step
+            k = self.known(code)
+        return k
+
+    def locking(self):
+        """Every code's answer, all settled once the rule has found both ends of the run."""
+        ans = {c: self.known(c) for c in trim.CODES}
+        for c in [c for c, v in ans.items() if v is None]:
+            ans[c] = self.run(c)
+        return [c for c in trim.CODES if ans[c]]
+
+    def tap_cap(self, code):
+        """tap_cap of the locking run nearest to code."""
+        near = min(self.cap, key=lambda c: (abs(c - code), c))
+        return self.cap[near]
 
 
 def trim_sweep(sim, rate, pool):
     """No mismatch: every code that locks at the target, with the tap started in one phase.
 
     The trim rows ask whether the trim moves quadrature or duty, code against code; the tap's two
-    starts are the mismatch run's question (S5), and one start here halves the sweep's cost."""
+    starts are the mismatch run's question (S5), and one start here halves the sweep's cost.
+    The locking codes are the one contiguous run whose ends the trim rule finds (TrimTests);
+    each of them is then run on the whole circuit, whose judge refuses a divider not locked."""
     band, lk = ring_point(sim, rate)
-    ok = dict(zip(trim.CODES, pool.map(lambda c: locks(sim, band, lk["vctrl"], c, rate),
-                                       trim.CODES)))
-    codes = [c for c in trim.CODES if ok[c]]
-    if not codes:
+    tests = TrimTests(sim, band, lk["vctrl"], rate, EDGE_GUESS)
+    picked, tested = trim.trim_pick(tests)
+    codes = tests.locking()
+    if picked is None or not codes:
         raise MeasureError("no trim code locks the divider at the target")
+    log(f"codes {min(codes)}-{max(codes)} lock; the rule picks {picked} after {len(tested)} "
+        f"tests ({len(tests.ok)} runs)")
     figs, retries = {}, 0
     for c, fig in zip(codes, pool.map(lambda c: iq_run(sim, band, lk, c, rate, TAP_PHASES[0],
-                                                         f"iq_c{c}_tap{TAP_PHASES[0]}"), codes)):
+                                                         f"iq_c{c}_tap{TAP_PHASES[0]}",
+                                                         tap_cap=tests.tap_cap(c)), codes)):
         figs[c] = fig
         retries += fig["ref_retries"]
         log(f"code {c}: quadrature error {figs[c]['quad_err_deg']:.3f} deg, duty "
             f"{figs[c]['duty_min_pct']:.2f}-{figs[c]['duty_max_pct']:.2f} %")
-    picked, _ = trim.trim_pick(lambda c: ok[c])
     worst_q = max(codes, key=lambda c: figs[c]["quad_err_deg"])
     dev = {c: max(abs(figs[c]["duty_min_pct"] - 50), abs(figs[c]["duty_max_pct"] - 50)) for c in codes}
     worst_d = max(codes, key=lambda c: dev[c])
@@ -303,7 +382,8 @@ def trim_sweep(sim, rate, pool):
             "quad_err_deg_picked": figs[picked]["quad_err_deg"],
             "duty_min_pct_picked": figs[picked]["duty_min_pct"],
             "duty_max_pct_picked": figs[picked]["duty_max_pct"],
-            "band": band, "vctrl": lk["vctrl"], "ref_retries": retries}
+            "trim_runs": len(tests.ok), "band": band, "vctrl": lk["vctrl"],
+            "ref_retries": retries}
 
 
 # ---- the command ------------------------------------------------------------------------------

@@ -113,3 +113,80 @@ def test_judge_refuses_an_unlocked_divider_and_the_wrong_rate():
         iq.judge(waves_of(ring_div=2.1), 1.8, 400, 10e-9, 35e-9)
     with pytest.raises(iq.MeasureError):
         iq.judge(waves_of(), 1.8, 360, 10e-9, 35e-9)
+
+
+# ---- the trim rule's tests with fewer runs (TrimTests) ----
+
+def fake_tests(lo, hi, guess, monkeypatch, cap=lambda c: 0.1 * c):
+    """TrimTests on a divider that locks at codes lo..hi; its runs are counted, not simulated."""
+    runs = []
+
+    def divider_locked(sim, band, vctrl, code, rate, tag, tap_cap=False):
+        runs.append(code)
+        ok = lo <= code <= hi
+        return ok, {"f_i_mhz": 400.0 if ok else 250.0, **({"tap_cap": cap(code)} if ok else {})}
+
+    monkeypatch.setattr(iq.foyl, "divider_locked", divider_locked)
+    monkeypatch.setattr(iq, "log", lambda msg: None)
+    return iq.TrimTests(None, 5, 1.0, 400, guess), runs
+
+
+@pytest.mark.parametrize("guess", [(3, 15), (0, 15), (6, 10), (None, None), (12, 2)])
+def test_trim_tests_give_the_rule_its_answers_for_every_contiguous_run(guess, monkeypatch):
+    for lo in range(16):
+        for hi in range(lo, 16):
+            want, want_tested = iq.trim.trim_pick(lambda c: lo <= c <= hi)
+            tests, runs = fake_tests(lo, hi, guess, monkeypatch)
+            got, tested = iq.trim.trim_pick(tests)
+            assert (got, tested) == (want, want_tested), (lo, hi, guess)
+            assert tests.locking() == list(range(lo, hi + 1))
+            assert len(runs) == len(set(runs))                   # no code run twice
+            if lo <= iq.trim.MIDDLE <= hi:                       # the design case
+                assert len(runs) <= len(want_tested) + 2 * iq.GUESS_RUNS
+            if guess == (3, 15) and 2 <= lo <= 4 and 13 <= hi <= 15:   # near the guess
+                assert len(runs) <= len(want_tested)
+
+
+def test_trim_tests_with_the_right_guess_take_four_runs(monkeypatch):
+    tests, runs = fake_tests(3, 15, (3, 15), monkeypatch)
+    assert iq.trim.trim_pick(tests)[0] == 9
+    assert sorted(runs) == [2, 3, 8, 15]
+    assert tests.locking() == list(range(3, 16)) and sorted(runs) == [2, 3, 8, 15]
+
+
+def test_trim_tests_a_wrong_guess_costs_runs_not_the_answer(monkeypatch):
+    tests, runs = fake_tests(5, 11, (3, 15), monkeypatch)
+    assert iq.trim.trim_pick(tests)[0] == 8
+    assert tests.locking() == list(range(5, 12))
+
+
+def test_trim_tests_follow_a_guess_one_code_off(monkeypatch):
+    tests, runs = fake_tests(4, 14, (3, 15), monkeypatch)
+    assert iq.trim.trim_pick(tests)[0] == 9
+    assert runs == [8, 3, 4, 15, 14]
+
+
+def test_trim_tests_no_locking_code(monkeypatch):
+    tests, runs = fake_tests(20, 20, (3, 15), monkeypatch)
+    assert iq.trim.trim_pick(tests)[0] is None
+    assert sorted(runs) == list(range(16)) and tests.locking() == []
+
+
+def test_tap_cap_comes_from_the_nearest_locking_run(monkeypatch):
+    tests, runs = fake_tests(3, 15, (3, 15), monkeypatch)
+    iq.trim.trim_pick(tests)
+    assert tests.tap_cap(9) == pytest.approx(0.8)                # code 8 run, not 3 or 15
+    assert tests.tap_cap(14) == pytest.approx(1.5)
+    assert tests.tap_cap(4) == pytest.approx(0.3)
+
+
+def test_mean_over_a_known_wave():
+    t = np.linspace(0, 10e-9, 1001)
+    v = 0.3 + 0.5 * np.sin(2 * np.pi * t / 2.5e-9)                  # four whole periods
+    assert iq.waves.mean_over(t, v, 0, 10e-9) == pytest.approx(0.3, abs=1e-4)
+    assert iq.waves.mean_over(t, v, 0.1e-9, 5.1e-9) == pytest.approx(0.3, abs=1e-4)
+    assert iq.waves.mean_over(t, t, 2e-9, 4e-9) == pytest.approx(3e-9, rel=1e-9)
+    with pytest.raises(ValueError):
+        iq.waves.mean_over(t, v, 5e-9, 5e-9)
+    with pytest.raises(ValueError):
+        iq.waves.mean_over(t, v, 0, 11e-9)
