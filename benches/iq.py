@@ -27,7 +27,6 @@ STEP = 20e-12          # 50 steps a ring cycle at 1 GHz, as the ring and trim ru
 # times move by < 0.05 deg between 120 ns and 250 ns (docs/design/iq.md, settling run).
 T_RST = 30e-9          # psdiv held in reset while the ring and divider start (as the loop does)
 T_SETTLE = 120e-9
-T_SETTLE_TAP = 60e-9   # the same with the tap's input started settled (docs/design/iq.md)
 # One reference period holds the whole repeating pattern of the bench: psdiv's divide by 8 + S
 # and the 40 MHz reference into the obufs both repeat every 25 ns, so each I cycle's place in
 # that pattern is seen once; more cycles would repeat the same edges (no noise in the run).
@@ -173,13 +172,11 @@ SAVED = ["op", "clk_i", "clk_q", "tap_o"]
 REF_RETRIES = 2
 
 
-def iq_run(sim, band, lk, code, rate, phase, tag, kick=1, tap_cap=None, t_settle=None,
-           t_win=T_WIN, extra=()):
+def iq_run(sim, band, lk, code, rate, phase, tag, kick=1):
     """One run of the bench with the tap started in one phase; returns judge()'s figures."""
     for k in range(REF_RETRIES + 1):
         try:
-            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12, kick,
-                          tap_cap, t_settle, t_win, extra)
+            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12, kick)
             fig["ref_retries"] = k
             return fig
         except spice.SimError:
@@ -189,47 +186,37 @@ def iq_run(sim, band, lk, code, rate, phase, tag, kick=1, tap_cap=None, t_settle
             log(f"{tag}: timestep too small; the reference moved by {(k + 1) * 137} ps")
 
 
-def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick, tap_cap, t_settle, t_win,
-            extra):
+def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick):
     vdd, vctrl, vr = sim.cond["vdd"], lk["vctrl"], lk["vreg"]
     v_ip, v_in = (vr - 0.15, vr - 0.25) if kick > 0 else (vr - 0.25, vr - 0.15)
-    if t_settle is None:
-        t_settle = T_SETTLE if tap_cap is None else T_SETTLE_TAP
-    t_stop = t_settle + t_win
-    # the tap's input: with op held at 0 for the operating point, -tap_cap puts the settled
-    # voltage across its coupling capacitor
-    xi = "" if tap_cap is None else f" v(xtap.xi)={-tap_cap:.4f}"
-    saved = SAVED + [s for s in extra if s not in SAVED]
+    t_stop = T_SETTLE + T_WIN
     body = "\n".join(circuit(sim, band, vctrl, code, rate, ref_delay)) + f"""
 * the ring's kick; a 0.1 V kick on I, so the divider's start does not rest on the tap's
 * kickback at its balanced point; the tap's start
 .ic v(op)=0 v(on)={vdd} v(ip)={v_ip:.4f} v(in)={v_in:.4f} v(qp)={vr - 0.2:.4f}
-+ v(qn)={vr - 0.2:.4f} v(xtap.t)={vdd if phase else 0}{xi}
++ v(qn)={vr - 0.2:.4f} v(xtap.t)={vdd if phase else 0}
 .options method=trap
-.tran {STEP:.4g} {t_stop:.4g} {0 if extra else t_settle - 2e-9:.4g} {STEP:.4g}
-.save {' '.join(f'v({s})' for s in saved)}
+.tran {STEP:.4g} {t_stop:.4g} {T_SETTLE - 2e-9:.4g} {STEP:.4g}
+.save {' '.join(f'v({s})' for s in SAVED)}
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/{tag}.dat {' '.join(f'v({s})' for s in saved)}
+wrdata {sim.dir}/{tag}.dat {' '.join(f'v({s})' for s in SAVED)}
 echo "done = 1"
 .endc
 """
     sim.run(tag, body, levels=("benches/strobe_route.spice",))
-    w = waves.read_wrdata(sim.dir / f"{tag}.dat", saved)
-    fig = judge(w, vdd, rate, t_settle, t_stop)
-    if extra:
-        fig["wave"] = w
-    return fig
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", SAVED)
+    return judge(w, vdd, rate, T_SETTLE, t_stop)
 
 
 def turns_apart(a, b):
     return abs((a - b + 0.5) % 1.0 - 0.5)
 
 
-def both_phases(sim, band, lk, code, rate, pool, tag, tap_cap=None):
+def both_phases(sim, band, lk, code, rate, pool, tag):
     """The run in both starting phases of the tap; the figures of each and the worse of them.
 
     The tap's .ic must move its edges by half an I cycle against the ring, else its start was not
@@ -237,16 +224,15 @@ def both_phases(sim, band, lk, code, rate, pool, tag, tap_cap=None):
     way it was kicked, so both starts give one relative phase; then a third run kicks the divider
     the other way. phases_seen says how many relative phases of tap and I the runs met.
     """
-    runs = list(pool.map(lambda p: iq_run(sim, band, lk, code, rate, p, f"{tag}_tap{p}",
-                                          tap_cap=tap_cap), TAP_PHASES))
+    runs = list(pool.map(lambda p: iq_run(sim, band, lk, code, rate, p, f"{tag}_tap{p}"),
+                         TAP_PHASES))
     if abs(turns_apart(runs[0]["tap_ring"], runs[1]["tap_ring"]) - 0.5) > 0.2:
         raise MeasureError(f"{tag}: the tap's start was not set: its edges sit at "
                            f"{runs[0]['tap_ring']:.3f} and {runs[1]['tap_ring']:.3f} of an I cycle "
                            f"after the ring's edge in both runs")
     if turns_apart(runs[0]["tap_phase"], runs[1]["tap_phase"]) < 0.25:
         log(f"{tag}: I followed the tap's start; the divider kicked the other way")
-        runs.append(iq_run(sim, band, lk, code, rate, 0, f"{tag}_tap0_kick", kick=-1,
-                           tap_cap=tap_cap))
+        runs.append(iq_run(sim, band, lk, code, rate, 0, f"{tag}_tap0_kick", kick=-1))
     rel = [r["tap_phase"] for r in runs]
     seen = 1 + any(turns_apart(a, rel[0]) > 0.25 for a in rel[1:])
     fig = runs[0]
@@ -278,24 +264,20 @@ class TrimTests:
     A run that does not settle the question moves the guess one code the way the run showed,
     and after GUESS_RUNS such runs on a side, the code asked is run itself. The rule's answer,
     its questions and their number are what they would be with every question run; only the
-    runs are fewer. Each locking run also gives the settled voltage across the tap's coupling
-    capacitor (tap_cap).
+    runs are fewer.
     """
 
     def __init__(self, sim, band, vctrl, rate, guess):
         self.sim, self.band, self.vctrl, self.rate = sim, band, vctrl, rate
         self.guess = {"low": guess[0], "high": guess[1]}
         self.spent = {"low": 0, "high": 0}
-        self.ok, self.cap = {}, {}
+        self.ok = {}
 
     def run(self, code):
         ok, info = foyl.divider_locked(self.sim, self.band, self.vctrl, code, self.rate,
-                                       f"trim{code}", tap_cap=True)
-        log(f"trim code {code}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz"
-            + (f", tap_cap {info['tap_cap']:.4f} V)" if ok else ")"))
+                                       f"trim{code}")
+        log(f"trim code {code}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz)")
         self.ok[code] = ok
-        if ok:
-            self.cap[code] = info["tap_cap"]
         return ok
 
     def known(self, code):
@@ -342,10 +324,25 @@ class TrimTests:
             ans[c] = self.run(c)
         return [c for c in trim.CODES if ans[c]]
 
-    def tap_cap(self, code):
-        """tap_cap of the locking run nearest to code."""
-        near = min(self.cap, key=lambda c: (abs(c - code), c))
-        return self.cap[near]
+
+def mismatch_sample(sim, rate, pool):
+    """One seed: band, vctrl and trim code found with this run's mismatch, then both tap phases."""
+    band, lk = ring_point(sim, rate)
+    tests = TrimTests(sim, band, lk["vctrl"], rate, EDGE_GUESS)
+    code, tested = trim.trim_pick(tests)
+    if code is None:
+        raise MeasureError("no trim code locks the divider at the target")
+    log(f"trim code {code} after {len(tested)} tests of the rule ({len(tests.ok)} runs)")
+    runs, fig = both_phases(sim, band, lk, code, rate, pool, f"iq_c{code}")
+    out = dict(fig)
+    for p, r in zip(TAP_PHASES, runs):
+        out[f"quad_err_deg_tap{p}"] = r["quad_err_deg"]
+        out[f"quad_mean_deg_tap{p}"] = r["quad_mean_deg"]          # signed, for sigma
+        out[f"duty_i_pct_tap{p}"] = r["duty_i_pct"]
+        out[f"duty_q_pct_tap{p}"] = r["duty_q_pct"]
+    out.update(band=band, vctrl=lk["vctrl"], trim_code=code, trim_tests=len(tested),
+               trim_runs=len(tests.ok), ref_retries=sum(r["ref_retries"] for r in runs))
+    return out
 
 
 def trim_sweep(sim, rate, pool):
@@ -365,8 +362,7 @@ def trim_sweep(sim, rate, pool):
         f"tests ({len(tests.ok)} runs)")
     figs, retries = {}, 0
     for c, fig in zip(codes, pool.map(lambda c: iq_run(sim, band, lk, c, rate, TAP_PHASES[0],
-                                                         f"iq_c{c}_tap{TAP_PHASES[0]}",
-                                                         tap_cap=tests.tap_cap(c)), codes)):
+                                                         f"iq_c{c}_tap{TAP_PHASES[0]}"), codes)):
         figs[c] = fig
         retries += fig["ref_retries"]
         log(f"code {c}: quadrature error {figs[c]['quad_err_deg']:.3f} deg, duty "

@@ -141,42 +141,32 @@ TOP = ("Xtop ref pd en_cp preset i0 i1 b0 b1 b2 t0 t1 t2 t3 sel_tap s0 s1 rst_di
        "clk_i_n clk_q_n fb late miss q0 q1 tap_o vctrl vreg vdd 0 foyl_analog")
 
 
-def divider_locked(sim, band, vctrl, code, rate, tag, tap_cap=False):
+def divider_locked(sim, band, vctrl, code, rate, tag):
     """One trim test on the ring and divider alone, vctrl held as the held filter holds it.
 
     Bias, reg, ring, the divider at this code, both converters and the tap on transistors
     (model/measure.py's circuit). I is judged against the ring over T_TRIM_WIN after
     T_TRIM_SET by the divider's lock test (model/trim.py): count within one and no quadrant
     turn, so a free-running divider near the target does not match (S2).
-    With tap_cap the run also saves the tap's AC-coupled input and, when locked, gives the
-    settled voltage across its coupling capacitor (info['tap_cap'], v(op) - v(xtap.xi) over
-    the window's last 40 ring cycles), from which the iq bench starts that node (benches/iq.py).
     """
     import measure
     import trim
-    lines = measure.circuit(sim, band, vctrl, True, code)
-    names = ["op", "ip", "in"]
-    if tap_cap:
-        if not any(l.startswith("Xtap ") for l in lines):
-            raise spice.SimError(f"{tag}: no tap in the circuit to read its coupling capacitor")
-        names.append("xtap.xi")
-    vecs = " ".join(f"v({n})" for n in names)
-    body = "\n".join(lines) + f"""
+    body = "\n".join(measure.circuit(sim, band, vctrl, True, code)) + f"""
 .ic v(op)=0 v(on)={sim.cond['vdd']}
 .options method=trap
 .tran 20p {T_TRIM_SET + T_TRIM_WIN:.4g} 0 20p
-.save {vecs}
+.save v(op) v(ip) v(in)
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/{tag}.dat {vecs}
+wrdata {sim.dir}/{tag}.dat v(op) v(ip) v(in)
 echo "done = 1"
 .endc
 """
     sim.run(tag, body, levels=())
-    w = waves.read_wrdata(sim.dir / f"{tag}.dat", names)
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["op", "ip", "in"])
     t = w["time"]
     m = t > T_TRIM_SET
     mid = 0.5 * (np.max(w["op"][m]) + np.min(w["op"][m]))
@@ -188,11 +178,7 @@ echo "done = 1"
     if np.count_nonzero((out >= T_TRIM_SET) & (out <= t_to)) < 3:
         return False, {"f_i_mhz": 0.0}          # the divider does not run at this code
     ok, info = trim.lock_test(out, inj, T_TRIM_SET, t_to)
-    res = {"f_i_mhz": info["f_out_hz"] / 1e6, "drift_turns": info["drift_turns"]}
-    if tap_cap and ok:
-        res["tap_cap"] = waves.mean_over(t, w["op"] - w["xtap.xi"], inj[max(0, len(inj) - 41)],
-                                         inj[-1])
-    return ok, res
+    return ok, {"f_i_mhz": info["f_out_hz"] / 1e6, "drift_turns": info["drift_turns"]}
 
 
 def pick_codes(sim, rate, band=None, code=None):

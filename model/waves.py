@@ -86,13 +86,3 @@ def duty(t, v, level, t_from, t_to):
             return float("nan")
         high += fall[0] - a
     return 100.0 * high / (r[-1] - r[0])
-
-
-def mean_over(t, v, t_from, t_to):
-    """Time average of v over [t_from, t_to] (trapezoids on the samples, the ends interpolated)."""
-    if not t_to > t_from or t_from < t[0] or t_to > t[-1]:
-        raise ValueError(f"window [{t_from}, {t_to}] is empty or outside the samples")
-    inner = (t > t_from) & (t < t_to)
-    tt = np.concatenate([[t_from], t[inner], [t_to]])
-    vv = np.concatenate([[np.interp(t_from, t, v)], v[inner], [np.interp(t_to, t, v)]])
-    return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (t_to - t_from))

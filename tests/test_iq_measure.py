@@ -117,14 +117,14 @@ def test_judge_refuses_an_unlocked_divider_and_the_wrong_rate():
 
 # ---- the trim rule's tests with fewer runs (TrimTests) ----
 
-def fake_tests(lo, hi, guess, monkeypatch, cap=lambda c: 0.1 * c):
+def fake_tests(lo, hi, guess, monkeypatch):
     """TrimTests on a divider that locks at codes lo..hi; its runs are counted, not simulated."""
     runs = []
 
-    def divider_locked(sim, band, vctrl, code, rate, tag, tap_cap=False):
+    def divider_locked(sim, band, vctrl, code, rate, tag):
         runs.append(code)
         ok = lo <= code <= hi
-        return ok, {"f_i_mhz": 400.0 if ok else 250.0, **({"tap_cap": cap(code)} if ok else {})}
+        return ok, {"f_i_mhz": 400.0 if ok else 250.0}
 
     monkeypatch.setattr(iq.foyl, "divider_locked", divider_locked)
     monkeypatch.setattr(iq, "log", lambda msg: None)
@@ -170,23 +170,3 @@ def test_trim_tests_no_locking_code(monkeypatch):
     tests, runs = fake_tests(20, 20, (3, 15), monkeypatch)
     assert iq.trim.trim_pick(tests)[0] is None
     assert sorted(runs) == list(range(16)) and tests.locking() == []
-
-
-def test_tap_cap_comes_from_the_nearest_locking_run(monkeypatch):
-    tests, runs = fake_tests(3, 15, (3, 15), monkeypatch)
-    iq.trim.trim_pick(tests)
-    assert tests.tap_cap(9) == pytest.approx(0.8)                # code 8 run, not 3 or 15
-    assert tests.tap_cap(14) == pytest.approx(1.5)
-    assert tests.tap_cap(4) == pytest.approx(0.3)
-
-
-def test_mean_over_a_known_wave():
-    t = np.linspace(0, 10e-9, 1001)
-    v = 0.3 + 0.5 * np.sin(2 * np.pi * t / 2.5e-9)                  # four whole periods
-    assert iq.waves.mean_over(t, v, 0, 10e-9) == pytest.approx(0.3, abs=1e-4)
-    assert iq.waves.mean_over(t, v, 0.1e-9, 5.1e-9) == pytest.approx(0.3, abs=1e-4)
-    assert iq.waves.mean_over(t, t, 2e-9, 4e-9) == pytest.approx(3e-9, rel=1e-9)
-    with pytest.raises(ValueError):
-        iq.waves.mean_over(t, v, 5e-9, 5e-9)
-    with pytest.raises(ValueError):
-        iq.waves.mean_over(t, v, 0, 11e-9)
