@@ -22,12 +22,13 @@ import waves  # noqa: E402
 FREF = 40e6
 STEP = 20e-12          # 50 steps a ring cycle at 1 GHz, as the ring and trim runs use
 # The trim and iq runs solve with KLU, not ngspice's default sparse solver: the same equations
-# and time points, 0.004 ps apart in the I edges of a trim run's window, about a fifth less CPU
-# (docs/design/iq.md, solver runs).
+# and time points, 0.004 ps apart in the I edges of a trim run's window, a fifth to a third less
+# CPU (docs/design/iq.md, Cost).
 # The ring starts from its .ic kick and the regulator settles within ~20 ns (model/measure.py);
 # the slowest node after that is the tap's AC-coupled input (7 x 7 um MIM into a W 0.35 L 70
-# xhigh_po feedback resistor, tau ~40 ns); psdiv is released once iclk runs. The settled edge
-# times move by < 0.05 deg between 120 ns and 250 ns (docs/design/iq.md, settling run).
+# xhigh_po feedback resistor, tau ~40 ns); psdiv is released once iclk runs. After 120 ns the
+# worst-cycle error wanders by about +-0.04 deg up to 250 ns; starting the tap's input settled
+# did not settle the error sooner (docs/design/iq.md, Cost).
 T_RST = 30e-9          # psdiv held in reset while the ring and divider start (as the loop does)
 T_SETTLE = 120e-9
 # One reference period holds the whole repeating pattern of the bench: psdiv's divide by 8 + S

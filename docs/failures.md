@@ -507,3 +507,16 @@ Failures met.
 4. **The iq bench cost 9.35 CPU-minutes a seed and 64 a trim sweep** against the 35 of the CI
    budget in all. The sweep now runs each locking code with the tap started in one phase (the
    tap's two starts are the mismatch run's question); the seeds' cost stands (R19, listed).
+5. **Starting the tap's input settled did not shorten the iq run** (R19; taken out). The tap's
+   AC-coupled input, the slowest node (about 40 ns), was started at the settled voltage across
+   its capacitor, read from the trim run at the same code, to cut the 120 ns settling. The
+   capacitor then sat within 1.7 mV of settled from 50 ns, but the quadrature error settled no
+   sooner than from the bench's start (mean over a reference period 0.76° at 91 ns against 0.67°,
+   both near 0.63° at 216 ns; tt, no mismatch, code 9, 250 ns settling runs, docs/design/iq.md).
+   Cause: something slower than the tap's input sets the quadrature error after the start (not
+   traced). Fix: none; the settling stays at 120 ns, and the cost was cut by fewer trim runs and
+   the KLU solver instead.
+6. **The trim test's settling cannot be shortened** (R19, found while cutting the cost). The
+   lowest locking code pulls in late: seed 1 code 3 held its phase against the ring only from
+   about 75 ns of the 100 ns `T_TRIM_SET` (tt 400). A shorter settling would fail such codes and
+   move the picked code; it stays at 100 ns.

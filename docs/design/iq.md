@@ -67,6 +67,84 @@ at the stop time with the reference held; gear ran through, 0.02° and 0.05 % fr
 here, such a run is repeated with the reference moved by 137 ps, at most twice; the bench prints
 `ref_retries`.
 
+## Cost (R19)
+
+**Where the time went.** Runs: the bench of commit dcc02f7 (the one CI run F counted), each
+ngspice run's CPU time read around the run from the children's rusage (scratch harness
+`build/work/iq/prof.py`, which only wraps `spice.Sim.run`), one job, tt 400:
+`python3 benches/iq.py --corner tt --rate 400 --seed N --jobs 1` for seeds 1, 2, 5 and
+`--seed 0` for the sweep. Other designers' runs shared the machine, so like runs differed by up
+to about 25 % in CPU time (an iq run took 71–101 s).
+
+| run | band search | lock vctrl | trim tests | iq runs | all |
+|---|---|---|---|---|---|
+| seed 1 | 3 runs, 0.40 min | 2, 0.21 | 7 × 38.8 s, 4.52 | 2 × 94.4 s, 3.15 | 14 runs, 8.28 CPU-min |
+| seed 2 | 3, 0.40 | 2, 0.26 | 7 × 45.3 s, 5.29 | 2 × 93.2 s, 3.11 | 14, 9.05 |
+| seed 5 | 3, 0.35 | 2, 0.21 | 7 × 40.7 s, 4.75 | 2 × 70.9 s, 2.36 | 14, 7.68 |
+| sweep, no mismatch | 3, 0.39 | 2, 0.22 | 16 × 42.4 s, 11.31 | 13 × 86.7 s, 18.78 | 34, 30.71 |
+
+The trim tests were 55–62 % of a seed and 37 % of the sweep; the iq runs 28–38 % and 61 %. (The
+sweep's 64.0 CPU-minutes below are from when it ran both tap phases.)
+
+**Cut 1: fewer trim runs, the same answers.** The rule (model/trim.py) asks its questions in
+its own order; `TrimTests` answers each from the runs made so far wherever the rule's own
+premise, one contiguous run of matching codes, settles it (a code between two matches matches;
+a code beyond a failure, seen from a match, fails), and otherwise chooses the run from a guess
+of the lock range's ends, `EDGE_GUESS` = (3, 15), the sweep's ends at tt 400 with no mismatch.
+A run that does not settle the question moves the guess a code; after three such runs on a side
+the code asked is run itself. The rule's picked code, its questions and their number
+(`trim_tests`) are what they were; `trim_runs` prints the runs made. With the lock range at
+3–15 the runs are 8, 3, 2, 15 where the rule tested 8, 3, 1, 2, 12, 14, 15. The sweep takes its
+locking codes from the same answers: every code is settled once the rule has found both ends,
+and each locking code is then run on the whole circuit, whose judge refuses a divider that is
+not locked. Known answers (`tests/test_iq_measure.py`): for every contiguous run of matching
+codes and five guesses, right and wrong, the rule gets the same answers and picks the same code
+as with every question run, the sweep gets exactly that run, no code is run twice; a guess one
+code off costs at most as many runs as the rule's questions; with no locking code all 16 are
+run. Where the matching codes were not contiguous, the rule and this would both take them as
+contiguous, but could then pick differently; the rule's premise is the bench's.
+
+**Cut 2: KLU.** The trim and iq runs add `klu` to `.options`: ngspice factors the same matrix
+with KLU instead of its default sparse solver, with the same equations and time steps. Runs
+(scratch decks `build/work/iq/klu/`, the old bench's decks of seed 1 with and without `klu`,
+run back to back with the bench's start-up file): the trim run at code 8 took 41.1 s with the
+sparse solver and 32.0 s with KLU, with the same 15008 time points, the ring's edges within
+0.04 ps and I's within 0.004 ps in the judged window (0.54 ps during the divider's pull-in), and
+the same lock verdict and drift to four digits; the iq run at code 9, tap start 0, took 82.4 s
+and 52.9 s and gave every figure of `judge` the same to six digits (quadrature 4.335321°, duty
+48.636699 / 54.330819 %). `foyl.divider_locked` takes `klu` (default off, so the loop bench's
+trim tests are unchanged); model/measure.py's ring runs (band search, lock vctrl, shared with
+the loop, model and spur benches) are not changed.
+
+**Not cut: the trim test's settling.** The I-against-ring phase in the old bench's saved trim
+runs shows how late the lowest locking code pulls in: seed 1 code 3 slipped about 1.3 I turns
+every 10 ns and held its phase only from about 75 ns; seed 2 code 3 from about 38 ns; tt with no
+mismatch, code 3 from about 45 ns. A settling shorter than the 100 ns `T_TRIM_SET` would make
+such codes fail and move the picked code; the 200 ns window is what gives the lock test its
+resolution (trim-resolution). Both stay.
+
+**Not cut: the iq run's settling.** Settling runs (scratch `build/work/iq/settle.py`; tt, no
+mismatch, band 5, vctrl 0.9936 V, code 9, tap start 0, 250 ns, all four waves and the tap's
+input saved): from the bench's start, and from the tap's AC-coupled input started at its settled
+voltage (`.ic v(xtap.xi)` = 0.368 V, the mean of v(xtap.xi) − v(op) over the last 40 ring cycles
+of the trim run at code 9). The capacitor then sat within 1.7 mV of its end value from 50 ns on
+(3.5 mV at 120 ns from the bench's start), but the quadrature error did not settle sooner: its
+mean over one reference period was 0.81, 0.76, 0.73, 0.70, 0.67, 0.65° at 66, 91, 116, 141, 166,
+191 ns from the settled tap, and 0.76, 0.67, 0.64, 0.63, 0.62, 0.63° from the bench's start,
+both near 0.63° at the end. Something slower than the tap's input sets the quadrature error
+after the start (not traced), so that start was taken out again (docs/failures.md). From the
+bench's start, the worst error over a reference period at windows from 95, 120, 145, 170, 195,
+220 ns was 0.714, 0.675, 0.642, 0.637, 0.660, 0.693°, and duty moved by under 0.02 %; the mean
+still falls by 0.03° from 91 to 116 ns, so the window stays at 120–145 ns.
+
+**The figure's repeatability.** In those runs the worst error over one reference period wanders
+by ±0.04° after settling (0.637–0.718° over windows from 120 to 225 ns) with I at 400.022 MHz,
+and the two starts read 0.675° and 0.767° in the same window at 120 ns with both capacitors
+within 3.5 mV of settled. So the figure is repeatable to about 0.1° at tt with no mismatch, not
+to the 0.05° of the settling note above; the cause is not traced. Every cut here leaves the
+decks of the iq runs as they were (KLU apart), so the old and the new bench give the same
+figures, as below.
+
 ## Figures
 
 **Trim sweep, tt, 400 MHz, no mismatch.** Run: `signoff sim signoff/foyl.toml iq --corner tt
