@@ -21,10 +21,14 @@ import waves  # noqa: E402
 
 FREF = 40e6
 STEP = 20e-12          # 50 steps a ring cycle at 1 GHz, as the ring and trim runs use
+# The trim and iq runs solve with KLU, not ngspice's default sparse solver: the same equations
+# and time points, 0.004 ps apart in the I edges of a trim run's window, a fifth to a third less
+# CPU (docs/design/iq.md, Cost).
 # The ring starts from its .ic kick and the regulator settles within ~20 ns (model/measure.py);
 # the slowest node after that is the tap's AC-coupled input (7 x 7 um MIM into a W 0.35 L 70
-# xhigh_po feedback resistor, tau ~40 ns); psdiv is released once iclk runs. The settled edge
-# times move by < 0.05 deg between 120 ns and 250 ns (docs/design/iq.md, settling run).
+# xhigh_po feedback resistor, tau ~40 ns); psdiv is released once iclk runs. After 120 ns the
+# worst-cycle error wanders by about +-0.04 deg up to 250 ns; starting the tap's input settled
+# did not settle the error sooner (docs/design/iq.md, Cost).
 T_RST = 30e-9          # psdiv held in reset while the ring and divider start (as the loop does)
 T_SETTLE = 120e-9
 # One reference period holds the whole repeating pattern of the bench: psdiv's divide by 8 + S
@@ -32,6 +36,10 @@ T_SETTLE = 120e-9
 # that pattern is seen once; more cycles would repeat the same edges (no noise in the run).
 T_WIN = 1.0 / FREF
 TAP_PHASES = (0, 1)    # the tap's divide-by-two starts with its output node low, then high
+# A guess of the lowest and highest codes that lock (the trim sweep's at tt 400, no mismatch:
+# docs/design/iq.md); it only orders the trim runs (TrimTests), never decides a code.
+EDGE_GUESS = (3, 15)
+GUESS_RUNS = 3         # runs a side may spend following the guess before it asks as the rule does
 
 
 class MeasureError(RuntimeError):
@@ -191,7 +199,7 @@ def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick):
 * kickback at its balanced point; the tap's start
 .ic v(op)=0 v(on)={vdd} v(ip)={v_ip:.4f} v(in)={v_in:.4f} v(qp)={vr - 0.2:.4f}
 + v(qn)={vr - 0.2:.4f} v(xtap.t)={vdd if phase else 0}
-.options method=trap
+.options method=trap klu
 .tran {STEP:.4g} {t_stop:.4g} {T_SETTLE - 2e-9:.4g} {STEP:.4g}
 .save {' '.join(f'v({s})' for s in SAVED)}
 .control
@@ -248,19 +256,87 @@ def ring_point(sim, rate):
     return band, lk
 
 
-def locks(sim, band, vctrl, code, rate):
-    ok, info = foyl.divider_locked(sim, band, vctrl, code, rate, f"trim{code}")
-    log(f"trim code {code}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz)")
-    return ok
+class TrimTests:
+    """The trim rule's lock tests (foyl.divider_locked), asked by model/trim.py's rule, with
+    answers the rule's own premise settles taken without a run.
+
+    The rule takes the matching codes as one contiguous run (model/trim.py), and so does this:
+    a code between two matching codes matches, and a code beyond a failing one, seen from a
+    matching one, fails. Where a question is not settled so, a guess of the lock range's ends
+    (EDGE_GUESS) picks the run: on the low side, for a code at or above the guessed lowest
+    match, that guessed code; below it, the code just under the guess (the high side alike).
+    A run that does not settle the question moves the guess one code the way the run showed,
+    and after GUESS_RUNS such runs on a side, the code asked is run itself. The rule's answer,
+    its questions and their number are what they would be with every question run; only the
+    runs are fewer.
+    """
+
+    def __init__(self, sim, band, vctrl, rate, guess):
+        self.sim, self.band, self.vctrl, self.rate = sim, band, vctrl, rate
+        self.guess = {"low": guess[0], "high": guess[1]}
+        self.spent = {"low": 0, "high": 0}
+        self.ok = {}
+
+    def run(self, code):
+        ok, info = foyl.divider_locked(self.sim, self.band, self.vctrl, code, self.rate,
+                                       f"trim{code}", klu=True)
+        log(f"trim code {code}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz)")
+        self.ok[code] = ok
+        return ok
+
+    def known(self, code):
+        """The answer for code if a run gave it or the contiguous run settles it, else None."""
+        if code in self.ok:
+            return self.ok[code]
+        hits = [c for c, v in self.ok.items() if v]
+        if not hits:
+            return None
+        lo, hi = min(hits), max(hits)
+        if lo <= code <= hi:
+            return True
+        if any(not v and (code <= c < lo or hi < c <= code) for c, v in self.ok.items()):
+            return False
+        return None
+
+    def __call__(self, code):
+        k = self.known(code)
+        while k is None:
+            hits = [c for c, v in self.ok.items() if v]
+            if not hits:               # the rule's outward search for its first match
+                return self.run(code)
+            side = "low" if code < min(hits) else "high"
+            g, step = self.guess[side], (-1 if side == "low" else 1)
+            if g is None or self.spent[side] >= GUESS_RUNS:
+                return self.run(code)
+            # the guessed end if it would settle the code asked, else the code just past it
+            t = g if (code - g) * step <= 0 else g + step
+            if t not in trim.CODES or self.known(t) is not None:
+                return self.run(code)
+            self.spent[side] += 1
+            ok = self.run(t)
+            if ok and t == g + step:   # the end lies further out than guessed
+                self.guess[side] = g + step
+            elif not ok and t == g:    # it lies further in
+                self.guess[side] = g - step
+            k = self.known(code)
+        return k
+
+    def locking(self):
+        """Every code's answer, all settled once the rule has found both ends of the run."""
+        ans = {c: self.known(c) for c in trim.CODES}
+        for c in [c for c, v in ans.items() if v is None]:
+            ans[c] = self.run(c)
+        return [c for c in trim.CODES if ans[c]]
 
 
 def mismatch_sample(sim, rate, pool):
     """One seed: band, vctrl and trim code found with this run's mismatch, then both tap phases."""
     band, lk = ring_point(sim, rate)
-    code, tested = trim.trim_pick(lambda c: locks(sim, band, lk["vctrl"], c, rate))
+    tests = TrimTests(sim, band, lk["vctrl"], rate, EDGE_GUESS)
+    code, tested = trim.trim_pick(tests)
     if code is None:
         raise MeasureError("no trim code locks the divider at the target")
-    log(f"trim code {code} after {len(tested)} tests")
+    log(f"trim code {code} after {len(tested)} tests of the rule ({len(tests.ok)} runs)")
     runs, fig = both_phases(sim, band, lk, code, rate, pool, f"iq_c{code}")
     out = dict(fig)
     for p, r in zip(TAP_PHASES, runs):
@@ -269,7 +345,7 @@ def mismatch_sample(sim, rate, pool):
         out[f"duty_i_pct_tap{p}"] = r["duty_i_pct"]
         out[f"duty_q_pct_tap{p}"] = r["duty_q_pct"]
     out.update(band=band, vctrl=lk["vctrl"], trim_code=code, trim_tests=len(tested),
-               ref_retries=sum(r["ref_retries"] for r in runs))
+               trim_runs=len(tests.ok), ref_retries=sum(r["ref_retries"] for r in runs))
     return out
 
 
@@ -277,13 +353,17 @@ def trim_sweep(sim, rate, pool):
     """No mismatch: every code that locks at the target, with the tap started in one phase.
 
     The trim rows ask whether the trim moves quadrature or duty, code against code; the tap's two
-    starts are the mismatch run's question (S5), and one start here halves the sweep's cost."""
+    starts are the mismatch run's question (S5), and one start here halves the sweep's cost.
+    The locking codes are the one contiguous run whose ends the trim rule finds (TrimTests);
+    each of them is then run on the whole circuit, whose judge refuses a divider not locked."""
     band, lk = ring_point(sim, rate)
-    ok = dict(zip(trim.CODES, pool.map(lambda c: locks(sim, band, lk["vctrl"], c, rate),
-                                       trim.CODES)))
-    codes = [c for c in trim.CODES if ok[c]]
-    if not codes:
+    tests = TrimTests(sim, band, lk["vctrl"], rate, EDGE_GUESS)
+    picked, tested = trim.trim_pick(tests)
+    codes = tests.locking()
+    if picked is None or not codes:
         raise MeasureError("no trim code locks the divider at the target")
+    log(f"codes {min(codes)}-{max(codes)} lock; the rule picks {picked} after {len(tested)} "
+        f"tests ({len(tests.ok)} runs)")
     figs, retries = {}, 0
     for c, fig in zip(codes, pool.map(lambda c: iq_run(sim, band, lk, c, rate, TAP_PHASES[0],
                                                          f"iq_c{c}_tap{TAP_PHASES[0]}"), codes)):
@@ -291,7 +371,6 @@ def trim_sweep(sim, rate, pool):
         retries += fig["ref_retries"]
         log(f"code {c}: quadrature error {figs[c]['quad_err_deg']:.3f} deg, duty "
             f"{figs[c]['duty_min_pct']:.2f}-{figs[c]['duty_max_pct']:.2f} %")
-    picked, _ = trim.trim_pick(lambda c: ok[c])
     worst_q = max(codes, key=lambda c: figs[c]["quad_err_deg"])
     dev = {c: max(abs(figs[c]["duty_min_pct"] - 50), abs(figs[c]["duty_max_pct"] - 50)) for c in codes}
     worst_d = max(codes, key=lambda c: dev[c])
@@ -303,7 +382,8 @@ def trim_sweep(sim, rate, pool):
             "quad_err_deg_picked": figs[picked]["quad_err_deg"],
             "duty_min_pct_picked": figs[picked]["duty_min_pct"],
             "duty_max_pct_picked": figs[picked]["duty_max_pct"],
-            "band": band, "vctrl": lk["vctrl"], "ref_retries": retries}
+            "trim_runs": len(tests.ok), "band": band, "vctrl": lk["vctrl"],
+            "ref_retries": retries}
 
 
 # ---- the command ------------------------------------------------------------------------------
