@@ -159,25 +159,59 @@ ring's loads.
 
 ## Against transistors (row model_agreement)
 
-Run **L** = `signoff sim signoff/foyl.toml loop --corner tt --at rate=320 -j 1 --out
-build/work/model/so_loop_tt320` (the lead's loop bench, 06:35, 19.5 CPU-minutes): step_err_pct
-41.9 %, against 20 %. Phase error per reference cycle (ns, up width − dn width), and the time
-from fb's edge to ref's in the same run:
+Runs **P** (this section's figures) = `signoff sim signoff/foyl.toml loop --corner C --at rate=R
+-j 1 --out build/signoff/loop_<C><R>` on commit a113949 (the model with the pulse limit, the
+sign judged on edges) after `make netlists`, one at a time a point, at most two at once:
+tt 400 is the whole transistor run, the others the settling run and ten transistor cycles.
+The limit is measured in each run (`measure.pfd_limit`); step_err_pct compares the model's and
+the transistors' up − dn per reference cycle, the quantity the row and the architecture name, as
+a share of the transistors' peak. For reading, not the row: the same on the true phase error
+(fb − ref edge times, edge_err_pct), and the model started from the transistors' own first
+fb − ref in place of the 1 ns step (from ee0; printed by commit 838c46f's bench, or computed
+from the run's saved waveforms and block logs by the scratch `build/work/loopjudge/replay.py`,
+no new simulation, where the run predates it).
+
+| corner, rate | net limit +up / −dn (ps) | first cycle up − dn / fb − ref (ps) | loop_lock | step_err_pct | without the limit | edge_err_pct | from ee0 | CPU-s |
+|---|---|---|---|---|---|---|---|---|
+ROWS
+
+Without the limit is the model of run E's figures (the same runs' transistor waveforms, replayed):
+tt 400 41.0 %, ff 400 88.4 %, ss 320 14.9 %.
+
+Phase error per cycle after the step at tt 400 (whole run) and ff 400 (ten cycles), ps:
 
 | cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| transistors | −0.707 | −0.705 | −0.650 | −0.552 | −0.366 | −0.220 | −0.111 | −0.024 | 0.040 | 0.068 |
-| ref − fb (transistors) | 1.025 | 1.056 | 0.759 | 0.569 | 0.381 | 0.237 | 0.130 | 0.052 | 0.001 | −0.024 |
-| model | −1.000 | −0.677 | −0.434 | −0.256 | −0.127 | −0.035 | 0.030 | 0.075 | 0.104 | 0.122 |
+| tt 400 transistors up − dn | −709 | −634 | −433 | −230 | −81 | 42 | 101 | 132 | 147 | 153 |
+| tt 400 model up − dn | −706 | −706 | −508 | −304 | −158 | −54 | 17 | 66 | 97 | 117 |
+| tt 400 transistors fb − ref | −949 | −699 | −448 | −247 | −101 | 0 | 54 | 83 | 98 | 104 |
+| tt 400 model fb − ref | −1000 | −763 | −508 | −304 | −158 | −54 | 17 | 66 | 97 | 117 |
+| ff 400 transistors up − dn | −530 | −531 | −467 | −312 | −138 | 6 | 100 | 149 | 182 | 195 |
+| ff 400 model up − dn | −532 | −532 | −532 | −434 | −247 | −109 | −9 | 62 | 109 | 139 |
+| ff 400 transistors fb − ref | −951 | −749 | −538 | −321 | −146 | −17 | 66 | 114 | 145 | 159 |
+| ff 400 model fb − ref | −1000 | −826 | −638 | −434 | −247 | −109 | −9 | 62 | 109 | 139 |
 
-Read from the run's waveforms: the pump and detector are enabled 2 ns before the first fb edge;
-vctrl rises 8 mV at the enable, the first dn pulse reads 0.707 ns for a 1.025 ns gap, and the
-I clock leads 126 ps more after it instead of falling back. From the second pulse on, the
-transistors correct each cycle by 0.30, 0.19, 0.19, 0.14, 0.11 ns where the model, started
-from the same 1.056 ns, corrects by 0.34, 0.26, 0.19, 0.14, 0.10 ns, and they overshoot less.
-Open: the enable transient is the bench's (the step should come after the pump has run in lock
-for some cycles); the slower first corrections may be the pump's charge on short pulses, which
-the model takes as Icp times the width; a pump bench of charge against pulse width would say.
+![model with the pulse limit against transistors, tt 400 and ff 400 (runs P)](../plots/model_step_pulse_limit.png)
+
+What the runs show:
+- The limit is the whole of the old disagreement at tt: 41.0 % without it, 13.6 % with it. The
+  first cycle reads −709 ps on transistors and −706 ps in the model for a −949 ps edge error.
+- The transistors' loop is not quite settled when the step comes (four cycles after the pump's
+  enable): their first fb − ref is −949 ps at tt, −951 at ff, −1001 at ss 320, not −1000, and
+  up − dn reads 35–60 ps above fb − ref near lock (cycles 6–9) (the detector's and pump's own offset, which
+  the model does not have). Started from the transistors' first fb − ref the model's difference
+  falls to 11.9 % at tt and 18.2 % at ff.
+- At ff 400 the transistors close the edges faster than the model in the clipped cycles (202,
+  211, 216 ps a cycle against 174, 188, 204 ps) with the same clipped width: the pump's charge
+  on the non-overlapping pulses (dn 749 ps, then up 217 ps alone) is not Icp times the width
+  difference, which the model takes (pending `model-pump-short-pulse`); the peak it divides by is
+  the clipped 530 ps, so the ff point stays over 20 %.
+- At ss the 1 ns step falls on the limit's soft knee (docs/design/pfd.md, Limits): −870 ps on
+  transistors, −942 ps in the clip, −892 ps in the pfd deck at −1 ns.
+
+Run **L** (before the limit and before K_LOCK; `signoff sim ... loop --corner tt --at rate=320`,
+06:35): step_err_pct 41.9 %, the first cycle −0.707 ns for a 1.025 ns gap, the pump enabled
+2 ns before the step; K_LOCK's four cycles in lock since (docs/failures.md, loop bench item 4).
 
 ## Limits of the model
 
