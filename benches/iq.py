@@ -21,9 +21,6 @@ import waves  # noqa: E402
 
 FREF = 40e6
 STEP = 20e-12          # 50 steps a ring cycle at 1 GHz, as the ring and trim runs use
-# The trim and iq runs solve with KLU, not ngspice's default sparse solver: the same equations
-# and time points, 0.004 ps apart in the I edges of a trim run's window, a fifth to a third less
-# CPU (docs/design/iq.md, Cost).
 # The ring starts from its .ic kick and the regulator settles within ~20 ns (model/measure.py);
 # the slowest node after that is the tap's AC-coupled input (7 x 7 um MIM into a W 0.35 L 70
 # xhigh_po feedback resistor, tau ~40 ns); psdiv is released once iclk runs. After 120 ns the
@@ -199,7 +196,7 @@ def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick):
 * kickback at its balanced point; the tap's start
 .ic v(op)=0 v(on)={vdd} v(ip)={v_ip:.4f} v(in)={v_in:.4f} v(qp)={vr - 0.2:.4f}
 + v(qn)={vr - 0.2:.4f} v(xtap.t)={vdd if phase else 0}
-.options method=trap klu
+.options method=trap
 .tran {STEP:.4g} {t_stop:.4g} {T_SETTLE - 2e-9:.4g} {STEP:.4g}
 .save {' '.join(f'v({s})' for s in SAVED)}
 .control
@@ -279,7 +276,7 @@ class TrimTests:
 
     def run(self, code):
         ok, info = foyl.divider_locked(self.sim, self.band, self.vctrl, code, self.rate,
-                                       f"trim{code}", klu=True)
+                                       f"trim{code}")
         log(f"trim code {code}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz)")
         self.ok[code] = ok
         return ok

@@ -141,21 +141,19 @@ TOP = ("Xtop ref pd en_cp preset i0 i1 b0 b1 b2 t0 t1 t2 t3 sel_tap s0 s1 rst_di
        "clk_i_n clk_q_n fb late miss q0 q1 tap_o vctrl vreg vdd 0 foyl_analog")
 
 
-def divider_locked(sim, band, vctrl, code, rate, tag, klu=False):
+def divider_locked(sim, band, vctrl, code, rate, tag):
     """One trim test on the ring and divider alone, vctrl held as the held filter holds it.
 
     Bias, reg, ring, the divider at this code, both converters and the tap on transistors
     (model/measure.py's circuit). I is judged against the ring over T_TRIM_WIN after
     T_TRIM_SET by the divider's lock test (model/trim.py): count within one and no quadrant
     turn, so a free-running divider near the target does not match (S2).
-    klu: ngspice solves the circuit's matrix with KLU instead of its default sparse solver
-    (the same equations and time steps; the iq bench's choice, docs/design/iq.md).
     """
     import measure
     import trim
     body = "\n".join(measure.circuit(sim, band, vctrl, True, code)) + f"""
 .ic v(op)=0 v(on)={sim.cond['vdd']}
-.options method=trap{' klu' if klu else ''}
+.options method=trap
 .tran 20p {T_TRIM_SET + T_TRIM_WIN:.4g} 0 20p
 .save v(op) v(ip) v(in)
 .control

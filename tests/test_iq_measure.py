@@ -121,7 +121,7 @@ def fake_tests(lo, hi, guess, monkeypatch):
     """TrimTests on a divider that locks at codes lo..hi; its runs are counted, not simulated."""
     runs = []
 
-    def divider_locked(sim, band, vctrl, code, rate, tag, klu=False):
+    def divider_locked(sim, band, vctrl, code, rate, tag):
         runs.append(code)
         ok = lo <= code <= hi
         return ok, {"f_i_mhz": 400.0 if ok else 250.0}
