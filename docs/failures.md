@@ -514,9 +514,16 @@ Failures met.
    sooner than from the bench's start (mean over a reference period 0.76° at 91 ns against 0.67°,
    both near 0.63° at 216 ns; tt, no mismatch, code 9, 250 ns settling runs, docs/design/iq.md).
    Cause: something slower than the tap's input sets the quadrature error after the start (not
-   traced). Fix: none; the settling stays at 120 ns, and the cost was cut by fewer trim runs and
-   the KLU solver instead.
+   traced). Fix: none; the settling stays at 120 ns, and the cost was cut by fewer trim runs
+   instead.
 6. **The trim test's settling cannot be shortened** (R19, found while cutting the cost). The
    lowest locking code pulls in late: seed 1 code 3 held its phase against the ring only from
    about 75 ns of the 100 ns `T_TRIM_SET` (tt 400). A shorter settling would fail such codes and
    move the picked code; it stays at 100 ns.
+7. **KLU failed under signoff** (R19; taken out). With `.options method=trap klu` the trim and
+   iq runs gave the old figures to six digits outside signoff, with a fifth to a third less CPU,
+   but under `signoff sim signoff/foyl.toml iq --corner tt --samples 0 -j 1` the first trim run
+   (code 8) printed `Error: 1.36486e+155, 2 out of range for ^` in the xhigh_po resistor's body
+   expression during gmin stepping, and the bench refused the run. Cause: KLU takes another
+   path to the operating point, through a point the kit's resistor expression cannot evaluate.
+   Fix: the default solver again.

@@ -104,17 +104,17 @@ code off costs at most as many runs as the rule's questions; with no locking cod
 run. Where the matching codes were not contiguous, the rule and this would both take them as
 contiguous, but could then pick differently; the rule's premise is the bench's.
 
-**Cut 2: KLU.** The trim and iq runs add `klu` to `.options`: ngspice factors the same matrix
-with KLU instead of its default sparse solver, with the same equations and time steps. Runs
-(scratch decks `build/work/iq/klu/`, the old bench's decks of seed 1 with and without `klu`,
-run back to back with the bench's start-up file): the trim run at code 8 took 41.1 s with the
-sparse solver and 32.0 s with KLU, with the same 15008 time points, the ring's edges within
-0.04 ps and I's within 0.004 ps in the judged window (0.54 ps during the divider's pull-in), and
-the same lock verdict and drift to four digits; the iq run at code 9, tap start 0, took 82.4 s
-and 52.9 s and gave every figure of `judge` the same to six digits (quadrature 4.335321°, duty
-48.636699 / 54.330819 %). `foyl.divider_locked` takes `klu` (default off, so the loop bench's
-trim tests are unchanged); model/measure.py's ring runs (band search, lock vctrl, shared with
-the loop, model and spur benches) are not changed.
+**Tried and taken out: KLU.** With `klu` added to `.options` of the trim and iq runs, ngspice
+factors the same matrix with KLU instead of its default sparse solver. Outside signoff it gave
+the same figures and cost less (scratch decks `build/work/iq/klu/`, seed 1's decks of the old
+bench with and without `klu`, back to back: the trim run at code 8 41.1 s against 32.0 s, the
+same 15008 time points, I's edges within 0.004 ps in the judged window; the iq run at code 9,
+tap start 0, 82.4 s against 52.9 s, every figure of `judge` the same to six digits; seeds 1, 2,
+5 through the whole bench below). Under signoff (`signoff sim signoff/foyl.toml iq --corner tt
+--samples 0 -j 1 --out build/work/iq/so_sweep_tt`, header with `.option method=trap`, no
+mismatch) the first trim run, code 8, printed `Error: 1.36486e+155, 2 out of range for ^` in
+the xhigh_po resistor's body expression during gmin stepping of its operating point, and the
+bench refused it, as it must. So the solver stays ngspice's default (docs/failures.md).
 
 **Not cut: the trim test's settling.** The I-against-ring phase in the old bench's saved trim
 runs shows how late the lowest locking code pulls in: seed 1 code 3 slipped about 1.3 I turns
@@ -141,9 +141,29 @@ still falls by 0.03° from 91 to 116 ns, so the window stays at 120–145 ns.
 by ±0.04° after settling (0.637–0.718° over windows from 120 to 225 ns) with I at 400.022 MHz,
 and the two starts read 0.675° and 0.767° in the same window at 120 ns with both capacitors
 within 3.5 mV of settled. So the figure is repeatable to about 0.1° at tt with no mismatch, not
-to the 0.05° of the settling note above; the cause is not traced. Every cut here leaves the
-decks of the iq runs as they were (KLU apart), so the old and the new bench give the same
-figures, as below.
+to the 0.05° of the settling note above; the cause is not traced. The cut here leaves every deck
+the bench runs as it was, so the old and the new bench give the same figures, as below.
+
+**Old bench against new, tt 400.** Old: the bench of commit dcc02f7 (copied into
+`build/work/iq/old/`); new: this bench. Each run through the harness above, one job:
+`python3 benches/iq.py --corner tt --rate 400 --seed N --jobs 1 --work DIR`, `--seed 0` for the
+sweep. Seeds 2 and 5 of the new bench ran with KLU (then taken out); seed 1 and the sweep ran
+as the bench now stands, and their decks (trim runs 8, 3, 2, 15 and both iq runs of seed 1)
+are the old bench's byte for byte but for the folder.
+
+| run | figures | ngspice runs | CPU-min |
+|---|---|---|---|
+| seed 1 | identical in every printed digit: quadrature 5.73164°, duty 48.5752–54.3308 %, code 9, 7 tests of the rule | 14 → 11 | 8.28 → 5.76 |
+| seed 1, KLU | identical | 14 → 11 | 8.28 → 5.32 |
+| seed 2, KLU | identical: 19.7414°, 50.1664–59.7321 %, code 9 | 14 → 11 | 9.05 → 5.08 |
+| seed 5, KLU | 7.68859°, 47.2491–52.6604 %, code 9, identical but the tap-0 quadrature 6.41128 → 6.41123° | 14 → 11 | 7.68 → 5.25 |
+| sweep, no mismatch | identical, every code: codes 3–15 lock, code 9 picked, trim_quad_err_deg 1.2308° (code 3), trim_duty_err_pct 1.34197 % (code 3) | 34 → 22 | 30.71 → 20.88 |
+
+The trim runs per seed fell from 7 to 4 and in the sweep from 16 to 4 (the lock range 3–15 each
+time); the CPU-minutes of like runs varied by up to a quarter with the machine's load, so the
+run counts are the firmer measure. At ff 400 with no mismatch (`--corner ff --seed 0`, KLU, stopped after
+two codes' iq runs) the rule's answers took 6 runs (8, 3, 2, 1, 0, 15; codes 1–15 lock, code
+8 picked) against the old sweep's 16.
 
 ## Figures
 
