@@ -524,6 +524,6 @@ Failures met.
    iq runs gave the old figures to six digits outside signoff, with a fifth to a third less CPU,
    but under `signoff sim signoff/foyl.toml iq --corner tt --samples 0 -j 1` the first trim run
    (code 8) printed `Error: 1.36486e+155, 2 out of range for ^` in the xhigh_po resistor's body
-   expression during gmin stepping, and the bench refused the run. Cause: KLU takes another
-   path to the operating point, through a point the kit's resistor expression cannot evaluate.
-   Fix: the default solver again.
+   expression during gmin stepping of the operating point, and the bench refused the run.
+   Cause not traced (the same deck ran clean with KLU outside signoff, whose header lacks
+   `method=trap` on `.option`). Fix: the default solver again.

@@ -86,7 +86,7 @@ to about 25 % in CPU time (an iq run took 71–101 s).
 The trim tests were 55–62 % of a seed and 37 % of the sweep; the iq runs 28–38 % and 61 %. (The
 sweep's 64.0 CPU-minutes below are from when it ran both tap phases.)
 
-**Cut 1: fewer trim runs, the same answers.** The rule (model/trim.py) asks its questions in
+**The cut: fewer trim runs, the same answers.** The rule (model/trim.py) asks its questions in
 its own order; `TrimTests` answers each from the runs made so far wherever the rule's own
 premise, one contiguous run of matching codes, settles it (a code between two matches matches;
 a code beyond a failure, seen from a match, fails), and otherwise chooses the run from a guess
