@@ -158,6 +158,7 @@ are the old bench's byte for byte but for the folder.
 | seed 2, KLU | identical: 19.7414°, 50.1664–59.7321 %, code 9 | 14 → 11 | 9.05 → 5.08 |
 | seed 5, KLU | 7.68859°, 47.2491–52.6604 %, code 9, identical but the tap-0 quadrature 6.41128 → 6.41123° | 14 → 11 | 7.68 → 5.25 |
 | sweep, no mismatch | identical, every code: codes 3–15 lock, code 9 picked, trim_quad_err_deg 1.2308° (code 3), trim_duty_err_pct 1.34197 % (code 3) | 34 → 22 | 30.71 → 20.88 |
+| sweep under signoff | the same: `signoff sim signoff/foyl.toml iq --corner tt --samples 0 -j 1 --out build/work/iq/so_sweep_tt`, trim_phase 1.2308° and trim_duty 1.34197 % met, quad_err_deg_picked 0.66625° | 22 | 18.90 (cpu_seconds 1134.07) |
 
 The trim runs per seed fell from 7 to 4 and in the sweep from 16 to 4 (the lock range 3–15 each
 time); the CPU-minutes of like runs varied by up to a quarter with the machine's load, so the
