@@ -147,13 +147,14 @@ the bench runs as it was, so the old and the new bench give the same figures, as
 **Old bench against new, tt 400.** Old: the bench of commit dcc02f7 (copied into
 `build/work/iq/old/`); new: this bench. Each run through the harness above, one job:
 `python3 benches/iq.py --corner tt --rate 400 --seed N --jobs 1 --work DIR`, `--seed 0` for the
-sweep. Seeds 2 and 5 of the new bench ran with KLU (then taken out); seed 1 and the sweep ran
+sweep. Seeds 1, 2 and 5 also ran with KLU (then taken out); seeds 1 and 2 and the sweep ran
 as the bench now stands, and their decks (trim runs 8, 3, 2, 15 and both iq runs of seed 1)
 are the old bench's byte for byte but for the folder.
 
 | run | figures | ngspice runs | CPU-min |
 |---|---|---|---|
 | seed 1 | identical in every printed digit: quadrature 5.73164°, duty 48.5752–54.3308 %, code 9, 7 tests of the rule | 14 → 11 | 8.28 → 5.76 |
+| seed 2 | identical (19.7414°, 50.1664–59.7321 %, code 9) | 14 → 11 | 9.05 → 6.38 |
 | seed 1, KLU | identical | 14 → 11 | 8.28 → 5.32 |
 | seed 2, KLU | identical: 19.7414°, 50.1664–59.7321 %, code 9 | 14 → 11 | 9.05 → 5.08 |
 | seed 5, KLU | 7.68859°, 47.2491–52.6604 %, code 9, identical but the tap-0 quadrature 6.41128 → 6.41123° | 14 → 11 | 7.68 → 5.25 |
@@ -162,9 +163,12 @@ are the old bench's byte for byte but for the folder.
 
 The trim runs per seed fell from 7 to 4 and in the sweep from 16 to 4 (the lock range 3–15 each
 time); the CPU-minutes of like runs varied by up to a quarter with the machine's load, so the
-run counts are the firmer measure. At ff 400 with no mismatch (`--corner ff --seed 0`, KLU, stopped after
-two codes' iq runs) the rule's answers took 6 runs (8, 3, 2, 1, 0, 15; codes 1–15 lock, code
-8 picked) against the old sweep's 16.
+run counts are the firmer measure. At ff 400 with no mismatch (`python3 benches/iq.py --corner ff --rate 400 --seed 0 --jobs 1`,
+this bench) the rule's answers took 6 trim runs (8, 3, 2, 1, 0, 15; codes 1–15 lock, code 8
+picked) where the old sweep made 16; codes 1–14 ran (quadrature 0.32–1.25°, duty 48.58–49.98 %),
+and code 15's run was refused, as in run E: the divider not locked to the ring in the window
+(ring edges per I cycle 4 and 7). 27.2 CPU-minutes of ngspice to the refusal (3 + 3 ring runs, 6 trim
+runs, 15 iq runs).
 
 ## Figures
 
