@@ -4,10 +4,6 @@
 *        ref edge (cleared pfd_tclr after it, so a ref-domain flop reads the past cycle).
 *  miss: an fb edge while dn is still set by the previous fb edge (no ref between); it gates
 *        up and dn at once and is cleared at the next ref edge.
-*  pulse limit (design review R21): up and dn end pfd_tlate after their own edge, whatever the
-*        other input does (the transistors' late line ends both); the flip-flops stay set
-*        until the reset, so the pump's net charge a cycle is Icp clip(e, -lim, lim) with
-*        lim = pfd_tlate - the reset pulse.
 * Inputs are read against vdd/2; outputs are CMOS 0..vdd with pfd_tr edges.
 * Limit: adc_bridge places an input edge at the first time point after the crossing, so the
 * bench's maximum step is the detector's timing resolution.
@@ -38,10 +34,7 @@ Alu [gu gud] lu pfd_and
 Ald [gd gdd] ld pfd_and
 Alr [lu ld] lset pfd_or
 Alate lo dr lset null ql null pfd_ffclr
-* the pulse limit: each output gated off by its own delayed copy
-Acu [gu ~gud] cu pfd_and
-Acd [gd ~gdd] cd pfd_and
-Aout [cu cu cd cd ql qm] [au aub ad adb al am] pfd_dac_mix
+Aout [gu gu gd gd ql qm] [au aub ad adb al am] pfd_dac_mix
 Bup  up   vss V = {v(vdd,vss)*v(au,vss)}
 Bupb upb  vss V = {v(vdd,vss)*(1 - v(aub,vss))}
 Bdn  dn   vss V = {v(vdd,vss)*v(ad,vss)}

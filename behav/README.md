@@ -16,7 +16,7 @@ trim curve from the transistor benches.
 | cell | model | parameters | limits |
 |---|---|---|---|
 | `bias` | 10 µA sources from `vdd` into `ib_cp`, `ib_reg`, `ib_ilfd`, 20 µA into `ib_conv`, with 0.2 V of compliance; `vmid` = 1.0 V behind 1 kΩ; `pd` = 1 turns all off | `bias_i`, `bias_vmid`, `bias_rmid`, `bias_icore` | no start-up, no temperature or supply dependence |
-| `pfd` | tristate PFD of two `d_dff` with a 200 ps reset delay, disabled by `en`; `late` (a pulse still high 1 ns after its edge; held until 100 ps after the next ref edge); the pulse limit (R21: up and dn end 1 ns after their own edge, the flip-flops held until the reset); `miss` (an fb edge while dn is still set by the previous fb edge; gates up and dn at once; cleared by the next ref edge) | `pfd_trst`, `pfd_tlate`, `pfd_tclr`, `pfd_td`, `pfd_tr` | the time step is its timing resolution (`adc_bridge` places an edge at the first time point after the crossing); no dead zone or mismatch |
+| `pfd` | tristate PFD of two `d_dff` with a 200 ps reset delay, disabled by `en`; `late` (a pulse still high 1 ns after its edge; held until 100 ps after the next ref edge); `miss` (an fb edge while dn is still set by the previous fb edge; gates up and dn at once; cleared by the next ref edge) | `pfd_trst`, `pfd_tlate`, `pfd_tclr`, `pfd_td`, `pfd_tr` | the time step is its timing resolution (`adc_bridge` places an edge at the first time point after the crossing); no dead zone or mismatch |
 | `cp` | current into `vctrl` = Icp·(up − dn), Icp = (0.75 + 0.25·(2·i1 + i0))·20 µA; falls to 0 within 0.2 V of either rail; `en` = 0 tristates; `preset` ties `vctrl` to `vmid` through 200 Ω | `cp_iunit`, `cp_rsw`, `cp_vsat` | no mismatch, charge sharing, leakage or dummy-branch buffer; up/dn are ideal switches |
 | `lpf` | R in series with C1, C2 across: the drawn block's values | `lpf_r` 8 k, `lpf_c1` 45 p, `lpf_c2` 1.1 p | ideal R and C (no resistor noise, no MIM bottom plate) |
 | `reg` | `vreg` = `reg_gain`·`vctrl` through one pole at `reg_fc` (25 MHz), at most `vdd` − 0.15 V; ideal output (load-independent); the load current and 60 µA are drawn from `vdd` | `reg_gain`, `reg_fc`, `reg_drop`, `reg_iq` | no load regulation, no PSRR, no noise, no second pole |

@@ -407,6 +407,18 @@ Each entry: what the run showed, its cause, the fix.
 6. **`power_mw` silently missing.** After `tran`, the name `vdd` in `.control` is the node's vector
    of the transient plot, not the supply value read before it. Fix: the deck's values are read
    after the run into `vsup`, `rate`, … from the `Vp_*` sources.
+7. **The behavioural loop did not lock with the pulse limit in `behav/pfd.spice`** (up and dn
+   gated off by their own 1 ns delayed copy, as the transistors' late line does; `python3
+   model/foyl.py loop --view behav --rate R`, 22:25): locked 0 at 320 / 360 / 400 MHz, I at
+   323.76 / 355.33 / 400.39 MHz, last-10 phase error 771 / 771 / 544 ps at the deck's 3 µs.
+   Cause: acquisition from `vmid` runs on pulses of the limit, about Icp·0.8 ns/T, so it is
+   slower: `ngspice -b -D rate=R -D tstop=T benches/loop_behav.sp` locked at 3.3 µs (400, 12 µs
+   run), 5.0 µs (360, 6 µs run) and 6.45 µs (320, 12 µs run; the 6 µs run did not lock), against
+   2.03–2.08 µs without the limit. Open: the view keeps no limit on this branch, because
+   `make test` asks the 3 µs behavioural loop to lock at every rate; with the limit the deck
+   needs about 8 µs or more (three times its CPU), which was not run at 360 beyond 6 µs. The start-up model
+   (`model/startup.py`) counts a limited cycle as late, but the model bench does not yet measure
+   the limit, so its lock_us has none.
 
 ## Failures: the loop model (model/)
 

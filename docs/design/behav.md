@@ -25,10 +25,7 @@ codes and conventions.
 - **reg**: one pole at 25 MHz, gain 1, ideal output; the load current is drawn from `vdd`.
   Leaves out load regulation, the second pole, PSRR and noise.
 - **pfd, tap, psdiv**: XSPICE flip-flops and gates with explicit delays (10–20 ps, reset 200 ps,
-  late 1 ns). The detector carries the transistors' pulse limit (R21): up and dn end
-  `pfd_tlate` (1 ns, the tt line's 0.98 ns) after their own edge, the flip-flops held until the
-  reset, so its net charge a cycle is Icp·clip(e, ±(1 ns − 200 ps)), as `model/loop.py` takes it.
-  The counter has the ratio 8 + S of the drawn prescaler, not its structure.
+  late 1 ns). The counter has the ratio 8 + S of the drawn prescaler, not its structure.
   `adc_bridge` puts each input edge on the first time point after the crossing: with a 50 ps
   maximum step this is the detector's resolution, and the main source of the residual phase error.
 - **cp, lpf, bias, cml2cmos, obuf**: ideal currents, R and C, a tanh comparator, a smooth mux; the

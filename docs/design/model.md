@@ -173,10 +173,18 @@ no new simulation, where the run predates it).
 
 | corner, rate | net limit +up / −dn (ps) | first cycle up − dn / fb − ref (ps) | loop_lock | step_err_pct | without the limit | edge_err_pct | from ee0 | CPU-s |
 |---|---|---|---|---|---|---|---|---|
-ROWS
+| tt 400 (whole) | +680 / −706 | −709 / −949 | 1 | 13.6 | 41.0 | 6.7 | 11.9 (replayed) | 2157 |
+| tt 320 | +680 / −707 | −708 / −1047 | 1 | 12.0 | 41.2 | 9.6 | 6.3 | 1197 |
+| ss 400 | +910 / −943 | −866 / −919 | 1 | 14.8 | 15.5 | 8.9 | 13.8 | 1318 |
+| ss 320 | +910 / −942 | −870 / −1001 | 1 | 8.3 | 14.9 | 8.3 | 8.3 | 1216 |
+| ff 400 | +509 / −532 | −530 / −951 | 1 | **22.8** | 88.4 | 11.8 | 18.2 (replayed) | 1371 |
+| ff 320 | +509 / −532 | −533 / −958 | 1 | 19.7 | 87.7 | 9.2 | 17.7 | 1215 |
 
-Without the limit is the model of run E's figures (the same runs' transistor waveforms, replayed):
-tt 400 41.0 %, ff 400 88.4 %, ss 320 14.9 %.
+"Without the limit" is the model as it was (run E's figures: 41.0–41.2 / 14.9–15.5 / 87.7–88.4 %
+at tt / ss / ff), replayed against these runs' own waveforms. tt 400 and ff 400 ran on a113949,
+the others on 838c46f, which adds only the from-ee0 figure. loop_lock is 1 at all six points;
+at ff 400 its ten cycles now read the right sign (fb − ref −951 → −749 → … +159 ps), where the
+old rule on the clipped pulse read 0. model_agreement is met at five points and missed at ff 400.
 
 Phase error per cycle after the step at tt 400 (whole run) and ff 400 (ten cycles), ps:
 
@@ -204,8 +212,13 @@ What the runs show:
 - At ff 400 the transistors close the edges faster than the model in the clipped cycles (202,
   211, 216 ps a cycle against 174, 188, 204 ps) with the same clipped width: the pump's charge
   on the non-overlapping pulses (dn 749 ps, then up 217 ps alone) is not Icp times the width
-  difference, which the model takes (pending `model-pump-short-pulse`); the peak it divides by is
-  the clipped 530 ps, so the ff point stays over 20 %.
+  difference? Not by much: the pfd deck of the ff 400 run with ammeters into the filters (scratch
+  `build/work/loopjudge/charge/ff.sp`, 22:27) gave −11.19 fC a cycle with fb 2.5 ns early and
+  −11.01 fC at 1 ns early, against the model's Icp·lim = 21.08 µA × 532 ps = 11.2 fC (the deck's
+  held-on dn 20.08 µA, up 19.83 µA; −0.66 fC with fb on ref, about 33 ps of offset). The cause
+  is open (the regulator's or ring's response to the 0.7 ns kick is the next suspect); the peak
+  the row divides by is the clipped 530 ps, so ff 400 stays over 20 %. At tt 320 the transistors
+  close more slowly than the model instead (846 → 627 → 417 ps against 772 → 527 → 324).
 - At ss the 1 ns step falls on the limit's soft knee (docs/design/pfd.md, Limits): −870 ps on
   transistors, −942 ps in the clip, −892 ps in the pfd deck at −1 ns.
 
@@ -214,6 +227,12 @@ Run **L** (before the limit and before K_LOCK; `signoff sim ... loop --corner tt
 2 ns before the step; K_LOCK's four cycles in lock since (docs/failures.md, loop bench item 4).
 
 ## Limits of the model
+
+- The pulse limit is in the loop bench's model (measured in its run) but not yet in the model
+  bench: `foyl.py model` does not call `measure.pfd_limit`, so lock_us (start-up steps 3 and 5,
+  acquisition on pulses of the limit) is still the unlimited detector's. The start-up model
+  counts a cycle the limit ends as late once the limit is given (tests/test_model_startup.py).
+- The limit is a hard clip; at ss the 1 ns step sits on a soft knee (−892 ps against −942 ps).
 
 - The ISF is measured at op and taken for every node of its side; on's is op's half a cycle on.
 - Flicker upconverts through mean_x(Γ'·√S_fl): a node's noise is taken as one source whose

@@ -40,7 +40,8 @@ wire loads of the developers' guide on every inner net (1 fF a gate input + 2 fF
   shortest; acquisition from a frequency error runs on pulses of τ, an average current of
   Icp·τ/T (about 5 % of Icp). The loop model carries the limit as the clip of the net charge,
   Icp·clip(e, ±(τ − reset)), measured in the loop bench's own run (docs/design/model.md, "The
-  detector's pulse limit"), and the behavioural view ends its outputs after its late line. Stacked NMOS of the 3-input
+  detector's pulse limit"). The behavioural view does not carry it yet: with it the 3 µs
+  behavioural loop did not lock (docs/failures.md, behavioural views, item 7). Stacked NMOS of the 3-input
   NANDs 1.26 µm (was 0.84 in the 2-input NAND), so their fall is no slower.
 - **Outputs**: up/dn through three inverters, upb/dnb through one inverter, an always-on pass
   gate and one inverter, so the complements cross within ~45 ps of each other (upb is
@@ -108,7 +109,7 @@ the loop locks, but `model_agreement` needs the limit in the model.
   docs/design/model.md, ss in the scratch run `build/work/loopjudge/pfdlim.py ss 320 0 0.9362`).
   The knee is soft at ss: with fb 1 ns early dn is ended by the reset 135 ps before up (1242 ps
   against 1292 ps when cut by the line), so up − dn reads −892 ps where the clip gives −942.
-  `model/loop.py` and `behav/pfd.spice` carry the limit; the soft knee is not modelled.
+  `model/loop.py` carries the limit, `behav/pfd.spice` not yet; the soft knee is not modelled.
 - Not in the bench: en = 0 holding up = dn = 0 beyond the first 5 ns (it holds both flip-flops
   in reset by construction), `late` and `miss` cleared by en = 0.
 - The late threshold follows the corner (gate delays), and is now shorter: the same line sets
