@@ -105,3 +105,68 @@ a threshold offset in a converter moves the rising edge by half the duty change 
 divider's slow edges dominates. This is read from the figures, not yet checked by a run that
 saves the divider's own outputs. Cost: 9.35 CPU-minutes a seed (about 280 for 30) against the
 budget's one.
+
+## Round 4: after the converter's re-cut (commit 806b663)
+
+The mismatch failure was traced to the converters (`docs/design/cml2cmos.md`, round 4: on seeds 2,
+3 and 11 the divider's own quadrature stayed within 3° while the converters' outputs moved by up to
+22°). The converter now slices the differential signal with a complementary lvt pair, and the
+divider's differential MIMs are 7.8 µm.
+
+Runs: `python3 benches/iq.py --corner tt --rate 400 --seed N --jobs 1 --work
+build/work/iq/fin/seedN`, three seeds at a time, seeds 1–21, 23, 25, 27 and 29 (25 seeds; 22, 24,
+26, 28 and 30 were not run for lack of time). Seeds 2, 3 and 11 ran from a scratch copy of the
+bench that also saves the divider's and the converters' nodes (`build/work/iq/iq_diag2.py`, the
+same deck with more `.save`s; seed 3 in `build/work/iq/f_s3`). Every seed picked code 9 and met
+both relative phases of tap and I.
+
+| seed | code | quadrature error, ° | duty, % (both clocks, both starts) | phases_seen | CPU-min |
+|---|---|---|---|---|---|
+| 1 | 9 | 1.61 | 50.00–50.20 | 2 | 7.8 |
+| 2 | 9 | 2.95 | 49.22–50.04 | 2 | 7.3 |
+| 3 | 9 | 3.07 | 49.65–50.25 | 2 | 7.3 |
+| 4 | 9 | 2.59 | 50.96–51.42 | 2 | 7.8 |
+| 5 | 9 | 1.68 | 50.42–50.74 | 2 | 7.7 |
+| 6 | 9 | 2.06 | 49.43–49.77 | 2 | 7.0 |
+| 7 | 9 | 3.83 | 49.42–50.74 | 2 | 7.4 |
+| 8 | 9 | 4.81 | 49.23–51.77 | 2 | 7.0 |
+| 9 | 9 | 4.90 | 48.45–51.33 | 2 | 6.9 |
+| 10 | 9 | 4.37 | 49.91–50.14 | 2 | 7.0 |
+| 11 | 9 | 2.02 | 49.63–50.46 | 2 | 7.5 |
+| 12 | 9 | 2.75 | 49.15–50.90 | 2 | 6.8 |
+| 13 | 9 | 4.10 | 48.29–49.24 | 2 | 6.9 |
+| 14 | 9 | 1.15 | 50.25–51.17 | 2 | 6.5 |
+| 15 | 9 | 2.63 | 50.71–52.19 | 2 | 6.7 |
+| 16 | 9 | 1.05 | 49.19–50.49 | 2 | 7.1 |
+| 17 | 9 | 2.67 | 49.54–50.51 | 2 | 6.8 |
+| 18 | 9 | 4.07 | 49.31–51.52 | 2 | 7.5 |
+| 19 | 9 | 6.13 | 50.46–51.61 | 2 | 6.9 |
+| 20 | 9 | 2.99 | 50.50–51.39 | 2 | 7.0 |
+| 21 | 9 | 1.20 | 50.45–50.71 | 2 | 7.1 |
+| 23 | 9 | 2.23 | 49.65–49.93 | 2 | 7.8 |
+| 25 | 9 | 2.01 | 49.97–51.26 | 2 | 8.0 |
+| 27 | 9 | 2.09 | 49.24–49.72 | 2 | 7.3 |
+| 29 | 9 | 3.40 | 49.54–50.58 | 2 | 7.2 |
+
+Worst over the 25 seeds: quadrature 6.13° (seed 19; 9 seeds over 3°: 3, 7, 8, 9, 10, 13, 18, 19,
+29), duty 48.29 % (seed 13) to 52.19 % (seed 15). Against the rows: quadrature (≤ 3°) missed,
+duty_low (≥ 48 %) met on these 25, duty_high (≤ 52 %) missed at seed 15 alone. Before the re-cut
+the same bench gave 1.1–33.5° and 42.6–61.5 % (run E). σ over the seeds (each tap start, the
+larger): 2.53° of the signed quadrature error (mean 0.12°) and 0.86 % of one clock's duty, against
+the budget's 0.9° and 0.37 %. Cost 7.2 CPU-minutes a seed.
+
+Split on three seeds (mean signed quadrature error of the window / duty I / Q), tap start 0 and 1:
+
+| seed | divider ip − in, qp − qn | converters' outputs | far ends of the routes |
+|---|---|---|---|
+| 2 | 0.10° / 48.13 / 48.37 %; −1.63° / 48.13 / 48.58 % | 1.91° / 49.92 / 49.31 %; 0.16° / 49.97 / 49.52 % | 2.90° / 49.97 / 49.22 %; 1.17° / 50.04 / 49.45 % |
+| 3 | 0.98° / 49.19 / 48.93 %; −0.77° / 49.17 / 49.15 % | 2.28° / 50.47 / 49.94 %; 0.43° / 50.50 / 50.18 % | 3.05° / 50.23 / 49.65 %; 1.18° / 50.25 / 49.89 % |
+| 11 | 1.47° / 49.10 / 48.58 %; −0.30° / 49.08 / 48.80 % | 2.71° / 50.19 / 49.84 %; 1.06° / 50.25 / 50.08 % | 2.01° / 50.38 / 49.63 %; 0.41° / 50.46 / 49.88 % |
+
+The converters now add 1.2–1.8° to the divider's quadrature on these seeds, and the tap's start
+moves it by 1.6–1.9° in the divider itself, the same in both starts' converters. The remaining
+spread is not split: σ 2.5° over the seeds against 1.36° between I and Q from the converters alone
+(`docs/design/cml2cmos.md`), so the divider (under its own mismatch and the converters' unequal
+input load) and the tap's start carry the larger part. Not run: the no-mismatch trim sweep
+(`signoff sim signoff/foyl.toml iq --corner tt --samples 0 -j 1`) with the new converter, for lack
+of time, so the trim rows' figures above are of round 3.
