@@ -164,7 +164,7 @@ Split on three seeds (mean signed quadrature error of the window / duty I / Q), 
 | 11 | 1.47° / 49.10 / 48.58 %; −0.30° / 49.08 / 48.80 % | 2.71° / 50.19 / 49.84 %; 1.06° / 50.25 / 50.08 % | 2.01° / 50.38 / 49.63 %; 0.41° / 50.46 / 49.88 % |
 
 The converters now add 1.2–1.8° to the divider's quadrature on these seeds, and the tap's start
-moves it by 1.6–1.9° in the divider itself, the same in both starts' converters. The remaining
+moves it by 1.7–1.8° in the divider itself, which carries through to the outputs. The remaining
 spread is not split: σ 2.5° over the seeds against 1.36° between I and Q from the converters alone
 (`docs/design/cml2cmos.md`), so the divider (under its own mismatch and the converters' unequal
 input load) and the tap's start carry the larger part. Not run: the no-mismatch trim sweep
