@@ -163,6 +163,96 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     with a native input pair and the lvt cross-coupled pair it oscillated at 52–143 mV only. The
     headroom (vreg − load drop = Vgs of the pair + the tail's Vds) needs a pair Vth between the
     lvt's 0.55 V and the native's −0.14 V. Open.
+    Fourth attempt (round-4 candidate, not landed; scratch runs in `build/work/ilfd4/`, not
+    committed): a tail whose injection is a current ratio, with a PMOS bleed for the headroom.
+    *The cause, measured again* on the round-3 divider (scratch `drive.py base.spice`: the bench's
+    lock run at the target, the ring's point from the round-3 table, the tail units' drain currents
+    saved beside the pair's; codes 9 / 11 / 7 at tt / ss / ff 400): the units themselves give
+    m = 0.59 / 0.61 / 0.44; the rest is the tail node's own 2f ripple (the pair's rectified common
+    mode, 42 / 53 / 31 mV), which draws 18 / 50 / 12 µA through the node (mostly capacitive, about
+    85 / 185 / 75 fF with the pair's Cgs) at a phase set by where the picked code sits in the lock
+    range (ripple at −35° / −136° / +35° from the injection): it adds at ss and subtracts at ff. At
+    ff the tail sits at 0.27–0.33 V, so headroom is not the whole cause; over the codes at ff 400,
+    m falls from 0.57 (code 1) to 0.30 (code 11) as the ripple's phase turns by 140°.
+    *The circuit.* Each input-pair tail is a DC half, MBx + MU0x..MU3x (8 + 1, 2, 4, 8 units,
+    nfet_01v8 W 4.5 L 0.5, gates on `ib`, about 4.9 µA a unit; switches MS0x..MS3x W 1.125, 2.25,
+    4.5, 9, L 0.15), plus a switched half shared by the two stages, MBS + MU0S..MU3S (8 + 1, 2, 4, 8
+    units W 7.2 L 0.5, about 8 µA a unit; switches MS0S..MS3S W 2, 4, 8, 16, L 0.15) on node `ts`.
+    Two steering switches MJI, MJQ (nfet_01v8 W 8 L 0.15, drains `tii`, `tiq`, sources `ts`) send it
+    to stage I while injp is high and to stage Q while injn is high; their gates take the ring
+    through CJI, CJQ (MIM 3.5 × 3.5 µm) and sit at vreg through RJI, RJQ (res_high_po W 0.35 L 40,
+    42 kΩ). So m ≈ (2/π)·IB/(IA + IB/2) ≈ 0.57 comes from a unit ratio, the same at every code, and
+    the tail never falls below its DC half. The bleed: MNB (4 units, 40 µA) into an lvt PMOS diode
+    MPD (pfet_01v8_lvt W 20 L 0.35) on vreg, mirrored by MPIP, MPIN, MPQP, MPQN (W 40 L 0.35, 44–56 µA
+    a side, `.op` code 8 tt/ss/ff) into the four outputs: they rise about 0.1 V and the tail sits at
+    0.21–0.33 V. CCI, CCQ, RBI, RBQ and the AC-coupled gates are gone; ports unchanged.
+    *Steps* (scratch, the same lock run at codes 9 / 11 / 7): the bleed alone on the round-3 tails gave
+    m = 0.50 / 0.75 / 0.34 (it moves ss, not ff); the steered tail alone 0.96 / 1.00 / 0.72 (its
+    source side within 0.74–0.81, but 39 µA of ripple current still added at ss); a smaller switched
+    share (both halves W 6) with the bleed spread m to 0.41 / 0.72 / 0.32; a stronger bleed (5 units,
+    W 60) gave 0.61 / 0.70 (code 10) / 0.56, but code 0 stopped free-running at ss 400 (scratch bench).
+    *Bench on the first cut* (commit b35c1af on h-c: cross-coupled tails of 12 units, bleed of 4 units
+    into MPD W 20 and bleeds W 40; `benches/ilfd.py --corner C --rate R --no-fit`, run with its PARALLEL
+    set to 1 through the scratch wrapper `build/work/ilfd4/run_wt.py`; the ring's point measured with
+    this divider; seed 1):
+
+    | figure | tt 320 | ss 320 | ff 320 | tt 400 | ss 400 | ff 400 |
+    |---|---|---|---|---|---|---|
+    | ring band / vreg V / edge ps | 3 / 1.0020 / 485.0 | 6 / 0.9583 / 415.9 | 1 / 1.0615 / 527.6 | 4 / 1.0281 / 384.8 | 7 / 1.0048 / 335.1 | 2 / 1.0524 / 417.4 |
+    | m (round 3) | 0.544 (0.461) | 0.635 (0.763) | 0.527 (0.389) | 0.639 (0.682) | 0.760 (0.910) | 0.559 (0.377) |
+    | picked code | 7 | 8 | 6 | 8 | 10 | 7 |
+    | lock below / above % | 31.88 / 40.00 | 35.94 / 40.00 | 21.56 / 40.00 | 40.00 / 40.00 | 40.00 / 26.88 | 35.31 / 40.00 |
+    | trim span / step max / min % | 2.526 / 11.56 / 3.40 | 2.133 / 10.07 / 2.39 | 2.851 / 12.62 / 4.12 | 2.543 / 11.62 / 3.44 | 2.200 / 10.19 / 2.66 | 2.846 / 12.61 / 4.12 |
+    | trim_step_over_lock | 0.161 | 0.133 | 0.205 | 0.145 | 0.152 | 0.167 |
+    | swing_min mV (round 3) / picked | 105.8 (147.3) / 233.1 | 68.7 (167.3) / 212.2 | 83.5 (129.5) / 217.4 | 111.4 (149.1) / 209.6 | 99.1 (191.5) / 195.4 | 81.0 (99.3) / 208.0 |
+    | tail current DC / least µA | 133.3 / 57.8 | 141.2 / 57.8 | 124.1 / 53.7 | 142.9 / 53.7 | 160.3 / 52.8 | 132.5 / 50.7 |
+    | ilfd_power_mw (round 3) | 0.961 (0.943) | 0.931 (0.798) | 0.982 (0.840) | 0.998 (0.955) | 1.002 (0.903) | 1.012 (0.977) |
+    | quad_deg / duty I % | 90.00 / 50.70 | 90.00 / 50.33 | 90.00 / 50.68 | 90.00 / 50.21 | 90.00 / 49.33 | 90.00 / 50.75 |
+    | CPU s | 215.8 | 189.7 | 213.4 | 169.9 | 229.9 | 234.4 |
+
+    *Result: m is inside 0.5–0.8 at all six points* (0.527–0.760), the lock range is at least 21.6 %
+    a side, the largest trim step falls to 10–12.6 % and is at most 0.21 of the lock range (R22's
+    quarter met at all six). *Cost:* the least free-running swing over the matching codes falls to
+    69–111 mV (round 3: 99–192 mV), below the 150 mV at which the converter was seen to run (item
+    24), and the divider draws 0.02–0.14 mW more. Why: the bleed has only 0.13–0.17 V across it
+    (`.op`, code 8) and enters triode at the outputs' upper peaks, so it loads them like a resistor
+    beside R; the low codes, which barely oscillate, lose most. Scratch, ss 400 (table's ring
+    point), code 0 free-running swing against m at code 10: the round-3 divider 264 mV / 0.88; with
+    the steered tail, 3 units into W 30 bleeds 143 mV / 0.84; this bleed 76 mV / 0.76; 3 units into
+    W 80 bleeds 137 mV / 0.80; 4 units into W 60 bleeds 140 mV / 0.82 (ff 400 code 7: 0.58). So with
+    this bleed, m at ss is bought with the low codes' swing; a bleed that does not load the output
+    (a PMOS with room to saturate, which vreg ≈ 1 V does not give) or a base that keeps code 0 well
+    above its start-up current would be needed to keep both.
+    *Kept on the branch* (second commit): the same tail with the cross-coupled tails MCI, MCQ at 14
+    units (140 µA, from 12) and a stronger bleed, MNB 5 units (50 µA) into MPD W 25, mirrored by
+    MPIP..MPQN W 50 (all pfet_01v8_lvt L 0.35; 54–68 µA a side, tail 0.22–0.33 V, `.op` code 8): the stronger cross-coupled pair keeps the low codes
+    swinging under the bleed's load (scratch, ss 400 code 0: 102 mV, m 0.74 at code 10). Same bench,
+    same wrapper, the ring's point measured, seed 1:
+
+    | figure | tt 320 | ss 320 | ff 320 | tt 400 | ss 400 | ff 400 |
+    |---|---|---|---|---|---|---|
+    | ring band / vreg V / edge ps | 3 / 1.0020 / 485.7 | 6 / 0.9583 / 416.1 | 1 / 1.0614 / 527.8 | 4 / 1.0281 / 385.0 | 7 / 1.0048 / 333.8 | 2 / 1.0523 / 416.8 |
+    | m | 0.539 | 0.620 | 0.517 | 0.637 | 0.737 | 0.568 |
+    | picked code | 8 | 9 | 7 | 9 | 10 | 7 |
+    | lock below / above % | 38.12 / 40.00 | 40.00 / 40.00 | 25.00 / 40.00 | 40.00 / 40.00 | 40.00 / 21.56 | 40.00 / 40.00 |
+    | trim span / step max / min % | 2.593 / 11.79 / 3.56 | 2.169 / 10.07 / 2.60 | 2.961 / 12.88 / 4.42 | 2.611 / 11.84 / 3.59 | 2.226 / 10.20 / 2.83 | 2.956 / 12.87 / 4.41 |
+    | trim_step_over_lock | 0.151 | 0.126 | 0.198 | 0.148 | 0.166 | 0.161 |
+    | swing_min / swing_picked mV | 131.2 / 252.4 | 102.3 / 228.5 | 110.3 / 240.1 | 137.1 / 225.5 | 130.4 / 193.0 | 109.0 / 214.3 |
+    | tail current DC / least µA | 142.0 / 61.0 | 149.8 / 62.5 | 132.9 / 56.3 | 151.6 / 56.4 | 160.8 / 56.4 | 132.6 / 49.3 |
+    | ilfd_power_mw | 1.074 | 1.035 | 1.103 | 1.111 | 1.082 | 1.100 |
+    | quad_deg / duty I % | 90.00 / 50.68 | 90.00 / 50.41 | 90.00 / 50.65 | 90.00 / 50.29 | 90.00 / 49.34 | 90.00 / 50.66 |
+    | CPU s | 175.1 | 155.5 | 198.9 | 170.6 | 229.4 | 195.5 |
+
+    m 0.517–0.737 at all six points; lock at least 21.6 % a side; trim steps at most 12.9 %, at most
+    0.20 of the lock range; swing_min 102–137 mV (round 3: 99–192 mV; still under 150 mV at every
+    point, item 21); power 0.12–0.26 mW above round 3. So this attempt meets m, and R22's step, but
+    not the swing, and it costs power.
+    Not run on either: the fit (`ac_*`, `ls_*`), the iq bench, the loop, the behavioural view
+    (`behav/ilfd.spice` still describes round 3), `signoff sim` (its bench runs two ngspice at once,
+    over the share of cores it had). Not landed: the candidate changes every bench downstream of the
+    divider and lowers the swing further, so it waits until those benches have run on it; this note,
+    with its device table, is its record (the schematic was kept on a working branch, h-c, which
+    need not outlive the checkout).
 21. **Swing under 150 mV at high codes** (bench): the least free-running swing over the matching
     codes is 147.3 / 149.1 mV at tt 320 / 400 and 129.5 / 99.3 mV at ff 320 / 400 (ss: 167–192 mV). The top codes add tail
     current that the squeezed tails (item 20) do not pass, and the ring runs faster there, so the
