@@ -251,7 +251,7 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     (`behav/ilfd.spice` still describes round 3), `signoff sim` (its bench runs two ngspice at once,
     over the share of cores it had). Not landed: the candidate changes every bench downstream of the
     divider and lowers the swing further, so it waits until those benches have run on it; this note,
-    with its device table, is its record (the schematic was kept on a working branch, h-c, which
+    with its devices and sizes, is its record (the schematic was kept on a working branch, h-c, which
     need not outlive the checkout).
 21. **Swing under 150 mV at high codes** (bench): the least free-running swing over the matching
     codes is 147.3 / 149.1 mV at tt 320 / 400 and 129.5 / 99.3 mV at ff 320 / 400 (ss: 167–192 mV). The top codes add tail
