@@ -26,15 +26,15 @@ names the item of `signoff/pending` that holds it.
 | S3 | slips faster than ~10 MHz unseen | slip detector clocked by the tap's own output | `rtl/foyl_slip.sv` on `tap_o`; cal cases slip and wake_after_drift (L1) | done |
 | S4 | step 5 closed the loop at an arbitrary phase | clear the PFD and release psdiv so fb's first edge lands near ref | `rtl/foyl_align.sv` releases psdiv on a tap edge: fb's first edge within −1.34 to +1.71 ns of ref over the rate cases (L1); the loop bench starts the reference on psdiv's first fb edge | done |
 | S5 | iq bench left out the tap's load | tap, psdiv and the Q dummy in iq, both tap phases | `iq` bench: reg, ring, ilfd, both converters, tap, psdiv, the Q dummy, both obufs and routes, each seed in both tap phases (docs/design/iq.md) | done (figures: README) |
-| R14 | the divider was a static divider, not an injection-locked ring | DC tails from a mirror, the ring AC-coupled onto their gates; trim units carrying DC and injection; junction areas | `ilfd` bench (six runs, `signoff sim ... ilfd`): free-running frequency of every code printed, picked code 11 at ss and 7 at ff at 400 MHz (10 and 3 at 320); m 0.38–0.91 | partly: m outside 0.5–0.8 at four of six runs (pending ilfd-m) |
-| R15 | quadrature followed the ring's edges | R14, and the iq bench with tap, psdiv, Q dummy, both tap phases | `iq` bench rows quadrature, duty_low, duty_high (30 seeds), trim_phase, trim_duty | see the README and signoff/pending |
+| R14 | the divider was a static divider, not an injection-locked ring | DC tails from a mirror, the ring AC-coupled onto their gates; trim units carrying DC and injection; junction areas | `ilfd` bench (six runs, `signoff sim ... ilfd`): free-running frequency of every code printed, after the round-4 converter and 7.8 µm MIMs, picked code 11 at ss and 8 at ff at 400 MHz (10 and 4 at 320); m 0.378–0.870 (verification runs of 2026-12-22, `signoff sim ... ilfd`, six points) | partly: m outside 0.5–0.8 at four of six runs (pending ilfd-m; four attempts in docs/failures.md, ilfd item 20) |
+| R15 | quadrature followed the ring's edges | R14, and the iq bench with tap, psdiv, Q dummy, both tap phases | `iq` bench rows quadrature, duty_low, duty_high (30 seeds), trim_phase, trim_duty ; the converters' offset under mismatch, found by splitting seeds 2, 3 and 11, fixed by the round-4 differential converter: 0.99–6.13° and duty 48.29–52.19 % over 30 seeds (was 1.1–33.5°, 42.6–61.5 %) | partly: quadrature and duty_high unmet, duty_low met (signoff/pending) |
 | R16 | band search before vctrl settled | a buffer of vmid drives vctrl while preset | `cp` bench row cp_preset_settle (≤ 5 mV 0.5 µs after preset from a discharged filter, tt/ss/ff); the sequencer waits for it (`foyl_seq`, cal cases) | done |
 | R17 | one pump current could not hold the margin at ss | C2 ≈ 0.7 pF; the `cp_i` table by rate and band in `foyl_pkg` | `model` bench: bandwidth 1.97–2.69 MHz, margin 60.5–63.1° at every corner and rate (run M); Icp·Kvco/N spread 1.37× | done |
 | R18 | the lock test could not see an open loop | lock from ref and fb edge times, the detector's pulse on both outputs in every cycle | `model/foyl.py` `judge_lock`; `tests/test_loop_judge.py` (a dead detector, one missing pulse on either output, 60 ps either side, a slipping fb) | done |
 | R19 | CI could not hold seven whole-loop runs | the whole run at tt 400 alone; elsewhere the settling run and ten transistor cycles | `loop` bench: whole run at tt 400; two runs at the other six points; `.ci/run` prints CPU-minutes by bench from each run's own accounting (`benches/core_minutes.py`, `tests/test_core_minutes.py`) | see the README's CPU-minutes |
 | R20 | the jitter row rested on an unmeasured ring | noise by source first; re-bias the ring only if over 15 ps | `model` bench at ss 400: 9.04 ps, the ring 3.27 ps (run M) | done: no re-bias needed |
-| R21 | a lost reference still swung vctrl | measure the peak; stop the pump sooner if the divider would unlock | `pfd` bench row lost_ref_peak (≤ 50 mV) and lost_ref_step_c3 at the largest pump code | see docs/design/pfd.md |
+| R21 | a lost reference still swung vctrl | measure the peak; stop the pump sooner if the divider would unlock | `pfd` bench row lost_ref_peak (≤ 50 mV) and lost_ref_step_c3 at the largest pump code ; the loop model carries the resulting pulse limit, Icp·clip(e) with the limit measured at the corner in the loop bench (`model/loop.py`, `tests/test_model_loop.py`); the behavioural view does not yet (pending pfd-limit-behav) | see docs/design/pfd.md |
 | R22 | ±10 % and a 1.8× trim could not hold together | ≥ 2.5× span in steps under a quarter of the measured lock range | `ilfd` bench: span 2.61–4.15×; largest step 0.21–0.31 of the lock range | partly: step over 0.25 at ss and ff 400 (pending ilfd-step) |
 | R23 | load mismatch overran the quadrature share | loads ≥ 20 µm², m near 0.8 | loads res_high_po W 2.85 L 16 (45.6 µm²); m as R14; `quadrature` row over 30 seeds | partly (m) |
-| R24 | the two runs must carry the rows | whole run at tt 400; ten cycles in lock with the 1 ns step give count, sign and the model comparison | `loop` bench: power and loop_lock at tt 400 from the whole run; elsewhere locked = settling run's R18 lock and the ten cycles' count and sign; step_err_pct over the cycles after the step, four cycles in lock before it | done (figures: README) |
+| R24 | the two runs must carry the rows | whole run at tt 400; ten cycles in lock with the 1 ns step give count, sign and the model comparison | `loop` bench: power and loop_lock at tt 400 from the whole run; elsewhere locked = settling run's R18 lock and the ten cycles' count and sign, the sign judged on fb − ref edge times since the detector's pulse limit (R21) clips the pulse widths; step_err_pct over the cycles after the step, four cycles in lock before it | done (figures: README) |
 | R25 | code picking cost more than the ten cycles | band search and trim tests on the ring and divider alone, short windows | `loop` bench's trim test: 100 ns settling and a 200 ns window on bias, reg, ring, ilfd, converters and tap | done |
