@@ -1,17 +1,13 @@
-* pfd (behavioural view): tristate phase-frequency detector of two XSPICE d_dff with a
-* delayed reset (pfd_trst), enabled by en; late and miss as the architecture defines them.
-*  late: up high pfd_tlate after ref, or dn high pfd_tlate after fb; held until the next
-*        ref edge (cleared pfd_tclr after it, so a ref-domain flop reads the past cycle).
-*  miss: an fb edge while dn is still set by the previous fb edge (no ref between); it gates
-*        up and dn at once and is cleared at the next ref edge.
-* Inputs are read against vdd/2; outputs are CMOS 0..vdd with pfd_tr edges.
-* Limit: adc_bridge places an input edge at the first time point after the crossing, so the
-* bench's maximum step is the detector's timing resolution.
+* pfd (behavioural view)
+* a tristate phase-frequency detector of two XSPICE d_dff with a delayed reset (pfd_trst),
+* enabled by en; inputs are read against vdd/2; outputs are CMOS 0..vdd with pfd_tr edges
 .param pfd_trst=200p pfd_tlate=1n pfd_tclr=100p pfd_td=10p pfd_tr=30p
 .subckt pfd ref fb en up upb dn dnb late miss vdd vss
 Bnr nr vss V = {v(ref,vss)/max(v(vdd,vss), 0.1)}
 Bnf nf vss V = {v(fb,vss)/max(v(vdd,vss), 0.1)}
 Bne ne vss V = {v(en,vss)/max(v(vdd,vss), 0.1)}
+* adc_bridge places an input edge at the first time point after the crossing, so the bench's
+* maximum step is the detector's timing resolution
 Ain [nr nf ne] [dr df de] pfd_adc
 Ahi hi pfd_one
 Alo lo pfd_zero
@@ -20,6 +16,8 @@ Aup hi dr null rst qu null pfd_ff
 Adn hi df null rst qd null pfd_ff
 Aboth [qu qd] both pfd_and_rst
 Arst [both ~de] rst pfd_or
+* miss (as the architecture defines it): an fb edge while dn is still set by the previous fb
+* edge (no ref between); it gates up and dn at once and is cleared at the next ref edge
 * miss: sample dn on fb; cleared by a short pulse on each ref rising edge
 Ardl dr drd pfd_dly100
 Arp [dr ~drd] rp pfd_and
@@ -27,6 +25,9 @@ Amclr [rp ~de] mclr pfd_or
 Amiss qd df null mclr qm null pfd_ff
 Agu [qu ~qm] gu pfd_and
 Agd [qd ~qm] gd pfd_and
+* late (as the architecture defines it): up high pfd_tlate after ref, or dn high pfd_tlate after
+* fb; held until the next ref edge (cleared pfd_tclr after it, so a ref-domain flop reads the
+* past cycle)
 * late: a pulse still high pfd_tlate after its edge sets L; the next ref edge clears it
 Audl gu gud pfd_dlylate
 Addl gd gdd pfd_dlylate

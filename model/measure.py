@@ -1,14 +1,4 @@
-"""Block measurements on transistors for the loop and divider benches: the ring and its calibration.
-
-Each function runs short ngspice transients through model/spice.py's Sim (the corner's header and
-the exported leaf netlists) with bias, reg, ring and the ring's loads wired as
-netlist/foyl_analog.spice wires them. A run that fails raises spice.SimError; a ring that does not
-oscillate raises RingError, so no caller ever reads a silent zero.
-
-    f_ring  = 1 / T(op), counted over whole cycles after the regulator has settled
-    P_ring  = I(vreg -> ring) * vdd          (the pass device's loss counts)
-    band    = 4*b2 + 2*b1 + b0
-"""
+"""Block measurements on transistors for the loop and divider benches: the ring and its calibration."""
 import math
 
 from spice import SimError
@@ -26,6 +16,14 @@ def _has(sim, cell):
     with open(sim.netlist) as f:
         return f".subckt {cell} " in f.read().lower()
 
+
+# Each function runs short ngspice transients through model/spice.py's Sim (the corner's header and
+# the exported leaf netlists) with bias, reg, ring and the ring's loads wired as
+# netlist/foyl_analog.spice wires them. A run that fails raises spice.SimError; a ring that does
+# not oscillate raises RingError, so no caller ever reads a silent zero.
+#     f_ring  = 1 / T(op), counted over whole cycles after the regulator has settled
+#     P_ring  = I(vreg -> ring) * vdd          (the pass device's loss counts)
+#     band    = 4*b2 + 2*b1 + b0
 
 def circuit(sim, band, vctrl, loads=True, trim=8):
     """Elements: bias, reg (vctrl forced, or tied to the bias's vmid), ring and its loads.

@@ -1,8 +1,4 @@
 """Running ngspice decks for Foyl's command benches and make loop."""
-# Under signoff a bench gets its corner as $SIGNOFF_HEADER (models, temperature, .param vdd and
-# rate) and the leaf cells as $SIGNOFF_NETLIST. Outside signoff (make loop, make ilfd) the same
-# two files are written here from the corner table of the locked limits and from the exported
-# schematics in build/netlist/, in the same form, so a deck reads alike either way.
 import os
 import re
 import subprocess
@@ -47,6 +43,10 @@ def condition():
     return None
 
 
+# Under signoff a bench gets its corner as $SIGNOFF_HEADER (models, temperature, .param vdd and
+# rate) and the leaf cells as $SIGNOFF_NETLIST. Outside signoff (make loop, make ilfd) the same
+# two files are written here from the corner table of the locked limits and from the exported
+# schematics in build/netlist/, in the same form, so a deck reads alike either way.
 def write_header(path, corner, rate, temp=None, seed=""):
     """The corner's models in the same form as signoff's header (combined, continuous models)."""
     table = corners()
