@@ -133,7 +133,7 @@ off `inn` (77 fF). The chosen size and the divider's differential MIMs cut from 
 peak about its common mode, 25 fF each, gear, 5 ps step, figures over 40–60 ns; delay from the
 input's rising zero crossing to the output's rising edge at vdd/2; power is the vdd current over
 the window, per instance. `python3 mc.py --n 30 --seed 1 --corner C --cm V --amp A --p
-net=/work/wt_b/build/netlist/cml2cmos.spice`:
+net=build/netlist/cml2cmos.spice` (the round-4 netlist):
 
 | corner, CM, peak | duty mean / σ / range, % | delay mean / σ | power |
 |---|---|---|---|

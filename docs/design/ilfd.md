@@ -170,3 +170,21 @@ Runs: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=400`, commit 806b
 The lock rows hold at tt and ss 400 (ss lock_above 13.75 % against 12, 15.62 % before). The
 divider's own quadrature is no longer 90.00°: the converters load `ip` and `in` (and `qp`, `qn`)
 unequally. Not run with these sizes: ff 400 and the 320 and 360 MHz points.
+
+The other four points, on commit 1ad744a's sources (the same divider and converters), by
+`signoff sim signoff/foyl.toml ilfd --corner C --at rate=R -j 1`:
+
+| figure | tt 320 | ss 320 | ff 320 | ff 400 |
+|---|---|---|---|---|
+| matching codes / picked code | 2–14 / 8 | 5–15 / 10 | 0–8 / 4 | 1–15 / 8 |
+| lock_below_pct / lock_above_pct | 32.19 / 40.00 | 29.06 / 21.25 | 33.75 / 40.00 | 24.69 / 40.00 |
+| trim_step_over_lock | 0.238 | 0.322 | 0.245 | 0.279 |
+| m | 0.494 | 0.757 | 0.378 | 0.389 |
+| swing_min_mv / picked | 151.1 / 307.3 | 173.9 / 248.2 | 117.8 / 242.6 | 54.4 / 258.2 |
+| quad_deg (ip − in against qp − qn) | 91.18 | 85.34 | 92.68 | 92.30 |
+| ilfd_power_mw | 0.943 | 0.797 | 0.875 | 1.012 |
+
+The lock rows hold at all six points. The unequal load turns the divider's own quadrature by up
+to 4.7° (ss 320), which the quadrature row (tt 400 only) does not see; the least free-running
+swing at ff 400 fell from 99.3 to 54.4 mV (code 1). Both are on the pending list (conv-load,
+ilfd-swing).

@@ -273,3 +273,34 @@ spread is not split: σ 2.5° over the seeds against 1.36° between I and Q from
 input load) and the tap's start carry the larger part. Not run: the no-mismatch trim sweep
 (`signoff sim signoff/foyl.toml iq --corner tt --samples 0 -j 1`) with the new converter, for lack
 of time, so the trim rows' figures above are of round 3.
+
+**The other five seeds and the trim sweeps, after merging the converter's re-cut with the
+bench's cut trim runs.** Runs on commit 1ad744a's sources (the converter and MIMs of 806b663, the
+iq bench of this section's Cost): seeds 22, 24, 26, 28 and 30 by `python3 benches/iq.py --corner
+tt --rate 400 --seed N --jobs 1` (the script's seed N draws the same mismatch as signoff's sample N:
+their ring runs' edge times agree to seven digits on seed 2), and the sweeps by `signoff sim
+signoff/foyl.toml iq --corner C --at rate=400 --samples 0 -j 1`.
+
+| seed | code | quadrature error, ° | duty, % (both clocks, both starts) | phases_seen | CPU-min |
+|---|---|---|---|---|---|
+| 22 | 9 | 3.95 | 48.76–50.91 | 2 | 5.1 |
+| 24 | 9 | 1.78 | 49.63–50.21 | 2 | 5.2 |
+| 26 | 9 | 0.99 | 49.79–50.67 | 2 | 4.9 |
+| 28 | 9 | 3.28 | 48.59–49.82 | 2 | 5.1 |
+| 30 | 9 | 1.03 | 50.65–50.91 | 2 | 5.1 |
+
+Over all 30 seeds: quadrature 0.99–6.13° (over 3° on seeds 3, 7, 8, 9, 10, 13, 18, 19, 22, 28,
+29), duty 48.29–52.19 %: quadrature and duty_high missed, duty_low met.
+
+| sweep, no mismatch, 400 MHz | tt | ss | ff |
+|---|---|---|---|
+| codes that lock / picked | 3–15 / 9 | 8–15 / 11 | 1–14 / 7 |
+| trim_quad_err_deg (worst code) | 1.63 (4) | 4.92 (15) | 2.34 (1) |
+| trim_duty_err_pct (worst code) | 2.52 (15) | 3.11 (15) | 1.97 (5) |
+| CPU-min | 17.5 | 12.6 | 22.5 |
+
+The ff sweep now runs through: code 15 no longer passes the lock test (in run E it passed it, and its whole-circuit run was refused as unlocked). The trim rows are missed at tt
+(duty) and ss (both), at the top codes: the duty and the phase walk with the code, and the top
+codes carry the most tail current and the largest 2f common mode on the divider's outputs, to
+which the round-4 converter is sensitive (about ±1.4 % for 55 mV, `docs/design/cml2cmos.md`). With
+the single-ended converters the same sweeps gave 1.23 / 1.29° and 1.34 / 1.55 % at tt / ss.

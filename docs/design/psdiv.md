@@ -107,5 +107,5 @@ edge on the 3rd cycle at all three.
 
 ## Not done
 
-- No mismatch run, and no run of the TSPC psdiv inside the loop deck (the loop bench is the lead's).
+- No mismatch run (pending psdiv-mismatch). The TSPC psdiv runs inside the loop bench's decks, whose figures are the loop's (docs/design/model.md).
 - Jitter of fb was not simulated (budget pfd + psdiv 2 ps).
