@@ -23,55 +23,78 @@ complete the loop.
 ## Results
 
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
-its state. All figures are on the schematic (no block is drawn yet). **Run E** is the final CI
-run of this issue: `bash .ci/run` on a clean clone of commit 3446c8c (2026-12-22), its
-`signoff run signoff/foyl.toml` (figures from `build/signoff/foyl/spec/values.csv`); it ended
-with foyl_ilfd SIGNOFF OPEN and foyl SIGNOFF FAIL only because five missed rows (trim_phase, trim_duty, loop_lock at ff 400, model_agreement, and the R19 budget) were not yet on the pending list; the list was mended in the next commit, with no other change that a bench reads. Where a row runs at several points, the figure is the worst; "pending" rows stand on
-`signoff/pending` with their reasons.
+its state. All figures are on the schematic (no block is drawn yet). **Run G** is this stop's CI
+run: `bash .ci/run` on a clean clone of commit 348ae3f (2026-12-22 23:13 to 2026-12-23 00:33, 79
+minutes on 8 cores), its `signoff run signoff/foyl.toml` (figures from
+`build/signoff/foyl/spec/values.csv`). Both configurations ended SIGNOFF OPEN, with 162
+known-answer tests passed and the three planted faults caught. Where a row runs at several
+points, the figure is the worst; "pending" rows stand on `signoff/pending` with their reasons.
+The commits after 348ae3f change only the README and the design notes.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| band_low (−40 / 125 °C) | ≤ 640 MHz | 116.3 / 152.7 | 52.5 / 101.3 | 192.1 / 220.8 | met |
+| band_low (−40 / 125 °C) | ≤ 640 MHz | 116.4 / 152.7 | 52.5 / 101.3 | 192.2 / 220.8 | met |
 | band_high (−40 / 125 °C) | ≥ 800 MHz | 1618 / 1354 | 1279 / 1114 | 1970 / 1630 | met |
 | band_overlap (−40 / 125 °C) | ≥ 10 % | 195 / 72.5 | 389 / 112 | 116 / 45.6 | met |
-| ilfd_lock_below (320 / 400) | ≥ 12 % | 32.8 / ≥ 40 | 30.3 / ≥ 40 | 38.4 / 27.5 | met (40 % is the search limit) |
-| ilfd_lock_above (320 / 400) | ≥ 12 % | ≥ 40 / ≥ 40 | 22.5 / 15.6 | ≥ 40 / ≥ 40 | met |
-| quadrature (30 seeds, 400) | ≤ 3° | 1.1–33.5°, seed 11 failed | — | — | pending |
-| duty_low / duty_high (30 seeds) | 48–52 % | 42.6 / 61.5 % | — | — | pending |
-| trim_phase / trim_duty (400) | ≤ 3°, ≤ 2 % | 1.23° / 1.34 % | 1.29° / 1.55 % | sweep failed | pending (ff) |
-| bandwidth (320/360/400) | 1–3 MHz | 2.02 / 2.08 / 2.10 | 2.53 / 2.25 / 2.69 | 1.97 / 2.24 / 2.02 | met (model) |
-| phase_margin | ≥ 50° | 63.0–63.1 | 60.7–63.0 | 60.5–60.7 | met (model) |
-| jitter (ss 400) | ≤ 15 ps | — | 9.04 | — | met (model) |
-| lock_time | ≤ 25 µs | 18.0–18.1 | 17.9–18.0 | 18.0–18.1 | met (model) |
-| ref_spur (320/360/400) | ≤ −35 dBc | −80.4 / −76.1 / −80.6 | −77.0 / −75.2 / −72.1 | −92.1 / −88.8 / −91.4 | met |
-| loop_lock (320 / 400) | 1 | 1 / 1 (whole run at 400) | 1 / 1 | 1 / 0 | pending (ff 400) |
+| ilfd_lock_below (320 / 400) | ≥ 12 % | 32.2 / ≥ 40 | 29.1 / ≥ 40 | 33.8 / 24.7 | met (40 % is the search limit) |
+| ilfd_lock_above (320 / 400) | ≥ 12 % | ≥ 40 / ≥ 40 | 21.3 / 13.8 | ≥ 40 / ≥ 40 | met |
+| quadrature (30 seeds, 400) | ≤ 3° | 0.99–6.13°, 11 seeds over 3° | — | — | pending |
+| duty_low (30 seeds, 400) | ≥ 48 % | 48.29 % | — | — | met |
+| duty_high (30 seeds, 400) | ≤ 52 % | 52.19 % (seed 15 alone over) | — | — | pending |
+| trim_phase / trim_duty (400) | ≤ 3°, ≤ 2 % | 1.63° / 2.52 % | 4.92° / 3.11 % | 2.34° / 1.97 % | pending (tt duty, ss both) |
+| bandwidth (320/360/400) | 1–3 MHz | 2.02 / 2.08 / 2.10 | 2.53 / 2.25 / 2.71 | 1.98 / 2.24 / 2.02 | met (model) |
+| phase_margin | ≥ 50° | 63.0–63.1 | 60.6–62.9 | 60.5–60.7 | met (model) |
+| jitter (ss 400) | ≤ 15 ps | — | 9.89 | — | met (model) |
+| lock_time | ≤ 25 µs | 18.0–18.1 | 17.8–18.0 | 18.0–18.1 | met (model) |
+| ref_spur (320/360/400) | ≤ −35 dBc | −76.6 / −77.3 / −84.4 | −76.8 / −75.0 / −72.4 | −92.8 / −88.8 / −90.3 | met |
+| loop_lock (320 / 400) | 1 | 1 / 1 (whole run at 400) | 1 / 1 | 1 / 1 | met |
 | loop_lock_swallow (360) | 1 | 1 | — | — | met |
-| model_agreement (320 / 400) | ≤ 20 % | 41.2 / 41.0 | 14.9 / 15.5 | 87.7 / 88.4 | pending |
-| power (400) | ≤ 14 mW | 5.64 | — | — | met (whole run) |
-| power_stretch (stretch) | ≤ 10 mW | 5.64 | — | — | met |
-| static_phase_error (stretch) | ≤ 30 ps | 12.5–17.7 | — | — | met |
+| model_agreement (320 / 400) | ≤ 20 % | 11.5 / 14.3 | 8.2 / 16.9 | 23.0 / 20.9 | pending (ff) |
+| power (400) | ≤ 14 mW | 5.21 | — | — | met (whole run) |
+| power_stretch (stretch) | ≤ 10 mW | 5.21 | — | — | met |
+| static_phase_error (stretch) | ≤ 30 ps | 13.0–18.1 | — | — | met |
 | cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs | — | — | met (RTL around the plant) |
 | reset_unknowns | 0 | 0 | — | — | met |
 | flow_* (8 rows) | periods, slack, 0 violations | — | — | — | pending: flow not built |
 | ilfd_lock_*_extracted (foyl_ilfd) | ≥ 12 % at ss | — | met on the schematic | — | pending: not drawn |
 
-Other figures of run E: the project's own rows (psdiv, tap, obuf, pfd, cp, reg) are met at tt, ss and ff, among them
-pfd_reset 236–376 ps, lost_ref_peak 33–44 mV, cp_preset_settle 0.44–0.72 mV, the regulator's
-crossover 29.7–61.3 MHz with 53.8–64.7° of margin, tap power 0.16–0.20 mW, obuf least pulse
-48.6 %. The three planted faults (psdiv swallow decode, the filter resistor at half length, a
-trim taking a code on its count alone) were each caught. 142 known-answer tests passed. The
-whole-loop run at tt 400 locked with 5.64 mW; the iq bench's seeds read 1.1–33.5° of quadrature
-error, dominated by the converters' offset under mismatch (docs/design/iq.md).
+What moved since run E (CI on 3446c8c), and why:
+- **Quadrature and duty.** Quadrature went from 1.1–33.5° to 0.99–6.13°, and duty from 42.6–61.5 % to 48.29–52.19 %. The converters now slice the divider's differential signal with a complementary pair instead of single-ended inverters (docs/design/cml2cmos.md, round 4).
+- **Trim rows.** They moved the other way: the new converter's sensitivity to the divider's common mode makes the duty walk with the code (docs/design/iq.md, round 4).
+- **loop_lock at ff 400.** It is now met: the ten-cycle run judges the sign of correction on fb − ref edge times.
+- **model_agreement at tt.** It fell from 41 % to 14 %, because the loop model now carries the detector's pulse limit.
 
-**CPU-minutes by bench (run E, from each run's own accounting, R19):** iq 289.4 (33 runs), loop 133.7 (7), tap 29.0, pfd 17.1, ilfd 17.3 + 7.3 (foyl_ilfd), ring 12.9,
-model 12.2, spur 7.5, obuf 5.5, psdiv 3.9, cp 1.1, cal 0.6, reg 0.2, reset 0.0: 537.8 in all,
-over the budget of 240 (R19, on `signoff/pending`); the run took 95 minutes on 8 cores.
+Other figures of run G:
+- The project's own rows (psdiv, tap, obuf, pfd, cp, reg) are met at tt, ss and ff. Among them:
+  - pfd_reset 236–376 ps
+  - lost_ref_peak 33–44 mV
+  - cp_preset_settle 0.44–0.72 mV
+  - the regulator's crossover 29.7–61.3 MHz, with 53.8–64.7° of margin
+  - tap power 0.16–0.20 mW
+  - obuf least pulse 48.6 %
+- The whole-loop run at tt 400 locked with 5.21 mW.
 
-Run F (`bash .ci/run` on a clean clone of 7ce9d61) ended SIGNOFF OPEN for both configurations,
-with 142 tests passed. Its loop_lock and model_agreement figures equal run E's; its other rows
-were not compared with run E, so the table above still names run E. It counted 729.5
-CPU-minutes: iq 399.6, loop 176.3, tap 41.0, pfd 24.2, ring 21.4. The difference from run E's
-537.8 was not traced. The run took 110 minutes on 8 cores, close to the 120-minute limit.
+**CPU-minutes by bench (run G, from each run's own accounting, R19):**
+
+| bench | CPU-min |
+|---|---|
+| iq | 210.9 (33 runs) |
+| loop | 153.6 (7) |
+| tap | 30.7 |
+| pfd | 17.3 |
+| ring | 16.9 |
+| ilfd | 12.7, and 5.0 in foyl_ilfd |
+| model | 11.6 |
+| spur | 7.6 |
+| obuf | 6.3 |
+| psdiv | 4.5 |
+| cp | 1.1 |
+| cal | 0.7 |
+| reg | 0.2 |
+| reset | 0.0 |
+| **total** | **479.1** |
+
+The total is over the budget of 240 (R19, on `signoff/pending`). Run F had counted 729.5, with iq at 399.6, and run E 537.8, with iq at 289.4. Since then the iq bench's trim tests take fewer runs for the same answers (7 to 4 a seed). The CPU time of unchanged benches also differed by up to 40 % between runs E and F (tap 29.0 and 41.0), which was not traced, so not all of the fall is the cut.
 
 ![lock transient at tt 400 MHz: transistors and the model's phase error per cycle (make loop on 8239672)](docs/plots/lock_transient_tt_400.png)
 
