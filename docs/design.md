@@ -17,7 +17,7 @@ designed from measured gains and will be measured again once drawn.
 | ring | [ring.md](design/ring.md) | two three-inverter lvt rings cross-coupled, eight bands of switched finger strength |
 | tap | [tap.md](design/tap.md) | TSPC divide-by-two on vreg, level shifter to vdd, clocked comparators giving the Gray quadrant of I and Q (R10) |
 | ilfd | [ilfd.md](design/ilfd.md) | two CML stages (res_high_po loads of 45.6 µm², lvt input and cross-coupled pairs), cross-connected; each input-pair tail a bank of 10 µA mirror units with the ring AC-coupled onto their gates; the 4-bit trim switches units of that bank (R14) |
-| cml2cmos | [cml2cmos.md](design/cml2cmos.md) | AC-coupled, replica-biased, current-limited inverters joined by a cross-coupled pair (R4) |
+| cml2cmos | [cml2cmos.md](design/cml2cmos.md) | a DC-coupled self-biased complementary differential stage (lvt pairs N 8/0.5, P 4/0.5) slicing the divider's differential signal, then two inverters (round 4; the AC-coupled single-ended inverters of rounds 1–3 mismatched by up to 22°) |
 | psdiv | [psdiv.md](design/psdiv.md) | NAND clock mux, TSPC 2/3 prescaler with static reset, P = 4 Johnson counter, swallow decode: N·P + S with N = 2, P = 4 |
 | obuf | [obuf.md](design/obuf.md) | glitch-free two-source switch (each enable retimed on its own clock, break before make, released when its source is dead; R11) and the route driver |
 | iq | [iq.md](design/iq.md) | the quadrature and duty bench with mismatch (30 seeds, both tap phases) and the trim sweep |
