@@ -5,7 +5,7 @@ import random
 import sys
 
 import cocotb
-from cocotb.triggers import FallingEdge, Timer, ValueChange
+from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
 sys.path.insert(0, os.path.join(os.environ["FOYL_ROOT"], "model"))
@@ -36,12 +36,16 @@ def record(case, ok, why, lock_us=None, rate=False):
 
 
 async def apb_write(dut, addr, data):
+    """One APB write, three pclk cycles; pslverr as the access phase ends (1: refused)."""
     await FallingEdge(dut.pclk)
     dut.paddr.value, dut.pwdata.value, dut.pwrite.value, dut.psel.value = addr, data, 1, 1
     await FallingEdge(dut.pclk)
     dut.penable.value = 1
+    await RisingEdge(dut.pclk)
+    err = int(dut.pslverr.value)
     await FallingEdge(dut.pclk)
     dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+    return err
 
 
 async def apb_read(dut, addr):
@@ -587,3 +591,64 @@ async def test_wake_after_drift(dut, plant, judge, why):
         why.append("not locked 2 us after the lock flag")
     if plant.trim == old:
         why.append("the trim was not found again")
+
+
+@after_lock("override_s_undefined")
+async def test_override_s_undefined(dut, plant, judge, why):
+    # S = 3 is no rate: an override of it is refused as a rate of 3 is, and changes nothing;
+    # the recalibrate after it locks at 400 MHz with S = 2
+    before = await apb_read(dut, A_OVR)
+    if await apb_write(dut, A_OVR, 1 << 14 | 3 << 12) != 1:
+        why.append("override of S = 3 not refused (no pslverr)")
+    after = await apb_read(dut, A_OVR)
+    if after != before:
+        why.append(f"OVR {after:#x} after the refused write, {before:#x} before")
+    t1 = get_sim_time("ps")
+    await apb_write(dut, A_CTRL, 2 | RECAL)
+    if await lock_after(dut, judge, t1, why, "recal_to_lock_us", 25, "no lock after recalibrate",
+                        "recalibrate to lock {:.2f} us", drop=True) is not None:
+        await Timer(2 * US, "ps")
+        if plant.s != 2 or not plant.true_locked():
+            why.append(f"S = {plant.s}, ring / 2 at {plant.f_in / 1e6:.1f} MHz, "
+                       f"plant locked {plant.true_locked()} at 400 MHz")
+
+
+@after_lock("refused_ctrl")
+async def test_refused_ctrl(dut, plant, judge, why):
+    # a CTRL write with rate 3 is refused whole: its standby, bypass and recalibrate change
+    # nothing, so the loop stays locked with the outputs on
+    if await apb_write(dut, A_CTRL, 3 | STANDBY | BYPASS | RECAL) != 1:
+        why.append("CTRL write of rate 3 not refused (no pslverr)")
+    ctrl = await apb_read(dut, A_CTRL)
+    if ctrl != 2:
+        why.append(f"CTRL reads {ctrl:#x} after the refused write, not 0x2")
+    if not await wait_for(lambda: not (int(dut.lock.value) and int(dut.en_o.value)
+                                       and not int(dut.pd.value) and not int(dut.byp.value)), 3):
+        return
+    why.append(f"after the refused write: lock {int(dut.lock.value)}, en_o {int(dut.en_o.value)}, "
+               f"pd {int(dut.pd.value)}, byp {int(dut.byp.value)}")
+
+
+RECAL_PAIRS = 10
+
+
+@after_lock("recal_pairs")
+async def test_recal_pairs(dut, plant, judge, why):
+    # two recalibrate writes 30 ns apart (back to back on the bus), at each phase of pclk
+    # against ref in turn: each pair starts a calibration (the lock flag drops) that locks again
+    started = 0
+    for k in range(RECAL_PAIRS):
+        for _ in range(k):
+            await FallingEdge(dut.pclk)
+        await apb_write(dut, A_CTRL, 2 | RECAL)
+        await apb_write(dut, A_CTRL, 2 | RECAL)
+        judge.t_lock = None
+        if not await wait_for(lambda: int(dut.lock.value) == 0, 1, step_ps=HALF_REF_PS):
+            continue
+        started += 1
+        if not await wait_for(lambda: int(dut.lock.value) == 1 and plant.true_locked(), 30):
+            why.append(f"pair {k}: no lock within 30 us of the writes")
+            break
+    CURRENT["info"]["pairs_started"] = started
+    if started != RECAL_PAIRS:
+        why.append(f"{RECAL_PAIRS - started} of {RECAL_PAIRS} recalibrate pairs started nothing")

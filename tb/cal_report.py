@@ -15,7 +15,8 @@ RATE_CASES = (["rate_320", "rate_360", "rate_400", "rate_320_slow", "rate_400_fa
 CASES = RATE_CASES + [
     "no_code_locks", "no_injection", "stuck_fast", "no_ref_at_reset", "ref_lost_locked",
     "ref_lost_standby", "standby_wake", "slip", "wide_range", "rate_change", "bypass",
-    "overrides", "loss_of_lock", "wake_after_drift", "trim_rule"]
+    "overrides", "loss_of_lock", "wake_after_drift", "override_s_undefined", "refused_ctrl",
+    "recal_pairs", "trim_rule"]
 
 
 class ReportError(Exception):
