@@ -50,7 +50,7 @@ module foyl_logic
 
   // ---- registers (pclk) ----
   logic [1:0]  rate;
-  logic        standby, bypass, recal_tgl;
+  logic        standby, bypass, recal_tgl, recal_ack;
   logic [14:0] ovr;
   logic        lor, lor_tgl;
   logic        lock_p, cal_fail_p, lol_tgl_p, slip_tgl_p;
@@ -66,6 +66,9 @@ module foyl_logic
   foyl_bus_sync #(.N(20), .INIT({2'd2, 18'd0})) u_s_ctl (.clk(ref_clk), .rst_n(ref_rst_n),
       .d({rate, standby, bypass, recal_tgl, ovr}), .q({rate_r, standby_r, bypass_r, recal_r, ovr_r}));
   foyl_sync #(.N(1)) u_s_lor (.clk(ref_clk), .rst_n(ref_rst_n), .d(lor), .q(lor_r));
+  // the recalibrate toggle as the ref domain took it goes back to the registers, which send
+  // the next request only then
+  foyl_sync #(.N(1)) u_s_rack (.clk(pclk), .rst_n(p_rst_n), .d(recal_r), .q(recal_ack));
   // late is held by the detector until just after the next ref rise, so ref samples it whole
   foyl_sync #(.N(2)) u_s_pfd (.clk(ref_clk), .rst_n(ref_rst_n), .d({late, miss}), .q({late_r, miss_r}));
 
@@ -127,7 +130,7 @@ module foyl_logic
   foyl_regs u_regs (.pclk(pclk), .p_rst_n(p_rst_n), .psel(psel), .penable(penable), .pwrite(pwrite),
                     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
                     .pslverr(pslverr), .rate(rate), .standby(standby), .bypass(bypass),
-                    .recal_tgl(recal_tgl), .ovr(ovr), .lock(lock_p & ~lor), .cal_fail(cal_fail_p),
+                    .recal_tgl(recal_tgl), .recal_ack(recal_ack), .ovr(ovr), .lock(lock_p & ~lor), .cal_fail(cal_fail_p),
                     .band(band_p), .trim(trim_p), .state(state_p), .seen(seen_p), .lol_tgl(lol_tgl_p),
                     .slip_tgl(slip_tgl_p), .lor(lor), .lor_tgl(lor_tgl));
 endmodule
