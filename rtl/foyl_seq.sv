@@ -200,18 +200,25 @@ module foyl_seq
       end
 
       // ---- mode changes first: standby, rate, recalibrate, lost reference ----
+      // a rate write or recalibrate is never dropped: in standby the wake calibrates in full,
+      // and in the bias wait (a wake's too) the step after it does
       if (standby_r && st != STANDBY) begin
         st <= STANDBY;                 // band and trim stay as the last lock left them
+        if (recal_r != recal_d) band_ok <= 1'b0;   // written with standby (a rate waits a cycle)
       end else if (rate_r != rate_cur) begin
         rate_cur <= rate_r;            // a rate write: step 1's preset wait, then a full cal (R16)
         band_ok  <= 1'b0;
         if (st != STANDBY && st != OFF && st != BIAS) begin  // bias time is never cut short
           st <= PRESET; tmr <= '0; fast <= 1'b0; do_band <= 1'b1; do_trim <= 1'b1;
+        end else if (st != STANDBY) begin
+          fast <= 1'b0; do_band <= 1'b1; do_trim <= 1'b1;
         end
       end else if (recal_r != recal_d) begin
         band_ok <= 1'b0;
         if (st != STANDBY && st != OFF && st != BIAS) begin
           st <= PRESET; tmr <= '0; fast <= 1'b0; do_band <= 1'b1; do_trim <= 1'b1;
+        end else if (st != STANDBY) begin
+          fast <= 1'b0; do_band <= 1'b1; do_trim <= 1'b1;
         end
       end else if (lor_r && st != OFF && st != STANDBY && st != FAIL && st != LOR_WAIT) begin
         was_locked <= (st == LOCKED);

@@ -652,3 +652,44 @@ async def test_recal_pairs(dut, plant, judge, why):
     CURRENT["info"]["pairs_started"] = started
     if started != RECAL_PAIRS:
         why.append(f"{RECAL_PAIRS - started} of {RECAL_PAIRS} recalibrate pairs started nothing")
+
+
+async def full_cal_after_wake(dut, plant, judge, why, ctrl_standby, after_ps=None, ctrl=2 | RECAL):
+    """Standby written as ctrl_standby, a wake, and ctrl written after_ps after the wake (None:
+    nothing): the wake must calibrate in full (a band search) and lock at the rate written."""
+    await apb_write(dut, A_CTRL, ctrl_standby)
+    await Timer(2 * US, "ps")
+    judge.t_lock = None
+    judge.states.clear()
+    t1 = get_sim_time("ps")
+    await apb_write(dut, A_CTRL, 2)
+    if after_ps is not None:
+        await Timer(after_ps, "ps")
+        await apb_write(dut, A_CTRL, ctrl)
+        plant.target = (8 + (ctrl & 3)) * F_REF
+    if await lock_after(dut, judge, t1, why, "wake_to_lock_us", 25, "no lock after the wake",
+                        "wake to lock {:.2f} us") is not None:
+        if ST_BAND not in judge.states:
+            why.append("the write was dropped: the wake locked on the kept codes, no search")
+        await Timer(2 * US, "ps")
+        if not plant.true_locked() or plant.s != plant.target / F_REF - 8:
+            why.append(f"S = {plant.s}, plant locked {plant.true_locked()} "
+                       f"at {plant.target / 1e6:.0f} MHz")
+
+
+@after_lock("recal_in_wake_bias")
+async def test_recal_in_wake_bias(dut, plant, judge, why):
+    # a recalibrate written 0.3 us after a wake, in its bias wait, is still a full calibration
+    await full_cal_after_wake(dut, plant, judge, why, 2 | STANDBY, 300_000)
+
+
+@after_lock("rate_in_wake_bias")
+async def test_rate_in_wake_bias(dut, plant, judge, why):
+    # a rate written 0.3 us after a wake, in its bias wait: a full calibration at the new rate
+    await full_cal_after_wake(dut, plant, judge, why, 2 | STANDBY, 300_000, ctrl=0)
+
+
+@after_lock("recal_with_standby")
+async def test_recal_with_standby(dut, plant, judge, why):
+    # a recalibrate written with standby: the wake calibrates in full
+    await full_cal_after_wake(dut, plant, judge, why, 2 | STANDBY | RECAL)

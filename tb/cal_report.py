@@ -16,7 +16,8 @@ CASES = RATE_CASES + [
     "no_code_locks", "no_injection", "stuck_fast", "no_ref_at_reset", "ref_lost_locked",
     "ref_lost_standby", "standby_wake", "slip", "wide_range", "rate_change", "bypass",
     "overrides", "loss_of_lock", "wake_after_drift", "override_s_undefined", "refused_ctrl",
-    "recal_pairs", "trim_rule"]
+    "recal_pairs", "recal_in_wake_bias", "rate_in_wake_bias", "recal_with_standby",
+    "trim_rule"]
 
 
 class ReportError(Exception):
