@@ -72,3 +72,17 @@ def test_main_prints_both(tmp_path, capsys):
     assert cal_report.main(str(p)) == 0
     out = capsys.readouterr().out
     assert "failures = 0" in out and f"lock_us = {10.0 + (len(RATE_CASES) - 1) / 10:.3f}" in out
+
+
+REQUEST_CASES = ["override_s_undefined", "refused_ctrl", "recal_pairs", "recal_in_wake_bias",
+                 "rate_in_wake_bias", "recal_with_standby"]
+
+
+@pytest.mark.parametrize("case", REQUEST_CASES)
+def test_register_and_request_cases_counted(case):
+    # issue 13's register and request cases: each is required, and its miss is counted and named
+    with pytest.raises(ReportError):
+        summarize(log(skip=(case,)))
+    n, lock_us, misses = summarize(log(fail=(case,)))
+    assert n == 1 and misses == [(case, "x")]
+    assert lock_us == pytest.approx(10.0 + (len(RATE_CASES) - 1) / 10)

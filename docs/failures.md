@@ -626,6 +626,24 @@ The spur bench's (fb stepped over by ngspice; a slow pull-in from a misplaced re
 tone fit that under-sampled the pump's spikes) are in [design/spur.md](design/spur.md), section
 Failures met.
 
+Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
+
+- **An override of S = 3 was taken.** Seen: cal case override_s_undefined on bb72d23's RTL: no
+  pslverr, OVR read 0x7000, psdiv divided by 11 and the loop locked at 440 MHz with lock claimed.
+  Cause: `foyl_regs` refused S = 3 in CTRL only. Fix: an OVR write enabling S = 3 is refused.
+- **Two recalibrates 30 ns apart cancelled.** Seen: recal_pairs on bb72d23's RTL, 8 of 10 pairs
+  started nothing. Cause: each write toggled a bit of `foyl_bus_sync`'s word; a one of 30 ns met
+  one 25 ns sample four times in five, and a word seen once is never taken. Fix: the request is
+  held in pclk and the toggle moves only when its last move has come back (10 of 10, M1).
+- **A refused CTRL write changed standby and bypass.** Seen: refused_ctrl on bb72d23's RTL, CTRL
+  read 0xe after writing rate 3 with standby, bypass and recalibrate, outputs gated. Cause: only
+  the rate field was guarded. Fix: a refused write changes no field.
+- **A write in the bias wait, or a recalibrate with standby, was dropped.** Read while writing the
+  cases; seen on b6c3526: recal_in_wake_bias and recal_with_standby locked on the kept codes with
+  no search, rate_in_wake_bias locked 32.64 µs after the wake. Cause: in BIAS the write left a
+  wake's kept-code path, and standby's entry took the recalibrate. Fix: it marks the next
+  calibration full.
+
 ## Failures: the iq bench (benches/iq.py)
 
 1. **The tap's two starts gave one phase.** Setting the tap's divide-by-two with `.ic` alone

@@ -12,6 +12,13 @@ stat"` over the files in the order of `RTL` in `tb/cal.py`; **L4** = the fault o
 777, 12345 and 4242 in place of 20261222 (`failures = 0`, `lock_us = 21.475` each), and with
 the rate cases replaced by a sweep of 60 (each rate, the ring × 0.7, 0.85, 1.15, 1.4, the
 divider × 0.8, 0.9, 1.1, 1.15, 1.25: all passed, lock 15.6-22.25 µs).
+Runs of issue 13 part 6 (2026-12-23), on branch h-logic at 7f3f3a6: **M1** = `make cal` (38
+records, all passed; `failures = 0`, `lock_us = 22.250`); **M2** = L2's two commands
+(`cal_failures` 0, `cal_lock_time` 22.25 µs, `reset_unknowns` 0); **M3** = L3; **M4** = L4 on a
+copy of the tree (`git archive`); **M5** = the new cases alone (`CAL_CASE=...`): the first three
+on 44077e1 (the cases on bb72d23's RTL), the last three on a copy of 7f3f3a6 with b6c3526's
+`foyl_seq.sv`; **M6** = L5's four seeds on copies of 7f3f3a6 (38 records each, `failures = 0`,
+`lock_us = 21.475` each).
 
 | file | what |
 |---|---|
@@ -39,7 +46,8 @@ loss of reference is still seen, in pclk).
 | ref → tap | slip clear, psdiv hold, ref toggle | two flops |
 | analog → ref | late, miss | two flops; `late` is held by the detector until just after the next ref rise (pfd notes) |
 | analog → tap | q1 q0 | two flops (the tap samples them on this clock) |
-| pclk → ref | rate, standby, bypass, recalibrate toggle, overrides | `foyl_bus_sync`: a word caught between two values never lasts two samples |
+| pclk → ref | rate, standby, bypass, recalibrate toggle, overrides | `foyl_bus_sync`: a word caught between two values never lasts two samples; the recalibrate toggle moves only when its last move has come back, so never twice between two samples |
+| ref → pclk | recalibrate toggle as the ref domain took it | two flops: a recalibrate is held in pclk until then |
 | ref → pclk | lock, cal_fail, band, trim, state | `foyl_bus_sync`; loss of lock and slip as toggles through two flops, made sticky in pclk |
 | pclk → outputs | loss of reference | `en_cp`, `en_o` and `lock` are ANDed with the pclk flop `lor`, so they drop with ref stopped and the ref domain frozen |
 
@@ -102,23 +110,28 @@ against the nearest ref rise after step 5's release: −1.34 to +1.71 ns over th
 the target, −0.99 to +3.64 ns.
 
 **Modes.** A rate write or recalibrate goes to PRESET (step 1's preset wait), then a full
-calibration with outputs gated (R16); during BIAS only the rate is taken, so the bias wait is
-never cut short. The band and trim of the last lock are kept apart from the search's registers;
-standby keeps them, and wake restores them and runs steps 1, 3 and 5, any step not locking
-within 15 µs of the wake falling back to a full calibration. A failed calibration keeps none. A lost reference
-re-closes (step 5) on its return with the same 15 µs fallback; lost while starting, it goes
-back to the preset wait. A slip re-runs steps 3-5 with the kept band, the trim starting from the
-kept code. Bypass gates `en_o`, switches `byp` two ref cycles later and ungates two cycles after
-(R11). Overrides replace band, trim, cp_i or S and skip the band or trim search.
+calibration with outputs gated (R16); during BIAS it marks the calibration after the bias wait full
+(a wake's kept codes dropped) and does not cut the wait short; in standby, or written with standby,
+it makes the wake a full calibration. The band and trim of the last lock are kept apart from the
+search's registers; standby keeps them, and wake restores them and runs steps 1, 3 and 5, any step
+not locking within 15 µs of the wake falling back to a full calibration. A failed calibration keeps
+none. A lost reference re-closes (step 5) on its return with the same 15 µs fallback; lost while
+starting, it goes back to the preset wait. A slip re-runs steps 3-5 with the kept band, the trim
+starting from the kept code. Bypass gates `en_o`, switches `byp` two ref cycles later and ungates
+two cycles after (R11). Overrides replace band, trim, cp_i or S and skip the band or trim search.
 
-**Registers** (byte address): 0 CTRL — [1:0] rate S (3 is refused with pslverr), [2] standby,
-[3] bypass, [4] recalibrate (write 1); 4 OVR — [2:0] band, [3] its enable, [7:4] trim, [8] its
-enable, [10:9] cp_i, [11] its enable, [13:12] S, [14] its enable; 8 STATUS — [0] lock, [1] loss
-of lock (sticky), [2] slip (sticky), [3] loss of reference, [4] loss of reference (sticky),
-[5] calibration failure, [8:6] band, [12:9] trim, [16:13] state, [20:17] quadrants the slip
-detector has seen since its last clear; write 1 to a sticky bit to clear it.
+**Registers** (byte address): 0 CTRL — [1:0] rate S (3 is refused with pslverr), [2] standby, [3]
+bypass, [4] recalibrate (write 1; held in pclk until the ref domain has taken the one before, so
+writes in quick succession are never lost: a calibration starts after the last of them); 4 OVR —
+[2:0] band, [3] its enable, [7:4] trim, [8] its enable, [10:9] cp_i, [11] its enable, [13:12] S,
+[14] its enable (S = 3 with its enable is refused with pslverr); a refused write changes no field; 8
+STATUS — [0] lock, [1] loss of lock (sticky), [2] slip (sticky), [3] loss of reference, [4] loss of
+reference (sticky), [5] calibration failure, [8:6] band, [12:9] trim, [16:13] state, [20:17]
+quadrants the slip detector has seen since its last clear; write 1 to a sticky bit to clear it.
 
 **Synthesis** (L3): no error or warning; 2661 cells, 553 flip-flops (yosys's generic cells).
+M3 (this machine's Yosys 0.69): no error or warning, 2644 cells, 556 flip-flops (the held request
+and its two flops back); bb72d23's RTL gives 2625 cells with the same Yosys.
 `verilator --lint-only -Wall` leaves four unused constants of `foyl_pkg` (W_STEP, BAND_COUNTS,
 TRIM_MAX_TESTS, T_CLOSE, read by the model's start-up) and the unused upper bits of `pwdata`.
 
@@ -145,7 +158,8 @@ Seeds are fixed (20261222). Each case writes one record;
 `tb/cal_report.py` prints a `miss:` line for each failing case, `failures = N` and
 `lock_us = X` (the worst reset-to-lock of the rate cases), and exits non-zero without a figure
 on a garbled record, a missing case or a rate case that never locked
-(`tests/test_cal_report.py`, run first by `make cal`). About 40 s on one core.
+(`tests/test_cal_report.py`, run first by `make cal`). About 65 s on one core (M1; 59 s for
+bb72d23's 32 cases on this machine).
 
 `tb/trim_rule.py` adds one more record, `trim_rule`: `foyl_seq` alone, the rest of the logic
 and the plant reduced to what it asks (every loop locks, psdiv's hold comes back two cycles
@@ -154,7 +168,10 @@ later, a trim count is W for a code in the matching run and W + 5 for any other)
 from the code the last lock kept: the codes tested and the pick must equal `model/trim.py`'s.
 On a scratch copy with the bisection's midpoint rounded up it reported 129 mismatches.
 
-Results, L1 (all 32 records passed; `failures = 0`, `lock_us = 22.250`; L2 printed the same):
+Results, L1 (all 32 records passed; `failures = 0`, `lock_us = 22.250`; L2 printed the same).
+M1 passed the six cases below them too; its 32 other records equal those of `tb/cal.py` on
+bb72d23 but for one figure, the overrides case's first fb edge after step 3's release (3.82 ns
+after the ref rise in place of 1.37: the recalibrate reaches ref a pclk cycle later, held first):
 
 | case | what is checked | result |
 |---|---|---|
@@ -176,6 +193,12 @@ Results, L1 (all 32 records passed; `failures = 0`, `lock_us = 22.250`; L2 print
 | loss_of_lock | the pump dies and the filter leaks (20 µs): sticky loss of lock, loop left closed, cleared by writing 1 | lock flag down 0.31 µs after the fault |
 | trim_rule | `foyl_seq` against `model/trim.py`, 137 runs | no mismatch |
 | wake_after_drift | the divider drifts 20 % up in standby: the kept trim no longer locks | no lock within 15 µs of the wake, then a full calibration from the kept code: lock 29.7 µs after the wake, trim 4 → 9 |
+| override_s_undefined (M1) | an override of S = 3 written after lock: pslverr, OVR unchanged; a recalibrate then locks at 400 MHz with S = 2 | lock 15.68 µs after the recalibrate; on bb72d23's RTL (M5): no pslverr, OVR 0x7000, lock claimed at 440 MHz |
+| refused_ctrl (M1) | CTRL written with rate 3, standby, bypass and recalibrate: pslverr, CTRL still 0x2, lock and outputs held 3 µs | passed; on bb72d23's RTL: CTRL 0xe, outputs gated |
+| recal_pairs (M1) | ten pairs of recalibrate writes 30 ns apart, at each pclk phase against ref: each starts a calibration that locks | 10 of 10 started; on bb72d23's RTL 2 of 10 |
+| recal_in_wake_bias (M1) | a recalibrate 0.3 µs after a wake, in its bias wait: a full calibration | band search, lock 16.67 µs after the wake; on b6c3526: locked on the kept codes, no search |
+| rate_in_wake_bias (M1) | a write of 320 MHz 0.3 µs after a wake: a full calibration at the new rate within 25 µs | lock 18.62 µs after the wake, S = 0; on b6c3526: 32.64 µs (the 15 µs fallback) |
+| recal_with_standby (M1) | standby and recalibrate in one write, then a wake: a full calibration | band search, lock 16.67 µs after the wake; on b6c3526: kept codes, no search |
 
 The trim takes more than R3's 9 counts only where the matching codes do not hold the middle
 code (11-12 counts in four spread cases, 16 where no code locks).
@@ -197,8 +220,8 @@ plan's, not the transistors'.
 
 `tb/foyl_reset_tb.sv` leaves every flop unknown, drives `rst_n` low with every clock stopped,
 runs the clocks 1 µs in reset, releases it for 2 µs and applies it again, and checks all 54
-output bits (prdata reading STATUS) at each step. L2: `unknown_outputs = 0`. With the reset of
-`byp` removed on a scratch copy it printed 1 (bit 2, `byp`).
+output bits (prdata reading STATUS) at each step. L2 and M2: `unknown_outputs = 0`. With the
+reset of `byp` removed on a scratch copy it printed 1 (bit 2, `byp`).
 
 ## Fault (L4)
 
@@ -206,6 +229,7 @@ output bits (prdata reading STATUS) at each step. L2: `unknown_outputs = 0`. Wit
 ignored. On a copy of the tree (build/work/rtl/faultcopy, `patch -p1`, `python3 tb/cal.py`) it
 printed `failures = 8`: no_injection (a code accepted) and seven rate cases where a code beating
 at 15-23 MHz, its count still within W ± 1, was accepted at an edge of the locking run.
+M4 (the patch applied to 7f3f3a6, hunk offset 2 lines): `failures = 8`, the same eight cases.
 
 ## Failures
 
@@ -249,3 +273,7 @@ at 15-23 MHz, its count still within W ± 1, was accepted at an edge of the lock
   next edge (ref back at a random phase) onto a pending control sample, the plant's event loop
   asked for a zero-length wait and the case crashed with no record (seeds 11 and 12345; the
   report refused to print figures). Fix: every due event is taken, in order.
+- **Issue 13 part 6.** An override of S = 3 taken, two recalibrates 30 ns apart cancelling, a
+  refused CTRL write changing standby and bypass, and a write in the bias wait or a recalibrate
+  with standby dropped: each with what was seen, its cause and its fix in the project's design
+  failures, section "Failures: the logic and the spur bench".
