@@ -130,7 +130,8 @@ module foyl_logic
   foyl_regs u_regs (.pclk(pclk), .p_rst_n(p_rst_n), .psel(psel), .penable(penable), .pwrite(pwrite),
                     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
                     .pslverr(pslverr), .rate(rate), .standby(standby), .bypass(bypass),
-                    .recal_tgl(recal_tgl), .recal_ack(recal_ack), .ovr(ovr), .lock(lock_p & ~lor), .cal_fail(cal_fail_p),
+                    .recal_tgl(recal_tgl), .recal_ack(recal_ack), .ovr(ovr), .lock(lock_p & ~lor),
+                    .cal_fail(cal_fail_p),
                     .band(band_p), .trim(trim_p), .state(state_p), .seen(seen_p), .lol_tgl(lol_tgl_p),
                     .slip_tgl(slip_tgl_p), .lor(lor), .lor_tgl(lor_tgl));
 endmodule
