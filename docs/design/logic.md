@@ -130,7 +130,7 @@ reference (sticky), [5] calibration failure, [8:6] band, [12:9] trim, [16:13] st
 quadrants the slip detector has seen since its last clear; write 1 to a sticky bit to clear it.
 
 **Synthesis** (L3): no error or warning; 2661 cells, 553 flip-flops (yosys's generic cells).
-M3 (this machine's Yosys 0.69): no error or warning, 2644 cells, 556 flip-flops (the held request
+M3 (this machine's Yosys 0.69): no error or warning, 2643 cells, 556 flip-flops (the held request
 and its two flops back); bb72d23's RTL gives 2625 cells with the same Yosys.
 `verilator --lint-only -Wall` leaves four unused constants of `foyl_pkg` (W_STEP, BAND_COUNTS,
 TRIM_MAX_TESTS, T_CLOSE, read by the model's start-up) and the unused upper bits of `pwdata`.
