@@ -19,8 +19,11 @@ SETTLE = 60e-9         # injection locking settles within a few tens of ns (lock
 WINDOW = 200e-9        # 64-80 I cycles: a beat of 1.25 MHz or more drifts past a quarter turn
 FREE_STOP = 110e-9     # free-running run: 30 ns for the kick to grow, 80 ns (>= 10 cycles) to count
 FREE_FROM = 30e-9
-SPAN_PCT = 40.0        # the edge search looks this far from the target
-RESOLUTION_PCT = 0.5   # and stops at this step (7 tests a side)
+START_PCT = 40.0       # the edge search's first test; while it locks the search goes on out
+GROW_PCT = 20.0        # by this much a test
+LIMIT_PCT = {-1: 95.0, 1: 300.0}   # no divider locks this far out; a lock there fails the run
+RESOLUTION_PCT = 0.5   # and then halves the bracket down to this step
+PHASES = 12            # injection phases of the opened stage (section 2.2's angle), 30 degrees of 2f apart
 PARALLEL = 2           # ngspice processes at once (this bench's share of the machine)
 RING_LEAVES = ["bias", "reg", "ring", "tap", "ilfd", "cml2cmos"]
 TAIL = ("@m.xd.xm1i.msky130_fd_pr__nfet_01v8_lvt[id]", "@m.xd.xm2i.msky130_fd_pr__nfet_01v8_lvt[id]")
@@ -73,7 +76,7 @@ class Bench:
             drive = (f"Vip injp 0 pulse(0 {vr} 0 {e} {e} {per/2 - e} {per})\n"
                      f"Vin injn 0 pulse({vr} 0 0 {e} {e} {per/2 - e} {per})")
         else:
-            drive = f"Vip injp 0 {vr / 2}\nVin injn 0 {vr / 2}"
+            drive = f"Vip injp 0 0\nVin injn 0 {vr}"     # the buffers static
         return f"""
 Vdd vdd 0 {vdd}
 Vbs vbs 0 {vdd}
@@ -97,8 +100,10 @@ Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)
 
     def tran(self, name, code, fin, t_stop, save, step):
         cols = " ".join(save)
+        # trtol=1: with the default 7 a lock run at ss 400 (code 7, +25 %) stopped on "timestep too
+        # small" at a corner of the drive's edge; a tighter truncation-error bound costs about 1.5x
         body = self.circuit(code, fin) + f"""
-.options method=trap
+.options method=trap trtol=1
 .control
 set num_threads=1
 set wr_singlescale
@@ -157,7 +162,7 @@ wrdata {name}.txt {cols}
         def locked(pct):
             tag = f"edge_{'lo' if sign < 0 else 'hi'}_{pct:.3f}".replace(".", "p")
             return self.lock_run(tag, code, 2 * self.ftarget * (1 + sign * pct / 100))[0]
-        return search_edge(locked)
+        return search_edge(locked, limit=LIMIT_PCT[sign])
 
     def stage_ac(self, code):
         """Small-signal T(jw) of stage I at the balanced point, the ring opened before its input
@@ -170,8 +175,8 @@ Vdd vdd 0 {vdd}
 Vbs vbs 0 {vdd}
 Vreg vreg 0 {self.vreg}
 {bits}
-Vip injp 0 {self.vreg / 2}
-Vin injn 0 {self.vreg / 2}
+Vip injp 0 0
+Vin injn 0 {self.vreg}
 Iib vbs ibd 10u
 Iic vbs ibi 10u
 Bx xp 0 V=v(cmx) - 0.5*v(ac1)
@@ -209,22 +214,30 @@ wrdata stage_ac.txt real(h) imag(h)
             raise BenchError("stage I's input pair (XM1I gate qn, XM2I gate qp) not found in the netlist")
         return sub
 
-    def stage_large(self, code, amp, cm, f0, tag):
+    def stage_large(self, code, amp, cm, f0, tag, theta=None):
         """T(jw) of stage I at the ring's own amplitude (describing function): stage I opened, its
         input pair driven by a sine of the differential amplitude amp of stage Q's outputs about
-        their common mode cm, at one frequency; returns the fundamental of ip - in over amp."""
-        sub, vdd = self.open_stage(), self.vdd
+        their common mode cm, at one frequency; returns the fundamental of ip - in over amp.
+        theta None: the ring's drive held (tails at their DC bias); else the ring's drive at 2 f0,
+        delayed by theta (radians of 2 f0) against the sine, after SETTLE for the AC coupling."""
+        sub, vdd, vr, e = self.open_stage(), self.vdd, self.vreg, self.edge
         bits = "\n".join(f"Vt{k} t{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(4))
         per = 1.0 / f0
-        t_stop = 14 * per
+        if theta is None:
+            t_stop = 14 * per
+            drive = f"Vip injp 0 0\nVin injn 0 {vr}"
+        else:
+            t_stop = SETTLE + 8 * per
+            pi2, d = per / 2, (theta / (2 * math.pi)) * per / 2
+            drive = (f"Vip injp 0 pulse(0 {vr} {d:.5g} {e} {e} {pi2/2 - e} {pi2})\n"
+                     f"Vin injn 0 pulse({vr} 0 {d:.5g} {e} {e} {pi2/2 - e} {pi2})")
         body = f"""
 {sub}
 Vdd vdd 0 {vdd}
 Vbs vbs 0 {vdd}
 Vreg vreg 0 {self.vreg}
 {bits}
-Vip injp 0 {self.vreg / 2}
-Vin injn 0 {self.vreg / 2}
+{drive}
 Iib vbs ibd 10u
 Iic vbs ibi 10u
 Vx xn 0 sin({cm} {amp / 2} {f0})
@@ -254,12 +267,16 @@ wrdata {tag}.txt v(ip) v(in)
         return c_out / c_in
 
 
-def search_edge(locked, span=SPAN_PCT, resolution=RESOLUTION_PCT):
-    """Bisection on the offset from the target (%, the target itself locked): returns the largest
-    offset seen locked, within resolution of the edge and never past it; span if that locks."""
-    if locked(span):
-        return span
-    lo, hi = 0.0, span
+def search_edge(locked, start=START_PCT, grow=GROW_PCT, limit=300.0, resolution=RESOLUTION_PCT):
+    """The offset from the target (%, the target itself locked) where lock is lost: outward from
+    start by grow while it locks, then bisection; returns the largest offset seen locked, within
+    resolution of the edge and never past it. A lock at the limit is a range the search cannot
+    end: it fails the run rather than print a clipped edge."""
+    lo, hi = 0.0, start
+    while locked(hi):
+        if hi >= limit:
+            raise BenchError(f"still locked {hi:.1f} % from the target: the edge search cannot end")
+        lo, hi = hi, min(hi + grow, limit)
     while hi - lo > resolution:
         mid = (lo + hi) / 2
         if locked(mid):
@@ -292,6 +309,21 @@ def fit_stage(w, h):
     model = t0 * (1 - 1j * w / wz) / (1 + 1j * w / wp)
     err = float(np.sqrt(np.mean(np.abs(model - h) ** 2 / np.abs(h) ** 2)))
     return float(t0), float(wp), float(wz), err
+
+
+def paper_m(v1, vs):
+    """Section 2.2's injection strength on the opened stage: v1 the output phasor with the tails
+    at their DC bias (V1), vs the phasors with the injection at equally spaced phases over one
+    turn of 2f. The injection adds v2, which turns once as its phase turns once; m = |v2|/|V1|
+    with |v2| the first harmonic of vs over the phase (either sense), and phi_max the largest
+    phase the injection adds to V1, in degrees (Fig. 2: phi_max ~ m)."""
+    vs = np.asarray(vs, dtype=complex)
+    if vs.ndim != 1 or vs.size < 4 or not np.all(np.isfinite(vs)) or not np.isfinite(v1) or abs(v1) == 0:
+        raise BenchError("opened stage: four or more finite phasors and a non-zero V1 expected")
+    th = 2 * np.pi * np.arange(vs.size) / vs.size
+    v2 = max(abs(np.mean(vs * np.exp(-1j * th))), abs(np.mean(vs * np.exp(1j * th))))
+    phi = np.degrees(np.abs(np.angle(vs / v1)))
+    return float(v2 / abs(v1)), float(phi.max())
 
 
 def injection_ratio(t, i_tail, fin, cycles=10):
@@ -381,10 +413,11 @@ def main():
     t, v, cur = info["t"], info["v"], info["cur"]
     out(f"swing_picked_mv = {info['swing_mv']:.1f}")
     out(f"drift_picked_turns = {info['drift_turns']:.4f}")
-    m, idc, imin = injection_ratio(t, v[TAIL[0]] + v[TAIL[1]], ft)
-    out(f"m = {m:.3f}")
+    m_tail, idc, imin = injection_ratio(t, v[TAIL[0]] + v[TAIL[1]], ft)
+    out(f"m_tail = {m_tail:.3f}")
     out(f"itail_dc_ua = {1e6 * idc:.1f}")
     out(f"itail_min_ua = {1e6 * imin:.1f}")
+    out(f"itail_min_pct = {100 * imin / idc:.1f}")
     out(f"ilfd_power_mw = {1e3 * (cur['ivreg'] + 10e-6) * b.vdd:.3f}")
     out(f"conv_power_mw = {1e3 * (cur['ivdd'] + 10e-6) * b.vdd / 2:.3f}")
     sel = t >= SETTLE
@@ -400,6 +433,20 @@ def main():
         if not math.isfinite(d):
             raise BenchError(f"no duty on {node}")
         out(f"duty_{tag}_pct = {d:.2f}")
+
+    # Tedesco et al., section 2.2: m = v2/V1 on stage I opened at the locked amplitude (stage Q's
+    # swing in the locked run at the target), driven at the target, the injection stepped round
+    vq = (v["v(qp)"] - v["v(qn)"])[sel]
+    amp = (vq.max() - vq.min()) / 2
+    cm = float(np.mean(0.5 * (v["v(qp)"] + v["v(qn)"])[sel]))
+    thetas = [2 * math.pi * k / PHASES for k in range(PHASES)]
+    with ThreadPoolExecutor(PARALLEL) as ex:
+        hs = list(ex.map(lambda a: b.stage_large(code, amp, cm, b.ftarget, f"stage_inj{a[0]}", a[1]),
+                         enumerate([None] + thetas)))
+    m, phi_max = paper_m(hs[0], hs[1:])
+    out(f"m_paper = {m:.3f}")
+    out(f"phi_max_deg = {phi_max:.1f}")
+    out(f"quad_gain = {(1 + m) / m:.2f}")
 
     with ThreadPoolExecutor(PARALLEL) as ex:
         below, above = ex.map(lambda s: b.edge_search(code, s), (-1, 1))
@@ -419,10 +466,7 @@ def main():
     out(f"ac_fp_mhz = {wps / 2 / math.pi / 1e6:.1f}")
     out(f"ac_fz_mhz = {wzs / 2 / math.pi / 1e6:.1f}")
     out(f"ac_fit_err = {errs:.3f}")
-    # at the ring's own amplitude: stage Q's outputs in the locked run at the target
-    vq = (v["v(qp)"] - v["v(qn)"])[sel]
-    amp = (vq.max() - vq.min()) / 2
-    cm = float(np.mean(0.5 * (v["v(qp)"] + v["v(qn)"])[sel]))
+    # at the ring's own amplitude (amp, cm above)
     f0 = ff[code]
     fs = [f0 * k for k in (0.7, 0.85, 1.0, 1.2, 1.4)]    # about w0, where SL is taken
     with ThreadPoolExecutor(PARALLEL) as ex:
@@ -447,6 +491,7 @@ def main():
     out(f"sl_meas_ns = {1e9 * sl_meas:.4f}")
     out(f"lock_pred_pct = {100 * m / sl / wt:.1f}")
     out(f"lock_pred_meas_pct = {100 * m / sl_meas / wt:.1f}")
+    out(f"lock_pred_phi_pct = {100 * math.radians(phi_max) / sl_meas / wt:.1f}")
     out(f"lock_sim_pct = {lock_total / 2:.2f}")
     return 0
 

@@ -1,4 +1,4 @@
-# Known-answer tests of the divider bench's measurements: lock test, edge search, m, stage fit, span and step
+# Known-answer tests of the divider bench's measurements
 import importlib.util
 import sys
 from pathlib import Path
@@ -119,12 +119,66 @@ def test_edge_search_finds_the_edge_from_inside(edge):
     assert len(seen) <= 8                     # the bench's cost: at most 8 tests a side
 
 
-def test_edge_search_at_the_limit_returns_the_limit():
-    assert bench.search_edge(lambda p: p <= 55.0) == bench.SPAN_PCT
+@pytest.mark.parametrize("edge", [40.0, 41.3, 55.0, 97.7, 151.2])
+def test_edge_search_goes_past_its_first_test_with_no_clip(edge):
+    # R29: five of six points printed the old search's 40 % limit; the edge is now found
+    seen = []
+    got = bench.search_edge(lambda p: seen.append(p) or p <= edge)
+    assert got <= edge < got + bench.RESOLUTION_PCT
+    assert max(seen) > edge                   # a test past the edge, which did not lock
+
+
+def test_edge_search_still_locked_at_its_limit_fails():
+    with pytest.raises(bench.BenchError):
+        bench.search_edge(lambda p: True, limit=95.0)
 
 
 def test_edge_search_with_no_lock_off_the_target_returns_zero():
     assert bench.search_edge(lambda p: p == 0.0) == 0.0
+
+
+# ---- m and phi_max as section 2.2 defines them (opened stage, injection stepped round) ----
+
+def opened_stage(m, alpha0=0.4, v1=0.21 * np.exp(-1.1j), n=12, sense=1):
+    """V(theta) = V1 (1 + m e^{j(alpha0 + sense theta)}): the phasors of Fig. 2."""
+    th = 2 * np.pi * np.arange(n) / n
+    return v1, v1 * (1 + m * np.exp(1j * (alpha0 + sense * th)))
+
+
+@pytest.mark.parametrize("m_true", [0.08, 0.2, 0.45])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_paper_m_of_a_turning_v2(m_true, sense):
+    v1, vs = opened_stage(m_true, sense=sense)
+    m, phi = bench.paper_m(v1, vs)
+    assert m == pytest.approx(m_true, rel=1e-9)
+    # the largest added phase is asin(m) where v2 is at right angles to V1 + v2; 12 steps see it
+    # within their spacing
+    assert np.radians(phi) <= np.arcsin(m_true) + 1e-12
+    assert np.radians(phi) > np.arcsin(m_true) * np.cos(np.pi / 6) - 1e-3
+
+
+def test_paper_m_ignores_a_change_of_v1_that_does_not_turn():
+    # the injection's rectified part moves the mean output, which is not v2
+    v1, vs = opened_stage(0.2)
+    m, _ = bench.paper_m(v1, vs + 0.03 * v1)
+    assert m == pytest.approx(0.2, rel=1e-9)
+
+
+def test_paper_m_of_no_injection_is_zero():
+    v1 = 0.2 + 0.1j
+    m, phi = bench.paper_m(v1, np.full(12, v1))
+    assert m == pytest.approx(0.0, abs=1e-12) and phi == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("v1,vs", [
+    (0.0, np.ones(12, dtype=complex)),                                  # no output without injection
+    (0.2 + 0j, np.ones(3, dtype=complex)),                              # too few phases
+    (0.2 + 0j, np.append(np.ones(11, dtype=complex), np.nan)),          # a phase with no figure
+    (0.2 + 0j, np.ones((2, 6), dtype=complex)),                         # not one turn of phases
+])
+def test_paper_m_refuses_what_it_cannot_judge(v1, vs):
+    with pytest.raises(bench.BenchError):
+        bench.paper_m(v1, vs)
 
 
 # ---- m, the injection ratio of the input-pair tail ----
@@ -228,3 +282,26 @@ def test_a_figure_that_is_not_a_number_fails(line, capsys):
 def test_a_number_is_printed(capsys):
     bench.out("m = 0.682")
     assert capsys.readouterr().out == "m = 0.682\n"
+
+
+# ---- the least tail current over the cycle, as a share of its DC (R32) ----
+
+def test_least_tail_current_share_of_a_clipped_tail():
+    # a tail whose 2f current clips at zero for part of the cycle: least 0 % of its DC
+    t = np.linspace(0, 100e-9, 40001)
+    i = np.maximum(0.0, 150e-6 * (1 + 1.3 * np.cos(2 * np.pi * FIN * t)))
+    m, dc, imin = bench.injection_ratio(t, i, FIN)
+    assert imin == pytest.approx(0.0, abs=1e-12) and dc > 0
+
+
+def test_least_tail_current_share_at_twenty_percent():
+    t = np.linspace(0, 100e-9, 40001)
+    i = 150e-6 * (1 + 0.8 * np.cos(2 * np.pi * FIN * t))
+    m, dc, imin = bench.injection_ratio(t, i, FIN)
+    assert 100 * imin / dc == pytest.approx(20.0, abs=0.1)
+
+
+def test_no_tail_current_fails():
+    t = np.linspace(0, 100e-9, 40001)
+    with pytest.raises(bench.BenchError):
+        bench.injection_ratio(t, np.zeros_like(t), FIN)
