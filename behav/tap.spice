@@ -1,14 +1,14 @@
 * tap (behavioural view)
-.param tap_vcm=0.3 tap_td=20p tap_tr=30p tap_iq=50u
-.subckt tap in ip qp vreg vdd vss out q0 q1
+.param tap_td=20p tap_tr=30p tap_iq=50u
+.subckt tap in ip in_ qp qn vreg vdd vss out q0 q1
 * divide-by-two of the ring (in, 0..vreg) to out (0..vdd), and the quadrant of the divider:
-* on each rising edge of the divide-by-two it samples ip and qp against the divider's common
-* mode (vreg - tap_vcm): q1 = not(Q > 0), q0 = not(I > 0), which is the Gray code 00, 01, 11,
+* on each rising edge of the divide-by-two it samples ip against in_ and qp against qn:
+* q1 = not(Q > 0), q0 = not(I > 0), which is the Gray code 00, 01, 11,
 * 10 as the divider's phase turns through 0..360 degrees. A full turn of q1 q0 is a divider
 * slip. The flip-flop starts at 0.
 Bnc nc vss V = {v(in,vss)/max(v(vreg,vss), 0.1)}
-Bni ni vss V = {0.5 + 0.5*tanh((v(ip,vss) - v(vreg,vss) + tap_vcm)/0.005)}
-Bnq nq vss V = {0.5 + 0.5*tanh((v(qp,vss) - v(vreg,vss) + tap_vcm)/0.005)}
+Bni ni vss V = {0.5 + 0.5*tanh(v(ip,in_)/0.005)}
+Bnq nq vss V = {0.5 + 0.5*tanh(v(qp,qn)/0.005)}
 Ain [nc ni nq] [dc di dq] tap_adc
 Adiv db dc null null dt db tap_ff                $ TSPC divide-by-two: D = not Q
 Aq0 ~di dt null null dq0 null tap_ff              $ I sampled on the tap's edge

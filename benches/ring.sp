@@ -19,8 +19,8 @@ Xreg vctrl vreg pd ib_reg vdd vss reg
 Vsr vreg vreg_r 0
 Xring vreg_r b0 b1 b2 op on vss ring
 Xilfd op on t0 t1 t2 t3 ib_ilfd ip in qp qn vreg vss ilfd
-* tap: clock input on op, samplers on ip and qp
-Xtap op ip qp vreg vdd vss tap_o q0 q1 tap
+* tap: clock input on op, samplers on ip against in and qp against qn
+Xtap op ip in qp qn vreg vdd vss tap_o q0 q1 tap
 Cw_tap tap_o vss 21f
 Xci ip in iclk ib_conv vdd vss cml2cmos
 Xcq qp qn qclk ib_conv vdd vss cml2cmos

@@ -54,9 +54,10 @@ def circuit(sim, band, vctrl, loads=True, trim=8):
                   "Cw_ip ip vss 8f", "Cw_in in vss 8f", "Cw_qp qp vss 8f", "Cw_qn qn vss 8f",
                   "Cw_iclk iclk vss 22f", "Cw_qclk qclk vss 22f"]
         if _has(sim, "tap"):
-            lines += ["Xtap op ip qp vreg vdd vss tap_o q0 q1 tap", "Cw_tap tap_o vss 21f"]
+            lines += ["Xtap op ip in qp qn vreg vdd vss tap_o q0 q1 tap", "Cw_tap tap_o vss 21f"]
         else:  # the tap's input gates until its netlist exists
-            lines += ["Ctap_op op vss 3f", "Ctap_ip ip vss 1f", "Ctap_qp qp vss 1f"]
+            lines += ["Ctap_op op vss 3f", "Ctap_ip ip vss 1f", "Ctap_in in vss 1f",
+                      "Ctap_qp qp vss 1f", "Ctap_qn qn vss 1f"]
     else:
         # the ring alone: its loads' gates as capacitors (ilfd tail, tap clock)
         lines += ["Cl_op op vss 8f", "Cl_on on vss 8f"]

@@ -6,7 +6,9 @@ S {}
 E {}
 C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -200 -370 0 0 {name=p2 lab=ip}
+C {devices/ipin.sym} -200 -355 0 0 {name=p10 lab=in_}
 C {devices/ipin.sym} -200 -340 0 0 {name=p3 lab=qp}
+C {devices/ipin.sym} -200 -325 0 0 {name=p11 lab=qn}
 C {devices/iopin.sym} -80 -310 0 0 {name=p4 lab=vreg}
 C {devices/iopin.sym} -80 -280 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -80 -250 0 0 {name=p6 lab=vss}
@@ -16,14 +18,14 @@ C {devices/opin.sym} -80 -160 0 0 {name=p9 lab=q1}
 T {tap: the ring's op AC-coupled (100 fF MIM) into a self-biased inverter on vdd: the level shift is the coupling, whatever vreg (0.8..1.2 V).} 200 -585 0 0 0.3 0.3 {}
 T {A second inverter squares the clock cl; a 9-transistor TSPC toggle on vdd divides it by two (at vdd the TSPC has no falling-edge race),} 200 -560 0 0 0.3 0.3 {}
 T {and t, buffered to yb, gives out = ring/2 (CMOS at vdd, the logic's clock) and the comparators' clock ck. The vreg pin is kept for the port list and carries nothing.} 200 -535 0 0 0.3 0.3 {}
-T {On each rising edge of ck two StrongARM comparators sample ip and qp, each AC-coupled (40 fF MIM, 200 kOhm to vb)} 200 -510 0 0 0.3 0.3 {}
-T {and compared with vb through an equal RC, i.e. each against its own mean, whatever the divider's common mode (vreg - 0.2..0.4 V).} 200 -485 0 0 0.3 0.3 {}
+T {On each rising edge of ck two StrongARM comparators sample ip against in_ and qp against qn, each side AC-coupled (43 fF MIM, 200 kOhm to vb),} 200 -510 0 0 0.3 0.3 {}
+T {through an always-on preamp: both outputs of each divider stage see the same load, and the latch's kick lands on the preamp, not on the divider.} 200 -485 0 0 0.3 0.3 {}
 T {NAND latches hold the decisions; q0 = not I, q1 = not Q: the signs of I and Q are a Gray code of the quadrant (one bit per boundary).} 200 -460 0 0 0.3 0.3 {}
-T {vb = 0.55 vdd from a res_high_po divider keeps the NMOS comparators in their fast range at every corner.} 200 -435 0 0 0.3 0.3 {}
+T {vb = 0.55 vdd from a res_high_po divider biases the preamps' NMOS pairs at every corner.} 200 -435 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -1600 0 0 {name=CC W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -1630 0 0 {name=lx1 lab=in}
 C {devices/lab_pin.sym} 0 -1570 0 0 {name=lx2 lab=xi}
-T {100 fF MIM: AC coupling of op; in series with xi's 3 fF the ring sees about 3 fF} 60 -1660 0 0 0.15 0.15 {}
+T {100 fF MIM: AC coupling of op; in series with xi the ring sees 4.25-4.38 fF (tt, 640-800 MHz), copied on on by the ring's dummy} 60 -1660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 420 -1600 0 0 {name=RF W=0.35 L=70 mult=1 model=res_xhigh_po spiceprefix=X}
 C {devices/lab_pin.sym} 420 -1630 0 0 {name=lx3 lab=xi}
 C {devices/lab_pin.sym} 420 -1570 0 0 {name=lx4 lab=x1}
@@ -212,39 +214,39 @@ T {200 fF MIM: holds vb against the four RC legs} 480 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1000 0 0 {name=CIi W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 970 0 0 {name=l149 lab=ip}
 C {devices/lab_pin.sym} 840 1030 0 0 {name=l150 lab=cii}
-T {40 fF MIM: AC coupling, the only load on the divider output (with the node's 5 fF in series)} 900 940 0 0 0.15 0.15 {}
+T {43 fF MIM (4.5 x 4.5 um): AC coupling of ip (in series with the node and the preamp's gate), the same on in_} 900 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RIi W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1260 970 0 0 {name=l151 lab=cii}
 C {devices/lab_pin.sym} 1260 1030 0 0 {name=l152 lab=vb}
 C {devices/lab_pin.sym} 1240 1000 0 0 {name=l153 lab=vss}
-T {200 kOhm: 8 ns with 40 fF, corner 20 MHz, 3.6 deg at 320 MHz} 1320 940 0 0 0.15 0.15 {}
+T {200 kOhm: 8.6 ns with 43 fF, corner 18 MHz, 3.3 deg at 320 MHz} 1320 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 1000 0 0 {name=RRi W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1680 970 0 0 {name=l154 lab=vb}
 C {devices/lab_pin.sym} 1680 1030 0 0 {name=l155 lab=cri}
 C {devices/lab_pin.sym} 1660 1000 0 0 {name=l156 lab=vss}
-T {200 kOhm: the mean side sees the same RC} 1740 940 0 0 0.15 0.15 {}
+T {200 kOhm: the other side of the pair, the same RC} 1740 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1000 0 0 {name=CRi W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 970 0 0 {name=l157 lab=cri}
-C {devices/lab_pin.sym} 2100 1030 0 0 {name=l158 lab=vss}
-T {40 fF MIM: equal kickback on both inputs} 2160 940 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2100 970 0 0 {name=l157 lab=in_}
+C {devices/lab_pin.sym} 2100 1030 0 0 {name=l158 lab=cri}
+T {43 fF MIM from in_: the same load and kickback on both outputs of the I stage} 2160 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 1000 0 0 {name=MCit L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 970 2 0 {name=l159 lab=tli}
 C {devices/lab_pin.sym} 2500 1000 0 0 {name=l160 lab=ck}
 C {devices/lab_pin.sym} 2540 1030 2 0 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 2540 1000 2 0 {name=l162 lab=vss}
 T {W=1: clocked tail} 2580 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 1000 0 0 {name=MCi1 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 1000 0 0 {name=MCi1 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2960 970 2 0 {name=l163 lab=dai}
-C {devices/lab_pin.sym} 2920 1000 0 0 {name=l164 lab=cii}
+C {devices/lab_pin.sym} 2920 1000 0 0 {name=l164 lab=pbi}
 C {devices/lab_pin.sym} 2960 1030 2 0 {name=l165 lab=tli}
 C {devices/lab_pin.sym} 2960 1000 2 0 {name=l166 lab=vss}
-T {W=2 L=0.3: input pair, sigma(offset) near 5 mV, 15 % of the least amplitude} 3000 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MCi2 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=1 L=0.15: latch input pair behind the preamp; its offset is divided by the preamp's gain (about 2.3), and its small gate keeps the kick on the preamp's output small} 3000 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MCi2 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 2 0 {name=l167 lab=dbi}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l168 lab=cri}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l168 lab=pai}
 C {devices/lab_pin.sym} 20 1230 2 0 {name=l169 lab=tli}
 C {devices/lab_pin.sym} 20 1200 2 0 {name=l170 lab=vss}
-T {W=2 L=0.3: input pair} 60 1140 0 0 0.15 0.15 {}
+T {W=1 L=0.15: latch input pair} 60 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1200 0 0 {name=MCi3 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1170 2 0 {name=l171 lab=xai}
 C {devices/lab_pin.sym} 400 1200 0 0 {name=l172 lab=xbi}
@@ -360,39 +362,39 @@ T {2 fF} 1740 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1600 0 0 {name=CIq W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1570 0 0 {name=l243 lab=qp}
 C {devices/lab_pin.sym} 2100 1630 0 0 {name=l244 lab=ciq}
-T {40 fF MIM: AC coupling, the only load on the divider output (with the node's 5 fF in series)} 2160 1540 0 0 0.15 0.15 {}
+T {43 fF MIM (4.5 x 4.5 um): AC coupling of qp (in series with the node and the preamp's gate), the same on qn} 2160 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 1600 0 0 {name=RIq W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1570 0 0 {name=l245 lab=ciq}
 C {devices/lab_pin.sym} 2520 1630 0 0 {name=l246 lab=vb}
 C {devices/lab_pin.sym} 2500 1600 0 0 {name=l247 lab=vss}
-T {200 kOhm: 8 ns with 40 fF, corner 20 MHz, 3.6 deg at 320 MHz} 2580 1540 0 0 0.15 0.15 {}
+T {200 kOhm: 8.6 ns with 43 fF, corner 18 MHz, 3.3 deg at 320 MHz} 2580 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2940 1600 0 0 {name=RRq W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2940 1570 0 0 {name=l248 lab=vb}
 C {devices/lab_pin.sym} 2940 1630 0 0 {name=l249 lab=crq}
 C {devices/lab_pin.sym} 2920 1600 0 0 {name=l250 lab=vss}
-T {200 kOhm: the mean side sees the same RC} 3000 1540 0 0 0.15 0.15 {}
+T {200 kOhm: the other side of the pair, the same RC} 3000 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CRq W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l251 lab=crq}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l252 lab=vss}
-T {40 fF MIM: equal kickback on both inputs} 60 1740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l251 lab=qn}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l252 lab=crq}
+T {43 fF MIM from qn: the same load and kickback on both outputs of the Q stage} 60 1740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=MCqt L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1770 2 0 {name=l253 lab=tlq}
 C {devices/lab_pin.sym} 400 1800 0 0 {name=l254 lab=ck}
 C {devices/lab_pin.sym} 440 1830 2 0 {name=l255 lab=vss}
 C {devices/lab_pin.sym} 440 1800 2 0 {name=l256 lab=vss}
 T {W=1: clocked tail} 480 1740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1800 0 0 {name=MCq1 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1800 0 0 {name=MCq1 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1770 2 0 {name=l257 lab=daq}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l258 lab=ciq}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l258 lab=pbq}
 C {devices/lab_pin.sym} 860 1830 2 0 {name=l259 lab=tlq}
 C {devices/lab_pin.sym} 860 1800 2 0 {name=l260 lab=vss}
-T {W=2 L=0.3: input pair, sigma(offset) near 5 mV, 15 % of the least amplitude} 900 1740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1800 0 0 {name=MCq2 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=1 L=0.15: latch input pair behind the preamp; its offset is divided by the preamp's gain (about 2.3), and its small gate keeps the kick on the preamp's output small} 900 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1800 0 0 {name=MCq2 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1770 2 0 {name=l261 lab=dbq}
-C {devices/lab_pin.sym} 1240 1800 0 0 {name=l262 lab=crq}
+C {devices/lab_pin.sym} 1240 1800 0 0 {name=l262 lab=paq}
 C {devices/lab_pin.sym} 1280 1830 2 0 {name=l263 lab=tlq}
 C {devices/lab_pin.sym} 1280 1800 2 0 {name=l264 lab=vss}
-T {W=2 L=0.3: input pair} 1320 1740 0 0 0.15 0.15 {}
+T {W=1 L=0.15: latch input pair} 1320 1740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1800 0 0 {name=MCq3 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1770 2 0 {name=l265 lab=xaq}
 C {devices/lab_pin.sym} 1660 1800 0 0 {name=l266 lab=xbq}
@@ -529,3 +531,74 @@ C {devices/lab_pin.sym} 1240 2400 0 0 {name=l350 lab=qpq}
 C {devices/lab_pin.sym} 1280 2370 2 0 {name=l351 lab=vdd}
 C {devices/lab_pin.sym} 1280 2400 2 0 {name=l352 lab=vdd}
 T {W=0.42/0.84: q1 = not Q, to the logic} 1320 2340 0 0 0.15 0.15 {}
+T {Preamps: each divider pair (AC-coupled, at vb) drives an always-on NMOS pair with res_high_po loads, and the latch takes the preamp's outputs: the latch's kick lands on the preamp, not on the divider.} 0 2540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MPi1 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 2 0 {name=lpi1a lab=pai}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=lpi1b lab=cii}
+C {devices/lab_pin.sym} 20 2730 2 0 {name=lpi1c lab=spi}
+C {devices/lab_pin.sym} 20 2700 2 0 {name=lpi1d lab=vss}
+T {W=2 L=0.3: preamp pair, sigma(offset) near 5 mV against 65 mV of least differential amplitude after coupling; always on (2.7 uA, gm 53 uS at tt), so the divider sees a constant gate load} 60 2640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2700 0 0 {name=MPi2 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2670 2 0 {name=lpi2a lab=pbi}
+C {devices/lab_pin.sym} 400 2700 0 0 {name=lpi2b lab=cri}
+C {devices/lab_pin.sym} 440 2730 2 0 {name=lpi2c lab=spi}
+C {devices/lab_pin.sym} 440 2700 2 0 {name=lpi2d lab=vss}
+T {W=2 L=0.3: preamp pair} 480 2640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 840 2700 0 0 {name=RLi1 W=0.35 L=43 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 840 2670 0 0 {name=lpi3a lab=vdd}
+C {devices/lab_pin.sym} 840 2730 0 0 {name=lpi3b lab=pai}
+C {devices/lab_pin.sym} 820 2700 0 0 {name=lpi3c lab=vss}
+T {about 44 kOhm (0.35 x 43 um): 0.12 V of drop at 2.7 uA, a gain of about 2.3 with the pair's gm (tt), the latch's inputs near 1.68 V} 900 2640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 2700 0 0 {name=RLi2 W=0.35 L=43 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1260 2670 0 0 {name=lpi4a lab=vdd}
+C {devices/lab_pin.sym} 1260 2730 0 0 {name=lpi4b lab=pbi}
+C {devices/lab_pin.sym} 1240 2700 0 0 {name=lpi4c lab=vss}
+T {44 kOhm: equal load} 1320 2640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 2700 0 0 {name=RTi W=0.35 L=48 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1680 2670 0 0 {name=lpi5a lab=spi}
+C {devices/lab_pin.sym} 1680 2730 0 0 {name=lpi5b lab=vss}
+C {devices/lab_pin.sym} 1660 2700 0 0 {name=lpi5c lab=vss}
+T {about 49 kOhm (0.35 x 48 um) tail: 5.5 uA from the 0.27 V at the sources (vb less Vgs, tt); two preamps add about 16 uW} 1740 2640 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2100 2700 0 0 {name=CWpai m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2100 2670 0 0 {name=lpi6a lab=pai}
+C {devices/lab_pin.sym} 2100 2730 0 0 {name=lpi6b lab=vss}
+T {2 fF: 5 um and one latch gate} 2160 2640 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2520 2700 0 0 {name=CWpbi m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2520 2670 0 0 {name=lpi7a lab=pbi}
+C {devices/lab_pin.sym} 2520 2730 0 0 {name=lpi7b lab=vss}
+T {2 fF: 5 um and one latch gate} 2580 2640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3100 0 0 {name=MPq1 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3070 2 0 {name=lpq8a lab=paq}
+C {devices/lab_pin.sym} -20 3100 0 0 {name=lpq8b lab=ciq}
+C {devices/lab_pin.sym} 20 3130 2 0 {name=lpq8c lab=spq}
+C {devices/lab_pin.sym} 20 3100 2 0 {name=lpq8d lab=vss}
+T {W=2 L=0.3: preamp pair, sigma(offset) near 5 mV against 65 mV of least differential amplitude after coupling; always on (2.7 uA, gm 53 uS at tt), so the divider sees a constant gate load} 60 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 3100 0 0 {name=MPq2 L=0.3 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 3070 2 0 {name=lpq9a lab=pbq}
+C {devices/lab_pin.sym} 400 3100 0 0 {name=lpq9b lab=crq}
+C {devices/lab_pin.sym} 440 3130 2 0 {name=lpq9c lab=spq}
+C {devices/lab_pin.sym} 440 3100 2 0 {name=lpq9d lab=vss}
+T {W=2 L=0.3: preamp pair} 480 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 840 3100 0 0 {name=RLq1 W=0.35 L=43 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 840 3070 0 0 {name=lpq10a lab=vdd}
+C {devices/lab_pin.sym} 840 3130 0 0 {name=lpq10b lab=paq}
+C {devices/lab_pin.sym} 820 3100 0 0 {name=lpq10c lab=vss}
+T {about 44 kOhm (0.35 x 43 um): 0.12 V of drop at 2.7 uA, a gain of about 2.3 with the pair's gm (tt), the latch's inputs near 1.68 V} 900 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 3100 0 0 {name=RLq2 W=0.35 L=43 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1260 3070 0 0 {name=lpq11a lab=vdd}
+C {devices/lab_pin.sym} 1260 3130 0 0 {name=lpq11b lab=pbq}
+C {devices/lab_pin.sym} 1240 3100 0 0 {name=lpq11c lab=vss}
+T {44 kOhm: equal load} 1320 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 3100 0 0 {name=RTq W=0.35 L=48 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1680 3070 0 0 {name=lpq12a lab=spq}
+C {devices/lab_pin.sym} 1680 3130 0 0 {name=lpq12b lab=vss}
+C {devices/lab_pin.sym} 1660 3100 0 0 {name=lpq12c lab=vss}
+T {about 49 kOhm (0.35 x 48 um) tail: 5.5 uA from the 0.27 V at the sources (vb less Vgs, tt); two preamps add about 16 uW} 1740 3040 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2100 3100 0 0 {name=CWpaq m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2100 3070 0 0 {name=lpq13a lab=paq}
+C {devices/lab_pin.sym} 2100 3130 0 0 {name=lpq13b lab=vss}
+T {2 fF: 5 um and one latch gate} 2160 3040 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2520 3100 0 0 {name=CWpbq m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2520 3070 0 0 {name=lpq14a lab=pbq}
+C {devices/lab_pin.sym} 2520 3130 0 0 {name=lpq14b lab=vss}
+T {2 fF: 5 um and one latch gate} 2580 3040 0 0 0.15 0.15 {}

@@ -1,0 +1,74 @@
+"""Known answers for the tap bench's figures (the .control block of benches/tap.sp).
+
+The bench's own .tran and .control lines run in ngspice on ideal sources that stand in for the
+taps and rings: each case in tests/cases/tap_bench.json sets the sources and the figures expected.
+"""
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches/tap.sp"
+CASES = json.loads((ROOT / "tests/cases/tap_bench.json").read_text())
+VDD = 1.8
+VREG = (0.8, 0.8, 1.0, 1.0, 1.2, 1.2)     # the ring points' vreg, as the bench sets them
+
+
+def clock(node, high, period, delay=0.0):
+    """A 50 % square wave, 20 ps edges."""
+    w = period / 2 - 20e-12
+    return f"V{node} {node} 0 PULSE(0 {high} {delay:.6g} 20p 20p {w:.6g} {period:.6g})"
+
+
+def deck(case):
+    text = BENCH.read_text()
+    tran = re.search(r"^\.tran .*$", text, re.M).group(0)
+    control = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S).group(0)
+    lines = ["* tap bench measurement on ideal sources", f"Vd2 vd2 0 {VDD}",
+             f"Rd2 vd2 0 {VDD / case['idd_ua'] * 1e6:.6g}", "Vr2 vr2 0 1.0"]
+    for k in (1, 2, 3):
+        lo, lq = case["locked"][k - 1]
+        if lo == "toggle":
+            lines.append(clock(f"a0{k}", VDD, 10e-9, 30e-9))
+        else:
+            lines.append(f"Va0{k} a0{k} 0 {VDD * lo}")
+        lines.append(f"Va1{k} a1{k} 0 {VDD * lq}")
+        # slipping: I and Q bits as squares, Q a quarter period behind I (a Gray count),
+        # or, for a skip, at the same time
+        per, lag = case["slip_period_ns"] * 1e-9, case["slip_q_lag"]
+        lines.append(clock(f"b0{k}", VDD, per))
+        lines.append(clock(f"b1{k}", VDD, per, lag * per))
+        lines.append(clock(f"out{k}", VDD, 5e-9))
+    for k in range(6):
+        f_ring, div = case["ring_mhz"][k] * 1e6, case["divide"][k]
+        lines.append(f"Vvrr{k} vrr{k} 0 {VREG[k]}")
+        if f_ring > 0:
+            lines.append(clock(f"rop{k}", VREG[k], 1 / f_ring, 0.3e-9))
+            lines.append(clock(f"rout{k}", VDD, div / f_ring, 0.5e-9))
+        else:
+            lines += [f"Vrop{k} rop{k} 0 0", f"Vrout{k} rout{k} 0 0"]
+    return "\n".join(lines + [tran, control, ".end"]) + "\n"
+
+
+def figures(tmp_path, case):
+    sp = tmp_path / "tap_case.sp"
+    sp.write_text(deck(case))
+    p = subprocess.run(["ngspice", "-b", str(sp)], cwd=tmp_path, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out[-3000:]
+    assert "nan" not in out.lower()
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"^(\w+) = (-?[0-9.eE+-]+)\s*$", out, re.M)}
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("case", CASES, ids=[c["name"] for c in CASES])
+def test_tap_bench_figures(tmp_path, case):
+    got = figures(tmp_path, case)
+    for name, want in case["expect"].items():
+        assert name in got, f"{name} not printed"
+        assert got[name] == pytest.approx(want, abs=case.get("tol", {}).get(name, 1e-3)), name
