@@ -3,6 +3,8 @@
 import argparse
 import math
 import os
+import re
+import resource
 import subprocess
 import sys
 import time
@@ -32,9 +34,23 @@ T_SETTLE = 120e-9
 # and the 40 MHz reference into the obufs both repeat every 25 ns, so each I cycle's place in
 # that pattern is seen once; more cycles would repeat the same edges (no noise in the run).
 T_WIN = 1.0 / FREF
-TAP_PHASES = (0, 1)    # the tap's divide-by-two starts with its output node low, then high
-# A guess of the lowest and highest codes that lock (the trim sweep's at tt 400, no mismatch:
-# docs/design/iq.md); it only orders the trim runs (TrimTests), never decides a code.
+# One start of the tap a seed (R28, R31): the tap samples I and Q differentially, so its start
+# moves neither the divider's load nor its kickback; the start is set by .ic on its divide-by-two
+# state node, and a run that did not keep it is refused (start_kept).
+TAP_START = 0          # the state node low
+TAP_STATE = "xtap.t"
+# The tap's clock comes from the ring's op through a MIM onto a self-biased inverter (xi). Left
+# at its operating point with op held low by the ring's kick, xi sits at the inverter's trip and
+# the tap's clock starts at mid-supply: the state toggled at 0.06 ns and the tap then missed the
+# ring's first three edges (seed 2, tt 400; docs/failures.md). xi starts where the coupling holds
+# it once settled, the trip less half the ring's swing, so the tap's clock is low at the start
+# and rises with the ring's first edge; the trip is taken as 0.48 vdd (0.87 V at tt, read from
+# v(xi) - v(op) averaged over the locked ring) and the swing as vreg, within 0.15 V of both.
+TAP_INPUT = "xtap.xi"
+TAP_TRIP = 0.48
+# A guess of the lowest and highest codes that lock (the first-cut divider's at tt 400 with no
+# mismatch); it orders a seed's trim runs (TrimTests) and decides no answer: a wrong guess costs
+# runs, never a code (tests/test_iq_measure.py).
 EDGE_GUESS = (3, 15)
 GUESS_RUNS = 3         # runs a side may spend following the guess before it asks as the rule does
 
@@ -50,7 +66,10 @@ def log(msg):
 # ---- measurements on edge times and waveforms -------------------------------------------------
 
 def quad_errors(i_edges, q_edges):
-    """Q - I - 90 deg at each whole I cycle: the one Q rising edge inside it, over that cycle."""
+    """Q - I - 90 deg at each whole I cycle: the one Q edge inside it, over that cycle.
+
+    Rising edges give the rising-edge quadrature; falling edges of both clocks, the falling-edge
+    quadrature (DDR uses both edges, R30)."""
     i_edges, q_edges = np.asarray(i_edges, float), np.asarray(q_edges, float)
     if len(i_edges) < 2:
         raise MeasureError(f"{len(i_edges)} I edges: no whole I cycle to measure")
@@ -76,13 +95,6 @@ def duty_pct(t, v, level, t_from, t_to):
     return d
 
 
-def worse(a, b):
-    """The worse of two runs' figures (the tap's two starting phases)."""
-    return {"quad_err_deg": max(a["quad_err_deg"], b["quad_err_deg"]),
-            "duty_min_pct": min(a["duty_min_pct"], b["duty_min_pct"]),
-            "duty_max_pct": max(a["duty_max_pct"], b["duty_max_pct"])}
-
-
 def ring_cycles_per_i(i_edges, ring_edges):
     """Ring rising edges inside each I cycle: 2 in every cycle when the divider is locked."""
     i_edges, ring_edges = np.asarray(i_edges), np.asarray(ring_edges)
@@ -104,12 +116,42 @@ def tap_phase_turns(i_edges, tap_edges):
     return float(np.angle(z) / (2 * np.pi) % 1.0)
 
 
+def start_kept(t, state, tap, ring, start, vdd, t_to):
+    """Whether the tap kept the start it was given, up to t_to.
+
+    The start is the level of the tap's divide-by-two state node at t = 0 (start x vdd). It is
+    kept when that node begins there and the tap then divides the ring by two with no edge lost
+    or added: its first rising edge within the ring's first two rising edges, and two ring
+    rising edges in every tap cycle after it, so that its state in the window is the start
+    carried through by counting. Returns (kept, why not)."""
+    t = np.asarray(t, float)
+    if abs(state[0] - start * vdd) > vdd / 4:
+        return False, (f"its state node began at {state[0]:.3f} V, not at "
+                       f"{start * vdd:.3f} V")
+    m = t <= t_to
+    ring, tap, t = np.asarray(ring)[m], np.asarray(tap)[m], t[m]
+    r = waves.crossings(t, ring, 0.5 * (np.max(ring) + np.min(ring)))
+    e = waves.crossings(t, tap, vdd / 2)
+    if len(e) < 2 or len(r) < 4:
+        return False, f"{len(e)} tap and {len(r)} ring rising edges up to {t_to * 1e9:.1f} ns"
+    first = int(np.count_nonzero(r < e[0]))
+    if first > 2:
+        return False, f"its first rising edge came after {first} ring rising edges"
+    n = ring_cycles_per_i(e, r)
+    if np.any(n != 2):
+        k = int(np.argmax(n != 2))
+        return False, f"{n[k]} ring rising edges in its cycle at {e[k] * 1e9:.2f} ns (two expected)"
+    return True, ""
+
+
 def judge(w, vdd, rate, t_from, t_to):
     """Figures of one run from its waveforms at the far ends of the routes."""
     t, half = w["time"], vdd / 2
     m = (t >= t_from) & (t <= t_to)
     ri = waves.crossings(t[m], w["clk_i"][m], half)
     rq = waves.crossings(t[m], w["clk_q"][m], half)
+    fi = waves.crossings(t[m], w["clk_i"][m], half, False)
+    fq = waves.crossings(t[m], w["clk_q"][m], half, False)
     mid = 0.5 * (np.max(w["op"][m]) + np.min(w["op"][m]))
     ring = waves.crossings(t[m], w["op"][m], mid)
     n = ring_cycles_per_i(ri, ring)
@@ -123,14 +165,176 @@ def judge(w, vdd, rate, t_from, t_to):
     dq = duty_pct(t, w["clk_q"], half, t_from, t_to)
     tap = waves.crossings(t[m], w["tap_o"][m], half)
     err = quad_errors(ri, rq)
+    fall = quad_errors(fi, fq)
     return {"quad_err_deg": float(np.max(np.abs(err))), "quad_mean_deg": float(np.mean(err)),
+            "quad_fall_err_deg": float(np.max(np.abs(fall))),
+            "quad_fall_mean_deg": float(np.mean(fall)),
             "duty_i_pct": di, "duty_q_pct": dq,
             "duty_min_pct": min(di, dq), "duty_max_pct": max(di, dq),
-            "tap_phase": tap_phase_turns(ri, tap), "f_i_mhz": f_i,
-            # the tap against the ring's first edge of the window, which both starts share
-            "tap_ring": tap_phase_turns(ring[0] + np.arange(len(ri) + 2) / (f_i * 1e6), tap)}
+            "tap_phase": tap_phase_turns(ri, tap), "f_i_mhz": f_i}
 
 
+# ---- mismatch on one block at a time (the split, R26) -----------------------------------------
+# The kit draws each device's mismatch when the netlist is expanded, device by device in netlist
+# order, as mismatch_factor x MC_MM_SWITCH x AGAUSS(0, 1, 1) x its sigma. The split gives every
+# leaf a mismatch_factor parameter on its .subckt line and sets it on each instance: 1 on the
+# blocks under test, 0 on the rest. The draws still happen, in the same order, so the blocks under
+# test keep the seed's draws of the whole run and the rest are nominal (draws_check shows it on
+# every split run). A kit device instanced at the top (the pump's bias load) is wrapped in a
+# one-device subcircuit for its parameter. The strobe routes are ideal R and C: they draw nothing.
+
+GROUPS = {
+    "divider": ("xilfd",),
+    "converters": ("xci", "xcq"),
+    "buffers": ("xoi", "xoq", "xri", "xrq"),               # buffers and routes
+    "rest": ("xbias", "xdcp", "xreg", "xring", "xtap", "xps"),   # ring, reg, tap, psdiv, bias
+}
+KIT = "sky130_fd_pr__"
+WRAP_NODE = "xw"       # the kit device's name inside its wrapper
+
+
+def group_of(instance):
+    """The contributor a top-level instance belongs to; SimError for one the split does not know."""
+    for g, names in GROUPS.items():
+        if instance.lower() in names:
+            return g
+    raise spice.SimError(f"split: instance {instance} belongs to no contributor ({', '.join(GROUPS)})")
+
+
+def split_body(body, group, leaves):
+    """A deck body with each top-level instance's mismatch on (its contributor is group) or off
+    (group None: every block nominal, with the draws still taken). leaves: the subcircuits that
+    carry the parameter (with_factor); an instance of any other (the routes) draws nothing."""
+    out, wraps = [], []
+    for line in body.splitlines():
+        tok = line.split()
+        if not tok or tok[0][0] not in "xX":
+            out.append(line)
+            continue
+        f = 1 if group_of(tok[0]) == group else 0
+        model = next((k for k, x in enumerate(tok) if x.lower().startswith(KIT)), None)
+        if model is None:
+            sub = [x for x in tok if "=" not in x][-1].lower()
+            out.append(f"{line} mismatch_factor={f}" if sub in leaves else line)
+            continue
+        ports = [f"p{k}" for k in range(1, model)]
+        sub = f"mmw_{tok[0].lower()}"
+        wraps += [f".subckt {sub} {' '.join(ports)} mismatch_factor=1",
+                  f"{WRAP_NODE.upper()} {' '.join(ports)} {' '.join(tok[model:])}", ".ends"]
+        out.append(f"{' '.join(tok[:model])} {sub} mismatch_factor={f}")
+    return "\n".join(wraps + out)
+
+
+def with_factor(netlist):
+    """Leaf cells with a mismatch_factor parameter (default 1) on each .subckt statement; returns
+    the text and the names of those subcircuits."""
+    lines, names = netlist.splitlines(), set()
+    for j, line in enumerate(lines):
+        if line.lower().startswith(".subckt"):
+            names.add(line.split()[1].lower())
+            k = j
+            while k + 1 < len(lines) and lines[k + 1].startswith("+"):
+                k += 1
+            lines[k] += " mismatch_factor=1"
+    return "\n".join(lines) + "\n", names
+
+
+def device_names(listing):
+    """Names of the expanded devices in an ngspice 'listing e' text that the kit's models may
+    draw for: MOSFETs, resistors and capacitors inside subcircuits."""
+    names = []
+    for line in listing.splitlines():
+        m = re.match(r"^\s*\d+\s*:\s*([mrc]\.\S+)", line, re.I)
+        if m:
+            names.append(m.group(1).lower())
+    return names
+
+
+PARAM = {"m": "delvto", "r": "r", "c": "c"}
+
+
+def normal_name(name):
+    """A device's name with the split's wrapper level taken out."""
+    return name.replace(f".{WRAP_NODE}.", ".")
+
+
+def compare_draws(full, split, nominal, group):
+    """The split's known answer: every device of the contributor under test carries the value of
+    the whole mismatch run, every other device the nominal value. Each argument maps device names
+    (normal_name) to their drawn parameter. Returns (devices under test, devices nominal);
+    raises MeasureError on any device that differs, a missing one, or a contributor the seed's
+    mismatch does not reach."""
+    if not (set(full) == set(split) == set(nominal)) or not full:
+        raise MeasureError("draws check: the three decks do not hold the same devices")
+    on = set(GROUPS[group])
+    tested = [n for n in full if n.split(".")[1] in on]
+    bad = [n for n in full if not math.isclose(split[n], (full if n in tested else nominal)[n],
+                                                rel_tol=1e-9, abs_tol=1e-18)]
+    if bad:
+        raise MeasureError(f"draws check: {len(bad)} devices not as the split asks, first "
+                           f"{bad[0]} ({split[bad[0]]:.6g}; full {full[bad[0]]:.6g}, nominal "
+                           f"{nominal[bad[0]]:.6g})")
+    if tested and not any(full[n] != nominal[n] for n in tested):
+        raise MeasureError(f"draws check: the seed's mismatch reaches no device of {group}")
+    return len(tested), len(full) - len(tested)
+
+
+def deck_params(sim, tag, deck, cells, levels=("benches/strobe_route.spice",)):
+    """Every device's drawn parameter (delvto, r, c) in a deck as ngspice expands it: one run
+    lists the expanded devices' names, a second prints each one's parameter. Keys: normal_name."""
+    lst = sim.dir / f"{tag}.lst"
+    sim.run(f"{tag}_names", deck + f"\n.control\nlisting e > {lst}\necho done = 1\nquit\n.endc\n",
+            levels=levels, netlist=cells, raw=True)
+    names = device_names(lst.read_text(errors="replace"))
+    prints = "\n".join(f"print @{n}[{PARAM[n[0]]}]" for n in names)
+    sim.run(tag, deck + f"\n.control\n{prints}\necho done = 1\nquit\n.endc\n",
+            levels=levels, netlist=cells, raw=True)
+    got = dict(re.findall(r"^@(\S+)\[\w+\]\s*=\s*(\S+)", (sim.dir / f"{tag}.log").read_text(),
+                          re.M))
+    if not names or len(got) != len(names):
+        raise MeasureError(f"draws check: {len(got)} of {len(names)} parameters printed ({tag})")
+    return {normal_name(n): float(v) for n, v in got.items()}
+
+
+def draws_check(sim, rate, group):
+    """The split's known answer on this seed's whole iq deck (compare_draws): the deck as the
+    whole mismatch run has it (the cells as exported), with the split's parameters, and nominal."""
+    body = "\n".join(circuit(sim, 0, 1.0, 8, rate))
+    full = deck_params(sim, "draws_full", body, sim.plain_netlist)
+    split = deck_params(sim, "draws_split", split_body(body, group, sim.leaves), sim.netlist)
+    nominal = deck_params(sim, "draws_nominal", split_body(body, None, sim.leaves), sim.netlist)
+    n_on, n_off = compare_draws(full, split, nominal, group)
+    log(f"draws check: {n_on} devices of {group} as in the whole mismatch run, {n_off} nominal")
+    return n_on, n_off
+
+
+class BenchSim(spice.Sim):
+    """spice.Sim with the CPU time of its ngspice runs counted by kind (ring, trim, iq, check),
+    and, for the split, mismatch on one contributor only."""
+
+    def __init__(self, *a, split=None, **k):
+        super().__init__(*a, **k)
+        self.split = split
+        self.cpu = {}
+        self.plain_netlist = self.netlist
+        if split:
+            if spice.under_signoff():
+                raise SystemExit("the split runs outside signoff")
+            path = self.dir / "cells_split.spice"
+            text, self.leaves = with_factor(Path(self.netlist).read_text())
+            path.write_text(text)
+            self.netlist = str(path)
+
+    def run(self, name, body, levels=("netlist/foyl_analog.spice",), netlist=None, raw=False):
+        if self.split and not raw:
+            body = split_body(body, self.split, self.leaves)
+        c0 = spice.cpu_seconds()
+        try:
+            return super().run(name, body, levels, netlist)
+        finally:
+            kind = ("ring" if name.startswith("ring") else "trim" if name.startswith("trim")
+                    else "iq" if name.startswith("iq") else "check")
+            self.cpu[kind] = self.cpu.get(kind, 0.0) + spice.cpu_seconds() - c0
 # ---- the circuit ------------------------------------------------------------------------------
 
 def circuit(sim, band, vctrl, code, rate, ref_delay=5e-9):
@@ -165,7 +369,7 @@ def circuit(sim, band, vctrl, code, rate, ref_delay=5e-9):
     return lines
 
 
-SAVED = ["op", "clk_i", "clk_q", "tap_o"]
+SAVED = ["op", "clk_i", "clk_q", "tap_o", TAP_STATE]
 # The reference runs free against the ring here, so its phase is arbitrary. At some breakpoints
 # (a reference edge, the stop time) trap integration of the whole deck stops with 'timestep too
 # small' (tt, no mismatch: at the 117.5 ns edge, and at the stop with the reference held; gear
@@ -174,7 +378,8 @@ REF_RETRIES = 2
 
 
 def iq_run(sim, band, lk, code, rate, phase, tag, kick=1):
-    """One run of the bench with the tap started in one phase; returns judge()'s figures."""
+    """One run of the bench with the tap started in one phase; returns judge()'s figures.
+    A run whose tap did not keep its start is refused (start_kept)."""
     for k in range(REF_RETRIES + 1):
         try:
             fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12, kick)
@@ -195,9 +400,10 @@ def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick):
 * the ring's kick; a 0.1 V kick on I, so the divider's start does not rest on the tap's
 * kickback at its balanced point; the tap's start
 .ic v(op)=0 v(on)={vdd} v(ip)={v_ip:.4f} v(in)={v_in:.4f} v(qp)={vr - 0.2:.4f}
-+ v(qn)={vr - 0.2:.4f} v(xtap.t)={vdd if phase else 0}
++ v(qn)={vr - 0.2:.4f} v({TAP_STATE})={vdd if phase else 0}
++ v({TAP_INPUT})={TAP_TRIP * vdd - vr / 2:.4f}
 .options method=trap
-.tran {STEP:.4g} {t_stop:.4g} {T_SETTLE - 2e-9:.4g} {STEP:.4g}
+.tran {STEP:.4g} {t_stop:.4g} 0 {STEP:.4g}
 .save {' '.join(f'v({s})' for s in SAVED)}
 .control
 set num_threads=1
@@ -210,37 +416,10 @@ echo "done = 1"
 """
     sim.run(tag, body, levels=("benches/strobe_route.spice",))
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", SAVED)
+    kept, why = start_kept(w["time"], w[TAP_STATE], w["tap_o"], w["op"], phase, vdd, t_stop)
+    if not kept:
+        raise MeasureError(f"{tag}: the tap did not keep its start {phase}: {why}")
     return judge(w, vdd, rate, T_SETTLE, t_stop)
-
-
-def turns_apart(a, b):
-    return abs((a - b + 0.5) % 1.0 - 0.5)
-
-
-def both_phases(sim, band, lk, code, rate, pool, tag):
-    """The run in both starting phases of the tap; the figures of each and the worse of them.
-
-    The tap's .ic must move its edges by half an I cycle against the ring, else its start was not
-    set and the run fails. Near a lock edge the divider can settle into the tap's phase whichever
-    way it was kicked, so both starts give one relative phase; then a third run kicks the divider
-    the other way. phases_seen says how many relative phases of tap and I the runs met.
-    """
-    runs = list(pool.map(lambda p: iq_run(sim, band, lk, code, rate, p, f"{tag}_tap{p}"),
-                         TAP_PHASES))
-    if abs(turns_apart(runs[0]["tap_ring"], runs[1]["tap_ring"]) - 0.5) > 0.2:
-        raise MeasureError(f"{tag}: the tap's start was not set: its edges sit at "
-                           f"{runs[0]['tap_ring']:.3f} and {runs[1]['tap_ring']:.3f} of an I cycle "
-                           f"after the ring's edge in both runs")
-    if turns_apart(runs[0]["tap_phase"], runs[1]["tap_phase"]) < 0.25:
-        log(f"{tag}: I followed the tap's start; the divider kicked the other way")
-        runs.append(iq_run(sim, band, lk, code, rate, 0, f"{tag}_tap0_kick", kick=-1))
-    rel = [r["tap_phase"] for r in runs]
-    seen = 1 + any(turns_apart(a, rel[0]) > 0.25 for a in rel[1:])
-    fig = runs[0]
-    for r in runs[1:]:
-        fig = worse(fig, r)
-    fig = dict(fig, phases_seen=seen)
-    return runs, fig
 
 
 # ---- the ring's point and the trim code, as the sequencer finds them --------------------------
@@ -327,56 +506,62 @@ class TrimTests:
 
 
 def mismatch_sample(sim, rate, pool):
-    """One seed: band, vctrl and trim code found with this run's mismatch, then both tap phases."""
+    """One seed: band, vctrl and trim code found with this run's mismatch, then one iq run with
+    the tap in its one start."""
     band, lk = ring_point(sim, rate)
     tests = TrimTests(sim, band, lk["vctrl"], rate, EDGE_GUESS)
     code, tested = trim.trim_pick(tests)
     if code is None:
         raise MeasureError("no trim code locks the divider at the target")
     log(f"trim code {code} after {len(tested)} tests of the rule ({len(tests.ok)} runs)")
-    runs, fig = both_phases(sim, band, lk, code, rate, pool, f"iq_c{code}")
-    out = dict(fig)
-    for p, r in zip(TAP_PHASES, runs):
-        out[f"quad_err_deg_tap{p}"] = r["quad_err_deg"]
-        out[f"quad_mean_deg_tap{p}"] = r["quad_mean_deg"]          # signed, for sigma
-        out[f"duty_i_pct_tap{p}"] = r["duty_i_pct"]
-        out[f"duty_q_pct_tap{p}"] = r["duty_q_pct"]
-    out.update(band=band, vctrl=lk["vctrl"], trim_code=code, trim_tests=len(tested),
-               trim_runs=len(tests.ok), ref_retries=sum(r["ref_retries"] for r in runs))
+    fig = iq_run(sim, band, lk, code, rate, TAP_START, f"iq_c{code}")
+    out = {k: fig[k] for k in ("quad_err_deg", "quad_fall_err_deg", "duty_min_pct",
+                               "duty_max_pct", "quad_mean_deg", "quad_fall_mean_deg",
+                               "duty_i_pct", "duty_q_pct", "tap_phase", "ref_retries")}
+    out.update(tap_start=TAP_START, band=band, vctrl=lk["vctrl"], trim_code=code,
+               trim_tests=len(tested), trim_runs=len(tests.ok))
     return out
 
 
 def trim_sweep(sim, rate, pool):
-    """No mismatch: every code that locks at the target, with the tap started in one phase.
+    """No mismatch: every code's lock test, then every code that locks at the target on the whole
+    circuit, with the tap in its one start.
 
-    The trim rows ask whether the trim moves quadrature or duty, code against code; the tap's two
-    starts are the mismatch run's question (S5), and one start here halves the sweep's cost.
-    The locking codes are the one contiguous run whose ends the trim rule finds (TrimTests);
-    each of them is then run on the whole circuit, whose judge refuses a divider not locked."""
+    Every code is tested, with no answer inferred: a code that locks beyond one that fails is
+    still a locking code, and its figures count in trim_phase and trim_duty. The picked code is
+    the rule's (model/trim.py) on these answers; the whole-circuit run's judge refuses a divider
+    not locked."""
     band, lk = ring_point(sim, rate)
-    tests = TrimTests(sim, band, lk["vctrl"], rate, EDGE_GUESS)
-    picked, tested = trim.trim_pick(tests)
-    codes = tests.locking()
+    tests = TrimTests(sim, band, lk["vctrl"], rate, (None, None))
+    ok = dict(zip(trim.CODES, pool.map(tests.run, trim.CODES)))
+    picked, tested = trim.trim_pick(lambda c: ok[c])
+    codes = [c for c in trim.CODES if ok[c]]
     if picked is None or not codes:
         raise MeasureError("no trim code locks the divider at the target")
-    log(f"codes {min(codes)}-{max(codes)} lock; the rule picks {picked} after {len(tested)} "
-        f"tests ({len(tests.ok)} runs)")
+    gaps = [c for c in range(min(codes), max(codes) + 1) if not ok[c]]
+    log(f"codes {', '.join(map(str, codes))} lock; the rule picks {picked} after {len(tested)} "
+        f"tests" + (f"; codes {gaps} inside the run fail" if gaps else ""))
     figs, retries = {}, 0
-    for c, fig in zip(codes, pool.map(lambda c: iq_run(sim, band, lk, c, rate, TAP_PHASES[0],
-                                                         f"iq_c{c}_tap{TAP_PHASES[0]}"), codes)):
+    for c, fig in zip(codes, pool.map(lambda c: iq_run(sim, band, lk, c, rate, TAP_START,
+                                                         f"iq_c{c}"), codes)):
         figs[c] = fig
         retries += fig["ref_retries"]
-        log(f"code {c}: quadrature error {figs[c]['quad_err_deg']:.3f} deg, duty "
-            f"{figs[c]['duty_min_pct']:.2f}-{figs[c]['duty_max_pct']:.2f} %")
+        log(f"code {c}: quadrature error {fig['quad_err_deg']:.3f} deg (falling edges "
+            f"{fig['quad_fall_err_deg']:.3f}), duty {fig['duty_min_pct']:.2f}-"
+            f"{fig['duty_max_pct']:.2f} %")
     worst_q = max(codes, key=lambda c: figs[c]["quad_err_deg"])
+    worst_f = max(codes, key=lambda c: figs[c]["quad_fall_err_deg"])
     dev = {c: max(abs(figs[c]["duty_min_pct"] - 50), abs(figs[c]["duty_max_pct"] - 50)) for c in codes}
     worst_d = max(codes, key=lambda c: dev[c])
     return {"trim_quad_err_deg": figs[worst_q]["quad_err_deg"],
             "trim_duty_err_pct": dev[worst_d],
+            "trim_quad_fall_err_deg": figs[worst_f]["quad_fall_err_deg"],
             "trim_codes_locked": len(codes), "trim_code_lowest": min(codes),
-            "trim_code_highest": max(codes), "trim_quad_worst_code": worst_q,
-            "trim_duty_worst_code": worst_d, "trim_code": picked,
+            "trim_code_highest": max(codes), "trim_codes_gaps": len(gaps),
+            "trim_quad_worst_code": worst_q, "trim_duty_worst_code": worst_d,
+            "trim_code": picked,
             "quad_err_deg_picked": figs[picked]["quad_err_deg"],
+            "quad_fall_err_deg_picked": figs[picked]["quad_fall_err_deg"],
             "duty_min_pct_picked": figs[picked]["duty_min_pct"],
             "duty_max_pct_picked": figs[picked]["duty_max_pct"],
             "trim_runs": len(tests.ok), "band": band, "vctrl": lk["vctrl"],
@@ -393,24 +578,34 @@ def bench(args):
     else:
         corner, rate, seed = args.corner, args.rate, args.seed
         work = Path(args.work) if args.work else (
-            ROOT / "build/work/iq" / f"{corner}_{rate}" / (f"seed{seed}" if seed else "nominal"))
+            ROOT / "build/work/iq" / f"{corner}_{rate}" / (f"split_{args.split}" if args.split else "")
+            / (f"seed{seed}" if seed else "nominal"))
     if rate not in spice.RATES:
         raise SystemExit(f"unknown rate {rate}: valid rates are {', '.join(map(str, spice.RATES))}")
-    sim = spice.Sim(work, corner=corner, rate=rate,
-                    cells=["bias", "reg", "ring", "ilfd", "cml2cmos", "tap", "psdiv", "obuf"])
+    if args.split and not seed:
+        raise SystemExit("--split needs a mismatch seed (--seed N or --mc N)")
+    sim = BenchSim(work, corner=corner, rate=rate, split=args.split,
+                   cells=["bias", "reg", "ring", "ilfd", "cml2cmos", "tap", "psdiv", "obuf"])
     if seed and not spice.under_signoff():      # signoff's header carries its own seed
         sim.cond = spice.write_header(sim.header, corner, rate, seed=str(seed))
     t0, c0 = time.time(), spice.cpu_seconds()
     log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz, "
-        f"{'seed ' + str(seed) if seed else 'no mismatch'}")
+        f"{'seed ' + str(seed) if seed else 'no mismatch'}"
+        + (f", mismatch on the {args.split} alone" if args.split else ""))
     # one ngspice at a time under signoff, which counts a command bench's run as one core;
     # outside it two for the sweep's codes (seeds run side by side)
     jobs = args.jobs or (1 if seed or spice.under_signoff() else 2)
+    out = {}
+    if args.split:
+        out["draws_tested"], out["draws_nominal"] = draws_check(sim, rate, args.split)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        out = mismatch_sample(sim, rate, pool) if seed else trim_sweep(sim, rate, pool)
+        out.update(mismatch_sample(sim, rate, pool) if seed else trim_sweep(sim, rate, pool))
     out["sims"] = sim.runs
     out["cpu_min"] = (spice.cpu_seconds() - c0) / 60
     out["wall_min"] = (time.time() - t0) / 60
+    if jobs == 1:          # by kind of run: each run's CPU time read around it, one run at a time
+        for kind, sec in sorted(sim.cpu.items()):
+            out[f"cpu_min_{kind}"] = sec / 60
     for k, v in out.items():
         if isinstance(v, float) and not math.isfinite(v):
             raise MeasureError(f"{k} could not be computed")
@@ -418,52 +613,70 @@ def bench(args):
     return 0
 
 
-def mc(args):
-    """The fixed-seed run outside signoff: seeds 1..N, args.parallel at a time, one ngspice each."""
-    seeds = list(range(1, args.mc + 1))
-    base = ROOT / "build/work/iq" / f"{args.corner}_{args.rate}"
+def spread(figs):
+    """sigma over the seeds (n - 1) of the signed quadrature errors and of each clock's duty."""
+    if len(figs) < 2:
+        raise MeasureError(f"{len(figs)} seeds: no sigma")
+    col = lambda k: np.array([f[k] for f in figs])          # noqa: E731
+    return {"quad_sigma_deg": float(np.std(col("quad_mean_deg"), ddof=1)),
+            "quad_fall_sigma_deg": float(np.std(col("quad_fall_mean_deg"), ddof=1)),
+            "duty_sigma_pct": float(max(np.std(col("duty_i_pct"), ddof=1),
+                                        np.std(col("duty_q_pct"), ddof=1))),
+            "quad_mean_deg": float(np.mean(col("quad_mean_deg")))}
 
-    def one(seed):
-        d = base / f"seed{seed}"
+
+def mc(args):
+    """The fixed-seed run outside signoff: seeds 1..N (or --seeds), args.parallel at a time, one
+    ngspice each; with --split, the same seeds with mismatch on each contributor named alone."""
+    seeds = [int(s) for s in args.seeds.split(",")] if args.seeds else list(range(1, args.mc + 1))
+    base = ROOT / "build/work/iq" / f"{args.corner}_{args.rate}"
+    splits = args.split.split(",") if args.split else [None]
+    for g in splits:
+        if g is not None and g not in GROUPS:
+            raise SystemExit(f"unknown contributor '{g}': {', '.join(GROUPS)}")
+
+    def one(job):
+        g, seed = job
+        d = base / (f"split_{g}" if g else "") / f"seed{seed}"
         d.mkdir(parents=True, exist_ok=True)
         cmd = [sys.executable, str(Path(__file__).resolve()), "--corner", args.corner,
                "--rate", str(args.rate), "--seed", str(seed), "--jobs", "1", "--work", str(d)]
+        cmd += ["--split", g] if g else []
         p = subprocess.run(cmd, capture_output=True, text=True, env={
             k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")})
         (d / "bench.log").write_text(p.stdout + p.stderr)
         figs = {m.group(1): float(m.group(2)) for m in map(spice.FIGURE.match, p.stdout.splitlines())
                 if m}
-        ok = p.returncode == 0 and all(k in figs for k in ("quad_err_deg", "duty_min_pct",
-                                                            "duty_max_pct"))
-        print(f"seed {seed}: " + (f"quad_err_deg {figs['quad_err_deg']:.3f}, duty "
-                                  f"{figs['duty_min_pct']:.2f}-{figs['duty_max_pct']:.2f} %, "
-                                  f"code {figs.get('trim_code', -1):.0f}, "
-                                  f"{figs.get('cpu_min', 0):.1f} CPU-min"
-                                  if ok else f"FAILED (see {d / 'bench.log'})"), flush=True)
+        ok = p.returncode == 0 and all(k in figs for k in ("quad_err_deg", "quad_fall_err_deg",
+                                                            "duty_min_pct", "duty_max_pct"))
+        print(f"{g or 'all'} seed {seed}: " + (
+            f"quad_err_deg {figs['quad_err_deg']:.3f} (signed mean {figs['quad_mean_deg']:+.3f}), "
+            f"quad_fall_err_deg {figs['quad_fall_err_deg']:.3f}, duty "
+            f"{figs['duty_min_pct']:.2f}-{figs['duty_max_pct']:.2f} %, code "
+            f"{figs['trim_code']:.0f}, {figs['cpu_min']:.1f} CPU-min"
+            if ok else f"FAILED (see {d / 'bench.log'})"), flush=True)
         return figs if ok else None
 
+    jobs = [(g, s) for g in splits for s in seeds]
     with ThreadPoolExecutor(max_workers=args.parallel) as pool:
-        res = list(pool.map(one, seeds))
-    good = [r for r in res if r]
-    if good:
-        q = np.array([r["quad_err_deg"] for r in good])
-        dlo = np.array([r["duty_min_pct"] for r in good])
-        dhi = np.array([r["duty_max_pct"] for r in good])
-        # sigma over the seeds of the signed error and of each clock's duty, in each tap phase
-        sq = np.array([[r[f"quad_mean_deg_tap{p}"] for p in TAP_PHASES] for r in good])
-        sd = np.array([[r[f"duty_{c}_pct_tap{p}"] for c in "iq" for p in TAP_PHASES]
-                       for r in good])
-        print(f"seeds_run = {len(good)}")
-        print(f"quad_err_deg = {q.max():.6g}")
-        print(f"duty_min_pct = {dlo.min():.6g}")
-        print(f"duty_max_pct = {dhi.max():.6g}")
+        res = dict(zip(jobs, pool.map(one, jobs)))
+    for g in splits:
+        good = [res[(g, s)] for s in seeds if res[(g, s)]]
+        pre = f"{g}_" if g else ""
+        print(f"{pre}seeds_run = {len(good)}")
+        if not good:
+            continue
+        print(f"{pre}quad_err_deg = {max(r['quad_err_deg'] for r in good):.6g}")
+        print(f"{pre}quad_fall_err_deg = {max(r['quad_fall_err_deg'] for r in good):.6g}")
+        print(f"{pre}duty_min_pct = {min(r['duty_min_pct'] for r in good):.6g}")
+        print(f"{pre}duty_max_pct = {max(r['duty_max_pct'] for r in good):.6g}")
         if len(good) > 1:
-            print(f"quad_sigma_deg = {np.max(sq.std(axis=0, ddof=1)):.6g}")
-            print(f"duty_sigma_pct = {np.max(sd.std(axis=0, ddof=1)):.6g}")
-        print(f"cpu_min_per_seed = {np.mean([r['cpu_min'] for r in good]):.6g}")
-    failed = [s for s, r in zip(seeds, res) if r is None]
+            for k, v in spread(good).items():
+                print(f"{pre}{k} = {v:.6g}")
+        print(f"{pre}cpu_min_per_seed = {np.mean([r['cpu_min'] for r in good]):.6g}")
+    failed = [f"{g or 'all'} seed {s}" for (g, s), r in res.items() if r is None]
     if failed:
-        print(f"seeds failed: {' '.join(map(str, failed))}", file=sys.stderr)
+        print(f"failed: {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 
@@ -474,6 +687,9 @@ def main():
     ap.add_argument("--rate", type=int, default=400)
     ap.add_argument("--seed", type=int, default=0, help="mismatch seed (0: none, the trim sweep)")
     ap.add_argument("--mc", type=int, default=0, help="run seeds 1..MC and print the worst")
+    ap.add_argument("--seeds", default="", help="with --mc or --split: these seeds (2,3,11)")
+    ap.add_argument("--split", default="", help="mismatch on these contributors alone, one at a "
+                    f"time ({','.join(GROUPS)}), outside signoff")
     ap.add_argument("--parallel", type=int, default=2, help="seeds at once with --mc")
     ap.add_argument("--jobs", type=int, default=0, help="ngspice runs at once within a run")
     ap.add_argument("--work", default=None)
@@ -484,8 +700,14 @@ def main():
     if not spice.under_signoff() and args.rate not in spice.RATES:
         raise SystemExit(f"unknown rate {args.rate}: valid rates are "
                          f"{', '.join(map(str, spice.RATES))} (MHz)")
+    if args.split and spice.under_signoff():
+        raise SystemExit("the split runs outside signoff")
     try:
-        return mc(args) if args.mc else bench(args)
+        if args.mc or args.seeds or (args.split and "," in args.split):
+            return mc(args)
+        if args.split and args.split not in GROUPS:
+            raise SystemExit(f"unknown contributor '{args.split}': {', '.join(GROUPS)}")
+        return bench(args)
     except (spice.SimError, MeasureError) as e:
         print(f"iq bench failed: {e}", file=sys.stderr)
         return 1

@@ -1,8 +1,13 @@
 """Known answers for the iq bench's measurements (benches/iq.py)."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import iq
+import spice
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 TI = 2.5e-9                       # an I period at 400 MHz
 I_EDGES = np.arange(11) * TI + 1e-9
@@ -67,15 +72,6 @@ def test_judge_catches_a_runt_on_i():
     w["clk_i"][(w["time"] > 16.4e-9) & (w["time"] < 16.5e-9)] = 0.0
     with pytest.raises(iq.MeasureError):
         iq.judge(w, 1.8, 400, 10e-9, 35e-9)
-
-
-A = {"quad_err_deg": 0.7, "duty_min_pct": 51.1, "duty_max_pct": 51.3}
-B = {"quad_err_deg": 1.9, "duty_min_pct": 51.3, "duty_max_pct": 51.4}
-
-
-@pytest.mark.parametrize("a,b", [(A, B), (B, A)])
-def test_the_worse_of_two_phases_in_either_order(a, b):
-    assert iq.worse(a, b) == {"quad_err_deg": 1.9, "duty_min_pct": 51.1, "duty_max_pct": 51.4}
 
 
 def test_ring_cycles_per_i_cycle():
@@ -170,3 +166,208 @@ def test_trim_tests_no_locking_code(monkeypatch):
     tests, runs = fake_tests(20, 20, (3, 15), monkeypatch)
     assert iq.trim.trim_pick(tests)[0] is None
     assert sorted(runs) == list(range(16)) and tests.locking() == []
+
+
+# ---- the falling-edge quadrature ----
+
+def test_falling_edge_quadrature_of_a_known_duty_difference():
+    # Q high 2 % of a period longer than I, rising in quadrature: its falling edge 7.2 deg late
+    w = waves_of()
+    w["clk_q"] = square(w["time"], TI, 0.52, 1e-9 + TI / 4)
+    f = iq.judge(w, 1.8, 400, 10e-9, 35e-9)
+    assert f["quad_err_deg"] == pytest.approx(0.0, abs=1e-3)
+    assert f["quad_fall_err_deg"] == pytest.approx(7.2, abs=1e-3)
+    assert f["quad_fall_mean_deg"] == pytest.approx(7.2, abs=1e-3)
+
+
+def test_falling_edge_quadrature_follows_a_late_q():
+    f = iq.judge(waves_of(quad_late=5e-12), 1.8, 400, 10e-9, 35e-9)
+    assert f["quad_fall_err_deg"] == pytest.approx(0.72, abs=1e-3)
+
+
+def test_falling_edge_quadrature_refuses_a_q_with_a_runt():
+    w = waves_of()
+    t = w["time"]
+    w["clk_q"][(t > 19.5e-9) & (t < 19.55e-9)] = 0.0      # a runt low pulse: two Q falls in a cycle
+    with pytest.raises(iq.MeasureError):
+        iq.judge(w, 1.8, 400, 10e-9, 35e-9)
+
+
+# ---- the tap's start (start_kept) ----
+
+RING = 1.25e-9                    # the ring at 800 MHz
+
+
+def tap_run(start, lost_at=None, first_late=0):
+    """The ring from its kick at 0.2 ns and a tap that toggles on each ring rising edge from the
+    start given, skipping the first first_late edges and the edge at index lost_at."""
+    t = np.arange(0, 40e-9, 5e-12)
+    ring = square(t, RING, 0.5, 0.2e-9, vdd=1.0)
+    edges = 0.2e-9 + np.arange(40) * RING
+    state = np.full_like(t, float(start))
+    s = float(start)
+    for k, e in enumerate(edges):
+        if k < first_late or k == lost_at:
+            continue
+        s = 1.0 - s
+        state[t >= e + 30e-12] = s
+    return t, 1.8 * state, 1.8 * (1.0 - state), ring
+
+
+@pytest.mark.parametrize("start", [0, 1])
+def test_a_tap_that_keeps_its_start(start):
+    t, state, tap, ring = tap_run(start)
+    assert iq.start_kept(t, state, tap, ring, start, 1.8, 39e-9) == (True, "")
+
+
+def test_a_tap_started_the_other_way_is_refused():
+    t, state, tap, ring = tap_run(1)
+    kept, why = iq.start_kept(t, state, tap, ring, 0, 1.8, 39e-9)
+    assert not kept and "began at 1.800 V" in why
+
+
+def test_a_tap_that_misses_the_ring_s_first_edges_is_refused():
+    t, state, tap, ring = tap_run(0, first_late=3)       # as seed 2 before the tap's input start
+    kept, why = iq.start_kept(t, state, tap, ring, 0, 1.8, 39e-9)
+    assert not kept and "after" in why
+
+
+def test_a_tap_that_loses_an_edge_later_is_refused():
+    t, state, tap, ring = tap_run(0, lost_at=12)
+    kept, why = iq.start_kept(t, state, tap, ring, 0, 1.8, 39e-9)
+    assert not kept and "two expected" in why
+
+
+def test_a_tap_that_does_not_run_is_refused():
+    t, state, tap, ring = tap_run(0)
+    kept, _ = iq.start_kept(t, state, np.zeros_like(t), ring, 0, 1.8, 39e-9)
+    assert not kept
+
+
+# ---- the split: mismatch on one contributor at a time ----
+
+BODY = """Vdd vdd 0 1.8
+Xbias pd vmid ib_cp ib_reg ib_ilfd ib_conv vdd vss bias
+XDcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
+Xilfd op on t0 t1 t2 t3 ib_ilfd ip in qp qn vreg vss ilfd
+Xri clk_i_n clk_i vss strobe_route
+.ic v(op)=0"""
+LEAVES = {"bias", "ilfd"}
+
+
+def test_split_body_sets_each_instance_and_wraps_a_kit_device():
+    got = iq.split_body(BODY, "divider", LEAVES).splitlines()
+    assert got[:3] == [".subckt mmw_xdcp p1 p2 p3 p4 mismatch_factor=1",
+                       "XW p1 p2 p3 p4 sky130_fd_pr__nfet_01v8 L=1 W=2", ".ends"]
+    assert "Xbias pd vmid ib_cp ib_reg ib_ilfd ib_conv vdd vss bias mismatch_factor=0" in got
+    assert "XDcp ib_cp ib_cp vss vss mmw_xdcp mismatch_factor=0" in got
+    assert "Xilfd op on t0 t1 t2 t3 ib_ilfd ip in qp qn vreg vss ilfd mismatch_factor=1" in got
+    assert "Xri clk_i_n clk_i vss strobe_route" in got          # ideal routes: untouched
+    assert "Vdd vdd 0 1.8" in got and ".ic v(op)=0" in got
+    rest = iq.split_body(BODY, "rest", LEAVES)
+    assert "XDcp ib_cp ib_cp vss vss mmw_xdcp mismatch_factor=1" in rest
+    assert all(l.endswith("=0") for l in iq.split_body(BODY, None, LEAVES).splitlines()
+               if l.startswith("X") and not l.startswith("XW ") and "strobe_route" not in l)
+
+
+def test_split_body_refuses_an_instance_of_no_contributor():
+    with pytest.raises(spice.SimError):
+        iq.split_body(BODY + "\nXinv op opb vreg vss inv", "divider", LEAVES)
+
+
+def test_with_factor_puts_the_parameter_on_the_subckt_statement():
+    text, names = iq.with_factor(".subckt a x y\n*.PININFO x:I\nR1 x y 1\n.ends\n"
+                                 ".subckt B p q\n+ r s\nR1 p q 1\n.ends")
+    assert text.splitlines()[0] == ".subckt a x y mismatch_factor=1"
+    assert text.splitlines()[5] == "+ r s mismatch_factor=1"
+    assert names == {"a", "b"}
+
+
+def test_device_names_from_a_listing():
+    names = iq.device_names((CASES / "iq_listing.txt").read_text())
+    assert names == ["m.xbias.xmn1.msky130_fd_pr__nfet_01v8",
+                     "m.xilfd.xm4i.msky130_fd_pr__nfet_01v8_lvt",
+                     "m.xdcp.xw.msky130_fd_pr__nfet_01v8", "r.xilfd.xr1i.rhead",
+                     "c.xoi.xrlka.xc0.c0", "c.xoi.cw_fb2_m1", "c.xri.c4"]
+    assert iq.normal_name(names[2]) == "m.xdcp.msky130_fd_pr__nfet_01v8"
+
+
+FULL = {"m.xilfd.a": 0.011, "r.xilfd.b": 5120.0, "m.xci.c": -0.004, "m.xbias.d": 0.002}
+NOMINAL = {"m.xilfd.a": 0.0, "r.xilfd.b": 5000.0, "m.xci.c": 0.0, "m.xbias.d": 0.0}
+
+
+def test_compare_draws_known_answer():
+    split = {"m.xilfd.a": 0.011, "r.xilfd.b": 5120.0, "m.xci.c": 0.0, "m.xbias.d": 0.0}
+    assert iq.compare_draws(FULL, split, NOMINAL, "divider") == (2, 2)
+
+
+@pytest.mark.parametrize("split", [
+    {"m.xilfd.a": 0.012, "r.xilfd.b": 5120.0, "m.xci.c": 0.0, "m.xbias.d": 0.0},   # another draw
+    {"m.xilfd.a": 0.011, "r.xilfd.b": 5120.0, "m.xci.c": -0.004, "m.xbias.d": 0.0},  # leak
+    {"m.xilfd.a": 0.011, "r.xilfd.b": 5120.0, "m.xci.c": 0.0},                       # a device lost
+])
+def test_compare_draws_refuses_a_broken_split(split):
+    with pytest.raises(iq.MeasureError):
+        iq.compare_draws(FULL, split, NOMINAL, "divider")
+
+
+def test_compare_draws_refuses_a_seed_that_reaches_nothing():
+    with pytest.raises(iq.MeasureError):
+        iq.compare_draws(NOMINAL, NOMINAL, NOMINAL, "divider")
+
+
+TOY = """Vdd vdd 0 1.8
+Xci a1 vss cml2cmos
+Ra1 a1 vdd 10k
+XDcp b2 b2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
+Rb2 b2 vdd 10k
+Xilfd a3 b3 vss ilfd
+Ra3 a3 vdd 10k
+Rb3 b3 vdd 10k
+Xcq a4 vss cml2cmos
+Ra4 a4 vdd 10k
+Vss vss 0 0"""
+
+
+@pytest.fixture(scope="module")
+def toy_sim(tmp_path_factory):
+    d = tmp_path_factory.mktemp("split")
+    sim = iq.BenchSim(d, corner="tt", rate=400, cells=["bias"])
+    spice.write_header(sim.header, "tt", 400, seed="7")
+    sim.plain_netlist = str(CASES / "iq_split_cells.spice")
+    text, sim.leaves = iq.with_factor((CASES / "iq_split_cells.spice").read_text())
+    (d / "cells_split.spice").write_text(text)
+    sim.netlist = str(d / "cells_split.spice")
+    full = iq.deck_params(sim, "full", TOY, sim.plain_netlist, levels=())
+    nominal = iq.deck_params(sim, "nominal", iq.split_body(TOY, None, sim.leaves), sim.netlist,
+                             levels=())
+    return sim, full, nominal
+
+
+@pytest.mark.parametrize("group,n_on", [("divider", 2), ("converters", 2), ("rest", 1)])
+def test_split_on_ngspice_keeps_the_draws_of_the_whole_run(toy_sim, group, n_on):
+    sim, full, nominal = toy_sim
+    split = iq.deck_params(sim, f"split_{group}", iq.split_body(TOY, group, sim.leaves),
+                           sim.netlist, levels=())
+    on, off = iq.compare_draws(full, split, nominal, group)
+    assert on >= n_on and on + off == len(full)
+
+
+def test_split_on_ngspice_with_the_blocks_reordered_loses_the_draws(toy_sim):
+    sim, full, nominal = toy_sim
+    lines = iq.split_body(TOY, "divider", sim.leaves).splitlines()
+    moved = [l for l in lines if l.startswith("Xilfd")] + [l for l in lines if not l.startswith("Xilfd")]
+    split = iq.deck_params(sim, "split_moved", "\n".join(moved), sim.netlist, levels=())
+    with pytest.raises(iq.MeasureError):
+        iq.compare_draws(full, split, nominal, "divider")
+
+
+def test_sigma_over_seeds_and_too_few_seeds():
+    figs = [{"quad_mean_deg": q, "quad_fall_mean_deg": 2 * q, "duty_i_pct": 50 + q,
+             "duty_q_pct": 50.0} for q in (-1.0, 0.0, 1.0)]
+    s = iq.spread(figs)
+    assert s["quad_sigma_deg"] == pytest.approx(1.0)
+    assert s["quad_fall_sigma_deg"] == pytest.approx(2.0)
+    assert s["duty_sigma_pct"] == pytest.approx(1.0)
+    with pytest.raises(iq.MeasureError):
+        iq.spread(figs[:1])
