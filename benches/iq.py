@@ -187,7 +187,8 @@ GROUPS = {
     "divider": ("xilfd",),
     "converters": ("xci", "xcq"),
     "buffers": ("xoi", "xoq", "xri", "xrq"),               # buffers and routes
-    "rest": ("xbias", "xdcp", "xreg", "xring", "xtap", "xps"),   # ring, reg, tap, psdiv, bias
+    "rest": ("xbias", "xdcp", "xreg", "xring", "xtap", "xps",    # ring, reg, tap, psdiv, bias
+             "xdrg"),           # the regulator's input in the divider-alone trim test
 }
 KIT = "sky130_fd_pr__"
 WRAP_NODE = "xw"       # the kit device's name inside its wrapper
@@ -299,13 +300,106 @@ def deck_params(sim, tag, deck, cells, levels=("benches/strobe_route.spice",)):
 def draws_check(sim, rate, group):
     """The split's known answer on this seed's whole iq deck (compare_draws): the deck as the
     whole mismatch run has it (the cells as exported), with the split's parameters, and nominal."""
-    body = "\n".join(circuit(sim, 0, 1.0, 8, rate))
+    body = in_draw_order("\n".join(circuit(sim, 0, 1.0, 8, rate)))
     full = deck_params(sim, "draws_full", body, sim.plain_netlist)
     split = deck_params(sim, "draws_split", split_body(body, group, sim.leaves), sim.netlist)
     nominal = deck_params(sim, "draws_nominal", split_body(body, None, sim.leaves), sim.netlist)
     n_on, n_off = compare_draws(full, split, nominal, group)
     log(f"draws check: {n_on} devices of {group} as in the whole mismatch run, {n_off} nominal")
     return n_on, n_off
+
+
+# ---- the draw order, and the trim test on the divider alone (R31, R36) -----------------------
+# Every deck of a seed lists its blocks in one order, the divider and its loads before the
+# regulator and the ring, so that the divider-alone trim test, which holds the same first blocks
+# and drops reg and ring, draws the same mismatch for bias, divider, converters and tap as the
+# seed's ring and iq runs (alone_check shows it). Reordering the instance lines of a deck changes
+# nothing but the draws.
+ORDER = ("xbias", "xdcp", "xilfd", "xci", "xcq", "xtap", "xreg", "xring", "xps", "xoi", "xoq",
+         "xri", "xrq", "xdrg")
+ALONE = ORDER[:6]       # the blocks the divider-alone test keeps, with the seed's draws
+
+
+def in_draw_order(body):
+    """The deck body with its top-level instance lines in ORDER, each other line in its place;
+    SimError for an instance ORDER does not name."""
+    lines = body.splitlines()
+    slots = [k for k, l in enumerate(lines) if l[:1] in "xX"]
+    names = [lines[k].split()[0].lower() for k in slots]
+    unknown = [n for n in names if n not in ORDER]
+    if unknown:
+        raise spice.SimError(f"draw order: instance {unknown[0]} has no place in ORDER")
+    ordered = sorted((lines[k] for k in slots), key=lambda l: ORDER.index(l.split()[0].lower()))
+    for k, l in zip(slots, ordered):
+        lines[k] = l
+    return "\n".join(lines)
+
+
+def alone_circuit(sim, lk, code, rate):
+    """The divider at this code with both converters and the tap, on the bias as in the whole
+    circuit (model/measure.py's circuit), driven by an ideal complementary pair at exactly twice
+    the target with the ring's swing (vreg) and 10-90 % edge (at most 0.36 of its half period),
+    vreg a source at the ring's point
+    (benches/ilfd.py's drive). The regulator's bias input keeps its load, a diode after the
+    blocks that keep the seed's draws."""
+    per = 1.0 / (2e6 * rate)
+    vr, e = lk["vreg"], min(lk["edge_ps"] * 1e-12 / 0.8, 0.45 * per)   # 0-100 % for the 10-90 %
+    drop = ("xreg", "xring", "vsr", "vctl", "rpre", "cw_vctl", "vb0", "vb1", "vb2")
+    lines = [l for l in measure.circuit(sim, 0, 1.0, True, code) if l.split()[0].lower() not in drop]
+    lines += [f"Vreg vreg 0 {vr:.5f}",
+              f"Vop op 0 pulse(0 {vr:.5f} 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
+              f"Von on 0 pulse({vr:.5f} 0 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
+              "XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
+              "Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)"]
+    return lines
+
+
+def divider_alone_locked(sim, lk, code, rate, tag):
+    """One trim test on the divider alone: I judged against the drive over T_TRIM_WIN after
+    T_TRIM_SET by the divider's lock test (model/trim.py), as foyl.divider_locked judges it
+    against the ring."""
+    body = "\n".join(alone_circuit(sim, lk, code, rate)) + f"""
+.options method=trap
+.tran {STEP:.4g} {foyl.T_TRIM_SET + foyl.T_TRIM_WIN:.4g} 0 {STEP:.4g}
+.save v(op) v(ip) v(in)
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {sim.dir}/{tag}.dat v(op) v(ip) v(in)
+echo "done = 1"
+.endc
+"""
+    sim.run(tag, body, levels=())
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["op", "ip", "in"])
+    t = w["time"]
+    inj = waves.crossings(t, w["op"], lk["vreg"] / 2)
+    if len(inj) < 10 or inj[0] > foyl.T_TRIM_SET:
+        raise spice.SimError(f"{tag}: the drive gave too few edges in the trim test")
+    out = waves.crossings(t, w["ip"] - w["in"], 0.0)
+    t_to = inj[-1]
+    if np.count_nonzero((out >= foyl.T_TRIM_SET) & (out <= t_to)) < 3:
+        return False, {"f_i_mhz": 0.0}          # the divider does not run at this code
+    ok, info = trim.lock_test(out, inj, foyl.T_TRIM_SET, t_to)
+    return ok, {"f_i_mhz": info["f_out_hz"] / 1e6, "drift_turns": info["drift_turns"]}
+
+
+def alone_check(sim, lk, rate):
+    """The divider-alone test's known answer on this seed: every device of the blocks it keeps
+    (ALONE) carries the parameter it has in the seed's whole iq deck. Returns their number."""
+    whole = deck_params(sim, "alone_whole", in_draw_order("\n".join(circuit(sim, 0, 1.0, 8, rate))),
+                        sim.netlist)
+    alone = deck_params(sim, "alone_deck", in_draw_order("\n".join(alone_circuit(sim, lk, 8, rate))),
+                        sim.netlist, levels=())
+    kept = [n for n in whole if n.split(".")[1] in ALONE]
+    bad = [n for n in kept if n not in alone or not math.isclose(alone[n], whole[n], rel_tol=1e-9,
+                                                                 abs_tol=1e-18)]
+    if not kept or bad:
+        raise MeasureError(f"divider-alone draws: {len(bad)} of {len(kept)} devices differ from "
+                           f"the whole deck" + (f", first {bad[0]}" if bad else ""))
+    log(f"divider-alone draws: {len(kept)} devices of {', '.join(ALONE)} as in the whole deck")
+    return len(kept)
 
 
 class BenchSim(spice.Sim):
@@ -326,8 +420,10 @@ class BenchSim(spice.Sim):
             self.netlist = str(path)
 
     def run(self, name, body, levels=("netlist/foyl_analog.spice",), netlist=None, raw=False):
-        if self.split and not raw:
-            body = split_body(body, self.split, self.leaves)
+        if not raw:
+            body = in_draw_order(body)
+            if self.split:
+                body = split_body(body, self.split, self.leaves)
         c0 = spice.cpu_seconds()
         try:
             return super().run(name, body, levels, netlist)
@@ -426,15 +522,20 @@ echo "done = 1"
 
 def ring_point(sim, rate):
     band = measure.band_search(sim, rate)
-    lk = measure.lock_vctrl(sim, band, rate)
+    lk = dict(measure.lock_vctrl(sim, band, rate))
+    per = 1e6 / float(lk["f_mhz"])              # ring period, ps
+    lk["edge_ps"] = float(lk["edge_ps"]) % per  # measure.py may take an earlier edge's 90 % point
+    if not 0 < lk["edge_ps"] < per / 2:
+        raise MeasureError(f"ring edge {lk['edge_ps']:.0f} ps is not a rising edge of a "
+                           f"{per:.0f} ps cycle")
     log(f"band {band}; ring at {lk['f_mhz']:.1f} MHz with vctrl {lk['vctrl']:.4f} V "
-        f"(vreg {lk['vreg']:.4f} V)")
+        f"(vreg {lk['vreg']:.4f} V, edge {lk['edge_ps']:.0f} ps)")
     return band, lk
 
 
 class TrimTests:
-    """The trim rule's lock tests (foyl.divider_locked), asked by model/trim.py's rule, with
-    answers the rule's own premise settles taken without a run.
+    """The trim rule's lock tests on the divider alone (divider_alone_locked), asked by
+    model/trim.py's rule, with answers the rule's own premise settles taken without a run.
 
     The rule takes the matching codes as one contiguous run (model/trim.py), and so does this:
     a code between two matching codes matches, and a code beyond a failing one, seen from a
@@ -447,15 +548,15 @@ class TrimTests:
     runs are fewer.
     """
 
-    def __init__(self, sim, band, vctrl, rate, guess):
-        self.sim, self.band, self.vctrl, self.rate = sim, band, vctrl, rate
+    def __init__(self, sim, lk, rate, guess, test=None):
+        self.sim, self.lk, self.rate = sim, lk, rate
+        self.test = test or divider_alone_locked
         self.guess = {"low": guess[0], "high": guess[1]}
         self.spent = {"low": 0, "high": 0}
         self.ok = {}
 
     def run(self, code):
-        ok, info = foyl.divider_locked(self.sim, self.band, self.vctrl, code, self.rate,
-                                       f"trim{code}")
+        ok, info = self.test(self.sim, self.lk, code, self.rate, f"trim{code}")
         log(f"trim code {code}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz)")
         self.ok[code] = ok
         return ok
@@ -509,7 +610,8 @@ def mismatch_sample(sim, rate, pool):
     """One seed: band, vctrl and trim code found with this run's mismatch, then one iq run with
     the tap in its one start."""
     band, lk = ring_point(sim, rate)
-    tests = TrimTests(sim, band, lk["vctrl"], rate, EDGE_GUESS)
+    n_alone = alone_check(sim, lk, rate)
+    tests = TrimTests(sim, lk, rate, EDGE_GUESS)
     code, tested = trim.trim_pick(tests)
     if code is None:
         raise MeasureError("no trim code locks the divider at the target")
@@ -519,20 +621,27 @@ def mismatch_sample(sim, rate, pool):
                                "duty_max_pct", "quad_mean_deg", "quad_fall_mean_deg",
                                "duty_i_pct", "duty_q_pct", "tap_phase", "ref_retries")}
     out.update(tap_start=TAP_START, band=band, vctrl=lk["vctrl"], trim_code=code,
-               trim_tests=len(tested), trim_runs=len(tests.ok))
+               trim_tests=len(tested), trim_runs=len(tests.ok), alone_devices=n_alone)
     return out
 
 
+def ring_locked(sim, lk, code, rate, tag):
+    """One trim test on the ring and divider (foyl.divider_locked): the sequencer's own test."""
+    return foyl.divider_locked(sim, lk["band"], lk["vctrl"], code, rate, tag)
+
+
 def trim_sweep(sim, rate, pool):
-    """No mismatch: every code's lock test, then every code that locks at the target on the whole
-    circuit, with the tap in its one start.
+    """No mismatch: every code's lock test on the ring and divider, then every code that locks
+    at the target on the whole circuit, with the tap in its one start.
 
     Every code is tested, with no answer inferred: a code that locks beyond one that fails is
-    still a locking code, and its figures count in trim_phase and trim_duty. The picked code is
-    the rule's (model/trim.py) on these answers; the whole-circuit run's judge refuses a divider
-    not locked."""
+    still a locking code, and its figures count in trim_phase and trim_duty. The test is the
+    sequencer's, the ring driving the divider, not the divider alone: with no mismatch there is
+    no draw to keep, and the divider alone lost code 3 at tt 400, which the ring's test locks
+    (docs/design/iq.md). The picked code is the rule's (model/trim.py) on these answers; the
+    whole-circuit run's judge refuses a divider not locked."""
     band, lk = ring_point(sim, rate)
-    tests = TrimTests(sim, band, lk["vctrl"], rate, (None, None))
+    tests = TrimTests(sim, dict(lk, band=band), rate, (None, None), test=ring_locked)
     ok = dict(zip(trim.CODES, pool.map(tests.run, trim.CODES)))
     picked, tested = trim.trim_pick(lambda c: ok[c])
     codes = [c for c in trim.CODES if ok[c]]

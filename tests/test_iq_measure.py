@@ -117,14 +117,14 @@ def fake_tests(lo, hi, guess, monkeypatch):
     """TrimTests on a divider that locks at codes lo..hi; its runs are counted, not simulated."""
     runs = []
 
-    def divider_locked(sim, band, vctrl, code, rate, tag):
+    def divider_alone_locked(sim, lk, code, rate, tag):
         runs.append(code)
         ok = lo <= code <= hi
         return ok, {"f_i_mhz": 400.0 if ok else 250.0}
 
-    monkeypatch.setattr(iq.foyl, "divider_locked", divider_locked)
+    monkeypatch.setattr(iq, "divider_alone_locked", divider_alone_locked)
     monkeypatch.setattr(iq, "log", lambda msg: None)
-    return iq.TrimTests(None, 5, 1.0, 400, guess), runs
+    return iq.TrimTests(None, {"vctrl": 1.0, "vreg": 1.0, "edge_ps": 300.0}, 400, guess), runs
 
 
 @pytest.mark.parametrize("guess", [(3, 15), (0, 15), (6, 10), (None, None), (12, 2)])
