@@ -190,6 +190,9 @@ GROUPS = {
     "rest": ("xbias", "xdcp", "xreg", "xring", "xtap", "xps",    # ring, reg, tap, psdiv, bias
              "xdrg"),           # the regulator's input in the divider-alone trim test
 }
+# The budget's sigma of the quadrature error by contributor (architecture, Budgets): divider pairs
+# 0.5 and tails 0.3 deg, converters 0.35 between I and Q, buffers and routes 0.3, ring injection 0.2.
+BUDGET_DEG = {"divider": math.hypot(0.5, 0.3), "converters": 0.35, "buffers": 0.3, "rest": 0.2}
 KIT = "sky130_fd_pr__"
 WRAP_NODE = "xw"       # the kit device's name inside its wrapper
 
@@ -739,7 +742,7 @@ def mc(args):
     ngspice each; with --split, the same seeds with mismatch on each contributor named alone."""
     seeds = [int(s) for s in args.seeds.split(",")] if args.seeds else list(range(1, args.mc + 1))
     base = ROOT / "build/work/iq" / f"{args.corner}_{args.rate}"
-    splits = args.split.split(",") if args.split else [None]
+    splits = [None if g == "all" else g for g in args.split.split(",")] if args.split else [None]
     for g in splits:
         if g is not None and g not in GROUPS:
             raise SystemExit(f"unknown contributor '{g}': {', '.join(GROUPS)}")
@@ -767,6 +770,7 @@ def mc(args):
         return figs if ok else None
 
     jobs = [(g, s) for g in splits for s in seeds]
+    sig = {}
     with ThreadPoolExecutor(max_workers=args.parallel) as pool:
         res = dict(zip(jobs, pool.map(one, jobs)))
     for g in splits:
@@ -780,9 +784,15 @@ def mc(args):
         print(f"{pre}duty_min_pct = {min(r['duty_min_pct'] for r in good):.6g}")
         print(f"{pre}duty_max_pct = {max(r['duty_max_pct'] for r in good):.6g}")
         if len(good) > 1:
-            for k, v in spread(good).items():
+            sig[g] = spread(good)
+            for k, v in sig[g].items():
                 print(f"{pre}{k} = {v:.6g}")
+            if g:
+                print(f"{pre}quad_sigma_budget_deg = {BUDGET_DEG[g]:.6g}")
         print(f"{pre}cpu_min_per_seed = {np.mean([r['cpu_min'] for r in good]):.6g}")
+    parts = [g for g in splits if g and g in sig]
+    if len(parts) > 1:       # the contributors' sigmas added as independent
+        print(f"split_rss_quad_sigma_deg = {math.sqrt(sum(sig[g]['quad_sigma_deg'] ** 2 for g in parts)):.6g}")
     failed = [f"{g or 'all'} seed {s}" for (g, s), r in res.items() if r is None]
     if failed:
         print(f"failed: {', '.join(failed)}", file=sys.stderr)
@@ -798,7 +808,7 @@ def main():
     ap.add_argument("--mc", type=int, default=0, help="run seeds 1..MC and print the worst")
     ap.add_argument("--seeds", default="", help="with --mc or --split: these seeds (2,3,11)")
     ap.add_argument("--split", default="", help="mismatch on these contributors alone, one at a "
-                    f"time ({','.join(GROUPS)}), outside signoff")
+                    f"time ({','.join(GROUPS)}; all: every block), outside signoff")
     ap.add_argument("--parallel", type=int, default=2, help="seeds at once with --mc")
     ap.add_argument("--jobs", type=int, default=0, help="ngspice runs at once within a run")
     ap.add_argument("--work", default=None)

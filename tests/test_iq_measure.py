@@ -371,3 +371,26 @@ def test_sigma_over_seeds_and_too_few_seeds():
     assert s["duty_sigma_pct"] == pytest.approx(1.0)
     with pytest.raises(iq.MeasureError):
         iq.spread(figs[:1])
+
+
+# ---- the draw order and the divider-alone trim test ----
+
+def test_in_draw_order_moves_only_instances():
+    body = "\n".join(["Vdd vdd 0 1.8", "Xreg a b reg", "Vsr x y 0", "Xring c d ring", "Cw op vss 1f",
+                      "Xilfd e f ilfd", "Xtap g h tap", ".ic v(op)=0"])
+    assert iq.in_draw_order(body).splitlines() == [
+        "Vdd vdd 0 1.8", "Xilfd e f ilfd", "Vsr x y 0", "Xtap g h tap", "Cw op vss 1f",
+        "Xreg a b reg", "Xring c d ring", ".ic v(op)=0"]
+    with pytest.raises(spice.SimError):
+        iq.in_draw_order(body + "\nXnew a b new")
+
+
+def test_a_deck_that_keeps_the_first_blocks_keeps_their_draws(toy_sim):
+    sim, full, _ = toy_sim
+    lines = TOY.splitlines()
+    prefix = [l for l in lines if not l.startswith("Xcq")]          # the last block dropped
+    got = iq.deck_params(sim, "prefix", "\n".join(prefix), sim.plain_netlist, levels=())
+    assert got and all(got[n] == full[n] for n in got)
+    gap = [l for l in lines if not l.startswith("XDcp")]            # a block before them dropped
+    got = iq.deck_params(sim, "gap", "\n".join(gap), sim.plain_netlist, levels=())
+    assert any(got[n] != full[n] for n in got if n.split(".")[1] == "xilfd")

@@ -1,9 +1,10 @@
 # iq — quadrature and duty at the far ends of the strobe routes
 
 Bench `benches/iq.py` (command bench `iq` of `signoff/foyl.toml`), known-answer tests
-`tests/test_iq_measure.py`. Rows: quadrature, duty_low, duty_high (30 fixed seeds at 400 MHz),
-trim_phase, trim_duty (tt, ss, ff at 400 MHz, no mismatch). Architecture, Benches, `iq`; design
-review R15 and issue 4 case 5 (S5).
+`tests/test_iq_measure.py`. Rows: quadrature, duty_low, duty_high and the project's own
+quadrature_fall (30 fixed seeds at 400 MHz), trim_phase, trim_duty (tt, ss, ff at 400 MHz, no
+mismatch). Architecture, Benches, `iq`; design review R15, R26, R28, R30, R31, R36 and issue 4
+case 5 (S5).
 
 ## What one run holds
 
@@ -19,30 +20,55 @@ the routes, at vdd/2.
 
 Per seed the bench does what the sequencer does, on transistors, with that seed's mismatch:
 `measure.band_search` at vmid, `measure.lock_vctrl` in that band, the trim rule
-`trim.trim_pick` with `foyl.divider_locked` as its test, then the whole circuit at the picked
-code in both starting phases of the tap. With no seed it tests every code with
-`foyl.divider_locked` and runs every locking code in both phases.
+`trim.trim_pick` with the lock test on the divider alone (below), then the whole circuit at the
+picked code with the tap in one start. With no seed it runs the sequencer's own lock test
+(`foyl.divider_locked`, the ring driving the divider) on every one of the 16 codes, infers
+nothing, and runs every locking code on the whole circuit in the one start.
 
-**One mismatch sample through every run.** The kit draws its mismatch device by device, in
-netlist order, from the run's seed, so separate ngspice runs of one seed share a sample only if
-the devices come in the same order. The band, vctrl and trim runs use measure.py's circuit, and
-this bench appends its extra blocks after that circuit (and drops only ideal capacitors), so the
-shared blocks keep their draws. Checked with seeds 7 and 8 at tt: the `.op` of `circuit` alone
-and with psdiv and both obufs appended agree to nine digits in `v(ip) − v(in)` (5.574 and
-36.650 mV), `v(qp) − v(qn)`, `v(op) − v(on)` and vmid (scratch run, build/work/iq/mmtest2.py).
+**One mismatch sample through every run.** The kit draws its mismatch when ngspice expands the
+netlist, instance by instance in netlist order, from the run's seed, so separate ngspice runs of
+one seed share a sample only if the instances come in the same order. Every deck of the bench
+(ring, trim and iq runs) goes through `in_draw_order`, which puts its top-level instances in one
+order, `ORDER`: bias, the pump's bias load, the divider, both converters, the tap, then the
+regulator, the ring, psdiv, the obufs and routes; no other line moves. The divider and its loads
+come before the regulator and the ring so that the divider-alone trim test, which keeps the
+first six and drops the regulator and the ring, draws the same mismatch for them.
 
-**Both starting phases of the tap.** The tap's divide-by-two and the divider each start in one
-of two states, so the tap samples I and Q in one of two places in the I cycle. The run sets the
-tap's state with `.ic v(xtap.t)` = 0 or vdd and kicks the divider's I by 0.1 V
-(`v(ip) − v(in)`). The bench fails unless the tap's edges in the two runs sit half an I cycle
-apart against the ring (whose start both runs share), so a start that did not take is never
-judged as two. Without the kick the divider's balanced start was decided by the tap itself and
-both runs came out in one relative phase (tt, no mismatch, code 3: the tap's edge at 0.939 of
-the I cycle both times); with it, code 8 gives the two (0.096 and 0.593). At code 3, the lowest
-code that locks at tt, I still follows the tap's start: the two runs and a third with the
-divider kicked the other way all settle with the tap's edge at 0.884 of the I cycle (scratch
-run of `both_phases`, tt, no mismatch), so the bench then adds that third run and prints
-`phases_seen`. Each figure is the worst over the runs.
+**The trim test on the divider alone (R31, R36).** The divider at the code with both converters
+and the tap, on the real bias, driven by an ideal complementary pair at exactly twice the target
+with the ring's swing (vreg) and 10–90 % edge, vreg a source at the ring's point, as the `ilfd`
+bench drives it; I is judged against the drive by `trim.lock_test` over the same 100 + 200 ns as
+`foyl.divider_locked`. `alone_check` runs on every seed before the trim: both decks are expanded
+by ngspice, each device's drawn parameter printed (MOSFET `delvto`, resistor `r`, capacitor `c`),
+and every device of the six kept blocks must carry the value it has in the seed's whole iq deck
+(247 devices, 0.07 CPU-minutes a seed). A deck that only adds an AGAUSS draw in its place does
+not work: a subcircuit's `.param` with four AGAUSS calls took one draw, not four (scratch decks,
+docs/failures.md), so the order is what keeps the draws. Where the divider alone and the ring's
+test differ: at tt 400 with no mismatch the divider alone does not lock code 3 (I free at
+300.1 MHz), which the ring's test locks (runs below); codes 2 and 15 agree. The ring is pulled by
+the divider in the whole circuit and the ideal drive is not, so the divider alone sees a narrower
+range at its edges; the rule's centre moves by at most one code when one end moves by one. The
+no-mismatch sweep, which has no draw to keep and whose rows cover every locking code, keeps the
+ring's test.
+
+**One start of the tap (R28, R31).** After R28 the tap samples I and Q differentially, so its
+start moves neither the divider's load nor its kickback, and each seed runs one start
+(`TAP_START` = 0: `.ic v(xtap.t)` = 0), with the divider's I kicked by 0.1 V (`v(ip) − v(in)`)
+so that its balanced start does not rest on the tap. `start_kept` refuses a run whose tap did
+not keep that start: the state node must begin at the asked level, the tap's first rising edge
+must come within the ring's first two rising edges, and every tap cycle after it must hold two
+ring rising edges up to the end of the run, so the tap's state in the window is the start
+carried through by counting. The tap's clock input (`xtap.xi`, a MIM from `op` onto a
+self-biased inverter) starts at the trip less half the ring's swing (0.48 vdd − vreg/2), where
+the coupling holds it once settled; left at its operating point it sat at the trip while the
+ring's kick held `op` low, the tap's clock started at mid-supply, its state toggled at 0.06 ns
+and it missed the ring's first three edges (seed 2, tt 400, divider mismatch alone,
+docs/failures.md). With that start, start 0 and start 1 both kept theirs on the same seed and
+code 9, and the tap's edge sat at 0.712 and 0.215 of the I cycle (half a cycle apart, as the
+two starts must). On today's tap, which still samples `ip` and `qp` single-ended, the two starts
+differ: signed quadrature +0.10° and −1.82° on that run (scratch runs of `iq_run`,
+build/work/iq/dev/split_div_s2); so the one start is right only once R28's tap is in.
+The old check (two runs half an I cycle apart) and the third run went with the second start.
 
 **Windows.** The run starts from the ring's `.ic` kick; the slowest settling is the tap's
 AC-coupled input (7 × 7 µm MIM into a 0.35 × 70 µm xhigh_po feedback resistor, about 40 ns).
@@ -55,7 +81,11 @@ place in it is seen once; without noise, more cycles repeat the same edges.
 
 **Measurements.** Quadrature error: for each whole I cycle (rising edges), the one Q rising edge
 inside it, (t_Q − t_I)/T_cycle · 360° − 90°; the figure is the worst |error| of the window. A Q
-that leads I reads 180°. Duty: `waves.duty` over whole periods. The run is refused (the bench
+that leads I reads 180°. The falling-edge quadrature (`quad_fall_err_deg`, R30; DDR uses both
+edges) is the same on the falling edges of both clocks: Q's fall in each I cycle from fall to
+fall. A duty difference ΔD between I and Q moves it by 3.6° per % of ΔD against the rising-edge
+figure. Each run also prints the signed means over the window (`quad_mean_deg`,
+`quad_fall_mean_deg`) and each clock's duty, for σ over seeds. Duty: `waves.duty` over whole periods. The run is refused (the bench
 exits non-zero) when an I cycle does not hold exactly two ring cycles (divider not locked),
 when an I cycle holds no Q edge or two, when I is not within 0.5 % of the rate, or when a clock
 has fewer than two rising edges.
