@@ -59,6 +59,10 @@ class MeasureError(RuntimeError):
     """A figure that cannot be computed from the waveforms: the run fails, it never prints nan."""
 
 
+class StartLost(MeasureError):
+    """A run whose tap did not keep the start it was given (start_kept): refused."""
+
+
 def log(msg):
     print(f"[iq] {msg}", file=sys.stderr if spice.under_signoff() else sys.stdout, flush=True)
 
@@ -517,7 +521,7 @@ echo "done = 1"
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", SAVED)
     kept, why = start_kept(w["time"], w[TAP_STATE], w["tap_o"], w["op"], phase, vdd, t_stop)
     if not kept:
-        raise MeasureError(f"{tag}: the tap did not keep its start {phase}: {why}")
+        raise StartLost(f"{tag}: the tap did not keep its start {phase}: {why}")
     return judge(w, vdd, rate, T_SETTLE, t_stop)
 
 
@@ -619,11 +623,17 @@ def mismatch_sample(sim, rate, pool):
     if code is None:
         raise MeasureError("no trim code locks the divider at the target")
     log(f"trim code {code} after {len(tested)} tests of the rule ({len(tests.ok)} runs)")
-    fig = iq_run(sim, band, lk, code, rate, TAP_START, f"iq_c{code}")
+    start = TAP_START
+    try:
+        fig = iq_run(sim, band, lk, code, rate, start, f"iq_c{code}")
+    except StartLost as e:          # refused; the other start is asked for and checked alike
+        log(f"{e}; the run is made again with the other start")
+        start = 1 - TAP_START
+        fig = iq_run(sim, band, lk, code, rate, start, f"iq_c{code}_start{start}")
     out = {k: fig[k] for k in ("quad_err_deg", "quad_fall_err_deg", "duty_min_pct",
                                "duty_max_pct", "quad_mean_deg", "quad_fall_mean_deg",
                                "duty_i_pct", "duty_q_pct", "tap_phase", "ref_retries")}
-    out.update(tap_start=TAP_START, band=band, vctrl=lk["vctrl"], trim_code=code,
+    out.update(tap_start=start, band=band, vctrl=lk["vctrl"], trim_code=code,
                trim_tests=len(tested), trim_runs=len(tests.ok), alone_devices=n_alone)
     return out
 

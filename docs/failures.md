@@ -663,3 +663,18 @@ Failures met.
    expression during gmin stepping of the operating point, and the bench refused the run.
    Cause not traced (the same deck ran clean with KLU outside signoff, whose header lacks
    `method=trap` on `.option`). Fix: the default solver again.
+8. **The tap lost its one start in the ring's first cycles** (issue 13; seed 2, tt 400, divider
+   mismatch alone, code 9, `build/work/iq/dev/split_div_s2`): its state node toggled at 0.06 ns
+   and the tap then missed the ring's first three edges, so `start_kept` refused the run. Cause:
+   the tap's clock input sat at its inverter's trip while the ring's kick held `op` low. Fix:
+   `.ic` on that input at the trip less half the ring's swing; starts 0 and 1 then both kept.
+9. **An added AGAUSS draw does not stand in for a block's draws** (issue 13, scratch decks in
+   /tmp, tt seed 7): a subcircuit whose `.param` held four AGAUSS calls shifted the next block's
+   draws by one, not four (none when the parameters were unused). Cause: how ngspice's parameter
+   expansion draws is not traced. Fix: one instance order for every deck, the divider before the
+   regulator and the ring, so the divider-alone deck is a prefix; `alone_check` shows it a seed.
+10. **The divider alone loses the lowest locking code** (issue 13; tt 400, no mismatch, scratch
+   run of `divider_alone_locked`, `build/work/iq/dev/alone_nom`): code 3 free-ran at 300.1 MHz
+   under the ideal drive, where the ring's test locks it. Cause: the ring is pulled by the divider
+   in the whole circuit, the ideal drive is not. Fix: the no-mismatch sweep keeps the ring's test;
+   the seeds take the divider alone (R31), whose centre moves at most one code.
