@@ -394,3 +394,47 @@ def test_a_deck_that_keeps_the_first_blocks_keeps_their_draws(toy_sim):
     gap = [l for l in lines if not l.startswith("XDcp")]            # a block before them dropped
     got = iq.deck_params(sim, "gap", "\n".join(gap), sim.plain_netlist, levels=())
     assert any(got[n] != full[n] for n in got if n.split(".")[1] == "xilfd")
+
+
+FIG = {"quad_err_deg": 1.0, "quad_fall_err_deg": 1.1, "duty_min_pct": 49.5, "duty_max_pct": 50.5,
+       "quad_mean_deg": 0.9, "quad_fall_mean_deg": -1.0, "duty_i_pct": 49.5, "duty_q_pct": 50.5,
+       "tap_phase": 0.2, "ref_retries": 0}
+
+
+def seed_with_starts(kept, monkeypatch):
+    """mismatch_sample on stand-ins: the ring's point, a divider locking at 3-15, and an iq run
+    whose tap keeps only the starts in kept."""
+    asked = []
+    lk = {"vctrl": 1.0, "vreg": 1.0, "edge_ps": 380.0, "f_mhz": 800.0}
+    monkeypatch.setattr(iq, "log", lambda msg: None)
+    monkeypatch.setattr(iq, "ring_point", lambda sim, rate: (5, lk))
+    monkeypatch.setattr(iq, "alone_check", lambda sim, lk, rate: 247)
+    monkeypatch.setattr(iq, "divider_alone_locked",
+                        lambda sim, lk, code, rate, tag: (3 <= code <= 15, {"f_i_mhz": 400.0}))
+
+    def iq_run(sim, band, lk, code, rate, phase, tag, kick=1):
+        asked.append(phase)
+        if phase not in kept:
+            raise iq.StartLost(f"{tag}: the tap did not keep its start {phase}")
+        return dict(FIG)
+
+    monkeypatch.setattr(iq, "iq_run", iq_run)
+    return asked
+
+
+def test_a_seed_takes_its_one_start(monkeypatch):
+    asked = seed_with_starts({0, 1}, monkeypatch)
+    out = iq.mismatch_sample(None, 400, None)
+    assert asked == [iq.TAP_START] and out["tap_start"] == iq.TAP_START and out["trim_code"] == 9
+
+
+def test_a_refused_start_is_asked_the_other_way(monkeypatch):
+    asked = seed_with_starts({1 - iq.TAP_START}, monkeypatch)
+    out = iq.mismatch_sample(None, 400, None)
+    assert asked == [iq.TAP_START, 1 - iq.TAP_START] and out["tap_start"] == 1 - iq.TAP_START
+
+
+def test_a_seed_whose_tap_keeps_no_start_fails(monkeypatch):
+    seed_with_starts(set(), monkeypatch)
+    with pytest.raises(iq.MeasureError):
+        iq.mismatch_sample(None, 400, None)
