@@ -10,24 +10,42 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias pfd cp lpf reg ring tap ilfd cml2cmos psdiv obuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: netlists loop ilfd cal layout model datasheet test clean
+.PHONY: netlists xschem-setup point loop ilfd cal layout model plots datasheet test clean
 
 netlists: $(NETLISTS)
 
-# One leaf a schematic; 'set undo_type memory' keeps parallel xschem runs from clashing.
-build/netlist/%.spice: xschem/%.sch
-	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >/dev/null
-	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+# One leaf a schematic; 'set undo_type memory' keeps parallel xschem runs from clashing. xschem
+# says little when it fails: the kit, its xschemrc and $HOME/.xschem are checked first, and its
+# own output is kept in build/netlist/NAME.xschem.log and shown when no netlist comes out.
+build/netlist/%.spice: xschem/%.sch | xschem-setup
+	@mkdir -p build/netlist
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< \
+	  > build/netlist/$*.xschem.log 2>&1; rc=$$?; \
+	  if [ $$rc -ne 0 ] || [ ! -s $@ ]; then \
+	    echo "xschem wrote no netlist for $< (exit $$rc); its output (build/netlist/$*.xschem.log):"; \
+	    tail -n 20 build/netlist/$*.xschem.log; rm -f $@; exit 1; fi; \
+	  echo "netlist $@"
 
-loop: netlists
+xschem-setup:
+	@[ -n "$(PDK_ROOT)" ] || { echo "make netlists: PDK_ROOT is not set (the SKY130 kit's folder, holding sky130A/)"; exit 1; }
+	@[ -d "$(PDK_ROOT)/sky130A" ] || { echo "make netlists: no sky130A kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@[ -f "$(XSCHEMRC)" ] || { echo "make netlists: the kit's xschemrc is missing: $(XSCHEMRC)"; exit 1; }
+	@command -v xschem >/dev/null || { echo "make netlists: xschem is not installed (not on PATH)"; exit 1; }
+	@[ -n "$(HOME)" ] || { echo "make netlists: HOME is not set (xschem keeps its state in \$$HOME/.xschem)"; exit 1; }
+	@mkdir -p "$(HOME)/.xschem" 2>/dev/null || { echo "make netlists: cannot make $(HOME)/.xschem, which xschem needs (HOME not writable?)"; exit 1; }
+
+# A corner and rate the specification names, else a stop at once with the valid list.
+point:
+	@$(PYTHON) model/foyl.py point --corner $(CORNER) --rate $(RATE)
+
+loop: point netlists
 	$(PYTHON) model/foyl.py loop --corner $(CORNER) --rate $(RATE) --view $(VIEW)
 
 # The divider bench at one corner and rate; MC=1 runs the iq bench's fixed-seed mismatch run
 # instead: seeds 1-30, two at a time, in build/work/iq/CORNER_RATE/, and prints the worst.
 MC ?= 0
-ilfd: netlists
+ilfd: point netlists
 ifneq ($(MC),0)
 	$(PYTHON) benches/iq.py --mc 30 --parallel 2 --corner $(CORNER) --rate $(RATE)
 else
@@ -35,9 +53,28 @@ else
 endif
 
 # The loop model at one corner and rate: block figures on transistors, bandwidth, margin,
-# lock time, the jitter table by source, and the tuning-curve and phase-noise plots.
-model: netlists
-	$(PYTHON) model/foyl.py model --corner $(CORNER) --rate $(RATE) --noise --plots docs/plots
+# lock time, the jitter table by source, and the tuning-curve and phase-noise plots, all in
+# build/model/CORNER_RATE/ (make plots redraws the committed ones from there).
+model: point netlists
+	$(PYTHON) model/foyl.py model --corner $(CORNER) --rate $(RATE) --noise \
+	  --plots build/model/$(CORNER)_$(RATE)
+
+# The committed plots (docs/plots/), redrawn from what a finished run left in build/: the loop,
+# spur and model benches of `signoff run signoff/foyl.toml` (by CI: .ci/run names it in
+# build/ci_run.txt; else RUN='...' names it), the tuning curves of `make model CORNER=ss RATE=400`,
+# and the cal bench's start-up trace, run here. Each caption names its run.
+# PLOTS_FROM: the run's spec/ folders (signoff sim's build/signoff/foyl.sim.BENCH/spec too).
+RUN ?= $(shell cat build/ci_run.txt 2>/dev/null)
+PLOTS_FROM ?= build/signoff/foyl/spec
+plots:
+	@st=0; $(PYTHON) model/plots.py --run "$(RUN)" $(PLOTS_FROM:%=--spec %) || st=1; \
+	  at=$$(git describe --always --dirty 2>/dev/null || echo 'a tree outside git'); \
+	  CAL_TRACE=1 CAL_CASE='test_rate_400$$' $(PYTHON) tb/cal.py > build/cal_trace.txt 2>&1 \
+	    && $(PYTHON) tb/plot_startup.py build/cal/trace_rate_400.csv docs/plots/cal_startup_tt_400.png \
+	         "cal bench start-up, rate_400 (make plots on $$at)" \
+	    && echo "redrawn docs/plots/cal_startup_tt_400.png" \
+	    || { echo "not redrawn cal_startup_tt_400.png: see build/cal_trace.txt"; st=1; }; \
+	  exit $$st
 
 # The cocotb bench of the logic around the plant model (Icarus): every case, then failures
 # and lock_us; known-answer tests of its figures first.
@@ -49,24 +86,40 @@ cal:
 layout datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
-# What CI runs: the netlists, the known-answer tests, the behavioural loop at each rate, the
-# pending list, then signoff run on each configuration in signoff/ and the CPU-minutes by bench.
-# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
+# What CI runs. The sign-off run of foyl starts first, on every core (CORES, signoff's -j), since
+# its longest run (the whole transistor loop at tt 400, about 35 minutes) bounds the wall time;
+# beside it, at low priority so that they fill idle cores, run the known-answer tests, the
+# behavioural loop at each rate and the small foyl_ilfd configuration, one core. Then the pending
+# list, each run's output, the CPU-minutes by bench and each configuration's verdict. Only SIGNOFF
+# PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+MAIN := signoff/foyl.toml
+CORES ?= $(shell nproc)
 test: netlists
 	@mkdir -p build
-	$(PYTHON) -m pytest -q tests
-	@for r in 320 360 400; do echo "== behavioural loop at $$r MHz"; \
-	  $(PYTHON) model/foyl.py loop --view behav --rate $$r > build/loop_behav_$$r.txt || exit 1; \
-	  grep -E '^(locked|f_i_mhz|quad_err_deg)' build/loop_behav_$$r.txt; \
-	  grep -q '^locked = 1' build/loop_behav_$$r.txt \
-	    || { echo "behavioural loop did not lock at $$r MHz"; exit 1; }; done
-	@echo "== pending list (signoff/pending): what is not met or not built yet"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
-	@st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
-	  signoff run $$c > build/signoff_run_$$n.txt 2>&1; rc=$$?; cat build/signoff_run_$$n.txt; \
-	  [ $$rc -eq 0 ] || st=1; done; \
-	  echo "== CPU-minutes by bench (R19, R25)"; $(PYTHON) benches/core_minutes.py || st=1; \
+	@rm -f build/signoff_run_*.txt build/signoff_run_*.rc build/test_*.txt build/loop_behav_*.txt
+	@echo "== signoff run $(MAIN) -j $(CORES), started $$(date -u +%H:%M:%S)"; \
+	  { signoff run $(MAIN) -j $(CORES) > build/signoff_run_foyl.txt 2>&1; \
+	    echo $$? > build/signoff_run_foyl.rc; } & \
+	  st=0; \
+	  echo "== known-answer tests"; nice -n 10 $(PYTHON) -m pytest -q tests > build/test_pytest.txt 2>&1 || st=1; \
+	  tail -n 3 build/test_pytest.txt; [ $$st -eq 0 ] || { cat build/test_pytest.txt; echo "known-answer tests failed"; }; \
+	  for r in 320 360 400; do echo "== behavioural loop at $$r MHz"; \
+	    nice -n 10 $(PYTHON) model/foyl.py loop --view behav --rate $$r > build/loop_behav_$$r.txt 2>&1 || st=1; \
+	    grep -E '^(locked|f_i_mhz|quad_err_deg) =' build/loop_behav_$$r.txt; \
+	    grep -q '^locked = 1$$' build/loop_behav_$$r.txt \
+	      || { cat build/loop_behav_$$r.txt; echo "behavioural loop did not lock at $$r MHz"; st=1; }; done; \
+	  for c in $(filter-out $(MAIN),$(CONFIGS)); do n=$$(basename $$c .toml); \
+	    echo "== signoff run $$c -j 1 (beside $(MAIN))"; \
+	    nice -n 10 signoff run $$c -j 1 > build/signoff_run_$$n.txt 2>&1 || st=1; \
+	    cat build/signoff_run_$$n.txt; done; \
+	  echo "== pending list (signoff/pending): what is not met or not built yet"; \
+	  grep -v '^#' signoff/pending | grep -v '^$$'; \
+	  echo "== waiting for signoff run $(MAIN) ($$(date -u +%H:%M:%S))"; wait; \
+	  echo "== signoff run $(MAIN), ended $$(date -u +%H:%M:%S)"; cat build/signoff_run_foyl.txt; \
+	  [ "$$(cat build/signoff_run_foyl.rc 2>/dev/null)" = 0 ] || st=1; \
+	  echo "== CPU-minutes by bench, from each run's own accounting (R19, R25, R31)"; \
+	  $(PYTHON) benches/core_minutes.py || st=1; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "$$c: $$(tail -n 1 build/signoff_run_$$n.txt)"; done; \
 	  exit $$st
 

@@ -38,14 +38,26 @@ def runs(spec):
             yield d.relative_to(spec).parts[0], d
 
 
+def span(run):
+    """(start, end) of one run folder in epoch seconds: its oldest and newest file's mtime (the
+    deck or command's first file is written as the run starts, its log as it ends)."""
+    times = [f.stat().st_mtime for f in run.iterdir() if f.is_file()]
+    if not times:
+        raise NoAccounting(f"{run}: no files")
+    return min(times), max(times)
+
+
 def tally(roots):
-    """{(configuration, bench): [runs, seconds]} over the configurations' spec folders."""
+    """{(configuration, bench): [runs, seconds, first start, last end, longest run's seconds]}
+    over the configurations' spec folders."""
     out = {}
     for spec in roots:
         for bench, d in runs(spec):
             key = (spec.parent.name, bench)
-            n, s = out.get(key, (0, 0.0))
-            out[key] = (n + 1, s + run_seconds(d))
+            sec = run_seconds(d)
+            a, b = span(d)
+            n, s, a0, b0, top = out.get(key, (0, 0.0, a, b, 0.0))
+            out[key] = (n + 1, s + sec, min(a0, a), max(b0, b), max(top, sec))
     return out
 
 
@@ -64,12 +76,18 @@ def main(argv):
         print("core-minutes: no runs in the sign-off folders")
         return 1
     total = 0.0
-    print(f"{'configuration':<14} {'bench':<10} {'runs':>5} {'CPU-min':>8}")
-    for (conf, bench), (n, s) in sorted(table.items()):
+    t0 = min(v[2] for v in table.values())
+    print(f"{'configuration':<14} {'bench':<10} {'runs':>5} {'CPU-min':>8} {'longest':>8} "
+          f"{'from':>6} {'to':>6}")
+    for (conf, bench), (n, s, a, b, top) in sorted(table.items()):
         total += s / 60
-        print(f"{conf:<14} {bench:<10} {n:>5} {s / 60:>8.1f}")
+        print(f"{conf:<14} {bench:<10} {n:>5} {s / 60:>8.1f} {top / 60:>8.1f} "
+              f"{(a - t0) / 60:>6.1f} {(b - t0) / 60:>6.1f}")
     state = "within" if total <= BUDGET else "OVER"
     print(f"{'total':<14} {'':<10} {'':>5} {total:>8.1f}  ({state} the budget of {BUDGET})")
+    print("longest: the bench's longest run (CPU-min); from, to: minutes from the first run's "
+          "start to the bench's first start and last end (file times). Faults, tests and the "
+          "behavioural loop are not in this table; .ci/run's last line counts every process.")
     return 0
 
 

@@ -191,34 +191,41 @@ def main():
     v0 = lk["vctrl"] + (n_div * FREF - f_i0) / kvco_i
     sim.run("spur_loop", loop_deck(sim, lk["vctrl"], v0, f_i0, kvco_i, n_div, icode, "spur_loop"))
     w = waves.read_wrdata(sim.dir / "spur_loop.dat", ["ref", "fb", "vctrl", "pe"])
-    t, vdd = w["time"], sim.cond["vdd"]
+    out, ref_e, fb_e, window = judge(w, sim.cond["vdd"], kvco_i)
+    out |= {"kvco_i_mhz_per_v": kvco_i / 1e6, "band": band, "cp_code": icode,
+            "vctrl_lock": lk["vctrl"], "sims": sim.runs, "cpu_s": spice.cpu_seconds()}
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    if plot:
+        draw(w, ref_e, fb_e, window, out, corner, rate, plot)
+    return 0
+
+
+def judge(w, vdd, kvco_i):
+    """The spur and the static phase from the run's waveforms (spur_loop.dat): the last N_WIN
+    whole reference cycles, from half a cycle before a ref edge. Returns (figures, ref edges,
+    fb edges, the window)."""
+    t = w["time"]
     ref_e = waves.crossings(t, w["ref"], vdd / 2)
     fb_e = waves.crossings(t, w["fb"], vdd / 2)
     ref_e = ref_e[ref_e < t[-1] - 1e-9]
     if ref_e.size < N_WIN + 1:
         raise SpurError("too few reference edges in the run")
-    # the window: the last N_WIN whole reference cycles, starting half a cycle before a ref edge
     t_a, t_b = ref_e[-N_WIN - 1] - 12.5e-9, ref_e[-1] - 12.5e-9
     m = (t >= t_a) & (t <= t_b)
     amp = tone_amplitude(t[m], w["vctrl"][m], FREF)
-    spur = spur_dbc(kvco_i, amp)
     ph = static_phase(ref_e, fb_e)
     drift = ph - static_phase(ref_e[:-N_WIN], fb_e)     # against the ten cycles before: settled?
-    out = {"ref_spur_dbc": spur, "static_phase_ps": abs(ph) * 1e12,
+    out = {"ref_spur_dbc": spur_dbc(kvco_i, amp), "static_phase_ps": abs(ph) * 1e12,
            "static_phase_signed_ps": ph * 1e12,
            "static_phase_drift_ps": drift * 1e12, "vctrl_ripple_40m_uv": amp * 1e6,
-           "kvco_i_mhz_per_v": kvco_i / 1e6, "band": band, "cp_code": icode,
-           "vctrl_lock": lk["vctrl"], "vctrl_end": float(np.mean(w["vctrl"][m])),
-           "sims": sim.runs, "cpu_s": spice.cpu_seconds()}
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    if plot:
-        draw(w, ref_e, fb_e, (t_a, t_b), out, corner, rate, plot)
-    return 0
+           "vctrl_end": float(np.mean(w["vctrl"][m]))}
+    return out, ref_e, fb_e, (t_a, t_b)
 
 
-def draw(w, ref_e, fb_e, window, out, corner, rate, path):
-    """fb - ref per reference cycle over the run, and vctrl over the judged window."""
+def draw(w, ref_e, fb_e, window, out, corner, rate, path, run="benches/spur.py"):
+    """fb - ref per reference cycle over the run, and vctrl over the judged window; run names
+    the run in the title."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -228,7 +235,7 @@ def draw(w, ref_e, fb_e, window, out, corner, rate, path):
     ax[0].set_xlabel("time (us)")
     ax[0].set_ylabel("fb - ref (ps)")
     ax[0].set_title(f"spur bench, {corner}, {rate} MHz: static phase {out['static_phase_signed_ps']:.1f} ps, "
-                    f"spur {out['ref_spur_dbc']:.1f} dBc", fontsize=9)
+                    f"spur {out['ref_spur_dbc']:.1f} dBc\n({run})", fontsize=9)
     m = (w["time"] >= window[0]) & (w["time"] <= window[1])
     ax[1].plot((w["time"][m] - window[0]) * 1e9, (w["vctrl"][m] - np.mean(w["vctrl"][m])) * 1e3)
     ax[1].set_xlabel("time in the last ten reference cycles (ns)")

@@ -60,16 +60,10 @@ def per_cycle_error(t, up, dn, level, ref_edges):
 
 
 def edge_error_per_cycle(ref_edges, fb_edges):
-    """The true phase error per reference cycle: the time of the fb edge nearest each ref edge
-    but the last, less the ref edge's (negative when fb leads, the sign of up - dn); nan where
-    no fb edge falls within half a period (a slipped cycle)."""
-    ref_edges = np.asarray(ref_edges, float)
-    fb_edges = np.asarray(fb_edges, float)
-    ee = []
-    for tr in ref_edges[:-1]:
-        near = fb_edges[np.abs(fb_edges - tr) < TREF / 2]
-        ee.append(float(near[np.argmin(np.abs(near - tr))] - tr) if len(near) else np.nan)
-    return np.array(ee)
+    """The true phase error per reference cycle, fb - ref edge times: the model's own measure
+    (model/loop.py edge_error), so the two sides of model_agreement's edge figure are one."""
+    import loop
+    return loop.edge_error(ref_edges, fb_edges)
 
 
 def pulses_per_cycle(pulse_edges, ref_edges):
@@ -421,6 +415,32 @@ def mixed_netlist(sim, band, code, rate, rg):
 
 # ---- the command ----
 
+def note_run(workdir, what):
+    """run.txt in a work folder outside signoff: the command and the commit it ran on (with
+    '-dirty' for uncommitted changes), which make plots names in a plot's caption."""
+    import subprocess
+    g = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=spice.ROOT,
+                       capture_output=True, text=True)
+    at = g.stdout.strip() if g.returncode == 0 else "a tree outside git"
+    (Path(workdir) / "run.txt").write_text(f"{what} on {at}\n")
+
+
+def check_point(corner, rate):
+    """The corner and rate of a run from the command line (make loop, make model, make ilfd):
+    one the specification names, else a stop at once with the valid list. Returns the rate."""
+    table = spice.corners()
+    if corner not in table:
+        raise SystemExit(f"unknown CORNER '{corner}': valid corners are {', '.join(table)}")
+    try:
+        mhz = int(str(rate))
+    except ValueError:
+        mhz = None
+    if mhz not in spice.RATES:
+        raise SystemExit(f"unknown RATE '{rate}': valid rates are "
+                         f"{', '.join(map(str, spice.RATES))} (MHz)")
+    return mhz
+
+
 def print_figures(out):
     for k, v in out.items():
         if isinstance(v, float) and not np.isfinite(v):
@@ -471,24 +491,22 @@ def edge_figures(prefix, res, ee_model, p_lim):
 
 
 def cmd_loop(args):
-    table = spice.corners()
+    t_wall = time.time()
     if spice.under_signoff():
         cond = spice.condition()
         corner, rate = cond["corner"], cond["rate"]
         workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
         whole = (corner, rate) == WHOLE_AT
     else:
-        corner, rate = args.corner, args.rate
-        if corner not in table:
-            raise SystemExit(f"unknown CORNER '{corner}': valid corners are {', '.join(table)}")
-        if rate not in spice.RATES:
-            raise SystemExit(f"unknown RATE '{rate}': valid rates are "
-                             f"{', '.join(map(str, spice.RATES))} (MHz)")
+        corner, rate = args.corner, check_point(args.corner, args.rate)
         workdir = spice.ROOT / "build/loop" / f"{corner}_{rate}"
         whole = not args.two_runs
     if args.view == "behav":
-        return behav_loop(rate)
+        return behav_loop(rate, corner)
     sim = spice.Sim(workdir, corner=corner, rate=rate)
+    if not spice.under_signoff():
+        note_run(workdir, f"make loop CORNER={corner} RATE={rate}"
+                 + (" (python3 model/foyl.py loop --two-runs)" if not whole else ""))
     log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz, "
         f"{'the whole transistor run' if whole else 'two runs (settling, ten cycles)'}")
     band, lk, code, n_tests = pick_codes(sim, rate, args.band, args.trim)
@@ -554,13 +572,17 @@ def cmd_loop(args):
                "transistors_fb_minus_ref_s,model_fb_minus_ref_s", comments="")
     if whole and not spice.under_signoff():
         png = workdir / f"lock_transient_{corner}_{rate}.png"
-        plot_lock(w, res, png, corner, rate, pe_model)
+        plot_lock(w, res, png, corner, rate, pe_model,
+                  run=(workdir / "run.txt").read_text().strip())
         log(f"lock: {'yes' if res['locked'] else 'NO'}; power {res['power_mw']:.2f} mW; "
             f"quadrature error {res['quad_err_deg']:.2f} deg; plot {png}")
+    if not spice.under_signoff():
+        log(f"wall time {(time.time() - t_wall) / 60:.1f} min, CPU {spice.cpu_seconds() / 60:.1f} min "
+            f"(one core)")
     return 0
 
 
-def plot_lock(w, res, path, corner, rate, pe_model=None):
+def plot_lock(w, res, path, corner, rate, pe_model=None, run="make loop"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -570,7 +592,7 @@ def plot_lock(w, res, path, corner, rate, pe_model=None):
     ax[0].plot(t, w["vreg"], label="vreg")
     ax[0].set_ylabel("V")
     ax[0].legend(loc="best")
-    ax[0].set_title(f"Foyl loop on transistors, {corner}, {rate} MHz (model/foyl.py loop)")
+    ax[0].set_title(f"Foyl loop on transistors, {corner}, {rate} MHz ({run})", fontsize=9)
     n = len(res["pe"])
     ax[1].plot(res["ref_edges"][:n] * 1e6, res["pe"] * 1e12, ".-", label="transistors")
     if pe_model is not None:
@@ -586,34 +608,55 @@ def plot_lock(w, res, path, corner, rate, pe_model=None):
     plt.close(fig)
 
 
-def behav_loop(rate):
-    """The behavioural loop (behav/ views, benches/loop_behav.sp): no kit models, ~40 s."""
+BEHAV_FIGURES = ("locked", "f_i_mhz", "quad_err_deg", "duty_i_pct", "lock_us",
+                 "phase_err_last10_ps", "vctrl_v", "power_mw")
+
+
+def behav_figures(text):
+    """The behavioural deck's figures, from its closing echo lines (not the measure lines of its
+    per-cycle loop); each must be there once and be a number."""
+    out = {}
+    for line in text.splitlines():
+        m = spice.FIGURE.match(line)
+        if m and m.group(1) in BEHAV_FIGURES:
+            if m.group(1) in out:
+                raise spice.SimError(f"behavioural loop: {m.group(1)} printed twice")
+            out[m.group(1)] = float(m.group(2))
+    missing = [k for k in BEHAV_FIGURES if k not in out]
+    if missing:
+        raise spice.SimError(f"behavioural loop: no {', '.join(missing)} in its output")
+    return {k: out[k] for k in BEHAV_FIGURES}
+
+
+def behav_loop(rate, corner):
+    """The behavioural loop (behav/ views, benches/loop_behav.sp): no kit models, ~40 s. The
+    views have no corners: it runs at the deck's vdd (1.8 V) and 27 C whatever CORNER says."""
     import subprocess
     work = spice.ROOT / "build/loop_behav"
     work.mkdir(parents=True, exist_ok=True)
+    print(f"behavioural loop at {rate} MHz (benches/loop_behav.sp): the views have no corners, "
+          f"so CORNER ({corner}) is ignored; 1.8 V, 27 C")
     p = subprocess.run(["ngspice", "-b", "-D", f"rate={rate}", "benches/loop_behav.sp"],
                        cwd=spice.ROOT, capture_output=True, text=True)
-    (work / f"run_{rate}.log").write_text(p.stdout + p.stderr)
-    for line in p.stdout.splitlines():
-        if spice.FIGURE.match(line):
-            print(line.strip())
+    log_path = work / f"run_{rate}.log"
+    log_path.write_text(p.stdout + p.stderr)
     if p.returncode:
-        raise SystemExit(f"behavioural loop failed: see {work}/run_{rate}.log")
+        raise SystemExit(f"behavioural loop failed (ngspice exit {p.returncode}): see {log_path}")
+    try:
+        figs = behav_figures(p.stdout)
+    except spice.SimError as e:
+        raise SystemExit(f"{e}: see {log_path}")
+    print_figures(figs | {"locked": int(figs["locked"])})
     return 0
 
 
 def model_workdir(args):
     """Corner, rate and work folder of a model run, under signoff or from the command line."""
-    table = spice.corners()
     if spice.under_signoff():
         cond = spice.condition()
         return cond["corner"], cond["rate"], Path(os.environ.get("SIGNOFF_DIR", "."))
-    if args.corner not in table:
-        raise SystemExit(f"unknown CORNER '{args.corner}': valid corners are {', '.join(table)}")
-    if args.rate not in spice.RATES:
-        raise SystemExit(f"unknown RATE '{args.rate}': valid rates are "
-                         f"{', '.join(map(str, spice.RATES))} (MHz)")
-    return args.corner, args.rate, spice.ROOT / "build/model" / f"{args.corner}_{args.rate}"
+    rate = check_point(args.corner, args.rate)
+    return args.corner, rate, spice.ROOT / "build/model" / f"{args.corner}_{rate}"
 
 
 def out_jitter(temp_c, vdd, f_i):
@@ -638,6 +681,8 @@ def cmd_model(args):
     import startup
     corner, rate, workdir = model_workdir(args)
     sim = spice.Sim(workdir, corner=corner, rate=rate)
+    if not spice.under_signoff():
+        note_run(workdir, f"make model CORNER={corner} RATE={rate}")
     cond = sim.cond
     pkg = startup.read_pkg()
     log(f"model: corner {corner}, {cond['vdd']} V, {cond['temp']} C, rate {rate} MHz")
@@ -681,16 +726,23 @@ def cmd_model(args):
         if not np.isfinite(v):
             raise spice.SimError(f"model: {k} is not finite")
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    if do_noise:
+    if do_noise:       # for make plots: the phase noise by source, redrawn from this run
+        names = list(parts)
+        np.savez(workdir / "noise_by_source.npz", f=f, names=np.array(names),
+                 parts=np.array([parts[k] for k in names]),
+                 rows=np.array([rows[k] for k in names + ["total"]]))
         print("\njitter by source (I clock, 10 kHz-20 MHz, ps rms):", file=sys.stderr)
         for k, v in rows.items():
             print(f"  {k:16s} {v * 1e12:7.2f}", file=sys.stderr)
     if args.plots:
         plot_dir = Path(args.plots)
         if do_noise:
-            noise.plot(f, parts, rows, plot_dir / "phase_noise_by_source.png", corner, rate)
+            noise.plot(f, parts, rows, plot_dir / "phase_noise_by_source.png", corner, rate,
+                       run=(workdir / "run.txt").read_text().strip())
         tune = measure.tuning_curves(sim, [0.8, 0.9, 1.0, 1.1, 1.2])
-        measure.plot_tuning(tune, plot_dir / "tuning_curves.png", corner)
+        np.savez(workdir / "tuning_curves.npz", **tune)
+        measure.plot_tuning(tune, plot_dir / "tuning_curves.png", corner,
+                            run=(workdir / "run.txt").read_text().strip())
         log(f"plots in {plot_dir}")
     log(f"{sim.runs} transistor runs")
     return 0
@@ -724,7 +776,7 @@ def main():
     sub = ap.add_subparsers(dest="cmd", required=True)
     lp = sub.add_parser("loop", help="the whole loop on transistors")
     lp.add_argument("--corner", default="tt")
-    lp.add_argument("--rate", type=int, default=400)
+    lp.add_argument("--rate", default="400")
     lp.add_argument("--view", default="tran", choices=["tran", "behav"])
     lp.add_argument("--band", type=int, default=None,
                     help="override the band (as the register override does): no band search")
@@ -734,11 +786,17 @@ def main():
                     help="the settling run and the ten transistor cycles (CI's way off tt 400)")
     mp = sub.add_parser("model", help="block figures on transistors and the loop model")
     mp.add_argument("--corner", default="tt")
-    mp.add_argument("--rate", type=int, default=400)
+    mp.add_argument("--rate", default="400")
     mp.add_argument("--noise", action="store_true",
                     help="the noise estimate at any rate (always at 400 MHz)")
     mp.add_argument("--plots", default=None, help="draw the model's plots into this folder")
+    pp = sub.add_parser("point", help="check a corner and rate as the other commands do")
+    pp.add_argument("--corner", default="tt")
+    pp.add_argument("--rate", default="400")
     args = ap.parse_args()
+    if args.cmd == "point":
+        check_point(args.corner, args.rate)
+        return 0
     try:
         if args.cmd == "model":
             return cmd_model(args)

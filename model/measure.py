@@ -601,7 +601,7 @@ def tuning_curves(sim, vctrls, workers=2):
     return {"vctrl": np.array(vctrls), "f_mhz": f, "vreg": vr}
 
 
-def plot_tuning(tc, path, corner):
+def plot_tuning(tc, path, corner, run="make model"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -612,7 +612,7 @@ def plot_tuning(tc, path, corner):
         ax.axhline(2 * r, ls=":", c="k", lw=0.8)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("ring frequency (MHz)")
-    ax.set_title(f"Foyl ring tuning curves on transistors, {corner} (make model)")
+    ax.set_title(f"Foyl ring tuning curves on transistors, {corner}\n({run})", fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()

@@ -132,8 +132,8 @@ def ktc_jitter(temp_c, caps_f, slew_v_per_s):
     return float(np.sqrt(var) / slew_v_per_s)
 
 
-def plot(f, parts, rows, path, corner, rate):
-    """Phase noise of the I clock by source (dBc/Hz = 10 log10(S_phi / 2))."""
+def plot(f, parts, rows, path, corner, rate, run="make model"):
+    """Phase noise of the I clock by source (dBc/Hz = 10 log10(S_phi / 2)); run names the run."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -145,7 +145,7 @@ def plot(f, parts, rows, path, corner, rate):
     ax.semilogx(f, 10 * np.log10(total / 2), "k", lw=2, label=f"total ({rows['total'] * 1e12:.2f} ps)")
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L(f) at the I clock (dBc/Hz)")
-    ax.set_title(f"Foyl phase noise by source, {corner}, {rate} MHz (make model)")
+    ax.set_title(f"Foyl phase noise by source, {corner}, {rate} MHz\n({run})", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()

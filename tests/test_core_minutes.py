@@ -1,4 +1,6 @@
 """Known answers for benches/core_minutes.py: CPU time from each run's own accounting."""
+import os
+
 import pytest
 
 import core_minutes
@@ -20,11 +22,28 @@ def test_sums_command_and_deck_runs(tmp_path, capsys):
         "obuf/tt": {"run.log": "Total analysis time (seconds) = 30\nTotal analysis time (seconds) = 90\n"},
     })
     t = core_minutes.tally([spec])
-    assert t[("foyl", "loop")] == (2, pytest.approx(720.0))
-    assert t[("foyl", "obuf")] == (1, pytest.approx(90.0))     # the last, cumulative line
+    assert t[("foyl", "loop")][:2] == (2, pytest.approx(720.0))
+    assert t[("foyl", "loop")][4] == pytest.approx(600.0)      # the longest run
+    assert t[("foyl", "obuf")][:2] == (1, pytest.approx(90.0))  # the last, cumulative line
     assert core_minutes.main([str(spec)]) == 0
     out = capsys.readouterr().out
     assert "12.0" in out and "13.5" in out and "within the budget of 240" in out
+
+
+def test_timeline_from_file_times(tmp_path, capsys):
+    spec = make_tree(tmp_path, {
+        "loop/tt_400": {"a.sp": "x", "cpu_seconds.txt": "cpu_seconds 2100\n"},
+        "spur/tt_400": {"a.sp": "x", "cpu_seconds.txt": "cpu_seconds 60\n"},
+    })
+    t0 = 1_800_000_000
+    for rel, a, b in (("loop/tt_400", 300, 2400), ("spur/tt_400", 0, 60)):
+        os.utime(spec / rel / "a.sp", (t0 + a, t0 + a))
+        os.utime(spec / rel / "cpu_seconds.txt", (t0 + b, t0 + b))
+    t = core_minutes.tally([spec])
+    assert t[("foyl", "loop")][2:4] == (t0 + 300, t0 + 2400)
+    assert core_minutes.main([str(spec)]) == 0
+    line = [l for l in capsys.readouterr().out.splitlines() if " loop " in l][0]
+    assert line.split()[-4:] == ["35.0", "35.0", "5.0", "40.0"]   # CPU, longest, from, to
 
 
 def test_over_budget_is_said(tmp_path, capsys):

@@ -1,0 +1,190 @@
+"""Foyl's committed plots, redrawn from the files that a finished run left in build/ (make plots)."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+import waves  # noqa: E402
+
+
+class Missing(RuntimeError):
+    """A plot's input is not in the run's folders: the plot is not redrawn, and make plots fails."""
+
+
+def run_folder(spec, bench, corner, rate, needs):
+    """The run folder of one bench at one corner and rate under a sign-off run's spec/ folder
+    (signoff names it CORNER_rate_RATE.0): the one whose path below spec/BENCH names both, and
+    which holds every file of needs. spec may be a list of such folders: the first that has
+    the bench is taken."""
+    specs = [spec] if isinstance(spec, (str, Path)) else list(spec)
+    bases = [Path(s) / bench for s in specs if (Path(s) / bench).is_dir()]
+    if not bases:
+        raise Missing(f"no {bench} bench under {', '.join(map(str, specs))}")
+    base = bases[0]
+    found = []
+    for d in sorted(p for p in base.rglob("*") if p.is_dir()):
+        words = set(re.split(r"[^A-Za-z0-9]+", str(d.relative_to(base))))
+        if corner in words and str(rate) in words and all((d / n).is_file() for n in needs):
+            found.append(d)
+    if len(found) != 1:
+        raise Missing(f"{len(found)} run folders of {bench} at {corner} {rate} under {base} "
+                      f"holding {', '.join(needs)}, one needed")
+    return found[0]
+
+
+def figures(log):
+    """The 'name = number' figures a bench printed in its run's log."""
+    out = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        m = spice.FIGURE.match(line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def step_table(folder):
+    """The loop bench's phase error per cycle (phase_error_per_cycle.csv): ref edge, the
+    transistors' and the model's up - dn width, and the same as fb - ref edge times (s)."""
+    a = np.loadtxt(folder / "phase_error_per_cycle.csv", delimiter=",", skiprows=1, ndmin=2)
+    if a.shape[1] != 5 or len(a) < 3:
+        raise Missing(f"{folder}/phase_error_per_cycle.csv: not five columns over three cycles")
+    return a
+
+
+def lock_transient(folder, run, out):
+    """The whole transistor run at tt 400: vctrl, vreg and the phase error per cycle."""
+    import foyl
+    a = step_table(folder)
+    w = waves.read_wrdata(folder / "loop.dat", foyl.NAMES)
+    foyl.plot_lock(w, {"pe": a[:, 1], "ref_edges": a[:, 0]}, out, "tt", 400, a[:, 2], run=run)
+
+
+def model_step(folders, out, run):
+    """The model's phase error per cycle (with the detector's pulse limit) against the
+    transistors' after the 1 ns step, one panel a point."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(1, len(folders), figsize=(4 * len(folders), 3.4), squeeze=False)
+    for a_x, (label, folder) in zip(ax[0], folders):
+        a = step_table(folder)
+        k = np.arange(len(a))
+        a_x.plot(k, a[:, 1] * 1e12, "o-", ms=3, label="transistors")
+        a_x.plot(k, a[:, 2] * 1e12, "s--", ms=3, label="model (model/loop.py)")
+        a_x.set_title(label, fontsize=9)
+        a_x.set_xlabel("reference cycle after the step")
+        a_x.grid(True, alpha=0.3)
+    ax[0][0].set_ylabel("up - dn width (ps)")
+    ax[0][0].legend(fontsize=7)
+    fig.suptitle(f"1 ns step: model with the pulse limit against transistors ({run})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
+def spur_plot(folder, out, run):
+    """The spur bench at tt 400, judged again from its run's waveforms and its printed gain."""
+    import spur
+    figs = figures(folder / "command.log")
+    if "kvco_i_mhz_per_v" not in figs or "ref_spur_dbc" not in figs:
+        raise Missing(f"{folder}/command.log: no kvco_i_mhz_per_v or ref_spur_dbc")
+    w = waves.read_wrdata(folder / "spur_loop.dat", ["ref", "fb", "vctrl", "pe"])
+    vdd = float(spice.corners()["tt"]["vdd"])
+    res, ref_e, fb_e, window = spur.judge(w, vdd, figs["kvco_i_mhz_per_v"] * 1e6)
+    if abs(res["ref_spur_dbc"] - figs["ref_spur_dbc"]) > 0.05:
+        raise Missing(f"{folder}: the spur judged again ({res['ref_spur_dbc']:.2f} dBc) is not "
+                      f"the run's ({figs['ref_spur_dbc']:.2f})")
+    spur.draw(w, ref_e, fb_e, window, res, "tt", 400, out, run=run)
+
+
+def noise_plot(folder, out, corner, run):
+    """The model bench's phase noise by source (noise_by_source.npz)."""
+    import noise
+    z = np.load(folder / "noise_by_source.npz")
+    names = [str(n) for n in z["names"]]
+    parts = dict(zip(names, z["parts"]))
+    rows = dict(zip(names + ["total"], z["rows"]))
+    noise.plot(z["f"], parts, rows, out, corner, 400, run=run)
+
+
+def tuning_plot(folder, out, corner, run):
+    """The ring's tuning curves that make model measured (tuning_curves.npz)."""
+    import measure
+    z = np.load(folder / "tuning_curves.npz")
+    measure.plot_tuning({k: z[k] for k in z.files}, out, corner, run=run)
+
+
+def run_name(folder, default):
+    """The run named in a folder by make loop or make model (run.txt), else default."""
+    f = Path(folder) / "run.txt"
+    return f.read_text().strip() if f.is_file() else default
+
+
+def loop_tt_400(spec, a):
+    """The whole transistor run at tt 400 and its name: the sign-off run's loop bench, else the
+    folder that make loop (CORNER=tt RATE=400) leaves, named by its run.txt."""
+    need = ["loop.dat", "phase_error_per_cycle.csv"]
+    try:
+        return run_folder(spec, "loop", "tt", 400, need), f"signoff run, loop bench, {a.run}"
+    except Missing as e:
+        d = Path(a.loop)
+        if not all((d / n).is_file() for n in need + ["run.txt"]):
+            raise Missing(f"{e}; and {d} holds no finished make loop run") from None
+        return d, run_name(d, "")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--run", required=True, help="the sign-off run, as the captions name it")
+    ap.add_argument("--spec", action="append", default=None,
+                    help="the spec/ folder of a finished signoff run of signoff/foyl.toml, or of "
+                    "signoff sim runs (repeat it); default build/signoff/foyl/spec")
+    ap.add_argument("--model", default="build/model/ss_400",
+                    help="the folder of make model CORNER=ss RATE=400 (tuning curves)")
+    ap.add_argument("--loop", default="build/loop/tt_400",
+                    help="the folder of make loop (tt 400), if the sign-off run has no loop bench")
+    ap.add_argument("--to", default="docs/plots")
+    a = ap.parse_args(argv)
+    if not a.run.strip():
+        print("make plots: name the run the plots come from (RUN='...')")
+        return 1
+    to = Path(a.to)
+    to.mkdir(parents=True, exist_ok=True)
+    spec = [Path(x) for x in (a.spec or ["build/signoff/foyl/spec"])]
+    jobs = {
+        "lock_transient_tt_400.png": lambda p: lock_transient(*loop_tt_400(spec, a), p),
+        "model_step_pulse_limit.png": lambda p: model_step(
+            [(f"{c} 400 MHz ({'whole run' if c == 'tt' else 'ten transistor cycles'})",
+              run_folder(spec, "loop", c, 400, ["phase_error_per_cycle.csv"]))
+             for c in ("tt", "ff")], p, a.run),
+        "spur_tt_400.png": lambda p: spur_plot(
+            run_folder(spec, "spur", "tt", 400, ["spur_loop.dat", "command.log"]), p,
+            f"signoff run, spur bench, {a.run}"),
+        "phase_noise_by_source.png": lambda p: noise_plot(
+            run_folder(spec, "model", "ss", 400, ["noise_by_source.npz"]), p, "ss",
+            f"signoff run, model bench, {a.run}"),
+        "tuning_curves.png": lambda p: tuning_plot(
+            Path(a.model), p, "ss", run_name(a.model, "make model CORNER=ss RATE=400")),
+    }
+    missed = []
+    for name, job in jobs.items():
+        try:
+            job(to / name)
+            print(f"redrawn {to / name}")
+        except (Missing, OSError, ValueError, KeyError) as e:
+            missed.append(name)
+            print(f"not redrawn {name}: {e}")
+    if missed:
+        print(f"make plots: {len(missed)} plot(s) not redrawn: {', '.join(missed)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
