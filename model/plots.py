@@ -131,7 +131,7 @@ def loop_tt_400(spec, a):
     folder that make loop (CORNER=tt RATE=400) leaves, named by its run.txt."""
     need = ["loop.dat", "phase_error_per_cycle.csv"]
     try:
-        return run_folder(spec, "loop", "tt", 400, need), f"signoff run, loop bench, {a.run}"
+        return run_folder(spec, "loop", "tt", 400, need), f"loop bench, {a.run}"
     except Missing as e:
         d = Path(a.loop)
         if not all((d / n).is_file() for n in need + ["run.txt"]):
@@ -165,10 +165,10 @@ def main(argv=None):
              for c in ("tt", "ff")], p, a.run),
         "spur_tt_400.png": lambda p: spur_plot(
             run_folder(spec, "spur", "tt", 400, ["spur_loop.dat", "command.log"]), p,
-            f"signoff run, spur bench, {a.run}"),
+            f"spur bench, {a.run}"),
         "phase_noise_by_source.png": lambda p: noise_plot(
             run_folder(spec, "model", "ss", 400, ["noise_by_source.npz"]), p, "ss",
-            f"signoff run, model bench, {a.run}"),
+            f"model bench, {a.run}"),
         "tuning_curves.png": lambda p: tuning_plot(
             Path(a.model), p, "ss", run_name(a.model, "make model CORNER=ss RATE=400")),
     }

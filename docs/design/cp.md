@@ -72,11 +72,9 @@ offset); at ff it is within 2.5 mV from 200 ns on. The node behind R1 is slower:
 only while the follower is on; preset must stay on about 2 µs before the pump takes over, or
 `vctrl` steps down when it falls. Start-up holds it through band search (3.6 µs).
 
-![preset from a discharged filter, tt/ss/ff](../plots/preset_settle.png)
-
-The plot: scratch deck `build/work/loopfix/prew_<c>.sp` (the bench's preset pump from 0 V, real
-bias and lpf, `tran 0.5n 2.1u`) through `model/spice.py`'s corner header at tt, ss and ff; the
-grey band is ±5 mV, the line the row's 0.5 µs.
+These settling figures are from scratch decks `build/work/loopfix/prew_<c>.sp` (the bench's
+preset pump from 0 V, real bias and lpf, `tran 0.5n 2.1u`) through `model/spice.py`'s corner
+header at tt, ss and ff. Their plot is withdrawn: no make target draws it.
 
 Loop gain of the follower at rest (scratch copy of the cell with a 1 GH / 1 F break at MNbf's
 gate, `build/work/loopfix/cpac.sp`, real filter, `vmid` 1.0 V): crossover 15.8 / 11.0 / 20.7 MHz,

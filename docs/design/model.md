@@ -149,10 +149,14 @@ Regulator (R5), from the same runs, crossover / margin of A = H/(1 − H):
 Pump up/dn mismatch at the lock vctrl: 0.15–0.50 % (tt, ss), 1.08–1.20 % (ff). Filter: R 8.01 /
 9.55 / 6.72 kΩ, C1 45.5 / 51.0 / 40.2 pF, C2 0.59 / 0.66 / 0.52 pF at tt / ss / ff.
 
-The plots are from `make model CORNER=ss RATE=400` (06:26, the model's sources of 2b84f30); its
-figures equal run M's at ss 400 within 1 % (bandwidth 2.69 MHz, jitter 9.04 ps, ring 3.29 ps).
-The tuning curves are every band at vctrl 0.8–1.2 V in 0.1 V steps, on transistors with the
-ring's loads.
+The phase-noise plot is the model bench of `signoff sim signoff/foyl.toml model --corner ss --at
+rate=400` on branch h-ci at 955397f (the design of run G): jitter 9.89 ps, as in run G, with the
+ring 5.16, the regulator's OTA 5.18, the filter resistor 4.74 and the pump 4.43 ps. `make plots`
+draws it from the bench's `noise_by_source.npz`, which the bench writes in its run folder at
+every 400 MHz point, so the final CI run's can replace it. The tuning curves are from `make model
+CORNER=ss RATE=400` (06:26, the model's sources of 2b84f30): every band at vctrl 0.8–1.2 V in
+0.1 V steps, on transistors with the ring's loads; `make model` now draws both plots into
+`build/model/CORNER_RATE/` with the data, and `make plots` redraws them into `docs/plots/`.
 
 ![phase noise by source, ss 400 MHz](../plots/phase_noise_by_source.png)
 ![ring tuning curves, ss](../plots/tuning_curves.png)
@@ -200,6 +204,9 @@ Phase error per cycle after the step at tt 400 (whole run) and ff 400 (ten cycle
 | ff 400 model fb − ref | −1000 | −826 | −638 | −434 | −247 | −109 | −9 | 62 | 109 | 139 |
 
 ![model with the pulse limit against transistors, tt 400 and ff 400 (runs P)](../plots/model_step_pulse_limit.png)
+
+`make plots` redraws this plot from the loop bench's `phase_error_per_cycle.csv` at tt 400 and
+ff 400 of a finished sign-off run; the one here is still runs P's.
 
 What the runs show:
 - The limit is the whole of the old disagreement at tt: 41.0 % without it, 13.6 % with it. The

@@ -76,9 +76,11 @@ against the 0.6 µs run's 7.2 µV, −80.6 dBc, with the static phase 0.15 ps ap
 
 ![spur bench, tt, 400 MHz](../plots/spur_tt_400.png)
 
-The plot is the tt 400 run of the table, drawn from its `spur_loop.dat` with the bench's own
-`draw` (scratch script `build/work/psdiv/plot_from_run.py`); `--plot PNG` draws the same from a
-run outside signoff.
+The plot is `signoff sim signoff/foyl.toml spur --corner tt --at rate=400` on branch h-ci at
+955397f (the design of run G): −84.38 dBc and 12.96 ps, run G's figures. `make plots` draws it
+from a finished run's `spur_loop.dat` and printed gain with the bench's own `judge` and `draw`,
+and refuses a run whose spur, judged again, is not the one it printed; `--plot PNG` draws the
+same from a run outside signoff.
 
 **Outside signoff the same deck gives other numbers.** signoff runs ngspice with its own
 `.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`, `numdgt=10`); `model/spice.py`'s runs outside
