@@ -289,6 +289,21 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     to 7.8 µm to keep ss 400's lock_above at 13.75 % (4.69 % without). Seeds after the fix:
     `docs/design/iq.md`, round 4. Open: the quadrature σ a converter is above the budget's share,
     and the input load is unequal (`inn` 91 fF, `inp` 11 fF).
+26. **Round-5 converter, delay σ 1.5–1.9°** (scratch first cut: pair loads to vdd only, outputs at
+    1.25 V; `benches/cml2cmos_mm.py --seed 1`, tt 400, 10 and 30 instances): the slicer's delay
+    followed its input common mode, so MD's and MT's vth moved the delay 3.2° and 2.3° per 10 mV.
+    Fix: Thevenin loads (outputs near 1.0 V): 0.74° per 10 mV, then larger slicer devices.
+27. **Duty loop dead at the operating point** (scratch, `.op` at tt): comparing `out` with a second
+    slicer's output put both at 0 V at balance, `va` = `vab` = 0 and the error amplifier off.
+    Fix: compare `out` with its own complement `o2a`; the `.op` then sits at mid-rail, 0.85 V.
+28. **The 2f common mode moved the delay 12.0° p-p** (55 mV at 2f over four phases, `--seed 0`, tt;
+    the duty held within 0.11 %): the tail (W 48 L 1) in triode, its current ±24 % at 2f. Fix: a
+    saturated tail W 24 L 0.5 and a W 12 L 0.15 pair: 6.5° p-p. Open: the rest is the tail's
+    and sources' 2f charging current; rising and falling edges move together (loop-blind).
+29. **Delay σ 0.46° against 0.25° (R33)**, converter alone, tt 400, 30 instances of seed 1 (duty σ
+    0.079 %). Attempts (12 instances each): slicer L 0.5 0.99–1.24°; slicer N 2 / P 4 at L 0.35,
+    tails L 0.3: 0.64°; slicer NMOS tails from `ib` 0.64–0.87°; slicer widths ×2: 0.37°; ×3: 0.34°
+    at 0.67 mW (ff over 0.7 mW). Open; the remaining spread by device is in `docs/design/cml2cmos.md`.
 
 ## Design failures: pfd, cp, lpf
 

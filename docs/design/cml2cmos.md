@@ -1,8 +1,29 @@
-# cml2cmos — self-biased complementary differential CML to CMOS converter
+# cml2cmos — CML to CMOS converter: resistively loaded input pair, complementary slicer, duty-correction loop
 
-Ports: `inp inn out ib vdd vss` (schematic `xschem/cml2cmos.sch`, symbol `xschem/cml2cmos.sym`).
 
-## Topology (round 4)
+## Topology (round 5)
+The divider's outputs drive only the gates of an lvt NMOS pair MN1/MN2 (W 12 L 0.15) with a
+saturated tail MT (W 24 L 0.5, 74 µA at tt, mirrored from the diode MD, W 4 L 1, on `ib`), loaded
+by res_high_po Thevenin loads: RL1/RL2 (8.5 kΩ) to vdd and RB1/RB2 (24.7 kΩ) to vss, 6.3 kΩ from
+1.34 V, so the pair's outputs `ap`/`an` sit near 1.0 V with a gain of about 3 and a pole near
+1.6 GHz. Nothing that swings rail to rail is tied to `inp` or `inn`, so both see the same
+admittance. The complementary self-biased slicer of round 4, at lvt N 4 / L 0.15 and P 8 / L 0.35
+with tails W 8 / 16 L 0.3, slices `ap` against `an` (slicer a) and feeds the first inverter
+(P 3 / N 2.5) and the output inverter (P 4 / N 2); a copy (slicer b, with its first inverter) has
+its inputs swapped, so `ap` and `an` carry the same load, Miller included.
+
+Duty-correction loop: RA1/CA1 and RA2/CA2 (res_xhigh_po 442 kΩ, MIM 12 × 12 µm, 130 ns) average
+`out` and its complement `o2a`; their difference (zero at 50 %, mid-supply either way) is
+amplified by ME1/ME2 (nfet W 4 L 2, 4.3 µA tail, 435 kΩ res_xhigh_po loads, gain about 8) and
+fed back by the correction pair MA1/MA2 (W 4 L 1, 18 µA tail) as a differential current into the
+pair's loads, which moves the slicing level by up to ±110 mV at `ap`/`an`. The loop holds the
+duty at 50 % whatever moves it the same at the rising and the falling crossing: the pair's and
+the slicer's offsets, the inverters' thresholds, and a common mode at 2f, which has the same
+value at both crossings. At the deck's operating point the loop sits in its linear range (the
+inverters at mid-rail, `va` = `vab` = 0.85 V), so a run starts with the loop balanced. `ib`
+(10 µA) now sets every current: MT 7.4×, MTA 1.8×, MTE 0.43× of MD's at tt.
+
+## Topology of round 4 (replaced)
 One complementary self-biased differential stage slices the divider's differential signal, DC-coupled:
 an lvt NMOS pair MN1/MN2 (W 8 L 0.5) and an lvt PMOS pair MP1/MP2 (W 4 L 0.5) share their drains,
 `vb` on the `inp` side and `o1` on the `inn` side; the NMOS tail MNT (W 8 L 0.15) and the PMOS
@@ -164,3 +185,55 @@ Power 0.18–0.21 mW against 0.7 mW.
 enough for it loads the divider beyond its ss lock, so the divider's load room, its swing or
 cascoded pairs that keep `o1`'s swing off the inputs decide the rest. The 2f common mode moves
 the duty by ±1.4 %. ff 400, 320 and 360 MHz: the ilfd bench was not run with this converter.
+
+## Round 5: equal input load, common-mode rejection, duty loop (R27, R30, R33)
+
+**Bench.** `benches/cml2cmos_mm.py` (known answers `tests/test_cml2cmos_mm.py`): N instances of
+the converter's netlist in one deck, each with its own mismatch draw (`--seed S`, kit mismatch
+on; `--seed 0` one instance without), each driven by its own pair of sources, an ideal
+differential sine at the rate (`--amp`, the differential peak) about `--cm`, plus an optional
+common mode at twice the rate (`--cm2` peak, `--cm2-deg` its sine phase against the input's),
+25 fF on each output, 10 µA into each `ib`, trap, 10 ps step, 110 ns, figures over 70–110 ns
+(16 cycles). Delay: each output edge at vdd/2 against the input's own zero crossing of the same
+sense, in degrees of the cycle (rising `delay_*`, falling `delay_fall_*`); duty from
+interpolated crossings; power: each instance's vdd current and its 10 µA bias; input admittance:
+the fundamental of each input source's current over the fundamental of its voltage (400 MHz),
+and at 2f over the common-mode tone (800 MHz), as C = Im(Y)/ω and G = Re(Y), a describing
+function at the working swing. The bench exits non-zero when an output does not toggle once a
+cycle or its edges wrap round the cycle. Runs below: the round-5 netlist (`make netlists` on
+branch h-conv), the divider's differential peak and common mode of round 4 at each corner
+(tt 0.256 V about 0.75 V, ss 0.236 V about 0.80 V, ff 0.244 V about 0.70 V).
+
+**Mismatch, tt 400, 30 instances, seed 1:** `python3 benches/cml2cmos_mm.py --corner tt --seed 1
+--n 30`: duty 49.62 % mean, σ 0.079 %, 49.42–49.73 %; rising delay 74.27° mean, **σ 0.46°**;
+falling delay 72.88°, σ 0.49°; 0.568 mW; inputs 16.65 / 16.77 fF and 5.93 / 5.90 µS (mean of
+the 30). Round 4 on its own deck: duty σ 0.45 %, delay σ 0.96°. The target, σ ≤ 0.25° of delay
+(R33), is **not met**; the loop holds the duty and the offsets, and what is left is the spread of
+the chain's common delay (rise and fall together), below.
+
+**No mismatch, against the common mode** (`--seed 0`, one run each; `--cm` the corner's common
+mode and ±0.1 V, `--cm2 0.055` at four phases; 55 mV is the divider's 2f common mode at tt,
+111 mV p-p, from round 4's diagnosis run):
+
+| corner | duty at CM, −0.1 V, +0.1 V | duty with 55 mV at 2f, 0/90/180/270° | rising delay at CM, −0.1, +0.1 V | rising delay with 2f, 0/90/180/270° | power |
+|---|---|---|---|---|---|
+| tt | 49.65 / 49.69 / 49.64 % | 49.61 / 49.70 / 49.70 / 49.62 % | 74.39 / 76.24 / 73.92° | 71.43 / 76.03 / 77.92 / 72.95° | 0.567 mW |
+| ss | 49.94 / 49.95 / 49.93 % | 49.93 / 49.92 / 49.95 / 49.94 % | 87.76 / 89.36 / 87.27° | 84.81 / 90.03 / 91.10 / 85.79° | 0.525 mW |
+| ff | 49.60 / 49.59 / 49.61 % | 49.61 / 49.59 / 49.59 / 49.61 % | 62.48 / 63.77 / 62.03° | 60.03 / 63.36 / 65.47 / 61.68° | 0.636 mW |
+
+The duty moves by at most 0.05 % with ±100 mV of DC common mode or 55 mV at 2f (round 4:
+±1.4 % for the 2f tone, R30), and stays within 0.41 % of 50 % at every corner. The delay does
+move with the 2f tone: 6.5° p-p at tt (5.4° at ff, 6.3° at ss). The tone modulates the pair's
+current at 2f (the tail's drain and the pair's sources swing with the input's common mode, so
+their capacitance draws a 2f current), and that gain modulation, through the pair's output
+pole, shifts the phase of the fundamental; rising and falling edges move together, so the duty
+loop does not see it. The I and Q converters see their divider stage's own 2f tone; what differs
+between the two tones (amplitude, phase) turns into quadrature error at about 0.06° per mV of
+2f amplitude difference (6.5° over ±55 mV). With round 4's triode tail (W 48 L 1, 0.08 V across
+it) the same tone moved the delay 12.0° p-p: the tail's current swung ±24 %.
+
+**Input admittance, no mismatch** (same runs): at 400 MHz inp / inn 16.62 / 16.75 fF (0.8 %)
+and 5.90 / 5.86 µS at tt, 16.50 / 16.58 fF at ss, 16.71 / 16.73 fF at ff; at 800 MHz, with the
+2f tone at 0°, 9.64 / 9.76 fF (1.2 %) and −20.7 / −21.1 µS at tt (the tone's phase moves the 2f
+figure, 4.0–10.8 fF over the four phases, the same on both inputs within 2.5 %). Round 4: 10.9 /
+91.0 fF. The re-cut divider (R34) counts 52 fF a node.
