@@ -1,6 +1,7 @@
 # cml2cmos_mm bench: converters alone on an ideal divider output, with the kit's mismatch, one deck
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -131,6 +132,12 @@ def main():
     ap.add_argument("--step", type=float, default=STEP, help="time step, s")
     ap.add_argument("--work", default=str(ROOT / "build/work/cml2cmos_mm"))
     a = ap.parse_args()
+    if under_signoff():
+        # the header carries the mismatch (or none) and the rate; a run without a seed is one
+        # instance, so that 30 equal copies are never read as a spread of 0
+        a.seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+        a.rate = float(os.environ.get("SIGNOFF_RATE") or a.rate)
+        a.work = os.environ.get("SIGNOFF_DIR") or a.work
     n = 1 if a.seed == 0 else a.n
     f = a.rate * 1e6
     sim = Sim(a.work, a.corner, int(a.rate), cells=["cml2cmos"])
