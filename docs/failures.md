@@ -484,6 +484,24 @@ Each entry: what failed, the run that showed it, the cause, the fix (or that it 
   function, so with only the outputs and mc every loop of two such flip-flops has the wrong parity.
 - Fix: one inverter (`qab`) between A and B; A⁺ = ¬(A + B·mc), B⁺ = A, the first cut's logic.
 
+### tap: the two starts still 1.07° apart when sampling differentially (round 4, fixed)
+- Run: `python3 benches/iq.py --corner tt --rate 400 --seed 2 --jobs 2` (branch h-tap, tap sampling
+  `ip` against `in_` and `qp` against `qn`, latch pair 2/0.3, no preamp): quad_mean_deg −0.314° (start 0)
+  and −1.381° (start 1), against ≤ 0.2° apart asked (R28).
+- Cause: the StrongARM's kick, coupled to the divider through the 43 fF MIMs; with the comparators held
+  off the starts agree to 0.002°, and a latch pair of 1/0.15 left 0.32° (scratch `build/work/tapB/exp`).
+- Fix: an always-on NMOS preamp (2/0.3, 44 kΩ loads) between the coupling nodes and the latch: 0.07°
+  apart on seed 2 (`docs/design/tap.md`, Figures).
+
+### ring: the dummy on `on` did not copy the tap's input on `op` (round 4, fixed)
+- Run: scratch `build/work/tapB/adm/run.py tt` (op and on driven by a sine 0..vreg, the capacitive part of the
+  current at the fundamental): the tap loads op with 4.21–4.38 fF, the 1/0.15 dummy loads on with
+  1.78–2.09 fF; a copy of the tap's input on vreg (the ring has no vdd) with the tap's 0.84 PMOS, 4.01–4.12 (3.45 at 300 MHz).
+- Cause: the dummy was the first-cut tap's inverter; on vreg the copied inverter has less gate charge.
+- Fix: the copy (7 × 7 µm MIM, 0.35 × 70 µm xhigh_po, two inverters) with its first PMOS at 1.26 µm:
+  4.20–4.39 fF against the tap's 4.25–4.38 fF at 640–800 MHz, vreg 0.85–1.2 V (`run2.py tt 0.42 1.26`).
+  The loss differs (about 2–4 µS on on against 5.4–6.5 µS on op) and is not matched.
+
 ## Failures: behavioural views and loop
 
 Each entry: what the run showed, its cause, the fix.

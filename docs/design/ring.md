@@ -10,7 +10,7 @@ back-to-back coupling inverters between p1/n1, p2/n2 and op/on. Every ring inver
 band 7 fastest, strength 3 + 1.5·band units, so monotonic). A finger is a tristate leg: an NMOS
 switch to vss gated by b_k (at vdd, above vreg) and a PMOS switch to vreg gated by the complement
 bb_k, made on vreg by three small inverters inside the cell. op and on are rail to rail on vreg;
-`on` carries a dummy gate equal to the tap's clock input on `op`, so the two outputs see the same
+`on` carries a copy of the tap's clock input on `op` (round 4), so the two outputs see the same
 load (the divider's two tails are equal).
 
 ## Sizes and why
@@ -23,7 +23,7 @@ load (the divider's two tails are equal).
 | NMOS switches | nfet_01v8 1.8/0.15 | gate at vdd: low on-resistance at minimum length |
 | PMOS switches | pfet_01v8_lvt 4.8/0.35 | twice the finger: their Vgs is only vreg |
 | couplers | lvt 0.6/0.15 and 1.6/0.35 | one third of the band 0 base: antiphase without latching |
-| dummy on `on` | nfet 1/0.15, pfet 1/0.15 | the first-cut tap's clock input; the round-3 tap loads `op` with a 7 × 7 µm MIM (AC coupling) instead, so the two outputs' loads now differ; left as drawn (the band rows are met), for the lead to decide |
+| dummy on `on` | a copy of the tap's input on `op`: 7 × 7 µm MIM into dxi, 0.35 × 70 µm xhigh_po from dx1, inverters nfet 0.42/0.15 with pfet 1.26/0.15, then 0.42/0.84, on vreg | the ring has no vdd, so the copy runs on vreg; its first PMOS is 1.26 µm, not the tap's 0.84, so that on is loaded as the tap loads op: 4.20–4.39 fF against 4.25–4.38 fF at 640–800 MHz, vreg 0.85–1.2 V, tt; 4.67–4.89 against 4.59–4.75 at ss; 3.75–3.94 against 3.98–4.06 at ff (scratch `build/work/tapB/adm/run2.py C 0.42 1.26`); it draws 5.7 µA from vreg (tt, 1.0 V, 800 MHz); the 1/0.15 inverter it replaces loaded 1.78–2.09 fF. The loss is not matched (about 2–4 µS against 5.4–6.5 µS) |
 
 **Notes in the schematic.** Every note beside a device now states what is drawn: L = 0.15 for the
 NMOS and 0.35 (the lvt minimum) for the PMOS, fingers in base units (1.5, 3, 6), the base PMOS

@@ -1,82 +1,121 @@
 # tap: ring/2 at vdd and the divider's quadrant
 
-Ports, in order: `in ip qp vreg vdd vss out q0 q1`. Schematic `xschem/tap.sch`, symbol
-`xschem/tap.sym`, bench `benches/tap.sp`.
+Ports, in order: `in ip in_ qp qn vreg vdd vss out q0 q1` (`in` is the ring's op; `ip in_` and
+`qp qn` are the divider's I and Q pairs). Schematic `xschem/tap.sch`, symbol `xschem/tap.sym`,
+bench `benches/tap.sp`, known-answer tests of the bench's figures `tests/test_tap_bench.py`
+(cases in `tests/cases/tap_bench.json`).
 
-## Topology and sizes (round 3)
+## Topology and sizes (round 4)
 
 - **Input: AC coupling to vdd.** `in` (the ring's op, 0..vreg, rail to rail with about 0.07 V of
   overshoot, near-sinusoidal) reaches a 100 fF MIM (7 × 7 µm) whose far side xi is held at the trip
   point of a minimum inverter on vdd (NMOS 0.42/0.15, PMOS 0.84/0.15, standard Vt) by a 400 kΩ
   res_xhigh_po (0.35 × 70 µm) from its output x1. The coupling is the level shift: the signal is
-  0.8–1.3 V peak to peak whatever vreg, and the inverter sits in its high-gain region, so there is no
-  cross-coupled shifter to fight. By estimate (R/(1 + A) with A ≈ 5, against 100 fF) the high-pass is
-  near 30 MHz, under band 0
-  at 0.8 V, ss (105 MHz). The ring sees the MIM in series with xi's few fF: its band-0 and band-7
-  frequencies with this tap are within 0.3 % of those with the round-2 tap (scratch runs
-  `build/work/tap3/run.py tt`, r1 against a), so the ring's dummy on `on` still balances it.
+  0.8–1.3 V peak to peak whatever vreg, and the inverter sits in its high-gain region. By estimate
+  (R/(1 + A) with A ≈ 5, against 100 fF) the high-pass is near 30 MHz, under band 0 at 0.8 V, ss
+  (105 MHz). The ring sees 4.25–4.38 fF on op at tt, 4.59–4.75 at ss and 3.98–4.06 at ff (the
+  quadrature part of the current at the fundamental, op driven by a sine 0..vreg at 640, 720 and
+  800 MHz and vreg 0.85–1.2 V; scratch `build/work/tapB/adm/run2.py C 0.42 1.26`), which the ring's
+  dummy on `on` now copies: 4.20–4.39 fF at tt, 4.67–4.89 at ss, 3.75–3.94 at ff.
 - **Divide-by-two on vdd.** A second inverter (0.42/0.84) squares x1 into cl; a 9-transistor TSPC
-  toggle of standard devices on vdd (PMOS 0.84, NMOS 0.42–0.84, all L = 0.15) divides it by two. At vdd
-  |Vtp| + Vtn is about 1.1 V, well below the supply, so the falling-edge race of the round-2 TSPC on vreg
-  does not arise, and the stages are faster than the ring's own (which run on vreg; the margin was not
-  measured separately): the
+  toggle of standard devices on vdd (PMOS 0.84, NMOS 0.42–0.84, all L = 0.15) divides it by two. The
   fastest ring point, 2.1 GHz (1.2 V, band 7, ff), is divided exactly. t is buffered (0.42/0.84) to yb.
-- **out and ck.** From yb, two inverter chains as in round 2: `out` (0.42/0.84 then 1/2 µm, 21 fF of
-  route and psdiv's mux) and the comparators' clock `ck`. The `vreg` pin is kept for the architecture's
-  port list and now carries no current; everything in the tap is on vdd.
-- **Quadrant.** Two StrongARM comparators on vdd fire on each rising edge of `ck`. Each input is
-  AC-coupled: 40 fF MIM from ip (qp) to a node held at vb through 200 kΩ of res_high_po
-  (τ = 8 ns, 20 MHz corner, 3.6° of phase at 320 MHz); the other input sees vb through an equal
-  200 kΩ and 40 fF to vss, so each signal is compared with its own mean whatever the divider's
-  common mode (vreg − 0.2…0.4 V, 0.4 to 1.0 V over the window) and the kickback is alike on both
-  sides. vb = 0.55·vdd (90 k / 110 k res_high_po, 9 µA, 200 fF MIM) keeps the NMOS input pair
-  (2/0.3 µm, about 5 mV σ of offset against 33 mV of least amplitude after coupling) in its fast
-  range. The load on ip and on qp is the same: the 40 fF in series with about 5 fF of node.
-  NAND latches hold each decision; q0 = ¬I, q1 = ¬Q. The signs of I and Q are already a Gray code
-  of the quadrant (I Q = 11, 01, 00, 10 as the phase advances), so one bit changes per boundary.
-- **Slip detector.** The logic (not built yet) records the quadrants at its own clock; `out` is
-  that clock (issue 4, case 3). A full turn of q1 q0 (four changes, bits alternating) is a slip
-  (R10); the bench's quadrant_turns applies the same rule.
+- **out and ck.** From yb, two inverter chains: `out` (0.42/0.84 then 1/2 µm, 21 fF of route and
+  psdiv's mux) and the comparators' clock `ck`. The `vreg` pin is kept for the architecture's port
+  list and carries no current; everything in the tap is on vdd.
+- **Quadrant: differential, behind a preamp (round 4, R28).** Each of the four divider outputs
+  reaches a 43 fF MIM (4.5 × 4.5 µm) into a node held at vb = 0.55·vdd by 200 kΩ of res_high_po
+  (τ = 8.6 ns, 18 MHz corner, 3.3° at 320 MHz), so `ip` and `in_` (and `qp` and `qn`) see the same
+  load and the divider's common mode (vreg − 0.2…0.4 V, 0.4 to 1.0 V over the window) and its 2f
+  ripple cancel. Each pair drives an always-on preamp: an NMOS pair 2/0.3 µm (σ of offset near 5 mV
+  against about 65 mV of least differential amplitude after the coupling), res_high_po loads of about
+  44 kΩ and a 49 kΩ tail: 2.7 µA a side at tt, gm 53 µS, a gain of about 2.3, outputs near 1.68 V.
+  The StrongARM comparators (input pair now 1/0.15, its offset divided by the preamp's gain) take the
+  preamp outputs, crossed because the preamp inverts. NAND latches hold each decision; q0 = ¬I,
+  q1 = ¬Q. The signs of I and Q are a Gray code of the quadrant (I Q = 11, 01, 00, 10 as the phase
+  advances), so one bit changes per boundary.
+- **Why the preamp.** Sampling differentially alone moved the two tap starts from 1.07° apart to
+  0.32° (with the latch pair at 1/0.15) on seed 2; the latch's kick still reached the divider through
+  the coupling capacitors. With the comparators held off the two starts agree to 0.002°, so the kick
+  is the whole of it; behind the preamp they are 0.07° apart (Figures). See `docs/failures.md`.
+- **Slip detector.** The logic records the quadrants at its own clock; `out` is that clock (issue 4,
+  case 3). A full turn of q1 q0 (four changes, bits alternating) is a slip (R10); the bench's
+  quadrant_turns applies the same rule.
 
-## Figures
+## The bench (round 4: one run a corner, 80 ns)
 
-Round 3 runs: `cd /work/main && signoff sim signoff/foyl.toml tap --corner <c> --out build/work/tap3/so_<c>`
-for c = tt, ss, ff, deck `benches/tap.sp` (round 3), schematic `xschem/tap.sch` (round 3, above), netlist from
-`make build/netlist/tap.spice`. The bench: tap_ratio from six taps each driven by the transistor ring (cell
-`ring` on an ideal vreg, 12 fF on op and on, no ilfd, so a little faster than in the product) at vreg = 0.8,
-1.0, 1.2 V in bands 0 and 7, the worst of the six; the quadrant cases and the power from an ideal sine clock
-0..vreg (400 MHz at 0.8 V, 800 MHz at 1.0 and 1.2 V) with ip/qp 75 mV peak to peak, common mode vreg − 0.3 V,
-a locked (half the clock) and a slipping (+10 MHz) pair at each vreg. 260 ns; each run took 12–14 minutes
-on the shared machine (round 2: 1.7 minutes; the six rings cost most of it).
+tap_ratio from six taps each driven by the transistor ring (cell `ring` on an ideal vreg, 12 fF on op
+and on, no ilfd, so a little faster than in the product) at vreg = 0.8, 1.0, 1.2 V in bands 0 and 7,
+the worst of the six; the ring is now kicked on its inner nodes p1 and n1 so op starts from its own
+mid level, and op's and out's edges are counted after 15 ns. The quadrant cases and the power from an
+ideal sine clock 0..vreg (400 MHz at 0.8 V, 800 MHz at 1.0 and 1.2 V) with each divider output a
+sine of 75 mV peak to peak (the least swing) about a common mode of vreg − 0.3 V that carries a
+50 mV 2f ripple (an assumed figure), a locked (half the clock) and a slipping pair at each vreg. The
+slip is now 40 MHz (one turn in 25 ns, 36° a sample at 0.8 V and 18° at 1.0 and 1.2 V, so no sample
+can skip a quadrant), so six steps fit in 20–80 ns; steadiness, duty and power are read over
+20–80 ns. The run stops at 80 ns instead of 260 ns, the same rows from the same twelve taps.
+
+CPU time of one run (ngspice's own `Total analysis time`, `signoff sim signoff/foyl.toml tap
+--corner C -j 1`): tt 731 s before (round-3 bench and tap, `build/work/tapB/so_old_tt`) and 228 s
+after with the round-4 bench on the differential tap without preamps; with the preamps, tt 246 s,
+ss 230 s, ff 271 s: 12.4 CPU-minutes for the three, against 30.7 in run G (CI on 348ae3f).
+
+## Figures (round 4)
+
+Runs `signoff sim signoff/foyl.toml tap --corner <c> -j 1 --out build/work/tapB/so_<c>`, c = tt, ss, ff,
+on branch h-tap at f9b996c (the netlists the runs used match that commit's export device for device).
 
 | figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) |
 |---|---|---|---|
 | quadrant_steady (all three vreg) | 1 | 1 | 1 |
 | quadrant_turns (all three vreg) | 1 | 1 | 1 |
 | tap_ratio (worst of six ring points; 1.99–2.01) | 2 | 2 | 2 |
-| ring at 0.8 V, band 0 / band 7 (MHz), ratio | 143.6 / 531.5, 2 / 2 | 105.2 / 411.2, 2 / 2 | 201.6 / 716.1, 2 / 2 |
-| ring at 1.0 V, band 0 / band 7 (MHz), ratio | 299.9 / 1073.1, 2 / 2 | 216.7 / 810.8, 2 / 2 | 405.9 / 1413.7, 2 / 2 |
-| ring at 1.2 V, band 0 / band 7 (MHz), ratio | 458.9 / 1605.2, 2 / 2 | 330.0 / 1202.6, 2 / 2 | 611.9 / 2103.0, 2 / 2 |
-| slip_turn_ns (vreg 0.8 V; 100 expected) | 100.0 | 100.0 | 100.0 |
-| tap_duty_pct_v08 / tap_duty_pct / tap_duty_pct_v12 | 51.2 / 52.4 / 52.4 | 52.0 / 54.0 / 54.0 | 50.8 / 51.6 / 51.6 |
-| tap_power_mw (vreg 1.0 V, 800 MHz, locked; ≤ 0.3) | 0.179 | 0.164 | 0.198 |
+| ring at 0.8 V, band 0 / band 7 (MHz), ratio | 143.6 / 530.3, 2 / 2 | 105.2 / 410.4, 2 / 2 | 201.3 / 714.5, 2 / 2 |
+| ring at 1.0 V, band 0 / band 7 (MHz), ratio | 299.7 / 1070.9, 2 / 2 | 216.5 / 809.0, 2 / 2 | 405.6 / 1411.3, 2 / 2 |
+| ring at 1.2 V, band 0 / band 7 (MHz), ratio | 458.3 / 1601.9, 2 / 2 | 329.5 / 1199.9, 2 / 2 | 611.3 / 2099.2, 2 / 2 |
+| slip_turn_ns (vreg 0.8 V; 25 expected, steps on the 5 ns samples) | 24.5 | 24.5 | 24.5 |
+| tap_duty_pct_v08 / tap_duty_pct / tap_duty_pct_v12 | 51.2 / 52.4 / 52.4 | 52.0 / 54.0 / 53.7 | 50.8 / 51.6 / 51.6 |
+| tap_power_mw (vreg 1.0 V, 800 MHz, locked; ≤ 0.3) | 0.194 | 0.177 | 0.218 |
+| CPU time of the run (s) | 245.7 | 229.8 | 270.5 |
 
-The ring frequencies are the bench's tap_fin_mhz_<k>, op's mean period after 20 ns. Duty is out's high
-share of 60–260 ns in the locked cases. The power is all from vdd now (the vreg pin draws nothing: the
-bench's `ir` is 0). The locked quadrant at 0.8 V is q1 q0 = 01 at tt and ff and 11 at ss
-(quadrant_locked_gray_v08); it is constant within each run, which is what R10 needs.
+The ring frequencies are the bench's tap_fin_mhz_<k>, op's mean period after 15 ns. Duty is out's
+high share of 20–80 ns in the locked cases (out drives the logic, which uses its rising edges).
 
-## Earlier rounds
+**Both tap starts, on the iq bench.** `python3 benches/iq.py --corner tt --rate 400 --seed N --jobs 1`
+(which runs both starts; the divider of bb72d23, today's, with the round-4 tap and the ring's new
+dummy; the ring's added devices shift the kit's mismatch draws of every block after it, so a seed's
+sample is not the one of the earlier iq notes):
 
-Round 2 (`build/work/tap2/so_tap_<c>`, the TSPC on vreg and its cross-coupled shifter, an ideal 800 MHz
-clock with 100 ps edges): tap_ratio 3 (tt), 4 (ss), 2 (ff) at vreg = 0.8 V; quadrant_steady and
-quadrant_turns 0 at tt; tap_power_mw 0.298 / 0.283 / 0.317. Driven by the ring (scratch
-`build/work/tap3/run.py <c> build/work/tap3/tap_r1.spice r1`, 100 ns), that TSPC divides by 3 at tt in
-band 7 at 0.8 V (530 MHz) and 1.0 V (1069 MHz) and gives no output at 1.2 V (1600 MHz); at ss it divided
-by two at all six points. See `docs/failures.md`.
+| seed | code | quad_mean_deg start 0 / start 1 | apart | quad_err_deg start 0 / start 1 | phases_seen |
+|---|---|---|---|---|---|
+| 2 | 9 (band 5) | −0.951 / −0.882° | 0.068° | 0.964 / 0.889° | 2 |
+| 3 | 9 (band 5) | 0.101 / 0.147° | 0.046° | 0.122 / 0.174° | 2 |
+| 11 | 9 (band 5) | −3.142 / −3.084° | 0.058° | 3.166 / 3.104° | 2 |
+
+Work folders `build/work/tapB/iq4_s{2,3,11}` (5.7–5.9 CPU-minutes a seed with both starts). The quadrature
+itself is not this note's figure (seed 11 reads 3.17°, the divider under this sample's mismatch).
+The dummy's copy on vreg draws 5.7 µA from vreg (tt, vreg 1.0 V, 800 MHz; scratch `run3.py`).
+
+Before (round-3 tap, single-ended): 1.7–1.8° apart on seeds 2, 3 and 11 (docs/design/iq.md). Steps on
+seed 2 (code 9, band 5, vctrl 0.9931 V, scratch `build/work/tapB/exp/exp.py`, the bench's
+`both_phases` on an edited netlist): differential with the round-3 latch pair (2/0.3) −0.314 / −1.381°
+(1.07° apart); latch pair 1/0.15 −0.533 / −0.854° (0.32°); comparators held off −0.696 / −0.698°
+(0.002°); with the preamps −0.945 / −0.878° (0.067°).
 
 ## Status
 
-At tt, ss and ff every row of the tap is met on the schematic: quadrant_steady 1, quadrant_turns 1,
-tap_ratio 2 at all six ring points, tap_power_mw 0.164–0.198. Not run: ss or ff at the opposite
-temperature, mismatch, the ring with its ilfd load (slower, so easier for the divider), and the layout.
+At tt, ss and ff every row of the tap is met on the schematic (table). Not run: ss or ff at the
+opposite temperature, the tap's own mismatch beyond the iq seeds, the ring with its ilfd load, and the
+layout.
+
+## Earlier rounds
+
+Round 3 (single-ended samplers against a reference RC, the 1/0.15 dummy in the ring; runs
+`cd /work/main && signoff sim signoff/foyl.toml tap --corner <c> --out build/work/tap3/so_<c>`, 260 ns,
+12–14 minutes a run): quadrant_steady 1, quadrant_turns 1 and tap_ratio 2 at tt, ss and ff,
+tap_power_mw 0.179 / 0.164 / 0.198; the two tap starts 1.7–1.8° apart on the iq bench.
+
+Round 2 (`build/work/tap2/so_tap_<c>`, the TSPC on vreg and its cross-coupled shifter, an ideal 800 MHz
+clock with 100 ps edges): tap_ratio 3 (tt), 4 (ss), 2 (ff) at vreg = 0.8 V; quadrant_steady and
+quadrant_turns 0 at tt; tap_power_mw 0.298 / 0.283 / 0.317. Driven by the ring, that TSPC divides by 3
+at tt in band 7 at 0.8 V and 1.0 V and gives no output at 1.2 V. See `docs/failures.md`.
