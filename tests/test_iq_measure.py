@@ -127,7 +127,7 @@ def fake_tests(lo, hi, guess, monkeypatch):
     return iq.TrimTests(None, {"vctrl": 1.0, "vreg": 1.0, "edge_ps": 300.0}, 400, guess), runs
 
 
-@pytest.mark.parametrize("guess", [(3, 15), (0, 15), (6, 10), (None, None), (12, 2)])
+@pytest.mark.parametrize("guess", [(3, 15), (0, 15), (6, 10), (None, None), (12, 2), (0, 0), (15, 15)])
 def test_trim_tests_give_the_rule_its_answers_for_every_contiguous_run(guess, monkeypatch):
     for lo in range(16):
         for hi in range(lo, 16):

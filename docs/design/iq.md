@@ -334,3 +334,51 @@ The ff sweep now runs through: code 15 no longer passes the lock test (in run E 
 codes carry the most tail current and the largest 2f common mode on the divider's outputs, to
 which the round-4 converter is sensitive (about ±1.4 % for 55 mV, `docs/design/cml2cmos.md`). With
 the single-ended converters the same sweeps gave 1.23 / 1.29° and 1.34 / 1.55 % at tt / ss.
+
+## Issue 13: one start, the falling edge, the split, the cost (branch h-iq)
+
+Runs on branch h-iq from bb72d23's blocks (the round-4 converter and the first-cut divider and
+tap: the re-cut blocks of issue 13 were not in this tree), tt, 400 MHz, one job each. "Before"
+is the bench of bb72d23, copied aside and run as it was; "one start" is this branch at 8e05955
+(one start, the old draw order, the trim tests on the ring); "after" is this branch from
+1e26427 on (the draw order, the divider-alone trim tests).
+
+**Seeds 2, 3 and 11.** `python3 benches/iq.py --corner tt --rate 400 --seeds 2,3,11 --parallel 1`
+(the driver that `make ilfd MC=1` calls, seeds named).
+
+| run | seed | code | quadrature, ° | falling edges, ° | duty, % | CPU-min (ring / trim / iq / checks) |
+|---|---|---|---|---|---|---|
+| before (two starts) | 2 | 9 | 2.95 (start 0), 1.19 (start 1) | — | 49.22–50.04 | 6.39 (11 runs) |
+| one start | 2 | 9 | 2.98 | 0.21 | 49.22–49.99 | 4.51 (0.60 / 2.62 / 1.28 / —) |
+| one start | 3 | 9 | 3.06 | 1.03 | 49.66–50.23 | 4.39 (0.49 / 2.42 / 1.48 / —) |
+| after | 11 | 9 | 3.49 | 3.06 | 49.83–51.64 | 3.69 (0.68 / 1.65 / 1.26 / 0.10) |
+
+With the old draw order the one start reads what the old bench's start 0 read (seed 2 2.98
+against 2.95°, seed 3 3.06 against 3.07°, round 4's table), the small step from the tap's
+clock input now starting settled. The new order gives each seed another sample (seed 11 read
+2.02° in round 4 and 3.49° now): the seeds stay fixed, the sample of each is new. Seed 11 shows
+why the falling edge needs its row: its I is high 51.64 % and its Q 49.83 %, which moves the
+falling-edge error to −3.04° while the rising edge reads +3.48°.
+
+**The no-mismatch sweep, every code.** `python3 benches/iq.py --corner tt --rate 400 --seed 0
+--jobs 1` (after, branch h-iq at fde255d; `build/work/iq/runs/sweep_tt`): band 5, vctrl
+0.9937 V; the ring's test on all 16 codes, none inferred: codes 0–2 fail, 3–15 lock, no gap;
+the rule picks 9. Each locking code on the whole circuit, tap start 0:
+
+| code | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| quadrature, rising, ° | 0.59 | 0.40 | 0.09 | 1.17 | 0.79 | 0.56 | 0.27 | 0.10 | 0.55 | 1.01 | 1.15 | 0.70 | 0.29 |
+| quadrature, falling, ° | 0.62 | 0.66 | 0.22 | 1.46 | 2.01 | 2.43 | 2.64 | 2.75 | 2.85 | 3.12 | 3.45 | 3.80 | 4.13 |
+| duty, lower–higher, % | 48.59–48.92 | 49.03–49.32 | 49.40–49.47 | 49.38–49.46 | 49.50–49.85 | 49.64–50.16 | 49.79–50.45 | 49.98–50.76 | 50.20–51.13 | 50.46–51.60 | 50.80–52.06 | 51.14–52.37 | 51.44–52.52 |
+
+trim_quad_err_deg 1.17° (code 6; row ≤ 3°, met), trim_duty_err_pct 2.52 % (code 15; row ≤ 2 %,
+missed, as at 1ad744a), and the falling edge walks with the code to 4.13° at code 15 (printed as
+`trim_quad_fall_err_deg`; no row holds it): the duty of I and Q walk apart with the code (0.3 % at
+code 9, 1.1 % at code 15), the converter's common-mode sensitivity (R30), 3.6° a % on the
+falling edge. The rising-edge figures do not follow the code smoothly (0.09° at code 5, 1.17° at
+code 6): each code's run meets the tap in its one start, and today's tap moves the divider's
+quadrature by up to 1.9° with its start (above), so these wait for R28's tap. Cost 28.19
+CPU-minutes (34 runs: ring 0.50, 16 trim tests 10.38, 13 iq runs 17.30) against 17.5 before
+(1ad744a, `signoff sim signoff/foyl.toml iq --corner tt --at rate=400 --samples 0 -j 1`, the same
+blocks and bench as bb72d23: 4 trim runs inferred the rest); the 12 more trim runs are the price
+of testing every code.
