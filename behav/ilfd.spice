@@ -1,16 +1,16 @@
 * ilfd (behavioural view): injection-locked divide-by-two, a phase model of Adler's kind
-.param ilfd_fmin=170e6   $ free-running frequency at code 0, vreg = 1.0 V (ilfd bench, tt 400: 169.9 MHz)
-.param ilfd_step=1.0875  $ per code: 16 codes span 1.0875^15 = 3.52x (tt 400: 598 MHz at code 15)
-* the transistor curve is closer to linear in the code: 433 MHz at code 8 against 332 here
+.param ilfd_fmin=213e6   $ free-running frequency at code 0, vreg = 1.0 V (ilfd bench, round 5, tt 400: 212.8 MHz at vreg 0.982 V)
+.param ilfd_step=1.0718  $ per code: 16 codes span 1.0718^15 = 2.83x (tt 400: 602.2 MHz at code 15)
+* the transistor curve is closer to linear in the code: 475.7 MHz at code 8 against 371 here
 .param ilfd_kv=0.5       $ fractional gain per volt of vreg (shares the ring's supply)
-.param ilfd_lock=0.30    $ lock range, fraction of 2*f0 each side (ilfd bench: 26-40 % over corners and rates)
+.param ilfd_lock=0.15    $ lock range, fraction of 2*f0 each side (ilfd bench, round 5: 13.1-27.8 % a side at 400 MHz)
 .param ilfd_a1=1.2134    $ fundamental of the ring view's tanh(3*sin)/tanh(3) output
 .param ilfd_vdrop=0.3    $ output common mode below vreg (resistive loads; transistors about 0.26)
 .param ilfd_amp=0.15     $ single-ended amplitude: 0.3 V differential peak (transistors, locked: 225-297 mV;
 * 0.12 with ilfd_vdrop 0.26 left the behavioural loop unlocked at 400 MHz: 60 ps in its last ten cycles)
 .param ilfd_edge=2.5     $ output edge sharpness (tanh of the cosine)
 .param ilfd_phoff=0.0625 $ output delay behind the injection, in output cycles (22.5 degrees)
-.param ilfd_itail=0.50m  $ current drawn from vreg at the middle code (ilfd bench: 0.44-0.54 mA at the picked code)
+.param ilfd_itail=0.93m  $ current drawn from vreg at the middle code (ilfd bench, round 5, tt 400: 0.84 mA at code 6, buffers included)
 .subckt ilfd injp injn t0 t1 t2 t3 ib ip in qp qn vreg vss
 Rib ib vss 65k           $ the diode input: 0.65 V at 10 uA
 Bcode code vss V = {(v(t0,vss) > 0.5*v(vreg,vss) ? 1 : 0) + (v(t1,vss) > 0.5*v(vreg,vss) ? 2 : 0)

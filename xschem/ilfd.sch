@@ -68,34 +68,34 @@ C {devices/lab_pin.sym} 900 300 0 1 {name=l29 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 940 330 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {cross-coupled tail: 9 units, 135 uA DC, not trimmed: 12 units (180 uA) carry V1 but no injection, so m fell to 0.10; 8 units left ff 400 at 105 mV free-running} 860 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=MNAI L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 300 0 0 {name=MNAI L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l32 sig_type=std_logic lab=vai}
 C {devices/lab_pin.sym} 1260 300 0 1 {name=l33 sig_type=std_logic lab=injp}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 300 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {injection buffer, first inverter on vreg, NMOS W 2 L 0.15: the ring sees only this small gate, about 10 fF (R35)} 1220 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 300 0 0 {name=MPAI L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {injection buffer, first inverter on vreg, lvt NMOS W 2 L 0.15: the ring sees only this small gate, about 20 fF (R35); standard-Vt devices (Vtn + Vtp about vreg at ff -40 C) left a dead band that the ring's 409 ps edges fell into, and ff 400 locked at one code} 1220 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 300 0 0 {name=MPAI L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1660 270 0 0 {name=l36 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l37 sig_type=std_logic lab=injp}
 C {devices/lab_pin.sym} 1660 330 0 0 {name=l38 sig_type=std_logic lab=vai}
 C {devices/lab_pin.sym} 1660 300 0 0 {name=l39 sig_type=std_logic lab=vreg}
-T {first inverter's PMOS W 4, twice the NMOS for equal edges; input injp} 1580 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MNBI L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {first inverter's lvt PMOS W 6 L 0.35 (the kit's least lvt PMOS length), 3x the NMOS for equal edges; input injp} 1580 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MNBI L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l40 sig_type=std_logic lab=vbi}
 C {devices/lab_pin.sym} 1980 300 0 1 {name=l41 sig_type=std_logic lab=vai}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {second inverter, NMOS W 8 (4x the first): drives CC in series with the unit gates (about 0.2 pF); one W 4 inverter on a 14 um CC lost most of the swing} 1940 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPBI L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 600 0 0 {name=MPBI L=0.35 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l44 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 180 600 0 1 {name=l45 sig_type=std_logic lab=vai}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l46 sig_type=std_logic lab=vbi}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l47 sig_type=std_logic lab=vreg}
-T {second inverter's PMOS W 16, twice its NMOS} 140 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 600 0 0 {name=CCI W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {second inverter's lvt PMOS W 24 L 0.35, 3x its NMOS} 140 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 600 0 0 {name=CCI W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 570 0 0 {name=l48 sig_type=std_logic lab=vbi}
 C {devices/lab_pin.sym} 560 630 0 0 {name=l49 sig_type=std_logic lab=vgi}
-T {injection MIM 10 um, about 0.2 pF, against about 1.7 pF of unit gates: m_paper about 0.2; 7.5 um kept the least tail current at 20 % at ss 400 but left ff 400's lock_above at 11.9 % (R32)} 500 650 0 0 0.15 0.15 {}
+T {injection MIM 7 um (about 0.1 pF) against about 1.55 pF of unit gates (23 units): 5.5 um kept the least tail current at 21 % of DC at ss 400 (R32) but left ss 320 locked only 9.4 % above; 7 um takes the lock rows, the least current falls to about 13 % at ss 400} 500 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 920 600 0 0 {name=RBI W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l50 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l51 sig_type=std_logic lab=vgi}
@@ -211,34 +211,34 @@ C {devices/lab_pin.sym} 1620 1500 0 1 {name=l120 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1660 1530 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 1500 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {cross-coupled tail: 9 units, 135 uA DC, not trimmed: 12 units (180 uA) carry V1 but no injection, so m fell to 0.10; 8 units left ff 400 at 105 mV free-running} 1580 1550 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MNAQ L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1500 0 0 {name=MNAQ L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l123 sig_type=std_logic lab=vaq}
 C {devices/lab_pin.sym} 1980 1500 0 1 {name=l124 sig_type=std_logic lab=injn}
 C {devices/lab_pin.sym} 2020 1530 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {injection buffer, first inverter on vreg, NMOS W 2 L 0.15: the ring sees only this small gate, about 10 fF (R35)} 1940 1550 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPAQ L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {injection buffer, first inverter on vreg, lvt NMOS W 2 L 0.15: the ring sees only this small gate, about 20 fF (R35); standard-Vt devices (Vtn + Vtp about vreg at ff -40 C) left a dead band that the ring's 409 ps edges fell into, and ff 400 locked at one code} 1940 1550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1800 0 0 {name=MPAQ L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1770 0 0 {name=l127 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 180 1800 0 1 {name=l128 sig_type=std_logic lab=injn}
 C {devices/lab_pin.sym} 220 1830 0 0 {name=l129 sig_type=std_logic lab=vaq}
 C {devices/lab_pin.sym} 220 1800 0 0 {name=l130 sig_type=std_logic lab=vreg}
-T {first inverter's PMOS W 4, twice the NMOS for equal edges; input injn} 140 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 1800 0 0 {name=MNBQ L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {first inverter's lvt PMOS W 6 L 0.35 (the kit's least lvt PMOS length), 3x the NMOS for equal edges; input injn} 140 1850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1800 0 0 {name=MNBQ L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 1770 0 0 {name=l131 sig_type=std_logic lab=vbq}
 C {devices/lab_pin.sym} 540 1800 0 1 {name=l132 sig_type=std_logic lab=vaq}
 C {devices/lab_pin.sym} 580 1830 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {second inverter, NMOS W 8 (4x the first): drives CC in series with the unit gates (about 0.2 pF); one W 4 inverter on a 14 um CC lost most of the swing} 500 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 1800 0 0 {name=MPBQ L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1800 0 0 {name=MPBQ L=0.35 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 1770 0 0 {name=l135 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 900 1800 0 1 {name=l136 sig_type=std_logic lab=vaq}
 C {devices/lab_pin.sym} 940 1830 0 0 {name=l137 sig_type=std_logic lab=vbq}
 C {devices/lab_pin.sym} 940 1800 0 0 {name=l138 sig_type=std_logic lab=vreg}
-T {second inverter's PMOS W 16, twice its NMOS} 860 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1800 0 0 {name=CCQ W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {second inverter's lvt PMOS W 24 L 0.35, 3x its NMOS} 860 1850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1800 0 0 {name=CCQ W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1770 0 0 {name=l139 sig_type=std_logic lab=vbq}
 C {devices/lab_pin.sym} 1280 1830 0 0 {name=l140 sig_type=std_logic lab=vgq}
-T {injection MIM 10 um, about 0.2 pF, against about 1.7 pF of unit gates: m_paper about 0.2; 7.5 um kept the least tail current at 20 % at ss 400 but left ff 400's lock_above at 11.9 % (R32)} 1220 1850 0 0 0.15 0.15 {}
+T {injection MIM 7 um (about 0.1 pF) against about 1.55 pF of unit gates (23 units): 5.5 um kept the least tail current at 21 % of DC at ss 400 (R32) but left ss 320 locked only 9.4 % above; 7 um takes the lock rows, the least current falls to about 13 % at ss 400} 1220 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1640 1800 0 0 {name=RBQ W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1640 1770 0 0 {name=l141 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1640 1830 0 0 {name=l142 sig_type=std_logic lab=vgq}
