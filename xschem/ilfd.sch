@@ -32,7 +32,7 @@ C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=R1I W=2.85 L=10.5 model=res_hig
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l6 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l7 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {load W 2.85 L 10.5, 1.34 kOhm at tt (29.9 um2, R23 asks 20): 2.15 kOhm / 1.6 with the larger gates leaves code 15 at ss 400 25 % above the target (R34); L 11 left ff 400 under 150 mV free-running} 860 50 0 0 0.15 0.15 {}
+T {load W 2.85 L 10.5, 1.34 kOhm at tt (29.9 um2, R23 asks 20): 2.15 kOhm / 1.6 with the larger gates leaves code 15 at ss 400 22.5 % above the target (R34); L 10 left ff 400 at 147 mV free-running} 860 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=R2I W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l9 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l10 sig_type=std_logic lab=in}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 940 270 0 0 {name=l28 sig_type=std_logic lab=tci}
 C {devices/lab_pin.sym} 900 300 0 1 {name=l29 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 940 330 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {cross-coupled tail: 9 units, 135 uA DC, not trimmed: 12 units (180 uA) carry V1 but no injection, so m fell to 0.10; 8 units left ff 400 at 105 mV free-running} 860 350 0 0 0.15 0.15 {}
+T {cross-coupled tail: 9 units, 135 uA DC, not trimmed: 12 units (180 uA) carry V1 but no injection, so m fell to 0.10; 8 units (with L 9 loads) left ff 400 at 105 mV free-running} 860 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 300 0 0 {name=MNAI L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l32 sig_type=std_logic lab=vai}
 C {devices/lab_pin.sym} 1260 300 0 1 {name=l33 sig_type=std_logic lab=injp}
@@ -95,7 +95,7 @@ T {second inverter's lvt PMOS W 24 L 0.35, 3x its NMOS} 140 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 600 0 0 {name=CCI W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 570 0 0 {name=l48 sig_type=std_logic lab=vbi}
 C {devices/lab_pin.sym} 560 630 0 0 {name=l49 sig_type=std_logic lab=vgi}
-T {injection MIM 7 um (about 0.1 pF) against about 1.55 pF of unit gates (23 units): 5.5 um kept the least tail current at 21 % of DC at ss 400 (R32) but left ss 320 locked only 9.4 % above; 7 um takes the lock rows, the least current falls to about 13 % at ss 400} 500 650 0 0 0.15 0.15 {}
+T {injection MIM 7 um (about 0.1 pF) against about 1.55 pF of unit gates (23 units): 5.5 um kept the least tail current at 21 % of DC at ss 400 (R32) but left ss 320 locked only 9.4 % above; 7 um takes the lock rows, the least current falls to 12.1 % at ss 400} 500 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 920 600 0 0 {name=RBI W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l50 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l51 sig_type=std_logic lab=vgi}
@@ -175,7 +175,7 @@ C {sky130_fd_pr/res_high_po.sym} 1640 1200 0 0 {name=R1Q W=2.85 L=10.5 model=res
 C {devices/lab_pin.sym} 1640 1170 0 0 {name=l97 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1640 1230 0 0 {name=l98 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {load W 2.85 L 10.5, 1.34 kOhm at tt (29.9 um2, R23 asks 20): 2.15 kOhm / 1.6 with the larger gates leaves code 15 at ss 400 25 % above the target (R34); L 11 left ff 400 under 150 mV free-running} 1580 1250 0 0 0.15 0.15 {}
+T {load W 2.85 L 10.5, 1.34 kOhm at tt (29.9 um2, R23 asks 20): 2.15 kOhm / 1.6 with the larger gates leaves code 15 at ss 400 22.5 % above the target (R34); L 10 left ff 400 at 147 mV free-running} 1580 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R2Q W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1170 0 0 {name=l100 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 2000 1230 0 0 {name=l101 sig_type=std_logic lab=qn}
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 1660 1470 0 0 {name=l119 sig_type=std_logic lab=tcq}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l120 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1660 1530 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 1500 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {cross-coupled tail: 9 units, 135 uA DC, not trimmed: 12 units (180 uA) carry V1 but no injection, so m fell to 0.10; 8 units left ff 400 at 105 mV free-running} 1580 1550 0 0 0.15 0.15 {}
+T {cross-coupled tail: 9 units, 135 uA DC, not trimmed: 12 units (180 uA) carry V1 but no injection, so m fell to 0.10; 8 units (with L 9 loads) left ff 400 at 105 mV free-running} 1580 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1500 0 0 {name=MNAQ L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l123 sig_type=std_logic lab=vaq}
 C {devices/lab_pin.sym} 1980 1500 0 1 {name=l124 sig_type=std_logic lab=injn}
@@ -238,7 +238,7 @@ T {second inverter's lvt PMOS W 24 L 0.35, 3x its NMOS} 860 1850 0 0 0.15 0.15 {
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1800 0 0 {name=CCQ W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1770 0 0 {name=l139 sig_type=std_logic lab=vbq}
 C {devices/lab_pin.sym} 1280 1830 0 0 {name=l140 sig_type=std_logic lab=vgq}
-T {injection MIM 7 um (about 0.1 pF) against about 1.55 pF of unit gates (23 units): 5.5 um kept the least tail current at 21 % of DC at ss 400 (R32) but left ss 320 locked only 9.4 % above; 7 um takes the lock rows, the least current falls to about 13 % at ss 400} 1220 1850 0 0 0.15 0.15 {}
+T {injection MIM 7 um (about 0.1 pF) against about 1.55 pF of unit gates (23 units): 5.5 um kept the least tail current at 21 % of DC at ss 400 (R32) but left ss 320 locked only 9.4 % above; 7 um takes the lock rows, the least current falls to 12.1 % at ss 400} 1220 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1640 1800 0 0 {name=RBQ W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1640 1770 0 0 {name=l141 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1640 1830 0 0 {name=l142 sig_type=std_logic lab=vgq}

@@ -290,6 +290,43 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     `docs/design/iq.md`, round 4. Open: the quadrature σ a converter is above the budget's share,
     and the input load is unequal (`inn` 91 fF, `inp` 11 fF).
 
+Round 5 (the re-cut of issue 13, R26, R29, R32–R35; scratch runs in `build/scratch/`, not
+committed, at a fixed vreg and 370 ps edges unless a bench is named):
+
+26. **Lock range of ±9–13 % after the re-cut.** First cut of round 5 (pairs W 72 / 48 L 0.45, 12
+    cross-coupled units, one W 4 / 8 inverter into a 6 µm coupling MIM; bench `--vreg 1.03`, ss 400):
+    lock_below / above 12.81 / 9.06 %, m_paper 0.103. Cause: the cross-coupled pair's 180 µA carries
+    V1 but no injection, and the single inverter did not swing the coupling MIM fully. Fix: 9
+    cross-coupled units (135 µA) and a two-inverter buffer; m_paper 0.21–0.29.
+27. **A large coupling MIM on one inverter lost its injection.** One W 4 / 8 inverter on a 14 µm MIM
+    (scratch, ss 400, 6 cross-coupled units): m_tail 0.25, one matching code, lock 5.3 / 2.2 %; with
+    4 units code 0 did not free-run. Cause: the inverter could not slew about 0.4 pF in a 2f period.
+    Fix: a W 2 / 4 inverter ahead of a W 8 / 16 one (then lvt, item 29).
+28. **Lock run stopped on "timestep too small"** (scratch bench, ss 400, code 7, +25 %, two MIM
+    sizes; `vt3#branch` at a corner of the drive's edge). Fix: `trtol=1` in the bench's transients
+    (about 1.5× the CPU of a run); a halved step also ran.
+29. **ff 400 locked at one code with the ring's edges** (`signoff sim … ilfd --corner ff --at
+    rate=400`, ring point vreg 1.0506 V, 409 ps edges; lock_above 0.62 %, m_paper 0.082). With
+    370 ps edges the same code locked. Cause: standard-Vt buffer inverters on vreg ≈ 1.05 V at
+    −40 °C, where Vtn + |Vtp| is about vreg: a dead band that slow input edges fall into. Fix: lvt
+    inverters (PMOS L 0.35); the injection then rose so much that the coupling MIM went from 10 to
+    5.5 µm to keep the least tail current near 20 % at ss 400 (10 µm: 4 %).
+30. **The least tail current is set by the pair's own ripple.** ss 400 code 9 (scratch, the same
+    sizes otherwise): 34 / 22 / 18 % of DC with 3 / 5 / 7.5 µm coupling MIMs on the one-inverter
+    buffer; the large pairs' rectified 2f common mode on the tail node takes a fixed share, so
+    R32's 20 % leaves the injection little room at ss while ff keeps 40–60 %.
+31. **Free-running swing under 150 mV at ff with 8 cross-coupled units** (scratch, ff 400, vreg
+    1.076 V: 105–132 mV over the codes; tt 130–175 mV). Cause: the weaker limiter. Fix: 9 units and
+    loads of L 10.5 (1.34 kΩ): 156–198 mV at ff 400 (scratch, 7.5 µm MIM).
+
+32. **ss 320 locked only 9.38 % above with R32's floor kept** (`signoff sim signoff/foyl.toml ilfd
+    --corner C --at rate=R -j 1`, lvt buffers, 5.5 µm coupling MIMs, on branch h-ilfd after
+    a97efb8; tt 320 not run): least tail current 21.1–57.6 % of DC, m_paper 0.120–0.171, lock
+    below / above ff 400 27.81 / 27.50, ss 400 13.12 / 14.06, tt 400 15.94 / 23.75, ff 320
+    19.69 / 45.31, ss 320 21.88 / 9.38 %. Cause: at the 20 % floor m_paper at ss is 0.12–0.13
+    (item 30). Fix taken: 7 µm MIMs, which take the lock rows and leave the least tail current
+    under 20 % at ss (the round-5 table).
+
 ## Design failures: pfd, cp, lpf
 
 Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/work/pfd/` unless

@@ -1,190 +1,153 @@
-# ilfd — injection-locked two-stage ring divider (round 3)
+# ilfd — injection-locked two-stage ring divider (round 5, issue 13 part 3)
 
 Ports: `injp injn t0 t1 t2 t3 ib ip in qp qn vreg vss` (schematic `xschem/ilfd.sch`, symbol
 `xschem/ilfd.sym`, unchanged). After "A 11-15 GHz CMOS ÷2 frequency divider for broad-band I/Q
-generation" (Tedesco, Bonfanti, Panseri, Lacaita), sections 2.1 and 2.2. Round 3 answers design
-review R14, R22 and R23: the round-2 divider switched its input-pair tails rail to rail (m = 1.72),
-latched between edges, and every code divided statically.
+generation" (Tedesco, Bonfanti, Panseri, Lacaita), sections 2.1 and 2.2. Round 5 answers design
+review R26, R29 and R32–R35: pairs and tails sized for the quadrature budget, the load capacitor
+given up to the larger gates, the paper's m measured on the opened stage, the injection buffered
+inside the cell. Rounds 3 and 4 (the first DC-tail cut and its 7.8 µm load MIMs) are recorded in
+`docs/failures.md`, ilfd items 16–25, and in this file's history.
 
 ## Topology
 Two equal stages on `vreg`, each: res_high_po loads R1, R2; an lvt input pair M1, M2 on tail
-`ti`; an lvt cross-coupled pair M3, M4 on its own DC tail `tc`; a differential MIM CL. Stage I
-takes Q crossed (the loop's one inversion), stage Q takes I straight, so Q lags I by 90°.
+`ti`; an lvt cross-coupled pair M3, M4 on its own DC tail `tc`. No load MIM: the gates of the
+larger pairs and the converters' inputs are the load (R34). Stage I takes Q crossed (the loop's
+one inversion), stage Q takes I straight, so Q lags I by 90°. Every output node sees the same
+devices: one gate of the other stage's input pair, one gate and one drain of its own
+cross-coupled pair, one drain of its own input pair, one load and one 6 fF wire load (R27, R28,
+inside this cell).
 
-The ring drives the input-pair tails through their gates, not as switches: each stage's tail is
-a bank of mirror units (nfet_01v8 W 8 L 0.5, 10 µA each, the same device as the diode MD on `ib`)
-whose common gate `vg` is biased from the diode through RB (21 kΩ) and AC-coupled to the ring's
-output (`injp` for stage I, `injn` for stage Q) by CC. CC against the unit gates (0.38 pF for
-19 units at tt, `.op` of a scratch deck) passes a few tens of mV of the ring's 0..vreg swing, so
-the injected 2f current rides on the DC current and the tail never cuts off (least tail current
-30–89 µA over the runs, the table). The 4-bit trim switches units of that same bank (8 base units plus
-1, 2, 4, 8 units behind switches MS0..MS3, W 2 µm a unit): every unit carries DC and injection
-alike, so m does not depend on the code, and the trim moves the input pair's current from 80 to
-230 µA. The cross-coupled pair's tail is 12 units (120 µA), DC only, not trimmed.
+Each input-pair tail is a bank of mirror units (nfet_01v8 W 12 L 1, 15 µA each from the diode MD,
+W 8 L 1 at `ib` = 10 µA) whose common gate `vg` is biased from `ib` through RB (21 kΩ) and
+AC-coupled by CC to a buffer: two lvt inverters on `vreg` (W 2 / 6, then W 8 / 24; PMOS L 0.35)
+take the ring's output (`injp` for stage I, `injn` for stage Q), so the ring sees one small
+inverter gate and the coupling capacitor is driven rail to rail on `vreg` (R35). The 4-bit trim
+switches units of that same bank (6 base units plus 1, 2, 4, 8 behind switches MS0..MS3, W 3 µm
+a unit): every unit carries DC and injection alike, so m does not depend on the code; the input
+pair's current runs from 90 to 315 µA over the codes. The cross-coupled tail is 9 units (135 µA),
+DC only.
 
 | device | size | reason |
 |---|---|---|
-| R1, R2 (each stage) | res_high_po W 2.85 L 16, 45.6 µm², 2.15 kΩ (tt) | R23 asks ≥ 20 µm² at the same squares; R with CL and the gates sets the speed, (Ii + Ic)·R the swing |
-| M1, M2 | nfet_01v8_lvt W 16 L 0.15 | the lowest Vgs (0.63 V at 80 µA) leaves the tail its 0.07–0.10 V at vreg 1.0 V; its Cgd gives ωz |
-| M3, M4 | nfet_01v8_lvt W 10 L 0.15 | regenerative at balance so the ring starts (see the fit), weaker than the input pair at every code so no code holds a state |
-| CL | MIM 8.5 × 8.5 µm | free-running at mid-code near 400 MHz at tt |
-| MC | 12 units, 120 µA | cross-coupled tail |
-| MB, MU0..MU3 | 8 + 1, 2, 4, 8 units on `vg` | input-pair tail: 80–230 µA over the codes |
-| MS0..MS3 | nfet_01v8 W 2, 4, 8, 16, L 0.15 | switches, gates at vdd logic; the same drop a unit |
-| CC | MIM 3.5 × 3.5 µm (~26 fF) | sets m |
-| RB | res_high_po W 0.35 L 20, 21 kΩ | gate bias; with the gate load a ~10 MHz high-pass, far below 2f |
-| MD | 1 unit | the 10 µA diode |
+| R1, R2 (each stage) | res_high_po W 2.85 L 10.5, 29.9 µm², 1.34 kΩ (tt, `.ac` at 100 MHz) | R23 asks ≥ 20 µm²; 2.15 kΩ ÷ 1.6 so that code 15 at ss 400 free-runs 22.5 % above the target with the larger gates (R34); L 10 left ff 400 at 147 mV free-running (scratch), longer costs ss 400's speed |
+| M1, M2 | nfet_01v8_lvt W 72 L 0.45, 4 fingers, 32.4 µm² | 13.5× the first cut's 2.4 µm² (R26, R33: σ of the pairs 0.5° between I and Q); W/L 160 keeps Vgs low for the tail's headroom |
+| M3, M4 | nfet_01v8_lvt W 48 L 0.45, 4 fingers, 21.6 µm² | 14.4× the first cut's 1.5 µm²; regenerative at balance so the ring starts, then the limiter |
+| MC | 9 units, 135 µA | 12 units (180 µA) carry V1 but no injection: m_paper 0.10 (item 26); 8 units: ff under 150 mV (item 31) |
+| MB, MU0..MU3 | 6 + 1, 2, 4, 8 units on `vg` | input-pair tail 90–315 µA: the 16 codes span about 3× in frequency |
+| unit, MD | nfet_01v8 W 12 L 1 (12 µm², 3× the first cut's unit); MD W 8 L 1 | about 15 µA a unit (14.2 µA at Vds 0.2 V, tt `.op`) for the 1.5× current; L 1 for matching |
+| MS0..MS3 | nfet_01v8 W 3, 6, 12, 24, L 0.15 | switches, gates at vdd logic; the same drop a unit |
+| MNA, MPA | lvt W 2 L 0.15 / W 6 L 0.35 | first buffer inverter: the ring's load; standard-Vt devices had a dead band at ff (item 29) |
+| MNB, MPB | lvt W 8 L 0.15 / W 24 L 0.35 | second inverter, 4× the first: drives CC in series with the unit gates |
+| CC | MIM 7 × 7 µm | 5.5 µm kept the least tail current at or above 20 % of DC (R32) but ss 320 locked only 9.38 % above (item 32); 7 µm takes the lock rows, the least current falls to 12.1 % at ss 400 |
+| RB | res_high_po W 0.35 L 20, 21 kΩ | gate bias; with about 1.6 pF of gates a 5 MHz high-pass, far below 2f |
 
-Every device carries its junction areas and perimeters: the kit's symbols compute them (the
-schematic no longer sets them to 0).
+Every device carries its junction areas and perimeters (the kit's symbols compute them). Gate
+area (W·L·mult summed over the schematic): 966.5 µm² against 308.6 µm² in the round-4 divider
+(bb72d23): pairs 216.0 against 15.6 (13.8×), tail units and diode 728.0 against 284.0, switches
+13.5 against 9.0, buffers 9.0 (new).
 
-## How it runs
-The cross-coupled pair is regenerative at the balanced point (the bench's `.ac` fit of the opened
-stage: T0 −5.3, ωp/2π −112 MHz at tt 400), so a kick grows; as the amplitude rises its effective
-transconductance falls until the stage, driven at the ring's own amplitude, has a positive pole
-(`ls_fp_mhz`, 57–145 MHz over the runs), as section 2.1 describes for the amplitude limiter. The
-input pair's current (80 µA and up, plus the injection) overrides what the cross-coupled pair
-holds: every code free-runs at every corner and rate run, and none holds a static state. The
-free-running frequency rises about linearly with the input pair's current above an offset (tt
-400: 170 MHz at code 0, 433 MHz at code 8, 598 MHz at code 15, where the squeezed tails flatten
-it; at ss the top codes flatten more, 0.5–0.6 % steps).
+## Measurements (bench `benches/ilfd.py`)
+- Free-running: tails at their DC bias (the buffers static, `injp` low and `injn` high), a 0.5 ns
+  kick, counted 30–110 ns, for every code; span, steps and the least swing over the run of
+  matching codes.
+- The sequencer's rule (`model/trim.py`) at exactly the target picks the code; the lock run there
+  gives the quadrature (`quad_deg`, no mismatch, with the converters on the outputs), duty, power
+  and the input-pair tail current over the cycle: its DC, its least value and the least as a
+  share of DC (`itail_min_pct`, R32); `m_tail` is that current's 2f over DC (the old `m`, R29).
+- `m_paper`, `phi_max_deg` (section 2.2, R29): stage I opened before its input pair and driven by
+  a sine at the target with the locked amplitude and common mode of stage Q's outputs (the lock
+  run at the picked code); once with the buffers static (V1), then with the ring's drive at 2f
+  delayed in twelve steps of 30° of 2f, each after 60 ns for the AC coupling. m = |v2|/|V1|, with
+  v2 the part of the output phasor that turns once as the injection's phase turns once (either
+  sense), and φmax the largest phase the injection adds to V1 over the twelve. `quad_gain` is
+  (1 + m)/m, equation 3 at α = 0.
+- Lock range: from 40 % out, the search steps 20 % further while the divider locks, then bisects
+  to 0.5 %; it never clips: a lock still held at 95 % below or 300 % above fails the run.
+- The fit of section 2.1 (`ac_*` at the balanced point, `ls_*` at the ring's amplitude), as in
+  round 3, with m/SL now from `m_paper` (`lock_pred_*`).
 
-A locked divider sits where the ring's 2f tail current, mixed down by the input pair, supplies the
-phase the stage lacks at the injection's half-frequency (section 2.2). The lock range is wide
-(15.6–40 % a side, the table), so the sequencer's run of matching codes is wide too (8 to 14
-codes), and its centre, the picked code, free-runs −9 to +40 % from the target (ss 400 and
-ff 400). The picked code differs between ss and ff at both rates (11 and 7 at 400 MHz, 10 and 3
-at 320 MHz).
-
-## Figures (bench `benches/ilfd.py`)
-Runs: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=R` (round 3 schematic; the ring's
-point from `model/measure.py` on the transistor ring loaded by this divider, tails driven by an
-ideal complementary pair with the ring's swing and 10–90 % edge; `ib` an ideal 10 µA; both
-converters as load). Free-running: tails at their DC bias (the AC coupling makes that the
-injection's DC level), a 0.5 ns kick, counted 30–110 ns. Lock test: `model/trim.py`'s
-`lock_test` over 200 ns after 60 ns. Swing: differential peak. CPU: the run's `cpu_seconds`.
+## Figures
+Runs: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=R -j 1`, on branch h-ilfd at 29c28f2
+(schematic and bench as committed there; the ring's point measured with this divider as its load; `ib` an ideal
+10 µA; both of today's converters as load). `swing_min_mv` is the least free-running swing over
+the run of matching codes; `trim_step_over_lock` the largest step over the lock range at the
+picked code (below + above). CPU: the run's `cpu_seconds`.
 
 | figure | tt 320 | ss 320 | ff 320 | tt 400 | ss 400 | ff 400 |
 |---|---|---|---|---|---|---|
-| ring band / vreg V / edge ps | 3 / 1.0267 / 508.1 | 7 / 0.9450 / 420.2 | 1 / 1.0861 / 541.2 | 5 / 0.9998 / 384.7 | 7 / 1.0315 / 362.5 | 2 / 1.0764 / 431.2 |
-| f free-running, code 0 / 8 / 15, MHz | 168.7 / 433.0 / 623.2 | 133.5 / 296.2 / 349.0 | 231.3 / 615.4 / 961.0 | 169.9 / 433.1 / 598.0 | 127.4 / 308.6 / 390.3 | 231.7 / 615.3 / 958.8 |
-| trim_span | 3.695 | 2.614 | 4.154 | 3.520 | 3.064 | 4.138 |
-| trim_step_max_pct / min | 17.22 / 2.21 | 16.19 / 0.60 | 17.92 / 4.65 | 17.15 / 1.61 | 16.36 / 0.52 | 17.89 / 4.61 |
-| matching codes (tests) | 2–14 (7) | 5–15 (7) | 0–7 (5) | 3–15 (7) | 7–15 (8) | 1–14 (7) |
-| picked_code | 8 | 10 | 3 | 9 | 11 | 7 |
-| f free-running at the picked code, MHz | 433.0 | 320.7 | 361.0 | 468.0 | 362.6 | 561.9 |
-| lock_below_pct | 32.81 | 30.31 | 38.44 | 40.00 | 40.00 | 27.50 |
-| lock_above_pct | 40.00 | 22.50 | 40.00 | 40.00 | 15.62 | 40.00 |
-| trim_step_over_lock | 0.237 | 0.307 | 0.228 | 0.214 | 0.294 | 0.265 |
-| m | 0.461 | 0.763 | 0.389 | 0.682 | 0.910 | 0.377 |
-| tail current DC / least, µA | 150.9 / 79.8 | 142.0 / 42.7 | 106.7 / 62.6 | 157.5 / 49.3 | 162.0 / 29.7 | 144.1 / 89.3 |
-| swing_min_mv (matching run) / picked | 147.3 / 297.4 | 167.3 / 244.6 | 129.5 / 225.4 | 149.1 / 264.9 | 191.5 / 237.9 | 99.3 / 244.1 |
-| ilfd_power_mw | 0.943 | 0.798 | 0.840 | 0.955 | 0.903 | 0.977 |
-| quad_deg | 90.00 | 90.00 | 90.00 | 90.00 | 90.00 | 90.00 |
-| CPU s | 176.67 | 240.82 | 159.75 | 187.81 | 225.57 | 196.15 |
+| ring band / vreg V / edge ps | 3 / 1.0079 / 478.6 | 6 / 0.9621 / 412.3 | 1 / 1.0711 / 521.1 | 5 / 0.9823 / 360.6 | 7 / 1.0089 / 336.2 | 2 / 1.0611 / 416.6 |
+| f free-running, code 0 / 8 / 15, MHz | 212.9 / 479.1 / 613.1 | 184.9 / 391.8 / 465.9 | 239.1 / 555.7 / 742.8 | 212.8 / 475.8 / 602.0 | 184.8 / 400.4 / 489.9 | 238.9 / 554.9 / 740.8 |
+| trim_span | 2.879 | 2.520 | 3.107 | 2.829 | 2.650 | 3.100 |
+| trim_step_max_pct / min | 18.87 / 2.48 | 18.17 / 1.28 | 18.61 / 3.09 | 18.80 / 2.23 | 18.34 / 1.54 | 18.59 / 3.07 |
+| matching codes (tests) | 1–8 (7) | 3–7 (5) | 0–9 (7) | 3–9 (7) | 5–14 (7) | 1–11 (7) |
+| picked_code | 4 | 5 | 4 | 6 | 9 | 6 |
+| f free-running at the picked code, MHz | 363.0 | 331.4 | 410.6 | 423.4 | 418.4 | 486.3 |
+| lock_below_pct / lock_above_pct | 36.88 / 44.38 | 25.31 / 22.50 | 31.88 / 72.19 | 34.06 / 29.38 | 15.00 / 22.50 | 35.31 / 56.88 |
+| trim_step_over_lock | 0.232 | 0.380 | 0.179 | 0.296 | 0.489 | 0.202 |
+| m_paper / phi_max_deg | 0.231 / 17.5 | 0.179 / 13.1 | 0.249 / 20.2 | 0.212 / 14.9 | 0.171 / 12.4 | 0.245 / 18.2 |
+| (1 + m)/m | 5.33 | 6.60 | 5.02 | 5.71 | 6.86 | 5.07 |
+| m_tail (the old m) | 0.653 | 0.879 | 0.441 | 0.919 | 0.956 | 0.609 |
+| tail current DC / least µA (least %) | 157.5 / 47.3 (30.1 %) | 167.7 / 32.9 (19.6 %) | 159.2 / 69.3 (43.5 %) | 184.4 / 29.5 (16.0 %) | 225.7 / 27.3 (12.1 %) | 190.2 / 60.8 (32.0 %) |
+| swing_min_mv / swing_picked_mv | 190.0 / 309.4 | 231.2 / 327.6 | 156.1 / 285.5 | 190.0 / 287.7 | 238.4 / 346.5 | 155.9 / 289.8 |
+| ilfd_power_mw | 1.476 | 1.441 | 1.555 | 1.645 | 1.764 | 1.772 |
+| quad_deg (today's converter) | 90.09 | 88.10 | 90.67 | 88.28 | 86.47 | 89.98 |
+| duty I / Q % | 49.51 / 49.36 | 50.24 / 51.26 | 50.07 / 49.57 | 49.65 / 50.53 | 50.75 / 52.85 | 49.72 / 49.52 |
+| ac: T0 / fp MHz / fz MHz / err | -3.379 / -151.7 / 5219.2 / 0.055 | -3.951 / -115.0 / 4315.5 / 0.055 | -3.533 / -163.9 / 6738.1 / 0.059 | -4.113 / -143.4 / 5626.7 / 0.060 | -5.329 / -110.5 / 5480.8 / 0.062 | -4.264 / -157.6 / 7157.4 / 0.065 |
+| ls: amplitude mV | 281.8 | 297.1 | 265.9 | 261.4 | 311.9 | 266.9 |
+| ls: T0 / fp MHz / fz MHz / err | 2.131 / 121.5 / 1502.0 / 0.032 | 2.615 / 102.0 / 1405.6 / 0.026 | 1.844 / 146.2 / 1761.9 / 0.031 | 2.601 / 124.8 / 1931.0 / 0.026 | 2.896 / 121.9 / 2044.9 / 0.021 | 2.050 / 156.4 / 2300.9 / 0.026 |
+| ls: √(fp·fz) MHz | 427.3 | 378.6 | 507.5 | 491.0 | 499.2 | 600.0 |
+| SL fit / measured, ns | 0.1961 / 0.2386 | 0.2111 / 0.2505 | 0.1668 / 0.2135 | 0.1548 / 0.1837 | 0.1469 / 0.1822 | 0.1295 / 0.1634 |
+| m/SL fit / measured slope / φmax over measured slope, % of target | 58.6 / 48.2 / 63.6 | 42.1 / 35.5 / 45.3 | 74.2 / 57.9 / 82.3 | 54.6 / 46.0 / 56.3 | 46.2 / 37.3 / 47.1 | 75.4 / 59.8 / 77.2 |
+| simulated lock, mean of below and above, % | 40.62 | 23.91 | 52.03 | 31.72 | 18.75 | 46.09 |
+| CPU s | 268.16 | 235.62 | 327.55 | 264.35 | 231.83 | 291.94 |
 
-"40.00" is the bench's search limit (`SPAN_PCT`): the divider still locked there.
-`swing_min_mv` is the least free-running swing over the run of matching codes (the codes between
-the rule's lowest and highest match); `swing_picked_mv` is the locked swing at the picked code.
-`trim_step_over_lock` is the largest step over the lock range measured at the picked code
-(below + above). The six runs cost 1188 CPU-seconds (19.8 of the 20 CPU-minutes CI gives the
-ilfd rows). Under the divider's own configuration, `signoff sim signoff/foyl_ilfd.toml ilfd
---corner ss --at rate=400` (the netlist holds `ilfd` alone; the bench adds bias, reg, ring, tap
-and cml2cmos from `build/netlist/`) gave the same figures (lock 40.00 / 15.62 %, picked code 11).
+Free-running frequency of every code, MHz (the same runs):
 
-## Fit of ωp, ωz and m/SL against the simulated range
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 400 | 184.8 | 218.8 | 250.9 | 281.0 | 309.0 | 335.0 | 358.8 | 380.6 | 400.4 | 418.4 | 434.7 | 449.3 | 462.2 | 473.2 | 482.5 | 489.9 |
+| ff 400 | 238.9 | 283.4 | 327.0 | 369.3 | 410.2 | 449.2 | 486.3 | 521.5 | 554.9 | 586.3 | 616.0 | 644.0 | 670.4 | 695.3 | 718.8 | 740.8 |
+
+Code 15 at ss 400 free-runs at 489.9 MHz, 22.5 % above the target (R34 asks 15 %, leaving about
+7 % for the layout's routes). The picked code is 9 at ss 400 and 6 at ff 400 (5 and 4 at 320).
+The divider draws 1.44–1.77 mW from vdd at the picked code (buffers included), under 2.5 mW.
+
+## Fit of ωp, ωz, m/SL and (1 + m)/m against the simulated range
 Section 2.1: T(jω) = T0(1 − jω/ωz)/(1 + jω/ωp), ω0 = √(ωp·ωz); section 2.2: Δω ≈ m/SL,
-SL = 2/(ωp + ωz). The bench fits T(jω) of stage I with the ring opened before its input pair
-(driven about stage Q's output common mode, tails at their DC bias, code picked) twice:
-- `ac_*`: the small-signal `.ac` at the balanced point, 0.1–5× the target;
-- `ls_*`: at the ring's own amplitude (`ls_amp_mv`, stage Q's swing in the locked run), the
-  fundamental of ip − in over that of the drive at 0.7, 0.85, 1, 1.2, 1.4 × the picked code's
-  free-running frequency (a describing function), then the same least squares.
-It also measures the opened stage's phase slope about f0 at that amplitude (`sl_meas_ns`, from
-0.85 and 1.2 × f0) and prints m/SL against the target, with the fitted and the measured slope.
+SL = 2/(ωp + ωz), φmax ≈ m; equation 3: dα = dφ·(1 + m² + 2m cos α)/(m(m + cos α)), (1 + m)/m at
+α = 0. The `ac_*` and `ls_*` rows fit stage I opened as in round 3; `lock_pred_*` take m_paper.
+- At the balanced point the stage is regenerative (T0 −3.4 to −5.3, ωp/2π −110 to −164 MHz): ω0 does
+  not exist there; the cross-coupled pair starts the ring (item 16).
+- At the ring's amplitude the pole is positive (102–156 MHz) and the fitted zero 1.4–2.3 GHz;
+  √(fp·fz) lands 1.14–1.24× above the free-running frequency at the picked code, and the fit's SL is
+  0.78–0.84 of the stage's measured phase slope.
+- m_paper/SL with the measured slope is 1.11–1.99× the simulated mean range (round 3, with the
+  old m: 2.3–13×); it ranks the corners (ff, tt, ss) but not the two rates within ss or ff. φmax in
+  radians is 1.23–1.42× m_paper, so φmax/SL over-predicts a little more; Fig. 2's φmax ≈ m is
+  for a small m. The simulated range is asymmetric (ss 400: 15.00 % below, 22.50 % above) where
+  m/SL is symmetric; the largest miss, ss 400, is the narrowest side.
+- (1 + m)/m is 5.0–6.9: the quadrature's sensitivity to a stage's frequency error is twice what
+  the budget's 3 took. The `iq` split at each corner, which these would be compared with, is not
+  run yet (part 4).
+So the fit now describes the divider to within a factor of two and is a fair guide to
+its trends; the lock rows are still taken from the bench (R22).
 
-| figure | tt 320 | ss 320 | ff 320 | tt 400 | ss 400 | ff 400 |
-|---|---|---|---|---|---|---|
-| ac: T0 / fp MHz / fz MHz / err | -4.674 / -123.1 / 43521.4 / 0.016 | -9.366 / -38.9 / 25494.8 / 0.017 | -3.455 / -177.2 / 42589.6 / 0.017 | -5.260 / -112.4 / 37853.1 / 0.014 | -6.598 / -65.0 / 28093.9 / 0.012 | -5.212 / -150.8 / 52269.2 / 0.017 |
-| ls: amplitude mV | 296.1 | 243.1 | 224.9 | 263.9 | 236.4 | 243.6 |
-| ls: T0 / fp MHz / fz MHz / err | 3.121 / 94.5 / 6230.2 / 0.035 | 4.691 / 57.9 / 3210.6 / 0.015 | 1.995 / 144.3 / 1881.5 / 0.130 | 3.655 / 92.6 / 6199.7 / 0.034 | 5.674 / 56.5 / 3929.6 / 0.031 | 2.601 / 145.2 / 6969.1 / 0.078 |
-| ls: √(fp·fz) MHz / free-running at the code MHz | 767.3 / 433.0 | 431.1 / 320.7 | 521.1 / 361.0 | 757.6 / 468.0 | 471.1 / 362.6 | 1005.8 / 561.9 |
-| SL fit / measured, ns | 0.0503 / 0.1058 | 0.0974 / 0.1250 | 0.1571 / 0.2125 | 0.0506 / 0.0909 | 0.0799 / 0.0970 | 0.0447 / 0.0756 |
-| m/SL fit / measured slope, % of target | 455.7 / 216.8 | 389.7 / 303.5 | 123.0 / 90.9 | 536.3 / 298.6 | 453.6 / 373.3 | 335.5 / 198.5 |
-| simulated lock, mean of below and above, % | 36.41 | 26.41 | 39.22 | 40.00 | 27.81 | 33.75 |
-
-Where the fit holds. The one-pole, one-zero form fits each response (`*_fit_err`, the rms
-relative error: 1.2–1.7 % for `.ac`, 1.5–13 % at the ring's amplitude), but what it describes is
-not section 2.1's stage:
-- at the balanced point T0 (−3.5 to −9.4) and ωp (−39 to −177 MHz) are negative: the stage is
-  regenerative there and ω0 = √(ωp·ωz) does not exist; the cross-coupled pair starts the ring
-  (`docs/failures.md`, item 16). The zero it finds (25–52 GHz) is the input pair's gm/Cgd.
-- at the ring's amplitude ωp is positive (57–145 MHz), the limiter's effect of section 2.1, but
-  the fitted zero (1.9–7.0 GHz) lies far below gm/Cgd: it stands for lag that the one-pole,
-  one-zero form does not have (not traced; the converters' inputs, the tail node and the load
-  are the candidates). So √(ωp·ωz) lands 1.3–1.8× above the free-running frequency, and the
-  fit's SL is 0.48–0.82 of the stage's measured phase slope.
-- m/SL over-predicts the simulated range 2.3–13× with the measured slope (more with the fitted
-  one), and it does not even rank the runs: the largest predictions (ss, 304–373 %) go with the
-  narrowest simulated ranges (26–28 %). Section 2.2's φmax ≈ m holds for a small m and an
-  injection that reaches the output at the weight of the DC current; here m is 0.4–0.9, the 2f
-  current reaches the fundamental through the input pair's mixing at a half to a third of that
-  weight (a soft to a hard switching pair). These two do not close a gap of 2.3–13×; what ends
-  the simulated range was not traced.
-The design therefore takes the lock range from the bench, never from m/SL (R22), and the fit is
-reported as a description of the limit cycle's phase slope, not as a predictor.
-
-## Open (see `docs/failures.md`, items 16–22, and the pending keys in the round-3 report)
-- m is 0.38–0.91 over the six runs against 0.5–0.8 (in range only at tt 400 and ss 320): the tails
-  have 0.07–0.10 V of headroom at vreg ≈ 1 V and the pair's own 2f common mode modulates them
-  (item 20).
-- The least free-running swing over the matching codes is under 150 mV at tt (147–149 mV) and ff
-  (99–130 mV) (item 21).
-- The largest trim step (the first, 16–18 %) is above a quarter of the lock range measured at the
-  picked code at ss (0.29–0.31) and ff 400 (0.27) (item 22).
-- The opened stage is regenerative at the balanced point (item 16); the fit of section 2.1 does
-  not predict this divider's lock range.
-- Tracking of the ring through vreg: not measured.
-
-## Round 4: differential MIMs 8.5 → 7.8 µm for the new converters' load
-The converters now slice the differential signal with a DC-coupled complementary pair
-(`docs/design/cml2cmos.md`, round 4), which loads each output more than the AC-coupled inverters
-did (tt, converter alone: 10.9 fF on `inp`, 91.0 fF on `inn`, against 8.1 fF each before). With
-the MIMs at 8.5 µm the ss 400 run kept its band but code 15 free-ran at 339.4 MHz and
-lock_above fell to 4.69 %; CLI and CLQ at 7.8 µm (about 20 fF less across each stage) take it back.
-Runs: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=400`, commit 806b663.
-
-| figure | tt 400 | ss 400 |
-|---|---|---|
-| f free-running, code 0 / 8 / 15, MHz | 166.8 / 431.3 / 580.1 | 127.5 / 310.8 / 383.7 |
-| matching codes / picked code | 3–15 / 9 | 8–15 / 11 |
-| f free-running at the picked code, MHz | 464.1 | 360.3 |
-| lock_below_pct / lock_above_pct | 40.00 / 40.00 | 40.00 / 13.75 |
-| trim_step_over_lock | 0.214 | 0.303 |
-| m | 0.721 | 0.870 |
-| swing_min_mv / picked | 151.1 / 269.2 | 198.3 / 233.8 |
-| quad_deg (ip − in against qp − qn) | 88.84 | 86.30 |
-| ilfd_power_mw | 0.953 | 0.898 |
-| CPU s | 106.95 | 155.64 |
-
-The lock rows hold at tt and ss 400 (ss lock_above 13.75 % against 12, 15.62 % before). The
-divider's own quadrature is no longer 90.00°: the converters load `ip` and `in` (and `qp`, `qn`)
-unequally. Not run with these sizes: ff 400 and the 320 and 360 MHz points.
-
-The other four points, on commit 1ad744a's sources (the same divider and converters), by
-`signoff sim signoff/foyl.toml ilfd --corner C --at rate=R -j 1`:
-
-| figure | tt 320 | ss 320 | ff 320 | ff 400 |
-|---|---|---|---|---|
-| matching codes / picked code | 2–14 / 8 | 5–15 / 10 | 0–8 / 4 | 1–15 / 8 |
-| lock_below_pct / lock_above_pct | 32.19 / 40.00 | 29.06 / 21.25 | 33.75 / 40.00 | 24.69 / 40.00 |
-| trim_step_over_lock | 0.238 | 0.322 | 0.245 | 0.279 |
-| m | 0.494 | 0.757 | 0.378 | 0.389 |
-| swing_min_mv / picked | 151.1 / 307.3 | 173.9 / 248.2 | 117.8 / 242.6 | 54.4 / 258.2 |
-| quad_deg (ip − in against qp − qn) | 91.18 | 85.34 | 92.68 | 92.30 |
-| ilfd_power_mw | 0.943 | 0.797 | 0.875 | 1.012 |
-
-The lock rows hold at all six points. The unequal load turns the divider's own quadrature by up
-to 4.7° (ss 320), which the quadrature row (tt 400 only) does not see; the least free-running
-swing at ff 400 fell from 99.3 to 54.4 mV (code 1). Both are on the pending list (conv-load,
-ilfd-swing).
+## Open
+- The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
+  margin for the extracted layout's rows.
+- R32: the least tail current over the cycle is 12.1 % (ss 400), 16.0 % (tt 400) and 19.6 %
+  (ss 320) of its DC, under 20 %. At the 20 % floor (5.5 µm MIMs) ss 320 held lock only 9.38 %
+  above (item 32): at ss the large pairs' own 2f ripple takes most of the floor (item 30).
+- m_paper is 0.17–0.25, (1 + m)/m 5.0–6.9 against the 3 that R33's budget took. A hand estimate
+  of the tails' share of quadrature (A_VT 5 mV·µm on the 12 µm² units, gm/Id 16.3 V⁻¹ from a tt
+  `.op` of one unit at 15 µA, the frequency's sensitivity to the input-pair tail current from
+  the bench's codes about the picked one, the measured SL, equation 3 at α = 0): σ 0.9–1.4°
+  between I and Q over the points run, against 0.3°; the pairs (13.8× the area, the review's
+  1.9° scaled) about 0.5°. Not simulated with mismatch: the `iq` split (part 4) measures it.
+- R22: the largest trim step (the first, 18.2–18.8 %) is 0.20–0.49 of the lock range at the
+  picked code; under 0.25 only at ff 400.
+- `quad_deg` with today's converters (no mismatch) is 86.47–90.67° against 90 ± 0.3°: the
+  converters load `ip`/`in` unequally (R27, part 1 re-cuts them); inside this cell both outputs
+  of each stage and the two stages see the same devices.
+- The opened stage is still regenerative at the balanced point (`ac_t0` < 0, `ac_fp_mhz` < 0).
+- Not run on the re-cut: the `iq` bench, the transistor loop, the divider under mismatch.
