@@ -132,6 +132,20 @@ SL = 2/(ωp + ωz), φmax ≈ m; equation 3: dα = dφ·(1 + m² + 2m cos α)/(m
 So the fit now describes the divider to within a factor of two and is a fair guide to
 its trends; the lock rows are still taken from the bench (R22).
 
+## What the ring sees (R35)
+Each ring output drives one first-stage buffer inverter: 7.6–18.3 fF at 800 MHz (tt, vreg 1.0 V,
+`.ac` of the cell with `injp` held at 0, 0.5 and 1.0 V; scratch deck), against the round-4
+divider's 3.5 µm MIM in series with about 0.4 pF of unit gates (about 25 fF, an estimate). Ring
+bench with this divider as its load, `signoff sim signoff/foyl.toml ring --corner ss --at
+temp=-40,125 -j 1` (on branch h-ilfd at 29c28f2): band_high 1367.8 MHz at −40 °C and 1165.2 MHz
+at 125 °C (README, before: 1279 / 1114), band_low 57.6 / 106.1 MHz, band_overlap at least
+111.8 %. Not run: the ring bench at tt and ff.
+
+## Cost
+The six `ilfd` runs took 1620 CPU-seconds (27.0 CPU-minutes; 232–328 s a point), against the 30
+the Budgets give the bench. `trtol=1` (item 28) and the twelve opened-stage runs of m_paper are in
+that figure.
+
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
   margin for the extracted layout's rows.
