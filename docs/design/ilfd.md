@@ -158,8 +158,10 @@ that figure.
   the bench's codes about the picked one, the measured SL, equation 3 at α = 0): σ 0.9–1.4°
   between I and Q over the points run, against 0.3°; the pairs (13.8× the area, the review's
   1.9° scaled) about 0.5°. Not simulated with mismatch: the `iq` split (part 4) measures it.
-- R22: the largest trim step (the first, 18.2–18.8 %) is 0.20–0.49 of the lock range at the
-  picked code; under 0.25 only at ff 400.
+- R22: the largest trim step (the first, 18.2–18.8 %) is 0.18–0.49 of the lock range at the
+  picked code: under 0.25 at tt 320, ff 320 and ff 400; 0.296, 0.380 and 0.489 at tt 400, ss 320
+  and ss 400. Met: span 2.52–3.11× (≥ 2.5×), least swing over the matching codes 155.9–238.4 mV
+  (≥ 150 mV), power 1.44–1.77 mW (≤ 2.5 mW), picked code 9 at ss 400 and 6 at ff 400.
 - `quad_deg` with today's converters (no mismatch) is 86.47–90.67° against 90 ± 0.3°: the
   converters load `ip`/`in` unequally (R27, part 1 re-cuts them); inside this cell both outputs
   of each stage and the two stages see the same devices.
