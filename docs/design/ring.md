@@ -56,6 +56,23 @@ With the round-2 regulator (R5) and the round-3 tap, `signoff sim signoff/foyl.t
 C --at temp=125` gave at ff: f_low 220.8 MHz, f_high 1630 MHz, overlap 45.6 %; at ss: 101.3,
 1114 MHz, 112 % (every band row met; the other points not rerun).
 
+**With the round-4 tap and the ring's dummy copying its input** (`signoff sim signoff/foyl.toml ring
+--corner C -j 1 --out build/work/tapB/ring_C`, on branch h-tap at f9b996c, both temperatures):
+
+| corner, temp | f_low_mhz (≤ 640) | f_high_mhz (≥ 800) | overlap_pct (≥ 10) | ring_p800_mw |
+|---|---|---|---|---|
+| tt −40 °C | 115.9 | 1614 | 196 | 0.92 |
+| tt 125 °C | 152.8 | 1351 | 72.3 | 1.15 |
+| ss −40 °C | 52.1 | 1275 | 391 | 0.89 |
+| ss 125 °C | 101.4 | 1112 | 112 | 1.04 |
+| ff −40 °C | 192.0 | 1966 | 116 | 1.01 |
+| ff 125 °C | 220.7 | 1628 | 45.6 | 1.28 |
+
+Every band row is met. Against the round-3 tap with the 1/0.15 dummy (above): f_high at ss 125 °C
+1114 → 1112 MHz and at ff 125 °C 1630 → 1628 MHz, f_low and overlap the same to 0.1 MHz and 0.4 %;
+the other four points were not run before, so they have no comparison here. The six runs took
+79–231 s of CPU each.
+
 Ring power is the ring's current through the pass device times vdd, interpolated to 800 MHz in the
 band whose 800 MHz point is nearest vmid; at tt it is 0.86–1.11 mW, against the 2 mW budget.
 
