@@ -1,8 +1,4 @@
-"""Known answers for the tap bench's figures (the .control block of benches/tap.sp).
-
-The bench's own .tran and .control lines run in ngspice on ideal sources that stand in for the
-taps and rings: each case in tests/cases/tap_bench.json sets the sources and the figures expected.
-"""
+"""Known answers for the tap bench's figures (the .control block of benches/tap.sp)."""
 import json
 import re
 import shutil
@@ -25,6 +21,8 @@ def clock(node, high, period, delay=0.0):
 
 
 def deck(case):
+    """The bench's own .tran and .control lines on ideal sources standing in for its taps and
+    rings; the case (tests/cases/tap_bench.json) sets the sources and the figures expected."""
     text = BENCH.read_text()
     tran = re.search(r"^\.tran .*$", text, re.M).group(0)
     control = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S).group(0)

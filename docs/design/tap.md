@@ -1,10 +1,5 @@
 # tap: ring/2 at vdd and the divider's quadrant
 
-Ports, in order: `in ip in_ qp qn vreg vdd vss out q0 q1` (`in` is the ring's op; `ip in_` and
-`qp qn` are the divider's I and Q pairs). Schematic `xschem/tap.sch`, symbol `xschem/tap.sym`,
-bench `benches/tap.sp`, known-answer tests of the bench's figures `tests/test_tap_bench.py`
-(cases in `tests/cases/tap_bench.json`).
-
 ## Topology and sizes (round 4)
 
 - **Input: AC coupling to vdd.** `in` (the ring's op, 0..vreg, rail to rail with about 0.07 V of
@@ -42,6 +37,13 @@ bench `benches/tap.sp`, known-answer tests of the bench's figures `tests/test_ta
   case 3). A full turn of q1 q0 (four changes, bits alternating) is a slip (R10); the bench's
   quadrant_turns applies the same rule.
 
+## Ports and files
+
+Ports, in order: `in ip in_ qp qn vreg vdd vss out q0 q1` (`in` is the ring's op; `ip in_` and
+`qp qn` are the divider's I and Q pairs). Schematic `xschem/tap.sch`, symbol `xschem/tap.sym`,
+bench `benches/tap.sp`, known-answer tests of the bench's figures `tests/test_tap_bench.py`
+(cases in `tests/cases/tap_bench.json`).
+
 ## The bench (round 4: one run a corner, 80 ns)
 
 tap_ratio from six taps each driven by the transistor ring (cell `ring` on an ideal vreg, 12 fF on op
@@ -56,7 +58,7 @@ can skip a quadrant), so six steps fit in 20–80 ns; steadiness, duty and power
 20–80 ns. The run stops at 80 ns instead of 260 ns, the same rows from the same twelve taps.
 
 CPU time of one run (ngspice's own `Total analysis time`, `signoff sim signoff/foyl.toml tap
---corner C -j 1`): tt 731 s before (round-3 bench and tap, `build/work/tapB/so_old_tt`) and 228 s
+--corner C -j 1`): tt 731 s before (the round-3 bench and tap of bb72d23, `build/work/tapB/so_old_tt`) and 228 s
 after with the round-4 bench on the differential tap without preamps; with the preamps, tt 246 s,
 ss 230 s, ff 271 s: 12.4 CPU-minutes for the three, against 30.7 in run G (CI on 348ae3f).
 
