@@ -93,8 +93,10 @@ sample is not the one of the earlier iq notes):
 | 2 | 9 (band 5) | −0.951 / −0.882° | 0.068° | 0.964 / 0.889° | 2 |
 | 3 | 9 (band 5) | 0.101 / 0.147° | 0.046° | 0.122 / 0.174° | 2 |
 | 11 | 9 (band 5) | −3.142 / −3.084° | 0.058° | 3.166 / 3.104° | 2 |
+| 7 | 9 (band 5) | 1.173 / 1.234° | 0.061° | 1.247 / 1.310° | 2 |
+| 2, ss 400 (`--corner ss`) | 11 | −1.972 / −1.883° | 0.089° | 2.003 / 1.909° | 2 |
 
-Work folders `build/work/tapB/iq4_s{2,3,11}` (5.7–5.9 CPU-minutes a seed with both starts). The quadrature
+Work folders `build/work/tapB/iq4_s{2,3,11,7}` and `iq4_ss_s2` (5.7–6.0 CPU-minutes a seed with both starts at tt, 8.4 at ss). The quadrature
 itself is not this note's figure (seed 11 reads 3.17°, the divider under this sample's mismatch).
 The dummy's copy on vreg draws 5.7 µA from vreg (tt, vreg 1.0 V, 800 MHz; scratch `run3.py`).
 
