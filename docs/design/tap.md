@@ -29,9 +29,9 @@
   preamp outputs, crossed because the preamp inverts. NAND latches hold each decision; q0 = ¬I,
   q1 = ¬Q. The signs of I and Q are a Gray code of the quadrant (I Q = 11, 01, 00, 10 as the phase
   advances), so one bit changes per boundary.
-- **Why the preamp.** Sampling differentially alone moved the two tap starts from 1.07° apart to
-  0.32° (with the latch pair at 1/0.15) on seed 2; the latch's kick still reached the divider through
-  the coupling capacitors. With the comparators held off the two starts agree to 0.002°, so the kick
+- **Why the preamp.** Sampling differentially alone left the two tap starts 1.07° apart on seed 2
+  (the round-3 latch pair, 2/0.3), and 0.32° with a latch pair of 1/0.15: the latch's kick still
+  reached the divider through the coupling capacitors. With the comparators held off the two starts agree to 0.002°, so the kick
   is the whole of it; behind the preamp they are 0.07° apart (Figures). See `docs/failures.md`.
 - **Slip detector.** The logic records the quadrants at its own clock; `out` is that clock (issue 4,
   case 3). A full turn of q1 q0 (four changes, bits alternating) is a slip (R10); the bench's
@@ -84,8 +84,8 @@ The ring frequencies are the bench's tap_fin_mhz_<k>, op's mean period after 15 
 high share of 20–80 ns in the locked cases (out drives the logic, which uses its rising edges).
 
 **Both tap starts, on the iq bench.** `python3 benches/iq.py --corner tt --rate 400 --seed N --jobs 1`
-(which runs both starts; the divider of bb72d23, today's, with the round-4 tap and the ring's new
-dummy; the ring's added devices shift the kit's mismatch draws of every block after it, so a seed's
+(which runs both starts; the divider of bb72d23, today's, with the tap and the ring's dummy as
+committed in f9b996c; the ring's added devices shift the kit's mismatch draws of every block after it, so a seed's
 sample is not the one of the earlier iq notes):
 
 | seed | code | quad_mean_deg start 0 / start 1 | apart | quad_err_deg start 0 / start 1 | phases_seen |
@@ -102,15 +102,16 @@ The dummy's copy on vreg draws 5.7 µA from vreg (tt, vreg 1.0 V, 800 MHz; scrat
 
 Before (round-3 tap, single-ended): 1.7–1.8° apart on seeds 2, 3 and 11 (docs/design/iq.md). Steps on
 seed 2 (code 9, band 5, vctrl 0.9931 V, scratch `build/work/tapB/exp/exp.py`, the bench's
-`both_phases` on an edited netlist): differential with the round-3 latch pair (2/0.3) −0.314 / −1.381°
-(1.07° apart); latch pair 1/0.15 −0.533 / −0.854° (0.32°); comparators held off −0.696 / −0.698°
+`both_phases` on an edited netlist, except the first): differential with the round-3 latch pair
+(2/0.3), the bench itself (`build/work/tapB/iq_s2`), −0.314 / −1.381° (1.07° apart); latch pair 1/0.15 −0.533 / −0.854° (0.32°); comparators held off −0.696 / −0.698°
 (0.002°); with the preamps −0.945 / −0.878° (0.067°).
 
 ## Status
 
-At tt, ss and ff every row of the tap is met on the schematic (table). Not run: ss or ff at the
-opposite temperature, the tap's own mismatch beyond the iq seeds, the ring with its ilfd load, and the
-layout.
+At tt, ss and ff every row of the tap is met on the schematic (table). Both tap starts within 0.2° of each
+other on every seed run (four at tt 400, one at ss 400). Not run: the tap bench at ss or ff at the
+opposite temperature, the tap bench's ring points with the ilfd as load, the tap's own mismatch
+beyond the iq seeds, the iq bench with the re-cut divider, and the layout.
 
 ## Earlier rounds
 
