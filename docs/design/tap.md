@@ -95,8 +95,9 @@ sample is not the one of the earlier iq notes):
 | 11 | 9 (band 5) | −3.142 / −3.084° | 0.058° | 3.166 / 3.104° | 2 |
 | 7 | 9 (band 5) | 1.173 / 1.234° | 0.061° | 1.247 / 1.310° | 2 |
 | 2, ss 400 (`--corner ss`) | 11 | −1.972 / −1.883° | 0.089° | 2.003 / 1.909° | 2 |
+| 2, ff 400 (`--corner ff`) | 8 | 1.036 / 1.000° | 0.035° | 1.200 / 1.164° | 2 |
 
-Work folders `build/work/tapB/iq4_s{2,3,11,7}` and `iq4_ss_s2` (5.7–6.0 CPU-minutes a seed with both starts at tt, 8.4 at ss). The quadrature
+Work folders `build/work/tapB/iq4_s{2,3,11,7}` `iq4_ss_s2` and `iq4_ff_s2` (5.7–6.0 CPU-minutes a seed with both starts at tt, 8.4 at ss, 9.4 at ff). The quadrature
 itself is not this note's figure (seed 11 reads 3.17°, the divider under this sample's mismatch).
 The dummy's copy on vreg draws 5.7 µA from vreg (tt, vreg 1.0 V, 800 MHz; scratch `run3.py`).
 
@@ -109,7 +110,7 @@ seed 2 (code 9, band 5, vctrl 0.9931 V, scratch `build/work/tapB/exp/exp.py`, th
 ## Status
 
 At tt, ss and ff every row of the tap is met on the schematic (table). Both tap starts within 0.2° of each
-other on every seed run (four at tt 400, one at ss 400). Not run: the tap bench at ss or ff at the
+other on every seed run (four at tt 400, one each at ss and ff 400). Not run: the tap bench at ss or ff at the
 opposite temperature, the tap bench's ring points with the ilfd as load, the tap's own mismatch
 beyond the iq seeds, the iq bench with the re-cut divider, and the layout.
 
