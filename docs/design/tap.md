@@ -97,7 +97,7 @@ sample is not the one of the earlier iq notes):
 | 2, ss 400 (`--corner ss`) | 11 | −1.972 / −1.883° | 0.089° | 2.003 / 1.909° | 2 |
 | 2, ff 400 (`--corner ff`) | 8 | 1.036 / 1.000° | 0.035° | 1.200 / 1.164° | 2 |
 
-Work folders `build/work/tapB/iq4_s{2,3,11,7}` `iq4_ss_s2` and `iq4_ff_s2` (5.7–6.0 CPU-minutes a seed with both starts at tt, 8.4 at ss, 9.4 at ff). The quadrature
+Work folders `build/work/tapB/iq4_s{2,3,11,7}`, `iq4_ss_s2` and `iq4_ff_s2` (5.7–6.0 CPU-minutes a seed with both starts at tt, 8.4 at ss, 9.4 at ff). The quadrature
 itself is not this note's figure (seed 11 reads 3.17°, the divider under this sample's mismatch).
 The dummy's copy on vreg draws 5.7 µA from vreg (tt, vreg 1.0 V, 800 MHz; scratch `run3.py`).
 
