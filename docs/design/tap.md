@@ -1,10 +1,5 @@
 # tap: ring/2 at vdd and the divider's quadrant
 
-Ports, in order: `in ip in_ qp qn vreg vdd vss out q0 q1` (`in` is the ring's op; `ip in_` and
-`qp qn` are the divider's I and Q pairs). Schematic `xschem/tap.sch`, symbol `xschem/tap.sym`,
-bench `benches/tap.sp`, known-answer tests of the bench's figures `tests/test_tap_bench.py`
-(cases in `tests/cases/tap_bench.json`).
-
 ## Topology and sizes (round 4)
 
 - **Input: AC coupling to vdd.** `in` (the ring's op, 0..vreg, rail to rail with about 0.07 V of
@@ -34,13 +29,20 @@ bench `benches/tap.sp`, known-answer tests of the bench's figures `tests/test_ta
   preamp outputs, crossed because the preamp inverts. NAND latches hold each decision; q0 = ¬I,
   q1 = ¬Q. The signs of I and Q are a Gray code of the quadrant (I Q = 11, 01, 00, 10 as the phase
   advances), so one bit changes per boundary.
-- **Why the preamp.** Sampling differentially alone moved the two tap starts from 1.07° apart to
-  0.32° (with the latch pair at 1/0.15) on seed 2; the latch's kick still reached the divider through
-  the coupling capacitors. With the comparators held off the two starts agree to 0.002°, so the kick
+- **Why the preamp.** Sampling differentially alone left the two tap starts 1.07° apart on seed 2
+  (the round-3 latch pair, 2/0.3), and 0.32° with a latch pair of 1/0.15: the latch's kick still
+  reached the divider through the coupling capacitors. With the comparators held off the two starts agree to 0.002°, so the kick
   is the whole of it; behind the preamp they are 0.07° apart (Figures). See `docs/failures.md`.
 - **Slip detector.** The logic records the quadrants at its own clock; `out` is that clock (issue 4,
   case 3). A full turn of q1 q0 (four changes, bits alternating) is a slip (R10); the bench's
   quadrant_turns applies the same rule.
+
+## Ports and files
+
+Ports, in order: `in ip in_ qp qn vreg vdd vss out q0 q1` (`in` is the ring's op; `ip in_` and
+`qp qn` are the divider's I and Q pairs). Schematic `xschem/tap.sch`, symbol `xschem/tap.sym`,
+bench `benches/tap.sp`, known-answer tests of the bench's figures `tests/test_tap_bench.py`
+(cases in `tests/cases/tap_bench.json`).
 
 ## The bench (round 4: one run a corner, 80 ns)
 
@@ -56,7 +58,7 @@ can skip a quadrant), so six steps fit in 20–80 ns; steadiness, duty and power
 20–80 ns. The run stops at 80 ns instead of 260 ns, the same rows from the same twelve taps.
 
 CPU time of one run (ngspice's own `Total analysis time`, `signoff sim signoff/foyl.toml tap
---corner C -j 1`): tt 731 s before (round-3 bench and tap, `build/work/tapB/so_old_tt`) and 228 s
+--corner C -j 1`): tt 731 s before (the round-3 bench and tap of bb72d23, `build/work/tapB/so_old_tt`) and 228 s
 after with the round-4 bench on the differential tap without preamps; with the preamps, tt 246 s,
 ss 230 s, ff 271 s: 12.4 CPU-minutes for the three, against 30.7 in run G (CI on 348ae3f).
 
@@ -82,8 +84,8 @@ The ring frequencies are the bench's tap_fin_mhz_<k>, op's mean period after 15 
 high share of 20–80 ns in the locked cases (out drives the logic, which uses its rising edges).
 
 **Both tap starts, on the iq bench.** `python3 benches/iq.py --corner tt --rate 400 --seed N --jobs 1`
-(which runs both starts; the divider of bb72d23, today's, with the round-4 tap and the ring's new
-dummy; the ring's added devices shift the kit's mismatch draws of every block after it, so a seed's
+(which runs both starts; the divider of bb72d23, today's, with the tap and the ring's dummy as
+committed in f9b996c; the ring's added devices shift the kit's mismatch draws of every block after it, so a seed's
 sample is not the one of the earlier iq notes):
 
 | seed | code | quad_mean_deg start 0 / start 1 | apart | quad_err_deg start 0 / start 1 | phases_seen |
@@ -91,22 +93,26 @@ sample is not the one of the earlier iq notes):
 | 2 | 9 (band 5) | −0.951 / −0.882° | 0.068° | 0.964 / 0.889° | 2 |
 | 3 | 9 (band 5) | 0.101 / 0.147° | 0.046° | 0.122 / 0.174° | 2 |
 | 11 | 9 (band 5) | −3.142 / −3.084° | 0.058° | 3.166 / 3.104° | 2 |
+| 7 | 9 (band 5) | 1.173 / 1.234° | 0.061° | 1.247 / 1.310° | 2 |
+| 2, ss 400 (`--corner ss`) | 11 | −1.972 / −1.883° | 0.089° | 2.003 / 1.909° | 2 |
+| 2, ff 400 (`--corner ff`) | 8 | 1.036 / 1.000° | 0.035° | 1.200 / 1.164° | 2 |
 
-Work folders `build/work/tapB/iq4_s{2,3,11}` (5.7–5.9 CPU-minutes a seed with both starts). The quadrature
+Work folders `build/work/tapB/iq4_s{2,3,11,7}`, `iq4_ss_s2` and `iq4_ff_s2` (5.7–6.0 CPU-minutes a seed with both starts at tt, 8.4 at ss, 9.4 at ff). The quadrature
 itself is not this note's figure (seed 11 reads 3.17°, the divider under this sample's mismatch).
 The dummy's copy on vreg draws 5.7 µA from vreg (tt, vreg 1.0 V, 800 MHz; scratch `run3.py`).
 
 Before (round-3 tap, single-ended): 1.7–1.8° apart on seeds 2, 3 and 11 (docs/design/iq.md). Steps on
 seed 2 (code 9, band 5, vctrl 0.9931 V, scratch `build/work/tapB/exp/exp.py`, the bench's
-`both_phases` on an edited netlist): differential with the round-3 latch pair (2/0.3) −0.314 / −1.381°
-(1.07° apart); latch pair 1/0.15 −0.533 / −0.854° (0.32°); comparators held off −0.696 / −0.698°
+`both_phases` on an edited netlist, except the first): differential with the round-3 latch pair
+(2/0.3), the bench itself (`build/work/tapB/iq_s2`), −0.314 / −1.381° (1.07° apart); latch pair 1/0.15 −0.533 / −0.854° (0.32°); comparators held off −0.696 / −0.698°
 (0.002°); with the preamps −0.945 / −0.878° (0.067°).
 
 ## Status
 
-At tt, ss and ff every row of the tap is met on the schematic (table). Not run: ss or ff at the
-opposite temperature, the tap's own mismatch beyond the iq seeds, the ring with its ilfd load, and the
-layout.
+At tt, ss and ff every row of the tap is met on the schematic (table). Both tap starts within 0.2° of each
+other on every seed run (four at tt 400, one each at ss and ff 400). Not run: the tap bench at ss or ff at the
+opposite temperature, the tap bench's ring points with the ilfd as load, the tap's own mismatch
+beyond the iq seeds, the iq bench with the re-cut divider, and the layout.
 
 ## Earlier rounds
 
