@@ -274,7 +274,7 @@ def compare_draws(full, split, nominal, group):
     mismatch does not reach."""
     if not (set(full) == set(split) == set(nominal)) or not full:
         raise MeasureError("draws check: the three decks do not hold the same devices")
-    on = set(GROUPS[group])
+    on = set(GROUPS.get(group, ()))          # "none": every block nominal, the draws still taken
     tested = [n for n in full if n.split(".")[1] in on]
     bad = [n for n in full if not math.isclose(split[n], (full if n in tested else nominal)[n],
                                                 rel_tol=1e-9, abs_tol=1e-18)]
@@ -754,7 +754,7 @@ def mc(args):
     base = ROOT / "build/work/iq" / f"{args.corner}_{args.rate}"
     splits = [None if g == "all" else g for g in args.split.split(",")] if args.split else [None]
     for g in splits:
-        if g is not None and g not in GROUPS:
+        if g is not None and g not in GROUPS and g != "none":
             raise SystemExit(f"unknown contributor '{g}': {', '.join(GROUPS)}")
 
     def one(job):
@@ -797,10 +797,10 @@ def mc(args):
             sig[g] = spread(good)
             for k, v in sig[g].items():
                 print(f"{pre}{k} = {v:.6g}")
-            if g:
+            if g in BUDGET_DEG:
                 print(f"{pre}quad_sigma_budget_deg = {BUDGET_DEG[g]:.6g}")
         print(f"{pre}cpu_min_per_seed = {np.mean([r['cpu_min'] for r in good]):.6g}")
-    parts = [g for g in splits if g and g in sig]
+    parts = [g for g in splits if g in BUDGET_DEG and g in sig]
     if len(parts) > 1:       # the contributors' sigmas added as independent
         print(f"split_rss_quad_sigma_deg = {math.sqrt(sum(sig[g]['quad_sigma_deg'] ** 2 for g in parts)):.6g}")
     failed = [f"{g or 'all'} seed {s}" for (g, s), r in res.items() if r is None]
@@ -818,7 +818,8 @@ def main():
     ap.add_argument("--mc", type=int, default=0, help="run seeds 1..MC and print the worst")
     ap.add_argument("--seeds", default="", help="with --mc or --split: these seeds (2,3,11)")
     ap.add_argument("--split", default="", help="mismatch on these contributors alone, one at a "
-                    f"time ({','.join(GROUPS)}; all: every block), outside signoff")
+                    f"time ({','.join(GROUPS)}; all: every block; none: no block, the draws "
+                    "still taken), outside signoff")
     ap.add_argument("--parallel", type=int, default=2, help="seeds at once with --mc")
     ap.add_argument("--jobs", type=int, default=0, help="ngspice runs at once within a run")
     ap.add_argument("--work", default=None)
@@ -834,7 +835,7 @@ def main():
     try:
         if args.mc or args.seeds or (args.split and "," in args.split):
             return mc(args)
-        if args.split and args.split not in GROUPS:
+        if args.split and args.split not in GROUPS and args.split != "none":
             raise SystemExit(f"unknown contributor '{args.split}': {', '.join(GROUPS)}")
         return bench(args)
     except (spice.SimError, MeasureError) as e:

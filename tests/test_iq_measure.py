@@ -438,3 +438,9 @@ def test_a_seed_whose_tap_keeps_no_start_fails(monkeypatch):
     seed_with_starts(set(), monkeypatch)
     with pytest.raises(iq.MeasureError):
         iq.mismatch_sample(None, 400, None)
+
+
+def test_compare_draws_with_no_block_under_test():
+    assert iq.compare_draws(FULL, NOMINAL, NOMINAL, "none") == (0, 4)
+    with pytest.raises(iq.MeasureError):
+        iq.compare_draws(FULL, FULL, NOMINAL, "none")
