@@ -1,6 +1,7 @@
 # Foyl: quadrature clock PLL for a DDR PHY on SKY130.
 # make loop [CORNER=tt] [RATE=400] [VIEW=tran|behav]   the whole loop (main job)
 # make test                                          what CI runs
+# make plots [RUN='...']                             docs/plots/ from a finished run
 SHELL := /bin/bash
 CORNER ?= tt
 RATE ?= 400
@@ -39,7 +40,8 @@ xschem-setup:
 point:
 	@$(PYTHON) model/foyl.py point --corner $(CORNER) --rate $(RATE)
 
-loop: point netlists
+# VIEW=behav needs no netlists: the behavioural views alone, no kit.
+loop: point $(if $(filter behav,$(VIEW)),,netlists)
 	$(PYTHON) model/foyl.py loop --corner $(CORNER) --rate $(RATE) --view $(VIEW)
 
 # The divider bench at one corner and rate; MC=1 runs the iq bench's fixed-seed mismatch run

@@ -38,13 +38,14 @@ def runs(spec):
             yield d.relative_to(spec).parts[0], d
 
 
-def span(run):
-    """(start, end) of one run folder in epoch seconds: its oldest and newest file's mtime (the
-    deck or command's first file is written as the run starts, its log as it ends)."""
+def span(run, seconds):
+    """(start, end) of one run folder in epoch seconds: its newest file's mtime (the log, as the
+    run ends), less its CPU seconds (one thread a run). Not the oldest file: signoff writes
+    every run's header, cells and command line before the first run starts."""
     times = [f.stat().st_mtime for f in run.iterdir() if f.is_file()]
     if not times:
         raise NoAccounting(f"{run}: no files")
-    return min(times), max(times)
+    return max(times) - seconds, max(times)
 
 
 def tally(roots):
@@ -55,7 +56,7 @@ def tally(roots):
         for bench, d in runs(spec):
             key = (spec.parent.name, bench)
             sec = run_seconds(d)
-            a, b = span(d)
+            a, b = span(d, sec)
             n, s, a0, b0, top = out.get(key, (0, 0.0, a, b, 0.0))
             out[key] = (n + 1, s + sec, min(a0, a), max(b0, b), max(top, sec))
     return out
@@ -86,8 +87,9 @@ def main(argv):
     state = "within" if total <= BUDGET else "OVER"
     print(f"{'total':<14} {'':<10} {'':>5} {total:>8.1f}  ({state} the budget of {BUDGET})")
     print("longest: the bench's longest run (CPU-min); from, to: minutes from the first run's "
-          "start to the bench's first start and last end (file times). Faults, tests and the "
-          "behavioural loop are not in this table; .ci/run's last line counts every process.")
+          "start to the bench's first start and last end (a run ends at its newest file and "
+          "starts its CPU time before). Faults, tests and the behavioural loop are not in this "
+          "table; .ci/run's last line counts every process.")
     return 0
 
 

@@ -36,8 +36,9 @@ def test_timeline_from_file_times(tmp_path, capsys):
         "spur/tt_400": {"a.sp": "x", "cpu_seconds.txt": "cpu_seconds 60\n"},
     })
     t0 = 1_800_000_000
-    for rel, a, b in (("loop/tt_400", 300, 2400), ("spur/tt_400", 0, 60)):
-        os.utime(spec / rel / "a.sp", (t0 + a, t0 + a))
+    # signoff writes every run's files first (a.sp at t0): a run starts its CPU time before its end
+    for rel, b in (("loop/tt_400", 2400), ("spur/tt_400", 60)):
+        os.utime(spec / rel / "a.sp", (t0, t0))
         os.utime(spec / rel / "cpu_seconds.txt", (t0 + b, t0 + b))
     t = core_minutes.tally([spec])
     assert t[("foyl", "loop")][2:4] == (t0 + 300, t0 + 2400)

@@ -614,6 +614,19 @@ named corner and rate unless said otherwise.
    an interpreted `while` loop over 84 000 points in the deck's control section, and a 10 ps
    step. Fix: the least pulse in a post script (`benches/obuf_pulse.py`), a 20 ps step (125 a
    PLL cycle): 2.4 CPU-minutes, the same figures within 0.01 %.
+7. **A new user met four traps** (issue 13, part 5, tried by hand on bb72d23): `make ilfd
+   RATE=500` started a run; `make loop VIEW=behav` printed every `meas` line of the deck's
+   per-cycle loop and took any CORNER silently; `make netlists` said only "xschem wrote no
+   netlist"; `make model` drew over the committed plots. Cause: the corner check lived in
+   `cmd_loop` alone, the behavioural loop printed every `name = number` line, xschem's output went
+   to /dev/null. Fix: `check_point` (make target `point`) before `loop`, `model` and `ilfd`; the
+   deck's eight figures alone (`behav_figures`, with its known-answer tests) and a line saying
+   CORNER is ignored; the kit, its xschemrc and `$HOME/.xschem` checked first and xschem's log
+   shown; `make model` into `build/model/`, `make plots` redraws `docs/plots/` from a named run.
+8. **The settling run at a 50 ps step saved little** (ss 400, `settle.sp` of
+   `python3 model/foyl.py loop --two-runs --corner ss --rate 400` rerun by hand with
+   `.tran 50p ... 50p`): 510 CPU-s and not done, against 582 s at 25 ps. Cause: the step is set
+   by the transistor detector, pump, regulator and bias, not by the 25 ps cap. Not landed.
 
 ## Failures: the logic and the spur bench
 

@@ -233,6 +233,34 @@ Run **L** (before the limit and before K_LOCK; `signoff sim ... loop --corner tt
 06:35): step_err_pct 41.9 %, the first cycle −0.707 ns for a 1.025 ns gap, the pump enabled
 2 ns before the step; K_LOCK's four cycles in lock since (docs/failures.md, loop bench item 4).
 
+## The loop bench's cost and CI's wall time (R19, R31)
+
+Where a two-run point's time goes, `python3 model/foyl.py loop --two-runs --corner ss --rate 400`
+on branch h-ci at bb72d23 (one core, 05:39–06:06; the codes from a first run, the rest from a
+second with `--band 7 --trim 11`; CPU-s): band search 20, lock on the tap 22, eight trim tests
+321 (about 40 each), the pulse-limit deck 76, block figures 12, the settling run's alignment 14,
+the settling run 582, the ten cycles' alignment 50, the ten cycles about 270: 23.5 CPU-minutes,
+with figures equal to run G's (step_err_pct 16.85 %). The whole run at tt 400 (`signoff sim
+signoff/foyl.toml loop --corner tt --at rate=400`, 06:21–): band and lock 28 s, seven trim
+tests 281 s, the pulse-limit deck 83 s, alignment 54 s, then the 2.5 µs transient 1701 s
+(06:28:39–06:57:00): 2161 CPU-s, 36.0 CPU-minutes, with run G's figures (locked 1, 5.21 mW,
+step_err_pct 14.30 %).
+Run G counted 153.6 CPU-minutes for the bench's seven runs. The budget's 11 minutes a two-run
+point would need the settling run (the 800 MHz waveforms of the behavioural ring, divider and
+psdiv set its step; a 50 ps cap saved little, docs/failures.md, loop bench item 8) and the trim
+tests cut, which no change here does.
+
+CI's wall time is set by how the runs fall on the cores. `make test` now starts `signoff run
+signoff/foyl.toml -j $(nproc)` first and runs the known-answer tests, the behavioural loop and
+`foyl_ilfd` beside it at low priority (they took about 6 minutes in line before); the loop bench
+is the first bench of `signoff/foyl.toml`. signoff's documentation (`signoff help`, `spec`,
+`project`, `run --help`) does not say in what order it starts runs. A list schedule of run G's
+runs on 8 cores, each run's CPU time from the benches' accounting (the iq and tap benches at
+their new budgets of 125 and 15, the faults after the rows): about 50 minutes when the whole
+run starts first, 82 when it starts last. `benches/core_minutes.py` prints, for each bench,
+its longest run and the minutes from the first run's start to its own first start and last end,
+so the final CI run shows the order signoff took.
+
 ## Limits of the model
 
 - The pulse limit is in the loop bench's model (measured in its run) but not yet in the model
