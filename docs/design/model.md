@@ -252,14 +252,23 @@ tests cut, which no change here does.
 
 CI's wall time is set by how the runs fall on the cores. `make test` now starts `signoff run
 signoff/foyl.toml -j $(nproc)` first and runs the known-answer tests, the behavioural loop and
-`foyl_ilfd` beside it at low priority (they took about 6 minutes in line before); the loop bench
-is the first bench of `signoff/foyl.toml`. signoff's documentation (`signoff help`, `spec`,
-`project`, `run --help`) does not say in what order it starts runs. A list schedule of run G's
-runs on 8 cores, each run's CPU time from the benches' accounting (the iq and tap benches at
-their new budgets of 125 and 15, the faults after the rows): about 50 minutes when the whole
-run starts first, 82 when it starts last. `benches/core_minutes.py` prints, for each bench,
-its longest run and the minutes from the first run's start to its own first start and last end,
-so the final CI run shows the order signoff took.
+`foyl_ilfd` beside it at low priority (in line before: the tests 3 s, the behavioural loop about
+2 minutes, foyl_ilfd's 5 CPU-minutes after foyl); the loop bench is the first bench of
+`signoff/foyl.toml`. signoff's documentation (`signoff help`, `spec`, `project`, `run --help`)
+does not say in what order `signoff run` starts runs. `signoff sim signoff/foyl.toml reset cal -j
+1` (06:57) wrote both run folders first and ran reset, then cal: the order of its command line,
+not the file's; `signoff run`'s order is not known.
+
+A list schedule of run G's runs on 8 cores, each run's CPU time from the benches' accounting
+(the loop bench as measured here, the iq and tap benches at their new budgets of 125 and 15, the
+faults after the rows): 389 CPU-minutes, 50 minutes when the whole run starts first, 81 when it
+starts last. The same schedule of run G's own runs gives 62 minutes against its 79, of which
+3–6 were the tests, the behavioural loop and foyl_ilfd in line: either runs sharing the cores
+took about 15 % over their accounting, or the whole run did not start first (not traced). With
+the 15 %, about 58 minutes, under the 60-minute bound by little; with the loop bench at its
+budget (35 and six of 11), 43 and about 50. `benches/core_minutes.py` prints for each bench its
+longest run and the minutes from the first run's start to its own first start and last end, so
+the final CI run shows the order signoff took.
 
 ## Limits of the model
 
