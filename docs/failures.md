@@ -303,7 +303,9 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
 29. **Delay σ 0.46° against 0.25° (R33)**, converter alone, tt 400, 30 instances of seed 1 (duty σ
     0.079 %). Attempts (12 instances each): slicer L 0.5 0.99–1.24°; slicer N 2 / P 4 at L 0.35,
     tails L 0.3: 0.64°; slicer NMOS tails from `ib` 0.64–0.87°; slicer widths ×2: 0.37°; ×3: 0.34°
-    at 0.67 mW (ff over 0.7 mW). Open; the remaining spread by device is in `docs/design/cml2cmos.md`.
+    at 0.67 mW (ff over 0.7 mW); after the landed cut, a bias mirror of 4× the diode's area (MD
+    W 8 L 2, MT W 39 L 0.5; 30 instances): 0.41°, not landed. Open; the spread by device is in
+    `docs/design/cml2cmos.md`.
 
 ## Design failures: pfd, cp, lpf
 

@@ -237,3 +237,37 @@ and 5.90 / 5.86 µS at tt, 16.50 / 16.58 fF at ss, 16.71 / 16.73 fF at ff; at 80
 2f tone at 0°, 9.64 / 9.76 fF (1.2 %) and −20.7 / −21.1 µS at tt (the tone's phase moves the 2f
 figure, 4.0–10.8 fF over the four phases, the same on both inputs within 2.5 %). Round 4: 10.9 /
 91.0 fF. The re-cut divider (R34) counts 52 fF a node.
+
+**Where the delay spread comes from** (scratch sensitivity deck `build/work/conv/sens.py`, tt 400,
+no mismatch, one instance a device with 10 mV in series with that device's gate; times the kit's
+vth σ of each device as drawn, sw_mm_vth0 over √(W·L) with the kit's size factors for nfet_01v8;
+linear, so an estimate): MD 0.31°, MP2a 0.20°, MN2a 0.19°, MPTa 0.16°, MT 0.15°, MNTa 0.15°,
+MNIa 0.14°, MP1a 0.13°, MN1a 0.12°, MN2 0.09°, MP2b 0.08°, MN1 0.07°, ME1 / ME2 0.06° each; in
+all 0.57° (the 30 instances read 0.46°). The bias mirror (MD, MT: its current sets the pair's
+output common mode and gain, 0.14–0.17° per mV) and the slicer's self-bias (its current sets its
+edges) carry most of it; the input pair's own offset is held by the loop (0.07–0.09°). Tried
+after the runs below, not landed: MD W 8 L 2 with its mirrors MTA / MTE at L 2 and MT W 39 L 0.5
+(MT's current kept): 30 instances of seed 1 (scratch netlist, the same bench with `--netlist`)
+gave delay σ 0.41° (falling 0.46°), duty σ 0.075 %, 0.569 mW, and 6.8° p-p of delay with the 2f
+tone; a 10 % gain for 60 % more tail drain, so the bias mirror alone does not close the gap.
+
+**The ilfd bench with this converter** (today's divider, no mismatch): `python3 benches/ilfd.py
+--corner C --rate 400`, run with one ngspice at a time (a scratch wrapper that sets the bench's
+PARALLEL to 1, this helper's core share), on branch h-conv at 73a650b's netlists:
+
+| figure | tt 400 | ss 400 | ff 400 | round 4 (tt / ss) |
+|---|---|---|---|---|
+| quad_deg | **89.96** | **90.00** | FF_QUAD | 88.84 / 86.30 |
+| duty I / Q, % | 49.63 / 49.65 | 49.89 / 49.89 | FF_DUTY | 50.14 / 50.52, 48.67 / 49.50 |
+| picked code, matching codes | 9, 3–15 | 10, 6–15 | FF_CODES | 9, 3–15 / 11, 8–15 |
+| lock below / above, % | 35.94 / 40.00 | 40.00 / 21.25 | FF_LOCK | 40.00 / 40.00, 40.00 / 13.75 |
+| swing least / picked, mV | 158.7 / 294.3 | 203.2 / 272.4 | FF_SWING | 151.1 / 269.2, 198.3 / — |
+| conv_power, mW | 0.539 | 0.483 | FF_POW | 0.180 / 0.166 |
+
+With equal loads on `ip`/`in` and `qp`/`qn`, the divider's own quadrature at 400 MHz is within
+QUAD_RANGE of 90° at the three corners, inside the joint target of 90 ± 0.3°; the converter's
+part of it, the unequal load of round 4, is gone (1.2° at tt, 3.7° at ss). The converter's own
+delay is common to I and Q: with no mismatch both converters see their stage's waveform alike,
+so what it adds between I and Q is the 2f tones' difference (above) and, with mismatch, its
+σ of 0.46° a converter. The lower load also raises the free-running frequencies (code 9 at tt:
+520.2 MHz against 464.1 MHz in round 4). 320 and 360 MHz were not run (time).
