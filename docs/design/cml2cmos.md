@@ -257,17 +257,37 @@ PARALLEL to 1, this helper's core share), on branch h-conv at 73a650b's netlists
 
 | figure | tt 400 | ss 400 | ff 400 | round 4 (tt / ss) |
 |---|---|---|---|---|
-| quad_deg | **89.96** | **90.00** | FF_QUAD | 88.84 / 86.30 |
-| duty I / Q, % | 49.63 / 49.65 | 49.89 / 49.89 | FF_DUTY | 50.14 / 50.52, 48.67 / 49.50 |
-| picked code, matching codes | 9, 3–15 | 10, 6–15 | FF_CODES | 9, 3–15 / 11, 8–15 |
-| lock below / above, % | 35.94 / 40.00 | 40.00 / 21.25 | FF_LOCK | 40.00 / 40.00, 40.00 / 13.75 |
-| swing least / picked, mV | 158.7 / 294.3 | 203.2 / 272.4 | FF_SWING | 151.1 / 269.2, 198.3 / — |
-| conv_power, mW | 0.539 | 0.483 | FF_POW | 0.180 / 0.166 |
+| quad_deg | **89.96** | **90.00** | **89.97** | 88.84 / 86.30 |
+| duty I / Q, % | 49.63 / 49.65 | 49.89 / 49.89 | 49.58 / 49.59 | 50.14 / 50.52, 48.67 / 49.50 |
+| picked code, matching codes | 9, 3–15 | 10, 6–15 | 5, 0–11 | 9, 3–15 / 11, 8–15 |
+| lock below / above, % | 35.94 / 40.00 | 40.00 / 21.25 | 35.00 / 40.00 | 40.00 / 40.00, 40.00 / 13.75 |
+| swing least / picked, mV | 158.7 / 294.3 | 203.2 / 272.4 | 110.5 / 239.8 | 151.1 / 269.2, 198.3 / — |
+| conv_power, mW | 0.539 | 0.483 | 0.614 | 0.180 / 0.166 |
 
 With equal loads on `ip`/`in` and `qp`/`qn`, the divider's own quadrature at 400 MHz is within
-QUAD_RANGE of 90° at the three corners, inside the joint target of 90 ± 0.3°; the converter's
+0.04° of 90° at the three corners, inside the joint target of 90 ± 0.3° (at 320 MHz too, below); the converter's
 part of it, the unequal load of round 4, is gone (1.2° at tt, 3.7° at ss). The converter's own
 delay is common to I and Q: with no mismatch both converters see their stage's waveform alike,
 so what it adds between I and Q is the 2f tones' difference (above) and, with mismatch, its
 σ of 0.46° a converter. The lower load also raises the free-running frequencies (code 9 at tt:
-520.2 MHz against 464.1 MHz in round 4). 320 and 360 MHz were not run (time).
+520.2 MHz against 464.1 MHz in round 4), and ss 400's lock above from 13.75 to 21.25 %; the
+picked code is now 10 at ss and 5 at ff. 320 MHz: below; 360 MHz was not run.
+
+At 320 MHz, the same runs (`--rate 320`):
+
+| figure | tt 320 | ss 320 | ff 320 | round 4 (ss / ff, R27) |
+|---|---|---|---|---|
+| quad_deg | **89.99** | **89.99** | **90.01** | 85.34 / 92.68 |
+| duty I / Q, % | 49.68 / 49.68 | 49.88 / 49.87 | 49.65 / 49.66 | — |
+| picked code, matching codes | 6, 1–12 | 9, 4–15 | 3, 0–6 | — |
+| lock below / above, % | 35.94 / 40.00 | 26.25 / 29.38 | 32.81 / 40.00 | — |
+| swing least / picked, mV | 157.0 / 295.3 | 183.9 / 280.6 | 138.4 / 246.3 | — |
+| conv_power, mW | 0.524 | 0.461 | 0.596 | — |
+
+Over the six points `quad_deg` is 89.96–90.01°, with no mismatch.
+
+**Swing** (`--seed 0`, the corner's common mode, `--amp` 0.05 / 0.1 / 0.15 / 0.45 V differential
+peak): the output toggles at every one, duty 49.38–50.03 %; rising delay 92.9 / 84.2 / 79.6 /
+69.6° at tt, 106.4 / 97.6 / 92.7 / 81.5° at ss, 78.1 / 70.1 / 66.4 / 58.6° at ff. Round 4 stopped
+at 100 mV. The delay falls with the swing, about 0.03° per mV between 150 and 450 mV at tt, so a
+difference of the I and Q stages' swings turns into quadrature error at that rate (10 mV, 0.3°).
