@@ -291,3 +291,10 @@ peak): the output toggles at every one, duty 49.38–50.03 %; rising delay 92.9 
 69.6° at tt, 106.4 / 97.6 / 92.7 / 81.5° at ss, 78.1 / 70.1 / 66.4 / 58.6° at ff. Round 4 stopped
 at 100 mV. The delay falls with the swing, about 0.03° per mV between 150 and 450 mV at tt, so a
 difference of the I and Q stages' swings turns into quadrature error at that rate (10 mV, 0.3°).
+
+**Behavioural view.** `behav/cml2cmos.spice` now draws 287 µA besides its output's charging
+current (0.57 mW at tt 400 with the 25 fF load) and loads each input with 16.7 fF in series with
+3.35 kΩ (16.7 fF and 5.9 µS at 400 MHz, the transistor view's tt figures above); the diode input
+is 72 kΩ (0.72 V at 10 µA). `python3 model/foyl.py loop --view behav --rate 400` (branch h-conv
+at 713804e): locked = 1, f_i_mhz 400.006, quad_err_deg 0.131, power_mw 7.24; 320 and 360 MHz
+not run.
