@@ -237,3 +237,64 @@ and 5.90 / 5.86 µS at tt, 16.50 / 16.58 fF at ss, 16.71 / 16.73 fF at ff; at 80
 2f tone at 0°, 9.64 / 9.76 fF (1.2 %) and −20.7 / −21.1 µS at tt (the tone's phase moves the 2f
 figure, 4.0–10.8 fF over the four phases, the same on both inputs within 2.5 %). Round 4: 10.9 /
 91.0 fF. The re-cut divider (R34) counts 52 fF a node.
+
+**Where the delay spread comes from** (scratch sensitivity deck `build/work/conv/sens.py`, tt 400,
+no mismatch, one instance a device with 10 mV in series with that device's gate; times the kit's
+vth σ of each device as drawn, sw_mm_vth0 over √(W·L) with the kit's size factors for nfet_01v8;
+linear, so an estimate): MD 0.31°, MP2a 0.20°, MN2a 0.19°, MPTa 0.16°, MT 0.15°, MNTa 0.15°,
+MNIa 0.14°, MP1a 0.13°, MN1a 0.12°, MN2 0.09°, MP2b 0.08°, MN1 0.07°, ME1 / ME2 0.06° each; in
+all 0.57° (the 30 instances read 0.46°). The bias mirror (MD, MT: its current sets the pair's
+output common mode and gain, 0.14–0.17° per mV) and the slicer's self-bias (its current sets its
+edges) carry most of it; the input pair's own offset is held by the loop (0.07–0.09°). Tried
+after the runs below, not landed: MD W 8 L 2 with its mirrors MTA / MTE at L 2 and MT W 39 L 0.5
+(MT's current kept): 30 instances of seed 1 (scratch netlist, the same bench with `--netlist`)
+gave delay σ 0.41° (falling 0.46°), duty σ 0.075 %, 0.569 mW, and 6.8° p-p of delay with the 2f
+tone; a 10 % gain for 60 % more tail drain, so the bias mirror alone does not close the gap.
+
+**The ilfd bench with this converter** (today's divider, no mismatch): `python3 benches/ilfd.py
+--corner C --rate 400`, run with one ngspice at a time (a scratch wrapper that sets the bench's
+PARALLEL to 1, this helper's core share), on branch h-conv at 73a650b's netlists:
+
+| figure | tt 400 | ss 400 | ff 400 | round 4 (tt / ss) |
+|---|---|---|---|---|
+| quad_deg | **89.96** | **90.00** | **89.97** | 88.84 / 86.30 |
+| duty I / Q, % | 49.63 / 49.65 | 49.89 / 49.89 | 49.58 / 49.59 | 50.14 / 50.52, 48.67 / 49.50 |
+| picked code, matching codes | 9, 3–15 | 10, 6–15 | 5, 0–11 | 9, 3–15 / 11, 8–15 |
+| lock below / above, % | 35.94 / 40.00 | 40.00 / 21.25 | 35.00 / 40.00 | 40.00 / 40.00, 40.00 / 13.75 |
+| swing least / picked, mV | 158.7 / 294.3 | 203.2 / 272.4 | 110.5 / 239.8 | 151.1 / 269.2, 198.3 / — |
+| conv_power, mW | 0.539 | 0.483 | 0.614 | 0.180 / 0.166 |
+
+With equal loads on `ip`/`in` and `qp`/`qn`, the divider's own quadrature at 400 MHz is within
+0.04° of 90° at the three corners, inside the joint target of 90 ± 0.3° (at 320 MHz too, below); the converter's
+part of it, the unequal load of round 4, is gone (1.2° at tt, 3.7° at ss). The converter's own
+delay is common to I and Q: with no mismatch both converters see their stage's waveform alike,
+so what it adds between I and Q is the 2f tones' difference (above) and, with mismatch, its
+σ of 0.46° a converter. The lower load also raises the free-running frequencies (code 9 at tt:
+520.2 MHz against 464.1 MHz in round 4), and ss 400's lock above from 13.75 to 21.25 %; the
+picked code is now 10 at ss and 5 at ff. 320 MHz: below; 360 MHz was not run.
+
+At 320 MHz, the same runs (`--rate 320`):
+
+| figure | tt 320 | ss 320 | ff 320 | round 4 (ss / ff, R27) |
+|---|---|---|---|---|
+| quad_deg | **89.99** | **89.99** | **90.01** | 85.34 / 92.68 |
+| duty I / Q, % | 49.68 / 49.68 | 49.88 / 49.87 | 49.65 / 49.66 | — |
+| picked code, matching codes | 6, 1–12 | 9, 4–15 | 3, 0–6 | — |
+| lock below / above, % | 35.94 / 40.00 | 26.25 / 29.38 | 32.81 / 40.00 | — |
+| swing least / picked, mV | 157.0 / 295.3 | 183.9 / 280.6 | 138.4 / 246.3 | — |
+| conv_power, mW | 0.524 | 0.461 | 0.596 | — |
+
+Over the six points `quad_deg` is 89.96–90.01°, with no mismatch.
+
+**Swing** (`--seed 0`, the corner's common mode, `--amp` 0.05 / 0.1 / 0.15 / 0.45 V differential
+peak): the output toggles at every one, duty 49.38–50.03 %; rising delay 92.9 / 84.2 / 79.6 /
+69.6° at tt, 106.4 / 97.6 / 92.7 / 81.5° at ss, 78.1 / 70.1 / 66.4 / 58.6° at ff. Round 4 stopped
+at 100 mV. The delay falls with the swing, about 0.03° per mV between 150 and 450 mV at tt, so a
+difference of the I and Q stages' swings turns into quadrature error at that rate (10 mV, 0.3°).
+
+**Behavioural view.** `behav/cml2cmos.spice` now draws 287 µA besides its output's charging
+current (0.57 mW at tt 400 with the 25 fF load) and loads each input with 16.7 fF in series with
+3.35 kΩ (16.7 fF and 5.9 µS at 400 MHz, the transistor view's tt figures above); the diode input
+is 72 kΩ (0.72 V at 10 µA). `python3 model/foyl.py loop --view behav --rate 400` (branch h-conv
+at 713804e): locked = 1, f_i_mhz 400.006, quad_err_deg 0.131, power_mw 7.24; 320 and 360 MHz
+not run.
