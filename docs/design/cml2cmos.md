@@ -296,5 +296,7 @@ difference of the I and Q stages' swings turns into quadrature error at that rat
 current (0.57 mW at tt 400 with the 25 fF load) and loads each input with 16.7 fF in series with
 3.35 kΩ (16.7 fF and 5.9 µS at 400 MHz, the transistor view's tt figures above); the diode input
 is 72 kΩ (0.72 V at 10 µA). `python3 model/foyl.py loop --view behav --rate 400` (branch h-conv
-at 713804e): locked = 1, f_i_mhz 400.006, quad_err_deg 0.131, power_mw 7.24; 320 and 360 MHz
-not run.
+at 713804e): locked = 1, f_i_mhz 400.006, quad_err_deg 0.131, power_mw 7.24; `--rate 320`
+(at ebc089e): locked, 320.014 MHz, −0.036°, 6.47 mW; `--rate 360`: locked, 359.994 MHz, 0.084°,
+6.81 mW. (A first 320 / 360 pair run side by side shared the loop's work folder and its 360
+figures, 0.043° and 6.31 mW, were not its own; each rate was then run alone.)
