@@ -117,7 +117,7 @@ Xbias pd vmid ib_cp ib_reg ib_ilfd ib_conv vdd vss bias
 * the bias's other outputs into diodes, as the regulator, divider and converters take them
 XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
 XDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
-XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4
+XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=8
 Vref ref 0 PULSE(0 {{vdd}} {T_REF0:.6g} 50p 50p 12.45n 25n)
 Xpfd ref fb en up upb dn dnb late miss vdd vss pfd
 Xcp up upb dn dnb en preset vmid ib_cp i0 i1 vctrl vdd vss cp

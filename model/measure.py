@@ -210,7 +210,7 @@ K_B = 1.380649e-23
 NOISE_SPAN = "dec 10 1e3 1e9"      # .noise from 1 kHz to 1 GHz: the 10 kHz-20 MHz band and the ring's
 BIAS_LOADS = ["XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
               "XDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
-              "XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4"]
+              "XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=8"]
 
 
 def _wrdata(path, ncol):
@@ -316,7 +316,7 @@ def regulator(sim, vctrl, loads):
              "XDcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
              "Xreg vctrl vreg pd ib_reg vdd vss reg",
              "XDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
-             "XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4",
+             "XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=8",
              "Cw_vmid vmid vss 10f",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for k, il in enumerate(loads):
