@@ -382,3 +382,59 @@ CPU-minutes (34 runs: ring 0.50, 16 trim tests 10.38, 13 iq runs 17.30) against 
 (1ad744a, `signoff sim signoff/foyl.toml iq --corner tt --at rate=400 --samples 0 -j 1`, the same
 blocks and bench as bb72d23: 4 trim runs inferred the rest); the 12 more trim runs are the price
 of testing every code.
+
+**Seeds 2 and 3 again, after.** `python3 benches/iq.py --corner tt --rate 400 --seeds 2,3
+--parallel 1` (branch h-iq at e43a0e8, the bench of this section): seed 2 3.35° (falling
+0.89°), duty 49.52–50.21 %, code 9, 3.8 CPU-minutes; seed 3 3.21° (falling 2.68°), 49.03–49.17 %,
+code 9, 3.6 CPU-minutes. With seed 11's 3.49° all three seeds read over 3° in the new order,
+signed +3.19 to +3.48°.
+
+**The split (R26).** `python3 benches/iq.py --corner tt --rate 400 --split
+divider,converters --seeds 2,3,11 --parallel 1` and `--split buffers,rest` (branch h-iq at
+fde255d–e43a0e8), and `--split none --seeds 2`. Each run is the seed's whole procedure (ring
+point, trim rule, one iq run) with mismatch on one contributor alone, the seed's draws still
+taken for all. Its draws check passed on every run: of the 935 devices of the whole iq deck,
+66 of the divider, 34 of the converters, 418 of the obufs (the routes are ideal) and 417 of the
+rest (bias, the pump's bias load, reg, ring, tap, psdiv) carried the whole mismatch run's
+values, the others the nominal ones. With no contributor under test (`none`) seed 2 read
+exactly the no-mismatch sweep's code 9: 0.270612° rising, 2.64456° falling, duty 49.788–
+50.4526 %. Signed mean error of the window (rising edges), falling-edge worst, duty:
+
+| contributor | seed 2 | seed 3 | seed 11 | σ rising over 3 seeds / budget, ° |
+|---|---|---|---|---|
+| none (nominal) | +0.24°, 2.64°, 49.79–50.45 % | | | |
+| divider | +2.36°, 0.42°, 49.85–50.40 % | +1.97°, 1.52°, 49.63–49.76 % | +2.26°, 0.07°, 50.14–50.76 % | 0.21 / 0.58 |
+| converters | +0.24°, 3.07°, 49.38–50.16 % | +0.69°, 3.19°, 49.34–50.03 % | +1.49°, 1.94°, 50.27–50.40 % | 0.63 / 0.35 |
+| buffers and routes | +1.26°, 3.25°, 49.93–50.48 % | +1.04°, 3.26°, 49.65–50.27 % | −0.45°, 0.53°, 50.10–50.36 % | 0.93 / 0.30 |
+| rest | +0.14°, 2.16°, 49.79–50.35 % | +0.31°, 2.62°, 49.81–50.45 % | +0.62°, 2.57°, 49.75–50.29 % | 0.24 / 0.20 |
+| all (the seed) | +3.32°, 0.89°, 49.52–50.21 % | +3.19°, 2.68°, 49.03–49.17 % | +3.48°, 3.06°, 49.83–51.64 % | 0.15 |
+
+Three seeds are too few for σ (its own spread is about ±50 % at n = 3); the split is shown to
+work, not to measure the budget, which the lead's run on 10 seeds does (`--split
+divider,converters,buffers,rest --mc 10 --parallel 8`). What the three say: the divider moves
+every seed by about +2.2° over the nominal +0.24°, which is not a spread but an offset of the
+same sign on all three, and the whole run adds up from the parts: over the nominal +0.24°, seed
+2's divider +2.13°, converters 0.00°, buffers +1.03°, rest −0.10° sum to +3.30° against +3.32°
+for the seed, seed 3's to +3.29° against +3.19°, seed 11's to +3.21° against +3.48°. The four
+σ added as independent give 1.17° (the runs print `split_rss_quad_sigma_deg` over the
+contributors of one invocation: 0.96° for buffers and rest, 0.66° for divider and converters). The cause is in the draws: the Q stage's input pair (M1Q − M2Q)
+came out +6.2 to +10.4 mV in delvto on seeds 2, 3, 5 and 11 in this order, and +1.0 to +12.6 mV
+in the old order (scratch `build/work/iq/dev/corr_*`, the draws check's printout), positive on
+all eight where σ ΔVT is about 4.6 mV. Either the kit's draws at that place in the netlist are
+not independent of the seed, or eight of eight is chance (1 in 256); not traced, and listed.
+The converters and the buffers carry the falling edge: their mismatch splits I's and Q's duty
+and leaves the falling-edge error near 3.2° on seeds 2 and 3 where the rising edge stays within
+1.3°.
+
+**Cost after (R31, R36).** A seed: 3.6–3.8 CPU-minutes (seeds 2, 3, 11: ring 0.68, four trim
+tests on the divider alone 1.65, one iq run 1.26, the draw checks 0.10 on seed 11), against
+6.39 before (two starts, the trim tests on the ring) and 4.4–4.5 with one start and the ring's
+trim tests; a divider-alone trim test takes 0.30–0.41 CPU-minutes against 0.61–0.66 on the ring.
+The tt sweep: 28.19 against 17.5 before, every code now tested. For CI's iq bench that is about
+30 × 3.7 = 111 for the seeds and, taking ss (8 locking codes at 1ad744a) and ff (14) in
+proportion, about 75 for the three sweeps: about 185 CPU-minutes against the budget's 125, over
+by the sweeps' every-code tests (about 8 CPU-minutes a sweep) and the iq runs themselves
+(13 × 1.3 at tt). With the seeds eight at a time (one ngspice a seed, `signoff run -j 8`) the
+seeds take four rounds of about 4 minutes; the longest single job is the tt sweep (28 minutes
+on one core). The split costs a seed-run per contributor (3.2–4.7 CPU-minutes here). Not run on
+this branch: the 30 seeds, the ss and ff sweeps, and any run under signoff.
