@@ -432,7 +432,7 @@ tests on the divider alone 1.65, one iq run 1.26, the draw checks 0.10 on seed 1
 trim tests; a divider-alone trim test takes 0.30–0.41 CPU-minutes against 0.61–0.66 on the ring.
 The tt sweep: 28.19 against 17.5 before, every code now tested. For CI's iq bench that is about
 30 × 3.7 = 111 for the seeds and, taking ss (8 locking codes at 1ad744a) and ff (14) in
-proportion, about 75 for the three sweeps: about 185 CPU-minutes against the budget's 125, over
+proportion, about 80 for the three sweeps: about 190 CPU-minutes against the budget's 125, over
 by the sweeps' every-code tests (about 8 CPU-minutes a sweep) and the iq runs themselves
 (13 × 1.3 at tt). With the seeds eight at a time (one ngspice a seed, `signoff run -j 8`) the
 seeds take four rounds of about 4 minutes; the longest single job is the tt sweep (28 minutes
