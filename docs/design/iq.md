@@ -99,6 +99,9 @@ here, such a run is repeated with the reference moved by 137 ps, at most twice; 
 
 ## Cost (R19)
 
+The bench as it stood before issue 13: two tap starts a seed, and a sweep whose lock answers
+were inferred as a seed's are. Issue 13's section below has the bench as it is now.
+
 **Where the time went.** Runs: the bench of commit dcc02f7 (the one CI run F counted), each
 ngspice run's CPU time read around the run from the children's rusage (scratch harness
 `build/work/iq/prof.py`, which only wraps `spice.Sim.run`), one job, tt 400:
