@@ -20,21 +20,21 @@ class Missing(RuntimeError):
 def run_folder(spec, bench, corner, rate, needs):
     """The run folder of one bench at one corner and rate under a sign-off run's spec/ folder
     (signoff names it CORNER_rate_RATE.0): the one whose path below spec/BENCH names both, and
-    which holds every file of needs. spec may be a list of such folders: the first that has
-    the bench is taken."""
+    which holds every file of needs. spec may be a list of such folders: all that have
+    the bench are searched, and one folder must be found in all."""
     specs = [spec] if isinstance(spec, (str, Path)) else list(spec)
     bases = [Path(s) / bench for s in specs if (Path(s) / bench).is_dir()]
     if not bases:
         raise Missing(f"no {bench} bench under {', '.join(map(str, specs))}")
-    base = bases[0]
     found = []
-    for d in sorted(p for p in base.rglob("*") if p.is_dir()):
-        words = set(re.split(r"[^A-Za-z0-9]+", str(d.relative_to(base))))
-        if corner in words and str(rate) in words and all((d / n).is_file() for n in needs):
-            found.append(d)
+    for base in bases:
+        for d in sorted(p for p in base.rglob("*") if p.is_dir()):
+            words = set(re.split(r"[^A-Za-z0-9]+", str(d.relative_to(base))))
+            if corner in words and str(rate) in words and all((d / n).is_file() for n in needs):
+                found.append(d)
     if len(found) != 1:
-        raise Missing(f"{len(found)} run folders of {bench} at {corner} {rate} under {base} "
-                      f"holding {', '.join(needs)}, one needed")
+        raise Missing(f"{len(found)} run folders of {bench} at {corner} {rate} under "
+                      f"{', '.join(map(str, bases))} holding {', '.join(needs)}, one needed")
     return found[0]
 
 

@@ -23,6 +23,9 @@ def test_the_one_folder_at_a_point(tmp_path):
     # several spec folders (signoff sim's, one a bench): the one holding the bench
     spec3 = tree(tmp_path / "c", ["spur/tt_rate_400.0"])
     assert plots.run_folder([spec3, spec2], "loop", "tt", 400, []) == spec2 / "loop/tt_rate_400.0"
+    # signoff sim's folders a corner each: the point is looked for in all of them
+    spec4 = tree(tmp_path / "d", ["loop/ss_rate_400.0"])
+    assert plots.run_folder([spec2, spec4], "loop", "ss", 400, []) == spec4 / "loop/ss_rate_400.0"
 
 
 def test_no_folder_or_two_fail(tmp_path):

@@ -205,8 +205,10 @@ Phase error per cycle after the step at tt 400 (whole run) and ff 400 (ten cycle
 
 ![model with the pulse limit against transistors, tt 400 and ff 400 (runs P)](../plots/model_step_pulse_limit.png)
 
-`make plots` redraws this plot from the loop bench's `phase_error_per_cycle.csv` at tt 400 and
-ff 400 of a finished sign-off run; the one here is still runs P's.
+The plot is now `make plots` from the loop bench's `phase_error_per_cycle.csv` of `signoff sim
+signoff/foyl.toml loop --at rate=400` at tt and at ff on branch h-ci at 955397f (the design of
+run G): step_err_pct 14.30 % (tt, whole run) and 20.93 % (ff, ten cycles), run G's figures; the
+table above is runs P's.
 
 What the runs show:
 - The limit is the whole of the old disagreement at tt: 41.0 % without it, 13.6 % with it. The
@@ -244,8 +246,8 @@ with figures equal to run G's (step_err_pct 16.85 %). The whole run at tt 400 (`
 signoff/foyl.toml loop --corner tt --at rate=400`, 06:21–): band and lock 28 s, seven trim
 tests 281 s, the pulse-limit deck 83 s, alignment 54 s, then the 2.5 µs transient 1701 s
 (06:28:39–06:57:00): 2161 CPU-s, 36.0 CPU-minutes, with run G's figures (locked 1, 5.21 mW,
-step_err_pct 14.30 %).
-Run G counted 153.6 CPU-minutes for the bench's seven runs. The budget's 11 minutes a two-run
+step_err_pct 14.30 %). The two runs at ff 400 (same command, `--corner ff`, 06:58–07:24): 1532
+CPU-s, 25.5 CPU-minutes, the settling run 614 of them. Run G counted 153.6 CPU-minutes for the bench's seven runs. The budget's 11 minutes a two-run
 point would need the settling run (the 800 MHz waveforms of the behavioural ring, divider and
 psdiv set its step; a 50 ps cap saved little, docs/failures.md, loop bench item 8) and the trim
 tests cut, which no change here does.
