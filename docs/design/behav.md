@@ -58,21 +58,24 @@ measure lines of the per-cycle loop; ngspice's whole output is in `build/loop_be
 It says first that the views have no corners, so `CORNER` is ignored; an unknown `RATE` stops it
 at once, as it stops the transistor loop.
 
-Results, `ngspice -b -D rate=R benches/loop_behav.sp` from the repository root, vdd = 1.8 V
-(the views have no process corner), on this machine, one thread:
+Results, `make loop VIEW=behav RATE=R` (the same deck, `ngspice -b -D rate=R
+benches/loop_behav.sp` from the repository root), vdd = 1.8 V (the views have no process corner),
+on branch h-ci (views of bb72d23; 400 MHz at 06:16, 320 and 360 at 07:26 on 71f939e), one thread;
+band, trim and S from the log's first echo line:
 
 | rate (MHz) | band | trim | S | locked | f_i_mhz | quad_err_deg | duty_i_pct | lock_us | last-10 phase error (ps) | vctrl (V) | power_mw | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 320 | 1 | 4 | 0 | 1 | 320.004 | −0.14 | 49.92 | 2.08 | 32.0 | 1.0265 | 6.08 | 31.2 |
-| 360 | 4 | 8 | 1 | 1 | 360.017 | −0.22 | 50.11 | 2.03 | 26.3 | 0.9789 | 6.67 | 33.2 |
-| 400 | 6 | 10 | 2 | 1 | 400.010 | −0.43 | 49.68 | 2.05 | 35.5 | 0.9916 | 7.19 | 38.2 |
+| 320 | 1 | 7 | 0 | 1 | 320.022 | 0.00 | 49.86 | 2.00 | 31.6 | 1.0266 | 5.98 | 37.7 |
+| 360 | 4 | 9 | 1 | 1 | 359.987 | 0.04 | 50.00 | 2.05 | 21.6 | 0.9788 | 6.31 | 38.5 |
+| 400 | 6 | 10 | 2 | 1 | 400.010 | 0.25 | 49.84 | 2.08 | 25.3 | 0.9915 | 6.75 | 39.5 |
 
-The same deck at the low supply, `ngspice -b -D rate=400 -D vdd=1.71 benches/loop_behav.sp`:
+The same deck at the low supply, `ngspice -b -D rate=400 -D vdd=1.71 benches/loop_behav.sp`
+(an earlier run, before the views' last changes):
 locked = 1, f_i_mhz 400.002, quad_err_deg +0.32, duty_i_pct 50.12, lock_us 2.05, last-10 phase
 error 32.6 ps, vctrl 0.9915 V, power_mw 6.79, 35.3 s of CPU.
 
 The final `vctrl` matches the deck's own estimate of the lock point (1.0265, 0.9787, 0.9915 V) to
-0.1 mV. The quadrature and duty errors and the 26–36 ps of residual phase error are numerical:
+0.1 mV. The quadrature and duty errors and the 22–32 ps of residual phase error are numerical:
 edge placement on a 50 ps grid (`adc_bridge`) and interpolation of the far-end crossings; the
 views have no noise or mismatch. Power is the sum of the views' planning currents, a check of the
 accounting, not a figure of the design.
