@@ -1,8 +1,8 @@
 # Foyl review table
 
 Each finding of the plan's design review (R1–R13, "Foyl design review of the plan", first round;
-R14–R25, its second round on the first transistor loop) and each case of the second review of the
-plan (issue 4, S1–S5), the test or run that shows it handled, and its state. "Done" means the named test ran in this tree and shows it; "in block" means the fix is
+R14–R25, its second round on the first transistor loop; R26–R36, its third round on the quadrature chain) and each case of the second review of the
+plan (issue 4, S1–S5), the logic faults of issue 13 (I13-6), the test or run that shows it handled, and its state. "Done" means the named test ran in this tree and shows it; "in block" means the fix is
 built into the block and the named test is planned with the part that will run it; "pending"
 names the item of `signoff/pending` that holds it.
 
@@ -38,3 +38,15 @@ names the item of `signoff/pending` that holds it.
 | R23 | load mismatch overran the quadrature share | loads ≥ 20 µm², m near 0.8 | loads res_high_po W 2.85 L 16 (45.6 µm²); m as R14; `quadrature` row over 30 seeds | partly (m) |
 | R24 | the two runs must carry the rows | whole run at tt 400; ten cycles in lock with the 1 ns step give count, sign and the model comparison | `loop` bench: power and loop_lock at tt 400 from the whole run; elsewhere locked = settling run's R18 lock and the ten cycles' count and sign, the sign judged on fb − ref edge times since the detector's pulse limit (R21) clips the pulse widths; step_err_pct over the cycles after the step, four cycles in lock before it | done (figures: README) |
 | R25 | code picking cost more than the ten cycles | band search and trim tests on the ring and divider alone, short windows | `loop` bench's trim test: 100 ns settling and a 200 ns window on bias, reg, ring, ilfd, converters and tap | done |
+| R26 | random mismatch alone failed the quadrature row (σ ≈ 2.3°) | divider pairs lvt W 72 / 48 L 0.45 (13.8× the first cut's area, 216 µm²), tail units W 12 L 1 (3×); round-5 converter; split by block in the `iq` bench | `benches/iq.py --split divider,converters,buffers,rest` with its draws check (mismatch on one block at a time, same draws); `quadrature` over 30 seeds in CI (README) | partly: the split has run on 3 seeds of the old blocks only (pending iq-split); tails' share estimated, not run |
+| R27 | the converter loaded the divider's two outputs unequally | resistively loaded lvt pair ahead of the complementary slicer, a swapped copy of the slicer on the other side (round 5) | `benches/cml2cmos_mm.py`: inp / inn 16.62 / 16.75 fF at 400 MHz, 9.64 / 9.76 fF at 800 MHz (tt); `ilfd` bench with no mismatch on the merged re-cut: quad_deg 90.10–90.41° at tt/ss/ff × 320/400 | partly: 90 ± 0.3° missed at ss 400 and ss 320 (90.36, 90.41; pending ilfd-quad) |
+| R28 | the tap sampled the divider single-ended; the ring's dummy was not a copy of its input | the tap samples ip against in and qp against qn through always-on preamps; the dummy on `on` a copy of the tap's MIM input, on vreg | `iq` bench: the two tap starts 0.035–0.089° apart (seeds 2, 3, 7, 11 at tt 400, seed 2 at ss and ff, old divider); tap rows at tt/ss/ff; the `iq` bench now runs one start a seed and refuses a start not kept (`start_kept`, tests/test_iq_measure.py) | done; the dummy's loss is not matched (pending tap-dummy-loss) |
+| R29 | the bench's m was not the paper's, and its lock range was clipped | m and φmax on the opened stage at the locked amplitude, the injection stepped through 12 phases; the edge search grows until lock is lost and fails if still locked at 95 % below or 300 % above | `ilfd` bench prints m_paper (0.179–0.241), phi_max_deg and unclipped edges at six points; `tests/test_ilfd_measure.py` | measurement done; m itself is under the budget's 0.5 (pending ilfd-m) |
+| R30 | duty walked with the trim code; the falling edge was not judged | duty-correction loop in each converter; `quadrature_fall` as the project's own row | converter alone: duty 49.59–49.95 %, its walk ≤ 0.05 % with ±100 mV DC or 55 mV at 2f at tt/ss/ff; `trim_duty`, `duty_low`, `duty_high`, `quadrature_fall` in CI (README) | see the README |
+| R31 | CI had no room for the layout and the flow | foyl's sign-off run started first on every core, tests, behavioural loop and foyl_ilfd beside it; tap bench cut to 80 ns windows (12.4 CPU-minutes, was 30.7); a seed 3.7 CPU-minutes (was 6.4) | `.ci/run` prints its wall time, the CPU-minutes by bench with each bench's longest run and span, and in all (`benches/core_minutes.py`, `tests/test_core_minutes.py`) | see the README (R19 listed while over 240) |
+| R32 | (1 + m)/m of 3 needed a tail that cuts off | injection as strong as the tail allows through 7 µm MIMs; the bench prints the least tail current over the cycle | `ilfd` bench: itail_min_pct 11.7–46.4 % on the merged re-cut | partly: under 20 % at ss 400 and tt 400 (pending ilfd-tail-floor); the floor was kept in one attempt at the cost of ss 320's lock (docs/failures.md, ilfd item 32) |
+| R33 | the quadrature budget's parts did not add up | pairs at 13.8×, converters sized for delay σ (round 5) | converter alone: delay σ 0.46° over 30 instances (tt 400) against 0.25°; the `iq` split | partly: pending conv-delay-sigma, iq-split |
+| R34 | the re-cut used up the divider's speed | current about 1.5×, loads 1.34 kΩ (÷ 1.6), no load MIM | `ilfd` bench: code 15 at ss 400 free-runs at 489.9 MHz, 22.5 % above the target (h-ilfd's run) | done |
+| R35 | stronger injection loaded the ring | two lvt inverters a side on vreg inside the divider drive its coupling MIMs | each ring output sees 7.6–18.3 fF (tt .ac at 800 MHz); `ring` bench at ss: band_high 1367.8 / 1165.2 MHz at −40 / 125 °C; band rows at every corner in CI (README) | done at ss; see the README |
+| R36 | the iq bench's share was below its own floor | seeds eight at a time (`signoff run -j` on every core), one tap start a seed, trim tests of a seed on the divider alone with the same draws (`alone_check`) | `iq` bench's CPU-minutes by kind (ring, trim, iq, checks); `.ci/run`'s wall time | see the README |
+| I13-6 | three register faults: an S = 3 override taken, two recalibrates 30 ns apart cancelled, a refused CTRL write changed fields | foyl_regs refuses S = 3 in OVR as in CTRL, a refused write changes nothing, a recalibrate is held in pclk until the reference domain has taken the one before; foyl_seq no longer drops a write in the bias wait or with standby | cal cases override_s_undefined, refused_ctrl, recal_pairs, recal_in_wake_bias, rate_in_wake_bias, recal_with_standby: each missed on the unmended RTL and passes on the mended (make cal, runs M1 and M5 of docs/design/logic.md) | done |
