@@ -15,12 +15,12 @@ designed from measured gains and will be measured again once drawn.
 | lpf | [lpf.md](design/lpf.md) | R1 res_high_po 8 kΩ, C1 45.5 pF, C2 1.1 pF (cap_mim_m3_1) |
 | reg | [reg.md](design/reg.md) | five-transistor OTA follower driving a PMOS pass device, Miller capacitor on the pass gate, 10.8 pF on vreg, bleeder (R5) |
 | ring | [ring.md](design/ring.md) | two three-inverter lvt rings cross-coupled, eight bands of switched finger strength |
-| tap | [tap.md](design/tap.md) | TSPC divide-by-two on vreg, level shifter to vdd, clocked comparators giving the Gray quadrant of I and Q (R10) |
-| ilfd | [ilfd.md](design/ilfd.md) | two CML stages (res_high_po loads of 45.6 µm², lvt input and cross-coupled pairs), cross-connected; each input-pair tail a bank of 10 µA mirror units with the ring AC-coupled onto their gates; the 4-bit trim switches units of that bank (R14) |
-| cml2cmos | [cml2cmos.md](design/cml2cmos.md) | a DC-coupled self-biased complementary differential stage (lvt pairs N 8/0.5, P 4/0.5) slicing the divider's differential signal, then two inverters (round 4; the AC-coupled single-ended inverters of rounds 1–3 mismatched by up to 22°) |
+| tap | [tap.md](design/tap.md) | TSPC divide-by-two on vreg, level shifter to vdd, clocked comparators behind always-on preamps sampling ip against in and qp against qn, giving the Gray quadrant of I and Q (R10, R28; round 4) |
+| ilfd | [ilfd.md](design/ilfd.md) | two CML stages (res_high_po loads of 1.34 kΩ, lvt input pairs W 72 L 0.45 and cross-coupled pairs W 48 L 0.45, no load MIM), cross-connected; each input-pair tail a bank of 15 µA mirror units (W 12 L 1) with the ring AC-coupled onto their gates through two lvt inverters a side on vreg and 7 µm MIMs; the 4-bit trim switches units of that bank (R14, R26, R34, R35; round 5) |
+| cml2cmos | [cml2cmos.md](design/cml2cmos.md) | a resistively loaded lvt NMOS pair (equal input admittance, R27) ahead of the complementary self-biased slicer and a swapped copy of it, with a duty-correction loop (out against its complement, RC-averaged, error amplifier, correction pair; R30) (round 5) |
 | psdiv | [psdiv.md](design/psdiv.md) | NAND clock mux, TSPC 2/3 prescaler with static reset, P = 4 Johnson counter, swallow decode: N·P + S with N = 2, P = 4 |
 | obuf | [obuf.md](design/obuf.md) | glitch-free two-source switch (each enable retimed on its own clock, break before make, released when its source is dead; R11) and the route driver |
-| iq | [iq.md](design/iq.md) | the quadrature and duty bench with mismatch (30 seeds, both tap phases) and the trim sweep |
+| iq | [iq.md](design/iq.md) | the quadrature and duty bench with mismatch (30 seeds, one tap start a seed), the falling-edge quadrature, the trim sweep over every code, and the split by block (R26) |
 | spur | [spur.md](design/spur.md) | the reference-spur bench: pfd, cp, lpf on transistors, the regulator-and-ring gain measured in the run |
 | model | [model.md](design/model.md) | the loop model (loop.py, noise.py, startup.py) and the `model` bench |
 | logic | [logic.md](design/logic.md) | the SystemVerilog logic, its cocotb cal bench and the reset test |
