@@ -48,6 +48,16 @@ TAP_STATE = "xtap.t"
 # v(xi) - v(op) averaged over the locked ring) and the swing as vreg, within 0.15 V of both.
 TAP_INPUT = "xtap.xi"
 TAP_TRIP = 0.48
+# Each converter's duty loop averages its output and that output's complement on two RC nodes
+# (va, vab; 130 ns). The 0.1 V kick on I below holds the I converter's output at a rail in the
+# operating point, so left there va and vab start at opposite rails and the loop slews for
+# longer than the settling time: seed 2 at tt 400 read 37.5 % of duty on I against 49.4 % on Q
+# (docs/failures.md). Both averages start where a 50 % output holds them, the slicer's
+# mid-rail (0.85 V at 1.8 V, docs/design/cml2cmos.md), equal, so the loop starts balanced and
+# corrects its offset from there: in a 350 ns run of that seed the duty held 49.4-49.6 % from
+# 60 ns on.
+CONV_AVG = ("xci.va", "xci.vab", "xcq.va", "xcq.vab")
+CONV_MID = 0.85 / 1.8
 # A guess of the lowest and highest codes that lock (the first-cut divider's at tt 400 with no
 # mismatch); it orders a seed's trim runs (TrimTests) and decides no answer: a wrong guess costs
 # runs, never a code (tests/test_iq_measure.py).
@@ -478,24 +488,43 @@ SAVED = ["op", "clk_i", "clk_q", "tap_o", TAP_STATE]
 # small' (tt, no mismatch: at the 117.5 ns edge, and at the stop with the reference held; gear
 # runs through). Such a run is repeated with the reference moved by 137 ps, at most twice.
 REF_RETRIES = 2
+# The operating point of the whole deck is found by dynamic gmin stepping. On some seeds a step
+# of it drives an obuf resistor's body expression out of range ("out of range for ^" in
+# b.xoq.xrlka.brbody, seed 11 at tt 400): ngspice prints the error, drops that homotopy and
+# converges by true gmin stepping, but an error voids the run. Such a run is repeated once with
+# the operating point found by source stepping (gminsteps = 0), which reached it with no error.
+OP_SOURCE = ".options gminsteps=0"
+
+
+def op_stepping_failed(log_text):
+    """True where the log shows a gmin-stepping homotopy of the operating point that failed."""
+    return "gmin stepping failed" in log_text.lower()
 
 
 def iq_run(sim, band, lk, code, rate, phase, tag, kick=1):
     """One run of the bench with the tap started in one phase; returns judge()'s figures.
     A run whose tap did not keep its start is refused (start_kept)."""
-    for k in range(REF_RETRIES + 1):
+    op = ""
+    k = 0
+    while True:
         try:
-            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12, kick)
+            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12, kick, op)
             fig["ref_retries"] = k
+            fig["op_source"] = int(bool(op))
             return fig
         except spice.SimError:
             log_text = (sim.dir / f"{tag}.log").read_text(errors="replace").lower()
+            if op_stepping_failed(log_text) and not op:
+                op = OP_SOURCE
+                log(f"{tag}: gmin stepping failed in the operating point; source stepping instead")
+                continue
             if "timestep too small" not in log_text or k == REF_RETRIES:
                 raise
-            log(f"{tag}: timestep too small; the reference moved by {(k + 1) * 137} ps")
+            k += 1
+            log(f"{tag}: timestep too small; the reference moved by {k * 137} ps")
 
 
-def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick):
+def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick, op=""):
     vdd, vctrl, vr = sim.cond["vdd"], lk["vctrl"], lk["vreg"]
     v_ip, v_in = (vr - 0.15, vr - 0.25) if kick > 0 else (vr - 0.25, vr - 0.15)
     t_stop = T_SETTLE + T_WIN
@@ -505,7 +534,9 @@ def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick):
 .ic v(op)=0 v(on)={vdd} v(ip)={v_ip:.4f} v(in)={v_in:.4f} v(qp)={vr - 0.2:.4f}
 + v(qn)={vr - 0.2:.4f} v({TAP_STATE})={vdd if phase else 0}
 + v({TAP_INPUT})={TAP_TRIP * vdd - vr / 2:.4f}
++ {' '.join(f'v({n})={CONV_MID * vdd:.4f}' for n in CONV_AVG)}
 .options method=trap
+{op}
 .tran {STEP:.4g} {t_stop:.4g} 0 {STEP:.4g}
 .save {' '.join(f'v({s})' for s in SAVED)}
 .control

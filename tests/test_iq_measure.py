@@ -444,3 +444,27 @@ def test_compare_draws_with_no_block_under_test():
     assert iq.compare_draws(FULL, NOMINAL, NOMINAL, "none") == (0, 4)
     with pytest.raises(iq.MeasureError):
         iq.compare_draws(FULL, FULL, NOMINAL, "none")
+
+
+# ---- the operating point's retry by source stepping ---------------------------------------------
+
+def test_a_failed_gmin_homotopy_is_seen():
+    log = ("Note: Starting dynamic gmin stepping\nError: 2.81455e+154, 2 out of range for ^\n"
+           "    in line b.xoq.xrlka.brbody\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert iq.op_stepping_failed(log)
+
+
+def test_a_clean_operating_point_is_not_retried():
+    assert not iq.op_stepping_failed("Note: Starting dynamic gmin stepping\n"
+                                     "Note: Dynamic gmin stepping completed\n")
+    assert not iq.op_stepping_failed("")
+
+
+def test_the_source_stepping_option_leaves_gmin_stepping_out():
+    assert iq.OP_SOURCE.split() == [".options", "gminsteps=0"]
+
+
+def test_both_converters_averages_start_equal_at_mid_rail():
+    assert set(iq.CONV_AVG) == {"xci.va", "xci.vab", "xcq.va", "xcq.vab"}
+    assert 0.45 < iq.CONV_MID < 0.5

@@ -781,3 +781,15 @@ Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
    under the ideal drive, where the ring's test locks it. Cause: the ring is pulled by the divider
    in the whole circuit, the ideal drive is not. Fix: the no-mismatch sweep keeps the ring's test;
    the seeds take the divider alone (R31), whose centre moves at most one code.
+11. **The I converter's duty loop started saturated** (issue 13, on the merged re-cut; seed 2,
+   tt 400, `benches/iq.py --seed 2`): 37.5 % of duty on I against 49.4 % on Q, quadrature error
+   26.7°. Cause: the 0.1 V kick on I at the operating point held the I converter's output at a
+   rail, so its two averaging nodes (va, vab; 130 ns) started at opposite rails and the loop was
+   still slewing in the window. Fix: `.ic` on both converters' va and vab at the slicer's
+   mid-rail, equal; the same deck run for 350 ns then held 49.4–49.6 % on both from 60 ns.
+12. **An error in a dropped homotopy voided a run** (issue 13, on the merged re-cut; seed 11,
+   tt 400): `Error: 2.81455e+154, 2 out of range for ^` in an obuf resistor's body during dynamic
+   gmin stepping of the operating point, which ngspice then reached by true gmin stepping.
+   Cause: a gmin step drove that node far out (not traced further). Fix: such a run is repeated
+   once with the operating point found by source stepping (`gminsteps=0`), which reached it
+   with no error on the same deck (`op_stepping_failed`, tests/test_iq_measure.py).
