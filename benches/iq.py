@@ -58,10 +58,12 @@ TAP_TRIP = 0.48
 # 60 ns on.
 CONV_AVG = ("xci.va", "xci.vab", "xcq.va", "xcq.vab")
 CONV_MID = 0.85 / 1.8
-# A guess of the lowest and highest codes that lock (the first-cut divider's at tt 400 with no
-# mismatch); it orders a seed's trim runs (TrimTests) and decides no answer: a wrong guess costs
-# runs, never a code (tests/test_iq_measure.py).
-EDGE_GUESS = (3, 15)
+# A guess of the lowest and highest codes that lock (the re-cut divider's at tt 400: codes 2-8 and
+# 2-9 locked on seeds 2 and 11, benches/iq.py on the merged tree of issue 13; the first cut's
+# guess, 3-15, cost those seeds 10 runs for the rule's 7 tests); it orders a seed's trim runs
+# (TrimTests) and decides no answer: a wrong guess costs runs, never a code
+# (tests/test_iq_measure.py).
+EDGE_GUESS = (2, 8)
 GUESS_RUNS = 3         # runs a side may spend following the guess before it asks as the rule does
 
 
