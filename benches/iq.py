@@ -495,7 +495,7 @@ REF_RETRIES = 2
 # b.xoq.xrlka.brbody, seed 11 at tt 400): ngspice prints the error, drops that homotopy and
 # converges by true gmin stepping, but an error voids the run. Such a run is repeated once with
 # the operating point found by source stepping (gminsteps = 0), which reached it with no error.
-OP_SOURCE = ".options gminsteps=0"
+OP_SOURCE = "gminsteps=0"
 
 
 def op_stepping_failed(log_text):
@@ -537,8 +537,7 @@ def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick, op=""):
 + v(qn)={vr - 0.2:.4f} v({TAP_STATE})={vdd if phase else 0}
 + v({TAP_INPUT})={TAP_TRIP * vdd - vr / 2:.4f}
 + {' '.join(f'v({n})={CONV_MID * vdd:.4f}' for n in CONV_AVG)}
-.options method=trap
-{op}
+.options method=trap{(" " + op) if op else ""}
 .tran {STEP:.4g} {t_stop:.4g} 0 {STEP:.4g}
 .save {' '.join(f'v({s})' for s in SAVED)}
 .control

@@ -462,7 +462,7 @@ def test_a_clean_operating_point_is_not_retried():
 
 
 def test_the_source_stepping_option_leaves_gmin_stepping_out():
-    assert iq.OP_SOURCE.split() == [".options", "gminsteps=0"]
+    assert iq.OP_SOURCE == "gminsteps=0"
 
 
 def test_both_converters_averages_start_equal_at_mid_rail():
