@@ -45,11 +45,12 @@ loop: point $(if $(filter behav,$(VIEW)),,netlists)
 	$(PYTHON) model/foyl.py loop --corner $(CORNER) --rate $(RATE) --view $(VIEW)
 
 # The divider bench at one corner and rate; MC=1 runs the iq bench's fixed-seed mismatch run
-# instead: seeds 1-30, two at a time, in build/work/iq/CORNER_RATE/, and prints the worst.
+# instead: seeds 1-30, CORES at a time (one ngspice a seed, R36), in build/work/iq/CORNER_RATE/,
+# and prints the worst.
 MC ?= 0
 ilfd: point netlists
 ifneq ($(MC),0)
-	$(PYTHON) benches/iq.py --mc 30 --parallel 2 --corner $(CORNER) --rate $(RATE)
+	$(PYTHON) benches/iq.py --mc 30 --parallel $(CORES) --corner $(CORNER) --rate $(RATE)
 else
 	$(PYTHON) benches/ilfd.py --corner $(CORNER) --rate $(RATE)
 endif
