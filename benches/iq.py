@@ -354,7 +354,7 @@ def in_draw_order(body):
     return "\n".join(lines)
 
 
-def alone_circuit(sim, lk, code, rate):
+def alone_circuit(sim, lk, code, rate, delay=0.0):
     """The divider at this code with both converters and the tap, on the bias as in the whole
     circuit (model/measure.py's circuit), driven by an ideal complementary pair at exactly twice
     the target with the ring's swing (vreg) and 10-90 % edge (at most 0.36 of its half period),
@@ -366,8 +366,8 @@ def alone_circuit(sim, lk, code, rate):
     drop = ("xreg", "xring", "vsr", "vctl", "rpre", "cw_vctl", "vb0", "vb1", "vb2")
     lines = [l for l in measure.circuit(sim, 0, 1.0, True, code) if l.split()[0].lower() not in drop]
     lines += [f"Vreg vreg 0 {vr:.5f}",
-              f"Vop op 0 pulse(0 {vr:.5f} 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
-              f"Von on 0 pulse({vr:.5f} 0 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
+              f"Vop op 0 pulse(0 {vr:.5f} {delay:.4g} {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
+              f"Von on 0 pulse({vr:.5f} 0 {delay:.4g} {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
               "XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
               "Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)"]
     return lines
@@ -376,8 +376,21 @@ def alone_circuit(sim, lk, code, rate):
 def divider_alone_locked(sim, lk, code, rate, tag):
     """One trim test on the divider alone: I judged against the drive over T_TRIM_WIN after
     T_TRIM_SET by the divider's lock test (model/trim.py), as foyl.divider_locked judges it
-    against the ring."""
-    body = "\n".join(alone_circuit(sim, lk, code, rate)) + f"""
+    against the ring. A run that stops with 'timestep too small' at its first time point (seed 28
+    at tt 400, code 8, on the re-cut of issue 13) is repeated with the drive started 137 ps
+    later, at most twice, as the iq run moves its reference."""
+    for k in range(REF_RETRIES + 1):
+        try:
+            return _divider_alone_locked(sim, lk, code, rate, tag, k * 137e-12)
+        except spice.SimError:
+            log_text = (sim.dir / f"{tag}.log").read_text(errors="replace").lower()
+            if "timestep too small" not in log_text or k == REF_RETRIES:
+                raise
+            log(f"{tag}: timestep too small; the drive moved by {(k + 1) * 137} ps")
+
+
+def _divider_alone_locked(sim, lk, code, rate, tag, delay):
+    body = "\n".join(alone_circuit(sim, lk, code, rate, delay)) + f"""
 .options method=trap
 .tran {STEP:.4g} {foyl.T_TRIM_SET + foyl.T_TRIM_WIN:.4g} 0 {STEP:.4g}
 .save v(op) v(ip) v(in)
@@ -490,43 +503,22 @@ SAVED = ["op", "clk_i", "clk_q", "tap_o", TAP_STATE]
 # small' (tt, no mismatch: at the 117.5 ns edge, and at the stop with the reference held; gear
 # runs through). Such a run is repeated with the reference moved by 137 ps, at most twice.
 REF_RETRIES = 2
-# The operating point of the whole deck is found by dynamic gmin stepping. On some seeds a step
-# of it drives an obuf resistor's body expression out of range ("out of range for ^" in
-# b.xoq.xrlka.brbody, seed 11 at tt 400): ngspice prints the error, drops that homotopy and
-# converges by true gmin stepping, but an error voids the run. Such a run is repeated once with
-# the operating point found by source stepping (gminsteps = 0), which reached it with no error.
-OP_SOURCE = "gminsteps=0"
-
-
-def op_stepping_failed(log_text):
-    """True where the log shows a gmin-stepping homotopy of the operating point that failed."""
-    return "gmin stepping failed" in log_text.lower()
-
-
 def iq_run(sim, band, lk, code, rate, phase, tag, kick=1):
     """One run of the bench with the tap started in one phase; returns judge()'s figures.
     A run whose tap did not keep its start is refused (start_kept)."""
-    op = ""
-    k = 0
-    while True:
+    for k in range(REF_RETRIES + 1):
         try:
-            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12, kick, op)
+            fig = _iq_run(sim, band, lk, code, rate, phase, tag, 5e-9 + k * 137e-12, kick)
             fig["ref_retries"] = k
-            fig["op_source"] = int(bool(op))
             return fig
         except spice.SimError:
             log_text = (sim.dir / f"{tag}.log").read_text(errors="replace").lower()
-            if op_stepping_failed(log_text) and not op:
-                op = OP_SOURCE
-                log(f"{tag}: gmin stepping failed in the operating point; source stepping instead")
-                continue
             if "timestep too small" not in log_text or k == REF_RETRIES:
                 raise
-            k += 1
-            log(f"{tag}: timestep too small; the reference moved by {k * 137} ps")
+            log(f"{tag}: timestep too small; the reference moved by {(k + 1) * 137} ps")
 
 
-def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick, op=""):
+def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick):
     vdd, vctrl, vr = sim.cond["vdd"], lk["vctrl"], lk["vreg"]
     v_ip, v_in = (vr - 0.15, vr - 0.25) if kick > 0 else (vr - 0.25, vr - 0.15)
     t_stop = T_SETTLE + T_WIN
@@ -537,7 +529,7 @@ def _iq_run(sim, band, lk, code, rate, phase, tag, ref_delay, kick, op=""):
 + v(qn)={vr - 0.2:.4f} v({TAP_STATE})={vdd if phase else 0}
 + v({TAP_INPUT})={TAP_TRIP * vdd - vr / 2:.4f}
 + {' '.join(f'v({n})={CONV_MID * vdd:.4f}' for n in CONV_AVG)}
-.options method=trap{(" " + op) if op else ""}
+.options method=trap
 .tran {STEP:.4g} {t_stop:.4g} 0 {STEP:.4g}
 .save {' '.join(f'v({s})' for s in SAVED)}
 .control

@@ -14,6 +14,19 @@ RATES = (320, 360, 400)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
+# The operating point of a large deck is found by dynamic gmin stepping. On some seeds a step of
+# it drives a resistor's body expression out of range ("out of range for ^", seeds 11 and 26 at
+# tt 400 on the re-cut of issue 13): ngspice prints the error and drops that homotopy, and an
+# error voids the run. Such a run is repeated once with the operating point found by source
+# stepping (gminsteps = 0), which reached it with no error on those decks.
+OP_SOURCE = ".options gminsteps=0"
+
+
+def op_stepping_failed(log_text):
+    """True where the log shows a gmin-stepping homotopy of the operating point that failed."""
+    return "gmin stepping failed" in log_text.lower()
+
+
 class SimError(RuntimeError):
     """An ngspice run that failed: the bench must exit non-zero."""
 
@@ -128,18 +141,25 @@ class Sim:
         """
         inc = [f".include {self.header}", f".include {netlist or self.netlist}"]
         inc += [f".include {ROOT / lv}" for lv in levels]
-        deck = f"* Foyl {name}\n" + "\n".join(inc) + "\n" + body.strip() + "\n.end\n"
         sp = self.dir / f"{name}.sp"
-        sp.write_text(deck)
         log = self.dir / f"{name}.log"
         env = None if under_signoff() else (
             os.environ | {"SPICE_USERINIT_DIR": str(self.dir / "spiceinit")})
-        p = subprocess.run(["ngspice", "-b", str(sp)], cwd=self.dir, capture_output=True,
-                           text=True, env=env)
-        log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-        self.runs += 1
-        bad = [l for l in (p.stdout + p.stderr).splitlines()
-               if re.search(r"\berror\b", l, re.I) and "no error" not in l.lower()]
+        op = []
+        while True:
+            deck = (f"* Foyl {name}\n" + "\n".join(inc + op) + "\n" + body.strip()
+                    + "\n.end\n")
+            sp.write_text(deck)
+            p = subprocess.run(["ngspice", "-b", str(sp)], cwd=self.dir, capture_output=True,
+                               text=True, env=env)
+            log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+            self.runs += 1
+            bad = [l for l in (p.stdout + p.stderr).splitlines()
+                   if re.search(r"\berror\b", l, re.I) and "no error" not in l.lower()]
+            if (p.returncode != 0 or bad) and not op and op_stepping_failed(p.stdout + p.stderr):
+                op = [OP_SOURCE]        # once, with the operating point by source stepping
+                continue
+            break
         if p.returncode != 0 or bad:
             raise SimError(f"{name}: ngspice failed (exit {p.returncode}); see {log}: "
                            + "; ".join(bad[:3]))

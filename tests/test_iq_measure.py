@@ -452,17 +452,17 @@ def test_a_failed_gmin_homotopy_is_seen():
     log = ("Note: Starting dynamic gmin stepping\nError: 2.81455e+154, 2 out of range for ^\n"
            "    in line b.xoq.xrlka.brbody\nWarning: Dynamic gmin stepping failed\n"
            "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
-    assert iq.op_stepping_failed(log)
+    assert spice.op_stepping_failed(log)
 
 
 def test_a_clean_operating_point_is_not_retried():
-    assert not iq.op_stepping_failed("Note: Starting dynamic gmin stepping\n"
+    assert not spice.op_stepping_failed("Note: Starting dynamic gmin stepping\n"
                                      "Note: Dynamic gmin stepping completed\n")
-    assert not iq.op_stepping_failed("")
+    assert not spice.op_stepping_failed("")
 
 
 def test_the_source_stepping_option_leaves_gmin_stepping_out():
-    assert iq.OP_SOURCE == "gminsteps=0"
+    assert spice.OP_SOURCE.split() == [".options", "gminsteps=0"]
 
 
 def test_both_converters_averages_start_equal_at_mid_rail():

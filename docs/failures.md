@@ -790,6 +790,13 @@ Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
 12. **An error in a dropped homotopy voided a run** (issue 13, on the merged re-cut; seed 11,
    tt 400): `Error: 2.81455e+154, 2 out of range for ^` in an obuf resistor's body during dynamic
    gmin stepping of the operating point, which ngspice then reached by true gmin stepping.
-   Cause: a gmin step drove that node far out (not traced further). Fix: such a run is repeated
-   once with the operating point found by source stepping (`gminsteps=0`), which reached it
-   with no error on the same deck (`op_stepping_failed`, tests/test_iq_measure.py).
+   Cause: a gmin step drove that node far out (not traced further). Fix: a run whose log shows
+   a failed gmin homotopy is repeated once with the operating point found by source stepping
+   (`gminsteps=0`), which reached it with no error on the same deck; it stands in
+   `model/spice.py` (`Sim.run`), since seed 26's band-search ring run met the same error
+   (`op_stepping_failed`, tests/test_iq_measure.py).
+13. **A divider-alone trim test stopped at its first time point** (issue 13, the iq row's seed
+   28 at tt 400, code 8, `signoff sim signoff/foyl.toml iq` on the merged re-cut): 'Timestep too
+   small; initial timepoint'. Cause: not traced (the drive's pulses start at t = 0). Fix: such a
+   run is repeated with the drive started 137 ps later, at most twice, as the iq run moves its
+   reference.
