@@ -354,7 +354,7 @@ def in_draw_order(body):
     return "\n".join(lines)
 
 
-def alone_circuit(sim, lk, code, rate, delay=0.0):
+def alone_circuit(sim, lk, code, rate):
     """The divider at this code with both converters and the tap, on the bias as in the whole
     circuit (model/measure.py's circuit), driven by an ideal complementary pair at exactly twice
     the target with the ring's swing (vreg) and 10-90 % edge (at most 0.36 of its half period),
@@ -366,8 +366,8 @@ def alone_circuit(sim, lk, code, rate, delay=0.0):
     drop = ("xreg", "xring", "vsr", "vctl", "rpre", "cw_vctl", "vb0", "vb1", "vb2")
     lines = [l for l in measure.circuit(sim, 0, 1.0, True, code) if l.split()[0].lower() not in drop]
     lines += [f"Vreg vreg 0 {vr:.5f}",
-              f"Vop op 0 pulse(0 {vr:.5f} {delay:.4g} {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
-              f"Von on 0 pulse({vr:.5f} 0 {delay:.4g} {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
+              f"Vop op 0 pulse(0 {vr:.5f} 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
+              f"Von on 0 pulse({vr:.5f} 0 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
               "XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
               "Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)"]
     return lines
@@ -376,21 +376,8 @@ def alone_circuit(sim, lk, code, rate, delay=0.0):
 def divider_alone_locked(sim, lk, code, rate, tag):
     """One trim test on the divider alone: I judged against the drive over T_TRIM_WIN after
     T_TRIM_SET by the divider's lock test (model/trim.py), as foyl.divider_locked judges it
-    against the ring. A run that stops with 'timestep too small' at its first time point (seed 28
-    at tt 400, code 8, on the re-cut of issue 13) is repeated with the drive started 137 ps
-    later, at most twice, as the iq run moves its reference."""
-    for k in range(REF_RETRIES + 1):
-        try:
-            return _divider_alone_locked(sim, lk, code, rate, tag, k * 137e-12)
-        except spice.SimError:
-            log_text = (sim.dir / f"{tag}.log").read_text(errors="replace").lower()
-            if "timestep too small" not in log_text or k == REF_RETRIES:
-                raise
-            log(f"{tag}: timestep too small; the drive moved by {(k + 1) * 137} ps")
-
-
-def _divider_alone_locked(sim, lk, code, rate, tag, delay):
-    body = "\n".join(alone_circuit(sim, lk, code, rate, delay)) + f"""
+    against the ring."""
+    body = "\n".join(alone_circuit(sim, lk, code, rate)) + f"""
 .options method=trap
 .tran {STEP:.4g} {foyl.T_TRIM_SET + foyl.T_TRIM_WIN:.4g} 0 {STEP:.4g}
 .save v(op) v(ip) v(in)

@@ -17,14 +17,18 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 # The operating point of a large deck is found by dynamic gmin stepping. On some seeds a step of
 # it drives a resistor's body expression out of range ("out of range for ^", seeds 11 and 26 at
 # tt 400 on the re-cut of issue 13): ngspice prints the error and drops that homotopy, and an
-# error voids the run. Such a run is repeated once with the operating point found by source
-# stepping (gminsteps = 0), which reached it with no error on those decks.
+# error voids the run. On another the point it reaches stops the transient at once ("Timestep
+# too small; initial timepoint", seed 28's divider-alone trim test at code 8). Such a run is
+# repeated once with the operating point found by source stepping (gminsteps = 0), which ran
+# each of those decks with no error.
 OP_SOURCE = ".options gminsteps=0"
 
 
 def op_stepping_failed(log_text):
-    """True where the log shows a gmin-stepping homotopy of the operating point that failed."""
-    return "gmin stepping failed" in log_text.lower()
+    """True where the log shows a failed gmin-stepping homotopy of the operating point, or a
+    transient stopped at its first time point."""
+    low = log_text.lower()
+    return "gmin stepping failed" in low or "timestep too small; initial timepoint" in low
 
 
 class SimError(RuntimeError):

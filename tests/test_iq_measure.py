@@ -455,6 +455,12 @@ def test_a_failed_gmin_homotopy_is_seen():
     assert spice.op_stepping_failed(log)
 
 
+def test_a_transient_stopped_at_its_first_point_is_seen():
+    log = ("Note: Dynamic gmin stepping completed\n"
+           "doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.\n")
+    assert spice.op_stepping_failed(log)
+
+
 def test_a_clean_operating_point_is_not_retried():
     assert not spice.op_stepping_failed("Note: Starting dynamic gmin stepping\n"
                                      "Note: Dynamic gmin stepping completed\n")

@@ -797,6 +797,6 @@ Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
    (`op_stepping_failed`, tests/test_iq_measure.py).
 13. **A divider-alone trim test stopped at its first time point** (issue 13, the iq row's seed
    28 at tt 400, code 8, `signoff sim signoff/foyl.toml iq` on the merged re-cut): 'Timestep too
-   small; initial timepoint'. Cause: not traced (the drive's pulses start at t = 0). Fix: such a
-   run is repeated with the drive started 137 ps later, at most twice, as the iq run moves its
-   reference.
+   small; initial timepoint'. Cause: the operating point that gmin stepping reached (moving the
+   drive's start by 137 and 274 ps failed alike; source stepping ran the same deck clean). Fix:
+   `Sim.run`'s source-stepping repeat (item 12) takes this case too.
