@@ -441,3 +441,22 @@ by the sweeps' every-code tests (about 8 CPU-minutes a sweep) and the iq runs th
 seeds take four rounds of about 4 minutes; the longest single job is the tt sweep (28 minutes
 on one core). The split costs a seed-run per contributor (3.2–4.7 CPU-minutes here). Not run on
 this branch: the 30 seeds, the ss and ff sweeps, and any run under signoff.
+
+## Issue 13: the 30 seeds on the merged re-cut (round-5 divider and converter, round-4 tap)
+
+Runs on the merged tree of issue 13 (the lead's integration branch, from 6ec9854 on: the
+divider, converter and tap re-cuts with this bench), tt 400 MHz.
+
+**Two starts of the converters' duty loops.** Seed 2 first read 26.7° and 37.5 % of duty on I
+(`python3 benches/iq.py --seed 2` at 64a7158): the kick on I at the operating point left the I
+converter's duty loop saturated (docs/failures.md, iq item 11). With both loops' averages
+started equal at mid-rail, seed 2 read 0.78° and seed 11 0.87° (6ec9854–927c00c, one job each),
+4 trim runs a seed with the new edge guess (10 with the old one).
+
+**The 30 seeds, before CI.** `signoff sim signoff/foyl.toml iq -j 8 --out /tmp/pre/iq_all` on
+927c00c (the samples of the quadrature rows; the trim sweeps were stopped): 28 seeds ran; seed
+26's band search and seed 28's trim test at code 8 stopped on the operating point (iq items 12
+and 13), mended in `spice.Sim.run` and run again by `python3 benches/iq.py --seed N`. Over the
+28: quadrature 0.22–2.45° (worst seed 6), signed mean +0.67°, σ 0.95° (the budget: σ 0.8°,
+systematic ≤ 0.5°); falling edges ≤ 2.40°; duty 48.81–49.99 %; codes 4 and 5; 5.3 CPU-minutes a
+seed (ring 0.9, trim 2.3–2.9, iq 1.3). The rows' figures are those of the final CI run (README).
