@@ -106,24 +106,31 @@ make test            # what CI runs (.ci/run): tests, netlists, behavioural loop
 ```
 
 `make loop CORNER=ss RATE=320` picks another corner (tt, ss, ff) and rate (320, 360, 400);
-an unknown one stops at once with the valid list. `make loop` always runs the whole transistor
-loop (about 35 CPU-minutes); `python3 model/foyl.py loop --two-runs` runs CI's settling run and
-ten transistor cycles instead. `make loop VIEW=behav RATE=360` runs the behavioural view
-(`behav/`, `benches/loop_behav.sp`) in under a minute with no kit loaded.
+an unknown one stops at once with the valid list (`make point` checks a pair alone). `make loop`
+always runs the whole transistor loop: about 36 CPU-minutes on one core (tt 400, `signoff sim`
+of the loop bench on branch h-ci at 955397f); `python3 model/foyl.py loop --two-runs` runs CI's
+settling run and ten transistor cycles instead (22–26 CPU-minutes a point on the re-cut).
+`make loop VIEW=behav RATE=360` runs the behavioural view (`behav/`, `benches/loop_behav.sp`)
+in under a minute with no kit loaded and no netlists; it prints its figures and says that it
+ignores CORNER. `make test` took WALLTIME on 8 cores in run H (below).
 
-Other targets: `make netlists` (the leaves from xschem), `make ilfd` (the divider bench at
-CORNER and RATE; `MC=1` runs the iq bench's 30 fixed seeds outside signoff), `make model` (the
-loop model at CORNER and RATE, its jitter table by source and the plots), `make cal` (the
-logic's cocotb bench around the plant model). `make layout` and `make datasheet` say that they
-are not built yet (the next issues) and fail.
+Other targets: `make netlists` (the leaves from xschem; it says why xschem failed, for example
+a missing kit, xschemrc or `$HOME/.xschem`), `make ilfd` (the divider bench at CORNER and RATE,
+checked as `make loop` checks them; `MC=1` runs the iq bench's 30 fixed seeds outside signoff,
+one core a seed), `make model` (the loop model at CORNER and RATE, its jitter table by source and
+its plots, into `build/model/`), `make plots` (redraws `docs/plots/` from a finished run, named
+in each caption: by default the CI run that `build/ci_run.txt` names), `make cal` (the logic's
+cocotb bench around the plant model). `make layout` and `make datasheet` say that they are not
+built yet (the next issues) and fail.
 
-The project needs the machine's sign-off command, `signoff` (`signoff help`): `make test` runs
-the known-answer tests (`tests/`, pytest), the behavioural loop at each rate, then
-`signoff run` on each configuration in `signoff/` (`foyl.toml`, and `foyl_ilfd.toml`, the
-divider as it will be drawn), each checking its rows against the locked limits
-(`signoff/*.limits.toml`), and prints the CPU-minutes by bench. Only a last line of **SIGNOFF
-PASS** is signed off; SIGNOFF OPEN means every failing item is on the pending list
-`signoff/pending`, which CI prints, each with its reason.
+The project needs the machine's sign-off command, `signoff` (`signoff help`): `make test` starts
+`signoff run signoff/foyl.toml` on every core, and beside it runs the known-answer tests
+(`tests/`, pytest), the behavioural loop at each rate and `signoff run signoff/foyl_ilfd.toml`
+(the divider as it will be drawn); each configuration checks its rows against the locked limits
+(`signoff/*.limits.toml`). It then prints the pending list, the CPU-minutes by bench and each
+configuration's last line, and `.ci/run` its wall time. Only a last line of **SIGNOFF PASS** is
+signed off; SIGNOFF OPEN means every failing item is on the pending list `signoff/pending`,
+which CI prints, each with its reason.
 
 It also needs ngspice, xschem, Icarus (iverilog, vvp) and the SKY130 kit under `$PDK_ROOT` (the
 machine's own), and the Python packages of `requirements.txt`, which `.ci/run` installs.
@@ -135,8 +142,8 @@ machine's own), and the Python packages of `requirements.txt`, which `.ci/run` i
 | `xschem/` | leaf schematics and symbols, one block a file (`make netlists` exports them to `build/netlist/`) |
 | `netlist/` | `foyl_analog.spice`, the hand-written level that wires the leaves with their wire loads |
 | `behav/` | the behavioural view of every leaf, for SoC simulation |
-| `benches/` | ngspice decks and command benches of the sign-off configuration |
-| `model/` | `foyl.py` (the loop and model benches, `make loop`, `make model`), `loop.py`, `noise.py`, `startup.py` (the loop model), `measure.py` (block measurements on transistors), `trim.py` (the trim rule and the divider's lock test), `spice.py`, `waves.py`, `accounting.py` |
+| `benches/` | ngspice decks and command benches of the sign-off configuration; `cml2cmos_mm.py`, the converter-alone mismatch bench (outside signoff) |
+| `model/` | `foyl.py` (the loop and model benches, `make loop`, `make model`), `loop.py`, `noise.py`, `startup.py` (the loop model), `measure.py` (block measurements on transistors), `trim.py` (the trim rule and the divider's lock test), `plots.py` (`make plots`), `spice.py`, `waves.py`, `accounting.py` |
 | `signoff/` | `foyl.toml` (cells, benches, faults), `foyl_ilfd.toml` (the divider alone, to be drawn), the locked `*.limits.toml`, `pending` |
 | `rtl/`, `tb/` | the logic in SystemVerilog; its cocotb cal bench, plant model and reset test |
 | `tests/` | known-answer tests of every measurement (`pytest`), their inputs in `tests/cases/`; planted faults in `tests/faults/` |

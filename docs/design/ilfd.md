@@ -167,3 +167,26 @@ that figure.
   of each stage and the two stages see the same devices.
 - The opened stage is still regenerative at the balanced point (`ac_t0` < 0, `ac_fp_mhz` < 0).
 - Not run on the re-cut: the `iq` bench, the transistor loop, the divider under mismatch.
+
+## On the merged tree: the round-5 divider with the round-5 converter and the round-4 tap
+
+Figures of the `ilfd` bench in CI run H (`bash .ci/run` on a clean clone of 92579e6, the
+sign-off run of foyl.toml), no mismatch; the same figures came from `python3 benches/ilfd.py`
+at the six points on the lead's integration tree before it:
+
+| | tt 320 | ss 320 | ff 320 | tt 400 | ss 400 | ff 400 |
+|---|---|---|---|---|---|---|
+| lock below / above, % | 36.56 / 42.19 | 25.62 / 21.25 | 31.25 / 69.38 | 31.56 / 29.38 | 19.69 / 18.44 | 31.88 / 56.56 |
+| picked code | 3 | 4 | 3 | 5 | 7 | 5 |
+| quad_deg | 90.25 | 90.41 | 90.18 | 90.23 | 90.36 | 90.10 |
+| m_paper / φmax, ° | 0.228 / 17.9 | 0.180 / 13.7 | 0.241 / 20.4 | 0.210 / 15.4 | 0.179 / 13.3 | 0.238 / 18.5 |
+| least tail current, % of DC | 32.8 | 20.3 | 46.4 | 17.6 | 11.7 | 38.3 |
+| trim step / lock range | 0.234 | 0.374 | 0.182 | 0.301 | 0.469 | 0.207 |
+| least swing, mV | 194.5 | 236.2 | 161.5 | 195.0 | 245.0 | 161.2 |
+| divider / converters' power, mW | 1.42 / 0.53 | 1.39 / 0.47 | 1.50 / 0.60 | 1.60 / 0.54 | 1.67 / 0.49 | 1.72 / 0.61 |
+
+With the round-5 converter the divider's own quadrature is 90.10–90.41° (86.47–90.67° with the
+round-4 converter on this divider, and 85.34–92.68° before the re-cut): within 90 ± 0.3° at
+tt and ff, over it by 0.06° and 0.11° at ss 400 and ss 320 (pending ilfd-quad). The picked code
+is 7 at ss and 5 at ff at 400 MHz. ss 400 keeps 7.7 % and 6.4 % of margin over the 12 % rows
+for the layout's route capacitance.
