@@ -91,10 +91,12 @@ layout datasheet:
 
 # What CI runs. The sign-off run of foyl starts first, on every core (CORES, signoff's -j), since
 # its longest run (the whole transistor loop at tt 400, about 35 minutes) bounds the wall time;
-# beside it, at low priority so that they fill idle cores, run the known-answer tests, the
-# behavioural loop at each rate and the small foyl_ilfd configuration, one core. Then the pending
-# list, each run's output, the CPU-minutes by bench and each configuration's verdict. Only SIGNOFF
-# PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
+# beside it, at low priority so that they fill idle cores, run the known-answer tests and the
+# behavioural loop at each rate. The small foyl_ilfd configuration runs after it on every core:
+# beside it at low priority on one core its ilfd bench starved and timed out at 30 minutes (CI
+# run H, docs/failures.md). Then the pending list, each run's output, the CPU-minutes by bench and
+# each configuration's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means all that
+# fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 MAIN := signoff/foyl.toml
 CORES ?= $(shell nproc)
@@ -112,15 +114,15 @@ test: netlists
 	    grep -E '^(locked|f_i_mhz|quad_err_deg) =' build/loop_behav_$$r.txt; \
 	    grep -q '^locked = 1$$' build/loop_behav_$$r.txt \
 	      || { cat build/loop_behav_$$r.txt; echo "behavioural loop did not lock at $$r MHz"; st=1; }; done; \
-	  for c in $(filter-out $(MAIN),$(CONFIGS)); do n=$$(basename $$c .toml); \
-	    echo "== signoff run $$c -j 1 (beside $(MAIN))"; \
-	    nice -n 10 signoff run $$c -j 1 > build/signoff_run_$$n.txt 2>&1 || st=1; \
-	    cat build/signoff_run_$$n.txt; done; \
 	  echo "== pending list (signoff/pending): what is not met or not built yet"; \
 	  grep -v '^#' signoff/pending | grep -v '^$$'; \
 	  echo "== waiting for signoff run $(MAIN) ($$(date -u +%H:%M:%S))"; wait; \
 	  echo "== signoff run $(MAIN), ended $$(date -u +%H:%M:%S)"; cat build/signoff_run_foyl.txt; \
 	  [ "$$(cat build/signoff_run_foyl.rc 2>/dev/null)" = 0 ] || st=1; \
+	  for c in $(filter-out $(MAIN),$(CONFIGS)); do n=$$(basename $$c .toml); \
+	    echo "== signoff run $$c -j $(CORES) (after $(MAIN))"; \
+	    signoff run $$c -j $(CORES) > build/signoff_run_$$n.txt 2>&1 || st=1; \
+	    cat build/signoff_run_$$n.txt; done; \
 	  echo "== CPU-minutes by bench, from each run's own accounting (R19, R25, R31)"; \
 	  $(PYTHON) benches/core_minutes.py || st=1; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "$$c: $$(tail -n 1 build/signoff_run_$$n.txt)"; done; \

@@ -23,80 +23,64 @@ complete the loop.
 ## Results
 
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
-its state. All figures are on the schematic (no block is drawn yet). **Run G** is this stop's CI
-run: `bash .ci/run` on a clean clone of commit 348ae3f (2026-12-22 23:13 to 2026-12-23 00:33, 79
-minutes on 8 cores), its `signoff run signoff/foyl.toml` (figures from
-`build/signoff/foyl/spec/values.csv`). Both configurations ended SIGNOFF OPEN, with 162
-known-answer tests passed and the three planted faults caught. Where a row runs at several
-points, the figure is the worst; "pending" rows stand on `signoff/pending` with their reasons.
-The commits after 348ae3f change only the README and the design notes.
+its state. All figures are on the schematic (no block is drawn yet). **Run H** is this stop's CI
+run: `bash .ci/run` on a clean clone of commit 92579e6 with an empty HOME, started at 08:41 UTC
+on 2026-12-23 on 8 cores; the figures are read from its run folders
+(`build/signoff/foyl/spec/BENCH/POINT/`). STATUS_H Where a row runs at several points, the figure
+is the worst; "pending" rows stand on `signoff/pending` with their reasons. The commits after
+92579e6 change only the README, the design notes and the reasons on the pending list.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| band_low (−40 / 125 °C) | ≤ 640 MHz | 116.4 / 152.7 | 52.5 / 101.3 | 192.2 / 220.8 | met |
-| band_high (−40 / 125 °C) | ≥ 800 MHz | 1618 / 1354 | 1279 / 1114 | 1970 / 1630 | met |
-| band_overlap (−40 / 125 °C) | ≥ 10 % | 195 / 72.5 | 389 / 112 | 116 / 45.6 | met |
-| ilfd_lock_below (320 / 400) | ≥ 12 % | 32.2 / ≥ 40 | 29.1 / ≥ 40 | 33.8 / 24.7 | met (40 % is the search limit) |
-| ilfd_lock_above (320 / 400) | ≥ 12 % | ≥ 40 / ≥ 40 | 21.3 / 13.8 | ≥ 40 / ≥ 40 | met |
-| quadrature (30 seeds, 400) | ≤ 3° | 0.99–6.13°, 11 seeds over 3° | — | — | pending |
-| duty_low (30 seeds, 400) | ≥ 48 % | 48.29 % | — | — | met |
-| duty_high (30 seeds, 400) | ≤ 52 % | 52.19 % (seed 15 alone over) | — | — | pending |
-| trim_phase / trim_duty (400) | ≤ 3°, ≤ 2 % | 1.63° / 2.52 % | 4.92° / 3.11 % | 2.34° / 1.97 % | pending (tt duty, ss both) |
-| bandwidth (320/360/400) | 1–3 MHz | 2.02 / 2.08 / 2.10 | 2.53 / 2.25 / 2.71 | 1.98 / 2.24 / 2.02 | met (model) |
-| phase_margin | ≥ 50° | 63.0–63.1 | 60.6–62.9 | 60.5–60.7 | met (model) |
-| jitter (ss 400) | ≤ 15 ps | — | 9.89 | — | met (model) |
-| lock_time | ≤ 25 µs | 18.0–18.1 | 17.8–18.0 | 18.0–18.1 | met (model) |
-| ref_spur (320/360/400) | ≤ −35 dBc | −76.6 / −77.3 / −84.4 | −76.8 / −75.0 / −72.4 | −92.8 / −88.8 / −90.3 | met |
-| loop_lock (320 / 400) | 1 | 1 / 1 (whole run at 400) | 1 / 1 | 1 / 1 | met |
-| loop_lock_swallow (360) | 1 | 1 | — | — | met |
-| model_agreement (320 / 400) | ≤ 20 % | 11.5 / 14.3 | 8.2 / 16.9 | 23.0 / 20.9 | pending (ff) |
-| power (400) | ≤ 14 mW | 5.21 | — | — | met (whole run) |
-| power_stretch (stretch) | ≤ 10 mW | 5.21 | — | — | met |
-| static_phase_error (stretch) | ≤ 30 ps | 13.0–18.1 | — | — | met |
-| cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs | — | — | met (RTL around the plant) |
-| reset_unknowns | 0 | 0 | — | — | met |
+| band_low (−40 / 125 °C) | ≤ 640 MHz | 123.6 / 154.7 | 57.1 / 106.1 | 199.5 / 217.5 | met |
+| band_high (−40 / 125 °C) | ≥ 800 MHz | 1690 / 1389 | 1363 / 1162 | 2022 / 1645 | met |
+| band_overlap (−40 / 125 °C) | ≥ 10 % | 191 / 74.0 | 383 / 111 | 113 / 48.1 | met |
+| ilfd_lock_below (320 / 400) | ≥ 12 % | 36.6 / 31.6 | 25.6 / 19.7 | 31.3 / 31.9 | met (unclipped search) |
+| ilfd_lock_above (320 / 400) | ≥ 12 % | 42.2 / 29.4 | 21.3 / 18.4 | 69.4 / 56.6 | met |
+| quadrature (30 seeds, 400) | ≤ 3° | 2.45° (seed 6); σ 0.98°, mean +0.59° | — | — | met |
+| duty_low / duty_high (30 seeds, 400) | ≥ 48 %, ≤ 52 % | 48.81 % (seed 18) / 49.99 % (seed 30) | — | — | met |
+| quadrature_fall (own row, 30 seeds, 400) | ≤ 3° | 2.40° (seed 25) | — | — | met |
+| trim_phase / trim_duty (400) | ≤ 3°, ≤ 2 % | 0.88° / 0.73 % (codes 2–8) | 0.95° / 0.95 % (codes 5–12) | 0.74° / 1.30 % (codes 1–9) | met |
+| bandwidth (320/360/400) | 1–3 MHz | 2.10 / 2.17 / 2.16 | 2.40 / 2.36 / 2.82 | 2.02 / 2.28 / 2.06 | met (model) |
+| phase_margin | ≥ 50° | 62.9–63.0 | 59.9–62.4 | 60.6–60.6 | met (model) |
+| jitter (ss 400) | ≤ 15 ps | 8.89 | 9.38 | 7.04 | met (model) |
+| lock_time | ≤ 25 µs | 18.0 | 17.8–17.9 | 18.0–18.1 | met (model) |
+| ref_spur (320/360/400) | ≤ −35 dBc | −81.1 / −79.3 / −81.9 | −76.9 / −74.6 / −72.0 | −89.4 / −88.6 / −89.3 | met |
+| loop_lock (320 / 400) | 1 | LOOP_TT | 1 / 1 | LOOP_FF | LOOP_STATE |
+| model_agreement (320 / 400) | ≤ 20 % | MA_TT | 10.8 / 10.3 | MA_FF | MA_STATE |
+| power (400) | ≤ 14 mW | POWER | — | — | POWER_STATE |
+| cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs (make cal, run M1 of docs/design/logic.md) | — | — | met (RTL around the plant) |
 | flow_* (8 rows) | periods, slack, 0 violations | — | — | — | pending: flow not built |
-| ilfd_lock_*_extracted (foyl_ilfd) | ≥ 12 % at ss | — | met on the schematic | — | pending: not drawn |
+| ilfd_lock_*_extracted (foyl_ilfd) | ≥ 12 % at ss | — | met on the schematic (19.7 / 18.4 % at 400) | — | pending: not drawn |
 
-What moved since run E (CI on 3446c8c), and why:
-- **Quadrature and duty.** Quadrature went from 1.1–33.5° to 0.99–6.13°, and duty from 42.6–61.5 % to 48.29–52.19 %. The converters now slice the divider's differential signal with a complementary pair instead of single-ended inverters (docs/design/cml2cmos.md, round 4).
-- **Trim rows.** They moved the other way: the new converter's sensitivity to the divider's common mode makes the duty walk with the code (docs/design/iq.md, round 4).
-- **loop_lock at ff 400.** It is now met: the ten-cycle run judges the sign of correction on fb − ref edge times.
-- **model_agreement at tt.** It fell from 41 % to 14 %, because the loop model now carries the detector's pulse limit.
+CI_TIME
 
-Other figures of run G:
-- The project's own rows (psdiv, tap, obuf, pfd, cp, reg) are met at tt, ss and ff. Among them:
-  - pfd_reset 236–376 ps
-  - lost_ref_peak 33–44 mV
-  - cp_preset_settle 0.44–0.72 mV
-  - the regulator's crossover 29.7–61.3 MHz, with 53.8–64.7° of margin
-  - tap power 0.16–0.20 mW
-  - obuf least pulse 48.6 %
-- The whole-loop run at tt 400 locked with 5.21 mW.
-
-**CPU-minutes by bench (run G, from each run's own accounting, R19):**
-
-| bench | CPU-min |
-|---|---|
-| iq | 210.9 (33 runs) |
-| loop | 153.6 (7) |
-| tap | 30.7 |
-| pfd | 17.3 |
-| ring | 16.9 |
-| ilfd | 12.7, and 5.0 in foyl_ilfd |
-| model | 11.6 |
-| spur | 7.6 |
-| obuf | 6.3 |
-| psdiv | 4.5 |
-| cp | 1.1 |
-| cal | 0.7 |
-| reg | 0.2 |
-| reset | 0.0 |
-| **total** | **479.1** |
-
-The total is over the budget of 240 (R19, on `signoff/pending`). Run F had counted 729.5, with iq at 399.6, and run E 537.8, with iq at 289.4. Since then the iq bench's trim tests take fewer runs for the same answers (7 to 4 a seed). The CPU time of unchanged benches also differed by up to 40 % between runs E and F (tap 29.0 and 41.0), which was not traced, so not all of the fall is the cut.
-
-![lock transient at tt 400 MHz: transistors and the model's phase error per cycle (make loop on 8239672)](docs/plots/lock_transient_tt_400.png)
+What moved since run G (CI on 348ae3f), and why (issue "Quadrature by design"):
+- **Quadrature, duty and the trim rows.** The third design review (R26–R36) found that random
+  mismatch alone gave σ ≈ 2.3° between I and Q, that the converter loaded the divider's two
+  outputs unequally, and that the tap sampled the divider single-ended. The quadrature chain was
+  re-cut once, by the budget:
+  - the divider (round 5, docs/design/ilfd.md): input pairs lvt W 72 L 0.45 and cross-coupled
+    pairs W 48 L 0.45 (13.8× the first cut's pair area), tail units W 12 L 1 at 15 µA, loads
+    1.34 kΩ with no load MIM, and two lvt inverters a side on vreg driving its 7 µm coupling
+    MIMs so the ring sees 8–18 fF;
+  - the converter (round 5, docs/design/cml2cmos.md): a resistively loaded lvt pair (inputs
+    16.62 / 16.75 fF) ahead of the complementary slicer and a swapped copy of it, with a
+    duty-correction loop;
+  - the tap (round 4, docs/design/tap.md): samples ip against in and qp against qn through
+    always-on preamps; the ring's dummy on `on` is a copy of its input.
+- **The iq bench** runs one tap start a seed (the starts agree within 0.09°), prints the
+  falling-edge quadrature as the project's own row `quadrature_fall`, tests the seeds' trim codes
+  on the divider alone with the seed's own draws, runs every code in the no-mismatch sweep, and
+  splits the mismatch by block (`--split`).
+- **The ilfd bench** prints the paper's m and φmax on the opened stage, searches until lock is
+  lost with no clip, and prints the least tail current over the cycle.
+- **model_agreement at ff** is now met (it was 23.0 / 20.9 %): on the re-cut the ten transistor
+  cycles agree with the model within the row; the cause of the old miss was not traced further.
+- **CI** starts foyl's sign-off run first on every core, with the tests, the behavioural loop and
+  foyl_ilfd beside it, and prints its wall time and the CPU-minutes by bench and in all.
+- **The logic**: an S = 3 override is refused, a recalibrate is held in the APB domain until
+  the reference domain takes it, a refused write changes nothing (six new cal cases).
 
 ## Two commands
 

@@ -800,3 +800,9 @@ Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
    small; initial timepoint'. Cause: the operating point that gmin stepping reached (moving the
    drive's start by 137 and 274 ps failed alike; source stepping ran the same deck clean). Fix:
    `Sim.run`'s source-stepping repeat (item 12) takes this case too.
+
+### CI: foyl_ilfd timed out beside foyl (issue 13, CI run H)
+Run H (`bash .ci/run` on a clean clone of 92579e6) ended foyl_ilfd in SIGNOFF FAIL: its `ilfd`
+bench at ss 320 had not finished after signoff's 30 minutes. Cause: `make test` ran foyl_ilfd
+at nice 10 on one core beside foyl's sign-off run on every core, so its ngspice runs starved.
+Fix: foyl_ilfd runs after foyl, on every core (Makefile `test`); its two points take minutes.
