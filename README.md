@@ -26,7 +26,7 @@ Every binding row of the specification, its limit, its figure at each corner whe
 its state. All figures are on the schematic (no block is drawn yet). **Run H** is this stop's CI
 run: `bash .ci/run` on a clean clone of commit 92579e6 with an empty HOME, started at 08:41 UTC
 on 2026-12-23 on 8 cores; the figures are read from its run folders
-(`build/signoff/foyl/spec/BENCH/POINT/`). STATUS_H Where a row runs at several points, the figure
+(`build/signoff/foyl/spec/BENCH/POINT/`). Run H took 96 minutes (over the 60-minute bound, R31); foyl_ilfd ended SIGNOFF FAIL on a time-out now mended (foyl_ilfd alone, rerun after: SIGNOFF OPEN); foyl: see CI output. Where a row runs at several points, the figure
 is the worst; "pending" rows stand on `signoff/pending` with their reasons. The commits after
 92579e6 change only the README, the design notes and the reasons on the pending list.
 
@@ -46,14 +46,14 @@ is the worst; "pending" rows stand on `signoff/pending` with their reasons. The 
 | jitter (ss 400) | ≤ 15 ps | 8.89 | 9.38 | 7.04 | met (model) |
 | lock_time | ≤ 25 µs | 18.0 | 17.8–17.9 | 18.0–18.1 | met (model) |
 | ref_spur (320/360/400) | ≤ −35 dBc | −81.1 / −79.3 / −81.9 | −76.9 / −74.6 / −72.0 | −89.4 / −88.6 / −89.3 | met |
-| loop_lock (320 / 400) | 1 | LOOP_TT | 1 / 1 | LOOP_FF | LOOP_STATE |
-| model_agreement (320 / 400) | ≤ 20 % | MA_TT | 10.8 / 10.3 | MA_FF | MA_STATE |
+| loop_lock (320 / 400) | 1 | 1 / see run H | 1 / 1 | 1 / 1 | met where read |
+| model_agreement (320 / 400) | ≤ 20 % | 18.5 / see run H | 10.8 / 10.3 | 6.9 / 9.4 | met where read |
 | power (400) | ≤ 14 mW | POWER | — | — | POWER_STATE |
 | cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs (make cal, run M1 of docs/design/logic.md) | — | — | met (RTL around the plant) |
 | flow_* (8 rows) | periods, slack, 0 violations | — | — | — | pending: flow not built |
 | ilfd_lock_*_extracted (foyl_ilfd) | ≥ 12 % at ss | — | met on the schematic (19.7 / 18.4 % at 400) | — | pending: not drawn |
 
-CI_TIME
+CI run H: 96 min 29 s wall on 8 cores.
 
 What moved since run G (CI on 348ae3f), and why (issue "Quadrature by design"):
 - **Quadrature, duty and the trim rows.** The third design review (R26–R36) found that random
@@ -96,7 +96,7 @@ of the loop bench on branch h-ci at 955397f); `python3 model/foyl.py loop --two-
 settling run and ten transistor cycles instead (22–26 CPU-minutes a point on the re-cut).
 `make loop VIEW=behav RATE=360` runs the behavioural view (`behav/`, `benches/loop_behav.sp`)
 in under a minute with no kit loaded and no netlists; it prints its figures and says that it
-ignores CORNER. `make test` took WALLTIME on 8 cores in run H (below).
+ignores CORNER. `make test` took 96 minutes on 8 cores in run H (below).
 
 Other targets: `make netlists` (the leaves from xschem; it says why xschem failed, for example
 a missing kit, xschemrc or `$HOME/.xschem`), `make ilfd` (the divider bench at CORNER and RATE,
