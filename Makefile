@@ -98,14 +98,14 @@ layout datasheet:
 # each configuration's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means all that
 # fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-MAIN := signoff/foyl.toml
 CORES ?= $(shell nproc)
 test: netlists
 	@mkdir -p build
 	@rm -f build/signoff_run_*.txt build/signoff_run_*.rc build/test_*.txt build/loop_behav_*.txt
-	@echo "== signoff run $(MAIN) -j $(CORES), started $$(date -u +%H:%M:%S)"; \
-	  { signoff run $(MAIN) -j $(CORES) > build/signoff_run_foyl.txt 2>&1; \
-	    echo $$? > build/signoff_run_foyl.rc; } & \
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	    echo "== signoff run $$c -j $(CORES), started $$(date -u +%H:%M:%S)"; \
+	    { signoff run $$c -j $(CORES) > build/signoff_run_$$n.txt 2>&1; \
+	      echo $$? > build/signoff_run_$$n.rc; } & done; \
 	  st=0; \
 	  echo "== known-answer tests"; nice -n 10 $(PYTHON) -m pytest -q tests > build/test_pytest.txt 2>&1 || st=1; \
 	  tail -n 3 build/test_pytest.txt; [ $$st -eq 0 ] || { cat build/test_pytest.txt; echo "known-answer tests failed"; }; \
@@ -116,13 +116,11 @@ test: netlists
 	      || { cat build/loop_behav_$$r.txt; echo "behavioural loop did not lock at $$r MHz"; st=1; }; done; \
 	  echo "== pending list (signoff/pending): what is not met or not built yet"; \
 	  grep -v '^#' signoff/pending | grep -v '^$$'; \
-	  echo "== waiting for signoff run $(MAIN) ($$(date -u +%H:%M:%S))"; wait; \
-	  echo "== signoff run $(MAIN), ended $$(date -u +%H:%M:%S)"; cat build/signoff_run_foyl.txt; \
-	  [ "$$(cat build/signoff_run_foyl.rc 2>/dev/null)" = 0 ] || st=1; \
-	  for c in $(filter-out $(MAIN),$(CONFIGS)); do n=$$(basename $$c .toml); \
-	    echo "== signoff run $$c -j $(CORES) (after $(MAIN))"; \
-	    signoff run $$c -j $(CORES) > build/signoff_run_$$n.txt 2>&1 || st=1; \
-	    cat build/signoff_run_$$n.txt; done; \
+	  echo "== waiting for the signoff runs ($$(date -u +%H:%M:%S))"; wait; \
+	  for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	    echo "== signoff run $$c, ended $$(date -u -r build/signoff_run_$$n.rc +%H:%M:%S)"; \
+	    cat build/signoff_run_$$n.txt; \
+	    [ "$$(cat build/signoff_run_$$n.rc 2>/dev/null)" = 0 ] || st=1; done; \
 	  echo "== CPU-minutes by bench, from each run's own accounting (R19, R25, R31)"; \
 	  $(PYTHON) benches/core_minutes.py || st=1; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "$$c: $$(tail -n 1 build/signoff_run_$$n.txt)"; done; \

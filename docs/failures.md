@@ -806,3 +806,21 @@ Run H (`bash .ci/run` on a clean clone of 92579e6) ended foyl_ilfd in SIGNOFF FA
 bench at ss 320 had not finished after signoff's 30 minutes. Cause: `make test` ran foyl_ilfd
 at nice 10 on one core beside foyl's sign-off run on every core, so its ngspice runs starved.
 Fix: foyl_ilfd runs after foyl, on every core (Makefile `test`); its two points take minutes.
+Then (issue 13, after run H): foyl_ilfd's serial run added its whole time to CI's wall time. Fix:
+`make test` starts every configuration at once at the same priority (foyl_ilfd's two runs share
+the cores with foyl's eight for their minutes), not after foyl.
+
+### CI: the wall time is held by the loop's whole run (issue 13, attempt 3 on R31)
+Run H spent 619 CPU-minutes in foyl's sign-off run and took 96 min 29 s; the whole transistor
+loop run at tt 400 (2178 s of one core for its 2.67 us transient, 108 361 points at the 25 ps
+cap) started 39.7 minutes in, since signoff starts its runs in the order of the locked rows and
+the loop rows follow ring, ilfd, iq, model and spur. Tried on run H's own decks (scratch
+/work/scratch, not committed): (a) ngspice's KLU solver (`.options klu`): ss 400's ten-cycle deck
+in 332 s against SPARSE's 409 s, but the model and spur benches' band-search ring run at tt 400
+failed with `1.36486e+155, 2 out of range for ^` (`signoff sim signoff/foyl.toml model spur
+--corner tt --at rate=400` with `options = "method=trap klu"`); not taken. (b) The whole run at
+a 50 ps cap: 1602 CPU-s against 2178, but its quadrature read 1.21° against 0.05° and the first
+cycle's phase error +617 ps against −707 ps (the alignment run's fb edge no longer matches);
+with no cap (a 100 ps step), 1541 CPU-s and 3.89°. Not taken: R19's finding stands. What is
+left is the cost of the runs ahead of the loop (issue 13's cost cuts, below in each bench's
+section) and the faults' ten minutes after the rows.
