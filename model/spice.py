@@ -162,6 +162,9 @@ class Sim:
                    if re.search(r"\berror\b", l, re.I) and "no error" not in l.lower()]
             if (p.returncode != 0 or bad) and not op and op_stepping_failed(p.stdout + p.stderr):
                 op = [OP_SOURCE]        # once, with the operating point by source stepping
+                # the failed run's deck and log stay beside the repeat's, for reading
+                sp.replace(sp.with_name(f"{name}_gmin.sp"))
+                log.replace(log.with_name(f"{name}_gmin.log"))
                 continue
             break
         if p.returncode != 0 or bad:
