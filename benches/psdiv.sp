@@ -29,7 +29,7 @@ C3 fb3 0 20f
 C4 fb4 0 20f
 C5 fb5 0 20f
 
-.tran 10p 110n
+.tran 10p 80n              $ the 3rd fb edge of S = 2 on tap is near 73 ns
 .options method=trap
 .control
 set num_threads=1
@@ -37,33 +37,35 @@ run
 * the supply from its node: {vdd} is not a vector inside .control
 meas tran vsup avg v(vdd) from=1n to=9n
 let th = vsup/2
-* ratio: fb period over the selected clock period, mean of the 2nd to 4th fb edges (8 + S)
+* ratio: fb period over the selected clock period, from the 2nd to the 3rd fb edge (8 + S): the
+* divider is periodic from its 2nd edge, so one period reads as two did
 meas tran a0 when v(fb0)=th rise=2
-meas tran b0 when v(fb0)=th rise=4
+meas tran b0 when v(fb0)=th rise=3
 meas tran a1 when v(fb1)=th rise=2
-meas tran b1 when v(fb1)=th rise=4
+meas tran b1 when v(fb1)=th rise=3
 meas tran a2 when v(fb2)=th rise=2
-meas tran b2 when v(fb2)=th rise=4
+meas tran b2 when v(fb2)=th rise=3
 meas tran a3 when v(fb3)=th rise=2
-meas tran b3 when v(fb3)=th rise=4
+meas tran b3 when v(fb3)=th rise=3
 meas tran a4 when v(fb4)=th rise=2
-meas tran b4 when v(fb4)=th rise=4
+meas tran b4 when v(fb4)=th rise=3
 meas tran a5 when v(fb5)=th rise=2
-meas tran b5 when v(fb5)=th rise=4
+meas tran b5 when v(fb5)=th rise=3
 * first fb edge against the 2nd iclk edge, the first after rst falls
 meas tran tfb1 when v(fb0)=th rise=1
 meas tran ic1 when v(iclk)=th rise=2
 * iclk load: charge drawn through iclk on one rising edge over the supply, a sixth for each divider
 meas tran qin integ i(vic) from=12.45n to=13.0n
-meas tran ip2 avg i(vdp) from=50n to=100n
+* X2's supply over one of its fb periods (10 iclk cycles, 25 ns), in its steady state
+meas tran ip2 avg i(vdp) from=50n to=75n
 let tin = 2.5e-9
 let ttap = 1/350e6
-let r0 = (b0-a0)/2/tin
-let r1 = (b1-a1)/2/tin
-let r2 = (b2-a2)/2/tin
-let r3 = (b3-a3)/2/ttap
-let r4 = (b4-a4)/2/ttap
-let r5 = (b5-a5)/2/ttap
+let r0 = (b0-a0)/tin
+let r1 = (b1-a1)/tin
+let r2 = (b2-a2)/tin
+let r3 = (b3-a3)/ttap
+let r4 = (b4-a4)/ttap
+let r5 = (b5-a5)/ttap
 * first_fb_cycles: iclk rising edges after rst falls up to the one that makes fb's first edge (3);
 * fb_delay_ns: that edge to fb's edge
 let nfirst = floor((tfb1-ic1)/tin) + 1

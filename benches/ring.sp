@@ -61,8 +61,13 @@ let fl = vector(8)
 let fh = vector(8)
 let pl = vector(8)
 let ph = vector(8)
-let k = 0
-while k < 8
+* bands from the top down: a band whose 0.8 V point runs at 166.7 MHz or less (a period of 6 ns
+* or more) leaves fewer than 4 rises in 22-40 ns to every band below it, so those start at once
+* on the slow point's run
+let slow = 0
+let kk = 0
+while kk < 8
+  let k = 7 - kk
   let b0v = vd * (k - 2 * floor(k / 2))
   let b1v = vd * (floor(k / 2) - 2 * floor(k / 4))
   let b2v = vd * floor(k / 4)
@@ -73,28 +78,74 @@ while k < 8
   while j < 2
     let vc = 0.8 + 0.4 * j
     alter vctl dc = $&vc
-    * 50 steps a cycle at 1 GHz; the ring settles with the regulator in ~15 ns
-    tran 20p 40n 0 20p
-    let tdv = 22n
-    let nr = 0
     let f = -1
     let p = -1
-    * rises of op - on after tdv, counted on the vector so no measure can fail
-    let d = v(op) - v(on)
-    let n1 = length(d) - 1
-    let n2 = n1 - 1
-    let q = pos(d)[1,$&n1] - pos(d)[0,$&n2]
-    let nr = mean(pos(q) * pos(time[1,$&n1] - tdv)) * n1
+    let nr = 0
+    if (slow = 0) | (j = 1)
+      * 50 steps a cycle at 1 GHz; the ring settles with the regulator in ~15 ns. The run is
+      * stopped every 2 ns from 30 ns and ends once the 14 rises of a 12-cycle measure lie
+      * after tdv, or at 40 ns
+      let tdv = 22n
+      let tstop = 30n
+      let go = 1
+      stop when time > $&tstop
+      tran 20p 40n 0 20p
+      while go > 0
+        * rises of op - on after tdv, counted on the vector so no measure can fail
+        let d = v(op) - v(on)
+        let n1 = length(d) - 1
+        let n2 = n1 - 1
+        let q = pos(d)[1,$&n1] - pos(d)[0,$&n2]
+        let nr = mean(pos(q) * pos(time[1,$&n1] - tdv)) * n1
+        let go = 0
+        if (nr < 14) & (tstop < 39n)
+          let go = 1
+          let tstop = tstop + 2n
+          delete all
+          stop when time > $&tstop
+          resume
+        end
+      end
+      delete all
+    end
     if nr < 4
-      * a slow point (low band, 0.8 V, cold slow corner): a longer run at 20 steps a ns
+      * a slow point (low band, 0.8 V, cold slow corner): a longer run, stopped every 10 ns
+      * from 160 ns and ended once 14 rises lie after tdv, or at 400 ns. Its step is 100 a
+      * cycle of the band above at 0.8 V (a shorter period than this band's), 50 to 250 ps
       destroy all
-      tran 50p 400n 0 50p
+      let hs = 50p
+      if k < 7
+        if fl[k + 1] > 0
+          let hs = 1 / (100 * fl[k + 1] * 1e6)
+        end
+      end
+      if hs < 50p
+        let hs = 50p
+      end
+      if hs > 250p
+        let hs = 250p
+      end
       let tdv = 150n
-      let d = v(op) - v(on)
-      let n1 = length(d) - 1
-      let n2 = n1 - 1
-      let q = pos(d)[1,$&n1] - pos(d)[0,$&n2]
-      let nr = mean(pos(q) * pos(time[1,$&n1] - tdv)) * n1
+      let tstop = 160n
+      let go = 1
+      stop when time > $&tstop
+      tran $&hs 400n 0 $&hs
+      while go > 0
+        let d = v(op) - v(on)
+        let n1 = length(d) - 1
+        let n2 = n1 - 1
+        let q = pos(d)[1,$&n1] - pos(d)[0,$&n2]
+        let nr = mean(pos(q) * pos(time[1,$&n1] - tdv)) * n1
+        let go = 0
+        if (nr < 14) & (tstop < 395n)
+          let go = 1
+          let tstop = tstop + 10n
+          delete all
+          stop when time > $&tstop
+          resume
+        end
+      end
+      delete all
     end
     if nr >= 4
       let ncyc = floor(nr) - 2
@@ -111,6 +162,9 @@ while k < 8
     if j = 0
       let fl[k] = f
       let pl[k] = p
+      if (f > 0) & (f <= 166.7)
+        let slow = 1
+      end
     else
       let fh[k] = f
       let ph[k] = p
@@ -118,7 +172,7 @@ while k < 8
     destroy all
     let j = j + 1
   end
-  let k = k + 1
+  let kk = kk + 1
 end
 let x = fl[0]
 echo f_b0_lo_mhz = $&x
