@@ -52,6 +52,11 @@ Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/wor
    T = H/(1 − H) from the closed-loop response, exact for a follower whose pair sees vctrl and vreg
    alike; against the scratch break it reads the crossover up to 11 % high and the margin up to
    7° low (125 °C, 0.3 mA, vctrl 0.8 V); the break itself gives at least 28.6 MHz and 53.8°.
+10. **A slow point measured early moved the band figures** (issue 13 cost work; scratch runs of
+   `benches/ring.sp` on run H's header and cells at tt and ss −40 °C, a slow 0.8 V point carried
+   on in its 20 ps run until 4 rises lay after 22 ns, against run H): f up to 0.63 % off (ss −40 °C band 6, 204.8 → 206.1 MHz), its
+   power up to 2.9 %. Cause: at low ring current the regulator has not settled by 22 ns.
+   Fix: the slow point keeps its 150 ns settle; only its step (100 a cycle) and its end move.
 
 ## ilfd and cml2cmos: design failures met
 

@@ -101,6 +101,24 @@ The same run with the final line (L = 0.35): locked = 1, power 5.65 mW, quadratu
 within 11.1 ps of ref in the last ten cycles, first-cycle phase error −707 ps, step_err_pct 41.5:
 the loop locks, but `model_agreement` needs the limit in the model.
 
+## Bench cost (issue 13): not cut
+
+Run H took 19.8 CPU-minutes for the three corners (up to 6.9 a run): eight detectors, two pumps
+and two filters over 175 ns at a 10 ps step, the lost-reference case (E) setting the length.
+Both step trials moved the figures (scratch runs of the deck at tt on run H's header and cells):
+
+| max step | CPU (s) | pfd_reset_ps | pfd_pulse_max_ps | lost_ref_step_mv | lost_ref_peak_mv |
+|---|---|---|---|---|---|
+| 10 ps (run H's deck; run H's figures) | 509 | 293.487 | 980.475 | 0.405 | 38.121 |
+| 20 ps | 292 | 292.041 | 983.360 | 0.4068 | 38.158 |
+| 100 ps (without signoff's start-up file) | 110 | 282.590 | 1004.19 | 0.4186 | 39.050 |
+
+A 20 ps step moves the reset pulse 1.4 ps and the longest pump pulse 2.9 ps, more than the 1 ps
+a delay is read to, so the deck keeps its 10 ps step and its length; the 509 s is the deck run
+the same way without the start-up file (its figures differ from run H's in the last digits).
+A cut needs the cases split into decks of their own (A to D need about 100 ns, E 175 ns), which
+is one bench a deck for signoff: for the lead.
+
 ## Limits of this cut
 
 - The detector's gain saturates at ±τ, the line's length (0.75–1.29 ns over corners), and the

@@ -84,8 +84,9 @@ of 05:32–05:40). iclk 400 MHz, tap 350 MHz, 20 fF on fb, rst released with icl
 | iclk_cap_ff | 1.900 | 1.911 | 1.913 | — |
 | psdiv_power_mw (S = 2, 400 MHz) | 0.098 | 0.092 | 0.106 | — |
 
-The ratios are the mean of two fb periods over the selected clock's period (exact integers to
-five digits), so a wrong mux choice (tap at 350 MHz) or a double fb edge would show.
+The ratios were the mean of two fb periods over the selected clock's period (exact integers to
+five digits), so a wrong mux choice (tap at 350 MHz) or a double fb edge would show. Since the
+cost cut below they are one period, the 2nd fb edge to the 3rd (exact to four digits).
 
 **Input capacitance of iclk**: 1.90–1.91 fF (charge drawn through iclk on one rising edge over the
 supply), unchanged by the TSPC since iclk sees only the mux's NAND input. The Q converter's dummy
@@ -104,6 +105,34 @@ the bench's deck with iclk at 800 MHz (tt), 625 MHz (ss) and 909 MHz (ff) and th
 run outside signoff by the scratch runner `build/work/psdiv/hf.py` through `model/spice.py`'s
 `Sim` (so without signoff's `.spiceinit`): every ratio 8 / 9 / 10 on both clocks and the first
 edge on the 3rd cycle at all three.
+
+## Bench cost (issue 13)
+
+The run ends at 80 ns instead of 110 ns: the ratios are read from the 2nd to the 3rd fb edge
+(the divider is periodic from its 2nd edge; the 3rd edge of S = 2 on the tap is near 73 ns) and
+the power over one fb period of X2 (S = 2 on iclk: 10 cycles, 25 ns, 50–75 ns) instead of two.
+The 10 ps step stays: a 20 ps step (tried, 80 ns) moved fb_delay_ns 0.74442 → 0.74756 ns and
+iclk_cap_ff 1.900 → 1.877 fF at tt.
+
+CPU time and figures (`/usr/bin/time` user seconds of one ngspice run of the deck with run H's
+header and cells and signoff's start-up file, byte for byte the `run.sp` signoff writes; the
+machine shared by four workers, so within about 15 %; "before" is run H's deck, whose figures
+these runs reproduced to the digit):
+
+| figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| CPU (s) | 107.8 | 85.2 | 110.2 | 68.3 |
+| ratio_s0 / s1 / s2 | 8 / 9.00001 / 9.99997 | 8 / 9.00001 / 10 | 8 / 9.00001 / 9.99996 | 8 / 9.00003 / 10.0001 |
+| ratio_tap_s0 / s1 / s2 | 8.00001 / 9 / 9.99997 | 8 / 9.00005 / 9.99995 | 7.99999 / 9 / 10 | 7.99999 / 9 / 10 |
+| first_fb_cycles | 3 | 3 | 3 | 3 |
+| fb_delay_ns | 0.74442 | 0.74442 | 0.96358 | 0.96358 |
+| iclk_cap_ff | 1.90031 | 1.90031 | 1.9113 | 1.9113 |
+| psdiv_power_mw | 0.0984638 | 0.09854 | 0.0917443 | 0.0918156 |
+
+The ratios move by at most 1.4e-4 (one period's crossings instead of two; the rows allow 0.01),
+the first edge, its delay and the iclk load not at all (the same waveform up to 80 ns), and the
+power by 0.08 % (one steady period instead of two). ff (run H's costliest corner, 152 s) was not
+rerun.
 
 ## Not done
 

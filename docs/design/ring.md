@@ -95,6 +95,37 @@ the window; the slope at the lock point is larger than at 0.8 V. The loop design
 Kvco at the lock point from `model/measure.py` (two `ring_freq` runs around `lock_vctrl`), and
 remember that an extracted ring runs at 0.45–0.8 of this schematic.
 
+## Bench cost (issue 13)
+
+The bench's 16 points are unchanged; what changed is how long each one runs, and the slow points'
+step. Each run is stopped (ngspice `stop when time > t`, then `resume`) every 2 ns from 30 ns
+and ends once the 14 rises of a 12-cycle measure lie after 22 ns, or at 40 ns as before: the
+waveform up to that time is the one the 40 ns run made, so these figures stay to the digit. A
+0.8 V point with fewer than 4 rises in 22–40 ns goes on a slow run as before (settle to 150 ns,
+up to 12 cycles), which now ends once its 14 rises are in, at a step of 100 a cycle of the band
+above at 0.8 V (a faster band, so at least 100 a cycle of this one; 50 to 250 ps, where it was
+50 ps). The bands run from the top down: a band whose 0.8 V point is 166.7 MHz or slower (6 ns or
+more a period) leaves every band below it fewer than 4 rises in 22–40 ns, so those start on the
+slow run without the 40 ns try. A slow point measured early instead (2 cycles after 22 ns) was
+up to 0.63 % off: docs/failures.md, ring item 10.
+
+CPU time (`/usr/bin/time` user seconds of one ngspice run of the deck with run H's header and
+cells and signoff's start-up file, the run's `run.sp` byte for byte as signoff writes it; the
+machine shared by four workers, so within about 15 %):
+
+| point | before (run H's deck) | after | f_low_mhz before / after | f_high_mhz | overlap_pct |
+|---|---|---|---|---|---|
+| tt −40 °C | 278 s | 195 s | 123.571 / 123.576 | 1690.02 / 1690.02 | 191.411 / 191.41 |
+| ss −40 °C (the slowest) | 328 s | 224 s | 57.087 / 57.0853 | 1363.13 / 1363.14 | 382.529 / 382.565 |
+
+Over all 16 points and both runs, every band frequency is within 0.012 % of run H's and every
+power within 0.03 % (ring_p800_mw 0.888899 → 0.888825 mW at tt −40 °C, 0.816971 → 0.816927 at
+ss −40 °C). Run H took 31.4 CPU-minutes for the six points, 5.2 a run; the cut is about 30 %, so
+about 3.6 a run against the 1.5 asked: unmet. What is left is the settle: 22 ns at 20 ps for
+every point (50 steps a cycle at 1 GHz; design review R19 found a 50 ps step against 25 ps moved
+the I clock 0.25 %), and 150 ns for each slow point, whose period still drifts 0.4 % between
+100 and 220 ns at ss −40 °C in band 0 (a scratch 300 ns run of that point at 50 ps).
+
 ## Calibration functions (model/measure.py)
 
 `ring_freq`, `band_search` (3 counts + 1 at the bias's vmid) and `lock_vctrl` (secant on ln f,
