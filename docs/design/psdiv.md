@@ -132,7 +132,8 @@ these runs reproduced to the digit):
 The ratios move by at most 1.4e-4 (one period's crossings instead of two; the rows allow 0.01),
 the first edge, its delay and the iclk load not at all (the same waveform up to 80 ns), and the
 power by 0.08 % (one steady period instead of two). ff (run H's costliest corner, 152 s) was not
-rerun.
+rerun. `tests/test_psdiv_bench.py` runs the deck's `.control` block on ideal fb squares of 8, 9
+and 10 clock periods, on a wrong divide (S = 1 dividing by 10) and on a first edge one cycle late.
 
 ## Not done
 

@@ -100,7 +100,8 @@ remember that an extracted ring runs at 0.45–0.8 of this schematic.
 The bench's 16 points are unchanged; what changed is how long each one runs, and the slow points'
 step. Each run is stopped (ngspice `stop when time > t`, then `resume`) every 2 ns from 30 ns
 and ends once the 14 rises of a 12-cycle measure lie after 22 ns, or at 40 ns as before: the
-waveform up to that time is the one the 40 ns run made, so these figures stay to the digit. A
+waveform up to that time is the 40 ns run's but for the time points a stop adds, so these
+figures stay within 0.001 % in frequency and 0.03 % in power. A
 0.8 V point with fewer than 4 rises in 22–40 ns goes on a slow run as before (settle to 150 ns,
 up to 12 cycles), which now ends once its 14 rises are in, at a step of 100 a cycle of the band
 above at 0.8 V (a faster band, so at least 100 a cycle of this one; 50 to 250 ps, where it was
@@ -117,6 +118,14 @@ machine shared by four workers, so within about 15 %):
 |---|---|---|---|---|---|
 | tt −40 °C | 278 s | 195 s | 123.571 / 123.576 | 1690.02 / 1690.02 | 191.411 / 191.41 |
 | ss −40 °C (the slowest) | 328 s | 224 s | 57.087 / 57.0853 | 1363.13 / 1363.14 | 382.529 / 382.565 |
+
+Under signoff (`signoff sim signoff/foyl.toml ring --corner tt -j 2`, on branch c-blocks at
+4f4937a, the same `run.sp` as above): rows met; tt −40 °C f_low 123.576, f_high 1690.02, overlap
+191.41; tt 125 °C 154.725, 1388.57, 73.9903 MHz/MHz/% (run H: 154.725, 1388.53, 73.9898); every
+figure within 0.027 % of run H's; ngspice's Total analysis time 196 and 186 s (run H's, eight
+runs at once on 8 cores: 313 and 289 s). `tests/test_ring_bench.py` runs the deck's `.control`
+block on an ideal ring (bands of 100 + 50 k MHz, so the slow run with and without its 40 ns try
+and the band at the edge are all taken) and on one with a dead band.
 
 Over all 16 points and both runs, every band frequency is within 0.012 % of run H's and every
 power within 0.03 % (ring_p800_mw 0.888899 → 0.888825 mW at tt −40 °C, 0.816971 → 0.816927 at
