@@ -16,13 +16,16 @@ from trim import trim_pick, lock_test  # noqa: E402
 import waves  # noqa: E402
 
 SETTLE = 60e-9         # injection locking settles within a few tens of ns (lock bandwidth tens of MHz)
-WINDOW = 200e-9        # 64-80 I cycles: a beat of 1.25 MHz or more drifts past a quarter turn
+WINDOW = 200e-9        # the picked code's run: 64-80 I cycles for quadrature, duty and the tail current
+TEST_WINDOW = 100e-9   # a lock test's window: a beat of 10 MHz or more slips a turn within it; past an
+                       # edge e (fraction of the target f) the beat f sqrt(2 e d) hides only within
+                       # d = (10 MHz)^2 / (2 e f^2): under the search's 0.3125 % for e over 15.6 % at
+                       # 320 MHz and 10 % at 400 (beat after Adler's equation, as section 2.2 uses it)
 FREE_STOP = 110e-9     # free-running run: 30 ns for the kick to grow, 80 ns (>= 10 cycles) to count
 FREE_FROM = 30e-9
-START_PCT = 40.0       # the edge search's first test; while it locks the search goes on out
-GROW_PCT = 20.0        # by this much a test
+UNIT_PCT = 0.3125      # the edge search's grid, 40 % / 128: the old search's last bracket
+STEP_UNITS = 16        # the bracket's step from the first test (5 %), then halved down to one unit
 LIMIT_PCT = {-1: 95.0, 1: 300.0}   # no divider locks this far out; a lock there fails the run
-RESOLUTION_PCT = 0.5   # and then halves the bracket down to this step
 PHASES = 12            # injection phases of the opened stage (section 2.2's angle), 30 degrees of 2f apart
 PARALLEL = 2           # ngspice processes at once (this bench's share of the machine)
 RING_LEAVES = ["bias", "reg", "ring", "tap", "ilfd", "cml2cmos"]
@@ -128,10 +131,14 @@ wrdata {name}.txt {cols}
         # wrdata with wr_singlescale: one time column, then one column a vector
         return d[:, 0], {s: d[:, i + 1] for i, s in enumerate(save)}, cur
 
-    def lock_run(self, name, code, fin, tail=False):
-        """One lock test at injection frequency fin (model/trim.py's lock_test on edge times)."""
-        save = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(injp)", "v(iclk)", "v(qclk)"] + (list(TAIL) if tail else [])
-        t_stop = SETTLE + WINDOW
+    def lock_run(self, name, code, fin, full=False):
+        """One lock test at injection frequency fin (model/trim.py's lock_test on edge times);
+        full: the picked code's run, over WINDOW with the outputs, converters and tail saved."""
+        if full:
+            save = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(injp)", "v(iclk)", "v(qclk)"] + list(TAIL)
+        else:
+            save = ["v(ip)", "v(in)", "v(injp)"]
+        t_stop = SETTLE + (WINDOW if full else TEST_WINDOW)
         t, v, cur = self.tran(name, code, fin, t_stop, save, 1.0 / fin / 50)
         vi = v["v(ip)"] - v["v(in)"]
         out = waves.crossings(t, vi, 0.0, True)
@@ -157,12 +164,12 @@ wrdata {name}.txt {cols}
             raise BenchError(f"code {code} does not free-run ({len(e)} edges, swing {1e3 * swing:.1f} mV)")
         return 1.0 / waves.mean_period(e), 1e3 * swing
 
-    def edge_search(self, code, sign):
+    def edge_search(self, code, sign, guess):
         """How far the injection moves from the target, one way, with the divider still locked."""
         def locked(pct):
             tag = f"edge_{'lo' if sign < 0 else 'hi'}_{pct:.3f}".replace(".", "p")
             return self.lock_run(tag, code, 2 * self.ftarget * (1 + sign * pct / 100))[0]
-        return search_edge(locked, limit=LIMIT_PCT[sign])
+        return search_edge(locked, guess, limit=LIMIT_PCT[sign])
 
     def stage_ac(self, code):
         """Small-signal T(jw) of stage I at the balanced point, the ring opened before its input
@@ -267,23 +274,54 @@ wrdata {tag}.txt v(ip) v(in)
         return c_out / c_in
 
 
-def search_edge(locked, start=START_PCT, grow=GROW_PCT, limit=300.0, resolution=RESOLUTION_PCT):
-    """The offset from the target (%, the target itself locked) where lock is lost: outward from
-    start by grow while it locks, then bisection; returns the largest offset seen locked, within
-    resolution of the edge and never past it. A lock at the limit is a range the search cannot
-    end: it fails the run rather than print a clipped edge."""
-    lo, hi = 0.0, start
-    while locked(hi):
-        if hi >= limit:
-            raise BenchError(f"still locked {hi:.1f} % from the target: the edge search cannot end")
-        lo, hi = hi, min(hi + grow, limit)
-    while hi - lo > resolution:
-        mid = (lo + hi) / 2
-        if locked(mid):
+def search_edge(locked, guess, limit=300.0, unit=UNIT_PCT, step=STEP_UNITS):
+    """The offset from the target (%, the target itself locked) where lock is lost, on a grid of
+    unit: the first test at the grid point nearest guess, then steps of step units out while it
+    locks (in while it does not) until a bracket, then bisection to one unit. Returns the largest
+    offset seen locked, one unit under the least seen unlocked: with lock held up to the edge and
+    lost past it, the grid point the old search (from 40 %, by 20 %, halved to 0.3125 %) returns.
+    A lock at the limit is a range the search cannot end: it fails the run rather than print a
+    clipped edge."""
+    top = int(round(limit / unit))
+    if not (math.isfinite(guess) and top >= 1):
+        raise BenchError(f"edge search: no first test from guess {guess} under limit {limit}")
+    lo, hi = 0, min(max(int(round(guess / unit)), 1), top)
+    if locked(hi * unit):
+        lo = hi
+        while True:
+            if lo >= top:
+                raise BenchError(f"still locked {lo * unit:.1f} % from the target: the edge search cannot end")
+            hi = min(lo + step, top)
+            if not locked(hi * unit):
+                break
+            lo = hi
+    else:
+        while hi > 1:
+            mid = max(hi - step, 0)
+            if mid == 0 or locked(mid * unit):
+                lo = mid
+                break
+            hi = mid
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if locked(mid * unit):
             lo = mid
         else:
             hi = mid
-    return lo
+    return lo * unit
+
+
+def edge_guesses(f, code, low, high):
+    """First tests of the edge search from the rule's own tests at the target: the highest
+    matching code locks there and the one above it does not, so the picked code is taken to lock
+    down to f[code]/f[high + 1] of the target (CI run H: from 0.8 % past the edge to 12 % inside
+    it); the lowest matching code locks, so up to f[code]/f[low] (run H: 10 % past to 16 %
+    inside). A guess sets only where the search starts, never what it returns. Returns the
+    guesses below and above, in %."""
+    f = np.asarray(f, dtype=float)
+    below = 100 * (1 - f[code] / f[min(high + 1, 15)])
+    above = 100 * (f[code] / f[low] - 1)
+    return below, above
 
 
 def trim_figures(f):
@@ -393,7 +431,7 @@ def main():
     tests = {}
 
     def matches(c):
-        tests[c] = b.lock_run(f"code{c}", c, ft, tail=True)
+        tests[c] = b.lock_run(f"code{c}", c, ft)
         return tests[c][0]
     code, tested = trim_pick(matches)
     out(f"codes_tested = {len(tested)}")
@@ -405,9 +443,7 @@ def main():
     out(f"codes_matching_low = {min(matching)}")
     out(f"codes_matching_high = {max(matching)}")
     out(f"swing_min_mv = {min(free[c][1] for c in run):.1f}")
-    if code not in tests:
-        matches(code)
-    ok, info = tests[code]
+    ok, info = b.lock_run(f"picked{code}", code, ft, full=True)
     if not ok:
         raise BenchError(f"the picked code {code} does not lock at the target")
     t, v, cur = info["t"], info["v"], info["cur"]
@@ -448,8 +484,9 @@ def main():
     out(f"phi_max_deg = {phi_max:.1f}")
     out(f"quad_gain = {(1 + m) / m:.2f}")
 
+    guess = dict(zip((-1, 1), edge_guesses(ff, code, min(matching), max(matching))))
     with ThreadPoolExecutor(PARALLEL) as ex:
-        below, above = ex.map(lambda s: b.edge_search(code, s), (-1, 1))
+        below, above = ex.map(lambda s: b.edge_search(code, s, guess[s]), (-1, 1))
     out(f"lock_below_pct = {below:.2f}")
     out(f"lock_above_pct = {above:.2f}")
     lock_total = below + above

@@ -89,6 +89,18 @@ def test_one_slipped_cycle_fails():
     assert not ok and info["drift_turns"] == pytest.approx(1.0, abs=0.01)
 
 
+def test_lock_test_window_of_a_search_test():
+    # the bench's TEST_WINDOW (100 ns after the 60 ns settling): a 10 MHz beat against the 400 MHz
+    # I clock turns a whole turn in it and fails; a 1 MHz beat drifts 0.1 turn and passes, as a
+    # beat that slow passes any window under 250 ns
+    inj = ring_edges()
+    window = (T_FROM, inj[inj <= T_FROM + bench.TEST_WINDOW][-1])
+    ok, info = trim.lock_test(divider_edges(FIN / 2 + 10e6), inj, *window)
+    assert not ok and info["drift_turns"] == pytest.approx(1.0, abs=0.06)
+    ok, info = trim.lock_test(divider_edges(FIN / 2 + 1e6), inj, *window)
+    assert ok and info["drift_turns"] == pytest.approx(0.1, abs=0.01)
+
+
 @pytest.mark.parametrize("out,inj", [
     (np.array([]), ring_edges()),                               # missing divider edges
     (divider_edges(FIN / 2), np.array([])),                     # missing injection edges
@@ -111,30 +123,74 @@ def test_empty_window_raises():
 
 # ---- the edge search of the lock range ----
 
-@pytest.mark.parametrize("edge", [0.3, 7.77, 17.3, 33.1])
-def test_edge_search_finds_the_edge_from_inside(edge):
-    seen = []
-    got = bench.search_edge(lambda p: seen.append(p) or p <= edge)
-    assert got <= edge < got + bench.RESOLUTION_PCT
-    assert len(seen) <= 8                     # the bench's cost: at most 8 tests a side
+def old_search(locked, start=40.0, grow=20.0, limit=300.0, resolution=0.5):
+    """The search of CI run H (from 40 %, out by 20 %, halved while wider than 0.5 %): the
+    known answer the new search must return."""
+    lo, hi = 0.0, start
+    while locked(hi):
+        lo, hi = hi, min(hi + grow, limit)
+    while hi - lo > resolution:
+        mid = (lo + hi) / 2
+        if locked(mid):
+            lo = mid
+        else:
+            hi = mid
+    return lo
 
 
-@pytest.mark.parametrize("edge", [40.0, 41.3, 55.0, 97.7, 151.2])
-def test_edge_search_goes_past_its_first_test_with_no_clip(edge):
-    # R29: five of six points printed the old search's 40 % limit; the edge is now found
+RUN_H = [  # (edge, the guess the rule's codes give), both sides of the six points of CI run H
+    (31.25, 32.0), (69.38, 53.0), (31.88, 25.7), (56.56, 55.7), (25.62, 16.6), (21.25, 21.1),
+    (19.69, 15.6), (18.44, 21.3), (36.56, 26.1), (42.19, 52.1), (31.56, 19.7), (29.38, 32.9)]
+
+
+@pytest.mark.parametrize("edge", [0.3, 7.77, 17.3, 19.69, 33.1, 40.0, 41.3, 55.0, 97.7, 151.2])
+@pytest.mark.parametrize("guess", [0.0, 5.0, 19.0, 30.0, 80.0])
+def test_edge_search_returns_the_old_search_figure(edge, guess):
     seen = []
-    got = bench.search_edge(lambda p: seen.append(p) or p <= edge)
-    assert got <= edge < got + bench.RESOLUTION_PCT
-    assert max(seen) > edge                   # a test past the edge, which did not lock
+    got = bench.search_edge(lambda p: seen.append(p) or p <= edge, guess)
+    assert got == old_search(lambda p: p <= edge)
+    assert got <= edge < got + bench.UNIT_PCT
+    assert all(abs(p / bench.UNIT_PCT - round(p / bench.UNIT_PCT)) < 1e-9 for p in seen)   # on the grid
+    assert any(p > edge for p in seen) or edge >= 300.0     # a test past the edge, which did not lock
+
+
+@pytest.mark.parametrize("edge, guess", RUN_H)
+def test_edge_search_from_the_rule_guess_costs_fewer_tests(edge, guess):
+    seen, old = [], []
+    got = bench.search_edge(lambda p: seen.append(p) or p <= edge, guess)
+    assert got == old_search(lambda p: old.append(p) or p <= edge)
+    assert len(seen) <= 9 and len(seen) <= len(old) + 1
 
 
 def test_edge_search_still_locked_at_its_limit_fails():
     with pytest.raises(bench.BenchError):
-        bench.search_edge(lambda p: True, limit=95.0)
+        bench.search_edge(lambda p: True, 30.0, limit=95.0)
 
 
 def test_edge_search_with_no_lock_off_the_target_returns_zero():
-    assert bench.search_edge(lambda p: p == 0.0) == 0.0
+    assert bench.search_edge(lambda p: p == 0.0, 20.0) == 0.0
+
+
+@pytest.mark.parametrize("guess", [float("nan"), float("inf")])
+def test_edge_search_refuses_a_guess_that_is_not_a_number(guess):
+    with pytest.raises(bench.BenchError):
+        bench.search_edge(lambda p: p <= 20.0, guess)
+
+
+def test_edge_guesses_of_run_h_ss_400():
+    # CI run H, ss 400: codes 4-11 match at the target, code 7 picked
+    f = [203.4, 239.8, 273.6, 304.7, 333.2, 359.3, 383.0, 404.3, 423.4, 440.4, 455.2, 468.2,
+         479.3, 488.6, 496.5, 503.2]
+    below, above = bench.edge_guesses(f, 7, 4, 11)
+    assert below == pytest.approx(100 * (1 - 404.3 / 479.3))     # 15.6 %
+    assert above == pytest.approx(100 * (404.3 / 333.2 - 1))     # 21.3 %
+
+
+def test_edge_guesses_at_the_ends_of_the_codes():
+    f = np.geomspace(200.0, 600.0, 16)
+    below, above = bench.edge_guesses(f, 15, 0, 15)
+    assert below == pytest.approx(0.0)                   # no code above: a guess at the target
+    assert above == pytest.approx(100 * (600.0 / 200.0 - 1))
 
 
 # ---- m and phi_max as section 2.2 defines them (opened stage, injection stepped round) ----
