@@ -61,8 +61,15 @@ area (W·L·mult summed over the schematic): 966.5 µm² against 308.6 µm² in 
   v2 the part of the output phasor that turns once as the injection's phase turns once (either
   sense), and φmax the largest phase the injection adds to V1 over the twelve. `quad_gain` is
   (1 + m)/m, equation 3 at α = 0.
-- Lock range: from 40 % out, the search steps 20 % further while the divider locks, then bisects
-  to 0.5 %; it never clips: a lock still held at 95 % below or 300 % above fails the run.
+- Lock range: on a grid of 0.3125 % (40 % / 128, the last bracket of CI run H's search, which
+  went out from 40 % by 20 % and halved while wider than 0.5 %), from a first test the rule's own
+  tests give (below: the picked code's free-running frequency over that of the first code above
+  the matching ones; above: over that of the lowest matching code), then 5 % steps to a bracket
+  and bisection to one grid step. Where lock holds up to the edge and not past it, it returns the
+  grid point the old search returned, in 9 tests a side or fewer (the old one 8 or 9). It never
+  clips: a lock still held at 95 % below or 300 % above fails the run.
+- Lock tests (the rule's and the edge search's) are judged from 60 to 160 ns; the picked code's
+  own run, which gives the quadrature, duty, tail current and power, keeps 60 to 260 ns.
 - The fit of section 2.1 (`ac_*` at the balanced point, `ls_*` at the ring's amplitude), as in
   round 3, with m/SL now from `m_paper` (`lock_pred_*`).
 
@@ -145,6 +152,47 @@ at 125 °C (README, before: 1279 / 1114), band_low 57.6 / 106.1 MHz, band_overla
 The six `ilfd` runs took 1620 CPU-seconds (27.0 CPU-minutes; 232–328 s a point), against the 30
 the Budgets give the bench. `trtol=1` (item 28) and the twelve opened-stage runs of m_paper are in
 that figure.
+
+### The cut for CI (issue 13, part 5)
+In CI run H (commit 92579e6) the six points took 475–671 CPU-s (57 CPU-minutes). From the file
+times of its run folders, ss 400 spent its time in 16 edge tests (8 a side, 260 ns each), 8 lock
+tests of the rule, 16 free runs, 5 ring runs and 19 opened-stage runs, in that order.
+- Lock tests (rule and edge search) now run 60 + 100 ns instead of 60 + 200 ns. Judged again over
+  shorter windows from run H's own waveforms (all 141 lock tests of the six points: 44 of the
+  rule, 97 of the edge searches), every judgement stands from 60 + 60 ns on; settling of 30 or
+  40 ns changes 18 or 12 of them (a locked test next to an edge still pulling in), so the 60 ns
+  stays. A beat of 10 MHz or more turns a full turn in 100 ns (known-answer test
+  `test_lock_test_window_of_a_search_test`); after Adler's equation, as section 2.2 uses it, a
+  steadier beat hides only within d = (10 MHz)² / (2 e f²) of an edge e at target f: 0.17 % at
+  ss 400's 18.44 %, 0.23 % at ss 320's 21.25 %, under the search's 0.3125 % for any edge over
+  15.6 % at 320 MHz or 10 % at 400 (the 200 ns window: a quarter of these).
+- The picked code gets its own 60 + 200 ns run (`picked<code>`), the run that gave quad_deg, duty,
+  drift_picked_turns, the tail current and the power before: those figures come from the same
+  deck as before.
+- The edge search starts from the rule's guess on the old search's 0.3125 % grid (Measurements):
+  on run H's twelve edges it takes 83 tests against 97 and returns the same figures
+  (`test_edge_search_from_the_rule_guess_costs_fewer_tests`).
+- Not cut: the free runs (counting 30–70 or 30–90 ns instead of 30–110 moves f_free by up to 1.3
+  and 0.6 MHz, against its printed 0.1 MHz: the frequency still drifts after the kick), the
+  opened-stage runs (m_paper's 60 ns of coupling), the time steps (R19) and the ring point
+  (model/measure.py, not this bench's).
+
+Before and after, ss 400, one run at a time on this worktree's 2 cores (the machine shared with
+the other helpers' runs, load 7–10 of 8): `signoff sim signoff/foyl.toml ilfd --corner ss --at
+rate=400 -j 1` under `/usr/bin/time`, on branch c-ilfd at 76141a8 (before) and at fb0e305
+(after, with this file's text only added since):
+
+| | CI run H | before (76141a8) | after (fb0e305) |
+|---|---|---|---|
+| cpu_seconds | 526.18 | 765.04 | 502.32 |
+| wall | | 9 min 10 s | 6 min 11 s |
+| simulations (edge / rule / picked / free / ring / stage) | 16 / 7+1 / 0 / 16 / 5 / 19 | 16 / 7+1 / 0 / 16 / 5 / 19 | 12 / 7 / 1 / 16 / 5 / 19 |
+| lock_below_pct / lock_above_pct | 19.69 / 18.44 | 19.69 / 18.44 | 19.69 / 18.44 |
+
+Every one of the 77 figures the bench printed after is the one it printed before, digit for
+digit (the two command logs compared whole), and both equal run H's. The CPU count moves with the
+machine's load (run H: 526 s for the same simulations as the 765 s here), so the cut is read
+from the pair: 34 % at ss 400.
 
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
