@@ -343,6 +343,12 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     19.69 / 45.31, ss 320 21.88 / 9.38 %. Cause: at the 20 % floor m_paper at ss is 0.12–0.13
     (item 30). Fix taken: 7 µm MIMs, which take the lock rows and leave the least tail current
     under 20 % at ss (the round-5 table).
+33. **The bench over its CI share** (CI run H, 92579e6: 475–671 CPU-s a point, 57 CPU-minutes
+    against 30). Cause: every lock test ran 60 + 200 ns and the edge search always began at 40 %
+    (8–9 tests a side). Fix: lock tests of 60 + 100 ns, the picked code's own 260 ns run, the edge
+    search from the rule's guess on the same 0.3125 % grid: ss 400 765 → 502 CPU-s on a loaded
+    machine, ff 400 516 (run H 671), figures identical. Unmet: 5 CPU-minutes a point under run H's
+    load (about 345 s at ss 400 by the ratio); the free runs are left (design notes, Cost).
 
 ## Design failures: pfd, cp, lpf
 

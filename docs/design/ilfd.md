@@ -194,6 +194,10 @@ digit (the two command logs compared whole), and both equal run H's. The CPU cou
 machine's load (run H: 526 s for the same simulations as the 765 s here), so the cut is read
 from the pair: 34 % at ss 400.
 
+After only, ff 400 (run H's dearest point, 671 CPU-s), the same command at fb0e305: 516.09 CPU-s,
+6 min 29 s, 13 edge tests (7 below, 6 above) against run H's 16, 7 rule tests and the picked run;
+its command log equals run H's whole (lock 31.88 / 56.56 %).
+
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
   margin for the extracted layout's rows.
