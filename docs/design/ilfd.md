@@ -174,8 +174,9 @@ tests of the rule, 16 free runs, 5 ring runs and 19 opened-stage runs, in that o
   (`test_edge_search_from_the_rule_guess_costs_fewer_tests`).
 - Not cut: the free runs (counting 30–70 or 30–90 ns instead of 30–110 moves f_free by up to 1.3
   and 0.6 MHz, against its printed 0.1 MHz: the frequency still drifts after the kick), the
-  opened-stage runs (m_paper's 60 ns of coupling), the time steps (R19) and the ring point
-  (model/measure.py, not this bench's).
+  opened-stage runs (taken after 50 ns of coupling instead of 60, run H's waveforms give m_paper
+  0.003–0.005 and φmax 0.5–0.7° higher, against printed 0.001 and 0.1°), the time steps (R19) and
+  the ring point (model/measure.py, not this bench's).
 
 Before and after, ss 400, one run at a time on this worktree's 2 cores (the machine shared with
 the other helpers' runs, load 7–10 of 8): `signoff sim signoff/foyl.toml ilfd --corner ss --at
@@ -196,7 +197,9 @@ from the pair: 34 % at ss 400.
 
 After only, ff 400 (run H's dearest point, 671 CPU-s), the same command at fb0e305: 516.09 CPU-s,
 6 min 29 s, 13 edge tests (7 below, 6 above) against run H's 16, 7 rule tests and the picked run;
-its command log equals run H's whole (lock 31.88 / 56.56 %).
+its command log equals run H's whole (lock 31.88 / 56.56 %). ss 320 (run H 475.12 CPU-s), the
+same way: 417.10 CPU-s, 5 min 21 s, 13 edge tests, 7 rule tests and the picked run; its command
+log equals run H's whole (lock 25.62 / 21.25 %).
 
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
