@@ -199,7 +199,9 @@ After only, ff 400 (run H's dearest point, 671 CPU-s), the same command at fb0e3
 6 min 29 s, 13 edge tests (7 below, 6 above) against run H's 16, 7 rule tests and the picked run;
 its command log equals run H's whole (lock 31.88 / 56.56 %). ss 320 (run H 475.12 CPU-s), the
 same way: 417.10 CPU-s, 5 min 21 s, 13 edge tests, 7 rule tests and the picked run; its command
-log equals run H's whole (lock 25.62 / 21.25 %).
+log equals run H's whole (lock 25.62 / 21.25 %). tt 400 (run H 602.64): 471.28 CPU-s, 6 min 5 s,
+14 edge tests, 7 rule tests and the picked run; its command log equals run H's whole (lock
+31.56 / 29.38 %).
 
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
