@@ -347,8 +347,8 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     against 30). Cause: every lock test ran 60 + 200 ns and the edge search always began at 40 %
     (8–9 tests a side). Fix: lock tests of 60 + 100 ns, the picked code's own 260 ns run, the edge
     search from the rule's guess on the same 0.3125 % grid: ss 400 765 → 502 CPU-s on a loaded
-    machine, ff 400 516 (run H 671), figures identical. Unmet: 5 CPU-minutes a point under run H's
-    load (about 345 s at ss 400 by the ratio); the free runs are left (design notes, Cost).
+    machine, six points 2916 CPU-s (run H 3396), figures identical. Unmet: 5 CPU-minutes a point
+    under run H's load (about 288–386 s by the ss 400 ratio); free runs left (design notes, Cost).
 
 ## Design failures: pfd, cp, lpf
 

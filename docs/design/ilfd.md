@@ -201,7 +201,15 @@ its command log equals run H's whole (lock 31.88 / 56.56 %). ss 320 (run H 475.1
 same way: 417.10 CPU-s, 5 min 21 s, 13 edge tests, 7 rule tests and the picked run; its command
 log equals run H's whole (lock 25.62 / 21.25 %). tt 400 (run H 602.64): 471.28 CPU-s, 6 min 5 s,
 14 edge tests, 7 rule tests and the picked run; its command log equals run H's whole (lock
-31.56 / 29.38 %).
+31.56 / 29.38 %). tt 320 (run H 533.16): 449.81 CPU-s, 15 edge tests, 6 rule tests and the picked
+run; ff 320 (run H 587.30): 559.48 CPU-s, 15 edge tests, 5 rule tests and the picked run; both
+command logs equal run H's whole (lock 36.56 / 42.19 and 31.25 / 69.38 %).
+
+All six points after, at fb0e305 on this loaded machine: 2916 CPU-s (48.6 CPU-minutes; 417–559 a
+point) against run H's 3396 (56.6), every printed figure equal to run H's. The one pair measured
+on the same machine (ss 400) ran 1.45× run H's count before the cut; by that ratio the six would
+count about 2010 CPU-s (33.5 CPU-minutes, 288–386 a point) under run H's load: ff 320, ff 400, tt
+400 and ss 400 still over the 300 s a point the brief aims at (not met; failures item 33).
 
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
