@@ -209,7 +209,7 @@ All six points after, at fb0e305 on this loaded machine: 2916 CPU-s (48.6 CPU-mi
 point) against run H's 3396 (56.6), every printed figure equal to run H's. The one pair measured
 on the same machine (ss 400) ran 1.45× run H's count before the cut; by that ratio the six would
 count about 2010 CPU-s (33.5 CPU-minutes, 288–386 a point) under run H's load: ff 320, ff 400, tt
-400 and ss 400 still over the 300 s a point the brief aims at (not met; failures item 33).
+400, ss 400 and tt 320 still over the 300 s a point the brief aims at (not met; failures item 33).
 
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
