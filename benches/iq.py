@@ -373,35 +373,147 @@ def alone_circuit(sim, lk, code, rate):
     return lines
 
 
-def divider_alone_locked(sim, lk, code, rate, tag):
-    """One trim test on the divider alone: I judged against the drive over T_TRIM_WIN after
-    T_TRIM_SET by the divider's lock test (model/trim.py), as foyl.divider_locked judges it
-    against the ring."""
-    body = "\n".join(alone_circuit(sim, lk, code, rate)) + f"""
+# A code that fails the lock test on a part of its window fails it on the whole: the test's drift
+# is the span of I's phase against the drive over the I edges in the window, and the edges of a
+# part are some of the whole's. So the run looks at I's phase at a few times in the window and
+# stops once it has drifted too far; the bench then reads the lock test on the part it ran
+# (failed_early) and decides only a failure there, never a lock. What the run looks at is the
+# continuous phase of I + jQ (cph) against the target's, which rides on the lock test's drift
+# by the orbit's ripple within a cycle (a few hundredths of a turn): it stops at twice the
+# test's limit, so the edges have drifted past the limit wherever it stops. A run that stops
+# where the lock test has not failed is made again whole.
+T_LOOKS = (120e-9, 130e-9, 145e-9, 165e-9, 200e-9)   # three I edges by 120 ns at 200 MHz
+DRIFT_STOP = 2 * trim.DRIFT_MAX               # turns of I + jQ against the target
+
+
+def failed_early(out, inj, t_from):
+    """The lock test on the part of the window a run stopped in: (True, info) where it has
+    failed on its drift, which the whole window can only make larger; (False, info) where the
+    part decides nothing (the drift under the limit, or under three I edges in it)."""
+    inj = np.asarray(inj, float)
+    if len(inj) < 2 or inj[-1] <= t_from:
+        return False, {}
+    try:
+        ok, info = trim.lock_test(out, inj, t_from, inj[-1])
+    except ValueError as e:
+        if "too few to judge" in str(e):
+            return False, {}
+        raise
+    return info["drift_turns"] >= trim.DRIFT_MAX, info
+
+
+def alone_control(rate, t_stop, looks=T_LOOKS, stop=DRIFT_STOP, t_from=None):
+    """The trim test's .control lines up to its run: stopped at each look, and left stopped
+    where the phase of I + jQ has drifted by stop turns against the target (either sense of
+    turning) since t_from."""
+    t_from = foyl.T_TRIM_SET if t_from is None else t_from
+    w = 2 * math.pi * rate * 1e6
+    rest = [f"{t:.4g}" for t in looks[1:]] + [f"{2 * t_stop:.4g}"]   # the last runs to the end
+    return [
+        "let going = 1",
+        f"stop when time gt {looks[0]:.4g}",
+        "run",
+        f"foreach tk {' '.join(rest)}",
+        "  if going",
+        "    let ph = cph(v(ip) - v(in) + j(v(qp) - v(qn)))",
+        f"    let bp = ph - {w:.9g} * time",
+        f"    let bm = ph + {w:.9g} * time",
+        f"    meas tran bpx max bp from={t_from:.4g}",
+        f"    meas tran bpn min bp from={t_from:.4g}",
+        f"    meas tran bmx max bm from={t_from:.4g}",
+        f"    meas tran bmn min bm from={t_from:.4g}",
+        "    let drift = bpx - bpn",
+        "    if bmx - bmn lt drift",
+        "      let drift = bmx - bmn",
+        "    end",
+        f"    if drift gt {stop * 2 * math.pi:.6g}",
+        "      let going = 0",
+        "    else",
+        "      delete all",
+        "      stop when time gt $tk",
+        "      resume",
+        "    end",
+        "  end",
+        "end",
+    ]
+
+
+def trim_run(sim, tag, lines, f_target, injection):
+    """One trim test's run and its lock test (model/trim.py) over T_TRIM_WIN after T_TRIM_SET:
+    lines, the circuit and its .ic; f_target, I's frequency when locked (Hz); injection(t, op),
+    the injection's rising edges. The run stops at the first look where I + jQ has drifted past
+    DRIFT_STOP (alone_control); stopped where the lock test has failed on the part run, the
+    code fails, and stopped where it has not, the run is made again whole."""
+    t_stop = foyl.T_TRIM_SET + foyl.T_TRIM_WIN
+    for whole in (False, True):
+        name = tag + ("_whole" if whole else "")
+        run = ["run"] if whole else alone_control(f_target / 1e6, t_stop)
+        body = "\n".join(lines) + f"""
 .options method=trap
-.tran {STEP:.4g} {foyl.T_TRIM_SET + foyl.T_TRIM_WIN:.4g} 0 {STEP:.4g}
-.save v(op) v(ip) v(in)
+.tran {STEP:.4g} {t_stop:.4g} 0 {STEP:.4g}
+.save v(op) v(ip) v(in) v(qp) v(qn)
 .control
 set num_threads=1
-run
+""" + "\n".join(run) + f"""
 set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/{tag}.dat v(op) v(ip) v(in)
+wrdata {sim.dir}/{name}.dat v(op) v(ip) v(in)
 echo "done = 1"
 .endc
 """
-    sim.run(tag, body, levels=())
-    w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["op", "ip", "in"])
-    t = w["time"]
-    inj = waves.crossings(t, w["op"], lk["vreg"] / 2)
-    if len(inj) < 10 or inj[0] > foyl.T_TRIM_SET:
-        raise spice.SimError(f"{tag}: the drive gave too few edges in the trim test")
-    out = waves.crossings(t, w["ip"] - w["in"], 0.0)
+        sim.run(name, body, levels=())
+        w = waves.read_wrdata(sim.dir / f"{name}.dat", ["op", "ip", "in"])
+        t = w["time"]
+        inj = injection(t, w["op"])
+        if len(inj) < 10 or inj[0] > foyl.T_TRIM_SET:
+            raise spice.SimError(f"{name}: the injection gave too few edges in the trim test")
+        out = waves.crossings(t, w["ip"] - w["in"], 0.0)
+        if t[-1] >= t_stop * (1 - 1e-6):
+            break
+        failed, info = failed_early(out, inj, foyl.T_TRIM_SET)
+        if failed:
+            log(f"{name}: stopped at {t[-1] * 1e9:.1f} ns, the lock test failed there "
+                f"(drift {info['drift_turns']:.2f} turns)")
+            return False, {"f_i_mhz": info["f_out_hz"] / 1e6, "drift_turns": info["drift_turns"],
+                           "stopped_ns": t[-1] * 1e9}
+        log(f"{name}: stopped at {t[-1] * 1e9:.1f} ns where the lock test has not failed ("
+            + (f"drift {info['drift_turns']:.2f} turns" if info else "under three I edges")
+            + "); run whole")
     t_to = inj[-1]
     if np.count_nonzero((out >= foyl.T_TRIM_SET) & (out <= t_to)) < 3:
         return False, {"f_i_mhz": 0.0}          # the divider does not run at this code
     ok, info = trim.lock_test(out, inj, foyl.T_TRIM_SET, t_to)
     return ok, {"f_i_mhz": info["f_out_hz"] / 1e6, "drift_turns": info["drift_turns"]}
+
+
+def divider_alone_locked(sim, lk, code, rate, tag):
+    """One trim test on the divider alone: I judged against the ideal drive, whose edges are
+    where it crosses vreg/2, as foyl.divider_locked judges it against the ring."""
+    return trim_run(sim, tag, alone_circuit(sim, lk, code, rate), rate * 1e6,
+                    lambda t, op: waves.crossings(t, op, lk["vreg"] / 2))
+
+
+def ring_circuit(sim, lk, code):
+    """foyl.divider_locked's circuit: bias, reg, ring at the band and vctrl, the divider at this
+    code with both converters and the tap (model/measure.py's circuit), the ring kicked."""
+    return measure.circuit(sim, lk["band"], lk["vctrl"], True, code) + [
+        f".ic v(op)=0 v(on)={sim.cond['vdd']}"]
+
+
+def ring_edges(t, op):
+    """The ring's rising edges at the middle of its swing after the trim test's settling, as
+    foyl.divider_locked takes them (on a stopped run, the swing of the part run)."""
+    m = t > foyl.T_TRIM_SET
+    if not np.any(m):
+        return np.array([])
+    return waves.crossings(t, op, 0.5 * (np.max(op[m]) + np.min(op[m])))
+
+
+def ring_locked(sim, lk, code, rate, tag):
+    """One trim test on the ring and divider: foyl.divider_locked's circuit and judge, the
+    sequencer's own test, I against the ring's own frequency (lk f_mhz / 2) for the looks."""
+    return trim_run(sim, tag, ring_circuit(sim, lk, code), float(lk["f_mhz"]) * 1e6 / 2,
+                    ring_edges)
 
 
 def alone_check(sim, lk, rate):
@@ -649,11 +761,6 @@ def mismatch_sample(sim, rate, pool):
     return out
 
 
-def ring_locked(sim, lk, code, rate, tag):
-    """One trim test on the ring and divider (foyl.divider_locked): the sequencer's own test."""
-    return foyl.divider_locked(sim, lk["band"], lk["vctrl"], code, rate, tag)
-
-
 def trim_sweep(sim, rate, pool):
     """No mismatch: every code's lock test on the ring and divider, then every code that locks
     at the target on the whole circuit, with the tap in its one start.
@@ -661,9 +768,11 @@ def trim_sweep(sim, rate, pool):
     Every code is tested, with no answer inferred: a code that locks beyond one that fails is
     still a locking code, and its figures count in trim_phase and trim_duty. The test is the
     sequencer's, the ring driving the divider, not the divider alone: with no mismatch there is
-    no draw to keep, and the divider alone lost code 3 at tt 400, which the ring's test locks
-    (docs/design/iq.md). The picked code is the rule's (model/trim.py) on these answers; the
-    whole-circuit run's judge refuses a divider not locked."""
+    no draw to keep, and the divider alone locks another set of codes at an edge (code 13 at ss
+    400 on the re-cut, which the ring's test does not lock; docs/design/iq.md). A test stops
+    where its lock test has failed (ring_locked). The picked code is the rule's
+    (model/trim.py) on these answers; the whole-circuit run's judge refuses a divider not
+    locked."""
     band, lk = ring_point(sim, rate)
     tests = TrimTests(sim, dict(lk, band=band), rate, (None, None), test=ring_locked)
     ok = dict(zip(trim.CODES, pool.map(tests.run, trim.CODES)))

@@ -474,3 +474,183 @@ def test_the_source_stepping_option_leaves_gmin_stepping_out():
 def test_both_converters_averages_start_equal_at_mid_rail():
     assert set(iq.CONV_AVG) == {"xci.va", "xci.vab", "xcq.va", "xcq.vab"}
     assert 0.45 < iq.CONV_MID < 0.5
+
+
+# ---- the trim test that stops once its lock test has failed (failed_early, alone_control) ------
+
+INJ = np.arange(0, 300e-9, 1.25e-9) + 0.3e-9          # the drive's rising edges at 800 MHz
+
+
+def divider_edges(f_hz, t_to, t0=0.7e-9):
+    return np.arange(t0, t_to, 1 / f_hz)
+
+
+def test_a_beating_divider_has_failed_on_the_part_run():
+    part = INJ[INJ <= 125e-9]
+    failed, info = iq.failed_early(divider_edges(420e6, 125e-9), part, 100e-9)
+    assert failed and info["drift_turns"] >= 0.25
+
+
+def test_a_locked_divider_decides_nothing_on_the_part_run():
+    part = INJ[INJ <= 125e-9]
+    failed, info = iq.failed_early(divider_edges(400e6, 125e-9), part, 100e-9)
+    assert not failed and info["drift_turns"] < 0.05
+
+
+def test_a_slow_beat_decides_nothing_early_and_fails_on_the_whole():
+    """3 MHz of beat: 0.08 turns by 125 ns, 0.6 over the whole window."""
+    part = INJ[INJ <= 125e-9]
+    assert not iq.failed_early(divider_edges(403e6, 125e-9), part, 100e-9)[0]
+    ok, info = iq.trim.lock_test(divider_edges(403e6, 300e-9), INJ, 100e-9, INJ[-1])
+    assert not ok and info["drift_turns"] > 0.5
+
+
+def test_what_fails_on_a_part_fails_on_the_whole():
+    for f in np.linspace(380e6, 420e6, 41):
+        out = divider_edges(f, 300e-9)
+        for t_part in iq.T_LOOKS:
+            if iq.failed_early(out[out <= t_part], INJ[INJ <= t_part], 100e-9)[0]:
+                assert not iq.trim.lock_test(out, INJ, 100e-9, INJ[-1])[0], (f, t_part)
+
+
+def test_a_part_with_too_few_divider_edges_decides_nothing():
+    part = INJ[INJ <= 104e-9]
+    assert iq.failed_early(divider_edges(400e6, 104e-9), part, 100e-9) == (False, {})
+    assert iq.failed_early(np.array([]), INJ[INJ <= 100e-9], 100e-9) == (False, {})
+
+
+def test_garbled_edges_are_refused():
+    with pytest.raises(ValueError):
+        iq.failed_early(divider_edges(400e6, 125e-9)[::-1], INJ[INJ <= 125e-9], 100e-9)
+
+
+def stops_at(tmp_path, f_hz, q_deg=90):
+    """ngspice on the trim test's .control lines with sine I and Q at f_hz (Q q_deg after I)
+    against a 400 MHz target: the time the run stopped at."""
+    ctl = "\n".join(iq.alone_control(400, 300e-9))
+    deck = f"""* I and Q as sines
+Vi ip 0 sin(0 0.3 {f_hz:.6g} 0 0 0)
+Vq qp 0 sin(0 0.3 {f_hz:.6g} 0 0 {-q_deg})
+Vn in 0 0
+Vm qn 0 0
+Vo op 0 sin(0 1 800meg)
+.tran 20p 300n 0 20p
+.control
+set num_threads=1
+{ctl}
+wrdata {tmp_path}/run.dat v(ip) v(qp)
+.endc
+.end
+"""
+    (tmp_path / "run.sp").write_text(deck)
+    p = __import__("subprocess").run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
+                                     capture_output=True, text=True)
+    assert p.returncode == 0 and "rror" not in p.stdout + p.stderr
+    return float(np.loadtxt(tmp_path / "run.dat", skiprows=1)[-1, 0])
+
+
+@pytest.mark.parametrize("f_hz, q_deg, t_ns", [
+    (460e6, 90, 120.0),      # 0.6 turns a 10 ns: stopped at the first look
+    (340e6, -90, 120.0),     # turning the other way, slow
+    (430e6, 90, 120.0),      # 0.6 turns by 120 ns
+    (420e6, -90, 130.0),     # 0.4 turns by 120 ns, 0.6 by 130 (a seed's code 9)
+    (410e6, 90, 165.0),      # 0.45 turns by 145 ns, 0.65 by 165
+    (400e6, 90, 300.0),      # locked: run whole
+    (400e6, -90, 300.0),     # locked, Q the other side of I
+    (404e6, 90, 300.0),      # 0.4 turns by 200 ns: run whole, for the lock test to judge
+])
+def test_the_run_stops_at_the_first_look_past_the_limit(tmp_path, f_hz, q_deg, t_ns):
+    assert stops_at(tmp_path, f_hz, q_deg) * 1e9 == pytest.approx(t_ns, abs=0.05)
+
+
+def test_a_divider_that_does_not_run_stops_at_the_first_look(tmp_path):
+    assert stops_at(tmp_path, 1.0, 0) * 1e9 == pytest.approx(120.0, abs=0.05)
+
+
+def test_the_first_look_holds_three_edges_of_the_slowest_divider():
+    """ss code 0 ran at 211 MHz on the ring (CI run H): three I edges in the part window."""
+    assert (iq.T_LOOKS[0] - iq.foyl.T_TRIM_SET) * 200e6 >= 3
+
+
+class StoppingSim:
+    """A stand-in for spice.Sim: each trim run writes I of a divider at f_hz against an ideal
+    800 MHz drive, up to stop_s (up to 300 ns for a run made whole); runs are listed."""
+
+    def __init__(self, folder, f_hz, stop_s):
+        self.dir, self.f, self.stop, self.names = folder, f_hz, stop_s, []
+
+    def run(self, name, body, levels=()):
+        self.names.append(name)
+        t_end = 300e-9 if name.endswith("_whole") else self.stop
+        t = np.arange(0, t_end + 1e-15, 20e-12)
+        op = square(t, 1.25e-9, 0.5, 0.3e-9, vdd=1.0)
+        i = np.sin(2 * np.pi * self.f * t)
+        np.savetxt(self.dir / f"{name}.dat", np.column_stack([t, op, i, -i]),
+                   header="time v(op) v(ip) v(in)", comments="")
+
+
+@pytest.fixture
+def alone_stub(monkeypatch):
+    monkeypatch.setattr(iq, "alone_circuit", lambda sim, lk, code, rate: [])
+    monkeypatch.setattr(iq, "log", lambda msg: None)
+    return {"vreg": 1.0, "edge_ps": 300.0}
+
+
+def test_a_run_stopped_where_it_failed_is_not_made_again(tmp_path, alone_stub):
+    sim = StoppingSim(tmp_path, 440e6, 110e-9)
+    ok, info = iq.divider_alone_locked(sim, alone_stub, 12, 400, "trim12")
+    assert not ok and sim.names == ["trim12"] and info["stopped_ns"] == pytest.approx(110, abs=0.1)
+
+
+def test_a_run_stopped_where_it_has_not_failed_is_made_whole(tmp_path, alone_stub):
+    sim = StoppingSim(tmp_path, 400e6, 110e-9)          # locked, but stopped early: run whole
+    ok, info = iq.divider_alone_locked(sim, alone_stub, 5, 400, "trim5")
+    assert ok and sim.names == ["trim5", "trim5_whole"]
+
+
+def test_a_whole_run_is_judged_on_the_whole_window(tmp_path, alone_stub):
+    sim = StoppingSim(tmp_path, 403e6, 300e-9)          # a slow beat the looks let through
+    ok, info = iq.divider_alone_locked(sim, alone_stub, 9, 400, "trim9")
+    assert not ok and sim.names == ["trim9"] and info["drift_turns"] > 0.5
+    sim = StoppingSim(tmp_path, 400e6, 300e-9)
+    assert iq.divider_alone_locked(sim, alone_stub, 5, 400, "trim5")[0]
+
+
+class DeckSim:
+    """Records the deck bodies it is given; runs nothing."""
+
+    class Stop(Exception):
+        pass
+
+    def __init__(self, folder):
+        self.dir, self.cond, self.bodies = folder, {"vdd": 1.8}, []
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(".subckt tap a b\n.ends\n")
+
+    def run(self, name, body, levels=()):
+        self.bodies.append(body)
+        raise DeckSim.Stop
+
+
+def test_the_sweeps_trim_test_is_the_sequencers(tmp_path):
+    """ring_locked's deck made whole is foyl.divider_locked's, but for the saved vectors."""
+    lk = {"band": 5, "vctrl": 0.9777, "f_mhz": 800.0, "vreg": 0.98}
+    sim = DeckSim(tmp_path)
+    with pytest.raises(DeckSim.Stop):
+        iq.foyl.divider_locked(sim, 5, 0.9777, 6, 400, "trim6")
+    with pytest.raises(DeckSim.Stop):
+        iq.trim_run(sim, "trim6", iq.ring_circuit(sim, lk, 6), 400e6, iq.ring_edges)
+    theirs, ours = sim.bodies
+    drop = lambda b: [l for l in b.replace("20p", "2e-11").splitlines()   # noqa: E731
+                      if not l.startswith((".save", "wrdata")) and l.strip()]
+    ctl = iq.alone_control(400, 300e-9)
+    assert drop(ours)[:len(drop(theirs)) - 5] == drop(theirs)[:-5]           # up to `run`
+    assert "\n".join(ctl) in ours and drop(theirs)[-5] == "run"
+
+
+def test_the_ring_edges_are_taken_at_the_middle_of_its_settled_swing():
+    t = np.arange(0, 200e-9, 10e-12)
+    op = 0.2 + 0.8 * (np.sin(2 * np.pi * 800e6 * t) > 0) * (t > 20e-9)
+    e = iq.ring_edges(t, op)
+    assert len(e) == len(np.arange(20e-9, 200e-9, 1.25e-9))
+    assert iq.ring_edges(t[t < 90e-9], op[t < 90e-9]).size == 0

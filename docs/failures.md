@@ -800,6 +800,12 @@ Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
    small; initial timepoint'. Cause: the operating point that gmin stepping reached (moving the
    drive's start by 137 and 274 ps failed alike; source stepping ran the same deck clean). Fix:
    `Sim.run`'s source-stepping repeat (item 12) takes this case too.
+14. **The divider alone locks a code that the ring's test does not** (issue 13 after CI run H,
+   ss 400, no mismatch; `divider_alone_locked` on every code, branch c-iq, against run H's
+   sweep): codes 5–13 lock alone, 5–12 on the ring (code 13 there ran at 401.97 MHz and drifted
+   0.49 turns). Cause: the ring is pulled by the divider in the whole circuit, the ideal drive is
+   not. Fix: none needed for a seed; the no-mismatch sweeps keep the ring's test, which now stops
+   where its lock test has already failed (docs/design/iq.md).
 
 ### CI: foyl_ilfd timed out beside foyl (issue 13, CI run H)
 Run H (`bash .ci/run` on a clean clone of 92579e6) ended foyl_ilfd in SIGNOFF FAIL: its `ilfd`

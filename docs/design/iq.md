@@ -22,8 +22,9 @@ Per seed the bench does what the sequencer does, on transistors, with that seed'
 `measure.band_search` at vmid, `measure.lock_vctrl` in that band, the trim rule
 `trim.trim_pick` with the lock test on the divider alone (below), then the whole circuit at the
 picked code with the tap in one start. With no seed it runs the sequencer's own lock test
-(`foyl.divider_locked`, the ring driving the divider) on every one of the 16 codes, infers
-nothing, and runs every locking code on the whole circuit in the one start.
+(`foyl.divider_locked`'s deck and judge, the ring driving the divider, as `ring_locked`) on
+every one of the 16 codes, infers nothing, and runs every locking code on the whole circuit in
+the one start. Either trim test stops where its lock test has already failed (below).
 
 **One mismatch sample through every run.** The kit draws its mismatch when ngspice expands the
 netlist, instance by instance in netlist order, from the run's seed, so separate ngspice runs of
@@ -49,7 +50,20 @@ test differ: at tt 400 with no mismatch the divider alone does not lock code 3 (
 the divider in the whole circuit and the ideal drive is not, so the divider alone sees a narrower
 range at its edges; the rule's centre moves by at most one code when one end moves by one. The
 no-mismatch sweep, which has no draw to keep and whose rows cover every locking code, keeps the
-ring's test.
+ring's test. On the re-cut divider (after CI run H) the two agree at tt (codes 2–8) and differ
+the other way at ss: the divider alone locks codes 5–13, the ring's test 5–12 (below).
+
+**A trim test stops where it has already failed.** The lock test fails a code whose I drifts by
+a quarter turn or more against the injection over the window, and the drift over a part of the
+window (its first I edges) can only grow when the rest is added. So each trim run, the ring's
+and the divider alone's (`trim_run`), stops at looks at 110, 120, 130, 145, 165 and 200 ns
+(`T_LOOKS`, ngspice's `stop when` and `resume`) and leaves off where the continuous phase of
+I + jQ (`cph`) has drifted by more than half a turn against the locked I frequency since
+100 ns, in either sense of turning. The bench then runs `trim.lock_test` on the part that ran
+(`failed_early`) and takes the failure only where the edges' drift is past the quarter turn
+there; where it is not (the orbit's ripple, a divider with under three edges), the run is made
+again whole. A lock is only ever read on the whole window. A divider far off the target (most
+failing codes) stops at 110 ns, at 15–20 s of CPU against 37–46 s for the whole run.
 
 **One start of the tap (R28, R31).** After R28 the tap samples I and Q differentially, so its
 start moves neither the divider's load nor its kickback, and each seed runs one start
