@@ -474,3 +474,101 @@ and 13), mended in `spice.Sim.run` and run again by `python3 benches/iq.py --see
 28: quadrature 0.22–2.45° (worst seed 6), signed mean +0.67°, σ 0.95° (the budget: σ 0.8°,
 systematic ≤ 0.5°); falling edges ≤ 2.40°; duty 48.81–49.99 %; codes 4 and 5; 5.3 CPU-minutes a
 seed (ring 0.9, trim 2.3–2.9, iq 1.3). The rows' figures are those of the final CI run (README).
+
+## Issue 13 after CI run H: trim tests that stop where they have failed (branch c-iq)
+
+CI run H (92579e6) counted 235.0 CPU-minutes for this bench (the sum of its 33 folders'
+`cpu_seconds.txt`): 30 seeds 143.3 (4.5–5.3 CPU-minutes each, 4.78 on average: ring point 0.85,
+four or five divider-alone trim tests 2.39, one iq run 1.46, draw checks 0.08) and three sweeps
+91.6 (tt 27.55, ss 27.47, ff 36.62: ring point 0.64–0.84, 16 ring trim tests 14.1–15.8, the
+iq runs at every locking code 11.5 / 12.7 / 20.0 for 7 / 8 / 9 codes). CPU times there were
+taken with eight benches side by side on eight cores.
+
+**The divider alone against the ring's test, no mismatch (R31, R36; pending iq-trim-alone).**
+`divider_alone_locked` on every code at the sweep's own ring point (scratch driver around the
+bench's functions, `build/scratch/`, one ngspice at a time, branch c-iq from 76141a8; tt and ss
+with the whole-window test, ff with the stopping test of 07ea286), against
+the ring's tests of run H:
+
+| corner | ring point | divider alone locks | ring's test locks (run H) | same? |
+|---|---|---|---|---|
+| tt 400 | band 5, vctrl 0.97769 V (run H's) | 2–8 | 2–8 | yes |
+| ss 400 | band 7, vctrl 1.00392 V (run H's) | 5–13 | 5–12 (code 13: 401.97 MHz, drift 0.49 turns) | no: code 13 added |
+| ff 400 | band 2, vctrl 1.05698 V (run H's) | 1–9 (run with the stopping test: codes 0 and 10–15 stopped at 120 ns) | 1–9 | yes |
+
+At ss the divider alone adds code 13, which on the ring beats at 2 MHz and fails; the sweep
+would then run code 13 on the whole circuit (where the ring drives it as in the ring's test) and
+pick code 9 for 8. So the sweeps keep the ring's test (docs/failures.md, iq item 14), and the
+cost is cut inside each test instead.
+
+**The cut: a trim test stops where it has failed.** (Described above, after the divider-alone
+test.) What it keeps: a code's answer is the lock test's own on the whole window wherever the
+code locks or fails slowly, and the lock test's own on the part that ran where it stopped,
+which the rest could only have failed further. Runs, tt 400 no mismatch, the divider alone on
+every code, the bench before (76141a8) and after, one after the other on the same machine:
+
+| code | 0 | 1 | 2–8 | 9 | 10–15 |
+|---|---|---|---|---|---|
+| before: answer, CPU s | fail, 43.7 | fail, 43.2 | lock, 42.8–55.0 | fail, 45.6 | fail, 37.1–46.4 |
+| after: answer, CPU s | fail at 110 ns, 19.0 | fail at 110 ns, 15.4 | lock, 36.3–46.4 | fail at 110 ns, 14.3 | fail at 110 ns, 14.3–20.2 |
+
+(That run had its first look at 110 ns; it is at 120 ns now, since ss code 1 at 247 MHz had
+under three I edges by 110 ns and was run whole.) The locking codes' lock-test figures are the
+same in every digit (I 399.98578–399.95443 MHz, drift 0.00281–0.00900 turns): stopping at a
+look and resuming left those runs' edges as they were. The 16 tests took 7.40 CPU-minutes
+against 11.83.
+
+The ring's test, every code, at the sweep's own point (`ring_locked`, same driver):
+
+| corner | locks | failing codes stopped at | lock-test figures of the locking codes against run H | 16 tests, CPU-min (run H) |
+|---|---|---|---|---|
+| tt 400 | 2–8, as run H | 110 ns (first look then at 110 ns), all nine | I 400.66070–400.16858 MHz against 400.66022–400.16870, drift 0.00200–0.00956 against 0.00200–0.00955 turns | 11.87 (15.18) |
+| ss 400 | 5–12, as run H | 120 ns (codes 0–4, 14, 15), 130 ns (code 13: 0.49 turns on the part, 0.49 on run H's whole window) | I 400.27055–399.62167 MHz against 400.2704–399.6213, drift 0.00351–0.01272 against 0.00354–0.01273 turns | 11.31 (14.14) |
+| ff 400 | 1–9, as run H | 120 ns (codes 0, 10–15) | I 400.50124–400.13347 MHz against 400.5007–400.1329, drift 0.00124–0.00226 against 0.00124–0.00226 turns | 12.82 (15.80) |
+
+The small differences from run H in the locking codes' figures (under 0.5 kHz of I, 1e-5 turns)
+are the run's header and cell listing: signoff's header carries `method=trap` on its `.option`
+line and lists the cells in its own form; they are far inside the lock test's resolution (one
+count in 80, a quarter turn). The band, vctrl, codes and so every iq run's deck are those of
+run H, so the sweeps' iq runs and their figures (trim_phase, trim_duty, quadrature_fall and the
+picked code's) are run H's; those runs were not repeated here.
+
+**A seed, end to end.** `python3 benches/iq.py --corner tt --rate 400 --seed 2 --jobs 1` (branch c-iq at
+07ea286, first look at 120 ns): every printed figure as run H's seed 2 in every digit
+(quadrature 0.781293°, falling edges 1.01481°, duty 49.3737–49.4456 %, signed means +0.583388°
+and +0.845404°, band 5, vctrl 0.977658 V, code 5 after 7 tests of the rule in 4 runs). Codes 8
+and 2 locked, run whole; codes 1 and 9 stopped at 120 ns (drift 1.29 and 0.48 turns on the
+part). CPU 5.11 minutes against run H's 4.78 (ring 1.07 / trim 1.84 / iq 2.10 / checks 0.09
+against 0.90 / 2.29 / 1.52 / 0.07): the machine was busier than CI's eight benches (like runs
+took 19 % more on the ring and 38 % more on the iq run), and the trim tests alone took 20 % less
+CPU even so.
+
+**Cost, after.** From run H's own counts, with each stopped test taking the share of a whole one that the
+runs above measured on the same machine (the divider alone 0.395, the ring's test 0.42 / 0.47 /
+0.40 at tt / ss / ff) and every other run as in run H (scratch `build/scratch/cost.py`):
+
+| part | run H, CPU-min | after (estimate from run H's counts) |
+|---|---|---|
+| 30 seeds | 143.3 (4.78 a seed) | 122.2 (4.07 a seed) |
+| sweep tt | 27.55 | 22.59 |
+| sweep ss | 27.48 | 23.71 |
+| sweep ff | 36.62 | 32.44 |
+| the bench | 235.0 | 200.9 |
+
+Against the goal (150 in all, a seed at or under 3.5, a sweep at or under 15) this is short:
+the bench about 201, a seed about 4.1, the sweeps 22.6–32.4. What stays in a seed is the ring
+point (0.85), the two locking trim tests run whole (about 1.2) and the iq run (1.46); in a
+sweep the iq runs (11.5 / 12.7 / 20.0) and the locking codes' ring tests (7–9 whole runs,
+about 0.95 CPU-minutes each in CI). Not yet measured: a CI run of this bench, and any run under
+signoff.
+
+**Not cut, and why.** The iq runs keep their 20 ps step, their 120 ns settling and their 25 ns
+window (R19; above): they are 11.5–20.0 CPU-minutes of a sweep and 1.3–1.7 of a seed, and no
+sweep comes under 15 CPU-minutes while it runs every locking code on the whole circuit (ff's 9
+iq runs alone take 20.0). A lock is decided only on the whole window: the lock test's count and
+drift over 200 ns after 100 ns of settling are its resolution (trim-resolution) and the lowest
+code's pull-in (trim-settle). A seed's ring point (band search and lock vctrl, six 40 ns runs,
+0.85 CPU-minutes) is the seed's own: its mismatch moved the band to 4 on 3 of the 30 seeds of
+run H and the lock vctrl over 0.974–0.984 V in band 5 (a ring spread of about ±1.2 % against
+lock_vctrl's 0.2 %), so neither can be carried from the sweep; a shorter ring run would count
+fewer than its 12 cycles and lose that 0.2 % (model/measure.py, not this bench).
