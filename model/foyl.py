@@ -26,6 +26,14 @@ T_TRIM_SET = 100e-9      # a trim test: settling, then the window in which I is 
 T_TRIM_WIN = 200e-9      # 80 I cycles at 400 MHz: one count is 1.25 %, a beat of 1.25 MHz shows
 ILFD_LOCK_FIT = 0.12     # the settling run's divider: the least lock range its rows allow
 WHOLE_AT = ("tt", 400)   # the whole transistor run in CI (the power row's point, R24)
+STEP = 25e-12            # the transistor loop's largest step: at 50 ps its first cycle read
+                         # +617 ps for -707 (tt 400, docs/failures.md, loop bench item 9)
+# The settling run: its psdiv, tap and converters are XSPICE views, for which ngspice cuts trtol
+# from 7 to 1 on every device of the deck; xtrtol=7 gives the transistor blocks the tolerance of
+# the whole deck. Its ring and divider are phase integrators, so their frequency does not hang
+# on the step; lock is judged on it (R24), and the row's pe on the ten cycles.
+SETTLE_STEP = 50e-12
+SETTLE_OPTIONS = "xtrtol=7"
 
 
 def log(msg):
@@ -198,9 +206,17 @@ echo "done = 1"
     return ok, {"f_i_mhz": info["f_out_hz"] / 1e6, "drift_turns": info["drift_turns"]}
 
 
+# The matching trim codes' ends in CI run H (92579e6) at CI's points: a guess for trim.Guessed,
+# which runs the guessed ends instead of the rule's inner questions. A wrong guess costs runs,
+# never the answer (model/trim.py).
+TRIM_GUESS = {("tt", 320): (0, 6), ("tt", 360): (1, 7), ("tt", 400): (2, 8),
+              ("ss", 320): (2, 6), ("ss", 400): (5, 12), ("ff", 320): (0, 6), ("ff", 400): (1, 9)}
+
+
 def pick_codes(sim, rate, band=None, code=None):
     """Band search at vmid, the lock vctrl (lock on the tap), then the trim rule with the
-    filter held there: the sequencer's steps 2 to 4 on transistors, ring and divider alone."""
+    filter held there: the sequencer's steps 2 to 4 on transistors, ring and divider alone.
+    Returns band, the lock point, the code, the rule's tests and the runs they took."""
     import measure
     import trim
     if band is None:
@@ -211,19 +227,19 @@ def pick_codes(sim, rate, band=None, code=None):
     lk = measure.lock_vctrl(sim, band, rate)
     log(f"lock on the tap: vctrl {lk['vctrl']:.4f} V, vreg {lk['vreg']:.4f} V, "
         f"ring {lk['f_mhz']:.1f} MHz")
-    tests = {}
 
-    def matches(c):
+    def run(c):
         ok, info = divider_locked(sim, band, lk["vctrl"], c, rate, f"trim{c}")
-        tests[c] = ok
         log(f"trim code {c}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz)")
         return ok
 
+    tests = trim.Guessed(run, TRIM_GUESS.get((sim.cond["corner"], rate), (None, None)))
+    tested = []
     if code is not None:
         log(f"trim code {code} (override)")
     else:
-        code, _ = trim.trim_pick(matches)
-    return band, lk, code, len(tests)
+        code, tested = trim.trim_pick(tests)
+    return band, lk, code, len(tested), len(tests.ok)
 
 
 # ---- the loop runs ----
@@ -242,9 +258,10 @@ def ref_source(t_ref0, t_stop):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail):
+def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step=STEP, options=""):
     """The whole deck: codes as DC sources, psdiv released at T_PRE, the pump and detector
-    enabled 2 ns before the first fb edge, the reference from t_ref0 (ref_source)."""
+    enabled 2 ns before the first fb edge, the reference from t_ref0 (ref_source); step is the
+    largest time step, options go on the .options line."""
     ref = ref_source(t_ref0, t_stop) if t_ref0 is not None else "0"
     t_en = (t_ref0 - 2e-9) if t_ref0 is not None else t_stop
     return f"""
@@ -258,8 +275,8 @@ Vrst rst_div 0 PWL(0 {{vdd}} {T_PRE:.6g} {{vdd}} {T_PRE + 50e-12:.6g} 0)
 Xri clk_i_n clk_i 0 strobe_route
 Xrq clk_q_n clk_q 0 strobe_route
 .ic v(vctrl)={lk['vctrl']:.5f}
-.options method=trap
-.tran 25p {t_stop:.6g} 0 25p
+.options method=trap{' ' + options if options else ''}
+.tran {step * 1e12:.0f}p {t_stop:.6g} 0 {step * 1e12:.0f}p
 .save {save}
 .control
 set num_threads=1
@@ -269,7 +286,7 @@ run
 """
 
 
-def first_fb(sim, band, trim, lk, rate, icode, netlist=None, tag="align"):
+def first_fb(sim, band, trim, lk, rate, icode, netlist=None, tag="align", step=STEP, options=""):
     """When psdiv's first fb edge falls after its release: the same deck up to T_PRE + 15 ns
     with the reference and pump still off, so the main run's fb edge falls at the same time."""
     t_stop = T_PRE + 15e-9
@@ -278,7 +295,7 @@ set wr_vecnames
 wrdata {sim.dir}/{tag}.dat v(fb)
 echo "done = 1"
 """
-    sim.run(tag, loop_deck(band, trim, lk, rate, icode, None, t_stop, "v(fb)", tail),
+    sim.run(tag, loop_deck(band, trim, lk, rate, icode, None, t_stop, "v(fb)", tail, step, options),
             netlist=netlist)
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["fb"])
     e = waves.crossings(w["time"], w["fb"], sim.cond["vdd"] / 2)
@@ -291,10 +308,10 @@ echo "done = 1"
 NAMES = ["ref", "fb", "clk_i", "clk_q", "vctrl", "vreg", "up", "dn", "late", "miss"]
 
 
-def loop_run(sim, band, trim, lk, rate, icode, t_run, tag, netlist=None):
+def loop_run(sim, band, trim, lk, rate, icode, t_run, tag, netlist=None, step=STEP, options=""):
     """The deck from the lock vctrl with the reference on psdiv's first fb edge: K_LOCK cycles
-    in lock, then the 1 ns phase step and t_run more."""
-    t_fb1 = first_fb(sim, band, trim, lk, rate, icode, netlist, tag + "_align")
+    in lock, then the 1 ns phase step and t_run more; its alignment run alike (step, options)."""
+    t_fb1 = first_fb(sim, band, trim, lk, rate, icode, netlist, tag + "_align", step, options)
     t_ref0 = t_fb1
     t_stop = t_ref0 + K_LOCK * TREF + t_run
     t_pw = min(0.5e-6, t_run / 2)
@@ -306,7 +323,7 @@ echo "power_mw = $&p_mw"
 set wr_singlescale
 set wr_vecnames
 wrdata {sim.dir}/{tag}.dat v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) v(late) v(miss)"""
-    body = loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail)
+    body = loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step, options)
     t0 = spice.cpu_seconds()
     figs = sim.run(tag, body, netlist=netlist)
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", NAMES)
@@ -509,20 +526,21 @@ def cmd_loop(args):
                  + (" (python3 model/foyl.py loop --two-runs)" if not whole else ""))
     log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz, "
         f"{'the whole transistor run' if whole else 'two runs (settling, ten cycles)'}")
-    band, lk, code, n_tests = pick_codes(sim, rate, args.band, args.trim)
+    band, lk, code, n_tests, n_runs = pick_codes(sim, rate, args.band, args.trim)
     if code is None:
         log("no trim code locks the divider: calibration failure")
         print_figures({"locked": 0, "cal_fail": 1})
         return 0
     icode = cp_code(rate, band)
-    log(f"trim picked: code {code} after {n_tests} tests; pump code {icode}")
+    log(f"trim picked: code {code} after {n_tests} tests of the rule ({n_runs} runs); "
+        f"pump code {icode}")
     import measure
     lim = measure.pfd_limit(sim, icode, lk["vctrl"])
     log(f"pulse limit (pfd, cp, lpf on transistors): up {lim['tau_up'] * 1e12:.0f} ps, "
         f"dn {lim['tau_dn'] * 1e12:.0f} ps, reset {lim['reset_up'] * 1e12:.0f} ps; "
         f"net up - dn limit +{lim['lim_up'] * 1e12:.0f} / -{lim['lim_dn'] * 1e12:.0f} ps")
     out = {"band": band, "trim_code": code, "cp_code": icode, "trim_tests": n_tests,
-           "vctrl_lock": lk["vctrl"]} | limit_figures(lim)
+           "trim_runs": n_runs, "vctrl_lock": lk["vctrl"]} | limit_figures(lim)
     if whole:
         log(f"whole loop on transistors for {T_LOOP * 1e6:.1f} us ...")
         res, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "loop")
@@ -539,7 +557,8 @@ def cmd_loop(args):
         cells, fit = mixed_netlist(sim, band, code, rate, blk["ring"])
         log(f"settling run: ring fitted at {fit['f_band'] / 1e6:.1f} MHz (vreg 1 V), "
             f"kv {fit['kv']:.3f} /V; {T_LOOP * 1e6:.1f} us ...")
-        st, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "settle", netlist=cells)
+        st, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "settle", netlist=cells,
+                         step=SETTLE_STEP, options=SETTLE_OPTIONS)
         log(f"settling run: locked {st['locked']}, {st['cpu_s']:.0f} CPU-s; "
             f"ten cycles on transistors ...")
         # half a cycle more than ten, so the run holds eleven ref edges and ten whole cycles

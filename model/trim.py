@@ -6,6 +6,7 @@ MIDDLE = 8
 MAX_TESTS = 9  # design review R3: at most 9 counts of 0.9 us
 COUNT_TOL = 1  # the I clock's count may differ from half the injection's by one
 DRIFT_MAX = 0.25  # turns of I against the injection: a quarter turn (no quadrant turn, S2)
+GUESS_RUNS = 3  # runs a side may spend following a guess before it asks as the rule does
 
 
 def _edges(name, e):
@@ -116,6 +117,73 @@ def trim_pick(matches, kept=None):
 
     low, high = edge(-1), edge(+1)
     return (low + high) // 2, tested
+
+
+class Guessed:
+    """The rule's lock tests with fewer runs: matches(code) for trim_pick, from run(code) -> bool
+    (one lock test) and a guess (low, high) of the matching run's ends, either end None.
+
+    The rule takes the matching codes as one contiguous run, and so does this: a code between two
+    matching codes matches, and a code beyond a failing one, seen from a matching one, fails.
+    Where a question is not settled so, the guess picks the run: on the low side, for a code at or
+    above the guessed lowest match, that guessed code; below it, the code just under the guess
+    (the high side alike). A run that does not settle the question moves the guess one code the
+    way the run showed, and after GUESS_RUNS such runs on a side the code asked is run itself. The
+    rule's answer, its questions and their number are what they would be with every question run;
+    only the runs are fewer with a right guess, and at most 2 GUESS_RUNS more with a wrong one.
+    """
+
+    def __init__(self, run, guess=(None, None)):
+        for g in guess:
+            if g is not None and g not in CODES:
+                raise ValueError(f"guess {guess}: an end is not a trim code")
+        if len(guess) != 2 or None not in guess and guess[0] > guess[1]:
+            raise ValueError(f"guess {guess}: not (low, high)")
+        self.run_test = run
+        self.guess = {"low": guess[0], "high": guess[1]}
+        self.spent = {"low": 0, "high": 0}
+        self.ok = {}
+
+    def run(self, code):
+        self.ok[code] = bool(self.run_test(code))
+        return self.ok[code]
+
+    def known(self, code):
+        """The answer for code if a run gave it or the contiguous run settles it, else None."""
+        if code in self.ok:
+            return self.ok[code]
+        hits = [c for c, v in self.ok.items() if v]
+        if not hits:
+            return None
+        lo, hi = min(hits), max(hits)
+        if lo <= code <= hi:
+            return True
+        if any(not v and (code <= c < lo or hi < c <= code) for c, v in self.ok.items()):
+            return False
+        return None
+
+    def __call__(self, code):
+        k = self.known(code)
+        while k is None:
+            hits = [c for c, v in self.ok.items() if v]
+            if not hits:               # the rule's outward search for its first match
+                return self.run(code)
+            side = "low" if code < min(hits) else "high"
+            g, step = self.guess[side], (-1 if side == "low" else 1)
+            if g is None or self.spent[side] >= GUESS_RUNS:
+                return self.run(code)
+            # the guessed end if it would settle the code asked, else the code just past it
+            t = g if (code - g) * step <= 0 else g + step
+            if t not in CODES or self.known(t) is not None:
+                return self.run(code)
+            self.spent[side] += 1
+            ok = self.run(t)
+            if ok and t == g + step:   # the end lies further out than guessed
+                self.guess[side] = g + step
+            elif not ok and t == g:    # it lies further in
+                self.guess[side] = g - step
+            k = self.known(code)
+        return k
 
 
 if __name__ == "__main__":
