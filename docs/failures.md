@@ -699,6 +699,20 @@ named corner and rate unless said otherwise.
    `python3 model/foyl.py loop --two-runs --corner ss --rate 400` rerun by hand with
    `.tran 50p ... 50p`): 510 CPU-s and not done, against 582 s at 25 ps. Cause: the step is set
    by the transistor detector, pump, regulator and bias, not by the 25 ps cap. Not landed.
+9. **The whole run lost its step response at a 50 or 100 ps step** (CI run H's tt 400 `loop.sp`
+   rerun by the lead with `.tran 50p … 50p` and `100p`, judged by `foyl.judge`): first cycle
+   up − dn +617 / −621 ps against −707 ps, quadrature 1.21° / 3.88° against 0.05°, power 6.579 /
+   6.585 mW against 6.555; 1602 / 1541 CPU-s against 2132. Cause: the coarser step moves the
+   transistor ring's frequency (R19), so the lock vctrl found at 20 ps no longer holds the loop in
+   lock when the step comes (vctrl ends 2–3 mV higher). Not taken: the whole run keeps 25 ps
+   (`foyl.STEP`).
+10. **Item 8's cause was ngspice's trtol, not the transistors** (ss 400 run H: the settling run
+   took 176 709 points, 15 ps on average under its 25 ps cap; its log reads "Reducing trtol to 1
+   for xspice 'A' devices"). Cause: the XSPICE bridges of the behavioural psdiv, tap and
+   converters set trtol to 1 for the whole deck. Fix: `.options xtrtol=7` (the transistor deck's
+   own 7) and a 50 ps cap on the settling run and its alignment: run H's deck rerun so, 80 904
+   points, 365 CPU-s against 557, locked with fb within 31.0 ps, I 400.006 MHz, as run H; at
+   100 ps 277 CPU-s but I read 400.043 MHz, not taken.
 
 ## Failures: the logic and the spur bench
 

@@ -272,6 +272,38 @@ budget (35 and six of 11), 43 and about 50. `benches/core_minutes.py` prints for
 longest run and the minutes from the first run's start to its own first start and last end, so
 the final CI run shows the order signoff took.
 
+### The loop bench's cost, issue 13 (branch c-loop)
+
+Before: CI run H (92579e6), the bench's own count (`cpu_s`, eight runs at once): tt 400 2759
+CPU-s, ss 400 1601 (seven trim tests of 51–60 s, pulse limit 101, settling run 557, ten cycles
+478). Two changes, neither in a deck the rows' pe or power come from:
+- **The trim rule's tests at guessed ends** (`trim.Guessed`, the iq bench's way): the rule asks
+  its questions as before, but a question the matching run's contiguity would settle is answered
+  by running the guessed end of the run instead (`foyl.TRIM_GUESS`: run H's ends at CI's seven
+  points). The code, the questions and `trim_tests` are the rule's; a wrong guess costs runs,
+  never the answer (tests/test_model_trim.py). Runs at CI's points 44 → 33 (tt 400 7 → 4, ss
+  400 7 → 5); `trim_runs` is printed beside `trim_tests`.
+- **The settling run at xtrtol=7 and a 50 ps step** (docs/failures.md, loop bench items 8–10):
+  its XSPICE views had cut ngspice's trtol to 1 for the whole deck. Its lock is judged on it
+  (R24); the whole run and the ten cycles keep 25 ps (`foyl.STEP`; at 50 ps the whole run lost
+  its step response, item 9).
+
+After, `python3 model/foyl.py loop --corner ss --rate 400 --two-runs` on c-loop at 8de98ba (one
+core, 15:32–15:59, the machine loaded with 11 ngspice runs on 8 cores): 1268 CPU-s (21.1
+CPU-minutes, against 1601): five trim runs 58–78 s wall, pulse limit 129 s wall, settling run
+313 CPU-s (80 933 points against 176 709), ten cycles 446 s wall (their deck the same text as run
+H's). Every printed figure equals run H's (band 7, trim 8 after 7 tests, pump 1, locked 1,
+step_err_pct 10.3089, pe and ee of the ten cycles) but `settle_f_i_mhz` 400.001 against 400.007
+(0.0015 %) and the new `trim_runs` 5. tt 400: see the README's line for this branch (its whole
+deck is run H's text; the trims 4 runs against 7).
+
+Unmet: the budget's 12 a two-run point and 25 at tt 400. What is left is the ten cycles (478 s
+at ss 400) and the whole run (2132 s), both transistor decks at 25 ps; KLU (the lead's, 30 %
+off on run H's ten-cycle deck) is the next cut. Not taken: the divider-alone trim test (it
+loses code 3 at tt 400, which the ring's test locks, docs/design/iq.md, so the codes would
+move); a shorter trim window (pending `trim-resolution`); a shorter run before the step (the
+loop's state at the step sets pe, item 4).
+
 ## Limits of the model
 
 - The pulse limit is in the loop bench's model (measured in its run) but not yet in the model
