@@ -547,7 +547,7 @@ def pfd_limit(sim, icode, vctrl):
         lines += [f"Cw{n}{k} {n}{k} vss 5f" for n in ("up", "upb", "dn", "dnb")]
         ic.append(f"v(vc{k})={vctrl:.5f}")
     lines += [".ic " + " ".join(ic), ".options method=trap", ".control", "set num_threads=1",
-              "tran 10p 75n 0 10p"]
+              "tran 10p 60n 0 10p"]   # the second cycle's pulses end by 52 ns
     h = vdd / 2
     for k in range(len(PFD_CASES)):
         for n in ("up", "dn"):

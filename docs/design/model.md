@@ -294,8 +294,15 @@ CPU-minutes, against 1601): five trim runs 58–78 s wall, pulse limit 129 s wal
 313 CPU-s (80 933 points against 176 709), ten cycles 446 s wall (their deck the same text as run
 H's). Every printed figure equals run H's (band 7, trim 8 after 7 tests, pump 1, locked 1,
 step_err_pct 10.3089, pe and ee of the ten cycles) but `settle_f_i_mhz` 400.001 against 400.007
-(0.0015 %) and the new `trim_runs` 5. tt 400: see the README's line for this branch (its whole
-deck is run H's text; the trims 4 runs against 7).
+(0.0015 %) and the new `trim_runs` 5. `python3 model/foyl.py loop --corner tt --rate 400` on 8de98ba
+(15:29–16:20, same load): every figure equals run H's (locked 1, power_mw 6.55457,
+step_err_pct 6.19968, trim 5 after 7 tests) in four trim runs against seven; its count, 2872
+CPU-s against 2759, is not a saving: the whole transient took 2316 CPU-s against run H's 2132 on
+the same deck text, so the load moved the count more than the three runs (about 170 s) did.
+- **The pulse-limit deck stops at 60 ns, not 75** (`measure.pfd_limit`; its second cycle's
+  pulses end by 52 ns): ss 400's deck of the run above rerun at 60 ns (after 8de98ba) printed
+  the same eight widths to the digit (372.552 … 1241.96 ps) in 64.7 CPU-s; not yet in a whole
+  bench run.
 
 Unmet: the budget's 12 a two-run point and 25 at tt 400. What is left is the ten cycles (478 s
 at ss 400) and the whole run (2132 s), both transistor decks at 25 ps; KLU (the lead's, 30 %
