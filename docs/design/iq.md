@@ -572,3 +572,31 @@ code's pull-in (trim-settle). A seed's ring point (band search and lock vctrl, s
 run H and the lock vctrl over 0.974–0.984 V in band 5 (a ring spread of about ±1.2 % against
 lock_vctrl's 0.2 %), so neither can be carried from the sweep; a shorter ring run would count
 fewer than its 12 cycles and lose that 0.2 % (model/measure.py, not this bench).
+
+**The split on 10 seeds of the re-cut (R26, issue 13 part 4).** `python3 benches/iq.py --corner
+tt --rate 400 --split divider,converters,buffers,rest --mc 10 --parallel 4` on a clean clone of
+76141a8 (the merged re-cut, the blocks of CI run H), outside signoff, 14:28–15:58 UTC on
+2026-12-23. Each run is the seed's whole procedure (ring point, divider-alone trim tests, one iq
+run at tap start 0) with mismatch on one contributor alone, the seed's draws taken for all; the
+draws check passed on all 40 runs (72 devices of the divider, 128 of the converters, 418 of the
+buffers, 458 of the rest carried the whole mismatch run's values, the others nominal). Seeds 1–10,
+rising edges, σ over the 10 seeds' signed mean errors:
+
+| contributor | σ rising, ° | budget, ° | σ falling, ° | mean, ° | worst of 10, ° | duty σ, % | CPU-min a seed |
+|---|---|---|---|---|---|---|---|
+| divider | 0.35 | 0.58 (pairs 0.5, tails 0.3) | 0.36 | +0.69 | 1.41 | 0.009 | 6.6 |
+| converters | 0.67 | 0.35 | 0.61 | +0.73 | 1.91 | 0.089 | 7.2 |
+| buffers and routes | 0.93 | 0.30 | 0.71 | +0.53 | 2.58 | 0.180 | 7.8 |
+| rest (bias, reg, ring, tap, psdiv) | 0.59 | 0.20 (ring injection) | 0.59 | +0.63 | 1.56 | 0.013 | 7.1 |
+| the four added as independent | 1.34 | 0.77 | | | | | |
+
+The whole run's σ over 30 seeds was 0.98° (mean +0.59°, CI run H); the four added as
+independent give 1.34°, so with 10 seeds (σ's own spread about ±23 %) the parts do not add up
+to the whole as well as the 3-seed split did; the means sit at the no-mismatch offset (+0.5 to
++0.7°) for every contributor. What the split says: the divider, re-cut by the budget, is within
+its share (0.35° against 0.58°); the converters are about twice theirs, and the buffers and
+routes about three times theirs and carry most of the duty spread; "rest" is about three times
+the ring injection's share. The quadrature row is met on the 30 seeds (2.45°), so nothing is
+re-cut in this issue (its part 4); the three shares over budget stand on the pending list as
+`iq-split-budget`. The CPU-minutes a seed are with 4 seeds at once beside other work (run H's
+seeds took 3.7–4.8 in CI).
