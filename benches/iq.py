@@ -64,7 +64,6 @@ CONV_MID = 0.85 / 1.8
 # (TrimTests) and decides no answer: a wrong guess costs runs, never a code
 # (tests/test_iq_measure.py).
 EDGE_GUESS = (2, 8)
-GUESS_RUNS = 3         # runs a side may spend following the guess before it asks as the rule does
 
 
 class MeasureError(RuntimeError):
@@ -663,70 +662,21 @@ def ring_point(sim, rate):
     return band, lk
 
 
-class TrimTests:
+class TrimTests(trim.Guessed):
     """The trim rule's lock tests on the divider alone (divider_alone_locked), asked by
-    model/trim.py's rule, with answers the rule's own premise settles taken without a run.
-
-    The rule takes the matching codes as one contiguous run (model/trim.py), and so does this:
-    a code between two matching codes matches, and a code beyond a failing one, seen from a
-    matching one, fails. Where a question is not settled so, a guess of the lock range's ends
-    (EDGE_GUESS) picks the run: on the low side, for a code at or above the guessed lowest
-    match, that guessed code; below it, the code just under the guess (the high side alike).
-    A run that does not settle the question moves the guess one code the way the run showed,
-    and after GUESS_RUNS such runs on a side, the code asked is run itself. The rule's answer,
-    its questions and their number are what they would be with every question run; only the
-    runs are fewer.
-    """
+    model/trim.py's rule through trim.Guessed: answers the rule's own premise (one contiguous run
+    of matching codes) settles are taken without a run, and a guess of the lock range's ends
+    (EDGE_GUESS) picks the runs; a wrong guess costs runs, never the answer."""
 
     def __init__(self, sim, lk, rate, guess, test=None):
         self.sim, self.lk, self.rate = sim, lk, rate
         self.test = test or divider_alone_locked
-        self.guess = {"low": guess[0], "high": guess[1]}
-        self.spent = {"low": 0, "high": 0}
-        self.ok = {}
+        super().__init__(self.one_test, guess)
 
-    def run(self, code):
+    def one_test(self, code):
         ok, info = self.test(self.sim, self.lk, code, self.rate, f"trim{code}")
         log(f"trim code {code}: {'locked' if ok else 'not locked'} (I {info['f_i_mhz']:.1f} MHz)")
-        self.ok[code] = ok
         return ok
-
-    def known(self, code):
-        """The answer for code if a run gave it or the contiguous run settles it, else None."""
-        if code in self.ok:
-            return self.ok[code]
-        hits = [c for c, v in self.ok.items() if v]
-        if not hits:
-            return None
-        lo, hi = min(hits), max(hits)
-        if lo <= code <= hi:
-            return True
-        if any(not v and (code <= c < lo or hi < c <= code) for c, v in self.ok.items()):
-            return False
-        return None
-
-    def __call__(self, code):
-        k = self.known(code)
-        while k is None:
-            hits = [c for c, v in self.ok.items() if v]
-            if not hits:               # the rule's outward search for its first match
-                return self.run(code)
-            side = "low" if code < min(hits) else "high"
-            g, step = self.guess[side], (-1 if side == "low" else 1)
-            if g is None or self.spent[side] >= GUESS_RUNS:
-                return self.run(code)
-            # the guessed end if it would settle the code asked, else the code just past it
-            t = g if (code - g) * step <= 0 else g + step
-            if t not in trim.CODES or self.known(t) is not None:
-                return self.run(code)
-            self.spent[side] += 1
-            ok = self.run(t)
-            if ok and t == g + step:   # the end lies further out than guessed
-                self.guess[side] = g + step
-            elif not ok and t == g:    # it lies further in
-                self.guess[side] = g - step
-            k = self.known(code)
-        return k
 
     def locking(self):
         """Every code's answer, all settled once the rule has found both ends of the run."""

@@ -6,6 +6,7 @@ import pytest
 
 import iq
 import spice
+import trim
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -127,7 +128,7 @@ def fake_tests(lo, hi, guess, monkeypatch):
     return iq.TrimTests(None, {"vctrl": 1.0, "vreg": 1.0, "edge_ps": 300.0}, 400, guess), runs
 
 
-@pytest.mark.parametrize("guess", [(3, 15), (0, 15), (6, 10), (None, None), (12, 2), (0, 0), (15, 15)])
+@pytest.mark.parametrize("guess", [(3, 15), (0, 15), (6, 10), (None, None), (0, 0), (15, 15)])
 def test_trim_tests_give_the_rule_its_answers_for_every_contiguous_run(guess, monkeypatch):
     for lo in range(16):
         for hi in range(lo, 16):
@@ -138,9 +139,17 @@ def test_trim_tests_give_the_rule_its_answers_for_every_contiguous_run(guess, mo
             assert tests.locking() == list(range(lo, hi + 1))
             assert len(runs) == len(set(runs))                   # no code run twice
             if lo <= iq.trim.MIDDLE <= hi:                       # the design case
-                assert len(runs) <= len(want_tested) + 2 * iq.GUESS_RUNS
+                assert len(runs) <= len(want_tested) + 2 * trim.GUESS_RUNS
             if guess == (3, 15) and 2 <= lo <= 4 and 13 <= hi <= 15:   # near the guess
                 assert len(runs) <= len(want_tested)
+
+
+def test_trim_tests_refuse_an_inverted_guess(monkeypatch):
+    """TrimTests is trim.Guessed (model/trim.py), which refuses a guess whose low end is above its
+    high end; the bench's own class took (12, 2) and ran the rule to its answer before the two
+    were made one."""
+    with pytest.raises(ValueError):
+        fake_tests(3, 9, (12, 2), monkeypatch)
 
 
 def test_trim_tests_with_the_right_guess_take_four_runs(monkeypatch):

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from deck_figures import deck_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/tap.sp"
@@ -53,14 +54,7 @@ def deck(case):
 
 
 def figures(tmp_path, case):
-    sp = tmp_path / "tap_case.sp"
-    sp.write_text(deck(case))
-    p = subprocess.run(["ngspice", "-b", str(sp)], cwd=tmp_path, capture_output=True, text=True)
-    out = p.stdout + p.stderr
-    assert p.returncode == 0, out[-3000:]
-    assert "nan" not in out.lower()
-    return {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^(\w+) = (-?[0-9.eE+-]+)\s*$", out, re.M)}
+    return deck_figures(tmp_path, "tap_case", deck(case))
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
