@@ -23,12 +23,16 @@ complete the loop.
 ## Results
 
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
-its state. All figures are on the schematic (no block is drawn yet). **Run H** is this stop's CI
-run: `bash .ci/run` on a clean clone of commit 92579e6 with an empty HOME, started at 08:41 UTC
-on 2026-12-23 on 8 cores; the figures are read from its run folders
-(`build/signoff/foyl/spec/BENCH/POINT/`). Run H took 96 minutes (over the 60-minute bound, R31); foyl_ilfd ended SIGNOFF FAIL on a time-out now mended (foyl_ilfd alone, rerun after: SIGNOFF OPEN); foyl: see CI output. Where a row runs at several points, the figure
-is the worst; "pending" rows stand on `signoff/pending` with their reasons. The commits after
-92579e6 change only the README, the design notes and the reasons on the pending list.
+its state. All figures are on the schematic (no block is drawn yet). **Run I** is this stop's CI
+run: `bash .ci/run` on a clean clone of commit 59be753 with an empty HOME, started at 16:22 UTC
+on 2026-12-23 on 8 cores; it ended SIGNOFF OPEN for foyl and foyl_ilfd (exit 0) in 85 min 15 s
+(over the 60-minute bound, R31; pending `R31-ci-wall`), counting 504.3 CPU-minutes in the sign-off
+runs and 524.9 in all processes. The figures are read from its run folders
+(`build/signoff/foyl/spec/BENCH/POINT/` and its `values.csv`). Where a row runs at several
+points, the figure is the worst; "pending" rows stand on `signoff/pending` with their reasons.
+The commits after 59be753 make `benches/iq.py`'s trim class the model's (`trim.Guessed`; the
+known-answer tests and seed 2 at tt 400 read the same figures to the last digit), share one test
+helper, and change the README, the review table and the notes.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -37,23 +41,29 @@ is the worst; "pending" rows stand on `signoff/pending` with their reasons. The 
 | band_overlap (−40 / 125 °C) | ≥ 10 % | 191 / 74.0 | 383 / 111 | 113 / 48.1 | met |
 | ilfd_lock_below (320 / 400) | ≥ 12 % | 36.6 / 31.6 | 25.6 / 19.7 | 31.3 / 31.9 | met (unclipped search) |
 | ilfd_lock_above (320 / 400) | ≥ 12 % | 42.2 / 29.4 | 21.3 / 18.4 | 69.4 / 56.6 | met |
-| quadrature (30 seeds, 400) | ≤ 3° | 2.45° (seed 6); σ 0.98°, mean +0.59° | — | — | met |
+| quadrature (30 seeds, 400) | ≤ 3° | 2.45° (seed 6); σ 0.98°, mean +0.59° (split by block: docs/design/iq.md) | — | — | met |
 | duty_low / duty_high (30 seeds, 400) | ≥ 48 %, ≤ 52 % | 48.81 % (seed 18) / 49.99 % (seed 30) | — | — | met |
 | quadrature_fall (own row, 30 seeds, 400) | ≤ 3° | 2.40° (seed 25) | — | — | met |
 | trim_phase / trim_duty (400) | ≤ 3°, ≤ 2 % | 0.88° / 0.73 % (codes 2–8) | 0.95° / 0.95 % (codes 5–12) | 0.74° / 1.30 % (codes 1–9) | met |
 | bandwidth (320/360/400) | 1–3 MHz | 2.10 / 2.17 / 2.16 | 2.40 / 2.36 / 2.82 | 2.02 / 2.28 / 2.06 | met (model) |
 | phase_margin | ≥ 50° | 62.9–63.0 | 59.9–62.4 | 60.6–60.6 | met (model) |
-| jitter (ss 400) | ≤ 15 ps | 8.89 | 9.38 | 7.04 | met (model) |
+| jitter (ss 400; tt, ff printed beside) | ≤ 15 ps | 8.89 | 9.38 | 7.04 | met (model) |
 | lock_time | ≤ 25 µs | 18.0 | 17.8–17.9 | 18.0–18.1 | met (model) |
 | ref_spur (320/360/400) | ≤ −35 dBc | −81.1 / −79.3 / −81.9 | −76.9 / −74.6 / −72.0 | −89.4 / −88.6 / −89.3 | met |
-| loop_lock (320 / 400) | 1 | 1 / see run H | 1 / 1 | 1 / 1 | met where read |
-| model_agreement (320 / 400) | ≤ 20 % | 18.5 / see run H | 10.8 / 10.3 | 6.9 / 9.4 | met where read |
-| power (400) | ≤ 14 mW | POWER | — | — | POWER_STATE |
+| loop_lock (320 / 400; tt 360 swallow) | 1 | 1 / 1; 1 | 1 / 1 | 1 / 1 | met |
+| model_agreement (320 / 400) | ≤ 20 % | 18.5 / 6.2 | 10.8 / 10.3 | 6.9 / 9.4 | met |
+| power (400) | ≤ 14 mW | 6.55 mW (the whole transistor run) | — | — | met |
 | cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs (make cal, run M1 of docs/design/logic.md) | — | — | met (RTL around the plant) |
 | flow_* (8 rows) | periods, slack, 0 violations | — | — | — | pending: flow not built |
 | ilfd_lock_*_extracted (foyl_ilfd) | ≥ 12 % at ss | — | met on the schematic (19.7 / 18.4 % at 400) | — | pending: not drawn |
 
-CI run H: 96 min 29 s wall on 8 cores.
+CI run I: 85 min 15 s wall on 8 cores (run H, on 92579e6: 96 min 29 s). CPU-minutes by bench in run I:
+iq 207.7, loop 146.8, ilfd 42.0 (and 12.1 in foyl_ilfd), ring 24.5, pfd 19.0, model 16.9, tap
+12.1, spur 10.5, obuf 6.0, psdiv 4.4, cp 1.3, cal 0.9, reg 0.2 (run H: 619.4 in all); the loop's
+whole tt 400 run started 32 minutes in and ended at 73, and the faults took about 12 minutes after
+the rows.
+
+![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run I)](docs/plots/lock_transient_tt_400.png)
 
 What moved since run G (CI on 348ae3f), and why (issue "Quadrature by design"):
 - **Quadrature, duty and the trim rows.** The third design review (R26–R36) found that random
@@ -77,8 +87,15 @@ What moved since run G (CI on 348ae3f), and why (issue "Quadrature by design"):
   lost with no clip, and prints the least tail current over the cycle.
 - **model_agreement at ff** is now met (it was 23.0 / 20.9 %): on the re-cut the ten transistor
   cycles agree with the model within the row; the cause of the old miss was not traced further.
-- **CI** starts foyl's sign-off run first on every core, with the tests, the behavioural loop and
-  foyl_ilfd beside it, and prints its wall time and the CPU-minutes by bench and in all.
+- **CI** starts every sign-off configuration at once on every core, with the tests and the
+  behavioural loop beside them at low priority, and prints its wall time and the CPU-minutes by
+  bench and in all. The ring, psdiv, ilfd, iq and loop benches were cut for CI with their
+  figures unchanged (each bench's design notes give before and after); the 60-minute bound is
+  still missed (pending `R31-ci-wall`: signoff starts the loop's whole run after the rows ahead
+  of it).
+- **The iq split** on 10 seeds of the re-cut (tt 400): σ of quadrature by contributor, divider
+  0.35° (budget 0.58°), converters 0.67° (0.35°), buffers and routes 0.93° (0.30°), rest 0.59°
+  (0.20°); pending `iq-split-budget` (docs/design/iq.md).
 - **The logic**: an S = 3 override is refused, a recalibrate is held in the APB domain until
   the reference domain takes it, a refused write changes nothing (six new cal cases).
 
@@ -91,12 +108,12 @@ make test            # what CI runs (.ci/run): tests, netlists, behavioural loop
 
 `make loop CORNER=ss RATE=320` picks another corner (tt, ss, ff) and rate (320, 360, 400);
 an unknown one stops at once with the valid list (`make point` checks a pair alone). `make loop`
-always runs the whole transistor loop: about 36 CPU-minutes on one core (tt 400, `signoff sim`
-of the loop bench on branch h-ci at 955397f); `python3 model/foyl.py loop --two-runs` runs CI's
-settling run and ten transistor cycles instead (22–26 CPU-minutes a point on the re-cut).
+always runs the whole transistor loop: 41 CPU-minutes on one core (tt 400 in run I, 2456 CPU-s);
+`python3 model/foyl.py loop --two-runs` runs CI's settling run and ten transistor cycles instead
+(15–19 CPU-minutes a point in run I).
 `make loop VIEW=behav RATE=360` runs the behavioural view (`behav/`, `benches/loop_behav.sp`)
 in under a minute with no kit loaded and no netlists; it prints its figures and says that it
-ignores CORNER. `make test` took 96 minutes on 8 cores in run H (below).
+ignores CORNER. `make test` took 85 minutes on 8 cores in run I (above).
 
 Other targets: `make netlists` (the leaves from xschem; it says why xschem failed, for example
 a missing kit, xschemrc or `$HOME/.xschem`), `make ilfd` (the divider bench at CORNER and RATE,
@@ -108,9 +125,9 @@ cocotb bench around the plant model). `make layout` and `make datasheet` say tha
 built yet (the next issues) and fail.
 
 The project needs the machine's sign-off command, `signoff` (`signoff help`): `make test` starts
-`signoff run signoff/foyl.toml` on every core, and beside it runs the known-answer tests
-(`tests/`, pytest), the behavioural loop at each rate and `signoff run signoff/foyl_ilfd.toml`
-(the divider as it will be drawn); each configuration checks its rows against the locked limits
+`signoff run signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the divider as it will
+be drawn) at once on every core, and beside them runs the known-answer tests (`tests/`, pytest)
+and the behavioural loop at each rate; each configuration checks its rows against the locked limits
 (`signoff/*.limits.toml`). It then prints the pending list, the CPU-minutes by bench and each
 configuration's last line, and `.ci/run` its wall time. Only a last line of **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means every failing item is on the pending list `signoff/pending`,
