@@ -855,3 +855,8 @@ cycle's phase error +617 ps against −707 ps (the alignment run's fb edge no lo
 with no cap (a 100 ps step), 1541 CPU-s and 3.89°. Not taken: R19's finding stands. What is
 left is the cost of the runs ahead of the loop (issue 13's cost cuts, below in each bench's
 section) and the faults' ten minutes after the rows.
+Run I (CI on 59be753, after the cuts of issue 13 in the ring, psdiv, ilfd, iq and loop benches,
+every figure unchanged): 85 min 15 s and 504.3 CPU-minutes; the loop's whole run started 32
+minutes in and ended at 73, the faults took about 12 more. Three recorded attempts on R31's
+60 minutes: run G 79 min (348ae3f), run H 96 min (92579e6), run I 85 min (59be753); the bound
+stays pending (`R31-ci-wall`) with run I's figure.
