@@ -478,11 +478,7 @@ echo "done = 1"
         log(f"{name}: stopped at {t[-1] * 1e9:.1f} ns where the lock test has not failed ("
             + (f"drift {info['drift_turns']:.2f} turns" if info else "under three I edges")
             + "); run whole")
-    t_to = inj[-1]
-    if np.count_nonzero((out >= foyl.T_TRIM_SET) & (out <= t_to)) < 3:
-        return False, {"f_i_mhz": 0.0}          # the divider does not run at this code
-    ok, info = trim.lock_test(out, inj, foyl.T_TRIM_SET, t_to)
-    return ok, {"f_i_mhz": info["f_out_hz"] / 1e6, "drift_turns": info["drift_turns"]}
+    return foyl.trim_verdict(out, inj)
 
 
 def divider_alone_locked(sim, lk, code, rate, tag):
@@ -493,19 +489,11 @@ def divider_alone_locked(sim, lk, code, rate, tag):
 
 
 def ring_circuit(sim, lk, code):
-    """foyl.divider_locked's circuit: bias, reg, ring at the band and vctrl, the divider at this
-    code with both converters and the tap (model/measure.py's circuit), the ring kicked."""
-    return measure.circuit(sim, lk["band"], lk["vctrl"], True, code) + [
-        f".ic v(op)=0 v(on)={sim.cond['vdd']}"]
+    """foyl.divider_locked's circuit at the lock point lk (its band and vctrl)."""
+    return foyl.trim_circuit(sim, lk["band"], lk["vctrl"], code)
 
 
-def ring_edges(t, op):
-    """The ring's rising edges at the middle of its swing after the trim test's settling, as
-    foyl.divider_locked takes them (on a stopped run, the swing of the part run)."""
-    m = t > foyl.T_TRIM_SET
-    if not np.any(m):
-        return np.array([])
-    return waves.crossings(t, op, 0.5 * (np.max(op[m]) + np.min(op[m])))
+ring_edges = foyl.ring_edges
 
 
 def ring_locked(sim, lk, code, rate, tag):

@@ -166,18 +166,42 @@ TOP = ("Xtop ref pd en_cp preset i0 i1 b0 b1 b2 t0 t1 t2 t3 sel_tap s0 s1 rst_di
        "clk_i_n clk_q_n fb late miss q0 q1 tap_o vctrl vreg vdd 0 foyl_analog")
 
 
+def trim_circuit(sim, band, vctrl, code):
+    """The ring trim test's circuit: bias, reg, ring at the band and vctrl, the divider at this
+    code with both converters and the tap (model/measure.py's circuit), the ring kicked."""
+    import measure
+    return measure.circuit(sim, band, vctrl, True, code) + [f".ic v(op)=0 v(on)={sim.cond['vdd']}"]
+
+
+def ring_edges(t, op):
+    """The ring's rising edges at the middle of its swing after the trim test's settling (on a
+    run stopped early, the swing of the part run); none where the run ends before it."""
+    m = t > T_TRIM_SET
+    if not np.any(m):
+        return np.array([])
+    return waves.crossings(t, op, 0.5 * (np.max(op[m]) + np.min(op[m])))
+
+
+def trim_verdict(out, inj):
+    """The lock test (model/trim.py) of I's edges out against the injection's edges inj over
+    the window after T_TRIM_SET: a divider with under three I edges there does not run."""
+    import trim
+    t_to = inj[-1]
+    if np.count_nonzero((out >= T_TRIM_SET) & (out <= t_to)) < 3:
+        return False, {"f_i_mhz": 0.0}          # the divider does not run at this code
+    ok, info = trim.lock_test(out, inj, T_TRIM_SET, t_to)
+    return ok, {"f_i_mhz": info["f_out_hz"] / 1e6, "drift_turns": info["drift_turns"]}
+
+
 def divider_locked(sim, band, vctrl, code, rate, tag):
     """One trim test on the ring and divider alone, vctrl held as the held filter holds it.
 
     Bias, reg, ring, the divider at this code, both converters and the tap on transistors
-    (model/measure.py's circuit). I is judged against the ring over T_TRIM_WIN after
-    T_TRIM_SET by the divider's lock test (model/trim.py): count within one and no quadrant
-    turn, so a free-running divider near the target does not match (S2).
+    (trim_circuit). I is judged against the ring over T_TRIM_WIN after T_TRIM_SET by the
+    divider's lock test (model/trim.py): count within one and no quadrant turn, so a
+    free-running divider near the target does not match (S2).
     """
-    import measure
-    import trim
-    body = "\n".join(measure.circuit(sim, band, vctrl, True, code)) + f"""
-.ic v(op)=0 v(on)={sim.cond['vdd']}
+    body = "\n".join(trim_circuit(sim, band, vctrl, code)) + f"""
 .options method=trap
 .tran 20p {T_TRIM_SET + T_TRIM_WIN:.4g} 0 20p
 .save v(op) v(ip) v(in)
@@ -193,17 +217,10 @@ echo "done = 1"
     sim.run(tag, body, levels=())
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["op", "ip", "in"])
     t = w["time"]
-    m = t > T_TRIM_SET
-    mid = 0.5 * (np.max(w["op"][m]) + np.min(w["op"][m]))
-    inj = waves.crossings(t, w["op"], mid)
+    inj = ring_edges(t, w["op"])
     if len(inj) < 10 or inj[0] > T_TRIM_SET:
         raise spice.SimError(f"{tag}: the ring gave too few edges in the trim test")
-    out = waves.crossings(t, w["ip"] - w["in"], 0.0)
-    t_to = inj[-1]
-    if np.count_nonzero((out >= T_TRIM_SET) & (out <= t_to)) < 3:
-        return False, {"f_i_mhz": 0.0}          # the divider does not run at this code
-    ok, info = trim.lock_test(out, inj, T_TRIM_SET, t_to)
-    return ok, {"f_i_mhz": info["f_out_hz"] / 1e6, "drift_turns": info["drift_turns"]}
+    return trim_verdict(waves.crossings(t, w["ip"] - w["in"], 0.0), inj)
 
 
 # The matching trim codes' ends in CI run H (92579e6) at CI's points: a guess for trim.Guessed,
