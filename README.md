@@ -31,8 +31,10 @@ runs and 524.9 in all processes. The figures are read from its run folders
 (`build/signoff/foyl/spec/BENCH/POINT/` and its `values.csv`). Where a row runs at several
 points, the figure is the worst; "pending" rows stand on `signoff/pending` with their reasons.
 The commits after 59be753 make `benches/iq.py`'s trim class the model's (`trim.Guessed`; the
-known-answer tests and seed 2 at tt 400 read the same figures to the last digit), share one test
-helper, and change the README, the review table and the notes.
+known-answer tests and seed 2 at tt 400 read the same figures to the last digit), give the ring
+trim test's circuit, edges and verdict one place in `model/foyl.py` for the loop and the iq
+sweeps (the loop's trim deck compared with 59be753's: the same text), share one test helper, and
+change the README, the review table, the notes and the plots.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
