@@ -24,10 +24,6 @@ C {devices/lab_pin.sym} 180 0 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {bias diode W 8 L 1 at ib = 10 uA; every tail unit is W 12 L 1, so it mirrors 15 uA; L 1, 12 um2 a unit (3x the first cut's) for the tails' share of quadrature (R26, R33)} 140 50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 560 0 0 0 {name=CIB m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 560 -30 0 0 {name=l4 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 560 30 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {wire load: 30 um of bias line} 500 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=R1I W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l6 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l7 sig_type=std_logic lab=ip}
@@ -155,22 +151,6 @@ C {devices/lab_pin.sym} 1980 900 0 1 {name=l86 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l87 sig_type=std_logic lab=x3i}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {switch of bit 3, gate at vdd logic; W 3 um a unit, so each unit drops the same few mV} 1940 950 0 0 0.15 0.15 {}
-C {devices/capa.sym} 200 1200 0 0 {name=COI m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1170 0 0 {name=l89 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} 200 1230 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {wire load: 15 um between stages + converter gate} 140 1250 0 0 0.15 0.15 {}
-C {devices/capa.sym} 560 1200 0 0 {name=CNI m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 560 1170 0 0 {name=l91 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 560 1230 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {wire load: 15 um between stages + converter gate, as on the other output} 500 1250 0 0 0.15 0.15 {}
-C {devices/capa.sym} 920 1200 0 0 {name=CTII m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 920 1170 0 0 {name=l93 sig_type=std_logic lab=tii}
-C {devices/lab_pin.sym} 920 1230 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {wire load: 15 um, 5 tail branches} 860 1250 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1280 1200 0 0 {name=CTCI m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1280 1170 0 0 {name=l95 sig_type=std_logic lab=tci}
-C {devices/lab_pin.sym} 1280 1230 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {wire load: 10 um} 1220 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1640 1200 0 0 {name=R1Q W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1640 1170 0 0 {name=l97 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1640 1230 0 0 {name=l98 sig_type=std_logic lab=qp}
@@ -298,19 +278,3 @@ C {devices/lab_pin.sym} 540 2400 0 1 {name=l177 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 580 2430 0 0 {name=l178 sig_type=std_logic lab=x3q}
 C {devices/lab_pin.sym} 580 2400 0 0 {name=l179 sig_type=std_logic lab=vss}
 T {switch of bit 3, gate at vdd logic; W 3 um a unit, so each unit drops the same few mV} 500 2450 0 0 0.15 0.15 {}
-C {devices/capa.sym} 920 2400 0 0 {name=COQ m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 920 2370 0 0 {name=l180 sig_type=std_logic lab=qp}
-C {devices/lab_pin.sym} 920 2430 0 0 {name=l181 sig_type=std_logic lab=vss}
-T {wire load: 15 um between stages + converter gate} 860 2450 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1280 2400 0 0 {name=CNQ m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1280 2370 0 0 {name=l182 sig_type=std_logic lab=qn}
-C {devices/lab_pin.sym} 1280 2430 0 0 {name=l183 sig_type=std_logic lab=vss}
-T {wire load: 15 um between stages + converter gate, as on the other output} 1220 2450 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1640 2400 0 0 {name=CTIQ m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1640 2370 0 0 {name=l184 sig_type=std_logic lab=tiq}
-C {devices/lab_pin.sym} 1640 2430 0 0 {name=l185 sig_type=std_logic lab=vss}
-T {wire load: 15 um, 5 tail branches} 1580 2450 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2000 2400 0 0 {name=CTCQ m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 2370 0 0 {name=l186 sig_type=std_logic lab=tcq}
-C {devices/lab_pin.sym} 2000 2430 0 0 {name=l187 sig_type=std_logic lab=vss}
-T {wire load: 10 um} 1940 2450 0 0 0.15 0.15 {}
