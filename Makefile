@@ -2,6 +2,7 @@
 # make loop [CORNER=tt] [RATE=400] [VIEW=tran|behav]   the whole loop (main job)
 # make test                                          what CI runs
 # make plots [RUN='...']                             docs/plots/ from a finished run
+# make layout                                       the divider drawn, extracted and checked
 SHELL := /bin/bash
 CORNER ?= tt
 RATE ?= 400
@@ -11,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias pfd cp lpf reg ring tap ilfd cml2cmos psdiv obuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: netlists xschem-setup point loop ilfd cal layout model plots datasheet test clean
+.PHONY: netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet test clean
 
 netlists: $(NETLISTS)
 
@@ -46,13 +47,13 @@ loop: point $(if $(filter behav,$(VIEW)),,netlists)
 
 # The divider bench at one corner and rate; MC=1 runs the iq bench's fixed-seed mismatch run
 # instead: seeds 1-30, CORES at a time (one ngspice a seed, R36), in build/work/iq/CORNER_RATE/,
-# and prints the worst.
+# and prints the worst. LAYOUT=1: the drawn divider (build/extracted/ilfd.spice, make layout).
 MC ?= 0
 ilfd: point netlists
 ifneq ($(MC),0)
 	$(PYTHON) benches/iq.py --mc 30 --parallel $(CORES) --corner $(CORNER) --rate $(RATE)
 else
-	$(PYTHON) benches/ilfd.py --corner $(CORNER) --rate $(RATE)
+	$(PYTHON) benches/ilfd.py --corner $(CORNER) --rate $(RATE) $(if $(filter 1,$(LAYOUT)),--extracted --work build/work/ilfd/$(CORNER)_$(RATE)_extracted)
 endif
 
 # The loop model at one corner and rate: block figures on transistors, bandwidth, margin,
@@ -85,11 +86,43 @@ cal:
 	$(PYTHON) -m pytest -q tests/test_cal_report.py
 	$(PYTHON) tb/cal.py
 
+# The divider drawn: Magic runs layout/ilfd.tcl (the kit's device generators, wired by hand) and
+# writes build/layout/ilfd.gds; then signoff extracts it (build/extracted/ilfd.spice, the netlist
+# that every bench holding the divider simulates) and runs the drawn checks of foyl_ilfd (DRC,
+# LVS, parasitics). A failed step stops the target and is named, with its log's tail.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+layout: layout-draw
+	@echo "== make layout: extract (signoff extract signoff/foyl_ilfd.toml ilfd)"; \
+	  signoff extract signoff/foyl_ilfd.toml ilfd > build/layout/extract.log 2>&1 \
+	    && [ -s build/extracted/ilfd.spice ] \
+	    || { tail -n 30 build/layout/extract.log; echo "make layout: step extract failed (build/layout/extract.log)"; exit 1; }
+	@echo "== make layout: drawn checks (signoff run signoff/foyl_ilfd.toml --only drc,lvs,pex)"; \
+	  signoff run signoff/foyl_ilfd.toml --only drc,lvs,pex > build/layout/checks.log 2>&1; rc=$$?; \
+	  tail -n 12 build/layout/checks.log; \
+	  [ $$rc -eq 0 ] || { echo "make layout: step drawn checks failed (exit $$rc, build/layout/checks.log)"; exit 1; }
+
+layout-draw:
+	@[ -f "$(MAGICRC)" ] || { echo "make layout: step draw: the kit's magicrc is missing: $(MAGICRC)"; exit 1; }
+	@command -v magic >/dev/null || { echo "make layout: step draw: Magic is not installed (not on PATH)"; exit 1; }
+	@mkdir -p build/layout; rm -f build/layout/ilfd.gds
+	@echo "== make layout: draw (magic layout/ilfd.tcl)"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/ilfd.tcl < /dev/null > build/layout/draw.log 2>&1; rc=$$?; \
+	  if [ $$rc -ne 0 ] || [ ! -s build/layout/ilfd.gds ]; then tail -n 30 build/layout/draw.log; \
+	    echo "make layout: step draw failed (Magic exit $$rc, build/layout/draw.log)"; exit 1; fi; \
+	  echo "build/layout/ilfd.gds"
+
+# docs/plots/ilfd_layout.png from the drawn GDS (KLayout's Python module, the kit's layer colours).
+layout-plot: layout-draw
+	@$(KLAYOUT_PY) layout/plot_layout.py build/layout/ilfd.gds docs/plots/ilfd_layout.png \
+	  --caption "ilfd as drawn by layout/ilfd.tcl (make layout-plot on $$(git describe --always --dirty 2>/dev/null || echo 'a tree outside git'))"
+
 # Parts of the specification not built yet: each says so and fails (signoff/pending).
-layout datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
-# What CI runs. The sign-off run of foyl starts first, on every core (CORES, signoff's -j), since
+# What CI runs. The divider's layout is drawn from source and checked first (make layout), since
+# both configurations simulate its extraction. The sign-off run of foyl starts first, on every core (CORES, signoff's -j), since
 # its longest run (the whole transistor loop at tt 400, about 35 minutes) bounds the wall time;
 # beside it, at low priority so that they fill idle cores, run the known-answer tests and the
 # behavioural loop at each rate. The small foyl_ilfd configuration runs after it on every core:
@@ -99,7 +132,7 @@ layout datasheet:
 # fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORES ?= $(shell nproc)
-test: netlists
+test: netlists layout
 	@mkdir -p build
 	@rm -f build/signoff_run_*.txt build/signoff_run_*.rc build/test_*.txt build/loop_behav_*.txt
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \

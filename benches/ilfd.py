@@ -29,7 +29,7 @@ LIMIT_PCT = {-1: 95.0, 1: 300.0}   # no divider locks this far out; a lock there
 PHASES = 12            # injection phases of the opened stage (section 2.2's angle), 30 degrees of 2f apart
 PARALLEL = 2           # ngspice processes at once (this bench's share of the machine)
 RING_LEAVES = ["bias", "reg", "ring", "tap", "ilfd", "cml2cmos"]
-TAIL = ("@m.xd.xm1i.msky130_fd_pr__nfet_01v8_lvt[id]", "@m.xd.xm2i.msky130_fd_pr__nfet_01v8_lvt[id]")
+PAIR_GATES = {"qn": "xn", "qp": "xp"}   # stage I's input pair: gates on stage Q's outputs, sources on tii
 
 
 class BenchError(RuntimeError):
@@ -42,6 +42,38 @@ def out(line):
     if not math.isfinite(float(value)):
         raise BenchError(f"{name} could not be computed")
     print(line, flush=True)
+
+
+def ilfd_subckt(text):
+    sub = re.search(r"^\.subckt ilfd .*?^\.ends", text, re.S | re.M | re.I)
+    if not sub:
+        raise BenchError("no .subckt ilfd in the netlist")
+    return sub.group(0)
+
+
+def input_pair(sub):
+    """Stage I's input pair in the divider's netlist, schematic or extracted (where each finger is
+    a device of its own, named by the extractor): every MOS whose gate is qn or qp and whose drain
+    or source is tii. Returns (name, drain, gate, source, model) a finger; both gates must be there."""
+    fingers = []
+    for line in sub.splitlines():
+        f = line.split()
+        if len(f) < 6 or not f[0][0] in "Xx" or "fet" not in f[5].lower():
+            continue
+        name, d, g, s_, model = f[0], f[1].lower(), f[2].lower(), f[3].lower(), f[5]
+        if g in PAIR_GATES and "tii" in (d, s_):
+            fingers.append((name, d, g, s_, model))
+    if {x[2] for x in fingers} != set(PAIR_GATES):
+        raise BenchError("stage I's input pair (gates qn and qp, sources on tii) not found in the divider's netlist")
+    return fingers
+
+
+def tail_probes(sub):
+    """The input pair's drain currents to save, with their weights in the tail current. The
+    extractor writes a finger's drain and source in either order; the kit's BSIM4 reports id in its
+    own forward sense (from the higher node to tii) whichever order, so each counts +1 (the eight
+    fingers of the first extracted layout, both orders, read equal)."""
+    return [(f"@m.xd.{n.lower()}.m{m.lower()}[id]", 1.0) for n, d, g, s_, m in input_pair(sub)]
 
 
 def complete_netlist(sim, cells):
@@ -69,6 +101,7 @@ class Bench:
         self.sim, self.rate, self.vreg, self.edge = sim, rate, vreg, edge_ps * 1e-12
         self.vdd = sim.cond["vdd"]
         self.ftarget = rate * 1e6          # the I clock's target; the ring runs at twice it
+        self.tail = tail_probes(ilfd_subckt(Path(sim.netlist).read_text()))
 
     def circuit(self, code, fin):
         """The divider and both converters; fin None: tail gates held (AC-coupled: any DC level)."""
@@ -135,7 +168,7 @@ wrdata {name}.txt {cols}
         """One lock test at injection frequency fin (model/trim.py's lock_test on edge times);
         full: the picked code's run, over WINDOW with the outputs, converters and tail saved."""
         if full:
-            save = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(injp)", "v(iclk)", "v(qclk)"] + list(TAIL)
+            save = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(injp)", "v(iclk)", "v(qclk)"] + [p for p, _ in self.tail]
         else:
             save = ["v(ip)", "v(in)", "v(injp)"]
         t_stop = SETTLE + (WINDOW if full else TEST_WINDOW)
@@ -210,16 +243,8 @@ wrdata stage_ac.txt real(h) imag(h)
         return fit_stage(2 * np.pi * f[sel], h[sel])
 
     def open_stage(self):
-        net = Path(self.sim.netlist).read_text()
-        sub = re.search(r"^\.subckt ilfd .*?^\.ends", net, re.S | re.M | re.I)
-        if not sub:
-            raise BenchError("no .subckt ilfd in the netlist")
-        sub = sub.group(0).replace(".subckt ilfd ", ".subckt ilfd_open xn xp ", 1)
-        sub, n1 = re.subn(r"^(XM1I \S+) qn ", r"\1 xn ", sub, flags=re.M | re.I)
-        sub, n2 = re.subn(r"^(XM2I \S+) qp ", r"\1 xp ", sub, flags=re.M | re.I)
-        if n1 != 1 or n2 != 1:
-            raise BenchError("stage I's input pair (XM1I gate qn, XM2I gate qp) not found in the netlist")
-        return sub
+        """The divider with stage I opened before its input pair: each finger's gate on xn or xp."""
+        return open_stage(ilfd_subckt(Path(self.sim.netlist).read_text()))
 
     def stage_large(self, code, amp, cm, f0, tag, theta=None):
         """T(jw) of stage I at the ring's own amplitude (describing function): stage I opened, its
@@ -336,6 +361,19 @@ def trim_figures(f):
     return float(f[15] / f[0]), float(steps.max()), float(steps.min())
 
 
+def open_stage(sub):
+    """The ilfd subcircuit as ilfd_open, stage I's input pair gated from two new ports xn, xp."""
+    names = {n for n, *_ in input_pair(sub)}
+    lines = []
+    for line in sub.splitlines():
+        f = line.split()
+        if f and f[0] in names:
+            f[2] = PAIR_GATES[f[2].lower()]
+            line = " ".join(f)
+        lines.append(line)
+    return re.sub(r"^\.subckt ilfd ", ".subckt ilfd_open xn xp ", "\n".join(lines), count=1, flags=re.I | re.M)
+
+
 def fit_stage(w, h):
     """Least-squares T(jw) = T0 (1 - jw/wz)/(1 + jw/wp) (Tedesco et al., section 2.1, eq. 1):
     h (1 + jw/wp) = T0 - jw T0/wz is linear in T0, T0/wz and 1/wp. Returns T0, wp, wz and the rms
@@ -395,6 +433,7 @@ def main():
     ap.add_argument("--rate", type=int, default=400)
     ap.add_argument("--vreg", type=float, default=None, help="skip the ring: this vreg, 370 ps edges")
     ap.add_argument("--no-fit", action="store_true")
+    ap.add_argument("--extracted", action="store_true", help="the drawn divider (build/extracted/ilfd.spice)")
     ap.add_argument("--work", default=None, help="work folder (default build/work/ilfd/CORNER_RATE)")
     args = ap.parse_args()
     if os.environ.get("SIGNOFF_DIR"):
@@ -402,7 +441,8 @@ def main():
     else:
         work = Path(args.work).resolve() if args.work else ROOT / "build/work/ilfd" / f"{args.corner}_{args.rate}"
     sim = Sim(work, corner=args.corner, rate=args.rate,
-              cells=[c for c in RING_LEAVES if (ROOT / "build/netlist" / f"{c}.spice").exists()])
+              cells=[c for c in RING_LEAVES if (ROOT / "build/netlist" / f"{c}.spice").exists()],
+              extracted=("ilfd",) if args.extracted else ())
     complete_netlist(sim, RING_LEAVES)
     rate = sim.cond["rate"]
     if args.vreg is not None:
@@ -449,7 +489,7 @@ def main():
     t, v, cur = info["t"], info["v"], info["cur"]
     out(f"swing_picked_mv = {info['swing_mv']:.1f}")
     out(f"drift_picked_turns = {info['drift_turns']:.4f}")
-    m_tail, idc, imin = injection_ratio(t, v[TAIL[0]] + v[TAIL[1]], ft)
+    m_tail, idc, imin = injection_ratio(t, sum(k * v[p] for p, k in b.tail), ft)
     out(f"m_tail = {m_tail:.3f}")
     out(f"itail_dc_ua = {1e6 * idc:.1f}")
     out(f"itail_min_ua = {1e6 * imin:.1f}")

@@ -97,13 +97,14 @@ def write_header(path, corner, rate, temp=None, seed=""):
             "rate": rate, "seed": seed}
 
 
-def write_netlist(path, cells=LEAVES):
-    """The exported leaf schematics, one after another (what signoff gives as $SIGNOFF_NETLIST)."""
+def write_netlist(path, cells=LEAVES, extracted=()):
+    """The exported leaf schematics, one after another (what signoff gives as $SIGNOFF_NETLIST);
+    a cell in extracted is taken from its drawn layout's extraction (build/extracted, make layout)."""
     out = ["* leaf cells from build/netlist (written by model/spice.py)"]
     for cell in cells:
-        f = ROOT / "build/netlist" / f"{cell}.spice"
+        f = ROOT / ("build/extracted" if cell in extracted else "build/netlist") / f"{cell}.spice"
         if not f.exists():
-            raise SystemExit(f"{f} is missing: run 'make netlists' first")
+            raise SystemExit(f"{f} is missing: run 'make {'layout' if cell in extracted else 'netlists'}' first")
         out.append(f.read_text())
     Path(path).write_text("\n".join(out) + "\n")
 
@@ -120,7 +121,7 @@ def write_spiceinit(folder):
 class Sim:
     """One corner's simulations in one work folder: each deck gets the header, cells and levels."""
 
-    def __init__(self, workdir, corner=None, rate=None, temp=None, cells=LEAVES):
+    def __init__(self, workdir, corner=None, rate=None, temp=None, cells=LEAVES, extracted=()):
         self.dir = Path(workdir).resolve()
         self.dir.mkdir(parents=True, exist_ok=True)
         cond = condition()
@@ -132,7 +133,7 @@ class Sim:
             self.header = str(self.dir / "header.spice")
             self.netlist = str(self.dir / "cells.spice")
             self.cond = write_header(self.header, corner or "tt", rate or 400, temp)
-            write_netlist(self.netlist, cells)
+            write_netlist(self.netlist, cells, extracted)
             write_spiceinit(self.dir / "spiceinit")
         self.runs = 0
 

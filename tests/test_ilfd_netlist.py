@@ -1,0 +1,53 @@
+# Known-answer tests of the divider bench's reading of the divider's netlist, schematic or extracted
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+_spec = importlib.util.spec_from_file_location("ilfd_bench", ROOT / "benches/ilfd.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+SCHEMATIC = """.subckt ilfd injp injn t0 t1 t2 t3 ib ip in qp qn vreg vss
+XM1I in qn tii vss sky130_fd_pr__nfet_01v8_lvt L=0.45 W=72 nf=4 ad='x'
++ ps='y' m=1
+XM2I ip qp tii vss sky130_fd_pr__nfet_01v8_lvt L=0.45 W=72 nf=4 ad='x'
++ ps='y' m=1
+XM1Q qn ip tiq vss sky130_fd_pr__nfet_01v8_lvt L=0.45 W=72 nf=4
+.ends
+"""
+EXTRACTED = (ROOT / "tests/cases/ilfd_pair_extracted.spice").read_text()
+
+
+def test_schematic_pair_and_signs():
+    sub = bench.ilfd_subckt(SCHEMATIC)
+    assert [f[0] for f in bench.input_pair(sub)] == ["XM1I", "XM2I"]
+    assert bench.tail_probes(sub) == [
+        ("@m.xd.xm1i.msky130_fd_pr__nfet_01v8_lvt[id]", 1.0),
+        ("@m.xd.xm2i.msky130_fd_pr__nfet_01v8_lvt[id]", 1.0)]
+
+
+def test_extracted_fingers_either_orientation():
+    sub = bench.ilfd_subckt(EXTRACTED)
+    assert [f[0] for f in bench.input_pair(sub)] == ["X0", "X1", "X2", "X3"]   # not the dummy, not Q's
+    signs = dict((p.split(".")[2], k) for p, k in bench.tail_probes(sub))
+    assert signs == {"x0": 1.0, "x1": 1.0, "x2": 1.0, "x3": 1.0}   # BSIM4's id: forward sense either way
+
+
+def test_open_stage_moves_only_stage_i_pair_gates():
+    for text, n in ((SCHEMATIC, 2), (EXTRACTED, 4)):
+        opened = bench.open_stage(bench.ilfd_subckt(text))
+        assert opened.startswith(".subckt ilfd_open xn xp injp")
+        rows = [ln.split() for ln in opened.splitlines() if ln[:1] in "Xx"]
+        assert sum(1 for f in rows if f[2] in ("xn", "xp") and "tii" in (f[1], f[3])) == n
+        assert not any(f[2] in ("qn", "qp") and "tii" in (f[1], f[3]) for f in rows)
+        assert any(f[2] == "ip" and "tiq" in (f[1], f[3]) for f in rows)        # stage Q untouched
+    assert "C0 qn tii 1.5f" in bench.open_stage(bench.ilfd_subckt(EXTRACTED))   # wires stay on qn
+
+
+def test_missing_pair_is_an_error():
+    with pytest.raises(bench.BenchError):
+        bench.input_pair(bench.ilfd_subckt(SCHEMATIC.replace("qp tii", "qp tix")))
+    with pytest.raises(bench.BenchError):
+        bench.ilfd_subckt("* nothing here\n")
