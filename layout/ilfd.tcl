@@ -1,0 +1,350 @@
+# Foyl's injection-locked divider (xschem/ilfd.sch) drawn on SKY130 with the kit's device generators
+# Device sizes (um); names follow the schematic, I and Q stages alike.
+set W_R      2.85 ;# loads R1/R2 (res_high_po)
+set L_R      10.5
+set L_RB     20   ;# bias resistor RB (0.35 wide)
+set W_PAIR   18   ;# input pair finger: W72 as 2 halves x nf2
+set W_CROSS  12   ;# cross-coupled finger: W48 as 2 halves x nf2
+set L_CORE   0.45
+set W_UNIT   12   ;# tail unit MC/MB/MU, L1
+set L_UNIT   1
+set W_MD     8
+set C_MIM    7    ;# coupling MIM CC, 7 x 7
+set PITCH    0.8  ;# metal2 track pitch in the channels
+set SPITCH   1.0  ;# metal3 spine pitch
+
+set project [file normalize [file join [file dirname [info script]] ..]]
+file mkdir $project/build/layout
+cd $project/build/layout
+foreach f [glob -nocomplain *.mag] { file delete $f }
+drc off
+snap internal
+load ilfd
+
+# ---- drawing helpers: boxes in um on the 5 nm grid ----
+proc g {v} { return [format "%.3fum" [expr {round($v * 200.0) / 200.0}]] }
+proc bx {x1 y1 x2 y2} { box values [expr {round($x1*200)}] [expr {round($y1*200)}] [expr {round($x2*200)}] [expr {round($y2*200)}] }
+proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
+# via1 on an m1 stub end meeting an m2 track; via2 from an m2 track to an m3 line; via3 m3-m4
+proc v1 {x y} { rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] }
+proc v2 {x y} { rect metal2 [expr {$x-0.25}] [expr {$y-0.15}] [expr {$x+0.25}] [expr {$y+0.15}]
+                rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+                rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] }
+proc v3 {x y} { rect metal3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+                rect metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+                rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}] }
+
+# ---- the kit's generators: one definition a size, placed by its origin ----
+array set DEF {}
+proc devdef {key gen args} {
+    global DEF
+    if {[info exists DEF($key)]} { return $DEF($key) }
+    set before [cellname list children ilfd]
+    bx -500 -500 -500 -500
+    eval [list magic::gencell sky130::$gen xtmp] $args
+    foreach c [cellname list children ilfd] { if {[lsearch $before $c] < 0} { set DEF($key) $c } }
+    select cell xtmp; delete; select clear
+    return $DEF($key)
+}
+proc place {def inst x y} {
+    bx $x $y $x $y
+    getcell $def child 0 0
+    identify $inst
+    select clear
+}
+
+# A device is {inst kind w l nf nets}: mos nets {g s d} (strips alternate s d s ..), res {top bot},
+# mim {top bot}. Gates and upper resistor ends leave upwards, diffusions and lower ends downwards,
+# each on its own metal1 stub to a metal2 track of its net in the channel beside the row.
+proc mosoff {kind} { if {$kind eq "plvt"} { return {0.18 0.14} } else { return {0.155 0.12} } }
+proc dims {d} {
+    lassign $d inst kind w l nf nets
+    switch $kind {
+        res { return [list [expr {$w/2.0}] [expr {-$l/2.0-1.21}] [expr {$l/2.0+1.21}]] }
+        mim { return [list 4.43 -6.1 3.7] }
+        default {
+            lassign [mosoff $kind] dd gg
+            return [list [expr {$nf/2.0*($l+0.29)+0.145}] [expr {-$w/2.0-$dd}] [expr {$w/2.0+$gg+0.115}]]
+        }
+    }
+}
+proc gen {d} {
+    lassign $d inst kind w l nf nets
+    switch $kind {
+        nmos { return [devdef "n$w/$l/$nf" sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0 topc 1 botc 0] }
+        nlvt { return [devdef "nl$w/$l/$nf" sky130_fd_pr__nfet_01v8_lvt w $w l $l nf $nf guard 0 topc 1 botc 0] }
+        plvt { return [devdef "pl$w/$l/$nf" sky130_fd_pr__pfet_01v8_lvt w $w l $l nf $nf guard 0 topc 1 botc 0] }
+        res  {
+            set gname [expr {$w == 0.35 ? "sky130_fd_pr__res_high_po_0p35" : "sky130_fd_pr__res_high_po_2p85"}]
+            return [devdef "r$w/$l" $gname l $l guard 0]
+        }
+        mim  { return [devdef "c$w" sky130_fd_pr__cap_mim_m3_1 w $w l $l] }
+    }
+}
+# terminals: {net x y dir layer}
+proc terms {d ox oy} {
+    lassign $d inst kind w l nf nets
+    set t {}
+    switch $kind {
+        res { lappend t [list [lindex $nets 0] $ox [expr {$oy+$l/2.0+1.0}] up m1]
+              lappend t [list [lindex $nets 1] $ox [expr {$oy-$l/2.0-1.0}] down m1] }
+        mim { # top plate (metal4) dropped to metal3 below the bottom plate; bottom plate on metal3
+              set xt [expr {$ox-1.5}]; set yv [expr {$oy-5.7}]
+              rect metal4 [expr {$xt-0.3}] $yv [expr {$xt+0.3}] [expr {$oy-2.5}]
+              v3 $xt $yv
+              lappend t [list [lindex $nets 0] $xt $yv down m3]
+              lappend t [list [lindex $nets 1] [expr {$ox+2.5}] [expr {$oy-3.5}] down m3] }
+        default {
+            lassign [mosoff $kind] dd gg
+            lassign $nets ng ns nd
+            set p [expr {$l+0.29}]
+            set yg [expr {$oy+$w/2.0+$gg}]
+            if {$nf > 1} { # join the fingers' gate contacts
+                rect metal1 [expr {$ox-($nf-1)/2.0*$p-0.12}] [expr {$yg-0.115}] [expr {$ox+($nf-1)/2.0*$p+0.12}] [expr {$yg+0.115}]
+            }
+            lappend t [list $ng $ox $yg up m1]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set n [expr {$k % 2 ? $nd : $ns}]
+                lappend t [list $n [expr {$ox+($k-$nf/2.0)*$p}] [expr {$oy-$w/2.0-$dd+0.3}] down m1]
+            }
+        }
+    }
+    return $t
+}
+
+# ---- the floorplan, rows bottom to top ----
+# Tail units (MC, MB, MU of both stages, 60 x W12 L1) in one 2 x 30 array: a palindromic order of
+# types, I and Q alternating in ABBA pairs, folded so slot p and slot 59-p are point mirrors; each
+# device then has the array's centre as its centroid (MU0 and one MC unit, odd in number, sit in the
+# two middle pairs). A dummy at each row end gives the outer units the same neighbours as the inner.
+set half {MU3 MC MB MU2 MC MU3 MB MC MU3 MU2 MB MC MU3 MU1}
+set types [concat $half {MU0 MC} [lreverse $half]]
+set slots {}
+set k 0
+foreach ty $types {
+    if {$k % 2 == 0} { lappend slots [list $ty i] [list $ty q] } else { lappend slots [list $ty q] [list $ty i] }
+    incr k
+}
+proc unitnets {ty s} {
+    switch $ty { MC { return [list ib vss tc$s] } MB { return [list vg$s vss ti$s] }
+                 default { return [list vg$s vss x[string index $ty 2]$s] } }
+}
+set ROWS {}
+foreach r {0 1} {
+    set row [list [list DT${r}L nmos $W_UNIT $L_UNIT 1 {vss vss vss}]]
+    for {set c 0} {$c < 30} {incr c} {
+        set p [expr {$r == 0 ? $c : 30 + $c}]
+        lassign [lindex $slots $p] ty s
+        lappend row [list X${ty}$s.$p nmos $W_UNIT $L_UNIT 1 [unitnets $ty $s]]
+    }
+    lappend row [list DT${r}R nmos $W_UNIT $L_UNIT 1 {vss vss vss}]
+    lappend ROWS $row
+}
+# Small nfets: the trim switches next to the tail array that they steer, the injection inverters'
+# nfets, the shared diode MD in the middle; the Q half is the I half mirrored about MD.
+# (At L0.15 the generator puts alternate fingers' gate contacts at the bottom, so the W24 switch
+# is two single-finger halves side by side.)
+set ihalf [list \
+    [list MS3A nmos 12 0.15 1 {t3 x3 ti}] [list MS3B nmos 12 0.15 1 {t3 x3 ti}] \
+    [list MS2 nmos 12 0.15 1 {t2 x2 ti}] \
+    [list MS1 nmos 6 0.15 1 {t1 x1 ti}] [list MS0 nmos 3 0.15 1 {t0 x0 ti}] \
+    [list MNB nlvt 8 0.15 1 {va vss vb}] [list MNA nlvt 2 0.15 1 {inj vss va}]]
+proc stage {devs s} {
+    set out {}
+    foreach d $devs {
+        lassign $d inst kind w l nf nets
+        set nn {}
+        foreach n $nets {
+            if {$n eq "inj"} { set n [expr {$s eq "i" ? "injp" : "injn"}] } \
+            elseif {[lsearch {ti tc va vb vg x0 x1 x2 x3} $n] >= 0} { set n $n$s }
+            lappend nn $n
+        }
+        lappend out [list [string toupper $inst$s] $kind $w $l $nf $nn]
+    }
+    return $out
+}
+lappend ROWS [concat [stage $ihalf i] [list [list MD nmos $W_MD $L_UNIT 1 {ib vss ib}]] [lreverse [stage $ihalf q]]]
+# Input pairs: each half-device (nf2) in ABBA order with dummies at the ends, so M1 and M2 share a
+# centroid; the Q pair is the I pair's mirror image beside it, so both stages see the same routes.
+set dp [list $W_PAIR $L_CORE]
+lappend ROWS [list \
+    [concat DPI0 nlvt $dp 1 [list {vss vss vss}]] [concat M1IA nlvt $dp 2 [list {qn tii in}]] \
+    [concat M2IA nlvt $dp 2 [list {qp tii ip}]] [concat M2IB nlvt $dp 2 [list {qp tii ip}]] \
+    [concat M1IB nlvt $dp 2 [list {qn tii in}]] [concat DPI1 nlvt $dp 1 [list {vss vss vss}]] \
+    [concat DPQ1 nlvt $dp 1 [list {vss vss vss}]] [concat M1QB nlvt $dp 2 [list {ip tiq qn}]] \
+    [concat M2QB nlvt $dp 2 [list {in tiq qp}]] [concat M2QA nlvt $dp 2 [list {in tiq qp}]] \
+    [concat M1QA nlvt $dp 2 [list {ip tiq qn}]] [concat DPQ0 nlvt $dp 1 [list {vss vss vss}]]]
+# Cross-coupled pairs, the same ABBA order right above the input pairs (drains on the same tracks).
+set dc [list $W_CROSS $L_CORE]
+lappend ROWS [list \
+    [concat DCI0 nlvt $dc 1 [list {vss vss vss}]] [concat M3IA nlvt $dc 2 [list {ip tci in}]] \
+    [concat M4IA nlvt $dc 2 [list {in tci ip}]] [concat M4IB nlvt $dc 2 [list {in tci ip}]] \
+    [concat M3IB nlvt $dc 2 [list {ip tci in}]] [concat DCI1 nlvt $dc 1 [list {vss vss vss}]] \
+    [concat DCQ1 nlvt $dc 1 [list {vss vss vss}]] [concat M3QB nlvt $dc 2 [list {qp tcq qn}]] \
+    [concat M4QB nlvt $dc 2 [list {qn tcq qp}]] [concat M4QA nlvt $dc 2 [list {qn tcq qp}]] \
+    [concat M3QA nlvt $dc 2 [list {qp tcq qn}]] [concat DCQ0 nlvt $dc 1 [list {vss vss vss}]]]
+# Injection inverters' pfets in one n-well (tied to vreg by the tap along its foot), mirrored.
+set prow [list [list MPBI plvt 12 0.35 2 {vai vreg vbi}] [list MPAI plvt 6 0.35 1 {injp vreg vai}] \
+               [list MPAQ plvt 6 0.35 1 {injn vreg vaq}] [list MPBQ plvt 12 0.35 2 {vaq vreg vbq}]]
+lappend ROWS $prow
+set PROW [expr {[llength $ROWS]-1}]
+# Loads and bias resistors: R1/R2 of a stage side by side, the Q stage mirrored.
+lappend ROWS [list [list RBI res 0.35 $L_RB 1 {vgi ib}] [list R1I res $W_R $L_R 1 {vreg ip}] \
+    [list R2I res $W_R $L_R 1 {vreg in}] [list R2Q res $W_R $L_R 1 {vreg qn}] \
+    [list R1Q res $W_R $L_R 1 {vreg qp}] [list RBQ res 0.35 $L_RB 1 {vgq ib}]]
+# Coupling capacitors on top, over nothing (their metal3/metal4 stay clear of the tracks).
+lappend ROWS [list [list CCI mim $C_MIM $C_MIM 1 {vbi vgi}] [list CCQ mim $C_MIM $C_MIM 1 {vbq vgq}]]
+
+# ---- nets: ports first, then the internal ones, each with a metal3 spine at the left ----
+set PORTS {injp injn t0 t1 t2 t3 ib ip in qp qn vreg vss}
+set NETS [concat $PORTS {tii tci vai vbi vgi x0i x1i x2i x3i tiq tcq vaq vbq vgq x0q x1q x2q x3q}]
+set i 0
+foreach n $NETS { set SX($n) [expr {1.0 + $i*$SPITCH}]; incr i }
+set X0 [expr {1.0 + [llength $NETS]*$SPITCH + 3.0}]
+
+# Channel c lies below row c: its upper half takes row c's downward stubs, its lower half row
+# c-1's upward stubs, and a substrate tap strip runs between the halves.
+set NR [llength $ROWS]
+for {set c 0} {$c <= $NR} {incr c} { set UP($c) {}; set DN($c) {} }
+for {set r 0} {$r < $NR} {incr r} {
+    foreach d [lindex $ROWS $r] {
+        lassign $d inst kind w l nf nets
+        switch $kind { res { set up [lindex $nets 0]; set dn [lindex $nets 1] }
+                       mim { set up {}; set dn $nets }
+                       default { set up [lindex $nets 0]; set dn [lrange $nets 1 end] } }
+        foreach n $up { if {[lsearch $DN([expr {$r+1}]) $n] < 0} { lappend DN([expr {$r+1}]) $n } }
+        foreach n $dn { if {[lsearch $UP($r) $n] < 0} { lappend UP($r) $n } }
+    }
+}
+# every channel's upper half gets a vss track for its tap (and the n-well's row a vreg one)
+for {set c 0} {$c < $NR} {incr c} {
+    if {[lsearch $UP($c) vss] < 0} { lappend UP($c) vss }
+    if {$c == $PROW && [lsearch $UP($c) vreg] < 0} { lappend UP($c) vreg }
+}
+
+set y 1.0
+set XMAX 0
+for {set c 0} {$c <= $NR} {incr c} {
+    # lower half: tracks for the row below's upward stubs
+    foreach n [lsort $DN($c)] { set TY($c,lo,$n) $y; set y [expr {$y+$PITCH}] }
+    set y [expr {$y + 0.4}]
+    set TAPY($c) $y
+    set y [expr {$y + 1.4}]
+    if {$c == $NR} { break }
+    foreach n [lsort $UP($c)] { set TY($c,hi,$n) $y; set y [expr {$y+$PITCH}] }
+    set y [expr {$y + 0.8}]
+    if {$c == $PROW} { set NTAPY $y; set y [expr {$y + 1.4}] }
+    # row c: devices left to right, lowest points on the row's base
+    set x $X0
+    set top $y
+    set TERMS($c) {}
+    foreach d [lindex $ROWS $c] {
+        lassign [dims $d] hw bot tp
+        set gap [expr {[lindex $d 1] eq "res" ? 2.0 : ([lindex $d 1] eq "mim" ? 3.0 : 0.6)}]
+        set ox [expr {$x + $gap + $hw}]
+        set oy [expr {$y - $bot}]
+        place [gen $d] [lindex $d 0] $ox $oy
+        set TERMS($c) [concat $TERMS($c) [terms $d $ox $oy]]
+        set x [expr {$ox + $hw + $gap}]
+        if {$oy + $tp > $top} { set top [expr {$oy + $tp}] }
+    }
+    set RX($c) $x
+    if {$x > $XMAX} { set XMAX $x }
+    if {$c == $PROW} { set NW [list [expr {$X0-2.5}] [expr {$NTAPY-0.5}] [expr {$x+0.5}] [expr {$top+0.4}]] }
+    set y [expr {$top + 0.8}]
+}
+set YTOP $y
+
+# ---- stubs and tracks ----
+array set TX {}
+proc track {key net x} {
+    global TX
+    if {![info exists TX($key,$net)]} { set TX($key,$net) [list $x $x] }
+    lassign $TX($key,$net) a b
+    set TX($key,$net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+}
+for {set c 0} {$c < $NR} {incr c} {
+    foreach t $TERMS($c) {
+        lassign $t net x ty dir layer
+        if {$dir eq "up"} { set key "[expr {$c+1}],lo" } else { set key "$c,hi" }
+        set yt $TY($key,$net)
+        if {$layer eq "m1"} {
+            if {$dir eq "up"} { rect metal1 [expr {$x-0.13}] $ty [expr {$x+0.13}] [expr {$yt+0.165}] } \
+            else { rect metal1 [expr {$x-0.13}] [expr {$yt-0.165}] [expr {$x+0.13}] $ty }
+            v1 $x $yt
+        } else {
+            rect metal3 [expr {$x-0.25}] [expr {$yt-0.25}] [expr {$x+0.25}] $ty
+            v2 $x $yt
+        }
+        track $key $net $x
+    }
+}
+# substrate taps (p+ in every channel to vss; n+ along the n-well's foot to vreg)
+# a tap strip with its metal1 contact at the left end (xm = x1) or the right end (xm = x2 - 0.57)
+proc tapstrip {diff cont x1 x2 y xm} {
+    rect $diff $x1 $y [expr {$x2}] [expr {$y+0.6}]
+    rect locali $x1 [expr {$y+0.135}] $x2 [expr {$y+0.465}]
+    rect $cont [expr {$x1+0.2}] [expr {$y+0.215}] [expr {$x2-0.2}] [expr {$y+0.385}]
+    rect viali [expr {$xm+0.2}] [expr {$y+0.215}] [expr {$xm+0.37}] [expr {$y+0.385}]
+    rect metal1 [expr {$xm+0.155}] [expr {$y+0.155}] [expr {$xm+0.415}] [expr {$y+0.445}]
+}
+for {set c 0} {$c <= $NR} {incr c} {
+    set xr [expr {$c < $NR ? max($RX($c), ($c > 0 ? $RX([expr {$c-1}]) : 0)) : $RX([expr {$c-1}])}]
+    set tx [expr {$X0 - 2.0}]
+    tapstrip psubdiff psubdiffcont $tx $xr $TAPY($c) $tx
+    if {$c < $NR} {
+        set yt $TY($c,hi,vss)
+        rect metal1 [expr {$tx+0.155}] [expr {$TAPY($c)+0.3}] [expr {$tx+0.415}] [expr {$yt+0.165}]
+        v1 [expr {$tx+0.285}] $yt
+        track "$c,hi" vss [expr {$tx+0.285}]
+    } else {
+        # the top tap has no tracks of its own: its stub goes down to the last row's vss spine end
+        set yt [expr {$TAPY($c) - 0.6}]
+        rect metal1 [expr {$tx+0.155}] [expr {$yt-0.165}] [expr {$tx+0.415}] [expr {$TAPY($c)+0.3}]
+        set TY($c,lo,vss) $yt
+        v1 [expr {$tx+0.285}] $yt
+        track "$c,lo" vss [expr {$tx+0.285}]
+    }
+}
+lassign $NW a b c2 d
+rect nwell $a $b $c2 $d
+# the n-tap leaves at its right end, clear of the p-tap's stub at the left
+set tx [expr {$X0 - 2.0}]
+set xm [expr {$c2 - 0.5 - 0.57}]
+tapstrip nsubdiff nsubdiffcont $tx [expr {$c2-0.5}] $NTAPY $xm
+set yt $TY($PROW,hi,vreg)
+rect metal1 [expr {$xm+0.155}] [expr {$yt-0.165}] [expr {$xm+0.415}] [expr {$NTAPY+0.3}]
+v1 [expr {$xm+0.285}] $yt
+track "$PROW,hi" vreg [expr {$xm+0.285}]
+
+# tracks run from their net's spine to their last stub; spines span their tracks
+array set SY {}
+foreach key [array names TX] {
+    set parts [split $key ,]
+    set ch "[lindex $parts 0],[lindex $parts 1]"
+    set net [lindex $parts 2]
+    lassign $TX($key) a b
+    set yt $TY($ch,$net)
+    set xs $SX($net)
+    rect metal2 [expr {$xs-0.3}] [expr {$yt-0.15}] [expr {$b+0.3}] [expr {$yt+0.15}]
+    v2 $xs $yt
+    if {![info exists SY($net)]} { set SY($net) [list $yt $yt] }
+    lassign $SY($net) lo hi
+    set SY($net) [list [expr {min($lo,$yt)}] [expr {max($hi,$yt)}]]
+}
+foreach net $NETS {
+    lassign $SY($net) lo hi
+    set xs $SX($net)
+    rect metal3 [expr {$xs-0.25}] [expr {$lo-0.25}] [expr {$xs+0.25}] [expr {$hi+0.25}]
+    # every net labelled on its spine; the schematic's ports are made ports in its order
+    bx [expr {$xs-0.25}] [expr {$lo-0.25}] [expr {$xs+0.25}] [expr {$lo+0.25}]
+    label $net c metal3
+    set pi [lsearch $PORTS $net]
+    if {$pi >= 0} { port make [expr {$pi+1}] }
+}
+
+select top cell
+puts "ilfd: [format %.2f [expr {$XMAX}]] x [format %.2f $YTOP] um"
+if {[info exists env(ILFD_DRC)]} { drc on; drc check; drc catchup; puts "magic drc: [drc listall count total]"; foreach {w b} [drc listall why] { puts "DRC: $w [llength $b] [lrange $b 0 2]" } }
+gds write ilfd.gds
+quit -noprompt
