@@ -60,7 +60,7 @@ proc mosoff {kind} { if {$kind eq "plvt"} { return {0.18 0.14} } else { return {
 proc dims {d} {
     lassign $d inst kind w l nf nets
     switch $kind {
-        res { return [list [expr {$w/2.0}] [expr {-$l/2.0-1.21}] [expr {$l/2.0+1.21}]] }
+        res { return [list [expr {$w/2.0}] [expr {-$l/2.0-2.1}] [expr {$l/2.0+2.1}]] }
         mim { return [list 4.43 -6.1 3.7] }
         default {
             lassign [mosoff $kind] dd gg
@@ -203,7 +203,8 @@ foreach n $NETS { set SX($n) [expr {1.0 + $i*$SPITCH}]; incr i }
 set X0 [expr {1.0 + [llength $NETS]*$SPITCH + 3.0}]
 
 # Channel c lies below row c: its upper half takes row c's downward stubs, its lower half row
-# c-1's upward stubs, and a substrate tap strip runs between the halves.
+# c-1's upward stubs. Substrate tap strips run along both rows' edges (an 18 um finger's middle
+# is then within the 15 um that latch-up allows); their metal only at the left end, so stubs pass.
 set NR [llength $ROWS]
 for {set c 0} {$c <= $NR} {incr c} { set UP($c) {}; set DN($c) {} }
 for {set r 0} {$r < $NR} {incr r} {
@@ -224,16 +225,17 @@ for {set c 0} {$c < $NR} {incr c} {
 
 set y 1.0
 set XMAX 0
+lappend DN($NR) vss
 for {set c 0} {$c <= $NR} {incr c} {
+    if {$c > 0} { set TAPA($c) $y; set y [expr {$y + 1.4}] }
     # lower half: tracks for the row below's upward stubs
     foreach n [lsort $DN($c)] { set TY($c,lo,$n) $y; set y [expr {$y+$PITCH}] }
-    set y [expr {$y + 0.4}]
-    set TAPY($c) $y
-    set y [expr {$y + 1.4}]
     if {$c == $NR} { break }
+    set y [expr {$y + 0.6}]
     foreach n [lsort $UP($c)] { set TY($c,hi,$n) $y; set y [expr {$y+$PITCH}] }
-    set y [expr {$y + 0.8}]
-    if {$c == $PROW} { set NTAPY $y; set y [expr {$y + 1.4}] }
+    set y [expr {$y + 0.6}]
+    if {$c == $PROW} { set NTAPY $y } else { set TAPB($c) $y }
+    set y [expr {$y + 1.4}]
     # row c: devices left to right, lowest points on the row's base
     set x $X0
     set top $y
@@ -251,9 +253,9 @@ for {set c 0} {$c <= $NR} {incr c} {
     set RX($c) $x
     if {$x > $XMAX} { set XMAX $x }
     if {$c == $PROW} { set NW [list [expr {$X0-2.5}] [expr {$NTAPY-0.5}] [expr {$x+0.5}] [expr {$top+0.4}]] }
-    set y [expr {$top + 0.8}]
+    set y [expr {$top + 1.0}]
 }
-set YTOP $y
+set YTOP [expr {$y + 0.5}]
 
 # ---- stubs and tracks ----
 array set TX {}
@@ -288,23 +290,20 @@ proc tapstrip {diff cont x1 x2 y xm} {
     rect viali [expr {$xm+0.2}] [expr {$y+0.215}] [expr {$xm+0.37}] [expr {$y+0.385}]
     rect metal1 [expr {$xm+0.155}] [expr {$y+0.155}] [expr {$xm+0.415}] [expr {$y+0.445}]
 }
+set tx [expr {$X0 - 2.0}]
 for {set c 0} {$c <= $NR} {incr c} {
     set xr [expr {$c < $NR ? max($RX($c), ($c > 0 ? $RX([expr {$c-1}]) : 0)) : $RX([expr {$c-1}])}]
-    set tx [expr {$X0 - 2.0}]
-    tapstrip psubdiff psubdiffcont $tx $xr $TAPY($c) $tx
-    if {$c < $NR} {
-        set yt $TY($c,hi,vss)
-        rect metal1 [expr {$tx+0.155}] [expr {$TAPY($c)+0.3}] [expr {$tx+0.415}] [expr {$yt+0.165}]
-        v1 [expr {$tx+0.285}] $yt
-        track "$c,hi" vss [expr {$tx+0.285}]
-    } else {
-        # the top tap has no tracks of its own: its stub goes down to the last row's vss spine end
-        set yt [expr {$TAPY($c) - 0.6}]
-        rect metal1 [expr {$tx+0.155}] [expr {$yt-0.165}] [expr {$tx+0.415}] [expr {$TAPY($c)+0.3}]
-        set TY($c,lo,vss) $yt
-        v1 [expr {$tx+0.285}] $yt
-        track "$c,lo" vss [expr {$tx+0.285}]
+    set yt [expr {$c < $NR ? $TY($c,hi,vss) : $TY($c,lo,vss)}]
+    foreach tap [list [array get TAPA $c] [array get TAPB $c]] {
+        if {$tap eq ""} { continue }
+        set ty [lindex $tap 1]
+        tapstrip psubdiff psubdiffcont $tx $xr $ty $tx
+        set a [expr {min($ty+0.3, $yt-0.165)}]
+        set b [expr {max($ty+0.3, $yt+0.165)}]
+        rect metal1 [expr {$tx+0.155}] $a [expr {$tx+0.415}] $b
     }
+    v1 [expr {$tx+0.285}] $yt
+    track [expr {$c < $NR ? "$c,hi" : "$c,lo"}] vss [expr {$tx+0.285}]
 }
 lassign $NW a b c2 d
 rect nwell $a $b $c2 $d
