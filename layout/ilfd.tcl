@@ -93,7 +93,8 @@ proc terms {d ox oy} {
               rect metal4 [expr {$xt-0.3}] $yv [expr {$xt+0.3}] [expr {$oy-2.5}]
               v3 $xt $yv
               lappend t [list [lindex $nets 0] $xt $yv down m3]
-              lappend t [list [lindex $nets 1] [expr {$ox+2.5}] [expr {$oy-3.5}] down m3] }
+              lappend t [list [lindex $nets 1] [expr {$ox+2.5}] [expr {$oy-3.5}] down m3]
+              global SX; set SX([lindex $nets 0]) $xt; set SX([lindex $nets 1]) [expr {$ox+2.5}] }
         default {
             lassign [mosoff $kind] dd gg
             lassign $nets ng ns nd
@@ -195,12 +196,14 @@ lappend ROWS [list [list RBI res 0.35 $L_RB 1 {vgi ib}] [list R1I res $W_R $L_R 
 # Coupling capacitors on top, over nothing (their metal3/metal4 stay clear of the tracks).
 lappend ROWS [list [list CCI mim $C_MIM $C_MIM 1 {vbi vgi}] [list CCQ mim $C_MIM $C_MIM 1 {vbq vgq}]]
 
-# ---- nets: ports first, then the internal ones, each with a metal3 spine at the left ----
+# ---- nets: each joins its channels' tracks on one vertical metal3 spine. The supplies' spines run
+# at the left edge; every other net's spine stands amid its own devices (short tracks: the outputs
+# and the tail nodes carry little wire), and a capacitor's plate stub is its net's spine ----
 set PORTS {injp injn t0 t1 t2 t3 ib ip in qp qn vreg vss}
 set NETS [concat $PORTS {tii tci vai vbi vgi x0i x1i x2i x3i tiq tcq vaq vbq vgq x0q x1q x2q x3q}]
-set i 0
-foreach n $NETS { set SX($n) [expr {1.0 + $i*$SPITCH}]; incr i }
-set X0 [expr {1.0 + [llength $NETS]*$SPITCH + 3.0}]
+set SX(vss) 1.0
+set SX(vreg) 2.0
+set X0 6.0
 
 # Channel c lies below row c: its upper half takes row c's downward stubs, its lower half row
 # c-1's upward stubs. Substrate tap strips run along both rows' edges (an 18 um finger's middle
@@ -260,7 +263,8 @@ set YTOP [expr {$y + 0.5}]
 # ---- stubs and tracks ----
 array set TX {}
 proc track {key net x} {
-    global TX
+    global TX TXS
+    lappend TXS($net) $x
     if {![info exists TX($key,$net)]} { set TX($key,$net) [list $x $x] }
     lassign $TX($key,$net) a b
     set TX($key,$net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
@@ -316,6 +320,39 @@ rect metal1 [expr {$xm+0.155}] [expr {$yt-0.165}] [expr {$xm+0.415}] [expr {$NTA
 v1 [expr {$xm+0.285}] $yt
 track "$PROW,hi" vreg [expr {$xm+0.285}]
 
+# spine columns: the mean of the net's stubs, moved to the nearest free 1 um column where spines
+# that share height would come closer than 1 um
+set YR {}
+foreach key [array names TX] {
+    lassign [split $key ,] ch h net
+    lappend NY($net) $TY($ch,$h,$net)
+}
+proc span {net} { global NY; set l [lsort -real $NY($net)]; return [list [lindex $l 0] [lindex $l end]] }
+set taken {}
+foreach net $NETS { if {[info exists SX($net)]} { lappend taken [concat $net $SX($net) [span $net]] } }
+set order {}
+foreach net $NETS {
+    if {[info exists SX($net)]} { continue }
+    set m 0.0
+    foreach x $TXS($net) { set m [expr {$m + $x}] }
+    lappend order [list $net [expr {$m / [llength $TXS($net)]}]]
+}
+foreach item [lsort -real -index 1 $order] {
+    lassign $item net want
+    lassign [span $net] lo hi
+    set want [expr {round($want)}]
+    for {set k 0} {$k < 200} {incr k} {
+        set x [expr {$want + ($k % 2 ? ($k+1)/2 : -$k/2)}]
+        set ok [expr {$x > $X0}]
+        foreach t $taken {
+            lassign $t n2 x2 lo2 hi2
+            if {abs($x - $x2) < 1.0 && $lo < $hi2 + 1.0 && $lo2 < $hi + 1.0} { set ok 0; break }
+        }
+        if {$ok} { break }
+    }
+    set SX($net) $x
+    lappend taken [list $net $x $lo $hi]
+}
 # tracks run from their net's spine to their last stub; spines span their tracks
 array set SY {}
 foreach key [array names TX] {
@@ -325,7 +362,7 @@ foreach key [array names TX] {
     lassign $TX($key) a b
     set yt $TY($ch,$net)
     set xs $SX($net)
-    rect metal2 [expr {$xs-0.3}] [expr {$yt-0.15}] [expr {$b+0.3}] [expr {$yt+0.15}]
+    rect metal2 [expr {min($xs,$a)-0.3}] [expr {$yt-0.15}] [expr {max($xs,$b)+0.3}] [expr {$yt+0.15}]
     v2 $xs $yt
     if {![info exists SY($net)]} { set SY($net) [list $yt $yt] }
     lassign $SY($net) lo hi
