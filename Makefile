@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias pfd cp lpf reg ring tap ilfd cml2cmos psdiv obuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: netlists xschem-setup point loop ilfd cal layout model plots datasheet test clean
+.PHONY: netlists xschem-setup point loop ilfd cal layout layout-draw model plots datasheet test clean
 
 netlists: $(NETLISTS)
 
@@ -84,6 +84,10 @@ plots:
 cal:
 	$(PYTHON) -m pytest -q tests/test_cal_report.py
 	$(PYTHON) tb/cal.py
+
+# The divider drawn by its Magic script (build/layout/ilfd.gds, judged by signoff/foyl_ilfd.toml).
+layout-draw:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ilfd.tcl
 
 # Parts of the specification not built yet: each says so and fails (signoff/pending).
 layout datasheet:
