@@ -10,8 +10,8 @@ set W_UNIT   12   ;# tail unit MC/MB/MU, L1
 set L_UNIT   1
 set W_MD     8
 set C_MIM    7    ;# coupling MIM CC, 7 x 7
-set PITCH    0.8  ;# metal2 track pitch in the channels
-set SPITCH   1.0  ;# metal3 spine pitch
+set PITCH    0.8  ;# metal2 track pitch in the channels (wider gaps lengthen the spines more than they save)
+set SGAP     2.5  ;# least distance between metal3 spines that share height (less coupling)
 
 set project [file normalize [file join [file dirname [info script]] ..]]
 file mkdir $project/build/layout
@@ -226,16 +226,22 @@ for {set c 0} {$c < $NR} {incr c} {
     if {$c == $PROW && [lsearch $UP($c) vreg] < 0} { lappend UP($c) vreg }
 }
 
+# Tracks in a channel stack in one order, the Q nets the mirror image of the I nets about the shared
+# ones, so that each output and tail node of one stage has the same neighbours as its twin.
+set ORDER {injp x0i x1i x2i x3i vai vbi vgi tci ip in tii ib t3 t2 t1 t0 vss vreg
+           tiq qn qp tcq vgq vbq vaq x3q x2q x1q x0q injn}
+proc bytrack {nets} { global ORDER; return [lsort -command {apply {{a b} {
+    global ORDER; expr {[lsearch $ORDER $a] - [lsearch $ORDER $b]} }}} $nets] }
 set y 1.0
 set XMAX 0
 lappend DN($NR) vss
 for {set c 0} {$c <= $NR} {incr c} {
     if {$c > 0} { set TAPA($c) $y; set y [expr {$y + 1.4}] }
     # lower half: tracks for the row below's upward stubs
-    foreach n [lsort $DN($c)] { set TY($c,lo,$n) $y; set y [expr {$y+$PITCH}] }
+    foreach n [bytrack $DN($c)] { set TY($c,lo,$n) $y; set y [expr {$y+$PITCH}] }
     if {$c == $NR} { break }
     set y [expr {$y + 0.6}]
-    foreach n [lsort $UP($c)] { set TY($c,hi,$n) $y; set y [expr {$y+$PITCH}] }
+    foreach n [bytrack $UP($c)] { set TY($c,hi,$n) $y; set y [expr {$y+$PITCH}] }
     set y [expr {$y + 0.6}]
     if {$c == $PROW} { set NTAPY $y } else { set TAPB($c) $y }
     set y [expr {$y + 1.4}]
@@ -321,7 +327,7 @@ v1 [expr {$xm+0.285}] $yt
 track "$PROW,hi" vreg [expr {$xm+0.285}]
 
 # spine columns: the mean of the net's stubs, moved to the nearest free 1 um column where spines
-# that share height would come closer than 1 um
+# that share height would come closer than SGAP
 set YR {}
 foreach key [array names TX] {
     lassign [split $key ,] ch h net
@@ -346,7 +352,7 @@ foreach item [lsort -real -index 1 $order] {
         set ok [expr {$x > $X0}]
         foreach t $taken {
             lassign $t n2 x2 lo2 hi2
-            if {abs($x - $x2) < 1.0 && $lo < $hi2 + 1.0 && $lo2 < $hi + 1.0} { set ok 0; break }
+            if {abs($x - $x2) < $SGAP && $lo < $hi2 + 1.0 && $lo2 < $hi + 1.0} { set ok 0; break }
         }
         if {$ok} { break }
     }
