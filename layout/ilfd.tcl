@@ -232,6 +232,16 @@ set ORDER {injp x0i x1i x2i x3i vai vbi vgi tci ip in tii ib t3 t2 t1 t0 vss vre
            tiq qn qp tcq vgq vbq vaq x3q x2q x1q x0q injn}
 proc bytrack {nets} { global ORDER; return [lsort -command {apply {{a b} {
     global ORDER; expr {[lsearch $ORDER $a] - [lsearch $ORDER $b]} }}} $nets] }
+# Every row is centred on the tail array's axis, which is also the I/Q mirror line of each row:
+# mirrored devices then sit at equal distances from the spines between them.
+proc gapof {d} { expr {[lindex $d 1] eq "res" ? 2.0 : ([lindex $d 1] eq "mim" ? 3.0 : 0.6)} }
+set WMAX 0
+foreach row $ROWS {
+    set wd 0
+    foreach d $row { set wd [expr {$wd + 2*[lindex [dims $d] 0] + 2*[gapof $d]}] }
+    lappend RW $wd
+    if {$wd > $WMAX} { set WMAX $wd }
+}
 set y 1.0
 set XMAX 0
 lappend DN($NR) vss
@@ -246,12 +256,13 @@ for {set c 0} {$c <= $NR} {incr c} {
     if {$c == $PROW} { set NTAPY $y } else { set TAPB($c) $y }
     set y [expr {$y + 1.4}]
     # row c: devices left to right, lowest points on the row's base
-    set x $X0
+    set x [expr {$X0 + ($WMAX - [lindex $RW $c]) / 2.0}]
+    set LX($c) $x
     set top $y
     set TERMS($c) {}
     foreach d [lindex $ROWS $c] {
         lassign [dims $d] hw bot tp
-        set gap [expr {[lindex $d 1] eq "res" ? 2.0 : ([lindex $d 1] eq "mim" ? 3.0 : 0.6)}]
+        set gap [gapof $d]
         set ox [expr {$x + $gap + $hw}]
         set oy [expr {$y - $bot}]
         place [gen $d] [lindex $d 0] $ox $oy
@@ -261,7 +272,7 @@ for {set c 0} {$c <= $NR} {incr c} {
     }
     set RX($c) $x
     if {$x > $XMAX} { set XMAX $x }
-    if {$c == $PROW} { set NW [list [expr {$X0-2.5}] [expr {$NTAPY-0.5}] [expr {$x+0.5}] [expr {$top+0.4}]] }
+    if {$c == $PROW} { set NW [list [expr {$LX($c)-0.5}] [expr {$NTAPY-0.5}] [expr {$x+0.5}] [expr {$top+0.4}]] }
     set y [expr {$top + 1.0}]
 }
 set YTOP [expr {$y + 0.5}]
@@ -318,9 +329,8 @@ for {set c 0} {$c <= $NR} {incr c} {
 lassign $NW a b c2 d
 rect nwell $a $b $c2 $d
 # the n-tap leaves at its right end, clear of the p-tap's stub at the left
-set tx [expr {$X0 - 2.0}]
 set xm [expr {$c2 - 0.5 - 0.57}]
-tapstrip nsubdiff nsubdiffcont $tx [expr {$c2-0.5}] $NTAPY $xm
+tapstrip nsubdiff nsubdiffcont [expr {$a+0.5}] [expr {$c2-0.5}] $NTAPY $xm
 set yt $TY($PROW,hi,vreg)
 rect metal1 [expr {$xm+0.155}] [expr {$yt-0.165}] [expr {$xm+0.415}] [expr {$NTAPY+0.3}]
 v1 [expr {$xm+0.285}] $yt

@@ -355,6 +355,21 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     machine, six points 2916 CPU-s (run H 3396), figures identical. Unmet: 5 CPU-minutes a point
     under run H's load (about 288–386 s by the ss 400 ratio); free runs left (design notes, Cost).
 
+### ilfd layout (layout/ilfd.tcl, branch layout)
+
+34. **vreg and vss shorted** (first draw, `signoff extract signoff/foyl_ilfd.toml ilfd`). Cause: the
+    n-well tap's stub and the p-tap's stub stood at the same x in the same channel. Fix: the n-tap
+    leaves at its right end.
+35. **A W24 L0.15 switch as nf2 broke DRC (met1.2) and LVS (tii, tiq, vgi unmatched).** Cause: at
+    L0.15 the generator puts alternate fingers' gate contacts at the bottom. Fix: two nf1 halves.
+36. **LU.2: 62 n-diffusion points over 15 um from a p-tap** (`signoff run ... --only drc`, Magic's
+    full rules) with one tap strip in each channel's middle: the 18 um fingers. Fix: tap strips
+    along both edges of every row.
+37. **Wiring capacitance 1272 fF, outputs 77-84 fF, tail nodes 123-129 fF** with every spine at the
+    left edge (pex). Fix: spines amid their own devices and rows centred on the tail array's axis:
+    1028 fF, outputs 52-56 fF, tails 102-107 fF. Open: the schematic allowed 6 fF an output and
+    5 fF a tail node; about 14 fF of each output's is its pair's own drain-gate coupling.
+
 ## Design failures: pfd, cp, lpf
 
 Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/work/pfd/` unless
