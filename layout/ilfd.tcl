@@ -115,9 +115,11 @@ proc terms {d ox oy} {
 
 # ---- the floorplan, rows bottom to top ----
 # Tail units (MC, MB, MU of both stages, 60 x W12 L1) in one 2 x 30 array: a palindromic order of
-# types, I and Q alternating in ABBA pairs, folded so slot p and slot 59-p are point mirrors; each
-# device then has the array's centre as its centroid (MU0 and one MC unit, odd in number, sit in the
-# two middle pairs). A dummy at each row end gives the outer units the same neighbours as the inner.
+# types, I and Q alternating in ABBA pairs, folded into two rows and turned by half a row so slot p
+# and slot 59-p are point mirrors and the sequence's middle lies at the array's middle. MB, MU1-3
+# then have the array's centre as centroid; MC (9 units) is 0.1-0.2 unit pitch off, and MU0 (one
+# unit a stage) sits next to the centre. A dummy at each row end gives the outer units the same
+# neighbours as the inner.
 set half {MU3 MC MB MU2 MC MU3 MB MC MU3 MU2 MB MC MU3 MU1}
 set types [concat $half {MU0 MC} [lreverse $half]]
 set slots {}
@@ -134,7 +136,7 @@ set ROWS {}
 foreach r {0 1} {
     set row [list [list DT${r}L nmos $W_UNIT $L_UNIT 1 {vss vss vss}]]
     for {set c 0} {$c < 30} {incr c} {
-        set p [expr {$r == 0 ? $c : 30 + $c}]
+        set p [expr {($c + 15) % 30 + 30 * $r}]
         lassign [lindex $slots $p] ty s
         lappend row [list X${ty}$s.$p nmos $W_UNIT $L_UNIT 1 [unitnets $ty $s]]
     }

@@ -367,7 +367,7 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     along both edges of every row.
 37. **Wiring capacitance 1272 fF, outputs 77-84 fF, tail nodes 123-129 fF** with every spine at the
     left edge (pex). Fix: spines amid their own devices and rows centred on the tail array's axis:
-    1028 fF, outputs 52-56 fF, tails 102-107 fF. Open: the schematic allowed 6 fF an output and
+    1035 fF, outputs 52-53 fF, tails 108-110 fF. Open: the schematic allowed 6 fF an output and
     5 fF a tail node; about 14 fF of each output's is its pair's own drain-gate coupling.
 
 ## Design failures: pfd, cp, lpf
