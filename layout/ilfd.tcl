@@ -36,6 +36,7 @@ proc v3 {x y} { rect metal3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [exp
 
 # ---- the kit's generators: one definition a size, placed by its origin ----
 array set DEF {}
+set MIMS {}
 proc devdef {key gen args} {
     global DEF
     if {[info exists DEF($key)]} { return $DEF($key) }
@@ -61,7 +62,7 @@ proc dims {d} {
     lassign $d inst kind w l nf nets
     switch $kind {
         res { return [list [expr {$w/2.0}] [expr {-$l/2.0-2.1}] [expr {$l/2.0+2.1}]] }
-        mim { return [list 4.43 -6.1 3.7] }
+        mim { return [list 4.43 -6.1 6.0] }
         default {
             lassign [mosoff $kind] dd gg
             return [list [expr {$nf/2.0*($l+0.29)+0.145}] [expr {-$w/2.0-$dd}] [expr {$w/2.0+$gg+0.115}]]
@@ -88,13 +89,16 @@ proc terms {d ox oy} {
     switch $kind {
         res { lappend t [list [lindex $nets 0] $ox [expr {$oy+$l/2.0+1.0}] up m1]
               lappend t [list [lindex $nets 1] $ox [expr {$oy-$l/2.0-1.0}] down m1] }
-        mim { # top plate (metal4) dropped to metal3 below the bottom plate; bottom plate on metal3
-              set xt [expr {$ox-1.5}]; set yv [expr {$oy-5.7}]
-              rect metal4 [expr {$xt-0.3}] $yv [expr {$xt+0.3}] [expr {$oy-2.5}]
+        mim { # top plate (metal4) taken up past the capacitor and dropped to metal3 above it, into
+              # the channel over the row; the bottom plate (metal3) leaves downwards and is its net's
+              # spine. Other spines keep off the plate (MIMS).
+              set xt [expr {$ox-1.5}]; set yv [expr {$oy+5.4}]
+              rect metal4 [expr {$xt-0.3}] [expr {$oy-2.5}] [expr {$xt+0.3}] $yv
               v3 $xt $yv
-              lappend t [list [lindex $nets 0] $xt $yv down m3]
+              lappend t [list [lindex $nets 0] $xt $yv up m3]
               lappend t [list [lindex $nets 1] [expr {$ox+2.5}] [expr {$oy-3.5}] down m3]
-              global SX; set SX([lindex $nets 0]) $xt; set SX([lindex $nets 1]) [expr {$ox+2.5}] }
+              global SX MIMS; set SX([lindex $nets 1]) [expr {$ox+2.5}]
+              lappend MIMS [list [expr {$ox-4.43}] [expr {$oy-6.1}] [expr {$ox+4.43}] [expr {$oy+3.7}]] }
         default {
             lassign [mosoff $kind] dd gg
             lassign $nets ng ns nd
@@ -114,31 +118,33 @@ proc terms {d ox oy} {
 }
 
 # ---- the floorplan, rows bottom to top ----
-# Tail units (MC, MB, MU of both stages, 60 x W12 L1) in one 2 x 30 array: a palindromic order of
-# types, I and Q alternating in ABBA pairs, folded into two rows and turned by half a row so slot p
-# and slot 59-p are point mirrors and the sequence's middle lies at the array's middle. MB, MU1-3
-# then have the array's centre as centroid; MC (9 units) is 0.1-0.2 unit pitch off, and MU0 (one
-# unit a stage) sits next to the centre. A dummy at each row end gives the outer units the same
-# neighbours as the inner.
-set half {MU3 MC MB MU2 MC MU3 MB MC MU3 MU2 MB MC MU3 MU1}
-set types [concat $half {MU0 MC} [lreverse $half]]
-set slots {}
-set k 0
-foreach ty $types {
-    if {$k % 2 == 0} { lappend slots [list $ty i] [list $ty q] } else { lappend slots [list $ty q] [list $ty i] }
-    incr k
+# Tail units (MC, MB, MU, 30 x W12 L1 a stage) right under their own stage's pairs: each stage's
+# units in a 3 x 10 array of their own, I left of the centre line and Q its mirror image, so a
+# tail node's tracks never cross the other stage. Column 0 is a stage's outer end, 9 its side of
+# the centre line; slot (r, c) and (2-r, 9-c) hold the same type, so MB, MU1-3 have the stage's
+# centre as centroid and MU0 and the ninth MC sit beside it. MB (tii) takes the middle columns
+# and MC (tci) columns 2-7, which keeps the tail nodes' tracks a few units long; the trim units,
+# whose nodes see tii only through a switch, take the outer columns. A dummy at each row end gives
+# the outer units the same neighbours as the inner.
+set TAIL {
+    {MU3 MU2 MC MC MB MB MC MU3 MU1 MU3}
+    {MU2 MU3 MC MB MU0 MC MB MC MU3 MU2}
+    {MU3 MU1 MU3 MC MB MB MC MC MU2 MU3}
 }
 proc unitnets {ty s} {
     switch $ty { MC { return [list ib vss tc$s] } MB { return [list vg$s vss ti$s] }
                  default { return [list vg$s vss x[string index $ty 2]$s] } }
 }
 set ROWS {}
-foreach r {0 1} {
+for {set r 0} {$r < 3} {incr r} {
     set row [list [list DT${r}L nmos $W_UNIT $L_UNIT 1 {vss vss vss}]]
-    for {set c 0} {$c < 30} {incr c} {
-        set p [expr {($c + 15) % 30 + 30 * $r}]
-        lassign [lindex $slots $p] ty s
-        lappend row [list X${ty}$s.$p nmos $W_UNIT $L_UNIT 1 [unitnets $ty $s]]
+    for {set c 0} {$c < 10} {incr c} {
+        set ty [lindex $TAIL $r $c]
+        lappend row [list X${ty}i.$r.$c nmos $W_UNIT $L_UNIT 1 [unitnets $ty i]]
+    }
+    for {set c 9} {$c >= 0} {incr c -1} {
+        set ty [lindex $TAIL $r $c]
+        lappend row [list X${ty}q.$r.$c nmos $W_UNIT $L_UNIT 1 [unitnets $ty q]]
     }
     lappend row [list DT${r}R nmos $W_UNIT $L_UNIT 1 {vss vss vss}]
     lappend ROWS $row
@@ -166,37 +172,41 @@ proc stage {devs s} {
     }
     return $out
 }
-lappend ROWS [concat [stage $ihalf i] [list [list MD nmos $W_MD $L_UNIT 1 {ib vss ib}]] [lreverse [stage $ihalf q]]]
+# The bias resistor RB and coupling MIM CC of a stage at the ends of this row, right beside the
+# stage's tail array: vg then runs only from there down through the tail array (RB's vg end and
+# both CC plates leave downwards, into the channel under this row).
+lappend ROWS [concat [list [list RBI res 0.35 $L_RB 1 {ib vgi}] [list CCI mim $C_MIM $C_MIM 1 {vbi vgi}]] \
+    [stage $ihalf i] [list [list MD nmos $W_MD $L_UNIT 1 {ib vss ib}]] [lreverse [stage $ihalf q]] \
+    [list [list CCQ mim $C_MIM $C_MIM 1 {vbq vgq}] [list RBQ res 0.35 $L_RB 1 {ib vgq}]]]
 # Input pairs: each half-device (nf2) in ABBA order with dummies at the ends, so M1 and M2 share a
 # centroid; the Q pair is the I pair's mirror image beside it, so both stages see the same routes.
+# Each half's strips run drain, source, drain: the tail node has one strip a half and the outputs
+# two, since the tail's capacitance shunts the injected current and the outputs' matters least.
 set dp [list $W_PAIR $L_CORE]
 lappend ROWS [list \
-    [concat DPI0 nlvt $dp 1 [list {vss vss vss}]] [concat M1IA nlvt $dp 2 [list {qn tii in}]] \
-    [concat M2IA nlvt $dp 2 [list {qp tii ip}]] [concat M2IB nlvt $dp 2 [list {qp tii ip}]] \
-    [concat M1IB nlvt $dp 2 [list {qn tii in}]] [concat DPI1 nlvt $dp 1 [list {vss vss vss}]] \
-    [concat DPQ1 nlvt $dp 1 [list {vss vss vss}]] [concat M1QB nlvt $dp 2 [list {ip tiq qn}]] \
-    [concat M2QB nlvt $dp 2 [list {in tiq qp}]] [concat M2QA nlvt $dp 2 [list {in tiq qp}]] \
-    [concat M1QA nlvt $dp 2 [list {ip tiq qn}]] [concat DPQ0 nlvt $dp 1 [list {vss vss vss}]]]
+    [concat DPI0 nlvt $dp 1 [list {vss vss vss}]] [concat M1IA nlvt $dp 2 [list {qn in tii}]] \
+    [concat M2IA nlvt $dp 2 [list {qp ip tii}]] [concat M2IB nlvt $dp 2 [list {qp ip tii}]] \
+    [concat M1IB nlvt $dp 2 [list {qn in tii}]] [concat DPI1 nlvt $dp 1 [list {vss vss vss}]] \
+    [concat DPQ1 nlvt $dp 1 [list {vss vss vss}]] [concat M1QB nlvt $dp 2 [list {ip qn tiq}]] \
+    [concat M2QB nlvt $dp 2 [list {in qp tiq}]] [concat M2QA nlvt $dp 2 [list {in qp tiq}]] \
+    [concat M1QA nlvt $dp 2 [list {ip qn tiq}]] [concat DPQ0 nlvt $dp 1 [list {vss vss vss}]]]
 # Cross-coupled pairs, the same ABBA order right above the input pairs (drains on the same tracks).
 set dc [list $W_CROSS $L_CORE]
 lappend ROWS [list \
-    [concat DCI0 nlvt $dc 1 [list {vss vss vss}]] [concat M3IA nlvt $dc 2 [list {ip tci in}]] \
-    [concat M4IA nlvt $dc 2 [list {in tci ip}]] [concat M4IB nlvt $dc 2 [list {in tci ip}]] \
-    [concat M3IB nlvt $dc 2 [list {ip tci in}]] [concat DCI1 nlvt $dc 1 [list {vss vss vss}]] \
-    [concat DCQ1 nlvt $dc 1 [list {vss vss vss}]] [concat M3QB nlvt $dc 2 [list {qp tcq qn}]] \
-    [concat M4QB nlvt $dc 2 [list {qn tcq qp}]] [concat M4QA nlvt $dc 2 [list {qn tcq qp}]] \
-    [concat M3QA nlvt $dc 2 [list {qp tcq qn}]] [concat DCQ0 nlvt $dc 1 [list {vss vss vss}]]]
+    [concat DCI0 nlvt $dc 1 [list {vss vss vss}]] [concat M3IA nlvt $dc 2 [list {ip in tci}]] \
+    [concat M4IA nlvt $dc 2 [list {in ip tci}]] [concat M4IB nlvt $dc 2 [list {in ip tci}]] \
+    [concat M3IB nlvt $dc 2 [list {ip in tci}]] [concat DCI1 nlvt $dc 1 [list {vss vss vss}]] \
+    [concat DCQ1 nlvt $dc 1 [list {vss vss vss}]] [concat M3QB nlvt $dc 2 [list {qp qn tcq}]] \
+    [concat M4QB nlvt $dc 2 [list {qn qp tcq}]] [concat M4QA nlvt $dc 2 [list {qn qp tcq}]] \
+    [concat M3QA nlvt $dc 2 [list {qp qn tcq}]] [concat DCQ0 nlvt $dc 1 [list {vss vss vss}]]]
 # Injection inverters' pfets in one n-well (tied to vreg by the tap along its foot), mirrored.
 set prow [list [list MPBI plvt 12 0.35 2 {vai vreg vbi}] [list MPAI plvt 6 0.35 1 {injp vreg vai}] \
                [list MPAQ plvt 6 0.35 1 {injn vreg vaq}] [list MPBQ plvt 12 0.35 2 {vaq vreg vbq}]]
 lappend ROWS $prow
 set PROW [expr {[llength $ROWS]-1}]
-# Loads and bias resistors: R1/R2 of a stage side by side, the Q stage mirrored.
-lappend ROWS [list [list RBI res 0.35 $L_RB 1 {vgi ib}] [list R1I res $W_R $L_R 1 {vreg ip}] \
-    [list R2I res $W_R $L_R 1 {vreg in}] [list R2Q res $W_R $L_R 1 {vreg qn}] \
-    [list R1Q res $W_R $L_R 1 {vreg qp}] [list RBQ res 0.35 $L_RB 1 {vgq ib}]]
-# Coupling capacitors on top, over nothing (their metal3/metal4 stay clear of the tracks).
-lappend ROWS [list [list CCI mim $C_MIM $C_MIM 1 {vbi vgi}] [list CCQ mim $C_MIM $C_MIM 1 {vbq vgq}]]
+# Loads: R1/R2 of a stage side by side, the Q stage mirrored.
+lappend ROWS [list [list R1I res $W_R $L_R 1 {vreg ip}] [list R2I res $W_R $L_R 1 {vreg in}] \
+    [list R2Q res $W_R $L_R 1 {vreg qn}] [list R1Q res $W_R $L_R 1 {vreg qp}]]
 
 # ---- nets: each joins its channels' tracks on one vertical metal3 spine. The supplies' spines run
 # at the left edge; every other net's spine stands amid its own devices (short tracks: the outputs
@@ -216,7 +226,7 @@ for {set r 0} {$r < $NR} {incr r} {
     foreach d [lindex $ROWS $r] {
         lassign $d inst kind w l nf nets
         switch $kind { res { set up [lindex $nets 0]; set dn [lindex $nets 1] }
-                       mim { set up {}; set dn $nets }
+                       mim { set up [lindex $nets 0]; set dn [lindex $nets 1] }
                        default { set up [lindex $nets 0]; set dn [lrange $nets 1 end] } }
         foreach n $up { if {[lsearch $DN([expr {$r+1}]) $n] < 0} { lappend DN([expr {$r+1}]) $n } }
         foreach n $dn { if {[lsearch $UP($r) $n] < 0} { lappend UP($r) $n } }
@@ -298,7 +308,7 @@ for {set c 0} {$c < $NR} {incr c} {
             else { rect metal1 [expr {$x-0.13}] [expr {$yt-0.165}] [expr {$x+0.13}] $ty }
             v1 $x $yt
         } else {
-            rect metal3 [expr {$x-0.25}] [expr {$yt-0.25}] [expr {$x+0.25}] $ty
+            rect metal3 [expr {$x-0.25}] [expr {min($yt-0.25,$ty)}] [expr {$x+0.25}] [expr {max($yt+0.25,$ty)}]
             v2 $x $yt
         }
         track $key $net $x
@@ -362,6 +372,10 @@ foreach item [lsort -real -index 1 $order] {
     for {set k 0} {$k < 200} {incr k} {
         set x [expr {$want + ($k % 2 ? ($k+1)/2 : -$k/2)}]
         set ok [expr {$x > $X0}]
+        foreach m $MIMS {
+            lassign $m mx1 my1 mx2 my2
+            if {$x > $mx1 - 1.8 && $x < $mx2 + 1.8 && $lo < $my2 + 1.8 && $hi > $my1 - 1.8} { set ok 0 }
+        }
         foreach t $taken {
             lassign $t n2 x2 lo2 hi2
             if {abs($x - $x2) < $SGAP && $lo < $hi2 + 1.0 && $lo2 < $hi + 1.0} { set ok 0; break }
