@@ -63,12 +63,14 @@ proc dims {d} {
     switch $kind {
         res { return [list [expr {$w/2.0}] [expr {-$l/2.0-2.1}] [expr {$l/2.0+2.1}]] }
         mim { return [list 4.43 -6.1 6.0] }
+        space { return [list [expr {$w/2.0}] 0 0] }
         default {
             lassign [mosoff $kind] dd gg
             return [list [expr {$nf/2.0*($l+0.29)+0.145}] [expr {-$w/2.0-$dd}] [expr {$w/2.0+$gg+0.115}]]
         }
     }
 }
+proc gapof {d} { switch [lindex $d 1] { res { return 2.0 } mim { return 3.0 } space { return 0 } default { return 0.6 } } }
 proc gen {d} {
     lassign $d inst kind w l nf nets
     switch $kind {
@@ -87,6 +89,7 @@ proc terms {d ox oy} {
     lassign $d inst kind w l nf nets
     set t {}
     switch $kind {
+        space {}
         res { lappend t [list [lindex $nets 0] $ox [expr {$oy+$l/2.0+1.0}] up m1]
               lappend t [list [lindex $nets 1] $ox [expr {$oy-$l/2.0-1.0}] down m1] }
         mim { # top plate (metal4) taken up past the capacitor and dropped to metal3 above it, into
@@ -172,33 +175,41 @@ proc stage {devs s} {
     }
     return $out
 }
-# The bias resistor RB and coupling MIM CC of a stage at the ends of this row, right beside the
-# stage's tail array: vg then runs only from there down through the tail array (RB's vg end and
-# both CC plates leave downwards, into the channel under this row).
-lappend ROWS [concat [list [list RBI res 0.35 $L_RB 1 {ib vgi}] [list CCI mim $C_MIM $C_MIM 1 {vbi vgi}]] \
+# The coupling MIM CC of a stage at the end of this row, right beside the stage's tail array: its
+# bottom plate (vg) leaves downwards and is the spine of vg, which then runs only down through the
+# tail array.
+lappend ROWS [concat [list [list CCI mim $C_MIM $C_MIM 1 {vbi vgi}]] \
     [stage $ihalf i] [list [list MD nmos $W_MD $L_UNIT 1 {ib vss ib}]] [lreverse [stage $ihalf q]] \
-    [list [list CCQ mim $C_MIM $C_MIM 1 {vbq vgq}] [list RBQ res 0.35 $L_RB 1 {ib vgq}]]]
-# Input pairs: each half-device (nf2) in ABBA order with dummies at the ends, so M1 and M2 share a
-# centroid; the Q pair is the I pair's mirror image beside it, so both stages see the same routes.
-# Each half's strips run drain, source, drain: the tail node has one strip a half and the outputs
-# two, since the tail's capacitance shunts the injected current and the outputs' matters least.
+    [list [list CCQ mim $C_MIM $C_MIM 1 {vbq vgq}]]]
+# The bias resistors RB (20 um long) in a row of their own under the tail arrays, each right under
+# its CC's plate: in the switch row they made it 20 um taller, and every tail node's spine with it.
+set rw 0
+foreach d [lindex $ROWS end] { set rw [expr {$rw + 2*[lindex [dims $d] 0] + 2*[gapof $d]}] }
+set rbx [expr {3.0 + 4.43 + 2.5 - 2.0 - 0.175}]
+set ROWS [linsert $ROWS 0 [list [list RBI res 0.35 $L_RB 1 {vgi ib}] \
+    [list GAP space [expr {$rw - 2*$rbx - 4*2.175}] 0 1 {}] [list RBQ res 0.35 $L_RB 1 {vgq ib}]]]
+# Input and cross-coupled pairs of a stage side by side in one row, the input pair outside and the
+# cross-coupled pair toward the centre line, so tii and tci both end in the channel under the
+# row (one row of spine less for tci than with the pairs stacked). Each half-device (nf2) in ABBA
+# order with dummies at the ends, so M1 and M2 (M3 and M4) share a centroid; the Q stage is the
+# I stage's mirror image, so both see the same routes. Each half's strips run drain, source,
+# drain: the tail node has one strip a half and the outputs two, since the tail's capacitance
+# shunts the injected current and the outputs' matters least.
 set dp [list $W_PAIR $L_CORE]
+set dc [list $W_CROSS $L_CORE]
 lappend ROWS [list \
     [concat DPI0 nlvt $dp 1 [list {vss vss vss}]] [concat M1IA nlvt $dp 2 [list {qn in tii}]] \
     [concat M2IA nlvt $dp 2 [list {qp ip tii}]] [concat M2IB nlvt $dp 2 [list {qp ip tii}]] \
     [concat M1IB nlvt $dp 2 [list {qn in tii}]] [concat DPI1 nlvt $dp 1 [list {vss vss vss}]] \
-    [concat DPQ1 nlvt $dp 1 [list {vss vss vss}]] [concat M1QB nlvt $dp 2 [list {ip qn tiq}]] \
-    [concat M2QB nlvt $dp 2 [list {in qp tiq}]] [concat M2QA nlvt $dp 2 [list {in qp tiq}]] \
-    [concat M1QA nlvt $dp 2 [list {ip qn tiq}]] [concat DPQ0 nlvt $dp 1 [list {vss vss vss}]]]
-# Cross-coupled pairs, the same ABBA order right above the input pairs (drains on the same tracks).
-set dc [list $W_CROSS $L_CORE]
-lappend ROWS [list \
     [concat DCI0 nlvt $dc 1 [list {vss vss vss}]] [concat M3IA nlvt $dc 2 [list {ip in tci}]] \
     [concat M4IA nlvt $dc 2 [list {in ip tci}]] [concat M4IB nlvt $dc 2 [list {in ip tci}]] \
     [concat M3IB nlvt $dc 2 [list {ip in tci}]] [concat DCI1 nlvt $dc 1 [list {vss vss vss}]] \
     [concat DCQ1 nlvt $dc 1 [list {vss vss vss}]] [concat M3QB nlvt $dc 2 [list {qp qn tcq}]] \
     [concat M4QB nlvt $dc 2 [list {qn qp tcq}]] [concat M4QA nlvt $dc 2 [list {qn qp tcq}]] \
-    [concat M3QA nlvt $dc 2 [list {qp qn tcq}]] [concat DCQ0 nlvt $dc 1 [list {vss vss vss}]]]
+    [concat M3QA nlvt $dc 2 [list {qp qn tcq}]] [concat DCQ0 nlvt $dc 1 [list {vss vss vss}]] \
+    [concat DPQ1 nlvt $dp 1 [list {vss vss vss}]] [concat M1QB nlvt $dp 2 [list {ip qn tiq}]] \
+    [concat M2QB nlvt $dp 2 [list {in qp tiq}]] [concat M2QA nlvt $dp 2 [list {in qp tiq}]] \
+    [concat M1QA nlvt $dp 2 [list {ip qn tiq}]] [concat DPQ0 nlvt $dp 1 [list {vss vss vss}]]]
 # Injection inverters' pfets in one n-well (tied to vreg by the tap along its foot), mirrored.
 set prow [list [list MPBI plvt 12 0.35 2 {vai vreg vbi}] [list MPAI plvt 6 0.35 1 {injp vreg vai}] \
                [list MPAQ plvt 6 0.35 1 {injn vreg vaq}] [list MPBQ plvt 12 0.35 2 {vaq vreg vbq}]]
@@ -227,6 +238,7 @@ for {set r 0} {$r < $NR} {incr r} {
         lassign $d inst kind w l nf nets
         switch $kind { res { set up [lindex $nets 0]; set dn [lindex $nets 1] }
                        mim { set up [lindex $nets 0]; set dn [lindex $nets 1] }
+                       space { set up {}; set dn {} }
                        default { set up [lindex $nets 0]; set dn [lrange $nets 1 end] } }
         foreach n $up { if {[lsearch $DN([expr {$r+1}]) $n] < 0} { lappend DN([expr {$r+1}]) $n } }
         foreach n $dn { if {[lsearch $UP($r) $n] < 0} { lappend UP($r) $n } }
@@ -246,7 +258,21 @@ proc bytrack {nets} { global ORDER; return [lsort -command {apply {{a b} {
     global ORDER; expr {[lsearch $ORDER $a] - [lsearch $ORDER $b]} }}} $nets] }
 # Every row is centred on the tail array's axis, which is also the I/Q mirror line of each row:
 # mirrored devices then sit at equal distances from the spines between them.
-proc gapof {d} { expr {[lindex $d 1] eq "res" ? 2.0 : ([lindex $d 1] eq "mim" ? 3.0 : 0.6)} }
+# A Q stage's own net shares the height of its I twin in a channel: the twins' tracks lie on either
+# side of the centre line, so the channels take half as many heights (every spine is shorter)
+# and the mirror image is exact. Nets used by both stages (outputs, ib, t0-t3) get heights of
+# their own.
+set TWIN {tiq tii tcq tci vaq vai vbq vbi vgq vgi x0q x0i x1q x1i x2q x2i x3q x3i}
+proc tracky {c h n y} {
+    global TY TWIN PITCH
+    set k [lsearch $TWIN $n]
+    if {$k >= 0 && $k % 2 == 0} {
+        set tw [lindex $TWIN [expr {$k+1}]]
+        if {[info exists TY($c,$h,$tw)]} { set TY($c,$h,$n) $TY($c,$h,$tw); return $y }
+    }
+    set TY($c,$h,$n) $y
+    return [expr {$y + $PITCH}]
+}
 set WMAX 0
 foreach row $ROWS {
     set wd 0
@@ -260,10 +286,10 @@ lappend DN($NR) vss
 for {set c 0} {$c <= $NR} {incr c} {
     if {$c > 0} { set TAPA($c) $y; set y [expr {$y + 1.4}] }
     # lower half: tracks for the row below's upward stubs
-    foreach n [bytrack $DN($c)] { set TY($c,lo,$n) $y; set y [expr {$y+$PITCH}] }
+    foreach n [bytrack $DN($c)] { set y [tracky $c lo $n $y] }
     if {$c == $NR} { break }
     set y [expr {$y + 0.6}]
-    foreach n [bytrack $UP($c)] { set TY($c,hi,$n) $y; set y [expr {$y+$PITCH}] }
+    foreach n [bytrack $UP($c)] { set y [tracky $c hi $n $y] }
     set y [expr {$y + 0.6}]
     if {$c == $PROW} { set NTAPY $y } else { set TAPB($c) $y }
     set y [expr {$y + 1.4}]
@@ -277,7 +303,7 @@ for {set c 0} {$c <= $NR} {incr c} {
         set gap [gapof $d]
         set ox [expr {$x + $gap + $hw}]
         set oy [expr {$y - $bot}]
-        place [gen $d] [lindex $d 0] $ox $oy
+        if {[lindex $d 1] ne "space"} { place [gen $d] [lindex $d 0] $ox $oy }
         set TERMS($c) [concat $TERMS($c) [terms $d $ox $oy]]
         set x [expr {$ox + $hw + $gap}]
         if {$oy + $tp > $top} { set top [expr {$oy + $tp}] }
@@ -384,6 +410,16 @@ foreach item [lsort -real -index 1 $order] {
     }
     set SX($net) $x
     lappend taken [list $net $x $lo $hi]
+}
+# twins sharing a height must not meet
+foreach {q i} $TWIN {
+    foreach key [array names TX "*,$q"] {
+        set ch [join [lrange [split $key ,] 0 1] ,]
+        if {![info exists TX($ch,$i)]} { continue }
+        lassign $TX($key) qa qb; lassign $TX($ch,$i) ia ib2
+        set qa [expr {min($qa,$SX($q))}]; set ib2 [expr {max($ib2,$SX($i))}]
+        if {$qa - $ib2 < 1.0} { puts "ilfd: twins $i and $q meet in channel $ch"; quit -noprompt }
+    }
 }
 # tracks run from their net's spine to their last stub; spines span their tracks
 array set SY {}
