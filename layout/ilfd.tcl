@@ -384,29 +384,47 @@ foreach key [array names TX] {
 proc span {net} { global NY; set l [lsort -real $NY($net)]; return [list [lindex $l 0] [lindex $l end]] }
 set taken {}
 foreach net $NETS { if {[info exists SX($net)]} { lappend taken [concat $net $SX($net) [span $net]] } }
-set order {}
-foreach net $NETS {
-    if {[info exists SX($net)]} { continue }
-    set m 0.0
-    foreach x $TXS($net) { set m [expr {$m + $x}] }
-    lappend order [list $net [expr {$m / [llength $TXS($net)]}]]
+proc free {x lo hi} {
+    global MIMS taken SGAP X0
+    if {$x <= $X0} { return 0 }
+    foreach m $MIMS {
+        lassign $m mx1 my1 mx2 my2
+        if {$x > $mx1 - 1.8 && $x < $mx2 + 1.8 && $lo < $my2 + 1.8 && $hi > $my1 - 1.8} { return 0 }
+    }
+    foreach t $taken {
+        lassign $t n2 x2 lo2 hi2
+        if {abs($x - $x2) < $SGAP && $lo < $hi2 + 1.0 && $lo2 < $hi + 1.0} { return 0 }
+    }
+    return 1
 }
+proc meanx {net} { global TXS; set m 0.0; foreach x $TXS($net) { set m [expr {$m + $x}] }; expr {$m / [llength $TXS($net)]} }
+# A stage's own nets first, the tail nodes before the rest: each I spine takes the free column
+# nearest its stubs' mean whose mirror image about the centre line is free too, and its Q twin
+# takes that mirror image, so the two stages' tail routes are equal. Shared nets then take the
+# free column nearest their mean.
+set XC [expr {$X0 + $WMAX / 2.0}]
+foreach {q i} {tiq tii tcq tci x3q x3i x2q x2i x1q x1i x0q x0i vbq vbi vaq vai} {
+    if {[info exists SX($i)]} { continue }
+    lassign [span $i] lo hi
+    lassign [span $q] lo2 hi2
+    set want [expr {round([meanx $i])}]
+    for {set k 0} {$k < 200} {incr k} {
+        set x [expr {$want + ($k % 2 ? ($k+1)/2 : -$k/2)}]
+        set xm [expr {2*$XC - $x}]
+        if {$xm - $x >= $SGAP && [free $x $lo $hi] && [free $xm $lo2 $hi2]} { break }
+    }
+    set SX($i) $x; lappend taken [list $i $x $lo $hi]
+    set SX($q) $xm; lappend taken [list $q $xm $lo2 $hi2]
+}
+set order {}
+foreach net $NETS { if {![info exists SX($net)]} { lappend order [list $net [meanx $net]] } }
 foreach item [lsort -real -index 1 $order] {
     lassign $item net want
     lassign [span $net] lo hi
     set want [expr {round($want)}]
     for {set k 0} {$k < 200} {incr k} {
         set x [expr {$want + ($k % 2 ? ($k+1)/2 : -$k/2)}]
-        set ok [expr {$x > $X0}]
-        foreach m $MIMS {
-            lassign $m mx1 my1 mx2 my2
-            if {$x > $mx1 - 1.8 && $x < $mx2 + 1.8 && $lo < $my2 + 1.8 && $hi > $my1 - 1.8} { set ok 0 }
-        }
-        foreach t $taken {
-            lassign $t n2 x2 lo2 hi2
-            if {abs($x - $x2) < $SGAP && $lo < $hi2 + 1.0 && $lo2 < $hi + 1.0} { set ok 0; break }
-        }
-        if {$ok} { break }
+        if {[free $x $lo $hi]} { break }
     }
     set SX($net) $x
     lappend taken [list $net $x $lo $hi]
