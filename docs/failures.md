@@ -369,6 +369,16 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     left edge (pex). Fix: spines amid their own devices and rows centred on the tail array's axis:
     1035 fF, outputs 52-53 fF, tails 108-110 fF. Open: the schematic allowed 6 fF an output and
     5 fF a tail node; about 14 fF of each output's is its pair's own drain-gate coupling.
+38. **Extracted lock range at ss 320 10.31 % below / 15.62 % above against the row's 12 %**
+    (`benches/ilfd.py --corner ss --rate 320 --extracted`, branch layout). Cause: 110-120 fF on tii/tiq
+    and 90-100 fF on tci/tcq (lumped alone in the schematic: 21.25 / 11.25 %), from one tail array
+    with I and Q interleaved over 90 um and the pair, RB and CC rows stacked above it. Fix (branch
+    layout2): each stage's own 3 x 10 tail array under its pairs, both pairs of a stage in one row,
+    RB and CC beside the array, Q nets sharing their I twin's track heights, mirrored spines, pair
+    strips drain-source-drain: tii/tiq 74/73, tci/tcq 64/62, vgi/vgq 72/73 fF, lock 15.62 / 16.56 %
+    (ss 400: 19.06 / 16.25 %). Open: 30 fF a tail node is under what the devices alone give: tii
+    drawn without its tracks and spine still carries 57.6 fF (strips, stubs, pair and switch
+    source-drain coupling).
 
 ## Design failures: pfd, cp, lpf
 
