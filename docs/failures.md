@@ -355,6 +355,37 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     machine, six points 2916 CPU-s (run H 3396), figures identical. Unmet: 5 CPU-minutes a point
     under run H's load (about 288–386 s by the ss 400 ratio); free runs left (design notes, Cost).
 
+### ilfd layout (layout/ilfd.tcl, branch layout)
+
+34. **vreg and vss shorted** (first draw, `signoff extract signoff/foyl_ilfd.toml ilfd`). Cause: the
+    n-well tap's stub and the p-tap's stub stood at the same x in the same channel. Fix: the n-tap
+    leaves at its right end.
+35. **A W24 L0.15 switch as nf2 broke DRC (met1.2) and LVS (tii, tiq, vgi unmatched).** Cause: at
+    L0.15 the generator puts alternate fingers' gate contacts at the bottom. Fix: two nf1 halves.
+36. **LU.2: 62 n-diffusion points over 15 um from a p-tap** (`signoff run ... --only drc`, Magic's
+    full rules) with one tap strip in each channel's middle: the 18 um fingers. Fix: tap strips
+    along both edges of every row.
+37. **Wiring capacitance 1272 fF, outputs 77-84 fF, tail nodes 123-129 fF** with every spine at the
+    left edge (pex). Fix: spines amid their own devices and rows centred on the tail array's axis:
+    1035 fF, outputs 52-53 fF, tails 108-110 fF. Open: the schematic allowed 6 fF an output and
+    5 fF a tail node; about 14 fF of each output's is its pair's own drain-gate coupling.
+38. **Extracted lock range at ss 320 10.31 % below / 15.62 % above against the row's 12 %**
+    (`benches/ilfd.py --corner ss --rate 320 --extracted`, branch layout). Cause: 110-120 fF on tii/tiq
+    and 90-100 fF on tci/tcq (lumped alone in the schematic: 21.25 / 11.25 %), from one tail array
+    with I and Q interleaved over 90 um and the pair, RB and CC rows stacked above it. Fix (branch
+    layout2): each stage's own 3 x 10 tail array under its pairs, both pairs of a stage in one row,
+    RB and CC beside the array, Q nets sharing their I twin's track heights, mirrored spines, pair
+    strips drain-source-drain: tii/tiq 74/73, tci/tcq 64/62, vgi/vgq 72/73 fF, lock 15.62 / 16.56 %
+    (ss 400: 19.06 / 16.25 %). Open: 30 fF a tail node is under what the devices alone give: tii
+    drawn without its tracks and spine still carries 57.6 fF (strips, stubs, pair and switch
+    source-drain coupling).
+39. **The three attempts at the extracted lock rows** (`benches/ilfd.py --extracted`, ss 320 / ss 400,
+    below / above %): cd56d71 of branch layout 10.31 / 15.62 and 16.56 / 16.25 (m_paper 0.097 /
+    0.108); 80a948c of branch layout, spines amid their devices, 11.25 / 13.75 and 13.44 / 17.81
+    (m_paper 0.133 / 0.138); f30be55 of branch layout2 (item 38's fix) 15.62 / 16.56 and 19.06 /
+    16.25: met. A scratch edit of 80a948c's extraction with the coupling MIM at 9 x 9 um read
+    12.19 / 15.62 and 20.94 / 13.75, its least tail current 10.6 / 7.8 % of DC: not taken.
+
 ## Design failures: pfd, cp, lpf
 
 Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/work/pfd/` unless
