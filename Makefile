@@ -114,7 +114,7 @@ layout-draw:
 
 # docs/plots/ilfd_layout.png from the drawn GDS (KLayout's Python module, the kit's layer colours).
 layout-plot: layout-draw
-	@$(KLAYOUT_PY) layout/plot_layout.py build/layout/ilfd.gds docs/plots/ilfd_layout.png \
+	@$(KLAYOUT_PY) layout/plot_layout.py build/layout/ilfd.gds docs/plots/ilfd_layout.png --width 520 \
 	  --caption "ilfd as drawn by layout/ilfd.tcl (make layout-plot on $$(git describe --always --dirty 2>/dev/null || echo 'a tree outside git'))"
 
 # Parts of the specification not built yet: each says so and fails (signoff/pending).
