@@ -58,12 +58,12 @@ TAP_TRIP = 0.48
 # 60 ns on.
 CONV_AVG = ("xci.va", "xci.vab", "xcq.va", "xcq.vab")
 CONV_MID = 0.85 / 1.8
-# A guess of the lowest and highest codes that lock (the re-cut divider's at tt 400: codes 2-8 and
-# 2-9 locked on seeds 2 and 11, benches/iq.py on the merged tree of issue 13; the first cut's
-# guess, 3-15, cost those seeds 10 runs for the rule's 7 tests); it orders a seed's trim runs
+# A guess of the lowest and highest codes that lock (the drawn divider's at tt 400: codes 4-12 on
+# 23 of the 30 seeds of CI run J, 4-13 on 6, 4-11 on 1; the schematic's guess, 2-8, cost those
+# seeds 10 runs for the rule's 7 tests, and 4-12 takes 5); it orders a seed's trim runs
 # (TrimTests) and decides no answer: a wrong guess costs runs, never a code
 # (tests/test_iq_measure.py).
-EDGE_GUESS = (2, 8)
+EDGE_GUESS = (4, 12)
 
 
 class MeasureError(RuntimeError):

@@ -223,11 +223,12 @@ echo "done = 1"
     return trim_verdict(waves.crossings(t, w["ip"] - w["in"], 0.0), inj)
 
 
-# The matching trim codes' ends in CI run H (92579e6) at CI's points: a guess for trim.Guessed,
-# which runs the guessed ends instead of the rule's inner questions. A wrong guess costs runs,
-# never the answer (model/trim.py).
-TRIM_GUESS = {("tt", 320): (0, 6), ("tt", 360): (1, 7), ("tt", 400): (2, 8),
-              ("ss", 320): (2, 6), ("ss", 400): (5, 12), ("ff", 320): (0, 6), ("ff", 400): (1, 9)}
+# The matching trim codes' ends with the drawn divider at CI's points: a guess for trim.Guessed,
+# which runs the guessed ends instead of the rule's inner questions. tt 320 / 400, ss 320 / 400 and
+# ff 320 from the loop bench's trim runs in CI run J (191e96c); ff 400 from that run's ilfd bench;
+# tt 360 between tt 320 and 400. A wrong guess costs runs, never the answer (model/trim.py).
+TRIM_GUESS = {("tt", 320): (2, 8), ("tt", 360): (3, 10), ("tt", 400): (4, 12),
+              ("ss", 320): (5, 11), ("ss", 400): (7, 15), ("ff", 320): (0, 9), ("ff", 400): (2, 12)}
 
 
 def pick_codes(sim, rate, band=None, code=None):

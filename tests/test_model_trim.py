@@ -32,8 +32,8 @@ def test_guessed_gives_the_rule_its_answers_for_every_contiguous_run(guess):
                 assert len(runs) <= len(want[1]) + 2 * trim.GUESS_RUNS
 
 
-def test_the_loop_guesses_save_runs_at_run_h_ranges():
-    # each CI point's guess is its run-H range: the same code in fewer runs than the rule's tests
+def test_the_loop_guesses_save_runs_at_their_own_ranges():
+    # each CI point's guess is its range in CI run J: the same code in fewer runs than the rule's tests
     for (corner, rate), (lo, hi) in foyl.TRIM_GUESS.items():
         code, tested = trim.trim_pick(lambda c: lo <= c <= hi)
         tests, runs = fake(lo, hi, (lo, hi))

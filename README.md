@@ -105,7 +105,7 @@ What moved since run G (CI on 348ae3f), and why (issue "Quadrature by design"):
 
 ```
 make loop            # the main job: the whole loop on transistors at tt, 400 MHz
-make test            # what CI runs (.ci/run): tests, netlists, behavioural loop, sign-off runs
+make test            # what CI runs (.ci/run): netlists, layout, tests, behavioural loop, sign-off runs
 ```
 
 `make loop CORNER=ss RATE=320` picks another corner (tt, ss, ff) and rate (320, 360, 400);
@@ -123,20 +123,23 @@ checked as `make loop` checks them; `MC=1` runs the iq bench's 30 fixed seeds ou
 one core a seed), `make model` (the loop model at CORNER and RATE, its jitter table by source and
 its plots, into `build/model/`), `make plots` (redraws `docs/plots/` from a finished run, named
 in each caption: by default the CI run that `build/ci_run.txt` names), `make cal` (the logic's
-cocotb bench around the plant model). `make layout` and `make datasheet` say that they are not
-built yet (the next issues) and fail.
+cocotb bench around the plant model), `make layout` (the divider drawn by `layout/ilfd.tcl` in
+Magic, then `signoff extract` and foyl_ilfd's drawn checks, DRC, LVS and parasitics, in about 15
+seconds; a failed step is named), `make layout-plot` (`docs/plots/ilfd_layout.png` from the GDS,
+KLayout's Python module) and `make ilfd LAYOUT=1` (the divider bench on the extracted layout).
+`make datasheet` says that it is not built yet (the next issue) and fails.
 
 The project needs the machine's sign-off command, `signoff` (`signoff help`): `make test` starts
-`signoff run signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the divider as it will
-be drawn) at once on every core, and beside them runs the known-answer tests (`tests/`, pytest)
+`make layout`, then `signoff run signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the
+divider alone as drawn) at once on every core, and beside them runs the known-answer tests (`tests/`, pytest)
 and the behavioural loop at each rate; each configuration checks its rows against the locked limits
 (`signoff/*.limits.toml`). It then prints the pending list, the CPU-minutes by bench and each
 configuration's last line, and `.ci/run` its wall time. Only a last line of **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means every failing item is on the pending list `signoff/pending`,
 which CI prints, each with its reason.
 
-It also needs ngspice, xschem, Icarus (iverilog, vvp) and the SKY130 kit under `$PDK_ROOT` (the
-machine's own), and the Python packages of `requirements.txt`, which `.ci/run` installs.
+It also needs ngspice, xschem, Icarus (iverilog, vvp), Magic, Netgen, KLayout's Python module
+(in `$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT` (the machine's own), and the Python packages of `requirements.txt`, which `.ci/run` installs.
 
 ## Layout of the tree
 
