@@ -320,7 +320,7 @@ whose ilfd bench holds the drawn divider (foyl_ilfd's own ilfd runs at ss read t
 | least tail current, % of DC (extracted) | 18.4 | 16.9 | 31.2 | 10.2 | 12.7 | 18.1 |
 | trim step / lock range (schematic) | 0.232 | 0.373 | 0.181 | 0.298 | 0.470 | 0.205 |
 | trim step / lock range (extracted) | 0.255 | 0.564 | 0.197 | 0.371 | 0.530 | 0.220 |
-| quadrature, worst of 30 seeds / duty range, % (tt 400, the `iq` bench's mismatch run) | — | — | — | schematic (with its wire loads, CI run I): 2.45° / 48.81–49.99; extracted (run J): MISMATCH_J | — | — |
+| quadrature, worst of 30 seeds / duty range, % (tt 400, the `iq` bench's mismatch run) | — | — | — | schematic (with its wire loads, CI run I): 2.45° / 48.81–49.99; extracted (run J): 2.79° (seed 30) / 48.70–49.85; falling edges 3.21° (seed 21) against 2.40° | — | — |
 
 The divider's area: 15 458 µm² (71.4 × 220.8 µm, signoff's `ilfd.area_um2`).
 
