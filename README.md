@@ -23,49 +23,70 @@ complete the loop.
 ## Results
 
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
-its state. All figures are on the schematic (no block is drawn yet). **Run I** is this stop's CI
-run: `bash .ci/run` on a clean clone of commit 59be753 with an empty HOME, started at 16:22 UTC
-on 2026-12-23 on 8 cores; it ended SIGNOFF OPEN for foyl and foyl_ilfd (exit 0) in 85 min 15 s
-(over the 60-minute bound, R31; pending `R31-ci-wall`), counting 504.3 CPU-minutes in the sign-off
-runs and 524.9 in all processes. The figures are read from its run folders
+its state. The divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure
+marked (x) comes from a bench that holds the divider and simulated its extraction (read in
+each run folder's `cells.spice`; the `values.csv` of foyl's run labels every row "schematic",
+pending `values-netlist-label`); the rest are on schematics (blocks not yet drawn).
+**Run J** is this stop's CI run: `bash .ci/run` on a clean clone of commit 191e96c with an empty
+HOME, started at 22:00 UTC on 2026-12-23 on 8 cores. It ended foyl_ilfd in SIGNOFF PASS and foyl
+in SIGNOFF FAIL (exit 2), on one item: the project's own row `quadrature_fall` read 3.21° on seed 21 (over its 3°), and is
+now on the pending list. It took 134 min 34 s (over the 75-minute bound, R31; pending `R31-ci-wall`),
+counting 858.4 CPU-minutes in the sign-off runs and 881.3 in all processes. The figures are read from its run folders
 (`build/signoff/foyl/spec/BENCH/POINT/` and its `values.csv`). Where a row runs at several
 points, the figure is the worst; "pending" rows stand on `signoff/pending` with their reasons.
-The commits after 59be753 make `benches/iq.py`'s trim class the model's (`trim.Guessed`; the
-known-answer tests and seed 2 at tt 400 read the same figures to the last digit), give the ring
-trim test's circuit, edges and verdict one place in `model/foyl.py` for the loop and the iq
-sweeps (the loop's trim deck compared with 59be753's: the same text), share one test helper, and
-change the README, the review table, the notes and the plots.
+The commits after 191e96c move the trim guesses to the drawn divider's codes (fewer trim runs,
+the same answers by construction), put `quadrature_fall` and the extracted figures on the
+pending list, and change the README, the review table, the notes and the plots; they have not
+been through a CI run of their own.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| band_low (−40 / 125 °C) | ≤ 640 MHz | 123.6 / 154.7 | 57.1 / 106.1 | 199.5 / 217.5 | met |
-| band_high (−40 / 125 °C) | ≥ 800 MHz | 1690 / 1389 | 1363 / 1162 | 2022 / 1645 | met |
-| band_overlap (−40 / 125 °C) | ≥ 10 % | 191 / 74.0 | 383 / 111 | 113 / 48.1 | met |
-| ilfd_lock_below (320 / 400) | ≥ 12 % | 36.6 / 31.6 | 25.6 / 19.7 | 31.3 / 31.9 | met (unclipped search) |
-| ilfd_lock_above (320 / 400) | ≥ 12 % | 42.2 / 29.4 | 21.3 / 18.4 | 69.4 / 56.6 | met |
-| quadrature (30 seeds, 400) | ≤ 3° | 2.45° (seed 6); σ 0.98°, mean +0.59° (split by block: docs/design/iq.md) | — | — | met |
-| duty_low / duty_high (30 seeds, 400) | ≥ 48 %, ≤ 52 % | 48.81 % (seed 18) / 49.99 % (seed 30) | — | — | met |
-| quadrature_fall (own row, 30 seeds, 400) | ≤ 3° | 2.40° (seed 25) | — | — | met |
-| trim_phase / trim_duty (400) | ≤ 3°, ≤ 2 % | 0.88° / 0.73 % (codes 2–8) | 0.95° / 0.95 % (codes 5–12) | 0.74° / 1.30 % (codes 1–9) | met |
-| bandwidth (320/360/400) | 1–3 MHz | 2.10 / 2.17 / 2.16 | 2.40 / 2.36 / 2.82 | 2.02 / 2.28 / 2.06 | met (model) |
-| phase_margin | ≥ 50° | 62.9–63.0 | 59.9–62.4 | 60.6–60.6 | met (model) |
-| jitter (ss 400; tt, ff printed beside) | ≤ 15 ps | 8.89 | 9.38 | 7.04 | met (model) |
-| lock_time | ≤ 25 µs | 18.0 | 17.8–17.9 | 18.0–18.1 | met (model) |
-| ref_spur (320/360/400) | ≤ −35 dBc | −81.1 / −79.3 / −81.9 | −76.9 / −74.6 / −72.0 | −89.4 / −88.6 / −89.3 | met |
-| loop_lock (320 / 400; tt 360 swallow) | 1 | 1 / 1; 1 | 1 / 1 | 1 / 1 | met |
-| model_agreement (320 / 400) | ≤ 20 % | 18.5 / 6.2 | 10.8 / 10.3 | 6.9 / 9.4 | met |
-| power (400) | ≤ 14 mW | 6.55 mW (the whole transistor run) | — | — | met |
-| cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs (make cal, run M1 of docs/design/logic.md) | — | — | met (RTL around the plant) |
+| band_low (−40 / 125 °C) (x) | ≤ 640 MHz | 117.0 / 149.1 | 53.8 / 101.7 | 190.4 / 210.4 | met |
+| band_high (−40 / 125 °C) (x) | ≥ 800 MHz | 1618 / 1341 | 1301 / 1120 | 1942 / 1591 | met |
+| band_overlap (−40 / 125 °C) (x) | ≥ 10 % | 192 / 74.5 | 385 / 112 | 114 / 48.0 | met |
+| ilfd_lock_below (320 / 400) (x) | ≥ 12 % | 36.56 / 23.75 | 15.62 / 19.06 | 39.69 / 36.25 | met |
+| ilfd_lock_above (320 / 400) (x) | ≥ 12 % | 38.75 / 27.81 | 16.56 / 16.25 | 57.19 / 50.31 | met |
+| ilfd_lock_*_extracted (foyl_ilfd, 320 / 400) (x) | ≥ 12 % at ss | — | 15.62 / 19.06 below, 16.56 / 16.25 above | — | met (SIGNOFF PASS; DRC, LVS, the layout fault) |
+| quadrature (30 seeds, 400) (x) | ≤ 3° | 2.79° (seed 30); mean +0.49°, σ 1.26° | — | — | met |
+| duty_low / duty_high (30 seeds, 400) (x) | ≥ 48 %, ≤ 52 % | 48.70 % (seed 24) / 49.85 % (seed 22) | — | — | met |
+| quadrature_fall (own row, 30 seeds, 400) (x) | ≤ 3° | 3.21° (seed 21; the next 2.74°, seed 5) | — | — | pending (2.40° on the schematic, run I) |
+| trim_phase / trim_duty (400) (x) | ≤ 3°, ≤ 2 % | 1.08° / 0.73 % | 0.75° / 0.96 % | 0.76° / 1.32 % | met |
+| bandwidth (320/360/400) (x) | 1–3 MHz | 2.00 / 2.06 / 2.09 | 2.58 / 2.27 / 2.69 | 1.93 / 2.19 / 1.98 | met (model) |
+| phase_margin (x) | ≥ 50° | 63.0–63.2 | 60.7–62.9 | 60.4–60.7 | met (model) |
+| jitter (ss 400; tt, ff printed beside) (x) | ≤ 15 ps | 8.90 | 8.84 | 6.93 | met (model) |
+| lock_time (x) | ≤ 25 µs | 18.0–18.1 | 17.8–18.0 | 18.0–18.1 | met (model) |
+| ref_spur (320/360/400) (x) | ≤ −35 dBc | −78.8 / −82.7 / −75.8 | −76.9 / −75.5 / −72.2 | −94.2 / −88.9 / −92.0 | met |
+| loop_lock (320 / 400; tt 360 swallow) (x) | 1 | 1 / 1; 1 | 1 / 1 | 1 / 1 | met |
+| model_agreement (320 / 400) (x) | ≤ 20 % | 19.6 / 10.5 (360: 10.6) | 13.9 / 11.0 | 19.3 / 18.7 | met |
+| power (400) (x) | ≤ 14 mW | 6.88 mW (the whole transistor run) | — | — | met |
+| cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs (the cal bench) | — | — | met (RTL around the plant) |
 | flow_* (8 rows) | periods, slack, 0 violations | — | — | — | pending: flow not built |
-| ilfd_lock_*_extracted (foyl_ilfd) | ≥ 12 % at ss | — | met on the schematic (19.7 / 18.4 % at 400) | — | pending: not drawn |
 
-CI run I: 85 min 15 s wall on 8 cores (run H, on 92579e6: 96 min 29 s). CPU-minutes by bench in run I:
-iq 207.7, loop 146.8, ilfd 42.0 (and 12.1 in foyl_ilfd), ring 24.5, pfd 19.0, model 16.9, tap
-12.1, spur 10.5, obuf 6.0, psdiv 4.4, cp 1.3, cal 0.9, reg 0.2 (run H: 619.4 in all); the loop's
-whole tt 400 run started 32 minutes in and ended at 73, and the faults took about 12 minutes after
-the rows.
+CI run J: 134 min 34 s on 8 cores (run I, on 59be753 with the schematic divider: 85 min 15 s).
+CPU-minutes by bench in run J: iq 428.8, loop 191.8, ilfd 84.3 (and 25.9 in foyl_ilfd), ring 40.4, model 25.4, pfd 21.2, spur 13.9, tap 13.8, obuf 6.6, psdiv 4.1, cp 1.1, cal 1.0, reg 0.2. The drawn divider's extraction has 133 devices where the
+schematic has 45 instances, and the iq seeds' trim guess was the schematic's, so the iq bench's
+seeds took 320 CPU-minutes (docs/failures.md, CI items); the loop's whole tt 400 run started about
+75 minutes in.
+
+![The divider as drawn (make layout-plot)](docs/plots/ilfd_layout.png)
 
 ![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run I)](docs/plots/lock_transient_tt_400.png)
+
+What moved since run I, and why (issue "The divider drawn in Magic Tcl"):
+- **The divider is drawn** in one Magic Tcl script, `layout/ilfd.tcl`, with the kit's device
+  generators wired by hand: each stage's 30 tail units in a 3 × 10 common-centroid array of its
+  own under its pairs, the pairs ABBA with end dummies, I and Q mirror images; 15 458 µm². DRC,
+  LVS and parasitics pass (`make layout`), and LVS catches the planted layout fault. Its
+  schematic lost its wire-load capacitors; both configurations simulate the extraction.
+- **Lock range on the extraction.** The first layout's tail nodes carried 110–120 fF and left
+  ss 320 at 10.31 % below the target; a second floorplan put each stage's tail array right under
+  its pairs (tail nodes 62–74 fF): 15.62 / 16.56 % at ss 320 and 19.06 / 16.25 % at ss 400
+  (docs/failures.md, ilfd items 34–39). The extraction slows the divider 14–18 % at a fixed code;
+  the rule picks higher codes, inside the span (docs/design/ilfd.md, Drawn: schematic against
+  extracted at six points).
+- **Quadrature on the extraction**: 2.79° worst of 30 seeds (met); the falling edges 3.21° on
+  seed 21 (pending); the divider's own quadrature 90.06–90.73° (the outputs' wiring differs by
+  4.4 and 6.4 fF; pending ilfd-quad, ilfd-layout-match).
 
 What moved since run G (CI on 348ae3f), and why (issue "Quadrature by design"):
 - **Quadrature, duty and the trim rows.** The third design review (R26–R36) found that random

@@ -891,3 +891,16 @@ every figure unchanged): 85 min 15 s and 504.3 CPU-minutes; the loop's whole run
 minutes in and ended at 73, the faults took about 12 more. Three recorded attempts on R31's
 60 minutes: run G 79 min (348ae3f), run H 96 min (92579e6), run I 85 min (59be753); the bound
 stays pending (`R31-ci-wall`) with run I's figure.
+
+### CI: the drawn divider doubles the iq bench's seeds (issue 14, CI run J)
+Run J (`bash .ci/run` on a clean clone of 191e96c, every bench holding the divider on its
+extraction) took 134 min 34 s and 858.4 CPU-minutes in its sign-off runs; the iq bench's 30 seeds took 320.4 CPU-minutes (run I: about 111). Two
+causes: the extraction has 133 devices where the schematic has 45 instances (each tail unit and
+finger its own device; the units' m = 9 and the like were one evaluation), so a divider-alone
+trim test took 0.88 CPU-minutes against 0.30–0.41; and the trim guess (codes 2–8, the
+schematic's) was off the drawn divider's 4–12, so each seed ran 10 trim tests for the rule's 7.
+Fix: the guesses moved to run J's ranges (iq 4–12: 5 runs a seed; the loop's seven points), every
+answer unchanged by construction (tests/test_iq_measure.py, tests/test_model_trim.py); not yet
+through CI. The loop's whole run started about 75 minutes in. Lead: an extraction with each
+group of like parallel units as one device (m and mult set as the schematic sets them), if it
+matches the schematic (signoff's `extracted` key), would cut the divider's share back.

@@ -43,7 +43,7 @@ names the item of `signoff/pending` that holds it.
 | R28 | the tap sampled the divider single-ended; the ring's dummy was not a copy of its input | the tap samples ip against in and qp against qn through always-on preamps; the dummy on `on` a copy of the tap's MIM input, on vreg | `iq` bench: the two tap starts 0.035–0.089° apart (seeds 2, 3, 7, 11 at tt 400, seed 2 at ss and ff, old divider); tap rows at tt/ss/ff; the `iq` bench now runs one start a seed and refuses a start not kept (`start_kept`, tests/test_iq_measure.py) | done; the dummy's loss is not matched (pending tap-dummy-loss) |
 | R29 | the bench's m was not the paper's, and its lock range was clipped | m and φmax on the opened stage at the locked amplitude, the injection stepped through 12 phases; the edge search grows until lock is lost and fails if still locked at 95 % below or 300 % above | `ilfd` bench prints m_paper (0.179–0.241), phi_max_deg and unclipped edges at six points; `tests/test_ilfd_measure.py` | measurement done; m itself is under the budget's 0.5 (pending ilfd-m) |
 | R30 | duty walked with the trim code; the falling edge was not judged | duty-correction loop in each converter; `quadrature_fall` as the project's own row | converter alone: duty 49.59–49.95 %, its walk ≤ 0.05 % with ±100 mV DC or 55 mV at 2f at tt/ss/ff; CI run H: trim_duty 0.73 / 0.95 / 1.30 % and trim_phase 0.88 / 0.95 / 0.74° at tt / ss / ff, duty 48.81–49.99 % and quadrature_fall 2.40° over 30 seeds | done |
-| R31 | CI had no room for the layout and the flow | foyl's sign-off run started first on every core, tests, behavioural loop and foyl_ilfd beside it; tap bench cut to 80 ns windows (12.4 CPU-minutes, was 30.7); a seed 3.7 CPU-minutes (was 6.4) | `.ci/run` prints its wall time, the CPU-minutes by bench with each bench's longest run and span, and in all (`benches/core_minutes.py`, `tests/test_core_minutes.py`) | unmet: the wall time (pending R31-ci-wall: the loop's whole run starts after the rows ahead of it); after run H every configuration starts at once, and the ring, psdiv, ilfd, iq and loop benches were cut with their figures unchanged (pending iq-cost, ilfd-cost, loop-cost, block-bench-cost); figures in the README |
+| R31 | CI had no room for the layout and the flow | foyl's sign-off run started first on every core, tests, behavioural loop and foyl_ilfd beside it; tap bench cut to 80 ns windows (12.4 CPU-minutes, was 30.7); a seed 3.7 CPU-minutes (was 6.4) | `.ci/run` prints its wall time, the CPU-minutes by bench with each bench's longest run and span, and in all (`benches/core_minutes.py`, `tests/test_core_minutes.py`) | unmet: the wall time (pending R31-ci-wall: the loop's whole run starts after the rows ahead of it; with the drawn divider simulated as extracted, CI run J took 134 min 34 s and 858.4 CPU-minutes, its iq seeds 320.4); after run H every configuration starts at once, and the ring, psdiv, ilfd, iq and loop benches were cut with their figures unchanged (pending iq-cost, ilfd-cost, loop-cost, block-bench-cost); figures in the README |
 | R32 | (1 + m)/m of 3 needed a tail that cuts off | injection as strong as the tail allows through 7 µm MIMs; the bench prints the least tail current over the cycle | `ilfd` bench in CI run H: itail_min_pct 11.7–46.4 % | partly: under 20 % at ss 400 and tt 400 (pending ilfd-tail-floor); the floor was kept in one attempt at the cost of ss 320's lock (docs/failures.md, ilfd item 32) |
 | R33 | the quadrature budget's parts did not add up | pairs at 13.8×, converters sized for delay σ (round 5) | converter alone: delay σ 0.46° over 30 instances (tt 400) against 0.25°; the `iq` split | partly: the divider's share met in the split (0.35°); pending conv-delay-sigma, iq-split-budget |
 | R34 | the re-cut used up the divider's speed | current about 1.5×, loads 1.34 kΩ (÷ 1.6), no load MIM | `ilfd` bench: code 15 at ss 400 free-runs at 489.9 MHz, 22.5 % above the target (h-ilfd's run); drawn (issue 14): the extraction slows the divider 14–18 % at a fixed code (code 15 at ss 400: 436.0 MHz, 9.0 % above), the rule picks code 11, and the extracted lock rows hold at ss: 15.62 / 16.56 % (320), 19.06 / 16.25 % (400) in CI run J (foyl_ilfd SIGNOFF PASS) | done |
