@@ -131,12 +131,12 @@ make test            # what CI runs (.ci/run): netlists, layout, tests, behaviou
 
 `make loop CORNER=ss RATE=320` picks another corner (tt, ss, ff) and rate (320, 360, 400);
 an unknown one stops at once with the valid list (`make point` checks a pair alone). `make loop`
-always runs the whole transistor loop: 41 CPU-minutes on one core (tt 400 in run I, 2456 CPU-s);
+always runs the whole transistor loop: 51.8 CPU-minutes on one core with the drawn divider (tt 400 in run J; 41 on the schematic in run I);
 `python3 model/foyl.py loop --two-runs` runs CI's settling run and ten transistor cycles instead
 (15–19 CPU-minutes a point in run I).
 `make loop VIEW=behav RATE=360` runs the behavioural view (`behav/`, `benches/loop_behav.sp`)
 in under a minute with no kit loaded and no netlists; it prints its figures and says that it
-ignores CORNER. `make test` took 85 minutes on 8 cores in run I (above).
+ignores CORNER. `make test` took 134 minutes on 8 cores in run J (above; 85 in run I on the schematic divider).
 
 Other targets: `make netlists` (the leaves from xschem; it says why xschem failed, for example
 a missing kit, xschemrc or `$HOME/.xschem`), `make ilfd` (the divider bench at CORNER and RATE,
