@@ -900,7 +900,10 @@ finger its own device; the units' m = 9 and the like were one evaluation), so a 
 trim test took 0.88 CPU-minutes against 0.30–0.41; and the trim guess (codes 2–8, the
 schematic's) was off the drawn divider's 4–12, so each seed ran 10 trim tests for the rule's 7.
 Fix: the guesses moved to run J's ranges (iq 4–12: 5 runs a seed; the loop's seven points), every
-answer unchanged by construction (tests/test_iq_measure.py, tests/test_model_trim.py); not yet
-through CI. The loop's whole run started about 75 minutes in. Lead: an extraction with each
+answer unchanged by construction (tests/test_iq_measure.py, tests/test_model_trim.py). Checked
+under `signoff sim` on a clean clone of 8e2b8eb: seeds 1 and 2 at tt 400 read run J's figures to
+the last digit in 6 and 5 trim runs (7.7 and 7.1 CPU-minutes, against 12.3 and 11.9 in run J),
+and the loop at ss 320 and ss 400 picked codes 8 and 11 in 5 and 4 runs (8 and 9 in run J) with
+run J's step_err_pct, 13.9062 and 11.0225; not yet through a whole CI run. The loop's whole run started about 75 minutes in. Lead: an extraction with each
 group of like parallel units as one device (m and mult set as the schematic sets them), if it
 matches the schematic (signoff's `extracted` key), would cut the divider's share back.
