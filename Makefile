@@ -92,7 +92,7 @@ cal:
 # LVS, parasitics). A failed step stops the target and is named, with its log's tail.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-layout: layout-draw
+layout: netlists layout-draw
 	@echo "== make layout: extract (signoff extract signoff/foyl_ilfd.toml ilfd)"; \
 	  signoff extract signoff/foyl_ilfd.toml ilfd > build/layout/extract.log 2>&1 \
 	    && [ -s build/extracted/ilfd.spice ] \
@@ -122,14 +122,13 @@ datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # What CI runs. The divider's layout is drawn from source and checked first (make layout), since
-# both configurations simulate its extraction. The sign-off run of foyl starts first, on every core (CORES, signoff's -j), since
-# its longest run (the whole transistor loop at tt 400, about 35 minutes) bounds the wall time;
-# beside it, at low priority so that they fill idle cores, run the known-answer tests and the
-# behavioural loop at each rate. The small foyl_ilfd configuration runs after it on every core:
-# beside it at low priority on one core its ilfd bench starved and timed out at 30 minutes (CI
-# run H, docs/failures.md). Then the pending list, each run's output, the CPU-minutes by bench and
-# each configuration's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means all that
-# fails is on signoff/pending.
+# both configurations simulate its extraction. Then every sign-off configuration starts at once on
+# every core (CORES, signoff's -j); foyl's longest run, the whole transistor loop at tt 400 (51.8
+# CPU-minutes in CI run J), bounds the wall time. Beside them, at low priority so that they fill
+# idle cores, run the known-answer tests and the behavioural loop at each rate. (foyl_ilfd at low
+# priority on one core starved and timed out in CI run H, docs/failures.md.) Then the pending list,
+# each run's output, the CPU-minutes by bench and each configuration's verdict. Only SIGNOFF PASS
+# is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORES ?= $(shell nproc)
 test: netlists layout
