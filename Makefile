@@ -47,7 +47,7 @@ loop: point $(if $(filter behav,$(VIEW)),,netlists)
 
 # The divider bench at one corner and rate; MC=1 runs the iq bench's fixed-seed mismatch run
 # instead: seeds 1-30, CORES at a time (one ngspice a seed, R36), in build/work/iq/CORNER_RATE/,
-# and prints the worst. LAYOUT=1: the drawn divider (build/extracted/ilfd.spice, make layout).
+# and prints the worst. LAYOUT=1: the drawn divider (build/extracted/ilfd_merged.spice, make layout).
 MC ?= 0
 ilfd: point netlists
 ifneq ($(MC),0)
@@ -87,16 +87,22 @@ cal:
 	$(PYTHON) tb/cal.py
 
 # The divider drawn: Magic runs layout/ilfd.tcl (the kit's device generators, wired by hand) and
-# writes build/layout/ilfd.gds; then signoff extracts it (build/extracted/ilfd.spice, the netlist
-# that every bench holding the divider simulates) and runs the drawn checks of foyl_ilfd (DRC,
-# LVS, parasitics). A failed step stops the target and is named, with its log's tail.
+# writes build/layout/ilfd.gds; then signoff extracts it (build/extracted/ilfd.spice), its parallel
+# fingers and units are merged into one instance each (build/extracted/ilfd_merged.spice, the
+# netlist that every bench holding the divider simulates: the cells' `extracted` key), and the
+# drawn checks of foyl_ilfd run (DRC, LVS, parasitics). A failed step stops the target and is
+# named, with its log's tail.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout: netlists layout-draw
 	@echo "== make layout: extract (signoff extract signoff/foyl_ilfd.toml ilfd)"; \
-	  signoff extract signoff/foyl_ilfd.toml ilfd > build/layout/extract.log 2>&1 \
+	  signoff extract -D ilfd_extracted= signoff/foyl_ilfd.toml ilfd > build/layout/extract.log 2>&1 \
 	    && [ -s build/extracted/ilfd.spice ] \
 	    || { tail -n 30 build/layout/extract.log; echo "make layout: step extract failed (build/layout/extract.log)"; exit 1; }
+	@echo "== make layout: merge parallel devices (layout/merge_parallel.py)"; \
+	  $(PYTHON) layout/merge_parallel.py build/extracted/ilfd.spice build/extracted/ilfd_merged.spice \
+	    > build/layout/merge.log 2>&1 && [ -s build/extracted/ilfd_merged.spice ] \
+	    || { cat build/layout/merge.log; echo "make layout: step merge failed (build/layout/merge.log)"; exit 1; }
 	@echo "== make layout: drawn checks (signoff run signoff/foyl_ilfd.toml --only drc,lvs,pex)"; \
 	  signoff run signoff/foyl_ilfd.toml --only drc,lvs,pex > build/layout/checks.log 2>&1; rc=$$?; \
 	  tail -n 12 build/layout/checks.log; \

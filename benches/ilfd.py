@@ -433,7 +433,7 @@ def main():
     ap.add_argument("--rate", type=int, default=400)
     ap.add_argument("--vreg", type=float, default=None, help="skip the ring: this vreg, 370 ps edges")
     ap.add_argument("--no-fit", action="store_true")
-    ap.add_argument("--extracted", action="store_true", help="the drawn divider (build/extracted/ilfd.spice)")
+    ap.add_argument("--extracted", action="store_true", help="the drawn divider (build/extracted/ilfd_merged.spice)")
     ap.add_argument("--work", default=None, help="work folder (default build/work/ilfd/CORNER_RATE)")
     args = ap.parse_args()
     if os.environ.get("SIGNOFF_DIR"):

@@ -99,10 +99,12 @@ def write_header(path, corner, rate, temp=None, seed=""):
 
 def write_netlist(path, cells=LEAVES, extracted=()):
     """The exported leaf schematics, one after another (what signoff gives as $SIGNOFF_NETLIST);
-    a cell in extracted is taken from its drawn layout's extraction (build/extracted, make layout)."""
+    a cell in extracted is taken from its drawn layout's extraction with parallel devices merged
+    (build/extracted/CELL_merged.spice, make layout), as signoff's `extracted` key gives it."""
     out = ["* leaf cells from build/netlist (written by model/spice.py)"]
     for cell in cells:
-        f = ROOT / ("build/extracted" if cell in extracted else "build/netlist") / f"{cell}.spice"
+        f = (ROOT / "build/extracted" / f"{cell}_merged.spice" if cell in extracted
+             else ROOT / "build/netlist" / f"{cell}.spice")
         if not f.exists():
             raise SystemExit(f"{f} is missing: run 'make {'layout' if cell in extracted else 'netlists'}' first")
         out.append(f.read_text())
