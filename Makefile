@@ -2,6 +2,7 @@
 # make loop [CORNER=tt] [RATE=400] [VIEW=tran|behav]   the whole loop (main job)
 # make test                                          what CI runs
 # make plots [RUN='...']                             docs/plots/ from a finished run
+# make datasheet [RUN='...']                         docs/datasheet.md from a finished run
 # make layout                                       the divider drawn, extracted and checked
 SHELL := /bin/bash
 CORNER ?= tt
@@ -117,9 +118,11 @@ layout-plot: layout-draw
 	@$(KLAYOUT_PY) layout/plot_layout.py build/layout/ilfd.gds docs/plots/ilfd_layout.png --width 520 \
 	  --caption "ilfd as drawn by layout/ilfd.tcl (make layout-plot on $$(git describe --always --dirty 2>/dev/null || echo 'a tree outside git'))"
 
-# Parts of the specification not built yet: each says so and fails (signoff/pending).
+# docs/datasheet.md from the last sign-off run in build/ (make test or .ci/run: both reports,
+# values.csv, the run folders, the model bench's figures) and the sources (ports, registers, rows);
+# RUN names the run in its header (default build/ci_run.txt). With no run it fails, naming what is missing.
 datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+	@$(PYTHON) model/datasheet.py $(if $(RUN),--run "$(RUN)")
 
 # What CI runs. The divider's layout is drawn from source and checked first (make layout), since
 # both configurations simulate its extraction. Then every sign-off configuration starts at once on

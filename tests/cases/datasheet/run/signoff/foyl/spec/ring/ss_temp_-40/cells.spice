@@ -1,0 +1,4 @@
+* The cells of bench X
+* ilfd
+.subckt ilfd injp injn
+.ends

@@ -148,7 +148,9 @@ cocotb bench around the plant model), `make layout` (the divider drawn by `layou
 Magic, then `signoff extract` and foyl_ilfd's drawn checks, DRC, LVS and parasitics, in about 15
 seconds; a failed step is named), `make layout-plot` (`docs/plots/ilfd_layout.png` from the GDS,
 KLayout's Python module) and `make ilfd LAYOUT=1` (the divider bench on the extracted layout).
-`make datasheet` says that it is not built yet (the next issue) and fails.
+`make datasheet` writes `docs/datasheet.md` from the last sign-off run in `build/` (after
+`make test`; `RUN='...'` names the run in its header) and fails, naming what is missing, when
+there is none.
 
 The project needs the machine's sign-off command, `signoff` (`signoff help`): `make test` starts
 `make layout`, then `signoff run signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the
