@@ -5,6 +5,7 @@ import json
 import re
 import sys
 import tomllib
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,14 +96,21 @@ def mark(bench, value, folder):
 
 def read_run(build, root):
     """Both configurations' reports, values and run folders; Missing names every file not there."""
-    need = [build / "ci_run.txt"]
+    need = []
     for n in CONFIGS:
         need += [build / "signoff" / n / "report.json", build / "signoff" / n / "spec" / "values.csv"]
     lost = [str(p.relative_to(build.parent) if p.is_relative_to(build.parent) else p) for p in need if not p.exists()]
     if lost:
         raise Missing("no finished sign-off run in " + str(build) + ": missing " + ", ".join(lost)
                       + " (run make test, or .ci/run, first)")
-    run = {"name": (build / "ci_run.txt").read_text().strip(), "configs": {}}
+    # .ci/run names its run in build/ci_run.txt; a make test outside CI leaves none
+    named = build / "ci_run.txt"
+    if named.exists():
+        name = named.read_text().strip()
+    else:
+        t = datetime.fromtimestamp((build / "signoff" / "foyl" / "report.json").stat().st_mtime, timezone.utc)
+        name = f"a run not named by CI (no build/ci_run.txt; foyl's report written {t:%Y-%m-%d %H:%M} UTC)"
+    run = {"name": name, "configs": {}}
     for n in CONFIGS:
         d = build / "signoff" / n
         run["configs"][n] = {"report": json.loads((d / "report.json").read_text()),

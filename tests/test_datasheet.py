@@ -1,5 +1,6 @@
 """Known answers for model/datasheet.py on a trimmed run (tests/cases/datasheet/)."""
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -107,4 +108,12 @@ def test_no_run_fails_naming_what_is_missing(tmp_path):
     r = subprocess.run([sys.executable, str(ROOT / "model" / "datasheet.py"), "--build", str(tmp_path / "build"),
                         "--out", str(out)], capture_output=True, text=True)
     assert r.returncode == 1 and not out.exists()
-    assert "make datasheet: no finished sign-off run" in r.stderr and "ci_run.txt" in r.stderr
+    assert "make datasheet: no finished sign-off run" in r.stderr and "foyl_ilfd/report.json" in r.stderr
+
+
+def test_a_run_outside_ci_is_named_by_its_report(tmp_path):
+    run = tmp_path / "build"
+    shutil.copytree(CASE / "run", run)
+    (run / "ci_run.txt").unlink()
+    text = datasheet.build_datasheet(ROOT, run, None, CASE / "pending")
+    assert "a run not named by CI (no build/ci_run.txt; foyl's report written" in text.splitlines()[2]
