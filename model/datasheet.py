@@ -14,7 +14,9 @@ PLOTS = (("tuning_curves.png", "Ring tuning curves, every band"),
          ("lock_transient_tt_400.png", "Lock transient, whole loop on transistors, tt 400 MHz"),
          ("phase_noise_by_source.png", "Phase noise of the I clock by source (model)"),
          ("ilfd_layout.png", "The divider as drawn"))
-EXTRACTED_TITLE = re.compile(r"^\*.*extracted by Magic", re.M)
+# signoff titles the divider's netlist "extracted by Magic", or "extracted by the project" where the
+# cell's extracted key gives the merged netlist (layout/merge_parallel.py)
+EXTRACTED_TITLE = re.compile(r"^\*.*extracted by (Magic|the project)", re.M)
 
 
 class Missing(RuntimeError):
@@ -504,7 +506,7 @@ def build_datasheet(root, build, run_label=None, pending_path=None):
           "Each row's figure at each corner, by condition (temperature or rate where the row has one); "
           "where a point has 30 mismatch samples, the worst of them. Marks: **model** the loop "
           "model's figure (the model bench); **extracted** the run folder's netlist holds the "
-          "divider's extraction (its title says \"extracted by Magic\"), the other blocks from their "
+          "divider's extraction (its title says \"extracted by Magic\" or \"extracted by the project\"), the other blocks from their "
           "schematics; **schematic** every block from its schematic; **RTL** the logic in Icarus. "
           "The marks are read from the run folders, not from `values.csv`, which labels every "
           "foyl row \"schematic\" (pending `values-netlist-label`, a tool fault). Status and "

@@ -1,4 +1,4 @@
 * The cells of bench X
-* ilfd, extracted by Magic
+* ilfd, extracted by the project
 .subckt ilfd injp injn
 .ends
