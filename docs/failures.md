@@ -907,3 +907,14 @@ and the loop at ss 320 and ss 400 picked codes 8 and 11 in 5 and 4 runs (8 and 9
 run J's step_err_pct, 13.9062 and 11.0225; not yet through a whole CI run. The loop's whole run started about 75 minutes in. Lead: an extraction with each
 group of like parallel units as one device (m and mult set as the schematic sets them), if it
 matches the schematic (signoff's `extracted` key), would cut the divider's share back.
+
+### CI: the hand-in of 569fc10 timed out (issue 14, after run J)
+The project's CI on 569fc10 (run J's tree with the drawn divider's trim guesses) was stopped at
+its 120-minute limit (119 min 58 s). Cause: the guesses cut each seed's trim runs (10 to 5-6) but
+not each run's cost; the extraction's 127 MOS (each finger and tail unit a device) still cost
+about 1.6x the same circuit in 45 instances. Fix: `layout/merge_parallel.py` (make layout) merges
+each group of parallel fingers and units into one instance (m = mult = N, the group's junction
+areas; the 14 all-vss dummies dropped) and both configurations simulate it through the cells'
+`extracted` key (signoff's pex check: 45 devices, 852.7 fF, the same as Magic's). The ilfd bench at
+ss 320 on run J's extraction, merged and not (one core each, beside each other, 02:48-02:56 on
+this machine): every printed figure the same, 379 against 617 CPU-seconds.
