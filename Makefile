@@ -140,12 +140,15 @@ datasheet:
 # is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORES ?= $(shell nproc)
+# SIGNOFF_FLAGS=--release: the release check, every configuration with the release bars, where an
+# open item fails (so the run ends in SIGNOFF FAIL while anything stands on signoff/pending).
+SIGNOFF_FLAGS ?=
 test: netlists layout
 	@mkdir -p build
 	@rm -f build/signoff_run_*.txt build/signoff_run_*.rc build/test_*.txt build/loop_behav_*.txt
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	    echo "== signoff run $$c -j $(CORES), started $$(date -u +%H:%M:%S)"; \
-	    { signoff run $$c -j $(CORES) > build/signoff_run_$$n.txt 2>&1; \
+	    echo "== signoff run $$c $(SIGNOFF_FLAGS) -j $(CORES), started $$(date -u +%H:%M:%S)"; \
+	    { signoff run $$c $(SIGNOFF_FLAGS) -j $(CORES) > build/signoff_run_$$n.txt 2>&1; \
 	      echo $$? > build/signoff_run_$$n.rc; } & done; \
 	  st=0; \
 	  echo "== known-answer tests"; nice -n 10 $(PYTHON) -m pytest -q tests > build/test_pytest.txt 2>&1 || st=1; \
