@@ -296,6 +296,17 @@ coupling), so the 30 fF once aimed at is under what these device forms allow. Th
 by 4.4 fF (I) and 6.4 fF (Q): the drain–source–drain strips put one output outermost, beside
 the vss end dummies.
 
+**Merged for simulation** (issue 15): Magic writes each finger and tail unit as a device of its
+own (127 MOS, 14 of them all-vss dummies). `layout/merge_parallel.py` (a step of `make layout`)
+writes `build/extracted/ilfd_merged.spice`: each group of MOS with one model, size, gate, bulk and
+pair of drain/source nets as one instance with m = mult = N (the kit's mult scales the mismatch as
+N units average it) and the group's junction areas over N, the dummies dropped, every capacitor,
+resistor and MIM as extracted. Both configurations simulate it through the cell's `extracted`
+key; signoff's pex check reads 45 devices and 852.7 fF of wiring, as on Magic's own netlist. The
+`ilfd` bench at ss 320 on run J's extraction, both forms side by side on one core each: every
+printed figure the same, 379 against 617 CPU-seconds. The mismatch draws of a seed differ from
+run J's (fewer instances draw fewer numbers), so a seed's figures do not repeat run J's.
+
 **Schematic against extracted**, no mismatch, the `ilfd` bench (divider with its converters, the
 ring's point at each corner, the sequencer's trim rule). Schematic: `python3 benches/ilfd.py` at
 each point on bf52abc (the schematic without its wire loads), scratch runs outside CI.
