@@ -131,8 +131,8 @@ datasheet:
 	@$(PYTHON) model/datasheet.py $(if $(RUN),--run "$(RUN)")
 
 # What CI runs. The divider's layout is drawn from source and checked first (make layout), since
-# both configurations simulate its extraction. Then every sign-off configuration starts at once on
-# every core (CORES, signoff's -j); foyl's longest run, the whole transistor loop at tt 400 (51.8
+# both configurations simulate its extraction. Then every sign-off configuration starts at once
+# (JOBS runs in flight each); foyl's longest run, the whole transistor loop at tt 400 (51.8
 # CPU-minutes in CI run J), bounds the wall time. Beside them, at low priority so that they fill
 # idle cores, run the known-answer tests and the behavioural loop at each rate. (foyl_ilfd at low
 # priority on one core starved and timed out in CI run H, docs/failures.md.) Then the pending list,
@@ -140,6 +140,12 @@ datasheet:
 # is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORES ?= $(shell nproc)
+# signoff's -j: twice the cores. signoff starts its runs in the order of the locked rows, so the
+# loop's whole run (about 45 CPU-minutes, the longest) waits for every ring, ilfd, iq, model and spur
+# run to start; with twice as many runs in flight it starts sooner and the cores share out, and the
+# planted faults (which split -j between them) get four cores each, not two. Every ngspice run
+# is still one thread (docs/failures.md, CI items).
+JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
 # SIGNOFF_FLAGS=--release: the release check, every configuration with the release bars, where an
 # open item fails (so the run ends in SIGNOFF FAIL while anything stands on signoff/pending).
 SIGNOFF_FLAGS ?=
@@ -147,8 +153,8 @@ test: netlists layout
 	@mkdir -p build
 	@rm -f build/signoff_run_*.txt build/signoff_run_*.rc build/test_*.txt build/loop_behav_*.txt
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	    echo "== signoff run $$c $(SIGNOFF_FLAGS) -j $(CORES), started $$(date -u +%H:%M:%S)"; \
-	    { signoff run $$c $(SIGNOFF_FLAGS) -j $(CORES) > build/signoff_run_$$n.txt 2>&1; \
+	    echo "== signoff run $$c $(SIGNOFF_FLAGS) -j $(JOBS), started $$(date -u +%H:%M:%S)"; \
+	    { signoff run $$c $(SIGNOFF_FLAGS) -j $(JOBS) > build/signoff_run_$$n.txt 2>&1; \
 	      echo $$? > build/signoff_run_$$n.rc; } & done; \
 	  st=0; \
 	  echo "== known-answer tests"; nice -n 10 $(PYTHON) -m pytest -q tests > build/test_pytest.txt 2>&1 || st=1; \
