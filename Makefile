@@ -3,6 +3,7 @@
 # make test                                          what CI runs
 # make plots [RUN='...']                             docs/plots/ from a finished run
 # make layout                                       the divider drawn, extracted and checked
+# make flow [FLOW_CORES=1]                          the logic through OpenROAD, with LVS; its rows
 SHELL := /bin/bash
 CORNER ?= tt
 RATE ?= 400
@@ -12,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias pfd cp lpf reg ring tap ilfd cml2cmos psdiv obuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet test clean
+.PHONY: netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet flow test clean
 
 netlists: $(NETLISTS)
 
@@ -118,6 +119,12 @@ layout-plot: layout-draw
 	  --caption "ilfd as drawn by layout/ilfd.tcl (make layout-plot on $$(git describe --always --dirty 2>/dev/null || echo 'a tree outside git'))"
 
 # Parts of the specification not built yet: each says so and fails (signoff/pending).
+# The logic (rtl/) through the kit's OpenROAD flow on sky130hd, Magic's DRC and extraction and
+# Netgen's LVS, in build/flow/ (emptied first); prints the flow bench's rows.
+FLOW_CORES ?= 1
+flow:
+	FLOW_CORES=$(FLOW_CORES) tclsh flow/flow.tcl
+
 datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 

@@ -907,3 +907,32 @@ and the loop at ss 320 and ss 400 picked codes 8 and 11 in 5 and 4 runs (8 and 9
 run J's step_err_pct, 13.9062 and 11.0225; not yet through a whole CI run. The loop's whole run started about 75 minutes in. Lead: an extraction with each
 group of like parallel units as one device (m and mult set as the schematic sets them), if it
 matches the schematic (signoff's `extracted` key), would cut the divider's share back.
+
+## Failures: the logic's OpenROAD flow (flow/)
+
+Runs on branch flow, 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
+the platform's adder map (one thread); **T2** `tclsh flow/flow.tcl build/flow2` at 30 % use;
+**F1** `FLOW_CORES=2 tclsh flow/flow.tcl` with the stock 1 µm core margin; **F2** the same with
+the committed configuration (the run in docs/design/flow.md).
+
+1. **The tap clock at 1.0 ns could not close** (T1: worst setup slack −4.13 ns at the slow
+   corner). Cause: at ss_100C_1v60 a flop's clock-to-Q (0.88 ns) and setup (0.27 ns) alone pass
+   1 ns. Fix: 2.5 ns, the tap's rate when its results count (400 MHz in lock), not the band search's.
+2. **The kit's adders slowed the slip detector** (T1, the tap path: a full adder's carry 0.74 ns,
+   5.24 ns to `turn[3]`). Cause: the platform's adder map puts fa/ha cells on every sum. Fix:
+   `ADDER_MAP_FILE` empty; the same path read 3.69 ns before sizing (scratch synthesis).
+3. **The tap domain misses 2.5 ns at the slow corner** (F2, routed: worst setup slack −1.50 ns on
+   `u_slip.turn[2]`, `tap_clk` period_min 4.00 ns, 250 MHz; 4.10 and 4.19 ns after global routing
+   in T2 and F1). Cause: the slip detector takes place, step and turn in one tap cycle. Open: a
+   pipeline stage in `foyl_slip` changes the logic's timing, the logic's owner's call;
+   `flow_setup` stays pending.
+4. **Magic found licon.8a in the routed block** (T1: 137 boxes at the top cell's cell edges).
+   Cause: two kit cells as drawn break it alone (`clkdlybuf4s15_1`, 2 boxes; `a2111oi_0`, 1), and
+   T1 placed both. Fix: both in `DONT_USE_CELLS`.
+5. **The flow's stock DRC (`make drc`, KLayout's deck) ran past 10 minutes** on T1's GDS and was
+   stopped. Fix: Magic's full DRC (the kit's deck) in the extraction step, about a minute.
+6. **Detailed routing at 30 % use ran past 12 minutes** (T2, stopped in the first pass; T1 at
+   40 % routed in 406 s). Fix: 40 %.
+7. **Eight met3 spacing violations the router never cleared** (F1, after 10 iterations): right
+   edge pins 0.02 µm from the power grid's via stacks on VSS with the stock 1 µm core margin.
+   Fix: `CORE_MARGIN = 5`; F2 routed clean.
