@@ -913,7 +913,7 @@ matches the schematic (signoff's `extracted` key), would cut the divider's share
 Runs on branch flow, 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
 the platform's adder map (one thread); **T2** `tclsh flow/flow.tcl build/flow2` at 30 % use;
 **F1** `FLOW_CORES=2 tclsh flow/flow.tcl` with the stock 1 µm core margin; **F2** the same with
-the committed configuration (the run in docs/design/flow.md).
+the committed configuration; **F3** `signoff sim signoff/foyl.toml flow` on it (docs/design/flow.md).
 
 1. **The tap clock at 1.0 ns could not close** (T1: worst setup slack −4.13 ns at the slow
    corner). Cause: at ss_100C_1v60 a flop's clock-to-Q (0.88 ns) and setup (0.27 ns) alone pass
@@ -921,7 +921,7 @@ the committed configuration (the run in docs/design/flow.md).
 2. **The kit's adders slowed the slip detector** (T1, the tap path: a full adder's carry 0.74 ns,
    5.24 ns to `turn[3]`). Cause: the platform's adder map puts fa/ha cells on every sum. Fix:
    `ADDER_MAP_FILE` empty; the same path read 3.69 ns before sizing (scratch synthesis).
-3. **The tap domain misses 2.5 ns at the slow corner** (F2, routed: worst setup slack −1.50 ns on
+3. **The tap domain misses 2.5 ns at the slow corner** (F2 and F3, routed: worst setup slack −1.50 ns on
    `u_slip.turn[2]`, `tap_clk` period_min 4.00 ns, 250 MHz; 4.10 and 4.19 ns after global routing
    in T2 and F1). Cause: the slip detector takes place, step and turn in one tap cycle. Open: a
    pipeline stage in `foyl_slip` changes the logic's timing, the logic's owner's call;
@@ -935,4 +935,4 @@ the committed configuration (the run in docs/design/flow.md).
    40 % routed in 406 s). Fix: 40 %.
 7. **Eight met3 spacing violations the router never cleared** (F1, after 10 iterations): right
    edge pins 0.02 µm from the power grid's via stacks on VSS with the stock 1 µm core margin.
-   Fix: `CORE_MARGIN = 5`; F2 routed clean.
+   Fix: `CORE_MARGIN = 5`; F2 and F3 routed clean.
