@@ -1,5 +1,4 @@
 # Foyl logic: the routed GDS read into Magic, checked and extracted for LVS.
-# Run by flow.tcl: magic -dnull -noconsole -rcfile <kit magicrc> extract.tcl, with FOYL_* set.
 set top foyl_logic
 gds readonly true
 gds read $::env(FOYL_GDS)

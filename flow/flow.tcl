@@ -1,6 +1,6 @@
 # Foyl logic: rtl/ through the kit's OpenROAD flow on sky130hd, then LVS by Magic and Netgen.
-# tclsh flow/flow.tcl [WORK]: every run starts afresh in WORK (build/flow); FLOW_CORES (1) threads.
 set root [file normalize [file join [file dirname [info script]] ..]]
+# WORK (default build/flow) is emptied first; FLOW_CORES (default 1) sets ORFS's threads
 set work [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build flow]}]]
 set cores [expr {[info exists env(FLOW_CORES)] ? $env(FLOW_CORES) : 1}]
 foreach v {FLOW_HOME PDK_ROOT} {

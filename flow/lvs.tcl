@@ -1,5 +1,4 @@
 # Foyl logic: Netgen compares Magic's extraction with the flow's final netlist (kit cells' spice).
-# Run by flow.tcl: netgen -batch source lvs.tcl, with FOYL_* set.
 set layout [readnet spice $::env(FOYL_EXT_SPICE)]
 set source [readnet spice $::env(FOYL_CELLS_SPICE)]
 readnet verilog $::env(FOYL_NETLIST) $source

@@ -1,5 +1,4 @@
 # Foyl logic: the routed block timed at the slow and fast corners, its electrical rules and antennas.
-# Run by flow.tcl: openroad -exit -no_init report.tcl, with FOYL_* set.
 set res $::env(FOYL_RESULTS)
 set out $::env(FOYL_REPORT)
 define_corners slow fast
