@@ -4,6 +4,7 @@
 # make plots [RUN='...']                             docs/plots/ from a finished run
 # make datasheet [RUN='...']                         docs/datasheet.md from a finished run
 # make layout                                       the divider drawn, extracted and checked
+# make flow [FLOW_CORES=1]                          the logic through OpenROAD, with LVS; its rows
 SHELL := /bin/bash
 CORNER ?= tt
 RATE ?= 400
@@ -13,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias pfd cp lpf reg ring tap ilfd cml2cmos psdiv obuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet test clean
+.PHONY: netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet flow test clean
 
 netlists: $(NETLISTS)
 
@@ -123,6 +124,12 @@ layout-draw:
 layout-plot: layout-draw
 	@$(KLAYOUT_PY) layout/plot_layout.py build/layout/ilfd.gds docs/plots/ilfd_layout.png --width 520 \
 	  --caption "ilfd as drawn by layout/ilfd.tcl (make layout-plot on $$(git describe --always --dirty 2>/dev/null || echo 'a tree outside git'))"
+
+# The logic (rtl/) through the kit's OpenROAD flow on sky130hd, Magic's DRC and extraction and
+# Netgen's LVS, in build/flow/ (emptied first); prints the flow bench's rows.
+FLOW_CORES ?= 1
+flow:
+	FLOW_CORES=$(FLOW_CORES) tclsh flow/flow.tcl
 
 # docs/datasheet.md from the last sign-off run in build/ (make test or .ci/run: both reports,
 # values.csv, the run folders, the model bench's figures) and the sources (ports, registers, rows);
