@@ -26,34 +26,57 @@ module foyl_slip (
   // in the direction of the last single step. A locked divider dithering at a quadrant's edge
   // nets zero. A divider pulling in to a new code turns by under one turn, which can cross four
   // quadrant edges; five crossings are more than a full turn: a slip.
-  logic signed [3:0] turn;
-  logic              dir_neg, started;
+  // This runs at the tap's rate (up to 400 MHz): the step is registered first, and the net turn
+  // is a one-hot place among -5 .. +5 (bit 5 is zero), so each flop's next state is one small
+  // mux; a 4-bit signed add in the same cycle missed 2.5 ns by 1.5 ns at the slow corner
+  // (docs/design/flow.md). The step's register delays the slip by one tap cycle.
+  localparam logic [10:0] ZERO = 11'b000_0010_0000;
+  logic [1:0]  step_r;
+  logic [10:0] pos;
+  logic        dir_neg, started;
+
+  function automatic logic [10:0] up(input logic [10:0] v, input int n);   // toward +5, held there
+    logic [10:0] r;
+    r = v << n;
+    if (|(v >> (11 - n))) r[10] = 1'b1;
+    return r;
+  endfunction
+  function automatic logic [10:0] down(input logic [10:0] v, input int n); // toward -5, held there
+    logic [10:0] r;
+    r = v >> n;
+    if (|(v << (11 - n))) r[0] = 1'b1;
+    return r;
+  endfunction
+
   always_ff @(posedge tap_o or negedge tap_rst_n)
     if (!tap_rst_n) begin
       seen    <= '0;
       slip    <= 1'b0;
-      turn    <= '0;
+      step_r  <= '0;
+      pos     <= ZERO;
       dir_neg <= 1'b0;
       started <= 1'b0;
       p_last  <= '0;
     end else if (clr_r) begin
       seen    <= '0;
       slip    <= 1'b0;
-      turn    <= '0;
+      step_r  <= '0;
+      pos     <= ZERO;
       dir_neg <= 1'b0;
       started <= 1'b0;
     end else begin
       seen[q_r] <= 1'b1;
       p_last    <= p_now;
       started   <= 1'b1;
-      if (started && !slip) begin          // held at the turn that made the slip: no wrap
-        case (step)
-          2'd1: begin turn <= turn + 4'sd1; dir_neg <= 1'b0; end
-          2'd3: begin turn <= turn - 4'sd1; dir_neg <= 1'b1; end
-          2'd2: turn <= dir_neg ? turn - 4'sd2 : turn + 4'sd2;
+      step_r    <= started ? step : 2'd0;
+      if (!slip) begin                     // held at the turn that made the slip
+        case (step_r)
+          2'd1: begin pos <= up(pos, 1);   dir_neg <= 1'b0; end
+          2'd3: begin pos <= down(pos, 1); dir_neg <= 1'b1; end
+          2'd2: pos <= dir_neg ? down(pos, 2) : up(pos, 2);
           default: ;
         endcase
       end
-      if (turn >= 4'sd5 || turn <= -4'sd5) slip <= 1'b1;   // held until the logic clears it
+      if (pos[10] || pos[0]) slip <= 1'b1;  // five quarters either way; held until cleared
     end
 endmodule
