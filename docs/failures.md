@@ -697,6 +697,13 @@ named corner and rate unless said otherwise.
    the limit ends as late. The knee at ss is not in the equation (figures in
    docs/design/model.md, section "Against transistors").
 
+10. **model_agreement 18.71 / 19.25 % at ff 400 / 320** (CI run J; 22.8 % at ff 400 in runs P):
+   the transistors closed the clipped cycles 7–10 % faster than the model. Cause: the pump's
+   switching charge, −0.87 fC a cycle at ff 400 beyond Icp·(up − dn), so a clipped cycle moves
+   12.1 fC, not 11.2 (an earlier check on an ideal 10 µA bias read it equal). Mend written and
+   replayed on run J (ff 7.5 %), not taken: tt 320 / 360 rise to 29.9 / 21.2 % because the bench's
+   ten-cycle run starts before the loop is at rest; the bench first (docs/design/model.md).
+
 ## Failures: the loop bench and CI (model/foyl.py, benches/)
 
 1. **The settling run cost as much as the whole deck** (scratch run, tt 320: 75 ns of the mixed

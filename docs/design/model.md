@@ -219,21 +219,50 @@ What the runs show:
   the model does not have). Started from the transistors' first fb − ref the model's difference
   falls to 11.9 % at tt and 18.2 % at ff.
 - At ff 400 the transistors close the edges faster than the model in the clipped cycles (202,
-  211, 216 ps a cycle against 174, 188, 204 ps) with the same clipped width: the pump's charge
-  on the non-overlapping pulses (dn 749 ps, then up 217 ps alone) is not Icp times the width
-  difference? Not by much: the pfd deck of the ff 400 run with ammeters into the filters (scratch
-  `build/work/loopjudge/charge/ff.sp`, 22:27) gave −11.19 fC a cycle with fb 2.5 ns early and
-  −11.01 fC at 1 ns early, against the model's Icp·lim = 21.08 µA × 532 ps = 11.2 fC (the deck's
-  held-on dn 20.08 µA, up 19.83 µA; −0.66 fC with fb on ref, about 33 ps of offset). The cause
-  is open (the regulator's or ring's response to the 0.7 ns kick is the next suspect); the peak
-  the row divides by is the clipped 530 ps, so ff 400 stays over 20 %. At tt 320 the transistors
-  close more slowly than the model instead (846 → 627 → 417 ps against 772 → 527 → 324).
+  211, 216 ps a cycle against 174, 188, 204 ps) with the same clipped width. The cause (issue 15,
+  section below): the pump's switching charge.
 - At ss the 1 ns step falls on the limit's soft knee (docs/design/pfd.md, Limits): −870 ps on
   transistors, −942 ps in the clip, −892 ps in the pfd deck at −1 ns.
 
 Run **L** (before the limit and before K_LOCK; `signoff sim ... loop --corner tt --at rate=320`,
 06:35): step_err_pct 41.9 %, the first cycle −0.707 ns for a 1.025 ns gap, the pump enabled
 2 ns before the step; K_LOCK's four cycles in lock since (docs/failures.md, loop bench item 4).
+
+### The cause at ff: the pump's switching charge (issue 15)
+
+Read on CI run J's saved run folders (clean clone of 191e96c), with scratch scripts and one
+scratch pump deck, no loop deck:
+- **The charge inside the loop, from its own waveform** (the filter's C2·vctrl + C1·v1, v1
+  integrated from the saved vctrl through R, from 5 ns before one ref edge to 5 ns before the
+  next): ff 400 −11.86, −12.20, −11.61 fC in the clipped cycles 0–2, ff 320 −12.26, where the
+  model puts Icp·lim_dn = 21.08 µA × 532.3 ps = 11.22 fC.
+- **The rest of the chain is the model's**: the ring's gain in the run 1703 MHz/V against the
+  model's 1712; vreg against the fitted Kreg(s) driven by the measured vctrl within 1–3 % of
+  ∫Δvctrl in the clipped cycles; the clipped widths the model's within 3 ps; the fb − ref steps
+  equal to the I clock's lead within 2 ps a cycle.
+- **A pump deck** (pfd, cp, lpf and the regulator at ff 400's lock, its own real bias block):
+  −12.00 fC a cycle with fb 1 ns early and −1.05 fC with fb on ref, where up − dn = −9.4 ps would
+  give +0.2 fC; on an ideal 10 µA bias −11.34 fC (the earlier check's bias, which read it equal).
+
+So the pump's charge a cycle is not Icp·(up − dn): q_sw = −0.87 fC at ff 400 comes every cycle
+(the switches' injection and Idn 21.20 against Iup 20.95 µA over the reset pulse, since both
+outputs pulse every cycle); the loop locks at up − dn = −q_sw/Icp = +41 ps (the transistors read
++39 to +49 ps before the step) and a clipped cycle moves 12.09 fC from that lock, not 11.22.
+
+**A mend, written and replayed, not taken.** The model with q_sw added at each reference edge
+(measured on the real bias by the pulse-limit deck) was replayed against run J's saved
+per-cycle phase errors: step_err_pct ff 400 7.50 % (run J 18.71), ff 320 7.46 (19.25), tt 400
+9.28 (10.46), ss 400 9.64 (11.02), but ss 320 18.16 (13.91), tt 360 21.22 (10.64) and tt 320 29.90
+(19.62). Those three points' transistors are not at rest when the step comes (first fb − ref
+−1047 to −1091 ps; at tt 320 fb − ref reads −25, −102, −6, −73 ps in the four cycles before it,
+and fb came 36 ps earlier a cycle over the last two, against 7–11 ps at ff and ss 400): the
+ten-cycle run starts at `lock_vctrl`'s point with the pump enabled 2 ns before the first edge,
+and four cycles do not settle a 2 MHz loop. The old model, short of charge, hid part of that
+error. The mend waits for the bench to start at rest (more cycles before the step, or a start
+at the loop's own lock), which needs loop runs that this issue did not make; model_agreement
+stands on run J's model, met at every point (pending `model-switching-charge`). At tt the deck's
+q_sw is about 0.25 fC larger than the whole loop's own (the tt 400 whole run settles at
+up − dn = +26.5 ps, the mended model at +41): not traced.
 
 ## The loop bench's cost and CI's wall time (R19, R31)
 
