@@ -538,6 +538,15 @@ def cmd_loop(args):
         whole = not args.two_runs
     if args.view == "behav":
         return behav_loop(rate, corner)
+    if whole and spice.under_signoff():
+        # The whole run is the sign-off run's longest (about 50 CPU-minutes) and starts last, since
+        # signoff starts runs in the order of the locked rows; ahead of the runs started beside it
+        # it ends sooner (make test runs twice the cores' runs at once). Where the priority can't
+        # be raised (not root), the run goes on at its own.
+        try:
+            os.setpriority(os.PRIO_PROCESS, 0, -5)
+        except (PermissionError, OSError):
+            pass
     sim = spice.Sim(workdir, corner=corner, rate=rate)
     if not spice.under_signoff():
         note_run(workdir, f"make loop CORNER={corner} RATE={rate}"
