@@ -34,4 +34,4 @@ export TNS_END_PERCENT  = 100
 
 # Magic's full DRC finds licon.8a inside these two kit cells as drawn (each checked alone); the
 # hold repair uses the delay buffer, so the flow does without both
-export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__a2111oi_0
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__buf_16

@@ -17,28 +17,38 @@ module foyl_align (
   // wait for psdiv's next input edge (on the I clock, the divider's phase against the tap).
   // K = 3 + S puts it at (8 + S) T, the next ref edge, + (u + d - T): within one input cycle,
   // and within half of one three times in four.
-  logic [3:0] cnt;
-  logic       pend;
+  // The wait is a one-hot shift, not a down-counter: at the tap's 400 MHz a 4-bit count's
+  // zero test, load and decrement missed 2.5 ns by 0.9 ns at the slow corner (docs/design/flow.md);
+  // here each flop's next state is one small gate. Started at edge E0, sh[K-1] is set; it reaches
+  // sh[0] after E(K-1), and held falls at E(K), as the counter released it.
+  logic [5:0] sh;                 // K = 3 + S <= 6 (S is two bits)
+  logic       pend, busy;
+  logic [5:0] k_hot;              // bit K-1
+  assign k_hot = 6'b000100 << s;
+  logic start;
+  assign start = pend && !busy && (ref_s != ref_d);
   always_ff @(posedge tap_o or negedge tap_rst_n)
     if (!tap_rst_n) begin
       ref_d <= 1'b0;
       held  <= 1'b1;
       pend  <= 1'b0;
-      cnt   <= '0;
+      busy  <= 1'b0;
+      sh    <= '0;
     end else begin
       ref_d <= ref_s;
       if (hold_t) begin
         held <= 1'b1;
         pend <= 1'b1;
-        cnt  <= '0;
+        busy <= 1'b0;
+        sh   <= '0;
       end else if (pend) begin
-        if (cnt == 4'd0) begin
-          if (ref_s != ref_d) cnt <= 4'd3 + {2'b00, s};   // K cycles to the release
-        end else if (cnt == 4'd1) begin
+        sh <= (sh >> 1) | (start ? k_hot : 6'b0);
+        if (start) busy <= 1'b1;
+        if (sh[0]) begin                 // K cycles after the ref edge was seen
           held <= 1'b0;
           pend <= 1'b0;
-          cnt  <= '0;
-        end else cnt <= cnt - 1'b1;
+          busy <= 1'b0;
+        end
       end
     end
 endmodule
