@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias pfd cp lpf reg ring tap ilfd cml2cmos psdiv obuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet test clean
+.PHONY: netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet crossings drift test clean
 
 netlists: $(NETLISTS)
 
@@ -120,6 +120,36 @@ layout-plot: layout-draw
 # Parts of the specification not built yet: each says so and fails (signoff/pending).
 datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# The crossings of the specification's ranges (benches/crossings.toml, never CI): each block's
+# bench once at each of the four crossing corners at that corner's own temperature (the ring's
+# and regulator's rows would sweep -40 and 125 C), the divider at 400 MHz alone. One signoff sim
+# a bench and corner, CROSS_CORES at a time, longest first; logs in build/crossings/, and the
+# table docs/design/crossings.md is rewritten from them (benches/crossings.py).
+CROSS_CORES ?= 3
+CROSS_BENCHES ?= ilfd ring pfd tap reg cp obuf psdiv
+CROSS_CORNERS ?= ss_cold:-40 ff_hot_lowv:125 ss_rc_low:125 ff_rc_high:-40
+crossings: netlists layout
+	@mkdir -p build/crossings
+	@echo "make crossings (signoff sim benches/crossings.toml BENCH --corner CROSSING --at temp=T [--at rate=400] -j 1) on $$(git describe --always --dirty), started $$(date -u '+%Y-%m-%d %H:%M UTC')" > build/crossings/run.txt
+	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo "$$b $${c%%:*} $${c##*:}"; done; done \
+	  | xargs -P $(CROSS_CORES) -L 1 sh -c 'at="--at temp=$$2"; [ "$$0" = ilfd ] && at="$$at --at rate=400"; \
+	      echo "== $$0 $$1 started $$(date -u +%H:%M:%S)"; \
+	      /usr/bin/time -f "cpu_s = %U %S" -o build/crossings/$$0.$$1.time \
+	        signoff sim benches/crossings.toml $$0 --corner $$1 $$at -j 1 --out build/crossings/$$0.$$1 \
+	        > build/crossings/$$0.$$1.log 2>&1; echo "== $$0 $$1 exit $$? $$(date -u +%H:%M:%S)"'
+	$(PYTHON) benches/crossings.py build/crossings docs/design/crossings.md
+
+# The drift bench (R10, benches/drift.py, never CI): band and trim code picked by the sequencer's
+# rules at -40 C and run at 125 C, and back, at each corner of DRIFT_CORNERS, on the drawn divider;
+# DRIFT_CORES ngspice runs at once. Output and a JSON of every point in build/drift/.
+DRIFT_CORNERS ?= ss,tt,ff
+DRIFT_CORES ?= 3
+drift: netlists layout
+	@mkdir -p build/drift
+	@echo "make drift (benches/drift.py --corners $(DRIFT_CORNERS) --rate 400) on $$(git describe --always --dirty), started $$(date -u '+%Y-%m-%d %H:%M UTC')" | tee build/drift/run.txt
+	$(PYTHON) benches/drift.py --corners $(DRIFT_CORNERS) --rate 400 --jobs $(DRIFT_CORES) \
+	  --json build/drift/drift.json | tee build/drift/drift.txt; exit $${PIPESTATUS[0]}
 
 # What CI runs. The divider's layout is drawn from source and checked first (make layout), since
 # both configurations simulate its extraction. Then every sign-off configuration starts at once on

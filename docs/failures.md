@@ -907,3 +907,28 @@ and the loop at ss 320 and ss 400 picked codes 8 and 11 in 5 and 4 runs (8 and 9
 run J's step_err_pct, 13.9062 and 11.0225; not yet through a whole CI run. The loop's whole run started about 75 minutes in. Lead: an extraction with each
 group of like parallel units as one device (m and mult set as the schematic sets them), if it
 matches the schematic (signoff's `extracted` key), would cut the divider's share back.
+
+## Failures: the crossings (make crossings, benches/crossings.toml)
+
+Runs: `make crossings` on 569fc10 with benches/crossings.toml (2026-12-24, build/crossings/; the
+table in docs/design/crossings.md). Not re-designed in this issue; each is a pending row.
+
+1. **tap at ss -40 C 1.71 V (R/C high): tap_ratio 0, tap_quadrant_steady 0.** In band 0 at vreg
+   0.8 V the ring runs at 56.4 MHz and the tap gave under three output edges (no division); band 7
+   at 1.2 V (1410 MHz) read 2.0278. The likely cause is the tap's AC-coupled input (high-pass near
+   30 MHz by estimate, docs/design/tap.md) against a slow, small ring swing; not traced. At this
+   crossing the band search picks band 7 at 1.0 V (the divider's run), where the tap divides.
+   Which of the three locked quadrant cases moved the bench does not print; not traced.
+2. **tap at ss 125 C 1.71 V (R/C low): tap_quadrant_steady 0** (tap_ratio 2 at all six points);
+   not traced, as in item 1.
+3. **cp at ss -40 C: cp_preset_settle 24.6 mV against 5** (from a discharged filter; 5.9 mV from
+   the high side; 0.25-1.14 mV at the other crossings). The preset follower is slower cold and
+   slow; its settling was not re-timed.
+4. **obuf at ss -40 C and at ff -40 C, both R/C high: obuf_switched_dead 0.** The switch to ref
+   with the PLL clock dead completes, but the fifth ref edge at the far end came at 553.6 ns (ss)
+   and 553.4 ns (ff) against the bench's 550 ns (held low after): the release without its clock
+   is about 4 ns late. Both crossings have high resistors and capacitors, so an RC-timed release is
+   the likely cause; not traced.
+5. **pfd at ss 125 C (R/C low): lost_ref_peak 51.5 mV against 50** (20.2-39.5 mV at the other
+   crossings). Probably the filter's capacitors at their low corner under the same pulse-limited
+   charge; not checked by a run.
