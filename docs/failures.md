@@ -932,3 +932,12 @@ table in docs/design/crossings.md). Not re-designed in this issue; each is a pen
 5. **pfd at ss 125 C (R/C low): lost_ref_peak 51.5 mV against 50** (20.2-39.5 mV at the other
    crossings). Probably the filter's capacitors at their low corner under the same pulse-limited
    charge; not checked by a run.
+
+## Failures: the drift bench (make drift, benches/drift.py, R10)
+
+1. **ff, calibrated at -40 C and run at 125 C: the kept band does not reach the rate.** Band 2
+   (picked at -40 C) makes 371.7-785.6 MHz at 125 C over vctrl 0.8-1.2 V, short of 800 MHz
+   (make drift on 569fc10 + 6d867e5's bench, 2026-12-24). Cause: the ring's band slows with
+   temperature at ff by more than the window's reach above the picked band's lock point (vctrl
+   1.078 V at -40 C). Not mended: R10's slip detection and re-calibration is the path; the bench
+   does not run it. Pending row `drift-ff-m40-to-125`.

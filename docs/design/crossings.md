@@ -80,5 +80,74 @@ CPU time (the runs' user + system, /usr/bin/time): 143.3 CPU-minutes in all; by 
 
 <!-- make crossings: to here -->
 
+Of 168 figures (42 rows at four crossings), 7 miss, all at the slow or the high-R/C crossings and each listed in
+`signoff/pending` (crossings-*) and `docs/failures.md` (crossings items 1-5): the tap at ss -40 C
+(no division of band 0 at vreg 0.8 V, where the ring runs at 56.4 MHz; a locked quadrant case not
+steady) and at ss 125 C with low R/C (quadrant not steady); the pump's preset at ss -40 C (24.6 mV
+left after 0.5 us against 5); obuf's switch with the PLL clock dead at both R/C-high crossings
+(the fifth ref edge 3.4-3.6 ns after the bench's 550 ns); the detector's lost-reference peak at ss
+125 C with low R/C (51.5 mV against 50). The ring covers 640-800 MHz with wide overlap at every
+crossing, and the regulator, pump currents and mismatch, detector logic and psdiv all hold. The
+divider's lock range at ff -40 C with high R/C reads 61.6 % below and 45 % above at code 9, three
+times the other crossings'; its edge searches ran that far and locked, but no second measure has
+looked at it.
+
 ## Drift bench (R10)
 
+R10's case: calibration at one end of the temperature range, the part then run at the other. The
+bench (`benches/drift.py`, `make drift`) takes each of ss, tt and ff at its own supply and
+resistor and capacitor corner, at -40 C and at 125 C, on the drawn divider's extraction, at
+400 MHz, with no mismatch:
+
+- At each temperature, calibration as the sequencer does it: the band by the band rule at vmid
+  (`model/measure.py` band_search), the vctrl where that band makes twice the rate (lock_vctrl),
+  and the trim code by the rule (`model/trim.py`) on the iq bench's divider-alone trim test (the
+  divider with its converters and tap driven by an ideal pair at the ring's swing and edge,
+  `benches/iq.py`). Every code's answer is taken as the rule's premise settles it (one contiguous
+  run of locking codes, bounded by the failing codes the rule's bisection ran).
+- Then each direction T1 -> T2: T1's band and code kept. The band's frequency at vctrl 0.8 and
+  1.2 V at T2 says whether it still reaches the rate in the control window (`band_reaches`);
+  where it does, vctrl is retuned to the rate (as the loop does) and, there, the kept code's lock
+  test is run and every code's answer found as above, so the kept code's place in T2's locking
+  run is its distance in codes from the run's nearer end (`code_place`; 0 at an end, negative
+  outside). Where T1's band is the one calibration picks at T2, the point is T2's own (same band
+  and rate, so the same vctrl) and is not run again; the kept code's answer is then the rule's
+  premise on T2's run.
+
+Run: `make drift` (benches/drift.py --corners ss,tt,ff --rate 400 --jobs 3) on 569fc10 with
+benches/drift.py as committed in 6d867e5, 2026-12-24 03:38-04:09 UTC; 59.3 CPU-minutes, 30.2 minutes wall
+(build/drift/drift.txt, drift.json).
+
+| Corner | temp | band | vctrl | code (rule) | locking codes |
+|---|---|---|---|---|---|
+| ss | -40 C | 7 | 1.0191 V | 9 | 6-12 |
+| ss | 125 C | 7 | 1.0207 V | 11 | 7-15 |
+| tt | -40 C | 5 | 0.9866 V | 8 | 4-13 |
+| tt | 125 C | 5 | 1.0186 V | 9 | 5-13 |
+| ff | -40 C | 2 | 1.0778 V | 6 | 2-11 |
+| ff | 125 C | 3 | 1.0739 V | 5 | 3-8 |
+
+| Corner | Calibrated at -> run at | Kept band (T2's own) | f at vctrl 0.8 / 1.2 V, MHz | Reaches 800 MHz | vctrl at T2 | Kept code | Locks at T2 | T2's locking codes (its pick) | Margin, codes |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | -40 -> 125 C | 7 (7) | (same band as T2's own) | yes | 1.0207 V | 9 | yes | 7-15 (11) | 2 |
+| ss | 125 -> -40 C | 7 (7) | (same band as T2's own) | yes | 1.0191 V | 11 | yes | 6-12 (9) | 1 |
+| tt | -40 -> 125 C | 5 (5) | (same band as T2's own) | yes | 1.0186 V | 8 | yes | 5-13 (9) | 3 |
+| tt | 125 -> -40 C | 5 (5) | (same band as T2's own) | yes | 0.9866 V | 9 | yes | 4-13 (8) | 4 |
+| ff | -40 -> 125 C | 2 (3) | 372 / 786 | NO | - | 6 | - | - | - |
+| ff | 125 -> -40 C | 3 (2) | 403 / 1213 | yes | 0.9967 V | 5 | yes | 2-10 (6) | 3 |
+
+Calibration picks the same band at both ends of the range at ss (7) and tt (5), and the retuned
+vctrl moves by 1.6 mV (ss) and 32 mV (tt); the kept trim code locks in every one of those four
+cases, 1 to 4 codes inside the other temperature's locking run. The thinnest is ss 125 -> -40 C:
+code 11 against -40 C's run 6-12, one code from its end.
+
+At ff the band moves: 2 at -40 C, 3 at 125 C. **ff -40 -> 125 C fails: band 2 at 125 C makes
+371.7-785.6 MHz over vctrl 0.8-1.2 V, short of the 800 MHz that 400 MHz needs**, so the loop
+cannot reach the rate on the kept band (R10's fix is that the tap sees the slip and steps 3-5,
+band search included, run again; this bench does not run that). The kept code 6 was not tested
+there (no point to test it at); at 125 C's own point (band 3) it lies inside the locking run 3-8.
+ff 125 -> -40 C holds: band 3 reaches 800 MHz at vctrl 0.997 V, where the kept code 5 locks, 3
+codes inside the run 2-10.
+
+Not run (cost and time): 320 MHz; mismatch seeds; the whole loop at T2 (the bench stops at the
+band's reach and the divider-alone lock test, as calibration's own tests do).
