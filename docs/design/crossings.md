@@ -29,7 +29,7 @@ runs' logs (`build/crossings/`); a missed row is marked MISSED.
 
 <!-- make crossings: from here -->
 
-Run: make crossings (signoff sim benches/crossings.toml BENCH --corner CROSSING --at temp=T [--at rate=400] -j 1), tree 569fc10 with benches/crossings.toml uncommitted (committed on branch crossings after the run), started 2026-12-24 02:53 UTC
+Run: make crossings (signoff sim benches/crossings.toml BENCH --corner CROSSING --at temp=T [--at rate=400] -j 1) on 569fc10 with benches/crossings.toml as committed in 6d867e5 (uncommitted during the run), 2026-12-24 02:53-03:38 UTC, 3 at a time
 
 | Block | Row | Limit | ss -40 C 1.71 V, R/C high | ff 125 C 1.71 V, R/C low | ss 125 C 1.71 V, R/C low | ff -40 C 1.89 V, R/C high |
 |---|---|---|---|---|---|---|
