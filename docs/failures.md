@@ -954,3 +954,37 @@ the committed configuration; **F3** `signoff sim signoff/foyl.toml flow` on it (
 7. **Eight met3 spacing violations the router never cleared** (F1, after 10 iterations): right
    edge pins 0.02 µm from the power grid's via stacks on VSS with the stock 1 µm core margin.
    Fix: `CORE_MARGIN = 5`; F2 and F3 routed clean.
+
+## Failures: the crossings (make crossings, benches/crossings.toml)
+
+Runs: `make crossings` on 569fc10 with benches/crossings.toml (2026-12-24, build/crossings/; the
+table in docs/design/crossings.md). Not re-designed in this issue; each is a pending row.
+
+1. **tap at ss -40 C 1.71 V (R/C high): tap_ratio 0, tap_quadrant_steady 0.** In band 0 at vreg
+   0.8 V the ring runs at 56.4 MHz and the tap gave under three output edges (no division); band 7
+   at 1.2 V (1410 MHz) read 2.0278. The likely cause is the tap's AC-coupled input (high-pass near
+   30 MHz by estimate, docs/design/tap.md) against a slow, small ring swing; not traced. At this
+   crossing the band search picks band 7 at 1.0 V (the divider's run), where the tap divides.
+   Which of the three locked quadrant cases moved the bench does not print; not traced.
+2. **tap at ss 125 C 1.71 V (R/C low): tap_quadrant_steady 0** (tap_ratio 2 at all six points);
+   not traced, as in item 1.
+3. **cp at ss -40 C: cp_preset_settle 24.6 mV against 5** (from a discharged filter; 5.9 mV from
+   the high side; 0.25-1.14 mV at the other crossings). The preset follower is slower cold and
+   slow; its settling was not re-timed.
+4. **obuf at ss -40 C and at ff -40 C, both R/C high: obuf_switched_dead 0.** The switch to ref
+   with the PLL clock dead completes, but the fifth ref edge at the far end came at 553.6 ns (ss)
+   and 553.4 ns (ff) against the bench's 550 ns (held low after): the release without its clock
+   is about 4 ns late. Both crossings have high resistors and capacitors, so an RC-timed release is
+   the likely cause; not traced.
+5. **pfd at ss 125 C (R/C low): lost_ref_peak 51.5 mV against 50** (20.2-39.5 mV at the other
+   crossings). Probably the filter's capacitors at their low corner under the same pulse-limited
+   charge; not checked by a run.
+
+## Failures: the drift bench (make drift, benches/drift.py, R10)
+
+1. **ff, calibrated at -40 C and run at 125 C: the kept band does not reach the rate.** Band 2
+   (picked at -40 C) makes 371.7-785.6 MHz at 125 C over vctrl 0.8-1.2 V, short of 800 MHz
+   (make drift on 569fc10 + 6d867e5's bench, 2026-12-24). Cause: the ring's band slows with
+   temperature at ff by more than the window's reach above the picked band's lock point (vctrl
+   1.078 V at -40 C). Not mended: R10's slip detection and re-calibration is the path; the bench
+   does not run it. Pending row `drift-ff-m40-to-125`.
