@@ -47,9 +47,10 @@ proc devdef {key gen args} {
     select cell xtmp; delete; select clear
     return $DEF($key)
 }
-proc place {def inst x y} {
+proc place {def inst x y {flip 0}} {
     bx $x $y $x $y
     getcell $def child 0 0
+    if {$flip} { sideways }
     identify $inst
     select clear
 }
@@ -94,13 +95,15 @@ proc terms {d ox oy} {
               lappend t [list [lindex $nets 1] $ox [expr {$oy-$l/2.0-1.0}] down m1] }
         mim { # top plate (metal4) taken up past the capacitor and dropped to metal3 above it, into
               # the channel over the row; the bottom plate (metal3) leaves downwards and is its net's
-              # spine. Other spines keep off the plate (MIMS).
-              set xt [expr {$ox-1.5}]; set yv [expr {$oy+5.4}]
+              # spine. Other spines keep off the plate (MIMS). A flipped one (the Q stage's) is
+              # drawn and wired as the mirror image, so vgq's spine mirrors vgi's.
+              set f [expr {[lindex $d 6] eq "flip" ? -1 : 1}]
+              set xt [expr {$ox-1.5*$f}]; set yv [expr {$oy+5.4}]
               rect metal4 [expr {$xt-0.3}] [expr {$oy-2.5}] [expr {$xt+0.3}] $yv
               v3 $xt $yv
               lappend t [list [lindex $nets 0] $xt $yv up m3]
-              lappend t [list [lindex $nets 1] [expr {$ox+2.5}] [expr {$oy-3.5}] down m3]
-              global SX MIMS; set SX([lindex $nets 1]) [expr {$ox+2.5}]
+              lappend t [list [lindex $nets 1] [expr {$ox+2.5*$f}] [expr {$oy-3.5}] down m3]
+              global SX MIMS; set SX([lindex $nets 1]) [expr {$ox+2.5*$f}]
               lappend MIMS [list [expr {$ox-4.43}] [expr {$oy-6.1}] [expr {$ox+4.43}] [expr {$oy+3.7}]] }
         default {
             lassign [mosoff $kind] dd gg
@@ -180,7 +183,7 @@ proc stage {devs s} {
 # tail array.
 lappend ROWS [concat [list [list CCI mim $C_MIM $C_MIM 1 {vbi vgi}]] \
     [stage $ihalf i] [list [list MD nmos $W_MD $L_UNIT 1 {ib vss ib}]] [lreverse [stage $ihalf q]] \
-    [list [list CCQ mim $C_MIM $C_MIM 1 {vbq vgq}]]]
+    [list [list CCQ mim $C_MIM $C_MIM 1 {vbq vgq} flip]]]
 # The bias resistors RB (20 um long) in a row of their own under the tail arrays, each right under
 # its CC's plate: in the switch row they made it 20 um taller, and every tail node's spine with it.
 set rw 0
@@ -194,19 +197,21 @@ set ROWS [linsert $ROWS 0 [list [list RBI res 0.35 $L_RB 1 {vgi ib}] \
 # order with dummies at the ends, so M1 and M2 (M3 and M4) share a centroid; the Q stage is the
 # I stage's mirror image, so both see the same routes. Each half's strips run drain, source,
 # drain: the tail node has one strip a half and the outputs two, since the tail's capacitance
-# shunts the injected current and the outputs' matters least.
+# shunts the injected current and the outputs' matters least. The input pair's outer halves drain
+# to in (qn) and the cross-coupled pair's to ip (qp), so each output has one pair's outer strips
+# beside the end dummies.
 set dp [list $W_PAIR $L_CORE]
 set dc [list $W_CROSS $L_CORE]
 lappend ROWS [list \
     [concat DPI0 nlvt $dp 1 [list {vss vss vss}]] [concat M1IA nlvt $dp 2 [list {qn in tii}]] \
     [concat M2IA nlvt $dp 2 [list {qp ip tii}]] [concat M2IB nlvt $dp 2 [list {qp ip tii}]] \
     [concat M1IB nlvt $dp 2 [list {qn in tii}]] [concat DPI1 nlvt $dp 1 [list {vss vss vss}]] \
-    [concat DCI0 nlvt $dc 1 [list {vss vss vss}]] [concat M3IA nlvt $dc 2 [list {ip in tci}]] \
-    [concat M4IA nlvt $dc 2 [list {in ip tci}]] [concat M4IB nlvt $dc 2 [list {in ip tci}]] \
-    [concat M3IB nlvt $dc 2 [list {ip in tci}]] [concat DCI1 nlvt $dc 1 [list {vss vss vss}]] \
-    [concat DCQ1 nlvt $dc 1 [list {vss vss vss}]] [concat M3QB nlvt $dc 2 [list {qp qn tcq}]] \
-    [concat M4QB nlvt $dc 2 [list {qn qp tcq}]] [concat M4QA nlvt $dc 2 [list {qn qp tcq}]] \
-    [concat M3QA nlvt $dc 2 [list {qp qn tcq}]] [concat DCQ0 nlvt $dc 1 [list {vss vss vss}]] \
+    [concat DCI0 nlvt $dc 1 [list {vss vss vss}]] [concat M4IA nlvt $dc 2 [list {in ip tci}]] \
+    [concat M3IA nlvt $dc 2 [list {ip in tci}]] [concat M3IB nlvt $dc 2 [list {ip in tci}]] \
+    [concat M4IB nlvt $dc 2 [list {in ip tci}]] [concat DCI1 nlvt $dc 1 [list {vss vss vss}]] \
+    [concat DCQ1 nlvt $dc 1 [list {vss vss vss}]] [concat M4QB nlvt $dc 2 [list {qn qp tcq}]] \
+    [concat M3QB nlvt $dc 2 [list {qp qn tcq}]] [concat M3QA nlvt $dc 2 [list {qp qn tcq}]] \
+    [concat M4QA nlvt $dc 2 [list {qn qp tcq}]] [concat DCQ0 nlvt $dc 1 [list {vss vss vss}]] \
     [concat DPQ1 nlvt $dp 1 [list {vss vss vss}]] [concat M1QB nlvt $dp 2 [list {ip qn tiq}]] \
     [concat M2QB nlvt $dp 2 [list {in qp tiq}]] [concat M2QA nlvt $dp 2 [list {in qp tiq}]] \
     [concat M1QA nlvt $dp 2 [list {ip qn tiq}]] [concat DPQ0 nlvt $dp 1 [list {vss vss vss}]]]
@@ -254,19 +259,26 @@ for {set c 0} {$c < $NR} {incr c} {
 # ones, so that each output and tail node of one stage has the same neighbours as its twin.
 set ORDER {injp x0i x1i x2i x3i vai vbi vgi tci ip in tii ib t3 t2 t1 t0 vss vreg
            tiq qn qp tcq vgq vbq vaq x3q x2q x1q x0q injn}
-proc bytrack {nets} { global ORDER; return [lsort -command {apply {{a b} {
-    global ORDER; expr {[lsearch $ORDER $a] - [lsearch $ORDER $b]} }}} $nets] }
+# In a channel that holds the outputs, vss lies between ip and in (qp and qn), so both outputs of a
+# stage have one quiet neighbour each (with vss beside in and qn alone, they carried 3-4 fF more).
+set ORDOUT {injp x0i x1i x2i x3i vai vbi vgi tci ip vss in tii ib t3 t2 t1 t0 vreg
+            tiq qn qp tcq vgq vbq vaq x3q x2q x1q x0q injn}
+proc bytrack {nets} {
+    global ORDER ORDOUT; set o [expr {[lsearch $nets ip] >= 0 ? $ORDOUT : $ORDER}]
+    return [lsort -command [list apply {{o a b} { expr {[lsearch $o $a] - [lsearch $o $b]} }} $o] $nets] }
 # Every row is centred on the tail array's axis, which is also the I/Q mirror line of each row:
 # mirrored devices then sit at equal distances from the spines between them.
 # A Q stage's own net shares the height of its I twin in a channel: the twins' tracks lie on either
 # side of the centre line, so the channels take half as many heights (every spine is shorter)
-# and the mirror image is exact. Nets used by both stages (outputs, ib, t0-t3) get heights of
-# their own.
-set TWIN {tiq tii tcq tci vaq vai vbq vbi vgq vgi x0q x0i x1q x1i x2q x2i x3q x3i}
+# and the mirror image is exact. Nets used by both stages (ib, t0-t3, the outputs where they are
+# gates) get heights of their own.
+# The outputs are twins too (qp of ip, qn of in) where only their drains and loads come down (the
+# upper halves): there the I outputs' tracks lie left of the centre line and the Q outputs' right.
+set TWIN {tiq tii tcq tci vaq vai vbq vbi vgq vgi x0q x0i x1q x1i x2q x2i x3q x3i qp ip qn in}
 proc tracky {c h n y} {
     global TY TWIN PITCH
     set k [lsearch $TWIN $n]
-    if {$k >= 0 && $k % 2 == 0} {
+    if {$k >= 0 && $k % 2 == 0 && ($h eq "hi" || [lsearch {qp qn} $n] < 0)} {
         set tw [lindex $TWIN [expr {$k+1}]]
         if {[info exists TY($c,$h,$tw)]} { set TY($c,$h,$n) $TY($c,$h,$tw); return $y }
     }
@@ -303,7 +315,7 @@ for {set c 0} {$c <= $NR} {incr c} {
         set gap [gapof $d]
         set ox [expr {$x + $gap + $hw}]
         set oy [expr {$y - $bot}]
-        if {[lindex $d 1] ne "space"} { place [gen $d] [lindex $d 0] $ox $oy }
+        if {[lindex $d 1] ne "space"} { place [gen $d] [lindex $d 0] $ox $oy [expr {[lindex $d 6] eq "flip"}] }
         set TERMS($c) [concat $TERMS($c) [terms $d $ox $oy]]
         set x [expr {$ox + $hw + $gap}]
         if {$oy + $tp > $top} { set top [expr {$oy + $tp}] }
@@ -403,7 +415,7 @@ proc meanx {net} { global TXS; set m 0.0; foreach x $TXS($net) { set m [expr {$m
 # takes that mirror image, so the two stages' tail routes are equal. Shared nets then take the
 # free column nearest their mean.
 set XC [expr {$X0 + $WMAX / 2.0}]
-foreach {q i} {tiq tii tcq tci x3q x3i x2q x2i x1q x1i x0q x0i vbq vbi vaq vai} {
+foreach {q i} {tiq tii tcq tci x3q x3i x2q x2i x1q x1i x0q x0i vbq vbi vaq vai qp ip qn in} {
     if {[info exists SX($i)]} { continue }
     lassign [span $i] lo hi
     lassign [span $q] lo2 hi2
@@ -433,7 +445,7 @@ foreach item [lsort -real -index 1 $order] {
 foreach {q i} $TWIN {
     foreach key [array names TX "*,$q"] {
         set ch [join [lrange [split $key ,] 0 1] ,]
-        if {![info exists TX($ch,$i)]} { continue }
+        if {![info exists TX($ch,$i)] || $TY($ch,$i) != $TY($ch,$q)} { continue }
         lassign $TX($key) qa qb; lassign $TX($ch,$i) ia ib2
         set qa [expr {min($qa,$SX($q))}]; set ib2 [expr {max($ib2,$SX($i))}]
         if {$qa - $ib2 < 1.0} { puts "ilfd: twins $i and $q meet in channel $ch"; quit -noprompt }
