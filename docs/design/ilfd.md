@@ -334,3 +334,30 @@ quadrature moved 0.0–0.5° off 90° (the outputs' unequal wiring, 4.4 and 6.4 
 90 ± 0.3° only at ff and ss 400 (pending ilfd-quad). The largest trim step is now 0.53–0.56 of
 the lock range at ss (pending ilfd-step), and the least tail current 10.2 % of DC at tt 400
 (pending ilfd-tail-floor).
+
+**Outputs balanced** (issue 15; `layout/ilfd.tcl` on b234320). In every channel that holds the
+outputs, vss's track lies between ip and in (qp and qn), where in and qn alone had it beside
+them; the outputs' tracks are twinned there (qp at ip's height, qn at in's) and their spines
+placed in mirrored pairs; in the cross-coupled pair M4 takes the outer halves, so each output
+has one pair's outer strips beside the end dummies; the Q coupling MIM is drawn flipped, so
+vgq's spine mirrors vgi's (58.5 against 63.5 µm, the mirror of 18.85). Extracted, fF (before /
+after): ip / in 59.3 / 63.7 → 58.8 / 59.0, qp / qn 55.6 / 62.0 → 59.2 / 59.7, tii / tiq
+74.2 / 73.1 → 72.7 / 72.3, tci / tcq 64.0 / 62.0 → 63.0 / 62.7, vgi / vgq 72.3 / 73.0 →
+72.9 / 74.0; wiring 852.7 → 848.6 fF, area 15 232 µm² (71.4 × 217.6 µm); DRC, LVS and pex
+pass (`make layout`), and LVS still fails with the planted crossed gate (`signoff run
+signoff/foyl_ilfd.toml --only faults`, on a copy). The bench, `python3 benches/ilfd.py --corner C
+--rate R --extracted --work build/work/ilfd_CR` on b234320, one core each (before: run J;
+tt 400 rerun on 5789288 read run J's figures):
+
+| | tt 400 | ss 320 | tt 320 |
+|---|---|---|---|
+| quad_deg, no mismatch (run J → b234320) | 90.69 → 90.52 | 90.73 → 90.49 | 90.61 → 90.48 |
+| lock below / above, % | 23.75 / 27.81 → 30.31 / 23.12 | 15.62 / 16.56 → 14.06 / 16.56 | 36.56 / 38.75 → 43.12 / 31.56 |
+| picked code (free-running, MHz) | 8 (429.4) → 7 (410.4) | 7 (327.9) → 7 (330.2) | 5 (360.0) → 4 (333.9) |
+| m_paper | 0.203 → 0.212 | 0.143 → 0.144 | 0.230 → 0.245 |
+| least tail current, % of DC | 10.2 → 10.2 | 16.9 → 17.1 | 18.4 → 16.5 |
+| trim step / lock range | 0.371 → 0.355 | 0.564 → 0.589 | 0.255 → 0.255 |
+
+The quadrature moved 0.13–0.24° toward 90° and is still 0.2–0.3° over the schematic's and
+outside 90 ± 0.3° (ilfd-quad stays pending); at tt the rule picked one code lower (about 1.6 %
+less output capacitance), so part of the tt change is the code's. ff and ss 400 were not rerun.
