@@ -385,11 +385,10 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     (m_paper 0.133 / 0.138); f30be55 of branch layout2 (item 38's fix) 15.62 / 16.56 and 19.06 /
     16.25: met. A scratch edit of 80a948c's extraction with the coupling MIM at 9 x 9 um read
     12.19 / 15.62 and 20.94 / 13.75, its least tail current 10.6 / 7.8 % of DC: not taken.
-40. **Drawn quadrature 90.69° at tt 400 and 90.73° at ss 320, no mismatch** (CI run J; schematic
-    90.23 / 90.41). Cause: in and qn had the vss track beside theirs in every output channel and both
-    outer strips of both pairs (ip / in 59.3 / 63.7, qp / qn 55.6 / 62.0 fF). Fix (branch layout3):
-    vss between the outputs' tracks, output tracks twinned, M4 outer: 58.8 / 59.0, 59.2 / 59.7 fF,
-    90.52° / 90.49° (`benches/ilfd.py --extracted`); still over 90 ± 0.3°.
+40. **Drawn quadrature 90.69° (tt 400) and 90.73° (ss 320), no mismatch** (CI run J). Cause: in and qn
+    alone had vss's track beside theirs and both pairs' outer strips (ip / in 59.3 / 63.7, qp / qn
+    55.6 / 62.0 fF). Fix (b234320): vss between the outputs' tracks, outputs twinned, M4 outer:
+    58.8 / 59.0, 59.2 / 59.7 fF, 90.52° / 90.49° (`benches/ilfd.py --extracted`); still over 90.3°.
 
 ## Design failures: pfd, cp, lpf
 
