@@ -340,24 +340,30 @@ outputs, vss's track lies between ip and in (qp and qn), where in and qn alone h
 them; the outputs' tracks are twinned there (qp at ip's height, qn at in's) and their spines
 placed in mirrored pairs; in the cross-coupled pair M4 takes the outer halves, so each output
 has one pair's outer strips beside the end dummies; the Q coupling MIM is drawn flipped, so
-vgq's spine mirrors vgi's (58.5 against 63.5 µm, the mirror of 18.85). Extracted, fF (before /
+vgq's spine mirrors vgi's (x 58.5 µm, the mirror of vgi's 18.85, where it stood at 63.5). Extracted, fF (before /
 after): ip / in 59.3 / 63.7 → 58.8 / 59.0, qp / qn 55.6 / 62.0 → 59.2 / 59.7, tii / tiq
 74.2 / 73.1 → 72.7 / 72.3, tci / tcq 64.0 / 62.0 → 63.0 / 62.7, vgi / vgq 72.3 / 73.0 →
 72.9 / 74.0; wiring 852.7 → 848.6 fF, area 15 232 µm² (71.4 × 217.6 µm); DRC, LVS and pex
 pass (`make layout`), and LVS still fails with the planted crossed gate (`signoff run
 signoff/foyl_ilfd.toml --only faults`, on a copy). The bench, `python3 benches/ilfd.py --corner C
---rate R --extracted --work build/work/ilfd_CR` on b234320, one core each (before: run J;
-tt 400 rerun on 5789288 read run J's figures):
+--rate R --extracted --work build/work/ilfd_CR` on b234320, one core each, two at a time (before:
+run J; tt 400 rerun on 5789288 on this machine read run J's figures):
 
-| | tt 400 | ss 320 | tt 320 |
-|---|---|---|---|
-| quad_deg, no mismatch (run J → b234320) | 90.69 → 90.52 | 90.73 → 90.49 | 90.61 → 90.48 |
-| lock below / above, % | 23.75 / 27.81 → 30.31 / 23.12 | 15.62 / 16.56 → 14.06 / 16.56 | 36.56 / 38.75 → 43.12 / 31.56 |
-| picked code (free-running, MHz) | 8 (429.4) → 7 (410.4) | 7 (327.9) → 7 (330.2) | 5 (360.0) → 4 (333.9) |
-| m_paper | 0.203 → 0.212 | 0.143 → 0.144 | 0.230 → 0.245 |
-| least tail current, % of DC | 10.2 → 10.2 | 16.9 → 17.1 | 18.4 → 16.5 |
-| trim step / lock range | 0.371 → 0.355 | 0.564 → 0.589 | 0.255 → 0.255 |
+| run J → b234320 | tt 320 | ss 320 | ff 320 | tt 400 | ss 400 | ff 400 |
+|---|---|---|---|---|---|---|
+| quad_deg, no mismatch | 90.61 → 90.48 | 90.73 → 90.49 | 90.06 → 90.11 | 90.69 → 90.52 | 90.38 → 90.37 | 90.29 → 90.27 |
+| lock below, % | 36.56 → 43.12 | 15.62 → 14.06 | 39.69 → 39.06 | 23.75 → 30.31 | 19.06 → 17.81 | 36.25 → 41.25 |
+| lock above, % | 38.75 → 31.56 | 16.56 → 16.56 | 57.19 → 58.12 | 27.81 → 23.12 | 16.25 → 17.19 | 50.31 → 43.75 |
+| picked code | 5 → 4 | 7 → 7 | 4 → 4 | 8 → 7 | 11 → 11 | 7 → 6 |
+| free-running at it, MHz | 360.0 → 333.9 | 327.9 → 330.2 | 384.8 → 387.4 | 429.4 → 410.4 | 399.6 → 402.6 | 480.7 → 453.4 |
+| m_paper | 0.230 → 0.245 | 0.143 → 0.144 | 0.256 → 0.258 | 0.203 → 0.212 | 0.156 → 0.157 | 0.243 → 0.254 |
+| least tail current, % of DC | 18.4 → 16.5 | 16.9 → 17.1 | 31.2 → 31.7 | 10.2 → 10.2 | 12.7 → 12.5 | 18.1 → 15.7 |
+| trim step / lock range | 0.255 → 0.255 | 0.564 → 0.589 | 0.197 → 0.195 | 0.371 → 0.355 | 0.530 → 0.532 | 0.220 → 0.223 |
 
-The quadrature moved 0.13–0.24° toward 90° and is still 0.2–0.3° over the schematic's and
-outside 90 ± 0.3° (ilfd-quad stays pending); at tt the rule picked one code lower (about 1.6 %
-less output capacitance), so part of the tt change is the code's. ff and ss 400 were not rerun.
+The quadrature moved 0.13–0.24° toward 90° at tt 320, ss 320 and tt 400 (where the extraction had
+moved it most from the schematic), 0.01–0.02° at ss 400 and ff 400, and 0.05° away at ff 320 (still
+90.11°); it is still outside 90 ± 0.3° at tt 320, ss 320, tt 400 and ss 400 (ilfd-quad stays
+pending). Where the rule picked one code lower (tt 320, tt 400, ff 400: about 1.6 % less output
+capacitance), part of the change is the code's. The lock range at ss stays over 12 % both ways
+(14.06 / 16.56 at 320, 17.81 / 17.19 at 400); the least tail current fell to 15.7 % at ff 400
+and the trim step rose to 0.589 of the lock range at ss 320 (ilfd-tail-floor, ilfd-step pending).
