@@ -26,14 +26,16 @@ module foyl_slip (
   // in the direction of the last single step. A locked divider dithering at a quadrant's edge
   // nets zero. A divider pulling in to a new code turns by under one turn, which can cross four
   // quadrant edges; five crossings are more than a full turn: a slip.
-  // This runs at the tap's rate (up to 400 MHz): the step is registered first, and the net turn
-  // is a one-hot place among -5 .. +5 (bit 5 is zero), so each flop's next state is one small
-  // mux; a 4-bit signed add in the same cycle missed 2.5 ns by 1.5 ns at the slow corner
-  // (docs/design/flow.md). The step's register delays the slip by one tap cycle.
+  // This runs at the tap's rate (up to 400 MHz). The move is decoded and registered first (one
+  // flop each for +1, -1, +2, -2, with the direction of the last single step kept there), and the
+  // net turn is a one-hot place among -5 .. +5 (bit 5 is zero), held at either end: each place's
+  // next state is one and-or of its neighbours. A 4-bit signed add in one cycle missed 2.5 ns by
+  // 1.5 ns at the slow corner, and the move decoded in the place's own cycle by 0.3 ns
+  // (docs/design/flow.md). The registered move delays the slip by one tap cycle; once the slip is
+  // flagged it is held until cleared, so the place is not frozen.
   localparam logic [10:0] ZERO = 11'b000_0010_0000;
-  logic [1:0]  step_r;
+  logic        up1, dn1, up2, dn2, dir_neg, started;
   logic [10:0] pos;
-  logic        dir_neg, started;
 
   function automatic logic [10:0] up(input logic [10:0] v, input int n);   // toward +5, held there
     logic [10:0] r;
@@ -52,7 +54,7 @@ module foyl_slip (
     if (!tap_rst_n) begin
       seen    <= '0;
       slip    <= 1'b0;
-      step_r  <= '0;
+      {up1, dn1, up2, dn2} <= '0;
       pos     <= ZERO;
       dir_neg <= 1'b0;
       started <= 1'b0;
@@ -60,7 +62,7 @@ module foyl_slip (
     end else if (clr_r) begin
       seen    <= '0;
       slip    <= 1'b0;
-      step_r  <= '0;
+      {up1, dn1, up2, dn2} <= '0;
       pos     <= ZERO;
       dir_neg <= 1'b0;
       started <= 1'b0;
@@ -68,15 +70,15 @@ module foyl_slip (
       seen[q_r] <= 1'b1;
       p_last    <= p_now;
       started   <= 1'b1;
-      step_r    <= started ? step : 2'd0;
-      if (!slip) begin                     // held at the turn that made the slip
-        case (step_r)
-          2'd1: begin pos <= up(pos, 1);   dir_neg <= 1'b0; end
-          2'd3: begin pos <= down(pos, 1); dir_neg <= 1'b1; end
-          2'd2: pos <= dir_neg ? down(pos, 2) : up(pos, 2);
-          default: ;
-        endcase
-      end
+      // the move: a step of two goes the way of the last single step
+      up1 <= started && step == 2'd1;
+      dn1 <= started && step == 2'd3;
+      up2 <= started && step == 2'd2 && !dir_neg;
+      dn2 <= started && step == 2'd2 && dir_neg;
+      if (started && step == 2'd1) dir_neg <= 1'b0;
+      if (started && step == 2'd3) dir_neg <= 1'b1;
+      // the place
+      pos <= up1 ? up(pos, 1) : dn1 ? down(pos, 1) : up2 ? up(pos, 2) : dn2 ? down(pos, 2) : pos;
       if (pos[10] || pos[0]) slip <= 1'b1;  // five quarters either way; held until cleared
     end
 endmodule
