@@ -96,6 +96,15 @@ way, more than a full turn, are a slip. The flag holds until the sequencer clear
 of each trim count's settling (after the divider has pulled in to the new code), in each
 alignment, and at lock (so a turn while step 5's loop settles is no slip; it is watched from 6
 cycles after lock, T_SLIP_ARM).
+**At the tap's rate** (issue 15, the flow): `foyl_slip` and `foyl_align` run on `tap_o`, up to
+400 MHz, which the slow corner's Liberty (ss, 100 °C, 1.60 V) must meet in 2.5 ns. The first
+forms (a 4-bit signed turn added in one cycle; a 4-bit down-count with its zero test, load and
+decrement) missed by 1.50 and 0.89 ns in the routed block. Now the slip detector registers the
+decoded move (+1, −1, +2, −2) and keeps the net turn as a one-hot place among −5 … +5, held at
+either end, and the release waits in a one-hot shift of K = 3 + S places: each flop's next
+state is one small gate. The slip comes one tap cycle later (2.5 ns); the release falls on the
+same tap edge as before. `make cal` read every one of its 38 cases as in run J (the same
+first fb edges, trim picks and times) and the reset test 0 unknowns (docs/design/flow.md).
 **Loss of reference** (`foyl_lor`): no ref edge for 16 pclk cycles (160 ns); it clears after 8
 ref edges in a row. The pump is off within 160 ns plus two pclk cycles even with the ref domain
 stopped; `miss` has already stopped it within a cycle (pfd notes).
