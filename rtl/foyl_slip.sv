@@ -17,7 +17,7 @@ module foyl_slip (
   function automatic logic [1:0] place(input logic [1:0] g);
     return {g[1], g[1] ^ g[0]};          // 00, 01, 11, 10 -> 0, 1, 2, 3
   endfunction
-  logic [1:0] p_now, p_last, step;
+  logic [1:0] p_now, p_last, step, step_r;
   assign p_now = place(q_r);
   assign step  = p_now - p_last;
 
@@ -26,15 +26,15 @@ module foyl_slip (
   // in the direction of the last single step. A locked divider dithering at a quadrant's edge
   // nets zero. A divider pulling in to a new code turns by under one turn, which can cross four
   // quadrant edges; five crossings are more than a full turn: a slip.
-  // This runs at the tap's rate (up to 400 MHz). The move is decoded and registered first (one
-  // flop each for +1, -1, +2, -2, with the direction of the last single step kept there), and the
-  // net turn is a one-hot place among -5 .. +5 (bit 5 is zero), held at either end: each place's
-  // next state is one and-or of its neighbours. A 4-bit signed add in one cycle missed 2.5 ns by
-  // 1.5 ns at the slow corner, and the move decoded in the place's own cycle by 0.3 ns
-  // (docs/design/flow.md). The registered move delays the slip by one tap cycle; once the slip is
-  // flagged it is held until cleared, so the place is not frozen.
+  // This runs at the tap's rate (up to 400 MHz), in three stages of a gate or two each: the step
+  // registered; the move decoded from it and registered (+1, -1, +2, -2, none; the direction of
+  // the last single step kept with them); the net turn as a one-hot place among -5 .. +5 (bit 5
+  // is zero), held at either end, each place's next state an and-or of its neighbours. A 4-bit
+  // signed add in one cycle missed 2.5 ns by 1.5 ns at the slow corner, the move decoded in the
+  // place's own cycle by 0.45 ns (docs/design/flow.md). The stages delay the slip by two tap
+  // cycles; once the slip is flagged it is held until cleared, so the place is not frozen.
   localparam logic [10:0] ZERO = 11'b000_0010_0000;
-  logic        up1, dn1, up2, dn2, dir_neg, started;
+  logic        up1, dn1, up2, dn2, stay, dir_neg, started;
   logic [10:0] pos;
 
   function automatic logic [10:0] up(input logic [10:0] v, input int n);   // toward +5, held there
@@ -54,7 +54,9 @@ module foyl_slip (
     if (!tap_rst_n) begin
       seen    <= '0;
       slip    <= 1'b0;
+      step_r  <= '0;
       {up1, dn1, up2, dn2} <= '0;
+      stay    <= 1'b1;
       pos     <= ZERO;
       dir_neg <= 1'b0;
       started <= 1'b0;
@@ -62,7 +64,9 @@ module foyl_slip (
     end else if (clr_r) begin
       seen    <= '0;
       slip    <= 1'b0;
+      step_r  <= '0;
       {up1, dn1, up2, dn2} <= '0;
+      stay    <= 1'b1;
       pos     <= ZERO;
       dir_neg <= 1'b0;
       started <= 1'b0;
@@ -70,15 +74,19 @@ module foyl_slip (
       seen[q_r] <= 1'b1;
       p_last    <= p_now;
       started   <= 1'b1;
+      // the step, from the second sample on
+      step_r    <= started ? step : 2'd0;
       // the move: a step of two goes the way of the last single step
-      up1 <= started && step == 2'd1;
-      dn1 <= started && step == 2'd3;
-      up2 <= started && step == 2'd2 && !dir_neg;
-      dn2 <= started && step == 2'd2 && dir_neg;
-      if (started && step == 2'd1) dir_neg <= 1'b0;
-      if (started && step == 2'd3) dir_neg <= 1'b1;
+      up1  <= step_r == 2'd1;
+      dn1  <= step_r == 2'd3;
+      up2  <= step_r == 2'd2 && !dir_neg;
+      dn2  <= step_r == 2'd2 && dir_neg;
+      stay <= step_r == 2'd0;
+      if (step_r == 2'd1) dir_neg <= 1'b0;
+      if (step_r == 2'd3) dir_neg <= 1'b1;
       // the place
-      pos <= up1 ? up(pos, 1) : dn1 ? down(pos, 1) : up2 ? up(pos, 2) : dn2 ? down(pos, 2) : pos;
+      pos <= ({11{up1}} & up(pos, 1)) | ({11{dn1}} & down(pos, 1))
+           | ({11{up2}} & up(pos, 2)) | ({11{dn2}} & down(pos, 2)) | ({11{stay}} & pos);
       if (pos[10] || pos[0]) slip <= 1'b1;  // five quarters either way; held until cleared
     end
 endmodule
