@@ -20,9 +20,10 @@ LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-# margins the repair aims past, so the final extracted slack keeps some of it
+# margins the repair aims past, so the final extracted slack keeps some of it; setup's 0.1 ns left
+# the tap domain's one-hot place at -0.02 ns after routing (docs/design/flow.md)
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.3
 
 # 2,488 cells from synthesis: the detailed router took 406 s at 40 % and was slower at 30 %
 export CORE_UTILIZATION = 40
@@ -32,6 +33,7 @@ export CORE_MARGIN      = 5
 export PLACE_DENSITY    = 0.6
 export TNS_END_PERCENT  = 100
 
-# Magic's full DRC finds licon.8a inside these two kit cells as drawn (each checked alone); the
-# hold repair uses the delay buffer, so the flow does without both
+# Magic's full DRC finds licon.8a inside these kit cells as drawn (each checked alone; buf_16 2
+# boxes, placed once the tap's logic was re-cut); the hold repair uses the delay buffer, so the
+# flow does without them
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__buf_16
