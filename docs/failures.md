@@ -943,14 +943,14 @@ the committed configuration; **F3** `signoff sim signoff/foyl.toml flow` on it (
 2. **The kit's adders slowed the slip detector** (T1, the tap path: a full adder's carry 0.74 ns,
    5.24 ns to `turn[3]`). Cause: the platform's adder map puts fa/ha cells on every sum. Fix:
    `ADDER_MAP_FILE` empty; the same path read 3.69 ns before sizing (scratch synthesis).
-3. **The tap domain misses 2.5 ns at the slow corner** (F2 and F3, routed: worst setup slack −1.50 ns on
-   `u_slip.turn[2]`, `tap_clk` period_min 4.00 ns, 250 MHz; 4.10 and 4.19 ns after global routing
-   in T2 and F1). Cause: the slip detector takes place, step and turn in one tap cycle. Open: a
-   pipeline stage in `foyl_slip` changes the logic's timing, the logic's owner's call;
-   `flow_setup` stays pending.
-4. **Magic found licon.8a in the routed block** (T1: 137 boxes at the top cell's cell edges).
-   Cause: two kit cells as drawn break it alone (`clkdlybuf4s15_1`, 2 boxes; `a2111oi_0`, 1), and
-   T1 placed both. Fix: both in `DONT_USE_CELLS`.
+3. **The tap domain missed 2.5 ns at the slow corner** (F3: −1.50 ns on `u_slip.turn[2]`,
+   period_min 4.00 ns). Cause: slip's place, step and 4-bit turn in one tap cycle; then align's
+   4-bit down-count (F4 −0.89 ns), its edge test and slip's move decode (F5 −0.48), a weak and-or
+   behind a move flop (F6 −0.02). Fix: both re-cut as one-hot pipelines in three attempts and the
+   repair's setup margin 0.3 ns: F7 +0.015 ns, every cal case as before (docs/design/flow.md).
+4. **Magic found licon.8a in the routed block** (T1: 137 boxes at the top cell's cell edges;
+   F4: 2). Cause: kit cells as drawn break it alone (`clkdlybuf4s15_1`, 2 boxes; `a2111oi_0`, 1;
+   `buf_16`, 2, placed once the tap logic changed). Fix: the three in `DONT_USE_CELLS`.
 5. **The flow's stock DRC (`make drc`, KLayout's deck) ran past 10 minutes** on T1's GDS and was
    stopped. Fix: Magic's full DRC (the kit's deck) in the extraction step, about a minute.
 6. **Detailed routing at 30 % use ran past 12 minutes** (T2, stopped in the first pass; T1 at

@@ -41,36 +41,44 @@ and `miss` 5 ns on ref, `q1 q0` 0.2 ns on the tap; the analog's controls and `lo
 
 2,488 cells from synthesis (26,819 µm²); 40 % core use with a 5 µm core margin: a 268.9 µm
 square die; 31,451 µm² of cells after repair (47 %). The platform's adder map is off (its full
-adders' carries were the slip detector's slowest stage) and two kit cells that Magic's deck flags
-as drawn (`clkdlybuf4s15_1`, `a2111oi_0`, licon.8a) are not used.
+adders' carries were the slip detector's slowest stage) and three kit cells that Magic's deck flags
+as drawn (`clkdlybuf4s15_1`, `a2111oi_0`, `buf_16`, licon.8a) are not used. (The cell counts are
+run F3's, before the tap logic's re-cut below.)
 
 ## Results
 
-Run **F3** (2026-12-24, on 6ebe4c7): `FLOW_CORES=2 /usr/bin/time -v signoff sim signoff/foyl.toml
-flow`, the bench through signoff (`row flow_setup, missed`, the seven others met). Run F2, the
-same configuration by `tclsh flow/flow.tcl` just before (its Magic step also checked each kit
-cell alone), gave the same eight figures.
+Run **F7** (2026-12-24 04:40-04:54, the tree of 98a88ee): `FLOW_CORES=1 /usr/bin/time -v tclsh
+flow/flow.tcl`, one thread as the bench runs under signoff.
 
 | row | figure | limit |
 |---|---|---|
 | flow_ref_period | 25 ns | ≤ 25 |
 | flow_apb_period | 10 ns | ≤ 10 |
-| flow_setup | **−1.504 ns** (slow; fast +1.078) | ≥ 0: unmet |
-| flow_hold | 0.103 ns (fast; slow 0.274) | ≥ 0 |
+| flow_setup | 0.015 ns (slow; fast +1.582) | ≥ 0 |
+| flow_hold | 0.042 ns (fast; slow 0.117) | ≥ 0 |
 | flow_drc | 0 (router 0, Magic 0) | 0 |
 | flow_lvs | 0 (Netgen: circuits match uniquely) | 0 |
 | flow_antenna | 0 | 0 |
 | flow_electrical | 0 (slew 0, capacitance 0) | 0 |
 
-The setup miss is the tap domain alone (F3's routed block read again with report.tcl's setup and
-`report_checks` by group): the slip detector's `turn` registers (−1.50 ns; `tap_clk` period_min
-4.00 ns, 250 MHz, at the slow corner). The other groups meet at the slow corner: ref_clk +4.30 ns, pclk +2.11, fb_clk +2.82, the asynchronous (recovery) group +1.18.
-A pipeline stage in `foyl_slip` would close it, but it moves the logic's timing, which is not the
-flow's to change (docs/failures.md, flow item 3).
+Time of F7: wall 13 min 32 s (812 s in the script: ORFS 729, timing 5, Magic 75, Netgen 3) on
+one thread, the machine otherwise idle but for this session's edits.
 
-Time of F3: wall 10 min 8 s (607 s in the script: ORFS 520, timing 7, Magic 78, Netgen 2) with
-`FLOW_CORES=2`; CPU 861 s user + 21 s system (14.7 CPU-minutes), with the machine's other cores
-busy; F2 took 9 min 39 s and 13.5 CPU-minutes. The detailed router takes most of ORFS's time
-(266 s in F2), then global routing with its repair (99 s). With one thread, ORFS alone took 10 min
-23 s in T1 (40 %, `tap_clk` at 1 ns, docs/failures.md), so on CI's one core the whole run is likely
-over the 10 minutes aimed at; one thread was not timed on this configuration.
+**The tap domain.** `tap_o` clocks the slip detector (`foyl_slip`) and psdiv's release
+(`foyl_align`) at up to 400 MHz; at the slow corner a flop's clock-to-Q (0.84-1.0 ns), setup
+(0.15-0.29 ns), the 0.2 ns uncertainty and the derate leave about 1.2 ns for logic. Four runs, each
+on the routed block, one cut of the logic between them (docs/failures.md, flow item 3; the logic's
+notes, docs/design/logic.md):
+
+| run | the tap logic | worst setup slack, slow | where |
+|---|---|---|---|
+| F3 (6ebe4c7) | slip's 4-bit signed turn added in one cycle; release's 4-bit down-count | −1.504 ns | `u_slip.turn` |
+| F4 | the turn as a one-hot place, the step registered | −0.890 ns | `u_align.cnt` (the count's zero test and load) |
+| F5 | the move registered; the release a one-hot shift | −0.476 ns | `u_align.sh` (the edge test), `u_slip.up1` |
+| F6 | slip in three stages (step, move, place); the ref edge registered | −0.017 ns | `u_slip.pos[3]` (a weak a222oi behind a move flop of fanout 9) |
+| F7 | the repair's setup margin 0.3 ns (was 0.1) | +0.015 ns | met |
+
+F4-F6 ran with `FLOW_CORES` 2-4 on main's tree between 03:56 and 04:40; each cut kept every one
+of `make cal`'s 38 cases passing with run J's results (slip's lock 25 ns later from F6 on).
+The other clock groups met throughout (F3: ref_clk +4.30 ns, pclk +2.11, fb_clk +2.82, the
+asynchronous recovery group +1.18). The slack left at the slow corner is thin: 15 ps.
