@@ -935,7 +935,8 @@ this machine): every printed figure the same, 379 against 617 CPU-seconds.
 Runs on branch flow, 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
 the platform's adder map (one thread); **T2** `tclsh flow/flow.tcl build/flow2` at 30 % use;
 **F1** `FLOW_CORES=2 tclsh flow/flow.tcl` with the stock 1 µm core margin; **F2** the same with
-the committed configuration; **F3** `signoff sim signoff/foyl.toml flow` on it (docs/design/flow.md).
+the committed configuration; **F3** `signoff sim signoff/foyl.toml flow` on it; **F4-F7** `tclsh
+flow/flow.tcl` on main's tree after each cut of the tap logic (docs/design/flow.md, Results).
 
 1. **The tap clock at 1.0 ns could not close** (T1: worst setup slack −4.13 ns at the slow
    corner). Cause: at ss_100C_1v60 a flop's clock-to-Q (0.88 ns) and setup (0.27 ns) alone pass
