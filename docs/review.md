@@ -17,14 +17,14 @@ names the item of `signoff/pending` that holds it.
 | R7 | model agreement compared ripple | compare phase error per reference cycle (up − dn width) | `loop` bench: step_err_pct from the per-cycle error of the transistors against `model/loop.py`'s (phase_error_per_cycle.csv holds both); `tests/test_loop_judge.py` | measurement done; the row: see the README |
 | R8 | loss of reference caught late | `miss` in pfd tristates the pump; LOR timed in pclk | `pfd` bench: miss_on_lost_ref = 1 and lost_ref_step_mv 11.0/11.2/12.1 at tt/ss/ff with 20 µA (rows of foyl.toml); 18.1 mV at ff with 30 µA (pending R8-step-code11); LOR in pclk and the cal cases come with the RTL | partly: pending |
 | R9 | lock window saw only a lagging fb | `late` on either pulse; counts apart by 2 | `pfd` bench: late_fb_early = late_fb_late = 1, late_in_lock = 0 at tt/ss/ff (rows of foyl.toml); counts apart by 2 and the cal case come with the RTL | detector done; RTL pending |
-| R10 | divider slip unbudgeted and unseen | tap always on, samples I and Q into a Gray quadrant | `tap` bench: quadrant_steady = quadrant_turns = 1 at tt/ss/ff, tap always on; the drift bench is pending (drift-bench) | tap done; drift pending |
+| R10 | divider slip unbudgeted and unseen | tap always on, samples I and Q into a Gray quadrant | `tap` bench: quadrant_steady = quadrant_turns = 1 at tt/ss/ff, tap always on; the drift bench (`make drift`, `benches/drift.py`, on 569fc10 with the drawn divider, 400 MHz, no mismatch; docs/design/crossings.md): band and code picked at −40 °C and run at 125 °C and the reverse at tt, ss and ff: at ss and tt the kept code locks, 1–4 codes inside the other temperature's locking range; ff 125 → −40 °C holds; ff −40 → 125 °C: the kept band 2 reaches 785.6 MHz at vctrl 1.2 V, short of 800 | tap done; drift 5 of 6 cases hold, pending `drift-ff-m40-to-125` |
 | R11 | bypass retimed on the wrong clock | glitch-free two-source switch in obuf | `obuf` bench: obuf_min_pulse_pct 49.96/48.63/49.35, obuf_switched_dead = 1 at tt/ss/ff (rows of foyl.toml) | done |
 | R12 | quadrature and duty budgeted at 2.2σ | σ_quad ≤ 0.9°, σ_duty ≤ 0.37 %, m ≥ 0.5 | `ilfd` bench: m = 1.66–1.75 ≥ 0.5; the σ budget is judged by the quadrature and duty rows of the iq bench | m done; rows pending |
 | R13 | CI could not hold the runs | loop from the lock vctrl, 2.5 µs; rows at 320/400 plus 360 at tt | superseded by R19, R24, R25 | see R19 |
 | S1 | `miss` fired in normal lock on a late-to-early change | miss = an fb edge while dn is still set by the previous fb edge, cleared at the next ref | `pfd` bench: miss_in_lock = 0 (ref, fb, fb, ref with ±10 ps) and miss_on_lost_ref = 1 at tt/ss/ff (rows of foyl.toml) | fixed |
 | S2 | trim accepted an unlocked divider | a code matches only if the count agrees and the quadrant makes no full turn | `model/trim.py` `lock_test`, used by the `ilfd` and `loop` benches (`tests/test_ilfd_measure.py`); the RTL's trim: cal cases no_code_locks and no_injection end in cal_fail with no lock claimed (`make cal`, L1 of docs/design/logic.md); the planted fault `tests/faults/trim_count_only.patch` is caught by cal_failures | done |
-| S3 | slips faster than ~10 MHz unseen | slip detector clocked by the tap's own output | `rtl/foyl_slip.sv` on `tap_o`; cal cases slip and wake_after_drift (L1) | done |
-| S4 | step 5 closed the loop at an arbitrary phase | clear the PFD and release psdiv so fb's first edge lands near ref | `rtl/foyl_align.sv` releases psdiv on a tap edge: fb's first edge within −1.34 to +1.71 ns of ref over the rate cases (L1); the loop bench starts the reference on psdiv's first fb edge | done |
+| S3 | slips faster than ~10 MHz unseen | slip detector clocked by the tap's own output | `rtl/foyl_slip.sv` on `tap_o`, re-cut in issue 15 as three one-hot stages so that it closes 2.5 ns at the slow corner in the flow (run F7, docs/design/flow.md); cal cases slip and wake_after_drift (L1; slip's lock 10.800 µs, 25 ns later than before the re-cut) | done |
+| S4 | step 5 closed the loop at an arbitrary phase | clear the PFD and release psdiv so fb's first edge lands near ref | `rtl/foyl_align.sv` releases psdiv on a tap edge (a one-hot wait since issue 15, released on the same tap edge as before: every cal case's first fb edges unchanged): fb's first edge within −1.34 to +1.71 ns of ref over the rate cases (L1); the loop bench starts the reference on psdiv's first fb edge | done |
 | S5 | iq bench left out the tap's load | tap, psdiv and the Q dummy in iq, both tap phases | `iq` bench: reg, ring, ilfd, both converters, tap, psdiv, the Q dummy, both obufs and routes, each seed in both tap phases (docs/design/iq.md) | done (figures: README) |
 | R14 | the divider was a static divider, not an injection-locked ring | DC tails from a mirror, the ring AC-coupled onto their gates; trim units carrying DC and injection; junction areas | `ilfd` bench (six runs, `signoff sim ... ilfd`): free-running frequency of every code printed, after the round-4 converter and 7.8 µm MIMs, picked code 11 at ss and 8 at ff at 400 MHz (10 and 4 at 320); m 0.378–0.870 (verification runs of 2026-12-22, `signoff sim ... ilfd`, six points) | partly: m outside 0.5–0.8 at four of six runs (pending ilfd-m; four attempts in docs/failures.md, ilfd item 20) |
 | R15 | quadrature followed the ring's edges | R14, and the iq bench with tap, psdiv, Q dummy, both tap phases | `iq` bench rows quadrature, duty_low, duty_high (30 seeds), trim_phase, trim_duty ; the converters' offset under mismatch, found by splitting seeds 2, 3 and 11, fixed by the round-4 differential converter: 0.99–6.13° and duty 48.29–52.19 % over 30 seeds (was 1.1–33.5°, 42.6–61.5 %) | done: after issue 13's re-cut of the chain (R26–R30), quadrature 2.45° and duty 48.81–49.99 % over 30 seeds in CI run H |
