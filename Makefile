@@ -180,7 +180,7 @@ CORES ?= $(shell nproc)
 # signoff's -j: twice the cores. signoff starts its runs in the order of the locked rows, so the
 # loop's whole run (about 45 CPU-minutes, the longest) waits for every ring, ilfd, iq, model and spur
 # run to start; with twice as many runs in flight it starts sooner and the cores share out, and the
-# planted faults (which split -j between them) get four cores each, not two. Every ngspice run
+# planted faults (which split -j between them) get five cores each, not two. Every ngspice run
 # is still one thread (docs/failures.md, CI items).
 JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
 # SIGNOFF_FLAGS=--release: the release check, every configuration with the release bars, where an

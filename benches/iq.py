@@ -772,9 +772,20 @@ def bench(args):
     log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz, "
         f"{'seed ' + str(seed) if seed else 'no mismatch'}"
         + (f", mismatch on the {args.split} alone" if args.split else ""))
-    # one ngspice at a time under signoff, which counts a command bench's run as one core;
-    # outside it two for the sweep's codes (seeds run side by side)
-    jobs = args.jobs or (1 if seed or spice.under_signoff() else 2)
+    # A seed: one ngspice at a time (seeds run side by side). The sweep's codes are independent
+    # runs: two at once outside signoff, four under it at a lower priority, so that the three
+    # sweeps fill the cores the other runs leave idle rather than hold three slots to the end
+    # (CI run K: they ended last, 107.7 minutes in, after the loop's whole run).
+    if seed:
+        jobs = args.jobs or 1
+    elif spice.under_signoff():
+        jobs = args.jobs or 4
+        try:
+            os.nice(5)
+        except OSError:
+            pass
+    else:
+        jobs = args.jobs or 2
     out = {}
     if args.split:
         out["draws_tested"], out["draws_nominal"] = draws_check(sim, rate, args.split)

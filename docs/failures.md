@@ -930,6 +930,17 @@ areas; the 14 all-vss dummies dropped) and both configurations simulate it throu
 ss 320 on run J's extraction, merged and not (one core each, beside each other, 02:48-02:56 on
 this machine): every printed figure the same, 379 against 617 CPU-seconds.
 
+### CI: run K, the release check, took 113 min 47 s (issue 15)
+Run K (`SIGNOFF_FLAGS=--release bash .ci/run` on a clean clone of 98a88ee, empty HOME, 8 cores,
+04:54-06:48) took 113 min 47 s and counted 896.4 CPU-minutes in its sign-off runs (iq 351.1,
+loop 207.7, ring 69.8, ilfd 60.5 + 18.2, pfd 49.8, tap 39.5, model 34.8). Causes: with -j 16
+(twice the cores) the block benches' CPU per run roughly doubled against run J's -j 8 (ring
+40.4 to 69.8, pfd 21.2 to 49.8, tap 13.8 to 39.5: the cores shared out, not the work cut); the
+loop's whole run started 50.3 minutes in and ended at 101.3; the three iq sweeps, one ngspice
+each at half a core, ended last at 107.7, and the faults followed. Fix for the hand-in (after
+run K, not through a whole run): each sweep runs its codes four at a time at nice 5, to fill the
+cores the other runs leave idle; the figures are those of single runs either way.
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs on branch flow, 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
