@@ -38,7 +38,7 @@ names the item of `signoff/pending` that holds it.
 | R23 | load mismatch overran the quadrature share | loads ≥ 20 µm², m near 0.8 | loads res_high_po W 2.85 L 16 (45.6 µm²); m as R14; `quadrature` row over 30 seeds | partly (m) |
 | R24 | the two runs must carry the rows | whole run at tt 400; ten cycles in lock with the 1 ns step give count, sign and the model comparison | `loop` bench: power and loop_lock at tt 400 from the whole run; elsewhere locked = settling run's R18 lock and the ten cycles' count and sign, the sign judged on fb − ref edge times since the detector's pulse limit (R21) clips the pulse widths; step_err_pct over the cycles after the step, four cycles in lock before it | done (figures: README) |
 | R25 | code picking cost more than the ten cycles | band search and trim tests on the ring and divider alone, short windows | `loop` bench's trim test: 100 ns settling and a 200 ns window on bias, reg, ring, ilfd, converters and tap | done; after issue 13 the rule's tests run at the locking run's guessed ends (trim runs 44 → 33 at CI's points, the same codes; `tests/test_model_trim.py`), and the settling run at xtrtol=7 and 50 ps (557 → 313 CPU-s at ss 400, the same figures; docs/design/model.md) |
-| R26 | random mismatch alone failed the quadrature row (σ ≈ 2.3°) | divider pairs lvt W 72 / 48 L 0.45 (13.8× the first cut's area, 216 µm²), tail units W 12 L 1 (3×); round-5 converter; split by block in the `iq` bench | `quadrature` over 30 seeds in CI run H: 2.45° worst (seed 6), σ 0.98°, mean +0.59° (was 6.13°, σ ≈ 2.3°); `benches/iq.py --split divider,converters,buffers,rest` with its draws check (mismatch on one block at a time, same draws) | row met; drawn (issue 14), each stage's tail units common-centroid in a 3 × 10 array of their own and the pairs ABBA with end dummies, I and Q mirrored (`layout/ilfd.tcl`; the `iq` bench's 30 seeds on the extracted divider in CI run J: quadrature 2.79° worst (seed 30), falling edges 3.21° (seed 21, pending), duty 48.70–49.85 %); σ 0.98° against the budget's 0.8°; the split on 10 seeds of the re-cut (clean clone of 76141a8): divider 0.35° against 0.58°, converters 0.67° against 0.35°, buffers and routes 0.93° against 0.30°, rest 0.59° against 0.20° (pending iq-split-budget; docs/design/iq.md) |
+| R26 | random mismatch alone failed the quadrature row (σ ≈ 2.3°) | divider pairs lvt W 72 / 48 L 0.45 (13.8× the first cut's area, 216 µm²), tail units W 12 L 1 (3×); round-5 converter; split by block in the `iq` bench | `quadrature` over 30 seeds in CI run H: 2.45° worst (seed 6), σ 0.98°, mean +0.59° (was 6.13°, σ ≈ 2.3°); `benches/iq.py --split divider,converters,buffers,rest` with its draws check (mismatch on one block at a time, same draws) | row met; drawn (issue 14), each stage's tail units common-centroid in a 3 × 10 array of their own and the pairs ABBA with end dummies, I and Q mirrored (`layout/ilfd.tcl`; the `iq` bench's 30 seeds on the extracted divider in CI run J: quadrature 2.79° worst (seed 30), falling edges 3.21° (seed 21), duty 48.70–49.85 %; on the merged extraction with the outputs balanced, run K: 2.66° (seed 20), falling edges 2.23° (seed 25), duty 48.83–50.01 %, all met); σ 0.98° against the budget's 0.8°; the split on 10 seeds of the re-cut (clean clone of 76141a8): divider 0.35° against 0.58°, converters 0.67° against 0.35°, buffers and routes 0.93° against 0.30°, rest 0.59° against 0.20° (pending iq-split-budget; docs/design/iq.md) |
 | R27 | the converter loaded the divider's two outputs unequally | resistively loaded lvt pair ahead of the complementary slicer, a swapped copy of the slicer on the other side (round 5) | `benches/cml2cmos_mm.py`: inp / inn 16.62 / 16.75 fF at 400 MHz, 9.64 / 9.76 fF at 800 MHz (tt); `ilfd` bench with no mismatch on the merged re-cut: quad_deg 90.10–90.41° at tt/ss/ff × 320/400 | partly: on the schematic 90 ± 0.3° missed at ss 400 and ss 320 (90.36, 90.41); drawn, 90.06–90.73° in CI run J with the outputs 4.4 fF (I) and 6.4 fF (Q) apart; with the outputs balanced within 1 fF and the Q MIM flipped (issue 15), 90.11–90.52° in run K, still over at tt 320, ss 320, tt 400 and ss 400 (pending ilfd-quad, ilfd-layout-match) |
 | R28 | the tap sampled the divider single-ended; the ring's dummy was not a copy of its input | the tap samples ip against in and qp against qn through always-on preamps; the dummy on `on` a copy of the tap's MIM input, on vreg | `iq` bench: the two tap starts 0.035–0.089° apart (seeds 2, 3, 7, 11 at tt 400, seed 2 at ss and ff, old divider); tap rows at tt/ss/ff; the `iq` bench now runs one start a seed and refuses a start not kept (`start_kept`, tests/test_iq_measure.py) | done; the dummy's loss is not matched (pending tap-dummy-loss) |
 | R29 | the bench's m was not the paper's, and its lock range was clipped | m and φmax on the opened stage at the locked amplitude, the injection stepped through 12 phases; the edge search grows until lock is lost and fails if still locked at 95 % below or 300 % above | `ilfd` bench prints m_paper (0.179–0.241), phi_max_deg and unclipped edges at six points; `tests/test_ilfd_measure.py` | measurement done; m itself is under the budget's 0.5 (pending ilfd-m) |
