@@ -82,7 +82,7 @@ whole run (docs/failures.md, CI items).
 
 ![The divider as drawn (make layout-plot)](docs/plots/ilfd_layout.png)
 
-![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run I)](docs/plots/lock_transient_tt_400.png)
+![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run K)](docs/plots/lock_transient_tt_400.png)
 
 What moved since run J, and why (issue "The logic's OpenROAD flow, the datasheet, the crossings
 and the release check"):
