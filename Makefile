@@ -178,10 +178,11 @@ drift: netlists layout
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORES ?= $(shell nproc)
 # signoff's -j: twice the cores. signoff starts its runs in the order of the locked rows, so the
-# loop's whole run (about 45 CPU-minutes, the longest) waits for every ring, ilfd, iq, model and spur
+# loop's whole run (about 50 CPU-minutes, the longest) waits for every ring, ilfd, iq, model and spur
 # run to start; with twice as many runs in flight it starts sooner and the cores share out, and the
-# planted faults (which split -j between them) get five cores each, not two. Every ngspice run
-# is still one thread (docs/failures.md, CI items).
+# planted faults (which split -j between them) get five cores each, not two. The price: a block
+# bench's CPU a run about doubled against -j 8 (run K against run J). Every ngspice run is still
+# one thread (docs/failures.md, CI items).
 JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
 # SIGNOFF_FLAGS=--release: the release check, every configuration with the release bars, where an
 # open item fails (so the run ends in SIGNOFF FAIL while anything stands on signoff/pending).
