@@ -77,8 +77,8 @@ Run K took 113 min 47 s on 8 cores (limit 90 with the layout and the flow: pendi
 psdiv 16.3, cp 4.2, cal 1.5, reg 0.5 (the flow's run is not in signoff's count: 1795 s wall on
 one thread beside the rest). The loop's whole run started 50.3 minutes in and ended at 101.3;
 the three iq sweeps, one ngspice each, ended last at 107.7, then the faults. After run K the
-sweeps run their codes four at a time at nice 5 (same figures), which has not been through a
-whole run (docs/failures.md, CI items).
+sweeps run their codes four at a time at nice 5: the ff sweep alone under `signoff sim` read run
+K's figures to the digit in 9.5 minutes; not yet through a whole run (docs/failures.md, CI items).
 
 ![The divider as drawn (make layout-plot)](docs/plots/ilfd_layout.png)
 

@@ -939,7 +939,7 @@ loop 207.7, ring 69.8, ilfd 60.5 + 18.2, pfd 49.8, tap 39.5, model 34.8). Causes
 loop's whole run started 50.3 minutes in and ended at 101.3; the three iq sweeps, one ngspice
 each at half a core, ended last at 107.7, and the faults followed. Fix for the hand-in (after
 run K, not through a whole run): each sweep runs its codes four at a time at nice 5, to fill the
-cores the other runs leave idle; the figures are those of single runs either way.
+cores the other runs leave idle; the figures are those of single runs either way. Checked alone: `signoff sim signoff/foyl.toml iq --corner ff --samples 0 -j 1` on a clean clone of the tree after run K read run K's ff sweep to the digit (trim_phase 0.877216, trim_duty 1.31632, 10 codes, code 6) in 9.5 minutes wall and 30.9 CPU-minutes (run K: 43.9 at half a core).
 
 ## Failures: the logic's OpenROAD flow (flow/)
 
