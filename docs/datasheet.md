@@ -336,4 +336,4 @@ The parts of the specification not built yet and the design-review targets misse
 - `ilfd-cost`: unmet: the ilfd bench 60.5 CPU-minutes for six points in CI run K on the merged extraction (run J 84.3) and 18.2 for foyl_ilfd's two, against the budget's 30; free runs and opened-stage runs keep their windows (docs/design/ilfd.md, Cost)
 - `block-bench-cost`: unmet: in CI run K (-j 16, twice the cores) pfd 49.8, tap 39.5, obuf 21.0, psdiv 16.3 CPU-minutes for three corners and the ring 69.8 for six points, about twice run J's at -j 8 (pfd 21.2, tap 13.8, obuf 6.6, psdiv 4.1, ring 40.4) against 15 and 8 (R19, kit notes; docs/failures.md, CI items)
 - `R19-ci-budget`: unmet: CI run K (98a88ee, the release check, the merged extraction, -j 16) counted 896.4 CPU-minutes in the sign-off runs against 240 (iq 351.1, loop 207.7, ring 69.8, ilfd 60.5 + 18.2, pfd 49.8, tap 39.5, model 34.8, spur 21.6, obuf 21.0, psdiv 16.3); run J 858.4 at -j 8
-- `R31-ci-wall`: unmet: CI run K took 113 min 47 s on 8 cores against 90 with the layout and the flow (run J 134 min 34 s; the hand-in of 569fc10 stopped at 120); the loop's whole run started 50.3 minutes in and ended at 101.3, the iq sweeps at 107.7, then the faults; the sweeps' four-at-a-time at nice 5 came after run K (not through a whole run); attempts in docs/failures.md (CI items: runs G, H, I, J, K)
+- `R31-ci-wall`: unmet: CI run K took 113 min 47 s on 8 cores against 90 with the layout and the flow (run J 134 min 34 s; the hand-in of 569fc10 stopped at 120); the loop's whole run started 50.3 minutes in and ended at 101.3, the iq sweeps at 107.7, then the faults; the sweeps' four-at-a-time at nice 5 came after run K (the ff sweep alone: run K's figures in 9.5 minutes wall; not through a whole run); attempts in docs/failures.md (CI items: runs G, H, I, J, K)
