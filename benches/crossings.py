@@ -59,14 +59,14 @@ def table(folder):
             for n in (per[c] or {}):
                 if n not in names:
                     names.append(n)
+        for c in CORNERS:          # a run that printed no row: its log's last line, listed
+            if per[c] == {}:
+                last = [l for l in (folder / f"{b}.{c}.log").read_text(errors="replace").splitlines() if l.strip()]
+                fails.append(f"- {b} at {c}: no row printed; its log ends: `{last[-1][:200] if last else ''}`")
         if not names:
             out.append(f"| {b} | (no row printed) | | " + " | ".join(
                 "not run" if per[c] is None else "bench failed" for c in CORNERS) + " |")
             continue
-        for c in CORNERS:
-            if per[c] == {}:
-                last = [l for l in (folder / f"{b}.{c}.log").read_text(errors="replace").splitlines() if l.strip()]
-                fails.append(f"- {b} at {c}: no row printed; its log ends: `{last[-1][:200] if last else ''}`")
         for n in names:
             limit = next((per[c][n][2] for c in CORNERS if per[c] and n in per[c]), "")
             cells = []

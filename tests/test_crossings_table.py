@@ -16,3 +16,14 @@ def test_read_log():
 def test_cell_marks_a_miss():
     assert crossings.cell("met on the schematic", "16.25 %") == "16.25 %"
     assert crossings.cell("missed on the schematic", "0") == "**0 MISSED**"
+
+
+def test_broken_and_missing_logs_are_shown_not_dropped(tmp_path):
+    # a bench that crashed (no row line), one crossing's log missing, and an odd row line
+    (tmp_path / "ring.ss_cold.log").write_text("ngspice: error: could not find a valid modelname\n")
+    (tmp_path / "tap.ss_cold.log").write_text("row tap_ratio, could not be judged\n")
+    text = crossings.table(tmp_path)
+    assert "| ring | (no row printed) | | bench failed | not run | not run | not run |" in text
+    assert "- ring at ss_cold: no row printed; its log ends: `ngspice: error" in text
+    assert "| tap | tap_ratio |  | **-** (could not be judged) | not run |" in text
+    assert "(no run.txt)" in text
