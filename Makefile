@@ -41,11 +41,11 @@ xschem-setup:
 
 # A corner and rate the specification names, else a stop at once with the valid list.
 point:
-	@$(PYTHON) model/foyl.py point --corner $(CORNER) --rate $(RATE)
+	@$(PYTHON) benches/foyl.py point --corner $(CORNER) --rate $(RATE)
 
 # VIEW=behav needs no netlists: the behavioural views alone, no kit.
 loop: point $(if $(filter behav,$(VIEW)),,netlists)
-	$(PYTHON) model/foyl.py loop --corner $(CORNER) --rate $(RATE) --view $(VIEW)
+	$(PYTHON) benches/foyl.py loop --corner $(CORNER) --rate $(RATE) --view $(VIEW)
 
 # The divider bench at one corner and rate; MC=1 runs the iq bench's fixed-seed mismatch run
 # instead: seeds 1-30, CORES at a time (one ngspice a seed, R36), in build/work/iq/CORNER_RATE/,
@@ -62,7 +62,7 @@ endif
 # lock time, the jitter table by source, and the tuning-curve and phase-noise plots, all in
 # build/model/CORNER_RATE/ (make plots redraws the committed ones from there).
 model: point netlists
-	$(PYTHON) model/foyl.py model --corner $(CORNER) --rate $(RATE) --noise \
+	$(PYTHON) benches/foyl.py model --corner $(CORNER) --rate $(RATE) --noise \
 	  --plots build/model/$(CORNER)_$(RATE)
 
 # The committed plots (docs/plots/), redrawn from what a finished run left in build/: the loop,
@@ -73,7 +73,7 @@ model: point netlists
 RUN ?= $(shell cat build/ci_run.txt 2>/dev/null)
 PLOTS_FROM ?= build/signoff/foyl/spec
 plots:
-	@st=0; $(PYTHON) model/plots.py --run "$(RUN)" $(PLOTS_FROM:%=--spec %) || st=1; \
+	@st=0; $(PYTHON) docs/plots.py --run "$(RUN)" $(PLOTS_FROM:%=--spec %) || st=1; \
 	  at=$$(git describe --always --dirty 2>/dev/null || echo 'a tree outside git'); \
 	  CAL_TRACE=1 CAL_CASE='test_rate_400$$' $(PYTHON) tb/cal.py > build/cal_trace.txt 2>&1 \
 	    && $(PYTHON) tb/plot_startup.py build/cal/trace_rate_400.csv docs/plots/cal_startup_tt_400.png \
@@ -135,7 +135,7 @@ flow:
 # values.csv, the run folders, the model bench's figures) and the sources (ports, registers, rows);
 # RUN names the run in its header (default build/ci_run.txt). With no run it fails, naming what is missing.
 datasheet:
-	@$(PYTHON) model/datasheet.py $(if $(RUN),--run "$(RUN)")
+	@$(PYTHON) docs/datasheet.py $(if $(RUN),--run "$(RUN)")
 
 # The crossings of the specification's ranges (benches/crossings.toml, never CI): each block's
 # bench once at each of the four crossing corners at that corner's own temperature (the ring's
@@ -198,7 +198,7 @@ test: netlists layout
 	  echo "== known-answer tests"; nice -n 10 $(PYTHON) -m pytest -q tests > build/test_pytest.txt 2>&1 || st=1; \
 	  tail -n 3 build/test_pytest.txt; [ $$st -eq 0 ] || { cat build/test_pytest.txt; echo "known-answer tests failed"; }; \
 	  for r in 320 360 400; do echo "== behavioural loop at $$r MHz"; \
-	    nice -n 10 $(PYTHON) model/foyl.py loop --view behav --rate $$r > build/loop_behav_$$r.txt 2>&1 || st=1; \
+	    nice -n 10 $(PYTHON) benches/foyl.py loop --view behav --rate $$r > build/loop_behav_$$r.txt 2>&1 || st=1; \
 	    grep -E '^(locked|f_i_mhz|quad_err_deg) =' build/loop_behav_$$r.txt; \
 	    grep -q '^locked = 1$$' build/loop_behav_$$r.txt \
 	      || { cat build/loop_behav_$$r.txt; echo "behavioural loop did not lock at $$r MHz"; st=1; }; done; \

@@ -415,7 +415,7 @@ def injection_ratio(t, i_tail, fin, cycles=10):
 
 
 def ring_point(sim, rate):
-    """vreg and 10-90 % edge of the ring at twice the target, on transistors (model/measure.py)."""
+    """vreg and 10-90 % edge of the ring at twice the target, on transistors (benches/measure.py)."""
     import measure
     band = measure.band_search(sim, rate)
     lk = measure.lock_vctrl(sim, band, rate)

@@ -23,7 +23,7 @@ import waves  # noqa: E402
 
 FREF = 40e6
 STEP = 20e-12          # 50 steps a ring cycle at 1 GHz, as the ring and trim runs use
-# The ring starts from its .ic kick and the regulator settles within ~20 ns (model/measure.py);
+# The ring starts from its .ic kick and the regulator settles within ~20 ns (benches/measure.py);
 # the slowest node after that is the tap's AC-coupled input (7 x 7 um MIM into a W 0.35 L 70
 # xhigh_po feedback resistor, tau ~40 ns); psdiv is released once iclk runs. After 120 ns the
 # worst-cycle error wanders by about +-0.04 deg up to 250 ns; starting the tap's input settled
@@ -103,7 +103,7 @@ def quad_err_deg(i_edges, q_edges):
 
 
 def duty_pct(t, v, level, t_from, t_to):
-    """Duty in % over whole periods (model/waves.py's duty), raising where it cannot be read."""
+    """Duty in % over whole periods (benches/waves.py's duty), raising where it cannot be read."""
     d = waves.duty(t, v, level, t_from, t_to)
     if not math.isfinite(d):
         raise MeasureError("duty: the clock has no two whole periods with one fall in each")
@@ -355,7 +355,7 @@ def in_draw_order(body):
 
 def alone_circuit(sim, lk, code, rate):
     """The divider at this code with both converters and the tap, on the bias as in the whole
-    circuit (model/measure.py's circuit), driven by an ideal complementary pair at exactly twice
+    circuit (benches/measure.py's circuit), driven by an ideal complementary pair at exactly twice
     the target with the ring's swing (vreg) and 10-90 % edge (at most 0.36 of its half period),
     vreg a source at the ring's point
     (benches/ilfd.py's drive). The regulator's bias input keeps its load, a diode after the

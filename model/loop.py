@@ -323,7 +323,7 @@ def edge_error(t_ref, t_fb):
 
 
 def per_cycle(pulses, t_ref):
-    """Phase error per reference cycle as the loop bench reads it (model/foyl.py judge):
+    """Phase error per reference cycle as the loop bench reads it (benches/foyl.py judge):
     up width - dn width within half a reference period either side of each ref edge."""
     pe = []
     for tr in t_ref[:-1]:

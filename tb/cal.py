@@ -7,7 +7,7 @@ from cocotb_tools.runner import get_runner
 import cal_report
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import accounting  # noqa: E402,F401  (this run's CPU time goes into its run folder at exit)
 RTL = ["foyl_pkg", "foyl_sync", "foyl_bus_sync", "foyl_rstsync", "foyl_fcnt", "foyl_slip", "foyl_lock",
        "foyl_lor", "foyl_align", "foyl_regs", "foyl_seq", "foyl_logic"]

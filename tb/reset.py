@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import accounting  # noqa: E402,F401  (this run's CPU time goes into its run folder at exit)
 from cal import RTL, rtl_sources  # noqa: E402  the logic's files, in the cal bench's order
 NOUT = 54   # output bits of foyl_logic, as the test lists them

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-for sub in ("model", "benches"):
+for sub in ("model", "benches", "docs"):
     p = str(ROOT / sub)
     if p not in sys.path:
         sys.path.insert(0, p)

@@ -1,4 +1,4 @@
-"""Known answers for the behavioural loop's figures (model/foyl.py behav_figures) and the corner
+"""Known answers for the behavioural loop's figures (benches/foyl.py behav_figures) and the corner
 and rate check of make loop, make model and make ilfd (check_point)."""
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Known answers for the loop bench's measurements (model/foyl.py): lock from edges (R18),
+"""Known answers for the loop bench's measurements (benches/foyl.py): lock from edges (R18),
 phase error per cycle (R7), quadrature, the sign of the correction, the behavioural fit."""
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""Known answers for make plots' reading of a finished run (model/plots.py): the run folder of a
+"""Known answers for make plots' reading of a finished run (docs/plots.py): the run folder of a
 bench at a corner and rate, and the loop bench's phase error table, a broken one among them."""
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""Known answers for model/waves.py: crossings, high time, period, drift, duty."""
+"""Known answers for benches/waves.py: crossings, high time, period, drift, duty."""
 import numpy as np
 import pytest
 

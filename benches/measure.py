@@ -17,7 +17,7 @@ def _has(sim, cell):
         return f".subckt {cell} " in f.read().lower()
 
 
-# Each function runs short ngspice transients through model/spice.py's Sim (the corner's header and
+# Each function runs short ngspice transients through benches/spice.py's Sim (the corner's header and
 # the exported leaf netlists) with bias, reg, ring and the ring's loads wired as
 # netlist/foyl_analog.spice wires them. A run that fails raises spice.SimError; a ring that does
 # not oscillate raises RingError, so no caller ever reads a silent zero.

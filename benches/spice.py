@@ -74,7 +74,7 @@ def write_header(path, corner, rate, temp=None, seed=""):
     rpar = {"typical": "nom"}.get(res, res)
     cpar = {"typical": "nom"}.get(cap, cap)
     proc = c["process"] + ("_mm" if seed else "")
-    lines = [f"* {corner} rate={rate} (written by model/spice.py)"]
+    lines = [f"* {corner} rate={rate} (written by benches/spice.py)"]
     mm = 1 if seed else 0
     lines += [f".param MC_MM_SWITCH={mm}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
               ".param process_mc_factor=1", ".param mismatch_factor=1"]
@@ -101,7 +101,7 @@ def write_netlist(path, cells=LEAVES, extracted=()):
     """The exported leaf schematics, one after another (what signoff gives as $SIGNOFF_NETLIST);
     a cell in extracted is taken from its drawn layout's extraction with parallel devices merged
     (build/extracted/CELL_merged.spice, make layout), as signoff's `extracted` key gives it."""
-    out = ["* leaf cells from build/netlist (written by model/spice.py)"]
+    out = ["* leaf cells from build/netlist (written by benches/spice.py)"]
     for cell in cells:
         f = (ROOT / "build/extracted" / f"{cell}_merged.spice" if cell in extracted
              else ROOT / "build/netlist" / f"{cell}.spice")

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import spice  # noqa: E402
 import waves  # noqa: E402
 
@@ -168,7 +169,7 @@ TOP = ("Xtop ref pd en_cp preset i0 i1 b0 b1 b2 t0 t1 t2 t3 sel_tap s0 s1 rst_di
 
 def trim_circuit(sim, band, vctrl, code):
     """The ring trim test's circuit: bias, reg, ring at the band and vctrl, the divider at this
-    code with both converters and the tap (model/measure.py's circuit), the ring kicked."""
+    code with both converters and the tap (benches/measure.py's circuit), the ring kicked."""
     import measure
     return measure.circuit(sim, band, vctrl, True, code) + [f".ic v(op)=0 v(on)={sim.cond['vdd']}"]
 
@@ -490,7 +491,7 @@ def with_limit(p, lim):
 
 def model_step(sim, rate, band, lk, icode, pe, lim):
     """The model's phase error per cycle after the 1 ns step, from the blocks measured at this
-    lock point (model/measure.py loop_params) and the detector's pulse limit measured in this
+    lock point (benches/measure.py loop_params) and the detector's pulse limit measured in this
     run (lim, measure.pfd_limit), against the transistors' pe: step_err_pct.
     Returns (step_err_pct, the model's pe, the model's fb - ref per cycle, block figures)."""
     import loop
@@ -550,7 +551,7 @@ def cmd_loop(args):
     sim = spice.Sim(workdir, corner=corner, rate=rate)
     if not spice.under_signoff():
         note_run(workdir, f"make loop CORNER={corner} RATE={rate}"
-                 + (" (python3 model/foyl.py loop --two-runs)" if not whole else ""))
+                 + (" (python3 benches/foyl.py loop --two-runs)" if not whole else ""))
     log(f"corner {corner}, {sim.cond['vdd']} V, {sim.cond['temp']} C, rate {rate} MHz, "
         f"{'the whole transistor run' if whole else 'two runs (settling, ten cycles)'}")
     band, lk, code, n_tests, n_runs = pick_codes(sim, rate, args.band, args.trim)

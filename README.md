@@ -104,7 +104,7 @@ and the release check"):
   tracks, the outputs' tracks twinned, the Q coupling MIM flipped: ip / in 58.8 / 59.0 fF, qp / qn
   59.2 /59.7 fF (were 59.3 / 63.7 and 55.6 / 62.0); the divider's own quadrature moved 0.15-0.24°
   toward 90° at tt 320, ss 320 and tt 400 (docs/design/ilfd.md, Drawn).
-- **The datasheet** (`make datasheet`, `model/datasheet.py`): `docs/datasheet.md` from the last
+- **The datasheet** (`make datasheet`, `docs/datasheet.py`): `docs/datasheet.md` from the last
   sign-off run and the model.
 - **The crossings** (`make crossings`, `benches/crossings.toml`, outside CI) and **the drift
   bench** (`make drift`, `benches/drift.py`, R10): docs/design/crossings.md; seven of 168
@@ -124,7 +124,7 @@ make test            # what CI runs (.ci/run): netlists, layout, tests, behaviou
 `make loop CORNER=ss RATE=320` picks another corner (tt, ss, ff) and rate (320, 360, 400);
 an unknown one stops at once with the valid list (`make point` checks a pair alone). `make loop`
 always runs the whole transistor loop: 51.0 CPU-minutes on one core with the drawn divider (tt 400
-in run K); `python3 model/foyl.py loop --two-runs` runs CI's settling run and ten transistor
+in run K); `python3 benches/foyl.py loop --two-runs` runs CI's settling run and ten transistor
 cycles instead (24.7–28.0 CPU-minutes a point in run K). `make loop VIEW=behav RATE=360` runs the
 behavioural view (`behav/`, `benches/loop_behav.sp`) in under a minute with no kit loaded and no
 netlists; it prints its figures and says that it ignores CORNER. `make test` took 113 minutes on

@@ -28,8 +28,8 @@ designed from measured gains and will be measured again once drawn.
 
 ## The loop on transistors
 
-The `loop` bench (`model/foyl.py loop`, also `make loop`) brings the loop up as the sequencer
-will: band search at vctrl = vmid (3 counts + 1, `model/measure.py`), the vctrl at which the ring
+The `loop` bench (`benches/foyl.py loop`, also `make loop`) brings the loop up as the sequencer
+will: band search at vctrl = vmid (3 counts + 1, `benches/measure.py`), the vctrl at which the ring
 runs at exactly twice the target (what locking on the tap reaches), and the trim rule of
 `model/trim.py` with the filter held there (R1), each trim test on the ring and divider alone
 with a 100 ns settling and a 200 ns window (R25), a code matching only when the divider is locked

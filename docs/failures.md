@@ -115,11 +115,11 @@ Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/wor
     gives span 1.87 with a 5.1 % first step (scratch, tt 400, ring point). With base 18 (this
     version): span 1.716 / 1.570 / 1.850 with largest steps 4.40 / 3.91 / 4.64 % at tt / ss / ff
     400 (bench). Open: a DAC whose unit grows with code, or a second tuning element.
-14. **The ring's edge came out negative** from model/measure.py at ff 400 and tt 320 (−843 ps and
+14. **The ring's edge came out negative** from benches/measure.py at ff 400 and tt 320 (−843 ps and
     −1101 ps): it takes the first 10 % and the first 90 % crossing after its start time, and when
     the run starts mid-edge the 90 % one belongs to the earlier edge. Fix in the bench: the edge
     is taken modulo the ring's period (407 and 464 ps), with the raw figure printed.
-15. **Converter duty quantised to 1 %**: model/waves.py's duty counts samples above the threshold
+15. **Converter duty quantised to 1 %**: benches/waves.py's duty counts samples above the threshold
     (one step is 1 % at 50 steps a cycle), so 51.00 % read for 50.80 %. Fix: the bench computes
     duty from interpolated rising and falling crossings.
 
@@ -268,7 +268,7 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     17.9 % ff at 400 MHz). Against the lock range measured at the picked code (below + above) this
     is 0.21–0.24 at tt, 0.29–0.31 at ss and 0.23–0.27 at ff, above the quarter of R22 at ss and at
     ff 400. Open: a larger base with smaller units trades span (2.61× at ss 320) for step.
-23. **The behavioural loop stopped** (`python3 model/foyl.py loop --view behav --rate 400`): a
+23. **The behavioural loop stopped** (`python3 benches/foyl.py loop --view behav --rate 400`): a
     linear tuning law in `behav/ilfd.spice` dropped `ilfd_step`, which `benches/loop_behav.sp` reads
     to pick its trim code, so ngspice stopped on an undefined parameter; with the geometric law
     back, an amplitude of 0.12 V and a common mode 0.26 V below vreg (the transistors' figures)
@@ -630,7 +630,7 @@ Each entry: what the run showed, its cause, the fix.
    after the run into `vsup`, `rate`, … from the `Vp_*` sources.
 7. **The behavioural loop did not lock with the pulse limit in `behav/pfd.spice`** (up and dn
    gated off by their own 1 ns delayed copy, as the transistors' late line does; `python3
-   model/foyl.py loop --view behav --rate R`, 22:25): locked 0 at 320 / 360 / 400 MHz, I at
+   benches/foyl.py loop --view behav --rate R`, 22:25): locked 0 at 320 / 360 / 400 MHz, I at
    323.76 / 355.33 / 400.39 MHz, last-10 phase error 771 / 771 / 544 ps at the deck's 3 µs.
    Cause: acquisition from `vmid` runs on pulses of the limit, about Icp·0.8 ns/T, so it is
    slower: `ngspice -b -D rate=R -D tstop=T benches/loop_behav.sp` locked at 3.3 µs (400, 12 µs
@@ -643,7 +643,7 @@ Each entry: what the run showed, its cause, the fix.
 
 ## Failures: the loop model (model/)
 
-Each entry: what the run showed, its cause, the fix. Runs are `python3 model/foyl.py model` at the
+Each entry: what the run showed, its cause, the fix. Runs are `python3 benches/foyl.py model` at the
 named corner and rate unless said otherwise.
 
 1. **A sawtooth impulse sensitivity and 15.9 ps of ring jitter** (ss 400, first model run). The ISF
@@ -689,7 +689,7 @@ named corner and rate unless said otherwise.
    (the model takes Icp × width). Next: the step after some cycles in lock, and a pump bench of
    charge against pulse width.
 9. **model_agreement 88.4 % at ff 400 and 14.9 % at ss 320 with the first cycle at −870 ps for a
-   1001 ps edge error** (scratch runs `python3 model/foyl.py loop --two-runs --corner ff --rate 400`
+   1001 ps edge error** (scratch runs `python3 benches/foyl.py loop --two-runs --corner ff --rate 400`
    and `--corner ss --rate 320` on the sources of dcc02f7, re-judged from their saved waveforms by
    `build/work/loopjudge/rejudge.py` and `replay.py`). Cause: the model had no pulse limit, and the
    limit acts on the net pulse: the leading output ends τ after its edge while the other carries
@@ -708,7 +708,7 @@ named corner and rate unless said otherwise.
    replayed on run J (ff 7.5 %), not taken: tt 320 / 360 rise to 29.9 / 21.2 % because the bench's
    ten-cycle run starts before the loop is at rest; the bench first (docs/design/model.md).
 
-## Failures: the loop bench and CI (model/foyl.py, benches/)
+## Failures: the loop bench and CI (benches/foyl.py, benches/)
 
 1. **The settling run cost as much as the whole deck** (scratch run, tt 320: 75 ns of the mixed
    deck in 1 min). Cause: with only the ring, divider and psdiv behavioural, the tap, both
@@ -727,7 +727,7 @@ named corner and rate unless said otherwise.
    1 ns step. Fix: four reference cycles in lock before the step (`K_LOCK`): 16.4 % at ss 400
    (scratch run of the ten cycles, build/tencyc_test.py in a worktree of 3fbb716's parent).
 6. **loop_lock read the correction the wrong way at ff 400 with the loop correcting** (run E, and
-   scratch `python3 model/foyl.py loop --two-runs --corner ff --rate 400` on the sources of
+   scratch `python3 benches/foyl.py loop --two-runs --corner ff --rate 400` on the sources of
    dcc02f7: up − dn per cycle −530.4, −531.5, −466.7, −312.4 … +195.3 ps). Cause: the detector's
    pulse limit (R21, net 0.53 ns at ff) holds up − dn at its limit while the edges close in: fb −
    ref read −951, −749, −538, −321 … +159 ps in the same run, so the old rule on the clipped
@@ -749,7 +749,7 @@ named corner and rate unless said otherwise.
    CORNER is ignored; the kit, its xschemrc and `$HOME/.xschem` checked first and xschem's log
    shown; `make model` into `build/model/`, `make plots` redraws `docs/plots/` from a named run.
 8. **The settling run at a 50 ps step saved little** (ss 400, `settle.sp` of
-   `python3 model/foyl.py loop --two-runs --corner ss --rate 400` rerun by hand with
+   `python3 benches/foyl.py loop --two-runs --corner ss --rate 400` rerun by hand with
    `.tran 50p ... 50p`): 510 CPU-s and not done, against 582 s at 25 ps. Cause: the step is set
    by the transistor detector, pump, regulator and bias, not by the 25 ps cap. Not landed.
 9. **The whole run lost its step response at a 50 or 100 ps step** (CI run H's tt 400 `loop.sp`
@@ -860,7 +860,7 @@ Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
    Cause: a gmin step drove that node far out (not traced further). Fix: a run whose log shows
    a failed gmin homotopy is repeated once with the operating point found by source stepping
    (`gminsteps=0`), which reached it with no error on the same deck; it stands in
-   `model/spice.py` (`Sim.run`), since seed 26's band-search ring run met the same error
+   `benches/spice.py` (`Sim.run`), since seed 26's band-search ring run met the same error
    (`op_stepping_failed`, tests/test_iq_measure.py).
 13. **A divider-alone trim test stopped at its first time point** (issue 13, the iq row's seed
    28 at tt 400, code 8, `signoff sim signoff/foyl.toml iq` on the merged re-cut): 'Timestep too

@@ -30,7 +30,7 @@ names the item of `signoff/pending` that holds it.
 | R15 | quadrature followed the ring's edges | R14, and the iq bench with tap, psdiv, Q dummy, both tap phases | `iq` bench rows quadrature, duty_low, duty_high (30 seeds), trim_phase, trim_duty ; the converters' offset under mismatch, found by splitting seeds 2, 3 and 11, fixed by the round-4 differential converter: 0.99–6.13° and duty 48.29–52.19 % over 30 seeds (was 1.1–33.5°, 42.6–61.5 %) | done: after issue 13's re-cut of the chain (R26–R30), quadrature 2.45° and duty 48.81–49.99 % over 30 seeds in CI run H |
 | R16 | band search before vctrl settled | a buffer of vmid drives vctrl while preset | `cp` bench row cp_preset_settle (≤ 5 mV 0.5 µs after preset from a discharged filter, tt/ss/ff); the sequencer waits for it (`foyl_seq`, cal cases) | done |
 | R17 | one pump current could not hold the margin at ss | C2 ≈ 0.7 pF; the `cp_i` table by rate and band in `foyl_pkg` | `model` bench: bandwidth 1.97–2.69 MHz, margin 60.5–63.1° at every corner and rate (run M); Icp·Kvco/N spread 1.37× | done |
-| R18 | the lock test could not see an open loop | lock from ref and fb edge times, the detector's pulse on both outputs in every cycle | `model/foyl.py` `judge_lock`; `tests/test_loop_judge.py` (a dead detector, one missing pulse on either output, 60 ps either side, a slipping fb) | done |
+| R18 | the lock test could not see an open loop | lock from ref and fb edge times, the detector's pulse on both outputs in every cycle | `benches/foyl.py` `judge_lock`; `tests/test_loop_judge.py` (a dead detector, one missing pulse on either output, 60 ps either side, a slipping fb) | done |
 | R19 | CI could not hold seven whole-loop runs | the whole run at tt 400 alone; elsewhere the settling run and ten transistor cycles | `loop` bench: whole run at tt 400; two runs at the other six points; `.ci/run` prints CPU-minutes by bench from each run's own accounting (`benches/core_minutes.py`, `tests/test_core_minutes.py`) | unmet: 896.4 CPU-minutes in run K (pending R19-ci-budget; the README's CPU-minutes); the whole run keeps the 25 ps step (at 50 or 100 ps the tt 400 step response and quadrature were lost; docs/failures.md, CI items) |
 | R20 | the jitter row rested on an unmeasured ring | noise by source first; re-bias the ring only if over 15 ps | `model` bench at ss 400: 9.04 ps, the ring 3.27 ps (run M) | done: no re-bias needed |
 | R21 | a lost reference still swung vctrl | measure the peak; stop the pump sooner if the divider would unlock | `pfd` bench row lost_ref_peak (≤ 50 mV) and lost_ref_step_c3 at the largest pump code ; the loop model carries the resulting pulse limit, Icp·clip(e) with the limit measured at the corner in the loop bench (`model/loop.py`, `tests/test_model_loop.py`); the behavioural view does not yet (pending pfd-limit-behav) | see docs/design/pfd.md |

@@ -52,7 +52,7 @@ rate, measured at the far end of the I route over the last 250 ns; `quad_err_deg
 over 10 I edges of Q's delay less 90°, at the far ends. A failed measure gives `locked = 0`, an
 error line and exit status 1.
 
-`make loop VIEW=behav RATE=R` (`model/foyl.py loop --view behav`) runs the deck and prints its
+`make loop VIEW=behav RATE=R` (`benches/foyl.py loop --view behav`) runs the deck and prints its
 eight figures alone, each once (`behav_figures`; a missing or repeated one fails), not the
 measure lines of the per-cycle loop; ngspice's whole output is in `build/loop_behav/run_R.log`.
 It says first that the views have no corners, so `CORNER` is ignored; an unknown `RATE` stops it

@@ -57,7 +57,7 @@ Before that fix, in the ilfd bench (tt, 400 MHz) the converters' outputs had 58 
 Runs: `python3 benches/ilfd.py --corner C --rate R --work build/work/ilfd2/bench_C_R`, both
 converters on the divider's outputs at the picked code, each output loaded with 25 fF, tails
 driven at the ring's point. Duty is the mean high time over the mean period from interpolated
-crossings at vdd/2 over the 32-cycle window (the bench's `duty_pct`; model/waves.py's sample
+crossings at vdd/2 over the 32-cycle window (the bench's `duty_pct`; benches/waves.py's sample
 count quantised it to 1 %). Power is the vdd current over the second half of the run, halved:
 it includes each converter's own 10 µA bias source and half of the divider's (about 27 µW each).
 
@@ -295,7 +295,7 @@ difference of the I and Q stages' swings turns into quadrature error at that rat
 **Behavioural view.** `behav/cml2cmos.spice` now draws 287 µA besides its output's charging
 current (0.57 mW at tt 400 with the 25 fF load) and loads each input with 16.7 fF in series with
 3.35 kΩ (16.7 fF and 5.9 µS at 400 MHz, the transistor view's tt figures above); the diode input
-is 72 kΩ (0.72 V at 10 µA). `python3 model/foyl.py loop --view behav --rate 400` (branch h-conv
+is 72 kΩ (0.72 V at 10 µA). `python3 benches/foyl.py loop --view behav --rate 400` (branch h-conv
 at 713804e): locked = 1, f_i_mhz 400.006, quad_err_deg 0.131, power_mw 7.24; `--rate 320`
 (at ebc089e): locked, 320.014 MHz, −0.036°, 6.47 mW; `--rate 360`: locked, 359.994 MHz, 0.084°,
 6.81 mW. (A first 320 / 360 pair run side by side shared the loop's work folder and its 360

@@ -73,7 +73,7 @@ only while the follower is on; preset must stay on about 2 µs before the pump t
 `vctrl` steps down when it falls. Start-up holds it through band search (3.6 µs).
 
 These settling figures are from scratch decks `build/work/loopfix/prew_<c>.sp` (the bench's
-preset pump from 0 V, real bias and lpf, `tran 0.5n 2.1u`) through `model/spice.py`'s corner
+preset pump from 0 V, real bias and lpf, `tran 0.5n 2.1u`) through `benches/spice.py`'s corner
 header at tt, ss and ff. Their plot is withdrawn: no make target draws it.
 
 Loop gain of the follower at rest (scratch copy of the cell with a 1 GH / 1 F break at MNbf's

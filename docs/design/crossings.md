@@ -100,7 +100,7 @@ resistor and capacitor corner, at -40 C and at 125 C, on the drawn divider's ext
 400 MHz, with no mismatch:
 
 - At each temperature, calibration as the sequencer does it: the band by the band rule at vmid
-  (`model/measure.py` band_search), the vctrl where that band makes twice the rate (lock_vctrl),
+  (`benches/measure.py` band_search), the vctrl where that band makes twice the rate (lock_vctrl),
   and the trim code by the rule (`model/trim.py`) on the iq bench's divider-alone trim test (the
   divider with its converters and tap driven by an ideal pair at the ring's swing and edge,
   `benches/iq.py`). Every code's answer is taken as the rule's premise settles it (one contiguous

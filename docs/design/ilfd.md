@@ -176,7 +176,7 @@ tests of the rule, 16 free runs, 5 ring runs and 19 opened-stage runs, in that o
   and 0.6 MHz, against its printed 0.1 MHz: the frequency still drifts after the kick), the
   opened-stage runs (taken after 50 ns of coupling instead of 60, run H's waveforms give m_paper
   0.003–0.005 and φmax 0.5–0.7° higher, against printed 0.001 and 0.1°), the time steps (R19) and
-  the ring point (model/measure.py, not this bench's).
+  the ring point (benches/measure.py, not this bench's).
 
 Before and after, ss 400, one run at a time on this worktree's 2 cores (the machine shared with
 the other helpers' runs, load 7–10 of 8): `signoff sim signoff/foyl.toml ilfd --corner ss --at

@@ -8,7 +8,7 @@ case 5 (S5).
 
 ## What one run holds
 
-`model/measure.py`'s `circuit` (bias, reg, ring, ilfd at the code under test, both converters,
+`benches/measure.py`'s `circuit` (bias, reg, ring, ilfd at the code under test, both converters,
 the tap, the pump's bias load), with psdiv, both obufs and both strobe routes appended after it,
 wired and wire-loaded as `netlist/foyl_analog.spice` wires them: the Q converter's dummy is
 2 fF (psdiv's iclk input) in place of measure.py's 3 fF stand-ins, psdiv counts the I clock
@@ -571,7 +571,7 @@ code's pull-in (trim-settle). A seed's ring point (band search and lock vctrl, s
 0.85 CPU-minutes) is the seed's own: its mismatch moved the band to 4 on 3 of the 30 seeds of
 run H and the lock vctrl over 0.974–0.984 V in band 5 (a ring spread of about ±1.2 % against
 lock_vctrl's 0.2 %), so neither can be carried from the sweep; a shorter ring run would count
-fewer than its 12 cycles and lose that 0.2 % (model/measure.py, not this bench).
+fewer than its 12 cycles and lose that 0.2 % (benches/measure.py, not this bench).
 
 **The split on 10 seeds of the re-cut (R26, issue 13 part 4).** `python3 benches/iq.py --corner
 tt --rate 400 --split divider,converters,buffers,rest --mc 10 --parallel 4` on a clean clone of

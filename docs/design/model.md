@@ -1,8 +1,8 @@
 # model: the loop model and the `model` bench
 
 Files: `model/loop.py` (the loop's equations), `model/noise.py` (noise by source),
-`model/startup.py` (the sequencer's steps), `model/measure.py` (the block measurements it takes
-from transistors), `model/foyl.py model` (the command bench). Known-answer tests:
+`model/startup.py` (the sequencer's steps), `benches/measure.py` (the block measurements it takes
+from transistors), `benches/foyl.py model` (the command bench). Known-answer tests:
 `tests/test_model_loop.py`, `tests/test_model_noise.py`, `tests/test_model_startup.py`.
 
 ## The loop
@@ -45,7 +45,7 @@ the model's fb − ref per cycle, the true phase error, which the pulse under-re
 `measure.loop_params(sim, rate, band, vctrl, icode=None)` measures what it needs (two ring runs,
 the pump, the filter, the regulator at the ring's current; about 40 CPU-s at tt) for the loop bench.
 
-## The block figures (`model/measure.py`)
+## The block figures (`benches/measure.py`)
 
 | figure | how it is measured |
 |---|---|
@@ -266,7 +266,7 @@ up − dn = +26.5 ps, the mended model at +41): not traced.
 
 ## The loop bench's cost and CI's wall time (R19, R31)
 
-Where a two-run point's time goes, `python3 model/foyl.py loop --two-runs --corner ss --rate 400`
+Where a two-run point's time goes, `python3 benches/foyl.py loop --two-runs --corner ss --rate 400`
 on branch h-ci at bb72d23 (one core, 05:39–06:06; the codes from a first run, the rest from a
 second with `--band 7 --trim 11`; CPU-s): band search 20, lock on the tap 22, eight trim tests
 321 (about 40 each), the pulse-limit deck 76, block figures 12, the settling run's alignment 14,
@@ -317,13 +317,13 @@ CPU-s, ss 400 1601 (seven trim tests of 51–60 s, pulse limit 101, settling run
   (R24); the whole run and the ten cycles keep 25 ps (`foyl.STEP`; at 50 ps the whole run lost
   its step response, item 9).
 
-After, `python3 model/foyl.py loop --corner ss --rate 400 --two-runs` on c-loop at 8de98ba (one
+After, `python3 benches/foyl.py loop --corner ss --rate 400 --two-runs` on c-loop at 8de98ba (one
 core, 15:32–15:59, the machine loaded with 11 ngspice runs on 8 cores): 1268 CPU-s (21.1
 CPU-minutes, against 1601): five trim runs 58–78 s wall, pulse limit 129 s wall, settling run
 313 CPU-s (80 933 points against 176 709), ten cycles 446 s wall (their deck the same text as run
 H's). Every printed figure equals run H's (band 7, trim 8 after 7 tests, pump 1, locked 1,
 step_err_pct 10.3089, pe and ee of the ten cycles) but `settle_f_i_mhz` 400.001 against 400.007
-(0.0015 %) and the new `trim_runs` 5. `python3 model/foyl.py loop --corner tt --rate 400` on 8de98ba
+(0.0015 %) and the new `trim_runs` 5. `python3 benches/foyl.py loop --corner tt --rate 400` on 8de98ba
 (15:29–16:20, same load): every figure equals run H's (locked 1, power_mw 6.55457,
 step_err_pct 6.19968, trim 5 after 7 tests) in four trim runs against seven; its count, 2872
 CPU-s against 2759, is not a saving: the whole transient took 2316 CPU-s against run H's 2132 on

@@ -102,7 +102,7 @@ the same at ss (`--corner ss` on the same copy).
 
 **Faster clocks** (band search feeds the tap at the ring's half rate in whatever band it tries):
 the bench's deck with iclk at 800 MHz (tt), 625 MHz (ss) and 909 MHz (ff) and the tap 10 % slower,
-run outside signoff by the scratch runner `build/work/psdiv/hf.py` through `model/spice.py`'s
+run outside signoff by the scratch runner `build/work/psdiv/hf.py` through `benches/spice.py`'s
 `Sim` (so without signoff's `.spiceinit`): every ratio 8 / 9 / 10 on both clocks and the first
 edge on the 3rd cycle at all three.
 

@@ -62,7 +62,7 @@ Offset (scratch runs `build/work/loopfix/runx.py`, same sizes, tt/ss/ff at −40
 enough that vreg sits +57 to +72 mV above vctrl; the ring bench sees this offset through the real
 regulator.
 
-The dynamic Kreg(s) for the loop model is the closed-loop response H, which `model/foyl.py`
+The dynamic Kreg(s) for the loop model is the closed-loop response H, which `benches/foyl.py`
 measures; the behavioural view takes one pole at 77 MHz (the least −3 dB at tt 27 °C).
 
 ## Not yet shown

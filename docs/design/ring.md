@@ -92,7 +92,7 @@ Measured gain per band, kvco_b<k>_mhz_per_v = (f(1.2 V) − f(0.8 V))/0.4 V:
 The ring runs near threshold at the bottom of the window, so f rises about 2.5–6 × from 0.8 to
 1.2 V and the gain is large (0.5–3.4 GHz/V), steeper at low temperature. These are averages over
 the window; the slope at the lock point is larger than at 0.8 V. The loop designer should take
-Kvco at the lock point from `model/measure.py` (two `ring_freq` runs around `lock_vctrl`), and
+Kvco at the lock point from `benches/measure.py` (two `ring_freq` runs around `lock_vctrl`), and
 remember that an extracted ring runs at 0.45–0.8 of this schematic.
 
 ## Bench cost (issue 13)
@@ -135,8 +135,8 @@ every point (50 steps a cycle at 1 GHz; design review R19 found a 50 ps step aga
 the I clock 0.25 %), and 150 ns for each slow point, whose period still drifts 0.4 % between
 100 and 220 ns at ss −40 °C in band 0 (a scratch 300 ns run of that point at 50 ps).
 
-## Calibration functions (model/measure.py)
+## Calibration functions (benches/measure.py)
 
 `ring_freq`, `band_search` (3 counts + 1 at the bias's vmid) and `lock_vctrl` (secant on ln f,
 ≤ 5 runs, 0.2 %). They have not been run yet in this cut; the first run is
-`python3 model/measure.py --corner tt --rate 400`.
+`python3 benches/measure.py --corner tt --rate 400`.

@@ -6,14 +6,14 @@ Known-answer tests: `tests/test_spur_arithmetic.py`.
 
 ## What runs
 
-1. **Regulator-and-ring gain, on transistors, in the same run.** `model/measure.py`'s
+1. **Regulator-and-ring gain, on transistors, in the same run.** `benches/measure.py`'s
    `band_search` (the sequencer's band at vctrl = vmid, 3 counts + 1) and `lock_vctrl` (the
    vctrl where the ring makes exactly twice the rate, within 0.2 %), then `ring_freq` 20 mV
    above the lock vctrl. Each is a 40 ns transient of bias, reg, ring and its loads (the divider
    at code 8, both converters, the tap), wired as the top wires them. The I clock's gain is half
    the ring's 20 mV secant: Kvco_I = (f(v_lock + 20 mV) − f(v_lock)) / (2 · 20 mV).
 2. **pfd, cp and lpf on transistors, with the bias**, at lock: the pump code is
-   `model/foyl.py`'s `cp_code(rate, band)`, the wire loads of `netlist/foyl_analog.spice` on
+   `benches/foyl.py`'s `cp_code(rate, band)`, the wire loads of `netlist/foyl_analog.spice` on
    ref, fb, up/dn, vmid, ib_cp and vctrl.
 3. **The loop closed behaviourally.** The I clock and psdiv are one phase integrator:
 
@@ -37,7 +37,7 @@ Known-answer tests: `tests/test_spur_arithmetic.py`.
      (`static_phase_signed_ps` keeps the sign, positive when fb lags); `static_phase_drift_ps`
      is the same mean minus that of the ten cycles before, to show how settled it is;
    - `kvco_i_mhz_per_v`, `band`, `cp_code`, `vctrl_lock`, `vctrl_end`, `vctrl_ripple_40m_uv`,
-     `sims` and `cpu_s` (`model/spice.py`'s accounting, ngspice included).
+     `sims` and `cpu_s` (`benches/spice.py`'s accounting, ngspice included).
    A figure that cannot be computed (no edges, fb over a quarter cycle from ref, a non-positive
    gain or amplitude, a NaN) raises; the bench then prints nothing for it and exits 1.
 
@@ -83,14 +83,14 @@ and refuses a run whose spur, judged again, is not the one it printed; `--plot P
 same from a run outside signoff.
 
 **Outside signoff the same deck gives other numbers.** signoff runs ngspice with its own
-`.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`, `numdgt=10`); `model/spice.py`'s runs outside
+`.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`, `numdgt=10`); `benches/spice.py`'s runs outside
 signoff (`--plot`, scratch runs, `make loop`) have none. A loop deck of 06:08, rerun by hand in a
 scratch folder with the same header and cells, gave a 40 MHz amplitude 4.8 dB lower and a static
 phase 0.7 ps lower than under signoff. Every figure in the table is from signoff.
 
 **Cost.** 50–80 CPU-s a run against the 30 s the brief sets (5 CPU-minutes for nine runs in CI):
 six to eight ring runs of 5–8 s each (band search 3–4, lock 2–3, gain 1) and the loop's 0.6 µs,
-about 13 s. The ring runs are `model/measure.py`'s, imported and not changed here.
+about 13 s. The ring runs are `benches/measure.py`'s, imported and not changed here.
 
 ## Failures met
 
