@@ -168,43 +168,46 @@ drift: netlists layout
 	  --json build/drift/drift.json | tee build/drift/drift.txt; exit $${PIPESTATUS[0]}
 
 # What CI runs. The divider's layout is drawn from source and checked first (make layout), since
-# both configurations simulate its extraction. Then every sign-off configuration starts at once
-# (JOBS runs in flight each); foyl's longest run, the whole transistor loop at tt 400 (51.8
-# CPU-minutes in CI run J), bounds the wall time. Beside them, at low priority so that they fill
-# idle cores, run the known-answer tests and the behavioural loop at each rate. (foyl_ilfd at low
-# priority on one core starved and timed out in CI run H, docs/failures.md.) Then the pending list,
-# each run's output, the CPU-minutes by bench and each configuration's verdict. Only SIGNOFF PASS
-# is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
+# both configurations simulate its extraction. Then every sign-off configuration starts at once,
+# and beside them the known-answer tests and the behavioural loop at each rate. Then the pending
+# list, each run's output, the CPU-minutes by bench and each configuration's verdict. Only SIGNOFF
+# PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORES ?= $(shell nproc)
-# signoff's -j: twice the cores. signoff starts its runs in the order of the locked rows, so the
-# loop's whole run (about 50 CPU-minutes, the longest) waits for every ring, ilfd, iq, model and spur
-# run to start; with twice as many runs in flight it starts sooner and the cores share out, and the
-# planted faults (which split -j between them) get five cores each, not two. The price: a block
-# bench's CPU a run about doubled against -j 8 (run K against run J). Every ngspice run is still
-# one thread (docs/failures.md, CI items).
-JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
+# signoff's -j: every run of a configuration in flight from the start (foyl has about 100 runs),
+# the cores shared by the kernel. signoff starts its runs in the order of the locked rows, which
+# puts the longest, the loop's whole transistor run at tt 400 (the critical path), 65th; with
+# -j at the cores it would start some 25 minutes in (50 in CI run K at -j 16). With every run in
+# flight it starts first, and the long runs hold their share by priority, set where each is
+# named (signoff/foyl.toml: the loop's points and the flow ahead of the rest, the whole run
+# further ahead, benches/foyl.py), so that the runs end together rather than the longest last.
+# Every ngspice run is still one thread; each bench's time-out (minutes) allows for the sharing.
+# Memory: about 0.2 GB a run at most (ngspice and its Python), within the machine's 24 GB.
+JOBS ?= 128
 # SIGNOFF_FLAGS=--release: the release check, every configuration with the release bars, where an
 # open item fails (so the run ends in SIGNOFF FAIL while anything stands on signoff/pending).
 SIGNOFF_FLAGS ?=
 test: netlists layout
 	@mkdir -p build
 	@rm -f build/signoff_run_*.txt build/signoff_run_*.rc build/test_*.txt build/loop_behav_*.txt
-	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	@pids=; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	    echo "== signoff run $$c $(SIGNOFF_FLAGS) -j $(JOBS), started $$(date -u +%H:%M:%S)"; \
 	    { signoff run $$c $(SIGNOFF_FLAGS) -j $(JOBS) > build/signoff_run_$$n.txt 2>&1; \
-	      echo $$? > build/signoff_run_$$n.rc; } & done; \
+	      echo $$? > build/signoff_run_$$n.rc; } & pids="$$pids $$!"; done; \
+	  { while sleep 60; do echo "$$(date -u +%H:%M) used $$(free -m | awk '/^Mem:/ { print $$3 }') MB"; done; } \
+	    > build/ci_memory.txt & mem=$$!; \
 	  st=0; \
-	  echo "== known-answer tests"; nice -n 10 $(PYTHON) -m pytest -q tests > build/test_pytest.txt 2>&1 || st=1; \
+	  echo "== known-answer tests"; $(PYTHON) -m pytest -q tests > build/test_pytest.txt 2>&1 || st=1; \
 	  tail -n 3 build/test_pytest.txt; [ $$st -eq 0 ] || { cat build/test_pytest.txt; echo "known-answer tests failed"; }; \
 	  for r in 320 360 400; do echo "== behavioural loop at $$r MHz"; \
-	    nice -n 10 $(PYTHON) benches/foyl.py loop --view behav --rate $$r > build/loop_behav_$$r.txt 2>&1 || st=1; \
+	    $(PYTHON) benches/foyl.py loop --view behav --rate $$r > build/loop_behav_$$r.txt 2>&1 || st=1; \
 	    grep -E '^(locked|f_i_mhz|quad_err_deg) =' build/loop_behav_$$r.txt; \
 	    grep -q '^locked = 1$$' build/loop_behav_$$r.txt \
 	      || { cat build/loop_behav_$$r.txt; echo "behavioural loop did not lock at $$r MHz"; st=1; }; done; \
 	  echo "== pending list (signoff/pending): what is not met or not built yet"; \
 	  grep -v '^#' signoff/pending | grep -v '^$$'; \
-	  echo "== waiting for the signoff runs ($$(date -u +%H:%M:%S))"; wait; \
+	  echo "== waiting for the signoff runs ($$(date -u +%H:%M:%S))"; wait $$pids; kill $$mem; \
+	  echo "== memory in use, most of any minute: $$(sort -k3 -n build/ci_memory.txt | tail -n 1) (build/ci_memory.txt)"; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	    echo "== signoff run $$c, ended $$(date -u -r build/signoff_run_$$n.rc +%H:%M:%S)"; \
 	    cat build/signoff_run_$$n.txt; \
