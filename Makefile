@@ -178,21 +178,24 @@ CORES ?= $(shell nproc)
 # the cores shared by the kernel. signoff starts its runs in the order of the locked rows, which
 # puts the longest, the loop's whole transistor run at tt 400 (the critical path), 65th; with
 # -j at the cores it would start some 25 minutes in (50 in CI run K at -j 16). With every run in
-# flight it starts first, and the long runs hold their share by priority, set where each is
-# named (signoff/foyl.toml: the loop's points and the flow ahead of the rest, the whole run
-# further ahead, benches/foyl.py), so that the runs end together rather than the longest last.
-# Every ngspice run is still one thread; each bench's time-out (minutes) allows for the sharing.
-# Memory: about 0.2 GB a run at most (ngspice and its Python), within the machine's 24 GB.
+# flight it starts first. The command benches' ngspice runs then take one of SLOTS cores each
+# (benches/slots.py), the waiters served by niceness, so that the loop's points (nice -5,
+# signoff/foyl.toml) go ahead of the rest; the whole run keeps a core of its own outside the
+# slots, and the deck benches and the flow run beside them. The slots bound the ngspice runs in
+# flight, and so the memory (one run holds 0.1-1.3 GB). Every ngspice run is one thread; each
+# bench's time-out (minutes) allows for the waiting. The used memory is sampled each minute.
 JOBS ?= 128
+SLOTS ?= $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
 # SIGNOFF_FLAGS=--release: the release check, every configuration with the release bars, where an
 # open item fails (so the run ends in SIGNOFF FAIL while anything stands on signoff/pending).
 SIGNOFF_FLAGS ?=
 test: netlists layout
 	@mkdir -p build
 	@rm -f build/signoff_run_*.txt build/signoff_run_*.rc build/test_*.txt build/loop_behav_*.txt
-	@pids=; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	    echo "== signoff run $$c $(SIGNOFF_FLAGS) -j $(JOBS), started $$(date -u +%H:%M:%S)"; \
-	    { signoff run $$c $(SIGNOFF_FLAGS) -j $(JOBS) > build/signoff_run_$$n.txt 2>&1; \
+	@rm -rf build/slots; pids=; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	    echo "== signoff run $$c $(SIGNOFF_FLAGS) -j $(JOBS) ($(SLOTS) slots), started $$(date -u +%H:%M:%S)"; \
+	    { FOYL_SLOTS=$(SLOTS) FOYL_SLOT_DIR=$(CURDIR)/build/slots \
+	        signoff run $$c $(SIGNOFF_FLAGS) -j $(JOBS) > build/signoff_run_$$n.txt 2>&1; \
 	      echo $$? > build/signoff_run_$$n.rc; } & pids="$$pids $$!"; done; \
 	  { while sleep 60; do echo "$$(date -u +%H:%M) used $$(free -m | awk '/^Mem:/ { print $$3 }') MB"; done; } \
 	    > build/ci_memory.txt & mem=$$!; \

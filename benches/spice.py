@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from accounting import cpu_seconds  # noqa: F401  (also records the run's CPU time at exit)
+import slots
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -138,6 +139,7 @@ class Sim:
             write_netlist(self.netlist, cells, extracted)
             write_spiceinit(self.dir / "spiceinit")
         self.runs = 0
+        self.pooled = True      # its ngspice runs take a slot under make test (benches/slots.py)
 
     def run(self, name, body, levels=("netlist/foyl_analog.spice",), netlist=None):
         """Run a deck body (elements, .tran/.control); return its printed 'name = number' figures.
@@ -157,8 +159,9 @@ class Sim:
             deck = (f"* Foyl {name}\n" + "\n".join(inc + op) + "\n" + body.strip()
                     + "\n.end\n")
             sp.write_text(deck)
-            p = subprocess.run(["ngspice", "-b", str(sp)], cwd=self.dir, capture_output=True,
-                               text=True, env=env)
+            with slots.slot(None if self.pooled else 0):
+                p = subprocess.run(["ngspice", "-b", str(sp)], cwd=self.dir, capture_output=True,
+                                   text=True, env=env)
             log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
             self.runs += 1
             bad = [l for l in (p.stdout + p.stderr).splitlines()
