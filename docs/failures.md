@@ -941,6 +941,21 @@ each at half a core, ended last at 107.7, and the faults followed. Fix for the h
 run K, not through a whole run): each sweep runs its codes four at a time at nice 5, to fill the
 cores the other runs leave idle; the figures are those of single runs either way. Checked alone: `signoff sim signoff/foyl.toml iq --corner ff --samples 0 -j 1` on a clean clone of the tree after run K read run K's ff sweep to the digit (trim_phase 0.877216, trim_duty 1.31632, 10 codes, code 6) in 9.5 minutes wall and 30.9 CPU-minutes (run K: 43.9 at half a core).
 
+### CI: the bench table counted deck runs in wall time (issue 19, R37)
+Seen: CI on c7ec127 counted 846.4 CPU-minutes in its bench table against 786.2 by time(1) for every
+process, and run K's -j 16 read the deck benches about twice run J's (-j 8). Cause: a deck run was
+counted from ngspice's "Total analysis time", which this OpenMP build measures in wall time (16
+copies of one deck at once on 8 cores each printed 13.6 s against 6.3 s alone, their user + sys
+unchanged). Fix: each deck writes ngspice's own utime + stime (/proc) to cpu_seconds.txt, which
+the table reads (psdiv 63.4 s against time(1)'s 64.6 under `signoff sim -j 1`).
+
+### CI: the loop's whole run started 65th (issue 19, R37)
+Seen: run K's whole transistor loop run started 50.3 minutes in at -j 16 and bounded CI's wall time.
+Cause: signoff starts runs in the order of the locked rows, and the loop's rows come after 63 runs
+of ring, ilfd, iq, model and spur. Fix: every run in flight from the start (-j 128), the command
+benches' ngspice runs sharing the cores less one through slots served by niceness (benches/slots.py),
+the whole run on a core of its own (make test, Makefile).
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs on branch flow, 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
