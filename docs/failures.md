@@ -1004,3 +1004,11 @@ table in docs/design/crossings.md). Not re-designed in this issue; each is a pen
    temperature at ff by more than the window's reach above the picked band's lock point (vctrl
    1.078 V at -40 C). Not mended: R10's slip detection and re-calibration is the path; the bench
    does not run it. Pending row `drift-ff-m40-to-125`.
+
+## Failures: standby (benches/standby.sp)
+
+1. **Standby draws about 1 mW: the analog is not off.** standby_power_uw 1036 / 922 / 1394 µW at
+   tt / ss / ff (signoff sim standby, 6701dd7, 2026-12-24). Cause: pd reaches only the bias and the
+   regulator; an operating point at tt splits vdd's 545 µA into 188 µA in each converter (its
+   resistor loads and self-biased slicers have no enable) and 168 µA in the tap, vreg at 0.7 mV. Not
+   mended here (cml2cmos and tap are other blocks): a pd-gated tail and load in each, then the row's figure.
