@@ -10,12 +10,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("foyl", "foyl_ilfd")           # the sign-off configurations in signoff/
-PLOTS = (("tuning_curves.png", "Ring tuning curves, every band"),
+# every committed plot (docs/plots/), each shown here or in the README (tests/test_plots.py)
+PLOTS = (("tuning_curves.png", "Ring tuning curves, every band, ss 400 MHz (the model bench)"),
          ("lock_transient_tt_400.png", "Lock transient, whole loop on transistors, tt 400 MHz"),
+         ("model_step_pulse_limit.png", "The 1 ns step: the model with the pulse limit against transistors"),
+         ("spur_tt_400.png", "The reference spur at tt 400 MHz (the spur bench)"),
          ("phase_noise_by_source.png", "Phase noise of the I clock by source (model)"),
+         ("cal_startup_tt_400.png", "Calibration start-up, the logic around the plant model (the cal bench)"),
          ("ilfd_layout.png", "The divider as drawn"))
-# signoff titles the divider's netlist "extracted by Magic", or "extracted by the project" where the
-# cell's extracted key gives the merged netlist (layout/merge_parallel.py)
+# a run folder's cells.spice opens with signoff's title line ("* The cells of bench NAME") and names
+# the divider's netlist on a line of its own: "* ilfd, extracted by Magic", or "* ilfd, extracted by
+# the project" where the cell's extracted key gives the merged netlist (layout/merge_parallel.py)
 EXTRACTED_TITLE = re.compile(r"^\*.*extracted by (Magic|the project)", re.M)
 
 
@@ -33,8 +38,10 @@ def load_config(root, name):
     lim = tomllib.loads(inc.read_text()) if inc else {}
     rows = [dict(s, source=str(inc.relative_to(root))) for s in lim.get("spec", [])]
     rows += [dict(s, source=str(path.relative_to(root))) for s in own.get("spec", [])]
-    corners = [c["name"] for c in lim.get("corner", []) + own.get("corner", [])]
-    return {"name": name, "rows": rows, "corners": corners}
+    conds = lim.get("corner", []) + own.get("corner", [])
+    corners = [c["name"] for c in conds]
+    return {"name": name, "rows": rows, "corners": corners, "conditions": conds,
+            "corner_source": str(inc.relative_to(root)) if inc else str(path.relative_to(root))}
 
 
 def load_pending(path):
@@ -244,6 +251,117 @@ def package_constants(root):
                       f.read_text(), re.M)
 
 
+# APB's own signals, named as the AMBA APB protocol specification names them, where the RTL
+# gives no comment of its own
+APB = {"psel": "APB select: this slave is addressed", "penable": "APB enable: the access phase",
+       "pwrite": "APB write (1) or read (0)", "pwdata": "APB write data",
+       "prdata": "APB read data", "pready": "APB ready (always 1: no wait states)",
+       "pslverr": "APB slave error: a refused write"}
+
+
+def logic_ports(root):
+    """The logic top's ports in order (rtl/foyl_logic.sv): direction, width, group (its comment
+    line above: from foyl_analog, to foyl_analog, to the PHY) and comment."""
+    text = (root / "rtl" / "foyl_logic.sv").read_text()
+    head = text[text.index("("):text.index(");")]
+    out, group = [], "the register bus and reset"
+    for line in head.splitlines():
+        g = re.match(r"^\s*//\s*(.*)$", line)
+        if g:
+            group = g.group(1).strip()
+            continue
+        m = re.match(r"^\s*(input|output)\s+logic\s*(\[[^\]]*\])?\s*(\w+)\s*,?\s*(?://\s*(.*))?$", line)
+        if m:
+            out.append({"port": m.group(3), "dir": m.group(1), "width": m.group(2) or "",
+                        "group": group, "note": (m.group(4) or "").strip()})
+    if not out:
+        raise Missing("rtl/foyl_logic.sv: no port read")
+    return out
+
+
+def rate_encoding(root, f_ref_mhz=40):
+    """CTRL.rate's values (rtl/foyl_regs.sv): the rate output's comment 'S: 0, 1, 2 for 320, 360,
+    400 MHz', the value its write check refuses, and each rate against the reference times 8 + S
+    (psdiv's ratio); a value whose rate is not 40 x (8 + S) stops the datasheet."""
+    text = (root / "rtl" / "foyl_regs.sv").read_text()
+    m = re.search(r"rate,\s*//\s*S:\s*([\d,\s]+?)\s+for\s+([\d,\s]+?)\s*MHz", text)
+    if not m:
+        raise Missing("rtl/foyl_regs.sv: no 'S: ... for ... MHz' comment on rate")
+    codes = [int(x) for x in re.findall(r"\d+", m.group(1))]
+    mhz = [int(x) for x in re.findall(r"\d+", m.group(2))]
+    if len(codes) != len(mhz):
+        raise Missing("rtl/foyl_regs.sv: rate's comment pairs " f"{codes} with {mhz}")
+    for s, f in zip(codes, mhz):
+        if f_ref_mhz * (8 + s) != f:
+            raise Missing(f"rtl/foyl_regs.sv: rate {s} is {f} MHz, not {f_ref_mhz} x (8 + {s})")
+    bad = re.search(r"bad_ctrl\s*=.*pwdata\[1:0\]\s*==\s*2'd(\d)", text)
+    refused = int(bad.group(1)) if bad else None
+    return list(zip(codes, mhz)), refused
+
+
+def sv_value(expr, env):
+    """A SystemVerilog expression of the sequencer's output block, evaluated in env (st the
+    state's name; the registers' bits 0 or 1)."""
+    e = expr.replace("1'b1", "1").replace("1'b0", "0")
+    e = re.sub(r"\(st == (\w+)\)", r"(st == '\1')", e)
+    e = re.sub(r"\bst == (\w+)", r"st == '\1'", e)
+    e = e.replace("||", " or ").replace("&&", " and ")
+    e = re.sub(r"!(?!=)", " not ", e)
+    m = re.match(r"^\s*(\w+)\s*\?\s*(.+?)\s*:\s*(.+)$", e)
+    if m:
+        e = f"(({m.group(2)}) if {m.group(1)} else ({m.group(3)}))"
+    return int(bool(eval(e, {"__builtins__": {}}, env)))
+
+
+# the analog ports that the sequencer's outputs drive in standby (rtl/foyl_logic.sv): en_cp is
+# en_cp_p moved to ref's falling edge, rst_div is hold_ref or the tap's hold, en_o follows want_o
+STANDBY_PORTS = (("pd", "pd"), ("preset", "preset"), ("sel_tap", "sel_tap"), ("en_cp", "en_cp_p"),
+                 ("rst_div", "hold_ref"), ("en_o", "want_o"))
+
+
+def standby_levels(root):
+    """Each analog enable in standby: its level from the sequencer's output block (rtl/foyl_seq.sv,
+    state STANDBY, standby set, bypass clear) against the standby bench's source on that net
+    (benches/standby.sp)."""
+    seq = (root / "rtl" / "foyl_seq.sv").read_text()
+    block = seq[seq.index("end else begin", seq.index("always_ff @(posedge ref_clk or negedge ref_rst_n)\n    if (!ref_rst_n) begin")):]
+    bench = (root / "benches" / "standby.sp").read_text()
+    env = {"st": "STANDBY", "standby_r": 1, "bypass_r": 0}
+    out = []
+    for port, sig in STANDBY_PORTS:
+        m = re.search(rf"^\s*{sig}\s*<=\s*(.+?);", block, re.M | re.S)
+        if not m:
+            raise Missing(f"rtl/foyl_seq.sv: no assignment of {sig} in the output block")
+        want = sv_value(" ".join(m.group(1).split()), env)
+        v = re.search(rf"^V{port}\s+{port}\s+0\s+(\S+)", bench, re.M)
+        held = None if not v else (1 if v.group(1) == "{vdd}" else 0 if v.group(1) == "0" else None)
+        out.append({"port": port, "rtl": want, "bench": held, "from": sig})
+    return out
+
+
+def crossings_state(root):
+    """The crossings' table of docs/design/crossings.md (between its make crossings marks): its Run
+    line, the figures, and each missed one."""
+    f = root / "docs" / "design" / "crossings.md"
+    text = f.read_text() if f.exists() else ""
+    a, b = "<!-- make crossings: from here -->", "<!-- make crossings: to here -->"
+    if a not in text or b not in text:
+        raise Missing("docs/design/crossings.md: no table between its make crossings marks")
+    part = text[text.index(a) + len(a):text.index(b)]
+    run = next((l[len("Run: "):].strip() for l in part.splitlines() if l.startswith("Run: ")), None)
+    rows = [l for l in part.splitlines() if l.startswith("| ") and not l.startswith("| Block")]
+    head = next(l for l in part.splitlines() if l.startswith("| Block"))
+    cols = [c.strip() for c in head.strip("|").split("|")][3:]
+    n, missed = 0, []
+    for l in rows:
+        c = [x.strip() for x in l.strip("|").split("|")]
+        for name, cell in zip(cols, c[3:]):
+            n += 1
+            if "MISSED" in cell:
+                missed.append((c[0], c[1], c[2], name, cell.replace("**", "").replace(" MISSED", "")))
+    return {"run": run, "figures": n, "missed": missed}
+
+
 # ---- the rows ----
 
 def reset_text(r):
@@ -396,19 +514,108 @@ def rows_section(run, cname, rows, pending, build):
 
 # ---- power, area, model ----
 
-def power_section(run, build):
+def power_window(p):
+    """Which part of the loop bench's run its power_mw averages, from the figures it printed."""
+    if "tencyc_rest_ok" in p:
+        return "the ten transistor cycles after the 1 ns step (its reference edge to the run's end)"
+    if any(k.startswith("tencyc_") for k in p):
+        return "the ten-cycle run's second half"
+    if "quad_err_deg" in p:
+        return "the whole transistor run's last 0.5 µs"
+    return "not named by the run's log"
+
+
+def point_key(where):
+    """'tt rate=400' -> ('tt', 400.0)."""
+    corner, cond, _ = split_where(where)
+    m = re.match(r"rate=(\d+(?:\.\d+)?)$", cond)
+    return corner, float(m.group(1)) if m else None
+
+
+def loop_power(run):
+    """loop.power_mw at every point the loop bench ran: from values.csv where a row reads it
+    (power, power_stretch), from the point's command.log elsewhere; each with its window."""
     c = run["configs"]["foyl"]
     spec = c["spec"]
-    loop = printed(spec / "loop" / "tt_rate_400" / "command.log")
-    total = loop.get("power_mw")
-    out = ["## Power", ""]
-    if total is not None:
-        out.append(f"The closed loop at tt, 400 MHz, locked, buffers and strobe routes included "
-                   f"(the loop bench, `{(spec / 'loop' / 'tt_rate_400').relative_to(build.parent)}`): "
-                   f"**{fmt(total)} mW**.")
-    else:
-        out.append("The loop bench's power at tt 400 is not in this run.")
-    out += ["",
+    names = {r["name"] for r in c["config"]["rows"] if r["figure"] == "loop.power_mw"}
+    csv = {point_key(v["where"]): v["value"] for v in c["values"] if v["row"] in names}
+    logs = {}
+    base = spec / "loop"
+    for d in sorted(base.glob("*_rate_*")) if base.is_dir() else []:
+        m = re.match(r"^(\w+?)_rate_(\d+(?:\.\d+)?)$", d.name)
+        if m:
+            logs[(m.group(1), float(m.group(2)))] = (d, printed(d / "command.log"))
+    order = {n: i for i, n in enumerate(c["config"]["corners"])}
+    out = []
+    for key in sorted(set(csv) | set(logs), key=lambda k: (order.get(k[0], 99), k[1] or 0)):
+        d, p = logs.get(key, (None, {}))
+        v_csv, v_log = csv.get(key), p.get("power_mw")
+        if v_csv is not None and v_log is not None and abs(v_csv - v_log) > 1e-3 * max(abs(v_csv), 1e-9):
+            text, src = f"{fmt(v_csv)} (values.csv) / {fmt(v_log)} (log) **differ**", "both"
+        elif v_csv is not None:
+            text, src = f"{fmt(v_csv)}", "values.csv"
+        elif v_log is not None:
+            text, src = f"{fmt(v_log)}", "command.log"
+        else:
+            text, src = "not printed in this run", "—"
+        out.append({"corner": key[0], "rate": key[1], "text": text, "source": src,
+                    "window": power_window(p) if p else "no run folder",
+                    "folder": d.relative_to(spec) if d is not None else None})
+    return out
+
+
+def standby_section(run, root):
+    c = run["configs"]["foyl"]
+    spec = c["spec"]
+    out = ["### Standby", "",
+           "CTRL's standby bit: the sequencer's state STANDBY (`rtl/foyl_seq.sv`). The analog's "
+           "enables there, read from the sequencer's output block, against the levels the standby "
+           "bench (`benches/standby.sp`) holds on the analog top:", "",
+           "| Port of the analog top | In standby (RTL) | Standby bench | |", "|---|---|---|---|"]
+    for s in standby_levels(root):
+        ok = "agree" if s["rtl"] == s["bench"] else "**differ**"
+        bench = "not driven" if s["bench"] is None else str(s["bench"])
+        out.append(f"| `{s['port']}` | {s['rtl']} (from `{s['from']}`) | {bench} | {ok} |")
+    names = {r["name"] for r in c["config"]["rows"] if r["figure"] == "standby.standby_power_uw"}
+    vals = {split_where(v["where"])[0]: v["value"] for v in c["values"] if v["row"] in names}
+    out += ["", "The band, trim, pump and swallow codes are held as they were (off, they set leakage "
+            "only). Supply power from vdd with the reference still running, over one reference cycle "
+            "(13-38 ns from the operating point; the bench's comment says why that window):", "",
+            "| Corner | `standby_power_uw` | vreg (mV) | clk_i swing (mV) | Run folder |",
+            "|---|---|---|---|---|"]
+    for corner in c["config"]["corners"]:
+        d = spec / "standby" / corner
+        p = printed(d / "run.log")
+        v = vals.get(corner)
+        out.append(f"| {corner} | {fmt(v) + ' µW' if v is not None else 'not in this run'} | "
+                   f"{fmt(p.get('standby_vreg_mv'))} | {fmt(p.get('standby_clk_i_mv'))} | "
+                   f"{'`standby/' + corner + '`' if d.is_dir() else '—'} |")
+    out.append("")
+    return out
+
+
+def power_section(run, build, root):
+    c = run["configs"]["foyl"]
+    spec = c["spec"]
+    conds = {k["name"]: k for k in c["config"]["conditions"]}
+    out = ["## Power", "",
+           "The closed loop, locked, buffers and strobe routes included: `loop.power_mw` at every "
+           "point the loop bench ran (the row `power` holds it at tt 400 MHz alone), from the run's "
+           f"`values.csv` where a row reads it and from the point's `command.log` elsewhere. Run "
+           f"folders under `{spec.relative_to(build.parent) if spec.is_relative_to(build.parent) else spec}/`.", "",
+           "| Corner | vdd, temp | Rate | `power_mw` (mW) | Read from | Window of the run | Run folder |",
+           "|---|---|---|---|---|---|---|"]
+    pts = loop_power(run)
+    if not pts:
+        out.append("| — | — | — | the loop bench left no figure in this run | — | — | — |")
+    for q in pts:
+        k = conds.get(q["corner"], {})
+        out.append(f"| {q['corner']} | {fmt(k.get('vdd'))} V, {fmt(k.get('temp'))} °C | "
+                   f"{fmt(q['rate']) if q['rate'] is not None else '—'} | {q['text']} | {q['source']} | "
+                   f"{q['window']} | {'`' + str(q['folder']) + '`' if q['folder'] else '—'} |")
+    out.append("")
+    out += standby_section(run, root)
+    out += ["### By block",  "",
             "**Power by block: no bench prints it.** The loop bench prints the closed loop's total "
             "alone, and the model bench prints the ring's current only. The block benches print "
             "each block's own power, alone on its bench and at its own conditions (tt; 400 MHz where "
@@ -488,6 +695,27 @@ def build_datasheet(root, build, run_label=None, pending_path=None):
     for p in analog_ports(root):
         note = f" ({p['note']})" if p["note"] else ""
         L.append(f"| `{p['port']}` | {p['role']}{note} | {', '.join(p['meets']) or '—'} |")
+    L += ["", "## Ports of the logic (`rtl/foyl_logic.sv`)", "",
+          "In the module's order, each with its comment in the RTL; the register bus's own signals, "
+          "which the RTL leaves uncommented, as the AMBA APB protocol specification names them. "
+          "The ports to and from the analog top meet its port of the same name.", "",
+          "| Port | Direction | Width | Group | What it is |", "|---|---|---|---|---|"]
+    regs_text = (root / "rtl" / "foyl_regs.sv").read_text()
+    logic_text = (root / "rtl" / "foyl_logic.sv").read_text()
+    analog = {a["port"]: a for a in analog_ports(root)}
+    for p in logic_ports(root):
+        # the comment in foyl_logic.sv, else the register block's on the same port, else APB's name
+        m = re.search(rf"^[ \t]*(?:input|output)[ \t]+logic[ \t]*(?:\[[^\]]*\])?[ \t]*{p['port']}[ \t]*,?[ \t]*//[ \t]*(.*)$",
+                      regs_text, re.M)
+        note = p["note"] or (m.group(1).strip() if m else "") or APB.get(p["port"], "")
+        # no comment anywhere: the port's assignment in the logic top, as it reads
+        a = re.search(rf"^[ \t]*assign[ \t]+{p['port']}[ \t]*=[ \t]*([^;]+);", logic_text, re.M)
+        if not note and a and not ("foyl_analog" in p["group"] and p["port"] in analog):
+            note = f"`assign {p['port']} = {' '.join(a.group(1).split())}`"
+        if p["port"] in analog and "foyl_analog" in p["group"]:
+            meets = ", ".join(analog[p["port"]]["meets"])
+            note = (note + "; " if note else "") + f"the analog top's `{p['port']}` ({meets})"
+        L.append(f"| `{p['port']}` | {p['dir']} | {p['width'] or '1'} | {p['group']} | {note or '—'} |")
     L += ["", "## Registers (APB, `rtl/foyl_regs.sv`)", "",
           "| Register | Offset | Bits | Field | Reset |", "|---|---|---|---|---|"]
     regs, notes = registers(root)
@@ -496,17 +724,32 @@ def build_datasheet(root, build, run_label=None, pending_path=None):
             L.append(f"| {r['name'] if i == 0 else ''} | {'0x%X' % r['addr'] if i == 0 else ''} | "
                      f"{fl['bits']} | {fl['desc']} | {reset_text(fl['reset'])} |")
     L += [""] + [f"{n[0].upper()}{n[1:]}." for n in notes]
+    enc, refused = rate_encoding(root)
+    L += ["", "### CTRL.rate (`rtl/foyl_regs.sv`)", "",
+          "The value is psdiv's swallow count S: the I clock is the 40 MHz reference times 8 + S.", "",
+          "| rate | I and Q clocks | psdiv ratio |", "|---|---|---|"]
+    L += [f"| {s} | {f} MHz | {8 + s} |" for s, f in enc]
+    L.append(f"| {refused} | refused: the write is answered with pslverr and changes nothing | — |"
+             if refused is not None else "| 3 | the RTL's write check names no refused value |  — |")
     L += ["", "### The sequencer's constants (`rtl/foyl_pkg.sv`)", "",
           "| Constant | Value | Comment |", "|---|---|---|"]
     for name, val, com in package_constants(root):
         L.append(f"| `{name}` | {val} | {com.replace('|', chr(92) + '|')} |")
+    L.append("")
+    # corners
+    L += ["## Corners (`" + f["config"]["corner_source"] + "`)", "",
+          "| Corner | Process | vdd | Temperature | Resistors, capacitors |", "|---|---|---|---|---|"]
+    for k in f["config"]["conditions"]:
+        rc = f"{k['res']}, {k['cap']}" if "res" in k else "typical"
+        L.append(f"| {k['name']} | {k['process']} | {fmt(k['vdd'])} V | {fmt(k['temp'])} °C | {rc} |")
     L.append("")
     # rows
     L += ["## Rows", "",
           "Each row's figure at each corner, by condition (temperature or rate where the row has one); "
           "where a point has 30 mismatch samples, the worst of them. Marks: **model** the loop "
           "model's figure (the model bench); **extracted** the run folder's netlist holds the "
-          "divider's extraction (its title says \"extracted by Magic\" or \"extracted by the project\"), the other blocks from their "
+          "divider's extraction (its `cells.spice`, under signoff's title line \"* The cells of bench NAME\", "
+          "reads \"* ilfd, extracted by the project\", or \"* ilfd, extracted by Magic\"), the other blocks from their "
           "schematics; **schematic** every block from its schematic; **RTL** the logic in Icarus. "
           "The marks are read from the run folders, not from `values.csv`, which labels every "
           "foyl row \"schematic\" (pending `values-netlist-label`, a tool fault). Status and "
@@ -522,7 +765,7 @@ def build_datasheet(root, build, run_label=None, pending_path=None):
     L += rows_section(run, "foyl", [r for r in f["config"]["rows"] if not r["source"].endswith("limits.toml")],
                       pending, build)
     L.append("")
-    L += power_section(run, build)
+    L += power_section(run, build, root)
     area = fi["report"].get("figures", {}).get("ilfd.area_um2")
     wiring = fi["report"].get("figures", {}).get("ilfd.wiring_fF")
     L += ["## The divider's area", ""]
@@ -532,6 +775,13 @@ def build_datasheet(root, build, run_label=None, pending_path=None):
              else "foyl_ilfd's report holds no `ilfd.area_um2` in this run.")
     L.append("")
     L += model_section(run, build)
+    cs = crossings_state(root)
+    L += ["## The crossings (docs/design/crossings.md)", "",
+          f"Outside CI, each block's bench at the four crossings of the specification's ranges that "
+          f"the corners do not hold. Run: {cs['run']}. {len(cs['missed'])} of {cs['figures']} figures "
+          f"miss" + (":" if cs["missed"] else "."), ""]
+    L += [f"- {b} `{r}` at {x}: {v} ({lim})" for b, r, lim, x, v in cs["missed"]]
+    L.append("")
     L += ["## Plots", ""]
     for name, cap in PLOTS:
         p = root / "docs" / "plots" / name

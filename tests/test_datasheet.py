@@ -80,14 +80,14 @@ def test_stretch_rows_read_from_signoff_notes(sheet):
 
 
 def test_power_area_model_and_plots(sheet):
-    assert "**6.88 mW**" in sheet
     assert "no bench prints it" in sheet
     assert re.search(r"\| ring, from vdd \(model bench: i_ring_ma × 1.8 V\) \| `i_ring_ma` \| 0.9 mW \|", sheet)
     assert "| tap (tap bench) | `tap_power_mw` | 0.194 mW |" in sheet
     assert "| psdiv at S = 2 (psdiv bench) | `psdiv_power_mw` | not printed in this run |" in sheet
     assert "`ilfd.area_um2` = **15458 µm²**" in sheet
     assert "| tt 400 | 5 | — | — | — | 2.09 | 63.02 | 18.04 | 8.9 |" in sheet
-    for name in ("tuning_curves", "lock_transient_tt_400", "phase_noise_by_source", "ilfd_layout"):
+    for name in ("tuning_curves", "lock_transient_tt_400", "phase_noise_by_source", "ilfd_layout",
+                 "model_step_pulse_limit", "spur_tt_400", "cal_startup_tt_400"):
         assert f"(plots/{name}.png)" in sheet
     assert "- `crossings`: not built yet: the crossings (the case's reason)" in sheet
 
@@ -117,3 +117,86 @@ def test_a_run_outside_ci_is_named_by_its_report(tmp_path):
     (run / "ci_run.txt").unlink()
     text = datasheet.build_datasheet(ROOT, run, None, CASE / "pending")
     assert "a run not named by CI (no build/ci_run.txt; foyl's report written" in text.splitlines()[2]
+
+
+def test_power_at_every_point_with_its_source_and_window(sheet):
+    power = sheet.split("## Power")[1].split("### Standby")[0]
+    # the row's point from values.csv; the others from their logs, each with the window it covers
+    assert ("| tt | 1.8 V, 27 °C | 400 | 6.88 | values.csv | the whole transistor run's last 0.5 µs "
+            "| `loop/tt_rate_400` |") in power
+    assert ("| ff | 1.89 V, -40 °C | 320 | 7.41 | command.log | the ten transistor cycles after the 1 ns "
+            "step (its reference edge to the run's end) | `loop/ff_rate_320` |") in power
+    # a point whose log has no power_mw says so, never a zero
+    assert ("| ss | 1.71 V, 125 °C | 400 | not printed in this run | — | the ten-cycle run's second half "
+            "| `loop/ss_rate_400` |") in power
+    # tt before ss before ff, the configuration's order
+    assert power.index("| tt |") < power.index("| ss |") < power.index("| ff |")
+
+
+def test_power_from_values_csv_and_log_that_differ_is_marked(tmp_path):
+    run = tmp_path / "build"
+    shutil.copytree(CASE / "run", run)
+    (run / "signoff/foyl/spec/loop/tt_rate_400/command.log").write_text("power_mw = 7.5\nquad_err_deg = 1\n")
+    text = datasheet.build_datasheet(ROOT, run, "t", CASE / "pending")
+    assert "| 6.88 (values.csv) / 7.5 (log) **differ** | both |" in text
+
+
+def test_standby_levels_and_figures(sheet):
+    sb = sheet.split("### Standby")[1].split("### By block")[0]
+    for port, rtl in (("pd", 1), ("preset", 0), ("sel_tap", 0), ("en_cp", 0), ("rst_div", 1), ("en_o", 0)):
+        assert re.search(rf"\| `{port}` \| {rtl} \(from `\w+`\) \| {rtl} \| agree \|", sb), port
+    assert "| tt | 1036 µW | 0.74 | 0.0005 | `standby/tt` |" in sb
+    assert "| ss | 922 µW | 12.6 | 0.0006 | `standby/ss` |" in sb
+    assert "| ff | not in this run | — | — | — |" in sb
+
+
+def test_standby_levels_against_a_bench_that_differs(tmp_path):
+    root = tmp_path / "root"
+    for d in ("rtl", "benches"):
+        shutil.copytree(ROOT / d, root / d)
+    f = root / "benches/standby.sp"
+    f.write_text(f.read_text().replace("Vpd pd 0 {vdd}", "Vpd pd 0 0").replace("Ven_o en_o 0 0\n", ""))
+    got = {s["port"]: (s["rtl"], s["bench"]) for s in datasheet.standby_levels(root)}
+    assert got["pd"] == (1, 0) and got["en_o"] == (0, None) and got["rst_div"] == (1, 1)
+
+
+def test_logic_ports_and_the_rate_encoding(sheet):
+    assert "| `rst_n` | input | 1 | the register bus and reset | asynchronous assert;" in sheet
+    assert "| `paddr` | input | [3:0] | the register bus and reset | byte address: 0 CTRL, 4 OVR, 8 STATUS |" in sheet
+    assert "| `ref_clk` | input | 1 | from foyl_analog | 40 MHz reference |" in sheet
+    assert "| `pslverr` | output | 1 | the register bus and reset | APB slave error: a refused write |" in sheet
+    assert "| `pd` | output | 1 | to foyl_analog, in its port order | the analog top's `pd` (Xbias.pd, Xreg.pd) |" in sheet
+    assert "| `lock` | output | 1 | to the PHY | `assign lock = lock_s & ~lor` |" in sheet
+    enc = sheet.split("### CTRL.rate")[1].split("###")[0]
+    for s, f in ((0, 320), (1, 360), (2, 400)):
+        assert f"| {s} | {f} MHz | {8 + s} |" in enc
+    assert "| 3 | refused: the write is answered with pslverr" in enc
+
+
+def test_a_rate_comment_that_disagrees_with_the_ratio_stops(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    text = (ROOT / "rtl/foyl_regs.sv").read_text().replace("for 320, 360, 400 MHz", "for 320, 380, 400 MHz")
+    (tmp_path / "rtl/foyl_regs.sv").write_text(text)
+    with pytest.raises(datasheet.Missing, match=r"rate 1 is 380 MHz"):
+        datasheet.rate_encoding(tmp_path)
+
+
+def test_corners_from_the_limits_file(sheet):
+    c = sheet.split("## Corners")[1].split("## Rows")[0]
+    assert "(`signoff/foyl.limits.toml`)" in c.splitlines()[0]
+    assert "| tt | tt | 1.8 V | 27 °C | typical |" in c
+    assert "| ss | ss | 1.71 V | 125 °C | high, high |" in c
+    assert "| ff | ff | 1.89 V | -40 °C | low, low |" in c
+
+
+def test_crossings_state_and_a_missing_table(tmp_path):
+    cs = datasheet.crossings_state(ROOT)
+    assert cs["figures"] == 168 and len(cs["missed"]) == 7 and cs["run"].startswith("make crossings")
+    (tmp_path / "docs/design").mkdir(parents=True)
+    (tmp_path / "docs/design/crossings.md").write_text("# Crossings\n\nno table yet\n")
+    with pytest.raises(datasheet.Missing, match="no table between"):
+        datasheet.crossings_state(tmp_path)
+
+
+def test_the_extracted_mark_quotes_cells_spice_as_it_reads(sheet):
+    assert '"* ilfd, extracted by the project"' in sheet and '"* The cells of bench NAME"' in sheet
