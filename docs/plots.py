@@ -2,6 +2,8 @@
 import argparse
 import re
 import sys
+import textwrap
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,52 @@ import waves  # noqa: E402
 
 class Missing(RuntimeError):
     """A plot's input is not in the run's folders: the plot is not redrawn, and make plots fails."""
+
+
+# The PNGs are small (480-770 px wide at 80-110 dpi): 10 pt is the least text that reads there
+# (11 px at 80 dpi), and the captions, which name the run, 11 pt, wrapped to the figure's width.
+MIN_PT = 10
+CAPTION_PT = 11
+
+
+def legible(fig):
+    """Every text of a figure at MIN_PT or more, each axes' title and the figure's caption at
+    CAPTION_PT, wrapped to the figure's width (about 0.55 em a character), then laid out again."""
+    from matplotlib.text import Text
+    width_pt = fig.get_figwidth() * 72
+    for tx in fig.findobj(Text):
+        if tx.get_text() and tx.get_fontsize() < MIN_PT:
+            tx.set_fontsize(MIN_PT)
+    caps = [ax.title for ax in fig.axes] + ([fig._suptitle] if fig._suptitle is not None else [])
+    for tx in caps:
+        if not tx.get_text():
+            continue
+        tx.set_fontsize(CAPTION_PT)
+        share = 1.0 if tx is fig._suptitle else fig.axes[0].get_position().width
+        chars = max(20, int(width_pt * share / (0.55 * CAPTION_PT)))
+        tx.set_text("\n".join(textwrap.fill(line, chars) for line in tx.get_text().split("\n")))
+    fig.tight_layout()
+
+
+DRAWN = []      # the figures saved under legible_saves, for the known-answer tests
+
+
+@contextmanager
+def legible_saves():
+    """Every figure saved inside is made legible first (the drawing functions are the benches' own,
+    which make loop and make model use at their own sizes)."""
+    from matplotlib.figure import Figure
+    orig = Figure.savefig
+
+    def save(self, *a, **k):
+        legible(self)
+        DRAWN.append(self)
+        return orig(self, *a, **k)
+    Figure.savefig = save
+    try:
+        yield
+    finally:
+        Figure.savefig = orig
 
 
 def run_folder(spec, bench, corner, rate, needs):
@@ -113,11 +161,40 @@ def noise_plot(folder, out, corner, run):
     noise.plot(z["f"], parts, rows, out, corner, 400, run=run)
 
 
+def read_tuning(path):
+    """The model bench's tuning curves (tuning_curves.npz in its run folder): vctrl (V, [n]),
+    f_mhz ([8, n], band by point) and run, a string note; any other shape stops the plot."""
+    if not Path(path).is_file():
+        raise Missing(f"{path}: not there")
+    z = np.load(path, allow_pickle=False)
+    for k in ("vctrl", "f_mhz", "run"):
+        if k not in z.files:
+            raise Missing(f"{path}: no array {k}")
+    v, f, run = np.asarray(z["vctrl"], float), np.asarray(z["f_mhz"], float), z["run"]
+    if v.ndim != 1 or len(v) < 2 or f.shape != (8, len(v)):
+        raise Missing(f"{path}: vctrl {v.shape} and f_mhz {f.shape}, not [n] and [8, n]")
+    if run.dtype.kind not in "US" or run.ndim != 0 or not str(run).strip():
+        raise Missing(f"{path}: run is not a string note")
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise Missing(f"{path}: f_mhz holds a value that is not a frequency")
+    return {"vctrl": v, "f_mhz": f, "run": str(run)}
+
+
 def tuning_plot(folder, out, corner, run):
-    """The ring's tuning curves that make model measured (tuning_curves.npz)."""
+    """The ring's tuning curves that the model bench measured at the corner, 400 MHz."""
     import measure
-    z = np.load(folder / "tuning_curves.npz")
-    measure.plot_tuning({k: z[k] for k in z.files}, out, corner, run=run)
+    tc = read_tuning(Path(folder) / "tuning_curves.npz")
+    measure.plot_tuning(tc, out, corner, run=f"{run}; {tc['run']}")
+
+
+def cal_plot(trace, out, run):
+    """The cal bench's start-up trace (tb/plot_startup.py), which make plots runs on its own tree."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import plot_startup
+    if not Path(trace).is_file():
+        raise Missing(f"{trace}: not there (the cal bench's trace run failed?)")
+    if plot_startup.main(str(trace), str(out), f"cal bench start-up, rate_400 ({run})") != 0:
+        raise Missing(f"{trace}: too short to plot")
 
 
 def run_name(folder, default):
@@ -145,8 +222,9 @@ def main(argv=None):
     ap.add_argument("--spec", action="append", default=None,
                     help="the spec/ folder of a finished signoff run of signoff/foyl.toml, or of "
                     "signoff sim runs (repeat it); default build/signoff/foyl/spec")
-    ap.add_argument("--model", default="build/model/ss_400",
-                    help="the folder of make model CORNER=ss RATE=400 (tuning curves)")
+    ap.add_argument("--cal-trace", default="",
+                    help="the cal bench's start-up trace (build/cal/trace_rate_400.csv), if drawn here")
+    ap.add_argument("--cal-run", default="", help="the cal trace's run, as its caption names it")
     ap.add_argument("--loop", default="build/loop/tt_400",
                     help="the folder of make loop (tt 400), if the sign-off run has no loop bench")
     ap.add_argument("--to", default="docs/plots")
@@ -170,12 +248,16 @@ def main(argv=None):
             run_folder(spec, "model", "ss", 400, ["noise_by_source.npz"]), p, "ss",
             f"model bench, {a.run}"),
         "tuning_curves.png": lambda p: tuning_plot(
-            Path(a.model), p, "ss", run_name(a.model, "make model CORNER=ss RATE=400")),
+            run_folder(spec, "model", "ss", 400, ["tuning_curves.npz"]), p, "ss",
+            f"model bench, {a.run}"),
     }
+    if a.cal_trace:
+        jobs["cal_startup_tt_400.png"] = lambda p: cal_plot(a.cal_trace, p, a.cal_run or a.run)
     missed = []
     for name, job in jobs.items():
         try:
-            job(to / name)
+            with legible_saves():
+                job(to / name)
             print(f"redrawn {to / name}")
         except (Missing, OSError, ValueError, KeyError) as e:
             missed.append(name)

@@ -1,5 +1,8 @@
 """Known answers for make plots' reading of a finished run (docs/plots.py): the run folder of a
-bench at a corner and rate, and the loop bench's phase error table, a broken one among them."""
+bench at a corner and rate, the loop bench's phase error table, the model bench's tuning curves
+and the captions' size, a broken input among them; every committed plot shown somewhere."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -56,3 +59,70 @@ def test_step_table(tmp_path):
 def test_unnamed_run_refused(capsys):
     assert plots.main(["--run", " "]) == 1
     assert "name the run" in capsys.readouterr().out
+
+
+# ---- the tuning curves from the model bench's run folder (tests/cases/plots/) ----
+
+CASES = Path(__file__).resolve().parent / "cases" / "plots"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_tuning_curves_read_with_their_shapes():
+    tc = plots.read_tuning(CASES / "tuning_curves_ok.npz")
+    assert tc["vctrl"].tolist() == [0.8, 1.0, 1.2] and tc["f_mhz"].shape == (8, 3)
+    assert tc["f_mhz"][5, 2] == pytest.approx(100 + 500 + 200)
+    assert tc["run"] == "model bench at ss 400, the case's run"
+
+
+@pytest.mark.parametrize("case,says", [("tuning_curves_seven_bands.npz", r"not \[n\] and \[8, n\]"),
+                                       ("tuning_curves_no_run.npz", "no array run"),
+                                       ("not_there.npz", "not there")])
+def test_broken_tuning_curves_stop_the_plot(case, says):
+    with pytest.raises(plots.Missing, match=says):
+        plots.read_tuning(CASES / case)
+
+
+def test_tuning_plot_draws_every_band_from_the_run_folder(tmp_path):
+    spec = tmp_path / "spec"
+    d = spec / "model" / "ss_rate_400.0"
+    d.mkdir(parents=True)
+    (d / "tuning_curves.npz").write_bytes((CASES / "tuning_curves_ok.npz").read_bytes())
+    folder = plots.run_folder([spec], "model", "ss", 400, ["tuning_curves.npz"])
+    out = tmp_path / "tuning.png"
+    plots.DRAWN.clear()
+    with plots.legible_saves():
+        plots.tuning_plot(folder, out, "ss", "model bench, run Z")
+    assert out.stat().st_size > 1000
+    fig = plots.DRAWN[-1]
+    ax = fig.axes[0]
+    bands = [ln for ln in ax.get_lines() if ln.get_label().startswith("band")]
+    assert len(bands) == 8
+    assert bands[3].get_ydata().tolist() == pytest.approx([400, 500, 600])
+    title = ax.get_title()
+    assert "run Z" in title and "the case's run" in title and "dirty" not in title
+    assert ax.title.get_fontsize() == plots.CAPTION_PT
+
+
+def test_every_text_legible_and_long_captions_wrapped():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4.2))
+    ax.plot([0, 1], [0, 1], label="a")
+    ax.legend(fontsize=7)
+    ax.set_xlabel("x", fontsize=6)
+    ax.set_title("Foyl ring tuning curves on transistors, ss\n(" + "a long run name " * 8 + ")", fontsize=9)
+    plots.legible(fig)
+    from matplotlib.text import Text
+    sizes = [t.get_fontsize() for t in fig.findobj(Text) if t.get_text()]
+    assert min(sizes) >= plots.MIN_PT
+    lines = ax.get_title().split("\n")
+    assert len(lines) >= 3 and max(len(l) for l in lines) <= int(6 * 72 * ax.get_position().width / (0.55 * 11)) + 1
+    plt.close(fig)
+
+
+def test_every_committed_plot_is_shown_by_the_readme_or_the_datasheet():
+    import datasheet
+    shown = (ROOT / "README.md").read_text() + " ".join(f"plots/{n}" for n, _ in datasheet.PLOTS)
+    for png in sorted((ROOT / "docs" / "plots").glob("*.png")):
+        assert f"plots/{png.name}" in shown, png.name
