@@ -393,6 +393,8 @@ def limit_text(row):
         parts.append(f"≥ {fmt(row['min'])}")
     if "max" in row:
         parts.append(f"≤ {fmt(row['max'])}")
+    if not parts:
+        return "none (printed)"
     return ", ".join(parts) + unit
 
 

@@ -200,3 +200,9 @@ def test_crossings_state_and_a_missing_table(tmp_path):
 
 def test_the_extracted_mark_quotes_cells_spice_as_it_reads(sheet):
     assert '"* ilfd, extracted by the project"' in sheet and '"* The cells of bench NAME"' in sheet
+
+
+def test_a_row_without_a_limit(sheet):
+    c = line(sheet, "standby_power")
+    assert c[1] == "none (printed)" and c[3:6] == ["1036", "922", "—"]
+    assert c[7] == "`standby/{tt,ss}`"
