@@ -23,25 +23,17 @@ complete the loop.
 ## Results
 
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
-its state. **Run K** is this issue's final run and its release check: `SIGNOFF_FLAGS=--release
-bash .ci/run` (CI's own command, each configuration run with `signoff run --release`) on a clean
-clone of 98a88ee with an empty HOME, 04:54–06:48 UTC on 2026-12-24, 8 cores. The divider is drawn
-(`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x) comes from a bench that
-holds the divider and simulated its extraction** (the merged netlist; each run folder's
-`cells.spice` says "extracted by the project"; the `values.csv` of foyl's run labels every row
+its state; every figure is run K's unless its row names another run. **Run K** is this issue's
+final run and its release check: `SIGNOFF_FLAGS=--release bash .ci/run` (CI's own command, each
+configuration run with `signoff run --release`) on a clean clone of 98a88ee with an empty HOME,
+04:54–06:48 UTC on 2026-12-24, 8 cores (the release check's detail follows the table). The
+divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x)
+comes from a bench that holds the divider and simulated its extraction** (the merged netlist:
+each run folder's `cells.spice`, under signoff's title line "* The cells of bench NAME", reads
+"* ilfd, extracted by the project"; the `values.csv` of foyl's run labels every row
 "schematic", pending `values-netlist-label`); the rest are on schematics (blocks not drawn).
 Where a row runs at several points, the figure is the worst; the generated datasheet
-(`docs/datasheet.md`, from run K) gives every point.
-
-**The release check** (run K): foyl_ilfd **SIGNOFF PASS** (DRC, LVS, parasitics, its two
-extracted lock rows, the layout fault). foyl **SIGNOFF FAIL** on the release bars, on two items:
-`model_agreement` read 21.43 % at ff 320 against 20 % (now on `signoff/pending` with its cause
-and attempts), and the pending row of `quadrature_fall` had nothing under it (the row is met,
-2.23°, and was taken off the list after run K). Its faults, 3 of 3, were caught. What stands at
-the release is `signoff/pending`: `model_agreement` at ff 320, the crossings' and drift's
-misses, the design-review targets and the cost of CI (113 min 47 s against 90, R31). With the
-list as it is now, the same figures give SIGNOFF OPEN in CI's plain run; that run was not made
-in this issue (the hand-in's CI is the first).
+(`docs/datasheet.md`, from run K) gives every point, and this table agrees with it row by row.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -61,15 +53,28 @@ in this issue (the hand-in's CI is the first).
 | lock_time (x) | ≤ 25 µs | 18.0–18.1 | 17.9–18.0 | 18.0–18.1 | met (model) |
 | ref_spur (320/360/400) (x) | ≤ −35 dBc | −78.2 / −76.2 / −77.7 | −76.8 / −75.2 / −71.9 | −94.7 / −89.1 / −91.0 | met |
 | loop_lock (320 / 400; tt 360 swallow) (x) | 1 | 1 / 1; 1 | 1 / 1 | 1 / 1 | met |
-| model_agreement (320 / 400) (x) | ≤ 20 % | 15.0 / 10.2 (360: 8.4) | 17.9 / 11.8 | **21.4** / 19.8 | pending at ff 320 |
+| model_agreement (320 / 400) (x) | ≤ 20 % | 15.0 / 10.2 | 17.9 / 11.8 | **21.4** / 19.8 | pending at ff 320 |
 | power (400) (x) | ≤ 14 mW | 6.89 mW (the whole transistor run) | — | — | met |
-| static_phase_error (stretch) | ≤ 30 ps | 18.4 | 8.8 | 16.6 | met |
+| static_phase_error (stretch; tt only, 320 / 360 / 400) (x) | ≤ 30 ps | 18.4 / 14.7 / 11.9 | — | — | met |
 | power_stretch (stretch) (x) | ≤ 10 mW | 6.89 mW | — | — | met |
+| standby_power (stretch, the project's row; no limit in the specification) (x) | — | 1036 µW | 922 µW | 1394 µW | printed (not in run K: `signoff sim signoff/foyl.toml standby` on 6701dd7; the converters and the tap stay on, docs/failures.md) |
 | cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs (the cal bench) | — | — | met (RTL around the plant) |
 | reset_unknowns | 0 | 0 | — | — | met |
 | flow_ref_period / flow_apb_period | ≤ 25 / ≤ 10 ns | 25 / 10 | — | — | met (the flow) |
 | flow_setup / flow_hold (worst of slow and fast) | ≥ 0 | +0.015 ns (slow) / +0.042 ns (fast) | — | — | met |
 | flow_drc / flow_lvs / flow_antenna / flow_electrical | 0 | 0 / 0 / 0 / 0 | — | — | met |
+
+### The release check (run K)
+
+**The release check** (run K): foyl_ilfd **SIGNOFF PASS** (DRC, LVS, parasitics, its two
+extracted lock rows, the layout fault). foyl **SIGNOFF FAIL** on the release bars, on two items:
+`model_agreement` read 21.43 % at ff 320 against 20 % (now on `signoff/pending` with its cause
+and attempts), and the pending row of `quadrature_fall` had nothing under it (the row is met,
+2.23°, and was taken off the list after run K). Its faults, 3 of 3, were caught. What stands at
+the release is `signoff/pending`: `model_agreement` at ff 320, the crossings' and drift's
+misses, the design-review targets and the cost of CI (113 min 47 s against 90, R31). With the
+list as it is now, the same figures give SIGNOFF OPEN in CI's plain run; that run was not made
+in this issue (the hand-in's CI is the first).
 
 Run K took 113 min 47 s on 8 cores (limit 90 with the layout and the flow: pending
 `R31-ci-wall`) and counted 896.4 CPU-minutes in its sign-off runs: iq 351.1, loop 207.7, ring
@@ -83,6 +88,10 @@ K's figures to the digit in 9.5 minutes; not yet through a whole run (docs/failu
 ![The divider as drawn (make layout-plot)](docs/plots/ilfd_layout.png)
 
 ![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run K)](docs/plots/lock_transient_tt_400.png)
+
+The README shows these two plots; the datasheet's Plots shows every committed plot (the tuning
+curves, the lock transient, the model's step against transistors, the spur, the phase noise by
+source, the cal start-up and the divider as drawn), each caption naming its run.
 
 What moved since run J, and why (issue "The logic's OpenROAD flow, the datasheet, the crossings
 and the release check"):
@@ -114,7 +123,36 @@ and the release check"):
   7.5 % but tt 320 29.9 %, since the loop bench's ten cycles start before the loop is at rest:
   not taken (docs/design/model.md; pending `model-switching-charge`).
 
-## Two commands
+## Set-up (a fresh machine)
+
+```
+python3 -m pip install -r requirements.txt   # numpy, scipy, matplotlib, cocotb, pytest (.ci/run installs them too)
+mkdir -p $HOME/.xschem                       # xschem keeps its state there; make netlists stops without it
+signoff help                                 # the machine's sign-off command (/usr/local/bin/signoff)
+make netlists layout                         # the leaves from xschem, the divider drawn and checked: build/
+python3 -m pytest -q tests                   # the known-answer tests
+```
+
+The machine's tools, which the project expects on PATH: ngspice (ngspice-45 here), xschem, Icarus (iverilog, vvp), Magic, Netgen, OpenROAD, Yosys and tclsh; and these
+folders: the SKY130 kit under `$PDK_ROOT` (`/opt/pdk` here: `sky130A/` with its xschemrc and
+magicrc), OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow`) for `make flow`, and
+KLayout's Python module in `$PYTHON_EXE` (`/opt/eda/bin/python3`) for `make layout-plot`.
+`make netlists` names what is missing (the kit, its xschemrc, xschem or `$HOME/.xschem`).
+
+## Quick targets
+
+Each timed by `/usr/bin/time`, one after another on this machine, on b64aa4a with the standby
+bench of 6701dd7 beside it (not used by these targets), 2026-12-24 15:27–15:36 UTC (CPU = user +
+system; one ngspice at a time but in `make ilfd`):
+
+| target | what | CPU | wall |
+|---|---|---|---|
+| `make loop VIEW=behav` | the behavioural loop (`behav/`, `benches/loop_behav.sp`) at 400 MHz, no kit and no netlists; it prints its figures and says that it ignores CORNER | 42.5 s | 43.8 s |
+| `make cal` | the logic's cocotb bench around the plant model (Icarus): its known-answer tests, then every case, failures and lock_us | 66.7 s | 68.2 s |
+| `make layout` | the divider drawn by `layout/ilfd.tcl` in Magic, `signoff extract`, the merge of its parallel devices and foyl_ilfd's drawn checks (DRC, LVS, parasitics); a failed step is named | 13.0 s | 10.6 s |
+| `make ilfd` | the divider bench at CORNER and RATE (tt 400 here) on the schematic divider; `LAYOUT=1` on the drawn one, `MC=1` the iq bench's 30 fixed seeds outside signoff, one core a seed | 8.4 min (502 s) | 6.4 min (two ngspice at once, the bench's own `PARALLEL`) |
+
+## Long targets
 
 ```
 make loop            # the main job: the whole loop on transistors at tt, 400 MHz
@@ -125,42 +163,32 @@ make test            # what CI runs (.ci/run): netlists, layout, tests, behaviou
 an unknown one stops at once with the valid list (`make point` checks a pair alone). `make loop`
 always runs the whole transistor loop: 51.0 CPU-minutes on one core with the drawn divider (tt 400
 in run K); `python3 benches/foyl.py loop --two-runs` runs CI's settling run and ten transistor
-cycles instead (24.7–28.0 CPU-minutes a point in run K). `make loop VIEW=behav RATE=360` runs the
-behavioural view (`behav/`, `benches/loop_behav.sp`) in under a minute with no kit loaded and no
-netlists; it prints its figures and says that it ignores CORNER. `make test` took 113 minutes on
-8 cores in run K (above).
+cycles instead (24.7–28.0 CPU-minutes a point in run K). `make test` took 113 minutes on 8 cores
+in run K (above).
 
 Other targets: `make netlists` (the leaves from xschem; it says why xschem failed, for example
-a missing kit, xschemrc or `$HOME/.xschem`), `make ilfd` (the divider bench at CORNER and RATE,
-checked as `make loop` checks them; `MC=1` runs the iq bench's 30 fixed seeds outside signoff,
-one core a seed; `LAYOUT=1` the divider bench on the drawn divider), `make cal` (the logic's
-cocotb bench around the plant model), `make layout` (the divider drawn by `layout/ilfd.tcl` in
-Magic, then `signoff extract`, the merge of its parallel devices and foyl_ilfd's drawn checks,
-DRC, LVS and parasitics, in about 15 seconds; a failed step is named), `make model` (the loop
-model at CORNER and RATE, its jitter table by source and its plots, into `build/model/`),
-`make datasheet` (`docs/datasheet.md` from the last sign-off run in `build/`, after `make test`;
-`RUN='...'` names the run in its header; with no run it fails, naming what is missing),
-`make flow` (the logic through OpenROAD on sky130hd with Magic's DRC and Netgen's LVS, about 14
-minutes on one thread), `make crossings` and `make drift` (outside CI: each block's bench at the
-crossings of the specification's ranges, and the drift bench of R10; docs/design/crossings.md),
-`make plots` (redraws `docs/plots/` from a finished run, named in each caption) and
-`make layout-plot` (`docs/plots/ilfd_layout.png` from the GDS, KLayout's Python module).
+a missing kit, xschemrc or `$HOME/.xschem`), `make model` (the loop model at CORNER and RATE, its
+jitter table by source and its plots, into `build/model/`), `make datasheet` (`docs/datasheet.md`
+from the last sign-off run in `build/`, after `make test`; `RUN='...'` names the run in its
+header; with no run it fails, naming what is missing), `make flow` (the logic through OpenROAD on
+sky130hd with Magic's DRC and Netgen's LVS, about 14 minutes on one thread), `make crossings` and
+`make drift` (outside CI: each block's bench at the crossings of the specification's ranges, and
+the drift bench of R10; docs/design/crossings.md), `make plots` (redraws `docs/plots/` from a
+finished run, the model bench's tuning curves at ss 400 among them, and the cal start-up, which it
+runs; each caption names its run, read before anything is written) and `make layout-plot`
+(`docs/plots/ilfd_layout.png` from the GDS, KLayout's Python module).
 
-The project needs the machine's sign-off command, `signoff` (`signoff help`): `make test` runs
-`make layout`, then `signoff run signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the
-divider alone as drawn) at once, twice the cores' runs in flight each, and beside them the
-known-answer tests (`tests/`, pytest) and the behavioural loop at each rate; each configuration
-checks its rows against the locked limits (`signoff/*.limits.toml`). It then prints the pending
-list, the CPU-minutes by bench and each configuration's last line, and `.ci/run` its wall time.
-Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item is on
-the pending list `signoff/pending`, which CI prints, each with its reason.
-`make test SIGNOFF_FLAGS=--release` is the release check: the same runs with the release bars,
-where an open item fails.
-
-It also needs ngspice, xschem, Icarus (iverilog, vvp), Magic, Netgen, OpenROAD and Yosys with the
-machine's OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout's Python module (in `$PYTHON_EXE`) and
-the SKY130 kit under `$PDK_ROOT` (the machine's own), and the Python packages of
-`requirements.txt`, which `.ci/run` installs.
+The sign-off: `make test` runs `make layout`, then `signoff run signoff/foyl.toml` and `signoff
+run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once, twice the cores' runs in flight
+each, and beside them the known-answer tests (`tests/`, pytest) and the behavioural loop at each
+rate; each configuration checks its rows against the locked limits (`signoff/*.limits.toml`). It
+then prints the pending list, the CPU-minutes by bench and each configuration's last line, and
+`.ci/run` its wall time. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
+every failing item is on the pending list `signoff/pending`, which CI prints, each with its
+reason. `make test SIGNOFF_FLAGS=--release` is the release check: the same runs with the release
+bars, where an open item fails. One bench while designing: `signoff sim signoff/foyl.toml BENCH
+--corner tt [--at rate=400] -j 1 --out DIR` (the standby bench: 14.0 / 17.1 / 29.2 CPU-seconds at
+tt / ss / ff on 6701dd7).
 
 ## Layout of the tree
 
@@ -169,11 +197,11 @@ the SKY130 kit under `$PDK_ROOT` (the machine's own), and the Python packages of
 | `xschem/` | leaf schematics and symbols, one block a file (`make netlists` exports them to `build/netlist/`) |
 | `netlist/` | `foyl_analog.spice`, the hand-written level that wires the leaves with their wire loads |
 | `behav/` | the behavioural view of every leaf, for SoC simulation |
-| `benches/` | ngspice decks and command benches of the sign-off configuration; `cml2cmos_mm.py` (the converter-alone mismatch bench), `crossings.toml` and `drift.py` (outside CI) |
-| `model/` | `foyl.py` (the loop and model benches, `make loop`, `make model`), `loop.py`, `noise.py`, `startup.py` (the loop model), `measure.py` (block measurements on transistors), `trim.py` (the trim rule and the divider's lock test), `datasheet.py` (`make datasheet`), `plots.py` (`make plots`), `spice.py`, `waves.py`, `accounting.py` |
+| `benches/` | ngspice decks and command benches of the sign-off configuration (`standby.sp`, the analog top in standby, among the decks); `foyl.py` (the loop and model command bench, `make loop`, `make model`), `measure.py` (block measurements on transistors), `spice.py`, `waves.py`, `accounting.py`; `cml2cmos_mm.py` (the converter-alone mismatch bench), `crossings.toml` and `drift.py` (outside CI) |
+| `model/` | the loop model alone: `loop.py`, `noise.py`, `startup.py`, and `trim.py` (the trim rule and the divider's lock test) |
 | `signoff/` | `foyl.toml` (cells, benches, faults), `foyl_ilfd.toml` (the divider alone as drawn), the locked `*.limits.toml`, `pending` |
 | `rtl/`, `tb/` | the logic in SystemVerilog; its cocotb cal bench, plant model and reset test |
 | `layout/` | `ilfd.tcl` (the divider in Magic Tcl), `merge_parallel.py` (its extraction's parallel devices as one instance each), `plot_layout.py` |
 | `flow/` | `flow.tcl` and the flow's config, constraints, report, extraction and LVS scripts; `rows.py` (the flow bench's figures) |
 | `tests/` | known-answer tests of every measurement (`pytest`), their inputs in `tests/cases/`; planted faults in `tests/faults/` |
-| `docs/` | `datasheet.md` (generated), `design.md` and `design/` (design notes per block), `failures.md`, `review.md` (design-review table), `plots/` |
+| `docs/` | `datasheet.py` (`make datasheet`) and its output `datasheet.md`, `plots.py` (`make plots`) and `plots/`, `design.md` and `design/` (design notes per block), `failures.md`, `review.md` (design-review table) |
