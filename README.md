@@ -100,8 +100,8 @@ and the release check"):
   `layout/merge_parallel.py` (a step of `make layout`) merges each group of parallel ones into
   one instance (m = mult = N, the group's junction areas, every capacitor kept), and both
   configurations simulate that netlist through the cell's `extracted` key (signoff's pex: 45
-  devices, the same wiring capacitance). The ilfd bench at ss 320 printed the same figures in
-  379 CPU-seconds against 617. `make test` runs twice the cores' runs at once, and the loop's
+  devices, the same wiring capacitance). The ilfd bench at ss 320 on run J's extraction, both forms side by side,
+  printed the same figures in 379 CPU-seconds against 617. `make test` runs twice the cores' runs at once, and the loop's
   whole run (the longest, started last in signoff's row order) raises its own priority.
 - **The logic's flow** (`flow/`, `make flow`, the `flow` bench): `rtl/` through the kit's stock
   OpenROAD flow on sky130hd at the slow and fast Liberty corners with a 5 % derate, Magic's DRC
@@ -111,8 +111,9 @@ and the release check"):
   (docs/design/flow.md, docs/design/logic.md).
 - **The divider's outputs balanced** (`layout/ilfd.tcl`): vss between each stage's two output
   tracks, the outputs' tracks twinned, the Q coupling MIM flipped: ip / in 58.8 / 59.0 fF, qp / qn
-  59.2 /59.7 fF (were 59.3 / 63.7 and 55.6 / 62.0); the divider's own quadrature moved 0.15-0.24°
-  toward 90° at tt 320, ss 320 and tt 400 (docs/design/ilfd.md, Drawn).
+  59.2 /59.7 fF (were 59.3 / 63.7 and 55.6 / 62.0; make layout); the divider's own quadrature moved
+  0.15-0.24° toward 90° at tt 320, ss 320 and tt 400 (`benches/ilfd.py --extracted` on b234320;
+  docs/design/ilfd.md, Drawn).
 - **The datasheet** (`make datasheet`, `docs/datasheet.py`): `docs/datasheet.md` from the last
   sign-off run and the model.
 - **The crossings** (`make crossings`, `benches/crossings.toml`, outside CI) and **the drift
