@@ -138,8 +138,8 @@ The machine's tools, which the project expects on PATH: ngspice (ngspice-45 here
 Icarus (iverilog, vvp), Magic, Netgen, OpenROAD, Yosys and tclsh; and these folders: the SKY130
 kit under `$PDK_ROOT` (`/opt/pdk` here: `sky130A/` with its xschemrc and magicrc),
 OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow`) for `make flow`, and KLayout's
-Python module in `$PYTHON_EXE` (`/opt/eda/bin/python3`) for `make layout-plot`. `make netlists` names what is
-missing (the kit, its xschemrc, xschem or `$HOME/.xschem`).
+Python module in `$PYTHON_EXE` (`/opt/eda/bin/python3`) for `make layout-plot`. `make netlists`
+names what is missing (the kit, its xschemrc, xschem or `$HOME/.xschem`).
 
 ## Quick targets
 
