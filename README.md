@@ -102,7 +102,8 @@ and the release check"):
   configurations simulate that netlist through the cell's `extracted` key (signoff's pex: 45
   devices, the same wiring capacitance). The ilfd bench at ss 320 on run J's extraction, both
   forms side by side, printed the same figures in 379 CPU-seconds against 617. `make test` runs
-  twice the cores' runs at once, and the loop's whole run (the longest, started last in signoff's row order) raises its own priority.
+  twice the cores' runs at once, and the loop's whole run (the longest, started last in
+  signoff's row order) raises its own priority.
 - **The logic's flow** (`flow/`, `make flow`, the `flow` bench): `rtl/` through the kit's stock
   OpenROAD flow on sky130hd at the slow and fast Liberty corners with a 5 % derate, Magic's DRC
   and extraction and Netgen's LVS in the script (the flow's own `make lvs` fails as installed).
