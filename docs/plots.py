@@ -33,12 +33,12 @@ def legible(fig):
     for tx in fig.findobj(Text):
         if tx.get_text() and tx.get_fontsize() < MIN_PT:
             tx.set_fontsize(MIN_PT)
-    caps = [ax.title for ax in fig.axes] + ([fig._suptitle] if fig._suptitle is not None else [])
+    caps = [ax.title for ax in fig.axes] + ([fig._suptitle] if getattr(fig, "_suptitle", None) is not None else [])
     for tx in caps:
         if not tx.get_text():
             continue
         tx.set_fontsize(CAPTION_PT)
-        share = 1.0 if tx is fig._suptitle else fig.axes[0].get_position().width
+        share = 1.0 if tx is getattr(fig, "_suptitle", None) else fig.axes[0].get_position().width
         chars = max(20, int(width_pt * share / (0.55 * CAPTION_PT)))
         tx.set_text("\n".join(textwrap.fill(line, chars) for line in tx.get_text().split("\n")))
     fig.tight_layout()
