@@ -20,7 +20,7 @@ corners; it is not under `signoff/`, so CI does not run it), one `signoff sim` a
 crossing, `--at temp=` the crossing's own temperature (the ring's and regulator's rows otherwise
 sweep -40 and 125 C, or -40, 27 and 125 C, at each corner), and the divider at 400 MHz alone
 (`--at rate=400`). The limits are the rows' own. Every bench that holds the divider simulates its
-extraction (each run folder's `cells.spice` begins "ilfd, extracted by Magic"); signoff's row text
+extraction (each run folder's `cells.spice` reads "* The cells of bench NAME" and then "* ilfd, extracted by the project"); signoff's row text
 says "on the schematic" for all of them, the label fault already listed as `values-netlist-label`.
 The converter (`cml2cmos`) has no bench of its own in the configuration (its mismatch script,
 `benches/cml2cmos_mm.py`, knows the three named corners only), so it is seen here only inside the
