@@ -726,8 +726,9 @@ def cmd_model(args):
     import measure
     import noise
     import startup
+    import runcost
     corner, rate, workdir = model_workdir(args)
-    sim = spice.Sim(workdir, corner=corner, rate=rate)
+    sim = runcost.CountedSim(workdir, corner=corner, rate=rate)   # ring_freq at vmid repeats
     if not spice.under_signoff():
         note_run(workdir, f"make model CORNER={corner} RATE={rate}")
     cond = sim.cond
@@ -781,18 +782,40 @@ def cmd_model(args):
         print("\njitter by source (I clock, 10 kHz-20 MHz, ps rms):", file=sys.stderr)
         for k, v in rows.items():
             print(f"  {k:16s} {v * 1e12:7.2f}", file=sys.stderr)
+    # the tuning curves of the committed plot, at the jitter row's point only (ss 400) or when
+    # plots are asked for: every band at TUNE_VCTRL, in one ngspice process
+    tune = None
+    if (corner, rate) == TUNE_AT or args.plots:
+        tune = measure.tuning_curves(sim)
+        write_tuning(workdir / "tuning_curves.csv", tune)
+        np.savez(workdir / "tuning_curves.npz", **tune)
     if args.plots:
         plot_dir = Path(args.plots)
         if do_noise:
             noise.plot(f, parts, rows, plot_dir / "phase_noise_by_source.png", corner, rate,
                        run=(workdir / "run.txt").read_text().strip())
-        tune = measure.tuning_curves(sim, [0.8, 0.9, 1.0, 1.1, 1.2])
-        np.savez(workdir / "tuning_curves.npz", **tune)
         measure.plot_tuning(tune, plot_dir / "tuning_curves.png", corner,
                             run=(workdir / "run.txt").read_text().strip())
         log(f"plots in {plot_dir}")
-    log(f"{sim.runs} transistor runs")
+    sim.write(workdir / "runs_cpu.csv")
+    for k, (n, rep, c) in sim.by_kind().items():
+        log(f"cost: {k}: {n} runs{f' (+{rep} repeats answered)' if rep else ''}, {c:.1f} CPU-s")
+    log(f"{sim.runs} transistor runs, {spice.cpu_seconds():.0f} CPU-s in all")
     return 0
+
+
+TUNE_AT = ("ss", 400)      # the committed tuning-curve plot's point (docs/plots.py)
+
+
+def write_tuning(path, tune):
+    """The tuning curves as CSV: band, vctrl_v, f_mhz, vreg_v, step_ps (the transient's largest
+    step), one row a band and point."""
+    rows = ["band,vctrl_v,f_mhz,vreg_v,step_ps"]
+    for i, b in enumerate(tune["bands"]):
+        for j, v in enumerate(tune["vctrl"]):
+            rows.append(f"{int(b)},{v:.4f},{tune['f_mhz'][i, j]:.4f},{tune['vreg'][i, j]:.5f},"
+                        f"{int(tune['step_ps'][i])}")
+    Path(path).write_text("\n".join(rows) + "\n")
 
 
 def jitter_table(sim, band, lk, p, blk, cond, f_i):

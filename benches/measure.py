@@ -368,6 +368,11 @@ def ring_gain(sim, band, vctrl, dv=0.015):
 RING_NODES = ("op", "on", "xring.p1", "xring.p2", "xring.n1", "xring.n2")   # circuit()'s Xring
 
 
+# The kicks start 4 cycles after ISF_T0. At 60 ns (as it was) the unkicked ring read as much
+# phase out of its zeros as at 35 ns: the ISF's own run at ss 400, tests/test_isf_settle.py.
+ISF_T0 = 30e-9
+
+
 def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6, _retry=True):
     """The ring's impulse sensitivity at op: n_kicks small charge kicks in one transient.
 
@@ -382,7 +387,7 @@ def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6, _retry=Tr
     """
     vdd = sim.cond["vdd"]
     t_ring = 1e-6 / f_mhz
-    t0 = 60e-9                                   # vreg and the ring have settled (ring_freq: 22 ns)
+    t0 = ISF_T0
     step = t_ring / 200                          # 200 steps a ring cycle (kit notes, for jitter;
     step = float(f"{step:.3g}")                  # the kick's edge is read by interpolation)
     kicks = [t0 + 4 * t_ring + k * (spacing + 1 / n_kicks) * t_ring for k in range(n_kicks)]
@@ -396,7 +401,7 @@ def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6, _retry=Tr
     lines += ["Ikick 0 op PWL(" + " ".join(pwl) + ")",
               f".ic v(op)=0 v(on)={vdd}", ".options method=trap",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4g} {t_stop:.6e} 30n {step:.4g}",
+              f"tran {step:.4g} {t_stop:.6e} {t0 - 5e-9:.4g} {step:.4g}",
               f"wrdata {sim.dir}/isf.dat " + " ".join(f"v({n})" for n in RING_NODES),
               "echo done = 1", ".endc"]
     sim.run(f"isf_b{band}", "\n".join(lines))
@@ -421,6 +426,12 @@ def isf_from_wave(t, v, kicks, t_ring):
     by x; raises if a kick lacks zeros on either side."""
     import waves
     z = waves.crossings(t, v, 0.0, True)      # rising zeros only: the duty of v plays no part
+    return isf_from_zeros(z, kicks, t_ring)
+
+
+def isf_from_zeros(z, kicks, t_ring):
+    """isf_from_wave on the rising zeros z of the wave (s)."""
+    z = np.asarray(z, float)
     xs, dphi, periods = [], [], []
     for tk in kicks:
         pre = z[z < tk - 1e-12][-4:]
@@ -590,16 +601,121 @@ def loop_params(sim, rate, band, vctrl, icode=None, reg_loads=None):
     return p, blocks
 
 
-def tuning_curves(sim, vctrls, workers=2):
-    """Ring frequency of every band at each vctrl (two ngspice runs at a time).
-    Returns dict(vctrl, f_mhz (bands x points), vreg)."""
-    from concurrent.futures import ThreadPoolExecutor
-    jobs = [(b, v) for b in range(8) for v in vctrls]
-    with ThreadPoolExecutor(workers) as ex:
-        res = list(ex.map(lambda bv: ring_freq(sim, bv[0], bv[1]), jobs))
-    f = np.array([r["f_mhz"] for r in res]).reshape(8, len(vctrls))
-    vr = np.array([r["vreg"] for r in res]).reshape(8, len(vctrls))
-    return {"vctrl": np.array(vctrls), "f_mhz": f, "vreg": vr}
+# The tuning curves: one ngspice process, one transient a band, vctrl stepped down the control
+# window in plateaus (from the top, where the ring starts at once; at ss band 0 at 0.8 V it
+# starts only after about 30 ns from .ic and runs near 210 MHz). The first plateau waits
+# ring_freq's 22 ns; each later one TUNE_HOLD_NS after its 1 ns step (the regulator slews, then
+# creeps: docs/design/model.md, Cost), then its count window; the last, slowest, counts longest.
+# The windows are held by tests/test_tuning.py on a saved run. 20 ps steps: 50 a cycle up to
+# 1 GHz, as ring_freq.
+TUNE_VCTRL = (1.2, 1.0, 0.8)
+TUNE_FIRST_NS = 22.0
+TUNE_HOLD_NS = 30.0
+TUNE_COUNT_NS = (10.0, 15.0, 30.0)   # three cycles of band 0 at ss (318, 212, 106 MHz)
+TUNE_SETTLED = 5e-3      # the count window's halves agree within 0.5 %, or the run is refused
+
+
+def tuning_schedule(vctrls, first=None, hold=None, count=None):
+    """(PWL points of vctrl, count windows (t_from, t_to) in s, stop time) of the staircase."""
+    first = TUNE_FIRST_NS if first is None else first
+    hold = TUNE_HOLD_NS if hold is None else hold
+    count = TUNE_COUNT_NS if count is None else count
+    if len(count) != len(vctrls):
+        raise ValueError("tuning: one count window a plateau")
+    pts, wins = [(0.0, vctrls[0])], []
+    t = first * 1e-9
+    for k, v in enumerate(vctrls):
+        if k:
+            pts += [(t, vctrls[k - 1]), (t + 1e-9, v)]
+            t += hold * 1e-9
+        wins.append((t, t + count[k] * 1e-9))
+        t += count[k] * 1e-9
+    return pts, wins, t + 0.2e-9
+
+
+def plateau_freqs(t, v, windows, settled=TUNE_SETTLED):
+    """Frequency (MHz) of v's rising zeros over whole cycles in each window (plateau_freqs_z)."""
+    import waves
+    return plateau_freqs_z(waves.crossings(np.asarray(t, float), np.asarray(v, float), 0.0, True),
+                           windows, settled)
+
+
+def plateau_freqs_z(z, windows, settled=TUNE_SETTLED):
+    """Frequency (MHz) over the whole cycles between the rising zeros z in each window. A window
+    with under three zeros, or whose first and second halves' cycles differ by more than
+    `settled` (the ring not yet at its plateau), raises."""
+    z = np.asarray(z, float)
+    if not np.all(np.isfinite(z)) or np.any(np.diff(z) <= 0):
+        raise RingError("tuning: the zeros are not finite and rising")
+    out = []
+    for a, b in windows:
+        w = z[(z >= a) & (z <= b)]
+        if len(w) < 3:
+            raise RingError(f"tuning: {len(w)} rising zeros in {a * 1e9:.1f}-{b * 1e9:.1f} ns")
+        n = len(w) - 1
+        h = n // 2
+        f1 = h / (w[h] - w[0])
+        f2 = (n - h) / (w[-1] - w[h])
+        if abs(f2 / f1 - 1) > settled:
+            raise RingError(f"tuning: the ring moved {abs(f2 / f1 - 1):.2%} within "
+                            f"{a * 1e9:.1f}-{b * 1e9:.1f} ns: not settled")
+        out.append(n / (w[-1] - w[0]) / 1e6)
+    return np.array(out)
+
+
+# The largest step by band: 40 ps for bands 0 and 1, which run under 500 MHz at ss (band 0 318
+# MHz at 1.2 V, make-model cells), 20 ps above. A band whose fastest cycle gets fewer than 50
+# steps is run again at 20 ps (tuning_curves), so no point is read at a coarser step.
+TUNE_STEP_PS = (40, 40, 20, 20, 20, 20, 20, 20)
+
+
+def tuning_curves(sim, vctrls=TUNE_VCTRL, bands=range(8), count=None, steps=None):
+    """Ring frequency of every band at each vctrl, on transistors with the ring's loads
+    (circuit()), in one ngspice process: a transient a band with vctrl stepped down the window
+    (tuning_schedule). A band whose fastest plateau had under 50 steps a cycle is run once more
+    at 20 ps. Returns dict(vctrl, f_mhz (bands x points), vreg (mean over each count window),
+    bands, step_ps)."""
+    bands = list(bands)
+    steps = dict(zip(bands, steps or [TUNE_STEP_PS[b] for b in bands]))
+    got = _tuning_run(sim, vctrls, bands, count, steps, "tuning")
+    redo = [b for b in bands if np.max(got[b][0]) * 1e6 * 50 * steps[b] * 1e-12 > 1]
+    if redo:
+        steps |= {b: 20 for b in redo}
+        got |= _tuning_run(sim, vctrls, redo, count, steps, "tuning_fine")
+        bad = [b for b in redo if np.max(got[b][0]) * 1e6 * 50 * steps[b] * 1e-12 > 1]
+        if bad:
+            raise RingError(f"tuning: bands {bad} run past 1 GHz: under 50 steps a cycle at 20 ps")
+    return {"vctrl": np.array(vctrls, float), "f_mhz": np.array([got[b][0] for b in bands]),
+            "vreg": np.array([got[b][1] for b in bands]), "bands": np.array(bands),
+            "step_ps": np.array([steps[b] for b in bands])}
+
+
+def _tuning_run(sim, vctrls, bands, count, steps, tag):
+    """One ngspice process of the staircase for these bands: {band: (f_mhz, vreg) per point}."""
+    vdd = sim.cond["vdd"]
+    pts, wins, t_stop = tuning_schedule(list(vctrls), count=count)
+    lines = circuit(sim, 0, vctrls[0], True)
+    pwl = "PWL(" + " ".join(f"{a:.4e} {b:.4f}" for a, b in pts) + ")"
+    k = [i for i, l in enumerate(lines) if l.startswith("Vctl ")]
+    if len(k) != 1:
+        raise SimError("tuning: circuit() has no single Vctl line")
+    lines[k[0]] = f"Vctl vctrl 0 {pwl}"
+    lines += [f".ic v(op)=0 v(on)={vdd}", ".options method=trap", ".save v(op) v(on) v(vreg)",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for b in bands:
+        st = f"{steps[b]}p"
+        lines += [f"alter Vb{j} dc = {vdd * ((b >> j) & 1)}" for j in range(3)]
+        lines += [f"tran {st} {t_stop:.4e} {wins[0][0] - 1e-9:.4e} {st}",
+                  f"wrdata {sim.dir}/{tag}_b{b}.dat v(op) v(on) v(vreg)", "destroy all"]
+    lines += ["echo done = 1", ".endc"]
+    sim.run(tag, "\n".join(lines))
+    out = {}
+    for b in bands:
+        d = _wrdata(sim.dir / f"{tag}_b{b}.dat", 4)
+        f = plateau_freqs(d[:, 0], d[:, 1] - d[:, 2], wins)
+        vr = [float(np.mean(d[(d[:, 0] >= a) & (d[:, 0] <= c), 3])) for a, c in wins]
+        out[b] = (f, vr)
+    return out
 
 
 def plot_tuning(tc, path, corner, run="make model"):
@@ -607,8 +723,9 @@ def plot_tuning(tc, path, corner, run="make model"):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6, 4.2))
-    for b in range(8):
-        ax.plot(tc["vctrl"], tc["f_mhz"][b], "o-", ms=3, label=f"band {b}")
+    bands = tc.get("bands", range(len(tc["f_mhz"])))
+    for i, b in enumerate(bands):
+        ax.plot(tc["vctrl"], tc["f_mhz"][i], "o-", ms=3, label=f"band {int(b)}")
     for r in (320, 360, 400):
         ax.axhline(2 * r, ls=":", c="k", lw=0.8)
     ax.set_xlabel("vctrl (V)")

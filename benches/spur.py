@@ -183,7 +183,8 @@ def main():
         workdir = ROOT / "build/work/spur" / f"{corner}_{rate}"
     import foyl
     n_div = 8 + foyl.swallow(rate)
-    sim = spice.Sim(workdir, corner=corner, rate=rate, cells=CELLS)
+    import runcost
+    sim = runcost.CountedSim(workdir, corner=corner, rate=rate, cells=CELLS)
     band, lk, kvco_i = measure_gain(sim, rate)
     icode = foyl.cp_code(rate, band)
     # the I clock's line through the lock point; the loop starts where it makes exactly N fref
@@ -196,6 +197,9 @@ def main():
             "vctrl_lock": lk["vctrl"], "sims": sim.runs, "cpu_s": spice.cpu_seconds()}
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    sim.write(workdir / "runs_cpu.csv")          # the cost by run, for docs/design/spur.md
+    for k, (n, rep, c) in sim.by_kind().items():
+        print(f"[spur] cost: {k}: {n} runs, {c:.1f} CPU-s", file=sys.stderr)
     if plot:
         draw(w, ref_e, fb_e, window, out, corner, rate, plot)
     return 0
