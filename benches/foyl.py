@@ -728,7 +728,8 @@ def cmd_model(args):
     import startup
     import runcost
     corner, rate, workdir = model_workdir(args)
-    sim = runcost.CountedSim(workdir, corner=corner, rate=rate)   # ring_freq at vmid repeats
+    sim = runcost.CountedSim(workdir, corner=corner, rate=rate,    # ring_freq at vmid repeats
+                             csv=workdir / "runs_cpu.csv")
     if not spice.under_signoff():
         note_run(workdir, f"make model CORNER={corner} RATE={rate}")
     cond = sim.cond
@@ -797,7 +798,6 @@ def cmd_model(args):
         measure.plot_tuning(tune, plot_dir / "tuning_curves.png", corner,
                             run=(workdir / "run.txt").read_text().strip())
         log(f"plots in {plot_dir}")
-    sim.write(workdir / "runs_cpu.csv")
     for k, (n, rep, c) in sim.by_kind().items():
         log(f"cost: {k}: {n} runs{f' (+{rep} repeats answered)' if rep else ''}, {c:.1f} CPU-s")
     log(f"{sim.runs} transistor runs, {spice.cpu_seconds():.0f} CPU-s in all")

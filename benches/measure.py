@@ -601,18 +601,24 @@ def loop_params(sim, rate, band, vctrl, icode=None, reg_loads=None):
     return p, blocks
 
 
-# The tuning curves: one ngspice process, one transient a band, vctrl stepped down the control
-# window in plateaus (from the top, where the ring starts at once; at ss band 0 at 0.8 V it
-# starts only after about 30 ns from .ic and runs near 210 MHz). The first plateau waits
-# ring_freq's 22 ns; each later one TUNE_HOLD_NS after its 1 ns step (the regulator slews, then
-# creeps: docs/design/model.md, Cost), then its count window; the last, slowest, counts longest.
-# The windows are held by tests/test_tuning.py on a saved run. 20 ps steps: 50 a cycle up to
-# 1 GHz, as ring_freq.
+# The tuning curves: a transient a band, vctrl stepped down the control window in plateaus
+# (from the top, where the ring starts at once; at ss band 0 at 0.8 V starts only after about
+# 30 ns from .ic and runs near 106 MHz). The first plateau waits ring_freq's 22 ns; each later one
+# TUNE_HOLD_NS after its 1 ns step (the regulator slews, then creeps: docs/design/model.md,
+# Cost), then counts its cycles. Band 0 counts TUNE_COUNT_NS, three of its cycles at ss (318,
+# 212, 106 MHz); each band above counts 3.2 cycles of the band below (a slower ring), so at
+# least three of its own. The step is TUNE_STEP0_PS for band 0, and above 50 a cycle of the
+# band's fastest point as guessed from the two below (tuning_next); a band whose fastest cycle
+# got fewer than 50 is run again at 50 a cycle of it. tests/test_tuning.py holds the windows on
+# a saved run.
 TUNE_VCTRL = (1.2, 1.0, 0.8)
 TUNE_FIRST_NS = 22.0
 TUNE_HOLD_NS = 30.0
-TUNE_COUNT_NS = (10.0, 15.0, 30.0)   # three cycles of band 0 at ss (318, 212, 106 MHz)
-TUNE_SETTLED = 5e-3      # the count window's halves agree within 0.5 %, or the run is refused
+TUNE_COUNT_NS = (10.0, 15.0, 30.0)
+TUNE_CYCLES = 3.2
+TUNE_STEP0_PS = 40        # band 0 under 500 MHz at ss (318 MHz at 1.2 V)
+TUNE_STEP_MAX_PS = 40
+TUNE_SETTLED = 5e-3       # the count window's halves agree within 0.5 %, or the run is refused
 
 
 def tuning_schedule(vctrls, first=None, hold=None, count=None):
@@ -631,6 +637,21 @@ def tuning_schedule(vctrls, first=None, hold=None, count=None):
         wins.append((t, t + count[k] * 1e-9))
         t += count[k] * 1e-9
     return pts, wins, t + 0.2e-9
+
+
+def tuning_step_ps(f_mhz):
+    """The largest step (whole ps, at most TUNE_STEP_MAX_PS) that gives 50 a cycle at f_mhz."""
+    return int(min(TUNE_STEP_MAX_PS, math.floor(1e6 / (50 * f_mhz))))
+
+
+def tuning_next(f_prev, f_prev2=None):
+    """Count windows (ns) and step (ps) of the band above one that read f_prev (MHz a point):
+    its fastest point guessed at f_prev's times the ratio of the two bands below (1.5 with one;
+    the ratio falls band by band), the step 50 a cycle of that."""
+    f_prev = np.asarray(f_prev, float)
+    r = 1.5 if f_prev2 is None else max(1.0, np.max(f_prev) / np.max(f_prev2))
+    return (tuple(float(f"{TUNE_CYCLES * 1e3 / f:.3f}") for f in f_prev),
+            tuning_step_ps(r * np.max(f_prev)))
 
 
 def plateau_freqs(t, v, windows, settled=TUNE_SETTLED):
@@ -663,59 +684,50 @@ def plateau_freqs_z(z, windows, settled=TUNE_SETTLED):
     return np.array(out)
 
 
-# The largest step by band: 40 ps for bands 0 and 1, which run under 500 MHz at ss (band 0 318
-# MHz at 1.2 V, make-model cells), 20 ps above. A band whose fastest cycle gets fewer than 50
-# steps is run again at 20 ps (tuning_curves), so no point is read at a coarser step.
-TUNE_STEP_PS = (40, 40, 20, 20, 20, 20, 20, 20)
-
-
-def tuning_curves(sim, vctrls=TUNE_VCTRL, bands=range(8), count=None, steps=None):
+def tuning_curves(sim, vctrls=TUNE_VCTRL, bands=range(8), count=None, step=None):
     """Ring frequency of every band at each vctrl, on transistors with the ring's loads
-    (circuit()), in one ngspice process: a transient a band with vctrl stepped down the window
-    (tuning_schedule). A band whose fastest plateau had under 50 steps a cycle is run once more
-    at 20 ps. Returns dict(vctrl, f_mhz (bands x points), vreg (mean over each count window),
-    bands, step_ps)."""
-    bands = list(bands)
-    steps = dict(zip(bands, steps or [TUNE_STEP_PS[b] for b in bands]))
-    got = _tuning_run(sim, vctrls, bands, count, steps, "tuning")
-    redo = [b for b in bands if np.max(got[b][0]) * 1e6 * 50 * steps[b] * 1e-12 > 1]
-    if redo:
-        steps |= {b: 20 for b in redo}
-        got |= _tuning_run(sim, vctrls, redo, count, steps, "tuning_fine")
-        bad = [b for b in redo if np.max(got[b][0]) * 1e6 * 50 * steps[b] * 1e-12 > 1]
-        if bad:
-            raise RingError(f"tuning: bands {bad} run past 1 GHz: under 50 steps a cycle at 20 ps")
-    return {"vctrl": np.array(vctrls, float), "f_mhz": np.array([got[b][0] for b in bands]),
-            "vreg": np.array([got[b][1] for b in bands]), "bands": np.array(bands),
-            "step_ps": np.array([steps[b] for b in bands])}
+    (circuit()): one ngspice run a band, from band 0 up, each band's windows and step from the
+    band below (tuning_next). count and step fix them for every band. Returns dict(vctrl,
+    f_mhz (bands x points), vreg (mean over each count window), bands, step_ps, count_ns)."""
+    bands = sorted(bands)
+    cnt, st = tuple(count or TUNE_COUNT_NS), step or TUNE_STEP0_PS
+    f, vr, steps, counts = [], [], [], []
+    for b in bands:
+        fb, vb = _tuning_run(sim, vctrls, b, cnt, st, f"tuning_b{b}")
+        if np.max(fb) * 50 * st * 1e-6 > 1:           # under 50 steps a cycle: once more, finer
+            st = tuning_step_ps(np.max(fb))
+            fb, vb = _tuning_run(sim, vctrls, b, cnt, st, f"tuning_b{b}_fine")
+            if np.max(fb) * 50 * st * 1e-6 > 1:
+                raise RingError(f"tuning: band {b} under 50 steps a cycle at {st} ps")
+        f.append(fb)
+        vr.append(vb)
+        steps.append(st)
+        counts.append(cnt)
+        if count is None and step is None:
+            cnt, st = tuning_next(fb, f[-2] if len(f) > 1 else None)
+    return {"vctrl": np.array(vctrls, float), "f_mhz": np.array(f), "vreg": np.array(vr),
+            "bands": np.array(bands), "step_ps": np.array(steps), "count_ns": np.array(counts)}
 
 
-def _tuning_run(sim, vctrls, bands, count, steps, tag):
-    """One ngspice process of the staircase for these bands: {band: (f_mhz, vreg) per point}."""
+def _tuning_run(sim, vctrls, band, count, step_ps, tag):
+    """The staircase of one band in one ngspice run: (f_mhz, vreg) a point."""
     vdd = sim.cond["vdd"]
     pts, wins, t_stop = tuning_schedule(list(vctrls), count=count)
-    lines = circuit(sim, 0, vctrls[0], True)
+    lines = circuit(sim, band, vctrls[0], True)
     pwl = "PWL(" + " ".join(f"{a:.4e} {b:.4f}" for a, b in pts) + ")"
     k = [i for i, l in enumerate(lines) if l.startswith("Vctl ")]
     if len(k) != 1:
         raise SimError("tuning: circuit() has no single Vctl line")
     lines[k[0]] = f"Vctl vctrl 0 {pwl}"
     lines += [f".ic v(op)=0 v(on)={vdd}", ".options method=trap", ".save v(op) v(on) v(vreg)",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for b in bands:
-        st = f"{steps[b]}p"
-        lines += [f"alter Vb{j} dc = {vdd * ((b >> j) & 1)}" for j in range(3)]
-        lines += [f"tran {st} {t_stop:.4e} {wins[0][0] - 1e-9:.4e} {st}",
-                  f"wrdata {sim.dir}/{tag}_b{b}.dat v(op) v(on) v(vreg)", "destroy all"]
-    lines += ["echo done = 1", ".endc"]
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step_ps}p {t_stop:.4e} {wins[0][0] - 1e-9:.4e} {step_ps}p",
+              f"wrdata {sim.dir}/{tag}.dat v(op) v(on) v(vreg)", "echo done = 1", ".endc"]
     sim.run(tag, "\n".join(lines))
-    out = {}
-    for b in bands:
-        d = _wrdata(sim.dir / f"{tag}_b{b}.dat", 4)
-        f = plateau_freqs(d[:, 0], d[:, 1] - d[:, 2], wins)
-        vr = [float(np.mean(d[(d[:, 0] >= a) & (d[:, 0] <= c), 3])) for a, c in wins]
-        out[b] = (f, vr)
-    return out
+    d = _wrdata(sim.dir / f"{tag}.dat", 4)
+    f = plateau_freqs(d[:, 0], d[:, 1] - d[:, 2], wins)
+    vr = [float(np.mean(d[(d[:, 0] >= a) & (d[:, 0] <= c), 3])) for a, c in wins]
+    return f, vr
 
 
 def plot_tuning(tc, path, corner, run="make model"):

@@ -23,10 +23,11 @@ class CountedSim(spice.Sim):
     levels and cells, from the first run's figures: a deck's figures hang on its text alone
     (one thread, fixed seeds), so the repeat is not run again."""
 
-    def __init__(self, *a, **k):
+    def __init__(self, *a, csv=None, **k):
         super().__init__(*a, **k)
         self.done = {}
         self.log = []        # (name, kind, cpu_s, repeat answered from the first run)
+        self.csv = csv       # written after every run, so a run that fails leaves its count
 
     def run(self, name, body, levels=("netlist/foyl_analog.spice",), netlist=None):
         key = (name, body, tuple(levels), netlist)
@@ -34,9 +35,17 @@ class CountedSim(spice.Sim):
             self.log.append((name, kind(name), 0.0, True))
             return dict(self.done[key])
         t0 = spice.cpu_seconds()
-        figs = super().run(name, body, levels, netlist)
+        try:
+            figs = super().run(name, body, levels, netlist)
+        except spice.SimError:
+            self.log.append((name, kind(name), spice.cpu_seconds() - t0, False))
+            if self.csv:
+                self.write(self.csv)
+            raise
         self.log.append((name, kind(name), spice.cpu_seconds() - t0, False))
         self.done[key] = dict(figs)
+        if self.csv:
+            self.write(self.csv)
         return figs
 
     def by_kind(self):

@@ -184,7 +184,8 @@ def main():
     import foyl
     n_div = 8 + foyl.swallow(rate)
     import runcost
-    sim = runcost.CountedSim(workdir, corner=corner, rate=rate, cells=CELLS)
+    sim = runcost.CountedSim(workdir, corner=corner, rate=rate, cells=CELLS,
+                             csv=workdir / "runs_cpu.csv")
     band, lk, kvco_i = measure_gain(sim, rate)
     icode = foyl.cp_code(rate, band)
     # the I clock's line through the lock point; the loop starts where it makes exactly N fref
@@ -197,7 +198,6 @@ def main():
             "vctrl_lock": lk["vctrl"], "sims": sim.runs, "cpu_s": spice.cpu_seconds()}
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    sim.write(workdir / "runs_cpu.csv")          # the cost by run, for docs/design/spur.md
     for k, (n, rep, c) in sim.by_kind().items():
         print(f"[spur] cost: {k}: {n} runs, {c:.1f} CPU-s", file=sys.stderr)
     if plot:

@@ -47,6 +47,27 @@ def test_the_schedule_is_the_committed_one():
     assert pts[0] == (0.0, 1.2) and pts[-1][1] == 0.8
 
 
+def test_the_shortest_windows_read_the_settled_plateau():
+    # band 7's windows as short as 3.2 of its own cycles (the band above any band counts 3.2 of
+    # the slower band below): still within 0.2 % of the settled plateau
+    run = saved()
+    z = run["zeros_b7"]
+    ours, long_wins = windows_in(run, measure.TUNE_HOLD_NS, measure.TUNE_COUNT_NS)
+    ref = measure.plateau_freqs_z(z, [(b - 40e-9, b) for _, b in long_wins])
+    cnt, _ = measure.tuning_next(ref)
+    short, _ = windows_in(run, measure.TUNE_HOLD_NS, cnt)
+    got = measure.plateau_freqs_z(z, short)
+    assert np.all(np.abs(got / ref - 1) < 2e-3), (got, ref)
+
+
+def test_next_band_windows_and_step():
+    cnt, st = measure.tuning_next([318.0, 212.0, 106.0])
+    assert cnt == (10.063, 15.094, 30.189) and st == 40         # 477 MHz guessed: 41 ps, cap 40
+    cnt, st = measure.tuning_next([1000.0, 700.0, 400.0], [900.0, 600.0, 300.0])
+    assert cnt == (3.2, 4.571, 8.0) and st == 18                 # 1111 MHz guessed: 18.0 ps
+    assert measure.tuning_step_ps(318.0) == 40 and measure.tuning_step_ps(1162.0) == 17
+
+
 def test_a_window_cut_too_early_is_refused():
     # band 7's 0.8 V plateau read 10 ns after its step: the ring is still slowing
     run = saved()
@@ -102,3 +123,18 @@ def test_write_tuning_csv(tmp_path):
     lines = (tmp_path / "t.csv").read_text().splitlines()
     assert lines[0] == "band,vctrl_v,f_mhz,vreg_v,step_ps" and len(lines) == 5
     assert lines[3] == "1,1.2000,400.0000,1.20000,20"
+
+
+def test_counted_sim_counts_a_failed_run_and_raises(monkeypatch, tmp_path):
+    def bad_run(self, name, body, levels=(), netlist=None):
+        raise spice.SimError(f"{name}: ngspice failed")
+
+    monkeypatch.setattr(spice.Sim, "run", bad_run)
+    monkeypatch.setattr(spice.Sim, "__init__", lambda self, *a, **k: None)
+    s = runcost.CountedSim(tmp_path, csv=tmp_path / "runs.csv")
+    with pytest.raises(spice.SimError):
+        s.run("tuning_b0", "deck")
+    rows = (tmp_path / "runs.csv").read_text().splitlines()
+    assert len(rows) == 2 and rows[1].startswith("tuning_b0,tuning curves,")
+    with pytest.raises(spice.SimError):          # a failed deck is never answered as a repeat
+        s.run("tuning_b0", "deck")
