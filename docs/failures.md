@@ -708,6 +708,22 @@ named corner and rate unless said otherwise.
    replayed on run J (ff 7.5 %), not taken: tt 320 / 360 rise to 29.9 / 21.2 % because the bench's
    ten-cycle run starts before the loop is at rest; the bench first (docs/design/model.md).
 
+### The model bench's cost (issue 19)
+
+11. **The first tuning staircase read nothing at 0.8 V** (scratch run at ss, bands 0 and 7,
+   0.8 → 1.0 → 1.2 V, 6 ns windows): band 0 gave 1 zero in 22–28 ns, band 7 still rose 0.3 % 30 ns
+   after its step. Cause: at 0.8 V the ring starts about 30 ns after `.ic` (106 MHz); up a step
+   vreg slews, then creeps. Fix: down from 1.2 V, 30 ns holds, three cycles of the slowest band.
+12. **The model bench failed at ss 400 with the tuning curves** (`signoff sim ... model --corner
+   ss --at rate=400 -j 1`, e2481d3: "bands [6, 7] run past 1 GHz ... at 20 ps", exit 1, 478 CPU-s).
+   Cause: band 7 makes 1118–1162 MHz at 1.2 V, 43 steps a cycle at 20 ps. Fix (97574ce): each
+   band's step 50 a cycle of its fastest point as guessed from the bands below, else rerun finer.
+13. **jitter_ps moved 9.197 → 9.080 ps with the ISF's settling cut from 60 to 30 ns** (ss 400,
+   runs base_model_ss400 and after2_model_ss400; the ring's share 3.68 → 3.38 ps). Cause: the
+   ISF reading's floor: the unkicked ring's period alternates 1249.17 / 1249.33 ps, and the
+   kick's four-zero line reads up to 1.6 mrad from it, against 5 mrad from the largest kick.
+   Open (pending model-isf-floor); the cut is kept, the move reported (docs/design/model.md, Cost).
+
 ## Failures: the loop bench and CI (benches/foyl.py, benches/)
 
 1. **The settling run cost as much as the whole deck** (scratch run, tt 320: 75 ns of the mixed

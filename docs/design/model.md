@@ -153,10 +153,13 @@ The phase-noise plot is the model bench of `signoff sim signoff/foyl.toml model 
 rate=400` on branch h-ci at 955397f (the design of run G): jitter 9.89 ps, as in run G, with the
 ring 5.16, the regulator's OTA 5.18, the filter resistor 4.74 and the pump 4.43 ps. `make plots`
 draws it from the bench's `noise_by_source.npz`, which the bench writes in its run folder at
-every 400 MHz point, so the final CI run's can replace it. The tuning curves are from `make model
-CORNER=ss RATE=400` (06:26, the model's sources of 2b84f30): every band at vctrl 0.8–1.2 V in
-0.1 V steps, on transistors with the ring's loads; `make model` now draws both plots into
-`build/model/CORNER_RATE/` with the data, and `make plots` redraws them into `docs/plots/`.
+every 400 MHz point, so the final CI run's can replace it. The committed tuning curves are from
+`make model CORNER=ss RATE=400` (06:26, the model's sources of 2b84f30): every band at vctrl
+0.8–1.2 V in 0.1 V steps, on transistors with the ring's loads. The model bench now measures them
+itself at ss 400 (three points a band, section "Cost, issue 19") and leaves them in its run folder
+as `tuning_curves.csv` and `tuning_curves.npz`, so the CI run's own can replace the plot; `make
+model` draws both plots into `build/model/CORNER_RATE/` with the data, and `make plots` redraws
+them into `docs/plots/`.
 
 ![phase noise by source, ss 400 MHz](../plots/phase_noise_by_source.png)
 ![ring tuning curves, ss](../plots/tuning_curves.png)
@@ -339,6 +342,92 @@ off on run H's ten-cycle deck) is the next cut. Not taken: the divider-alone tri
 loses code 3 at tt 400, which the ring's test locks, docs/design/iq.md, so the codes would
 move); a shorter trim window (pending `trim-resolution`); a shorter run before the step (the
 loop's state at the step sets pe, item 4).
+
+## Cost, issue 19
+
+The plan's share: 20 CPU-minutes for the bench's nine points (bw_mhz, pm_deg, lock_us at each,
+jitter_ps at the three 400 MHz points) and 20 for its fault (`tests/faults/lpf_r_half.patch`,
+which reruns the nine points on the patched copy). CI run K counted 34.8 at −j 16 on 8 cores.
+
+**Bottom up, before** (b64aa4a): `signoff sim signoff/foyl.toml model --corner C --at rate=R -j 1
+--out build/work/cost/base_model_CR` at ss 400 and ff 320, one at a time on a shared machine
+(load 3–5 on 8 cores), each deck's time from its `.sp` to its `.log`, the run's own
+`cpu_seconds.txt` in all:
+
+| kind | what | CPU a run (s) | runs a point |
+|---|---|---|---|
+| ring run | `ring_freq`: bias, reg, ring with the divider (extracted), both converters and the tap, 40 ns at 20 ps; about 2.4 s of it the operating point (a 1 ns copy of the deck: 2.6 s) | 7.9–10.7 (mean 8.8) | band search 3–4, lock 1–5, the band at vmid again 1, gain 2: 9 at both points |
+| pump, filter, regulator | op, ac and .noise | 0.5–0.6, 0.2, 0.4–0.5 | 1 each |
+| ISF | 24 kicks, 247 ns at 6.25 ps (200 a cycle) from 60 ns | 112.5 | 1 at 400 MHz |
+| ring .noise | 12 bias points × 2 | 1.3 | 1 at 400 MHz |
+| detector reset | pfd, 60 ns at 10 ps | 6.4 | 1 at 400 MHz |
+| Python | fits, noise table, start-up model | about 2 | |
+
+ss 400: 200.0 CPU-s, ff 320: 89.5. With 9 ring runs a point, the nine points come to 9 × 9 ×
+8.8 + 9 × 1.2 + 3 × (112.5 + 1.3 + 6.4) + 9 × 2 ≈ 1103 CPU-s, **18.4 CPU-minutes**, and the fault
+as much; run K's 34.8 is about twice that, as −j 16 doubled the block benches' (R37).
+
+**Cuts** (commit e2481d3 and after; no figure dropped, no step lengthened):
+- *A deck run twice is run once.* `benches/runcost.py`'s `CountedSim` answers a deck it has
+  already run (the same name, text, levels and cells) from the first run's figures: the bench's
+  `ring_freq(band, vmid)` repeats the band search's last run at every point (ring_b7_vmid at ss
+  400, ring_b1_vmid at ff 320). One ring run less a point, about 79 CPU-s over nine. It also
+  writes `runs_cpu.csv` (name, kind, CPU-s, repeat) after every run and logs the cost by kind.
+- *The ISF run settles 30 ns, not 60* (`measure.ISF_T0`; 217 ns instead of 247). On the saved
+  run at ss 400 (`tests/cases/model/isf_unkicked_ss400.json`, the zeros of the unkicked ring at
+  30–65 ns) the ISF arithmetic reads as much phase out of the unkicked ring for kicks at 35–44 ns
+  as at 46–58 ns (up to 1.15 and 1.62 mrad): waiting to 60 ns bought nothing
+  (`tests/test_isf_settle.py`, with a ring still settling that it refuses). About 14 CPU-s at
+  each 400 MHz point.
+- Not taken: the two gain runs in one ngspice process (a run's parse is under 0.3 s; its
+  operating point, about 2.4 s, is made again for each transient); fewer kicks (24 stay, the kit
+  notes' 20–50); the detector's 60 ns (52 would do: under 1 CPU-s).
+
+**The tuning curves added at ss 400** (`measure.tuning_curves`, the data of the committed plot,
+`TUNE_AT` in `benches/foyl.py`): every band at vctrl 1.2, 1.0 and 0.8 V, one ngspice run a band
+with vctrl stepped down a staircase: the first plateau 22 ns from `.ic` (as `ring_freq`), each
+step 1 ns and then a 30 ns hold (the regulator slews about 20 mV/ns and creeps; at 0.8 V band 7
+is within 0.2 % only about 33 ns after its step), then a count window. Band 0 counts three of its
+cycles at ss (10, 15, 30 ns at 318, 212 and 106 MHz); each band above counts 3.2 cycles of the
+band below (slower, so at least three of its own), with the step 50 a cycle of its fastest point
+as the two bands below guess it (40 ps in bands 0–1, then 32, 27, 24, 21, 19, 17 ps); a band under
+50 steps a cycle is run again finer, and a count window whose halves differ by more than 0.5 %
+is refused. On a saved run with every plateau held 40 ns longer (bands 0 and 7,
+`tests/cases/model/tuning_zeros_ss.json`) the committed windows read within 0.05 % of the
+settled plateau, and band 7's shortest windows within 0.2 % (`tests/test_tuning.py`). Three
+points a band, 138.7 CPU-s for the eight (13.5–20.6 a band) at ss 400 under signoff; the bench
+of 5 points a band by `ring_freq` that drew the committed plot takes 40 runs, about 352 CPU-s.
+Band 7 at 1.0 V reads 761.06 MHz against `ring_freq`'s 760.829 at the same point (+0.03 %).
+
+**After** (`signoff sim ... model --corner ss --at rate=400 -j 1 --out
+build/work/cost/after2_model_ss400` at 97574ce; ff 320 at e2481d3, the same code for
+that point), from `runs_cpu.csv`:
+
+| point | ring runs | ISF | tuning | in all (cpu_seconds) | before |
+|---|---|---|---|---|---|
+| ss 400 | 8 (+1 answered), 66.2 | 92.7 | 138.7 (8 runs) | 306.99 | 200.04 |
+| ff 320 | 8 (+1 answered), 83.9 | | | 87.05 | 89.48 |
+
+The machine's load moves a ring run by ±20 % (7.4–13.4 CPU-s in these runs), so the counts are
+the measure: nine points ≈ 8 × 9 × 8.8 + 9 × 1.2 + 3 × (98.8 + 1.3 + 6.4) + 138.7 + 9 × 2 ≈ 1121
+CPU-s, **18.7 CPU-minutes** against the share of 20, the tuning curves included; the fault the
+same (its ss 400 runs them too). Without the curves, 16.4. A nine-point run was not made here.
+
+Figures before and after, the decks the same but for their folders' paths, the ISF's (its window) and
+the ring .noise's (its bias points are read from the ISF run's wave before the first kick):
+
+| point | bw_mhz | pm_deg | lock_us | jitter_ps | ring's share (ps) |
+|---|---|---|---|---|---|
+| ss 400 before / after | 2.68568 / 2.68568 | 60.7223 / 60.7223 | 17.8615 / 17.8615 | 9.19684 / **9.08023** | 3.67957 / 3.37754 |
+| ff 320 before / after | 1.92202 / 1.92202 | 60.4429 / 60.4429 | 18.064 / 18.064 | | |
+
+Every printed figure is the same to the digit but the jitter, which moved −1.3 % (the ring's
+share −8 %) with the ISF's kicks 30 ns earlier. Cause: the reading's floor. The unkicked ring's
+period alternates cycle by cycle (1249.17 / 1249.33 ps at ss 400: the divider's ÷2 load), and
+the kick's line through four zeros and its three zeros after read 0.0–1.6 mrad from a ring that
+was never kicked, against 5 mrad from the largest kick (9.9 mrad/fC at 0.5 fC); the 24 kicks'
+readings moved by up to 2.3 mrad between the runs. The ring's share is known to about ±10 %
+until the reading is mended (pending `model-isf-floor`).
 
 ## Limits of the model
 

@@ -92,6 +92,33 @@ phase 0.7 ps lower than under signoff. Every figure in the table is from signoff
 six to eight ring runs of 5–8 s each (band search 3–4, lock 2–3, gain 1) and the loop's 0.6 µs,
 about 13 s. The ring runs are `benches/measure.py`'s, imported and not changed here.
 
+## Cost, issue 19
+
+The plan's share: 8 CPU-minutes for the nine points; CI run K counted 21.6 at −j 16 on 8 cores.
+Bottom up (b64aa4a), `signoff sim signoff/foyl.toml spur --corner C --at rate=R -j 1 --out
+build/work/cost/base_spur_CR` at ss 400 and ff 320, one at a time on a shared machine, each
+deck's time from its `.sp` to its `.log`, the run's `cpu_s` in all:
+
+| kind | what | CPU a run (s) | runs a point |
+|---|---|---|---|
+| ring run | `ring_freq` (band search 3–4, lock 1–5, the gain 1): 40 ns at 20 ps of bias, reg, ring and its loads | 8.1–9.7 | 7 at both points |
+| loop | pfd, cp, lpf on transistors, the loop closed behaviourally, 0.6 µs | 13.6–14.7 | 1 |
+| Python | | about 1 | |
+
+ss 400: 75.0 CPU-s, ff 320: 77.4; nine points about 9 × 76 ≈ 690 CPU-s, **11.5 CPU-minutes**
+against 8 (run K's 21.6 is the load's doubling). Six or seven of the eight runs a point are the
+band search's and `lock_vctrl`'s (benches/measure.py's, the iq bench's owner's), 52–61 CPU-s a
+point alone, over the share's 53; the gain run and the loop, the bench's own, are 22–24. Nothing
+here was cut: no deck repeats (the run counter, `runs_cpu.csv`, answered none); the loop's
+0.6 µs holds the settling the figure is an upper bound of (above: 1.2 µs read 9 dB lower at tt
+400), so a shorter run would move ref_spur_dbc; the gain's secant is its own 20 mV run.
+The bench now counts its runs by kind (`benches/runcost.py`, `runs_cpu.csv` in its run folder).
+
+After (`--out build/work/cost/after_spur_CR`, e2481d3): every printed figure the same to the
+digit (ss 400: ref_spur_dbc −71.926, static_phase_ps 8.7983, kvco_i_mhz_per_v 908.27; ff 320:
+−94.671, 16.599, 659.75); cpu_s 80.2 and 85.4 against 75.0 and 77.4, the machine's load (the
+same eight decks but for their folders' paths).
+
 ## Failures met
 
 - **The phase error jumped by ±20 ps from cycle to cycle** (first version, scratch run at tt 400,
