@@ -356,7 +356,7 @@ which reruns the nine points on the patched copy). CI run K counted 34.8 at −j
 
 | kind | what | CPU a run (s) | runs a point |
 |---|---|---|---|
-| ring run | `ring_freq`: bias, reg, ring with the divider (extracted), both converters and the tap, 40 ns at 20 ps; about 2.4 s of it the operating point (a 1 ns copy of the deck: 2.6 s) | 7.9–10.7 (mean 8.8) | band search 3–4, lock 1–5, the band at vmid again 1, gain 2: 9 at both points |
+| ring run | `ring_freq`: bias, reg, ring with the divider (extracted), both converters and the tap, 40 ns at 20 ps; about 2.6 s of it the parse and the operating point (a 1 ns copy of the deck, /usr/bin/time: 2.43 user + 0.18 sys) | 7.9–10.7 (mean 8.8) | band search 3–4, lock 1–5, the band at vmid again 1, gain 2: 9 at both points |
 | pump, filter, regulator | op, ac and .noise | 0.5–0.6, 0.2, 0.4–0.5 | 1 each |
 | ISF | 24 kicks, 247 ns at 6.25 ps (200 a cycle) from 60 ns | 112.5 | 1 at 400 MHz |
 | ring .noise | 12 bias points × 2 | 1.3 | 1 at 400 MHz |
@@ -380,7 +380,7 @@ as much; run K's 34.8 is about twice that, as −j 16 doubled the block benches'
   (`tests/test_isf_settle.py`, with a ring still settling that it refuses). About 14 CPU-s at
   each 400 MHz point.
 - Not taken: the two gain runs in one ngspice process (a run's parse is under 0.3 s; its
-  operating point, about 2.4 s, is made again for each transient); fewer kicks (24 stay, the kit
+  operating point, most of the 2.6 s, is made again for each transient); fewer kicks (24 stay, the kit
   notes' 20–50); the detector's 60 ns (52 would do: under 1 CPU-s).
 
 **The tuning curves added at ss 400** (`measure.tuning_curves`, the data of the committed plot,
@@ -411,7 +411,16 @@ that point), from `runs_cpu.csv`:
 The machine's load moves a ring run by ±20 % (7.4–13.4 CPU-s in these runs), so the counts are
 the measure: nine points ≈ 8 × 9 × 8.8 + 9 × 1.2 + 3 × (98.8 + 1.3 + 6.4) + 138.7 + 9 × 2 ≈ 1121
 CPU-s, **18.7 CPU-minutes** against the share of 20, the tuning curves included; the fault the
-same (its ss 400 runs them too). Without the curves, 16.4. A nine-point run was not made here.
+same (its ss 400 runs them too). Without the curves, 16.4.
+
+Measured, the nine points after: `signoff sim signoff/foyl.toml model --corner tt,ss,ff -j 1
+--out build/work/cost/after_model_all` at 9e307bb (16:00–16:19, load 6–8 on 8 cores): the runs'
+`cpu_seconds` add to 1197.4 CPU-s, **19.96 CPU-minutes** (time(1) of the whole command 1203.0,
+20.05), at the share's 20: tt 68.3 / 69.2 / 194.9, ss 81.0 / 70.7 / 338.0, ff 80.9 / 69.6 /
+224.7 CPU-s at 320 / 360 / 400; 7–8 ring runs a point (64.1–86.2 CPU-s), the ISF 111.4–124.3
+(92.7 in the lighter run above), the tuning curves 150.3 (138.7). Every row met: bandwidth
+1.922–2.686 MHz, margin 60.44–63.15°, lock 17.86–18.06 µs, jitter 6.88 / 8.78 / 9.08 ps at ff /
+tt / ss 400. The fault's nine points cost about as much; the margin under 20 is the load's.
 
 Figures before and after, the decks the same but for their folders' paths, the ISF's (its window) and
 the ring .noise's (its bias points are read from the ISF run's wave before the first kick):
