@@ -414,7 +414,7 @@ CPU-s, **18.7 CPU-minutes** against the share of 20, the tuning curves included;
 same (its ss 400 runs them too). Without the curves, 16.4.
 
 Measured, the nine points after: `signoff sim signoff/foyl.toml model --corner tt,ss,ff -j 1
---out build/work/cost/after_model_all` at 9e307bb (16:00–16:19, load 6–8 on 8 cores): the runs'
+--out build/work/cost/after_model_all` at 9e307bb (15:57–16:18 UTC, load 6–8 on 8 cores): the runs'
 `cpu_seconds` add to 1197.4 CPU-s, **19.96 CPU-minutes** (time(1) of the whole command 1203.0,
 20.05), at the share's 20: tt 68.3 / 69.2 / 194.9, ss 81.0 / 70.7 / 338.0, ff 80.9 / 69.6 /
 224.7 CPU-s at 320 / 360 / 400; 7–8 ring runs a point (64.1–86.2 CPU-s), the ISF 111.4–124.3
