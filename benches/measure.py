@@ -368,6 +368,11 @@ def ring_gain(sim, band, vctrl, dv=0.015):
 RING_NODES = ("op", "on", "xring.p1", "xring.p2", "xring.n1", "xring.n2")   # circuit()'s Xring
 
 
+# The kicks start 4 cycles after ISF_T0. At 60 ns (as it was) the unkicked ring read as much
+# phase out of its zeros as at 35 ns: the ISF's own run at ss 400, tests/test_isf_settle.py.
+ISF_T0 = 30e-9
+
+
 def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6, _retry=True):
     """The ring's impulse sensitivity at op: n_kicks small charge kicks in one transient.
 
@@ -382,7 +387,7 @@ def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6, _retry=Tr
     """
     vdd = sim.cond["vdd"]
     t_ring = 1e-6 / f_mhz
-    t0 = 60e-9                                   # vreg and the ring have settled (ring_freq: 22 ns)
+    t0 = ISF_T0
     step = t_ring / 200                          # 200 steps a ring cycle (kit notes, for jitter;
     step = float(f"{step:.3g}")                  # the kick's edge is read by interpolation)
     kicks = [t0 + 4 * t_ring + k * (spacing + 1 / n_kicks) * t_ring for k in range(n_kicks)]
@@ -396,7 +401,7 @@ def ring_isf(sim, band, vctrl, f_mhz, n_kicks=24, q_fc=0.5, spacing=6, _retry=Tr
     lines += ["Ikick 0 op PWL(" + " ".join(pwl) + ")",
               f".ic v(op)=0 v(on)={vdd}", ".options method=trap",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4g} {t_stop:.6e} 30n {step:.4g}",
+              f"tran {step:.4g} {t_stop:.6e} {t0 - 5e-9:.4g} {step:.4g}",
               f"wrdata {sim.dir}/isf.dat " + " ".join(f"v({n})" for n in RING_NODES),
               "echo done = 1", ".endc"]
     sim.run(f"isf_b{band}", "\n".join(lines))
@@ -421,6 +426,12 @@ def isf_from_wave(t, v, kicks, t_ring):
     by x; raises if a kick lacks zeros on either side."""
     import waves
     z = waves.crossings(t, v, 0.0, True)      # rising zeros only: the duty of v plays no part
+    return isf_from_zeros(z, kicks, t_ring)
+
+
+def isf_from_zeros(z, kicks, t_ring):
+    """isf_from_wave on the rising zeros z of the wave (s)."""
+    z = np.asarray(z, float)
     xs, dphi, periods = [], [], []
     for tk in kicks:
         pre = z[z < tk - 1e-12][-4:]
@@ -590,16 +601,133 @@ def loop_params(sim, rate, band, vctrl, icode=None, reg_loads=None):
     return p, blocks
 
 
-def tuning_curves(sim, vctrls, workers=2):
-    """Ring frequency of every band at each vctrl (two ngspice runs at a time).
-    Returns dict(vctrl, f_mhz (bands x points), vreg)."""
-    from concurrent.futures import ThreadPoolExecutor
-    jobs = [(b, v) for b in range(8) for v in vctrls]
-    with ThreadPoolExecutor(workers) as ex:
-        res = list(ex.map(lambda bv: ring_freq(sim, bv[0], bv[1]), jobs))
-    f = np.array([r["f_mhz"] for r in res]).reshape(8, len(vctrls))
-    vr = np.array([r["vreg"] for r in res]).reshape(8, len(vctrls))
-    return {"vctrl": np.array(vctrls), "f_mhz": f, "vreg": vr}
+# The tuning curves: a transient a band, vctrl stepped down the control window in plateaus
+# (from the top, where the ring starts at once; at ss band 0 at 0.8 V starts only after about
+# 30 ns from .ic and runs near 106 MHz). The first plateau waits ring_freq's 22 ns; each later one
+# TUNE_HOLD_NS after its 1 ns step (the regulator slews, then creeps: docs/design/model.md,
+# Cost), then counts its cycles. Band 0 counts TUNE_COUNT_NS, three of its cycles at ss (318,
+# 212, 106 MHz); each band above counts 3.2 cycles of the band below (a slower ring), so at
+# least three of its own. The step is TUNE_STEP0_PS for band 0, and above 50 a cycle of the
+# band's fastest point as guessed from the two below (tuning_next); a band whose fastest cycle
+# got fewer than 50 is run again at 50 a cycle of it. tests/test_tuning.py holds the windows on
+# a saved run.
+TUNE_VCTRL = (1.2, 1.0, 0.8)
+TUNE_FIRST_NS = 22.0
+TUNE_HOLD_NS = 30.0
+TUNE_COUNT_NS = (10.0, 15.0, 30.0)
+TUNE_CYCLES = 3.2
+TUNE_STEP0_PS = 40        # band 0 under 500 MHz at ss (318 MHz at 1.2 V)
+TUNE_STEP_MAX_PS = 40
+TUNE_SETTLED = 5e-3       # the count window's halves agree within 0.5 %, or the run is refused
+
+
+def tuning_schedule(vctrls, first=None, hold=None, count=None):
+    """(PWL points of vctrl, count windows (t_from, t_to) in s, stop time) of the staircase."""
+    first = TUNE_FIRST_NS if first is None else first
+    hold = TUNE_HOLD_NS if hold is None else hold
+    count = TUNE_COUNT_NS if count is None else count
+    if len(count) != len(vctrls):
+        raise ValueError("tuning: one count window a plateau")
+    pts, wins = [(0.0, vctrls[0])], []
+    t = first * 1e-9
+    for k, v in enumerate(vctrls):
+        if k:
+            pts += [(t, vctrls[k - 1]), (t + 1e-9, v)]
+            t += hold * 1e-9
+        wins.append((t, t + count[k] * 1e-9))
+        t += count[k] * 1e-9
+    return pts, wins, t + 0.2e-9
+
+
+def tuning_step_ps(f_mhz):
+    """The largest step (whole ps, at most TUNE_STEP_MAX_PS) that gives 50 a cycle at f_mhz."""
+    return int(min(TUNE_STEP_MAX_PS, math.floor(1e6 / (50 * f_mhz))))
+
+
+def tuning_next(f_prev, f_prev2=None):
+    """Count windows (ns) and step (ps) of the band above one that read f_prev (MHz a point):
+    its fastest point guessed at f_prev's times the ratio of the two bands below (1.5 with one;
+    the ratio falls band by band), the step 50 a cycle of that."""
+    f_prev = np.asarray(f_prev, float)
+    r = 1.5 if f_prev2 is None else max(1.0, np.max(f_prev) / np.max(f_prev2))
+    return (tuple(float(f"{TUNE_CYCLES * 1e3 / f:.3f}") for f in f_prev),
+            tuning_step_ps(r * np.max(f_prev)))
+
+
+def plateau_freqs(t, v, windows, settled=TUNE_SETTLED):
+    """Frequency (MHz) of v's rising zeros over whole cycles in each window (plateau_freqs_z)."""
+    import waves
+    return plateau_freqs_z(waves.crossings(np.asarray(t, float), np.asarray(v, float), 0.0, True),
+                           windows, settled)
+
+
+def plateau_freqs_z(z, windows, settled=TUNE_SETTLED):
+    """Frequency (MHz) over the whole cycles between the rising zeros z in each window. A window
+    with under three zeros, or whose first and second halves' cycles differ by more than
+    `settled` (the ring not yet at its plateau), raises."""
+    z = np.asarray(z, float)
+    if not np.all(np.isfinite(z)) or np.any(np.diff(z) <= 0):
+        raise RingError("tuning: the zeros are not finite and rising")
+    out = []
+    for a, b in windows:
+        w = z[(z >= a) & (z <= b)]
+        if len(w) < 3:
+            raise RingError(f"tuning: {len(w)} rising zeros in {a * 1e9:.1f}-{b * 1e9:.1f} ns")
+        n = len(w) - 1
+        h = n // 2
+        f1 = h / (w[h] - w[0])
+        f2 = (n - h) / (w[-1] - w[h])
+        if abs(f2 / f1 - 1) > settled:
+            raise RingError(f"tuning: the ring moved {abs(f2 / f1 - 1):.2%} within "
+                            f"{a * 1e9:.1f}-{b * 1e9:.1f} ns: not settled")
+        out.append(n / (w[-1] - w[0]) / 1e6)
+    return np.array(out)
+
+
+def tuning_curves(sim, vctrls=TUNE_VCTRL, bands=range(8), count=None, step=None):
+    """Ring frequency of every band at each vctrl, on transistors with the ring's loads
+    (circuit()): one ngspice run a band, from band 0 up, each band's windows and step from the
+    band below (tuning_next). count and step fix them for every band. Returns dict(vctrl,
+    f_mhz (bands x points), vreg (mean over each count window), bands, step_ps, count_ns)."""
+    bands = sorted(bands)
+    cnt, st = tuple(count or TUNE_COUNT_NS), step or TUNE_STEP0_PS
+    f, vr, steps, counts = [], [], [], []
+    for b in bands:
+        fb, vb = _tuning_run(sim, vctrls, b, cnt, st, f"tuning_b{b}")
+        if np.max(fb) * 50 * st * 1e-6 > 1:           # under 50 steps a cycle: once more, finer
+            st = tuning_step_ps(np.max(fb))
+            fb, vb = _tuning_run(sim, vctrls, b, cnt, st, f"tuning_b{b}_fine")
+            if np.max(fb) * 50 * st * 1e-6 > 1:
+                raise RingError(f"tuning: band {b} under 50 steps a cycle at {st} ps")
+        f.append(fb)
+        vr.append(vb)
+        steps.append(st)
+        counts.append(cnt)
+        if count is None and step is None:
+            cnt, st = tuning_next(fb, f[-2] if len(f) > 1 else None)
+    return {"vctrl": np.array(vctrls, float), "f_mhz": np.array(f), "vreg": np.array(vr),
+            "bands": np.array(bands), "step_ps": np.array(steps), "count_ns": np.array(counts)}
+
+
+def _tuning_run(sim, vctrls, band, count, step_ps, tag):
+    """The staircase of one band in one ngspice run: (f_mhz, vreg) a point."""
+    vdd = sim.cond["vdd"]
+    pts, wins, t_stop = tuning_schedule(list(vctrls), count=count)
+    lines = circuit(sim, band, vctrls[0], True)
+    pwl = "PWL(" + " ".join(f"{a:.4e} {b:.4f}" for a, b in pts) + ")"
+    k = [i for i, l in enumerate(lines) if l.startswith("Vctl ")]
+    if len(k) != 1:
+        raise SimError("tuning: circuit() has no single Vctl line")
+    lines[k[0]] = f"Vctl vctrl 0 {pwl}"
+    lines += [f".ic v(op)=0 v(on)={vdd}", ".options method=trap", ".save v(op) v(on) v(vreg)",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step_ps}p {t_stop:.4e} {wins[0][0] - 1e-9:.4e} {step_ps}p",
+              f"wrdata {sim.dir}/{tag}.dat v(op) v(on) v(vreg)", "echo done = 1", ".endc"]
+    sim.run(tag, "\n".join(lines))
+    d = _wrdata(sim.dir / f"{tag}.dat", 4)
+    f = plateau_freqs(d[:, 0], d[:, 1] - d[:, 2], wins)
+    vr = [float(np.mean(d[(d[:, 0] >= a) & (d[:, 0] <= c), 3])) for a, c in wins]
+    return f, vr
 
 
 def plot_tuning(tc, path, corner, run="make model"):
@@ -607,8 +735,9 @@ def plot_tuning(tc, path, corner, run="make model"):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6, 4.2))
-    for b in range(8):
-        ax.plot(tc["vctrl"], tc["f_mhz"][b], "o-", ms=3, label=f"band {b}")
+    bands = tc.get("bands", range(len(tc["f_mhz"])))
+    for i, b in enumerate(bands):
+        ax.plot(tc["vctrl"], tc["f_mhz"][i], "o-", ms=3, label=f"band {int(b)}")
     for r in (320, 360, 400):
         ax.axhline(2 * r, ls=":", c="k", lw=0.8)
     ax.set_xlabel("vctrl (V)")
