@@ -789,7 +789,10 @@ def cmd_model(args):
     if (corner, rate) == TUNE_AT or args.plots:
         tune = measure.tuning_curves(sim)
         write_tuning(workdir / "tuning_curves.csv", tune)
-        np.savez(workdir / "tuning_curves.npz", **tune)
+        # run: a note of where the curves were measured, which make plots' caption carries
+        np.savez(workdir / "tuning_curves.npz", **tune,
+                 run=np.array(f"the model bench at {corner} {rate} MHz, {sim.cond['vdd']} V, "
+                              f"{sim.cond['temp']:g} C"))
     if args.plots:
         plot_dir = Path(args.plots)
         if do_noise:
