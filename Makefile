@@ -55,7 +55,11 @@ ilfd: point netlists
 ifneq ($(MC),0)
 	$(PYTHON) benches/iq.py --mc 30 --parallel $(CORES) --corner $(CORNER) --rate $(RATE)
 else
-	$(PYTHON) benches/ilfd.py --corner $(CORNER) --rate $(RATE) $(if $(filter 1,$(LAYOUT)),--extracted --work build/work/ilfd/$(CORNER)_$(RATE)_extracted)
+	@w=build/work/ilfd/$(CORNER)_$(RATE)$(if $(filter 1,$(LAYOUT)),_extracted); mkdir -p $$w; set -o pipefail; \
+	  echo "$(PYTHON) benches/ilfd.py --corner $(CORNER) --rate $(RATE) $(if $(filter 1,$(LAYOUT)),--extracted) --work $$w"; \
+	  $(PYTHON) benches/ilfd.py --corner $(CORNER) --rate $(RATE) $(if $(filter 1,$(LAYOUT)),--extracted) --work $$w \
+	    | tee $$w/figures.txt || exit 1; \
+	  $(PYTHON) benches/ilfd.py --rows-of $$w/figures.txt --corner $(CORNER) --rate $(RATE) $(if $(filter 1,$(LAYOUT)),--extracted)
 endif
 
 # The loop model at one corner and rate: block figures on transistors, bandwidth, margin,
@@ -108,7 +112,8 @@ layout: netlists layout-draw
 	@echo "== make layout: drawn checks (signoff run signoff/foyl_ilfd.toml --only drc,lvs,pex)"; \
 	  signoff run signoff/foyl_ilfd.toml --only drc,lvs,pex > build/layout/checks.log 2>&1; rc=$$?; \
 	  tail -n 12 build/layout/checks.log; \
-	  [ $$rc -eq 0 ] || { echo "make layout: step drawn checks failed (exit $$rc, build/layout/checks.log)"; exit 1; }
+	  [ $$rc -eq 0 ] || echo "make layout: step drawn checks failed (exit $$rc, build/layout/checks.log)"; \
+	  $(PYTHON) benches/ilfd.py --checks-of build/layout/checks.log && [ $$rc -eq 0 ]
 
 layout-draw:
 	@[ -f "$(MAGICRC)" ] || { echo "make layout: step draw: the kit's magicrc is missing: $(MAGICRC)"; exit 1; }

@@ -3,7 +3,10 @@ import argparse
 import math
 import os
 import re
+import subprocess
 import sys
+import tomllib
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,8 +14,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from spice import Sim, SimError  # noqa: E402
-from trim import trim_pick, lock_test  # noqa: E402
+from spice import Sim, SimError, under_signoff, op_stepping_failed  # noqa: E402
+from trim import trim_pick, lock_test, DRIFT_MAX  # noqa: E402
 import waves  # noqa: E402
 
 SETTLE = 60e-9         # injection locking settles within a few tens of ns (lock bandwidth tens of MHz)
@@ -24,8 +27,18 @@ TEST_WINDOW = 100e-9   # a lock test's window: a beat of 10 MHz or more slips a 
 FREE_STOP = 110e-9     # free-running run: 30 ns for the kick to grow, 80 ns (>= 10 cycles) to count
 FREE_FROM = 30e-9
 UNIT_PCT = 0.3125      # the edge search's grid, 40 % / 128: the old search's last bracket
-STEP_UNITS = 16        # the bracket's step from the first test (5 %), then halved down to one unit
+STEP_UNITS = 16        # the bracket's step out from the first test while it locks (5 %)
+STEP_IN_UNITS = 8      # and in while it does not (2.5 %): a test that has lost lock stops early
+START_UNITS = 6        # the first test this far past the rule's guess (1.9 %): the guesses fell short
+                       # of the edge in 12 of 16 sides (CI run H and the extracted ss 320 and tt 400)
+SPLIT = 0.6            # a bracket is split at 0.6 of its width from the locked end: a test past the
+                       # edge stops once lost (lost_already), about half a locked test's cost, so
+                       # on those 16 sides this costs 11 % less than halving (tests/test_ilfd_measure.py)
 LIMIT_PCT = {-1: 95.0, 1: 300.0}   # no divider locks this far out; a lock there fails the run
+CHECKS = [67e-9, 70e-9, 75e-9, 80e-9, 90e-9, 105e-9, 120e-9, 140e-9]
+                       # a lock test's halts: at each the partial waveform is judged (lost_already)
+ROWS_PER_STEP = 1.4    # time points a step of the limit, first guess for placing a halt (the drive's
+                       # edges add points: 7192 for 5120 steps, ss 320); then from the points so far
 PHASES = 12            # injection phases of the opened stage (section 2.2's angle), 30 degrees of 2f apart
 PARALLEL = 2           # ngspice processes at once (this bench's share of the machine)
 RING_LEAVES = ["bias", "reg", "ring", "tap", "ilfd", "cml2cmos"]
@@ -96,12 +109,123 @@ def complete_netlist(sim, cells):
         sim.netlist = str(out)
 
 
+class Session:
+    """One ngspice in pipe mode (ngspice -p) over one deck: the tests of a search on one circuit run
+    in it one after another, each a few commands (an alter of a source, tran, wrdata), so the
+    circuit is read and set up once, not once a test. The deck is written as NAME.sp and all that
+    ngspice says as NAME.log; an error line, an unknown command or an ngspice that ends fails the
+    command (SessionError), as an error fails Sim.run."""
+    MARK = "@@foyl_done"
+
+    def __init__(self, sim, name, body):
+        self.sim, self.name, self.n, self.broken = sim, name, 0, False
+        deck = (f"* Foyl {name}\n.include {sim.header}\n.include {sim.netlist}\n"
+                + body.strip() + "\n.end\n")
+        (sim.dir / f"{name}.sp").write_text(deck)
+        self.log = open(sim.dir / f"{name}.log", "w")
+        env = None if under_signoff() else (
+            os.environ | {"SPICE_USERINIT_DIR": str(sim.dir / "spiceinit")})
+        self.p = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=sim.dir, text=True, env=env,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, bufsize=1)
+        self.cmd([])                   # the deck read: any error in it fails here
+
+    def cmd(self, lines):
+        """Send lines, wait for ngspice to answer them all; returns what it printed."""
+        self.n += 1
+        mark = f"{self.MARK} {self.n}"
+        try:
+            self.p.stdin.write("\n".join(list(lines) + [f"echo {mark}"]) + "\n")
+            self.p.stdin.flush()
+        except OSError as e:
+            raise SessionError(f"{self.name}: ngspice no longer reads its input ({e})")
+        got, done = [], False
+        for line in self.p.stdout:
+            if line.strip() == mark:
+                done = True
+                break
+            got.append(line)
+        text = "".join(got)
+        self.log.write(text)
+        self.log.flush()
+        if not done:
+            raise SessionError(f"{self.name}: ngspice ended (exit {self.p.wait()}); see {self.log.name}")
+        bad = [l for l in got if (re.search(r"\berror\b", l, re.I) and "no error" not in l.lower())
+               or "no such command" in l.lower()]
+        if bad:
+            raise SessionError(f"{self.name}: " + "; ".join(x.strip() for x in bad[:3]),
+                               gmin=op_stepping_failed(text))
+        return text
+
+    def close(self):
+        if self.p.poll() is None:
+            try:
+                self.p.stdin.write("quit\n")
+                self.p.stdin.flush()
+            except OSError:
+                pass
+            self.p.wait()
+        self.log.close()
+
+
+class SessionError(SimError):
+    """A command of a session that ngspice failed: the test is run again alone (Sim.run)."""
+
+    def __init__(self, msg, gmin=False):
+        super().__init__(msg)
+        self.gmin = gmin
+
+
+def read_columns(path, save, name):
+    """A wrdata table (wr_singlescale, wr_vecnames): time and one column a saved vector."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")        # an empty table fails below, not as a warning
+            d = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise BenchError(f"{name}: no waveform ({e})")
+    if d.shape[0] < 10 or d.shape[1] != len(save) + 1 or not np.all(np.isfinite(d)):
+        raise BenchError(f"{name}: no waveform")
+    return d[:, 0], {x: d[:, i + 1] for i, x in enumerate(save)}
+
+
+def supply_currents(text, name):
+    """The averages that a run's `print -ivreg` and `print -ivdd` wrote, both or a failure."""
+    cur = {k: float(v) for k, v in re.findall(r"^-(ivreg|ivdd)\s*=\s*(\S+)", text, re.M)}
+    if set(cur) != {"ivreg", "ivdd"}:
+        raise BenchError(f"{name}: no supply currents in the log")
+    return cur
+
+
+def lost_already(t, vi, vinj, level, t_from=SETTLE):
+    """A lock test already lost on the first part of its waveform: the phase of the I edges
+    against the injection (model/trim.py's lock_test) has spanned DRIFT_MAX turns between t_from
+    and the last injection edge so far. That span only grows as the window grows, and a test
+    fails on it alone, so the whole run would fail too. False while there is too little to judge
+    (under three I edges after t_from); a waveform that is not one fails (BenchError)."""
+    t, vi, vinj = (np.asarray(x, dtype=float) for x in (t, vi, vinj))
+    if t.ndim != 1 or t.size < 2 or vi.shape != t.shape or vinj.shape != t.shape \
+            or not (np.all(np.isfinite(t)) and np.all(np.isfinite(vi)) and np.all(np.isfinite(vinj))) \
+            or np.any(np.diff(t) <= 0):
+        raise BenchError("partial lock test: no waveform to judge")
+    out = waves.crossings(t, vi, 0.0, True)
+    inj = waves.crossings(t, vinj, level, True)
+    if inj.size < 2 or inj[0] > t_from or inj[-1] <= t_from:
+        return False
+    try:
+        _, info = lock_test(out, inj, t_from, inj[-1])
+    except ValueError:                     # under three I edges in the window so far
+        return False
+    return info["drift_turns"] >= DRIFT_MAX
+
+
 class Bench:
     def __init__(self, sim, rate, vreg, edge_ps):
         self.sim, self.rate, self.vreg, self.edge = sim, rate, vreg, edge_ps * 1e-12
         self.vdd = sim.cond["vdd"]
         self.ftarget = rate * 1e6          # the I clock's target; the ring runs at twice it
         self.tail = tail_probes(ilfd_subckt(Path(sim.netlist).read_text()))
+        self.sessions, self.opened = {}, {}
 
     def circuit(self, code, fin):
         """The divider and both converters; fin None: tail gates held (AC-coupled: any DC level)."""
@@ -134,48 +258,119 @@ Ciq qclk 0 25f
 Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)
 """
 
-    def tran(self, name, code, fin, t_stop, save, step):
+    # trtol=1: with the default 7 a lock run at ss 400 (code 7, +25 %) stopped on "timestep too
+    # small" at a corner of the drive's edge; a tighter truncation-error bound costs about 1.5x
+    OPTIONS = ".options method=trap trtol=1"
+    SETS = "set num_threads=1\nset wr_singlescale\nset wr_vecnames"
+
+    def sources(self, code, fin):
+        """The alter commands that set a session's circuit to this code and drive (the same
+        values as circuit(code, fin) writes)."""
+        vdd, vr, e = self.vdd, self.vreg, self.edge
+        cmds = [f"alter @vt{k}[dc] = {vdd if (code >> k) & 1 else 0}" for k in range(4)]
+        if fin:
+            per = 1.0 / fin
+            cmds += [f"alter @vip[pulse] = [ 0 {vr} 0 {e} {e} {per/2 - e} {per} ]",
+                     f"alter @vin[pulse] = [ {vr} 0 0 {e} {e} {per/2 - e} {per} ]"]
+        return cmds
+
+    def session(self, key, fin):
+        """The session of one worker over the divider's circuit, driven (fin) or with the buffers
+        static (fin None); opened on first use and again after a failed command."""
+        s = self.sessions.get(key)
+        if s is None or s.broken:
+            body = self.circuit(0, fin) + f"\n{self.OPTIONS}\n.control\n{self.SETS}\n.endc\n"
+            s = self.sessions[key] = Session(self.sim, self.session_name(key, s), body)
+        return s
+
+    def session_name(self, key, old):
+        """s_KEY, then s_KEY_2, _3 ... for a session opened again after one failed (its log kept)."""
+        self.opened[key] = self.opened.get(key, 0) + 1
+        return f"s_{key}" if self.opened[key] == 1 else f"s_{key}_{self.opened[key]}"
+
+    def close(self):
+        for s in self.sessions.values():
+            s.close()
+
+    def tran(self, name, code, fin, t_stop, save, step, session=None, lost=None):
+        """One transient of the divider's circuit: time, the saved vectors and the supply
+        currents. In a session (its circuit altered to code and fin) when one is given, else in
+        an ngspice of its own; a session that fails runs the test again on its own. lost(t, v):
+        a partial waveform's verdict (True: judged already, the run stops there, no currents)."""
         cols = " ".join(save)
-        # trtol=1: with the default 7 a lock run at ss 400 (code 7, +25 %) stopped on "timestep too
-        # small" at a corner of the drive's edge; a tighter truncation-error bound costs about 1.5x
+        meas = [f"meas tran ivreg avg i(vreg) from={t_stop / 2:.4g} to={t_stop:.4g}",
+                f"meas tran ivdd avg i(vdd) from={t_stop / 2:.4g} to={t_stop:.4g}",
+                "print -ivreg", "print -ivdd"]
+        run = f"tran {step:.4g} {t_stop:.4g} 0 {step:.4g}"
+        if session is not None:
+            try:
+                return self.tran_in(session, name, code, fin, t_stop, save, step, run, meas, lost)
+            except SessionError as err:
+                session.close()
+                session.broken = True
+                print(f"ilfd bench: {name} failed in session {session.name} ({err}); run alone",
+                      file=sys.stderr, flush=True)
         body = self.circuit(code, fin) + f"""
-.options method=trap trtol=1
+{self.OPTIONS}
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{self.SETS}
 save {cols} i(vreg) i(vdd)
-tran {step:.4g} {t_stop:.4g} 0 {step:.4g}
-meas tran ivreg avg i(vreg) from={t_stop / 2:.4g} to={t_stop:.4g}
-meas tran ivdd avg i(vdd) from={t_stop / 2:.4g} to={t_stop:.4g}
-print -ivreg
-print -ivdd
+{run}
+""" + "\n".join(meas) + f"""
 wrdata {name}.txt {cols}
 .endc
 """
         self.sim.run(name, body, levels=())
-        d = np.loadtxt(self.sim.dir / f"{name}.txt", skiprows=1)
-        if d.ndim != 2 or d.shape[0] < 10 or not np.all(np.isfinite(d)):
-            raise BenchError(f"{name}: no waveform")
         log = (self.sim.dir / f"{name}.log").read_text()
-        cur = {k: float(v) for k, v in re.findall(r"^-(ivreg|ivdd)\s*=\s*(\S+)", log, re.M)}
-        if set(cur) != {"ivreg", "ivdd"}:
-            raise BenchError(f"{name}: no supply currents in the log")
-        # wrdata with wr_singlescale: one time column, then one column a vector
-        return d[:, 0], {s: d[:, i + 1] for i, s in enumerate(save)}, cur
+        t, v = read_columns(self.sim.dir / f"{name}.txt", save, name)
+        return t, v, supply_currents(log, name)
 
-    def lock_run(self, name, code, fin, full=False):
+    def tran_in(self, s, name, code, fin, t_stop, save, step, run, meas, lost):
+        """tran() in session s. With lost, the run halts at each of CHECKS (ngspice's `stop
+        after`, a count of time points, placed from the points a ns so far) and the partial
+        waveform is judged; a verdict ends the run there, else it resumes. A halt does not move a
+        time point: the waveform resumed to its end is the one an unbroken run writes."""
+        cols = " ".join(save)
+        cmds = self.sources(code, fin) + ["delete all", f"save {cols} i(vreg) i(vdd)"]
+        checks = [x for x in CHECKS if x < t_stop] if lost else []
+        rows_per_s, rows = ROWS_PER_STEP / step, 0
+        first = True
+        while True:
+            while checks and checks[0] * rows_per_s <= rows + 1:
+                checks.pop(0)
+            halt = [f"stop after {int(math.ceil(checks[0] * rows_per_s))}"] if checks else []
+            said = s.cmd((cmds if first else []) + halt + [run if first else "resume"])
+            first = False
+            if "simulation interrupted" not in said:
+                break
+            s.cmd([f"wrdata {name}_part.txt {cols}"])
+            t, v = read_columns(self.sim.dir / f"{name}_part.txt", save, name)
+            rows = t.size
+            rows_per_s = rows / t[-1]
+            if lost(t, v):
+                s.cmd(["destroy all"])
+                return t, v, None
+        said = s.cmd(meas + [f"wrdata {name}.txt {cols}", "destroy all"])
+        t, v = read_columns(self.sim.dir / f"{name}.txt", save, name)
+        return t, v, supply_currents(said, name)
+
+    def lock_run(self, name, code, fin, full=False, session=None):
         """One lock test at injection frequency fin (model/trim.py's lock_test on edge times);
-        full: the picked code's run, over WINDOW with the outputs, converters and tail saved."""
+        full: the picked code's run, over WINDOW with the outputs, converters and tail saved. A
+        test (not full) in a session stops once its partial waveform has lost lock (lost_already)."""
         if full:
             save = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(injp)", "v(iclk)", "v(qclk)"] + [p for p, _ in self.tail]
         else:
             save = ["v(ip)", "v(in)", "v(injp)"]
         t_stop = SETTLE + (WINDOW if full else TEST_WINDOW)
-        t, v, cur = self.tran(name, code, fin, t_stop, save, 1.0 / fin / 50)
+        level = self.vreg / 2
+        lost = None if full else (lambda t, v: lost_already(t, v["v(ip)"] - v["v(in)"], v["v(injp)"], level))
+        t, v, cur = self.tran(name, code, fin, t_stop, save, 1.0 / fin / 50, session, lost)
+        if cur is None:                               # lost within the window: judged so
+            return False, {"drift_turns": float("nan"), "stopped_s": float(t[-1])}
         vi = v["v(ip)"] - v["v(in)"]
         out = waves.crossings(t, vi, 0.0, True)
-        inj = waves.crossings(t, v["v(injp)"], self.vreg / 2, True)
+        inj = waves.crossings(t, v["v(injp)"], level, True)
         m = t >= SETTLE
         t_to = inj[-1]                                # the window ends on the last injection edge
         if np.count_nonzero(out >= SETTLE) < 3:       # a dead divider: not locked (no edges to judge)
@@ -186,9 +381,9 @@ wrdata {name}.txt {cols}
         info["t"], info["v"], info["cur"] = t, v, cur
         return ok, info
 
-    def free_running(self, code):
+    def free_running(self, code, session=None):
         """Free-running frequency and swing of one code: tails at their DC bias, a kick at 0.5 ns."""
-        t, v, cur = self.tran(f"free{code}", code, None, FREE_STOP, ["v(ip)", "v(in)"], 20e-12)
+        t, v, cur = self.tran(f"free{code}", code, None, FREE_STOP, ["v(ip)", "v(in)"], 20e-12, session)
         vi = v["v(ip)"] - v["v(in)"]
         m = t >= FREE_FROM
         e = waves.crossings(t[m], vi[m], 0.0, True)
@@ -198,10 +393,14 @@ wrdata {name}.txt {cols}
         return 1.0 / waves.mean_period(e), 1e3 * swing
 
     def edge_search(self, code, sign, guess):
-        """How far the injection moves from the target, one way, with the divider still locked."""
+        """How far the injection moves from the target, one way, with the divider still locked
+        (the tests of a side in one session)."""
+        side = "lo" if sign < 0 else "hi"
+
         def locked(pct):
-            tag = f"edge_{'lo' if sign < 0 else 'hi'}_{pct:.3f}".replace(".", "p")
-            return self.lock_run(tag, code, 2 * self.ftarget * (1 + sign * pct / 100))[0]
+            tag = f"edge_{side}_{pct:.3f}".replace(".", "p")
+            fin = 2 * self.ftarget * (1 + sign * pct / 100)
+            return self.lock_run(tag, code, fin, session=self.session(f"edge_{side}", fin))[0]
         return search_edge(locked, guess, limit=LIMIT_PCT[sign])
 
     def stage_ac(self, code):
@@ -246,24 +445,59 @@ wrdata stage_ac.txt real(h) imag(h)
         """The divider with stage I opened before its input pair: each finger's gate on xn or xp."""
         return open_stage(ilfd_subckt(Path(self.sim.netlist).read_text()))
 
-    def stage_large(self, code, amp, cm, f0, tag, theta=None):
+    def stage_large(self, code, amp, cm, f0, tag, theta=None, session=None):
         """T(jw) of stage I at the ring's own amplitude (describing function): stage I opened, its
         input pair driven by a sine of the differential amplitude amp of stage Q's outputs about
         their common mode cm, at one frequency; returns the fundamental of ip - in over amp.
         theta None: the ring's drive held (tails at their DC bias); else the ring's drive at 2 f0,
-        delayed by theta (radians of 2 f0) against the sine, after SETTLE for the AC coupling."""
-        sub, vdd, vr, e = self.open_stage(), self.vdd, self.vreg, self.edge
-        bits = "\n".join(f"Vt{k} t{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(4))
+        delayed by theta (radians of 2 f0) against the sine, after SETTLE for the AC coupling.
+        In a session (stage_session) the sine and the drive are altered to f0 and theta."""
         per = 1.0 / f0
+        t_stop = 14 * per if theta is None else SETTLE + 8 * per
+        run = [f"tran {per / 100:.4g} {t_stop:.4g} 0 {per / 100:.4g}", f"wrdata {tag}.txt v(ip) v(in)"]
+        done = False
+        if session is not None:
+            try:
+                session.cmd(self.stage_sources(amp, cm, f0, theta) + ["delete all", "save v(ip) v(in)"]
+                            + run + ["destroy all"])
+                done = True
+            except SessionError as err:
+                session.close()
+                session.broken = True
+                print(f"ilfd bench: {tag} failed in session {session.name} ({err}); run alone",
+                      file=sys.stderr, flush=True)
+        if not done:
+            body = self.stage_deck(code, amp, cm, f0, theta) + "\n.control\n" + self.SETS + \
+                "\nsave v(ip) v(in)\n" + "\n".join(run) + "\n.endc\n"
+            self.sim.run(tag, body, levels=())
+        t, v = read_columns(self.sim.dir / f"{tag}.txt", ["v(ip)", "v(in)"], tag)
+        vo = v["v(ip)"] - v["v(in)"]
+        tu = np.linspace(t_stop - 6 * per, t_stop, 1201)[:-1]
+        vu = np.interp(tu, t, vo)
+        # input xn - xp = amp sin(w t) = amp Im(e^{jwt}): the phasor of the output over that of the input
+        c_out = 2 * np.mean(vu * np.exp(-2j * np.pi * f0 * tu))
+        c_in = amp * (-1j)
+        return c_out / c_in
+
+    def stage_drive(self, f0, theta):
+        """The ring's drive of the opened stage: held, or at 2 f0 delayed by theta (its pulses)."""
+        vr, e = self.vreg, self.edge
         if theta is None:
-            t_stop = 14 * per
+            return None
+        per = 1.0 / f0
+        pi2, d = per / 2, (theta / (2 * math.pi)) * per / 2
+        return (f"0 {vr} {d:.5g} {e} {e} {pi2/2 - e} {pi2}", f"{vr} 0 {d:.5g} {e} {e} {pi2/2 - e} {pi2}")
+
+    def stage_deck(self, code, amp, cm, f0, theta):
+        """The opened stage's elements and options (stage_large)."""
+        sub, vdd, vr = self.open_stage(), self.vdd, self.vreg
+        bits = "\n".join(f"Vt{k} t{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(4))
+        pulses = self.stage_drive(f0, theta)
+        if pulses is None:
             drive = f"Vip injp 0 0\nVin injn 0 {vr}"
         else:
-            t_stop = SETTLE + 8 * per
-            pi2, d = per / 2, (theta / (2 * math.pi)) * per / 2
-            drive = (f"Vip injp 0 pulse(0 {vr} {d:.5g} {e} {e} {pi2/2 - e} {pi2})\n"
-                     f"Vin injn 0 pulse({vr} 0 {d:.5g} {e} {e} {pi2/2 - e} {pi2})")
-        body = f"""
+            drive = f"Vip injp 0 pulse({pulses[0]})\nVin injn 0 pulse({pulses[1]})"
+        return f"""
 {sub}
 Vdd vdd 0 {vdd}
 Vbs vbs 0 {vdd}
@@ -280,37 +514,39 @@ Cip ip 0 8f
 Cin in 0 8f
 Cic iclk 0 25f
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-save v(ip) v(in)
-tran {per / 100:.4g} {t_stop:.4g} 0 {per / 100:.4g}
-wrdata {tag}.txt v(ip) v(in)
-.endc
 """
-        self.sim.run(tag, body, levels=())
-        a = np.loadtxt(self.sim.dir / f"{tag}.txt")
-        t, vo = a[:, 0], a[:, 1] - a[:, 2]
-        tu = np.linspace(t_stop - 6 * per, t_stop, 1201)[:-1]
-        vu = np.interp(tu, t, vo)
-        # input xn - xp = amp sin(w t) = amp Im(e^{jwt}): the phasor of the output over that of the input
-        c_out = 2 * np.mean(vu * np.exp(-2j * np.pi * f0 * tu))
-        c_in = amp * (-1j)
-        return c_out / c_in
+
+    def stage_sources(self, amp, cm, f0, theta):
+        """The alter commands that set a stage session's sine to f0 and its drive to theta."""
+        cmds = [f"alter @vx[sin] = [ {cm} {amp / 2} {f0} ]", f"alter @vy[sin] = [ {cm} {-amp / 2} {f0} ]"]
+        pulses = self.stage_drive(f0, theta)
+        if pulses is not None:
+            cmds += [f"alter @vip[pulse] = [ {pulses[0]} ]", f"alter @vin[pulse] = [ {pulses[1]} ]"]
+        return cmds
+
+    def stage_session(self, key, code, amp, cm, f0, theta):
+        """A session over the opened stage, its drive pulsed (theta given) or held (None)."""
+        s = self.sessions.get(key)
+        if s is None or s.broken:
+            body = self.stage_deck(code, amp, cm, f0, theta) + f"\n.control\n{self.SETS}\n.endc\n"
+            s = self.sessions[key] = Session(self.sim, self.session_name(key, s), body)
+        return s
 
 
-def search_edge(locked, guess, limit=300.0, unit=UNIT_PCT, step=STEP_UNITS):
+def search_edge(locked, guess, limit=300.0, unit=UNIT_PCT, step=STEP_UNITS, step_in=STEP_IN_UNITS,
+                start=START_UNITS, split=SPLIT):
     """The offset from the target (%, the target itself locked) where lock is lost, on a grid of
-    unit: the first test at the grid point nearest guess, then steps of step units out while it
-    locks (in while it does not) until a bracket, then bisection to one unit. Returns the largest
-    offset seen locked, one unit under the least seen unlocked: with lock held up to the edge and
-    lost past it, the grid point the old search (from 40 %, by 20 %, halved to 0.3125 %) returns.
-    A lock at the limit is a range the search cannot end: it fails the run rather than print a
-    clipped edge."""
+    unit: the first test start units past the grid point nearest guess, then steps of step units
+    out while it locks (of step_in units in while it does not) until a bracket, then each bracket
+    split at split of its width from its locked end, down to one unit. Returns the largest offset
+    seen locked, one unit under the least seen unlocked: with lock held up to the edge and lost
+    past it, the grid point the old search (from 40 %, by 20 %, halved to 0.3125 %) returns,
+    whatever the guess, steps and split. A lock at the limit is a range the search cannot end: it
+    fails the run rather than print a clipped edge."""
     top = int(round(limit / unit))
     if not (math.isfinite(guess) and top >= 1):
         raise BenchError(f"edge search: no first test from guess {guess} under limit {limit}")
-    lo, hi = 0, min(max(int(round(guess / unit)), 1), top)
+    lo, hi = 0, min(max(int(round(guess / unit)) + start, 1), top)
     if locked(hi * unit):
         lo = hi
         while True:
@@ -322,13 +558,13 @@ def search_edge(locked, guess, limit=300.0, unit=UNIT_PCT, step=STEP_UNITS):
             lo = hi
     else:
         while hi > 1:
-            mid = max(hi - step, 0)
+            mid = max(hi - step_in, 0)
             if mid == 0 or locked(mid * unit):
                 lo = mid
                 break
             hi = mid
     while hi - lo > 1:
-        mid = (lo + hi) // 2
+        mid = lo + min(max(int(round(split * (hi - lo))), 1), hi - lo - 1)
         if locked(mid * unit):
             lo = mid
         else:
@@ -414,6 +650,18 @@ def injection_ratio(t, i_tail, fin, cycles=10):
     return float(c / dc), float(dc), float(iu.min())
 
 
+def in_workers(fn, items, workers=None):
+    """fn(w, item) for every item, worker w (0 .. workers - 1, default PARALLEL) taking a
+    contiguous share of the items one after another (its own session); the results in the
+    items' order."""
+    items = list(items)
+    n = max(1, min(workers or PARALLEL, len(items)))
+    shares = [items[len(items) * w // n: len(items) * (w + 1) // n] for w in range(n)]
+    with ThreadPoolExecutor(n) as ex:
+        done = list(ex.map(lambda w: [fn(w, x) for x in shares[w]], range(n)))
+    return [r for share in done for r in share]
+
+
 def ring_point(sim, rate):
     """vreg and 10-90 % edge of the ring at twice the target, on transistors (benches/measure.py)."""
     import measure
@@ -427,6 +675,122 @@ def ring_point(sim, rate):
     return float(lk["vreg"]), edge
 
 
+ROW_LIMITS = ["signoff/foyl.limits.toml"]                  # the rows of the divider's figures:
+ROW_LIMITS_DRAWN = ROW_LIMITS + ["signoff/foyl_ilfd.limits.toml"]   # and those of the drawn divider
+
+
+def figures_of(text):
+    """The 'name = number' figures that a run of this bench printed, by name (the last one of a
+    name); a line of another form is not a figure."""
+    got = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
+        if m:
+            got[m.group(1)] = m.group(2)
+    return got
+
+
+def judge_rows(figs, limits, corner, rate, bench="ilfd"):
+    """The locked rows on this bench's figures, judged at one corner and rate as signoff judges
+    them (min: at least, max: at most; a row's corners and its rates in `at`). Returns the report's
+    lines and whether every row that applies was met. A row that applies but whose figure was not
+    printed, or is not a number, is missed; a locked file that can't be read fails (BenchError)."""
+    lines, ok, seen = [], True, 0
+    for path in limits:
+        try:
+            with open(ROOT / path, "rb") as f:
+                table = tomllib.load(f)
+        except (OSError, tomllib.TOMLDecodeError) as e:
+            raise BenchError(f"the limits {path} can't be read ({e})")
+        for row in table.get("spec", []):
+            bench_of, _, name = str(row.get("figure", "")).partition(".")
+            if bench_of != bench:
+                continue
+            seen += 1
+            at = dict(row.get("at", {}))
+            rates = at.pop("rate", None)
+            rates = None if rates is None else [int(x) for x in (rates if isinstance(rates, list) else [rates])]
+            where = []
+            if "corners" in row and corner not in row["corners"]:
+                where.append(f"corners {', '.join(row['corners'])}")
+            if rates is not None and rate not in rates:
+                where.append(f"rates {', '.join(str(x) for x in rates)}")
+            if where:
+                lines.append(f"row {row['name']}: not judged at {corner} {rate} (its points: {'; '.join(where)})")
+                continue
+            if at:
+                lines.append(f"row {row['name']}: not judged here (it is held at {at}): missed")
+                ok = False
+                continue
+            bars = [(f"at least {row['min']:g}", lambda v, b=row["min"]: v >= b)] if "min" in row else []
+            bars += [(f"at most {row['max']:g}", lambda v, b=row["max"]: v <= b)] if "max" in row else []
+            unit = f" {row['unit']}" if row.get("unit") else ""
+            text = figs.get(name)
+            try:
+                value = float(text)
+            except (TypeError, ValueError):
+                value = float("nan")
+            if not bars:
+                lines.append(f"row {row['name']}: no min or max in {path}: missed")
+                ok = False
+            elif not math.isfinite(value):
+                lines.append(f"row {row['name']}: {name} {'not printed' if text is None else repr(text)}"
+                             f" ({'; '.join(b for b, _ in bars)}): missed")
+                ok = False
+            else:
+                met = all(test(value) for _, test in bars)
+                ok = ok and met
+                lines.append(f"row {row['name']}: {text}{unit} ({'; '.join(b for b, _ in bars)}): "
+                             f"{'met' if met else 'missed'}")
+    if not seen:
+        raise BenchError(f"no row on {bench}'s figures in {', '.join(limits)}")
+    return lines, ok
+
+
+CHECK_NAMES = {"drc": "DRC", "lvs": "LVS", "pex": "parasitics"}
+
+
+def drawn_checks(text):
+    """The drawn checks' verdicts in the output of `signoff run ... --only drc,lvs,pex`, one
+    line: which passed and which did not (with signoff's words). Returns (line, all passed); a
+    check that signoff did not report, or reported twice, is not passed."""
+    said = {}
+    for line in text.splitlines():
+        m = re.match(r"^([A-Z/]+)\s+(drc|lvs|pex)\s+(.*?)\s*$", line)
+        if m:
+            said.setdefault(m.group(2), []).append((m.group(1), m.group(3)))
+    parts, ok = [], True
+    for key, label in CHECK_NAMES.items():
+        got = said.get(key, [])
+        if len(got) == 1 and got[0][0] == "PASS":
+            parts.append(f"{label} passed")
+        else:
+            ok = False
+            if not got:
+                parts.append(f"{label} not reported")
+            elif len(got) > 1:
+                parts.append(f"{label} reported {len(got)} times")
+            else:
+                parts.append(f"{label} {got[0][0]} ({got[0][1]})")
+    return "drawn checks: " + ", ".join(parts), ok
+
+
+def report(args):
+    """--rows-of and --checks-of: the make targets' last lines, from a finished run's output."""
+    if args.checks_of:
+        line, ok = drawn_checks(Path(args.checks_of).read_text())
+        print(f"make layout: {line}")
+        return 0 if ok else 1
+    figs = figures_of(Path(args.rows_of).read_text())
+    lines, ok = judge_rows(figs, ROW_LIMITS_DRAWN if args.extracted else ROW_LIMITS, args.corner, args.rate)
+    view = "the drawn divider (extracted)" if args.extracted else \
+        "the schematic (the rows are signed off on the drawn divider: make ilfd LAYOUT=1)"
+    print(f"== ilfd at {args.corner} {args.rate}, {view}: the locked rows")
+    for line in lines:
+        print(line)
+    return 0 if ok else 1
+
+
 def main():
     ap = argparse.ArgumentParser(description="ilfd bench")
     ap.add_argument("--corner", default="tt")
@@ -435,7 +799,11 @@ def main():
     ap.add_argument("--no-fit", action="store_true")
     ap.add_argument("--extracted", action="store_true", help="the drawn divider (build/extracted/ilfd_merged.spice)")
     ap.add_argument("--work", default=None, help="work folder (default build/work/ilfd/CORNER_RATE)")
+    ap.add_argument("--rows-of", default=None, help="judge the locked rows on a finished run's output, run nothing")
+    ap.add_argument("--checks-of", default=None, help="the drawn checks' line from signoff's output, run nothing")
     args = ap.parse_args()
+    if args.rows_of or args.checks_of:
+        return report(args)
     if os.environ.get("SIGNOFF_DIR"):
         work = Path(os.environ["SIGNOFF_DIR"])
     else:
@@ -452,11 +820,18 @@ def main():
     out(f"vreg_v = {vreg:.4f}")
     out(f"edge_ps = {edge:.1f}")
     b = Bench(sim, rate, vreg, edge)
+    try:
+        return figures(args, b)
+    finally:
+        b.close()
+
+
+def figures(args, b):
+    """Every figure of the bench after the ring's point, in the order printed."""
     ft = 2 * b.ftarget
 
     # free-running frequency and swing of every code (tails at their DC bias)
-    with ThreadPoolExecutor(PARALLEL) as ex:
-        free = list(ex.map(b.free_running, range(16)))
+    free = in_workers(lambda w, c: b.free_running(c, b.session(f"free{w}", None)), range(16))
     ff = [f for f, _ in free]
     for c in range(16):
         out(f"f_free_{c}_mhz = {ff[c] / 1e6:.1f}")
@@ -471,7 +846,7 @@ def main():
     tests = {}
 
     def matches(c):
-        tests[c] = b.lock_run(f"code{c}", c, ft)
+        tests[c] = b.lock_run(f"code{c}", c, ft, session=b.session("rule", ft))
         return tests[c][0]
     code, tested = trim_pick(matches)
     out(f"codes_tested = {len(tested)}")
@@ -483,7 +858,7 @@ def main():
     out(f"codes_matching_low = {min(matching)}")
     out(f"codes_matching_high = {max(matching)}")
     out(f"swing_min_mv = {min(free[c][1] for c in run):.1f}")
-    ok, info = b.lock_run(f"picked{code}", code, ft, full=True)
+    ok, info = b.lock_run(f"picked{code}", code, ft, full=True, session=b.session("rule", ft))
     if not ok:
         raise BenchError(f"the picked code {code} does not lock at the target")
     t, v, cur = info["t"], info["v"], info["cur"]
@@ -516,17 +891,17 @@ def main():
     amp = (vq.max() - vq.min()) / 2
     cm = float(np.mean(0.5 * (v["v(qp)"] + v["v(qn)"])[sel]))
     thetas = [2 * math.pi * k / PHASES for k in range(PHASES)]
-    with ThreadPoolExecutor(PARALLEL) as ex:
-        hs = list(ex.map(lambda a: b.stage_large(code, amp, cm, b.ftarget, f"stage_inj{a[0]}", a[1]),
-                         enumerate([None] + thetas)))
+    def phase(w, a):
+        s = b.stage_session(f"stage_{'held' if a[1] is None else 'inj'}{w}", code, amp, cm, b.ftarget, a[1])
+        return b.stage_large(code, amp, cm, b.ftarget, f"stage_inj{a[0]}", a[1], s)
+    hs = in_workers(phase, list(enumerate([None] + thetas)))
     m, phi_max = paper_m(hs[0], hs[1:])
     out(f"m_paper = {m:.3f}")
     out(f"phi_max_deg = {phi_max:.1f}")
     out(f"quad_gain = {(1 + m) / m:.2f}")
 
     guess = dict(zip((-1, 1), edge_guesses(ff, code, min(matching), max(matching))))
-    with ThreadPoolExecutor(PARALLEL) as ex:
-        below, above = ex.map(lambda s: b.edge_search(code, s, guess[s]), (-1, 1))
+    below, above = in_workers(lambda w, s: b.edge_search(code, s, guess[s]), (-1, 1))
     out(f"lock_below_pct = {below:.2f}")
     out(f"lock_above_pct = {above:.2f}")
     lock_total = below + above
@@ -546,8 +921,10 @@ def main():
     # at the ring's own amplitude (amp, cm above)
     f0 = ff[code]
     fs = [f0 * k for k in (0.7, 0.85, 1.0, 1.2, 1.4)]    # about w0, where SL is taken
-    with ThreadPoolExecutor(PARALLEL) as ex:
-        hs = list(ex.map(lambda a: b.stage_large(code, amp, cm, a[1], f"stage_ls{a[0]}"), enumerate(fs)))
+    def large(w, a):
+        s = b.stage_session(f"stage_held{w}", code, amp, cm, a[1], None)
+        return b.stage_large(code, amp, cm, a[1], f"stage_ls{a[0]}", None, s)
+    hs = in_workers(large, list(enumerate(fs)))
     t0, wp, wz, err = fit_stage(2 * np.pi * np.array(fs), np.array(hs))
     out(f"ls_amp_mv = {1e3 * amp:.1f}")
     out(f"ls_t0 = {t0:.3f}")
@@ -576,6 +953,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimError, BenchError, ValueError) as e:
+    except (SimError, BenchError, ValueError, OSError) as e:
         print(f"ilfd bench failed: {e}", file=sys.stderr)
         sys.exit(2)

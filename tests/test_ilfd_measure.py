@@ -154,12 +154,33 @@ def test_edge_search_returns_the_old_search_figure(edge, guess):
     assert any(p > edge for p in seen) or edge >= 300.0     # a test past the edge, which did not lock
 
 
-@pytest.mark.parametrize("edge, guess", RUN_H)
-def test_edge_search_from_the_rule_guess_costs_fewer_tests(edge, guess):
+# and the extracted divider's four sides at ss 320 and tt 400 (b64aa4a: edge, first test)
+SIDES = RUN_H + [(14.06, 12.19), (16.56, 20.31), (30.31, 18.75), (23.12, 23.44)]
+LOST_COST = 0.45    # a test past the edge, stopped once lost, against a locked test's whole window
+                    # (ss 320 on b64aa4a: 4.6-5.7 CPU-s against 9.7-14.5, the machine loaded alike)
+
+
+def search_cost(seen, edge):
+    return sum(1.0 if p <= edge else LOST_COST for p in seen)
+
+
+@pytest.mark.parametrize("edge, guess", SIDES)
+def test_edge_search_from_the_rule_guess_returns_the_old_figure(edge, guess):
     seen, old = [], []
     got = bench.search_edge(lambda p: seen.append(p) or p <= edge, guess)
     assert got == old_search(lambda p: old.append(p) or p <= edge)
-    assert len(seen) <= 9 and len(seen) <= len(old) + 1
+    assert len(seen) <= 10
+
+
+def test_edge_search_costs_less_than_halving_from_the_guess():
+    # the same sides searched from the guess itself, halving (the search of b64aa4a)
+    now = then = 0.0
+    for edge, guess in SIDES:
+        seen, before = [], []
+        bench.search_edge(lambda p: seen.append(p) or p <= edge, guess)
+        bench.search_edge(lambda p: before.append(p) or p <= edge, guess, step_in=16, start=0, split=0.5)
+        now, then = now + search_cost(seen, edge), then + search_cost(before, edge)
+    assert now < 0.9 * then
 
 
 def test_edge_search_still_locked_at_its_limit_fails():
@@ -361,3 +382,295 @@ def test_no_tail_current_fails():
     t = np.linspace(0, 100e-9, 40001)
     with pytest.raises(bench.BenchError):
         bench.injection_ratio(t, np.zeros_like(t), FIN)
+
+
+# ---- a lock test stopped once lost (lost_already), on saved waveforms ----
+# tests/cases/ilfd_lock_tests.npz: three lock tests of `benches/ilfd.py --corner ss --rate 320
+# --extracted` on b64aa4a (time in ns, v(ip) - v(in), v(injp); from 50 ns, float32): the picked
+# code 7 at 16.562 % above the target (locked, the last grid point before the edge; drift 0.22
+# turn), at 16.875 % (not locked, the first one past it: a slow beat, drift 0.49) and code 3 at
+# the target (not locked, far from its range). vreg 0.940692 V.
+CASES = ROOT / "tests/cases/ilfd_lock_tests.npz"
+VREG = 0.940692
+
+
+def saved(name):
+    a = np.load(CASES)[name].astype(float)
+    return a[:, 0] * 1e-9, a[:, 1], a[:, 2]
+
+
+def whole_verdict(t, vi, vinj):
+    """The bench's verdict on a whole lock test (Bench.lock_run)."""
+    out = bench.waves.crossings(t, vi, 0.0, True)
+    inj = bench.waves.crossings(t, vinj, VREG / 2, True)
+    return trim.lock_test(out, inj, bench.SETTLE, inj[-1])[0]
+
+
+@pytest.mark.parametrize("name, locked", [("edge_hi_16p562", True), ("edge_hi_16p875", False), ("code3", False)])
+def test_a_lost_verdict_at_a_halt_is_the_whole_runs(name, locked):
+    t, vi, vinj = saved(name)
+    assert whole_verdict(t, vi, vinj) == locked              # as the bench judged it in that run
+    said = []
+    for halt in bench.CHECKS:
+        m = t <= halt
+        said.append(bench.lost_already(t[m], vi[m], vinj[m], VREG / 2))
+    if locked:
+        assert not any(said)          # a locked test is never stopped: it runs its whole window
+    else:
+        assert said[-1]               # lost by the last halt (140 ns), so it never runs to 160 ns
+        first = said.index(True)
+        assert all(said[first:])      # once lost, lost at every later halt (the span only grows)
+
+
+def test_far_from_its_range_a_test_stops_at_the_second_halt():
+    t, vi, vinj = saved("code3")
+    stops = [h for h in bench.CHECKS if bench.lost_already(t[t <= h], vi[t <= h], vinj[t <= h], VREG / 2)]
+    assert stops[0] == 70e-9          # 70 ns of 160: the unlocked rule tests of CI's points cost this
+
+
+def test_one_past_the_edge_a_slow_beat_is_caught_before_the_end():
+    t, vi, vinj = saved("edge_hi_16p875")
+    stops = [h for h in bench.CHECKS if bench.lost_already(t[t <= h], vi[t <= h], vinj[t <= h], VREG / 2)]
+    assert 70e-9 <= stops[0] <= 140e-9
+
+
+def test_too_little_to_judge_is_not_lost():
+    t, vi, vinj = saved("code3")
+    m = t <= 62e-9                     # under three I edges after the settling
+    assert not bench.lost_already(t[m], vi[m], vinj[m], VREG / 2)
+    m = t <= 58e-9                     # nothing after the settling yet
+    assert not bench.lost_already(t[m], vi[m], vinj[m], VREG / 2)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "unsorted", "empty"])
+def test_a_partial_waveform_that_is_not_one_fails(broken):
+    t, vi, vinj = saved("code3")
+    if broken == "nan":
+        vi = vi.copy(); vi[100] = np.nan
+    elif broken == "short":
+        vinj = vinj[:-5]
+    elif broken == "unsorted":
+        t = t[::-1]
+    else:
+        t, vi, vinj = t[:0], vi[:0], vinj[:0]
+    with pytest.raises(bench.BenchError):
+        bench.lost_already(t, vi, vinj, VREG / 2)
+
+
+# ---- the runs shared out to the workers (in_workers) ----
+
+@pytest.mark.parametrize("workers", [1, 2, 3, 16, 20])
+def test_workers_keep_the_items_order_and_share_contiguously(workers):
+    seen = []
+    got = bench.in_workers(lambda w, x: seen.append((w, x)) or x * x, range(16), workers)
+    assert got == [x * x for x in range(16)]
+    for w in {w for w, _ in seen}:
+        xs = [x for v, x in seen if v == w]
+        assert xs == list(range(xs[0], xs[0] + len(xs)))     # one contiguous share, in order
+
+
+def test_a_failing_run_in_a_worker_fails_the_whole():
+    def fn(w, x):
+        if x == 5:
+            raise bench.BenchError("code 5 does not free-run")
+        return x
+    with pytest.raises(bench.BenchError):
+        bench.in_workers(fn, range(8), 2)
+
+
+# ---- a run's table and its supply currents ----
+
+def test_read_columns_of_a_wrdata_table(tmp_path):
+    f = tmp_path / "run.txt"
+    rows = "\n".join(f" {k * 1e-11:.10e}  {0.1 * k:.10e}  {0.2 * k:.10e}" for k in range(20))
+    f.write_text(" time  v(ip)  v(in)\n" + rows + "\n")
+    t, v = bench.read_columns(f, ["v(ip)", "v(in)"], "run")
+    assert t[3] == pytest.approx(3e-11) and v["v(in)"][4] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("text", ["", " time v(ip) v(in)\n", " time v(ip) v(in)\n" + " 1 2\n" * 20,
+                                  " time v(ip) v(in)\n" + " 1 nan 2\n" * 20])
+def test_read_columns_refuses_a_table_that_is_not_one(tmp_path, text):
+    f = tmp_path / "run.txt"
+    f.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(f, ["v(ip)", "v(in)"], "run")
+
+
+def test_read_columns_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(tmp_path / "none.txt", ["v(ip)"], "run")
+
+
+def test_supply_currents_both_or_a_failure():
+    text = "ngspice 5 -> print -ivreg\n-ivreg = 8.4220790000e-04\n-ivdd = 5.0339320000e-04\n"
+    assert bench.supply_currents(text, "x") == {"ivreg": 8.422079e-04, "ivdd": 5.033932e-04}
+    with pytest.raises(bench.BenchError):
+        bench.supply_currents(text.replace("-ivdd", "ivdd"), "x")
+
+
+# ---- make ilfd's last lines: the locked rows on the figures (judge_rows, figures_of) ----
+
+def test_figures_of_a_run():
+    figs = bench.figures_of("ring_band = 7\nilfd bench: a note\nlock_below_pct = 14.06\n lock_above_pct = 16.56 \n")
+    assert figs == {"ring_band": "7", "lock_below_pct": "14.06", "lock_above_pct": "16.56"}
+
+
+def test_rows_met_and_missed_from_the_locked_limits():
+    figs = {"lock_below_pct": "14.06", "lock_above_pct": "11.88"}
+    lines, ok = bench.judge_rows(figs, bench.ROW_LIMITS_DRAWN, "ss", 320)
+    assert not ok
+    assert lines == ["row ilfd_lock_below: 14.06 % (at least 12): met",
+                     "row ilfd_lock_above: 11.88 % (at least 12): missed",
+                     "row ilfd_lock_below_extracted: 14.06 % (at least 12): met",
+                     "row ilfd_lock_above_extracted: 11.88 % (at least 12): missed"]
+    lines, ok = bench.judge_rows({"lock_below_pct": "30.31", "lock_above_pct": "23.12"}, bench.ROW_LIMITS, "tt", 400)
+    assert ok and lines[1] == "row ilfd_lock_above: 23.12 % (at least 12): met"
+
+
+def test_the_bar_is_read_from_the_locked_file_not_copied():
+    import tomllib
+    with open(ROOT / "signoff/foyl.limits.toml", "rb") as f:
+        bar = {r["name"]: r["min"] for r in tomllib.load(f)["spec"] if r["figure"].startswith("ilfd.")}
+    just = {"lock_below_pct": f"{bar['ilfd_lock_below']:.2f}", "lock_above_pct": f"{bar['ilfd_lock_above'] - 0.01:.2f}"}
+    lines, ok = bench.judge_rows(just, bench.ROW_LIMITS, "ss", 400)
+    assert lines[0].endswith(": met") and lines[1].endswith(": missed") and not ok
+
+
+def test_rows_at_a_point_they_do_not_hold_are_not_judged():
+    lines, ok = bench.judge_rows({}, bench.ROW_LIMITS_DRAWN, "tt", 360)
+    assert ok and all("not judged at tt 360" in x for x in lines) and len(lines) == 4
+    lines, ok = bench.judge_rows({"lock_below_pct": "30", "lock_above_pct": "20"}, bench.ROW_LIMITS_DRAWN, "tt", 400)
+    assert ok and sum("its points: corners ss" in x for x in lines) == 2      # the drawn rows are at ss
+
+
+@pytest.mark.parametrize("figs", [{}, {"lock_below_pct": "nan", "lock_above_pct": "20"},
+                                  {"lock_below_pct": "fourteen", "lock_above_pct": "20"}])
+def test_a_row_whose_figure_is_missing_or_not_a_number_is_missed(figs):
+    lines, ok = bench.judge_rows(figs, bench.ROW_LIMITS, "ss", 320)
+    assert not ok and "missed" in lines[0]
+
+
+def test_unreadable_or_empty_limits_fail(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.judge_rows({}, [str(tmp_path / "none.toml")], "ss", 320)
+    (tmp_path / "other.toml").write_text('[[spec]]\nname = "x"\nfigure = "ring.f_low_mhz"\nmin = 1\n')
+    with pytest.raises(bench.BenchError):
+        bench.judge_rows({}, [str(tmp_path / "other.toml")], "ss", 320)
+
+
+# ---- make layout's last line: the drawn checks (drawn_checks) ----
+
+PASSED = """signoff 1.6c: foyl_ilfd (analog, sky130); logs in build/signoff/foyl_ilfd
+PASS  pex          1 of 1 items passed, 2 s
+        note: wire resistance is extracted only where parasitics = "rc"
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 5 s
+        note: density rules run only on cells with density = true
+        note: antenna rules are not run
+figures: ilfd.area_um2=15232
+SIGNOFF PARTIAL foyl_ilfd (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
+"""
+
+
+def test_drawn_checks_all_passed():
+    assert bench.drawn_checks(PASSED) == ("drawn checks: DRC passed, LVS passed, parasitics passed", True)
+
+
+def test_a_failed_check_is_named_and_fails():
+    text = PASSED.replace("PASS  lvs          1 of 1 items passed", "FAIL  lvs          0 of 1 items passed")
+    line, ok = bench.drawn_checks(text)
+    assert not ok and line == "drawn checks: DRC passed, LVS FAIL (0 of 1 items passed, 2 s), parasitics passed"
+
+
+@pytest.mark.parametrize("text", ["", PASSED.replace("PASS  drc", "note  drc"), PASSED + "PASS  pex  1 of 1 items passed, 2 s\n",
+                                  "signoff: error: no such file signoff/foyl_ilfd.toml\nSIGNOFF ERROR\n"])
+def test_a_check_not_reported_once_is_not_passed(text):
+    line, ok = bench.drawn_checks(text)
+    assert not ok and "passed, LVS passed, parasitics passed" not in line
+
+
+# ---- a session of ngspice over one deck (Session), and a test run alone when one fails ----
+
+class FakeSim:
+    def __init__(self, folder):
+        self.dir = folder
+        self.header = str(folder / "header.spice")
+        self.netlist = str(folder / "cells.spice")
+        (folder / "header.spice").write_text("* no models\n")
+        (folder / "cells.spice").write_text("* no cells\n")
+        (folder / "spiceinit").mkdir()
+        (folder / "spiceinit/.spiceinit").write_text("set num_threads=1\n")
+        self.ran = []
+
+
+RC = """V1 a 0 pulse(0 1 0 10p 10p 0.5n 1n)
+R1 a b 1k
+C1 b 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+.endc
+"""
+
+
+def test_a_session_runs_tests_one_after_another_and_halts_exactly(tmp_path):
+    s = bench.Session(FakeSim(tmp_path), "s_rc", RC)
+    try:
+        s.cmd(["tran 10p 5n 0 10p", "wrdata whole.txt v(b)", "destroy all"])
+        s.cmd(["alter @v1[pulse] = [ 0 1 0 10p 10p 1n 2n ]", "tran 10p 5n 0 10p", "wrdata other.txt v(b)", "destroy all",
+               "alter @v1[pulse] = [ 0 1 0 10p 10p 0.5n 1n ]"])
+        said = s.cmd(["delete all", "stop after 100", "tran 10p 5n 0 10p"])
+        assert "simulation interrupted" in said
+        s.cmd(["wrdata part.txt v(b)", "resume", "wrdata resumed.txt v(b)", "destroy all"])
+    finally:
+        s.close()
+    whole, other = (np.loadtxt(tmp_path / f, skiprows=1) for f in ("whole.txt", "other.txt"))
+    part, resumed = (np.loadtxt(tmp_path / f, skiprows=1) for f in ("part.txt", "resumed.txt"))
+    assert not np.array_equal(whole[:200], other[:200])       # the alter took
+    assert part.shape[0] == 100 and np.array_equal(resumed, whole)   # halted and resumed: the same run
+
+
+@pytest.mark.parametrize("bad", ["nosuchcommand 3", "tran 10p -5n", "quit"])
+def test_a_session_command_that_fails_raises(tmp_path, bad):
+    s = bench.Session(FakeSim(tmp_path), "s_rc", RC)
+    try:
+        with pytest.raises(bench.SessionError):
+            s.cmd([bad])
+    finally:
+        s.close()
+
+
+def test_a_deck_that_does_not_read_fails_at_once(tmp_path):
+    with pytest.raises(bench.SimError):
+        bench.Session(FakeSim(tmp_path), "s_bad", "R1 a\n.control\nnosuchcommand\n.endc\n")
+
+
+class BrokenSession:
+    name, broken, closed = "s_rule", False, False
+
+    def cmd(self, lines):
+        raise bench.SessionError("s_rule: Error: timestep too small")
+
+    def close(self):
+        self.closed = True
+
+
+def test_a_test_whose_session_fails_runs_alone(tmp_path):
+    sim = FakeSim(tmp_path)
+
+    def run(name, body, levels=()):        # the test's own deck, as Sim.run runs it
+        sim.ran.append(name)
+        rows = "\n".join(f" {k * 1e-11:.10e}  {np.sin(k / 5):.10e}  {-np.sin(k / 5):.10e}" for k in range(40))
+        (tmp_path / f"{name}.txt").write_text(" time  v(ip)  v(in)\n" + rows + "\n")
+        (tmp_path / f"{name}.log").write_text("-ivreg = 8.4e-04\n-ivdd = 5.0e-04\n")
+    sim.run = run
+    b = bench.Bench.__new__(bench.Bench)
+    b.sim, b.vdd, b.vreg, b.edge, b.sessions, b.opened = sim, 1.71, 0.94, 420e-12, {}, {}
+    s = BrokenSession()
+    t, v, cur = b.tran("free3", 3, None, 110e-9, ["v(ip)", "v(in)"], 20e-12, s)
+    assert sim.ran == ["free3"] and s.broken and s.closed
+    assert cur == {"ivreg": 8.4e-04, "ivdd": 5.0e-04} and t.size == 40
+    b.sessions["free0"] = s
+    b.session_name("free0", s)
+    assert b.session_name("free0", s) == "s_free0_2"     # opened again under a new name, its log kept

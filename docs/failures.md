@@ -390,6 +390,13 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     55.6 / 62.0 fF). Fix (b234320): vss between the outputs' tracks, outputs twinned, M4 outer:
     58.8 / 59.0, 59.2 / 59.7 fF, 90.52° / 90.49° (`benches/ilfd.py --extracted`); still over 90.3°.
 
+41. **A one-core cost run started two ngspice at once** (`build/cost` harness, ss 320, issue 19:
+    two sessions `s_free0`, `s_free1` running). Cause: `in_workers` took `PARALLEL` as a default
+    argument, bound when the bench was read, so setting the bench's `PARALLEL` later did nothing.
+    Fix: the default read at the call (`workers=None`); the run stopped and started again.
+42. **KLU does not buy the free runs' time** (issue 19, scratch: `free0.sp` of ss 320 with
+    `.options klu`): 6.28 CPU-s against 5.64 with the default sparse solver. Not taken.
+
 ## Design failures: pfd, cp, lpf
 
 Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/work/pfd/` unless

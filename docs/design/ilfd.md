@@ -62,14 +62,22 @@ area (W·L·mult summed over the schematic): 966.5 µm² against 308.6 µm² in 
   sense), and φmax the largest phase the injection adds to V1 over the twelve. `quad_gain` is
   (1 + m)/m, equation 3 at α = 0.
 - Lock range: on a grid of 0.3125 % (40 % / 128, the last bracket of CI run H's search, which
-  went out from 40 % by 20 % and halved while wider than 0.5 %), from a first test the rule's own
-  tests give (below: the picked code's free-running frequency over that of the first code above
-  the matching ones; above: over that of the lowest matching code), then 5 % steps to a bracket
-  and bisection to one grid step. Where lock holds up to the edge and not past it, it returns the
-  grid point the old search returned, in 9 tests a side or fewer (the old one 8 or 9). It never
-  clips: a lock still held at 95 % below or 300 % above fails the run.
+  went out from 40 % by 20 % and halved while wider than 0.5 %), from a first test 6 grid steps
+  (1.9 %) past the guess that the rule's own tests give (below: the picked code's free-running
+  frequency over that of the first code above the matching ones; above: over that of the lowest
+  matching code), then 5 % steps out while it locks or 2.5 % steps in while it does not, to a
+  bracket, which is then split at 0.6 of its width from its locked end down to one grid step.
+  Where lock holds up to the edge and not past it, it returns the grid point the old search
+  returned, in 10 tests a side or fewer. It never clips: a lock still held at 95 % below or 300 %
+  above fails the run.
 - Lock tests (the rule's and the edge search's) are judged from 60 to 160 ns; the picked code's
-  own run, which gives the quadrature, duty, tail current and power, keeps 60 to 260 ns.
+  own run, which gives the quadrature, duty, tail current and power, keeps 60 to 260 ns. A test
+  halts at 67, 70, 75, 80, 90, 105, 120 and 140 ns and stops there once its I edges have drifted a
+  quarter turn against the injection since 60 ns: the span only grows with the window and fails
+  the test on its own, so the verdict is the whole run's.
+- The tests of one search run in one ngspice (pipe mode), each an `alter` of the trim switches'
+  sources and the drive's pulses and a `tran`: the free runs, the rule's tests with the picked
+  code's run, each side's edge search and the opened stage's runs, two sessions at a time.
 - The fit of section 2.1 (`ac_*` at the balanced point, `ls_*` at the ring's amplitude), as in
   round 3, with m/SL now from `m_paper` (`lock_pred_*`).
 
