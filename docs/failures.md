@@ -396,6 +396,10 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     Fix: the default read at the call (`workers=None`); the run stopped and started again.
 42. **KLU does not buy the free runs' time** (issue 19, scratch: `free0.sp` of ss 320 with
     `.options klu`): 6.28 CPU-s against 5.64 with the default sparse solver. Not taken.
+43. **The bench still over its CI share after issue 19's cut** (`benches/ilfd.py --extracted`, one
+    worker: ss 320 323.0 CPU-s, tt 400 403.7 beside b64aa4a's 494.0, against 300 a point). Cause:
+    the free runs (100–117 s) and the ring's point (50 s) are left whole. Done: one ngspice a
+    search, lock tests stopped once lost, the edge search from past the guess (figures identical).
 
 ## Design failures: pfd, cp, lpf
 

@@ -219,6 +219,72 @@ on the same machine (ss 400) ran 1.45× run H's count before the cut; by that ra
 count about 2010 CPU-s (33.5 CPU-minutes, 288–386 a point) under run H's load: ff 320, ff 400, tt
 400, ss 400 and tt 320 still over the 300 s a point the brief aims at (not met; failures item 33).
 
+
+### Cost, issue 19
+
+The plan's share: 30 CPU-minutes for the six `ilfd` points of foyl.toml (tt/ss/ff × 320/400, the
+drawn divider's merged extraction) and 10 for foyl_ilfd's two (ss 320/400, the same bench on the
+same netlist); CI run K counted 60.5 and 18.2 (at `-j 16`). Costed bottom up: each ngspice run's
+CPU (its children's rusage; a session's ngspice from /proc), one at a time (`PARALLEL` 1), by
+kind, `python3 benches/ilfd.py --corner C --rate R --extracted --work DIR` under a scratch harness
+and `/usr/bin/time`. Before: b64aa4a. After: e9e57d1 (ss 320: the machine as quiet as before's,
+its ring and free runs within 2 %) and the same for tt 400, started beside b64aa4a's tt 400 (both
+on a loaded machine, so the pair is read, not the quiet run):
+
+| kind: runs × CPU-s a run = CPU-s | ss 320 before | ss 320 after | tt 400 before (paired) | tt 400 after (paired) |
+|---|---|---|---|---|
+| the ring's point (band search, lock vctrl; benches/measure.py) | 6 × 8.34 = 50.0 | 6 × 8.50 = 51.0 | 5 × 9.90 = 49.5 | 5 × 10.42 = 52.1 |
+| free runs (16 codes, 110 ns at 20 ps) | 16 × 6.28 = 100.5 | 16 × 6.28 = 100.4 | 16 × 7.60 = 121.7 | 16 × 7.28 = 116.5 |
+| the rule's lock tests (60 + 100 ns) | 7 × 9.62 = 67.4 | 7 × 7.32 = 51.2 | 7 × 12.24 = 85.7 | 7 × 10.58 = 74.0 |
+| the picked code's run (60 + 200 ns) | 1 × 16.41 = 16.4 | 1 × 14.29 = 14.3 | 1 × 18.88 = 18.9 | 1 × 18.17 = 18.2 |
+| opened stage: V1 and 12 phases (m_paper, φmax) | 13 × 2.57 = 33.5 | 13 × 2.15 = 27.9 | 13 × 3.05 = 39.6 | 13 × 2.52 = 32.7 |
+| opened stage: large-signal fit (5) and ac fit (1) | 6 × 1.15 = 6.9 | 6 × 0.81 = 4.8 | 6 × 1.08 = 6.5 | 6 × 0.97 = 5.8 |
+| lock search below | 6 × 8.20 = 49.2 | 7 × 4.04 = 28.3 | 8 × 10.22 = 81.8 | 6 × 8.71 = 52.3 |
+| lock search above | 6 × 9.89 = 59.3 | 7 × 5.90 = 41.3 | 6 × 14.93 = 89.6 | 6 × 8.02 = 48.1 |
+| sessions opened (deck read, in the session's own CPU) | — | 6 × 0.39 = 2.3 | — | 6 × 0.42 = 2.5 |
+| runs / whole process (`/usr/bin/time`) | 383.2 / 384.2 | 321.6 / 323.0 | 493.2 / 494.0 | 402.2 / 403.7 |
+
+What changed (every figure kept, the windows and steps as they were):
+- One ngspice a search: the free runs, the rule's tests and the picked run, each side's edge
+  search, the opened stage's phases and its large-signal runs each run in one process (pipe mode;
+  the trim switches' sources, the drive's pulses and the stage's sine altered, then `tran`), two
+  at a time as before. A separate process cost 0.3–0.5 CPU-s a run in reading the deck and the
+  models; a session pays it once. The session's waveforms are the separate runs' to the byte
+  (ss 320: free0, free1, code4, code5 and edge_lo_12p188 compared whole). A command that fails
+  closes the session and the test runs again alone through `Sim.run`, whose operating-point retry
+  stands (`test_a_test_whose_session_fails_runs_alone`).
+- A lock test stops once lost: it halts at 67, 70, 75, 80, 90, 105, 120 and 140 ns (`stop after`
+  a count of time points, which moves no time point: halted and resumed, the waveform is the
+  unbroken run's) and ends when its I edges have drifted a quarter turn against the injection
+  since 60 ns. That span only grows with the window and fails the test by itself, so the verdict
+  is the whole run's: on three saved tests of ss 320 (`tests/cases/ilfd_lock_tests.npz`: the last
+  locked grid point above, drift 0.22 turn, never stopped; the first one past it, a slow beat,
+  stopped at 80 ns; code 3 at the target, stopped at 70 ns). A test past the edge now costs
+  3.1–6.3 CPU-s against 8–15; one whose beat is slow runs on (code 11 at tt 400, just past its own
+  range: 11.7 CPU-s, stopped at 140 ns or not at all).
+- The edge search starts 6 grid steps past the rule's guess, steps in by 2.5 %, and splits a
+  bracket at 0.6 from its locked end: a test past the edge is the cheap one now. On the 16 sides
+  known (run H's twelve, ss 320 and tt 400) it costs 11 % less than halving from the guess, in
+  99 tests against 108, and returns the old search's grid point on each
+  (`test_edge_search_costs_less_than_halving_from_the_guess`).
+- Not cut, with their reasons: the free runs (26–30 % of a point; the count window after the kick
+  moves f_free, Cost, issue 13; KLU ran free0 in 6.28 against 5.64 CPU-s, failures item 42), the
+  opened stage's 60 ns of coupling, the 100 ns lock window (the slow beat near the edge), the
+  time steps (50 a cycle of the drive at most: 1/(50 f_in) for lock tests, 20 ps free, T/100 for
+  the stage) and the ring's point (benches/measure.py's helpers, called as they are).
+
+Figures: every line that `benches/ilfd.py` printed after is the one it printed before, at both
+points (the whole outputs diffed; both before runs of tt 400 read alike): ss 320 lock_below_pct
+14.06, lock_above_pct 16.56, quad_deg 90.49; tt 400 30.31, 23.12, 90.52. The edge searches ran
+other tests (ss 320: 7 and 7 against 6 and 6; tt 400: 6 and 6 against 8 and 6) and ended on the
+same grid points.
+
+Cost: ss 320 384.2 → 323.0 CPU-s (−16 %); tt 400 494.0 → 403.7 (−18 %, the pair). The searches
+and rule fell by 24–44 %, the opened stage by 17 %; the ring's point and the free runs, 150–170 s,
+are now 47–50 % of a point. By these ratios CI run K's 60.5 CPU-minutes for the six points would
+be about 50, and foyl_ilfd's 18.2 about 15, against 30 and 10 (not met); on a quiet machine, one
+ngspice at a time, the six points are about 6 × 350 s = 35 CPU-minutes.
+
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
   margin for the extracted layout's rows.
