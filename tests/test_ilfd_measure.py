@@ -674,3 +674,23 @@ def test_a_test_whose_session_fails_runs_alone(tmp_path):
     b.sessions["free0"] = s
     b.session_name("free0", s)
     assert b.session_name("free0", s) == "s_free0_2"     # opened again under a new name, its log kept
+
+
+# signoff 1.6c's own words for the planted fault (tests/faults/ilfd_layout_crossed_gate.patch applied
+# to a copy of the tree, its GDS drawn, `signoff run signoff/foyl_ilfd.toml --only drc,lvs,pex`)
+CROSSED_GATE = """signoff 1.6c: foyl_ilfd (analog, sky130); logs in build/signoff/foyl_ilfd
+FAIL  lvs          0 of 1 items passed, 2 s
+        fail ilfd: nfet_01v8_lvt: 13 in the layout, 12 in the schematic (parallel ones as one)
+PASS  pex          1 of 1 items passed, 2 s
+        note: wire resistance is extracted only where parasitics = "rc"
+PASS  drc          1 of 1 items passed, 6 s
+        note: density rules run only on cells with density = true
+        note: antenna rules are not run
+figures: ilfd.area_um2=15232
+SIGNOFF FAIL foyl_ilfd (not signed off): 2 passed; failed: lvs; not run: lock, lef, spec, rebuilt, goals, faults
+"""
+
+
+def test_the_planted_crossed_gate_fails_lvs_in_the_line():
+    line, ok = bench.drawn_checks(CROSSED_GATE)
+    assert not ok and line == "drawn checks: DRC passed, LVS FAIL (0 of 1 items passed, 2 s), parasitics passed"

@@ -279,11 +279,20 @@ points (the whole outputs diffed; both before runs of tt 400 read alike): ss 320
 other tests (ss 320: 7 and 7 against 6 and 6; tt 400: 6 and 6 against 8 and 6) and ended on the
 same grid points.
 
-Cost: ss 320 384.2 → 323.0 CPU-s (−16 %); tt 400 494.0 → 403.7 (−18 %, the pair). The searches
+Cost: ss 320 384.2 → 323.0 CPU-s (−16 %; b64aa4a's ss 320 again afterwards: 389.9, the same
+figures); tt 400 494.0 → 403.7 (−18 %, the pair). The searches
 and rule fell by 24–44 %, the opened stage by 17 %; the ring's point and the free runs, 150–170 s,
 are now 47–50 % of a point. By these ratios CI run K's 60.5 CPU-minutes for the six points would
 be about 50, and foyl_ilfd's 18.2 about 15, against 30 and 10 (not met); on a quiet machine, one
 ngspice at a time, the six points are about 6 × 350 s = 35 CPU-minutes.
+
+`make ilfd CORNER=ss RATE=320 LAYOUT=1` on this tree (two workers, as under signoff): 4 min 8 s,
+346.6 + 3.3 CPU-s by `time`, every figure the runs above printed, and its last lines the locked
+rows, e.g. "row ilfd_lock_below: 14.06 % (at least 12): met" (the bars read from
+foyl.limits.toml and foyl_ilfd.limits.toml). `make layout` ends with "make layout: drawn checks:
+DRC passed, LVS passed, parasitics passed"; on a copy of the tree with the planted crossed gate
+the extract step fails first (its LVS), and the drawn checks on that GDS read "LVS FAIL (0 of 1
+items passed, 2 s)" in the line, with signoff's exit 1.
 
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
