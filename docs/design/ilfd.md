@@ -293,6 +293,9 @@ foyl.limits.toml and foyl_ilfd.limits.toml). `make layout` ends with "make layou
 DRC passed, LVS passed, parasitics passed"; on a copy of the tree with the planted crossed gate
 the extract step fails first (its LVS), and the drawn checks on that GDS read "LVS FAIL (0 of 1
 items passed, 2 s)" in the line, with signoff's exit 1.
+`signoff sim signoff/foyl_ilfd.toml ilfd --corner ss --at rate=320 -j 1` on 373de2d: 4 min 8 s,
+the run's own cpu_seconds 347.73 (the sessions' ngspice counted, waited for at the bench's end),
+both drawn lock rows met at 14.06 / 16.56 %, every figure as above.
 
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
