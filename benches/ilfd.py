@@ -1,5 +1,6 @@
 # ilfd bench: the injection-locked divider with its converters, at the ring's point, trimmed by the sequencer's rule
 import argparse
+import contextlib
 import math
 import os
 import re
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 from spice import Sim, SimError, under_signoff, op_stepping_failed  # noqa: E402
 from trim import trim_pick, lock_test, DRIFT_MAX  # noqa: E402
+import slots  # noqa: E402
 import waves  # noqa: E402
 
 SETTLE = 60e-9         # injection locking settles within a few tens of ns (lock bandwidth tens of MHz)
@@ -123,6 +125,9 @@ class Session:
                 + body.strip() + "\n.end\n")
         (sim.dir / f"{name}.sp").write_text(deck)
         self.log = open(sim.dir / f"{name}.log", "w")
+        # the process holds one of make test's slots from its start to its quit (benches/slots.py)
+        self.held = contextlib.ExitStack()
+        self.held.enter_context(slots.slot())
         env = None if under_signoff() else (
             os.environ | {"SPICE_USERINIT_DIR": str(sim.dir / "spiceinit")})
         self.p = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=sim.dir, text=True, env=env,
@@ -166,6 +171,7 @@ class Session:
                 pass
             self.p.wait()
         self.log.close()
+        self.held.close()
 
 
 class SessionError(SimError):
