@@ -1,6 +1,5 @@
 # ilfd bench: the injection-locked divider with its converters, at the ring's point, trimmed by the sequencer's rule
 import argparse
-import contextlib
 import math
 import os
 import re
@@ -125,9 +124,6 @@ class Session:
                 + body.strip() + "\n.end\n")
         (sim.dir / f"{name}.sp").write_text(deck)
         self.log = open(sim.dir / f"{name}.log", "w")
-        # the process holds one of make test's slots from its start to its quit (benches/slots.py)
-        self.held = contextlib.ExitStack()
-        self.held.enter_context(slots.slot())
         env = None if under_signoff() else (
             os.environ | {"SPICE_USERINIT_DIR": str(sim.dir / "spiceinit")})
         self.p = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=sim.dir, text=True, env=env,
@@ -139,17 +135,20 @@ class Session:
         """Send lines, wait for ngspice to answer them all; returns what it printed."""
         self.n += 1
         mark = f"{self.MARK} {self.n}"
-        try:
-            self.p.stdin.write("\n".join(list(lines) + [f"echo {mark}"]) + "\n")
-            self.p.stdin.flush()
-        except OSError as e:
-            raise SessionError(f"{self.name}: ngspice no longer reads its input ({e})")
         got, done = [], False
-        for line in self.p.stdout:
-            if line.strip() == mark:
-                done = True
-                break
-            got.append(line)
+        # each command holds one of make test's slots while ngspice works on it, none while the
+        # session waits between tests (a session kept for later never holds one: benches/slots.py)
+        with slots.slot():
+            try:
+                self.p.stdin.write("\n".join(list(lines) + [f"echo {mark}"]) + "\n")
+                self.p.stdin.flush()
+            except OSError as e:
+                raise SessionError(f"{self.name}: ngspice no longer reads its input ({e})")
+            for line in self.p.stdout:
+                if line.strip() == mark:
+                    done = True
+                    break
+                got.append(line)
         text = "".join(got)
         self.log.write(text)
         self.log.flush()
@@ -171,7 +170,6 @@ class Session:
                 pass
             self.p.wait()
         self.log.close()
-        self.held.close()
 
 
 class SessionError(SimError):
