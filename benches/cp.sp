@@ -104,7 +104,13 @@ meas tran e1 find ev1 at=600n
 let cp_preset_settle_mv = 1e3 * abs(e0)
 let cp_preset_from_hi_mv = 1e3 * abs(e1)
 print cp_preset_settle_mv cp_preset_from_hi_mv
-* the run's own CPU accounting, read by benches/core_minutes.py
+* the run's own CPU accounting, read by benches/core_minutes.py: ngspice's user + system time
+* from /proc/<its pid>/stat into cpu_seconds.txt in the run folder (rusage's analysis time is
+* wall time in this OpenMP build); noglob keeps awk's braces, and awk writes the file, since
+* ngspice takes a '>' on its command line for its own output
 rusage time
+set noglob
+shell awk -v hz=`getconf CLK_TCK` -v f=/proc/$$/stat -v c=ngspice -v w=cpu_seconds -v o=cpu_seconds.txt "BEGIN { getline s < f; n = split(s, a); if (n < 17 || index(a[2], c) != 2) exit 1; print w, (a[14] + a[15]) / hz > o }"
+unset noglob
 .endc
 .end

@@ -115,7 +115,13 @@ if 1e3 * abs(vlo7 - v70) gt lost_ref_peak_mv
   let lost_ref_peak_mv = 1e3 * abs(vlo7 - v70)
 end
 print pfd_reset_ps late_fb_early late_fb_late late_in_lock miss_in_lock miss_on_lost_ref lost_ref_step_mv lost_ref_step_c3_mv lost_ref_peak_mv pfd_pulse_max_ps
-* the run's own CPU accounting, read by benches/core_minutes.py
+* the run's own CPU accounting, read by benches/core_minutes.py: ngspice's user + system time
+* from /proc/<its pid>/stat into cpu_seconds.txt in the run folder (rusage's analysis time is
+* wall time in this OpenMP build); noglob keeps awk's braces, and awk writes the file, since
+* ngspice takes a '>' on its command line for its own output
 rusage time
+set noglob
+shell awk -v hz=`getconf CLK_TCK` -v f=/proc/$$/stat -v c=ngspice -v w=cpu_seconds -v o=cpu_seconds.txt "BEGIN { getline s < f; n = split(s, a); if (n < 17 || index(a[2], c) != 2) exit 1; print w, (a[14] + a[15]) / hz > o }"
+unset noglob
 .endc
 .end

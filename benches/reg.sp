@@ -63,7 +63,13 @@ let reg_f3db_min_mhz = f3min / 1e6
 let reg_kreg_min = kmin
 let reg_kreg_max = kmax
 print reg_bw_min_mhz reg_pm_min_deg reg_f3db_min_mhz reg_kreg_min reg_kreg_max
-* the run's own CPU accounting, read by benches/core_minutes.py
+* the run's own CPU accounting, read by benches/core_minutes.py: ngspice's user + system time
+* from /proc/<its pid>/stat into cpu_seconds.txt in the run folder (rusage's analysis time is
+* wall time in this OpenMP build); noglob keeps awk's braces, and awk writes the file, since
+* ngspice takes a '>' on its command line for its own output
 rusage time
+set noglob
+shell awk -v hz=`getconf CLK_TCK` -v f=/proc/$$/stat -v c=ngspice -v w=cpu_seconds -v o=cpu_seconds.txt "BEGIN { getline s < f; n = split(s, a); if (n < 17 || index(a[2], c) != 2) exit 1; print w, (a[14] + a[15]) / hz > o }"
+unset noglob
 .endc
 .end
