@@ -941,6 +941,18 @@ each at half a core, ended last at 107.7, and the faults followed. Fix for the h
 run K, not through a whole run): each sweep runs its codes four at a time at nice 5, to fill the
 cores the other runs leave idle; the figures are those of single runs either way. Checked alone: `signoff sim signoff/foyl.toml iq --corner ff --samples 0 -j 1` on a clean clone of the tree after run K read run K's ff sweep to the digit (trim_phase 0.877216, trim_duty 1.31632, 10 codes, code 6) in 9.5 minutes wall and 30.9 CPU-minutes (run K: 43.9 at half a core).
 
+### CI: the bench table counted the decks' wall time (issue 19)
+Seen: the CPU table summed 846 CPU-minutes against time(1)'s 786 for every process of the run
+(design review, R37). Cause: a deck's row read ngspice's "Total analysis time", which this OpenMP
+build takes from the wall clock, so it grew when signoff ran twice the cores' runs. Fix: each
+deck's last control lines write ngspice's utime + stime from /proc into `cpu_seconds.txt`, which
+`benches/core_minutes.py` reads first (a run with only the wall figure is marked "wall"); under
+`signoff sim ... -j 1` at tt: psdiv 63.38 s against time(1)'s 64.61, pfd 326.08 / 327.72, the
+ring's two runs 295.69 / 299.87 (the rest is signoff's own process). Trap met on the way: on a
+`shell` line ngspice substitutes `$NAME` (`PPID: no such variable`), expands braces, strips `\`
+and single quotes and takes `>` for its own output; the line uses `$$` (ngspice's pid), `set
+noglob`, and awk writes the file.
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs on branch flow, 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
