@@ -60,7 +60,8 @@ Cvc vctrl vss 10f
 set num_threads=1
 save half up0 dn0 up4 dn3 late1 late2 late3 late4 miss5 miss6 vctrl vctrl7
 * 25 ps at most a step (1000 a reference cycle; the edges take the truncation error's own
-* steps): 42 % less CPU than the 10 ps cap, the pulse widths 0.3-0.7 % longer (docs/design/cost.md)
+* steps): half the CPU of the 10 ps cap, the pulse widths within 1.1 %, the lost-ref steps
+* within 1.2 % (5 uV) of its figures at tt, ss and ff (docs/design/cost.md)
 tran 10p 175n 0 25p
 let h = v(half)[0]
 * A: reset pulse = width of up (and dn) with ref and fb together, second cycle on

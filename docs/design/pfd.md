@@ -64,22 +64,23 @@ wire loads of the developers' guide on every inner net (1 fF a gate input + 2 fF
 ## Figures
 
 Bench `benches/pfd.sp` (pfd, cp at code 01 = 20 µA and at code 11 = 30 µA for the lost reference,
-lpf; an ideal 10 µA into `ib` and an ideal 1.0 V `vmid` stand in for `bias`), `tran 10p 175n`.
+lpf; an ideal 10 µA into `ib` and an ideal 1.0 V `vmid` stand in for `bias`), `tran 10p 175n 0 25p`
+(a 25 ps cap since issue 19; the 10 ps figures in the section below).
 Run `signoff sim signoff/foyl.toml pfd --corner C` with the pulse limit, the line's slow inverters
 at L = 0.35 and C2 17 × 17 µm:
 
 | figure | tt | ss | ff | want |
 |---|---|---|---|---|
-| pfd_reset_ps | 293 | 376 | 236 | ≥ 150 |
+| pfd_reset_ps | 296 | 377 | 233 | ≥ 150 |
 | late_fb_early (fb 1.5 ns early) | 1 | 1 | 1 | 1 |
 | late_fb_late (fb 1.5 ns late) | 1 | 1 | 1 | 1 |
 | late_in_lock (±50 ps) | 0 | 0 | 0 | 0 |
 | miss_in_lock (ref, fb, fb, ref, ±10 ps) | 0 | 0 | 0 | 0 |
 | miss_on_lost_ref | 1 | 1 | 1 | 1 |
 | lost_ref_step_mv (20 µA) | 0.41 | 0.44 | 0.36 | ≤ 15 |
-| lost_ref_step_c3_mv (30 µA) | 0.61 | 0.68 | 0.54 | ≤ 15 |
-| lost_ref_peak_mv (worst of 20 and 30 µA) | 38.1 | 44.2 | 33.0 | ≤ 50 |
-| pfd_pulse_max_ps (longest pulse the pump sees) | 980 | 1291 | 752 | figure |
+| lost_ref_step_c3_mv (30 µA) | 0.62 | 0.69 | 0.54 | ≤ 15 |
+| lost_ref_peak_mv (worst of 20 and 30 µA) | 38.3 | 44.2 | 33.0 | ≤ 50 |
+| pfd_pulse_max_ps (longest pulse the pump sees) | 983 | 1293 | 754 | figure |
 
 Every pfd row is met at tt, ss and ff. The peak is at code 11 everywhere (code 01: about 2/3 of
 it). Before the pulse limit the same bench at tt gave a 163 mV peak and a 10.7 mV step (C2
@@ -118,6 +119,16 @@ a delay is read to, so the deck keeps its 10 ps step and its length; the 509 s i
 the same way without the start-up file (its figures differ from run H's in the last digits).
 A cut needs the cases split into decks of their own (A to D need about 100 ns, E 175 ns), which
 is one bench a deck for signoff: for the lead.
+
+**Issue 19: the 25 ps cap taken.** Measured as CPU time (ngspice's own utime + stime, one run
+alone, `signoff sim signoff/foyl.toml pfd --corner C -j 1`), the 10 ps deck cost 326.1 / 483.8 /
+329.1 s at tt / ss / ff, 19.0 CPU-minutes, against the block benches' share of 30 for six benches;
+with a 25 ps cap 159.5 / 175.5 / 208.2 s, 9.1. The figures move: pfd_reset_ps 293.487 → 295.602
+(tt), 375.552 → 377.195 (ss), 235.696 → 233.218 (ff), so 1.6–2.5 ps, past the 1 ps that the
+paragraph above reads a delay to; pfd_pulse_max_ps +2.0 to +2.9 ps; lost_ref_step_mv +0.002 to
++0.005 mV; lost_ref_peak_mv −0.01 to +0.19 mV; the 0/1 figures the same. The rows' margins are
+80 ps and more (reset), 5.8 mV (peak, ss). The split into decks of their own is still the way
+to the 10 ps figures at this cost (docs/design/cost.md).
 
 ## Limits of this cut
 
