@@ -1,0 +1,103 @@
+# Cost of the block benches, issue 19
+
+## What a run costs, and how it is counted
+
+A deck bench's run writes its own CPU time: the deck's last control lines read ngspice's utime +
+stime from `/proc/<ngspice's pid>/stat` (in clock ticks of `getconf CLK_TCK`) and write
+`cpu_seconds N` into `cpu_seconds.txt` in the run folder, which `benches/core_minutes.py`
+reads first, as it does a command bench's. ngspice's own "Total analysis time", which the table
+read before, is wall time in this OpenMP build: it doubled the deck rows when signoff ran twice
+the cores' runs (design review, R37; docs/failures.md, CI items). A deck run that has only that
+figure is still counted, marked "wall" in the table; one with neither fails the table.
+Not counted in either: signoff's own process (1-4 s a bench here) and the obuf bench's post
+script.
+
+Check, each bench alone under `signoff sim ... -j 1` (run A below): the deck's own figure against
+`/usr/bin/time`'s user + system for the whole `signoff sim`, in seconds:
+
+| bench, corner | runs | cpu_seconds.txt | time(1) | ngspice's "Total analysis time" |
+|---|---|---|---|---|
+| psdiv tt | 1 | 63.38 | 64.61 | 60.87 |
+| pfd tt | 1 | 326.08 | 327.72 | 325.12 |
+| tap tt | 1 | 238.76 | 240.02 | 251.93 |
+| ring tt (-40, 125 C) | 2 | 169.57 + 126.12 | 299.87 | 169.86 + 127.39 |
+| reg tt (-40, 27, 125 C) | 3 | 1.29 + 1.05 + 0.75 | 3.95 | 1.22 + 1.04 + 0.80 |
+
+With one run on the machine the wall figure stays near the CPU figure; with other helpers' runs
+on the cores (ring ss -40 C: 253.85 s of CPU, 276.92 s of "analysis time") it grows.
+
+## The runs
+
+All on this machine (8 cores shared by six helpers; one or two of these runs at a time), each
+`/usr/bin/time signoff sim signoff/foyl.toml BENCH --corner C -j 1 --out DIR`, 2026-12-24:
+
+- **Run A** (15:19-16:20 UTC): every deck bench at tt, ss and ff on the decks of b3419af (the
+  accounting lines added, the simulations as before).
+- **Run B** (15:50-16:00 UTC): pfd at tt, ss and ff with the 25 ps cap (413c857).
+
+## Cost by bench and corner (CPU seconds a run, ngspice's own; the divider extracted, as in CI)
+
+| bench | runs a corner | tt | ss | ff | CPU-minutes | share (architecture, Budgets) |
+|---|---|---|---|---|---|---|
+| ring | 2 (-40, 125 C) | 169.57 + 126.12 | 253.85 + 176.57 | 167.56 + 126.85 | 17.01 | 25 |
+| pfd, before (run A) | 1 | 326.08 | 483.83 | 329.08 | 18.98 | |
+| pfd, after (run B) | 1 | 159.52 | 175.48 | 208.24 | 9.05 | |
+| tap | 1 | 238.76 | 224.60 | 304.81 | 12.80 | |
+| obuf | 1 | 125.30 | 118.97 | 139.54 | 6.40 | |
+| psdiv | 1 | 63.38 | 73.40 | 75.70 | 3.54 | |
+| cp | 1 | 24.52 | 17.03 | 43.27 | 1.41 | |
+| reg | 3 (-40, 27, 125 C) | 1.29 + 1.05 + 0.75 | 2.96 + 1.79 + 1.71 | 1.76 + 1.07 + 0.82 | 0.22 | |
+| pfd, cp, tap, obuf, psdiv, reg | | | | | 43.36 before, 33.43 after | 30 |
+
+The ring's six runs hold their share as CPU time: CI run J's 40.4 and run K's 69.8 were wall
+figures of runs sharing the cores. The other six benches are over theirs by 3.4 CPU-minutes after the
+pfd's cut (13.4 before it); the tap is now the largest, and its step cannot grow (below).
+
+## The cut: the pfd's step
+
+The pfd deck's length is set by its lost-reference case (the step read at 174 ns, 75 ns after
+the last reference edge, with the filter shared out), so its window stays; its step was capped at
+10 ps (17 500 steps at least for nine detectors, two pumps and two filters). A 25 ps cap (1000
+steps a reference cycle; the edges still take the truncation error's own steps) halves the CPU.
+The figures move (run A against run B, each printed to ngspice's ten digits):
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| pfd_reset_ps | 293.487 | 295.6022 | 375.552 | 377.1951 | 235.6955 | 233.2182 |
+| pfd_pulse_max_ps | 980.4748 | 983.3596 | 1290.743 | 1293.117 | 752.3811 | 754.3429 |
+| lost_ref_step_mv | 0.405 | 0.4099 | 0.4403 | 0.4445 | 0.3618 | 0.3637 |
+| lost_ref_step_c3_mv | 0.6094 | 0.6158 | 0.6792 | 0.6851 | 0.5398 | 0.5423 |
+| lost_ref_peak_mv | 38.1212 | 38.312 | 44.2239 | 44.2148 | 32.9905 | 33.0493 |
+| late_fb_early, late_fb_late, miss_on_lost_ref | 1 | 1 | 1 | 1 | 1 | 1 |
+| late_in_lock, miss_in_lock | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Why they move: the edges' crossings (the reset pulse's, the limited pulse's) are placed on
+coarser steps, and the pump's charge with them; the widths move 1.6-2.9 ps (0.2-1.1 %), more than
+the 1 ps that the pfd notes read a delay to (docs/design/pfd.md, "Bench cost"), the steps 2-5 uV.
+Every row keeps its margin (reset 80 ps and more above 150, the peak 5.8 mV under 50 at ss).
+The way to the 10 ps figures at this cost is the split the pfd notes name: cases A to D in a deck
+of about 100 ns, E alone for 175 ns, which is a second bench in `signoff/foyl.toml` (not this
+branch's to change).
+
+## Tried and not taken
+
+- **obuf at a 40 ps step** (scratch run of run A's tt `run.sp` with signoff's start-up file):
+  56.8 CPU-s against 125.3, but ngspice stopped at 560.1 ns ("Timestep too small ... trouble
+  with node bdd#branch", the dead clock's B source) and the deck exited 1. The 20 ps step stays.
+- **psdiv at a 25 ps step** (the same kind of scratch run at tt): 39.3 CPU-s against 63.4, with
+  ratio_s2 10 -> 10.0004, ratio_tap_s2 10 -> 9.99946, fb_delay_ns 0.74442 -> 0.75041,
+  iclk_cap_ff 1.9003 -> 1.86994; the psdiv notes kept 10 ps when 20 ps moved fb_delay_ns by
+  3 ps (docs/design/psdiv.md, "Bench cost"). Not taken: about 1.2 CPU-minutes for three corners.
+
+## Windows that stay
+
+- **pfd**: 175 ns, the lost-reference step's end at 174 ns (above).
+- **tap**: 80 ns: band 0 at vreg = 0.8 V runs at 143.6 MHz at tt (105.2 MHz at ss), so 15-80 ns
+  holds the 3 out edges and 4 op edges that tap_ratio needs at its slowest point; the slipping
+  cases need six quadrant steps after 20 ns (37.5 ns at 40 MHz of slip); the step, 10 ps, is 62
+  a cycle of band 7 at 1.2 V at tt (1601.9 MHz) and 47.6 at ff (2099.2 MHz): already past the
+  50 a cycle there, so it may shrink (9.5 ps), not grow.
+- **obuf**: 800 ns, the switch schedule's last event (en low at 732 ns, held low from 760 ns).
+- **psdiv**: 80 ns, the third fb edge of S = 2 on the tap near 73 ns (cut from 110 ns in issue 13).
+- **ring**: each point already ends once its 14 rises are in (issue 13).
+- **cp** and **reg**: DC and AC sweeps, a 700 ns preset transient at 0.5 ns (cp).
