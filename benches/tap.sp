@@ -121,7 +121,9 @@ Cro5 rout5 0 21f
 .ic v(xr0.p1)=0 v(xr0.n1)=0.8 v(xr1.p1)=0 v(xr1.n1)=0.8 v(xr2.p1)=0 v(xr2.n1)=1.0
 + v(xr3.p1)=0 v(xr3.n1)=1.0 v(xr4.p1)=0 v(xr4.n1)=1.2 v(xr5.p1)=0 v(xr5.n1)=1.2
 
-.tran 10p 80n
+* at most 9.5 ps a step: 50 a cycle of the fastest point, band 7 at 1.2 V (2099 MHz at ff; the
+* 10 ps of the print step alone was 47.6 there)
+.tran 10p 80n 0 9.5p
 .options method=trap
 * Figures:
 *   quadrant_steady = 1 when q1 q0 hold still from 20 to 80 ns in all three locked cases

@@ -602,6 +602,18 @@ Each entry: what failed, the run that showed it, the cause, the fix (or that it 
   4.20–4.39 fF against the tap's 4.25–4.38 fF at 640–800 MHz, vreg 0.85–1.2 V (`run2.py tt 0.42 1.26`).
   The loss differs (about 2–4 µS on on against 5.4–6.5 µS on op) and is not matched.
 
+### Benches: a 40 ps step stopped the obuf deck (issue 19, not taken)
+- Run: run A's obuf `run.sp` at tt with signoff's start-up file, `.tran 40p 800n` (docs/design/cost.md).
+- Seen: "Timestep too small; time = 5.601e-07 ... trouble with node bdd#branch", ngspice exit 1, the
+  least pulse unread. Cause, not traced further: it stops on bypd's 100 ps fall at 560 ns, at the
+  dead clock's B source. Fix: none; the 20 ps step stays (125.3 CPU-s at tt).
+
+### Benches: the tap's and ring's largest steps past 50 a cycle at the fast points (issue 19)
+- Seen: run A, tap at ff: band 7 at 1.2 V ran at 2099.2 MHz, so the 10 ps step was 47.6 a cycle;
+  ring at ff -40 C: band 7 at 1.2 V 1938.7 MHz (1615.6 at tt -40 C) on its 20 ps step, 25.8 a cycle.
+- Cause: the steps were set for 1 GHz (ring) and the tt ring (tap). Fix: the tap at 9.5 ps at most
+  (cost.md); the ring's step by the band's own frequency is open (`ring-step`).
+
 ## Failures: behavioural views and loop
 
 Each entry: what the run showed, its cause, the fix.

@@ -34,6 +34,10 @@ All on this machine (8 cores shared by six helpers; one or two of these runs at 
 - **Run A** (15:19-16:20 UTC): every deck bench at tt, ss and ff on the decks of b3419af (the
   accounting lines added, the simulations as before).
 - **Run B** (15:50-16:00 UTC): pfd at tt, ss and ff with the 25 ps cap (413c857).
+- **Run C** (16:22-16:38 UTC): tap at ff, tt and ss with its 9.5 ps cap.
+
+CPU time a run varies with the machine's load by several per cent: the tap at ff read 304.81 s
+in run A and 282.68 s in run C on a finer step.
 
 ## Cost by bench and corner (CPU seconds a run, ngspice's own; the divider extracted, as in CI)
 
@@ -42,15 +46,16 @@ All on this machine (8 cores shared by six helpers; one or two of these runs at 
 | ring | 2 (-40, 125 C) | 169.57 + 126.12 | 253.85 + 176.57 | 167.56 + 126.85 | 17.01 | 25 |
 | pfd, before (run A) | 1 | 326.08 | 483.83 | 329.08 | 18.98 | |
 | pfd, after (run B) | 1 | 159.52 | 175.48 | 208.24 | 9.05 | |
-| tap | 1 | 238.76 | 224.60 | 304.81 | 12.80 | |
+| tap, before (run A) | 1 | 238.76 | 224.60 | 304.81 | 12.80 | |
+| tap, after (run C, 9.5 ps) | 1 | 233.45 | 236.84 | 282.68 | 12.55 | |
 | obuf | 1 | 125.30 | 118.97 | 139.54 | 6.40 | |
 | psdiv | 1 | 63.38 | 73.40 | 75.70 | 3.54 | |
 | cp | 1 | 24.52 | 17.03 | 43.27 | 1.41 | |
 | reg | 3 (-40, 27, 125 C) | 1.29 + 1.05 + 0.75 | 2.96 + 1.79 + 1.71 | 1.76 + 1.07 + 0.82 | 0.22 | |
-| pfd, cp, tap, obuf, psdiv, reg | | | | | 43.36 before, 33.43 after | 30 |
+| pfd, cp, tap, obuf, psdiv, reg | | | | | 43.36 before, 33.18 after | 30 |
 
 The ring's six runs hold their share as CPU time: CI run J's 40.4 and run K's 69.8 were wall
-figures of runs sharing the cores. The other six benches are over theirs by 3.4 CPU-minutes after the
+figures of runs sharing the cores. The other six benches are over theirs by 3.2 CPU-minutes after the
 pfd's cut (13.4 before it); the tap is now the largest, and its step cannot grow (below).
 
 ## The cut: the pfd's step
@@ -95,9 +100,21 @@ branch's to change).
 - **tap**: 80 ns: band 0 at vreg = 0.8 V runs at 143.6 MHz at tt (105.2 MHz at ss), so 15-80 ns
   holds the 3 out edges and 4 op edges that tap_ratio needs at its slowest point; the slipping
   cases need six quadrant steps after 20 ns (37.5 ns at 40 MHz of slip); the step, 10 ps, is 62
-  a cycle of band 7 at 1.2 V at tt (1601.9 MHz) and 47.6 at ff (2099.2 MHz): already past the
-  50 a cycle there, so it may shrink (9.5 ps), not grow.
+  a cycle of band 7 at 1.2 V at tt (1601.9 MHz) and 47.6 at ff (2099.2 MHz): past the 50 a
+  cycle there, so it is now capped at 9.5 ps (run C against run A: every 0/1 figure and
+  tap_ratio_k the same, tap_fin_mhz_k within 0.021 %, slip_turn_ns within 0.012 %, tap_power_mw
+  within 0.004 %, the duty figures, which no row reads, within 0.31 %, from 53.6722 to 53.8367 %
+  at ss 1.2 V; CPU within the load's spread).
 - **obuf**: 800 ns, the switch schedule's last event (en low at 732 ns, held low from 760 ns).
 - **psdiv**: 80 ns, the third fb edge of S = 2 on the tap near 73 ns (cut from 110 ns in issue 13).
 - **ring**: each point already ends once its 14 rises are in (issue 13).
 - **cp** and **reg**: DC and AC sweeps, a 700 ns preset transient at 0.5 ns (cp).
+
+## Open
+
+- **The six benches**: 33.2 CPU-minutes against 30. The next cut is the pfd split (about 100 ns
+  for cases A to D, 175 ns for E alone), which also brings back the 10 ps figures.
+- **The ring's step**: its 20 ps step is 25.8 a cycle on band 7 at 1.2 V at ff -40 C (1938.7 MHz),
+  31 at tt -40 C (1615.6), 38.5 at ss -40 C (1298.7): past the kit notes' 50 a cycle for a
+  frequency. A step by the band's own frequency (as the slow point's already is) would cost part
+  of the 8 CPU-minutes left in the ring's share; not run here.
