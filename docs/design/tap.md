@@ -83,6 +83,11 @@ on branch h-tap at f9b996c (the netlists the runs used match that commit's expor
 The ring frequencies are the bench's tap_fin_mhz_<k>, op's mean period after 15 ns. Duty is out's
 high share of 20–80 ns in the locked cases (out drives the logic, which uses its rising edges).
 
+Since issue 19 the step is capped at 9.5 ps, 50 a cycle of the 2099 MHz point at ff (10 ps
+was 47.6): the same rows and ratios, the frequencies within 0.021 %, the duty figures within
+0.31 % (tt 51.3 / 52.5 / 52.5, ss 52.0 / 53.8 / 53.8, ff 50.8 / 51.7 / 51.7), CPU 233 / 237 / 283 s
+(docs/design/cost.md).
+
 **Both tap starts, on the iq bench.** `python3 benches/iq.py --corner tt --rate 400 --seed N --jobs 1`
 (which runs both starts; the divider of bb72d23, today's, with the tap and the ring's dummy as
 committed in f9b996c; the ring's added devices shift the kit's mismatch draws of every block after it, so a seed's
