@@ -54,8 +54,8 @@ in run A and 282.68 s in run C on a finer step.
 | reg | 3 (-40, 27, 125 C) | 1.29 + 1.05 + 0.75 | 2.96 + 1.79 + 1.71 | 1.76 + 1.07 + 0.82 | 0.22 | |
 | pfd, cp, tap, obuf, psdiv, reg | | | | | 43.36 before, 33.18 after | 30 |
 
-The ring's six runs hold their share as CPU time: CI run J's 40.4 and run K's 69.8 were wall
-figures of runs sharing the cores. The other six benches are over theirs by 3.2 CPU-minutes after the
+The ring's six runs hold their share as CPU time: CI run J's 40.4 and run K's 69.8 were
+ngspice's wall time in runs that shared the cores (the rest of the gap is not traced here). The other six benches are over theirs by 3.2 CPU-minutes after the
 pfd's cut (13.4 before it); the tap is now the largest, and its step cannot grow (below).
 
 ## The cut: the pfd's step
