@@ -59,7 +59,10 @@ Cvc vctrl vss 10f
 .control
 set num_threads=1
 save half up0 dn0 up4 dn3 late1 late2 late3 late4 miss5 miss6 vctrl vctrl7
-tran 10p 175n
+* 25 ps at most a step (1000 a reference cycle; the edges take the truncation error's own
+* steps): half the CPU of the 10 ps cap, the pulse widths within 1.1 %, the lost-ref steps
+* within 1.2 % (5 uV) of its figures at tt, ss and ff (docs/design/cost.md)
+tran 10p 175n 0 25p
 let h = v(half)[0]
 * A: reset pulse = width of up (and dn) with ref and fb together, second cycle on
 meas tran wu trig v(up0) val=$&h td=45n rise=1 targ v(up0) val=$&h td=45n fall=1
@@ -115,7 +118,13 @@ if 1e3 * abs(vlo7 - v70) gt lost_ref_peak_mv
   let lost_ref_peak_mv = 1e3 * abs(vlo7 - v70)
 end
 print pfd_reset_ps late_fb_early late_fb_late late_in_lock miss_in_lock miss_on_lost_ref lost_ref_step_mv lost_ref_step_c3_mv lost_ref_peak_mv pfd_pulse_max_ps
-* the run's own CPU accounting, read by benches/core_minutes.py
+* the run's own CPU accounting, read by benches/core_minutes.py: ngspice's user + system time
+* from /proc/<its pid>/stat into cpu_seconds.txt in the run folder (rusage's analysis time is
+* wall time in this OpenMP build); noglob keeps awk's braces, and awk writes the file, since
+* ngspice takes a '>' on its command line for its own output
 rusage time
+set noglob
+shell awk -v hz=`getconf CLK_TCK` -v f=/proc/$$/stat -v c=ngspice -v w=cpu_seconds -v o=cpu_seconds.txt "BEGIN { getline s < f; n = split(s, a); if (n < 17 || index(a[2], c) != 2) exit 1; print w, (a[14] + a[15]) / hz > o }"
+unset noglob
 .endc
 .end

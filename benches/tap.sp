@@ -121,7 +121,9 @@ Cro5 rout5 0 21f
 .ic v(xr0.p1)=0 v(xr0.n1)=0.8 v(xr1.p1)=0 v(xr1.n1)=0.8 v(xr2.p1)=0 v(xr2.n1)=1.0
 + v(xr3.p1)=0 v(xr3.n1)=1.0 v(xr4.p1)=0 v(xr4.n1)=1.2 v(xr5.p1)=0 v(xr5.n1)=1.2
 
-.tran 10p 80n
+* at most 9.5 ps a step: 50 a cycle of the fastest point, band 7 at 1.2 V (2099 MHz at ff; the
+* 10 ps of the print step alone was 47.6 there)
+.tran 10p 80n 0 9.5p
 .options method=trap
 * Figures:
 *   quadrant_steady = 1 when q1 q0 hold still from 20 to 80 ns in all three locked cases
@@ -237,7 +239,13 @@ echo "tap_duty_pct = $&duty"
 echo "tap_duty_pct_v08 = $&duty08"
 echo "tap_duty_pct_v12 = $&duty12"
 echo "tap_power_mw = $&pw"
-* the run's own CPU accounting, read by benches/core_minutes.py
+* the run's own CPU accounting, read by benches/core_minutes.py: ngspice's user + system time
+* from /proc/<its pid>/stat into cpu_seconds.txt in the run folder (rusage's analysis time is
+* wall time in this OpenMP build); noglob keeps awk's braces, and awk writes the file, since
+* ngspice takes a '>' on its command line for its own output
 rusage time
+set noglob
+shell awk -v hz=`getconf CLK_TCK` -v f=/proc/$$/stat -v c=ngspice -v w=cpu_seconds -v o=cpu_seconds.txt "BEGIN { getline s < f; n = split(s, a); if (n < 17 || index(a[2], c) != 2) exit 1; print w, (a[14] + a[15]) / hz > o }"
+unset noglob
 .endc
 .end

@@ -613,6 +613,18 @@ Each entry: what failed, the run that showed it, the cause, the fix (or that it 
   4.20–4.39 fF against the tap's 4.25–4.38 fF at 640–800 MHz, vreg 0.85–1.2 V (`run2.py tt 0.42 1.26`).
   The loss differs (about 2–4 µS on on against 5.4–6.5 µS on op) and is not matched.
 
+### Benches: a 40 ps step stopped the obuf deck (issue 19, not taken)
+- Run: run A's obuf `run.sp` at tt with signoff's start-up file, `.tran 40p 800n` (docs/design/cost.md).
+- Seen: "Timestep too small; time = 5.601e-07 ... trouble with node bdd#branch", ngspice exit 1, the
+  least pulse unread. Cause, not traced further: it stops on bypd's 100 ps fall at 560 ns, at the
+  dead clock's B source. Fix: none; the 20 ps step stays (125.3 CPU-s at tt).
+
+### Benches: the tap's and ring's largest steps past 50 a cycle at the fast points (issue 19)
+- Seen: run A, tap at ff: band 7 at 1.2 V ran at 2099.2 MHz, so the 10 ps step was 47.6 a cycle;
+  ring at ff -40 C: band 7 at 1.2 V 1938.7 MHz (1615.6 at tt -40 C) on its 20 ps step, 25.8 a cycle.
+- Cause: the steps were set for 1 GHz (ring) and the tt ring (tap). Fix: the tap at 9.5 ps at most
+  (cost.md); the ring's step by the band's own frequency is open (`ring-step`).
+
 ## Failures: behavioural views and loop
 
 Each entry: what the run showed, its cause, the fix.
@@ -968,13 +980,17 @@ each at half a core, ended last at 107.7, and the faults followed. Fix for the h
 run K, not through a whole run): each sweep runs its codes four at a time at nice 5, to fill the
 cores the other runs leave idle; the figures are those of single runs either way. Checked alone: `signoff sim signoff/foyl.toml iq --corner ff --samples 0 -j 1` on a clean clone of the tree after run K read run K's ff sweep to the digit (trim_phase 0.877216, trim_duty 1.31632, 10 codes, code 6) in 9.5 minutes wall and 30.9 CPU-minutes (run K: 43.9 at half a core).
 
-### CI: the bench table counted deck runs in wall time (issue 19, R37)
-Seen: CI on c7ec127 counted 846.4 CPU-minutes in its bench table against 786.2 by time(1) for every
-process, and run K's -j 16 read the deck benches about twice run J's (-j 8). Cause: a deck run was
-counted from ngspice's "Total analysis time", which this OpenMP build measures in wall time (16
-copies of one deck at once on 8 cores each printed 13.6 s against 6.3 s alone, their user + sys
-unchanged). Fix: each deck writes ngspice's own utime + stime (/proc) to cpu_seconds.txt, which
-the table reads (psdiv 63.4 s against time(1)'s 64.6 under `signoff sim -j 1`).
+### CI: the bench table counted the decks' wall time (issue 19)
+Seen: the CPU table summed 846 CPU-minutes against time(1)'s 786 for every process of the run
+(design review, R37). Cause: a deck's row read ngspice's "Total analysis time", which this OpenMP
+build takes from the wall clock, so it grew when signoff ran twice the cores' runs. Fix: each
+deck's last control lines write ngspice's utime + stime from /proc into `cpu_seconds.txt`, which
+`benches/core_minutes.py` reads first (a run with only the wall figure is marked "wall"); under
+`signoff sim ... -j 1` at tt: psdiv 63.38 s against time(1)'s 64.61, pfd 326.08 / 327.72, the
+ring's two runs 295.69 / 299.87 (the rest is signoff's own process). Trap met on the way: on a
+`shell` line ngspice substitutes `$NAME` (`PPID: no such variable`), expands braces, strips `\`
+and single quotes and takes `>` for its own output; the line uses `$$` (ngspice's pid), `set
+noglob`, and awk writes the file.
 
 ### CI: the loop's whole run started 65th (issue 19, R37)
 Seen: run K's whole transistor loop run started 50.3 minutes in at -j 16 and bounded CI's wall time.
