@@ -999,6 +999,13 @@ of ring, ilfd, iq, model and spur. Fix: every run in flight from the start (-j 1
 benches' ngspice runs sharing the cores less one through slots served by niceness (benches/slots.py),
 the whole run on a core of its own (make test, Makefile).
 
+### CI: a kept ngspice session held a slot idle (issue 19)
+Seen: `FOYL_SLOTS=1 signoff sim signoff/foyl_ilfd.toml ilfd --corner ss --at rate=320` stalled
+after its free runs (no new file for 5 minutes, one waiter). Cause: the ilfd bench keeps each
+search's ngspice session open, and the session held its slot from its start to its quit, so the
+next search waited on an idle process. Fix: a session's command, not its life, holds the slot;
+the same run then ended in 6 minutes with the figures as before (14.06 / 16.56 %).
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs on branch flow, 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
