@@ -15,7 +15,8 @@ import waves  # noqa: E402
 
 FREF = 40e6
 TREF = 1 / FREF
-T_LOOP = 2.5e-6          # the whole run and the settling run (R13)
+T_LOOP = 2.5e-6          # the whole run (R13)
+T_SETTLE = 2.5e-6        # the settling run
 N_SHORT = 10             # reference cycles of the short transistor run (R19, R24)
 T_PRE = 60e-9            # ring and divider settle with the pump off and psdiv held
 STEP_NS = 1.0            # the reference phase step
@@ -35,6 +36,13 @@ STEP = 25e-12            # the transistor loop's largest step: at 50 ps its firs
 # on the step; lock is judged on it (R24), and the row's pe on the ten cycles.
 SETTLE_STEP = 50e-12
 SETTLE_OPTIONS = "xtrtol=7"
+# At rest (R38): the ring within 80 ppm of its target at the lock vctrl (80 ppm of a reference
+# period is 2 ps), and the ten cycles start from the settling run's filter state; fb - ref may
+# move at most REST_PS a cycle over the cycles before the step, else the step is not from rest.
+LOCK_TOL = 80e-6
+LOCK_RUNS = 8
+REST_PS = 2.0
+V1 = "xtop.xlpf.nz"      # the filter's integrating capacitor C1 (R1 to vctrl)
 
 
 def log(msg):
@@ -243,9 +251,9 @@ def pick_codes(sim, rate, band=None, code=None):
         log(f"band search at vmid: band {band}")
     else:
         log(f"band {band} (override)")
-    lk = measure.lock_vctrl(sim, band, rate)
-    log(f"lock on the tap: vctrl {lk['vctrl']:.4f} V, vreg {lk['vreg']:.4f} V, "
-        f"ring {lk['f_mhz']:.1f} MHz")
+    lk = measure.lock_vctrl(sim, band, rate, tol=LOCK_TOL, runs=LOCK_RUNS)
+    log(f"lock on the tap: vctrl {lk['vctrl']:.5f} V, vreg {lk['vreg']:.4f} V, "
+        f"ring {lk['f_mhz']:.3f} MHz")
 
     def run(c):
         ok, info = divider_locked(sim, band, lk["vctrl"], c, rate, f"trim{c}")
@@ -277,10 +285,22 @@ def ref_source(t_ref0, t_stop):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step=STEP, options=""):
+def initial_filter(lk, start=None):
+    """The deck's .ic: vctrl at the lock point, or the settling run's filter state (vctrl and
+    C1's voltage, to 0.1 uV: 80 ppm of the ring is about 40 uV of vctrl)."""
+    if start is None:
+        return f".ic v(vctrl)={lk['vctrl']:.5f}"
+    for k in ("vctrl", "v1"):
+        if not np.isfinite(start.get(k, np.nan)):
+            raise spice.SimError(f"the settling run's filter state has no {k}")
+    return f".ic v(vctrl)={start['vctrl']:.7f} v({V1})={start['v1']:.7f}"
+
+
+def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step=STEP, options="",
+              start=None):
     """The whole deck: codes as DC sources, psdiv released at T_PRE, the pump and detector
     enabled 2 ns before the first fb edge, the reference from t_ref0 (ref_source); step is the
-    largest time step, options go on the .options line."""
+    largest time step, options go on the .options line; the filter from start (initial_filter)."""
     ref = ref_source(t_ref0, t_stop) if t_ref0 is not None else "0"
     t_en = (t_ref0 - 2e-9) if t_ref0 is not None else t_stop
     return f"""
@@ -293,7 +313,7 @@ Vrst rst_div 0 PWL(0 {{vdd}} {T_PRE:.6g} {{vdd}} {T_PRE + 50e-12:.6g} 0)
 .include {spice.ROOT / 'benches/strobe_route.spice'}
 Xri clk_i_n clk_i 0 strobe_route
 Xrq clk_q_n clk_q 0 strobe_route
-.ic v(vctrl)={lk['vctrl']:.5f}
+{initial_filter(lk, start)}
 .options method=trap{' ' + options if options else ''}
 .tran {step * 1e12:.0f}p {t_stop:.6g} 0 {step * 1e12:.0f}p
 .save {save}
@@ -305,7 +325,8 @@ run
 """
 
 
-def first_fb(sim, band, trim, lk, rate, icode, netlist=None, tag="align", step=STEP, options=""):
+def first_fb(sim, band, trim, lk, rate, icode, netlist=None, tag="align", step=STEP, options="",
+             start=None):
     """When psdiv's first fb edge falls after its release: the same deck up to T_PRE + 15 ns
     with the reference and pump still off, so the main run's fb edge falls at the same time."""
     t_stop = T_PRE + 15e-9
@@ -314,8 +335,8 @@ set wr_vecnames
 wrdata {sim.dir}/{tag}.dat v(fb)
 echo "done = 1"
 """
-    sim.run(tag, loop_deck(band, trim, lk, rate, icode, None, t_stop, "v(fb)", tail, step, options),
-            netlist=netlist)
+    sim.run(tag, loop_deck(band, trim, lk, rate, icode, None, t_stop, "v(fb)", tail, step, options,
+                           start), netlist=netlist)
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["fb"])
     e = waves.crossings(w["time"], w["fb"], sim.cond["vdd"] / 2)
     e = e[e > T_PRE]
@@ -327,41 +348,93 @@ echo "done = 1"
 NAMES = ["ref", "fb", "clk_i", "clk_q", "vctrl", "vreg", "up", "dn", "late", "miss"]
 
 
-def loop_run(sim, band, trim, lk, rate, icode, t_run, tag, netlist=None, step=STEP, options=""):
-    """The deck from the lock vctrl with the reference on psdiv's first fb edge: K_LOCK cycles
-    in lock, then the 1 ns phase step and t_run more; its alignment run alike (step, options)."""
-    t_fb1 = first_fb(sim, band, trim, lk, rate, icode, netlist, tag + "_align", step, options)
-    t_ref0 = t_fb1
+def loop_run(sim, band, trim, lk, rate, icode, t_run, tag, netlist=None, step=STEP, options="",
+             start=None, power_after_step=False, save_v1=False):
+    """The deck from the lock vctrl (or from start, the settling run's filter state and rest,
+    settle_state) with the reference on psdiv's first fb edge (start's e_rest before it): K_LOCK
+    cycles in lock, then the 1 ns phase step and t_run more; its alignment run alike (step,
+    options, start). power_mw is the supply's mean over the run's last min(0.5 us, t_run / 2),
+    or with power_after_step from the step's first ref edge to the end; save_v1 keeps C1's
+    voltage too."""
+    t_fb1 = first_fb(sim, band, trim, lk, rate, icode, netlist, tag + "_align", step, options,
+                     start)
+    t_ref0 = t_fb1 - (start["e_rest"] if start is not None else 0.0)
     t_stop = t_ref0 + K_LOCK * TREF + t_run
-    t_pw = min(0.5e-6, t_run / 2)
+    t_pw = t_stop - step_edge(t_ref0) if power_after_step else min(0.5e-6, t_run / 2)
+    names = NAMES + (["v1"] if save_v1 else [])
+    vecs = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) v(late) v(miss)"
+            + (f" v({V1})" if save_v1 else ""))
     save = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) i(vvdd) "
-            "v(late) v(miss)")
+            "v(late) v(miss)" + (f" v({V1})" if save_v1 else ""))
     tail = f"""meas tran ivdd avg i(vvdd) from={t_stop - t_pw:.6g} to={t_stop:.6g}
 let p_mw = -ivdd * {sim.cond['vdd']} * 1000
 echo "power_mw = $&p_mw"
 set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/{tag}.dat v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) v(late) v(miss)"""
-    body = loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step, options)
+wrdata {sim.dir}/{tag}.dat {vecs}"""
+    body = loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step, options,
+                     start)
     t0 = spice.cpu_seconds()
     figs = sim.run(tag, body, netlist=netlist)
-    w = waves.read_wrdata(sim.dir / f"{tag}.dat", NAMES)
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", names)
     res = judge(w, rate, sim.cond["vdd"], t_ref0, t_stop, t_pw)
+    if "power_mw" not in figs:
+        raise spice.SimError(f"{tag}: no power_mw in the run")
     res["power_mw"] = figs["power_mw"]
+    res["t_ref0"], res["t_stop"] = t_ref0, t_stop
     res["cpu_s"] = spice.cpu_seconds() - t0
     return res, w
+
+
+def step_edge(t_ref0):
+    """The reference's first edge after the step (ref_source)."""
+    return t_ref0 + K_LOCK * TREF + STEP_NS * 1e-9
+
+
+def drift_per_cycle(ee_pre):
+    """How far fb - ref moves a cycle over the cycles before the step (s): the largest change
+    from one cycle to the next. Raises on fewer than three cycles or a slipped one (nan)."""
+    e = np.asarray(ee_pre, float)
+    if len(e) < 3 or not np.all(np.isfinite(e)):
+        raise ValueError("drift: fewer than three cycles before the step, or one without fb")
+    return float(np.max(np.abs(np.diff(e))))
+
+
+def settle_state(w, res, n_last=N_LAST):
+    """The settling run's state for the ten cycles (R38): vctrl and C1's voltage half a period
+    after its last whole cycle's ref edge (the pump off), and fb - ref at rest, the mean over its
+    last n_last cycles. Raises when the run holds no C1 voltage or too few cycles."""
+    if "v1" not in w:
+        raise spice.SimError("settling run: C1's voltage was not saved")
+    ee = np.asarray(res["ee"], float)
+    if len(ee) < n_last or not np.all(np.isfinite(ee[-n_last:])):
+        raise spice.SimError("settling run: too few whole cycles at its end, or one slipped")
+    t_s = res["ref_edges"][-2] + TREF / 2
+    if not w["time"][0] <= t_s <= w["time"][-1]:
+        raise spice.SimError("settling run: its state's time is outside the run")
+    return {"vctrl": float(np.interp(t_s, w["time"], w["vctrl"])),
+            "v1": float(np.interp(t_s, w["time"], w["v1"])),
+            "e_rest": float(np.mean(ee[-n_last:])), "t": float(t_s),
+            "drift_s": drift_per_cycle(ee[-n_last:])}
 
 
 def judge(w, rate, vdd, t_ref0, t_stop, t_meas):
     """Lock (R18), phase error per reference cycle, I frequency, quadrature and duty."""
     t = w["time"]
     half = vdd / 2
-    ref_edges = waves.crossings(t, w["ref"], half)
-    ref_edges = ref_edges[ref_edges >= t_ref0 - 1e-12][K_LOCK:]     # from the step on
+    ref_all = waves.crossings(t, w["ref"], half)
+    ref_all = ref_all[ref_all >= t_ref0 - 1e-12]
+    ref_edges = ref_all[K_LOCK:]                                      # from the step on
     fb_edges = waves.crossings(t, w["fb"], half)
     fb_edges = fb_edges[fb_edges >= t_ref0 - TREF / 2]
     pe = per_cycle_error(t, w["up"], w["dn"], half, ref_edges)
     ee = edge_error_per_cycle(ref_edges, fb_edges)
+    # the cycles before the step: the loop's rest (R38), its edges' drift and its pulse
+    pre = ref_all[:K_LOCK + 1]
+    if len(pre) < K_LOCK + 1:
+        raise spice.SimError("the run holds fewer ref edges than its cycles before the step")
+    ee_pre = edge_error_per_cycle(pre, fb_edges)
+    pe_pre = per_cycle_error(t, w["up"], w["dn"], half, pre)
     lock = judge_lock(ref_edges, fb_edges, waves.crossings(t, w["up"], half),
                       waves.crossings(t, w["dn"], half), n_last=min(N_LAST, len(ref_edges) - 1))
     t_from = t_stop - t_meas
@@ -382,7 +455,8 @@ def judge(w, rate, vdd, t_ref0, t_stop, t_meas):
             "late_at_end": int(np.max(w["late"][t > t_from]) > half),
             "vctrl_final": float(np.mean(w["vctrl"][t > t_from])),
             "vreg_final": float(np.mean(w["vreg"][t > t_from])),
-            "pe": pe, "ee": ee, "ref_edges": ref_edges}
+            "pe": pe, "ee": ee, "ref_edges": ref_edges, "ee_pre": ee_pre, "pe_pre": pe_pre,
+            "drift_ps": drift_per_cycle(ee_pre) * 1e12}
 
 
 # ---- the settling run: the blocks at the ring's rate behavioural, fitted at this corner (R19) ----
@@ -489,17 +563,29 @@ def with_limit(p, lim):
     return {**p, "pfd_lim_up": lim["lim_up"], "pfd_lim_dn": lim["lim_dn"]}
 
 
-def model_step(sim, rate, band, lk, icode, pe, lim):
+def switching_charge(p, pe_rest):
+    """The pump's switching charge a cycle (C), from the transistors' own rest in the same run:
+    at rest the pulse's charge Icp (up - dn) cancels it, q_sw = -Icp mean(up - dn) (docs/design/
+    model.md, "The cause at ff"). pe_rest: up - dn (s) in cycles at rest."""
+    pe_rest = np.asarray(pe_rest, float)
+    if len(pe_rest) < 2 or not np.all(np.isfinite(pe_rest)):
+        raise spice.SimError("switching charge: fewer than two finite cycles at rest")
+    return float(-p["icp"] * np.mean(pe_rest))
+
+
+def model_step(sim, rate, band, lk, icode, pe, lim, pe_rest):
     """The model's phase error per cycle after the 1 ns step, from the blocks measured at this
-    lock point (benches/measure.py loop_params) and the detector's pulse limit measured in this
-    run (lim, measure.pfd_limit), against the transistors' pe: step_err_pct.
-    Returns (step_err_pct, the model's pe, the model's fb - ref per cycle, block figures)."""
+    lock point (benches/measure.py loop_params), the detector's pulse limit measured in this
+    run (lim, measure.pfd_limit) and the pump's switching charge from the run's cycles at rest
+    (pe_rest, switching_charge), against the transistors' pe: step_err_pct. Returns
+    (step_err_pct, the model's pe, its fb - ref per cycle, the parameters with the limit, q_sw)."""
     import loop
     import measure
     p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode)
-    pe_model, ee_model = loop.step_error_per_cycle(with_limit(p, lim), STEP_NS * 1e-9, len(pe),
-                                                   edges=True)
-    return loop.step_err_pct(pe_model, pe), pe_model, ee_model, with_limit(p, lim)
+    q_sw = switching_charge(p, pe_rest)
+    pe_model, ee_model = loop.step_error_per_cycle({**with_limit(p, lim), "q_sw": q_sw},
+                                                   STEP_NS * 1e-9, len(pe), edges=True)
+    return loop.step_err_pct(pe_model, pe), pe_model, ee_model, with_limit(p, lim), q_sw
 
 
 def limit_figures(lim):
@@ -573,8 +659,13 @@ def cmd_loop(args):
         log(f"whole loop on transistors for {T_LOOP * 1e6:.1f} us ...")
         res, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "loop")
         log(f"transient done: {res['cpu_s']:.0f} CPU-s")
-        err, pe_model, ee_model, p_lim = model_step(sim, rate, band, lk, icode, res["pe"], lim)
-        out |= {"locked": res["locked"], "power_mw": res["power_mw"], "step_err_pct": err}
+        # the switching charge from the run's own rest: its last ten cycles, 2.4 us after the step
+        pe_rest = rest_pulses(w, res, sim.cond["vdd"])
+        err, pe_model, ee_model, p_lim, q_sw = model_step(sim, rate, band, lk, icode, res["pe"],
+                                                          lim, pe_rest)
+        out |= {"locked": res["locked"], "power_mw": res["power_mw"], "step_err_pct": err,
+                "q_sw_fc": q_sw * 1e15, "pe_rest_ps": float(np.mean(pe_rest) * 1e12),
+                "drift_ps": res["drift_ps"]}
         out |= edge_figures("", res, ee_model, p_lim)
         keep = ("fb_err_max_ps", "n_ref", "n_fb", "cycles_without_pulse", "f_i_mhz",
                 "quad_err_deg", "duty_i_pct", "duty_q_pct", "pe_first_ps", "pe_peak_ps",
@@ -584,27 +675,46 @@ def cmd_loop(args):
         p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode)
         cells, fit = mixed_netlist(sim, band, code, rate, blk["ring"])
         log(f"settling run: ring fitted at {fit['f_band'] / 1e6:.1f} MHz (vreg 1 V), "
-            f"kv {fit['kv']:.3f} /V; {T_LOOP * 1e6:.1f} us ...")
-        st, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "settle", netlist=cells,
-                         step=SETTLE_STEP, options=SETTLE_OPTIONS)
-        log(f"settling run: locked {st['locked']}, {st['cpu_s']:.0f} CPU-s; "
-            f"ten cycles on transistors ...")
-        # half a cycle more than ten, so the run holds eleven ref edges and ten whole cycles
-        res, _ = loop_run(sim, band, code, lk, rate, icode, (N_SHORT + 0.5) * TREF, "tencyc")
+            f"kv {fit['kv']:.3f} /V; {T_SETTLE * 1e6:.1f} us ...")
+        st, w = loop_run(sim, band, code, lk, rate, icode, T_SETTLE, "settle", netlist=cells,
+                         step=SETTLE_STEP, options=SETTLE_OPTIONS, save_v1=True)
+        start = settle_state(w, st)
+        save_settle_cycles(workdir / "settle_per_cycle.csv", w, st)
+        log(f"settling run: locked {st['locked']}, {st['cpu_s']:.0f} CPU-s; at its end vctrl "
+            f"{start['vctrl']:.6f} V, C1 {start['v1']:.6f} V, fb - ref {start['e_rest'] * 1e12:.1f} ps "
+            f"(moving {start['drift_s'] * 1e12:.2f} ps a cycle); ten cycles on transistors ...")
+        # half a cycle more than ten, so the run holds eleven ref edges and ten whole cycles;
+        # from the settling run's filter state, the reference its rest fb - ref before fb
+        res, _ = loop_run(sim, band, code, lk, rate, icode, (N_SHORT + 0.5) * TREF, "tencyc",
+                          start=start, power_after_step=True)
         # the sign on the edges (the true phase error), the detector pulsing on both outputs
         # in every one of the ten cycles (a dead detector or pump never passes)
         sign_ok = correction_sign(res["ee"], res["pe"])
         count_ok = int(res["n_ref"] == res["n_fb"] == N_SHORT)
         pulse_ok = int(res["cycles_without_pulse"] == 0)
+        # at rest before the step (R38): fb - ref moves under REST_PS a cycle over the K_LOCK
+        # cycles; the switching charge from the same cycles' up - dn
+        rest_ok = int(res["drift_ps"] < REST_PS)
         import loop
-        pe_model, ee_model = loop.step_error_per_cycle(with_limit(p, lim), STEP_NS * 1e-9,
-                                                       len(res["pe"]), edges=True)
+        q_sw = switching_charge(p, res["pe_pre"])
+        pe_model, ee_model = loop.step_error_per_cycle({**with_limit(p, lim), "q_sw": q_sw},
+                                                       STEP_NS * 1e-9, len(res["pe"]), edges=True)
         err = loop.step_err_pct(pe_model, res["pe"])
+        if not rest_ok:
+            log(f"the ten cycles were not at rest before the step: fb - ref moved "
+                f"{res['drift_ps']:.2f} ps a cycle (at most {REST_PS}); step_err_pct is not given")
         out |= {"locked": int(st["locked"] and sign_ok and count_ok and pulse_ok),
-                "step_err_pct": err,
+                ("step_err_pct" if rest_ok else "step_err_pct_not_at_rest"): err,
+                # the supply over the ten cycles after the step (the step's ref edge to the end)
+                "power_mw": res["power_mw"],
+                "tencyc_drift_ps": res["drift_ps"], "tencyc_rest_ok": rest_ok,
+                "q_sw_fc": q_sw * 1e15, "tencyc_pe_rest_ps": float(np.mean(res["pe_pre"]) * 1e12),
+                "tencyc_ee_rest_ps": float(np.mean(res["ee_pre"]) * 1e12),
                 "settle_locked": st["locked"], "settle_fb_err_max_ps": st["fb_err_max_ps"],
                 "settle_cycles_without_pulse": st["cycles_without_pulse"],
-                "settle_f_i_mhz": st["f_i_mhz"],
+                "settle_f_i_mhz": st["f_i_mhz"], "settle_vctrl": start["vctrl"],
+                "settle_v1": start["v1"], "settle_ee_rest_ps": start["e_rest"] * 1e12,
+                "settle_drift_ps": start["drift_s"] * 1e12,
                 "tencyc_count_ok": count_ok, "tencyc_sign_ok": sign_ok, "tencyc_pulse_ok": pulse_ok,
                 "tencyc_pe_first_ps": res["pe_first_ps"], "tencyc_pe_last_ps": res["pe_last_ps"],
                 "tencyc_quad_err_deg": res["quad_err_deg"]}
@@ -627,6 +737,28 @@ def cmd_loop(args):
         log(f"wall time {(time.time() - t_wall) / 60:.1f} min, CPU {spice.cpu_seconds() / 60:.1f} min "
             f"(one core)")
     return 0
+
+
+def rest_pulses(w, res, vdd, n_last=N_LAST):
+    """up - dn (s) in the run's last n_last whole cycles: the whole run's rest, 2.4 us after
+    its step."""
+    edges = res["ref_edges"][-(n_last + 1):]
+    if len(edges) < n_last + 1:
+        raise spice.SimError("the run holds too few cycles at its end for its rest")
+    return per_cycle_error(w["time"], w["up"], w["dn"], vdd / 2, edges)
+
+
+def save_settle_cycles(path, w, res):
+    """The settling run per cycle from the step on (small: for the settling run's length, a
+    known-answer case in tests/cases/): ref edge, fb - ref, up - dn, vctrl and C1's voltage half
+    a period after the edge."""
+    n = len(res["ee"])
+    t_mid = res["ref_edges"][:n] + TREF / 2
+    np.savetxt(path, np.column_stack([res["ref_edges"][:n], res["ee"], res["pe"],
+                                      np.interp(t_mid, w["time"], w["vctrl"]),
+                                      np.interp(t_mid, w["time"], w["v1"])]),
+               delimiter=",", header="ref_edge_s,fb_minus_ref_s,up_minus_dn_s,vctrl_v,v1_v",
+               comments="")
 
 
 def plot_lock(w, res, path, corner, rate, pe_model=None, run="make loop"):

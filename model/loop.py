@@ -213,6 +213,11 @@ def simulate(p, n_cycles, step_s=0.0, df_hz=0.0, x0=None, icp_scale=1.0):
 
     with e = t_fb - t_ref (the reset pulse flows in both outputs and cancels). p["pfd_lim_up"]
     and p["pfd_lim_dn"] (s) carry the limit; absent, the detector is unlimited.
+    The pump's switching charge (docs/design/model.md, "The cause at ff"): p["q_sw"] (C) comes
+    into vctrl at every ref edge beside Icp times the pulse (the switches' injection and the up
+    and dn currents' difference over the reset pulse), so the loop rests where the pulse
+    cancels it, e_rest = -q_sw / Icp (rest_error); with q_sw given and no x0, the loop starts
+    there, fb e_rest after ref.
     Returns dict(t_ref, t_fb, pulses [(t_start, t_end, +1 up / -1 dn)] of the net current,
     pe per ref edge (up width - dn width), ee per ref edge (fb - ref edge times), late per ref
     edge (a pulse reached the limit: the late line, which the same limit is)).
@@ -223,7 +228,11 @@ def simulate(p, n_cycles, step_s=0.0, df_hz=0.0, x0=None, icp_scale=1.0):
     for v in lim.values():
         if not v > 0:
             raise ValueError(f"loop parameters: pulse limit {v!r} is not a positive number")
+    q_sw = p.get("q_sw", 0.0)
+    e_rest = rest_error(p, icp_scale)
     x = np.zeros(5) if x0 is None else np.array(x0, float)
+    if x0 is None:
+        x[4] = -e_rest / TREF              # fb rises at k T - th T: e_rest after ref
     drift = df_hz / p["n"]                 # fb cycles a second from the frequency offset
     t = -TREF / 2
     k_ref, k_fb = 0, 0                     # edges seen so far
@@ -295,6 +304,7 @@ def simulate(p, n_cycles, step_s=0.0, df_hz=0.0, x0=None, icp_scale=1.0):
             continue
         t_ref.append(t)
         k_ref += 1
+        x = x + plant.b * q_sw             # the pump's switching charge, once a cycle
         if dn:
             end_pulse(t)
             dn = False
@@ -307,6 +317,21 @@ def simulate(p, n_cycles, step_s=0.0, df_hz=0.0, x0=None, icp_scale=1.0):
                      for tr in t_ref[:-1]], bool)
     return {"t_ref": t_ref, "t_fb": t_fb, "pulses": pulses, "pe": per_cycle(pulses, t_ref),
             "ee": edge_error(t_ref, t_fb), "late": late}
+
+
+def rest_error(p, icp_scale=1.0):
+    """The phase error at which the loop rests (s): the pulse's charge Icp e cancels the
+    switching charge q_sw a cycle, e_rest = -q_sw / Icp; 0 without q_sw. Raises when q_sw is
+    not a finite number or puts the rest past the detector's pulse limit."""
+    q = p.get("q_sw", 0.0)
+    if not (isinstance(q, (int, float, np.floating)) and math.isfinite(q)):
+        raise ValueError(f"loop parameters: q_sw = {q!r} is not a finite charge")
+    e = -q / (p["icp"] * icp_scale)
+    lim = p.get("pfd_lim_up", math.inf) if e > 0 else p.get("pfd_lim_dn", math.inf)
+    if abs(e) >= lim or abs(e) >= TREF / 4:
+        raise ValueError(f"loop parameters: q_sw = {q:.3g} C rests the loop at "
+                         f"{e * 1e12:.0f} ps, past the detector's range")
+    return e
 
 
 def edge_error(t_ref, t_fb):
@@ -338,7 +363,8 @@ def per_cycle(pulses, t_ref):
 def step_error_per_cycle(p, step_s=1e-9, n_cycles=10, edges=False):
     """Phase error per reference cycle (s, up width - dn width) after the reference steps
     step_s late from lock: the first entry is about -step_s (fb leads, dn pulses), or
-    -min(step_s, limit) with the detector's pulse limit. edges=True also returns the edge
+    -min(step_s, limit) with the detector's pulse limit; with the pump's switching charge
+    q_sw the loop steps from its rest, e_rest - step_s. edges=True also returns the edge
     times' error fb - ref per cycle (the true phase error)."""
     r = simulate(p, n_cycles, step_s=step_s)
     return (r["pe"][:n_cycles], r["ee"][:n_cycles]) if edges else r["pe"][:n_cycles]

@@ -232,3 +232,64 @@ def test_pulse_limit_from_widths():
         measure.pulse_limit({k: v for k, v in w.items() if k != "early"})
     with pytest.raises(measure.SimError):
         measure.pulse_limit({**w, "rst": (float("nan"), 300e-12)})
+
+
+def test_drift_per_cycle_known_and_broken():
+    """fb - ref moving 1.5 ps a cycle reads 1.5 ps; one jump of 3 ps reads 3; a slip or too few
+    cycles raise."""
+    e = 40e-12 + 1.5e-12 * np.arange(4)
+    assert foyl.drift_per_cycle(e) == pytest.approx(1.5e-12, rel=1e-9)
+    e[2] += 1.5e-12
+    assert foyl.drift_per_cycle(e) == pytest.approx(3e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        foyl.drift_per_cycle([40e-12, np.nan, 40e-12, 40e-12])
+    with pytest.raises(ValueError):
+        foyl.drift_per_cycle([40e-12, 41e-12])
+
+
+def settled(n=30, e_rest=41e-12):
+    t = np.linspace(0, (n + 1) * TREF, 20 * (n + 1) + 1)
+    ref = 5e-9 + TREF * np.arange(n + 1)
+    w = {"time": t, "vctrl": 1.0 + 1e-6 * t / t[-1], "v1": 0.999 + 0 * t}
+    res = {"ref_edges": ref, "ee": np.full(n, e_rest)}
+    return w, res
+
+
+def test_settle_state_reads_the_end_and_its_rest():
+    w, res = settled()
+    st = foyl.settle_state(w, res)
+    assert st["t"] == pytest.approx(res["ref_edges"][-2] + TREF / 2)
+    assert st["vctrl"] == pytest.approx(np.interp(st["t"], w["time"], w["vctrl"]), abs=1e-12)
+    assert st["v1"] == pytest.approx(0.999)
+    assert st["e_rest"] == pytest.approx(41e-12)
+    assert st["drift_s"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_settle_state_refuses_a_run_without_c1_or_with_a_slip():
+    w, res = settled()
+    with pytest.raises(foyl.spice.SimError):
+        foyl.settle_state({k: v for k, v in w.items() if k != "v1"}, res)
+    res["ee"][-3] = np.nan
+    with pytest.raises(foyl.spice.SimError):
+        foyl.settle_state(w, res)
+    w, res = settled(n=5)
+    with pytest.raises(foyl.spice.SimError):
+        foyl.settle_state(w, res)
+
+
+def test_the_ten_cycles_start_from_the_filter_state():
+    lk = {"vctrl": 1.01234}
+    assert foyl.initial_filter(lk) == ".ic v(vctrl)=1.01234"
+    line = foyl.initial_filter(lk, {"vctrl": 1.0123456, "v1": 1.0123401})
+    assert line == f".ic v(vctrl)=1.0123456 v({foyl.V1})=1.0123401"
+    with pytest.raises(foyl.spice.SimError):
+        foyl.initial_filter(lk, {"vctrl": 1.0, "v1": np.nan})
+
+
+def test_switching_charge_from_the_rest():
+    p = {"icp": 20e-6}
+    assert foyl.switching_charge(p, [40e-12, 42e-12, 41e-12]) == pytest.approx(-0.82e-15)
+    with pytest.raises(foyl.spice.SimError):
+        foyl.switching_charge(p, [40e-12, np.inf])
+    with pytest.raises(foyl.spice.SimError):
+        foyl.switching_charge(p, [40e-12])

@@ -158,6 +158,55 @@ def test_pulse_limit_factor_two_and_side():
         loop.step_error_per_cycle({**p, "pfd_lim_up": 0.0, "pfd_lim_dn": 1e-9}, 1e-9, 3)
 
 
+def hand_step_switching(a, step, n, lim, e_rest):
+    """hand_step_limited with the pump's switching charge q_sw = -Icp e_rest a cycle: the charge
+    a cycle is Icp (clip(e_k) - e_rest), the loop rests at e_rest and steps from it."""
+    e = [e_rest - step]
+    acc = 0.0
+    for _ in range(n - 1):
+        acc += np.clip(e[-1], -lim, lim) - e_rest
+        e.append(e[-1] - a * acc)
+    e = np.array(e)
+    return np.clip(e, -lim, lim), e
+
+
+def test_switching_charge_rests_the_loop_off_zero():
+    """With q_sw the loop starts at its own rest, e_rest = -q_sw / Icp, and stays there: the
+    pulse of e_rest cancels q_sw in every cycle (no drift), on pulses and on edges."""
+    p = integrating(a=0.05)
+    lp = {**p, "pfd_lim_up": 0.4e-9, "pfd_lim_dn": 0.4e-9}
+    for e_rest in (40e-12, -25e-12):
+        q = -p["icp"] * e_rest
+        assert loop.rest_error({**lp, "q_sw": q}) == pytest.approx(e_rest, rel=1e-12)
+        pe, ee = loop.step_error_per_cycle({**lp, "q_sw": q}, 0.0, 8, edges=True)
+        np.testing.assert_allclose(pe, e_rest, atol=0.05e-12)
+        np.testing.assert_allclose(ee, e_rest, atol=0.05e-12)
+    assert loop.rest_error(lp) == 0.0
+
+
+def test_switching_charge_step_by_hand():
+    """A 1 ns step from the rest of q_sw = -Icp x 40 ps: the first edge error is 40 ps - 1 ns,
+    and the clipped cycles move Icp (lim + 40 ps) a cycle, as the hand recursion says; without
+    q_sw the model closes more slowly (the cause at ff)."""
+    a, lim, e_rest = 0.05, 0.4e-9, 40e-12
+    p = {**integrating(a=a), "pfd_lim_up": lim, "pfd_lim_dn": lim}
+    pe, ee = loop.step_error_per_cycle({**p, "q_sw": -p["icp"] * e_rest}, 1e-9, 8, edges=True)
+    hpe, hee = hand_step_switching(a, 1e-9, 8, lim, e_rest)
+    assert ee[0] == pytest.approx(e_rest - 1e-9, rel=1e-3)
+    np.testing.assert_allclose(ee, hee, atol=0.02e-9)
+    np.testing.assert_allclose(pe, hpe, atol=0.02e-9)
+    free_pe, free_ee = loop.step_error_per_cycle(p, 1e-9, 8, edges=True)
+    # three clipped cycles, each e_rest more charge: a e_rest (1 + 2 + 3) = 12 ps more closed
+    assert (ee[3] - ee[0]) - (free_ee[3] - free_ee[0]) == pytest.approx(6 * a * e_rest, abs=3e-12)
+
+
+@pytest.mark.parametrize("q", [float("nan"), float("inf"), -20e-6 * 0.5e-9, 20e-6 * 0.5e-9])
+def test_switching_charge_garbled_or_past_the_limit_raises(q):
+    p = {**integrating(), "pfd_lim_up": 0.4e-9, "pfd_lim_dn": 0.4e-9, "q_sw": q}
+    with pytest.raises(ValueError):
+        loop.step_error_per_cycle(p, 1e-9, 4)
+
+
 def test_step_err_pct():
     assert loop.step_err_pct([-1e-9, -0.5e-9], [-1e-9, -0.4e-9]) == pytest.approx(10.0)
     with pytest.raises(ValueError):
