@@ -43,6 +43,23 @@ LOCK_TOL = 80e-6
 LOCK_RUNS = 8
 REST_PS = 2.0
 V1 = "xtop.xlpf.nz"      # the filter's integrating capacitor C1 (R1 to vctrl)
+# From the settling run's state the pump is enabled at EN_EARLY, not 2 ns before the first
+# edges: its enable puts 2.7-3.6 mV on vctrl (tt 320, ff 320), which four cycles do not settle;
+# the charge it leaves on the filter is read in the alignment run and taken off the .ic.
+EN_EARLY = 5e-9
+EDGE_HALF = 25e-12       # the reference's edge is 50 ps: it crosses vdd/2 25 ps after its start
+OFF_GUESS = 35e-12       # the probe's first guess of up - dn less fb - ref (27-42 ps, R38's runs)
+
+
+COST = {}                # CPU-s by step of the bench (cost_mark), printed as cpu_<step>_s
+_COST_AT = [0.0]
+
+
+def cost_mark(step):
+    """The CPU seconds (this process and its ngspice runs) since the last mark, booked to step."""
+    now = spice.cpu_seconds()
+    COST[step] = COST.get(step, 0.0) + now - _COST_AT[0]
+    _COST_AT[0] = now
 
 
 def log(msg):
@@ -233,11 +250,13 @@ echo "done = 1"
 
 
 # The matching trim codes' ends with the drawn divider at CI's points: a guess for trim.Guessed,
-# which runs the guessed ends instead of the rule's inner questions. tt 320 / 400, ss 320 / 400 and
-# ff 320 from the loop bench's trim runs in CI run J (191e96c); ff 400 from that run's ilfd bench;
-# tt 360 between tt 320 and 400. A wrong guess costs runs, never the answer (model/trim.py).
-TRIM_GUESS = {("tt", 320): (2, 8), ("tt", 360): (3, 10), ("tt", 400): (4, 12),
-              ("ss", 320): (5, 11), ("ss", 400): (7, 15), ("ff", 320): (0, 9), ("ff", 400): (2, 12)}
+# which runs the guessed ends instead of the rule's inner questions. tt 320 / 400 and ff 320 from
+# the loop bench's trim runs of issue 19 (the balanced divider of run K: 0-6, 2-8, 0-6, where run
+# J's guesses cost 7, 8 and 5 runs); tt 360 between them; ss 320 / 400 and ff 400 from run K's
+# ilfd bench less one code at the top, as at the three points run. A wrong guess costs runs, never
+# the answer (model/trim.py).
+TRIM_GUESS = {("tt", 320): (0, 6), ("tt", 360): (1, 7), ("tt", 400): (2, 8),
+              ("ss", 320): (3, 6), ("ss", 400): (5, 13), ("ff", 320): (0, 6), ("ff", 400): (1, 10)}
 
 
 def pick_codes(sim, rate, band=None, code=None):
@@ -252,6 +271,7 @@ def pick_codes(sim, rate, band=None, code=None):
     else:
         log(f"band {band} (override)")
     lk = measure.lock_vctrl(sim, band, rate, tol=LOCK_TOL, runs=LOCK_RUNS)
+    cost_mark("band_lock")
     log(f"lock on the tap: vctrl {lk['vctrl']:.5f} V, vreg {lk['vreg']:.4f} V, "
         f"ring {lk['f_mhz']:.3f} MHz")
 
@@ -266,6 +286,7 @@ def pick_codes(sim, rate, band=None, code=None):
         log(f"trim code {code} (override)")
     else:
         code, tested = trim.trim_pick(tests)
+    cost_mark("trim")
     return band, lk, code, len(tested), len(tests.ok)
 
 
@@ -297,12 +318,13 @@ def initial_filter(lk, start=None):
 
 
 def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step=STEP, options="",
-              start=None):
+              start=None, t_en=None):
     """The whole deck: codes as DC sources, psdiv released at T_PRE, the pump and detector
     enabled 2 ns before the first fb edge, the reference from t_ref0 (ref_source); step is the
     largest time step, options go on the .options line; the filter from start (initial_filter)."""
     ref = ref_source(t_ref0, t_stop) if t_ref0 is not None else "0"
-    t_en = (t_ref0 - 2e-9) if t_ref0 is not None else t_stop
+    if t_en is None:
+        t_en = (t_ref0 - 2e-9) if t_ref0 is not None else t_stop
     return f"""
 Vvdd vdd 0 {{vdd}}
 Vref ref 0 {ref}
@@ -326,23 +348,72 @@ run
 
 
 def first_fb(sim, band, trim, lk, rate, icode, netlist=None, tag="align", step=STEP, options="",
-             start=None):
+             start=None, filt=False):
     """When psdiv's first fb edge falls after its release: the same deck up to T_PRE + 15 ns
-    with the reference and pump still off, so the main run's fb edge falls at the same time."""
+    with the reference still off (and the pump, but from the settling run's state, start, where
+    it is enabled at EN_EARLY as in the main run), so the main run's fb edge falls at the same
+    time. With filt, also the filter (vctrl, C1) 2 ns before that edge: (t, vctrl, v1)."""
     t_stop = T_PRE + 15e-9
+    vecs = "v(fb)" + (f" v(vctrl) v({V1})" if filt else "")
     tail = f"""set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/{tag}.dat v(fb)
+wrdata {sim.dir}/{tag}.dat {vecs}
 echo "done = 1"
 """
-    sim.run(tag, loop_deck(band, trim, lk, rate, icode, None, t_stop, "v(fb)", tail, step, options,
-                           start), netlist=netlist)
-    w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["fb"])
+    sim.run(tag, loop_deck(band, trim, lk, rate, icode, None, t_stop, vecs, tail, step, options,
+                           start, t_en=EN_EARLY if start is not None else None), netlist=netlist)
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["fb"] + (["vctrl", "v1"] if filt else []))
     e = waves.crossings(w["time"], w["fb"], sim.cond["vdd"] / 2)
     e = e[e > T_PRE]
     if not len(e):
         raise spice.SimError(f"{tag}: psdiv gave no fb edge within 15 ns of its release")
-    return float(e[0])
+    if not filt:
+        return float(e[0])
+    t_f = e[0] - 2e-9
+    return (float(e[0]), float(np.interp(t_f, w["time"], w["vctrl"])),
+            float(np.interp(t_f, w["time"], w["v1"])))
+
+
+def start_at_rest(sim, band, trim, lk, rate, icode, start, c1, c2, tag):
+    """The ten cycles' start from the settling run's state (R38), in two short runs of the deck:
+    the alignment, from the settled filter with the pump enabled at EN_EARLY, gives fb's first
+    edge and the charge the enable left on the filter by then, dq = C1 dv1 + C2 dvctrl, which
+    comes off both nodes' .ic; the probe, that deck with the reference's first edge placed at the
+    guess of the rest, up to half a cycle after it, gives fb's edge again and the first cycle's
+    fb - ref and up - dn, and the reference moves so that up - dn is the settling run's rest.
+    Returns (the deck's start: vctrl, v1, e_rest (fb - ref at the first edge); figures)."""
+    t_a, vc_a, v1_a = first_fb(sim, band, trim, lk, rate, icode, tag=tag + "_align",
+                               start=start, filt=True)
+    dq = c1 * (v1_a - start["v1"]) + c2 * (vc_a - start["vctrl"])
+    dv = dq / (c1 + c2)
+    st2 = {**start, "vctrl": start["vctrl"] - dv, "v1": start["v1"] - dv}
+    e_guess = start["pe_rest"] - OFF_GUESS
+    t_ref0 = t_a - e_guess - EDGE_HALF
+    t_stop = t_ref0 + TREF / 2 + 1e-9
+    vecs = f"v(ref) v(fb) v(xtop.up) v(xtop.dn) v(vctrl) v({V1})"
+    tail = f"""set wr_singlescale
+set wr_vecnames
+wrdata {sim.dir}/{tag}_probe.dat {vecs}
+echo "done = 1"
+"""
+    sim.run(tag + "_probe", loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, vecs, tail,
+                                      start=st2, t_en=EN_EARLY))
+    w = waves.read_wrdata(sim.dir / f"{tag}_probe.dat", ["ref", "fb", "up", "dn", "vctrl", "v1"])
+    t, h = w["time"], sim.cond["vdd"] / 2
+    ref = waves.crossings(t, w["ref"], h)
+    fb = waves.crossings(t, w["fb"], h)
+    fb = fb[fb > T_PRE]
+    if not len(ref) or not len(fb):
+        raise spice.SimError(f"{tag}_probe: no ref or fb edge")
+    t_b = float(fb[0])
+    ee_p = t_b - float(ref[0])
+    pe_p = float(per_cycle_error(t, w["up"], w["dn"], h, np.array([ref[0], ref[0] + TREF]))[0])
+    e_rest = ee_p - (pe_p - start["pe_rest"])       # up - dn follows fb - ref one for one
+    vc_b = float(np.interp(t_b - 2e-9, t, w["vctrl"]))
+    v1_b = float(np.interp(t_b - 2e-9, t, w["v1"]))
+    figs = {"dq_enable_fc": dq * 1e15, "probe_ee_ps": ee_p * 1e12, "probe_pe_ps": pe_p * 1e12,
+            "probe_dv1_uv": (v1_b - start["v1"]) * 1e6, "fb_shift_ps": (t_b - t_a) * 1e12}
+    return {**st2, "e_rest": e_rest, "t_fb1": t_b}, figs
 
 
 NAMES = ["ref", "fb", "clk_i", "clk_q", "vctrl", "vreg", "up", "dn", "late", "miss"]
@@ -356,9 +427,11 @@ def loop_run(sim, band, trim, lk, rate, icode, t_run, tag, netlist=None, step=ST
     options, start). power_mw is the supply's mean over the run's last min(0.5 us, t_run / 2),
     or with power_after_step from the step's first ref edge to the end; save_v1 keeps C1's
     voltage too."""
-    t_fb1 = first_fb(sim, band, trim, lk, rate, icode, netlist, tag + "_align", step, options,
-                     start)
-    t_ref0 = t_fb1 - (start["e_rest"] if start is not None else 0.0)
+    if start is None:
+        t_fb1 = first_fb(sim, band, trim, lk, rate, icode, netlist, tag + "_align", step, options)
+        t_ref0 = t_fb1
+    else:                       # start_at_rest's edge and rest, the ref's crossing on it
+        t_ref0 = start["t_fb1"] - start["e_rest"] - EDGE_HALF
     t_stop = t_ref0 + K_LOCK * TREF + t_run
     t_pw = t_stop - step_edge(t_ref0) if power_after_step else min(0.5e-6, t_run / 2)
     names = NAMES + (["v1"] if save_v1 else [])
@@ -373,7 +446,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata {sim.dir}/{tag}.dat {vecs}"""
     body = loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step, options,
-                     start)
+                     start, t_en=EN_EARLY if start is not None else None)
     t0 = spice.cpu_seconds()
     figs = sim.run(tag, body, netlist=netlist)
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", names)
@@ -409,13 +482,16 @@ def settle_state(w, res, n_last=N_LAST):
     ee = np.asarray(res["ee"], float)
     if len(ee) < n_last or not np.all(np.isfinite(ee[-n_last:])):
         raise spice.SimError("settling run: too few whole cycles at its end, or one slipped")
-    t_s = res["ref_edges"][-2] + TREF / 2
-    if not w["time"][0] <= t_s <= w["time"][-1]:
+    # half a period after each of the last n_last whole cycles' ref edges (the pump off): the
+    # behavioural psdiv's edges move by tens of ps from cycle to cycle, so the means
+    t_s = res["ref_edges"][-(n_last + 1):-1] + TREF / 2
+    if not (w["time"][0] <= t_s[0] and t_s[-1] <= w["time"][-1]):
         raise spice.SimError("settling run: its state's time is outside the run")
-    return {"vctrl": float(np.interp(t_s, w["time"], w["vctrl"])),
-            "v1": float(np.interp(t_s, w["time"], w["v1"])),
-            "e_rest": float(np.mean(ee[-n_last:])), "t": float(t_s),
-            "drift_s": drift_per_cycle(ee[-n_last:])}
+    pe = np.asarray(res["pe"], float)[-n_last:]
+    return {"vctrl": float(np.mean(np.interp(t_s, w["time"], w["vctrl"]))),
+            "v1": float(np.mean(np.interp(t_s, w["time"], w["v1"]))),
+            "e_rest": float(np.mean(ee[-n_last:])), "pe_rest": float(np.mean(pe)),
+            "t": float(t_s[-1]), "drift_s": drift_per_cycle(ee[-n_last:])}
 
 
 def judge(w, rate, vdd, t_ref0, t_stop, t_meas):
@@ -650,6 +726,7 @@ def cmd_loop(args):
         f"pump code {icode}")
     import measure
     lim = measure.pfd_limit(sim, icode, lk["vctrl"])
+    cost_mark("pfd_limit")
     log(f"pulse limit (pfd, cp, lpf on transistors): up {lim['tau_up'] * 1e12:.0f} ps, "
         f"dn {lim['tau_dn'] * 1e12:.0f} ps, reset {lim['reset_up'] * 1e12:.0f} ps; "
         f"net up - dn limit +{lim['lim_up'] * 1e12:.0f} / -{lim['lim_dn'] * 1e12:.0f} ps")
@@ -658,6 +735,7 @@ def cmd_loop(args):
     if whole:
         log(f"whole loop on transistors for {T_LOOP * 1e6:.1f} us ...")
         res, w = loop_run(sim, band, code, lk, rate, icode, T_LOOP, "loop")
+        cost_mark("whole")
         log(f"transient done: {res['cpu_s']:.0f} CPU-s")
         # the switching charge from the run's own rest: its last ten cycles, 2.4 us after the step
         pe_rest = rest_pulses(w, res, sim.cond["vdd"])
@@ -673,20 +751,28 @@ def cmd_loop(args):
         out |= {k: res[k] for k in keep}
     else:
         p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode)
+        cost_mark("blocks")
         cells, fit = mixed_netlist(sim, band, code, rate, blk["ring"])
         log(f"settling run: ring fitted at {fit['f_band'] / 1e6:.1f} MHz (vreg 1 V), "
             f"kv {fit['kv']:.3f} /V; {T_SETTLE * 1e6:.1f} us ...")
         st, w = loop_run(sim, band, code, lk, rate, icode, T_SETTLE, "settle", netlist=cells,
                          step=SETTLE_STEP, options=SETTLE_OPTIONS, save_v1=True)
-        start = settle_state(w, st)
+        cost_mark("settle")
+        settled = settle_state(w, st)
         save_settle_cycles(workdir / "settle_per_cycle.csv", w, st)
         log(f"settling run: locked {st['locked']}, {st['cpu_s']:.0f} CPU-s; at its end vctrl "
-            f"{start['vctrl']:.6f} V, C1 {start['v1']:.6f} V, fb - ref {start['e_rest'] * 1e12:.1f} ps "
-            f"(moving {start['drift_s'] * 1e12:.2f} ps a cycle); ten cycles on transistors ...")
+            f"{settled['vctrl']:.6f} V, C1 {settled['v1']:.6f} V, fb - ref {settled['e_rest'] * 1e12:.1f} ps, "
+            f"up - dn {settled['pe_rest'] * 1e12:.1f} ps; ten cycles on transistors ...")
         # half a cycle more than ten, so the run holds eleven ref edges and ten whole cycles;
         # from the settling run's filter state, the reference its rest fb - ref before fb
+        start, figs_start = start_at_rest(sim, band, code, lk, rate, icode, settled, p["c1"], p["c2"],
+                                          "tencyc")
+        log(f"start at rest: the enable left {figs_start['dq_enable_fc']:.1f} fC on the filter; "
+            f"probe fb - ref {figs_start['probe_ee_ps']:.1f} ps, up - dn {figs_start['probe_pe_ps']:.1f} ps; "
+            f"the reference {start['e_rest'] * 1e12:.1f} ps before fb")
         res, _ = loop_run(sim, band, code, lk, rate, icode, (N_SHORT + 0.5) * TREF, "tencyc",
                           start=start, power_after_step=True)
+        cost_mark("tencyc")
         # the sign on the edges (the true phase error), the detector pulsing on both outputs
         # in every one of the ten cycles (a dead detector or pump never passes)
         sign_ok = correction_sign(res["ee"], res["pe"])
@@ -708,17 +794,21 @@ def cmd_loop(args):
                 # the supply over the ten cycles after the step (the step's ref edge to the end)
                 "power_mw": res["power_mw"],
                 "tencyc_drift_ps": res["drift_ps"], "tencyc_rest_ok": rest_ok,
+                "settle_pe_rest_ps": settled["pe_rest"] * 1e12, **figs_start,
+                "tencyc_e_start_ps": start["e_rest"] * 1e12,
                 "q_sw_fc": q_sw * 1e15, "tencyc_pe_rest_ps": float(np.mean(res["pe_pre"]) * 1e12),
                 "tencyc_ee_rest_ps": float(np.mean(res["ee_pre"]) * 1e12),
                 "settle_locked": st["locked"], "settle_fb_err_max_ps": st["fb_err_max_ps"],
                 "settle_cycles_without_pulse": st["cycles_without_pulse"],
-                "settle_f_i_mhz": st["f_i_mhz"], "settle_vctrl": start["vctrl"],
-                "settle_v1": start["v1"], "settle_ee_rest_ps": start["e_rest"] * 1e12,
-                "settle_drift_ps": start["drift_s"] * 1e12,
+                "settle_f_i_mhz": st["f_i_mhz"], "settle_vctrl": settled["vctrl"],
+                "settle_v1": settled["v1"], "settle_ee_rest_ps": settled["e_rest"] * 1e12,
+                "settle_drift_ps": settled["drift_s"] * 1e12,
                 "tencyc_count_ok": count_ok, "tencyc_sign_ok": sign_ok, "tencyc_pulse_ok": pulse_ok,
                 "tencyc_pe_first_ps": res["pe_first_ps"], "tencyc_pe_last_ps": res["pe_last_ps"],
                 "tencyc_quad_err_deg": res["quad_err_deg"]}
         out |= edge_figures("tencyc_", res, ee_model, with_limit(p, lim))
+    cost_mark("model")
+    out |= {f"cpu_{k}_s": round(v) for k, v in COST.items()}
     out["cpu_s"] = round(spice.cpu_seconds())
     print_figures(out)
     n = len(res["pe"])

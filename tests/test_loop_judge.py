@@ -251,7 +251,7 @@ def settled(n=30, e_rest=41e-12):
     t = np.linspace(0, (n + 1) * TREF, 20 * (n + 1) + 1)
     ref = 5e-9 + TREF * np.arange(n + 1)
     w = {"time": t, "vctrl": 1.0 + 1e-6 * t / t[-1], "v1": 0.999 + 0 * t}
-    res = {"ref_edges": ref, "ee": np.full(n, e_rest)}
+    res = {"ref_edges": ref, "ee": np.full(n, e_rest), "pe": np.full(n, e_rest - 3e-12)}
     return w, res
 
 
@@ -259,9 +259,12 @@ def test_settle_state_reads_the_end_and_its_rest():
     w, res = settled()
     st = foyl.settle_state(w, res)
     assert st["t"] == pytest.approx(res["ref_edges"][-2] + TREF / 2)
-    assert st["vctrl"] == pytest.approx(np.interp(st["t"], w["time"], w["vctrl"]), abs=1e-12)
+    # the means half a period after the last ten whole cycles' edges: vctrl ramps linearly
+    t_mid = res["ref_edges"][-11:-1] + TREF / 2
+    assert st["vctrl"] == pytest.approx(1.0 + 1e-6 * np.mean(t_mid) / w["time"][-1], abs=1e-12)
     assert st["v1"] == pytest.approx(0.999)
     assert st["e_rest"] == pytest.approx(41e-12)
+    assert st["pe_rest"] == pytest.approx(38e-12)
     assert st["drift_s"] == pytest.approx(0.0, abs=1e-18)
 
 
