@@ -767,6 +767,27 @@ named corner and rate unless said otherwise.
    points, 365 CPU-s against 557, locked with fb within 31.0 ps, I 400.006 MHz, as run H; at
    100 ps 277 CPU-s but I read 400.043 MHz, not taken.
 
+11. **The ten cycles from the settling run's state were not at rest** (issue 19, attempt 1 on R38;
+   `python3 benches/foyl.py loop --two-runs` at ff 320 and tt 320 on 77180f1): fb - ref moved
+   22.4 / 116.6 ps a cycle over the four cycles before the step (-> 7.7, 5.1, 4.9, -17.4 ps at ff
+   320), against 2. Cause: the pump's enable 2 ns before the first edges puts 2.7-3.6 mV on vctrl
+   (1.00288 -> 1.00017 V 14 ns after it at tt 320), which four cycles do not settle. Fix tried in
+   item 12: the pump enabled at 5 ns, its charge read in the alignment run and taken off the .ic.
+12. **Enabled early, the loop still jumped after its first cycle** (attempt 2; scratch
+   `build/work/probe.py` on attempt 1's settling waveforms, the decks of cf4cd6f): the
+   enable left only -0.36 / -0.22 fC on the filter (the .ic's compensation held it within 3 uV),
+   and the probe put the first cycle's up - dn at 26.6 / 27.0 ps against the settling run's rest
+   30.6 / 27.7; but fb - ref read -2.1, -38.0, -43.6, -44.2 ps (ff 320) and -11.3, -60.7,
+   -70.2, -65.7 (tt 320): 35.9 / 49.4 ps a cycle. The I clock ran 1200-1900 ppm fast until the
+   second ref edge (96 ns) and at the rate after it; vreg fell about 0.5 mV there. Not traced
+   (the pump's first pulses after the enable, or the divider still pulling in after T_PRE).
+
+13. **Eight cycles before the step did not bring it to rest either** (attempt 3: attempt 2 with
+   `K_LOCK` 8, scratch `build/work/probe_k.py`, ff 320 and tt 320): after the jump the loop pulls
+   fb - ref back 5-8 ps a cycle (-44.2, -38.9, -32.4, -24.4, -20.8 ps at ff 320; -65.7 ... -31.4
+   at tt 320), so the rest lies some ten cycles on, at about 40 CPU-s a cycle. Cause as item 12.
+   Not taken; model_agreement pending with the at-rest rule in the bench.
+
 ## Failures: the logic and the spur bench
 
 The logic's failures (psdiv released on ref's falling edge; a turn while step 5 settled taken

@@ -264,6 +264,41 @@ stands on run J's model, met at every point (pending `model-switching-charge`). 
 q_sw is about 0.25 fC larger than the whole loop's own (the tt 400 whole run settles at
 up − dn = +26.5 ps, the mended model at +41): not traced.
 
+### At rest, and the switching charge in the model (issue 19, R38)
+
+The bench now (commit cf4cd6f): the lock vctrl to 80 ppm (`lock_vctrl(tol=8e-5, runs=8)`: ff 320
+640.006 MHz, tt 320 640.027, tt 400 800.037, in 4 runs where 0.2 % took 2); the settling run
+saves C1's voltage (`xtop.xlpf.nz`), and its state is the mean of vctrl and of C1 half a period
+after each of its last ten ref edges (its behavioural psdiv moves fb by up to 13 ps from one cycle
+to the next: 31.0 ps in most cycles, 18-25 in some); the ten cycles start from that state
+(`.ic` on both nodes) with the pump enabled at 5 ns, the charge its enable leaves on the filter
+by fb's first edge read in the alignment run and taken off the `.ic`, and the reference placed by
+a probe run of one cycle so that the first up − dn is the settling run's rest. The drift before
+the step (`tencyc_drift_ps`, the largest change of fb − ref from one of the four cycles to the
+next) must be under 2 ps, else the bench prints `step_err_pct_not_at_rest` and no `step_err_pct`,
+so the row fails rather than passes on a step from a moving loop. The model (`loop.simulate`)
+carries q_sw a reference cycle and starts at its rest e = −q_sw/Icp; q_sw = −Icp · mean(up − dn)
+over the ten cycles' own four cycles before the step (at tt 400, the whole run's last ten cycles).
+
+| run | drift before the step (ps a cycle) | fb − ref before the step (ps) | step_err_pct (not at rest) | q_sw (fC) |
+|---|---|---|---|---|
+| ff 320, attempt 1 (77180f1) | 22.4 | 7.7, 5.1, 4.9, −17.4 | 14.76 | −0.57 |
+| tt 320, attempt 1 | 116.6 | 4.0, −39.7, 76.9, 7.5 | 15.68 | −0.84 |
+| ff 320, attempt 2 (cf4cd6f's decks, scratch `build/work/probe.py`) | 35.9 | −2.1, −38.0, −43.6, −44.2 | 8.77 (6.71 without q_sw) | +0.25 |
+| tt 320, attempt 2 | 49.4 | −11.3, −60.7, −70.2, −65.7 | 9.75 (8.53 without q_sw) | +0.37 |
+| tt 400 whole run (77180f1, 2.5 us) | 126.9 | (not from rest: lock_vctrl's point) | **9.77** (the row's figure) | −0.383 (up − dn 24.4 ps at its end) |
+
+Attempt 1: the enable 2 ns before the first edges puts 2.7–3.6 mV on vctrl. Attempt 2: enabled at
+5 ns the enable leaves −0.36 / −0.22 fC (compensated within 3 µV by the probe's reading) and the
+first cycle's up − dn is 26.6 / 27.0 ps against the rest's 30.6 / 27.7, but the I clock runs
+1200–1900 ppm fast until the second ref edge and at its rate after it, with vreg about 0.5 mV
+lower: fb − ref jumps 36–50 ps from the first cycle to the second and moves 0.6–9.5 ps a cycle
+after (docs/failures.md, loop bench items 11–13). model_agreement stays pending: no two-run
+point was at rest before its step. At tt 400 the whole run with q_sw reads 9.77 % (10.2 % in run
+K without it; the model without q_sw not replayed on this run); its first cycle −706.6 ps against
+the model's −706.4, and fb − ref moved 127 ps a cycle before its step (it starts at
+`lock_vctrl`'s point, not at rest: R38 asks rest of the ten cycles).
+
 ## The loop bench's cost and CI's wall time (R19, R31)
 
 Where a two-run point's time goes, `python3 benches/foyl.py loop --two-runs --corner ss --rate 400`
@@ -339,6 +374,37 @@ off on run H's ten-cycle deck) is the next cut. Not taken: the divider-alone tri
 loses code 3 at tt 400, which the ring's test locks, docs/design/iq.md, so the codes would
 move); a shorter trim window (pending `trim-resolution`); a shorter run before the step (the
 loop's state at the step sets pe, item 4).
+
+### Cost, issue 19
+
+Bottom up, runs × measured CPU a run, from issue 19's runs on 77180f1 (three at once beside the
+other helpers' runs, load 8–10 on 8 cores): `python3 benches/foyl.py loop --two-runs --corner ff
+--rate 320` and `--corner tt --rate 320` (time(1): 1174.5 and 1189.1 CPU-s), and `... loop --corner
+tt --rate 400` (time(1): 2686 CPU-s, 44.8 CPU-minutes; run K 51.0 at −j 16). A step's CPU is its
+decks' wall time (their `.sp` to `.log` times) × 0.85, the runs' CPU over wall; the settling run's
+and the whole transient's are the bench's own `cpu_s` where it printed them. Since cf4cd6f the
+bench prints each step's CPU itself (`cpu_band_lock_s`, `cpu_trim_s`, `cpu_pfd_limit_s`,
+`cpu_blocks_s`, `cpu_settle_s`, `cpu_tencyc_s`, `cpu_whole_s`, `cpu_model_s`).
+
+| step (runs) | ff 320 | tt 320 | tt 400 whole | share it could have |
+|---|---|---|---|---|
+| band search and lock vctrl to 80 ppm (6–7 ring runs of 7–10 s) | 57 | 45 | 48 | 45–60 |
+| trim tests (5 / 7 / 8 runs of 45–85 s) | 245 | 375 | 430 | 4–5 runs with the guesses of cf4cd6f: about 200–230 |
+| pulse-limit deck (1) | 83 | 58 | 61 | 60–85 (measure.pfd_limit, not this bench's) |
+| block figures (2 ring runs, pump, filter, regulator) | 27 | 15 | 19 | 15–27 |
+| settling run's alignment and the 2.5 us settling run | 9 + 266 | 7 + 285 | — | 1.75 us: about 190–200 (tests/test_loop_settle_cut.py: the same lock and a state within 7 µV) |
+| ten cycles' alignment and the ten cycles (425 ns at 25 ps) | 98 + 333 | 54 + 283 | — | the same decks; the probe of attempt 2 adds about 60 |
+| whole run's alignment and its 2.5 us transient | — | — | 2040 (`cpu_s` of the two) | the same deck (25 ps, R19) |
+| total | 1174 (19.6 min) | 1189 (19.8 min) | 2686 (44.8 min) | |
+
+Against the plan's shares (a two-run point 18 CPU-minutes, the whole run 40): the two-run points
+read 19.6–19.8, and with the guessed trim ends and the settling run at 1.75 µs they would come to
+about 16–17 at ff and tt 320; attempt 2's probe adds about 1. The whole run's transient alone is
+about 2000 CPU-s (33 minutes) at the 25 ps step that its step response needs (loop bench item 9),
+so 40 holds only with its trim runs at four (about −220 s with the guess (2, 8): 41 minutes) and a
+quieter machine; its 2.5 µs window (R13: the lock rule on the last ten cycles and the power over
+the last 0.5 µs) is not cut here. Not measured this issue: ss 320, ss 400 and tt 360 (run K's
+24.7–28.0 at −j 16 on 8 cores).
 
 ## Limits of the model
 
