@@ -47,6 +47,8 @@ V1 = "xtop.xlpf.nz"      # the filter's integrating capacitor C1 (R1 to vctrl)
 # edges: its enable puts 2.7-3.6 mV on vctrl (tt 320, ff 320), which four cycles do not settle;
 # the charge it leaves on the filter is read in the alignment run and taken off the .ic.
 EN_EARLY = 5e-9
+T_PRE_REST = T_PRE      # psdiv's release in these decks: at 120 ns the I clock still ran fast in the
+                         # first cycle (docs/failures.md, loop bench item 14), so T_PRE's 60 ns stands
 EDGE_HALF = 25e-12       # the reference's edge is 50 ps: it crosses vdd/2 25 ps after its start
 OFF_GUESS = 35e-12       # the probe's first guess of up - dn less fb - ref (27-42 ps, R38's runs)
 
@@ -318,7 +320,7 @@ def initial_filter(lk, start=None):
 
 
 def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step=STEP, options="",
-              start=None, t_en=None):
+              start=None, t_en=None, t_pre=T_PRE):
     """The whole deck: codes as DC sources, psdiv released at T_PRE, the pump and detector
     enabled 2 ns before the first fb edge, the reference from t_ref0 (ref_source); step is the
     largest time step, options go on the .options line; the filter from start (initial_filter)."""
@@ -329,7 +331,7 @@ def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step=STEP
 Vvdd vdd 0 {{vdd}}
 Vref ref 0 {ref}
 Ven en_cp 0 PWL(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {{vdd}})
-Vrst rst_div 0 PWL(0 {{vdd}} {T_PRE:.6g} {{vdd}} {T_PRE + 50e-12:.6g} 0)
+Vrst rst_div 0 PWL(0 {{vdd}} {t_pre:.6g} {{vdd}} {t_pre + 50e-12:.6g} 0)
 {logic_sources(band, trim, rate, icode)}
 {TOP}
 .include {spice.ROOT / 'benches/strobe_route.spice'}
@@ -353,7 +355,8 @@ def first_fb(sim, band, trim, lk, rate, icode, netlist=None, tag="align", step=S
     with the reference still off (and the pump, but from the settling run's state, start, where
     it is enabled at EN_EARLY as in the main run), so the main run's fb edge falls at the same
     time. With filt, also the filter (vctrl, C1) 2 ns before that edge: (t, vctrl, v1)."""
-    t_stop = T_PRE + 15e-9
+    t_pre = T_PRE_REST if start is not None else T_PRE
+    t_stop = t_pre + 15e-9
     vecs = "v(fb)" + (f" v(vctrl) v({V1})" if filt else "")
     tail = f"""set wr_singlescale
 set wr_vecnames
@@ -361,10 +364,11 @@ wrdata {sim.dir}/{tag}.dat {vecs}
 echo "done = 1"
 """
     sim.run(tag, loop_deck(band, trim, lk, rate, icode, None, t_stop, vecs, tail, step, options,
-                           start, t_en=EN_EARLY if start is not None else None), netlist=netlist)
+                           start, t_en=EN_EARLY if start is not None else None, t_pre=t_pre),
+            netlist=netlist)
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["fb"] + (["vctrl", "v1"] if filt else []))
     e = waves.crossings(w["time"], w["fb"], sim.cond["vdd"] / 2)
-    e = e[e > T_PRE]
+    e = e[e > t_pre]
     if not len(e):
         raise spice.SimError(f"{tag}: psdiv gave no fb edge within 15 ns of its release")
     if not filt:
@@ -388,31 +392,44 @@ def start_at_rest(sim, band, trim, lk, rate, icode, start, c1, c2, tag):
     dv = dq / (c1 + c2)
     st2 = {**start, "vctrl": start["vctrl"] - dv, "v1": start["v1"] - dv}
     e_guess = start["pe_rest"] - OFF_GUESS
-    t_ref0 = t_a - e_guess - EDGE_HALF
-    t_stop = t_ref0 + TREF / 2 + 1e-9
-    vecs = f"v(ref) v(fb) v(xtop.up) v(xtop.dn) v(vctrl) v({V1})"
-    tail = f"""set wr_singlescale
+    t_fb = t_a
+    for attempt in range(2):
+        # the probe: st2's deck with the reference's first edge at the guess, half a cycle on
+        t_ref0 = t_fb - e_guess - EDGE_HALF
+        t_stop = t_ref0 + TREF / 2 + 1e-9
+        name = f"{tag}_probe" + ("" if attempt == 0 else str(attempt + 1))
+        vecs = f"v(ref) v(fb) v(xtop.up) v(xtop.dn) v(vctrl) v({V1})"
+        tail = f"""set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/{tag}_probe.dat {vecs}
+wrdata {sim.dir}/{name}.dat {vecs}
 echo "done = 1"
 """
-    sim.run(tag + "_probe", loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, vecs, tail,
-                                      start=st2, t_en=EN_EARLY))
-    w = waves.read_wrdata(sim.dir / f"{tag}_probe.dat", ["ref", "fb", "up", "dn", "vctrl", "v1"])
-    t, h = w["time"], sim.cond["vdd"] / 2
-    ref = waves.crossings(t, w["ref"], h)
-    fb = waves.crossings(t, w["fb"], h)
-    fb = fb[fb > T_PRE]
-    if not len(ref) or not len(fb):
-        raise spice.SimError(f"{tag}_probe: no ref or fb edge")
-    t_b = float(fb[0])
-    ee_p = t_b - float(ref[0])
+        sim.run(name, loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, vecs, tail,
+                                start=st2, t_en=EN_EARLY, t_pre=T_PRE_REST))
+        w = waves.read_wrdata(sim.dir / f"{name}.dat", ["ref", "fb", "up", "dn", "vctrl", "v1"])
+        t, h = w["time"], sim.cond["vdd"] / 2
+        ref = waves.crossings(t, w["ref"], h)
+        fb = waves.crossings(t, w["fb"], h)
+        fb = fb[fb > T_PRE_REST]
+        if not len(ref) or not len(fb):
+            raise spice.SimError(f"{name}: no ref or fb edge")
+        t_b = float(fb[0])
+        ee_p = t_b - float(ref[0])
+        # the divider may settle into its other phase from an .ic a few uV apart (tt 320: fb
+        # 1.55 ns, one ring cycle, later): probe again from the probe's own edge, once
+        if abs(ee_p - e_guess) < 0.2e-9:
+            break
+        t_fb = t_b
+    else:
+        raise spice.SimError(f"{tag}: fb's first edge moved {ee_p * 1e12:.0f} ps from the probe's "
+                             f"reference in two probes")
     pe_p = float(per_cycle_error(t, w["up"], w["dn"], h, np.array([ref[0], ref[0] + TREF]))[0])
     e_rest = ee_p - (pe_p - start["pe_rest"])       # up - dn follows fb - ref one for one
     vc_b = float(np.interp(t_b - 2e-9, t, w["vctrl"]))
     v1_b = float(np.interp(t_b - 2e-9, t, w["v1"]))
     figs = {"dq_enable_fc": dq * 1e15, "probe_ee_ps": ee_p * 1e12, "probe_pe_ps": pe_p * 1e12,
-            "probe_dv1_uv": (v1_b - start["v1"]) * 1e6, "fb_shift_ps": (t_b - t_a) * 1e12}
+            "probe_dv1_uv": (v1_b - start["v1"]) * 1e6, "fb_shift_ps": (t_b - t_a) * 1e12,
+            "probes": attempt + 1}
     return {**st2, "e_rest": e_rest, "t_fb1": t_b}, figs
 
 
@@ -446,7 +463,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata {sim.dir}/{tag}.dat {vecs}"""
     body = loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step, options,
-                     start, t_en=EN_EARLY if start is not None else None)
+                     start, t_en=EN_EARLY if start is not None else None,
+                     t_pre=T_PRE_REST if start is not None else T_PRE)
     t0 = spice.cpu_seconds()
     figs = sim.run(tag, body, netlist=netlist)
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", names)

@@ -788,6 +788,13 @@ named corner and rate unless said otherwise.
    at tt 320), so the rest lies some ten cycles on, at about 40 CPU-s a cycle. Cause as item 12.
    Not taken; model_agreement pending with the at-rest rule in the bench.
 
+14. **psdiv released at 120 ns did not remove the jump** (attempt 4: attempt 2 with T_PRE 120 ns,
+   scratch `build/work/probe_pre.py`, ff 320): fb - ref 4.4, -20.4, -31.0, -33.3 ps (24.8 ps a
+   cycle; the first cycle's up - dn 30.7 ps, the rest's 30.6), so the divider's pull-in after
+   its release is not the cause. At tt 320 the alignment and the probe, from .ic values 5 uV
+   apart, put fb's first edge 1.55 ns (one ring cycle) apart: the probe now probes again from
+   its own edge when its fb - ref is 0.2 ns off the guess, and fails after two.
+
 ## Failures: the logic and the spur bench
 
 The logic's failures (psdiv released on ref's falling edge; a turn while step 5 settled taken

@@ -286,6 +286,9 @@ over the ten cycles' own four cycles before the step (at tt 400, the whole run's
 | tt 320, attempt 1 | 116.6 | 4.0, −39.7, 76.9, 7.5 | 15.68 | −0.84 |
 | ff 320, attempt 2 (cf4cd6f's decks, scratch `build/work/probe.py`) | 35.9 | −2.1, −38.0, −43.6, −44.2 | 8.77 (6.71 without q_sw) | +0.25 |
 | tt 320, attempt 2 | 49.4 | −11.3, −60.7, −70.2, −65.7 | 9.75 (8.53 without q_sw) | +0.37 |
+| ff 320, attempt 3 (attempt 2, eight cycles before the step) | 35.9 (5–8 over the last four) | −2.1, −38.0, −43.6, −44.2, −38.9, −32.4, −24.4, −20.8 | 10.93 (8.37 without q_sw) | +0.20 |
+| tt 320, attempt 3 | 49.4 (7–10 over the last four) | −11.3, −60.7, −70.2, −65.7, −56.4, −46.4, −38.5, −31.4 | 11.07 (8.06) | +0.28 |
+| ff 320, attempt 4 (attempt 2, psdiv released at 120 ns) | 24.8 | 4.4, −20.4, −31.0, −33.3 | 7.80 (6.66) | −0.06 |
 | tt 400 whole run (77180f1, 2.5 us) | 126.9 | (not from rest: lock_vctrl's point) | **9.77** (the row's figure) | −0.383 (up − dn 24.4 ps at its end) |
 
 Attempt 1: the enable 2 ns before the first edges puts 2.7–3.6 mV on vctrl. Attempt 2: enabled at
@@ -293,7 +296,9 @@ Attempt 1: the enable 2 ns before the first edges puts 2.7–3.6 mV on vctrl. At
 first cycle's up − dn is 26.6 / 27.0 ps against the rest's 30.6 / 27.7, but the I clock runs
 1200–1900 ppm fast until the second ref edge and at its rate after it, with vreg about 0.5 mV
 lower: fb − ref jumps 36–50 ps from the first cycle to the second and moves 0.6–9.5 ps a cycle
-after (docs/failures.md, loop bench items 11–13). model_agreement stays pending: no two-run
+after; eight cycles before the step (attempt 3) show the loop pulling back 5–10 ps a cycle, and
+psdiv released at 120 ns (attempt 4) still jumps 25 ps (docs/failures.md, loop bench items
+11–14). model_agreement stays pending: no two-run
 point was at rest before its step. At tt 400 the whole run with q_sw reads 9.77 % (10.2 % in run
 K without it; the model without q_sw not replayed on this run); its first cycle −706.6 ps against
 the model's −706.4, and fb − ref moved 127 ps a cycle before its step (it starts at
