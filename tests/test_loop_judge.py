@@ -1,5 +1,7 @@
 """Known answers for the loop bench's measurements (benches/foyl.py): lock from edges (R18),
 phase error per cycle (R7), quadrature, the sign of the correction, the behavioural fit."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -296,3 +298,63 @@ def test_switching_charge_from_the_rest():
         foyl.switching_charge(p, [40e-12, np.inf])
     with pytest.raises(foyl.spice.SimError):
         foyl.switching_charge(p, [40e-12])
+
+
+class FakeSim:
+    """start_at_rest's runs on made-up waves: fb's first edge at t_fb (or moved by `moves` on
+    successive probes), up high from ref to fb and dn for a 300 ps reset, the filter flat."""
+
+    def __init__(self, t_fb, moves):
+        self.cond = {"vdd": 1.8}
+        self.dir = Path("/nonexistent")
+        self.t_fb, self.moves, self.probes, self.t_ref0 = t_fb, list(moves), 0, None
+
+    def run(self, name, body, levels=(), netlist=None):
+        self.probes += 1
+        self.fb_now = self.t_fb + (self.moves.pop(0) if self.moves else 0.0)
+        return {}
+
+
+def fake_waves(sim):
+    def read(path, names):
+        t = np.arange(0, sim.t_ref0 + 20e-9, 1e-12)
+        ref_x = sim.t_ref0 + 25e-12
+        step = lambda x: (t >= x).astype(float) * 1.8
+        w = {"time": t, "ref": step(ref_x), "fb": step(sim.fb_now),
+             "up": step(ref_x) - step(sim.fb_now + 300e-12), "dn": step(sim.fb_now) - step(sim.fb_now + 300e-12),
+             "vctrl": np.full_like(t, 1.0), "v1": np.full_like(t, 1.0)}
+        return {k: w[k] for k in ["time"] + list(names)}
+    return read
+
+
+def run_start(monkeypatch, moves):
+    t_fb = foyl.T_PRE + 9e-9
+    sim = FakeSim(t_fb, moves)
+    monkeypatch.setattr(foyl, "first_fb", lambda *a, **k: (t_fb, 1.0, 1.0))
+
+    def deck(band, trim, lk, rate, icode, t_ref0, *a, **k):
+        sim.t_ref0 = t_ref0
+        return ""
+    monkeypatch.setattr(foyl, "loop_deck", deck)
+    monkeypatch.setattr(foyl.waves, "read_wrdata", fake_waves(sim))
+    settled = {"vctrl": 1.0, "v1": 1.0, "pe_rest": 30e-12}
+    return sim, foyl.start_at_rest(sim, 1, 3, {"vctrl": 1.0}, 320, 1, settled, 45e-12, 0.6e-12, "t")
+
+
+def test_start_at_rest_places_the_reference_for_the_rest(monkeypatch):
+    """fb on its aligned edge: the probe reads fb - ref = the guess (30 - 35 = -5 ps) and up - dn =
+    fb - ref, so the reference moves to make up - dn the rest, 30 ps; no charge, one probe."""
+    sim, (start, figs) = run_start(monkeypatch, [0.0])
+    assert figs["probes"] == 1 and sim.probes == 1
+    assert figs["probe_ee_ps"] == pytest.approx(-5.0, abs=1.5)
+    assert figs["dq_enable_fc"] == pytest.approx(0.0, abs=1e-9)
+    assert start["e_rest"] == pytest.approx(30e-12, abs=1.5e-12)
+
+
+def test_start_at_rest_probes_again_when_fb_moves_a_ring_cycle(monkeypatch):
+    sim, (start, figs) = run_start(monkeypatch, [1.55e-9, 1.55e-9])
+    assert figs["probes"] == 2
+    assert figs["fb_shift_ps"] == pytest.approx(1550.0, abs=1.0)
+    assert start["t_fb1"] == pytest.approx(foyl.T_PRE + 9e-9 + 1.55e-9, abs=1e-12)
+    with pytest.raises(foyl.spice.SimError):
+        run_start(monkeypatch, [1.55e-9, 3.1e-9])
