@@ -299,8 +299,10 @@ lower: fb − ref jumps 36–50 ps from the first cycle to the second and moves 
 after; eight cycles before the step (attempt 3) show the loop pulling back 5–10 ps a cycle, and
 psdiv released at 120 ns (attempt 4) still jumps 25 ps (docs/failures.md, loop bench items
 11–14). model_agreement stays pending: no two-run
-point was at rest before its step. At tt 400 the whole run with q_sw reads 9.77 % (10.2 % in run
-K without it; the model without q_sw not replayed on this run); its first cycle −706.6 ps against
+point was at rest before its step. At tt 400 the whole run with q_sw reads 9.77 %, against 6.70 %
+for the model without q_sw on the same run's pe and blocks (scratch `build/work/replay400.py`,
+which measures the blocks again; 10.2 % in run K): the switching charge moves this figure up,
+since this run's loop is not at rest when its step comes; its first cycle −706.6 ps against
 the model's −706.4, and fb − ref moved 127 ps a cycle before its step (it starts at
 `lock_vctrl`'s point, not at rest: R38 asks rest of the ten cycles).
 
