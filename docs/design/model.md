@@ -286,6 +286,7 @@ over the ten cycles' own four cycles before the step (at tt 400, the whole run's
 | tt 320, attempt 1 | 116.6 | 4.0, −39.7, 76.9, 7.5 | 15.68 | −0.84 |
 | ff 320, attempt 2 (cf4cd6f's decks, scratch `build/work/probe.py`) | 35.9 | −2.1, −38.0, −43.6, −44.2 | 8.77 (6.71 without q_sw) | +0.25 |
 | tt 320, attempt 2 | 49.4 | −11.3, −60.7, −70.2, −65.7 | 9.75 (8.53 without q_sw) | +0.37 |
+| ff 400, attempt 2 (the bench on cf4cd6f, `--two-runs --corner ff --rate 400`) | 30.3 | −0.2, −30.5, −38.1, −32.9 | 10.40 | +0.07 |
 | ff 320, attempt 3 (attempt 2, eight cycles before the step) | 35.9 (5–8 over the last four) | −2.1, −38.0, −43.6, −44.2, −38.9, −32.4, −24.4, −20.8 | 10.93 (8.37 without q_sw) | +0.20 |
 | tt 320, attempt 3 | 49.4 (7–10 over the last four) | −11.3, −60.7, −70.2, −65.7, −56.4, −46.4, −38.5, −31.4 | 11.07 (8.06) | +0.28 |
 | ff 320, attempt 4 (attempt 2, psdiv released at 120 ns) | 24.8 | 4.4, −20.4, −31.0, −33.3 | 7.80 (6.66) | −0.06 |
@@ -403,6 +404,13 @@ bench prints each step's CPU itself (`cpu_band_lock_s`, `cpu_trim_s`, `cpu_pfd_l
 | ten cycles' alignment and the ten cycles (425 ns at 25 ps) | 98 + 333 | 54 + 283 | — | the same decks; the probe of attempt 2 adds about 60 |
 | whole run's alignment and its 2.5 us transient | — | — | 2040 (`cpu_s` of the two) | the same deck (25 ps, R19) |
 | total | 1174 (19.6 min) | 1189 (19.8 min) | 2686 (44.8 min) | |
+
+ff 400 on cf4cd6f (attempt 2, the bench's own `cpu_<step>_s`; time(1) 1258.6 CPU-s, 21.0
+minutes): band and lock 79, six trim runs 369, pulse limit 88, blocks 25, the settling run
+with its alignment 274, the ten cycles with their alignment and probe 424. Power over the ten
+cycles after the step (`power_mw` at the two-run points, from the step's ref edge to the end):
+ff 320 6.776 mW, tt 320 5.930, ff 400 7.492 (attempts 1, 1, 2); the whole run at tt 400 6.555
+over its last 0.5 µs (run H 6.555).
 
 Against the plan's shares (a two-run point 18 CPU-minutes, the whole run 40): the two-run points
 read 19.6–19.8, and with the guessed trim ends and the settling run at 1.75 µs they would come to
