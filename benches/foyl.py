@@ -254,11 +254,11 @@ echo "done = 1"
 # The matching trim codes' ends with the drawn divider at CI's points: a guess for trim.Guessed,
 # which runs the guessed ends instead of the rule's inner questions. tt 320 / 400 and ff 320 from
 # the loop bench's trim runs of issue 19 (the balanced divider of run K: 0-6, 2-8, 0-6, where run
-# J's guesses cost 7, 8 and 5 runs); tt 360 between them; ss 320 / 400 and ff 400 from run K's
-# ilfd bench less one code at the top, as at the three points run. A wrong guess costs runs, never
+# J's guesses cost 7, 8 and 5 runs) and ff 400 (1-9, 6 runs); tt 360 between them; ss 320 / 400
+# from run K's ilfd bench less one code at the top, as at the points run. A wrong guess costs runs, never
 # the answer (model/trim.py).
 TRIM_GUESS = {("tt", 320): (0, 6), ("tt", 360): (1, 7), ("tt", 400): (2, 8),
-              ("ss", 320): (3, 6), ("ss", 400): (5, 13), ("ff", 320): (0, 6), ("ff", 400): (1, 10)}
+              ("ss", 320): (3, 6), ("ss", 400): (5, 13), ("ff", 320): (0, 6), ("ff", 400): (1, 9)}
 
 
 def pick_codes(sim, rate, band=None, code=None):
