@@ -1,5 +1,7 @@
 """Known answers for the loop bench's measurements (benches/foyl.py): lock from edges (R18),
 phase error per cycle (R7), quadrature, the sign of the correction, the behavioural fit."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -232,3 +234,127 @@ def test_pulse_limit_from_widths():
         measure.pulse_limit({k: v for k, v in w.items() if k != "early"})
     with pytest.raises(measure.SimError):
         measure.pulse_limit({**w, "rst": (float("nan"), 300e-12)})
+
+
+def test_drift_per_cycle_known_and_broken():
+    """fb - ref moving 1.5 ps a cycle reads 1.5 ps; one jump of 3 ps reads 3; a slip or too few
+    cycles raise."""
+    e = 40e-12 + 1.5e-12 * np.arange(4)
+    assert foyl.drift_per_cycle(e) == pytest.approx(1.5e-12, rel=1e-9)
+    e[2] += 1.5e-12
+    assert foyl.drift_per_cycle(e) == pytest.approx(3e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        foyl.drift_per_cycle([40e-12, np.nan, 40e-12, 40e-12])
+    with pytest.raises(ValueError):
+        foyl.drift_per_cycle([40e-12, 41e-12])
+
+
+def settled(n=30, e_rest=41e-12):
+    t = np.linspace(0, (n + 1) * TREF, 20 * (n + 1) + 1)
+    ref = 5e-9 + TREF * np.arange(n + 1)
+    w = {"time": t, "vctrl": 1.0 + 1e-6 * t / t[-1], "v1": 0.999 + 0 * t}
+    res = {"ref_edges": ref, "ee": np.full(n, e_rest), "pe": np.full(n, e_rest - 3e-12)}
+    return w, res
+
+
+def test_settle_state_reads_the_end_and_its_rest():
+    w, res = settled()
+    st = foyl.settle_state(w, res)
+    assert st["t"] == pytest.approx(res["ref_edges"][-2] + TREF / 2)
+    # the means half a period after the last ten whole cycles' edges: vctrl ramps linearly
+    t_mid = res["ref_edges"][-11:-1] + TREF / 2
+    assert st["vctrl"] == pytest.approx(1.0 + 1e-6 * np.mean(t_mid) / w["time"][-1], abs=1e-12)
+    assert st["v1"] == pytest.approx(0.999)
+    assert st["e_rest"] == pytest.approx(41e-12)
+    assert st["pe_rest"] == pytest.approx(38e-12)
+    assert st["drift_s"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_settle_state_refuses_a_run_without_c1_or_with_a_slip():
+    w, res = settled()
+    with pytest.raises(foyl.spice.SimError):
+        foyl.settle_state({k: v for k, v in w.items() if k != "v1"}, res)
+    res["ee"][-3] = np.nan
+    with pytest.raises(foyl.spice.SimError):
+        foyl.settle_state(w, res)
+    w, res = settled(n=5)
+    with pytest.raises(foyl.spice.SimError):
+        foyl.settle_state(w, res)
+
+
+def test_the_ten_cycles_start_from_the_filter_state():
+    lk = {"vctrl": 1.01234}
+    assert foyl.initial_filter(lk) == ".ic v(vctrl)=1.01234"
+    line = foyl.initial_filter(lk, {"vctrl": 1.0123456, "v1": 1.0123401})
+    assert line == f".ic v(vctrl)=1.0123456 v({foyl.V1})=1.0123401"
+    with pytest.raises(foyl.spice.SimError):
+        foyl.initial_filter(lk, {"vctrl": 1.0, "v1": np.nan})
+
+
+def test_switching_charge_from_the_rest():
+    p = {"icp": 20e-6}
+    assert foyl.switching_charge(p, [40e-12, 42e-12, 41e-12]) == pytest.approx(-0.82e-15)
+    with pytest.raises(foyl.spice.SimError):
+        foyl.switching_charge(p, [40e-12, np.inf])
+    with pytest.raises(foyl.spice.SimError):
+        foyl.switching_charge(p, [40e-12])
+
+
+class FakeSim:
+    """start_at_rest's runs on made-up waves: fb's first edge at t_fb (or moved by `moves` on
+    successive probes), up high from ref to fb and dn for a 300 ps reset, the filter flat."""
+
+    def __init__(self, t_fb, moves):
+        self.cond = {"vdd": 1.8}
+        self.dir = Path("/nonexistent")
+        self.t_fb, self.moves, self.probes, self.t_ref0 = t_fb, list(moves), 0, None
+
+    def run(self, name, body, levels=(), netlist=None):
+        self.probes += 1
+        self.fb_now = self.t_fb + (self.moves.pop(0) if self.moves else 0.0)
+        return {}
+
+
+def fake_waves(sim):
+    def read(path, names):
+        t = np.arange(0, sim.t_ref0 + 20e-9, 1e-12)
+        ref_x = sim.t_ref0 + 25e-12
+        step = lambda x: (t >= x).astype(float) * 1.8
+        w = {"time": t, "ref": step(ref_x), "fb": step(sim.fb_now),
+             "up": step(ref_x) - step(sim.fb_now + 300e-12), "dn": step(sim.fb_now) - step(sim.fb_now + 300e-12),
+             "vctrl": np.full_like(t, 1.0), "v1": np.full_like(t, 1.0)}
+        return {k: w[k] for k in ["time"] + list(names)}
+    return read
+
+
+def run_start(monkeypatch, moves):
+    t_fb = foyl.T_PRE + 9e-9
+    sim = FakeSim(t_fb, moves)
+    monkeypatch.setattr(foyl, "first_fb", lambda *a, **k: (t_fb, 1.0, 1.0))
+
+    def deck(band, trim, lk, rate, icode, t_ref0, *a, **k):
+        sim.t_ref0 = t_ref0
+        return ""
+    monkeypatch.setattr(foyl, "loop_deck", deck)
+    monkeypatch.setattr(foyl.waves, "read_wrdata", fake_waves(sim))
+    settled = {"vctrl": 1.0, "v1": 1.0, "pe_rest": 30e-12}
+    return sim, foyl.start_at_rest(sim, 1, 3, {"vctrl": 1.0}, 320, 1, settled, 45e-12, 0.6e-12, "t")
+
+
+def test_start_at_rest_places_the_reference_for_the_rest(monkeypatch):
+    """fb on its aligned edge: the probe reads fb - ref = the guess (30 - 35 = -5 ps) and up - dn =
+    fb - ref, so the reference moves to make up - dn the rest, 30 ps; no charge, one probe."""
+    sim, (start, figs) = run_start(monkeypatch, [0.0])
+    assert figs["probes"] == 1 and sim.probes == 1
+    assert figs["probe_ee_ps"] == pytest.approx(-5.0, abs=1.5)
+    assert figs["dq_enable_fc"] == pytest.approx(0.0, abs=1e-9)
+    assert start["e_rest"] == pytest.approx(30e-12, abs=1.5e-12)
+
+
+def test_start_at_rest_probes_again_when_fb_moves_a_ring_cycle(monkeypatch):
+    sim, (start, figs) = run_start(monkeypatch, [1.55e-9, 1.55e-9])
+    assert figs["probes"] == 2
+    assert figs["fb_shift_ps"] == pytest.approx(1550.0, abs=1.0)
+    assert start["t_fb1"] == pytest.approx(foyl.T_PRE + 9e-9 + 1.55e-9, abs=1e-12)
+    with pytest.raises(foyl.spice.SimError):
+        run_start(monkeypatch, [1.55e-9, 3.1e-9])
