@@ -720,15 +720,17 @@ def cmd_loop(args):
     if args.view == "behav":
         return behav_loop(rate, corner)
     if whole and spice.under_signoff():
-        # The whole run is the sign-off run's longest (about 50 CPU-minutes) and starts last, since
-        # signoff starts runs in the order of the locked rows; ahead of the runs started beside it
-        # it ends sooner (make test runs twice the cores' runs at once). Where the priority can't
-        # be raised (not root), the run goes on at its own.
+        # The whole run is the sign-off run's longest (about 45 CPU-minutes), CI's critical path:
+        # make test starts it with every other run (Makefile, JOBS), and it keeps a core of its
+        # own, at nice -10 (the loop's points run at -5) and outside the slots that the other
+        # command benches' ngspice runs share (benches/slots.py). Where the priority can't be
+        # raised (not root), the run goes on at its own.
         try:
-            os.setpriority(os.PRIO_PROCESS, 0, -5)
+            os.setpriority(os.PRIO_PROCESS, 0, -10)
         except (PermissionError, OSError):
             pass
     sim = spice.Sim(workdir, corner=corner, rate=rate)
+    sim.pooled = not whole
     if not spice.under_signoff():
         note_run(workdir, f"make loop CORNER={corner} RATE={rate}"
                  + (" (python3 benches/foyl.py loop --two-runs)" if not whole else ""))
