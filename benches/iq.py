@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import foyl  # noqa: E402  divider_locked (the trim test), swallow
 import measure  # noqa: E402  circuit, band_search, lock_vctrl
+import ngsession  # noqa: E402
 import spice  # noqa: E402
 import trim  # noqa: E402  the sequencer's trim rule
 import waves  # noqa: E402
@@ -437,6 +439,13 @@ def alone_control(rate, t_stop, looks=T_LOOKS, stop=DRIFT_STOP, t_from=None):
     ]
 
 
+def trim_deck(lines):
+    """A trim test's circuit: lines, with the run's options, transient and saved nodes."""
+    return lines + [".options method=trap",
+                    f".tran {STEP:.4g} {foyl.T_TRIM_SET + foyl.T_TRIM_WIN:.4g} 0 {STEP:.4g}",
+                    ".save v(op) v(ip) v(in) v(qp) v(qn)"]
+
+
 def trim_run(sim, tag, lines, f_target, injection):
     """One trim test's run and its lock test (model/trim.py) over T_TRIM_WIN after T_TRIM_SET:
     lines, the circuit and its .ic; f_target, I's frequency when locked (Hz); injection(t, op),
@@ -447,10 +456,7 @@ def trim_run(sim, tag, lines, f_target, injection):
     for whole in (False, True):
         name = tag + ("_whole" if whole else "")
         run = ["run"] if whole else alone_control(f_target / 1e6, t_stop)
-        body = "\n".join(lines) + f"""
-.options method=trap
-.tran {STEP:.4g} {t_stop:.4g} 0 {STEP:.4g}
-.save v(op) v(ip) v(in) v(qp) v(qn)
+        body = "\n".join(trim_deck(lines)) + f"""
 .control
 set num_threads=1
 """ + "\n".join(run) + f"""
@@ -517,18 +523,48 @@ def alone_check(sim, lk, rate):
         raise MeasureError(f"divider-alone draws: {len(bad)} of {len(kept)} devices differ from "
                            f"the whole deck" + (f", first {bad[0]}" if bad else ""))
     log(f"divider-alone draws: {len(kept)} devices of {', '.join(ALONE)} as in the whole deck")
-    return len(kept)
+    return len(kept), alone
+
+
+def trims_kept(sim, lk, rate, alone):
+    """The session's known answer on this seed: after the trim tests, the trim test's circuit in
+    the same ngspice (at code 8, its sources altered from the last code run, not sourced again)
+    carries every device's parameter as the divider-alone deck drew it (alone_check's). Returns
+    the number of devices."""
+    n0 = sum(s.sources for s in sim._sessions)
+    body = in_draw_order("\n".join(trim_deck(alone_circuit(sim, lk, 8, rate))))
+    after = deck_params(sim, "trim_draws", body, sim.netlist, levels=())
+    resourced = sum(s.sources for s in sim._sessions) - n0
+    bad = [n for n in alone if n not in after or not math.isclose(after[n], alone[n], rel_tol=1e-9,
+                                                                  abs_tol=1e-18)]
+    if bad or set(after) != set(alone):
+        raise MeasureError(f"trim tests' draws: {len(bad)} of {len(alone)} devices differ from the "
+                           f"divider-alone deck" + (f", first {bad[0]}" if bad else ""))
+    log(f"trim tests' draws: {len(alone)} devices as the divider-alone deck drew them, read in the "
+        f"trim tests' ngspice" + (" (its circuit sourced again)"
+                                  if resourced else " after their runs"))
+    return len(alone)
 
 
 class BenchSim(spice.Sim):
     """spice.Sim with the CPU time of its ngspice runs counted by kind (ring, trim, iq, check),
-    and, for the split, mismatch on one contributor only."""
+    and, for the split, mismatch on one contributor only.
+
+    Every run goes through one ngspice process a thread (ngsession.Session): a run whose circuit
+    differs from the one run before it only in plain voltage sources (the band's bits, vctrl,
+    the trim code's bits) is run on it after `alter`s, and any other circuit is sourced in its
+    place, so the models and the mismatch are loaded once a circuit and the seed's draws are the
+    same in every run (alone_check and trims_kept show it on each seed). A run that prints an
+    error there is made again as its own deck by spice.Sim.run, with its operating-point retry,
+    as every run was before."""
 
     def __init__(self, *a, split=None, **k):
         super().__init__(*a, **k)
         self.split = split
         self.cpu = {}
         self.plain_netlist = self.netlist
+        self._local, self._sessions, self._lock = threading.local(), [], threading.Lock()
+        self.fallbacks = 0
         if split:
             if spice.under_signoff():
                 raise SystemExit("the split runs outside signoff")
@@ -537,18 +573,43 @@ class BenchSim(spice.Sim):
             path.write_text(text)
             self.netlist = str(path)
 
+    def session(self):
+        """This thread's ngspice session."""
+        s = getattr(self._local, "session", None)
+        if s is None:
+            s = self._local.session = ngsession.Session(self)
+            with self._lock:
+                self._sessions.append(s)
+        return s
+
+    def close(self):
+        """Every session's process quit and waited for, so its CPU time counts."""
+        for s in self._sessions:
+            s.close()
+
     def run(self, name, body, levels=("netlist/foyl_analog.spice",), netlist=None, raw=False):
         if not raw:
             body = in_draw_order(body)
             if self.split:
                 body = split_body(body, self.split, self.leaves)
-        c0 = spice.cpu_seconds()
+        kind = ("ring" if name.startswith("ring") else "trim" if name.startswith("trim")
+                else "iq" if name.startswith("iq") else "check")
         try:
-            return super().run(name, body, levels, netlist)
-        finally:
-            kind = ("ring" if name.startswith("ring") else "trim" if name.startswith("trim")
-                    else "iq" if name.startswith("iq") else "check")
-            self.cpu[kind] = self.cpu.get(kind, 0.0) + spice.cpu_seconds() - c0
+            figs, sec = self.session().run(name, body, levels, netlist)
+        except ngsession.SessionError as e:
+            log(f"{name}: {e}; made again as its own deck")
+            (self.dir / f"{name}.log").replace(self.dir / f"{name}_session.log") \
+                if (self.dir / f"{name}.log").exists() else None
+            self.fallbacks += 1
+            c0 = spice.cpu_seconds()
+            try:
+                return super().run(name, body, levels, netlist)
+            finally:
+                self.cpu[kind] = self.cpu.get(kind, 0.0) + e.cpu + spice.cpu_seconds() - c0
+        self.cpu[kind] = self.cpu.get(kind, 0.0) + sec
+        with self._lock, open(self.dir / "cpu_runs.txt", "a") as f:    # each run's CPU, for reading
+            f.write(f"{name} {sec:.2f}\n")
+        return figs
 # ---- the circuit ------------------------------------------------------------------------------
 
 def circuit(sim, band, vctrl, code, rate, ref_delay=5e-9):
@@ -678,11 +739,12 @@ def mismatch_sample(sim, rate, pool):
     """One seed: band, vctrl and trim code found with this run's mismatch, then one iq run with
     the tap in its one start."""
     band, lk = ring_point(sim, rate)
-    n_alone = alone_check(sim, lk, rate)
+    n_alone, alone = alone_check(sim, lk, rate)
     tests = TrimTests(sim, lk, rate, EDGE_GUESS)
     code, tested = trim.trim_pick(tests)
     if code is None:
         raise MeasureError("no trim code locks the divider at the target")
+    n_kept = trims_kept(sim, lk, rate, alone)
     log(f"trim code {code} after {len(tested)} tests of the rule ({len(tests.ok)} runs)")
     start = TAP_START
     try:
@@ -695,7 +757,8 @@ def mismatch_sample(sim, rate, pool):
                                "duty_max_pct", "quad_mean_deg", "quad_fall_mean_deg",
                                "duty_i_pct", "duty_q_pct", "tap_phase", "ref_retries")}
     out.update(tap_start=start, band=band, vctrl=lk["vctrl"], trim_code=code,
-               trim_tests=len(tested), trim_runs=len(tests.ok), alone_devices=n_alone)
+               trim_tests=len(tested), trim_runs=len(tests.ok), alone_devices=n_alone,
+               trim_draws_kept=n_kept)
     return out
 
 
@@ -789,9 +852,14 @@ def bench(args):
     out = {}
     if args.split:
         out["draws_tested"], out["draws_nominal"] = draws_check(sim, rate, args.split)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        out.update(mismatch_sample(sim, rate, pool) if seed else trim_sweep(sim, rate, pool))
+    try:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            out.update(mismatch_sample(sim, rate, pool) if seed else trim_sweep(sim, rate, pool))
+    finally:
+        sim.close()
     out["sims"] = sim.runs
+    out["ngspice_sources"] = sum(s.sources for s in sim._sessions)
+    out["session_fallbacks"] = sim.fallbacks
     out["cpu_min"] = (spice.cpu_seconds() - c0) / 60
     out["wall_min"] = (time.time() - t0) / 60
     if jobs == 1:          # by kind of run: each run's CPU time read around it, one run at a time

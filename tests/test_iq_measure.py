@@ -417,7 +417,8 @@ def seed_with_starts(kept, monkeypatch):
     lk = {"vctrl": 1.0, "vreg": 1.0, "edge_ps": 380.0, "f_mhz": 800.0}
     monkeypatch.setattr(iq, "log", lambda msg: None)
     monkeypatch.setattr(iq, "ring_point", lambda sim, rate: (5, lk))
-    monkeypatch.setattr(iq, "alone_check", lambda sim, lk, rate: 247)
+    monkeypatch.setattr(iq, "alone_check", lambda sim, lk, rate: (247, {}))
+    monkeypatch.setattr(iq, "trims_kept", lambda sim, lk, rate, alone: 247)
     monkeypatch.setattr(iq, "divider_alone_locked",
                         lambda sim, lk, code, rate, tag: (3 <= code <= 15, {"f_i_mhz": 400.0}))
 

@@ -873,6 +873,13 @@ Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
    0.49 turns). Cause: the ring is pulled by the divider in the whole circuit, the ideal drive is
    not. Fix: none needed for a seed; the no-mismatch sweeps keep the ring's test, which now stops
    where its lock test has already failed (docs/design/iq.md).
+15. **A session's ngspice drew another mismatch** (issue 19, seed 1 at tt 400, the band-5 ring
+   deck piped into `ngspice -p -n`): 840.004 MHz and delvto 0.01378 V on xring.xmbn1 against the
+   deck run alone's 851.04 MHz and -0.06336 V. Cause: `-n` reads neither spinit nor the
+   `.spiceinit` the deck runs read (`ngbehavior=hsa` among its settings; which one moved the
+   draw was not traced). Fix: the session starts
+   `ngspice -p` with the deck runs' own init file; then 851.04 MHz and -0.06336 V
+   (benches/ngsession.py, tests/test_ngsession.py).
 
 ### CI: foyl_ilfd timed out beside foyl (issue 13, CI run H)
 Run H (`bash .ci/run` on a clean clone of 92579e6) ended foyl_ilfd in SIGNOFF FAIL: its `ilfd`
