@@ -577,8 +577,8 @@ class BenchSim(spice.Sim):
         """This thread's ngspice session."""
         s = getattr(self._local, "session", None)
         if s is None:
-            s = self._local.session = ngsession.Session(self)
             with self._lock:
+                s = self._local.session = ngsession.Session(self, f"t{len(self._sessions)}")
                 self._sessions.append(s)
         return s
 

@@ -84,8 +84,8 @@ class Session:
     sources, is run on it after `alter`s; any other circuit is sourced in place of it (the
     mismatch is drawn again from the header's seed, device by device, as in a fresh process)."""
 
-    def __init__(self, sim):
-        self.sim, self.proc, self.circuit, self.sources = sim, None, None, 0
+    def __init__(self, sim, tag="s"):
+        self.sim, self.tag, self.proc, self.circuit, self.sources = sim, tag, None, None, 0
 
     def _start(self):
         env = None if spice.under_signoff() else (
@@ -137,7 +137,8 @@ class Session:
             head = alters(self.circuit, circ)
             if head is None:
                 self.sources += 1
-                src = self.sim.dir / f"session_{self.sources}.sp"
+                # each session its own file: two sessions in one folder never source each other's
+                src = self.sim.dir / f"session_{self.tag}_{self.sources}.sp"
                 src.write_text(f"* Foyl session circuit for {name}\n" + "\n".join(circ) + "\n.end\n")
                 head = (["destroy all", "remcirc"] if self.circuit is not None else []) + [f"source {src}"]
                 self.circuit = None

@@ -189,3 +189,22 @@ def test_a_seed_keeps_its_draws_across_alters_and_sources(tmp_path, monkeypatch)
     assert n_alter == 1 and sum(s.sources for s in sim._sessions) == 3 and sim.fallbacks == 0
     assert first and first == altered == other == again == fresh
     assert any(v != 0 for n, v in first.items() if n.startswith("m."))
+
+
+def test_two_sessions_in_one_folder_each_run_their_own_circuit(toy, tmp_path):
+    """A sweep's threads share the run folder: each session sources its own file, so each run's
+    waveform is its own deck's even when both are sourced at once."""
+    from concurrent.futures import ThreadPoolExecutor
+    sims = [ngsession.Session(toy, "a"), ngsession.Session(toy, "b")]
+    decks = {name: DECK.format(v=v, ctl="run", dat=tmp_path / f"{name}.dat").replace("1p", cap)
+             for name, v, cap in (("x", 1.0, "1p"), ("y", 0.5, "3p"))}
+    try:
+        with ThreadPoolExecutor(2) as pool:
+            list(pool.map(lambda sn: sn[0].run(sn[1], decks[sn[1]], (), None), zip(sims, decks)))
+    finally:
+        for s in sims:
+            s.close()
+    for name in decks:
+        got = np.loadtxt(tmp_path / f"{name}.dat")
+        assert np.array_equal(got, batch(tmp_path, name, decks[name])), name
+    assert {p.name for p in tmp_path.glob("session_*.sp")} == {"session_a_1.sp", "session_b_1.sp"}
