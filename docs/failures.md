@@ -880,6 +880,11 @@ Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
    draw was not traced). Fix: the session starts
    `ngspice -p` with the deck runs' own init file; then 851.04 MHz and -0.06336 V
    (benches/ngsession.py, tests/test_ngsession.py).
+16. **Two sessions read each other's circuit** (issue 19, the tt 400 sweep with 2 jobs, first
+   try): code 3's iq run read 0.673° (code 2's figure) and code 5's 0.797° (code 4's). Cause: both
+   threads' sessions wrote their circuit to the same `session_1.sp` in the run folder before
+   sourcing it, so one sourced the other's and then altered only the sources it thought changed.
+   Fix: a file per session (`session_TAG_N.sp`); a test runs two sessions in one folder at once.
 
 ### CI: foyl_ilfd timed out beside foyl (issue 13, CI run H)
 Run H (`bash .ci/run` on a clean clone of 92579e6) ended foyl_ilfd in SIGNOFF FAIL: its `ilfd`
