@@ -33,7 +33,10 @@ one seed share a sample only if the instances come in the same order. Every deck
 order, `ORDER`: bias, the pump's bias load, the divider, both converters, the tap, then the
 regulator, the ring, psdiv, the obufs and routes; no other line moves. The divider and its loads
 come before the regulator and the ring so that the divider-alone trim test, which keeps the
-first six and drops the regulator and the ring, draws the same mismatch for them.
+first six and drops the regulator and the ring, draws the same mismatch for them. Since issue 19
+a seed's runs share one ngspice process: each circuit is sourced once (the draws taken again
+from the seed, as in a fresh process) and the runs on it differ only in sources set by `alter`,
+which draws nothing (Cost, issue 19; `trims_kept` checks it on every seed).
 
 **The trim test on the divider alone (R31, R36).** The divider at the code with both converters
 and the tap, on the real bias, driven by an ideal complementary pair at exactly twice the target
@@ -600,3 +603,118 @@ the ring injection's share. The quadrature row is met on the 30 seeds (2.45°), 
 re-cut in this issue (its part 4); the three shares over budget stand on the pending list as
 `iq-split-budget`. The CPU-minutes a seed are with 4 seeds at once beside other work (run H's
 seeds took 3.7–4.8 in CI).
+
+## Cost, issue 19
+
+The plan's share for this bench is 130 CPU-minutes: each of the 30 seeds (tt 400) at most 3 and
+each of the three no-mismatch sweeps at most 13. CI run K counted a seed at 6.0–7.65 and the three
+sweeps at 121.6 together. The runs below were made on branch h-iq, outside signoff (the schematic
+divider; signoff simulates the extracted one), one ngspice thread a run, with five other designers'
+runs on the 8 cores (load 2–9). So like runs took up to about 15 % more CPU when the machine was
+busier, and only runs made side by side are compared for cost.
+
+**Where the time goes (before: the bench of b64aa4a).** `python3 benches/iq.py --corner tt --rate
+400 --seed N --jobs 1 --work DIR` for seeds 1 and 2 (15:13–15:19 UTC, load 2–4; each run's
+cpu_min by kind), and `--seed 0 --jobs 2` for the sweep (15:23–15:38, load 6–9; time(1)):
+
+| run | ring point | draws check | trim tests | iq runs | all |
+|---|---|---|---|---|---|
+| seed 1 | 6 runs × 8.9 s = 0.89 min | 4 × 1.5 s = 0.10 | 8 (3 whole, 5 stopped at 120 ns) = 3.09 | 1 × 82.1 s = 1.37 | 19 runs, 5.45 CPU-min (time(1) 5.46) |
+| seed 2 | 6 × 8.9 s = 0.89 | 4 × 1.3 s = 0.09 | 8 (3 whole, 5 stopped) = 3.00 | 1 × 87.1 s = 1.45 | 19, 5.43 (5.44) |
+| sweep, tt 400 | 6 | – | 16 on the ring (7 whole, 9 stopped) | 7 | 29 runs, 23.54 CPU-min, 14.6 min wall |
+
+The runs' own CPU times, read by the new bench in its one process (`cpu_runs.txt`, load about 8):
+a ring run 7.7–11.1 s, a divider-alone trim test run whole 38.0–40.1 s and one stopped at
+120 ns 14.8–15.7 s, a seed's iq run 87–89 s; in the sweep a ring trim test whole 56.9–65.1 s and
+stopped 21.6–28.6 s, an iq run 82–111 s. So a seed's trim tests are about 2.0 minutes whole and
+1.3 stopped, and the sweep's seven iq runs 11 minutes. The seeds here ran 8 trim tests for the
+rule's 7 questions since the schematic divider locks codes 2–8 and `EDGE_GUESS` is the drawn
+divider's 4–12 (5 runs where it holds, as under signoff).
+
+Where a deck's time goes, read with ngspice's `rusage all` on seed 1's band-5 ring deck: 9.9 s,
+of which netlist loading 0.27, subcircuit and parameter expansion 0.65, parsing 0.23 (the models
+and the seed's mismatch, about 1.2 s) and the transient 7.9 (matrix load 5.5: the BSIM4 devices,
+2008 time points at the 20 ps step, four Newton iterations a point). A parse-only run of that deck
+took 0.95 s and its operating point 0.5 s more.
+
+**The cut: one ngspice process a seed.** Every run goes through `ngsession.Session`, one
+`ngspice -p` a thread, with the deck runs' init file and folder. A run whose circuit is the one
+run before it but for the value of plain voltage sources (the band's bits, vctrl, the trim
+code's bits) is run on it after `alter`s; any other circuit is sourced in its place. A seed so
+sources six circuits (band search, lock vctrl, the two draw-check decks, the trim test, the iq
+run) for its 21 runs, a sweep thread three. A run that prints an error in the session (or whose
+process ended) is made again as its own deck by `spice.Sim.run`, operating-point retry and all,
+as every run was before (`session_fallbacks` prints their number: 0 in every run here). Not
+`alterparam` and `reset`: `reset` rebuilt the circuit from its deck and dropped an `alter` (a
+band-4 run after `alter vb0` and `reset` read band 5's 851.04 MHz), and `alter` alone needs no
+rebuild.
+
+**The seed's one sample.** A session keeps the seed's draws: in seed 1's band search the band-5
+deck, band 4 after `alter vb0 dc = 0`, the same after `reset`, and the deck sourced again all
+read delvto −0.06335545226 V on xring.xmbn1, the deck run alone's, and 851.04 / 742.815 MHz as
+the decks run alone. On each seed the bench now shows it twice: `alone_check` (as before; its two
+decks are now sourced in one process) and `trims_kept`, which after the trim tests reads every
+device's parameter of the trim test's circuit in that same process, altered back to code 8 and
+not sourced again, against the divider-alone deck's: 371 devices as drawn on seeds 1 and 2
+(`trim_draws_kept`). Known answers (`tests/test_ngsession.py`): a session runs a deck at two
+source values, one stopped at a look and the next run after it, each waveform equal to a fresh
+process's value for value; a toy deck on the kit's mismatch (seed 7) keeps every draw across an
+operating point with a source altered and across another circuit sourced in between, equal to a
+fresh process's; an error, an unknown command and a dead process each void a session's run; the
+bench makes such a run again as its own deck and raises where that fails too; two sessions in
+one folder each run their own circuit.
+
+**Figures, before and after (tt 400).** The decks are the same, so the figures agree to the
+digit: seed 1 quadrature 1.98539°, falling edges 0.469085°, duty 48.944–49.3592 %, code 5 (7 tests,
+8 runs); seed 2 0.761965°, 0.924471°, 49.3658–49.4439 %, code 5; every other printed figure and
+line of the log the same; the trim runs' and iq run's waveforms (`trim8.dat`, `trim1.dat`,
+`iq_c5.dat` of seed 1) byte for byte. The sweep: codes 2–8 lock (every one of the 16 answers and
+its I frequency as before), code 5 picked, trim_quad_err_deg 0.827232° (code 5),
+trim_duty_err_pct 0.727069 % (code 7), trim_quad_fall_err_deg 0.87371°, each code's figures as
+before, `iq_c2`, `iq_c5`, `iq_c8` byte for byte.
+
+**Cost, before and after.** Same commands; "after" is this bench (commits 0bce5fc and 2aedfa8 of
+h-iq). The pair ran side by side, one core each, 16:13–16:19 UTC:
+
+| run | when, load | before: runs, CPU-min (ring / check / trim / iq) | after: runs in processes, CPU-min |
+|---|---|---|---|
+| seed 1 | before 15:13, load 2–4; after 15:39, load 8 | 19 in 19, 5.45 (0.89 / 0.10 / 3.09 / 1.37) | 21 in 1 (6 circuits), 5.77 (0.97 / 0.05 / 3.25 / 1.49) |
+| seed 2 | as seed 1 | 19 in 19, 5.43 (0.89 / 0.09 / 3.00 / 1.45) | 21 in 1, 5.72 (0.98 / 0.05 / 3.23 / 1.45) |
+| seed 1, side by side | 16:13, load 4–8 | 19 in 19, 5.94 (0.91 / 0.08 / 3.38 / 1.58); time(1) 352.5 user + 4.5 sys s | 21 in 1, 6.17 (0.85 / 0.04 / 3.45 / 1.82); 368.8 + 1.7 s |
+| sweep tt 400, 2 jobs | before 15:23, load 6–9; after 16:00, load 8 | 29 in 29, 23.54, 14.6 min wall | 29 in 3 (6 circuits), 22.67, 12.7 min wall |
+
+What the session saves is the process start and the parse of each run after a circuit's first:
+the parse-only draws check fell from 0.075–0.098 to 0.040–0.050 CPU-minutes (two of its four
+decks sourced), the system time of a seed from 4.4–5.4 to 1.7–2.2 s, and from the deck times
+above about 1 s a ring run and 0.5 s a divider-alone trim test: some 0.2 CPU-minutes a seed (4 %)
+and 0.5 a sweep. That is inside the spread of like runs on this machine: the same iq deck (seed
+1, code 5) took 82–89 s in the morning's runs and 109–111 s at 16:21, where run alone and in a
+session side by side it took 110.9 and 108.3 s of user CPU with the same waveform to the byte
+(scratch decks outside the tree). So the side-by-side seed reads 4 % more after, not less: the iq run's
+109 s against 95 s there came at another moment of the other designers' load. The cut is real
+but small, and no run here measures it better than its count of parsed decks.
+
+**Not cut, and why.** Every window stays: the trim test's 100 ns settling and 200 ns window are
+the rule's (trim-settle, trim-resolution); a failing code already stops at 120 ns, where the
+slowest divider has its three I edges (a look at 110 ns made ss code 1 run whole, above); the iq
+run's 120 ns settling and 25 ns window are R19's (above: the worst-cycle error still falls by
+0.03° from 91 to 116 ns); a ring run's twelve counted cycles after 22 ns end at 37.5 ns of its
+40 at 800 MHz, 6 % of a ring run, 0.05 CPU-minutes a seed, not worth a look that would have to be
+shown on a saved waveform. The step stays 20 ps (50 steps of the 1 GHz cycle the ring runs make
+in the high bands). `EDGE_GUESS` stays the drawn divider's (4–12), which signoff simulates.
+
+**Against the plan's share.** A seed at most 3 CPU-minutes: 5.4–6.2 here, of which the trim
+tests 3.0–3.5 (three whole runs of about 40 s and five stopped of about 15 s with the schematic's
+2–8; about 2.4 with the drawn divider's five runs), the iq run 1.4–1.8 and the ring point 0.85–
+0.98; no figure-keeping cut found here reaches 3. A sweep at most 13: tt 22.7 (sixteen ring trim
+tests, seven whole at 57–65 s; seven iq runs at 82–111 s). Unmet (pending `iq-cost`).
+
+**The sweeps under signoff: four codes at a time at nice 5, kept.** Each code's run is the same
+deck however many run at once, so the figures do not depend on it; each thread now holds one
+ngspice process, so four threads are four processes, as before. The sweeps are the bench's
+longest runs (tt 22.7 CPU-minutes here, ff 30.9 alone under signoff after run K), so one at a
+time they would run 20–30 minutes each on a core; at nice 5 the three extra threads take the
+cores only where the un-niced runs leave them, which with every run started at once is the tail
+of the run, where run K's sweeps ended last. What that costs in CPU-minutes when the cores are
+oversubscribed (run K's block benches took about twice their CPU at -j 16) is the CI schedule's
+to measure; no run here measured it.
