@@ -694,6 +694,17 @@ session side by side it took 110.9 and 108.3 s of user CPU with the same wavefor
 109 s against 95 s there came at another moment of the other designers' load. The cut is real
 but small, and no run here measures it better than its count of parsed decks.
 
+The other corners, once each after the cut (`--corner ss` / `ff --rate 400 --seed 0 --jobs 2`,
+in the background one after the other from 16:24 UTC, load about 8): ss 400 sourced 6 circuits
+for 30 runs (5 ring runs; 16 ring trim tests, the nine locking codes 4–12 whole at 47.9–64.4 s,
+the seven others stopped at 19.0–26.7 s; 9 iq runs at 81.5–93.6 s), 24.62 CPU-minutes, 13.5
+minutes wall, no run made again; codes 4–12 lock, code 8 picked, trim_quad_err_deg 0.961283°
+(code 9), trim_duty_err_pct 0.952552 %, trim_quad_fall_err_deg 0.939612°. ff 400 sourced 6 circuits for 31 runs (6 ring runs; 16 ring trim tests, codes 1–9 whole at
+51.9–60.4 s, the seven others stopped at 22.9–24.3 s; 9 iq runs at 96.3–121.7 s), 28.63
+CPU-minutes, 15.5 minutes wall, no run made again; codes 1–9 lock, code 5 picked,
+trim_quad_err_deg 0.652262°, trim_duty_err_pct 1.29565 %, trim_quad_fall_err_deg 0.65302°. The
+three sweeps so 75.9 CPU-minutes outside signoff against the plan's 39.
+
 **Not cut, and why.** Every window stays: the trim test's 100 ns settling and 200 ns window are
 the rule's (trim-settle, trim-resolution); a failing code already stops at 120 ns, where the
 slowest divider has its three I edges (a look at 110 ns made ss code 1 run whole, above); the iq
@@ -706,8 +717,9 @@ in the high bands). `EDGE_GUESS` stays the drawn divider's (4–12), which signo
 **Against the plan's share.** A seed at most 3 CPU-minutes: 5.4–6.2 here, of which the trim
 tests 3.0–3.5 (three whole runs of about 40 s and five stopped of about 15 s with the schematic's
 2–8; about 2.4 with the drawn divider's five runs), the iq run 1.4–1.8 and the ring point 0.85–
-0.98; no figure-keeping cut found here reaches 3. A sweep at most 13: tt 22.7 (sixteen ring trim
-tests, seven whole at 57–65 s; seven iq runs at 82–111 s). Unmet (pending `iq-cost`).
+0.98; no figure-keeping cut found here reaches 3. A sweep at most 13: tt 22.7, ss 24.6, ff 28.6 (sixteen ring
+trim tests, seven to nine whole at 48–65 s; seven to nine iq runs at 82–122 s). Unmet (pending
+`iq-cost`).
 
 **The sweeps under signoff: four codes at a time at nice 5, kept.** Each code's run is the same
 deck however many run at once, so the figures do not depend on it; each thread now holds one
