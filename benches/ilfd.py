@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 import warnings
@@ -14,9 +13,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from spice import Sim, SimError, under_signoff, op_stepping_failed  # noqa: E402
+from spice import Sim, SimError, op_stepping_failed  # noqa: E402
 from trim import trim_pick, lock_test, DRIFT_MAX  # noqa: E402
-import slots  # noqa: E402
+import ngsession  # noqa: E402
 import waves  # noqa: E402
 
 SETTLE = 60e-9         # injection locking settles within a few tens of ns (lock bandwidth tens of MHz)
@@ -110,65 +109,40 @@ def complete_netlist(sim, cells):
         sim.netlist = str(out)
 
 
-class Session:
-    """One ngspice in pipe mode (ngspice -p) over one deck: the tests of a search on one circuit run
-    in it one after another, each a few commands (an alter of a source, tran, wrdata), so the
-    circuit is read and set up once, not once a test. The deck is written as NAME.sp and all that
-    ngspice says as NAME.log; an error line, an unknown command or an ngspice that ends fails the
-    command (SessionError), as an error fails Sim.run."""
-    MARK = "@@foyl_done"
+class Session(ngsession.Session):
+    """The tests of a search on one circuit in one ngspice in pipe mode (benches/ngsession.py),
+    one after another, each a few commands (an alter of a source, tran, wrdata), so the circuit
+    is read and set up once, not once a test. The deck is written as NAME.sp and sourced once, and
+    all that ngspice says goes to NAME.log; an error line, an unknown command or an ngspice that
+    ends fails the command (SessionError), as an error fails Sim.run."""
 
     def __init__(self, sim, name, body):
-        self.sim, self.name, self.n, self.broken = sim, name, 0, False
+        super().__init__(sim, tag=name)
+        self.name, self.broken = name, False
         deck = (f"* Foyl {name}\n.include {sim.header}\n.include {sim.netlist}\n"
                 + body.strip() + "\n.end\n")
         (sim.dir / f"{name}.sp").write_text(deck)
         self.log = open(sim.dir / f"{name}.log", "w")
-        env = None if under_signoff() else (
-            os.environ | {"SPICE_USERINIT_DIR": str(sim.dir / "spiceinit")})
-        self.p = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=sim.dir, text=True, env=env,
-                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, bufsize=1)
-        self.cmd([])                   # the deck read: any error in it fails here
+        self._start()
+        self.cmd([f"source {name}.sp"])   # the deck read: any error in it fails here
 
     def cmd(self, lines):
         """Send lines, wait for ngspice to answer them all; returns what it printed."""
-        self.n += 1
-        mark = f"{self.MARK} {self.n}"
-        got, done = [], False
-        # each command holds one of make test's slots while ngspice works on it, none while the
-        # session waits between tests (a session kept for later never holds one: benches/slots.py)
-        with slots.slot():
-            try:
-                self.p.stdin.write("\n".join(list(lines) + [f"echo {mark}"]) + "\n")
-                self.p.stdin.flush()
-            except OSError as e:
-                raise SessionError(f"{self.name}: ngspice no longer reads its input ({e})")
-            for line in self.p.stdout:
-                if line.strip() == mark:
-                    done = True
-                    break
-                got.append(line)
-        text = "".join(got)
+        try:
+            text = self._do(list(lines))
+        except ngsession.SessionError as e:
+            self.log.write(str(e) + "\n")
+            raise SessionError(f"{self.name}: {e}; see {self.log.name}") from None
         self.log.write(text)
         self.log.flush()
-        if not done:
-            raise SessionError(f"{self.name}: ngspice ended (exit {self.p.wait()}); see {self.log.name}")
-        bad = [l for l in got if (re.search(r"\berror\b", l, re.I) and "no error" not in l.lower())
-               or "no such command" in l.lower()]
+        bad = ngsession.bad_lines(text)
         if bad:
             raise SessionError(f"{self.name}: " + "; ".join(x.strip() for x in bad[:3]),
                                gmin=op_stepping_failed(text))
         return text
 
     def close(self):
-        if self.p.poll() is None:
-            try:
-                self.p.stdin.write("quit\n")
-                self.p.stdin.flush()
-            except OSError:
-                pass
-            self.p.wait()
+        super().close()
         self.log.close()
 
 

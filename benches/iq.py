@@ -836,17 +836,13 @@ def bench(args):
         f"{'seed ' + str(seed) if seed else 'no mismatch'}"
         + (f", mismatch on the {args.split} alone" if args.split else ""))
     # A seed: one ngspice at a time (seeds run side by side). The sweep's codes are independent
-    # runs: two at once outside signoff, four under it at a lower priority, so that the three
-    # sweeps fill the cores the other runs leave idle rather than hold three slots to the end
-    # (CI run K: they ended last, 107.7 minutes in, after the loop's whole run).
+    # runs: two at once outside signoff, four under it, each taking one of make test's slots as
+    # it runs (benches/slots.py), so that the three sweeps, among the longest runs, do not hold
+    # one core each to the end (CI run K: they ended last, 107.7 minutes in).
     if seed:
         jobs = args.jobs or 1
     elif spice.under_signoff():
         jobs = args.jobs or 4
-        try:
-            os.nice(5)
-        except OSError:
-            pass
     else:
         jobs = args.jobs or 2
     out = {}

@@ -4,6 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import slots
 import spice
 
 MARK = "@@foyl-session-run-done@@"
@@ -106,18 +107,22 @@ class Session:
         return (int(f[11]) + int(f[12])) / os.sysconf("SC_CLK_TCK")
 
     def _do(self, lines):
+        """Send lines and wait until ngspice has answered them all; returns what it printed.
+        Each call holds one of make test's slots while ngspice works on it (benches/slots.py),
+        none while the session waits between runs, so a session kept for later holds none."""
         if self.proc is None or self.proc.poll() is not None:
             raise SessionError("the session's ngspice is not running")
-        try:
-            self.proc.stdin.write("\n".join(lines) + f"\necho {MARK}\n")
-            self.proc.stdin.flush()
-        except OSError as e:
-            raise SessionError(f"the session's ngspice took no input ({e})") from e
-        out = []
-        for line in self.proc.stdout:
-            if line.strip() == MARK:
-                return "".join(out)
-            out.append(line)
+        with slots.slot(None if getattr(self.sim, "pooled", True) else 0):
+            try:
+                self.proc.stdin.write("\n".join(lines) + f"\necho {MARK}\n")
+                self.proc.stdin.flush()
+            except OSError as e:
+                raise SessionError(f"the session's ngspice took no input ({e})") from e
+            out = []
+            for line in self.proc.stdout:
+                if line.strip() == MARK:
+                    return "".join(out)
+                out.append(line)
         raise SessionError("the session's ngspice ended: " + "".join(out[-3:]).strip())
 
     def run(self, name, body, levels, netlist):
