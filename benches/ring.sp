@@ -65,6 +65,8 @@ let ph = vector(8)
 * or more) leaves fewer than 4 rises in 22-40 ns to every band below it, so those start at once
 * on the slow point's run
 let slow = 0
+let nrerun = 0
+let spcmin = 1e6
 let kk = 0
 while kk < 8
   let k = 7 - kk
@@ -78,86 +80,150 @@ while kk < 8
   while j < 2
     let vc = 0.8 + 0.4 * j
     alter vctl dc = $&vc
-    let f = -1
-    let p = -1
-    let nr = 0
-    if (slow = 0) | (j = 1)
-      * 50 steps a cycle at 1 GHz; the ring settles with the regulator in ~15 ns. The run is
-      * stopped every 2 ns from 30 ns and ends once the 14 rises of a 12-cycle measure lie
-      * after tdv, or at 40 ns
-      let tdv = 22n
-      let tstop = 30n
-      let go = 1
-      stop when time > $&tstop
-      tran 20p 40n 0 20p
-      while go > 0
-        * rises of op - on after tdv, counted on the vector so no measure can fail
-        let d = v(op) - v(on)
-        let n1 = length(d) - 1
-        let n2 = n1 - 1
-        let q = pos(d)[1,$&n1] - pos(d)[0,$&n2]
-        let nr = mean(pos(q) * pos(time[1,$&n1] - tdv)) * n1
-        let go = 0
-        if (nr < 14) & (tstop < 39n)
-          let go = 1
-          let tstop = tstop + 2n
-          delete all
-          stop when time > $&tstop
-          resume
-        end
+    * the main run's step: 50 a cycle of this point's frequency, estimated from the bands above
+    * at the same vctrl (run first): f(k+1)^2 / f(k+2), since the ratio of a band to the one
+    * below it grows down the bands (at ff -40 C, 1.2 V: 1.09 at the top, 1.40 at the bottom),
+    * taken at most 1.5, the largest strength ratio of adjacent bands (band 1 over band 0), or
+    * f(k+1) for band 6; band 7 starts at 20 ps. A point measured at fewer than 50 steps a
+    * cycle (its estimate too low) is run again at 51 a cycle of what it measured, twice at
+    * most; one still short fails
+    let fa = 0
+    let fb = 0
+    if k < 7
+      if j = 0
+        let fa = fl[k + 1]
+      else
+        let fa = fh[k + 1]
       end
-      delete all
     end
-    if nr < 4
-      * a slow point (low band, 0.8 V, cold slow corner): a longer run, stopped every 10 ns
-      * from 160 ns and ended once 14 rises lie after tdv, or at 400 ns. Its step is 100 a
-      * cycle of the band above at 0.8 V (a shorter period than this band's), 50 to 250 ps
-      destroy all
-      let hs = 50p
-      if k < 7
-        if fl[k + 1] > 0
-          let hs = 1 / (100 * fl[k + 1] * 1e6)
-        end
+    if k < 6
+      if j = 0
+        let fb = fl[k + 2]
+      else
+        let fb = fh[k + 2]
       end
-      if hs < 50p
+    end
+    let h = 20p
+    if fa > 0
+      let h = 1 / (50 * fa * 1e6)
+      if fb > fa
+        let h = h * fb / fa
+      end
+      if fb > 1.5 * fa
+        let h = 1.5 / (50 * fa * 1e6)
+      end
+    end
+    let hset = 0
+    let tries = 0
+    let again = 1
+    while again > 0
+      let again = 0
+      let f = -1
+      let p = -1
+      let nr = 0
+      let hrun = h
+      if hset > 0
+        let h = hset
+      end
+      if (slow = 0) | (j = 1)
+        * the ring settles with the regulator in ~15 ns. The run is stopped every 2 ns from
+        * 30 ns and ends once the 14 rises of a 12-cycle measure lie after tdv, or at 40 ns
+        let hrun = h
+        let tdv = 22n
+        let tstop = 30n
+        let go = 1
+        stop when time > $&tstop
+        tran $&h 40n 0 $&h
+        while go > 0
+          * rises of op - on after tdv, counted on the vector so no measure can fail
+          let d = v(op) - v(on)
+          let n1 = length(d) - 1
+          let n2 = n1 - 1
+          let q = pos(d)[1,$&n1] - pos(d)[0,$&n2]
+          let nr = mean(pos(q) * pos(time[1,$&n1] - tdv)) * n1
+          let go = 0
+          if (nr < 14) & (tstop < 39n)
+            let go = 1
+            let tstop = tstop + 2n
+            delete all
+            stop when time > $&tstop
+            resume
+          end
+        end
+        delete all
+      end
+      if nr < 4
+        * a slow point (low band, 0.8 V, cold slow corner): a longer run, stopped every 10 ns
+        * from 160 ns and ended once 14 rises lie after tdv, or at 400 ns. Its step is 100 a
+        * cycle of the band above at 0.8 V (a shorter period than this band's), 50 to 250 ps
+        destroy all
         let hs = 50p
+        if k < 7
+          if fl[k + 1] > 0
+            let hs = 1 / (100 * fl[k + 1] * 1e6)
+          end
+        end
+        if hs < 50p
+          let hs = 50p
+        end
+        if hs > 250p
+          let hs = 250p
+        end
+        if hset > 0
+          let hs = hset
+        end
+        let hrun = hs
+        let tdv = 150n
+        let tstop = 160n
+        let go = 1
+        stop when time > $&tstop
+        tran $&hs 400n 0 $&hs
+        while go > 0
+          let d = v(op) - v(on)
+          let n1 = length(d) - 1
+          let n2 = n1 - 1
+          let q = pos(d)[1,$&n1] - pos(d)[0,$&n2]
+          let nr = mean(pos(q) * pos(time[1,$&n1] - tdv)) * n1
+          let go = 0
+          if (nr < 14) & (tstop < 395n)
+            let go = 1
+            let tstop = tstop + 10n
+            delete all
+            stop when time > $&tstop
+            resume
+          end
+        end
+        delete all
       end
-      if hs > 250p
-        let hs = 250p
-      end
-      let tdv = 150n
-      let tstop = 160n
-      let go = 1
-      stop when time > $&tstop
-      tran $&hs 400n 0 $&hs
-      while go > 0
-        let d = v(op) - v(on)
-        let n1 = length(d) - 1
-        let n2 = n1 - 1
-        let q = pos(d)[1,$&n1] - pos(d)[0,$&n2]
-        let nr = mean(pos(q) * pos(time[1,$&n1] - tdv)) * n1
-        let go = 0
-        if (nr < 14) & (tstop < 395n)
-          let go = 1
-          let tstop = tstop + 10n
-          delete all
-          stop when time > $&tstop
-          resume
+      if nr >= 4
+        let ncyc = floor(nr) - 2
+        if ncyc > 12
+          let ncyc = 12
+        end
+        let nlast = ncyc + 1
+        meas tran ta when d=0 rise=1 td=$&tdv
+        meas tran tc when d=0 rise=$&nlast td=$&tdv
+        let f = ncyc / (tc - ta) / 1e6
+        meas tran ir avg i(vsr) from=$&ta to=$&tc
+        let p = ir * vd * 1e3
+        * steps a cycle of the run that measured this point
+        let spc = 1 / (hrun * f * 1e6)
+        if spc < 50
+          let f = -1
+          let p = -1
+          if tries < 2
+            let tries = tries + 1
+            let nrerun = nrerun + 1
+            let hset = 1 / (51 * ncyc / (tc - ta))
+            let again = 1
+          end
+        else
+          if spc < spcmin
+            let spcmin = spc
+          end
         end
       end
-      delete all
-    end
-    if nr >= 4
-      let ncyc = floor(nr) - 2
-      if ncyc > 12
-        let ncyc = 12
-      end
-      let nlast = ncyc + 1
-      meas tran ta when d=0 rise=1 td=$&tdv
-      meas tran tc when d=0 rise=$&nlast td=$&tdv
-      let f = ncyc / (tc - ta) / 1e6
-      meas tran ir avg i(vsr) from=$&ta to=$&tc
-      let p = ir * vd * 1e3
+      destroy all
     end
     if j = 0
       let fl[k] = f
@@ -304,6 +370,9 @@ end
 echo ring_p800_mw = $&p800
 let pmax = vecmax(ph)
 echo ring_pmax_mw = $&pmax
+* the fewest steps a cycle of any measured point, and the points run again for theirs
+echo ring_steps_min = $&spcmin
+echo ring_step_reruns = $&nrerun
 * the run's own CPU accounting, read by benches/core_minutes.py: ngspice's user + system time
 * from /proc/<its pid>/stat into cpu_seconds.txt in the run folder (rusage's analysis time is
 * wall time in this OpenMP build); noglob keeps awk's braces, and awk writes the file, since
