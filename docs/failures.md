@@ -57,6 +57,10 @@ Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/wor
    on in its 20 ps run until 4 rises lay after 22 ns, against run H): f up to 0.63 % off (ss −40 °C band 6, 204.8 → 206.1 MHz), its
    power up to 2.9 %. Cause: at low ring current the regulator has not settled by 22 ns.
    Fix: the slow point keeps its 150 ns settle; only its step (100 a cycle) and its end move.
+11. **The ring bench's main run was 25.8 steps a cycle** on band 7 at 1.2 V at ff −40 °C (1938.7 MHz;
+   31 at tt, 38.5 at ss −40 °C; the cost notes' run A), short of the kit notes' 50. Cause: one 20 ps
+   step for all 16 points, set for 1 GHz. Fix: each point's step from the bands above it, checked
+   against what it measured and run again at 51 a cycle when short; f_high 1938.67 → 1945.02 MHz.
 
 ## ilfd and cml2cmos: design failures met
 

@@ -114,7 +114,9 @@ branch's to change).
 
 - **The six benches**: 33.2 CPU-minutes against 30. The next cut is the pfd split (about 100 ns
   for cases A to D, 175 ns for E alone), which also brings back the 10 ps figures.
-- **The ring's step**: its 20 ps step is 25.8 a cycle on band 7 at 1.2 V at ff -40 C (1938.7 MHz),
-  31 at tt -40 C (1615.6), 38.5 at ss -40 C (1298.7): past the kit notes' 50 a cycle for a
-  frequency. A step by the band's own frequency (as the slow point's already is) would cost part
-  of the 8 CPU-minutes left in the ring's share; not run here.
+- **The ring's step** (mended on branch h-ring): its 20 ps step was 25.8 a cycle on band 7 at
+  1.2 V at ff -40 C (1938.7 MHz), 31 at tt -40 C (1615.6), 38.5 at ss -40 C (1298.7). Each point's
+  step is now 50 a cycle of its frequency as the bands above foretell, checked against what it
+  measured (the ring notes, "The step"): at least 50.63 a cycle at all six corners, 15.9
+  CPU-minutes for the six runs (run D: 2026-12-24, 16:41-17:05 UTC, `signoff sim ... ring -j 1`
+  at each corner on two cores), f_high at ff -40 C 1938.67 -> 1945.02 MHz.

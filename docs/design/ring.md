@@ -135,6 +135,65 @@ every point (50 steps a cycle at 1 GHz; design review R19 found a 50 ps step aga
 the I clock 0.25 %), and 150 ns for each slow point, whose period still drifts 0.4 % between
 100 and 220 ns at ss −40 °C in band 0 (a scratch 300 ns run of that point at 50 ps).
 
+### The step (issue 19)
+
+The main run's 20 ps step was 25.8 steps a cycle on band 7 at 1.2 V at ff −40 °C (1938.7 MHz),
+31 at tt and 38.5 at ss −40 °C, short of the kit notes' 50 a cycle for a frequency. Each point's
+step is now 50 a cycle of its frequency as the bands above it at the same vctrl foretell: the
+bands run from the top down, and the ratio of a band to the one below grows down the bands (at
+ff −40 °C and 1.2 V, 1.09 from band 7 to 6 and 1.40 from band 1 to 0), so f(k+1)²/f(k+2) is at or
+above band k's frequency (1.5 % above it for band 5 at ff −40 °C, 1.2 V). The ratio is taken at
+most 1.5, the strength ratio of band 1 over band 0 (the largest of two adjacent bands); band 6
+takes f(7), and band 7 starts at the old 20 ps. Every measured point is checked against the
+step of the run that measured it: one under 50 a cycle is run again at 51 a cycle of what it
+measured, twice at most, and a point still short fails (f = −1, which fails the band rows). Band 7
+at 1.2 V is the one run again at every corner (its 20 ps run is the look). The bench prints
+`ring_steps_min` (the fewest steps a cycle of any measured point) and `ring_step_reruns`. The
+slow run keeps its step (100 a cycle of the band above at 0.8 V, 50 to 250 ps), under the same
+check. The 0.8 V points below band 7 now run at coarser steps than 20 ps (band 0 at ff −40 °C at
+98 ps, band 5 at ss −40 °C at 115 ps), which is what pays for the finer top; they move by 0.11 %
+or less (below).
+
+The known answers (the ring bench's test, on the ideal ring of 100 + 50 k MHz) add
+`ring_steps_min` 50.7937 = 50 · 400² / (450 · 350) (band 5 foretold at 355.6 MHz, run at 350) and
+one point run again (band 7 at 1.2 V, 1012.5 MHz, 49.4 a cycle at 20 ps); with the dead band 5,
+51.0 (band 7 after its second run); and a broken input, band 3 at three times its frequency
+(750 MHz against the 257 MHz that bands 4 and 5 foretell): four points run again (band 7 at
+1.2 V, band 3 at both, band 1 at 1.2 V, where band 3 makes the ratio 3.75 and the 1.5 limit
+holds it), every frequency exact.
+
+`signoff sim signoff/foyl.toml ring --corner C --at temp=T -j 1`, 2026-12-24, the two cores of
+this task's share; before is 76074ed's deck, after the step above (the ff −40 °C and ss 125 °C
+"after" columns ran the deck without the 1.5 limit, which binds at no point there: the largest
+f(k+2)/f(k+1) is 1.28):
+
+| figure | ff −40 °C before | after | ss 125 °C before | after | ss −40 °C before | after |
+|---|---|---|---|---|---|---|
+| f_low_mhz | 189.624 | 189.473 (−0.080 %) | 101.458 | 101.458 | 53.5253 | 53.5253 |
+| f_high_mhz | 1938.67 | 1945.02 (+0.328 %) | 1118.33 | 1118.68 (+0.031 %) | 1298.68 | 1299.64 (+0.074 %) |
+| overlap_pct | 114.049 | 114.08 | 111.918 | 111.666 | 386.067 | 385.506 |
+| ring_p800_mw | 1.03355 | 1.03311 (−0.043 %) | 1.02821 | 1.02792 (−0.028 %) | 0.866867 | 0.866443 (−0.049 %) |
+| ring_steps_min | | 50.632 | | 50.637 | | 50.646 |
+| CPU s (cpu_seconds.txt) | 152.63 | 147.06 | 151.20 | 141.92 | 232.61 | 230.84 |
+
+Band by band at ff −40 °C, the 1.2 V frequencies of bands 2–7 rise 0.01–0.33 % (the finer step,
+the truer figure; band 7 most); those on steps coarser than 20 ps fall: bands 0–6 at 0.8 V by
+0.02–0.11 %, bands 0 and 1 at 1.2 V (557 and 783 MHz) by 0.09 and 0.04 %; band 7 at 0.8 V, on
+the same 20 ps, is the same to the digit. kvco moves up to +0.50 % (band 7). Powers move 0.06 %
+or less but for band 0 at 0.8 V, 0.173117 → 0.174715 mW (+0.92 %, its step near 100 ps); no row
+reads them. At ss 125 °C the slow points (bands 0–1 at 0.8 V) and band 7 at 0.8 V are the same
+to the digit, the other frequencies within 0.12 %, powers within 0.17 % (band 2 at 0.8 V),
+overlap_pct −0.23 %. At ss −40 °C the slow points (bands 0–4 and 6 at 0.8 V) and band 7 at 0.8 V
+are the same to the digit, the 1.2 V frequencies move −0.12 % (band 0) to +0.074 % (band 7), band 5
+at 0.8 V −0.023 %. The final deck at ff −40 °C printed every figure as the run above to the digit
+(142.22 CPU-s).
+
+The other four corners on the final deck: tt −40 °C 116.657 / 1618.55 MHz / 192.554 %
+(run A's f_high 1615.6), 182.44 CPU-s; ss −40 °C 53.5253 / 1299.64 / 385.506 (1298.7), 230.84 s;
+tt 125 °C 148.798 / 1340.29 / 74.8373, 130.68 s; ff 125 °C 209.894 / 1591.82 / 48.0352, 120.65 s;
+ring_steps_min 50.64–50.81, one point run again at each. The six runs: 953.6 CPU-s, 15.9
+CPU-minutes, against run A's 17.0 (cost notes, "Cost by bench and corner") and the share of 25.
+
 ## Calibration functions (benches/measure.py)
 
 `ring_freq`, `band_search` (3 counts + 1 at the bias's vmid) and `lock_vctrl` (secant on ln f,
