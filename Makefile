@@ -179,17 +179,17 @@ drift: netlists layout
 # PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORES ?= $(shell nproc)
-# signoff's -j: every run of a configuration in flight from the start (foyl has about 100 runs),
-# the cores shared by the kernel. signoff starts its runs in the order of the locked rows, which
-# puts the longest, the loop's whole transistor run at tt 400 (the critical path), 65th; with
-# -j at the cores it would start some 25 minutes in (50 in CI run K at -j 16). With every run in
-# flight it starts first. The command benches' ngspice runs then take one of SLOTS cores each
-# (benches/slots.py), the waiters served by niceness, so that the loop's points (nice -5,
-# signoff/foyl.toml) go ahead of the rest; the whole run keeps a core of its own outside the
-# slots, and the deck benches and the flow run beside them. The slots bound the ngspice runs in
-# flight, and so the memory (one run holds 0.1-1.3 GB). Every ngspice run is one thread; each
-# bench's time-out (minutes) allows for the waiting. The used memory is sampled each minute.
-JOBS ?= 128
+# signoff's -j: twice the cores' runs in flight, the command benches' ngspice runs taking one of
+# SLOTS cores each (benches/slots.py), waiters served by niceness, so that the loop's points
+# (nice -5, signoff/foyl.toml) go ahead of the rest; the loop's whole run keeps a core of its own
+# outside the slots, at nice -10, and the deck benches and the flow run beside them. signoff
+# starts runs in the order of the locked rows, which puts the whole run 65th: it starts once 49
+# runs have ended (about half an hour in), and the cores stay busy until it does. -j is not
+# higher since a deck run holds 0.5-1.3 GB (pfd 1.27, tap 1.24, psdiv 0.78, obuf 0.68 at tt),
+# and every run in flight at once (about 100) would not fit in the machine's 24 GB. Every
+# ngspice run is one thread; each bench's time-out (minutes) allows for the waiting. The used
+# memory is sampled each minute.
+JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
 SLOTS ?= $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
 # SIGNOFF_FLAGS=--release: the release check, every configuration with the release bars, where an
 # open item fails (so the run ends in SIGNOFF FAIL while anything stands on signoff/pending).

@@ -1036,12 +1036,14 @@ ring's two runs 295.69 / 299.87 (the rest is signoff's own process). Trap met on
 and single quotes and takes `>` for its own output; the line uses `$$` (ngspice's pid), `set
 noglob`, and awk writes the file.
 
-### CI: the loop's whole run started 65th (issue 19, R37)
+### CI: the loop's whole run started 65th (issue 19, R37; not mended)
 Seen: run K's whole transistor loop run started 50.3 minutes in at -j 16 and bounded CI's wall time.
 Cause: signoff starts runs in the order of the locked rows, and the loop's rows come after 63 runs
-of ring, ilfd, iq, model and spur. Fix: every run in flight from the start (-j 128), the command
-benches' ngspice runs sharing the cores less one through slots served by niceness (benches/slots.py),
-the whole run on a core of its own (make test, Makefile).
+of ring, ilfd, iq, model and spur. Tried: every run in flight at once (-j 128), the command
+benches' ngspice runs sharing the cores less one through slots (benches/slots.py); not taken, since
+a deck run holds 0.5-1.3 GB (pfd 1.27, tap 1.24 at tt, /usr/bin/time -v) and the 33 deck runs
+at once would not fit in 24 GB. Kept: -j twice the cores with the slots, the whole run at nice -10
+outside them; it starts once 49 runs have ended.
 
 ### CI: a kept ngspice session held a slot idle (issue 19)
 Seen: `FOYL_SLOTS=1 signoff sim signoff/foyl_ilfd.toml ilfd --corner ss --at rate=320` stalled
