@@ -179,18 +179,19 @@ drift: netlists layout
 # PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORES ?= $(shell nproc)
-# signoff's -j: twice the cores' runs in flight, the command benches' ngspice runs taking one of
-# SLOTS cores each (benches/slots.py), waiters served by niceness, so that the loop's points
-# (nice -5, signoff/foyl.toml) go ahead of the rest; the loop's whole run keeps a core of its own
-# outside the slots, at nice -10, and the deck benches and the flow run beside them. signoff
-# starts runs in the order of the locked rows, which puts the whole run 65th: it starts once 49
-# runs have ended (about half an hour in), and the cores stay busy until it does. -j is not
-# higher since a deck run holds 0.5-1.3 GB (pfd 1.27, tap 1.24, psdiv 0.78, obuf 0.68 at tt),
-# and every run in flight at once (about 100) would not fit in the machine's 24 GB. Every
-# ngspice run is one thread; each bench's time-out (minutes) allows for the waiting. The used
-# memory is sampled each minute.
-JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
-SLOTS ?= $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
+# signoff's -j: three times the cores' runs in flight, the command benches' ngspice runs taking
+# one of SLOTS (the cores) each (benches/slots.py), waiters served by niceness, so that the loop's
+# points (nice -5, signoff/foyl.toml) go ahead of the rest; the loop's whole run keeps a core of
+# its own outside the slots, at nice -10, and the deck benches and the flow run beside them.
+# signoff starts runs in the order of the locked rows, which puts the whole run 65th: it starts
+# once 65 - JOBS runs have ended. In run L (-j 16, SLOTS = the cores less one) that was 65
+# minutes in and CI took about 118 minutes; every run in flight at once (about 100) would not fit
+# in the machine's 24 GB (a deck run holds 0.5-1.3 GB, an idle ngspice session 0.08-0.2, a
+# loop deck 0.75; run L's most was 13.8 GB at -j 16). -j 24 and all the cores in the slots came
+# after run L and were not yet through a whole run. Every ngspice run is one thread; each bench's
+# time-out (minutes) allows for the waiting. The used memory is sampled each minute.
+JOBS ?= $(shell echo $$(( 3 * $(CORES) )))
+SLOTS ?= $(CORES)
 # SIGNOFF_FLAGS=--release: the release check, every configuration with the release bars, where an
 # open item fails (so the run ends in SIGNOFF FAIL while anything stands on signoff/pending).
 SIGNOFF_FLAGS ?=

@@ -7,8 +7,8 @@ import time
 from pathlib import Path
 
 # make test starts every sign-off run at once (Makefile, JOBS), so that the longest starts first.
-# The command benches' ngspice runs then share FOYL_SLOTS cores (the cores less the one the
-# loop's whole run keeps) through lock files in FOYL_SLOT_DIR: a run waits for a slot, and the
+# The command benches' ngspice runs then share FOYL_SLOTS cores (make test: the cores; the loop's
+# whole run takes none) through lock files in FOYL_SLOT_DIR: a run waits for a slot, and the
 # waiters are served by niceness, the lowest first (the loop's points at -5 ahead of the rest,
 # signoff/foyl.toml), then in the order they asked. This bounds the ngspice runs in flight, and
 # so the memory, where the deck benches and the flow run beside them. Outside make test (no
