@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-BUDGET = 240  # CPU-minutes for CI (architecture, Budgets; design review R19, R25)
+BUDGET = 450  # CPU-minutes for CI in all processes (architecture, Budgets; design review R19, R25, R37)
 NGSPICE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 OWN = re.compile(r"^cpu_seconds ([0-9.eE+-]+)\s*$", re.M)
 

@@ -41,7 +41,7 @@ def test_sums_command_and_deck_runs(tmp_path, capsys):
     assert t[("foyl", "pfd")][5] == 0
     assert core_minutes.main([str(spec)]) == 0
     out = capsys.readouterr().out
-    assert "12.0" in out and "within the budget of 240" in out
+    assert "12.0" in out and "within the budget of 450" in out
     total = [l for l in out.splitlines() if l.startswith("total")][0]
     assert total.split()[1] == "21.0"                            # 12.0 + 1.5 + 7.5
     assert "user + system CPU time" in out
@@ -68,9 +68,9 @@ def test_timeline_from_file_times(tmp_path, capsys):
 
 
 def test_over_budget_is_said(tmp_path, capsys):
-    spec = make_tree(tmp_path, {"loop/tt_400": {"cpu_seconds.txt": "cpu_seconds 15000\n"}})
+    spec = make_tree(tmp_path, {"loop/tt_400": {"cpu_seconds.txt": "cpu_seconds 30000\n"}})
     assert core_minutes.main([str(spec)]) == 0
-    assert "OVER the budget of 240" in capsys.readouterr().out
+    assert "OVER the budget of 450" in capsys.readouterr().out
 
 
 def test_a_run_without_accounting_fails(tmp_path):
