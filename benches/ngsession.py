@@ -58,13 +58,16 @@ def alters(old, new):
 
 def bad_lines(text):
     """Lines of a session's output that void a run: Sim.run's rule (an 'error' that is not 'no
-    error'), and a command ngspice did not know; the echoed commands are not read."""
+    error'), a command ngspice did not know, and a transient stopped at its first time point
+    (which a deck of its own repeats with the operating point by source stepping, spice.Sim.run);
+    the echoed commands are not read."""
     bad = []
     for line in text.splitlines():
         if PROMPT.match(line):
             continue
         low = line.lower()
-        if (re.search(r"\berror\b", low) and "no error" not in low) or "no such command" in low:
+        if ((re.search(r"\berror\b", low) and "no error" not in low) or "no such command" in low
+                or spice.op_stepping_failed(low)):
             bad.append(line)
     return bad
 

@@ -208,3 +208,13 @@ def test_two_sessions_in_one_folder_each_run_their_own_circuit(toy, tmp_path):
         got = np.loadtxt(tmp_path / f"{name}.dat")
         assert np.array_equal(got, batch(tmp_path, name, decks[name])), name
     assert {p.name for p in tmp_path.glob("session_*.sp")} == {"session_a_1.sp", "session_b_1.sp"}
+
+
+def test_a_transient_stopped_at_its_first_point_voids_the_run():
+    """CI run L, seed 14's trim test at code 4: 'Timestep too small; initial timepoint' in the
+    session, one data row written; the run must be made again as its own deck."""
+    text = ("No. of Data Rows : 1\n"
+            "doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.\n"
+            "run simulation(s) aborted\n")
+    assert ngsession.bad_lines(text) == [text.splitlines()[1]]
+    assert ngsession.bad_lines("No. of Data Rows : 7125\n") == []

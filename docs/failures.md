@@ -1052,6 +1052,14 @@ search's ngspice session open, and the session held its slot from its start to i
 next search waited on an idle process. Fix: a session's command, not its life, holds the slot;
 the same run then ended in 6 minutes with the figures as before (14.06 / 16.56 %).
 
+### CI: run L's seed 14 failed in the iq bench's session (issue 19)
+Seen: CI run L (clean clone of d421ede): `iq` sample 14 exited with an IndexError reading
+trim4.dat (one data row), so quadrature, duty_low, duty_high and quadrature_fall had 29 of 30
+values and foyl ended SIGNOFF FAIL. Cause: the trim test at code 4 stopped at its first time point
+("Timestep too small; initial timepoint") inside the ngspice session, which prints no "error", so
+the session took the run as good; a deck of its own repeats such a run by source stepping. Fix:
+the session voids such a run (ngsession.bad_lines), and it is made again as its own deck.
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs on branch flow, 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
