@@ -23,107 +23,99 @@ complete the loop.
 ## Results
 
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
-its state; every figure is run K's unless its row names another run. **Run K** is this issue's
-final run and its release check: `SIGNOFF_FLAGS=--release bash .ci/run` (CI's own command, each
-configuration run with `signoff run --release`) on a clean clone of 98a88ee with an empty HOME,
-04:54–06:48 UTC on 2026-12-24, 8 cores (the release check's detail follows the table). The
+its state. **Run L** is this issue's CI run: `bash .ci/run` on a clean clone of d421ede with an
+empty HOME, 17:10–18:58 UTC on 2026-12-24, 8 cores: 108 min 0 s, 682.8 CPU-minutes in all
+processes; foyl_ilfd **SIGNOFF PASS**; foyl **SIGNOFF FAIL**, 63 of its 68 spec items passed:
+`model_agreement` (on the pending list) and the four mismatch rows, since seed 14's iq run
+crashed in its ngspice session (a trim test stopped at its first time point was taken as run;
+mended after run L, docs/failures.md; seed 14 replayed on run L's own header and netlist with the
+mend: quadrature 0.67°, duty 49.11–49.43 %, code 7). Its three planted faults were caught. The
 divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x)
 comes from a bench that holds the divider and simulated its extraction** (the merged netlist:
 each run folder's `cells.spice`, under signoff's title line "* The cells of bench NAME", reads
 "* ilfd, extracted by the project"; the `values.csv` of foyl's run labels every row
 "schematic", pending `values-netlist-label`); the rest are on schematics (blocks not drawn).
 Where a row runs at several points, the figure is the worst; the generated datasheet
-(`docs/datasheet.md`, from run K) gives every point, and this table agrees with it row by row.
+(`docs/datasheet.md`, from run L) gives every point.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| band_low (−40 / 125 °C) (x) | ≤ 640 MHz | 116.7 / 148.8 | 53.53 / 101.5 | 189.6 / 210.1 | met |
-| band_high (−40 / 125 °C) (x) | ≥ 800 MHz | 1616 / 1339 | 1299 / 1118 | 1939 / 1589 | met |
-| band_overlap (−40 / 125 °C) (x) | ≥ 10 % | 192.8 / 74.88 | 386.1 / 111.9 | 114 / 48.04 | met |
+| band_low (−40 / 125 °C) (x) | ≤ 640 MHz | 116.7 / 148.8 | 53.53 / 101.5 | 189.5 / 209.9 | met |
+| band_high (−40 / 125 °C) (x) | ≥ 800 MHz | 1619 / 1340 | 1300 / 1119 | 1945 / 1592 | met |
+| band_overlap (−40 / 125 °C) (x) | ≥ 10 % | 192.6 / 74.84 | 385.5 / 111.7 | 114.1 / 48.04 | met |
 | ilfd_lock_below (320 / 400) (x) | ≥ 12 % | 43.12 / 30.31 | 14.06 / 17.81 | 39.06 / 41.25 | met |
 | ilfd_lock_above (320 / 400) (x) | ≥ 12 % | 31.56 / 23.12 | 16.56 / 17.19 | 58.12 / 43.75 | met |
 | ilfd_lock_*_extracted (foyl_ilfd, 320 / 400) (x) | ≥ 12 % at ss | — | 14.06 / 17.81 below, 16.56 / 17.19 above | — | met (SIGNOFF PASS) |
-| quadrature (30 seeds, 400) (x) | ≤ 3° | 2.66° (seed 20) | — | — | met |
-| duty_low / duty_high (30 seeds, 400) (x) | ≥ 48 %, ≤ 52 % | 48.83 % (seed 18) / 50.01 % (seed 30) | — | — | met |
-| quadrature_fall (own row, 30 seeds, 400) (x) | ≤ 3° | 2.23° (seed 25) | — | — | met |
+| quadrature (30 seeds, 400) (x) | ≤ 3° | 2.66° worst of the 29 seeds that ran (seed 14: 0.67° replayed) | — | — | met on 29 + 1 replayed; run L's row failed on seed 14's crash |
+| duty_low / duty_high (30 seeds, 400) (x) | ≥ 48 %, ≤ 52 % | 48.83 % / 50.01 % (29 seeds; seed 14 49.11 / 49.43 % replayed) | — | — | as quadrature |
+| quadrature_fall (own row, 30 seeds, 400) (x) | ≤ 3° | 2.23° (29 seeds; seed 14 0.80° replayed) | — | — | as quadrature |
 | trim_phase / trim_duty (400) (x) | ≤ 3°, ≤ 2 % | 0.96° / 0.72 % | 0.67° / 0.96 % | 0.88° / 1.32 % | met |
 | bandwidth (320/360/400) (x) | 1–3 MHz | 2.00 / 2.06 / 2.08 | 2.56 / 2.27 / 2.69 | 1.92 / 2.19 / 1.97 | met (model) |
 | phase_margin (x) | ≥ 50° | 63.0–63.2 | 60.7–62.9 | 60.4–60.7 | met (model) |
-| jitter (ss 400; tt, ff printed beside) (x) | ≤ 15 ps | 8.68 | 9.20 | 6.92 | met (model) |
+| jitter (ss 400) (x) | ≤ 15 ps | — | 9.08 | — | met (model) |
 | lock_time (x) | ≤ 25 µs | 18.0–18.1 | 17.9–18.0 | 18.0–18.1 | met (model) |
 | ref_spur (320/360/400) (x) | ≤ −35 dBc | −78.2 / −76.2 / −77.7 | −76.8 / −75.2 / −71.9 | −94.7 / −89.1 / −91.0 | met |
 | loop_lock (320 / 400; tt 360 swallow) (x) | 1 | 1 / 1; 1 | 1 / 1 | 1 / 1 | met |
-| model_agreement (320 / 400) (x) | ≤ 20 % | 15.0 / 10.2 | 17.9 / 11.8 | **21.4** / 19.8 | pending at ff 320 |
+| model_agreement (320 / 400) (x) | ≤ 20 % | not at rest / 6.92 (whole run) | not at rest | not at rest | pending: no two-run point at rest before its step (fb − ref moved 25–77 ps a cycle against 2); read anyway 9.06 (tt 320), 11.96 / 8.31 (ss), 11.73 / 8.56 % (ff) |
 | power (400) (x) | ≤ 14 mW | 6.89 mW (the whole transistor run) | — | — | met |
 | static_phase_error (stretch; tt only, 320 / 360 / 400) (x) | ≤ 30 ps | 18.4 / 14.7 / 11.9 | — | — | met |
 | power_stretch (stretch) (x) | ≤ 10 mW | 6.89 mW | — | — | met |
-| standby_power (stretch, the project's row; no limit in the specification) (x) | — | 1036 µW | 922 µW | 1394 µW | printed (not in run K: `signoff sim signoff/foyl.toml standby` on 6701dd7; the converters and the tap stay on, docs/failures.md) |
+| standby_power (stretch, the project's row; no limit in the specification) (x) | — | 1036 µW | 922 µW | 1394 µW | printed; the converters and the tap stay on (pending `standby-analog-on`) |
 | cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs (the cal bench) | — | — | met (RTL around the plant) |
 | reset_unknowns | 0 | 0 | — | — | met |
 | flow_ref_period / flow_apb_period | ≤ 25 / ≤ 10 ns | 25 / 10 | — | — | met (the flow) |
 | flow_setup / flow_hold (worst of slow and fast) | ≥ 0 | +0.015 ns (slow) / +0.042 ns (fast) | — | — | met |
 | flow_drc / flow_lvs / flow_antenna / flow_electrical | 0 | 0 / 0 / 0 / 0 | — | — | met |
 
-### The release check (run K)
+### CI's cost (run L)
 
-**The release check** (run K): foyl_ilfd **SIGNOFF PASS** (DRC, LVS, parasitics, its two
-extracted lock rows, the layout fault). foyl **SIGNOFF FAIL** on the release bars, on two items:
-`model_agreement` read 21.43 % at ff 320 against 20 % (now on `signoff/pending` with its cause
-and attempts), and the pending row of `quadrature_fall` had nothing under it (the row is met,
-2.23°, and was taken off the list after run K). Its faults, 3 of 3, were caught. What stands at
-the release is `signoff/pending`: `model_agreement` at ff 320, the crossings' and drift's
-misses, the design-review targets and the cost of CI (113 min 47 s against 90, R31). With the
-list as it is now, the same figures give SIGNOFF OPEN in CI's plain run; that run was not made
-in this issue (the hand-in's CI is the first).
+Run L took 108 min 0 s on 8 cores against the 60 of design review R37, and 682.8 CPU-minutes in
+all processes (.ci/run's last line) against 450 (run K: 113 min 47 s; c7ec127's CI 786 by
+time(1)). Its bench table, each run's own CPU time (a deck's now from ngspice's own utime +
+stime, not its wall-clock analysis time, which had over-counted): iq 278.1, the loop's six
+two-run points 149.6, ilfd 47.9 (and 14.4 in foyl_ilfd), model 21.7, tap 17.7, ring 17.4, spur
+12.8, pfd 10.9, obuf 8.2, psdiv 5.2 (588.8, before the loop's whole run and the flow). The
+command benches' ngspice runs share the cores through slots (benches/slots.py); signoff starts
+runs in the order of the locked rows, so the whole run, the longest, started 65 minutes in and
+ran alone for its last 20. After run L, and not yet through a whole run: -j three times the
+cores and every core in the slots. **Two cores**: at these CPU-minutes CI would take over five
+hours and cannot land in its 120 minutes while it costs more than about 220. Each share's miss
+is on `signoff/pending` with its runs (R19-ci-budget, R31-ci-wall, iq-cost, loop-cost,
+ilfd-cost, model-cost, spur-cost, block-bench-cost).
 
-Run K took 113 min 47 s on 8 cores (limit 90 with the layout and the flow: pending
-`R31-ci-wall`) and counted 896.4 CPU-minutes in its sign-off runs: iq 351.1, loop 207.7, ring
-69.8, ilfd 60.5 (and 18.2 in foyl_ilfd), pfd 49.8, tap 39.5, model 34.8, spur 21.6, obuf 21.0,
-psdiv 16.3, cp 4.2, cal 1.5, reg 0.5 (the flow's run is not in signoff's count: 1795 s wall on
-one thread beside the rest). The loop's whole run started 50.3 minutes in and ended at 101.3;
-the three iq sweeps, one ngspice each, ended last at 107.7, then the faults. After run K the
-sweeps run their codes four at a time at nice 5: the ff sweep alone under `signoff sim` read run
-K's figures to the digit in 9.5 minutes; not yet through a whole run (docs/failures.md, CI items).
+The release check was last run as run K (issue 15): foyl_ilfd SIGNOFF PASS, foyl SIGNOFF FAIL on
+its open items, as the release bars require while `signoff/pending` holds anything.
 
 ![The divider as drawn (make layout-plot)](docs/plots/ilfd_layout.png)
 
-![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run K)](docs/plots/lock_transient_tt_400.png)
+![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run L)](docs/plots/lock_transient_tt_400.png)
 
 The README shows these two plots; the datasheet's Plots shows every committed plot (the tuning
 curves, the lock transient, the model's step against transistors, the spur, the phase noise by
 source, the cal start-up and the divider as drawn), each caption naming its run.
 
-What moved since run J, and why (issue "The logic's OpenROAD flow, the datasheet, the crossings
-and the release check"):
-- **CI's time.** The hand-in of 569fc10 (run J's tree) was stopped at CI's 120-minute limit.
-  Magic writes each finger and tail unit of the drawn divider as a device of its own (127 MOS);
-  `layout/merge_parallel.py` (a step of `make layout`) merges each group of parallel ones into
-  one instance (m = mult = N, the group's junction areas, every capacitor kept), and both
-  configurations simulate that netlist through the cell's `extracted` key (signoff's pex: 45
-  devices, the same wiring capacitance). The ilfd bench at ss 320 on run J's extraction, both
-  forms side by side, printed the same figures in 379 CPU-seconds against 617. `make test` runs
-  twice the cores' runs at once, and the loop's whole run (the longest, started last in
-  signoff's row order) raises its own priority.
-- **The logic's flow** (`flow/`, `make flow`, the `flow` bench): `rtl/` through the kit's stock
-  OpenROAD flow on sky130hd at the slow and fast Liberty corners with a 5 % derate, Magic's DRC
-  and extraction and Netgen's LVS in the script (the flow's own `make lvs` fails as installed).
-  The tap domain (the slip detector and psdiv's release at 400 MHz) missed 2.5 ns by 1.50 ns;
-  both were re-cut as one-hot pipelines in three attempts, every cal case as before
-  (docs/design/flow.md, docs/design/logic.md).
-- **The divider's outputs balanced** (`layout/ilfd.tcl`): vss between each stage's two output
-  tracks, the outputs' tracks twinned, the Q coupling MIM flipped: ip / in 58.8 / 59.0 fF, qp / qn
-  59.2 /59.7 fF (were 59.3 / 63.7 and 55.6 / 62.0; make layout); the divider's own quadrature moved
-  0.15-0.24° toward 90° at tt 320, ss 320 and tt 400 (`benches/ilfd.py --extracted` on b234320;
-  docs/design/ilfd.md, Drawn).
-- **The datasheet** (`make datasheet`, `docs/datasheet.py`): `docs/datasheet.md` from the last
-  sign-off run and the model.
-- **The crossings** (`make crossings`, `benches/crossings.toml`, outside CI) and **the drift
-  bench** (`make drift`, `benches/drift.py`, R10): docs/design/crossings.md; seven of 168
-  figures miss at the crossings and one drift case of six fails, each on the pending list.
-- **model_agreement at ff**: the cause found on run J's waveforms, the pump's switching charge
-  (−0.87 fC a cycle at ff 400) that the model leaves out; the model with it, replayed, reads ff
-  7.5 % but tt 320 29.9 %, since the loop bench's ten cycles start before the loop is at rest:
-  not taken (docs/design/model.md; pending `model-switching-charge`).
+What moved in this issue ("Sign-off within half of CI's time, the last binding row, and the
+model's room"):
+- **The model's room.** `model/` holds the loop model alone (`loop.py`, `noise.py`,
+  `startup.py`, `trim.py`); the loop and model command bench and its helpers moved to `benches/`
+  (`foyl.py`, `measure.py`, `spice.py`, `waves.py`, `accounting.py`), the datasheet and plot
+  generators to `docs/`.
+- **model_agreement (R38).** The ten transistor cycles start from the settling run's filter
+  state with the lock vctrl within 80 ppm; the bench prints fb − ref's drift a cycle before the
+  step and gives `step_err_pct` only under 2 ps; the model carries the pump's switching charge
+  q_sw measured in the same run. In four recorded attempts no two-run point came to rest (25–77 ps
+  a cycle in run L): the row stays pending with its figures (docs/failures.md, loop bench items
+  11–14).
+- **CI's cost (R37).** The bench table's over-count found (decks counted in wall time) and
+  mended; one ngspice session a search in the ilfd and iq benches (`benches/ngsession.py`), the
+  ilfd lock tests stopped once lost (every figure the same), the model bench's repeated ring run
+  dropped and its tuning curves measured in its own run at ss 400, the pfd's step cap at 25 ps,
+  the ring's and tap's steps held to 50 a cycle at every band; the slots and priorities above.
+- **Repairs for a new user.** The set-up and quick targets below; `make ilfd` ends with its rows
+  against their limits, `make layout` with the drawn checks that passed; the datasheet gives the
+  logic's ports, the CTRL encodings, power at every point and in standby (a new stretch row,
+  `benches/standby.sp`), each corner's supply and temperature and the crossings' state; every
+  plot's caption legible and naming its run.
 
 ## Set-up (a fresh machine)
 
@@ -164,10 +156,10 @@ make test            # what CI runs (.ci/run): netlists, layout, tests, behaviou
 
 `make loop CORNER=ss RATE=320` picks another corner (tt, ss, ff) and rate (320, 360, 400);
 an unknown one stops at once with the valid list (`make point` checks a pair alone). `make loop`
-always runs the whole transistor loop: 51.0 CPU-minutes on one core with the drawn divider (tt 400
-in run K); `python3 benches/foyl.py loop --two-runs` runs CI's settling run and ten transistor
-cycles instead (24.7–28.0 CPU-minutes a point in run K). `make test` took 113 minutes on 8 cores
-in run K (above).
+always runs the whole transistor loop: 44.8 CPU-minutes on one core with the drawn divider (tt 400,
+issue 19's run on 77180f1); `python3 benches/foyl.py loop --two-runs` runs CI's settling run and ten transistor
+cycles instead (19.6–26.6 CPU-minutes a point in issue 19's runs and run L). `make test` took 108
+minutes on 8 cores in run L (above).
 
 Other targets: `make netlists` (the leaves from xschem; it says why xschem failed, for example
 a missing kit, xschemrc or `$HOME/.xschem`), `make model` (the loop model at CORNER and RATE, its
@@ -182,8 +174,9 @@ runs; each caption names its run, read before anything is written) and `make lay
 (`docs/plots/ilfd_layout.png` from the GDS, KLayout's Python module).
 
 The sign-off: `make test` runs `make layout`, then `signoff run signoff/foyl.toml` and `signoff
-run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once, twice the cores' runs in flight
-each, and beside them the known-answer tests (`tests/`, pytest) and the behavioural loop at each
+run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once
+each (three times the cores' runs in flight, the command benches' ngspice runs sharing the cores
+through slots), and beside them the known-answer tests (`tests/`, pytest) and the behavioural loop at each
 rate; each configuration checks its rows against the locked limits (`signoff/*.limits.toml`). It
 then prints the pending list, the CPU-minutes by bench and each configuration's last line, and
 `.ci/run` its wall time. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
