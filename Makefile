@@ -185,7 +185,7 @@ CORES ?= $(shell nproc)
 # its own outside the slots, at nice -10, and the deck benches and the flow run beside them.
 # signoff starts runs in the order of the locked rows, which puts the whole run 65th: it starts
 # once 65 - JOBS runs have ended. In run L (-j 16, SLOTS = the cores less one) that was 65
-# minutes in and CI took about 118 minutes; every run in flight at once (about 100) would not fit
+# minutes in and CI took 108 minutes; every run in flight at once (about 100) would not fit
 # in the machine's 24 GB (a deck run holds 0.5-1.3 GB, an idle ngspice session 0.08-0.2, a
 # loop deck 0.75; run L's most was 13.8 GB at -j 16). -j 24 and all the cores in the slots came
 # after run L and were not yet through a whole run. Every ngspice run is one thread; each bench's
