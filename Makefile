@@ -179,18 +179,19 @@ drift: netlists layout
 # PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORES ?= $(shell nproc)
-# signoff's -j: three times the cores' runs in flight, the command benches' ngspice runs taking
-# one of SLOTS (the cores) each (benches/slots.py), waiters served by niceness, so that the loop's
-# points (nice -5, signoff/foyl.toml) go ahead of the rest; the loop's whole run keeps a core of
-# its own outside the slots, at nice -10, and the deck benches and the flow run beside them.
-# signoff starts runs in the order of the locked rows, which puts the whole run 65th: it starts
-# once 65 - JOBS runs have ended. In run L (-j 16, SLOTS = the cores less one) that was 65
-# minutes in and CI took 108 minutes; every run in flight at once (about 100) would not fit
-# in the machine's 24 GB (a deck run holds 0.5-1.3 GB, an idle ngspice session 0.08-0.2, a
-# loop deck 0.75; run L's most was 13.8 GB at -j 16). -j 24 and all the cores in the slots came
-# after run L and were not yet through a whole run. Every ngspice run is one thread; each bench's
-# time-out (minutes) allows for the waiting. The used memory is sampled each minute.
-JOBS ?= $(shell echo $$(( 3 * $(CORES) )))
+# signoff's -j: 56 runs in flight, or fewer where inotify's instances a user are fewer than 128
+# (signoff watches with two instances a run in flight). Every sign-off run's ngspice takes one of
+# SLOTS (the cores) for its work (benches/slots.py): a command bench's for each command, a deck
+# bench's for its life (signoff/foyl.toml, [spice] init, by FOYL_SLOT_HOLD). Waiters are served by
+# rank (the loop's whole run, then its points, benches/foyl.py), then in the order their process
+# first asked, so that a begun run finishes before the next begins and no more ngspice runs than
+# cores work at once (more in flight than cores raised each run's CPU time: kit notes, Machine).
+# signoff starts runs in the order of the locked rows, the whole loop run 65th, so it is in
+# flight once 9 runs have ended. The flow (nice -8), the known-answer tests and the behavioural
+# loop run beside the slots. Every ngspice run is one thread; each bench's time-out (minutes)
+# allows for the waiting. The used memory is sampled each minute.
+JOBS ?= $(shell l=$$(cat /proc/sys/fs/inotify/max_user_instances 2>/dev/null || echo 128); \
+	j=$$(( (l - 16) / 2 )); echo $$(( j < 56 ? j : 56 )))
 SLOTS ?= $(CORES)
 # SIGNOFF_FLAGS=--release: the release check, every configuration with the release bars, where an
 # open item fails (so the run ends in SIGNOFF FAIL while anything stands on signoff/pending).
@@ -200,7 +201,7 @@ test: netlists layout
 	@rm -f build/signoff_run_*.txt build/signoff_run_*.rc build/test_*.txt build/loop_behav_*.txt
 	@rm -rf build/slots; pids=; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	    echo "== signoff run $$c $(SIGNOFF_FLAGS) -j $(JOBS) ($(SLOTS) slots), started $$(date -u +%H:%M:%S)"; \
-	    { FOYL_SLOTS=$(SLOTS) FOYL_SLOT_DIR=$(CURDIR)/build/slots \
+	    { FOYL_SLOTS=$(SLOTS) FOYL_SLOT_DIR=$(CURDIR)/build/slots FOYL_SLOT_HOLD=$(CURDIR)/benches/slots.py \
 	        signoff run $$c $(SIGNOFF_FLAGS) -j $(JOBS) > build/signoff_run_$$n.txt 2>&1; \
 	      echo $$? > build/signoff_run_$$n.rc; } & pids="$$pids $$!"; done; \
 	  { while sleep 60; do echo "$$(date -u +%H:%M) used $$(free -m | awk '/^Mem:/ { print $$3 }') MB"; done; } \

@@ -719,18 +719,18 @@ def cmd_loop(args):
         whole = not args.two_runs
     if args.view == "behav":
         return behav_loop(rate, corner)
-    if whole and spice.under_signoff():
+    if spice.under_signoff():
         # The whole run is the sign-off run's longest (about 45 CPU-minutes), CI's critical path:
-        # make test starts it with every other run (Makefile, JOBS), and it keeps a core of its
-        # own, at nice -10 (the loop's points run at -5) and outside the slots that the other
-        # command benches' ngspice runs share (benches/slots.py). Where the priority can't be
-        # raised (not root), the run goes on at its own.
+        # its ngspice runs take make test's slots first (rank -10), the loop's points next (-5),
+        # ahead of every other run's (benches/slots.py); the OS priority follows where it can be
+        # raised (root), and otherwise the run goes on at its own.
+        import slots
+        slots.rank = -10 if whole else -5
         try:
-            os.setpriority(os.PRIO_PROCESS, 0, -10)
+            os.setpriority(os.PRIO_PROCESS, 0, slots.rank)
         except (PermissionError, OSError):
             pass
     sim = spice.Sim(workdir, corner=corner, rate=rate)
-    sim.pooled = not whole
     if not spice.under_signoff():
         note_run(workdir, f"make loop CORNER={corner} RATE={rate}"
                  + (" (python3 benches/foyl.py loop --two-runs)" if not whole else ""))

@@ -92,8 +92,7 @@ class Session:
         self.sim, self.tag, self.proc, self.circuit, self.sources = sim, tag, None, None, 0
 
     def _start(self):
-        env = None if spice.under_signoff() else (
-            os.environ | {"SPICE_USERINIT_DIR": str(self.sim.dir / "spiceinit")})
+        env = spice.ngspice_env(self.sim.dir / "spiceinit")
         self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.sim.dir, env=env, text=True,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, bufsize=1)

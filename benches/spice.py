@@ -48,6 +48,15 @@ def under_signoff():
     return bool(os.environ.get("SIGNOFF_HEADER")) and bool(os.environ.get("SIGNOFF_NETLIST"))
 
 
+def ngspice_env(folder):
+    """A command bench's ngspice environment: under signoff its init (which a deck bench's
+    ngspice uses to take a slot for its life, signoff/foyl.toml) without FOYL_SLOT_HOLD, since
+    the bench takes a slot a command (benches/slots.py); elsewhere the init in folder."""
+    if under_signoff():
+        return {k: v for k, v in os.environ.items() if k != "FOYL_SLOT_HOLD"}
+    return os.environ | {"SPICE_USERINIT_DIR": str(folder)}
+
+
 def condition():
     """Corner name, vdd, temperature, rate and seed of this run."""
     if under_signoff():
@@ -152,8 +161,7 @@ class Sim:
         inc += [f".include {ROOT / lv}" for lv in levels]
         sp = self.dir / f"{name}.sp"
         log = self.dir / f"{name}.log"
-        env = None if under_signoff() else (
-            os.environ | {"SPICE_USERINIT_DIR": str(self.dir / "spiceinit")})
+        env = ngspice_env(self.dir / "spiceinit")
         op = []
         while True:
             deck = (f"* Foyl {name}\n" + "\n".join(inc + op) + "\n" + body.strip()
