@@ -283,11 +283,11 @@ Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)
         if session is not None:
             try:
                 return self.tran_in(session, name, code, fin, t_stop, save, step, run, meas, lost)
-            except SessionError as err:
+            except SessionError:
                 session.close()
                 session.broken = True
-                print(f"ilfd bench: {name} failed in session {session.name} ({err}); run alone",
-                      file=sys.stderr, flush=True)
+                print(f"ilfd bench: {name}: the run in session {session.name} was void (ngspice's "
+                      f"lines in {session.log.name}); run alone", file=sys.stderr, flush=True)
         body = self.circuit(code, fin) + f"""
 {self.OPTIONS}
 .control
@@ -439,11 +439,11 @@ wrdata stage_ac.txt real(h) imag(h)
                 session.cmd(self.stage_sources(amp, cm, f0, theta) + ["delete all", "save v(ip) v(in)"]
                             + run + ["destroy all"])
                 done = True
-            except SessionError as err:
+            except SessionError:
                 session.close()
                 session.broken = True
-                print(f"ilfd bench: {tag} failed in session {session.name} ({err}); run alone",
-                      file=sys.stderr, flush=True)
+                print(f"ilfd bench: {tag}: the run in session {session.name} was void (ngspice's "
+                      f"lines in {session.log.name}); run alone", file=sys.stderr, flush=True)
         if not done:
             body = self.stage_deck(code, amp, cm, f0, theta) + "\n.control\n" + self.SETS + \
                 "\nsave v(ip) v(in)\n" + "\n".join(run) + "\n.endc\n"

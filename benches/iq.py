@@ -597,7 +597,10 @@ class BenchSim(spice.Sim):
         try:
             figs, sec = self.session().run(name, body, levels, netlist)
         except ngsession.SessionError as e:
-            log(f"{name}: {e}; made again as its own deck")
+            # ngspice's own lines stay in the session's log, not in the bench's output, as a deck
+            # run's first try before its operating point by source stepping (spice.Sim.run)
+            log(f"{name}: the session's run was void (ngspice's lines in {name}_session.log); "
+                f"made again as its own deck")
             (self.dir / f"{name}.log").replace(self.dir / f"{name}_session.log") \
                 if (self.dir / f"{name}.log").exists() else None
             self.fallbacks += 1

@@ -136,12 +136,17 @@ def test_a_session_whose_process_died_raises(toy, tmp_path):
 
 def test_the_bench_makes_a_failed_session_run_again_as_its_own_deck(tmp_path, monkeypatch):
     """The session sees an unknown command as a failure; the deck run alone does not, so the
-    run's figures are the deck's; a deck that fails alone too raises SimError."""
-    monkeypatch.setattr(iq, "log", lambda msg: None)
+    run's figures are the deck's; a deck that fails alone too raises SimError. ngspice's lines of
+    the void run stay in its session log, out of the bench's output (the hand-in's CI of 63b995d:
+    signoff took them, printed there, for the command's own)."""
+    said = []
+    monkeypatch.setattr(iq, "log", said.append)
     sim = iq.BenchSim(tmp_path, corner="tt", rate=400, cells=["bias"])
     deck = DECK.format(v=1.0, ctl="run\nbogus", dat=tmp_path / "a.dat")
     assert sim.run("a", deck, levels=(), raw=True)["done"] == 1 and sim.fallbacks == 1
-    assert (tmp_path / "a_session.log").exists()
+    assert "bogus" in (tmp_path / "a_session.log").read_text()
+    assert said == ["a: the session's run was void (ngspice's lines in a_session.log); "
+                    "made again as its own deck"]
     with pytest.raises(spice.SimError):
         sim.run("b", DECK.format(v=1.0, ctl="run\nmeas tran x when v(c)=5", dat=tmp_path / "b.dat"),
                 levels=(), raw=True)
