@@ -287,7 +287,7 @@ Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)
                 session.close()
                 session.broken = True
                 print(f"ilfd bench: {name}: the run in session {session.name} was void (ngspice's "
-                      f"lines in {session.log.name}); run alone", file=sys.stderr, flush=True)
+                      f"lines in {session.name}.log); run alone", file=sys.stderr, flush=True)
         body = self.circuit(code, fin) + f"""
 {self.OPTIONS}
 .control
@@ -443,7 +443,7 @@ wrdata stage_ac.txt real(h) imag(h)
                 session.close()
                 session.broken = True
                 print(f"ilfd bench: {tag}: the run in session {session.name} was void (ngspice's "
-                      f"lines in {session.log.name}); run alone", file=sys.stderr, flush=True)
+                      f"lines in {session.name}.log); run alone", file=sys.stderr, flush=True)
         if not done:
             body = self.stage_deck(code, amp, cm, f0, theta) + "\n.control\n" + self.SETS + \
                 "\nsave v(ip) v(in)\n" + "\n".join(run) + "\n.endc\n"
