@@ -23,20 +23,21 @@ complete the loop.
 ## Results
 
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
-its state. **Run L** is this issue's CI run: `bash .ci/run` on a clean clone of d421ede with an
-empty HOME, 17:10–18:58 UTC on 2026-12-24, 8 cores: 108 min 0 s, 682.8 CPU-minutes in all
-processes; foyl_ilfd **SIGNOFF PASS**; foyl **SIGNOFF FAIL**, 63 of its 68 spec items passed:
-`model_agreement` (on the pending list) and the four mismatch rows, since seed 14's iq run
-crashed in its ngspice session (a trim test stopped at its first time point was taken as run;
-mended after run L, docs/failures.md; seed 14 replayed on run L's own header and netlist with the
-mend: quadrature 0.67°, duty 49.11–49.43 %, code 7). Its three planted faults were caught. The
+its state. **Run N** is this issue's CI run: `bash .ci/run` on a clean clone of c75d632 with an
+empty HOME, 23:22 UTC on 2026-12-24 to 00:49 on the 25th, 8 cores: 86 min 48 s, 665.8
+CPU-minutes in all processes; foyl **SIGNOFF OPEN**, 67 of its 68 spec items passed, the one
+left `model_agreement` (on the pending list); foyl_ilfd **SIGNOFF PASS**. Its `make test` still
+exited 1, on one known-answer test that this issue's change to the ilfd bench's session note had
+broken (the test's stand-in session has no open log); mended after run N in 9b3b397, where the
+whole test suite passes, and not yet through a whole CI run (docs/failures.md, CI items of
+issue 19). Its three planted faults were caught. The
 divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x)
 comes from a bench that holds the divider and simulated its extraction** (the merged netlist:
 each run folder's `cells.spice`, under signoff's title line "* The cells of bench NAME", reads
 "* ilfd, extracted by the project"; the `values.csv` of foyl's run labels every row
 "schematic", pending `values-netlist-label`); the rest are on schematics (blocks not drawn).
 Where a row runs at several points, the figure is the worst; the generated datasheet
-(`docs/datasheet.md`, from run L) gives every point.
+(`docs/datasheet.md`, from run N) gives every point.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -46,9 +47,9 @@ Where a row runs at several points, the figure is the worst; the generated datas
 | ilfd_lock_below (320 / 400) (x) | ≥ 12 % | 43.12 / 30.31 | 14.06 / 17.81 | 39.06 / 41.25 | met |
 | ilfd_lock_above (320 / 400) (x) | ≥ 12 % | 31.56 / 23.12 | 16.56 / 17.19 | 58.12 / 43.75 | met |
 | ilfd_lock_*_extracted (foyl_ilfd, 320 / 400) (x) | ≥ 12 % at ss | — | 14.06 / 17.81 below, 16.56 / 17.19 above | — | met (SIGNOFF PASS) |
-| quadrature (30 seeds, 400) (x) | ≤ 3° | 2.66° worst of the 29 seeds that ran (seed 14: 0.67° replayed) | — | — | met on 29 + 1 replayed; run L's row failed on seed 14's crash |
-| duty_low / duty_high (30 seeds, 400) (x) | ≥ 48 %, ≤ 52 % | 48.83 % / 50.01 % (29 seeds; seed 14 49.11 / 49.43 % replayed) | — | — | as quadrature |
-| quadrature_fall (own row, 30 seeds, 400) (x) | ≤ 3° | 2.23° (29 seeds; seed 14 0.80° replayed) | — | — | as quadrature |
+| quadrature (30 seeds, 400) (x) | ≤ 3° | 2.67° (worst of 30, seed 20) | — | — | met |
+| duty_low / duty_high (30 seeds, 400) (x) | ≥ 48 %, ≤ 52 % | 48.83 % (seed 18) / 50.01 % (seed 30) | — | — | met |
+| quadrature_fall (own row, 30 seeds, 400) (x) | ≤ 3° | 2.23° (seed 25) | — | — | met |
 | trim_phase / trim_duty (400) (x) | ≤ 3°, ≤ 2 % | 0.96° / 0.72 % | 0.67° / 0.96 % | 0.88° / 1.32 % | met |
 | bandwidth (320/360/400) (x) | 1–3 MHz | 2.00 / 2.06 / 2.08 | 2.56 / 2.27 / 2.69 | 1.92 / 2.19 / 1.97 | met (model) |
 | phase_margin (x) | ≥ 50° | 63.0–63.2 | 60.7–62.9 | 60.4–60.7 | met (model) |
@@ -67,28 +68,31 @@ Where a row runs at several points, the figure is the worst; the generated datas
 | flow_setup / flow_hold (worst of slow and fast) | ≥ 0 | +0.015 ns (slow) / +0.042 ns (fast) | — | — | met |
 | flow_drc / flow_lvs / flow_antenna / flow_electrical | 0 | 0 / 0 / 0 / 0 | — | — | met |
 
-### CI's cost (run L)
+### CI's cost (run N)
 
-Run L took 108 min 0 s on 8 cores against the 60 of design review R37, and 682.8 CPU-minutes in
-all processes (.ci/run's last line) against 450 (run K: 113 min 47 s; c7ec127's CI 786 by
-time(1)). Its bench table, each run's own CPU time (a deck's now from ngspice's own utime +
-stime, not its wall-clock analysis time, which had over-counted): iq 278.1, the loop's six
-two-run points 149.6, ilfd 47.9 (and 14.4 in foyl_ilfd), model 21.7, tap 17.7, ring 17.4, spur
-12.8, pfd 10.9, obuf 8.2, psdiv 5.2 (588.8, before the loop's whole run and the flow). The
-command benches' ngspice runs share the cores through slots (benches/slots.py); signoff starts
-runs in the order of the locked rows, so the whole run, the longest, started 65 minutes in and
-ran alone for its last 20. After run L, and not yet through a whole run: -j three times the
-cores and every core in the slots. **Two cores**: at these CPU-minutes CI would take over five
-hours and cannot land in its 120 minutes while it costs more than about 220. Each share's miss
-is on `signoff/pending` with its runs (R19-ci-budget, R31-ci-wall, iq-cost, loop-cost,
-ilfd-cost, model-cost, spur-cost, block-bench-cost).
+Run N took 86 min 48 s on 8 cores against the 60 of design review R37, and 665.8 CPU-minutes in
+all processes (.ci/run's last line) against 450 (run M, 63b995d: 105 min 50 s and 727.7; the
+hand-in's CI of 63b995d 110 min 51 s; run L 108 min 0 s). Its bench table, each run's own CPU
+time: iq 281.5 (the 30 seeds 5.3–6.8 each, the three sweeps 31.6 / 32.6 / 39.6), the loop 189.7
+(the whole tt 400 run 52.1, the six two-run points 21.1–25.2 each), ilfd 45.4 (and 13.0 in
+foyl_ilfd), model 22.0, ring 17.4, tap 13.5, spur 12.6, pfd 10.4, obuf 6.8, psdiv 3.5 (619.5).
+Every ngspice run of the sign-off now takes one of 8 slots, one a core (benches/slots.py): a
+command bench's for each command, a deck bench's for its life from its init, before it has read
+its deck; the loop's whole run is served first, its points next, the rest in the order their
+process first asked. With -j 56 the whole run began about 5 minutes in and ended at 67 minutes,
+the block decks last, then the faults (382 s); at most 10.7 GB was in use. The cores were full to
+the end, so the wall time is the CPU-minutes': to reach 60 the work itself must fall by about a
+third. **Two cores**: at these CPU-minutes CI would take over five hours and cannot land in its
+120 minutes while it costs more than about 220. Each share's miss is on `signoff/pending` with its
+runs (R19-ci-budget, R31-ci-wall, iq-cost, loop-cost, ilfd-cost, model-cost, spur-cost,
+block-bench-cost).
 
 The release check was last run as run K (issue 15): foyl_ilfd SIGNOFF PASS, foyl SIGNOFF FAIL on
 its open items, as the release bars require while `signoff/pending` holds anything.
 
 ![The divider as drawn (make layout-plot)](docs/plots/ilfd_layout.png)
 
-![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run L)](docs/plots/lock_transient_tt_400.png)
+![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run N)](docs/plots/lock_transient_tt_400.png)
 
 The README shows these two plots; the datasheet's Plots shows every committed plot (the tuning
 curves, the lock transient, the model's step against transistors, the spur, the phase noise by
@@ -104,13 +108,14 @@ model's room"):
   state with the lock vctrl within 80 ppm; the bench prints fb − ref's drift a cycle before the
   step and gives `step_err_pct` only under 2 ps; the model carries the pump's switching charge
   q_sw measured in the same run. In four recorded attempts no two-run point came to rest (25–77 ps
-  a cycle in run L): the row stays pending with its figures (docs/failures.md, loop bench items
+  a cycle in runs L and N): the row stays pending with its figures (docs/failures.md, loop bench items
   11–14).
 - **CI's cost (R37).** The bench table's over-count found (decks counted in wall time) and
   mended; one ngspice session a search in the ilfd and iq benches (`benches/ngsession.py`), the
   ilfd lock tests stopped once lost (every figure the same), the model bench's repeated ring run
   dropped and its tuning curves measured in its own run at ss 400, the pfd's step cap at 25 ps,
-  the ring's and tap's steps held to 50 a cycle at every band; the slots and priorities above.
+  the ring's and tap's steps held to 50 a cycle at every band; every ngspice run in the slots,
+  served by priority and first ask, above.
 - **Repairs for a new user.** The set-up and quick targets below; `make ilfd` ends with its rows
   against their limits, `make layout` with the drawn checks that passed; the datasheet gives the
   logic's ports, the CTRL encodings, power at every point and in standby (a new stretch row,
@@ -158,8 +163,8 @@ make test            # what CI runs (.ci/run): netlists, layout, tests, behaviou
 an unknown one stops at once with the valid list (`make point` checks a pair alone). `make loop`
 always runs the whole transistor loop: 44.8 CPU-minutes on one core with the drawn divider (tt 400,
 issue 19's run on 77180f1); `python3 benches/foyl.py loop --two-runs` runs CI's settling run and ten transistor
-cycles instead (19.6–26.6 CPU-minutes a point in issue 19's runs and run L). `make test` took 108
-minutes on 8 cores in run L (above).
+cycles instead (19.6–26.6 CPU-minutes a point in issue 19's runs and runs L and N). `make test` took 87
+minutes on 8 cores in run N (above).
 
 Other targets: `make netlists` (the leaves from xschem; it says why xschem failed, for example
 a missing kit, xschemrc or `$HOME/.xschem`), `make model` (the loop model at CORNER and RATE, its
@@ -175,8 +180,7 @@ runs; each caption names its run, read before anything is written) and `make lay
 
 The sign-off: `make test` runs `make layout`, then `signoff run signoff/foyl.toml` and `signoff
 run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once
-each (three times the cores' runs in flight, the command benches' ngspice runs sharing the cores
-through slots), and beside them the known-answer tests (`tests/`, pytest) and the behavioural loop at each
+each (56 runs in flight, every ngspice run taking one of the cores' slots), and beside them the known-answer tests (`tests/`, pytest) and the behavioural loop at each
 rate; each configuration checks its rows against the locked limits (`signoff/*.limits.toml`). It
 then prints the pending list, the CPU-minutes by bench and each configuration's last line, and
 `.ci/run` its wall time. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means

@@ -1060,6 +1060,45 @@ values and foyl ended SIGNOFF FAIL. Cause: the trim test at code 4 stopped at it
 the session took the run as good; a deck of its own repeats such a run by source stepping. Fix:
 the session voids such a run (ngsession.bad_lines), and it is made again as its own deck.
 
+### CI: the hand-in's CI of 63b995d failed on seed 14 again (issue 19)
+Seen: the hand-in's CI (63b995d, 110 min 51 s, 755.2 CPU-minutes) ended foyl SIGNOFF FAIL, and
+run M (`bash .ci/run` on a clean clone of 63b995d, empty HOME, 8 cores, 21:34-23:20 UTC, 105 min
+50 s, 727.7 CPU-minutes) showed why: the same four mismatch rows "gave no value" at sample 14,
+though its run printed every figure (quadrature 0.666°, duty 49.11-49.43 %, code 7,
+`session_fallbacks = 1`). Cause: the bench printed the void session run's ngspice lines
+("doAnalyses: TRAN: Timestep too small; initial timepoint") in its own output as it made the run
+again as its own deck, and signoff took them for the command's own simulation. Fix: those lines
+stay in the run's session log (`trim4_session.log`), as a deck run's first try before source
+stepping stays in its `_gmin` log; the bench prints that the run was void and where its lines are
+(iq and ilfd; known answer in tests/test_ngsession.py). Every other row of run M was met but
+model_agreement (pending).
+
+### CI: the deck benches and the whole run beside the slots (issue 19, R31, R37)
+Seen: in run M the whole loop run began at about 50 minutes (22:24), and from 22:37 the block
+decks (tap, obuf, pfd, cp, reg, standby) ran beside the eight slots' runs and the whole run: load
+17-19 on 8 cores, 17.9 GB in use at most; the whole run then ran alone from about 23:08 to its
+end, the faults after it (436 s). Cause: the slots bounded only the command benches' ngspice runs;
+signoff starts a deck's ngspice itself, and the whole run kept a core outside the slots. A deck
+run holds 0.5-1.3 GB, so all of them could not simply be put in flight (item "the loop's whole
+run started 65th"). Fix (after run M): a deck's ngspice takes a slot from its init, before it
+reads its deck (11.7 MB while it waits, 1.24 GB once the tap deck has loaded, `signoff sim tap`
+with the one slot held), and holds it for its life through a child process (benches/slots.py
+hold); the whole run takes the first slot (rank -10), the loop's points next (-5), and the rest
+are served in the order their process first asked, so a begun run finishes before the next
+begins; -j 56 (two inotify instances a run in flight; fewer where the limit is under 128), so the
+whole run is in flight once 9 runs have ended. Known answers in tests/test_slots.py, a deck and
+its init among them. Run N (clean clone of c75d632, 23:22-00:49 UTC) was its first whole run:
+86 min 48 s and 665.8 CPU-minutes (run M 105 min 50 s, 727.7), the whole run from about 5 to 67
+minutes, 10.7 GB at most; the cores stayed full to the end, so what is left is the work itself.
+
+### CI: run N's known-answer test of the ilfd bench's session note (issue 19)
+Seen: run N's foyl ended SIGNOFF OPEN and foyl_ilfd PASS, but `make test` exited 1 on
+tests/test_ilfd_measure.py::test_a_test_whose_session_fails_runs_alone (AttributeError: the
+stand-in session has no `log`). Cause: the new note named the session's open log file, which the
+test's stand-in, like any object with only a name, lacks; the whole suite had not been run after
+that change. Fix (9b3b397): the note names `NAME.log` from the session's name, as the session
+writes it; the test now also checks the note's words; 529 passed.
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs on branch flow, 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
