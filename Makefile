@@ -1,6 +1,7 @@
 # Foyl: quadrature clock PLL for a DDR PHY on SKY130.
-# make loop [CORNER=tt] [RATE=400] [VIEW=tran|behav]   the whole loop (main job)
-# make test                                          what CI runs
+# make loop [CORNER=tt] [RATE=400] [VIEW=tran|behav]   the whole loop (main job); sets itself up
+# make test                                          what CI runs; sets itself up
+# make setup                                         Python packages and $HOME/.xschem alone
 # make plots [RUN='...']                             docs/plots/ from a finished run
 # make datasheet [RUN='...']                         docs/datasheet.md from a finished run
 # make layout                                       the divider drawn, extracted and checked
@@ -14,9 +15,22 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias pfd cp lpf reg ring tap ilfd cml2cmos psdiv obuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet flow crossings drift test clean
+.PHONY: setup netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet flow crossings drift test clean
 
 netlists: $(NETLISTS)
+
+# The set-up a fresh machine needs, done by the targets that need it: the Python packages of
+# requirements.txt (once; the stamp in build/ is remade when the list changes) and xschem's state
+# folder $HOME/.xschem (make netlists checks the kit and xschem themselves, xschem-setup).
+PIP_STAMP := build/requirements.stamp
+$(PIP_STAMP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+setup: $(PIP_STAMP)
+	@[ -n "$(HOME)" ] || { echo "make setup: HOME is not set (xschem keeps its state in \$$HOME/.xschem)"; exit 1; }
+	@mkdir -p "$(HOME)/.xschem"
 
 # One leaf a schematic; 'set undo_type memory' keeps parallel xschem runs from clashing. xschem
 # says little when it fails: the kit, its xschemrc and $HOME/.xschem are checked first, and its
@@ -40,11 +54,13 @@ xschem-setup:
 	@mkdir -p "$(HOME)/.xschem" 2>/dev/null || { echo "make netlists: cannot make $(HOME)/.xschem, which xschem needs (HOME not writable?)"; exit 1; }
 
 # A corner and rate the specification names, else a stop at once with the valid list.
-point:
+point: $(PIP_STAMP)
 	@$(PYTHON) benches/foyl.py point --corner $(CORNER) --rate $(RATE)
 
-# VIEW=behav needs no netlists: the behavioural views alone, no kit.
-loop: point $(if $(filter behav,$(VIEW)),,netlists)
+# VIEW=behav needs no netlists: the behavioural views alone, no kit. The transistor loop
+# simulates the leaves' netlists with the divider as drawn (build/extracted/ilfd_merged.spice,
+# make layout), as CI's sign-off run does.
+loop: setup point $(if $(filter behav,$(VIEW)),,netlists layout)
 	$(PYTHON) benches/foyl.py loop --corner $(CORNER) --rate $(RATE) --view $(VIEW)
 
 # The divider bench at one corner and rate; MC=1 runs the iq bench's fixed-seed mismatch run
@@ -88,7 +104,7 @@ plots:
 
 # The cocotb bench of the logic around the plant model (Icarus): every case, then failures
 # and lock_us; known-answer tests of its figures first.
-cal:
+cal: $(PIP_STAMP)
 	$(PYTHON) -m pytest -q tests/test_cal_report.py
 	$(PYTHON) tb/cal.py
 
@@ -100,7 +116,7 @@ cal:
 # named, with its log's tail.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-layout: netlists layout-draw
+layout: $(PIP_STAMP) netlists layout-draw
 	@echo "== make layout: extract (signoff extract signoff/foyl_ilfd.toml ilfd)"; \
 	  signoff extract -D ilfd_extracted= signoff/foyl_ilfd.toml ilfd > build/layout/extract.log 2>&1 \
 	    && [ -s build/extracted/ilfd.spice ] \
@@ -172,11 +188,12 @@ drift: netlists layout
 	$(PYTHON) benches/drift.py --corners $(DRIFT_CORNERS) --rate 400 --jobs $(DRIFT_CORES) \
 	  --json build/drift/drift.json | tee build/drift/drift.txt; exit $${PIPESTATUS[0]}
 
-# What CI runs. The divider's layout is drawn from source and checked first (make layout), since
-# both configurations simulate its extraction. Then every sign-off configuration starts at once,
-# and beside them the known-answer tests and the behavioural loop at each rate. Then the pending
-# list, each run's output, the CPU-minutes by bench and each configuration's verdict. Only SIGNOFF
-# PASS is signed off; SIGNOFF OPEN means all that fails is on signoff/pending.
+# What CI runs. The set-up first (make setup), then the leaves' netlists and the divider's layout,
+# drawn from source and checked (make layout), since both configurations simulate its extraction.
+# Then every sign-off configuration starts at once, and beside them the known-answer tests and the
+# behavioural loop at each rate. Then the pending list, each run's output, the CPU-minutes by
+# bench and each configuration's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means all
+# that fails is on signoff/pending.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORES ?= $(shell nproc)
 # signoff's -j: 56 runs in flight, or fewer where inotify's instances a user are fewer than 128
@@ -196,7 +213,7 @@ SLOTS ?= $(CORES)
 # SIGNOFF_FLAGS=--release: the release check, every configuration with the release bars, where an
 # open item fails (so the run ends in SIGNOFF FAIL while anything stands on signoff/pending).
 SIGNOFF_FLAGS ?=
-test: netlists layout
+test: setup netlists layout
 	@mkdir -p build
 	@rm -f build/signoff_run_*.txt build/signoff_run_*.rc build/test_*.txt build/loop_behav_*.txt
 	@rm -rf build/slots; pids=; for c in $(CONFIGS); do n=$$(basename $$c .toml); \

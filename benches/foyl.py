@@ -20,7 +20,12 @@ T_SETTLE = 2.5e-6        # the settling run
 N_SHORT = 10             # reference cycles of the short transistor run (R19, R24)
 T_PRE = 60e-9            # ring and divider settle with the pump off and psdiv held
 STEP_NS = 1.0            # the reference phase step
-K_LOCK = 4               # reference cycles in lock before the step: the pump's enable settles
+K_LOCK = 4               # reference cycles in lock before the step: the pump's enable settles;
+                         # the rest is judged over the last K_LOCK cycles before the step
+K_REST = 8               # the ten cycles' deck: reference cycles before its step. The first four
+                         # with the detector pulsing settle the I path (the converter's delay fell
+                         # 546 -> 540 ps after psdiv's release and came back to 541.5 by 140 ns,
+                         # tt 320) and the loop's reply to it (docs/failures.md, loop bench item 19)
 LOCK_PS = 50.0           # R18: fb within 50 ps of ref in each of the last ten cycles
 N_LAST = 10
 W = 32                   # reference cycles in a count window (foyl_pkg)
@@ -43,14 +48,40 @@ LOCK_TOL = 80e-6
 LOCK_RUNS = 8
 REST_PS = 2.0
 V1 = "xtop.xlpf.nz"      # the filter's integrating capacitor C1 (R1 to vctrl)
-# From the settling run's state the pump is enabled at EN_EARLY, not 2 ns before the first
-# edges: its enable puts 2.7-3.6 mV on vctrl (tt 320, ff 320), which four cycles do not settle;
-# the charge it leaves on the filter is read in the alignment run and taken off the .ic.
-EN_EARLY = 5e-9
-T_PRE_REST = T_PRE      # psdiv's release in these decks: at 120 ns the I clock still ran fast in the
-                         # first cycle (docs/failures.md, loop bench item 14), so T_PRE's 60 ns stands
+# From the settling run's state the pump is enabled at the operating point with the detector's
+# two flip-flops reset there (PFD_RESET; up and dn low until the first edges and both pulsing
+# after them, which every such deck checks): enabled in the run, at 2 ns before the first edges
+# or at 5 ns, it put 2.7-3.6 mV on vctrl and rang the ring by +-6000 ppm, +200 still at 100 ns;
+# enabled at the operating point without the reset, the detector's flip-flops sat metastable
+# there and never pulsed at tt 320, tt 360 and ss 320 (docs/failures.md, loop bench items 16-17).
+PFD_RESET = ".ic v(xtop.xpfd.qu)=0 v(xtop.xpfd.qd)=0"
+T_PRE_REST = 85e-9       # psdiv's release in these decks: with the nodes below started at their
+                         # running values, 85 ns left tt 320 1.89 ps a cycle from rest (R42's runs)
 EDGE_HALF = 25e-12       # the reference's edge is 50 ps: it crosses vdd/2 25 ps after its start
 OFF_GUESS = 35e-12       # the probe's first guess of up - dn less fb - ref (27-42 ps, R38's runs)
+# At the deck's operating point the ring is stopped, and nodes that average the running ring sit
+# away from their running values (R42): the divider's tail-gate buffers vbi, vbq (AC-coupled to
+# the tail gates: at vreg, against about vreg/2 running, so vgi starts 18 mV low and returns with
+# tau ~ 50 ns) and each converter's duty averages va, vab (at the slicer's trip, 0.868 V against
+# 0.934 running at ff 320, tau ~ 130 ns). Each starts by .ic at its running value: first guessed
+# as half the rail of the wave it averages (vbi, vbq: vreg; va, vab: vdd; 50 % duty), then the
+# free run's mean over the reference period before fb's first edge of the node (vbi, vbq: driven
+# by their buffers) or of the output that its RC averages (va: out, vab: o2a; the RC carries no
+# DC current). The guesses came within 16 mV of the means at tt and ff and within 42 mV at ss,
+# where the buffers' duty is skewed (vbi; 3.5 % of it reaches the tail gate and has decayed to a
+# quarter by the free run's count, tau 50 ns); runs at the six two-run points, docs/design/model.md.
+REST_NODES = (("vbi", "xtop.xilfd.vbi", "xtop.xilfd.vbi"), ("vbq", "xtop.xilfd.vbq", "xtop.xilfd.vbq"),
+              ("va_i", "xtop.xci.va", "xtop.iclk"), ("vab_i", "xtop.xci.vab", "xtop.xci.o2a"),
+              ("va_q", "xtop.xcq.va", "xtop.qclk"), ("vab_q", "xtop.xcq.vab", "xtop.xcq.o2a"))
+T_FREQ0 = 60e-9          # the free run counts the ring's cycles from here to fb's first edge (30 ns,
+                         # 20 cycles at 640 MHz): with the nodes above at their running values the
+                         # ring still creeps (regulator), so the count is as late as the run allows:
+                         # tt 320 +354 ppm over 60-90 ns against +334 over 100-120 ns, ss 320 +1991
+                         # against +1953, ff 320 +277 against +263
+SLOPE_GUESS = 1.2        # d(up - dn)/d(fb - ref) for the second probe's place (1.16-1.22, R42);
+SLOPE_RANGE = (0.5, 2.0) # the slope itself is the two probes' secant, refused outside this range
+PROBE_SEP = 15e-12       # the second probe at least this far from the first, so that a ps of
+                         # up - dn moves the secant's slope by under 0.07 (0.74 at 7 ps, ff 320)
 
 
 COST = {}                # CPU-s by step of the bench (cost_mark), printed as cpu_<step>_s
@@ -252,13 +283,13 @@ echo "done = 1"
 
 
 # The matching trim codes' ends with the drawn divider at CI's points: a guess for trim.Guessed,
-# which runs the guessed ends instead of the rule's inner questions. tt 320 / 400 and ff 320 from
-# the loop bench's trim runs of issue 19 (the balanced divider of run K: 0-6, 2-8, 0-6, where run
-# J's guesses cost 7, 8 and 5 runs) and ff 400 (1-9, 6 runs); tt 360 between them; ss 320 / 400
-# from run K's ilfd bench less one code at the top, as at the points run. A wrong guess costs runs, never
-# the answer (model/trim.py).
-TRIM_GUESS = {("tt", 320): (0, 6), ("tt", 360): (1, 7), ("tt", 400): (2, 8),
-              ("ss", 320): (3, 6), ("ss", 400): (5, 13), ("ff", 320): (0, 6), ("ff", 400): (1, 9)}
+# which runs the guessed ends instead of the rule's inner questions. The two-run points' ends are
+# those the loop bench's own trim runs found under `signoff sim` with 039fc4e's blocks (ff 320 0-9, ff 400
+# 2-11, ss 320 5-11, ss 400 7-15, tt 320 1-8, tt 360 3-9: 39 runs with the guesses before, 27 with
+# these); tt 400 from the loop bench's runs with the balanced divider of run K (2-8). A wrong
+# guess costs runs, never the answer (model/trim.py).
+TRIM_GUESS = {("tt", 320): (1, 8), ("tt", 360): (3, 9), ("tt", 400): (2, 8),
+              ("ss", 320): (5, 11), ("ss", 400): (7, 15), ("ff", 320): (0, 9), ("ff", 400): (2, 11)}
 
 
 def pick_codes(sim, rate, band=None, code=None):
@@ -294,12 +325,12 @@ def pick_codes(sim, rate, band=None, code=None):
 
 # ---- the loop runs ----
 
-def ref_source(t_ref0, t_stop):
-    """The reference: rising edges at t_ref0 + k T for K_LOCK cycles, then STEP_NS later from
+def ref_source(t_ref0, t_stop, k_pre=K_LOCK):
+    """The reference: rising edges at t_ref0 + k T for k_pre cycles, then STEP_NS later from
     the step on (edges of 50 ps, high for half a period)."""
     pts, k = ["0 0"], 0
     while True:
-        t = t_ref0 + k * TREF + (STEP_NS * 1e-9 if k >= K_LOCK else 0.0)
+        t = t_ref0 + k * TREF + (STEP_NS * 1e-9 if k >= k_pre else 0.0)
         if t > t_stop:
             break
         pts += [f"{t:.6e} 0", f"{t + 50e-12:.6e} {{vdd}}", f"{t + TREF / 2:.6e} {{vdd}}",
@@ -316,21 +347,32 @@ def initial_filter(lk, start=None):
     for k in ("vctrl", "v1"):
         if not np.isfinite(start.get(k, np.nan)):
             raise spice.SimError(f"the settling run's filter state has no {k}")
-    return f".ic v(vctrl)={start['vctrl']:.7f} v({V1})={start['v1']:.7f}"
+    ic = f".ic v(vctrl)={start['vctrl']:.7f} v({V1})={start['v1']:.7f}"
+    nodes = start.get("nodes") or {}
+    for name, node, _src in REST_NODES:
+        if name in nodes:
+            if not np.isfinite(nodes[name]):
+                raise spice.SimError(f"the running value of {node} is not finite")
+            ic += f"\n.ic v({node})={nodes[name]:.6f}"
+    return ic
 
 
 def loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step=STEP, options="",
-              start=None, t_en=None, t_pre=T_PRE):
+              start=None, t_en=None, t_pre=T_PRE, k_pre=K_LOCK):
     """The whole deck: codes as DC sources, psdiv released at T_PRE, the pump and detector
-    enabled 2 ns before the first fb edge, the reference from t_ref0 (ref_source); step is the
+    enabled 2 ns before the first fb edge (or at t_en; 0: at the operating point, the detector
+    reset there by PFD_RESET), the
+    reference from t_ref0 (ref_source); step is the
     largest time step, options go on the .options line; the filter from start (initial_filter)."""
-    ref = ref_source(t_ref0, t_stop) if t_ref0 is not None else "0"
+    ref = ref_source(t_ref0, t_stop, k_pre) if t_ref0 is not None else "0"
     if t_en is None:
         t_en = (t_ref0 - 2e-9) if t_ref0 is not None else t_stop
+    en = "{vdd}" if t_en == 0 else f"PWL(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {{vdd}})"
+    reset = PFD_RESET if t_en == 0 else ""
     return f"""
 Vvdd vdd 0 {{vdd}}
 Vref ref 0 {ref}
-Ven en_cp 0 PWL(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {{vdd}})
+Ven en_cp 0 {en}
 Vrst rst_div 0 PWL(0 {{vdd}} {t_pre:.6g} {{vdd}} {t_pre + 50e-12:.6g} 0)
 {logic_sources(band, trim, rate, icode)}
 {TOP}
@@ -338,6 +380,7 @@ Vrst rst_div 0 PWL(0 {{vdd}} {t_pre:.6g} {{vdd}} {t_pre + 50e-12:.6g} 0)
 Xri clk_i_n clk_i 0 strobe_route
 Xrq clk_q_n clk_q 0 strobe_route
 {initial_filter(lk, start)}
+{reset}
 .options method=trap{' ' + options if options else ''}
 .tran {step * 1e12:.0f}p {t_stop:.6g} 0 {step * 1e12:.0f}p
 .save {save}
@@ -349,88 +392,229 @@ run
 """
 
 
-def first_fb(sim, band, trim, lk, rate, icode, netlist=None, tag="align", step=STEP, options="",
-             start=None, filt=False):
+def first_fb(sim, band, trim, lk, rate, icode, netlist=None, tag="align", step=STEP, options=""):
     """When psdiv's first fb edge falls after its release: the same deck up to T_PRE + 15 ns
-    with the reference still off (and the pump, but from the settling run's state, start, where
-    it is enabled at EN_EARLY as in the main run), so the main run's fb edge falls at the same
-    time. With filt, also the filter (vctrl, C1) 2 ns before that edge: (t, vctrl, v1)."""
-    t_pre = T_PRE_REST if start is not None else T_PRE
-    t_stop = t_pre + 15e-9
-    vecs = "v(fb)" + (f" v(vctrl) v({V1})" if filt else "")
+    with the reference and the pump still off, so the main run's fb edge falls at the same time."""
+    t_stop = T_PRE + 15e-9
+    tail = f"""set wr_singlescale
+set wr_vecnames
+wrdata {sim.dir}/{tag}.dat v(fb)
+echo "done = 1"
+"""
+    sim.run(tag, loop_deck(band, trim, lk, rate, icode, None, t_stop, "v(fb)", tail, step, options),
+            netlist=netlist)
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["fb"])
+    e = waves.crossings(w["time"], w["fb"], sim.cond["vdd"] / 2)
+    e = e[e > T_PRE]
+    if not len(e):
+        raise spice.SimError(f"{tag}: psdiv gave no fb edge within 15 ns of its release")
+    return float(e[0])
+
+
+def running_values(t, w, t_fb):
+    """The running value of each of REST_NODES: the mean of its source's wave (w[name]) over the
+    reference period before fb's first edge t_fb. Raises where a node is missing or not finite,
+    or the period is not inside the run."""
+    if not (t[0] <= t_fb - TREF and t_fb <= t[-1]):
+        raise spice.SimError(f"running values: the period before fb's edge at {t_fb * 1e9:.2f} ns "
+                             f"is not inside the run")
+    out = {}
+    for name, node, src in REST_NODES:
+        if name not in w:
+            raise spice.SimError(f"running values: {src} was not saved")
+        v = np.asarray(w[name], float)
+        m = (t >= t_fb - TREF) & (t <= t_fb)
+        if np.count_nonzero(m) < 20 or not np.all(np.isfinite(v[m])):
+            raise spice.SimError(f"running values: {src} has too few or non-finite points")
+        out[name] = waves.mean_over(t, v, t_fb - TREF, t_fb)
+    return out
+
+
+def ring_frequency(t, d, t_from):
+    """The ring's frequency (Hz) from the rising zero crossings of d = op - on after t_from, over
+    whole cycles (least squares on the edges). Raises on fewer than 20 cycles."""
+    e = waves.crossings(t, d, 0.0)
+    e = e[e >= t_from]
+    if len(e) < 21:
+        raise spice.SimError(f"ring frequency: {len(e)} edges after {t_from * 1e9:.0f} ns, 21 needed")
+    return 1.0 / waves.mean_period(e)
+
+
+def secant(x1, y1, x2, y2, what):
+    """dy/dx between two probes (s, s): refused where a figure is not finite or the probes are
+    under PROBE_SEP / 2 apart in x."""
+    if not np.all(np.isfinite([x1, y1, x2, y2])):
+        raise spice.SimError(f"{what}: a probe's figure is not finite")
+    if abs(x2 - x1) < PROBE_SEP / 2:
+        raise spice.SimError(f"{what}: the probes at {x1 * 1e12:.2f} and {x2 * 1e12:.2f} ps are "
+                             f"too close for a secant")
+    return (y2 - y1) / (x2 - x1)
+
+
+def rest_pulse(pe1, dq1, pe2, dq2, icp):
+    """The transistors' rest: the up - dn (s) at which a cycle leaves no charge on the filter,
+    from two probes' first cycles (up - dn, charge), and the charge's slope on up - dn (A), which
+    follows the pump's current (19-25 uA at tt and ss 320 and 400 and tt 360; 42-48 uA at ff 320
+    and 400 against its 21, not traced): refused outside a quarter to four times icp, or with
+    the probes too close."""
+    gain = secant(pe1, dq1, pe2, dq2, "rest pulse")
+    if not 0.25 * icp < gain < 4 * icp:
+        raise spice.SimError(f"rest pulse: the charge moves {gain * 1e6:.2f} uA with up - dn, "
+                             f"against the pump's {icp * 1e6:.2f}")
+    return float(pe1 - dq1 / gain), float(gain)
+
+
+def probe_slope(ee1, pe1, ee2, pe2, lo=SLOPE_RANGE[0], hi=SLOPE_RANGE[1]):
+    """d(up - dn)/d(fb - ref) from two probes' first cycles (s, s): their secant. Raises where
+    the probes are too close for it (under PROBE_SEP / 2 apart) or it falls outside (lo, hi)."""
+    k = secant(ee1, pe1, ee2, pe2, "probe slope")
+    if not lo < k < hi:
+        raise spice.SimError(f"probe slope: {k:.3f} outside {lo}-{hi}")
+    return float(k)
+
+
+REST_VECS = "v(fb) v(xtop.op) v(xtop.on) v(vctrl) v(" + V1 + ") v(xtop.up) v(xtop.dn) " + " ".join(
+    f"v({src})" for _n, _node, src in REST_NODES)
+REST_NAMES = ["fb", "op", "on", "vctrl", "v1", "up", "dn"] + [n for n, _node, _src in REST_NODES]
+
+
+def detector_idle(t, up, dn, level, t_to):
+    """True when the detector's up and dn stay low from the operating point to t_to (the first
+    ref or fb edge): the pump enabled at the operating point with its detector idle."""
+    m = t < t_to
+    return bool(np.count_nonzero(m) > 1 and np.max(up[m]) < level and np.max(dn[m]) < level)
+
+
+def rest_run(sim, band, trim, lk, rate, icode, start, tag, t_stop=None, t_ref0=None):
+    """One short run of the ten cycles' deck from start (filter and REST_NODES' .ic), the pump
+    enabled at the operating point, psdiv released at T_PRE_REST: with the reference off up to
+    t_stop (default 15 ns after the release), or with its first edge at t_ref0 up to 0.5 ns
+    before its second. Returns the waves (REST_NAMES, and ref with a reference) and fb's first edge after
+    the release (nan where the run ends before it). Raises where the detector was not idle up to
+    the first ref or fb edge."""
+    if t_ref0 is not None:
+        t_stop = t_ref0 + TREF - 0.5e-9
+    elif t_stop is None:
+        t_stop = T_PRE_REST + 15e-9
+    vecs, names = REST_VECS, list(REST_NAMES)
+    if t_ref0 is not None:
+        vecs += " v(ref)"
+        names += ["ref"]
     tail = f"""set wr_singlescale
 set wr_vecnames
 wrdata {sim.dir}/{tag}.dat {vecs}
 echo "done = 1"
 """
-    sim.run(tag, loop_deck(band, trim, lk, rate, icode, None, t_stop, vecs, tail, step, options,
-                           start, t_en=EN_EARLY if start is not None else None, t_pre=t_pre),
-            netlist=netlist)
-    w = waves.read_wrdata(sim.dir / f"{tag}.dat", ["fb"] + (["vctrl", "v1"] if filt else []))
-    e = waves.crossings(w["time"], w["fb"], sim.cond["vdd"] / 2)
-    e = e[e > t_pre]
-    if not len(e):
-        raise spice.SimError(f"{tag}: psdiv gave no fb edge within 15 ns of its release")
-    if not filt:
-        return float(e[0])
-    t_f = e[0] - 2e-9
-    return (float(e[0]), float(np.interp(t_f, w["time"], w["vctrl"])),
-            float(np.interp(t_f, w["time"], w["v1"])))
+    sim.run(tag, loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, vecs, tail,
+                           start=start, t_en=0, t_pre=T_PRE_REST))
+    w = waves.read_wrdata(sim.dir / f"{tag}.dat", names)
+    h = sim.cond["vdd"] / 2
+    fb = waves.crossings(w["time"], w["fb"], h)
+    fb = fb[fb > T_PRE_REST]
+    t_fb = float(fb[0]) if len(fb) else float("nan")
+    t_first = min([x for x in (t_fb, t_ref0) if x is not None and np.isfinite(x)] or [t_stop])
+    if not detector_idle(w["time"], w["up"], w["dn"], h, t_first):
+        raise spice.SimError(f"{tag}: the detector was not idle before the first edges (up or dn "
+                             f"high from the operating point)")
+    return w, t_fb
 
 
-def start_at_rest(sim, band, trim, lk, rate, icode, start, c1, c2, tag):
-    """The ten cycles' start from the settling run's state (R38), in two short runs of the deck:
-    the alignment, from the settled filter with the pump enabled at EN_EARLY, gives fb's first
-    edge and the charge the enable left on the filter by then, dq = C1 dv1 + C2 dvctrl, which
-    comes off both nodes' .ic; the probe, that deck with the reference's first edge placed at the
-    guess of the rest, up to half a cycle after it, gives fb's edge again and the first cycle's
-    fb - ref and up - dn, and the reference moves so that up - dn is the settling run's rest.
-    Returns (the deck's start: vctrl, v1, e_rest (fb - ref at the first edge); figures)."""
-    t_a, vc_a, v1_a = first_fb(sim, band, trim, lk, rate, icode, tag=tag + "_align",
-                               start=start, filt=True)
-    dq = c1 * (v1_a - start["v1"]) + c2 * (vc_a - start["vctrl"])
-    dv = dq / (c1 + c2)
-    st2 = {**start, "vctrl": start["vctrl"] - dv, "v1": start["v1"] - dv}
-    e_guess = start["pe_rest"] - OFF_GUESS
-    t_fb = t_a
-    for attempt in range(2):
-        # the probe: st2's deck with the reference's first edge at the guess, half a cycle on
-        t_ref0 = t_fb - e_guess - EDGE_HALF
-        t_stop = t_ref0 + TREF / 2 + 1e-9
-        name = f"{tag}_probe" + ("" if attempt == 0 else str(attempt + 1))
-        vecs = f"v(ref) v(fb) v(xtop.up) v(xtop.dn) v(vctrl) v({V1})"
-        tail = f"""set wr_singlescale
-set wr_vecnames
-wrdata {sim.dir}/{name}.dat {vecs}
-echo "done = 1"
-"""
-        sim.run(name, loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, vecs, tail,
-                                start=st2, t_en=EN_EARLY, t_pre=T_PRE_REST))
-        w = waves.read_wrdata(sim.dir / f"{name}.dat", ["ref", "fb", "up", "dn", "vctrl", "v1"])
-        t, h = w["time"], sim.cond["vdd"] / 2
-        ref = waves.crossings(t, w["ref"], h)
-        fb = waves.crossings(t, w["fb"], h)
-        fb = fb[fb > T_PRE_REST]
-        if not len(ref) or not len(fb):
+def guessed_values(vreg, vdd):
+    """REST_NODES' first guesses: a rail-to-rail wave of 50 % duty averages to half its rail,
+    vreg for the divider's tail-gate buffers and vdd for the converters' outputs."""
+    rail = {"vbi": vreg, "vbq": vreg, "va_i": vdd, "vab_i": vdd, "va_q": vdd, "vab_q": vdd}
+    return {n: rail[n] / 2 for n, _node, _src in REST_NODES}
+
+
+def start_at_rest(sim, band, trim, lk, rate, icode, start, p, k_ring, tag):
+    """The ten cycles' start from the settling run's state (R38, R42), in short runs of the deck
+    with the pump enabled at the operating point: the free run, from the settled filter with the
+    reference off and REST_NODES at their guessed running values (guessed_values, at the lock
+    point's vreg), gives their running values before fb's first edge, and counts the transistor
+    ring from T_FREQ0 to that edge: vctrl and C1 move by -df / (Kvco Kreg) (k_ring, Hz per volt of
+    vctrl); its fb edge, moved by the ring's offset, is the probes' guess. Two probes, that deck
+    with the running values and the reference's first edge placed before fb's, up to half a
+    cycle after it, give the first cycle's fb - ref, up - dn and the charge the cycle leaves on
+    the filter: the up - dn that leaves none is the transistors' rest (rest_pulse), and the
+    secant of up - dn on fb - ref places the reference for it. The settling run's rest only
+    guesses the probes' places: its behavioural blocks' rest was 2-17 ps off the transistors'
+    (docs/failures.md, loop bench item 18).
+    Returns (the deck's start: vctrl, v1, nodes, e_rest (fb - ref), t_fb1; figures)."""
+    guess = guessed_values(lk["vreg"], sim.cond["vdd"])
+    w, t_f = rest_run(sim, band, trim, lk, rate, icode, {**start, "nodes": guess}, tag + "_free")
+    if not np.isfinite(t_f):
+        raise spice.SimError(f"{tag}_free: psdiv gave no fb edge after its release")
+    dn_up = waves.crossings(w["time"], w["dn"], sim.cond["vdd"] / 2)
+    if not np.any(dn_up > t_f):
+        raise spice.SimError(f"{tag}_free: the detector gave no dn after fb's first edge")
+    nodes = running_values(w["time"], w, t_f)
+    m = w["time"] <= t_f - 0.5e-9
+    f_ring = ring_frequency(w["time"][m], (w["op"] - w["on"])[m], T_FREQ0)
+    f_target = 2 * rate * 1e6
+    off = f_ring / f_target - 1
+    dv_ring = -(f_ring - f_target) / k_ring
+    st2 = {**start, "vctrl": start["vctrl"] + dv_ring, "v1": start["v1"] + dv_ring, "nodes": nodes}
+    h = sim.cond["vdd"] / 2
+
+    def charge(w, t_to):
+        """The filter's charge C1 v1 + C2 vctrl, each node's mean over the 3 ns before t_to (the
+        ring's ripple on vctrl averages out over two of its periods)."""
+        t = w["time"]
+        return (p["c1"] * waves.mean_over(t, w["v1"], t_to - 3e-9, t_to)
+                + p["c2"] * waves.mean_over(t, w["vctrl"], t_to - 3e-9, t_to))
+
+    def probe(t_fb, e, name):
+        """The probe with the reference's first edge e before fb's expected edge t_fb: fb's
+        edge, fb - ref and up - dn of its first cycle, and the charge the cycle left on the
+        filter (from 1 ns before its ref edge to 1 ns before the next: pulses and leakage)."""
+        t_ref0 = t_fb - e - EDGE_HALF
+        w, t_b = rest_run(sim, band, trim, lk, rate, icode, st2, name, t_ref0=t_ref0)
+        ref = waves.crossings(w["time"], w["ref"], h)
+        if not len(ref) or not np.isfinite(t_b):
             raise spice.SimError(f"{name}: no ref or fb edge")
-        t_b = float(fb[0])
-        ee_p = t_b - float(ref[0])
-        # the divider may settle into its other phase from an .ic a few uV apart (tt 320: fb
-        # 1.55 ns, one ring cycle, later): probe again from the probe's own edge, once
-        if abs(ee_p - e_guess) < 0.2e-9:
-            break
-        t_fb = t_b
-    else:
-        raise spice.SimError(f"{tag}: fb's first edge moved {ee_p * 1e12:.0f} ps from the probe's "
-                             f"reference in two probes")
-    pe_p = float(per_cycle_error(t, w["up"], w["dn"], h, np.array([ref[0], ref[0] + TREF]))[0])
-    e_rest = ee_p - (pe_p - start["pe_rest"])       # up - dn follows fb - ref one for one
-    vc_b = float(np.interp(t_b - 2e-9, t, w["vctrl"]))
-    v1_b = float(np.interp(t_b - 2e-9, t, w["v1"]))
-    figs = {"dq_enable_fc": dq * 1e15, "probe_ee_ps": ee_p * 1e12, "probe_pe_ps": pe_p * 1e12,
-            "probe_dv1_uv": (v1_b - start["v1"]) * 1e6, "fb_shift_ps": (t_b - t_a) * 1e12,
-            "probes": attempt + 1}
-    return {**st2, "e_rest": e_rest, "t_fb1": t_b}, figs
+        cyc = np.array([ref[0], ref[0] + TREF])
+        for out in ("up", "dn"):
+            if pulses_per_cycle(waves.crossings(w["time"], w[out], h), cyc)[0] != 1:
+                raise spice.SimError(f"{name}: the detector's {out} did not pulse once in the "
+                                     f"first cycle")
+        pe = float(per_cycle_error(w["time"], w["up"], w["dn"], h, cyc)[0])
+        dq = charge(w, ref[0] + TREF - 1e-9) - charge(w, ref[0] - 1e-9)
+        return t_b, t_b - float(ref[0]), pe, dq
+
+    # the first probe at the guess of the rest, on the free run's fb edge as the ring's offset
+    # moves it (the ring's phase runs from the operating point); the divider may settle into its
+    # other phase from an .ic a few uV apart (tt 320: fb 1.55 ns, one ring cycle, later): probe
+    # again from the probe's own edge, once
+    t_guess = t_f + off * t_f
+    e_guess = start["pe_rest"] - OFF_GUESS
+    t_b, ee1, pe1, dq1 = probe(t_guess, e_guess, tag + "_probe")
+    n_probe = 1
+    if abs(ee1 - e_guess) >= 0.2e-9:
+        t_b, ee1, pe1, dq1 = probe(t_b, e_guess, tag + "_probe2")
+        n_probe += 1
+        if abs(ee1 - e_guess) >= 0.2e-9:
+            raise spice.SimError(f"{tag}: fb's first edge moved {ee1 * 1e12:.0f} ps from the "
+                                 f"probe's reference in two probes")
+    # the second probe where the guessed slope puts the rest, at least PROBE_SEP away
+    e2 = ee1 - (pe1 - start["pe_rest"]) / SLOPE_GUESS
+    if abs(e2 - ee1) < PROBE_SEP:
+        e2 = ee1 + (PROBE_SEP if e2 >= ee1 else -PROBE_SEP)
+    t_b2, ee2, pe2, dq2 = probe(t_b, e2, tag + "_slope")
+    n_probe += 1
+    if abs(t_b2 - t_b) >= 0.2e-9:
+        raise spice.SimError(f"{tag}: fb's first edge moved {(t_b2 - t_b) * 1e12:.0f} ps between "
+                             f"the probes")
+    slope = probe_slope(ee1, pe1, ee2, pe2)
+    pe_rest, gain = rest_pulse(pe1, dq1, pe2, dq2, p["icp"])
+    e_rest = ee2 + (pe_rest - pe2) / slope
+    figs = {"ring_ppm_start": off * 1e6, "dv_ring_uv": dv_ring * 1e6,
+            "probe_ee_ps": ee1 * 1e12, "probe_pe_ps": pe1 * 1e12, "probe_dq_fc": dq1 * 1e15,
+            "probe2_ee_ps": ee2 * 1e12, "probe2_pe_ps": pe2 * 1e12, "probe2_dq_fc": dq2 * 1e15,
+            "probe_slope": slope, "probe_icp_ua": gain * 1e6, "pe_rest_ps": pe_rest * 1e12,
+            "fb_shift_ps": (t_b - t_guess) * 1e12, "probes": n_probe}
+    figs |= {f"ic_{n}_v": v for n, v in nodes.items()}
+    figs |= {f"ic_{n}_guess_err_mv": (guess[n] - v) * 1e3 for n, v in nodes.items()}
+    return {**st2, "e_rest": e_rest, "t_fb1": t_b2}, figs
 
 
 NAMES = ["ref", "fb", "clk_i", "clk_q", "vctrl", "vreg", "up", "dn", "late", "miss"]
@@ -440,7 +624,7 @@ def loop_run(sim, band, trim, lk, rate, icode, t_run, tag, netlist=None, step=ST
              start=None, power_after_step=False, save_v1=False):
     """The deck from the lock vctrl (or from start, the settling run's filter state and rest,
     settle_state) with the reference on psdiv's first fb edge (start's e_rest before it): K_LOCK
-    cycles in lock, then the 1 ns phase step and t_run more; its alignment run alike (step,
+    cycles in lock (K_REST from start), then the 1 ns phase step and t_run more; its alignment run alike (step,
     options, start). power_mw is the supply's mean over the run's last min(0.5 us, t_run / 2),
     or with power_after_step from the step's first ref edge to the end; save_v1 keeps C1's
     voltage too."""
@@ -448,9 +632,11 @@ def loop_run(sim, band, trim, lk, rate, icode, t_run, tag, netlist=None, step=ST
         t_fb1 = first_fb(sim, band, trim, lk, rate, icode, netlist, tag + "_align", step, options)
         t_ref0 = t_fb1
     else:                       # start_at_rest's edge and rest, the ref's crossing on it
+        t_fb1 = start["t_fb1"]
         t_ref0 = start["t_fb1"] - start["e_rest"] - EDGE_HALF
-    t_stop = t_ref0 + K_LOCK * TREF + t_run
-    t_pw = t_stop - step_edge(t_ref0) if power_after_step else min(0.5e-6, t_run / 2)
+    k_pre = K_REST if start is not None else K_LOCK
+    t_stop = t_ref0 + k_pre * TREF + t_run
+    t_pw = t_stop - step_edge(t_ref0, k_pre) if power_after_step else min(0.5e-6, t_run / 2)
     names = NAMES + (["v1"] if save_v1 else [])
     vecs = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(vreg) v(xtop.up) v(xtop.dn) v(late) v(miss)"
             + (f" v({V1})" if save_v1 else ""))
@@ -463,12 +649,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata {sim.dir}/{tag}.dat {vecs}"""
     body = loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, save, tail, step, options,
-                     start, t_en=EN_EARLY if start is not None else None,
-                     t_pre=T_PRE_REST if start is not None else T_PRE)
+                     start, t_en=0 if start is not None else None,
+                     t_pre=T_PRE_REST if start is not None else T_PRE, k_pre=k_pre)
     t0 = spice.cpu_seconds()
     figs = sim.run(tag, body, netlist=netlist)
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", names)
-    res = judge(w, rate, sim.cond["vdd"], t_ref0, t_stop, t_pw)
+    if start is not None and not detector_idle(w["time"], w["up"], w["dn"], sim.cond["vdd"] / 2,
+                                               min(t_ref0, t_fb1) - 0.1e-9):
+        raise spice.SimError(f"{tag}: the detector was not idle before the first edges")
+    res = judge(w, rate, sim.cond["vdd"], t_ref0, t_stop, t_pw, k_pre)
     if "power_mw" not in figs:
         raise spice.SimError(f"{tag}: no power_mw in the run")
     res["power_mw"] = figs["power_mw"]
@@ -477,9 +666,9 @@ wrdata {sim.dir}/{tag}.dat {vecs}"""
     return res, w
 
 
-def step_edge(t_ref0):
+def step_edge(t_ref0, k_pre=K_LOCK):
     """The reference's first edge after the step (ref_source)."""
-    return t_ref0 + K_LOCK * TREF + STEP_NS * 1e-9
+    return t_ref0 + k_pre * TREF + STEP_NS * 1e-9
 
 
 def drift_per_cycle(ee_pre):
@@ -512,20 +701,21 @@ def settle_state(w, res, n_last=N_LAST):
             "t": float(t_s[-1]), "drift_s": drift_per_cycle(ee[-n_last:])}
 
 
-def judge(w, rate, vdd, t_ref0, t_stop, t_meas):
-    """Lock (R18), phase error per reference cycle, I frequency, quadrature and duty."""
+def judge(w, rate, vdd, t_ref0, t_stop, t_meas, k_pre=K_LOCK):
+    """Lock (R18), phase error per reference cycle, I frequency, quadrature and duty; the k_pre
+    cycles before the step, and the drift over the last K_LOCK of them (R38)."""
     t = w["time"]
     half = vdd / 2
     ref_all = waves.crossings(t, w["ref"], half)
     ref_all = ref_all[ref_all >= t_ref0 - 1e-12]
-    ref_edges = ref_all[K_LOCK:]                                      # from the step on
+    ref_edges = ref_all[k_pre:]                                       # from the step on
     fb_edges = waves.crossings(t, w["fb"], half)
     fb_edges = fb_edges[fb_edges >= t_ref0 - TREF / 2]
     pe = per_cycle_error(t, w["up"], w["dn"], half, ref_edges)
     ee = edge_error_per_cycle(ref_edges, fb_edges)
     # the cycles before the step: the loop's rest (R38), its edges' drift and its pulse
-    pre = ref_all[:K_LOCK + 1]
-    if len(pre) < K_LOCK + 1:
+    pre = ref_all[:k_pre + 1]
+    if len(pre) < k_pre + 1:
         raise spice.SimError("the run holds fewer ref edges than its cycles before the step")
     ee_pre = edge_error_per_cycle(pre, fb_edges)
     pe_pre = per_cycle_error(t, w["up"], w["dn"], half, pre)
@@ -550,7 +740,7 @@ def judge(w, rate, vdd, t_ref0, t_stop, t_meas):
             "vctrl_final": float(np.mean(w["vctrl"][t > t_from])),
             "vreg_final": float(np.mean(w["vreg"][t > t_from])),
             "pe": pe, "ee": ee, "ref_edges": ref_edges, "ee_pre": ee_pre, "pe_pre": pe_pre,
-            "drift_ps": drift_per_cycle(ee_pre) * 1e12}
+            "drift_ps": drift_per_cycle(ee_pre[-K_LOCK:]) * 1e12}
 
 
 # ---- the settling run: the blocks at the ring's rate behavioural, fitted at this corner (R19) ----
@@ -667,15 +857,15 @@ def switching_charge(p, pe_rest):
     return float(-p["icp"] * np.mean(pe_rest))
 
 
-def model_step(sim, rate, band, lk, icode, pe, lim, pe_rest):
+def model_step(sim, rate, band, lk, icode, pe, lim, pe_rest, trim=8):
     """The model's phase error per cycle after the 1 ns step, from the blocks measured at this
     lock point (benches/measure.py loop_params), the detector's pulse limit measured in this
     run (lim, measure.pfd_limit) and the pump's switching charge from the run's cycles at rest
-    (pe_rest, switching_charge), against the transistors' pe: step_err_pct. Returns
+    (pe_rest, switching_charge), the ring's gain with the divider at trim code trim, against the transistors' pe: step_err_pct. Returns
     (step_err_pct, the model's pe, its fb - ref per cycle, the parameters with the limit, q_sw)."""
     import loop
     import measure
-    p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode)
+    p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode, trim=trim)
     q_sw = switching_charge(p, pe_rest)
     pe_model, ee_model = loop.step_error_per_cycle({**with_limit(p, lim), "q_sw": q_sw},
                                                    STEP_NS * 1e-9, len(pe), edges=True)
@@ -719,6 +909,8 @@ def cmd_loop(args):
         whole = not args.two_runs
     if args.view == "behav":
         return behav_loop(rate, corner)
+    # outside signoff the divider is its drawn layout's extraction too (make layout), as in CI
+    drawn = () if spice.under_signoff() else ("ilfd",)
     if spice.under_signoff():
         # The whole run is the sign-off run's longest (about 45 CPU-minutes), CI's critical path:
         # its ngspice runs take make test's slots first (rank -10), the loop's points next (-5),
@@ -730,7 +922,7 @@ def cmd_loop(args):
             os.setpriority(os.PRIO_PROCESS, 0, slots.rank)
         except (PermissionError, OSError):
             pass
-    sim = spice.Sim(workdir, corner=corner, rate=rate)
+    sim = spice.Sim(workdir, corner=corner, rate=rate, extracted=drawn)
     if not spice.under_signoff():
         note_run(workdir, f"make loop CORNER={corner} RATE={rate}"
                  + (" (python3 benches/foyl.py loop --two-runs)" if not whole else ""))
@@ -760,7 +952,7 @@ def cmd_loop(args):
         # the switching charge from the run's own rest: its last ten cycles, 2.4 us after the step
         pe_rest = rest_pulses(w, res, sim.cond["vdd"])
         err, pe_model, ee_model, p_lim, q_sw = model_step(sim, rate, band, lk, icode, res["pe"],
-                                                          lim, pe_rest)
+                                                          lim, pe_rest, trim=code)
         out |= {"locked": res["locked"], "power_mw": res["power_mw"], "step_err_pct": err,
                 "q_sw_fc": q_sw * 1e15, "pe_rest_ps": float(np.mean(pe_rest) * 1e12),
                 "drift_ps": res["drift_ps"]}
@@ -770,7 +962,9 @@ def cmd_loop(args):
                 "pe_last_ps", "late_at_end", "vctrl_final", "vreg_final")
         out |= {k: res[k] for k in keep}
     else:
-        p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode)
+        # the ring's runs with the divider at the picked code, whose load moves the ring's
+        # frequency (R42: +537 ppm at ff 320 from code 8's fit)
+        p, blk = measure.loop_params(sim, rate, band, lk["vctrl"], icode=icode, trim=code)
         cost_mark("blocks")
         cells, fit = mixed_netlist(sim, band, code, rate, blk["ring"])
         log(f"settling run: ring fitted at {fit['f_band'] / 1e6:.1f} MHz (vreg 1 V), "
@@ -785,11 +979,14 @@ def cmd_loop(args):
             f"up - dn {settled['pe_rest'] * 1e12:.1f} ps; ten cycles on transistors ...")
         # half a cycle more than ten, so the run holds eleven ref edges and ten whole cycles;
         # from the settling run's filter state, the reference its rest fb - ref before fb
-        start, figs_start = start_at_rest(sim, band, code, lk, rate, icode, settled, p["c1"], p["c2"],
+        k_ring = p["kvco"] * blk["ring"]["kreg0"]
+        start, figs_start = start_at_rest(sim, band, code, lk, rate, icode, settled, p, k_ring,
                                           "tencyc")
-        log(f"start at rest: the enable left {figs_start['dq_enable_fc']:.1f} fC on the filter; "
-            f"probe fb - ref {figs_start['probe_ee_ps']:.1f} ps, up - dn {figs_start['probe_pe_ps']:.1f} ps; "
-            f"the reference {start['e_rest'] * 1e12:.1f} ps before fb")
+        log(f"start at rest: the ring {figs_start['ring_ppm_start']:+.0f} ppm at the settling "
+            f"state, vctrl moved {figs_start['dv_ring_uv']:+.1f} uV; probes fb - ref "
+            f"{figs_start['probe_ee_ps']:.1f} / {figs_start['probe2_ee_ps']:.1f} ps, up - dn "
+            f"{figs_start['probe_pe_ps']:.1f} / {figs_start['probe2_pe_ps']:.1f} ps, slope "
+            f"{figs_start['probe_slope']:.3f}; the reference {start['e_rest'] * 1e12:.1f} ps before fb")
         res, _ = loop_run(sim, band, code, lk, rate, icode, (N_SHORT + 0.5) * TREF, "tencyc",
                           start=start, power_after_step=True)
         cost_mark("tencyc")
@@ -798,11 +995,11 @@ def cmd_loop(args):
         sign_ok = correction_sign(res["ee"], res["pe"])
         count_ok = int(res["n_ref"] == res["n_fb"] == N_SHORT)
         pulse_ok = int(res["cycles_without_pulse"] == 0)
-        # at rest before the step (R38): fb - ref moves under REST_PS a cycle over the K_LOCK
-        # cycles; the switching charge from the same cycles' up - dn
+        # at rest before the step (R38): fb - ref moves under REST_PS a cycle over the last
+        # K_LOCK cycles before it; the switching charge from the same cycles' up - dn
         rest_ok = int(res["drift_ps"] < REST_PS)
         import loop
-        q_sw = switching_charge(p, res["pe_pre"])
+        q_sw = switching_charge(p, res["pe_pre"][-K_LOCK:])
         pe_model, ee_model = loop.step_error_per_cycle({**with_limit(p, lim), "q_sw": q_sw},
                                                        STEP_NS * 1e-9, len(res["pe"]), edges=True)
         err = loop.step_err_pct(pe_model, res["pe"])
@@ -816,8 +1013,10 @@ def cmd_loop(args):
                 "tencyc_drift_ps": res["drift_ps"], "tencyc_rest_ok": rest_ok,
                 "settle_pe_rest_ps": settled["pe_rest"] * 1e12, **figs_start,
                 "tencyc_e_start_ps": start["e_rest"] * 1e12,
-                "q_sw_fc": q_sw * 1e15, "tencyc_pe_rest_ps": float(np.mean(res["pe_pre"]) * 1e12),
-                "tencyc_ee_rest_ps": float(np.mean(res["ee_pre"]) * 1e12),
+                "q_sw_fc": q_sw * 1e15,
+                "tencyc_pe_rest_ps": float(np.mean(res["pe_pre"][-K_LOCK:]) * 1e12),
+                "tencyc_ee_rest_ps": float(np.mean(res["ee_pre"][-K_LOCK:]) * 1e12),
+                "tencyc_drift_all_ps": drift_per_cycle(res["ee_pre"]) * 1e12,
                 "settle_locked": st["locked"], "settle_fb_err_max_ps": st["fb_err_max_ps"],
                 "settle_cycles_without_pulse": st["cycles_without_pulse"],
                 "settle_f_i_mhz": st["f_i_mhz"], "settle_vctrl": settled["vctrl"],

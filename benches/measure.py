@@ -94,6 +94,8 @@ def _deck(sim, band, vctrl, loads, trim=8):
 
 def _run(sim, band, vctrl, loads=True, trim=8):
     tag = "ring_b{}_{}".format(band, "vmid" if vctrl is None else "{:.4f}".format(vctrl))
+    if trim != 8:
+        tag += f"_t{trim}"
     try:
         fig = sim.run(tag.replace(".", "p"), _deck(sim, band, vctrl, loads, trim))
     except SimError as e:
@@ -108,16 +110,17 @@ def _run(sim, band, vctrl, loads=True, trim=8):
     return fig
 
 
-def ring_freq(sim, band, vctrl, loads=True):
+def ring_freq(sim, band, vctrl, loads=True, trim=8):
     """Ring frequency on transistors at one band and vctrl (None: vctrl tied to the bias's vmid).
 
-    Bias, reg, ring and, with loads=True, the divider at trim code 8 with both converters and the
+    Bias, reg, ring and, with loads=True, the divider at trim code trim (8, the middle, before
+    the trim is picked) with both converters and the
     tap (its input gates as capacitors until the tap's netlist exists), wired and wire-loaded as in
     netlist/foyl_analog.spice. One 40 ns transient from the operating point, the ring kicked by
     .ic; cycles of op - on are counted after 22 ns.
     Returns dict(f_mhz, vreg, edge_ps (10-90 % rise of op), p_mw (ring current times vdd)).
     """
-    fig = _run(sim, band, vctrl, loads)
+    fig = _run(sim, band, vctrl, loads, trim)
     return {"f_mhz": fig["f_mhz"], "vreg": fig["vreg"], "edge_ps": fig["edge_ps"],
             "p_mw": fig["p_mw"], "vmid": fig.get("vmid")}
 
@@ -349,13 +352,14 @@ def reg_loop_gain(f, h):
     return fc, 180.0 + ph
 
 
-def ring_gain(sim, band, vctrl, dv=0.015):
-    """The ring's gain at the lock point: two ring runs at vctrl -+ dv with its loads.
+def ring_gain(sim, band, vctrl, dv=0.015, trim=8):
+    """The ring's gain at the lock point: two ring runs at vctrl -+ dv with its loads, the
+    divider at trim code trim (its load on the ring moves with the code, R42).
 
     Kvco = d f_ring / d vreg (Hz/V), Kreg0 = d vreg / d vctrl, and the ring's supply
     current at lock (A). Returns dict(kvco, kreg0, f_mhz, vreg, i_ring)."""
-    lo = ring_freq(sim, band, vctrl - dv)
-    hi = ring_freq(sim, band, vctrl + dv)
+    lo = ring_freq(sim, band, vctrl - dv, trim=trim)
+    hi = ring_freq(sim, band, vctrl + dv, trim=trim)
     dvr = hi["vreg"] - lo["vreg"]
     if not dvr > 0:
         raise SimError(f"ring_gain: vreg does not rise with vctrl ({lo['vreg']:.4f} -> {hi['vreg']:.4f} V)")
@@ -576,11 +580,12 @@ def pfd_limit(sim, icode, vctrl):
     return pulse_limit(w)
 
 
-def loop_params(sim, rate, band, vctrl, icode=None, reg_loads=None):
+def loop_params(sim, rate, band, vctrl, icode=None, reg_loads=None, trim=8):
     """What model/loop.py needs at one lock point, on transistors (about 3 ring-sized runs):
     the ring's gain and current (two ring runs), the pump from the real bias at its cp_i code
     (foyl_pkg's table unless icode is given), the filter, and the regulator's response at the
-    ring's lock current (and at reg_loads, when given, for its margin).
+    ring's lock current (and at reg_loads, when given, for its margin); the ring's runs with
+    the divider at trim code trim (the picked code, where it is known).
 
     Returns (params for loop.py, dict of the block figures).
     """
@@ -588,7 +593,7 @@ def loop_params(sim, rate, band, vctrl, icode=None, reg_loads=None):
     s = round(rate * 1e6 / 40e6) - 8
     if icode is None:
         icode = startup.cp_table(startup.read_pkg())[(s, band)]
-    rg = ring_gain(sim, band, vctrl)
+    rg = ring_gain(sim, band, vctrl, trim=trim)
     cp = pump(sim, icode, vctrl)
     rc = filter_rc(sim)
     loads = [rg["i_ring"]] + list(reg_loads or [])

@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 
 # The operating point of a large deck is found by dynamic gmin stepping. On some seeds a step of
 # it drives a resistor's body expression out of range ("out of range for ^", seeds 11 and 26 at
-# tt 400 on the re-cut of issue 13): ngspice prints the error and drops that homotopy, and an
+# tt 400 on the round-5 re-cut): ngspice prints the error and drops that homotopy, and an
 # error voids the run. On another the point it reaches stops the transient at once ("Timestep
 # too small; initial timepoint", seed 28's divider-alone trim test at code 8). Such a run is
 # repeated once with the operating point found by source stepping (gminsteps = 0), which ran

@@ -46,6 +46,17 @@ def high_time(t, v, level, t_from, t_to):
     return float(high)
 
 
+def mean_over(t, v, t_from, t_to):
+    """The time average of v over [t_from, t_to] (trapezoids on the samples, v interpolated at
+    both ends)."""
+    if not t_to > t_from:
+        raise ValueError("mean_over: an empty window")
+    m = (t > t_from) & (t < t_to)
+    tt = np.concatenate([[t_from], t[m], [t_to]])
+    vv = np.concatenate([[np.interp(t_from, t, v)], v[m], [np.interp(t_to, t, v)]])
+    return float(np.trapezoid(vv, tt) / (t_to - t_from))
+
+
 def mean_period(edges):
     """Mean period of a list of edge times (least squares over all edges)."""
     if len(edges) < 3:

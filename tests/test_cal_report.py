@@ -80,7 +80,7 @@ REQUEST_CASES = ["override_s_undefined", "refused_ctrl", "recal_pairs", "recal_i
 
 @pytest.mark.parametrize("case", REQUEST_CASES)
 def test_register_and_request_cases_counted(case):
-    # issue 13's register and request cases: each is required, and its miss is counted and named
+    # the register and request cases (RF1 of the review table): each is required, and its miss is counted and named
     with pytest.raises(ReportError):
         summarize(log(skip=(case,)))
     n, lock_us, misses = summarize(log(fail=(case,)))

@@ -670,7 +670,7 @@ def test_a_test_whose_session_fails_runs_alone(tmp_path, capsys):
     s = BrokenSession()
     t, v, cur = b.tran("free3", 3, None, 110e-9, ["v(ip)", "v(in)"], 20e-12, s)
     assert sim.ran == ["free3"] and s.broken and s.closed
-    # ngspice's lines stay in the session's log, out of the bench's output (the hand-in's CI of 63b995d)
+    # ngspice's lines stay in the session's log, out of the bench's output (the first CI run of 63b995d)
     assert capsys.readouterr().err == ("ilfd bench: free3: the run in session s_rule was void "
                                        "(ngspice's lines in s_rule.log); run alone\n")
     assert cur == {"ivreg": 8.4e-04, "ivdd": 5.0e-04} and t.size == 40

@@ -200,18 +200,20 @@ def test_set_params_and_drop_subckts():
     assert ".subckt ring" not in kept and "R1" not in kept and ".subckt keep x" in kept
 
 
-def test_reference_steps_after_the_cycles_in_lock():
-    pwl = foyl.ref_source(100e-9, 100e-9 + 8 * TREF)
+@pytest.mark.parametrize("k", [foyl.K_LOCK, foyl.K_REST])
+def test_reference_steps_after_the_cycles_in_lock(k):
+    """K_LOCK cycles before the step in the whole and settling runs, K_REST in the ten cycles."""
+    pwl = foyl.ref_source(100e-9, 100e-9 + 12 * TREF, k)
     pts = pwl[4:-1].split()
     times = [float(x) for x in pts[0::2]]
     levels = pts[1::2]
     rises = [times[i] for i in range(1, len(times)) if levels[i] != "0" and levels[i - 1] == "0"]
     gaps = np.diff(rises)
-    k = foyl.K_LOCK
     assert rises[0] == pytest.approx(100e-9 + 50e-12)
     assert np.allclose(gaps[:k - 1], TREF)
     assert gaps[k - 1] == pytest.approx(TREF + foyl.STEP_NS * 1e-9)     # the step, late
     assert np.allclose(gaps[k:], TREF)
+    assert foyl.step_edge(100e-9, k) == pytest.approx(rises[k] - 50e-12)
 
 
 def test_pulse_limit_from_widths():
@@ -302,59 +304,188 @@ def test_switching_charge_from_the_rest():
 
 class FakeSim:
     """start_at_rest's runs on made-up waves: fb's first edge at t_fb (or moved by `moves` on
-    successive probes), up high from ref to fb and dn for a 300 ps reset, the filter flat."""
+    successive probes; earlier by the ring's offset where it is off its rate), up high from ref for SLOPE x (fb - ref) + PE0 + 300 ps and dn for a
+    300 ps reset, the filter flat at the deck's .ic, the ring (op - on) a sine at f_ring, and each rest node's
+    source a square wave of a known mean."""
 
-    def __init__(self, t_fb, moves):
+    def __init__(self, t_fb, moves, f_ring):
         self.cond = {"vdd": 1.8}
         self.dir = Path("/nonexistent")
-        self.t_fb, self.moves, self.probes, self.t_ref0 = t_fb, list(moves), 0, None
+        self.t_fb, self.moves, self.runs, self.t_ref0 = t_fb, list(moves), [], None
+        self.f_ring, self.busy, self.dead = f_ring, False, False
 
     def run(self, name, body, levels=(), netlist=None):
-        self.probes += 1
-        self.fb_now = self.t_fb + (self.moves.pop(0) if self.moves else 0.0)
+        self.runs.append(name)
+        probe = "_probe" in name or "_slope" in name
+        # a ring off its rate moves fb's first edge with it: t_fb at the rate
+        self.fb_now = (self.t_fb * (1 - self.off)
+                       + (self.moves.pop(0) if (probe and self.moves) else 0.0))
         return {}
+
+
+SLOPE, PE0 = 1.2, 4e-12
+ICP, PE_TR = 20e-6, 33e-12      # the pump's current and the transistors' rest (up - dn)
+# each rest node's source: a square wave between 0 and 1.8 V of this duty, so its mean is 1.8 x duty
+DUTY = {"vbi": 0.30, "vbq": 0.31, "va_i": 0.50, "vab_i": 0.52, "va_q": 0.49, "vab_q": 0.51}
 
 
 def fake_waves(sim):
     def read(path, names):
-        t = np.arange(0, sim.t_ref0 + 20e-9, 1e-12)
-        ref_x = sim.t_ref0 + 25e-12
-        step = lambda x: (t >= x).astype(float) * 1.8
-        w = {"time": t, "ref": step(ref_x), "fb": step(sim.fb_now),
-             "up": step(ref_x) - step(sim.fb_now + 300e-12), "dn": step(sim.fb_now) - step(sim.fb_now + 300e-12),
-             "vctrl": np.full_like(t, 1.0), "v1": np.full_like(t, 1.0)}
+        t = np.arange(0, (sim.t_ref0 or foyl.T_PRE_REST) + 20e-9, 1e-12)
+        # a 2 ps ramp, so the interpolated crossing of vdd/2 falls at x exactly
+        step = lambda x: np.clip((t - x) / 2e-12 + 0.5, 0.0, 1.0) * 1.8
+        w = {"time": t, "fb": step(sim.fb_now), "vctrl": np.full_like(t, sim.start["vctrl"]),
+             "v1": np.full_like(t, sim.start["v1"]), "op": np.sin(2 * np.pi * sim.f_ring * t),
+             "on": -np.sin(2 * np.pi * sim.f_ring * t)}
+        for n, d in DUTY.items():
+            w[n] = 1.8 * ((t * 400e6) % 1.0 < d)
+        # the detector idle until fb's first edge, and dn high after it with the reference off
+        w |= {"up": np.zeros_like(t), "dn": step(sim.fb_now + 300e-12)}
+        if sim.t_ref0 is not None:
+            ref_x = sim.t_ref0 + 25e-12
+            up_w = SLOPE * (sim.fb_now - ref_x) + PE0 + 300e-12
+            w |= {"ref": step(ref_x), "up": step(ref_x) - step(ref_x + up_w),
+                  "dn": step(sim.fb_now) - step(sim.fb_now + 300e-12)}
+            # the cycle's charge, ICP (up - dn - PE_TR), on both filter nodes after the pulses
+            dv = ICP * (up_w - 300e-12 - PE_TR) / (45e-12 + 0.6e-12)
+            w["vctrl"] = w["vctrl"] + dv * step(ref_x + 1e-9) / 1.8
+            w["v1"] = w["v1"] + dv * step(ref_x + 1e-9) / 1.8
+        if sim.busy:                                                # dn high from the start
+            w["dn"] = np.full_like(t, 1.8)
+        if sim.dead:                                                # no pulse at all
+            w["up"], w["dn"] = np.zeros_like(t), np.zeros_like(t)
         return {k: w[k] for k in ["time"] + list(names)}
     return read
 
 
-def run_start(monkeypatch, moves):
-    t_fb = foyl.T_PRE + 9e-9
-    sim = FakeSim(t_fb, moves)
-    monkeypatch.setattr(foyl, "first_fb", lambda *a, **k: (t_fb, 1.0, 1.0))
+def run_start(monkeypatch, moves, f_ring=640.32e6, busy=False, dead=False):
+    t_fb = foyl.T_PRE_REST + 9e-9
+    sim = FakeSim(t_fb, moves, f_ring)
+    sim.busy, sim.dead = busy, dead
 
     def deck(band, trim, lk, rate, icode, t_ref0, *a, **k):
-        sim.t_ref0 = t_ref0
+        sim.t_ref0, sim.start = t_ref0, k["start"]
+        # the settled filter's deck runs the ring at f_ring, the moved one at the rate
+        sim.off = sim.f_ring / 640e6 - 1 if k["start"]["vctrl"] == 1.0 else 0.0
         return ""
     monkeypatch.setattr(foyl, "loop_deck", deck)
     monkeypatch.setattr(foyl.waves, "read_wrdata", fake_waves(sim))
     settled = {"vctrl": 1.0, "v1": 1.0, "pe_rest": 30e-12}
-    return sim, foyl.start_at_rest(sim, 1, 3, {"vctrl": 1.0}, 320, 1, settled, 45e-12, 0.6e-12, "t")
+    p = {"c1": 45e-12, "c2": 0.6e-12, "icp": ICP}
+    return sim, foyl.start_at_rest(sim, 1, 3, {"vctrl": 1.0, "vreg": 1.1}, 320, 1, settled, p, 1e9,
+                                   "t")
 
 
 def test_start_at_rest_places_the_reference_for_the_rest(monkeypatch):
-    """fb on its aligned edge: the probe reads fb - ref = the guess (30 - 35 = -5 ps) and up - dn =
-    fb - ref, so the reference moves to make up - dn the rest, 30 ps; no charge, one probe."""
-    sim, (start, figs) = run_start(monkeypatch, [0.0])
-    assert figs["probes"] == 1 and sim.probes == 1
+    """fb on its aligned edge: up - dn = 1.2 (fb - ref) + 4 ps and a cycle leaves 20 uA x (up - dn
+    - 33 ps) on the filter, so the transistors' rest is 33 ps (not the settling run's 30) at
+    fb - ref = 24.17 ps, which the two probes find; the first probe at the guess (30 - 35 =
+    -5 ps); a free run and two probes."""
+    sim, (start, figs) = run_start(monkeypatch, [])
+    assert sim.runs == ["t_free", "t_probe", "t_slope"]
+    assert figs["probes"] == 2
     assert figs["probe_ee_ps"] == pytest.approx(-5.0, abs=1.5)
-    assert figs["dq_enable_fc"] == pytest.approx(0.0, abs=1e-9)
-    assert start["e_rest"] == pytest.approx(30e-12, abs=1.5e-12)
+    assert figs["probe_slope"] == pytest.approx(SLOPE, abs=0.01)
+    assert figs["pe_rest_ps"] == pytest.approx(33.0, abs=0.1)
+    assert figs["probe_icp_ua"] == pytest.approx(20.0, abs=0.1)
+    assert start["e_rest"] == pytest.approx((PE_TR - PE0) / SLOPE, abs=0.3e-12)
+
+
+def test_start_at_rest_moves_the_filter_by_the_rings_offset(monkeypatch):
+    """The ring 500 ppm fast (640.32 MHz against 640) at a gain of 1 GHz/V of vctrl: vctrl and
+    C1 move by -320 uV."""
+    sim, (start, figs) = run_start(monkeypatch, [])
+    assert figs["ring_ppm_start"] == pytest.approx(500.0, abs=2.0)
+    assert figs["dv_ring_uv"] == pytest.approx(-320.0, abs=1.5)
+    assert start["vctrl"] == pytest.approx(1.0 - 320e-6, abs=1.5e-6)
+    assert start["v1"] == pytest.approx(1.0 - 320e-6, abs=1.5e-6)
+
+
+def test_start_at_rest_starts_the_rest_nodes_at_their_running_means(monkeypatch):
+    """The free run from the guesses (half of vreg 1.1 V and of vdd 1.8 V), the probes and the
+    ten cycles from the means the free run measured."""
+    sim, (start, figs) = run_start(monkeypatch, [])
+    assert figs["ic_vbi_guess_err_mv"] == pytest.approx((0.55 - 0.54) * 1e3, abs=2.0)
+    assert figs["ic_vab_q_guess_err_mv"] == pytest.approx((0.9 - 0.918) * 1e3, abs=2.0)
+    for n, d in DUTY.items():
+        assert start["nodes"][n] == pytest.approx(1.8 * d, abs=2e-3)
+        assert figs[f"ic_{n}_v"] == pytest.approx(1.8 * d, abs=2e-3)
+    ic = foyl.initial_filter({"vctrl": 1.0}, start)
+    assert ".ic v(xtop.xilfd.vbi)=0.54" in ic and ".ic v(xtop.xcq.vab)=0.918" in ic
 
 
 def test_start_at_rest_probes_again_when_fb_moves_a_ring_cycle(monkeypatch):
-    sim, (start, figs) = run_start(monkeypatch, [1.55e-9, 1.55e-9])
-    assert figs["probes"] == 2
+    sim, (start, figs) = run_start(monkeypatch, [1.55e-9, 1.55e-9, 1.55e-9])
+    assert figs["probes"] == 3
     assert figs["fb_shift_ps"] == pytest.approx(1550.0, abs=1.0)
-    assert start["t_fb1"] == pytest.approx(foyl.T_PRE + 9e-9 + 1.55e-9, abs=1e-12)
+    assert start["t_fb1"] == pytest.approx(foyl.T_PRE_REST + 9e-9 + 1.55e-9, abs=1e-12)
     with pytest.raises(foyl.spice.SimError):
         run_start(monkeypatch, [1.55e-9, 3.1e-9])
+    with pytest.raises(foyl.spice.SimError):      # fb moved between the two probes
+        run_start(monkeypatch, [0.0, 1.55e-9])
+
+
+def test_start_at_rest_refuses_a_detector_busy_from_the_operating_point(monkeypatch):
+    with pytest.raises(foyl.spice.SimError, match="not idle"):
+        run_start(monkeypatch, [], busy=True)
+
+
+def test_start_at_rest_refuses_a_dead_detector(monkeypatch):
+    """Flip-flops stuck at the operating point (as at tt 320 without PFD_RESET): no dn after fb."""
+    with pytest.raises(foyl.spice.SimError, match="no dn"):
+        run_start(monkeypatch, [], dead=True)
+
+
+def test_detector_idle_before_the_first_edge():
+    t = np.arange(0, 100e-9, 10e-12)
+    low, up = np.zeros_like(t), np.where(t > 90e-9, 1.8, 0.0)
+    assert foyl.detector_idle(t, up, low, 0.9, 90e-9)
+    assert not foyl.detector_idle(t, up, low, 0.9, 95e-9)
+    assert not foyl.detector_idle(t, low, np.full_like(t, 1.8), 0.9, 50e-9)
+
+
+def test_running_values_refuse_a_missing_or_broken_node():
+    t = np.arange(0, 100e-9, 10e-12)
+    w = {n: np.full_like(t, 0.9) for n, _node, _src in foyl.REST_NODES}
+    assert foyl.running_values(t, w, 90e-9)["vab_q"] == pytest.approx(0.9)
+    with pytest.raises(foyl.spice.SimError):
+        foyl.running_values(t, {k: v for k, v in w.items() if k != "vbq"}, 90e-9)
+    bad = dict(w, va_i=np.where(t > 80e-9, np.nan, 0.9))
+    with pytest.raises(foyl.spice.SimError):
+        foyl.running_values(t, bad, 90e-9)
+    with pytest.raises(foyl.spice.SimError):      # the period before fb is not inside the run
+        foyl.running_values(t, w, 20e-9)
+
+
+def test_ring_frequency_from_a_sine_and_too_few_cycles():
+    t = np.arange(0, 100e-9, 20e-12)
+    d = np.sin(2 * np.pi * 723.4e6 * t + 0.3)
+    assert foyl.ring_frequency(t, d, 40e-9) == pytest.approx(723.4e6, rel=2e-6)
+    with pytest.raises(foyl.spice.SimError):
+        foyl.ring_frequency(t, d, 80e-9)
+    with pytest.raises(foyl.spice.SimError):      # a stopped ring
+        foyl.ring_frequency(t, np.zeros_like(t), 40e-9)
+
+
+def test_rest_pulse_where_a_cycle_leaves_no_charge():
+    # 20 uA on up - dn, no charge at 33 ps
+    pe, g = foyl.rest_pulse(20e-12, 20e-6 * -13e-12, 40e-12, 20e-6 * 7e-12, 20e-6)
+    assert pe == pytest.approx(33e-12) and g == pytest.approx(20e-6)
+    with pytest.raises(foyl.spice.SimError):      # a charge that moves at a fifth of the pump's
+        foyl.rest_pulse(20e-12, 0.0, 40e-12, 0.08e-15, 20e-6)
+    with pytest.raises(foyl.spice.SimError):      # or the wrong way
+        foyl.rest_pulse(20e-12, 0.0, 40e-12, -0.4e-15, 20e-6)
+    with pytest.raises(foyl.spice.SimError):      # the probes too close
+        foyl.rest_pulse(20e-12, 0.0, 22e-12, 0.04e-15, 20e-6)
+    with pytest.raises(foyl.spice.SimError):
+        foyl.rest_pulse(20e-12, np.nan, 40e-12, 0.4e-15, 20e-6)
+
+
+def test_probe_slope_is_the_secant_and_refuses_what_it_cannot_decide():
+    assert foyl.probe_slope(-5e-12, -2e-12, 20e-12, 28e-12) == pytest.approx(1.2)
+    with pytest.raises(foyl.spice.SimError):      # too close for a secant
+        foyl.probe_slope(10e-12, 12e-12, 11e-12, 13e-12)
+    with pytest.raises(foyl.spice.SimError):      # outside the slope's range
+        foyl.probe_slope(0.0, 0.0, 10e-12, 30e-12)
+    with pytest.raises(foyl.spice.SimError):
+        foyl.probe_slope(0.0, np.nan, 10e-12, 12e-12)

@@ -1,6 +1,6 @@
 """Known answers of the settling run's end state on its saved per-cycle waveform (tests/cases/,
-issue 19's runs at ff 320 and tt 320): the state the ten cycles start from, and what a shorter
-settling run would have left."""
+the loop bench's runs at ff 320 and tt 320 on 77180f1): the state the ten cycles start from, and
+what a shorter settling run would have left."""
 from pathlib import Path
 
 import numpy as np
@@ -41,7 +41,8 @@ def test_the_saved_run_reads_its_own_state(name):
 def test_a_settling_run_of_1p75_us_leaves_the_same_state(name):
     """Cut 0.75 us short (the run's 2.5 us after its four cycles and the step less 0.75), the last
     ten cycles still lock by R18's rule and the state is within 10 uV (20 ppm of the ring, 0.5 ps
-    a cycle) and 2 ps of the whole run's: the cut the issue's cost asks, not yet taken."""
+    a cycle) and 2 ps of the whole run's: the cut the loop bench's cost share asks, not yet
+    taken."""
     w, res = case(name)
     t0 = res["ref_edges"][0] - foyl.STEP_NS * 1e-9          # the step's edge less the step
     cut = case(name, t0 + 1.75e-6)

@@ -137,7 +137,7 @@ def test_a_session_whose_process_died_raises(toy, tmp_path):
 def test_the_bench_makes_a_failed_session_run_again_as_its_own_deck(tmp_path, monkeypatch):
     """The session sees an unknown command as a failure; the deck run alone does not, so the
     run's figures are the deck's; a deck that fails alone too raises SimError. ngspice's lines of
-    the void run stay in its session log, out of the bench's output (the hand-in's CI of 63b995d:
+    the void run stay in its session log, out of the bench's output (the first CI run of 63b995d:
     signoff took them, printed there, for the command's own)."""
     said = []
     monkeypatch.setattr(iq, "log", said.append)

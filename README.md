@@ -23,15 +23,18 @@ complete the loop.
 ## Results
 
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
-its state. **Run N** is this issue's CI run: `bash .ci/run` on a clean clone of c75d632 with an
-empty HOME, 23:22 UTC on 2026-12-24 to 00:49 on the 25th, 8 cores: 86 min 48 s, 665.8
-CPU-minutes in all processes; foyl **SIGNOFF OPEN**, 67 of its 68 spec items passed, the one
-left `model_agreement` (on the pending list); foyl_ilfd **SIGNOFF PASS**. Its `make test` still
-exited 1, on one known-answer test that this issue's change to the ilfd bench's session note had
-broken (the test's stand-in session has no open log); mended after run N in 9b3b397, where the
-whole test suite passes, and not yet through a whole CI run (docs/failures.md, CI items of
-issue 19). Its three planted faults were caught. The
-divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x)
+its state, from the run named here:
+
+- **Run N**, CI's run: `bash .ci/run` on a clean clone of c75d632 with an empty HOME, 23:22 UTC
+  on 2026-12-24 to 00:49 on the 25th, 8 cores: 86 min 48 s, 665.8 CPU-minutes in all processes.
+- foyl **SIGNOFF OPEN**, 67 of its 68 spec items passed, the one left `model_agreement` (on the
+  pending list); foyl_ilfd **SIGNOFF PASS**; the three planted faults were caught.
+- Run N's `make test` still exited 1, on one known-answer test that c75d632's change to the ilfd
+  bench's note on a void ngspice-session run had broken (the test's stand-in session has no open
+  log); mended after run N in 9b3b397, where the whole test suite passes, and not yet through a
+  whole CI run (docs/failures.md, CI items).
+
+The divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x)
 comes from a bench that holds the divider and simulated its extraction** (the merged netlist:
 each run folder's `cells.spice`, under signoff's title line "* The cells of bench NAME", reads
 "* ilfd, extracted by the project"; the `values.csv` of foyl's run labels every row
@@ -68,28 +71,6 @@ Where a row runs at several points, the figure is the worst; the generated datas
 | flow_setup / flow_hold (worst of slow and fast) | ≥ 0 | +0.015 ns (slow) / +0.042 ns (fast) | — | — | met |
 | flow_drc / flow_lvs / flow_antenna / flow_electrical | 0 | 0 / 0 / 0 / 0 | — | — | met |
 
-### CI's cost (run N)
-
-Run N took 86 min 48 s on 8 cores against the 60 of design review R37, and 665.8 CPU-minutes in
-all processes (.ci/run's last line) against 450 (run M, 63b995d: 105 min 50 s and 727.7; the
-hand-in's CI of 63b995d 110 min 51 s; run L 108 min 0 s). Its bench table, each run's own CPU
-time: iq 281.5 (the 30 seeds 5.3–6.8 each, the three sweeps 31.6 / 32.6 / 39.6), the loop 189.7
-(the whole tt 400 run 52.1, the six two-run points 21.1–25.2 each), ilfd 45.4 (and 13.0 in
-foyl_ilfd), model 22.0, ring 17.4, tap 13.5, spur 12.6, pfd 10.4, obuf 6.8, psdiv 3.5 (619.5).
-Every ngspice run of the sign-off now takes one of 8 slots, one a core (benches/slots.py): a
-command bench's for each command, a deck bench's for its life from its init, before it has read
-its deck; the loop's whole run is served first, its points next, the rest in the order their
-process first asked. With -j 56 the whole run began about 5 minutes in and ended at 67 minutes,
-the block decks last, then the faults (382 s); at most 10.7 GB was in use. The cores were full to
-the end, so the wall time is the CPU-minutes': to reach 60 the work itself must fall by about a
-third. **Two cores**: at these CPU-minutes CI would take over five hours and cannot land in its
-120 minutes while it costs more than about 220. Each share's miss is on `signoff/pending` with its
-runs (R19-ci-budget, R31-ci-wall, iq-cost, loop-cost, ilfd-cost, model-cost, spur-cost,
-block-bench-cost).
-
-The release check was last run as run K (issue 15): foyl_ilfd SIGNOFF PASS, foyl SIGNOFF FAIL on
-its open items, as the release bars require while `signoff/pending` holds anything.
-
 ![The divider as drawn (make layout-plot)](docs/plots/ilfd_layout.png)
 
 ![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run N)](docs/plots/lock_transient_tt_400.png)
@@ -98,46 +79,51 @@ The README shows these two plots; the datasheet's Plots shows every committed pl
 curves, the lock transient, the model's step against transistors, the spur, the phase noise by
 source, the cal start-up and the divider as drawn), each caption naming its run.
 
-What moved in this issue ("Sign-off within half of CI's time, the last binding row, and the
-model's room"):
-- **The model's room.** `model/` holds the loop model alone (`loop.py`, `noise.py`,
-  `startup.py`, `trim.py`); the loop and model command bench and its helpers moved to `benches/`
-  (`foyl.py`, `measure.py`, `spice.py`, `waves.py`, `accounting.py`), the datasheet and plot
-  generators to `docs/`.
-- **model_agreement (R38).** The ten transistor cycles start from the settling run's filter
-  state with the lock vctrl within 80 ppm; the bench prints fb − ref's drift a cycle before the
-  step and gives `step_err_pct` only under 2 ps; the model carries the pump's switching charge
-  q_sw measured in the same run. In four recorded attempts no two-run point came to rest (25–77 ps
-  a cycle in runs L and N): the row stays pending with its figures (docs/failures.md, loop bench items
-  11–14).
-- **CI's cost (R37).** The bench table's over-count found (decks counted in wall time) and
-  mended; one ngspice session a search in the ilfd and iq benches (`benches/ngsession.py`), the
-  ilfd lock tests stopped once lost (every figure the same), the model bench's repeated ring run
-  dropped and its tuning curves measured in its own run at ss 400, the pfd's step cap at 25 ps,
-  the ring's and tap's steps held to 50 a cycle at every band; every ngspice run in the slots,
-  served by priority and first ask, above.
-- **Repairs for a new user.** The set-up and quick targets below; `make ilfd` ends with its rows
-  against their limits, `make layout` with the drawn checks that passed; the datasheet gives the
-  logic's ports, the CTRL encodings, power at every point and in standby (a new stretch row,
-  `benches/standby.sp`), each corner's supply and temperature and the crossings' state; every
-  plot's caption legible and naming its run.
+## Two commands
 
-## Set-up (a fresh machine)
+On a fresh machine that has the tools below, two commands do all the set-up they need, then run:
 
 ```
-python3 -m pip install -r requirements.txt   # numpy, scipy, matplotlib, cocotb, pytest (.ci/run installs them too)
-mkdir -p $HOME/.xschem                       # xschem keeps its state there; make netlists stops without it
-signoff help                                 # the machine's sign-off command (/usr/local/bin/signoff)
-make netlists layout                         # the leaves from xschem, the divider drawn and checked: build/
-python3 -m pytest -q tests                   # the known-answer tests
+make loop            # the main job: the whole loop on transistors at tt, 400 MHz by default
+make test            # what CI runs (.ci/run): set-up, layout, tests, behavioural loop, sign-off runs
 ```
 
-The machine's tools, which the project expects on PATH: ngspice (ngspice-45 here), xschem,
-Icarus (iverilog, vvp), Magic, Netgen, OpenROAD, Yosys and tclsh; and these folders: the SKY130
-kit under `$PDK_ROOT` (`/opt/pdk` here: `sky130A/` with its xschemrc and magicrc),
-OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow`) for `make flow`, and KLayout's
-Python module in `$PYTHON_EXE` (`/opt/eda/bin/python3`) for `make layout-plot`. `make netlists`
-names what is missing (the kit, its xschemrc, xschem or `$HOME/.xschem`).
+Each first installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, cocotb,
+pytest; once, a stamp in `build/`) and makes xschem's state folder `$HOME/.xschem` (`make setup`
+does these two alone), then exports the leaf schematics from xschem to `build/netlist/`
+(`make netlists`, which names what is missing: the kit, its xschemrc, xschem or `$HOME/.xschem`).
+Both then draw the divider (`make layout`: Magic, `signoff extract`, the merge of its parallel
+devices and foyl_ilfd's drawn checks; 13.0 CPU-seconds in Quick targets), since `make loop`, like
+both sign-off configurations, simulates its extraction (`VIEW=behav` needs neither).
+
+**`make loop`** runs the whole transistor loop at CORNER and RATE: 44.8 CPU-minutes on one core at
+tt 400 (the loop bench's run on 77180f1). `make loop CORNER=ss RATE=320` picks another corner
+(tt, ss, ff) and rate (320, 360, 400); an unknown one stops at once with the valid list (`make
+point` checks a pair alone). `python3 benches/foyl.py loop --two-runs` runs CI's settling run and
+ten transistor cycles instead (19.6–26.6 CPU-minutes a point in the loop bench's runs on 77180f1
+and cf4cd6f and in runs L and N). `make loop VIEW=behav` runs the behavioural loop (no kit, no
+netlists; 42.5 CPU-seconds, Quick targets).
+
+**`make test`** took 86 min 48 s on 8 cores and 665.8 CPU-minutes in run N (CI's cost by bench:
+docs/design/cost.md, section "CI's cost"). It runs `make layout`, then `signoff run
+signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once
+(56 runs in flight, every ngspice run taking one of the cores' slots), and beside them the
+known-answer tests (`tests/`, pytest) and the behavioural loop at each rate; each configuration
+checks its rows against the locked limits (`signoff/*.limits.toml`). It then prints the pending
+list, the CPU-minutes by bench and each configuration's last line, and `.ci/run` its wall time.
+Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item is on
+the pending list `signoff/pending`, which CI prints, each with its reason. `make test
+SIGNOFF_FLAGS=--release` is the release check: the same runs with the release bars, where an open
+item fails. It was last run as run K: foyl_ilfd SIGNOFF PASS, foyl SIGNOFF FAIL on its open items,
+as the release bars require while `signoff/pending` holds anything.
+
+The machine's tools, which the project expects on PATH: the machine's sign-off command `signoff`
+(`/usr/local/bin/signoff` here; `signoff help`), which every sign-off run and `make layout` call;
+ngspice (ngspice-45 here), xschem, Icarus (iverilog, vvp), Magic, Netgen, OpenROAD, Yosys and
+tclsh; and these folders: the SKY130 kit under `$PDK_ROOT` (`/opt/pdk` here: `sky130A/` with its
+xschemrc and magicrc), OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow`) for `make
+flow`, and KLayout's Python module in `$PYTHON_EXE` (`/opt/eda/bin/python3`) for `make
+layout-plot`.
 
 ## Quick targets
 
@@ -154,19 +140,7 @@ system; one ngspice at a time but in `make ilfd`):
 
 ## Long targets
 
-```
-make loop            # the main job: the whole loop on transistors at tt, 400 MHz
-make test            # what CI runs (.ci/run): netlists, layout, tests, behavioural loop, sign-off runs
-```
-
-`make loop CORNER=ss RATE=320` picks another corner (tt, ss, ff) and rate (320, 360, 400);
-an unknown one stops at once with the valid list (`make point` checks a pair alone). `make loop`
-always runs the whole transistor loop: 44.8 CPU-minutes on one core with the drawn divider (tt 400,
-issue 19's run on 77180f1); `python3 benches/foyl.py loop --two-runs` runs CI's settling run and ten transistor
-cycles instead (19.6–26.6 CPU-minutes a point in issue 19's runs and runs L and N). `make test` took 87
-minutes on 8 cores in run N (above).
-
-Other targets: `make netlists` (the leaves from xschem; it says why xschem failed, for example
+Besides `make loop` and `make test`: `make netlists` (the leaves from xschem; it says why xschem failed, for example
 a missing kit, xschemrc or `$HOME/.xschem`), `make model` (the loop model at CORNER and RATE, its
 jitter table by source and its plots, into `build/model/`), `make datasheet` (`docs/datasheet.md`
 from the last sign-off run in `build/`, after `make test`; `RUN='...'` names the run in its
@@ -178,17 +152,8 @@ finished run, the model bench's tuning curves at ss 400 among them, and the cal 
 runs; each caption names its run, read before anything is written) and `make layout-plot`
 (`docs/plots/ilfd_layout.png` from the GDS, KLayout's Python module).
 
-The sign-off: `make test` runs `make layout`, then `signoff run signoff/foyl.toml` and `signoff
-run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once
-each (56 runs in flight, every ngspice run taking one of the cores' slots), and beside them the known-answer tests (`tests/`, pytest) and the behavioural loop at each
-rate; each configuration checks its rows against the locked limits (`signoff/*.limits.toml`). It
-then prints the pending list, the CPU-minutes by bench and each configuration's last line, and
-`.ci/run` its wall time. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
-every failing item is on the pending list `signoff/pending`, which CI prints, each with its
-reason. `make test SIGNOFF_FLAGS=--release` is the release check: the same runs with the release
-bars, where an open item fails. One bench while designing: `signoff sim signoff/foyl.toml BENCH
---corner tt [--at rate=400] -j 1 --out DIR` (the standby bench: 14.0 / 17.1 / 29.2 CPU-seconds at
-tt / ss / ff on 6701dd7).
+One bench while designing: `signoff sim signoff/foyl.toml BENCH --corner tt [--at rate=400] -j 1
+--out DIR` (the standby bench: 14.0 / 17.1 / 29.2 CPU-seconds at tt / ss / ff on 6701dd7).
 
 ## Layout of the tree
 

@@ -10,8 +10,8 @@ They are for SoC simulation and for the behavioural loop `benches/loop_behav.sp`
 specification is judged on them.
 
 Parameters are global `.param`s at the top of each file (prefixed by the cell's name), so a deck
-can override them after the `.include`, and the lead can fill the ring's bands and the divider's
-trim curve from the transistor benches.
+can override them after the `.include`, and the ring's bands and the divider's trim curve can be
+filled in from the transistor benches.
 
 | cell | model | parameters | limits |
 |---|---|---|---|

@@ -268,7 +268,7 @@ Run folders under `build/signoff/foyl/spec/`.
 | **late_fb_early**: R9: late rises with fb 1.5 ns early | ≥ 1 | — | 1 | 1 | 1 | schematic | `pfd/{tt,ss,ff}` | met |
 | **late_fb_late**: R9: late rises with fb 1.5 ns late | ≥ 1 | — | 1 | 1 | 1 | schematic | `pfd/{tt,ss,ff}` | met |
 | **late_in_lock**: no late with 50 ps of phase error either way | ≤ 0 | — | 0 | 0 | 0 | schematic | `pfd/{tt,ss,ff}` | met |
-| **miss_in_lock**: issue 4 case 1: the ref, fb, fb, ref order (fb 10 ps after, then 10 ps before ref) never fires miss | ≤ 0 | — | 0 | 0 | 0 | schematic | `pfd/{tt,ss,ff}` | met |
+| **miss_in_lock**: S1: the ref, fb, fb, ref order (fb 10 ps after, then 10 ps before ref) never fires miss | ≤ 0 | — | 0 | 0 | 0 | schematic | `pfd/{tt,ss,ff}` | met |
 | **miss_on_lost_ref**: R8: miss fires when ref stops | ≥ 1 | — | 1 | 1 | 1 | schematic | `pfd/{tt,ss,ff}` | met |
 | **lost_ref_step**: R8: \|vctrl step\| after a lost ref, pump at 20 uA | ≤ 15 mV | — | 0.4099 | 0.4445 | 0.3637 | schematic | `pfd/{tt,ss,ff}` | met |
 | **lost_ref_step_c3**: R8: \|vctrl step\| after a lost ref, pump at its largest code (30 uA) | ≤ 15 mV | — | 0.6158 | 0.6851 | 0.5423 | schematic | `pfd/{tt,ss,ff}` | met |
@@ -437,7 +437,7 @@ The parts of the specification not built yet and the design-review targets misse
 - `iq-draws-correlation`: open: the Q stage's input pair drew a positive delvto on 8 of 8 samples looked at (+1.0 to +12.6 mV, seeds 2, 3, 5, 11, both instance orders, old divider); not traced
 - `iq-trim-alone`: open: on the re-cut the divider alone locks the ring's codes at tt (2-8) and ff (1-9) and adds code 13 at ss (5-13 against 5-12; code 13 on the ring drifts 0.49 turns at 401.97 MHz); the seeds take the divider-alone test, the sweeps and the loop the ring's (benches/iq.py, docs/failures.md iq item 14)
 - `iq-repeatability`: open: after settling, the worst-cycle quadrature at tt 400 with no mismatch wandered +-0.04 deg between windows (0.637-0.718 deg, 120-225 ns; settling runs on the round-4 blocks, code 9); not re-measured on the re-cut
-- `iq-split-budget`: unmet: sigma of quadrature by contributor over 10 seeds at tt 400 (benches/iq.py --split, clean clone of 76141a8): converters 0.67 deg against 0.35, buffers and routes 0.93 against 0.30, rest (bias, reg, ring, tap, psdiv) 0.59 against 0.20; the divider 0.35 against 0.58 is within; the quadrature row is met (2.45 deg, run H), so nothing was re-cut (issue 13 part 4; docs/design/iq.md)
+- `iq-split-budget`: unmet: sigma of quadrature by contributor over 10 seeds at tt 400 (benches/iq.py --split, clean clone of 76141a8): converters 0.67 deg against 0.35, buffers and routes 0.93 against 0.30, rest (bias, reg, ring, tap, psdiv) 0.59 against 0.20; the divider 0.35 against 0.58 is within; the quadrature row is met (2.45 deg, run H), so nothing was re-cut (docs/design/iq.md)
 - `values-netlist-label`: tool: the values.csv of `signoff run signoff/foyl.toml` (kind models) labels every row's netlist "schematic" in CI run J, though each bench holding the divider simulated its extraction (each run folder's cells.spice reads "* The cells of bench NAME" and then "* ilfd, extracted by the project"; foyl_ilfd's values.csv reads "layout"); the README marks the rows from the run folders
 - `model-switching-charge`: open: the model carries q_sw, the pump's switching charge, measured in each run (the ten cycles' own rest, or the whole run's last ten cycles: -0.383 fC at tt 400); open until the ten cycles start at rest (foyl:spec:model_agreement)
 - `standby-analog-on`: unmet: standby draws 1036 / 922 / 1394 uW at tt / ss / ff (signoff sim standby on 6701dd7, the stretch row standby_power): pd reaches only the bias and the regulator, and the two converters (188 uA each at tt) and the tap (168 uA) have no power-down (docs/failures.md, standby item 1)
@@ -451,12 +451,12 @@ The parts of the specification not built yet and the design-review targets misse
 - `pfd-limit-behav`: open: behav/pfd.spice carries no pulse limit: with it the behavioural loop did not lock within its 3 us run (scratch runs locked at 3.3 / 5.0 / 6.45 us at 400 / 360 / 320 MHz); the loop model (model/loop.py) and the ten-cycle judge carry it
 - `pfd-limit-startup`: open: the model bench does not measure the detector's pulse limit, so its lock_us (tap lock and close) is the unlimited detector's
 - `trim-settle`: open: seed 1's lowest locking code (3) held its phase against the ring only from about 75 ns, against the trim test's 100 ns settling (tt 400, old divider); a slower pull-in would fail a code that locks
-- `loop-cost`: unmet: the two-run points 19.6 / 19.8 / 21.0 CPU-minutes at ff 320 / tt 320 / ff 400 against 18, the whole tt 400 run 44.8 against 40 (time(1), issue 19's runs on 77180f1 / cf4cd6f, beside other runs at a load of 8-10); ss 320, ss 400 and tt 360 not measured (docs/design/model.md, The loop bench's cost, issue 19)
-- `iq-cost`: unmet: a seed 5.4-6.2 CPU-minutes at tt 400 outside signoff against 3 (seeds 1 and 2 on h-iq, the schematic divider: trim tests 3.0-3.5, the iq run 1.4-1.8, the ring point 0.85-0.98), the sweeps tt 22.7 / ss 24.6 / ff 28.6 against 13 each (2 jobs, at a load of 8); one ngspice process a seed (benches/ngsession.py, every figure the same to the digit) saves about 0.2 a seed, inside the machine's spread; no window was cut (the trim rule fixes the trim test's, R19 the iq run's) (docs/design/iq.md, Cost, issue 19)
-- `ilfd-cost`: unmet: after issue 19's cut (one ngspice a search, lock tests stopped once lost, the edge search from past the guess; every figure identical) the ilfd bench costs 323.0 CPU-s at ss 320 and 403.7 at tt 400 (beside b64aa4a's 494.0), against 300 a point (30 CPU-minutes for six, 10 for foyl_ilfd's two); the free runs (100-117 s) and the ring's point (50 s), about half of a point, are left whole (benches/ilfd.py --extracted, one worker, on e9e57d1 against b64aa4a; docs/design/ilfd.md, Cost, issue 19)
-- `model-cost`: unmet: the model bench 19.96 CPU-minutes for its nine points (time(1) 20.05; signoff sim model --corner tt,ss,ff at 9e307bb, 15:57-16:18 UTC at a load of 6-8) against the share of 20, its tuning curves at ss 400 (about 2.5 CPU-minutes) included; its planted fault about as much; the margin is within the load's +-20 % on a ring run (docs/design/model.md, The model bench's cost, issue 19)
-- `spur-cost`: unmet: the spur bench about 11.5 CPU-minutes for nine points bottom up (75.0 / 77.4 CPU-s at ss 400 / ff 320, 8 ngspice runs a point) against 8: 6-7 of the runs a point are the band search and lock vctrl's ring runs (8.1-9.7 CPU-s each), the bench's own gain run and loop 22-24 CPU-s (docs/design/spur.md, Cost, issue 19)
+- `loop-cost`: unmet: the two-run points 19.6 / 19.8 / 21.0 CPU-minutes at ff 320 / tt 320 / ff 400 against 18, the whole tt 400 run 44.8 against 40 (time(1), the loop bench's runs on 77180f1 / cf4cd6f, beside other runs at a load of 8-10); ss 320, ss 400 and tt 360 not measured (docs/design/model.md, The loop bench's cost (R37))
+- `iq-cost`: unmet: a seed 5.4-6.2 CPU-minutes at tt 400 outside signoff against 3 (seeds 1 and 2 outside signoff, the schematic divider: trim tests 3.0-3.5, the iq run 1.4-1.8, the ring point 0.85-0.98), the sweeps tt 22.7 / ss 24.6 / ff 28.6 against 13 each (2 jobs, at a load of 8); one ngspice process a seed (benches/ngsession.py, every figure the same to the digit) saves about 0.2 a seed, inside the machine's spread; no window was cut (the trim rule fixes the trim test's, R19 the iq run's) (docs/design/iq.md, Cost (R37))
+- `ilfd-cost`: unmet: after the R37 cut (one ngspice a search, lock tests stopped once lost, the edge search from past the guess; every figure identical) the ilfd bench costs 323.0 CPU-s at ss 320 and 403.7 at tt 400 (beside b64aa4a's 494.0), against 300 a point (30 CPU-minutes for six, 10 for foyl_ilfd's two); the free runs (100-117 s) and the ring's point (50 s), about half of a point, are left whole (benches/ilfd.py --extracted, one worker, on e9e57d1 against b64aa4a; docs/design/ilfd.md, Cost (R37))
+- `model-cost`: unmet: the model bench 19.96 CPU-minutes for its nine points (time(1) 20.05; signoff sim model --corner tt,ss,ff at 9e307bb, 15:57-16:18 UTC at a load of 6-8) against the share of 20, its tuning curves at ss 400 (about 2.5 CPU-minutes) included; its planted fault about as much; the margin is within the load's +-20 % on a ring run (docs/design/model.md, The model bench's cost (R37))
+- `spur-cost`: unmet: the spur bench about 11.5 CPU-minutes for nine points bottom up (75.0 / 77.4 CPU-s at ss 400 / ff 320, 8 ngspice runs a point) against 8: 6-7 of the runs a point are the band search and lock vctrl's ring runs (8.1-9.7 CPU-s each), the bench's own gain run and loop 22-24 CPU-s (docs/design/spur.md, Cost (R37))
 - `model-isf-floor`: open: the ring's ISF reads 0.0-1.6 mrad from the unkicked ring (its period alternating 1249.17 / 1249.33 ps at ss 400, likely the divider's load) against 5 mrad from the largest 0.5 fC kick; jitter_ps moved 9.197 -> 9.080 (the ring's share 3.68 -> 3.38 ps) when the kicks came 30 ns earlier (signoff sim model at ss 400, before and after 9e307bb; docs/failures.md, model item 13)
 - `block-bench-cost`: unmet: pfd, cp, tap, obuf, psdiv and reg 33.2 CPU-minutes (ngspice's own CPU, alone under signoff sim -j 1; runs A/B/C of docs/design/cost.md; 43.4 before the pfd's 25 ps step cap) against 30; the ring's six runs 17.0 against 25 (met); next: the pfd's cases A-D (about 100 ns) and E (175 ns) as two decks, which would also give back its 10 ps figures
 - `R19-ci-budget`: unmet: CI run N (clean clone of c75d632, empty HOME, 8 cores, -j 56, every ngspice run in the 8 slots) counted 665.8 CPU-minutes in all processes (.ci/run's last line, the shell's times) against R37's 450; its bench table 619.5 (iq 281.5: 30 seeds 5.3-6.8 each, the sweeps 31.6 / 32.6 / 39.6; the loop 189.7: the whole run 52.1, the six points 21.1-25.2 each; ilfd 45.4 + 13.0, model 22.0, ring 17.4, tap 13.5, spur 12.6, pfd 10.4, obuf 6.8, psdiv 3.5); run M (63b995d, -j 24, decks beside the slots) 727.7, run L 682.8, run K 786 by time(1). Over their shares: iq (130), the loop's points (6 x 18) and whole run (40), ilfd (30 + 10), spur (8); the CI's cost rows below
-- `R31-ci-wall`: unmet: CI run N took 86 min 48 s on 8 cores against R37's 60 (run M on 63b995d 105 min 50 s, the hand-in's CI of 63b995d 110 min 51 s, run L 108 min 0 s): with every ngspice run in a slot (the deck benches' from their init) and -j 56 the loop's whole run began about 5 minutes in (23:27) and ended at 67.3, the block decks last (to 82.6), then the faults (382 s); 10.7 GB in use at most; the cores were full to the end, so the wall time is the CPU-minutes' (docs/failures.md, CI items of issue 19). Two cores: at 666 CPU-minutes CI would take over five hours, beyond its 120 minutes while it costs more than about 220
+- `R31-ci-wall`: unmet: CI run N took 86 min 48 s on 8 cores against R37's 60 (run M on 63b995d 105 min 50 s, the first CI run of 63b995d 110 min 51 s, run L 108 min 0 s): with every ngspice run in a slot (the deck benches' from their init) and -j 56 the loop's whole run began about 5 minutes in (23:27) and ended at 67.3, the block decks last (to 82.6), then the faults (382 s); 10.7 GB in use at most; the cores were full to the end, so the wall time is the CPU-minutes' (docs/failures.md, CI items). Two cores: at 666 CPU-minutes CI would take over five hours, beyond its 120 minutes while it costs more than about 220

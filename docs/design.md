@@ -10,7 +10,7 @@ designed from measured gains and will be measured again once drawn.
 | block | note | topology in one line |
 |---|---|---|
 | bias | [bias.md](design/bias.md) | weak-inversion beta multiplier with start-up, PMOS mirrors of 10 µA (20 µA for the converters), res_high_po divider for vmid |
-| pfd | [pfd.md](design/pfd.md) | tristate PFD of two static flip-flops and a delayed reset AND; `late` on either pulse (R9); `miss` = an fb edge while dn is still set by the previous fb edge (R8, issue 4 case 1) |
+| pfd | [pfd.md](design/pfd.md) | tristate PFD of two static flip-flops and a delayed reset AND; `late` on either pulse (R9); `miss` = an fb edge while dn is still set by the previous fb edge (R8, S1) |
 | cp | [cp.md](design/cp.md) | current-steering pump, unity-gain buffer holding the dummy branch at vctrl, four currents by i1 i0, en, preset |
 | lpf | [lpf.md](design/lpf.md) | R1 res_high_po 8 kΩ, C1 45.5 pF, C2 1.1 pF (cap_mim_m3_1) |
 | reg | [reg.md](design/reg.md) | five-transistor OTA follower driving a PMOS pass device, Miller capacitor on the pass gate, 10.8 pF on vreg, bleeder (R5) |
@@ -47,8 +47,8 @@ reference on psdiv's first fb edge, four cycles in lock and a 1 ns phase step (R
   correction of the right sign, and over which the model is compared. `locked` is 1 only when
   all three hold.
 
-Its figures, from the final CI run, are in the README. Scratch runs while building it (this
-issue's worktrees, not committed): `make loop` at tt 400 on 8239672 locked with band 5, code 9,
+Its figures, from the final CI run, are in the README. Scratch runs while building it (not
+committed): `make loop` at tt 400 on 8239672 locked with band 5, code 9,
 5.64 mW, 0.99° of quadrature error, step_err 31.6 % (the step then at the pump's enable) and drew
 [the lock transient](plots/lock_transient_tt_400.png); the two runs at tt 320, ss 400 and ff 320
 locked, 382–425 CPU-s for a settling run and about 17 CPU-minutes a point in all.

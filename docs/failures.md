@@ -1,7 +1,7 @@
 # Foyl design failures
 
 Each design failure met while building the first cut, with its cause and fix (or marked open),
-block by block. Runs named 'scratch' are designers' exploratory decks under build/work/, not
+block by block. Runs named 'scratch' are exploratory decks under build/work/, not
 committed; the others are benches of signoff/foyl.toml.
 
 ## Design failures: ring, reg, bias
@@ -52,7 +52,7 @@ Each entry: what failed, the cause, the fix. Runs are scratch runs in `build/wor
    T = H/(1 − H) from the closed-loop response, exact for a follower whose pair sees vctrl and vreg
    alike; against the scratch break it reads the crossover up to 11 % high and the margin up to
    7° low (125 °C, 0.3 mA, vctrl 0.8 V); the break itself gives at least 28.6 MHz and 53.8°.
-10. **A slow point measured early moved the band figures** (issue 13 cost work; scratch runs of
+10. **A slow point measured early moved the band figures** (the cost cuts before run I; scratch runs of
    `benches/ring.sp` on run H's header and cells at tt and ss −40 °C, a slow 0.8 V point carried
    on in its 20 ps run until 4 rises lay after 22 ns, against run H): f up to 0.63 % off (ss −40 °C band 6, 204.8 → 206.1 MHz), its
    power up to 2.9 %. Cause: at low ring current the regulator has not settled by 22 ns.
@@ -200,7 +200,7 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     source side within 0.74–0.81, but 39 µA of ripple current still added at ss); a smaller switched
     share (both halves W 6) with the bleed spread m to 0.41 / 0.72 / 0.32; a stronger bleed (5 units,
     W 60) gave 0.61 / 0.70 (code 10) / 0.56, but code 0 stopped free-running at ss 400 (scratch bench).
-    *Bench on the first cut* (commit b35c1af on h-c: cross-coupled tails of 12 units, bleed of 4 units
+    *Bench on the first cut* (commit b35c1af: cross-coupled tails of 12 units, bleed of 4 units
     into MPD W 20 and bleeds W 40; `benches/ilfd.py --corner C --rate R --no-fit`, run with its PARALLEL
     set to 1 through the scratch wrapper `build/work/ilfd4/run_wt.py`; the ring's point measured with
     this divider; seed 1):
@@ -232,7 +232,7 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     this bleed, m at ss is bought with the low codes' swing; a bleed that does not load the output
     (a PMOS with room to saturate, which vreg ≈ 1 V does not give) or a base that keeps code 0 well
     above its start-up current would be needed to keep both.
-    *Kept on the branch* (second commit): the same tail with the cross-coupled tails MCI, MCQ at 14
+    *Kept aside* (not landed): the same tail with the cross-coupled tails MCI, MCQ at 14
     units (140 µA, from 12) and a stronger bleed, MNB 5 units (50 µA) into MPD W 25, mirrored by
     MPIP..MPQN W 50 (all pfet_01v8_lvt L 0.35; 54–68 µA a side, tail 0.22–0.33 V, `.op` code 8): the stronger cross-coupled pair keeps the low codes
     swinging under the bleed's load (scratch, ss 400 code 0: 102 mV, m 0.74 at code 10). Same bench,
@@ -260,8 +260,7 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     (`behav/ilfd.spice` still describes round 3), `signoff sim` (its bench runs two ngspice at once,
     over the share of cores it had). Not landed: the candidate changes every bench downstream of the
     divider and lowers the swing further, so it waits until those benches have run on it; this note,
-    with its devices and sizes, is its record (the schematic was kept on a working branch, h-c, which
-    need not outlive the checkout).
+    with its devices and sizes, is its record (its schematic was not committed).
 21. **Swing under 150 mV at high codes** (bench): the least free-running swing over the matching
     codes is 147.3 / 149.1 mV at tt 320 / 400 and 129.5 / 99.3 mV at ff 320 / 400 (ss: 167–192 mV). The top codes add tail
     current that the squeezed tails (item 20) do not pass, and the ring runs faster there, so the
@@ -316,7 +315,7 @@ Round 3 (the divider re-cut after design review R14, R22, R23; scratch runs in
     W 8 L 2, MT W 39 L 0.5; 30 instances): 0.41°, not landed. Open; the spread by device is in
     `docs/design/cml2cmos.md`.
 
-Round 5 (the re-cut of issue 13, R26, R29, R32–R35; scratch runs in `build/scratch/`, not
+Round 5 (the re-cut for R26, R29, R32–R35; scratch runs in `build/scratch/`, not
 committed, at a fixed vreg and 370 ps edges unless a bench is named):
 
 26. **Lock range of ±9–13 % after the re-cut.** First cut of round 5 (pairs W 72 / 48 L 0.45, 12
@@ -346,7 +345,7 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     loads of L 10.5 (1.34 kΩ): 156–198 mV at ff 400 (scratch, 7.5 µm MIM).
 
 32. **ss 320 locked only 9.38 % above with R32's floor kept** (`signoff sim signoff/foyl.toml ilfd
-    --corner C --at rate=R -j 1`, lvt buffers, 5.5 µm coupling MIMs, on branch h-ilfd after
+    --corner C --at rate=R -j 1`, lvt buffers, 5.5 µm coupling MIMs, after
     a97efb8; tt 320 not run): least tail current 21.1–57.6 % of DC, m_paper 0.120–0.171, lock
     below / above ff 400 27.81 / 27.50, ss 400 13.12 / 14.06, tt 400 15.94 / 23.75, ff 320
     19.69 / 45.31, ss 320 21.88 / 9.38 %. Cause: at the 20 % floor m_paper at ss is 0.12–0.13
@@ -359,7 +358,7 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     machine, six points 2916 CPU-s (run H 3396), figures identical. Unmet: 5 CPU-minutes a point
     under run H's load (about 288–386 s by the ss 400 ratio); free runs left (design notes, Cost).
 
-### ilfd layout (layout/ilfd.tcl, branch layout)
+### ilfd layout (layout/ilfd.tcl)
 
 34. **vreg and vss shorted** (first draw, `signoff extract signoff/foyl_ilfd.toml ilfd`). Cause: the
     n-well tap's stub and the p-tap's stub stood at the same x in the same channel. Fix: the n-tap
@@ -374,19 +373,19 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     1035 fF, outputs 52-53 fF, tails 108-110 fF. Open: the schematic allowed 6 fF an output and
     5 fF a tail node; about 14 fF of each output's is its pair's own drain-gate coupling.
 38. **Extracted lock range at ss 320 10.31 % below / 15.62 % above against the row's 12 %**
-    (`benches/ilfd.py --corner ss --rate 320 --extracted`, branch layout). Cause: 110-120 fF on tii/tiq
+    (`benches/ilfd.py --corner ss --rate 320 --extracted`, cd56d71). Cause: 110-120 fF on tii/tiq
     and 90-100 fF on tci/tcq (lumped alone in the schematic: 21.25 / 11.25 %), from one tail array
-    with I and Q interleaved over 90 um and the pair, RB and CC rows stacked above it. Fix (branch
-    layout2): each stage's own 3 x 10 tail array under its pairs, both pairs of a stage in one row,
+    with I and Q interleaved over 90 um and the pair, RB and CC rows stacked above it. Fix
+    (f30be55): each stage's own 3 x 10 tail array under its pairs, both pairs of a stage in one row,
     RB and CC beside the array, Q nets sharing their I twin's track heights, mirrored spines, pair
     strips drain-source-drain: tii/tiq 74/73, tci/tcq 64/62, vgi/vgq 72/73 fF, lock 15.62 / 16.56 %
     (ss 400: 19.06 / 16.25 %). Open: 30 fF a tail node is under what the devices alone give: tii
     drawn without its tracks and spine still carries 57.6 fF (strips, stubs, pair and switch
     source-drain coupling).
 39. **The three attempts at the extracted lock rows** (`benches/ilfd.py --extracted`, ss 320 / ss 400,
-    below / above %): cd56d71 of branch layout 10.31 / 15.62 and 16.56 / 16.25 (m_paper 0.097 /
-    0.108); 80a948c of branch layout, spines amid their devices, 11.25 / 13.75 and 13.44 / 17.81
-    (m_paper 0.133 / 0.138); f30be55 of branch layout2 (item 38's fix) 15.62 / 16.56 and 19.06 /
+    below / above %): cd56d71 10.31 / 15.62 and 16.56 / 16.25 (m_paper 0.097 /
+    0.108); 80a948c, spines amid their devices, 11.25 / 13.75 and 13.44 / 17.81
+    (m_paper 0.133 / 0.138); f30be55 (item 38's fix) 15.62 / 16.56 and 19.06 /
     16.25: met. A scratch edit of 80a948c's extraction with the coupling MIM at 9 x 9 um read
     12.19 / 15.62 and 20.94 / 13.75, its least tail current 10.6 / 7.8 % of DC: not taken.
 40. **Drawn quadrature 90.69° (tt 400) and 90.73° (ss 320), no mismatch** (CI run J). Cause: in and qn
@@ -394,13 +393,13 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     55.6 / 62.0 fF). Fix (b234320): vss between the outputs' tracks, outputs twinned, M4 outer:
     58.8 / 59.0, 59.2 / 59.7 fF, 90.52° / 90.49° (`benches/ilfd.py --extracted`); still over 90.3°.
 
-41. **A one-core cost run started two ngspice at once** (`build/cost` harness, ss 320, issue 19:
-    two sessions `s_free0`, `s_free1` running). Cause: `in_workers` took `PARALLEL` as a default
+41. **A one-core cost run started two ngspice at once** (`build/cost` harness, ss 320, R37's cost
+    work: two ngspice sessions `s_free0`, `s_free1` running). Cause: `in_workers` took `PARALLEL` as a default
     argument, bound when the bench was read, so setting the bench's `PARALLEL` later did nothing.
     Fix: the default read at the call (`workers=None`); the run stopped and started again.
-42. **KLU does not buy the free runs' time** (issue 19, scratch: `free0.sp` of ss 320 with
+42. **KLU does not buy the free runs' time** (R37's cost work, scratch: `free0.sp` of ss 320 with
     `.options klu`): 6.28 CPU-s against 5.64 with the default sparse solver. Not taken.
-43. **The bench still over its CI share after issue 19's cut** (`benches/ilfd.py --extracted`, one
+43. **The bench still over its CI share after the R37 cut** (`benches/ilfd.py --extracted`, one
     worker: ss 320 323.0 CPU-s, tt 400 403.7 beside b64aa4a's 494.0, against 300 a point). Cause:
     the free runs (100–117 s) and the ring's point (50 s) are left whole. Done: one ngspice a
     search, lock tests stopped once lost, the edge search from past the guess (figures identical).
@@ -600,7 +599,7 @@ Each entry: what failed, the run that showed it, the cause, the fix (or that it 
 - Fix: one inverter (`qab`) between A and B; A⁺ = ¬(A + B·mc), B⁺ = A, the first cut's logic.
 
 ### tap: the two starts still 1.07° apart when sampling differentially (round 4, fixed)
-- Run: `python3 benches/iq.py --corner tt --rate 400 --seed 2 --jobs 2` (branch h-tap, tap sampling
+- Run: `python3 benches/iq.py --corner tt --rate 400 --seed 2 --jobs 2` (round-4 tap sampling
   `ip` against `in_` and `qp` against `qn`, latch pair 2/0.3, no preamp): quad_mean_deg −0.314° (start 0)
   and −1.381° (start 1), against ≤ 0.2° apart asked (R28).
 - Cause: the StrongARM's kick, coupled to the divider through the 43 fF MIMs; with the comparators held
@@ -617,13 +616,13 @@ Each entry: what failed, the run that showed it, the cause, the fix (or that it 
   4.20–4.39 fF against the tap's 4.25–4.38 fF at 640–800 MHz, vreg 0.85–1.2 V (`run2.py tt 0.42 1.26`).
   The loss differs (about 2–4 µS on on against 5.4–6.5 µS on op) and is not matched.
 
-### Benches: a 40 ps step stopped the obuf deck (issue 19, not taken)
+### Benches: a 40 ps step stopped the obuf deck (R37, not taken)
 - Run: run A's obuf `run.sp` at tt with signoff's start-up file, `.tran 40p 800n` (docs/design/cost.md).
 - Seen: "Timestep too small; time = 5.601e-07 ... trouble with node bdd#branch", ngspice exit 1, the
   least pulse unread. Cause, not traced further: it stops on bypd's 100 ps fall at 560 ns, at the
   dead clock's B source. Fix: none; the 20 ps step stays (125.3 CPU-s at tt).
 
-### Benches: the tap's and ring's largest steps past 50 a cycle at the fast points (issue 19)
+### Benches: the tap's and ring's largest steps past 50 a cycle at the fast points (R37)
 - Seen: run A, tap at ff: band 7 at 1.2 V ran at 2099.2 MHz, so the 10 ps step was 47.6 a cycle;
   ring at ff -40 C: band 7 at 1.2 V 1938.7 MHz (1615.6 at tt -40 C) on its 20 ps step, 25.8 a cycle.
 - Cause: the steps were set for 1 GHz (ring) and the tt ring (tap). Fix: the tap at 9.5 ps at most
@@ -662,7 +661,7 @@ Each entry: what the run showed, its cause, the fix.
    Cause: acquisition from `vmid` runs on pulses of the limit, about Icp·0.8 ns/T, so it is
    slower: `ngspice -b -D rate=R -D tstop=T benches/loop_behav.sp` locked at 3.3 µs (400, 12 µs
    run), 5.0 µs (360, 6 µs run) and 6.45 µs (320, 12 µs run; the 6 µs run did not lock), against
-   2.03–2.08 µs without the limit. Open: the view keeps no limit on this branch, because
+   2.03–2.08 µs without the limit. Open: the view keeps no limit, because
    `make test` asks the 3 µs behavioural loop to lock at every rate; with the limit the deck
    needs about 8 µs or more (three times its CPU), which was not run at 360 beyond 6 µs. The start-up model
    (`model/startup.py`) counts a limited cycle as late, but the model bench does not yet measure
@@ -735,7 +734,7 @@ named corner and rate unless said otherwise.
    replayed on run J (ff 7.5 %), not taken: tt 320 / 360 rise to 29.9 / 21.2 % because the bench's
    ten-cycle run starts before the loop is at rest; the bench first (docs/design/model.md).
 
-### The model bench's cost (issue 19)
+### The model bench's cost (R37)
 
 11. **The first tuning staircase read nothing at 0.8 V** (scratch run at ss, bands 0 and 7,
    0.8 → 1.0 → 1.2 V, 6 ns windows): band 0 gave 1 zero in 22–28 ns, band 7 still rose 0.3 % 30 ns
@@ -768,7 +767,7 @@ named corner and rate unless said otherwise.
    (scratch runs), 41.9 % in the model's run L. Cause: the pump and detector are enabled 2 ns
    before that edge; vctrl steps 8 mV at the enable and the first cycle reads −0.71 ns for a
    1 ns step. Fix: four reference cycles in lock before the step (`K_LOCK`): 16.4 % at ss 400
-   (scratch run of the ten cycles, build/tencyc_test.py in a worktree of 3fbb716's parent).
+   (scratch run of the ten cycles, build/tencyc_test.py on 3fbb716's parent).
 6. **loop_lock read the correction the wrong way at ff 400 with the loop correcting** (run E, and
    scratch `python3 benches/foyl.py loop --two-runs --corner ff --rate 400` on the sources of
    dcc02f7: up − dn per cycle −530.4, −531.5, −466.7, −312.4 … +195.3 ps). Cause: the detector's
@@ -782,7 +781,7 @@ named corner and rate unless said otherwise.
    an interpreted `while` loop over 84 000 points in the deck's control section, and a 10 ps
    step. Fix: the least pulse in a post script (`benches/obuf_pulse.py`), a 20 ps step (125 a
    PLL cycle): 2.4 CPU-minutes, the same figures within 0.01 %.
-7. **A new user met four traps** (issue 13, part 5, tried by hand on bb72d23): `make ilfd
+7. **A new user met four traps** (tried by hand on bb72d23): `make ilfd
    RATE=500` started a run; `make loop VIEW=behav` printed every `meas` line of the deck's
    per-cycle loop and took any CORNER silently; `make netlists` said only "xschem wrote no
    netlist"; `make model` drew over the committed plots. Cause: the corner check lived in
@@ -796,7 +795,7 @@ named corner and rate unless said otherwise.
    `.tran 50p ... 50p`): 510 CPU-s and not done, against 582 s at 25 ps. Cause: the step is set
    by the transistor detector, pump, regulator and bias, not by the 25 ps cap. Not landed.
 9. **The whole run lost its step response at a 50 or 100 ps step** (CI run H's tt 400 `loop.sp`
-   rerun by the lead with `.tran 50p … 50p` and `100p`, judged by `foyl.judge`): first cycle
+   rerun by hand with `.tran 50p … 50p` and `100p`, judged by `foyl.judge`): first cycle
    up − dn +617 / −621 ps against −707 ps, quadrature 1.21° / 3.88° against 0.05°, power 6.579 /
    6.585 mW against 6.555; 1602 / 1541 CPU-s against 2132. Cause: the coarser step moves the
    transistor ring's frequency (R19), so the lock vctrl found at 20 ps no longer holds the loop in
@@ -810,7 +809,7 @@ named corner and rate unless said otherwise.
    points, 365 CPU-s against 557, locked with fb within 31.0 ps, I 400.006 MHz, as run H; at
    100 ps 277 CPU-s but I read 400.043 MHz, not taken.
 
-11. **The ten cycles from the settling run's state were not at rest** (issue 19, attempt 1 on R38;
+11. **The ten cycles from the settling run's state were not at rest** (attempt 1 on R38;
    `python3 benches/foyl.py loop --two-runs` at ff 320 and tt 320 on 77180f1): fb - ref moved
    22.4 / 116.6 ps a cycle over the four cycles before the step (-> 7.7, 5.1, 4.9, -17.4 ps at ff
    320), against 2. Cause: the pump's enable 2 ns before the first edges puts 2.7-3.6 mV on vctrl
@@ -838,6 +837,59 @@ named corner and rate unless said otherwise.
    apart, put fb's first edge 1.55 ns (one ring cycle) apart: the probe now probes again from
    its own edge when its fb - ref is 0.2 ns off the guess, and fails after two.
 
+15. **R42's mend, first try: the free run read the ring before its divider had settled**
+   (`signoff sim signoff/foyl.toml loop -j 1` at the six two-run points on 039fc4e with the first
+   try of the mend in the tree): the free run, with the pump off and the divider's and
+   converters' nodes from the operating point, counted the ring at -91 / +126 ppm (tt / ff 320)
+   over 40-100 ns while it still moved (the tail gate's tau of 50 ns), and vctrl moved by that;
+   with the nodes at their running values the ring then ran +500 / +150 ppm, so tencyc_drift_ps
+   read 16.6 / 4.9 (tt 360 14.2, ss 320 2.3, ss 400 6.2, ff 400 14.8). Fix: the alignment first,
+   whose running values start the free run; run alone with them (scratch decks), the pump-off
+   ring held +356 / +280 ppm over 40-100 ns against +327 / +265 over 150-200 ns. Also seen:
+   probes 7 ps apart read a slope of 0.74 at ff 320; now 15 ps apart at least.
+16. **Second try: the pump's enable rang the ring into the ten cycles** (the same runs with item
+   15's fix): ff 320 came to rest (tencyc_drift_ps 1.22, step_err_pct 6.85), but ff 400 read
+   3.72, tt 320 5.83, tt 360 4.58, ss 320 4.67, ss 400 2.68. Cause: enabled at 5 ns, the pump put
+   mV on vctrl and rang the ring by +-6000 ppm, still +186 / +70 / -279 ppm over 80-140 ns at
+   tt 320 (I clock), so fb - ref read -8.9, -13.1, -7.3, -6.1 ps; at ss the ring also crept over
+   the free run's count (+2256 to +1966 ppm over 30-100 ns). Fix: the pump enabled at the
+   operating point, where the detector sits idle (scratch decks at tt, ss and ff 320: up and dn
+   low to 120 ns, C1 flat within 2 uV, the ring's profile that of the pump-off run), checked in
+   every such deck; the ring counted from 60 ns to fb's first edge.
+
+17. **Third try: enabled at the operating point, the detector sat metastable** (item 16's fix,
+   run on the settling waveforms of item 16's runs by a scratch driver of `start_at_rest` and the
+   ten cycles): at tt 320, tt 360 and ss 320 up and dn never pulsed, neither after fb's first edge
+   nor in the probes (`probe slope: 0.000`); at ss 400 the ten cycles read tencyc_drift_ps 1.81.
+   Cause: with en high and ref and fb low, the operating point put the detector's flip-flops at
+   their balance, which a noiseless transient never leaves. Fix: `.ic` on the two flip-flops'
+   outputs (qu, qd) at 0 in these decks, their state after a reset; checked with scratch probe
+   decks at the three points (pulses of 321 / 287 ps at tt 320), and in every deck: dn after fb's
+   first edge in the free run, one pulse on up and on dn in each probe's first cycle.
+
+18. **Fourth try: the settling run's rest is not the transistors'** (item 17's fix, the nodes'
+   .ic first guessed, the same scratch driver): ff 400 came to rest (tencyc_drift_ps 1.17), ff
+   320 read 2.00, tt 320 5.78, tt 360 5.34, ss 400 4.46, ss 320 11.16; the ring held within 30
+   ppm of its rate and the I path's delay within 2 ps (tt 320, nodes saved). Cause: the ten
+   cycles start at the behavioural settling run's up - dn (30.4, 25.3, 29.6, 7.1 ps at tt 320,
+   tt 360, ss 400, ss 320), while the transistors' cycles settled at about 33, 31, 33 and 24.5
+   (the pump's leakage at 125 C and its switching charge): each cycle off it leaves charge, and
+   the loop moves fb by about as much the next cycle. Fix: each probe runs its whole first cycle
+   and reads the charge it left on the filter (C1 v1 + C2 vctrl); the up - dn that leaves none,
+   between the two probes, is the rest the reference is placed for.
+
+19. **Fifth try: the I path moved when the detector began to pulse** (item 18's fix, the same
+   scratch driver): the first cycle now sat at the transistors' rest (up - dn 32.1 against 31.4
+   ps at tt 320, 27.7 against 27.5 at ss 400), yet fb - ref jumped -4.3 / +7.1 / +5.7 / +4.4 /
+   +4.3 ps from the first cycle to the second at tt 320 / ss 320 / ss 400 / tt 360 / ff 320 and
+   then held within 1-2 ps (ff 400 1.82 over the four). Cause, on the tt 320 deck with its nodes
+   saved: the ring held within 0.4 ps over the cycle and the divider within 0.6, but the I
+   converter's delay fell from 546 to 540 ps after psdiv's release at 85 ns and came back to
+   541.5 by 140 ns. Fix: the ten cycles' deck runs eight reference cycles before its step
+   (`K_REST`) and the drift is judged over the last four, as before: tt 320 0.12 ps, ss 320
+   0.59 (step_err_pct 6.51 / 11.38); the ten cycles' CPU 421 -> 558 s at tt 320 and 413 -> 499
+   at ss 320 (the driver's own count, at a load of 6-8).
+
 ## Failures: the logic and the spur bench
 
 The logic's failures (psdiv released on ref's falling edge; a turn while step 5 settled taken
@@ -849,7 +901,7 @@ The spur bench's (fb stepped over by ngspice; a slow pull-in from a misplaced re
 tone fit that under-sampled the pump's spikes) are in [design/spur.md](design/spur.md), section
 Failures met.
 
-Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
+The register faults (RF1 of the review table; runs M1 and M5 of the logic notes, section Cal bench):
 
 - **An override of S = 3 was taken.** Seen: cal case override_s_undefined on bb72d23's RTL: no
   pslverr, OVR read 0x7000, psdiv divided by 11 and the loop locked at 440 MHz with lock claimed.
@@ -904,28 +956,28 @@ Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
    expression during gmin stepping of the operating point, and the bench refused the run.
    Cause not traced (the same deck ran clean with KLU outside signoff, whose header lacks
    `method=trap` on `.option`). Fix: the default solver again.
-8. **The tap lost its one start in the ring's first cycles** (issue 13; seed 2, tt 400, divider
+8. **The tap lost its one start in the ring's first cycles** (before run H; seed 2, tt 400, divider
    mismatch alone, code 9, `build/work/iq/dev/split_div_s2`): its state node toggled at 0.06 ns
    and the tap then missed the ring's first three edges, so `start_kept` refused the run. Cause:
    the tap's clock input sat at its inverter's trip while the ring's kick held `op` low. Fix:
    `.ic` on that input at the trip less half the ring's swing; starts 0 and 1 then both kept.
-9. **An added AGAUSS draw does not stand in for a block's draws** (issue 13, scratch decks in
+9. **An added AGAUSS draw does not stand in for a block's draws** (before run H, scratch decks in
    /tmp, tt seed 7): a subcircuit whose `.param` held four AGAUSS calls shifted the next block's
    draws by one, not four (none when the parameters were unused). Cause: how ngspice's parameter
    expansion draws is not traced. Fix: one instance order for every deck, the divider before the
    regulator and the ring, so the divider-alone deck is a prefix; `alone_check` shows it a seed.
-10. **The divider alone loses the lowest locking code** (issue 13; tt 400, no mismatch, scratch
+10. **The divider alone loses the lowest locking code** (before run H; tt 400, no mismatch, scratch
    run of `divider_alone_locked`, `build/work/iq/dev/alone_nom`): code 3 free-ran at 300.1 MHz
    under the ideal drive, where the ring's test locks it. Cause: the ring is pulled by the divider
    in the whole circuit, the ideal drive is not. Fix: the no-mismatch sweep keeps the ring's test;
    the seeds take the divider alone (R31), whose centre moves at most one code.
-11. **The I converter's duty loop started saturated** (issue 13, on the merged re-cut; seed 2,
+11. **The I converter's duty loop started saturated** (on the merged re-cut; seed 2,
    tt 400, `benches/iq.py --seed 2`): 37.5 % of duty on I against 49.4 % on Q, quadrature error
    26.7°. Cause: the 0.1 V kick on I at the operating point held the I converter's output at a
    rail, so its two averaging nodes (va, vab; 130 ns) started at opposite rails and the loop was
    still slewing in the window. Fix: `.ic` on both converters' va and vab at the slicer's
    mid-rail, equal; the same deck run for 350 ns then held 49.4–49.6 % on both from 60 ns.
-12. **An error in a dropped homotopy voided a run** (issue 13, on the merged re-cut; seed 11,
+12. **An error in a dropped homotopy voided a run** (on the merged re-cut; seed 11,
    tt 400): `Error: 2.81455e+154, 2 out of range for ^` in an obuf resistor's body during dynamic
    gmin stepping of the operating point, which ngspice then reached by true gmin stepping.
    Cause: a gmin step drove that node far out (not traced further). Fix: a run whose log shows
@@ -933,40 +985,40 @@ Issue 13 part 6 (runs M1 and M5 of the logic notes, section Cal bench):
    (`gminsteps=0`), which reached it with no error on the same deck; it stands in
    `benches/spice.py` (`Sim.run`), since seed 26's band-search ring run met the same error
    (`op_stepping_failed`, tests/test_iq_measure.py).
-13. **A divider-alone trim test stopped at its first time point** (issue 13, the iq row's seed
+13. **A divider-alone trim test stopped at its first time point** (the iq row's seed
    28 at tt 400, code 8, `signoff sim signoff/foyl.toml iq` on the merged re-cut): 'Timestep too
    small; initial timepoint'. Cause: the operating point that gmin stepping reached (moving the
    drive's start by 137 and 274 ps failed alike; source stepping ran the same deck clean). Fix:
    `Sim.run`'s source-stepping repeat (item 12) takes this case too.
-14. **The divider alone locks a code that the ring's test does not** (issue 13 after CI run H,
-   ss 400, no mismatch; `divider_alone_locked` on every code, branch c-iq, against run H's
+14. **The divider alone locks a code that the ring's test does not** (after CI run H,
+   ss 400, no mismatch; `divider_alone_locked` on every code, from 76141a8, against run H's
    sweep): codes 5–13 lock alone, 5–12 on the ring (code 13 there ran at 401.97 MHz and drifted
    0.49 turns). Cause: the ring is pulled by the divider in the whole circuit, the ideal drive is
    not. Fix: none needed for a seed; the no-mismatch sweeps keep the ring's test, which now stops
    where its lock test has already failed (docs/design/iq.md).
-15. **A session's ngspice drew another mismatch** (issue 19, seed 1 at tt 400, the band-5 ring
+15. **A session's ngspice drew another mismatch** (R37's cost work, seed 1 at tt 400, the band-5 ring
    deck piped into `ngspice -p -n`): 840.004 MHz and delvto 0.01378 V on xring.xmbn1 against the
    deck run alone's 851.04 MHz and -0.06336 V. Cause: `-n` reads neither spinit nor the
    `.spiceinit` the deck runs read (`ngbehavior=hsa` among its settings; which one moved the
    draw was not traced). Fix: the session starts
    `ngspice -p` with the deck runs' own init file; then 851.04 MHz and -0.06336 V
    (benches/ngsession.py, tests/test_ngsession.py).
-16. **Two sessions read each other's circuit** (issue 19, the tt 400 sweep with 2 jobs, first
+16. **Two sessions read each other's circuit** (R37's cost work, the tt 400 sweep with 2 jobs, first
    try): code 3's iq run read 0.673° (code 2's figure) and code 5's 0.797° (code 4's). Cause: both
    threads' sessions wrote their circuit to the same `session_1.sp` in the run folder before
    sourcing it, so one sourced the other's and then altered only the sources it thought changed.
    Fix: a file per session (`session_TAG_N.sp`); a test runs two sessions in one folder at once.
 
-### CI: foyl_ilfd timed out beside foyl (issue 13, CI run H)
+### CI: foyl_ilfd timed out beside foyl (CI run H)
 Run H (`bash .ci/run` on a clean clone of 92579e6) ended foyl_ilfd in SIGNOFF FAIL: its `ilfd`
 bench at ss 320 had not finished after signoff's 30 minutes. Cause: `make test` ran foyl_ilfd
 at nice 10 on one core beside foyl's sign-off run on every core, so its ngspice runs starved.
 Fix: foyl_ilfd runs after foyl, on every core (Makefile `test`); its two points take minutes.
-Then (issue 13, after run H): foyl_ilfd's serial run added its whole time to CI's wall time. Fix:
+Then (after run H): foyl_ilfd's serial run added its whole time to CI's wall time. Fix:
 `make test` starts every configuration at once at the same priority (foyl_ilfd's two runs share
 the cores with foyl's eight for their minutes), not after foyl.
 
-### CI: the wall time is held by the loop's whole run (issue 13, attempt 3 on R31)
+### CI: the wall time is held by the loop's whole run (run H, attempt 3 on R31)
 Run H spent 619 CPU-minutes in foyl's sign-off run and took 96 min 29 s; the whole transistor
 loop run at tt 400 (2178 s of one core for its 2.67 us transient, 108 361 points at the 25 ps
 cap) started 39.7 minutes in, since signoff starts its runs in the order of the locked rows and
@@ -978,15 +1030,15 @@ failed with `1.36486e+155, 2 out of range for ^` (`signoff sim signoff/foyl.toml
 a 50 ps cap: 1602 CPU-s against 2178, but its quadrature read 1.21° against 0.05° and the first
 cycle's phase error +617 ps against −707 ps (the alignment run's fb edge no longer matches);
 with no cap (a 100 ps step), 1541 CPU-s and 3.89°. Not taken: R19's finding stands. What is
-left is the cost of the runs ahead of the loop (issue 13's cost cuts, below in each bench's
+left is the cost of the runs ahead of the loop (the cost cuts before run I, below in each bench's
 section) and the faults' ten minutes after the rows.
-Run I (CI on 59be753, after the cuts of issue 13 in the ring, psdiv, ilfd, iq and loop benches,
+Run I (CI on 59be753, after the cost cuts in the ring, psdiv, ilfd, iq and loop benches,
 every figure unchanged): 85 min 15 s and 504.3 CPU-minutes; the loop's whole run started 32
 minutes in and ended at 73, the faults took about 12 more. Three recorded attempts on R31's
 60 minutes: run G 79 min (348ae3f), run H 96 min (92579e6), run I 85 min (59be753); the bound
 stays pending (`R31-ci-wall`) with run I's figure.
 
-### CI: the drawn divider doubles the iq bench's seeds (issue 14, CI run J)
+### CI: the drawn divider doubles the iq bench's seeds (CI run J)
 Run J (`bash .ci/run` on a clean clone of 191e96c, every bench holding the divider on its
 extraction) took 134 min 34 s and 858.4 CPU-minutes in its sign-off runs; the iq bench's 30 seeds took 320.4 CPU-minutes (run I: about 111). Two
 causes: the extraction has 133 devices where the schematic has 45 instances (each tail unit and
@@ -998,11 +1050,11 @@ answer unchanged by construction (tests/test_iq_measure.py, tests/test_model_tri
 under `signoff sim` on a clean clone of 8e2b8eb: seeds 1 and 2 at tt 400 read run J's figures to
 the last digit in 6 and 5 trim runs (7.7 and 7.1 CPU-minutes, against 12.3 and 11.9 in run J),
 and the loop at ss 320 and ss 400 picked codes 8 and 11 in 5 and 4 runs (8 and 9 in run J) with
-run J's step_err_pct, 13.9062 and 11.0225; not yet through a whole CI run. The loop's whole run started about 75 minutes in. Lead: an extraction with each
+run J's step_err_pct, 13.9062 and 11.0225; not yet through a whole CI run. The loop's whole run started about 75 minutes in. Next: an extraction with each
 group of like parallel units as one device (m and mult set as the schematic sets them), if it
 matches the schematic (signoff's `extracted` key), would cut the divider's share back.
 
-### CI: the hand-in of 569fc10 timed out (issue 14, after run J)
+### CI: the CI run of 569fc10 timed out (after run J)
 The project's CI on 569fc10 (run J's tree with the drawn divider's trim guesses) was stopped at
 its 120-minute limit (119 min 58 s). Cause: the guesses cut each seed's trim runs (10 to 5-6) but
 not each run's cost; the extraction's 127 MOS (each finger and tail unit a device) still cost
@@ -1013,18 +1065,18 @@ areas; the 14 all-vss dummies dropped) and both configurations simulate it throu
 ss 320 on run J's extraction, merged and not (one core each, beside each other, 02:48-02:56 on
 this machine): every printed figure the same, 379 against 617 CPU-seconds.
 
-### CI: run K, the release check, took 113 min 47 s (issue 15)
+### CI: run K, the release check, took 113 min 47 s
 Run K (`SIGNOFF_FLAGS=--release bash .ci/run` on a clean clone of 98a88ee, empty HOME, 8 cores,
 04:54-06:48) took 113 min 47 s and counted 896.4 CPU-minutes in its sign-off runs (iq 351.1,
 loop 207.7, ring 69.8, ilfd 60.5 + 18.2, pfd 49.8, tap 39.5, model 34.8). Causes: with -j 16
 (twice the cores) the block benches' CPU per run roughly doubled against run J's -j 8 (ring
 40.4 to 69.8, pfd 21.2 to 49.8, tap 13.8 to 39.5: the cores shared out, not the work cut); the
 loop's whole run started 50.3 minutes in and ended at 101.3; the three iq sweeps, one ngspice
-each at half a core, ended last at 107.7, and the faults followed. Fix for the hand-in (after
+each at half a core, ended last at 107.7, and the faults followed. Fix (after
 run K, not through a whole run): each sweep runs its codes four at a time at nice 5, to fill the
 cores the other runs leave idle; the figures are those of single runs either way. Checked alone: `signoff sim signoff/foyl.toml iq --corner ff --samples 0 -j 1` on a clean clone of the tree after run K read run K's ff sweep to the digit (trim_phase 0.877216, trim_duty 1.31632, 10 codes, code 6) in 9.5 minutes wall and 30.9 CPU-minutes (run K: 43.9 at half a core).
 
-### CI: the bench table counted the decks' wall time (issue 19)
+### CI: the bench table counted the decks' wall time (R37)
 Seen: the CPU table summed 846 CPU-minutes against time(1)'s 786 for every process of the run
 (design review, R37). Cause: a deck's row read ngspice's "Total analysis time", which this OpenMP
 build takes from the wall clock, so it grew when signoff ran twice the cores' runs. Fix: each
@@ -1036,7 +1088,7 @@ ring's two runs 295.69 / 299.87 (the rest is signoff's own process). Trap met on
 and single quotes and takes `>` for its own output; the line uses `$$` (ngspice's pid), `set
 noglob`, and awk writes the file.
 
-### CI: the loop's whole run started 65th (issue 19, R37; not mended)
+### CI: the loop's whole run started 65th (R37; not mended)
 Seen: run K's whole transistor loop run started 50.3 minutes in at -j 16 and bounded CI's wall time.
 Cause: signoff starts runs in the order of the locked rows, and the loop's rows come after 63 runs
 of ring, ilfd, iq, model and spur. Tried: every run in flight at once (-j 128), the command
@@ -1045,14 +1097,14 @@ a deck run holds 0.5-1.3 GB (pfd 1.27, tap 1.24 at tt, /usr/bin/time -v) and the
 at once would not fit in 24 GB. Kept: -j twice the cores with the slots, the whole run at nice -10
 outside them; it starts once 49 runs have ended.
 
-### CI: a kept ngspice session held a slot idle (issue 19)
+### CI: a kept ngspice session held a slot idle (R37)
 Seen: `FOYL_SLOTS=1 signoff sim signoff/foyl_ilfd.toml ilfd --corner ss --at rate=320` stalled
 after its free runs (no new file for 5 minutes, one waiter). Cause: the ilfd bench keeps each
 search's ngspice session open, and the session held its slot from its start to its quit, so the
 next search waited on an idle process. Fix: a session's command, not its life, holds the slot;
 the same run then ended in 6 minutes with the figures as before (14.06 / 16.56 %).
 
-### CI: run L's seed 14 failed in the iq bench's session (issue 19)
+### CI: run L's seed 14 failed in the iq bench's ngspice session
 Seen: CI run L (clean clone of d421ede): `iq` sample 14 exited with an IndexError reading
 trim4.dat (one data row), so quadrature, duty_low, duty_high and quadrature_fall had 29 of 30
 values and foyl ended SIGNOFF FAIL. Cause: the trim test at code 4 stopped at its first time point
@@ -1060,8 +1112,8 @@ values and foyl ended SIGNOFF FAIL. Cause: the trim test at code 4 stopped at it
 the session took the run as good; a deck of its own repeats such a run by source stepping. Fix:
 the session voids such a run (ngsession.bad_lines), and it is made again as its own deck.
 
-### CI: the hand-in's CI of 63b995d failed on seed 14 again (issue 19)
-Seen: the hand-in's CI (63b995d, 110 min 51 s, 755.2 CPU-minutes) ended foyl SIGNOFF FAIL, and
+### CI: the first CI run of 63b995d failed on seed 14 again
+Seen: the first CI run of 63b995d ( 110 min 51 s, 755.2 CPU-minutes) ended foyl SIGNOFF FAIL, and
 run M (`bash .ci/run` on a clean clone of 63b995d, empty HOME, 8 cores, 21:34-23:20 UTC, 105 min
 50 s, 727.7 CPU-minutes) showed why: the same four mismatch rows "gave no value" at sample 14,
 though its run printed every figure (quadrature 0.666°, duty 49.11-49.43 %, code 7,
@@ -1073,7 +1125,7 @@ stepping stays in its `_gmin` log; the bench prints that the run was void and wh
 (iq and ilfd; known answer in tests/test_ngsession.py). Every other row of run M was met but
 model_agreement (pending).
 
-### CI: the deck benches and the whole run beside the slots (issue 19, R31, R37)
+### CI: the deck benches and the whole run beside the slots (R31, R37)
 Seen: in run M the whole loop run began at about 50 minutes (22:24), and from 22:37 the block
 decks (tap, obuf, pfd, cp, reg, standby) ran beside the eight slots' runs and the whole run: load
 17-19 on 8 cores, 17.9 GB in use at most; the whole run then ran alone from about 23:08 to its
@@ -1091,7 +1143,7 @@ its init among them. Run N (clean clone of c75d632, 23:22-00:49 UTC) was its fir
 86 min 48 s and 665.8 CPU-minutes (run M 105 min 50 s, 727.7), the whole run from about 5 to 67
 minutes, 10.7 GB at most; the cores stayed full to the end, so what is left is the work itself.
 
-### CI: run N's known-answer test of the ilfd bench's session note (issue 19)
+### CI: run N's known-answer test of the ilfd bench's session note
 Seen: run N's foyl ended SIGNOFF OPEN and foyl_ilfd PASS, but `make test` exited 1 on
 tests/test_ilfd_measure.py::test_a_test_whose_session_fails_runs_alone (AttributeError: the
 stand-in session has no `log`). Cause: the new note named the session's open log file, which the
@@ -1101,11 +1153,11 @@ writes it; the test now also checks the note's words; 529 passed.
 
 ## Failures: the logic's OpenROAD flow (flow/)
 
-Runs on branch flow, 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
+Runs of 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
 the platform's adder map (one thread); **T2** `tclsh flow/flow.tcl build/flow2` at 30 % use;
 **F1** `FLOW_CORES=2 tclsh flow/flow.tcl` with the stock 1 µm core margin; **F2** the same with
 the committed configuration; **F3** `signoff sim signoff/foyl.toml flow` on it; **F4-F7** `tclsh
-flow/flow.tcl` on main's tree after each cut of the tap logic (docs/design/flow.md, Results).
+flow/flow.tcl` on the tree after each cut of the tap logic (docs/design/flow.md, Results).
 
 1. **The tap clock at 1.0 ns could not close** (T1: worst setup slack −4.13 ns at the slow
    corner). Cause: at ss_100C_1v60 a flop's clock-to-Q (0.88 ns) and setup (0.27 ns) alone pass
@@ -1132,7 +1184,7 @@ flow/flow.tcl` on main's tree after each cut of the tap logic (docs/design/flow.
 ## Failures: the crossings (make crossings, benches/crossings.toml)
 
 Runs: `make crossings` on 569fc10 with benches/crossings.toml (2026-12-24, build/crossings/; the
-table in docs/design/crossings.md). Not re-designed in this issue; each is a pending row.
+table in docs/design/crossings.md). Not re-designed yet; each is a pending row.
 
 1. **tap at ss -40 C 1.71 V (R/C high): tap_ratio 0, tap_quadrant_steady 0.** In band 0 at vreg
    0.8 V the ring runs at 56.4 MHz and the tap gave under three output edges (no division); band 7

@@ -60,7 +60,7 @@ at once, as it stops the transistor loop.
 
 Results, `make loop VIEW=behav RATE=R` (the same deck, `ngspice -b -D rate=R
 benches/loop_behav.sp` from the repository root), vdd = 1.8 V (the views have no process corner),
-on branch h-ci (views of bb72d23; 400 MHz at 06:16, 320 and 360 at 07:26 on 71f939e), one thread;
+(views of bb72d23; 400 MHz at 06:16, 320 and 360 at 07:26 on 71f939e), one thread;
 band, trim and S from the log's first echo line:
 
 | rate (MHz) | band | trim | S | locked | f_i_mhz | quad_err_deg | duty_i_pct | lock_us | last-10 phase error (ps) | vctrl (V) | power_mw | CPU (s) |

@@ -200,8 +200,8 @@ interpolated crossings; power: each instance's vdd current and its 10 µA bias; 
 the fundamental of each input source's current over the fundamental of its voltage (400 MHz),
 and at 2f over the common-mode tone (800 MHz), as C = Im(Y)/ω and G = Re(Y), a describing
 function at the working swing. The bench exits non-zero when an output does not toggle once a
-cycle or its edges wrap round the cycle. Runs below: the round-5 netlist (`make netlists` on
-branch h-conv), the divider's differential peak and common mode of round 4 at each corner
+cycle or its edges wrap round the cycle. Runs below: the round-5 netlist (`make netlists`),
+the divider's differential peak and common mode of round 4 at each corner
 (tt 0.256 V about 0.75 V, ss 0.236 V about 0.80 V, ff 0.244 V about 0.70 V).
 
 **Mismatch, tt 400, 30 instances, seed 1:** `python3 benches/cml2cmos_mm.py --corner tt --seed 1
@@ -253,7 +253,7 @@ tone; a 10 % gain for 60 % more tail drain, so the bias mirror alone does not cl
 
 **The ilfd bench with this converter** (today's divider, no mismatch): `python3 benches/ilfd.py
 --corner C --rate 400`, run with one ngspice at a time (a scratch wrapper that sets the bench's
-PARALLEL to 1, this helper's core share), on branch h-conv at 73a650b's netlists:
+PARALLEL to 1, one core), on 73a650b's netlists:
 
 | figure | tt 400 | ss 400 | ff 400 | round 4 (tt / ss) |
 |---|---|---|---|---|
@@ -295,8 +295,8 @@ difference of the I and Q stages' swings turns into quadrature error at that rat
 **Behavioural view.** `behav/cml2cmos.spice` now draws 287 µA besides its output's charging
 current (0.57 mW at tt 400 with the 25 fF load) and loads each input with 16.7 fF in series with
 3.35 kΩ (16.7 fF and 5.9 µS at 400 MHz, the transistor view's tt figures above); the diode input
-is 72 kΩ (0.72 V at 10 µA). `python3 benches/foyl.py loop --view behav --rate 400` (branch h-conv
-at 713804e): locked = 1, f_i_mhz 400.006, quad_err_deg 0.131, power_mw 7.24; `--rate 320`
+is 72 kΩ (0.72 V at 10 µA). `python3 benches/foyl.py loop --view behav --rate 400` (on
+713804e): locked = 1, f_i_mhz 400.006, quad_err_deg 0.131, power_mw 7.24; `--rate 320`
 (at ebc089e): locked, 320.014 MHz, −0.036°, 6.47 mW; `--rate 360`: locked, 359.994 MHz, 0.084°,
 6.81 mW. (A first 320 / 360 pair run side by side shared the loop's work folder and its 360
 figures, 0.043° and 6.31 mW, were not its own; each rate was then run alone.)

@@ -1,4 +1,4 @@
-# Cost of the block benches, issue 19
+# Cost of the block benches and of CI
 
 ## What a run costs, and how it is counted
 
@@ -23,12 +23,12 @@ Check, each bench alone under `signoff sim ... -j 1` (run A below): the deck's o
 | ring tt (-40, 125 C) | 2 | 169.57 + 126.12 | 299.87 | 169.86 + 127.39 |
 | reg tt (-40, 27, 125 C) | 3 | 1.29 + 1.05 + 0.75 | 3.95 | 1.22 + 1.04 + 0.80 |
 
-With one run on the machine the wall figure stays near the CPU figure; with other helpers' runs
+With one run on the machine the wall figure stays near the CPU figure; with other runs
 on the cores (ring ss -40 C: 253.85 s of CPU, 276.92 s of "analysis time") it grows.
 
 ## The runs
 
-All on this machine (8 cores shared by six helpers; one or two of these runs at a time), each
+All on this machine (8 cores shared with other work; one or two of these runs at a time), each
 `/usr/bin/time signoff sim signoff/foyl.toml BENCH --corner C -j 1 --out DIR`, 2026-12-24:
 
 - **Run A** (15:19-16:20 UTC): every deck bench at tt, ss and ff on the decks of b3419af (the
@@ -81,8 +81,8 @@ coarser steps, and the pump's charge with them; the widths move 1.6-2.9 ps (0.2-
 the 1 ps that the pfd notes read a delay to (docs/design/pfd.md, "Bench cost"), the steps 2-5 uV.
 Every row keeps its margin (reset 80 ps and more above 150, the peak 5.8 mV under 50 at ss).
 The way to the 10 ps figures at this cost is the split the pfd notes name: cases A to D in a deck
-of about 100 ns, E alone for 175 ns, which is a second bench in `signoff/foyl.toml` (not this
-branch's to change).
+of about 100 ns, E alone for 175 ns, which is a second bench in `signoff/foyl.toml` (not changed
+here).
 
 ## Tried and not taken
 
@@ -106,17 +106,36 @@ branch's to change).
   within 0.004 %, the duty figures, which no row reads, within 0.31 %, from 53.6722 to 53.8367 %
   at ss 1.2 V; CPU within the load's spread).
 - **obuf**: 800 ns, the switch schedule's last event (en low at 732 ns, held low from 760 ns).
-- **psdiv**: 80 ns, the third fb edge of S = 2 on the tap near 73 ns (cut from 110 ns in issue 13).
-- **ring**: each point already ends once its 14 rises are in (issue 13).
+- **psdiv**: 80 ns, the third fb edge of S = 2 on the tap near 73 ns (cut from 110 ns before run I).
+- **ring**: each point already ends once its 14 rises are in (since run I).
 - **cp** and **reg**: DC and AC sweeps, a 700 ns preset transient at 0.5 ns (cp).
 
 ## Open
 
 - **The six benches**: 33.2 CPU-minutes against 30. The next cut is the pfd split (about 100 ns
   for cases A to D, 175 ns for E alone), which also brings back the 10 ps figures.
-- **The ring's step** (mended on branch h-ring): its 20 ps step was 25.8 a cycle on band 7 at
+- **The ring's step** (mended): its 20 ps step was 25.8 a cycle on band 7 at
   1.2 V at ff -40 C (1938.7 MHz), 31 at tt -40 C (1615.6), 38.5 at ss -40 C (1298.7). Each point's
   step is now 50 a cycle of its frequency as the bands above foretell, checked against what it
   measured (the ring notes, "The step"): at least 50.63 a cycle at all six corners, 15.9
   CPU-minutes for the six runs (run D: 2026-12-24, 16:41-17:05 UTC, `signoff sim ... ring -j 1`
   at each corner on two cores), f_high at ff -40 C 1938.67 -> 1945.02 MHz.
+
+## CI's cost (CI run N)
+
+CI run N (`bash .ci/run` on a clean clone of c75d632, empty HOME, 8 cores) took 86 min 48 s
+against the 60 of design review R37, and 665.8 CPU-minutes in all processes (.ci/run's last line)
+against 450 (run M, 63b995d: 105 min 50 s and 727.7; the first CI run of 63b995d 110 min 51 s;
+run L 108 min 0 s). Its bench table, each run's own CPU time: iq 281.5 (the 30 seeds 5.3–6.8
+each, the three sweeps 31.6 / 32.6 / 39.6), the loop 189.7 (the whole tt 400 run 52.1, the six
+two-run points 21.1–25.2 each), ilfd 45.4 (and 13.0 in foyl_ilfd), model 22.0, ring 17.4, tap
+13.5, spur 12.6, pfd 10.4, obuf 6.8, psdiv 3.5 (619.5). Every ngspice run of the sign-off takes
+one of 8 slots, one a core (benches/slots.py): a command bench's for each command, a deck bench's
+for its life from its init, before it has read its deck; the loop's whole run is served first,
+its points next, the rest in the order their process first asked. With -j 56 the whole run began
+about 5 minutes in and ended at 67 minutes, the block decks last, then the faults (382 s); at most
+10.7 GB was in use. The cores were full to the end, so the wall time is the CPU-minutes': to reach
+60 the work itself must fall by about a third. **Two cores**: at these CPU-minutes CI would take
+over five hours and cannot land in its 120 minutes while it costs more than about 220. Each
+share's miss is on `signoff/pending` with its runs (R19-ci-budget, R31-ci-wall, iq-cost,
+loop-cost, ilfd-cost, model-cost, spur-cost, block-bench-cost).

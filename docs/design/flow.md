@@ -62,7 +62,7 @@ flow/flow.tcl`, one thread as the bench runs under signoff.
 | flow_electrical | 0 (slew 0, capacitance 0) | 0 |
 
 Time of F7: wall 13 min 32 s (812 s in the script: ORFS 729, timing 5, Magic 75, Netgen 3) on
-one thread, the machine otherwise idle but for this session's edits.
+one thread, the machine otherwise idle but for file edits.
 
 **The tap domain.** `tap_o` clocks the slip detector (`foyl_slip`) and psdiv's release
 (`foyl_align`) at up to 400 MHz; at the slow corner a flop's clock-to-Q (0.84-1.0 ns), setup
@@ -78,7 +78,7 @@ notes, docs/design/logic.md):
 | F6 | slip in three stages (step, move, place); the ref edge registered | −0.017 ns | `u_slip.pos[3]` (a weak a222oi behind a move flop of fanout 9) |
 | F7 | the repair's setup margin 0.3 ns (was 0.1) | +0.015 ns | met |
 
-F4-F6 ran with `FLOW_CORES` 2-4 on main's tree between 03:56 and 04:40; each cut kept every one
+F4-F6 ran with `FLOW_CORES` 2-4 on the tree between 03:56 and 04:40; each cut kept every one
 of `make cal`'s 38 cases passing with run J's results (slip's lock 25 ns later from F6 on).
 The other clock groups met throughout (F3: ref_clk +4.30 ns, pclk +2.11, fb_clk +2.82, the
 asynchronous recovery group +1.18). The slack left at the slow corner is thin: 15 ps.

@@ -1,4 +1,4 @@
-# ilfd — injection-locked two-stage ring divider (round 5, issue 13 part 3)
+# ilfd — injection-locked two-stage ring divider (round 5)
 
 Ports: `injp injn t0 t1 t2 t3 ib ip in qp qn vreg vss` (schematic `xschem/ilfd.sch`, symbol
 `xschem/ilfd.sym`, unchanged). After "A 11-15 GHz CMOS ÷2 frequency divider for broad-band I/Q
@@ -82,7 +82,7 @@ area (W·L·mult summed over the schematic): 966.5 µm² against 308.6 µm² in 
   round 3, with m/SL now from `m_paper` (`lock_pred_*`).
 
 ## Figures
-Runs: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=R -j 1`, on branch h-ilfd at 29c28f2
+Runs: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=R -j 1`, on 29c28f2
 (schematic and bench as committed there; the ring's point measured with this divider as its load; `ib` an ideal
 10 µA; both of today's converters as load). `swing_min_mv` is the least free-running swing over
 the run of matching codes; `trim_step_over_lock` the largest step over the lock range at the
@@ -152,7 +152,7 @@ Each ring output drives one first-stage buffer inverter: 7.6–18.3 fF at 800 MH
 `.ac` of the cell with `injp` held at 0, 0.5 and 1.0 V; scratch deck), against the round-4
 divider's 3.5 µm MIM in series with about 0.4 pF of unit gates (about 25 fF, an estimate). Ring
 bench with this divider as its load, `signoff sim signoff/foyl.toml ring --corner ss --at
-temp=-40,125 -j 1` (on branch h-ilfd at 29c28f2): band_high 1367.8 MHz at −40 °C and 1165.2 MHz
+temp=-40,125 -j 1` (on 29c28f2): band_high 1367.8 MHz at −40 °C and 1165.2 MHz
 at 125 °C (README, before: 1279 / 1114), band_low 57.6 / 106.1 MHz, band_overlap at least
 111.8 %. Not run: the ring bench at tt and ff.
 
@@ -161,7 +161,7 @@ The six `ilfd` runs took 1620 CPU-seconds (27.0 CPU-minutes; 232–328 s a point
 the Budgets give the bench. `trtol=1` (item 28) and the twelve opened-stage runs of m_paper are in
 that figure.
 
-### The cut for CI (issue 13, part 5)
+### The cut for CI (after run H)
 In CI run H (commit 92579e6) the six points took 475–671 CPU-s (57 CPU-minutes). From the file
 times of its run folders, ss 400 spent its time in 16 edge tests (8 a side, 260 ns each), 8 lock
 tests of the rule, 16 free runs, 5 ring runs and 19 opened-stage runs, in that order.
@@ -186,9 +186,9 @@ tests of the rule, 16 free runs, 5 ring runs and 19 opened-stage runs, in that o
   0.003–0.005 and φmax 0.5–0.7° higher, against printed 0.001 and 0.1°), the time steps (R19) and
   the ring point (benches/measure.py, not this bench's).
 
-Before and after, ss 400, one run at a time on this worktree's 2 cores (the machine shared with
-the other helpers' runs, load 7–10 of 8): `signoff sim signoff/foyl.toml ilfd --corner ss --at
-rate=400 -j 1` under `/usr/bin/time`, on branch c-ilfd at 76141a8 (before) and at fb0e305
+Before and after, ss 400, one run at a time on 2 cores (the machine shared with
+other runs, load 7–10 of 8): `signoff sim signoff/foyl.toml ilfd --corner ss --at
+rate=400 -j 1` under `/usr/bin/time`, on 76141a8 (before) and at fb0e305
 (after, with this file's text only added since):
 
 | | CI run H | before (76141a8) | after (fb0e305) |
@@ -217,10 +217,10 @@ All six points after, at fb0e305 on this loaded machine: 2916 CPU-s (48.6 CPU-mi
 point) against run H's 3396 (56.6), every printed figure equal to run H's. The one pair measured
 on the same machine (ss 400) ran 1.45× run H's count before the cut; by that ratio the six would
 count about 2010 CPU-s (33.5 CPU-minutes, 288–386 a point) under run H's load: ff 320, ff 400, tt
-400, ss 400 and tt 320 still over the 300 s a point the brief aims at (not met; failures item 33).
+400, ss 400 and tt 320 still over the 300 s a point the plan aims at (not met; failures item 33).
 
 
-### Cost, issue 19
+### Cost (R37)
 
 The plan's share: 30 CPU-minutes for the six `ilfd` points of foyl.toml (tt/ss/ff × 320/400, the
 drawn divider's merged extraction) and 10 for foyl_ilfd's two (ss 320/400, the same bench on the
@@ -268,7 +268,7 @@ What changed (every figure kept, the windows and steps as they were):
   99 tests against 108, and returns the old search's grid point on each
   (`test_edge_search_costs_less_than_halving_from_the_guess`).
 - Not cut, with their reasons: the free runs (26–30 % of a point; the count window after the kick
-  moves f_free, Cost, issue 13; KLU ran free0 in 6.28 against 5.64 CPU-s, failures item 42), the
+  moves f_free, The cut for CI; KLU ran free0 in 6.28 against 5.64 CPU-s, failures item 42), the
   opened stage's 60 ns of coupling, the 100 ns lock window (the slow beat near the edge), the
   time steps (50 a cycle of the drive at most: 1/(50 f_in) for lock tests, 20 ps free, T/100 for
   the stage) and the ring's point (benches/measure.py's helpers, called as they are).
@@ -323,7 +323,7 @@ both drawn lock rows met at 14.06 / 16.56 %, every figure as above.
 
 Figures of the `ilfd` bench in CI run H (`bash .ci/run` on a clean clone of 92579e6, the
 sign-off run of foyl.toml), no mismatch; the same figures came from `python3 benches/ilfd.py`
-at the six points on the lead's integration tree before it:
+at the six points on the merged tree before it:
 
 | | tt 320 | ss 320 | ff 320 | tt 400 | ss 400 | ff 400 |
 |---|---|---|---|---|---|---|
@@ -342,7 +342,7 @@ tt and ff, over it by 0.06° and 0.11° at ss 400 and ss 320 (pending ilfd-quad)
 is 7 at ss and 5 at ff at 400 MHz. ss 400 keeps 7.7 % and 6.4 % of margin over the 12 % rows
 for the layout's route capacitance.
 
-## Drawn (layout/ilfd.tcl, issue "The divider drawn in Magic Tcl")
+## Drawn (layout/ilfd.tcl)
 
 `make layout` runs `layout/ilfd.tcl` in Magic (the kit's sky130 device generators, wired by
 hand in the script), then `signoff extract signoff/foyl_ilfd.toml ilfd` and the drawn checks of
@@ -382,7 +382,7 @@ coupling), so the 30 fF once aimed at is under what these device forms allow. Th
 by 4.4 fF (I) and 6.4 fF (Q): the drain–source–drain strips put one output outermost, beside
 the vss end dummies.
 
-**Merged for simulation** (issue 15): Magic writes each finger and tail unit as a device of its
+**Merged for simulation** (since run K): Magic writes each finger and tail unit as a device of its
 own (127 MOS, 14 of them all-vss dummies). `layout/merge_parallel.py` (a step of `make layout`)
 writes `build/extracted/ilfd_merged.spice`: each group of MOS with one model, size, gate, bulk and
 pair of drain/source nets as one instance with m = mult = N (the kit's mult scales the mismatch as
@@ -432,7 +432,7 @@ quadrature moved 0.0–0.5° off 90° (the outputs' unequal wiring, 4.4 and 6.4 
 the lock range at ss (pending ilfd-step), and the least tail current 10.2 % of DC at tt 400
 (pending ilfd-tail-floor).
 
-**Outputs balanced** (issue 15; `layout/ilfd.tcl` on b234320). In every channel that holds the
+**Outputs balanced** (since run K; `layout/ilfd.tcl` on b234320). In every channel that holds the
 outputs, vss's track lies between ip and in (qp and qn), where in and qn alone had it beside
 them; the outputs' tracks are twinned there (qp at ip's height, qn at in's) and their spines
 placed in mirrored pairs; in the cross-coupled pair M4 takes the outer halves, so each output

@@ -3,8 +3,8 @@
 Bench `benches/iq.py` (command bench `iq` of `signoff/foyl.toml`), known-answer tests
 `tests/test_iq_measure.py`. Rows: quadrature, duty_low, duty_high and the project's own
 quadrature_fall (30 fixed seeds at 400 MHz), trim_phase, trim_duty (tt, ss, ff at 400 MHz, no
-mismatch). Architecture, Benches, `iq`; design review R15, R26, R28, R30, R31, R36 and issue 4
-case 5 (S5).
+mismatch). Architecture, Benches, `iq`; design review R15, R26, R28, R30, R31, R36 and
+S5.
 
 ## What one run holds
 
@@ -33,10 +33,10 @@ one seed share a sample only if the instances come in the same order. Every deck
 order, `ORDER`: bias, the pump's bias load, the divider, both converters, the tap, then the
 regulator, the ring, psdiv, the obufs and routes; no other line moves. The divider and its loads
 come before the regulator and the ring so that the divider-alone trim test, which keeps the
-first six and drops the regulator and the ring, draws the same mismatch for them. Since issue 19
-a seed's runs share one ngspice process: each circuit is sourced once (the draws taken again
+first six and drops the regulator and the ring, draws the same mismatch for them. Since the R37
+cost cut a seed's runs share one ngspice process: each circuit is sourced once (the draws taken again
 from the seed, as in a fresh process) and the runs on it differ only in sources set by `alter`,
-which draws nothing (Cost, issue 19; `trims_kept` checks it on every seed).
+which draws nothing (Cost (R37); `trims_kept` checks it on every seed).
 
 **The trim test on the divider alone (R31, R36).** The divider at the code with both converters
 and the tap, on the real bias, driven by an ideal complementary pair at exactly twice the target
@@ -116,14 +116,14 @@ here, such a run is repeated with the reference moved by 137 ps, at most twice; 
 
 ## Cost (R19)
 
-The bench as it stood before issue 13: two tap starts a seed, and a sweep whose lock answers
-were inferred as a seed's are. Issue 13's section below has the bench as it is now.
+The bench as it stood before run H: two tap starts a seed, and a sweep whose lock answers
+were inferred as a seed's are. The sections from "One start" on have the bench as it is now.
 
 **Where the time went.** Runs: the bench of commit dcc02f7 (the one CI run F counted), each
 ngspice run's CPU time read around the run from the children's rusage (scratch harness
 `build/work/iq/prof.py`, which only wraps `spice.Sim.run`), one job, tt 400:
 `python3 benches/iq.py --corner tt --rate 400 --seed N --jobs 1` for seeds 1, 2, 5 and
-`--seed 0` for the sweep. Other designers' runs shared the machine, so like runs differed by up
+`--seed 0` for the sweep. Other runs shared the machine, so like runs differed by up
 to about 25 % in CPU time (an iq run took 71–101 s).
 
 | run | band search | lock vctrl | trim tests | iq runs | all |
@@ -355,12 +355,12 @@ codes carry the most tail current and the largest 2f common mode on the divider'
 which the round-4 converter is sensitive (about ±1.4 % for 55 mV, `docs/design/cml2cmos.md`). With
 the single-ended converters the same sweeps gave 1.23 / 1.29° and 1.34 / 1.55 % at tt / ss.
 
-## Issue 13: one start, the falling edge, the split, the cost (branch h-iq)
+## One start, the falling edge, the split, the cost (before run H)
 
-Runs on branch h-iq from bb72d23's blocks (the round-4 converter and the first-cut divider and
-tap: the re-cut blocks of issue 13 were not in this tree), tt, 400 MHz, one job each. "Before"
-is the bench of bb72d23, copied aside and run as it was; "one start" is this branch at 8e05955
-(one start, the old draw order, the trim tests on the ring); "after" is this branch from
+Runs from bb72d23's blocks (the round-4 converter and the first-cut divider and
+tap: the round-5 re-cut blocks were not in this tree), tt, 400 MHz, one job each. "Before"
+is the bench of bb72d23, copied aside and run as it was; "one start" is the bench at 8e05955
+(one start, the old draw order, the trim tests on the ring); "after" is the bench from
 1e26427 on (the draw order, the divider-alone trim tests).
 
 **Seeds 2, 3 and 11.** `python3 benches/iq.py --corner tt --rate 400 --seeds 2,3,11 --parallel 1`
@@ -381,7 +381,7 @@ why the falling edge needs its row: its I is high 51.64 % and its Q 49.83 %, whi
 falling-edge error to −3.04° while the rising edge reads +3.48°.
 
 **The no-mismatch sweep, every code.** `python3 benches/iq.py --corner tt --rate 400 --seed 0
---jobs 1` (after, branch h-iq at fde255d; `build/work/iq/runs/sweep_tt`): band 5, vctrl
+--jobs 1` (after, fde255d; `build/work/iq/runs/sweep_tt`): band 5, vctrl
 0.9937 V; the ring's test on all 16 codes, none inferred: codes 0–2 fail, 3–15 lock, no gap;
 the rule picks 9. Each locking code on the whole circuit, tap start 0:
 
@@ -404,13 +404,13 @@ blocks and bench as bb72d23: 4 trim runs inferred the rest); the 12 more trim ru
 of testing every code.
 
 **Seeds 2 and 3 again, after.** `python3 benches/iq.py --corner tt --rate 400 --seeds 2,3
---parallel 1` (branch h-iq at e43a0e8, the bench of this section): seed 2 3.35° (falling
+--parallel 1` (e43a0e8, the bench of this section): seed 2 3.35° (falling
 0.89°), duty 49.52–50.21 %, code 9, 3.8 CPU-minutes; seed 3 3.21° (falling 2.68°), 49.03–49.17 %,
 code 9, 3.6 CPU-minutes. With seed 11's 3.49° all three seeds read over 3° in the new order,
 signed +3.19 to +3.48°.
 
 **The split (R26).** `python3 benches/iq.py --corner tt --rate 400 --split
-divider,converters --seeds 2,3,11 --parallel 1` and `--split buffers,rest` (branch h-iq at
+divider,converters --seeds 2,3,11 --parallel 1` and `--split buffers,rest` (at
 fde255d–e43a0e8), and `--split none --seeds 2`. Each run is the seed's whole procedure (ring
 point, trim rule, one iq run) with mismatch on one contributor alone, the seed's draws still
 taken for all. Its draws check passed on every run: of the 935 devices of the whole iq deck,
@@ -430,7 +430,7 @@ exactly the no-mismatch sweep's code 9: 0.270612° rising, 2.64456° falling, du
 | all (the seed) | +3.32°, 0.89°, 49.52–50.21 % | +3.19°, 2.68°, 49.03–49.17 % | +3.48°, 3.06°, 49.83–51.64 % | 0.15 |
 
 Three seeds are too few for σ (its own spread is about ±50 % at n = 3); the split is shown to
-work, not to measure the budget, which the lead's run on 10 seeds does (`--split
+work, not to measure the budget, which the run on 10 seeds below does (`--split
 divider,converters,buffers,rest --mc 10 --parallel 8`). What the three say: the divider moves
 every seed by about +2.2° over the nominal +0.24°, which is not a spread but an offset of the
 same sign on all three, and the whole run adds up from the parts: over the nominal +0.24°, seed
@@ -457,12 +457,12 @@ by the sweeps' every-code tests (about 8 CPU-minutes a sweep) and the iq runs th
 (13 × 1.3 at tt). With the seeds eight at a time (one ngspice a seed, `signoff run -j 8`) the
 seeds take four rounds of about 4 minutes; the longest single job is the tt sweep (28 minutes
 on one core). The split costs a seed-run per contributor (3.2–4.7 CPU-minutes here). Not run on
-this branch: the 30 seeds, the ss and ff sweeps, and any run under signoff.
+these commits: the 30 seeds, the ss and ff sweeps, and any run under signoff.
 
-## Issue 13: the 30 seeds on the merged re-cut (round-5 divider and converter, round-4 tap)
+## The 30 seeds on the merged re-cut (round-5 divider and converter, round-4 tap)
 
-Runs on the merged tree of issue 13 (the lead's integration branch, from 6ec9854 on: the
-divider, converter and tap re-cuts with this bench), tt 400 MHz.
+Runs on the merged tree from 6ec9854 on (the divider, converter and tap re-cuts with this
+bench), tt 400 MHz.
 
 **Two starts of the converters' duty loops.** Seed 2 first read 26.7° and 37.5 % of duty on I
 (`python3 benches/iq.py --seed 2` at 64a7158): the kick on I at the operating point left the I
@@ -478,7 +478,7 @@ and 13), mended in `spice.Sim.run` and run again by `python3 benches/iq.py --see
 systematic ≤ 0.5°); falling edges ≤ 2.40°; duty 48.81–49.99 %; codes 4 and 5; 5.3 CPU-minutes a
 seed (ring 0.9, trim 2.3–2.9, iq 1.3). The rows' figures are those of the final CI run (README).
 
-## Issue 13 after CI run H: trim tests that stop where they have failed (branch c-iq)
+## After CI run H: trim tests that stop where they have failed
 
 CI run H (92579e6) counted 235.0 CPU-minutes for this bench (the sum of its 33 folders'
 `cpu_seconds.txt`): 30 seeds 143.3 (4.5–5.3 CPU-minutes each, 4.78 on average: ring point 0.85,
@@ -489,7 +489,7 @@ taken with eight benches side by side on eight cores.
 
 **The divider alone against the ring's test, no mismatch (R31, R36; pending iq-trim-alone).**
 `divider_alone_locked` on every code at the sweep's own ring point (scratch driver around the
-bench's functions, `build/scratch/`, one ngspice at a time, branch c-iq from 76141a8; tt and ss
+bench's functions, `build/scratch/`, one ngspice at a time, from 76141a8; tt and ss
 with the whole-window test, ff with the stopping test of 07ea286), against
 the ring's tests of run H:
 
@@ -536,7 +536,7 @@ count in 80, a quarter turn). The band, vctrl, codes and so every iq run's deck 
 run H, so the sweeps' iq runs and their figures (trim_phase, trim_duty, quadrature_fall and the
 picked code's) are run H's; those runs were not repeated here.
 
-**A seed, end to end.** `python3 benches/iq.py --corner tt --rate 400 --seed 2 --jobs 1` (branch c-iq at
+**A seed, end to end.** `python3 benches/iq.py --corner tt --rate 400 --seed 2 --jobs 1` (at
 07ea286, first look at 120 ns): every printed figure as run H's seed 2 in every digit
 (quadrature 0.781293°, falling edges 1.01481°, duty 49.3737–49.4456 %, signed means +0.583388°
 and +0.845404°, band 5, vctrl 0.977658 V, code 5 after 7 tests of the rule in 4 runs). Codes 8
@@ -576,7 +576,7 @@ run H and the lock vctrl over 0.974–0.984 V in band 5 (a ring spread of about 
 lock_vctrl's 0.2 %), so neither can be carried from the sweep; a shorter ring run would count
 fewer than its 12 cycles and lose that 0.2 % (benches/measure.py, not this bench).
 
-**The split on 10 seeds of the re-cut (R26, issue 13 part 4).** `python3 benches/iq.py --corner
+**The split on 10 seeds of the re-cut (R26).** `python3 benches/iq.py --corner
 tt --rate 400 --split divider,converters,buffers,rest --mc 10 --parallel 4` on a clean clone of
 76141a8 (the merged re-cut, the blocks of CI run H), outside signoff, 14:28–15:58 UTC on
 2026-12-23. Each run is the seed's whole procedure (ring point, divider-alone trim tests, one iq
@@ -600,16 +600,16 @@ to the whole as well as the 3-seed split did; the means sit at the no-mismatch o
 its share (0.35° against 0.58°); the converters are about twice theirs, and the buffers and
 routes about three times theirs and carry most of the duty spread; "rest" is about three times
 the ring injection's share. The quadrature row is met on the 30 seeds (2.45°), so nothing is
-re-cut in this issue (its part 4); the three shares over budget stand on the pending list as
+re-cut for it; the three shares over budget stand on the pending list as
 `iq-split-budget`. The CPU-minutes a seed are with 4 seeds at once beside other work (run H's
 seeds took 3.7–4.8 in CI).
 
-## Cost, issue 19
+## Cost (R37)
 
 The plan's share for this bench is 130 CPU-minutes: each of the 30 seeds (tt 400) at most 3 and
 each of the three no-mismatch sweeps at most 13. CI run K counted a seed at 6.0–7.65 and the three
-sweeps at 121.6 together. The runs below were made on branch h-iq, outside signoff (the schematic
-divider; signoff simulates the extracted one), one ngspice thread a run, with five other designers'
+sweeps at 121.6 together. The runs below were made outside signoff (the schematic
+divider; signoff simulates the extracted one), one ngspice thread a run, with other
 runs on the 8 cores (load 2–9). So like runs took up to about 15 % more CPU when the machine was
 busier, and only runs made side by side are compared for cost.
 
@@ -673,8 +673,8 @@ its I frequency as before), code 5 picked, trim_quad_err_deg 0.827232° (code 5)
 trim_duty_err_pct 0.727069 % (code 7), trim_quad_fall_err_deg 0.87371°, each code's figures as
 before, `iq_c2`, `iq_c5`, `iq_c8` byte for byte.
 
-**Cost, before and after.** Same commands; "after" is this bench (commits 0bce5fc and 2aedfa8 of
-h-iq). The pair ran side by side, one core each, 16:13–16:19 UTC:
+**Cost, before and after.** Same commands; "after" is this bench (commits 0bce5fc and
+2aedfa8). The pair ran side by side, one core each, 16:13–16:19 UTC:
 
 | run | when, load | before: runs, CPU-min (ring / check / trim / iq) | after: runs in processes, CPU-min |
 |---|---|---|---|
@@ -691,7 +691,7 @@ and 0.5 a sweep. That is inside the spread of like runs on this machine: the sam
 1, code 5) took 82–89 s in the morning's runs and 109–111 s at 16:21, where run alone and in a
 session side by side it took 110.9 and 108.3 s of user CPU with the same waveform to the byte
 (scratch decks outside the tree). So the side-by-side seed reads 4 % more after, not less: the iq run's
-109 s against 95 s there came at another moment of the other designers' load. The cut is real
+109 s against 95 s there came at another moment of the machine's other load. The cut is real
 but small, and no run here measures it better than its count of parsed decks.
 
 The other corners, once each after the cut (`--corner ss` / `ff --rate 400 --seed 0 --jobs 2`,

@@ -12,7 +12,7 @@ stat"` over the files in the order of `RTL` in `tb/cal.py`; **L4** = the fault o
 777, 12345 and 4242 in place of 20261222 (`failures = 0`, `lock_us = 21.475` each), and with
 the rate cases replaced by a sweep of 60 (each rate, the ring × 0.7, 0.85, 1.15, 1.4, the
 divider × 0.8, 0.9, 1.1, 1.15, 1.25: all passed, lock 15.6-22.25 µs).
-Runs of issue 13 part 6 (2026-12-23), on branch h-logic at 7f3f3a6: **M1** = `make cal` (38
+Runs of the register faults (RF1 of the review table; 2026-12-23), on 7f3f3a6: **M1** = `make cal` (38
 records, all passed; `failures = 0`, `lock_us = 22.250`); **M2** = L2's two commands
 (`cal_failures` 0, `cal_lock_time` 22.25 µs, `reset_unknowns` 0); **M3** = L3; **M4** = L4 on a
 copy of the tree (`git archive`); **M5** = the new cases alone (`CAL_CASE=...`): the first three
@@ -96,7 +96,7 @@ way, more than a full turn, are a slip. The flag holds until the sequencer clear
 of each trim count's settling (after the divider has pulled in to the new code), in each
 alignment, and at lock (so a turn while step 5's loop settles is no slip; it is watched from 6
 cycles after lock, T_SLIP_ARM).
-**At the tap's rate** (issue 15, the flow): `foyl_slip` and `foyl_align` run on `tap_o`, up to
+**At the tap's rate** (the flow, before run K): `foyl_slip` and `foyl_align` run on `tap_o`, up to
 400 MHz, which the slow corner's Liberty (ss, 100 °C, 1.60 V) must meet in 2.5 ns. The first
 forms (a 4-bit signed turn added in one cycle; a 4-bit down-count with its zero test, load and
 decrement) missed by 1.50 and 0.89 ns in the routed block. Now the slip detector registers the
@@ -282,7 +282,7 @@ M4 (the patch applied to 7f3f3a6, hunk offset 2 lines): `failures = 8`, the same
   next edge (ref back at a random phase) onto a pending control sample, the plant's event loop
   asked for a zero-length wait and the case crashed with no record (seeds 11 and 12345; the
   report refused to print figures). Fix: every due event is taken, in order.
-- **Issue 13 part 6.** An override of S = 3 taken, two recalibrates 30 ns apart cancelling, a
+- **The register faults (RF1).** An override of S = 3 taken, two recalibrates 30 ns apart cancelling, a
   refused CTRL write changing standby and bypass, and a write in the bias wait or a recalibrate
   with standby dropped: each with what was seen, its cause and its fix in the project's design
   failures, section "Failures: the logic and the spur bench".

@@ -150,13 +150,13 @@ Pump up/dn mismatch at the lock vctrl: 0.15–0.50 % (tt, ss), 1.08–1.20 % (ff
 9.55 / 6.72 kΩ, C1 45.5 / 51.0 / 40.2 pF, C2 0.59 / 0.66 / 0.52 pF at tt / ss / ff.
 
 The phase-noise plot is the model bench of `signoff sim signoff/foyl.toml model --corner ss --at
-rate=400` on branch h-ci at 955397f (the design of run G): jitter 9.89 ps, as in run G, with the
+rate=400` on 955397f (the design of run G): jitter 9.89 ps, as in run G, with the
 ring 5.16, the regulator's OTA 5.18, the filter resistor 4.74 and the pump 4.43 ps. `make plots`
 draws it from the bench's `noise_by_source.npz`, which the bench writes in its run folder at
 every 400 MHz point, so the final CI run's can replace it. The committed tuning curves are from
 `make model CORNER=ss RATE=400` (06:26, the model's sources of 2b84f30): every band at vctrl
 0.8–1.2 V in 0.1 V steps, on transistors with the ring's loads. The model bench now measures them
-itself at ss 400 (three points a band, section "The model bench's cost, issue 19") and leaves them in its run folder
+itself at ss 400 (three points a band, section "The model bench's cost (R37)") and leaves them in its run folder
 as `tuning_curves.csv` and `tuning_curves.npz`, so the CI run's own can replace the plot; `make
 model` draws both plots into `build/model/CORNER_RATE/` with the data, and `make plots` redraws
 them into `docs/plots/`.
@@ -209,7 +209,7 @@ Phase error per cycle after the step at tt 400 (whole run) and ff 400 (ten cycle
 ![model with the pulse limit against transistors, tt 400 and ff 400 (runs P)](../plots/model_step_pulse_limit.png)
 
 The plot is now `make plots` from the loop bench's `phase_error_per_cycle.csv` of `signoff sim
-signoff/foyl.toml loop --at rate=400` at tt and at ff on branch h-ci at 955397f (the design of
+signoff/foyl.toml loop --at rate=400` at tt and at ff on 955397f (the design of
 run G): step_err_pct 14.30 % (tt, whole run) and 20.93 % (ff, ten cycles), run G's figures; the
 table above is runs P's.
 
@@ -222,7 +222,7 @@ What the runs show:
   the model does not have). Started from the transistors' first fb − ref the model's difference
   falls to 11.9 % at tt and 18.2 % at ff.
 - At ff 400 the transistors close the edges faster than the model in the clipped cycles (202,
-  211, 216 ps a cycle against 174, 188, 204 ps) with the same clipped width. The cause (issue 15,
+  211, 216 ps a cycle against 174, 188, 204 ps) with the same clipped width. The cause (after run J,
   section below): the pump's switching charge.
 - At ss the 1 ns step falls on the limit's soft knee (docs/design/pfd.md, Limits): −870 ps on
   transistors, −942 ps in the clip, −892 ps in the pfd deck at −1 ns.
@@ -231,7 +231,7 @@ Run **L** (before the limit and before K_LOCK; `signoff sim ... loop --corner tt
 06:35): step_err_pct 41.9 %, the first cycle −0.707 ns for a 1.025 ns gap, the pump enabled
 2 ns before the step; K_LOCK's four cycles in lock since (docs/failures.md, loop bench item 4).
 
-### The cause at ff: the pump's switching charge (issue 15)
+### The cause at ff: the pump's switching charge (after run J)
 
 Read on CI run J's saved run folders (clean clone of 191e96c), with scratch scripts and one
 scratch pump deck, no loop deck:
@@ -262,12 +262,12 @@ and fb came 36 ps earlier a cycle over the last two, against 7–11 ps at ff and
 ten-cycle run starts at `lock_vctrl`'s point with the pump enabled 2 ns before the first edge,
 and four cycles do not settle a 2 MHz loop. The old model, short of charge, hid part of that
 error. The mend waits for the bench to start at rest (more cycles before the step, or a start
-at the loop's own lock), which needs loop runs that this issue did not make; model_agreement
+at the loop's own lock), which needs loop runs not made here; model_agreement
 stands on run J's model, met at every point (pending `model-switching-charge`). At tt the deck's
 q_sw is about 0.25 fC larger than the whole loop's own (the tt 400 whole run settles at
 up − dn = +26.5 ps, the mended model at +41): not traced.
 
-### At rest, and the switching charge in the model (issue 19, R38)
+### At rest, and the switching charge in the model (R38)
 
 The bench now (commit cf4cd6f): the lock vctrl to 80 ppm (`lock_vctrl(tol=8e-5, runs=8)`: ff 320
 640.006 MHz, tt 320 640.027, tt 400 800.037, in 4 runs where 0.2 % took 2); the settling run
@@ -310,10 +310,43 @@ since this run's loop is not at rest when its step comes; its first cycle −706
 the model's −706.4, and fb − ref moved 127 ps a cycle before its step (it starts at
 `lock_vctrl`'s point, not at rest: R38 asks rest of the ten cycles).
 
+### The ten cycles from rest (R42)
+
+R42 traced why no two-run point came to rest: at the deck's operating point the ring is stopped,
+so the divider's tail-gate buffers (`vbi`, `vbq`) and the converters' duty averages (`va`,
+`vab`) start away from their running values, and the behavioural ring of the settling run was
+fitted at trim code 8, not at the code picked. The bench now (`start_at_rest` in
+`benches/foyl.py`, known answers in `tests/test_loop_judge.py`):
+
+- fits the settling run's ring on ring runs with the divider at the picked code
+  (`measure.loop_params(..., trim=code)`);
+- enables the pump at the operating point in the ten cycles' decks, its detector's two
+  flip-flops reset there by `.ic` (`PFD_RESET`), and checks that up and dn stay low until the
+  first edges and pulse after them: enabled during the run, at 5 ns, the pump rang vctrl by mV
+  and the ring by ±6000 ppm, +200 ppm still at 100 ns; enabled at the operating point without
+  the reset, the flip-flops sat at their balance and never pulsed at tt 320, tt 360 and ss 320;
+- runs a free run (reference off, psdiv released at 85 ns) from the settled filter with the
+  four nodes' `.ic` at half their rail (`vreg` for `vbi`, `vbq`; `vdd` for `va`, `vab`): it gives
+  their running values (the mean over the reference period before fb's first edge of `vbi`,
+  `vbq` and of the outputs that `va`, `vab` average), and counts the transistor ring from 60 ns
+  to that edge; vctrl and C1 move by −Δf/(Kvco·Kreg) with the bench's own gains, and fb's edge,
+  moved by the ring's offset, is the probes' guess;
+- runs two probes of one whole cycle each, 15 ps apart at least: each gives the first cycle's
+  fb − ref, up − dn and the charge the cycle left on the filter (C1·v1 + C2·vctrl). The up − dn
+  that leaves no charge is the transistors' own rest, and the secant of up − dn on fb − ref
+  places the reference for it. The settling run's rest only places the probes: its behavioural
+  blocks rested 2–17 ps of up − dn away from the transistors';
+- runs the ten cycles with eight reference cycles before the step (`K_REST`), and judges the
+  drift over the last four: when psdiv starts and the detector begins to pulse, the I path's
+  delay moves by a few ps (the converter's 546 → 540 → 541.5 ps at tt 320) and the loop answers
+  it over the next cycles.
+
+The tries that led here are loop bench items 15–19 of docs/failures.md.
+
 ## The loop bench's cost and CI's wall time (R19, R31)
 
 Where a two-run point's time goes, `python3 benches/foyl.py loop --two-runs --corner ss --rate 400`
-on branch h-ci at bb72d23 (one core, 05:39–06:06; the codes from a first run, the rest from a
+on bb72d23 (one core, 05:39–06:06; the codes from a first run, the rest from a
 second with `--band 7 --trim 11`; CPU-s): band search 20, lock on the tap 22, eight trim tests
 321 (about 40 each), the pulse-limit deck 76, block figures 12, the settling run's alignment 14,
 the settling run 582, the ten cycles' alignment 50, the ten cycles about 270: 23.5 CPU-minutes,
@@ -347,7 +380,7 @@ budget (35 and six of 11), 43 and about 50. `benches/core_minutes.py` prints for
 longest run and the minutes from the first run's start to its own first start and last end, so
 the final CI run shows the order signoff took.
 
-### The loop bench's cost, issue 13 (branch c-loop)
+### The loop bench's cost, after run H
 
 Before: CI run H (92579e6), the bench's own count (`cpu_s`, eight runs at once): tt 400 2759
 CPU-s, ss 400 1601 (seven trim tests of 51–60 s, pulse limit 101, settling run 557, ten cycles
@@ -363,7 +396,7 @@ CPU-s, ss 400 1601 (seven trim tests of 51–60 s, pulse limit 101, settling run
   (R24); the whole run and the ten cycles keep 25 ps (`foyl.STEP`; at 50 ps the whole run lost
   its step response, item 9).
 
-After, `python3 benches/foyl.py loop --corner ss --rate 400 --two-runs` on c-loop at 8de98ba (one
+After, `python3 benches/foyl.py loop --corner ss --rate 400 --two-runs` on 8de98ba (one
 core, 15:32–15:59, the machine loaded with 11 ngspice runs on 8 cores): 1268 CPU-s (21.1
 CPU-minutes, against 1601): five trim runs 58–78 s wall, pulse limit 129 s wall, settling run
 313 CPU-s (80 933 points against 176 709), ten cycles 446 s wall (their deck the same text as run
@@ -380,16 +413,16 @@ the same deck text, so the load moved the count more than the three runs (about 
   bench run.
 
 Unmet: the budget's 12 a two-run point and 25 at tt 400. What is left is the ten cycles (478 s
-at ss 400) and the whole run (2132 s), both transistor decks at 25 ps; KLU (the lead's, 30 %
+at ss 400) and the whole run (2132 s), both transistor decks at 25 ps; KLU (30 %
 off on run H's ten-cycle deck) is the next cut. Not taken: the divider-alone trim test (it
 loses code 3 at tt 400, which the ring's test locks, docs/design/iq.md, so the codes would
 move); a shorter trim window (pending `trim-resolution`); a shorter run before the step (the
 loop's state at the step sets pe, item 4).
 
-### The loop bench's cost, issue 19
+### The loop bench's cost (R37)
 
-Bottom up, runs × measured CPU a run, from issue 19's runs on 77180f1 (three at once beside the
-other helpers' runs, load 8–10 on 8 cores): `python3 benches/foyl.py loop --two-runs --corner ff
+Bottom up, runs × measured CPU a run, from the loop bench's runs on 77180f1 (three at once beside
+other runs, load 8–10 on 8 cores): `python3 benches/foyl.py loop --two-runs --corner ff
 --rate 320` and `--corner tt --rate 320` (time(1): 1174.5 and 1189.1 CPU-s), and `... loop --corner
 tt --rate 400` (time(1): 2686 CPU-s, 44.8 CPU-minutes; run K 51.0 at −j 16). A step's CPU is its
 decks' wall time (their `.sp` to `.log` times) × 0.85, the runs' CPU over wall; the settling run's
@@ -421,10 +454,10 @@ about 16–17 at ff and tt 320; attempt 2's probe adds about 1. The whole run's 
 about 2000 CPU-s (33 minutes) at the 25 ps step that its step response needs (loop bench item 9),
 so 40 holds only with its trim runs at four (about −220 s with the guess (2, 8): 41 minutes) and a
 quieter machine; its 2.5 µs window (R13: the lock rule on the last ten cycles and the power over
-the last 0.5 µs) is not cut here. Not measured this issue: ss 320, ss 400 and tt 360 (run K's
+the last 0.5 µs) is not cut here. Not measured here: ss 320, ss 400 and tt 360 (run K's
 24.7–28.0 at −j 16 on 8 cores).
 
-## The model bench's cost, issue 19
+## The model bench's cost (R37)
 
 The plan's share: 20 CPU-minutes for the bench's nine points (bw_mhz, pm_deg, lock_us at each,
 jitter_ps at the three 400 MHz points) and 20 for its fault (`tests/faults/lpf_r_half.patch`,

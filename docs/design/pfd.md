@@ -14,7 +14,7 @@ wire loads of the developers' guide on every inner net (1 fF a gate input + 2 fF
 - **Reset**: `rst = NAND(NAND(qu, qd), en)`, so rst = AND(up, dn) OR NOT en. The loop (flip-flop,
   two NANDs, the slave NOR) is the reset delay; the flip-flop outputs are buffered so the loop
   stays lightly loaded. en = 0 holds both flip-flops reset: up = dn = 0.
-- **miss** (R8; issue 4 case 1): a latch open while fb = 0 samples qd (taken two inverters down
+- **miss** (R8; S1): a latch open while fb = 0 samples qd (taken two inverters down
   the late line for hold margin); its slave sets `miss` on the fb rise if that sample is 1, i.e.
   an fb edge arriving while dn is still set by the previous fb edge. `miss` is cleared by the
   buffered qu (the next ref edge) or en = 0. The outputs are `up = qu·NOT miss` and
@@ -65,7 +65,7 @@ wire loads of the developers' guide on every inner net (1 fF a gate input + 2 fF
 
 Bench `benches/pfd.sp` (pfd, cp at code 01 = 20 µA and at code 11 = 30 µA for the lost reference,
 lpf; an ideal 10 µA into `ib` and an ideal 1.0 V `vmid` stand in for `bias`), `tran 10p 175n 0 25p`
-(a 25 ps cap since issue 19; the 10 ps figures in the section below).
+(a 25 ps cap since the R37 cost cut; the 10 ps figures in the section below).
 Run `signoff sim signoff/foyl.toml pfd --corner C` with the pulse limit, the line's slow inverters
 at L = 0.35 and C2 17 × 17 µm:
 
@@ -102,7 +102,7 @@ The same run with the final line (L = 0.35): locked = 1, power 5.65 mW, quadratu
 within 11.1 ps of ref in the last ten cycles, first-cycle phase error −707 ps, step_err_pct 41.5:
 the loop locks, but `model_agreement` needs the limit in the model.
 
-## Bench cost (issue 13): not cut
+## Bench cost (run H): not cut
 
 Run H took 19.8 CPU-minutes for the three corners (up to 6.9 a run): eight detectors, two pumps
 and two filters over 175 ns at a 10 ps step, the lost-reference case (E) setting the length.
@@ -118,9 +118,9 @@ A 20 ps step moves the reset pulse 1.4 ps and the longest pump pulse 2.9 ps, mor
 a delay is read to, so the deck keeps its 10 ps step and its length; the 509 s is the deck run
 the same way without the start-up file (its figures differ from run H's in the last digits).
 A cut needs the cases split into decks of their own (A to D need about 100 ns, E 175 ns), which
-is one bench a deck for signoff: for the lead.
+is one bench a deck for signoff: not done here.
 
-**Issue 19: the 25 ps cap taken.** Measured as CPU time (ngspice's own utime + stime, one run
+**The 25 ps cap taken (R37).** Measured as CPU time (ngspice's own utime + stime, one run
 alone, `signoff sim signoff/foyl.toml pfd --corner C -j 1`), the 10 ps deck cost 326.1 / 483.8 /
 329.1 s at tt / ss / ff, 19.0 CPU-minutes, against the block benches' share of 30 for six benches;
 with a 25 ps cap 159.5 / 175.5 / 208.2 s, 9.1. The figures move: pfd_reset_ps 293.487 → 295.602

@@ -106,7 +106,7 @@ run outside signoff by the scratch runner `build/work/psdiv/hf.py` through `benc
 `Sim` (so without signoff's `.spiceinit`): every ratio 8 / 9 / 10 on both clocks and the first
 edge on the 3rd cycle at all three.
 
-## Bench cost (issue 13)
+## Bench cost
 
 The run ends at 80 ns instead of 110 ns: the ratios are read from the 2nd to the 3rd fb edge
 (the divider is periodic from its 2nd edge; the 3rd edge of S = 2 on the tap is near 73 ns) and

@@ -57,7 +57,7 @@ C --at temp=125` gave at ff: f_low 220.8 MHz, f_high 1630 MHz, overlap 45.6 %; a
 1114 MHz, 112 % (every band row met; the other points not rerun).
 
 **With the round-4 tap and the ring's dummy copying its input** (`signoff sim signoff/foyl.toml ring
---corner C -j 1 --out build/work/tapB/ring_C`, on branch h-tap at f9b996c, both temperatures):
+--corner C -j 1 --out build/work/tapB/ring_C`, on f9b996c, both temperatures):
 
 | corner, temp | f_low_mhz (≤ 640) | f_high_mhz (≥ 800) | overlap_pct (≥ 10) | ring_p800_mw |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ the window; the slope at the lock point is larger than at 0.8 V. The loop design
 Kvco at the lock point from `benches/measure.py` (two `ring_freq` runs around `lock_vctrl`), and
 remember that an extracted ring runs at 0.45–0.8 of this schematic.
 
-## Bench cost (issue 13)
+## Bench cost
 
 The bench's 16 points are unchanged; what changed is how long each one runs, and the slow points'
 step. Each run is stopped (ngspice `stop when time > t`, then `resume`) every 2 ns from 30 ns
@@ -119,7 +119,7 @@ machine shared by four workers, so within about 15 %):
 | tt −40 °C | 278 s | 195 s | 123.571 / 123.576 | 1690.02 / 1690.02 | 191.411 / 191.41 |
 | ss −40 °C (the slowest) | 328 s | 224 s | 57.087 / 57.0853 | 1363.13 / 1363.14 | 382.529 / 382.565 |
 
-Under signoff (`signoff sim signoff/foyl.toml ring --corner tt -j 2`, on branch c-blocks at
+Under signoff (`signoff sim signoff/foyl.toml ring --corner tt -j 2`, on
 4f4937a, the same `run.sp` as above): rows met; tt −40 °C f_low 123.576, f_high 1690.02, overlap
 191.41; tt 125 °C 154.725, 1388.57, 73.9903 MHz/MHz/% (run H: 154.725, 1388.53, 73.9898); every
 figure within 0.027 % of run H's; ngspice's Total analysis time 196 and 186 s (run H's, eight
@@ -135,7 +135,7 @@ every point (50 steps a cycle at 1 GHz; design review R19 found a 50 ps step aga
 the I clock 0.25 %), and 150 ns for each slow point, whose period still drifts 0.4 % between
 100 and 220 ns at ss −40 °C in band 0 (a scratch 300 ns run of that point at 50 ps).
 
-### The step (issue 19)
+### The step (R37)
 
 The main run's 20 ps step was 25.8 steps a cycle on band 7 at 1.2 V at ff −40 °C (1938.7 MHz),
 31 at tt and 38.5 at ss −40 °C, short of the kit notes' 50 a cycle for a frequency. Each point's

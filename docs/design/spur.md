@@ -49,7 +49,7 @@ and the ring's and psdiv's own jitter.
 ## Figures
 
 Runs: `signoff sim signoff/foyl.toml spur --corner C --at rate=R`, 06:29–06:39, bench of commit
-5ab9552, on the working tree of that time (the other blocks as their designers had them; the
+5ab9552, on the working tree of that time (the other blocks as they stood then; the
 pump code is what `cp_code` returned then: code 1 is 20 µA, code 0 is 15 µA).
 
 | corner, rate | band | cp code | Kvco_I (MHz/V) | vctrl lock (V) | A at 40 MHz (µV) | ref_spur_dbc | static phase (ps, fb − ref) | drift (ps) | CPU (s) |
@@ -76,7 +76,7 @@ against the 0.6 µs run's 7.2 µV, −80.6 dBc, with the static phase 0.15 ps ap
 
 ![spur bench, tt, 400 MHz](../plots/spur_tt_400.png)
 
-The plot is `signoff sim signoff/foyl.toml spur --corner tt --at rate=400` on branch h-ci at
+The plot is `signoff sim signoff/foyl.toml spur --corner tt --at rate=400` on
 955397f (the design of run G): −84.38 dBc and 12.96 ps, run G's figures. `make plots` draws it
 from a finished run's `spur_loop.dat` and printed gain with the bench's own `judge` and `draw`,
 and refuses a run whose spur, judged again, is not the one it printed; `--plot PNG` draws the
@@ -88,11 +88,11 @@ signoff (`--plot`, scratch runs, `make loop`) have none. A loop deck of 06:08, r
 scratch folder with the same header and cells, gave a 40 MHz amplitude 4.8 dB lower and a static
 phase 0.7 ps lower than under signoff. Every figure in the table is from signoff.
 
-**Cost.** 50–80 CPU-s a run against the 30 s the brief sets (5 CPU-minutes for nine runs in CI):
+**Cost.** 50–80 CPU-s a run against the 30 s the plan sets (5 CPU-minutes for nine runs in CI):
 six to eight ring runs of 5–8 s each (band search 3–4, lock 2–3, gain 1) and the loop's 0.6 µs,
 about 13 s. The ring runs are `benches/measure.py`'s, imported and not changed here.
 
-## Cost, issue 19
+## Cost (R37)
 
 The plan's share: 8 CPU-minutes for the nine points; CI run K counted 21.6 at −j 16 on 8 cores.
 Bottom up (b64aa4a), `signoff sim signoff/foyl.toml spur --corner C --at rate=R -j 1 --out
@@ -138,5 +138,5 @@ same eight decks but for their folders' paths).
 
 ## Not done
 
-- The `cp_i` table (a team mate's): the runs used `cp_code()` as it stood (codes 0 and 1).
+- The `cp_i` table (`foyl_pkg`'s, not this bench's): the runs used `cp_code()` as it stood (codes 0 and 1).
 - The regulator's dynamic response and mismatch (see above).

@@ -33,8 +33,8 @@
   (the round-3 latch pair, 2/0.3), and 0.32° with a latch pair of 1/0.15: the latch's kick still
   reached the divider through the coupling capacitors. With the comparators held off the two starts agree to 0.002°, so the kick
   is the whole of it; behind the preamp they are 0.07° apart (Figures). See `docs/failures.md`.
-- **Slip detector.** The logic records the quadrants at its own clock; `out` is that clock (issue 4,
-  case 3). A full turn of q1 q0 (four changes, bits alternating) is a slip (R10); the bench's
+- **Slip detector.** The logic records the quadrants at its own clock; `out` is that clock
+  (S3). A full turn of q1 q0 (four changes, bits alternating) is a slip (R10); the bench's
   quadrant_turns applies the same rule.
 
 ## Ports and files
@@ -65,7 +65,7 @@ ss 230 s, ff 271 s: 12.4 CPU-minutes for the three, against 30.7 in run G (CI on
 ## Figures (round 4)
 
 Runs `signoff sim signoff/foyl.toml tap --corner <c> -j 1 --out build/work/tapB/so_<c>`, c = tt, ss, ff,
-on branch h-tap at f9b996c (the netlists the runs used match that commit's export device for device).
+on f9b996c (the netlists the runs used match that commit's export device for device).
 
 | figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) |
 |---|---|---|---|
@@ -83,7 +83,7 @@ on branch h-tap at f9b996c (the netlists the runs used match that commit's expor
 The ring frequencies are the bench's tap_fin_mhz_<k>, op's mean period after 15 ns. Duty is out's
 high share of 20–80 ns in the locked cases (out drives the logic, which uses its rising edges).
 
-Since issue 19 the step is capped at 9.5 ps, 50 a cycle of the 2099 MHz point at ff (10 ps
+Since the R37 cost cut the step is capped at 9.5 ps, 50 a cycle of the 2099 MHz point at ff (10 ps
 was 47.6): the same rows and ratios, the frequencies within 0.021 %, the duty figures within
 0.31 % (tt 51.3 / 52.5 / 52.5, ss 52.0 / 53.8 / 53.8, ff 50.8 / 51.7 / 51.7), CPU 233 / 237 / 283 s
 (docs/design/cost.md).
