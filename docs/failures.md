@@ -890,6 +890,15 @@ named corner and rate unless said otherwise.
    0.59 (step_err_pct 6.51 / 11.38); the ten cycles' CPU 421 -> 558 s at tt 320 and 413 -> 499
    at ss 320 (the driver's own count, at a load of 6-8).
 
+20. **ff 400 wobbles from cycle to cycle** (item 19's fix, the same scratch driver): the other
+   four two-run points came to rest (ff 320 0.05, tt 320 0.12, ss 400 0.11, ss 320 0.59 ps a cycle;
+   tt 360 0.25), but ff 400 read fb - ref -1.52, -0.36, 0.03, -1.79, -0.87, -3.44, -1.21, -2.16 ps
+   over its eight cycles (2.57 over the last four, 0.43 a cycle net), with the I period per
+   reference cycle alternating 2499.7-2500.2 ps and vctrl's cycle means by about 30 uV: a
+   period-two wobble, not a drift. Its probes read the charge moving 47.5 uA a ps of up - dn
+   against the pump's 21 (as at ff 320, 42.4, which rests). Not traced; model_agreement stays
+   pending at ff 400 with its figure read anyway (4.91 %).
+
 ## Failures: the logic and the spur bench
 
 The logic's failures (psdiv released on ref's falling edge; a turn while step 5 settled taken

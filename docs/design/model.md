@@ -341,7 +341,7 @@ fitted at trim code 8, not at the code picked. The bench now (`start_at_rest` in
   delay moves by a few ps (the converter's 546 → 540 → 541.5 ps at tt 320) and the loop answers
   it over the next cycles.
 
-The tries that led here are loop bench items 15–19 of docs/failures.md.
+The tries that led here are loop bench items 15–20 of docs/failures.md; ff 400 still wobbles from cycle to cycle (item 20).
 
 ## The loop bench's cost and CI's wall time (R19, R31)
 
