@@ -41,6 +41,11 @@ STEP = 25e-12            # the transistor loop's largest step: at 50 ps its firs
 # on the step; lock is judged on it (R24), and the row's pe on the ten cycles.
 SETTLE_STEP = 50e-12
 SETTLE_OPTIONS = "xtrtol=7"
+# The ten cycles' runs (the free run, the two probes and the ten cycles): at STEP the ring's
+# period at ff 400 jittered by about 0.2 ps from cycle to cycle and the filter's charge with it,
+# 2.57 ps a cycle of fb - ref; at 15 ps that point rested at 0.27, its ten cycles' CPU 1.13 times
+# (docs/failures.md, loop bench items 21-22)
+REST_STEP = 15e-12
 # At rest (R38): the ring within 80 ppm of its target at the lock vctrl (80 ppm of a reference
 # period is 2 ps), and the ten cycles start from the settling run's filter state; fb - ref may
 # move at most REST_PS a cycle over the cycles before the step, else the step is not from rest.
@@ -505,7 +510,7 @@ set wr_vecnames
 wrdata {sim.dir}/{tag}.dat {vecs}
 echo "done = 1"
 """
-    sim.run(tag, loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, vecs, tail,
+    sim.run(tag, loop_deck(band, trim, lk, rate, icode, t_ref0, t_stop, vecs, tail, step=REST_STEP,
                            start=start, t_en=0, t_pre=T_PRE_REST))
     w = waves.read_wrdata(sim.dir / f"{tag}.dat", names)
     h = sim.cond["vdd"] / 2
@@ -988,7 +993,7 @@ def cmd_loop(args):
             f"{figs_start['probe_pe_ps']:.1f} / {figs_start['probe2_pe_ps']:.1f} ps, slope "
             f"{figs_start['probe_slope']:.3f}; the reference {start['e_rest'] * 1e12:.1f} ps before fb")
         res, _ = loop_run(sim, band, code, lk, rate, icode, (N_SHORT + 0.5) * TREF, "tencyc",
-                          start=start, power_after_step=True)
+                          step=REST_STEP, start=start, power_after_step=True)
         cost_mark("tencyc")
         # the sign on the edges (the true phase error), the detector pulsing on both outputs
         # in every one of the ten cycles (a dead detector or pump never passes)

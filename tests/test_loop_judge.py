@@ -365,6 +365,7 @@ def run_start(monkeypatch, moves, f_ring=640.32e6, busy=False, dead=False):
 
     def deck(band, trim, lk, rate, icode, t_ref0, *a, **k):
         sim.t_ref0, sim.start = t_ref0, k["start"]
+        sim.steps = getattr(sim, "steps", []) + [k.get("step")]
         # the settled filter's deck runs the ring at f_ring, the moved one at the rate
         sim.off = sim.f_ring / 640e6 - 1 if k["start"]["vctrl"] == 1.0 else 0.0
         return ""
@@ -389,6 +390,14 @@ def test_start_at_rest_places_the_reference_for_the_rest(monkeypatch):
     assert figs["pe_rest_ps"] == pytest.approx(33.0, abs=0.1)
     assert figs["probe_icp_ua"] == pytest.approx(20.0, abs=0.1)
     assert start["e_rest"] == pytest.approx((PE_TR - PE0) / SLOPE, abs=0.3e-12)
+
+
+def test_start_at_rest_runs_every_deck_at_the_rest_step(monkeypatch):
+    """The free run and both probes are made at REST_STEP, finer than the whole run's STEP (at
+    25 ps the ring's period jittered from cycle to cycle at ff 400)."""
+    sim, _ = run_start(monkeypatch, [])
+    assert sim.steps == [foyl.REST_STEP] * 3
+    assert foyl.REST_STEP < foyl.STEP
 
 
 def test_start_at_rest_moves_the_filter_by_the_rings_offset(monkeypatch):

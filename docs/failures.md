@@ -899,6 +899,23 @@ named corner and rate unless said otherwise.
    against the pump's 21 (as at ff 320, 42.4, which rests). Not traced; model_agreement stays
    pending at ff 400 with its figure read anyway (4.91 %).
 
+21. **ff 400's wobble is the 25 ps step's** (CI run O's ff 400 ten-cycle deck, rerun by hand
+   to 275 ns under signoff's ngspice start-up file, C1's node saved too): at 25 ps it repeats run O
+   to the digit (fb - ref -1.52 ... -2.16 ps), and C1's voltage, the filter's charge, steps +2.6,
+   +0.2, +2.3, -0.9, +3.6, -3.5, +1.2 uV a cycle (0.14 fC, about 7 ps of the pump's 21 uA) while
+   up - dn moves 2 ps at most and out of step with it; psdiv's delay after the I edge moves 0.6 ps.
+   At a 5 ps cap the same deck runs smooth: psdiv's delay 298.57-298.60 ps, the I period and C1
+   monotone, fb - ref closing 21.8, 17.1, 14.9, 13.2, 10.9, 9.1, 7.4 ps a cycle (the ring 0.1 %
+   off its 25 ps self, so the rest found at 25 ps is 127 ps away), at 3.1 times the CPU (895
+   against 289 s). Caps of 15 and 10 ps (run without the start-up file, so not run O's figures)
+   still moved psdiv's delay +-0.6 and +-0.25 ps.
+22. **Fix: the ten cycles' runs at 15 ps** (`REST_STEP`: the free run, both probes and the ten
+   cycles; the whole run and the settling run keep their steps). `signoff sim signoff/foyl.toml
+   loop` at each two-run point with the change, one point a process, five or two at once:
+   tencyc_drift_ps 0.27 / 0.33 / 0.48 / 0.47 / 0.14 / 0.12 and step_err_pct 5.55 / 6.95 / 7.10 /
+   11.14 / 11.62 / 5.40 % at ff 400 / tt 320 / tt 360 / ss 320 / ss 400 / ff 320, every point at
+   rest; the ten cycles' CPU 948-1061 s a point (794-942 in run O, beside seven other runs).
+
 ## Failures: the logic and the spur bench
 
 The logic's failures (psdiv released on ref's falling edge; a turn while step 5 settled taken
@@ -1159,6 +1176,15 @@ stand-in session has no `log`). Cause: the new note named the session's open log
 test's stand-in, like any object with only a name, lacks; the whole suite had not been run after
 that change. Fix (9b3b397): the note names `NAME.log` from the session's name, as the session
 writes it; the test now also checks the note's words; 529 passed.
+
+### CI: run O took 74 minutes (R31)
+Seen: CI run O (`bash .ci/run` on a clean clone of 5fcefb8, empty HOME, 8 cores, nothing else
+running, 12:22-13:37 UTC 2026-12-25) exited 0 in 74 min 17 s with 561.0 CPU-minutes (foyl SIGNOFF
+OPEN, 67 of 68 items, model_agreement pending at ff 400; foyl_ilfd SIGNOFF PASS; 3 of 3 faults
+caught; 539 tests passed). Cause: the cores stayed 94 % busy, and the ten cycles' rest (R42: the
+free run, two probes and eight cycles before the step) costs 794-942 CPU-s a point, so each of
+the six two-run points took 21.5-25.4 CPU-minutes against 18. Not mended: at that load, R37's 60
+minutes holds about 450 CPU-minutes, 111 fewer than run O's (R31-ci-wall, loop-cost).
 
 ## Failures: the logic's OpenROAD flow (flow/)
 
