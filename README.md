@@ -25,14 +25,10 @@ complete the loop.
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
 its state, from the run named here:
 
-- **Run N**, CI's run: `bash .ci/run` on a clean clone of c75d632 with an empty HOME, 23:22 UTC
-  on 2026-12-24 to 00:49 on the 25th, 8 cores: 86 min 48 s, 665.8 CPU-minutes in all processes.
-- foyl **SIGNOFF OPEN**, 67 of its 68 spec items passed, the one left `model_agreement` (on the
-  pending list); foyl_ilfd **SIGNOFF PASS**; the three planted faults were caught.
-- Run N's `make test` still exited 1, on one known-answer test that c75d632's change to the ilfd
-  bench's note on a void ngspice-session run had broken (the test's stand-in session has no open
-  log); mended after run N in 9b3b397, where the whole test suite passes, and not yet through a
-  whole CI run (docs/failures.md, CI items).
+- **Run Q**, CI's run: `bash .ci/run` on a clean clone of 73a695f with an empty HOME and nothing
+  else running, 8 cores, 14:55–16:18 UTC on 2026-12-25: 82 min 57 s, 615.8 CPU-minutes in all processes.
+- foyl **SIGNOFF PASS**, 68 of its 68 spec items passed; foyl_ilfd **SIGNOFF PASS**; the three planted faults were caught; 540 known-answer
+  tests passed.
 
 The divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x)
 comes from a bench that holds the divider and simulated its extraction** (the merged netlist:
@@ -40,7 +36,7 @@ each run folder's `cells.spice`, under signoff's title line "* The cells of benc
 "* ilfd, extracted by the project"; the `values.csv` of foyl's run labels every row
 "schematic", pending `values-netlist-label`); the rest are on schematics (blocks not drawn).
 Where a row runs at several points, the figure is the worst; the generated datasheet
-(`docs/datasheet.md`, from run N) gives every point.
+(`docs/datasheet.md`, from run Q) gives every point.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -60,7 +56,7 @@ Where a row runs at several points, the figure is the worst; the generated datas
 | lock_time (x) | ≤ 25 µs | 18.0–18.1 | 17.9–18.0 | 18.0–18.1 | met (model) |
 | ref_spur (320/360/400) (x) | ≤ −35 dBc | −78.2 / −76.2 / −77.7 | −76.8 / −75.2 / −71.9 | −94.7 / −89.1 / −91.0 | met |
 | loop_lock (320 / 400; tt 360 swallow) (x) | 1 | 1 / 1; 1 | 1 / 1 | 1 / 1 | met |
-| model_agreement (320 / 400) (x) | ≤ 20 % | not at rest / 6.92 (whole run) | not at rest | not at rest | pending: no two-run point at rest before its step (fb − ref moved 25–77 ps a cycle against 2); read anyway 9.06 (tt 320), 11.96 / 8.31 (ss), 11.73 / 8.56 % (ff) |
+| model_agreement (320 / 400) (x) | ≤ 20 % | 6.95 / 6.92 (whole run) | 11.14 / 11.62 | 5.40 / 5.55 | met: each two-run point at rest before its step (tencyc_drift_ps 0.12–0.48 ps a cycle against 2; tt 360, not a point of the row, 7.10 %) |
 | power (400) (x) | ≤ 14 mW | 6.89 mW (the whole transistor run) | — | — | met |
 | static_phase_error (stretch; tt only, 320 / 360 / 400) (x) | ≤ 30 ps | 18.4 / 14.7 / 11.9 | — | — | met |
 | power_stretch (stretch) (x) | ≤ 10 mW | 6.89 mW | — | — | met |
@@ -73,7 +69,7 @@ Where a row runs at several points, the figure is the worst; the generated datas
 
 ![The divider as drawn (make layout-plot)](docs/plots/ilfd_layout.png)
 
-![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run N)](docs/plots/lock_transient_tt_400.png)
+![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run Q)](docs/plots/lock_transient_tt_400.png)
 
 The README shows these two plots; the datasheet's Plots shows every committed plot (the tuning
 curves, the lock transient, the model's step against transistors, the spur, the phase noise by
@@ -100,11 +96,10 @@ both sign-off configurations, simulates its extraction (`VIEW=behav` needs neith
 tt 400 (the loop bench's run on 77180f1). `make loop CORNER=ss RATE=320` picks another corner
 (tt, ss, ff) and rate (320, 360, 400); an unknown one stops at once with the valid list (`make
 point` checks a pair alone). `python3 benches/foyl.py loop --two-runs` runs CI's settling run and
-ten transistor cycles instead (19.6–26.6 CPU-minutes a point in the loop bench's runs on 77180f1
-and cf4cd6f and in runs L and N). `make loop VIEW=behav` runs the behavioural loop (no kit, no
+ten transistor cycles instead (26.9–31.6 CPU-minutes a point in run Q, the cores full). `make loop VIEW=behav` runs the behavioural loop (no kit, no
 netlists; 42.5 CPU-seconds, Quick targets).
 
-**`make test`** took 86 min 48 s on 8 cores and 665.8 CPU-minutes in run N (CI's cost by bench:
+**`make test`** took 82 min 57 s on 8 cores and 615.8 CPU-minutes in run Q (CI's cost by bench:
 docs/design/cost.md, section "CI's cost"). It runs `make layout`, then `signoff run
 signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once
 (56 runs in flight, every ngspice run taking one of the cores' slots), and beside them the

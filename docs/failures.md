@@ -915,6 +915,7 @@ named corner and rate unless said otherwise.
    tencyc_drift_ps 0.27 / 0.33 / 0.48 / 0.47 / 0.14 / 0.12 and step_err_pct 5.55 / 6.95 / 7.10 /
    11.14 / 11.62 / 5.40 % at ff 400 / tt 320 / tt 360 / ss 320 / ss 400 / ff 320, every point at
    rest; the ten cycles' CPU 948-1061 s a point (794-942 in run O, beside seven other runs).
+   CI run Q (73a695f) read each of these figures again to the digit: foyl SIGNOFF PASS.
 
 ## Failures: the logic and the spur bench
 
@@ -1185,6 +1186,10 @@ caught; 539 tests passed). Cause: the cores stayed 94 % busy, and the ten cycles
 free run, two probes and eight cycles before the step) costs 794-942 CPU-s a point, so each of
 the six two-run points took 21.5-25.4 CPU-minutes against 18. Not mended: at that load, R37's 60
 minutes holds about 450 CPU-minutes, 111 fewer than run O's (R31-ci-wall, loop-cost).
+Run Q (clean clone of 73a695f, 14:55-16:18 UTC, nothing else running), with the ten cycles'
+runs at 15 ps (loop bench item 22), took 82 min 57 s and 615.8 CPU-minutes: foyl SIGNOFF PASS,
+68 of 68 items, foyl_ilfd SIGNOFF PASS, 540 tests passed; the six points 26.9-31.6 CPU-minutes,
+their ten cycles' runs 1137-1333 CPU-s (1.4 times run O's at 25 ps in CI, 1.13 alone at ff 400).
 
 ## Failures: the logic's OpenROAD flow (flow/)
 

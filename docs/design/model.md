@@ -98,9 +98,9 @@ ss 360 to 2062 at ff 360).
 
 ## Figures
 
-From CI run O (`bash .ci/run` on a clean clone of 5fcefb8, 2026-12-25): the model bench's nine
-points, each run folder's `command.log` under `build/signoff/foyl/spec/model/` (15.6 CPU-minutes
-for the nine, from the run's bench table). The table's earlier figures, run M on 2b84f30, differ
+From CI run Q (`bash .ci/run` on a clean clone of 73a695f, 2026-12-25): the model bench's nine
+points, each run folder's `command.log` under `build/signoff/foyl/spec/model/` (14.8 CPU-minutes
+for the nine, from the run's bench table; run O on 5fcefb8 printed every figure alike). The table's earlier figures, run M on 2b84f30, differ
 from these by at most 3 % (Kvco at ff 320: 1368 MHz/V in run M, 1330 here).
 
 | corner, rate | band | cp_i | Kvco (MHz/V) | Icp (µA) | bw (MHz) | margin (°) | lock (µs) | jitter (ps) |
@@ -115,11 +115,11 @@ from these by at most 3 % (Kvco at ff 320: 1368 MHz/V in run M, 1330 here).
 | ff 360 | 2 | 20 µA | 1720 | 21.08 | 2.19 | 60.7 | 18.01 | |
 | ff 400 | 2 | 20 µA | 1712 | 21.08 | 1.97 | 60.5 | 18.06 | 6.88 |
 
-Rows: bandwidth 1–3 MHz, margin ≥ 50°, lock ≤ 25 µs, jitter ≤ 15 ps at ss 400: all met in run O.
+Rows: bandwidth 1–3 MHz, margin ≥ 50°, lock ≤ 25 µs, jitter ≤ 15 ps at ss 400: all met in run Q.
 The lock time is 2 (bias, preset) + 3.6 (band search) + 3.01 (tap lock) + 8.1 (trim, worst) +
 1.15–1.35 µs (close).
 
-Jitter by source (I clock, 10 kHz–20 MHz, ps rms; run O):
+Jitter by source (I clock, 10 kHz–20 MHz, ps rms; run Q):
 
 | source | ss 400 | tt 400 | ff 400 | budget |
 |---|---|---|---|---|
@@ -147,17 +147,12 @@ Regulator (R5), from the same runs, crossover / margin of A = H/(1 − H):
 Pump up/dn mismatch at the lock vctrl: 0.14–0.51 % (tt, ss), 1.10–1.21 % (ff). Filter: R 8.01 /
 9.55 / 6.72 kΩ, C1 45.5 / 51.0 / 40.2 pF, C2 0.59 / 0.66 / 0.52 pF at tt / ss / ff.
 
-The phase-noise plot is the model bench of `signoff sim signoff/foyl.toml model --corner ss --at
-rate=400` on 955397f (the design of run G): jitter 9.89 ps, as in run G, with the
-ring 5.16, the regulator's OTA 5.18, the filter resistor 4.74 and the pump 4.43 ps. `make plots`
-draws it from the bench's `noise_by_source.npz`, which the bench writes in its run folder at
-every 400 MHz point, so the final CI run's can replace it. The committed tuning curves are from
-`make model CORNER=ss RATE=400` (06:26, the model's sources of 2b84f30): every band at vctrl
-0.8–1.2 V in 0.1 V steps, on transistors with the ring's loads. The model bench now measures them
-itself at ss 400 (three points a band, section "The model bench's cost (R37)") and leaves them in its run folder
-as `tuning_curves.csv` and `tuning_curves.npz`, so the CI run's own can replace the plot; `make
-model` draws both plots into `build/model/CORNER_RATE/` with the data, and `make plots` redraws
-them into `docs/plots/`.
+The phase-noise plot and the tuning curves are `make plots` on CI run Q's run folder of the model
+bench at ss 400 (its `noise_by_source.npz` and `tuning_curves.npz`, which the bench writes at
+every 400 MHz point and, for the curves, at ss 400: three points a band, section "The model
+bench's cost (R37)"): jitter 9.08 ps, the ring 3.38, the regulator's OTA 5.19, the filter
+resistor 4.72 and the pump 4.41 ps. `make model` draws both plots into `build/model/CORNER_RATE/`
+with the data, and `make plots` redraws them into `docs/plots/`.
 
 ![phase noise by source, ss 400 MHz](../plots/phase_noise_by_source.png)
 ![ring tuning curves, ss](../plots/tuning_curves.png)
@@ -345,24 +340,26 @@ fitted at trim code 8, not at the code picked. The bench now (`start_at_rest` in
 
 The tries that led here are loop bench items 15–20 of docs/failures.md.
 
-In CI run O (`bash .ci/run` on a clean clone of 5fcefb8, 2026-12-25; each point's
-`command.log` under `build/signoff/foyl/spec/loop/`):
+In CI run Q (`bash .ci/run` on a clean clone of 73a695f, 2026-12-25; each point's
+`command.log` under `build/signoff/foyl/spec/loop/`), with run O's (5fcefb8, the ten cycles'
+runs at 25 ps) beside it:
 
-| point | tencyc_drift_ps | step_err_pct | the ten cycles' CPU-s (with free run and probes) | the point's CPU-minutes |
+| point | tencyc_drift_ps (run O) | step_err_pct (run O) | the ten cycles' CPU-s, free run and probes with them (run O) | the point's CPU-minutes (run O) |
 |---|---|---|---|---|
-| tt 320 | 0.12 | 6.51 | 823 | 21.5 |
-| tt 360 (not a point of the row) | 0.25 | 6.85 | 834 | 22.9 |
-| ss 320 | 0.59 | 11.25 | 794 | 21.7 |
-| ss 400 | 0.11 | 11.87 | 823 | 21.8 |
-| ff 320 | 0.05 | 6.96 | 905 | 23.5 |
-| ff 400 | 2.57 (not at rest) | none; 4.90 read anyway | 942 | 25.4 |
-| tt 400 (the whole run) | — | 6.92 | — | 49.4 |
+| tt 320 | 0.33 (0.12) | 6.95 (6.51) | 1257 (823) | 28.3 (21.5) |
+| tt 360 (not a point of the row) | 0.48 (0.25) | 7.10 (6.85) | 1251 (834) | 29.5 (22.9) |
+| ss 320 | 0.47 (0.59) | 11.14 (11.25) | 1137 (794) | 26.9 (21.7) |
+| ss 400 | 0.14 (0.11) | 11.62 (11.87) | 1250 (823) | 28.8 (21.8) |
+| ff 320 | 0.12 (0.05) | 5.40 (6.96) | 1304 (905) | 29.7 (23.5) |
+| ff 400 | 0.27 (2.57, not at rest) | 5.55 (none; 4.90 read anyway) | 1333 (942) | 31.6 (25.4) |
+| tt 400 (the whole run, 25 ps) | — | 6.92 (6.92) | — | 50.3 (49.4) |
 
-model_agreement is met at five of its six points and stays pending at ff 400. There fb − ref
-read −1.52, −0.36, 0.03, −1.79, −0.87, −3.44, −1.21, −2.16 ps over the eight cycles before the
-step, and the cause is the transistor deck's 25 ps step, not the loop (item 21): rerun by hand
-to the step, the I period jitters by about 0.2 ps from one reference cycle to the next at 25 ps
-and runs smooth at 5 ps, which would cost several times the ten cycles' CPU at every point.
+At 25 ps (run O) ff 400 was not at rest: fb − ref read −1.52, −0.36, 0.03, −1.79, −0.87, −3.44,
+−1.21, −2.16 ps over the eight cycles before the step, and the cause was the transistor deck's
+step, not the loop (docs/failures.md, loop bench item 21): rerun by hand, the I period jittered
+by about 0.2 ps from one reference cycle to the next at 25 ps and ran smooth at 5 ps. At 15 ps
+(`REST_STEP`, item 22) every point rests, and model_agreement is met at its six points, 11.62 %
+at worst (ss 400); the ten cycles' runs cost about 40 % more CPU in CI than at 25 ps.
 
 ## The loop bench's cost and CI's wall time (R19, R31)
 
