@@ -43,8 +43,8 @@ SETTLE_STEP = 50e-12
 SETTLE_OPTIONS = "xtrtol=7"
 # The ten cycles' runs (the free run, the two probes and the ten cycles): at STEP the ring's
 # period at ff 400 jittered by about 0.2 ps from cycle to cycle and the filter's charge with it,
-# 2.57 ps a cycle of fb - ref; at 15 ps that point rested at 0.27, its ten cycles' CPU 1.13 times
-# (docs/failures.md, loop bench items 21-22)
+# 2.57 ps a cycle of fb - ref; at 15 ps that point rested at 0.27. The ten cycles' CPU: 1.13
+# times at ff 400 alone, 1.4 times in CI (docs/failures.md, loop bench items 21-22)
 REST_STEP = 15e-12
 # At rest (R38): the ring within 80 ppm of its target at the lock vctrl (80 ppm of a reference
 # period is 2 ps), and the ten cycles start from the settling run's filter state; fb - ref may

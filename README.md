@@ -26,9 +26,10 @@ Every binding row of the specification, its limit, its figure at each corner whe
 its state, from the run named here:
 
 - **Run Q**, CI's run: `bash .ci/run` on a clean clone of 73a695f with an empty HOME and nothing
-  else running, 8 cores, 14:55–16:18 UTC on 2026-12-25: 82 min 57 s, 615.8 CPU-minutes in all processes.
-- foyl **SIGNOFF PASS**, 68 of its 68 spec items passed; foyl_ilfd **SIGNOFF PASS**; the three planted faults were caught; 540 known-answer
-  tests passed.
+  else running, 8 cores, 14:55–16:18 UTC on 2026-12-25: 82 min 57 s, 615.8 CPU-minutes in all
+  processes.
+- foyl **SIGNOFF PASS**, 68 of its 68 spec items passed; foyl_ilfd **SIGNOFF PASS**; the three
+  planted faults were caught; 540 known-answer tests passed.
 
 The divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x)
 comes from a bench that holds the divider and simulated its extraction** (the merged netlist:
@@ -96,8 +97,8 @@ both sign-off configurations, simulates its extraction (`VIEW=behav` needs neith
 tt 400 (the loop bench's run on 77180f1). `make loop CORNER=ss RATE=320` picks another corner
 (tt, ss, ff) and rate (320, 360, 400); an unknown one stops at once with the valid list (`make
 point` checks a pair alone). `python3 benches/foyl.py loop --two-runs` runs CI's settling run and
-ten transistor cycles instead (26.9–31.6 CPU-minutes a point in run Q, the cores full). `make loop VIEW=behav` runs the behavioural loop (no kit, no
-netlists; 42.5 CPU-seconds, Quick targets).
+ten transistor cycles instead (26.9–31.6 CPU-minutes a point in run Q, the cores full). `make
+loop VIEW=behav` runs the behavioural loop (no kit, no netlists; 42.5 CPU-seconds, Quick targets).
 
 **`make test`** took 82 min 57 s on 8 cores and 615.8 CPU-minutes in run Q (CI's cost by bench:
 docs/design/cost.md, section "CI's cost"). It runs `make layout`, then `signoff run

@@ -127,10 +127,14 @@ CI run Q (`bash .ci/run` on a clean clone of 73a695f, empty HOME, 8 cores, nothi
 took 82 min 57 s against the 60 of design review R37, and 615.8 CPU-minutes in all processes
 (.ci/run's last line) against 450. Run O (5fcefb8, the ten cycles' runs at 25 ps) took 74 min 17 s
 and 561.0; run N (c75d632) 86 min 48 s and 665.8; run M (63b995d) 105 min 50 s and 727.7. Run Q's
-bench table, each run's own CPU time: iq 232.1, the loop 224.9 (the whole tt 400 run 50.3, the six two-run points 26.9–31.6 each, their ten cycles' runs at 15 ps 1137–1333 CPU-s of it), ilfd 29.7 (and 8.9 in foyl_ilfd), tap 18.3, model 14.8, pfd 13.7, ring 10.7, spur 9.6, obuf 5.3, psdiv 4.6 (576.4 in all). Every ngspice run of the sign-off takes one of 8
-slots, one a core (benches/slots.py): a command bench's for each command, a deck bench's for its
-life from its init, before it has read its deck; the loop's whole run is served first, its points
-next, the rest in the order their process first asked. With -j 56 the whole run began about 5 minutes in (15:00:52 UTC) and ended at 60.7 minutes (15:56:29), the block decks last, then the faults (318 s); at most 10.6 GB was in use. The cores were full to the end, so
+bench table, each run's own CPU time: iq 232.1, the loop 224.9 (the whole tt 400 run 50.3, the
+six two-run points 26.9–31.6 each, their ten cycles' runs at 15 ps 1137–1333 CPU-s of it), ilfd
+29.7 (and 8.9 in foyl_ilfd), tap 18.3, model 14.8, pfd 13.7, ring 10.7, spur 9.6, obuf 5.3, psdiv
+4.6 (576.4 in all). Every ngspice run of the sign-off takes one of 8 slots, one a core
+(benches/slots.py): a command bench's for each command, a deck bench's for its life from its init, before it has read its deck; the loop's whole run is served first, its points
+next, the rest in the order their process first asked. With -j 56 the whole run began about 5
+minutes in (15:00:52 UTC) and ended at 60.7 minutes (15:56:29), the block decks last, then the
+faults (318 s); at most 10.6 GB was in use. The cores were full to the end, so
 the wall time is the CPU-minutes'. **Two cores**: at these CPU-minutes CI would take over five
 hours and cannot land in its 120 minutes while it costs more than about 220. Each share's miss is
 on `signoff/pending` with its runs (R19-ci-budget, R31-ci-wall, iq-cost, loop-cost, ilfd-cost,

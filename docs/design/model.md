@@ -100,8 +100,9 @@ ss 360 to 2062 at ff 360).
 
 From CI run Q (`bash .ci/run` on a clean clone of 73a695f, 2026-12-25): the model bench's nine
 points, each run folder's `command.log` under `build/signoff/foyl/spec/model/` (14.8 CPU-minutes
-for the nine, from the run's bench table; run O on 5fcefb8 printed every figure alike). The table's earlier figures, run M on 2b84f30, differ
-from these by at most 3 % (Kvco at ff 320: 1368 MHz/V in run M, 1330 here).
+for the nine, from the run's bench table; run O on 5fcefb8 printed every figure alike). The
+table's earlier figures, run M on 2b84f30, differ from these by at most 3 % (Kvco at ff 320:
+1368 MHz/V in run M, 1330 here).
 
 | corner, rate | band | cp_i | Kvco (MHz/V) | Icp (µA) | bw (MHz) | margin (°) | lock (µs) | jitter (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -354,12 +355,9 @@ runs at 25 ps) beside it:
 | ff 400 | 0.27 (2.57, not at rest) | 5.55 (none; 4.90 read anyway) | 1333 (942) | 31.6 (25.4) |
 | tt 400 (the whole run, 25 ps) | — | 6.92 (6.92) | — | 50.3 (49.4) |
 
-At 25 ps (run O) ff 400 was not at rest: fb − ref read −1.52, −0.36, 0.03, −1.79, −0.87, −3.44,
-−1.21, −2.16 ps over the eight cycles before the step, and the cause was the transistor deck's
-step, not the loop (docs/failures.md, loop bench item 21): rerun by hand, the I period jittered
-by about 0.2 ps from one reference cycle to the next at 25 ps and ran smooth at 5 ps. At 15 ps
-(`REST_STEP`, item 22) every point rests, and model_agreement is met at its six points, 11.62 %
-at worst (ss 400); the ten cycles' runs cost about 40 % more CPU in CI than at 25 ps.
+At 15 ps every point rests (the step's cause: docs/failures.md, loop bench items 21–22), and
+model_agreement is met at its six points, 11.62 % at worst (ss 400); the ten cycles' runs cost
+about 40 % more CPU in CI than at 25 ps.
 
 ## The loop bench's cost and CI's wall time (R19, R31)
 
