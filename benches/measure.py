@@ -12,6 +12,14 @@ class RingError(SimError):
     """The ring did not oscillate (no edges to count): a failed measurement, never a zero."""
 
 
+def diode(name, node, w, l=1):
+    """A diode-connected kit NMOS on node, as a block takes a bias current that a deck does not
+    hold it for, with the junction areas the kit's symbols give at nf = 1."""
+    return (f"{name} {node} {node} vss vss sky130_fd_pr__nfet_01v8 L={l} W={w} nf=1 "
+            f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g} "
+            f"nrd={0.29 / w:.4g} nrs={0.29 / w:.4g} sa=0 sb=0 sd=0 mult=1 m=1")
+
+
 def _has(sim, cell):
     with open(sim.netlist) as f:
         return f".subckt {cell} " in f.read().lower()
@@ -38,7 +46,7 @@ def circuit(sim, band, vctrl, loads=True, trim=8):
     lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vpd pd 0 0", ctl]
     lines += [f"Vb{k} b{k} 0 {vdd * bits[k]}" for k in range(3)]
     lines += ["Xbias pd vmid ib_cp ib_reg ib_ilfd ib_conv vdd vss bias",
-              "XDcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
+              diode("XDcp", "ib_cp", 2),
               "Xreg vctrl vreg pd ib_reg vdd vss reg",
               "Vsr vreg vreg_r 0",
               "Xring vreg_r b0 b1 b2 op on vss ring",
@@ -211,9 +219,7 @@ import numpy as np  # noqa: E402
 
 K_B = 1.380649e-23
 NOISE_SPAN = "dec 10 1e3 1e9"      # .noise from 1 kHz to 1 GHz: the 10 kHz-20 MHz band and the ring's
-BIAS_LOADS = ["XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
-              "XDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
-              "XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=8"]
+BIAS_LOADS = [diode("XDrg", "ib_reg", 2), diode("XDil", "ib_ilfd", 2), diode("XDcv", "ib_conv", 8)]
 
 
 def _wrdata(path, ncol):
@@ -316,10 +322,9 @@ def regulator(sim, vctrl, loads):
     lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vpd pd 0 0",
              f"Vctl vctrl 0 dc {vctrl:.5f} ac 1", "Iload vreg 0 dc 0.3m",
              "Xbias pd vmid ib_cp ib_reg ib_ilfd ib_conv vdd vss bias",
-             "XDcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
+             diode("XDcp", "ib_cp", 2),
              "Xreg vctrl vreg pd ib_reg vdd vss reg",
-             "XDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
-             "XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=8",
+             diode("XDil", "ib_ilfd", 2), diode("XDcv", "ib_conv", 8),
              "Cw_vmid vmid vss 10f",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for k, il in enumerate(loads):
@@ -494,19 +499,22 @@ def ring_noise(sim, band, vctrl, wave, n_points=12):
 
 def pfd_reset(sim):
     """The detector's reset pulse (s): up's width with ref and fb rising together, the pump's
-    on-time each cycle in lock (both currents flow for it)."""
+    on-time each cycle in lock (both currents flow for it). ref and fb through their drivers in
+    the part (benches/drivers.spice), en from the logic's output, the pump's switches and the
+    logic's inputs as the loads."""
     vdd = sim.cond["vdd"]
-    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ven en 0 PWL(0 0 5n 0 5.1n {vdd})",
-             f"Vr ref 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)",
-             f"Vf fb 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)",
+    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Venb enb 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)",
+             f"Vr rs 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)",
+             f"Vf fs 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)",
+             "Xdr rs ref vdd vss refdrv", "Xdf fs fb vdd vss fbdrv", "Xde enb en vdd vss invh",
              "Xpfd ref fb en up upb dn dnb late miss vdd vss pfd",
-             "Cu up vss 5f", "Cub upb vss 5f", "Cd dn vss 5f", "Cdb dnb vss 5f",
+             "Xsw up upb dn dnb vdd vss cpsw", "Xlt late vdd vss ffd", "Xms miss vdd vss ffd",
              ".options method=trap", ".control", "set num_threads=1",
              "tran 10p 60n 0 10p",
              f"meas tran tu1 when v(up)={vdd / 2} rise=1 td=49n",
              f"meas tran tu2 when v(up)={vdd / 2} fall=1 td=49n",
              "let w_ps = (tu2 - tu1) * 1e12", "echo reset_ps = $&w_ps", ".endc"]
-    fig = sim.run("pfd_reset", "\n".join(lines), levels=())
+    fig = sim.run("pfd_reset", "\n".join(lines), levels=("benches/drivers.spice",))
     if "reset_ps" not in fig or not fig["reset_ps"] > 0:
         raise SimError("pfd_reset: no reset pulse on up")
     return fig["reset_ps"] * 1e-12
@@ -545,20 +553,28 @@ def pulse_limit(w):
 
 def pfd_limit(sim, icode, vctrl):
     """The detector's pulse limit on transistors at this corner (R21): pfd, cp at its code and
-    lpf from vctrl, with the top's wire loads and an ideal 10 uA bias, once per PFD_CASES
-    (fb offset from ref); up and dn widths at vdd/2 in the second cycle. Returns pulse_limit()."""
+    lpf from vctrl, each pump on its own bias as in the part, once per PFD_CASES (fb offset from
+    ref), each detector with its own ref and fb drivers in the part and the logic's levels through its output
+    cells (benches/drivers.spice); up and dn widths at vdd/2 in the second cycle. Returns
+    pulse_limit()."""
     vdd = sim.cond["vdd"]
-    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ven en 0 PWL(0 0 5n 0 5.1n {vdd})",
-             f"Va0 a0 0 {vdd * (icode & 1)}", f"Va1 a1 0 {vdd * (icode >> 1 & 1)}",
-             f"Vmid vmid 0 {vctrl:.5f}",
-             f"Vr ref 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)", "Cwr ref vss 42f"]
+    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Venb enb 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)",
+             f"Vhi hi 0 {vdd}", "Vlo lo 0 0",
+             f"Vr rs 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)",
+             "Xde enb en vdd vss invh", "Xdp hi pd vdd vss invh", "Xdpr hi pr vdd vss invh",
+             f"Xd0 {'lo' if icode & 1 else 'hi'} a0 vdd vss invh",
+             f"Xd1 {'lo' if icode >> 1 & 1 else 'hi'} a1 vdd vss invh"]
     ic = []
     for k, (c, e) in enumerate(PFD_CASES.items()):
-        lines += [f"Vf{k} fb{k} 0 PULSE(0 {vdd} {25e-9 + e:.5g} 50p 50p 12.45n 25n)",
-                  f"Cwf{k} fb{k} vss 21f",
-                  f"Xpfd{k} ref fb{k} en up{k} upb{k} dn{k} dnb{k} late{k} miss{k} vdd vss pfd",
-                  f"Xcp{k} up{k} upb{k} dn{k} dnb{k} en 0 vmid ib{k} a0 a1 vc{k} vdd vss cp",
-                  f"Xlpf{k} vc{k} vss lpf", f"Ib{k} vdd ib{k} DC 10u"]
+        lines += [f"Vf{k} fs{k} 0 PULSE(0 {vdd} {25e-9 + e:.5g} 50p 50p 12.45n 25n)",
+                  f"Xdr{k} rs ref{k} vdd vss refdrv", f"Xdf{k} fs{k} fb{k} vdd vss fbdrv",
+                  f"Xpfd{k} ref{k} fb{k} en up{k} upb{k} dn{k} dnb{k} late{k} miss{k} vdd vss pfd",
+                  f"Xlt{k} late{k} vdd vss ffd", f"Xms{k} miss{k} vdd vss ffd",
+                  f"Xb{k} pd vmid{k} ib{k} ibr{k} ibi{k} ibc{k} vdd vss bias",
+                  f"Xcp{k} up{k} upb{k} dn{k} dnb{k} en pr vmid{k} ib{k} a0 a1 vc{k} vdd vss cp",
+                  f"Xlpf{k} vc{k} vss lpf", f"Cwm{k} vmid{k} vss 10f", f"Cwi{k} ib{k} vss 10f"]
+        lines += [diode(f"XDrg{k}", f"ibr{k}", 2), diode(f"XDil{k}", f"ibi{k}", 2),
+                  diode(f"XDcv{k}", f"ibc{k}", 8)]
         lines += [f"Cw{n}{k} {n}{k} vss 5f" for n in ("up", "upb", "dn", "dnb")]
         ic.append(f"v(vc{k})={vctrl:.5f}")
     lines += [".ic " + " ".join(ic), ".options method=trap", ".control", "set num_threads=1",
@@ -570,7 +586,7 @@ def pfd_limit(sim, icode, vctrl):
                       f"targ v({n}{k}) val={h} td=45n fall=1",
                       f"let ps_{n}{k} = w{n}{k} * 1e12", f"echo w{n}{k}_ps = $&ps_{n}{k}"]
     lines += [".endc"]
-    fig = sim.run("pfd_limit", "\n".join(lines), levels=())
+    fig = sim.run("pfd_limit", "\n".join(lines), levels=("benches/drivers.spice",))
     w = {}
     for k, c in enumerate(PFD_CASES):
         try:

@@ -28,7 +28,8 @@ Xcq qp qn qclk ib_conv vdd vss cml2cmos
 Cqdum qclk vss 3f
 Cpsd iclk vss 3f
 * ib_cp is sunk by a diode as the pump would
-XDcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
+XDcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * wire loads as in foyl_analog.spice
 Cw_vmid  vmid  vss 10f

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
 import waves  # noqa: E402
+import measure  # noqa: E402
 
 FREF = 40e6
 CELLS = ["bias", "pfd", "cp", "lpf", "reg", "ring", "ilfd", "cml2cmos", "tap"]
@@ -19,8 +20,9 @@ T_MAX = "200p"       # largest step; trtol=1 keeps the pump pulses resolved (fai
 N_WIN = 10
 T_REF0 = 5e-9        # first reference edge (50 % at T_REF0 + 25 ps)
 K_EDGE = 160         # fb = tanh(K_EDGE * sin(2 pi theta)): 10-90 % in about 50 ps at 40 MHz
-T_FB_PATH = 29e-12   # fb's source to the pfd's input, 50 % to 50 % (1 kOhm, 21 fF and the pfd's gate):
-                     # the first cycle of the tt 400 run, before the loop has moved pe
+T_FB_PATH = 1.5e-12  # fb's path (psdiv's output pair, its route and the pfd's gate) less ref's (the
+                     # clock tree's pair, its route and its gates), source to the pfd's pins, 50 % to
+                     # 50 %: the first cycle of the tt 400 run, before the loop has moved pe
 
 
 class SpurError(ValueError):
@@ -108,23 +110,29 @@ def loop_deck(sim, v_lock, v0, f_i0, kvco_i, n_div, icode, tag):
     return f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Vpd pd 0 0
-Ven en 0 {{vdd}}
-Vpre preset 0 0
-Vi0 i0 0 {'{vdd}' if i0 else 0}
-Vi1 i1 0 {'{vdd}' if i1 else 0}
+Vhi hi 0 {{vdd}}
+Vlo lo 0 0
+* the logic's levels through its output cells (benches/drivers.spice): pd, preset low, en high
+Xdpd hi pd vdd vss invh
+Xden lo en vdd vss invh
+Xdpr hi preset vdd vss invh
+Xdi0 {'lo' if i0 else 'hi'} i0 vdd vss invh
+Xdi1 {'lo' if i1 else 'hi'} i1 vdd vss invh
 Xbias pd vmid ib_cp ib_reg ib_ilfd ib_conv vdd vss bias
 * the bias's other outputs into diodes, as the regulator, divider and converters take them
-XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
-XDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
-XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=8
-Vref ref 0 PULSE(0 {{vdd}} {T_REF0:.6g} 50p 50p 12.45n 25n)
+{measure.diode("XDrg", "ib_reg", 2)}
+{measure.diode("XDil", "ib_ilfd", 2)}
+{measure.diode("XDcv", "ib_conv", 8)}
+* ref from the pad through the clock tree's pair and its 42 fF route (benches/drivers.spice)
+Vref refs 0 PULSE(0 {{vdd}} {T_REF0:.6g} 50p 50p 12.45n 25n)
+Xdref refs ref vdd vss refdrv
 Xpfd ref fb en up upb dn dnb late miss vdd vss pfd
 Xcp up upb dn dnb en preset vmid ib_cp i0 i1 vctrl vdd vss cp
 Xlpf vctrl vss lpf
+* late and miss into the logic's synchronisers
+Xlt late vdd vss ffd
+Xms miss vdd vss ffd
 * wire loads of netlist/foyl_analog.spice on these nets
-Cw_ref ref vss 42f
-Cw_fb fb vss 21f
 Cw_up up vss 5f
 Cw_upb upb vss 5f
 Cw_dn dn vss 5f
@@ -136,19 +144,19 @@ Cw_vctl vctrl vss 10f
 Bpe 0 pe I = 1e-9 * ({f_i0:.9g} + {kvco_i:.9g} * (v(vctrl) - {v_lock:.6f}) - {n_div * FREF:.9g}) / {n_div}
 Cpe pe 0 1n
 Rpe pe 0 1e12
-* fb through 1 kOhm into its 21 fF, so the solver's step control sees its edges
-Rfb fbi fb 1k
+* fb: the phase integrator's edge through psdiv's output pair and its 21 fF route
+Xdfb fbi fb vdd vss fbdrv
 Bfb fbi 0 V = {{vdd}} * 0.5 * (1 + tanh({K_EDGE} * sin(6.283185307 * ({FREF:.6g} * time + v(pe) + {th0:.9f}))))
 .ic v(vctrl)={v0:.6f} v(xlpf.nz)={v0:.6f} v(pe)=0
 .options method=trap trtol=1
 .tran 10p {t_stop:.6g} 0 {T_MAX}
-.save v(ref) v(fb) v(vctrl) v(pe)
+.save v(refs) v(fbi) v(ref) v(fb) v(vctrl) v(pe)
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {sim.dir}/{tag}.dat v(ref) v(fb) v(vctrl) v(pe)
+wrdata {sim.dir}/{tag}.dat v(ref) v(fb) v(vctrl) v(pe) v(refs) v(fbi)
 echo "done = 1"
 .endc
 """
@@ -191,8 +199,9 @@ def main():
     # the I clock's line through the lock point; the loop starts where it makes exactly N fref
     f_i0 = lk["f_mhz"] * 1e6 / 2
     v0 = lk["vctrl"] + (n_div * FREF - f_i0) / kvco_i
-    sim.run("spur_loop", loop_deck(sim, lk["vctrl"], v0, f_i0, kvco_i, n_div, icode, "spur_loop"))
-    w = waves.read_wrdata(sim.dir / "spur_loop.dat", ["ref", "fb", "vctrl", "pe"])
+    sim.run("spur_loop", loop_deck(sim, lk["vctrl"], v0, f_i0, kvco_i, n_div, icode, "spur_loop"),
+            levels=("benches/drivers.spice",))
+    w = waves.read_wrdata(sim.dir / "spur_loop.dat", ["ref", "fb", "vctrl", "pe", "refs", "fbi"])
     out, ref_e, fb_e, window = judge(w, sim.cond["vdd"], kvco_i)
     out |= {"kvco_i_mhz_per_v": kvco_i / 1e6, "band": band, "cp_code": icode,
             "vctrl_lock": lk["vctrl"], "sims": sim.runs, "cpu_s": spice.cpu_seconds()}

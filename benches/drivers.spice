@@ -1,0 +1,66 @@
+* Foyl bench drivers and loads: the stages that drive a block's inputs and load its outputs in the part
+* Kit devices with the junction areas the kit's symbols give at nf = 1 (ad = as = 0.29 W,
+* pd = ps = 2 (W + 0.29)).
+
+* inv: an svt inverter, L = 0.15
+.subckt inv a y vdd vss wn=0.42 wp=0.84
+XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
+* refdrv: ref from the pad through the clock tree, 200 um of route to the detector and both
+* buffers (42 fF, netlist/foyl_analog.spice); the pair 0.6/1.2 into 1.8/3.6, 1.43 times fbdrv's,
+* so that ref and fb arrive at the detector together (ref's route is twice fb's)
+.subckt refdrv a y vdd vss
+X1 a n vdd vss inv wn=0.6 wp=1.2
+X2 n y vdd vss inv wn=1.8 wp=3.6
+Cw y vss 42f
+.ends
+
+* fbdrv: fb from psdiv's output pair (0.42/0.84 into 1.26/2.52, xschem/psdiv.sch), 100 um of
+* route (21 fF)
+.subckt fbdrv a y vdd vss
+X1 a n vdd vss inv wn=0.42 wp=0.84
+X2 n y vdd vss inv wn=1.26 wp=2.52
+Cw y vss 21f
+.ends
+
+* invh: the logic's output, a sky130_fd_sc_hd__inv_1's devices (0.65 N, 1.0 hvt P), the weakest
+* stage the flow leaves on an output (enables, codes, pd); 100 um of route (20 fF)
+.subckt invh a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88
++ ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58
++ ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+Cw y vss 20f
+.ends
+
+* ffd: the logic's synchroniser input on late and miss: a sky130_fd_sc_hd__dfrtp_1's D devices
+* (0.42 N, 0.42 hvt P) and 100 um of route (20 fF)
+.subckt ffd d vdd vss
+XMN x d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
++ ps=1.42 nrd=0.690 nrs=0.690 sa=0 sb=0 sd=0 mult=1 m=1
+XMP x d vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
++ ps=1.42 nrd=0.690 nrs=0.690 sa=0 sb=0 sd=0 mult=1 m=1
+Cw d vss 20f
+.ends
+
+* cpsw: the pump's inputs where a deck holds no pump: its four steering switches (xschem/cp.sch,
+* 4/0.15 PMOS on up and upb, 2/0.15 NMOS on dn and dnb), channels at the rail their current
+* source sits near, and 20 um of route each (5 fF)
+.subckt cpsw up upb dn dnb vdd vss
+XMPud vdd up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMPup vdd upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMNdn vss dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMNdd vss dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Cu up vss 5f
+Cub upb vss 5f
+Cd dn vss 5f
+Cdb dnb vss 5f
+.ends

@@ -37,8 +37,9 @@ for the reset, and the pump's net charge a cycle is
 The net pulse starts on the leading edge and lasts clip(|e|, lim); a cycle the limit ends is
 late (the same line sets `late`), which the start-up model's lock rule counts. The loop bench
 measures the limit in its own run at the corner (`measure.pfd_limit`, not read from the pfd
-bench): pfd, cp at the run's code and lpf from the lock vctrl, with the top's wire loads and an
-ideal 10 µA bias, fb against ref together, 2.5 ns late and early, and 1 ns early (the step);
+bench): pfd, cp at the run's code and lpf from the lock vctrl, with the top's wire loads, each
+pump on its own bias, ref and fb through their drivers in the part and the logic's levels
+through its output cells (R43, benches/drivers.spice), fb against ref together, 2.5 ns late and early, and 1 ns early (the step);
 up and dn widths at vdd/2 in the second cycle, so lim_up = up − dn with fb 2.5 ns late and
 lim_dn = dn − up with fb 2.5 ns early. `step_error_per_cycle(p, step, n, edges=True)` also gives
 the model's fb − ref per cycle, the true phase error, which the pulse under-reads past the limit.

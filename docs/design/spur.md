@@ -14,7 +14,9 @@ Known-answer tests: `tests/test_spur_arithmetic.py`.
    the ring's 20 mV secant: Kvco_I = (f(v_lock + 20 mV) − f(v_lock)) / (2 · 20 mV).
 2. **pfd, cp and lpf on transistors, with the bias**, at lock: the pump code is
    `benches/foyl.py`'s `cp_code(rate, band)`, the wire loads of `netlist/foyl_analog.spice` on
-   ref, fb, up/dn, vmid, ib_cp and vctrl.
+   ref, fb, up/dn, vmid, ib_cp and vctrl. As the part drives them (R43; benches/drivers.spice):
+   ref from its source through the clock tree's pair (`refdrv`), pd, en, preset and the code
+   through the logic's output cell (`invh`), late and miss into the logic's synchronisers (`ffd`).
 3. **The loop closed behaviourally.** The I clock and psdiv are one phase integrator:
 
        f_I(t)  = f_I0 + Kvco_I · (vctrl − v_lock)        (the measured line through the lock point)
@@ -22,9 +24,10 @@ Known-answer tests: `tests/test_spur_arithmetic.py`.
        θ(t)    = fref · t + pe(t) + θ0,   fb = vdd/2 · (1 + tanh(160 · sin 2πθ))
 
    N = 8 + S. `pe` is a 1 nF node fed by a B-source, so the solver integrates only the small
-   error, not 40 cycles a microsecond. fb reaches the pfd through 1 kΩ into its 21 fF wire load,
-   so the solver's step control sees its edges; θ0 takes that path's 29 ps into account, so fb's
-   first edge meets ref's at the pfd's inputs. Both filter nodes start at the vctrl where
+   error, not 40 cycles a microsecond. fb reaches the pfd through psdiv's output pair and its
+   21 fF route (`fbdrv`), so the solver's step control sees its edges; θ0 takes fb's path less
+   ref's (`T_FB_PATH`, 1.5 ps rising at tt 400) into account, so fb's first edge meets ref's at
+   the pfd's inputs. Both filter nodes start at the vctrl where
    f_I = N·fref. The run is 0.6 µs with trapezoidal steps of at most 200 ps and trtol = 1.
 4. **Figures**, over the last ten whole reference cycles (from half a cycle before a ref edge):
    - the 40 MHz amplitude A of vctrl: least squares of vctrl on an offset, a ramp, and the
