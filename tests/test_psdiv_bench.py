@@ -18,16 +18,17 @@ IC2 = 10e-9 + 25e-12 + TIN   # iclk's 2nd rising crossing, the first after rst f
 
 
 def deck(case):
-    """The bench's own .tran and .control lines on ideal sources: iclk as the bench drives it
-    into 12 fF (2 fF a divider), fb0..fb5 squares of (8 + S) clock periods whose first edge
-    follows iclk's cycle first_cycles by delay_ns, and a 32.4 kohm load on X2's supply."""
+    """The bench's own .tran and .control lines on ideal sources: iclk an ideal edge into 2 fF
+    on X0's pin through the bench's ammeter Vqi, fb0..fb5 squares of (8 + S) clock periods whose
+    first edge follows iclk's cycle first_cycles by delay_ns, and a 32.4 kohm load on X2's
+    supply."""
     text = BENCH.read_text()
     tran = re.search(r"^\.tran .*$", text, re.M).group(0)
     control = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S).group(0)
     lines = ["* psdiv bench measurement on ideal sources", f"Vdd vdd 0 {VDD}",
              f"Vdp vdp 0 {VDD}", "Rdp vdp 0 32.4k",
              f"Vic iclk 0 pulse(0 {VDD} 10n 50p 50p {TIN / 2 - 50e-12:.6g} {TIN:.6g})",
-             "Cic iclk 0 12f"]
+             "Vqi iclk iclk0 0", "Cic iclk0 0 2f"]
     t1 = IC2 + (case["first_cycles"] - 1) * TIN + case["delay_ns"] * 1e-9
     for k, n in enumerate(case["periods"]):
         per = n * (TIN if k < 3 else TTAP)
