@@ -58,6 +58,25 @@ The ring's six runs hold their share as CPU time: CI run J's 40.4 and run K's 69
 ngspice's wall time in runs that shared the cores (the rest of the gap is not traced here). The other six benches are over theirs by 3.2 CPU-minutes after the
 pfd's cut (13.4 before it); the tap is now the largest, and its step cannot grow (below).
 
+## R43: psdiv's and obuf's drivers
+
+Each input of the psdiv and obuf benches now comes through a copy of its driver in the part, and
+psdiv's fb carries its receivers (docs/design/psdiv.md, Drive and loads; docs/design/obuf.md,
+Drive). CPU seconds a run (ngspice's own): "before" is CI run Q's own `run.sp` (73a695f) run by
+ngspice alone with signoff's start-up file, each just before the `signoff sim ... -j 1` run of
+commit 500d899 at the same corner (18:22-18:44 UTC on 2026-12-25, one ngspice at a time, the
+machine shared with other work):
+
+| bench | tt before / after | ss before / after | ff before / after | CPU-minutes before / after |
+|---|---|---|---|---|
+| psdiv | 73.93 / 111.97 | 78.75 / 98.62 | 74.8 / 94.13 | 3.79 / 5.08 |
+| obuf | 96.83 / 124.42 | 89.36 / 128.23 | 85.64 / 124.81 | 4.53 / 6.29 |
+
+The same deck reads 10.5 to 13.8 s on two short probes minutes apart, so a pair compares and a
+row of another day does not. Against the table above this puts the six benches near 36.2
+CPU-minutes (pending block-bench-cost). The added transistors (103 in psdiv's bench, 54 in obuf's)
+take no more iterations (within 4 %); the time is theirs to evaluate.
+
 ## The cut: the pfd's step
 
 The pfd deck's length is set by its lost-reference case (the step read at 174 ns, 75 ns after

@@ -31,7 +31,8 @@ project root (ss and ff with `--out build/work/tap2/so_obuf_<c>`), deck `benches
 from `make build/netlist/obuf.spice`. The bench: ref 40 MHz with 200 ps edges, the PLL clock
 400 MHz with 60 ps edges; bypass entered and left twice at pseudo-random times (Python
 `random.seed(1)`, written into the deck) with the PLL clock running, and once entered and left
-after the PLL clock stopped high; en dropped at the end.
+after the PLL clock stopped high; en dropped at the end. Every input came from an ideal source (the
+deck before R43; the deck that drives them is under Drive).
 
 | figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) |
 |---|---|---|---|
@@ -55,9 +56,57 @@ Round 1 (PMOS 4 × 4 µm, scratch runner `build/work/digital/runb.py`): duty_far
 obuf_delay_ps: `{vdd}` inside `.control` is not the corner's value there (see
 `docs/failures.md`); the deck now reads the supply from its node.
 
+## Drive (R43)
+
+The bench feeds each input through a copy of its driver in the part (`benches/obuf.sp`, the
+reasons for each size beside the devices), the ideal edges and switch times ahead of them:
+
+- **in**: the I converter's last two inverters on vdd (3 / 2.5 µm, then 4 / 2 µm, as
+  `xschem/cml2cmos.sch`), into 20 fF of route (the 100 µm of `Cw_iclk`) and psdiv's iclk input
+  (its mux NAND's devices), beside the obuf. At tt the PLL clock now reaches `in` with 123 / 75 ps
+  edges (rising / falling, 10–90 %) against the ideal 60 ps. XD's clock, which stops high, stops
+  ahead of its own converter stage.
+- **ref**: a kit inverter pair on vdd (0.42 / 0.84, then 2 / 4 µm) for the pad's receiver, sized for
+  about 200 ps edges (240 / 154 ps at tt), into 40 fF of route (`Cw_ref` less its gates), the pfd's
+  ref input devices and both obufs, which share it as in the part.
+- **byp, en**: each through the logic's port buffer, a sky130_fd_sc_hd__clkdlybuf4s25_1 (the flow's
+  netlist of CI run Q), hand-written with the kit's junction areas: 0.22 ns from its input at tt.
+- **out** stays on the strobe route with its far-end receivers (`benches/strobe_route.spice`).
+
+obuf_delay_ps now runs from XP's `in` pin (after the converter stage), not from the ideal source.
+Before: CI run Q (73a695f), the deck of 374be1a with ideal sources. After: `signoff sim
+signoff/foyl.toml obuf --corner C -j 1` on commit 500d899 (18:22–18:44 UTC, one run at a time,
+runs `obuf_C_500d899`), the same figures to the digit as the first runs of the deck (18:00–18:14).
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| obuf_min_pulse (≥ 45 %) | 49.9667 | 49.8946 | 48.6385 | 48.2152 | 49.3559 | 49.458 |
+| obuf_switched_dead (1) | 1 | 1 | 1 | 1 | 1 | 1 |
+| the 5th ref edge on XD's out (ns, by 550) | 503.50 | 503.74 | 528.59 | 528.90 | 503.43 | 503.62 |
+| obuf_en_low (1) | 1 | 1 | 1 | 1 | 1 | 1 |
+| obuf_duty_far (48–52 %) | 49.9524 | 50.0708 | 51.3464 | 51.764 | 49.338 | 49.4396 |
+| obuf_delay_ps | 391.07 | 407.42 | 472.16 | 495.87 | 327.59 | 336.86 |
+| obuf_power (≤ 1 mW) | 0.598858 | 0.598338 | 0.54503 | 0.544353 | 0.657106 | 0.656834 |
+| CPU (s), CI run Q | 108.19 | — | 105.01 | — | 105.33 | — |
+| CPU (s), this machine | 96.83 | 124.42 | 89.36 | 128.23 | 85.64 | 124.81 |
+
+Every row holds. The far-end duty moves up at every corner (+0.10 to +0.42 points): the
+converter stage's unequal edges at `in` (123 / 75 ps rising / falling at tt) shift the duty the
+buffer passes on, and at ss the row's margin is now 0.24 points (51.76 % against 52). The least pulse at ss falls 0.42 points with it, still a normal
+half period. The delay grows 9–24 ps from the slower edge at `in`; the power does not move
+(the drivers are on vdd, outside XP's supply). The CPU rows "before, this machine" are CI run Q's
+own `run.sp` run by ngspice alone with signoff's start-up file, each just before the run after it;
+the machine's load moves a run by up to 30 %, so only these pairs compare: 29–44 % more, from 54
+transistors added to the two obufs' 328 (the equations 2134 against 1837 and the iterations 4 %
+more in a 100 ns probe).
+
 ## Not done
 
 - No mismatch run; no run with ref dead while leaving bypass (the design is symmetric and
   releases ref's enable the same way, but the bench does not show it; not added in round 2).
 - obuf's power at ss and ff is printed, the row is at tt (architecture budget 2.0 mW for both
   buffers and routes).
+- Not rerun with the drivers: the crossings (pending crossings-obuf-rc-high, where the 5th ref edge
+  came at 553.4–553.6 ns against 550; the drivers moved it 0.2–0.3 ns later at tt, ss and ff).
+- obuf_min_pulse reads the least pulse at the two buffers' outputs (benches/obuf_pulse.py on
+  outp and outd), where the row's note says the far end; unchanged here.

@@ -42,8 +42,9 @@ by N + 1 for S of the program counter's P periods and by N for the rest, (N + 1)
   comparison. mc is sampled by A two `ck` edges after A's rising edge (at the edge after, A = 1
   forces A⁺ = 0 whatever mc is), so the counter and the decode have two input periods to settle
   and a glitch of mc in between is harmless.
-- **fb** = c1 through two inverters (1.26/2.52 µm last stage) into the pfd's 21 fF: one edge per
-  period from one flip-flop output, high for two of the four prescaler periods.
+- **fb** = c1 through two inverters (1.26/2.52 µm last stage) into its 100 µm route, the pfd's fb
+  input and the logic's clock-tree root: one edge per period from one flip-flop output, high for
+  two of the four prescaler periods.
 - **Dynamic nodes.** Stage 1 and 2 of each TSPC hold their charge for at most half a clock period
   while running. A TSPC loses its state if the clock stops for long with rst low; the divider's
   state matters only from a release of rst, which the sequencer makes before every count and
@@ -73,7 +74,8 @@ edge leaves one cycle of uncertainty, which the logic avoids by timing the relea
 
 Runs: `signoff sim signoff/foyl.toml psdiv --corner C` on `benches/psdiv.sp` and the TSPC
 schematic of commit 7307c15 (06:15–06:50, the committed deck; the same figures as the first runs
-of 05:32–05:40). iclk 400 MHz, tap 350 MHz, 20 fF on fb, rst released with iclk high.
+of 05:32–05:40). iclk 400 MHz, tap 350 MHz, 20 fF on fb, rst released with iclk high, every input
+from an ideal source (the deck before R43; the deck that drives them is under Drive and loads).
 
 | figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) | row |
 |---|---|---|---|---|
@@ -89,8 +91,9 @@ five digits), so a wrong mux choice (tap at 350 MHz) or a double fb edge would s
 cost cut below they are one period, the 2nd fb edge to the 3rd (exact to four digits).
 
 **Input capacitance of iclk**: 1.90–1.91 fF (charge drawn through iclk on one rising edge over the
-supply), unchanged by the TSPC since iclk sees only the mux's NAND input. The Q converter's dummy
-`Cqdum` in `netlist/foyl_analog.spice` (2 fF) stays equal to it. The bench printed this figure only
+supply, from the ideal 50 ps edge), unchanged by the TSPC since iclk sees only the mux's NAND input.
+The Q converter's dummy `Cqdum` in `netlist/foyl_analog.spice` (2 fF) was set equal to it. From the
+converter's own edge (R43, below) the same charge reads 2.24–2.29 fF; the dummy was not changed. The bench printed this figure only
 outside signoff before (`{vdd}` inside `.control`, see docs/failures.md); it now reads the supply
 from its node.
 
@@ -105,6 +108,56 @@ the bench's deck with iclk at 800 MHz (tt), 625 MHz (ss) and 909 MHz (ff) and th
 run outside signoff by the scratch runner `build/work/psdiv/hf.py` through `benches/spice.py`'s
 `Sim` (so without signoff's `.spiceinit`): every ratio 8 / 9 / 10 on both clocks and the first
 edge on the 3rd cycle at all three.
+
+## Drive and loads (R43)
+
+The bench drives each input through a copy of its driver in the part and loads fb with its
+receivers (`benches/psdiv.sp`, the reasons for each size beside the devices):
+
+- **iclk**: from an ideal 50 ps edge through the I converter's last two inverters on vdd
+  (3 / 2.5 µm, then 4 / 2 µm, as `xschem/cml2cmos.sch`), into 20 fF of route (the 100 µm of
+  `Cw_iclk`) and the I obuf's `in` (its five gates' input devices). **tap**: through the tap's last
+  two inverters (0.42 / 0.84, then 1.0 / 2.0 µm, as `xschem/tap.sch`), into 20 fF of route and the
+  logic's clock-tree root on tap_o (a sky130_fd_sc_hd__clkbuf_16's two stages, as the flow's
+  netlist of CI run Q has it). Six dividers share each clock, so each driver and its loads are six
+  in parallel (m = 6): each divider sees the edge its own driver gives.
+- **rst, sel_tap, s0, s1**: through the logic's port buffer, a sky130_fd_sc_hd__clkdlybuf4s25_1
+  (the flow's netlist of CI run Q), its four inverters hand-written with the kit's junction areas,
+  n copies in parallel for n divider inputs. rst now falls at the dividers at 10.26–10.36 ns
+  (ff to ss), 0.17–0.24 ns after iclk rises there, as the old ideal rst did (0.175 ns).
+- **fb**: 20 fF of route (`Cw_fb` less the 1 fF it gave the pfd's gate), the pfd's fb input (its
+  inverter whole; the flip-flops' and the miss slave's fb gates as gate capacitance, their drains
+  on a rail) and the logic's clkbuf_16 root, in place of the lumped 20 fF. The pfd's whole cell on
+  each of the six fb nets would have more than doubled the bench's devices.
+
+Before: CI run Q (73a695f), the deck of 374be1a with ideal sources. After: `signoff sim
+signoff/foyl.toml psdiv --corner C -j 1` on commit 500d899 (18:22–18:44 UTC, one run at a time,
+runs `psdiv_C_500d899`), the same figures to the digit as the first runs of the deck
+(18:00–18:12 UTC).
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| psdiv_ratio_s0 / s1 / s2 | 8 / 9.00001 / 10 | 8 / 9 / 10.0001 | 8 / 9.00003 / 10.0001 | 8 / 9.00005 / 10.0001 | 7.99999 / 8.99997 / 10 | 8 / 8.99994 / 10 |
+| psdiv_ratio_tap_s0 / s1 / s2 | 8 / 9.00005 / 9.99995 | 7.99996 / 9.00002 / 9.99994 | 7.99999 / 9 / 10 | 8.00001 / 9.00003 / 10 | 8 / 9.00003 / 10.0001 | 8.00002 / 9 / 10.0001 |
+| psdiv_first_fb | 3 | 3 | 3 | 3 | 3 | 3 |
+| fb_delay_ns | 0.74442 | 0.80508 | 0.96358 | 1.0369 | 0.59425 | 0.64457 |
+| iclk_cap_ff | 1.90031 | 2.2571 | 1.9113 | 2.2435 | 1.91289 | 2.2851 |
+| psdiv_power_mw | 0.09854 | 0.10069 | 0.0918156 | 0.09373 | 0.106376 | 0.10883 |
+| CPU (s), CI run Q | 95.2 | — | 89.09 | — | 90.6 | — |
+| CPU (s), this machine | 73.93 | 111.97 | 78.75 | 98.62 | 74.8 | 94.13 |
+
+Every row holds: the ratios move by at most 6e-5 (the rows allow 0.01) and the first edge stays on
+the 3rd cycle. fb_delay_ns (the 2nd iclk edge after rst, at the divider's pin, to fb) grows by
+0.05–0.07 ns: the converter's finite edge at the pin (on the obuf bench's like node 123 / 75 ps
+rising / falling, 10–90 %, at tt, against 50 ps) and fb's real load. The
+iclk input reads 0.33–0.37 fF more from the converter's edge, its Miller part; the power grows
+2 % with fb's load. The CPU rows "before, this machine" are CI run Q's own `run.sp` run by ngspice
+alone with signoff's start-up file, each just before the run after it; the machine's load moves a
+run by up to 30 % (the same deck 10.5 and 13.8 s on two short probes), so only these pairs
+compare. The drivers and loads add 103 transistors to the 744 of the six dividers (4646 circuit
+equations against 4089, 7784 transient iterations against 7670 in a 25 ns probe); the CPU grows 27–51 %.
+Keeping only the last inverter of the two static logic levels' buffers saved nothing measurable
+(28.18 against 28.77 s on that probe), so the buffers stay whole.
 
 ## Bench cost
 
@@ -139,3 +192,6 @@ and 10 clock periods, on a wrong divide (S = 1 dividing by 10) and on a first ed
 
 - No mismatch run (pending psdiv-mismatch). The TSPC psdiv runs inside the loop bench's decks, whose figures are the loop's (docs/design/model.md).
 - Jitter of fb was not simulated (budget pfd + psdiv 2 ps).
+- fb carries the pfd's fb input devices, not the whole pfd (whose flip-flop drains would add their
+  Miller part); the bench was not rerun with the whole cell.
+- The faster-clock runs and the fault above were on the deck with ideal sources; not rerun.
