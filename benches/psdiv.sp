@@ -151,7 +151,7 @@ XL3 fb3 vdd 0 fbload
 XL4 fb4 vdd 0 fbload
 XL5 fb5 vdd 0 fbload
 
-.tran 10p 80n              $ the 3rd fb edge of S = 2 on tap is near 73 ns
+.tran 10p 80n              $ the 3rd fb edge of S = 2 on tap comes at 76.8-77.3 ns (ff to ss)
 .options method=trap
 .control
 set num_threads=1
