@@ -946,6 +946,17 @@ The register faults (RF1 of the review table; runs M1 and M5 of the logic notes,
   wake's kept-code path, and standby's entry took the recalibrate. Fix: it marks the next
   calibration full.
 
+### spur bench: the static phase error past 30 ps once ref and fb come through their drivers (R43; not mended)
+
+Seen: `python3 benches/spur.py` at tt on 47ae88f read static_phase_ps 35.1 / 32.6 /
+31.5 at 320 / 360 / 400 MHz against 18.4 / 14.7 / 11.9 in CI run Q (the stretch row's 30).
+Cause: at lock, up rises 661 ps after ref and dn 635 ps after fb at the detector's pins, 26 ps
+apart, against 618 and 612 with the ideal edges (a rerun of the tt 400 loop with both
+drivers swapped back); ref and fb cross vdd/2 within 1.5 ps and their 10-90 % rises are 189 and
+178 ps, so the detector's two flip-flops answer the driven edges differently (ref's 42 fF route
+against fb's 21 fF, the miss logic on fb alone). Next: a matched input buffer on ref and on fb
+inside the detector, so its flip-flops see equal edges whatever drives the pins.
+
 ## Failures: the iq bench (benches/iq.py)
 
 1. **The tap's two starts gave one phase.** Setting the tap's divide-by-two with `.ic` alone
