@@ -2,38 +2,90 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Von on 0 {vdd}
-Voff off 0 0
-Vmid vmid 0 1.0
 Vc vc 0 1.0
-.param c0i0=0 c0i1=0 c1i0={vdd} c1i1=0 c2i0=0 c2i1={vdd} c3i0={vdd} c3i1={vdd}
-Vi00 a00 0 0
-Vi01 a01 0 0
-Vi10 a10 0 {vdd}
-Vi11 a11 0 0
-Vi20 a20 0 0
-Vi21 a21 0 {vdd}
-Vi30 a30 0 {vdd}
-Vi31 a31 0 {vdd}
+
+* Drivers and loads of the part, on the kit's devices with the junction areas its symbols give
+* at nf = 1 (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
+* inv: the detector's output inverter (1.0 N, 2.0 P, xschem/pfd.sch), the driver of up, upb, dn
+* and dnb in the part
+.subckt inv a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+* invh: the logic's output, a sky130_fd_sc_hd__inv_1's devices (0.65 N, 1.0 hvt P), the
+* weakest stage the flow leaves on an output (en, preset, the pump code, the bias's pd)
+.subckt invh a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88
++ ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58
++ ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+* biasld: what the bias's other outputs feed in the part (netlist/foyl_analog.spice): the
+* regulator's 2/1 diode on ib_reg, the divider's 8/1 on ib_ilfd, the two converters' 4/1 on
+* ib_conv, with their routes; and 50 um (10 fF) on ib_cp and on vmid
+.subckt biasld ib_cp vmid ib_reg ib_ilfd ib_conv vss
+XMBrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
++ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58
++ ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+XMDci ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
++ ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMDcq ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
++ ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+Cw_ibcp ib_cp vss 10f
+Cw_vmid vmid vss 10f
+Cw_ibrg ib_reg vss 10f
+Cw_ibil ib_ilfd vss 10f
+Cw_ibcv ib_conv vss 20f
+.ends
+* vcld: vctrl's other reader, the regulator's input device (lvt 4/1), channel at vss (its whole
+* gate capacitance, a little more than the saturated device's), and 50 um of route (10 fF)
+.subckt vcld vctrl vss
+XM2 vss vctrl vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+Cw vctrl vss 10f
+.ends
+
+* unit: one pump as in the part, on its own bias (pd held low by the logic); every input through
+* its driver from the level or edge ahead of it (the drivers invert: ua is up's complement, and so
+* on), with the routes: 20 um pfd to cp (5 fF) on up, upb, dn and dnb, 100 um from the logic
+* (20 fF) on en, preset, i0 and i1
+.subckt unit ua uba da dba ena pra c0a c1a vctrl vmid vdd vss
+Xu ua up vdd vss inv
+Xub uba upb vdd vss inv
+Xd da dn vdd vss inv
+Xdb dba dnb vdd vss inv
+Xe ena en vdd vss invh
+Xp pra pr vdd vss invh
+Xc0 c0a i0 vdd vss invh
+Xc1 c1a i1 vdd vss invh
+Xpd vdd pd vdd vss invh
+Cu up vss 5f
+Cub upb vss 5f
+Cd dn vss 5f
+Cdb dnb vss 5f
+Ce en vss 20f
+Cp pr vss 20f
+Cc0 i0 vss 20f
+Cc1 i1 vss 20f
+Xbias pd vmid ib ibr ibi ibc vdd vss bias
+XL ib vmid ibr ibi ibc vss biasld
+Xcp up upb dn dnb en pr vmid ib i0 i1 vctrl vdd vss cp
+.ends
+
 * Eight pumps, codes 00..11, one with up held on (up=1 upb=0 dn=0 dnb=1), one with dn held on
-* (up=0 upb=1 dn=1 dnb=0); each pump's vctrl is the swept vc through its own ammeter. An ideal
-* 10 uA into each ib and an ideal 1.0 V vmid stand in for the bias here.
-Xu0 on off off on on off vmid ibu0 a00 a01 vu0 vdd vss cp
-Xd0 off on on off on off vmid ibd0 a00 a01 vd0 vdd vss cp
-Xu1 on off off on on off vmid ibu1 a10 a11 vu1 vdd vss cp
-Xd1 off on on off on off vmid ibd1 a10 a11 vd1 vdd vss cp
-Xu2 on off off on on off vmid ibu2 a20 a21 vu2 vdd vss cp
-Xd2 off on on off on off vmid ibd2 a20 a21 vd2 vdd vss cp
-Xu3 on off off on on off vmid ibu3 a30 a31 vu3 vdd vss cp
-Xd3 off on on off on off vmid ibd3 a30 a31 vd3 vdd vss cp
-Iu0 vdd ibu0 10u
-Id0 vdd ibd0 10u
-Iu1 vdd ibu1 10u
-Id1 vdd ibd1 10u
-Iu2 vdd ibu2 10u
-Id2 vdd ibd2 10u
-Iu3 vdd ibu3 10u
-Id3 vdd ibd3 10u
+* (up=0 upb=1 dn=1 dnb=0), en = 1, preset = 0; each pump's vctrl is the swept vc through its own
+* ammeter. Driver inputs: ua uba da dba ena pra c0a c1a (the complements of the pump's inputs).
+Xu0 vss vdd vdd vss vss vdd vdd vdd vu0 vmu0 vdd vss unit
+Xd0 vdd vss vss vdd vss vdd vdd vdd vd0 vmd0 vdd vss unit
+Xu1 vss vdd vdd vss vss vdd vss vdd vu1 vmu1 vdd vss unit
+Xd1 vdd vss vss vdd vss vdd vss vdd vd1 vmd1 vdd vss unit
+Xu2 vss vdd vdd vss vss vdd vdd vss vu2 vmu2 vdd vss unit
+Xd2 vdd vss vss vdd vss vdd vdd vss vd2 vmd2 vdd vss unit
+Xu3 vss vdd vdd vss vss vdd vss vss vu3 vmu3 vdd vss unit
+Xd3 vdd vss vss vdd vss vdd vss vss vd3 vmd3 vdd vss unit
 * ammeters: current from vc into the pump is i(Vm..) (up: negative, dn: positive)
 Vmu0 vc vu0 0
 Vmd0 vc vd0 0
@@ -43,23 +95,20 @@ Vmu2 vc vu2 0
 Vmd2 vc vd2 0
 Vmu3 vc vu3 0
 Vmd3 vc vd3 0
-* tristated pump (en = 0, preset = 0): what the pump and the preset follower leak into vctrl
-Xo off on off on off off vmid ibo a30 a31 vo vdd vss cp
-Io vdd ibo 10u
+* tristated pump (en = 0, preset = 0, code 11): what the pump and the preset follower leak into vctrl
+Xo vdd vss vdd vss vdd vdd vss vss vo vmo vdd vss unit
 Vmo vc vo 0
 
-* Preset (R16): the real bias and the real filter; preset rises at 100 ns with the filter
-* discharged (vp0, nz at 0 V) and, for a rate change, charged to 1.2 V (vp1). The two pumps take
-* the bias's two equal 10 uA outputs ib_cp and ib_reg.
-Vpr pr 0 PWL(0 0 100n 0 100.1n {vdd})
-Xbias off vmidr ibr0 ibr1 ib_il ib_cv vdd vss bias
-Xp0 off on off on on pr vmidr ibr0 a10 a11 vp0 vdd vss cp
+* Preset (R16): the real filter and the regulator's input on vctrl; preset rises at 100 ns (its
+* driver's input falls) with the filter discharged (vp0, nz at 0 V) and, for a rate change,
+* charged to 1.2 V (vp1); en = 1, up = dn = 0, code 01.
+Vprb prb 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)
+Xp0 vdd vss vdd vss vss prb vss vdd vp0 vmp0 vdd vss unit
 Xl0 vp0 vss lpf
-Xp1 off on off on on pr vmidr ibr1 a10 a11 vp1 vdd vss cp
+XV0 vp0 vss vcld
+Xp1 vdd vss vdd vss vss prb vss vdd vp1 vmp1 vdd vss unit
 Xl1 vp1 vss lpf
-Cw_vp0 vp0 vss 10f
-Cw_vp1 vp1 vss 10f
-Cw_vm vmidr vss 10f
+XV1 vp1 vss vcld
 .ic v(vp0)=0 v(xl0.nz)=0 v(vp1)=1.2 v(xl1.nz)=1.2
 
 .options method=trap
@@ -97,8 +146,8 @@ let cp_off_leak_na = 1e9 * vecmax(abs(i(Vmo)))
 print cp_mismatch_mid_pct cp_mismatch_end_pct cp_off_leak_na
 * |vctrl - vmid| 0.5 us after preset rises
 tran 0.5n 700n
-let ev0 = v(vp0) - v(vmidr)
-let ev1 = v(vp1) - v(vmidr)
+let ev0 = v(vp0) - v(vmp0)
+let ev1 = v(vp1) - v(vmp1)
 meas tran e0 find ev0 at=600n
 meas tran e1 find ev1 at=600n
 let cp_preset_settle_mv = 1e3 * abs(e0)

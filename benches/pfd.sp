@@ -2,68 +2,214 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* en rises at 5 ns: every flip-flop starts from its reset
-Ven en 0 PWL(0 0 5n 0 5.1n {vdd})
 Vh  half 0 {vdd/2}
 
+* Drivers and loads of the part, on the kit's devices with the junction areas its symbols give
+* at nf = 1 (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
+* inv: svt inverter. fb's driver is psdiv's output pair (0.42/0.84 into 1.26/2.52, its fbn and
+* fb stages). ref's is the same pair 1.43 times as wide (0.6/1.2 into 1.8/3.6, a clock-tree
+* buffer's strength): its route is twice fb's (42 fF against 21) but the detector's ref pin has
+* 6.3 um of gate against fb's 10.1, and at 1.43 the two loads per unit of drive are equal, so
+* ref and fb arrive together at every corner (rising edges within 3.1 ps, falling within 5.9 ps
+* at tt, ss and ff; printed as in_skew_*_ps) and the cases' offsets stand at the detector's
+* pins. Svt PMOS on both, as psdiv's: a clock-tree cell's hvt PMOS would track psdiv's svt
+* differently over corners and skew the two by corner.
+.subckt inv a y vdd vss wn=0.42 wp=0.84
+XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+* invh: the logic's output, a sky130_fd_sc_hd__inv_1's devices (0.65 N, 1.0 hvt P), the
+* weakest stage the flow leaves on an output (en, preset, the pump code, the bias's pd)
+.subckt invh a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88
++ ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58
++ ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+* ffd: the logic's synchroniser input on late and miss (rtl/foyl_logic.sv, foyl_sync): a
+* sky130_fd_sc_hd__dfrtp_1's D devices (0.42 N, 0.42 hvt P) and 100 um of route (20 fF)
+.subckt ffd d vdd vss
+XMN x d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
++ ps=1.42 nrd=0.690 nrs=0.690 sa=0 sb=0 sd=0 mult=1 m=1
+XMP x d vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
++ ps=1.42 nrd=0.690 nrs=0.690 sa=0 sb=0 sd=0 mult=1 m=1
+Cw d vss 20f
+.ends
+* cpsw: the pump's inputs where the case holds no pump: its four steering switches (xschem/cp.sch,
+* 4/0.15 PMOS on up and upb, 2/0.15 NMOS on dn and dnb), channels at the rail their current
+* source sits near, and 20 um of route each (5 fF, netlist/foyl_analog.spice)
+.subckt cpsw up upb dn dnb vdd vss
+XMPud vdd up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMPup vdd upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMNdn vss dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMNdd vss dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Cu up vss 5f
+Cub upb vss 5f
+Cd dn vss 5f
+Cdb dnb vss 5f
+.ends
+* biasld: what the bias's other outputs feed in the part (netlist/foyl_analog.spice): the
+* regulator's 2/1 diode on ib_reg, the divider's 8/1 on ib_ilfd, the two converters' 4/1 on
+* ib_conv, with their routes; and 50 um (10 fF) on ib_cp and on vmid
+.subckt biasld ib_cp vmid ib_reg ib_ilfd ib_conv vss
+XMBrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
++ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58
++ ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+XMDci ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
++ ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMDcq ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
++ ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+Cw_ibcp ib_cp vss 10f
+Cw_vmid vmid vss 10f
+Cw_ibrg ib_reg vss 10f
+Cw_ibil ib_ilfd vss 10f
+Cw_ibcv ib_conv vss 20f
+.ends
+* vcld: vctrl's other reader, the regulator's input device (lvt 4/1), channel at vss (its whole
+* gate capacitance, a little more than the saturated device's), and 50 um of route (10 fF)
+.subckt vcld vctrl vss
+XM2 vss vctrl vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+Cw vctrl vss 10f
+.ends
+
+* The ideal edges, ahead of the drivers. en rises at 5 ns (its driver's input falls): every
+* flip-flop starts from its reset.
+Venb enb 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)
 * A: ref and fb together -> reset pulse; B: fb 50 ps late and 50 ps early -> no late
-Vr   ref 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
-Vf0  fb0 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
-Vf1  fb1 0 PULSE(0 {vdd} 25.05n 50p 50p 12.45n 25n)
-Vf2  fb2 0 PULSE(0 {vdd} 24.95n 50p 50p 12.45n 25n)
+Vr   rs 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
+Vf0  fs0 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
+Vf1  fs1 0 PULSE(0 {vdd} 25.05n 50p 50p 12.45n 25n)
+Vf2  fs2 0 PULSE(0 {vdd} 24.95n 50p 50p 12.45n 25n)
 * C: fb 1.5 ns early and 1.5 ns late -> late
-Vf3  fb3 0 PULSE(0 {vdd} 23.5n 50p 50p 12.45n 25n)
-Vf4  fb4 0 PULSE(0 {vdd} 26.5n 50p 50p 12.45n 25n)
+Vf3  fs3 0 PULSE(0 {vdd} 23.5n 50p 50p 12.45n 25n)
+Vf4  fs4 0 PULSE(0 {vdd} 26.5n 50p 50p 12.45n 25n)
 * D: ref, fb, fb, ref: fb alternately 10 ps after and 10 ps before ref -> no miss
-Vf5  fb5 0 PWL(0 0 25.010n 0 25.060n {vdd} 37.510n {vdd} 37.560n 0 49.990n 0 50.040n {vdd}
+Vf5  fs5 0 PWL(0 0 25.010n 0 25.060n {vdd} 37.510n {vdd} 37.560n 0 49.990n 0 50.040n {vdd}
 + 62.490n {vdd} 62.540n 0 75.010n 0 75.060n {vdd} 87.510n {vdd} 87.560n 0 99.990n 0
 + 100.040n {vdd} 112.490n {vdd} 112.540n 0 125.010n 0 125.060n {vdd} 137.510n {vdd} 137.560n 0
 + 149.990n 0 150.040n {vdd} 162.490n {vdd} 162.540n 0 175.010n 0 175.060n {vdd} 187.510n {vdd}
 + 187.560n 0 199.990n 0 200.040n {vdd} 212.490n {vdd} 212.540n 0)
-* E: locked loop piece (pfd, cp at 20 uA, lpf at 1.0 V); the last ref edge is at 75 ns.
-* An ideal 10 uA into ib and an ideal 1.0 V vmid stand in for the bias.
-Vr6  ref6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n 3)
-Vf6  fb6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
+* E: locked loop piece (pfd, cp at 20 uA, lpf at 1.0 V); the last ref edge is at 75 ns
+Vr6  rs6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n 3)
+Vf6  fs6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
 
-Xa ref fb0 en up0 upb0 dn0 dnb0 late0 miss0 vdd vss pfd
-Xb1 ref fb1 en up1 upb1 dn1 dnb1 late1 miss1 vdd vss pfd
-Xb2 ref fb2 en up2 upb2 dn2 dnb2 late2 miss2 vdd vss pfd
-Xc3 ref fb3 en up3 upb3 dn3 dnb3 late3 miss3 vdd vss pfd
-Xc4 ref fb4 en up4 upb4 dn4 dnb4 late4 miss4 vdd vss pfd
-Xd5 ref fb5 en up5 upb5 dn5 dnb5 late5 miss5 vdd vss pfd
-Xe6 ref6 fb6 en up6 upb6 dn6 dnb6 late6 miss6 vdd vss pfd
-Xcp up6 upb6 dn6 dnb6 en 0 vmid ib vdd 0 vctrl vdd vss cp
+* Each detector has its own ref, fb and en drivers and routes, as the one in the part: ref
+* 200 um from the pad (42 fF), fb 100 um from psdiv (21 fF), en 100 um from the logic (20 fF).
+.subckt drive rs fs enb ref fb en vdd vss
+Xr1 rs rn vdd vss inv wn=0.6 wp=1.2
+Xr2 rn ref vdd vss inv wn=1.8 wp=3.6
+Xf1 fs fn vdd vss inv wn=0.42 wp=0.84
+Xf2 fn fb vdd vss inv wn=1.26 wp=2.52
+Xen enb en vdd vss invh
+Cw_ref ref vss 42f
+Cw_fb fb vss 21f
+Cw_en en vss 20f
+.ends
+
+XDa  rs  fs0 enb ra  fb0 en0 vdd vss drive
+XDb1 rs  fs1 enb rb1 fb1 en1 vdd vss drive
+XDb2 rs  fs2 enb rb2 fb2 en2 vdd vss drive
+XDc3 rs  fs3 enb rc3 fb3 en3 vdd vss drive
+XDc4 rs  fs4 enb rc4 fb4 en4 vdd vss drive
+XDd5 rs  fs5 enb rd5 fb5 en5 vdd vss drive
+XDe6 rs6 fs6 enb re6 fb6 en6 vdd vss drive
+XDe7 rs6 fs6 enb re7 fb7 en7 vdd vss drive
+
+Xa  ra  fb0 en0 up0 upb0 dn0 dnb0 late0 miss0 vdd vss pfd
+Xb1 rb1 fb1 en1 up1 upb1 dn1 dnb1 late1 miss1 vdd vss pfd
+Xb2 rb2 fb2 en2 up2 upb2 dn2 dnb2 late2 miss2 vdd vss pfd
+Xc3 rc3 fb3 en3 up3 upb3 dn3 dnb3 late3 miss3 vdd vss pfd
+Xc4 rc4 fb4 en4 up4 upb4 dn4 dnb4 late4 miss4 vdd vss pfd
+Xd5 rd5 fb5 en5 up5 upb5 dn5 dnb5 late5 miss5 vdd vss pfd
+Xe6 re6 fb6 en6 up6 upb6 dn6 dnb6 late6 miss6 vdd vss pfd
+Xe7 re7 fb7 en7 up7 upb7 dn7 dnb7 late7 miss7 vdd vss pfd
+* A to D hold no pump: its switches load up, upb, dn and dnb
+XSa  up0 upb0 dn0 dnb0 vdd vss cpsw
+XSb1 up1 upb1 dn1 dnb1 vdd vss cpsw
+XSb2 up2 upb2 dn2 dnb2 vdd vss cpsw
+XSc3 up3 upb3 dn3 dnb3 vdd vss cpsw
+XSc4 up4 upb4 dn4 dnb4 vdd vss cpsw
+XSd5 up5 upb5 dn5 dnb5 vdd vss cpsw
+XLa  late0 vdd vss ffd
+XMa  miss0 vdd vss ffd
+XLb1 late1 vdd vss ffd
+XMb1 miss1 vdd vss ffd
+XLb2 late2 vdd vss ffd
+XMb2 miss2 vdd vss ffd
+XLc3 late3 vdd vss ffd
+XMc3 miss3 vdd vss ffd
+XLc4 late4 vdd vss ffd
+XMc4 miss4 vdd vss ffd
+XLd5 late5 vdd vss ffd
+XMd5 miss5 vdd vss ffd
+XLe6 late6 vdd vss ffd
+XMe6 miss6 vdd vss ffd
+XLe7 late7 vdd vss ffd
+XMe7 miss7 vdd vss ffd
+
+* E holds the pump at code 01 (20 uA) on its own bias, as in the part; the same at the largest
+* code, 11 = 30 uA (R8), on a second bias. The logic holds pd, preset and the code through its
+* output cells (pd = preset = 0). The bias starts in the transient's operating point (its
+* start-up leg holds st high until the core conducts), so the run needs no start-up time.
+Xpd1 vdd pd6 vdd vss invh
+Xpd2 vdd pd7 vdd vss invh
+Xbias6 pd6 vmid6 ib6 ibr6 ibi6 ibc6 vdd vss bias
+Xbias7 pd7 vmid7 ib7 ibr7 ibi7 ibc7 vdd vss bias
+XB6 ib6 vmid6 ibr6 ibi6 ibc6 vss biasld
+XB7 ib7 vmid7 ibr7 ibi7 ibc7 vss biasld
+Xpr6 vdd pr6 vdd vss invh
+Xc06 vss c06 vdd vss invh
+Xc16 vdd c16 vdd vss invh
+Xpr7 vdd pr7 vdd vss invh
+Xc07 vss c07 vdd vss invh
+Xc17 vss c17 vdd vss invh
+Cw_pr6 pr6 vss 20f
+Cw_c06 c06 vss 20f
+Cw_c16 c16 vss 20f
+Cw_pr7 pr7 vss 20f
+Cw_c07 c07 vss 20f
+Cw_c17 c17 vss 20f
+Xcp up6 upb6 dn6 dnb6 en6 pr6 vmid6 ib6 c06 c16 vctrl vdd vss cp
 Xlpf vctrl vss lpf
-* the same at the largest pump code, 11 = 30 uA (R8)
-Xe7 ref6 fb6 en up7 upb7 dn7 dnb7 late7 miss7 vdd vss pfd
-Xcp7 up7 upb7 dn7 dnb7 en 0 vmid ib7 vdd vdd vctrl7 vdd vss cp
+Xcp7 up7 upb7 dn7 dnb7 en7 pr7 vmid7 ib7 c07 c17 vctrl7 vdd vss cp
 Xlpf7 vctrl7 vss lpf
-Ib7 vdd ib7 DC 10u
-Cu7 up7 vss 5f
-Cub7 upb7 vss 5f
-Cd7 dn7 vss 5f
-Cdb7 dnb7 vss 5f
-Cvc7 vctrl7 vss 10f
-* stand-ins for bias (until bias is drawn)
-Ib vdd ib DC 10u
-Vmid vmid 0 1.0
-* wire loads as in the top: 20 um pfd to cp, 1 gate; 100 um to the logic
+* the pumps' inputs' routes: 20 um pfd to cp
 Cu up6 vss 5f
 Cub upb6 vss 5f
 Cd dn6 vss 5f
 Cdb dnb6 vss 5f
-Cvc vctrl vss 10f
+Cu7 up7 vss 5f
+Cub7 upb7 vss 5f
+Cd7 dn7 vss 5f
+Cdb7 dnb7 vss 5f
+XV6 vctrl vss vcld
+XV7 vctrl7 vss vcld
 .ic v(vctrl)=1.0 v(xlpf.nz)=1.0 v(vctrl7)=1.0 v(xlpf7.nz)=1.0
 
 .options method=trap
 .control
 set num_threads=1
-save half up0 dn0 up4 dn3 late1 late2 late3 late4 miss5 miss6 vctrl vctrl7
+save half ra fb0 up0 dn0 up4 dn3 late1 late2 late3 late4 miss5 miss6 vctrl vctrl7
 * 25 ps at most a step (1000 a reference cycle; the edges take the truncation error's own
 * steps): half the CPU of the 10 ps cap, the pulse widths within 1.1 %, the lost-ref steps
 * within 1.2 % (5 uV) of its figures at tt, ss and ff (docs/design/cost.md)
 tran 10p 175n 0 25p
 let h = v(half)[0]
+* the drivers' skew at the detector's pins: fb0 against ref, rising and falling edges (case A)
+meas tran tr0 when v(ra)=$&h rise=2
+meas tran tf0 when v(fb0)=$&h rise=2
+meas tran tr1 when v(ra)=$&h fall=2
+meas tran tf1 when v(fb0)=$&h fall=2
+let in_skew_rise_ps = 1e12 * (tf0 - tr0)
+let in_skew_fall_ps = 1e12 * (tf1 - tr1)
 * A: reset pulse = width of up (and dn) with ref and fb together, second cycle on
 meas tran wu trig v(up0) val=$&h td=45n rise=1 targ v(up0) val=$&h td=45n fall=1
 meas tran wd trig v(dn0) val=$&h td=45n rise=1 targ v(dn0) val=$&h td=45n fall=1
@@ -117,7 +263,7 @@ end
 if 1e3 * abs(vlo7 - v70) gt lost_ref_peak_mv
   let lost_ref_peak_mv = 1e3 * abs(vlo7 - v70)
 end
-print pfd_reset_ps late_fb_early late_fb_late late_in_lock miss_in_lock miss_on_lost_ref lost_ref_step_mv lost_ref_step_c3_mv lost_ref_peak_mv pfd_pulse_max_ps
+print pfd_reset_ps late_fb_early late_fb_late late_in_lock miss_in_lock miss_on_lost_ref lost_ref_step_mv lost_ref_step_c3_mv lost_ref_peak_mv pfd_pulse_max_ps in_skew_rise_ps in_skew_fall_ps
 * the run's own CPU accounting, read by benches/core_minutes.py: ngspice's user + system time
 * from /proc/<its pid>/stat into cpu_seconds.txt in the run folder (rusage's analysis time is
 * wall time in this OpenMP build); noglob keeps awk's braces, and awk writes the file, since
