@@ -466,6 +466,12 @@ a bench is named.
 15. **Bench slips**: `meas ... find v(a,b)` in a control block is not a vector (ngspice: "no such
     vector"): take the difference with `let` first. Two `signoff sim` runs of one bench at once
     share its folder, which each empties: run one corner at a time.
+16. **fb 24 ps behind ref at the detector's pins** (R43; `signoff sim pfd` at tt on the first
+    cut of the drivers: ref's pair at twice psdiv's width for twice the route). Cause: fb's pin
+    carries 10.1 µm of gate against ref's 6.3 (the miss latch), so fb's load per unit of drive
+    was the larger, and case D's ±10 ps became +34 / +14 ps. Fix: ref's pair at 1.43 times
+    psdiv's, found on a scratch deck of the two pairs and one detector (1.36: −7.9 ps, 1.5:
+    +1.5 / +6.8 / +3.7 ps at tt / ss / ff); −3.2 / +1.2 / −0.3 ps rising in the bench.
 
 ## Design failures: tap, psdiv, obuf (digital-edge leaves)
 

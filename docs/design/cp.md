@@ -44,26 +44,60 @@ xschem/cp.sym). Transistors of `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` and one
 ## Figures
 
 Bench `benches/cp.sp`: eight pumps (four codes × up held on / dn held on), `vctrl` swept by
-`dc Vc 0.8 1.2 0.01`, an ideal 10 µA into each `ib` and an ideal 1.0 V `vmid`; a ninth pump
-tristated (en = 0, preset = 0) on the same sweep for the leakage; and two pumps on the real bias
-and the real filter for the preset, one from a discharged filter (`vctrl` and C1 at 0 V), one
-from a filter at 1.2 V (a rate change), preset rising at 100 ns, `vctrl − vmid` read 0.5 µs later.
-Run `signoff sim signoff/foyl.toml cp --corner C`, with the final 17 × 17 µm C2 (the first runs with 18 × 18 µm gave the same figures to the digits shown):
+`dc Vc 0.8 1.2 0.01`; a ninth pump tristated (en = 0, preset = 0) on the same sweep for the
+leakage; and two pumps with the real filter for the preset, one from a discharged filter
+(`vctrl` and C1 at 0 V), one from a filter at 1.2 V (a rate change), preset rising at 100 ns,
+`vctrl − vmid` read 0.5 µs later. Each pump is driven and biased as in the part (R43):
 
-| figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) | want |
-|---|---|---|---|---|
-| cp_i_ua_c0 (00) | 14.94 | 14.92 | 14.99 | 15 |
-| cp_i_ua_c1 (01) | 19.90 | 19.86 | 19.97 | 20 |
-| cp_i_ua_c2 (10) | 24.84 | 24.78 | 24.93 | 25 |
-| cp_i_ua_c3 (11) | 29.77 | 29.68 | 29.89 | 30 |
-| cp_mismatch_mid_pct (0.85–1.15 V, worst code) | 1.35 | 1.22 | 1.59 | ≤ 5 |
-| cp_mismatch_end_pct (0.8 and 1.2 V) | 1.51 | 1.51 | 1.71 | ≤ 10 |
-| cp_preset_settle_mv (from 0 V) | 0.47 | 0.72 | 0.44 | ≤ 5 |
-| cp_off_leak_na (tristated, 0.8–1.2 V) | 0.011 | 0.062 | 0.010 | ≤ 1 |
+- **bias**: each of the eleven pumps on its own `bias` cell, into its `ib_cp`, and its `vmid`
+  from the same cell, as the part has one pump on one bias; pd held low by the logic's inverter;
+  the bias's other outputs into the devices they feed (the regulator's 2/1 diode, the divider's
+  8/1, the two converters' 4/1) with the top's route estimates (netlist/foyl_analog.spice). The
+  bias starts in the operating point of the sweep and of the transient (its start-up leg holds
+  `st` high until the core conducts).
+- **up, upb, dn, dnb**: each through the detector's output inverter (1.0/2.0 µm, xschem/pfd.sch)
+  from its level, with 20 µm of route (5 fF).
+- **en, preset, i0, i1**: each through the logic's output stage, a sky130_fd_sc_hd__inv_1's
+  devices (0.65 N, 1.0 hvt P) on the kit's devices with the junction areas its symbols compute
+  (the library's own netlists carry none), with 100 µm of route (20 fF); the preset's edge goes
+  through it too (its driver's input falls at 100 ns).
+- **vctrl** of the preset pumps: the filter, the regulator's input device (lvt 4/1, its whole
+  gate) and 10 fF; the swept pumps' `vctrl` is the sweep's source, through an ammeter each.
 
-The pump's rows are the same as before the follower (to the last digit shown), so the follower
-adds no current while off. From a filter at 1.2 V, `cp_preset_from_hi_mv` (a figure, not a row)
-is 0.49 / 0.39 / 0.40 mV at tt / ss / ff; scratch runs of the same pumps
+Before (an ideal 10 µA into each swept pump's `ib`, an ideal 1.0 V `vmid`, ideal levels on every
+input; the preset pumps on one bias's `ib_cp` and `ib_reg`): CI run Q (73a695f). After: `signoff
+sim signoff/foyl.toml cp --corner C -j 1` on the tree of 9da1015, one corner at a time on this
+machine:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after | want |
+|---|---|---|---|---|---|---|---|
+| cp_i_ua_c0 (00) | 14.94 | 15.71 | 14.92 | 14.75 | 14.99 | 15.82 | 13.5–16.5 |
+| cp_i_ua_c1 (01) | 19.90 | 20.92 | 19.86 | 19.64 | 19.97 | 21.08 | 18–22 |
+| cp_i_ua_c2 (10) | 24.84 | 26.11 | 24.78 | 24.50 | 24.93 | 26.31 | 22.5–27.5 |
+| cp_i_ua_c3 (11) | 29.77 | 31.29 | 29.68 | 29.34 | 29.89 | 31.54 | 27–33 |
+| cp_mismatch_mid_pct (0.85–1.15 V, worst code) | 1.350 | 1.411 | 1.218 | 1.189 | 1.591 | 1.609 | ≤ 5 |
+| cp_mismatch_end_pct (0.8 and 1.2 V) | 1.509 | 1.573 | 1.511 | 1.478 | 1.714 | 1.732 | ≤ 10 |
+| cp_preset_settle_mv (from 0 V) | 0.4732 | 0.4739 | 0.7177 | 0.7173 | 0.4380 | 0.4381 | ≤ 5 |
+| cp_off_leak_na (tristated, 0.8–1.2 V) | 0.01051 | 0.01051 | 0.06161 | 0.06161 | 0.00993 | 0.00993 | ≤ 1 |
+| cp_preset_from_hi_mv (a figure) | 0.485 | 0.485 | 0.389 | 0.388 | 0.402 | 0.401 | |
+| CPU seconds (cpu_seconds.txt) | 21.57 | 48.93 | 17.50 | 41.53 | 42.44 | 94.31 | |
+
+Every row is met at tt, ss and ff after as before. The currents now carry the bias's own
+current, 10.46 / 9.82 / 10.54 µA at tt / ss / ff (half of code 01's Icp): +5.1 / −1.1 / +5.5 %
+on code 01, the ratios between codes as before. At ff code 01 sits 0.92 µA (4.2 %) below its
+22 µA limit and code 11 1.46 µA (4.4 %) below 33; the bias alone spreads −26 / +49 % at
+ss −40 °C / ff 125 °C (docs/design/bias.md), so outside these three corners the pump's current
+leaves the ±10 % rows: see "Not yet shown". The preset and leakage figures do not move (the
+preset pumps were on the real bias already; a driver's resistance on a static gate carries no
+current). The CPU rows: CI run Q shared the cores with CI's other runs; run Q's tt deck rerun here
+with `ngspice -b` beside the after runs took 17.97 s against 40.83 for the new deck run the same
+way. The DC sweep sets the cost: each of its 41 points falls back to ngspice's gmin stepping,
+before the change as after (253 iterations a point at tt before, 185 after; not traced), and an
+iteration now costs about 3.5 times as much, with the eleven biases and 99 drivers to load.
+
+Before the drivers (CI run Q), the pump's rows were the same as before the follower (to the last
+digit shown), so the follower adds no current while off. From a filter at 1.2 V,
+`cp_preset_from_hi_mv` (a figure, not a row) is 0.49 / 0.39 / 0.40 mV at tt / ss / ff; scratch runs of the same pumps
 (`build/work/loopfix/pre.sp`, 3.1 µs) show the 40 µA sink slewing `vctrl` below `vmid` while C1
 discharges through R1, back within 2 mV by 250 ns at ss. From 0 V at ss the source overshoots
 `vmid` by 14 mV at about 200 ns, is within 0.4 mV from 300 ns on and settles at +0.7 mV (the
@@ -88,4 +122,6 @@ plus what it sources, only while `preset` = 1.
 
 - Transistor mismatch (no seeded samples run); the current is set by ratios of equal units, and
   the follower's offset would move with the pair's mismatch.
-- `bias` in the pump-current benches (ideal 10 µA there; the preset pumps use the real bias).
+- The pump's current at the crossings (make crossings; not run since the real bias came into
+  the pump bench): the bias's −26 / +49 % at ss −40 °C / ff 125 °C would take the cp_i rows out
+  of their ±10 %.

@@ -63,26 +63,70 @@ wire loads of the developers' guide on every inner net (1 fF a gate input + 2 fF
 
 ## Figures
 
-Bench `benches/pfd.sp` (pfd, cp at code 01 = 20 µA and at code 11 = 30 µA for the lost reference,
-lpf; an ideal 10 µA into `ib` and an ideal 1.0 V `vmid` stand in for `bias`), `tran 10p 175n 0 25p`
-(a 25 ps cap since the R37 cost cut; the 10 ps figures in the section below).
-Run `signoff sim signoff/foyl.toml pfd --corner C` with the pulse limit, the line's slow inverters
-at L = 0.35 and C2 17 × 17 µm:
+Bench `benches/pfd.sp`: eight detectors, one a case (A: ref and fb together; B: fb 50 ps late and
+early; C: fb 1.5 ns early and late; D: ref, fb, fb, ref at ±10 ps; E: the reference lost after
+75 ns, with the pump at code 01 = 20 µA and, in a second copy, at code 11 = 30 µA, and the
+filter), `tran 10p 175n 0 25p` (a 25 ps cap since the R37 cost cut; the 10 ps figures in the
+section below). Each detector is driven and loaded as in the part (R43):
 
-| figure | tt | ss | ff | want |
-|---|---|---|---|---|
-| pfd_reset_ps | 296 | 377 | 233 | ≥ 150 |
-| late_fb_early (fb 1.5 ns early) | 1 | 1 | 1 | 1 |
-| late_fb_late (fb 1.5 ns late) | 1 | 1 | 1 | 1 |
-| late_in_lock (±50 ps) | 0 | 0 | 0 | 0 |
-| miss_in_lock (ref, fb, fb, ref, ±10 ps) | 0 | 0 | 0 | 0 |
-| miss_on_lost_ref | 1 | 1 | 1 | 1 |
-| lost_ref_step_mv (20 µA) | 0.41 | 0.44 | 0.36 | ≤ 15 |
-| lost_ref_step_c3_mv (30 µA) | 0.62 | 0.69 | 0.54 | ≤ 15 |
-| lost_ref_peak_mv (worst of 20 and 30 µA) | 38.3 | 44.2 | 33.0 | ≤ 50 |
-| pfd_pulse_max_ps (longest pulse the pump sees) | 983 | 1293 | 754 | figure |
+- **ref and fb**: the ideal edges (the cases' offsets) go through kit inverter pairs, each
+  detector its own. fb's is psdiv's output pair (0.42/0.84 into 1.26/2.52 µm, xschem/psdiv.sch)
+  into 21 fF of route; ref's the same pair 1.43 times as wide (0.6/1.2 into 1.8/3.6, a clock-tree
+  buffer's strength) into 42 fF. ref's route is twice fb's, but the detector's ref pin has 6.3 µm
+  of gate against fb's 10.1 (the miss latch), so the width that brings the two together was
+  found by trial on a scratch deck of the two pairs and one detector (docs/failures.md, pfd
+  item 16): at 1.43 ref and fb reach the pins together at every corner and the cases' offsets
+  stand there as written. The deck prints the skew at the pins (case A, fb − ref, second edge):
+  −3.18 / +1.16 / −0.31 ps rising and −3.75 / −2.45 / −5.67 ps falling at tt / ss / ff (the
+  detector acts on rising edges). The pairs take 120 ps (ff) to 190 ps (ss) from the ideal edge.
+  Svt PMOS on both, as psdiv's: an hvt PMOS on ref alone would track differently over corners.
+- **en**: the logic's output, a sky130_fd_sc_hd__inv_1's devices (0.65 N, 1.0 hvt P) on kit
+  devices, into 100 µm of route (20 fF). The library's own netlists carry no junction areas, so
+  every stage is written out on the kit's devices with the areas its symbols compute.
+- **up, upb, dn, dnb**: the real pump in case E; in A to D the pump's four steering switches
+  (4/0.15 PMOS on up and upb, 2/0.15 NMOS on dn and dnb, channels at the rail their current
+  source sits near) as the gates they are; 5 fF of route (20 µm) each.
+- **late, miss**: the logic's synchroniser input (a sky130_fd_sc_hd__dfrtp_1's D devices, 0.42 N
+  and 0.42 hvt P) and 100 µm of route (20 fF).
+- **bias**: each pump on its own `bias` cell, as in the part; pd, preset and the pump code from
+  the logic's inverters; the bias's other outputs into the devices they feed (the regulator's
+  2/1 diode, the divider's 8/1, the converters' two 4/1) with the top's route estimates. The bias
+  starts in the transient's operating point (its start-up leg holds `st` high until the core
+  conducts, so the off state is no DC solution), so the run spends no time on start-up; the cp
+  bench's currents show it there at 10.46 µA (tt).
+- **vctrl**: the filter, the regulator's input device (lvt 4/1, its whole gate) and 10 fF.
 
-Every pfd row is met at tt, ss and ff. The peak is at code 11 everywhere (code 01: about 2/3 of
+Before (ideal PULSE sources on ref, fb and en, an ideal 10 µA into `ib` and an ideal 1.0 V `vmid`,
+5 fF on up/upb/dn/dnb, late and miss open): CI run Q (73a695f). After: `signoff sim
+signoff/foyl.toml pfd --corner C -j 1` on the tree of 9da1015, one corner at a time on this
+machine:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after | want |
+|---|---|---|---|---|---|---|---|
+| pfd_reset_ps | 295.6 | 283.0 | 377.2 | 368.9 | 233.2 | 225.4 | ≥ 150 |
+| late_fb_early (fb 1.5 ns early) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| late_fb_late (fb 1.5 ns late) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| late_in_lock (±50 ps) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| miss_in_lock (ref, fb, fb, ref, ±10 ps) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| miss_on_lost_ref | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| lost_ref_step_mv (20 µA) | 0.410 | 0.418 | 0.445 | 0.429 | 0.364 | 0.383 | ≤ 15 |
+| lost_ref_step_c3_mv (30 µA) | 0.616 | 0.632 | 0.685 | 0.664 | 0.542 | 0.571 | ≤ 15 |
+| lost_ref_peak_mv (worst of 20 and 30 µA) | 38.31 | 38.18 | 44.21 | 42.14 | 33.05 | 33.28 | ≤ 50 |
+| pfd_pulse_max_ps (longest pulse the pump sees) | 983.4 | 981.0 | 1293.1 | 1294.4 | 754.3 | 750.5 | figure |
+| CPU seconds (cpu_seconds.txt) | 267.8 | 280.0 | 253.6 | 244.8 | 302.6 | 287.3 | |
+
+Every row is met at tt, ss and ff after as before. The reset pulse is 8–13 ps shorter: up now
+rises 33 ps after dn at tt (20 ps in CI run Q), the real edge on ref reaching the up flip-flop later
+than fb's reaches the dn one, while the reset ends both together; the row keeps 75 ps of margin
+at ff. The lost-reference figures follow the pump's current, now the bias's (Icp +4.6 / −0.8 /
++6 % at tt / ss / ff, docs/design/cp.md), against the regulator's gate now on `vctrl` (about
+5 % more than C2's 0.58 pF): the peak −0.3 / −4.7 / +0.7 %. The CPU rows are not one machine's:
+CI run Q shared the cores with CI's other runs; run Q's tt deck rerun here with `ngspice -b`
+beside the after runs (the machine at a load of about 6) took 211.2 s, so the drivers and loads
+cost about a third more (18 transistors a detector, two biases with their loads and the
+pumps' logic inputs).
+
+Before the drivers (CI run Q), the peak was at code 11 everywhere (code 01: about 2/3 of
 it). Before the pulse limit the same bench at tt gave a 163 mV peak and a 10.7 mV step (C2
 18 × 18 µm); with the limit at the line's first length (L = 0.45) 42.0 / 54.0 / 39.4 mV at
 tt / ss / ff (failure 13). The reset pulse is 14–20 ps longer than before (the 3-input output
@@ -143,4 +187,3 @@ to the 10 ps figures at this cost (docs/design/cost.md).
   in reset by construction), `late` and `miss` cleared by en = 0.
 - The late threshold follows the corner (gate delays), and is now shorter: the same line sets
   both, 0.75 ns at ff to 1.29 ns at ss as measured on the pulse.
-- `bias` is not in the bench yet (ideal 10 µA and 1.0 V).
