@@ -9,10 +9,10 @@ Vh  half 0 {vdd/2}
 * inv: svt inverter. fb's driver is psdiv's output pair (0.42/0.84 into 1.26/2.52, its fbn and
 * fb stages). ref's is the same pair 1.43 times as wide (0.6/1.2 into 1.8/3.6, a clock-tree
 * buffer's strength): its route is twice fb's (42 fF against 21) but the detector's ref pin has
-* 6.3 um of gate against fb's 10.1, and at 1.43 the two loads per unit of drive are equal, so
-* ref and fb arrive together at every corner (rising edges within 3.1 ps, falling within 5.9 ps
-* at tt, ss and ff; printed as in_skew_*_ps) and the cases' offsets stand at the detector's
-* pins. Svt PMOS on both, as psdiv's: a clock-tree cell's hvt PMOS would track psdiv's svt
+* 6.3 um of gate against fb's 10.1; at 1.43, found by trial (docs/failures.md, pfd, cp, lpf
+* item 16), ref and fb arrive together at every corner (rising edges within 3.2 ps, falling
+* within 5.7 ps at tt, ss and ff; printed as in_skew_*_ps) and the cases' offsets stand at the
+* detector's pins. Svt PMOS on both, as psdiv's: a clock-tree cell's hvt PMOS would track psdiv's svt
 * differently over corners and skew the two by corner.
 .subckt inv a y vdd vss wn=0.42 wp=0.84
 XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={0.29*wn} as={0.29*wn}

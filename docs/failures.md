@@ -472,6 +472,15 @@ a bench is named.
     was the larger, and case D's ±10 ps became +34 / +14 ps. Fix: ref's pair at 1.43 times
     psdiv's, found on a scratch deck of the two pairs and one detector (1.36: −7.9 ps, 1.5:
     +1.5 / +6.8 / +3.7 ps at tt / ss / ff); −3.2 / +1.2 / −0.3 ps rising in the bench.
+17. **The pump's current out of its ±10 % at all four crossings** (R43; `signoff sim
+    benches/crossings.toml cp` on 9da1015: code 01 14.57 / 23.61 / 22.42 / 14.31 µA at ss −40 °C
+    R/C high, ff 125 °C R/C low, ss 125 °C R/C low, ff −40 °C R/C high). Cause: the pump copies the
+    bias, whose poly resistor and PTAT core spread it; the bench's ideal 10 µA hid it. Fix: none
+    yet (a reference with less spread, or a trimmed pump code); pending `crossings-cp-current`.
+18. **Lost-reference peak 54.5 mV at ss 125 °C R/C low** (R43; `signoff sim
+    benches/crossings.toml pfd --corner ss_rc_low` on 9da1015; the deck of 73a695f on the same
+    cells 49.1 mV, met). Cause: the pump's current is now the bias's, 12 % high there (item 17).
+    Fix: none yet, the same as item 17's; pending `crossings-pfd-ss-rc-low`.
 
 ## Design failures: tap, psdiv, obuf (digital-edge leaves)
 

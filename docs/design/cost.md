@@ -114,6 +114,14 @@ here).
 
 - **The six benches**: 33.2 CPU-minutes against 30. The next cut is the pfd split (about 100 ns
   for cases A to D, 175 ns for E alone), which also brings back the 10 ps figures.
+- **R43's drivers, loads and bias in the pfd and cp benches** (9da1015) add to that. Beside each
+  other on this machine at a load of about 6 (2026-12-25, 18:00-18:45 UTC; before: run Q's decks
+  of 73a695f under `ngspice -b`, after: `signoff sim ... -j 1`): pfd 211.2 / 218.8 / 229.0 ->
+  280.0 / 244.8 / 287.3 s at tt / ss / ff (x 1.23), cp 17.97 / 12.49 / 23.98 -> 48.93 / 41.53 /
+  94.31 s (x 3.4; the new cp deck under `ngspice -b` at tt 40.83 s, so the load moves a cp run
+  by a fifth). Scaled from runs B and A, pfd about 11.2 and cp about 4.8 CPU-minutes: the six
+  benches about 38.7 against 30, an estimate, not a run alone. The cp's cost is its DC sweep,
+  every point of which falls back to gmin stepping (docs/design/cp.md, Figures).
 - **The ring's step** (mended): its 20 ps step was 25.8 a cycle on band 7 at
   1.2 V at ff -40 C (1938.7 MHz), 31 at tt -40 C (1615.6), 38.5 at ss -40 C (1298.7). Each point's
   step is now 50 a cycle of its frequency as the bands above foretell, checked against what it

@@ -92,8 +92,10 @@ preset pumps were on the real bias already; a driver's resistance on a static ga
 current). The CPU rows: CI run Q shared the cores with CI's other runs; run Q's tt deck rerun here
 with `ngspice -b` beside the after runs took 17.97 s against 40.83 for the new deck run the same
 way. The DC sweep sets the cost: each of its 41 points falls back to ngspice's gmin stepping,
-before the change as after (253 iterations a point at tt before, 185 after; not traced), and an
-iteration now costs about 3.5 times as much, with the eleven biases and 99 drivers to load.
+before the change as after (253 iterations a point at tt before, 185 after), and an iteration now
+costs about 3.5 times as much, with the eleven biases and 99 drivers to load. The fall-back is
+the dn-held pumps': each alone in a deck (tt, three sweep points) falls back at one to three of
+the three, the up-held and the tristated pumps at none; its cause in the pump is not traced.
 
 Before the drivers (CI run Q), the pump's rows were the same as before the follower (to the last
 digit shown), so the follower adds no current while off. From a filter at 1.2 V,
@@ -122,6 +124,25 @@ plus what it sources, only while `preset` = 1.
 
 - Transistor mismatch (no seeded samples run); the current is set by ratios of equal units, and
   the follower's offset would move with the pair's mismatch.
-- The pump's current at the crossings (make crossings; not run since the real bias came into
-  the pump bench): the bias's −26 / +49 % at ss −40 °C / ff 125 °C would take the cp_i rows out
-  of their ±10 %.
+- The pump's current at the crossings, now the bias's: `signoff sim benches/crossings.toml cp
+  --corner X` on the tree of 9da1015 (make crossings' four corners, one at a time; the table of
+  docs/design/crossings.md is not regenerated here):
+
+  | figure | ss −40 °C 1.71 V R/C high | ff 125 °C 1.71 V R/C low | ss 125 °C 1.71 V R/C low | ff −40 °C 1.89 V R/C high | want |
+  |---|---|---|---|---|---|
+  | cp_i_ua_c0 | 10.94 | 17.74 | 16.85 | 10.74 | 13.5–16.5 |
+  | cp_i_ua_c1 | 14.57 | 23.61 | 22.42 | 14.31 | 18–22 |
+  | cp_i_ua_c2 | 18.19 | 29.45 | 27.95 | 17.88 | 22.5–27.5 |
+  | cp_i_ua_c3 | 21.79 | 35.26 | 33.46 | 21.43 | 27–33 |
+  | cp_mismatch_mid_pct | 2.60 | 1.66 | 1.60 | 1.57 | ≤ 5 |
+  | cp_mismatch_end_pct | 2.75 | 1.99 | 1.93 | 1.70 | ≤ 10 |
+  | cp_preset_settle_mv | 73.3 | 1.14 | 1.12 | 0.25 | ≤ 5 |
+  | cp_off_leak_na | 0.0105 | 0.0056 | 0.0616 | 0.0099 | ≤ 1 |
+
+  The four currents leave their ±10 % at all four (−28 % to +18 % on code 01): the beta
+  multiplier's current is n·Vt·ln 8 over a poly resistor, and the resistor's corner moves it as
+  much as the temperature (docs/design/bias.md); the ideal 10 µA hid it (pending
+  `crossings-cp-current`; docs/failures.md, pfd, cp, lpf item 17). The preset at ss −40 °C was
+  already missed (pending `crossings-cp-ss-cold`); the deck of 73a695f on today's cells reads
+  57.7 mV there, and the new deck 16.9 mV with the regulator's gate taken off `vctrl`: the
+  follower has not settled at 0.5 µs at that corner, and its reading swings with small loads.

@@ -74,9 +74,9 @@ section below). Each detector is driven and loaded as in the part (R43):
   into 21 fF of route; ref's the same pair 1.43 times as wide (0.6/1.2 into 1.8/3.6, a clock-tree
   buffer's strength) into 42 fF. ref's route is twice fb's, but the detector's ref pin has 6.3 µm
   of gate against fb's 10.1 (the miss latch), so the width that brings the two together was
-  found by trial on a scratch deck of the two pairs and one detector (docs/failures.md, pfd
-  item 16): at 1.43 ref and fb reach the pins together at every corner and the cases' offsets
-  stand there as written. The deck prints the skew at the pins (case A, fb − ref, second edge):
+  found by trial on a scratch deck of the two pairs and one detector (docs/failures.md, pfd,
+  cp, lpf item 16): at 1.43 ref and fb reach the pins together at every corner, and the cases'
+  offsets stand there as written. The deck prints the skew at the pins (case A, fb − ref, second edge):
   −3.18 / +1.16 / −0.31 ps rising and −3.75 / −2.45 / −5.67 ps falling at tt / ss / ff (the
   detector acts on rising edges). The pairs take 120 ps (ff) to 190 ps (ss) from the ideal edge.
   Svt PMOS on both, as psdiv's: an hvt PMOS on ref alone would track differently over corners.
@@ -175,6 +175,12 @@ paragraph above reads a delay to; pfd_pulse_max_ps +2.0 to +2.9 ps; lost_ref_ste
 to the 10 ps figures at this cost (docs/design/cost.md).
 
 ## Limits of this cut
+
+- At the crossing ss 125 °C 1.71 V R/C low the lost-reference peak is 54.5 mV against 50 with the
+  real bias (`signoff sim benches/crossings.toml pfd --corner ss_rc_low` on 9da1015; every other
+  row met, pfd_reset_ps 368.9): the deck of 73a695f on the same cells read 49.1 mV, so the bias's
+  current, 12 % high there (docs/design/cp.md, Not yet shown), takes the row past its limit
+  (pending `crossings-pfd-ss-rc-low`). The other three crossings were not run on the new deck.
 
 - The detector's gain saturates at ±τ, the line's length (0.75–1.29 ns over corners), and the
   pump's net pulse at ±(τ − reset): +509 / −532 ps at ff and +680 / −706 ps at tt 400, +910 /
