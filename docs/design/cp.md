@@ -89,9 +89,10 @@ on code 01, the ratios between codes as before. At ff code 01 sits 0.92 µA (4.2
 ss −40 °C / ff 125 °C (docs/design/bias.md), so outside these three corners the pump's current
 leaves the ±10 % rows: see "Not yet shown". The preset and leakage figures do not move (the
 preset pumps were on the real bias already; a driver's resistance on a static gate carries no
-current). The CPU rows: CI run Q shared the cores with CI's other runs; run Q's tt deck rerun here
-with `ngspice -b` beside the after runs took 17.97 s against 40.83 for the new deck run the same
-way. The DC sweep sets the cost: each of its 41 points falls back to ngspice's gmin stepping,
+current). The CPU rows: CI run Q shared the cores with CI's other runs; run Q's decks rerun here
+with `ngspice -b` beside the after runs took 17.97 / 12.49 / 23.98 s (3.4 times less than the
+after runs; the new deck under `ngspice -b` at tt took 40.83 s against its 48.93 under signoff,
+so the load moves a run by a fifth). The DC sweep sets the cost: each of its 41 points falls back to ngspice's gmin stepping,
 before the change as after (253 iterations a point at tt before, 185 after), and an iteration now
 costs about 3.5 times as much, with the eleven biases and 99 drivers to load. The fall-back is
 the dn-held pumps': each alone in a deck (tt, three sweep points) falls back at one to three of

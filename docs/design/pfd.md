@@ -116,15 +116,16 @@ machine:
 | CPU seconds (cpu_seconds.txt) | 267.8 | 280.0 | 253.6 | 244.8 | 302.6 | 287.3 | |
 
 Every row is met at tt, ss and ff after as before. The reset pulse is 8–13 ps shorter: up now
-rises 33 ps after dn at tt (20 ps in CI run Q), the real edge on ref reaching the up flip-flop later
-than fb's reaches the dn one, while the reset ends both together; the row keeps 75 ps of margin
-at ff. The lost-reference figures follow the pump's current, now the bias's (Icp +4.6 / −0.8 /
-+6 % at tt / ss / ff, docs/design/cp.md), against the regulator's gate now on `vctrl` (about
-5 % more than C2's 0.58 pF): the peak −0.3 / −4.7 / +0.7 %. The CPU rows are not one machine's:
-CI run Q shared the cores with CI's other runs; run Q's tt deck rerun here with `ngspice -b`
-beside the after runs (the machine at a load of about 6) took 211.2 s, so the drivers and loads
-cost about a third more (18 transistors a detector, two biases with their loads and the
-pumps' logic inputs).
+rises 33 ps after dn at tt (20 ps in CI run Q) while the reset ends both together; the two pins
+cross mid-rail within 3 ps, so it is likely the two edges' slopes (a wider driver into a larger
+route on ref), not traced further. The row keeps 75 ps of margin at ff. The lost-reference
+figures follow the pump's current, now the bias's (code 01 +5.1 / −1.1 / +5.5 % at tt / ss / ff,
+docs/design/cp.md), against the regulator's gate now on `vctrl` (about 35 fF, some 6 % of C2's
+0.58 pF): the peak −0.3 / −4.7 / +0.7 %. The CPU rows are not one machine's: CI run Q shared the
+cores with CI's other runs. Run Q's decks rerun here with `ngspice -b` beside the after runs
+(the machine at a load of about 6) took 211.2 / 218.8 / 229.0 s, so the drivers and loads cost
+1.23 times as much over the three corners (18 transistors a detector, two biases with their
+loads, the pumps' logic inputs; docs/design/cost.md, Open).
 
 Before the drivers (CI run Q), the peak was at code 11 everywhere (code 01: about 2/3 of
 it). Before the pulse limit the same bench at tt gave a 163 mV peak and a 10.7 mV step (C2
