@@ -90,13 +90,14 @@ ss −40 °C / ff 125 °C (docs/design/bias.md), so outside these three corners 
 leaves the ±10 % rows: see "Not yet shown". The preset and leakage figures do not move (the
 preset pumps were on the real bias already; a driver's resistance on a static gate carries no
 current). The CPU rows: CI run Q shared the cores with CI's other runs; run Q's decks rerun here
-with `ngspice -b` beside the after runs took 17.97 / 12.49 / 23.98 s (3.4 times less than the
-after runs; the new deck under `ngspice -b` at tt took 40.83 s against its 48.93 under signoff,
-so the load moves a run by a fifth). The DC sweep sets the cost: each of its 41 points falls back to ngspice's gmin stepping,
-before the change as after (253 iterations a point at tt before, 185 after), and an iteration now
-costs about 3.5 times as much, with the eleven biases and 99 drivers to load. The fall-back is
-the dn-held pumps': each alone in a deck (tt, three sweep points) falls back at one to three of
-the three, the up-held and the tristated pumps at none; its cause in the pump is not traced.
+with `ngspice -b` beside the after runs took 17.97 / 12.49 / 23.98 s, so the after runs cost 3.4
+times as much over the three corners (the new deck under `ngspice -b` at tt took 40.83 s against
+its 48.93 under signoff: the load moves a run by a fifth). The DC sweep sets the cost: each of
+its 41 points falls back to ngspice's gmin stepping, before the change as after (253 iterations
+a point at tt before, 185 after), and an iteration now costs about 3.5 times as much, with the
+eleven biases and 99 drivers to load. The fall-back is the dn-held pumps': each alone in a deck
+(tt, three sweep points) falls back at one to three of the three, the up-held and the tristated
+pumps at none; its cause in the pump is not traced.
 
 Before the drivers (CI run Q), the pump's rows were the same as before the follower (to the last
 digit shown), so the follower adds no current while off. From a filter at 1.2 V,
