@@ -42,6 +42,6 @@ spreads −26 %/+49 % (PTAT core and poly resistor spread); consumers that need 
 should budget for it. Not run: pd, tt −40/125 °C, output impedance against the real consumers.
 
 Into the pump (the pfd and cp benches, one bias a pump since R43, `signoff sim` on 9da1015): the
-pump's code 01 reads 20.92 / 19.64 / 21.08 µA at tt / ss / ff, so `ib_cp` carries 10.46 / 9.82 /
+pump's code 01 reads 20.92 / 19.64 / 21.08 µA at tt / ss / ff, so `ib_cp` carries about 10.46 / 9.82 /
 10.54 µA there, and 7.29 / 11.80 / 11.21 / 7.16 µA at the crossings ss −40 °C R/C high, ff 125 °C
 R/C low, ss 125 °C R/C low and ff −40 °C R/C high, past the pump's ±10 % (docs/design/cp.md).
