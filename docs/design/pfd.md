@@ -177,12 +177,20 @@ to the 10 ps figures at this cost (docs/design/cost.md).
 
 ## Limits of this cut
 
-- At the crossing ss 125 °C 1.71 V R/C low the lost-reference peak is 54.5 mV against 50 with the
-  real bias (`signoff sim benches/crossings.toml pfd --corner ss_rc_low` on 9da1015; every other
-  row met, pfd_reset_ps 368.9): the deck of 73a695f on the same cells read 49.1 mV, so the bias's
-  current, 12 % high there (docs/design/cp.md, Not yet shown), takes the row past its limit
-  (pending `crossings-pfd-ss-rc-low`). The other three crossings were not run on the new deck.
+- The crossings with the real bias (`signoff sim benches/crossings.toml pfd --corner X` on the
+  tree of 9da1015, one at a time; the table of docs/design/crossings.md is not regenerated here):
 
+  | figure | ss −40 °C 1.71 V R/C high | ff 125 °C 1.71 V R/C low | ss 125 °C 1.71 V R/C low | ff −40 °C 1.89 V R/C high | want |
+  |---|---|---|---|---|---|
+  | pfd_reset_ps | 358.5 | 279.7 | 368.9 | 225.4 | ≥ 150 |
+  | late and miss rows (five) | met | met | met | met | |
+  | lost_ref_step_mv / _c3_mv | 0.366 / 0.303 | 0.516 / 0.773 | 0.664 / 1.003 | 0.181 / 0.276 | ≤ 15 |
+  | lost_ref_peak_mv | 18.25 | 44.42 | **54.53** | 19.43 | ≤ 50 |
+
+  At ss 125 °C R/C low the peak misses: the deck of 73a695f on the same cells read 49.1 mV
+  there, so the bias's current, 12 % high at that crossing (docs/design/cp.md, Not yet shown),
+  takes the row past its limit (pending `crossings-pfd-ss-rc-low`; make crossings on 569fc10
+  had read 51.5 mV on older cells). At ff 125 °C R/C low the peak is 44.4 mV (39.5 in that run).
 - The detector's gain saturates at ±τ, the line's length (0.75–1.29 ns over corners), and the
   pump's net pulse at ±(τ − reset): +509 / −532 ps at ff and +680 / −706 ps at tt 400, +910 /
   −942 ps at ss (the loop bench's pfd deck, `measure.pfd_limit`; ff and tt in the loop runs of
