@@ -17,7 +17,12 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: setup netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet flow crossings drift test clean
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/ring_open.spice
+
+# The ring opened before its last stage, a text copy of its netlist (benches/ilfd.py --ring-open):
+# the tap bench drives its clock through it (benches/tap.sp), as the divider bench does its own.
+build/netlist/ring_open.spice: build/netlist/ring.spice benches/ilfd.py | $(PIP_STAMP)
+	@$(PYTHON) benches/ilfd.py --ring-open $< $@ && echo "netlist $@"
 
 # The set-up a fresh machine needs, done by the targets that need it: the Python packages of
 # requirements.txt (once; the stamp in build/ is remade when the list changes) and xschem's state

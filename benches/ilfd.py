@@ -43,6 +43,7 @@ PHASES = 12            # injection phases of the opened stage (section 2.2's ang
 PARALLEL = 2           # ngspice processes at once (this bench's share of the machine)
 RING_LEAVES = ["bias", "reg", "ring", "tap", "ilfd", "cml2cmos"]
 PAIR_GATES = {"qn": "xn", "qp": "xp"}   # stage I's input pair: gates on stage Q's outputs, sources on tii
+CUT_GATES = {"p2": "dp", "n2": "dn"}     # the ring's last stage: gates on p2 / n2, drains on op / on
 
 
 class BenchError(RuntimeError):
@@ -62,6 +63,35 @@ def ilfd_subckt(text):
     if not sub:
         raise BenchError("no .subckt ilfd in the netlist")
     return sub.group(0)
+
+
+def ring_subckt(text):
+    sub = re.search(r"^\.subckt ring .*?^\.ends", text, re.S | re.M | re.I)
+    if not sub:
+        raise BenchError("no .subckt ring in the netlist")
+    return sub.group(0)
+
+
+def open_ring(sub):
+    """The ring subcircuit as ring_open, opened before its last stage: every MOS whose gate is p2
+    (n2) and whose drain or source is op (on), the stage's base inverter and its band fingers, is
+    gated from a new port dp (dn). The rest stays: the couplers, the next stage's gates on op and
+    on and the tap's dummy load the outputs as in the loop; the first two stages, no longer a loop,
+    follow op and on."""
+    out_of = {"p2": "op", "n2": "on"}
+    lines, cut = [], set()
+    for line in sub.splitlines():
+        f = line.split()
+        if len(f) >= 6 and f[0][0] in "Xx" and "fet" in f[5].lower():
+            g = f[2].lower()
+            if g in CUT_GATES and out_of[g] in (f[1].lower(), f[3].lower()):
+                f[2] = CUT_GATES[g]
+                cut.add(g)
+                line = " ".join(f)
+        lines.append(line)
+    if cut != set(CUT_GATES):
+        raise BenchError("the ring's last stage (gates p2 and n2, drains on op and on) not found in its netlist")
+    return re.sub(r"^\.subckt ring ", ".subckt ring_open dp dn ", "\n".join(lines), count=1, flags=re.I | re.M)
 
 
 def input_pair(sub):
@@ -198,23 +228,49 @@ def lost_already(t, vi, vinj, level, t_from=SETTLE):
 
 
 class Bench:
-    def __init__(self, sim, rate, vreg, edge_ps):
-        self.sim, self.rate, self.vreg, self.edge = sim, rate, vreg, edge_ps * 1e-12
+    def __init__(self, sim, rate, vreg, edge_ps, band):
+        self.sim, self.rate, self.vreg, self.edge, self.band = sim, rate, vreg, edge_ps * 1e-12, band
+        self.ring_open = open_ring(ring_subckt(Path(sim.netlist).read_text()))
         self.vdd = sim.cond["vdd"]
         self.ftarget = rate * 1e6          # the I clock's target; the ring runs at twice it
         self.tail = tail_probes(ilfd_subckt(Path(sim.netlist).read_text()))
         self.sessions, self.opened = {}, {}
 
+    def driver(self, pulses):
+        """The ring's last stage driving injp (op) and injn (on) with the node's whole load, from
+        ideal pulses at its inputs dp and dn (pulses: their two pulse specs; None: held, op low)."""
+        vdd, vr = self.vdd, self.vreg
+        if pulses is None:
+            src = f"Vdp dp 0 {vr}\nVdn dn 0 0"
+        else:
+            src = f"Vdp dp 0 pulse({pulses[0]})\nVdn dn 0 pulse({pulses[1]})"
+        bits = "\n".join(f"Vb{k} b{k} 0 {vdd if (self.band >> k) & 1 else 0}" for k in range(3))
+        return f"""{self.ring_open}
+* the ring opened before its last stage (ring_open): p2 / n2 from the ideal edges, at the ring
+* bench's own 10-90 % edge there; op / on carry the next stage and couplers, the dummy, the tap,
+* the divider's injection inverters and 12 fF of route each (netlist/foyl_analog.spice); the
+* ring and the tap on supplies of their own, so the divider's and converters' currents stay apart
+{src}
+{bits}
+Vregd vreg_d 0 {vr}
+Vddd vdd_d 0 {vdd}
+Xr dp dn vreg_d b0 b1 b2 injp injn 0 ring_open
+Xtap injp ip in qp qn vreg_d vdd_d 0 tap_o q0 q1 tap
+Cw_op injp 0 12f
+Cw_on injn 0 12f
+Cw_tap tap_o 0 21f
+"""
+
+    def pulses(self, fin, delay=0.0):
+        """dp and dn's pulse specs at the ring's 2 f = fin, op rising at delay: dp falls then."""
+        vr, e, per = self.vreg, self.edge, 1.0 / fin
+        return (f"{vr} 0 {delay:.5g} {e} {e} {per/2 - e} {per}", f"0 {vr} {delay:.5g} {e} {e} {per/2 - e} {per}")
+
     def circuit(self, code, fin):
         """The divider and both converters; fin None: tail gates held (AC-coupled: any DC level)."""
-        vdd, vr, e = self.vdd, self.vreg, self.edge
+        vdd, vr = self.vdd, self.vreg
         bits = "\n".join(f"Vt{k} t{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(4))
-        if fin:
-            per = 1.0 / fin
-            drive = (f"Vip injp 0 pulse(0 {vr} 0 {e} {e} {per/2 - e} {per})\n"
-                     f"Vin injn 0 pulse({vr} 0 0 {e} {e} {per/2 - e} {per})")
-        else:
-            drive = f"Vip injp 0 0\nVin injn 0 {vr}"     # the buffers static
+        drive = self.driver(self.pulses(fin) if fin else None)     # None: the buffers static
         return f"""
 Vdd vdd 0 {vdd}
 Vbs vbs 0 {vdd}
@@ -244,12 +300,11 @@ Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)
     def sources(self, code, fin):
         """The alter commands that set a session's circuit to this code and drive (the same
         values as circuit(code, fin) writes)."""
-        vdd, vr, e = self.vdd, self.vreg, self.edge
+        vdd = self.vdd
         cmds = [f"alter @vt{k}[dc] = {vdd if (code >> k) & 1 else 0}" for k in range(4)]
         if fin:
-            per = 1.0 / fin
-            cmds += [f"alter @vip[pulse] = [ 0 {vr} 0 {e} {e} {per/2 - e} {per} ]",
-                     f"alter @vin[pulse] = [ {vr} 0 0 {e} {e} {per/2 - e} {per} ]"]
+            dp, dn = self.pulses(fin)
+            cmds += [f"alter @vdp[pulse] = [ {dp} ]", f"alter @vdn[pulse] = [ {dn} ]"]
         return cmds
 
     def session(self, key, fin):
@@ -392,8 +447,7 @@ Vdd vdd 0 {vdd}
 Vbs vbs 0 {vdd}
 Vreg vreg 0 {self.vreg}
 {bits}
-Vip injp 0 0
-Vin injn 0 {self.vreg}
+{self.driver(None)}
 Iib vbs ibd 10u
 Iic vbs ibi 10u
 Bx xp 0 V=v(cmx) - 0.5*v(ac1)
@@ -458,23 +512,17 @@ wrdata stage_ac.txt real(h) imag(h)
         return c_out / c_in
 
     def stage_drive(self, f0, theta):
-        """The ring's drive of the opened stage: held, or at 2 f0 delayed by theta (its pulses)."""
-        vr, e = self.vreg, self.edge
+        """The ring's drive of the opened stage: held, or at 2 f0 delayed by theta (the pulses
+        of dp and dn ahead of the driver)."""
         if theta is None:
             return None
-        per = 1.0 / f0
-        pi2, d = per / 2, (theta / (2 * math.pi)) * per / 2
-        return (f"0 {vr} {d:.5g} {e} {e} {pi2/2 - e} {pi2}", f"{vr} 0 {d:.5g} {e} {e} {pi2/2 - e} {pi2}")
+        return self.pulses(2 * f0, (theta / (2 * math.pi)) / (2 * f0))
 
     def stage_deck(self, code, amp, cm, f0, theta):
         """The opened stage's elements and options (stage_large)."""
         sub, vdd, vr = self.open_stage(), self.vdd, self.vreg
         bits = "\n".join(f"Vt{k} t{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(4))
-        pulses = self.stage_drive(f0, theta)
-        if pulses is None:
-            drive = f"Vip injp 0 0\nVin injn 0 {vr}"
-        else:
-            drive = f"Vip injp 0 pulse({pulses[0]})\nVin injn 0 pulse({pulses[1]})"
+        drive = self.driver(self.stage_drive(f0, theta))
         return f"""
 {sub}
 Vdd vdd 0 {vdd}
@@ -499,7 +547,7 @@ Cic iclk 0 25f
         cmds = [f"alter @vx[sin] = [ {cm} {amp / 2} {f0} ]", f"alter @vy[sin] = [ {cm} {-amp / 2} {f0} ]"]
         pulses = self.stage_drive(f0, theta)
         if pulses is not None:
-            cmds += [f"alter @vip[pulse] = [ {pulses[0]} ]", f"alter @vin[pulse] = [ {pulses[1]} ]"]
+            cmds += [f"alter @vdp[pulse] = [ {pulses[0]} ]", f"alter @vdn[pulse] = [ {pulses[1]} ]"]
         return cmds
 
     def stage_session(self, key, code, amp, cm, f0, theta):
@@ -616,6 +664,14 @@ def paper_m(v1, vs):
     return float(v2 / abs(v1)), float(phi.max())
 
 
+def rise_time(t, v, high):
+    """The median 10-90 % rise of a clock swinging 0..high: each 10 % rising crossing to the
+    first 90 % rising crossing after it; nan with fewer than three such edges."""
+    lo, hi = waves.crossings(t, v, 0.1 * high, True), waves.crossings(t, v, 0.9 * high, True)
+    rise = [hi[hi > x][0] - x for x in lo if np.any(hi > x)]
+    return float(np.median(rise)) if len(rise) >= 3 else float("nan")
+
+
 def injection_ratio(t, i_tail, fin, cycles=10):
     """m = |i(2f)| / i(dc) of the input-pair tail over the last cycles of the injection, and the
     least tail current there (the tail never cut off)."""
@@ -641,16 +697,20 @@ def in_workers(fn, items, workers=None):
 
 
 def ring_point(sim, rate):
-    """vreg and 10-90 % edge of the ring at twice the target, on transistors (benches/measure.py)."""
+    """The band, vreg and 10-90 % edges of op and of p2 (the cut) of the ring at twice the
+    target, on transistors (benches/measure.py)."""
     import measure
     band = measure.band_search(sim, rate)
     lk = measure.lock_vctrl(sim, band, rate)
     per = 1e6 / float(lk["f_mhz"])          # ring period, ps
-    edge = float(lk["edge_ps"]) % per       # measure.py may take the 90 % crossing of an earlier edge
-    if not 0 < edge < per / 2:
-        raise BenchError(f"ring edge {lk['edge_ps']} ps is not a rising edge of a {per:.0f} ps cycle")
+    edges = []
+    for key in ("edge_ps", "edge_cut_ps"):
+        edge = float(lk[key]) % per         # measure.py may take the 90 % crossing of an earlier edge
+        if not 0 < edge < per / 2:
+            raise BenchError(f"ring {key} {lk[key]} ps is not a rising edge of a {per:.0f} ps cycle")
+        edges.append(edge)
     out(f"ring_band = {band}")
-    return float(lk["vreg"]), edge
+    return band, float(lk["vreg"]), edges[0], edges[1]
 
 
 ROW_LIMITS = ["signoff/foyl.limits.toml"]                  # the rows of the divider's figures:
@@ -773,13 +833,21 @@ def main():
     ap = argparse.ArgumentParser(description="ilfd bench")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--rate", type=int, default=400)
-    ap.add_argument("--vreg", type=float, default=None, help="skip the ring: this vreg, 370 ps edges")
+    ap.add_argument("--vreg", type=float, default=None, help="skip the ring: this vreg and --band, 370 ps edges at the cut")
+    ap.add_argument("--band", type=int, default=4, help="with --vreg: the ring's band")
     ap.add_argument("--no-fit", action="store_true")
     ap.add_argument("--extracted", action="store_true", help="the drawn divider (build/extracted/ilfd_merged.spice)")
     ap.add_argument("--work", default=None, help="work folder (default build/work/ilfd/CORNER_RATE)")
     ap.add_argument("--rows-of", default=None, help="judge the locked rows on a finished run's output, run nothing")
     ap.add_argument("--checks-of", default=None, help="the drawn checks' line from signoff's output, run nothing")
+    ap.add_argument("--ring-open", nargs=2, metavar=("RING", "OUT"), default=None,
+                    help="write the ring opened before its last stage (ring_open) from the ring's netlist, run nothing")
     args = ap.parse_args()
+    if args.ring_open:
+        src, dst = args.ring_open
+        Path(dst).write_text("* The ring opened before its last stage (benches/ilfd.py --ring-open)\n"
+                             + open_ring(ring_subckt(Path(src).read_text())) + "\n")
+        return 0
     if args.rows_of or args.checks_of:
         return report(args)
     if os.environ.get("SIGNOFF_DIR"):
@@ -792,12 +860,14 @@ def main():
     complete_netlist(sim, RING_LEAVES)
     rate = sim.cond["rate"]
     if args.vreg is not None:
-        vreg, edge = args.vreg, 370.0
+        band, vreg, edge, edge_cut = args.band, args.vreg, float("nan"), 370.0
     else:
-        vreg, edge = ring_point(sim, rate)
+        band, vreg, edge, edge_cut = ring_point(sim, rate)
     out(f"vreg_v = {vreg:.4f}")
-    out(f"edge_ps = {edge:.1f}")
-    b = Bench(sim, rate, vreg, edge)
+    if args.vreg is None:
+        out(f"edge_ps = {edge:.1f}")
+    out(f"edge_cut_ps = {edge_cut:.1f}")
+    b = Bench(sim, rate, vreg, edge_cut, band)
     try:
         return figures(args, b)
     finally:
@@ -862,6 +932,9 @@ def figures(args, b):
         if not math.isfinite(d):
             raise BenchError(f"no duty on {node}")
         out(f"duty_{tag}_pct = {d:.2f}")
+    # the drive as the divider gets it: op's 10-90 % rise and its duty at vreg / 2 (the driver's)
+    out(f"edge_op_ps = {1e12 * rise_time(t[sel], v['v(injp)'][sel], b.vreg):.1f}")
+    out(f"duty_op_pct = {waves.duty(t, v['v(injp)'], b.vreg / 2, SETTLE, t[-1]):.2f}")
 
     # Tedesco et al., section 2.2: m = v2/V1 on stage I opened at the locked amplitude (stage Q's
     # swing in the locked run at the target), driven at the target, the injection stepped round

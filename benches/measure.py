@@ -86,8 +86,14 @@ def _deck(sim, band, vctrl, loads, trim=8):
               "let tr1d = tr1 + 1p",
               "meas tran tr2 when v(op)=$&hi rise=1 td=$&tr1d",
               "let edge_ps = (tr2 - tr1) * 1e12",
+              # the same rise at the last stage's input p2, where benches/ilfd.py cuts the ring
+              f"meas tran tc1 when v(xring.p2)=$&lo rise=1 td={T_MEAS_NS}n",
+              "let tc1d = tc1 + 1p",
+              "meas tran tc2 when v(xring.p2)=$&hi rise=1 td=$&tc1d",
+              "let edge_cut_ps = (tc2 - tc1) * 1e12",
               f"let p_mw = ir * {vdd} * 1e3",
               "echo f_mhz = $&f_mhz", "echo vreg = $&vr", "echo edge_ps = $&edge_ps",
+              "echo edge_cut_ps = $&edge_cut_ps",
               "echo p_mw = $&p_mw", "echo vmid = $&vmid_v", ".endc"]
     return "\n".join(lines)
 
@@ -118,10 +124,12 @@ def ring_freq(sim, band, vctrl, loads=True, trim=8):
     tap (its input gates as capacitors until the tap's netlist exists), wired and wire-loaded as in
     netlist/foyl_analog.spice. One 40 ns transient from the operating point, the ring kicked by
     .ic; cycles of op - on are counted after 22 ns.
-    Returns dict(f_mhz, vreg, edge_ps (10-90 % rise of op), p_mw (ring current times vdd)).
+    Returns dict(f_mhz, vreg, edge_ps (10-90 % rise of op), edge_cut_ps (the same of p2, the last
+    stage's input), p_mw (ring current times vdd)).
     """
     fig = _run(sim, band, vctrl, loads, trim)
     return {"f_mhz": fig["f_mhz"], "vreg": fig["vreg"], "edge_ps": fig["edge_ps"],
+            "edge_cut_ps": fig.get("edge_cut_ps", float("nan")),
             "p_mw": fig["p_mw"], "vmid": fig.get("vmid")}
 
 
@@ -155,7 +163,7 @@ def band_search(sim, rate):
 def lock_vctrl(sim, band, rate, tol=0.002, runs=5):
     """The vctrl at which the ring runs at exactly 2*rate in this band (what locking on the tap
     reaches): secant on ln f against vctrl from vmid = 1.0 V, at most `runs` transistor runs,
-    to within tol (0.2 %). Returns dict(vctrl, vreg, edge_ps, f_mhz); raises SimError if the
+    to within tol (0.2 %). Returns dict(vctrl, vreg, edge_ps, edge_cut_ps, f_mhz); raises SimError if the
     runs do not reach tol.
     """
     target = 2.0 * rate
@@ -163,14 +171,16 @@ def lock_vctrl(sim, band, rate, tol=0.002, runs=5):
     r0 = ring_freq(sim, band, x0)
     pts = [(x0, r0)]
     if abs(r0["f_mhz"] / target - 1) <= tol:
-        return {"vctrl": x0, "vreg": r0["vreg"], "edge_ps": r0["edge_ps"], "f_mhz": r0["f_mhz"]}
+        return {"vctrl": x0, "vreg": r0["vreg"], "edge_ps": r0["edge_ps"], "f_mhz": r0["f_mhz"],
+                "edge_cut_ps": r0["edge_cut_ps"]}
     # first step from a typical gain of the ring: d ln f / d vctrl ~ 2.5 /V
     x1 = min(1.3, max(0.7, x0 + math.log(target / r0["f_mhz"]) / 2.5))
     for _ in range(runs - 1):
         r1 = ring_freq(sim, band, x1)
         pts.append((x1, r1))
         if abs(r1["f_mhz"] / target - 1) <= tol:
-            return {"vctrl": x1, "vreg": r1["vreg"], "edge_ps": r1["edge_ps"], "f_mhz": r1["f_mhz"]}
+            return {"vctrl": x1, "vreg": r1["vreg"], "edge_ps": r1["edge_ps"], "f_mhz": r1["f_mhz"],
+                        "edge_cut_ps": r1["edge_cut_ps"]}
         (xa, ra), (xb, rb) = pts[-2], pts[-1]
         la, lb = math.log(ra["f_mhz"]), math.log(rb["f_mhz"])
         slope = (lb - la) / (xb - xa) if xb != xa else 2.5

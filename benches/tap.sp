@@ -1,13 +1,21 @@
 * Foyl tap bench: ring/2 at vdd, and the quadrant of the divider against the ring
-* quadrant cases: an ideal sine clock on `in` (0..vreg, the ring's shape), since a locked pair needs a
-* clock at exactly twice the divider's frequency: 800 MHz at vreg = 1.0 and 1.2 V, and 400 MHz at
-* 0.8 V, where the ring cannot reach 800 MHz (band 7 makes about 410 MHz at ss, 530 at tt at 0.8 V).
-* The divider's outputs as differential pairs: ip/in_ and qp/qn each vcm +- a sine of 75 mV peak to peak
-* a side (the least swing), common mode vreg - 0.3 V carrying a 2f ripple of 50 mV (assumed; the tap
-* must reject it), Q 90 deg behind I. Each vreg has a locked pair (fd = half the clock, I at 45 deg) and
-* a slipping pair (fd + 40 MHz: one full turn of phase in 25 ns, 36 deg a sample at 0.8 V and 18 deg
-* at 1.0 and 1.2 V, so no sample can skip a quadrant).
-.param fr=800e6 fd=400e6 fs=440e6 a=0.0375 acm=0.05
+* quadrant cases: each tap's `in` is the ring's op, from a copy of the ring opened before its last stage
+* (ring_open, build/netlist/ring_open.spice from make netlists), its last stage driven at p2 / n2 by an
+* ideal sine 0..vreg (the ring's shape), since a locked pair needs a clock at exactly twice the
+* divider's frequency: 800 MHz at vreg = 1.0 and 1.2 V, and 400 MHz at 0.8 V, where the ring cannot
+* reach 800 MHz (band 7 makes about 410 MHz at ss, 530 at tt at 0.8 V). op and on carry their whole
+* load as in the loop: the ring's next stage and couplers, the dummy on on, the tap on op, the
+* divider's injection inverters (in ilfd_out) and 12 fF of route each (netlist/foyl_analog.spice).
+* The divider's outputs come from a copy of its output stages (ilfd_out) whose input pairs take the
+* ideal sines: each output vcm +- a sine of about 75 mV peak to peak a side (the least swing; ag =
+* 16 mV a gate over the copy's gain of 2.27-2.37, scratch run at tt/ss/ff, vreg 1.0 V), their common
+* mode from the copy's tail and loads (vreg - 0.13 V at 1.0 V) with the 2f ripple that the ring's
+* drive puts on the tail; the gates' common mode vreg - 0.3 V carries a 2f ripple of 50 mV
+* (assumed), Q 90 deg behind I. Each vreg has a locked pair (fd = half the clock, I at 45 deg) and a
+* slipping pair (fd + 40 MHz: one full turn of phase in 25 ns, 36 deg a sample at 0.8 V and 18 deg at
+* 1.0 and 1.2 V, so no sample can skip a quadrant), each with a driver and a divider copy of its own.
+.include ../build/netlist/ring_open.spice
+.param fr=800e6 fd=400e6 fs=440e6 ag=0.016 acm=0.05
 .param fr1=400e6 fd1=200e6 fs1=240e6
 .param v1=0.8 v2=1.0 v3=1.2
 Vd1 vd1 0 {vdd}
@@ -17,107 +25,274 @@ Vr1 vr1 0 {v1}
 Vr2 vr2 0 {v2}
 Vr3 vr3 0 {v3}
 Vx vdx 0 {vdd}
-Vin1 in1 0 sin({v1/2} {v1/2} {fr1})
-Vin2 in2 0 sin({v2/2} {v2/2} {fr})
-Vin3 in3 0 sin({v3/2} {v3/2} {fr})
-* the divider's common mode with its 2f ripple, one per vreg
+* the drivers' and the divider copies' own vreg, apart from the taps' (tap_power)
+Vrd1 vrd1 0 {v1}
+Vrd2 vrd2 0 {v2}
+Vrd3 vrd3 0 {v3}
+* the ideal clock at the cut, p2 falling as op rises
+Vp1 dp1 0 sin({v1/2} {-v1/2} {fr1})
+Vn1 dn1 0 sin({v1/2} {v1/2} {fr1})
+Vp2 dp2 0 sin({v2/2} {-v2/2} {fr})
+Vn2 dn2 0 sin({v2/2} {v2/2} {fr})
+Vp3 dp3 0 sin({v3/2} {-v3/2} {fr})
+Vn3 dn3 0 sin({v3/2} {v3/2} {fr})
+* the drivers: band 7 at 0.8 V (the one that reaches 400 MHz there at ss), band 5 at 1.0 V (the band the
+* sequencer picks for 800 MHz at tt, vreg 1.00 V), band 2 at 1.2 V (ff's for 800 MHz, vreg 1.08 V):
+* ports dp dn vreg b0 b1 b2 op on vss
+XDL1 dp1 dn1 vrd1 vdx vdx vdx inl1 onl1 0 ring_open
+XDS1 dp1 dn1 vrd1 vdx vdx vdx ins1 ons1 0 ring_open
+XDL2 dp2 dn2 vrd2 vdx 0 vdx inl2 onl2 0 ring_open
+XDS2 dp2 dn2 vrd2 vdx 0 vdx ins2 ons2 0 ring_open
+XDL3 dp3 dn3 vrd3 0 vdx 0 inl3 onl3 0 ring_open
+XDS3 dp3 dn3 vrd3 0 vdx 0 ins3 ons3 0 ring_open
+Cwil1 inl1 0 12f
+Cwol1 onl1 0 12f
+Cwis1 ins1 0 12f
+Cwos1 ons1 0 12f
+Cwil2 inl2 0 12f
+Cwol2 onl2 0 12f
+Cwis2 ins2 0 12f
+Cwos2 ons2 0 12f
+Cwil3 inl3 0 12f
+Cwol3 onl3 0 12f
+Cwis3 ins3 0 12f
+Cwos3 ons3 0 12f
+* the gates' common mode with its 2f ripple, one per vreg
 Vcm1 cm1 0 sin({v1-0.3} {acm} {fr1})
 Vcm2 cm2 0 sin({v2-0.3} {acm} {fr})
 Vcm3 cm3 0 sin({v3-0.3} {acm} {fr})
-* locked pairs: I at 45 deg, Q at -45 deg; each output of a stage is the common mode -+ the sine
-Vil1 il1 cm1 sin(0 {a} {fd1} 0 0 45)
-Vjl1 jl1 cm1 sin(0 {-a} {fd1} 0 0 45)
-Vql1 ql1 cm1 sin(0 {a} {fd1} 0 0 -45)
-Vrl1 rl1 cm1 sin(0 {-a} {fd1} 0 0 -45)
-Vil2 il2 cm2 sin(0 {a} {fd} 0 0 45)
-Vjl2 jl2 cm2 sin(0 {-a} {fd} 0 0 45)
-Vql2 ql2 cm2 sin(0 {a} {fd} 0 0 -45)
-Vrl2 rl2 cm2 sin(0 {-a} {fd} 0 0 -45)
-Vil3 il3 cm3 sin(0 {a} {fd} 0 0 45)
-Vjl3 jl3 cm3 sin(0 {-a} {fd} 0 0 45)
-Vql3 ql3 cm3 sin(0 {a} {fd} 0 0 -45)
-Vrl3 rl3 cm3 sin(0 {-a} {fd} 0 0 -45)
+* locked pairs: I at 45 deg, Q at -45 deg; a gate falls as its output rises
+Vil1 gil1 cm1 sin(0 {-ag} {fd1} 0 0 45)
+Vjl1 gjl1 cm1 sin(0 {ag} {fd1} 0 0 45)
+Vql1 gql1 cm1 sin(0 {-ag} {fd1} 0 0 -45)
+Vrl1 grl1 cm1 sin(0 {ag} {fd1} 0 0 -45)
+Vil2 gil2 cm2 sin(0 {-ag} {fd} 0 0 45)
+Vjl2 gjl2 cm2 sin(0 {ag} {fd} 0 0 45)
+Vql2 gql2 cm2 sin(0 {-ag} {fd} 0 0 -45)
+Vrl2 grl2 cm2 sin(0 {ag} {fd} 0 0 -45)
+Vil3 gil3 cm3 sin(0 {-ag} {fd} 0 0 45)
+Vjl3 gjl3 cm3 sin(0 {ag} {fd} 0 0 45)
+Vql3 gql3 cm3 sin(0 {-ag} {fd} 0 0 -45)
+Vrl3 grl3 cm3 sin(0 {ag} {fd} 0 0 -45)
 * slipping pairs
-Vis1 is1 cm1 sin(0 {a} {fs1} 0 0 45)
-Vjs1 js1 cm1 sin(0 {-a} {fs1} 0 0 45)
-Vqs1 qs1 cm1 sin(0 {a} {fs1} 0 0 -45)
-Vrs1 rs1 cm1 sin(0 {-a} {fs1} 0 0 -45)
-Vis2 is2 cm2 sin(0 {a} {fs} 0 0 45)
-Vjs2 js2 cm2 sin(0 {-a} {fs} 0 0 45)
-Vqs2 qs2 cm2 sin(0 {a} {fs} 0 0 -45)
-Vrs2 rs2 cm2 sin(0 {-a} {fs} 0 0 -45)
-Vis3 is3 cm3 sin(0 {a} {fs} 0 0 45)
-Vjs3 js3 cm3 sin(0 {-a} {fs} 0 0 45)
-Vqs3 qs3 cm3 sin(0 {a} {fs} 0 0 -45)
-Vrs3 rs3 cm3 sin(0 {-a} {fs} 0 0 -45)
+Vis1 gis1 cm1 sin(0 {-ag} {fs1} 0 0 45)
+Vjs1 gjs1 cm1 sin(0 {ag} {fs1} 0 0 45)
+Vqs1 gqs1 cm1 sin(0 {-ag} {fs1} 0 0 -45)
+Vrs1 grs1 cm1 sin(0 {ag} {fs1} 0 0 -45)
+Vis2 gis2 cm2 sin(0 {-ag} {fs} 0 0 45)
+Vjs2 gjs2 cm2 sin(0 {ag} {fs} 0 0 45)
+Vqs2 gqs2 cm2 sin(0 {-ag} {fs} 0 0 -45)
+Vrs2 grs2 cm2 sin(0 {ag} {fs} 0 0 -45)
+Vis3 gis3 cm3 sin(0 {-ag} {fs} 0 0 45)
+Vjs3 gjs3 cm3 sin(0 {ag} {fs} 0 0 45)
+Vqs3 gqs3 cm3 sin(0 {-ag} {fs} 0 0 -45)
+Vrs3 grs3 cm3 sin(0 {ag} {fs} 0 0 -45)
+* the divider copies, each on its driver's op / on: ports injp injn xip xin xqp xqn ip in qp qn vreg vdd vss ib
+XOL1 inl1 onl1 gil1 gjl1 gql1 grl1 il1 jl1 ql1 rl1 vrd1 vdx 0 bl1 ilfd_out
+XOS1 ins1 ons1 gis1 gjs1 gqs1 grs1 is1 js1 qs1 rs1 vrd1 vdx 0 bs1 ilfd_out
+XOL2 inl2 onl2 gil2 gjl2 gql2 grl2 il2 jl2 ql2 rl2 vrd2 vdx 0 bl2 ilfd_out
+XOS2 ins2 ons2 gis2 gjs2 gqs2 grs2 is2 js2 qs2 rs2 vrd2 vdx 0 bs2 ilfd_out
+XOL3 inl3 onl3 gil3 gjl3 gql3 grl3 il3 jl3 ql3 rl3 vrd3 vdx 0 bl3 ilfd_out
+XOS3 ins3 ons3 gis3 gjs3 gqs3 grs3 is3 js3 qs3 rs3 vrd3 vdx 0 bs3 ilfd_out
+* the divider's bias current, 10 uA each (the bias block's ib_ilfd)
+Ibl1 vdx bl1 10u
+Ibs1 vdx bs1 10u
+Ibl2 vdx bl2 10u
+Ibs2 vdx bs2 10u
+Ibl3 vdx bl3 10u
+Ibs3 vdx bs3 10u
+* 8 fF of route on each divider output (netlist/foyl_analog.spice)
+Cil1 il1 0 8f
+Cjl1 jl1 0 8f
+Cql1 ql1 0 8f
+Crl1 rl1 0 8f
+Cis1 is1 0 8f
+Cjs1 js1 0 8f
+Cqs1 qs1 0 8f
+Crs1 rs1 0 8f
+Cil2 il2 0 8f
+Cjl2 jl2 0 8f
+Cql2 ql2 0 8f
+Crl2 rl2 0 8f
+Cis2 is2 0 8f
+Cjs2 js2 0 8f
+Cqs2 qs2 0 8f
+Crs2 rs2 0 8f
+Cil3 il3 0 8f
+Cjl3 jl3 0 8f
+Cql3 ql3 0 8f
+Crl3 rl3 0 8f
+Cis3 is3 0 8f
+Cjs3 js3 0 8f
+Cqs3 qs3 0 8f
+Crs3 rs3 0 8f
 
-XL1 in1 il1 jl1 ql1 rl1 vr1 vdx 0 out1 a01 a11 tap
-XL2 in2 il2 jl2 ql2 rl2 vr2 vd2 0 out2 a02 a12 tap
-XL3 in3 il3 jl3 ql3 rl3 vr3 vdx 0 out3 a03 a13 tap
-XS1 in1 is1 js1 qs1 rs1 vr1 vdx 0 os1 b01 b11 tap
-XS2 in2 is2 js2 qs2 rs2 vr2 vdx 0 os2 b02 b12 tap
-XS3 in3 is3 js3 qs3 rs3 vr3 vdx 0 os3 b03 b13 tap
-* out: 21 fF of route and psdiv's mux
+XL1 inl1 il1 jl1 ql1 rl1 vr1 vdx 0 out1 a01 a11 tap
+XL2 inl2 il2 jl2 ql2 rl2 vr2 vd2 0 out2 a02 a12 tap
+XL3 inl3 il3 jl3 ql3 rl3 vr3 vdx 0 out3 a03 a13 tap
+XS1 ins1 is1 js1 qs1 rs1 vr1 vdx 0 os1 b01 b11 tap
+XS2 ins2 is2 js2 qs2 rs2 vr2 vdx 0 os2 b02 b12 tap
+XS3 ins3 is3 js3 qs3 rs3 vr3 vdx 0 os3 b03 b13 tap
+* out: psdiv's mux input (mux_in) and 21 fF of route (netlist/foyl_analog.spice)
 C1 out1 0 21f
 C2 out2 0 21f
 C3 out3 0 21f
 C4 os1 0 21f
 C5 os2 0 21f
 C6 os3 0 21f
+XM1 out1 vdx 0 mux_in
+XM2 out2 vdx 0 mux_in
+XM3 out3 vdx 0 mux_in
+XM4 os1 vdx 0 mux_in
+XM5 os2 vdx 0 mux_in
+XM6 os3 vdx 0 mux_in
 
 * tap_ratio: the tap's `in` is driven by the transistor ring (cell ring, on an ideal vreg source, 12 fF of
 * route on op and on, as netlist/foyl_analog.spice), its real op (0..vreg, near-sinusoidal, a little
 * overshoot), because that is all the tap ever sees: at vreg = 0.8, 1.0 and 1.2 V (the control window's
 * ends and vmid) in band 0 (slowest) and band 7 (fastest), six points, so band search and the window's
-* ends are covered. The ring here carries no ilfd, so it runs a little faster than in the product
-* (the harder case for the divider). The ring is kicked on its inner nodes p1 and n1, so op starts from
+* ends are covered. op and on carry the same whole load as the quadrant cases' drivers: the tap, the
+* divider's injection inverters (a copy of its output stages, ilfd_out, its pairs' gates held at one
+* level) and the route; out carries psdiv's mux input beside its route. The divider's own stages do
+* not run here, so its outputs' kick on the tail is absent. The ring is kicked on its inner nodes p1 and n1, so op starts from
 * its own mid level and the tap's AC-coupled input starts settled. Each point: op's rising edges counted
 * between out's first and last rising edge after 15 ns, over out's periods there (exactly 2 for a true
 * divide-by-two, whatever the ring's drift as it starts); a point with fewer than 4 op or 3 out edges
 * scores 0. tap_ratio is the worst point (farthest from 2). The ring's own frequency is printed per
-* point (tap_fin_mhz_<k>). The tap's samplers sit on a fixed pair at mid level (ip = in_, qp = qn).
+* point (tap_fin_mhz_<k>). The tap's samplers sit on the copy's outputs, a pair at one level (ip = in_, qp = qn).
 Vrr0 vrr0 0 0.8
 XR0 vrr0 0 0 0 rop0 ron0 0 ring
 Cop0 rop0 0 12f
 Con0 ron0 0 12f
 Vrp0 rip0 0 0.5
-XT0 rop0 rip0 rip0 rip0 rip0 vrr0 vdx 0 rout0 r00 r10 tap
+XO0 rop0 ron0 rip0 rip0 rip0 rip0 ri0 rj0 rq0 rr0 vrr0 vdx 0 rb0 ilfd_out
+Ib0 vdx rb0 10u
+XT0 rop0 ri0 rj0 rq0 rr0 vrr0 vdx 0 rout0 r00 r10 tap
 Cro0 rout0 0 21f
+XMR0 rout0 vdx 0 mux_in
 Vrr1 vrr1 0 0.8
 XR1 vrr1 vdx vdx vdx rop1 ron1 0 ring
 Cop1 rop1 0 12f
 Con1 ron1 0 12f
 Vrp1 rip1 0 0.5
-XT1 rop1 rip1 rip1 rip1 rip1 vrr1 vdx 0 rout1 r01 r11 tap
+XO1 rop1 ron1 rip1 rip1 rip1 rip1 ri1 rj1 rq1 rr1 vrr1 vdx 0 rb1 ilfd_out
+Ib1 vdx rb1 10u
+XT1 rop1 ri1 rj1 rq1 rr1 vrr1 vdx 0 rout1 r01 r11 tap
 Cro1 rout1 0 21f
+XMR1 rout1 vdx 0 mux_in
 Vrr2 vrr2 0 1.0
 XR2 vrr2 0 0 0 rop2 ron2 0 ring
 Cop2 rop2 0 12f
 Con2 ron2 0 12f
 Vrp2 rip2 0 0.7
-XT2 rop2 rip2 rip2 rip2 rip2 vrr2 vdx 0 rout2 r02 r12 tap
+XO2 rop2 ron2 rip2 rip2 rip2 rip2 ri2 rj2 rq2 rr2 vrr2 vdx 0 rb2 ilfd_out
+Ib2 vdx rb2 10u
+XT2 rop2 ri2 rj2 rq2 rr2 vrr2 vdx 0 rout2 r02 r12 tap
 Cro2 rout2 0 21f
+XMR2 rout2 vdx 0 mux_in
 Vrr3 vrr3 0 1.0
 XR3 vrr3 vdx vdx vdx rop3 ron3 0 ring
 Cop3 rop3 0 12f
 Con3 ron3 0 12f
 Vrp3 rip3 0 0.7
-XT3 rop3 rip3 rip3 rip3 rip3 vrr3 vdx 0 rout3 r03 r13 tap
+XO3 rop3 ron3 rip3 rip3 rip3 rip3 ri3 rj3 rq3 rr3 vrr3 vdx 0 rb3 ilfd_out
+Ib3 vdx rb3 10u
+XT3 rop3 ri3 rj3 rq3 rr3 vrr3 vdx 0 rout3 r03 r13 tap
 Cro3 rout3 0 21f
+XMR3 rout3 vdx 0 mux_in
 Vrr4 vrr4 0 1.2
 XR4 vrr4 0 0 0 rop4 ron4 0 ring
 Cop4 rop4 0 12f
 Con4 ron4 0 12f
 Vrp4 rip4 0 0.9
-XT4 rop4 rip4 rip4 rip4 rip4 vrr4 vdx 0 rout4 r04 r14 tap
+XO4 rop4 ron4 rip4 rip4 rip4 rip4 ri4 rj4 rq4 rr4 vrr4 vdx 0 rb4 ilfd_out
+Ib4 vdx rb4 10u
+XT4 rop4 ri4 rj4 rq4 rr4 vrr4 vdx 0 rout4 r04 r14 tap
 Cro4 rout4 0 21f
+XMR4 rout4 vdx 0 mux_in
 Vrr5 vrr5 0 1.2
 XR5 vrr5 vdx vdx vdx rop5 ron5 0 ring
 Cop5 rop5 0 12f
 Con5 ron5 0 12f
 Vrp5 rip5 0 0.9
-XT5 rop5 rip5 rip5 rip5 rip5 vrr5 vdx 0 rout5 r05 r15 tap
+XO5 rop5 ron5 rip5 rip5 rip5 rip5 ri5 rj5 rq5 rr5 vrr5 vdx 0 rb5 ilfd_out
+Ib5 vdx rb5 10u
+XT5 rop5 ri5 rj5 rq5 rr5 vrr5 vdx 0 rout5 r05 r15 tap
 Cro5 rout5 0 21f
+XMR5 rout5 vdx 0 mux_in
+.subckt ilfd_out injp injn xip xin xqp xqn ip in qp qn vreg vdd vss ib
+* the divider's output stages as xschem/ilfd.sch draws them, less the cross-coupled pairs: each
+* stage's injection inverters (its load on op / on), MIM and tail (the bias unit, the trim's code-8
+* unit on), the input pair and the res_high_po loads, so the tap sees the divider's output resistance
+* and its 2f tail ripple; the pairs' gates xip .. xqn from the bench's ideal sines
+XMD ib ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNAI vai injp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPAI vai injp vreg vreg sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNBI vbi vai vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPBI vbi vai vreg vreg sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XCCI vbi vgi sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XRBI vgi ib vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
+XMBI tii vgi vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=6 m=6
+XMU3I x3i vgi vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=8 m=8
+XMS3I tii vdd x3i vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM1I in xin tii vss sky130_fd_pr__nfet_01v8_lvt L=0.45 W=72 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM2I ip xip tii vss sky130_fd_pr__nfet_01v8_lvt L=0.45 W=72 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XR1I ip vreg vss sky130_fd_pr__res_high_po W=2.85 L=10.5 mult=1 m=1
+XR2I in vreg vss sky130_fd_pr__res_high_po W=2.85 L=10.5 mult=1 m=1
+XMNAQ vaq injn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPAQ vaq injn vreg vreg sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNBQ vbq vaq vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPBQ vbq vaq vreg vreg sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XCCQ vbq vgq sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XRBQ vgq ib vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
+XMBQ tiq vgq vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=6 m=6
+XMU3Q x3q vgq vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=8 m=8
+XMS3Q tiq vdd x3q vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM1Q qn xqn tiq vss sky130_fd_pr__nfet_01v8_lvt L=0.45 W=72 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM2Q qp xqp tiq vss sky130_fd_pr__nfet_01v8_lvt L=0.45 W=72 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XR1Q qp vreg vss sky130_fd_pr__res_high_po W=2.85 L=10.5 mult=1 m=1
+XR2Q qn vreg vss sky130_fd_pr__res_high_po W=2.85 L=10.5 mult=1 m=1
+.ends
+.subckt mux_in tap vdd vss
+* psdiv's mux input on the tap's out, as xschem/psdiv.sch draws it: the NAND of tap and sel_tap (sel_tap
+* high, as in the band search) into the output NAND's gates (its iclk side high)
+XMNmta ckt tap mt_x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNmtb mt_x vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPmta ckt tap vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPmtb ckt vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNmoa ck0 ckt mo_x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNmob mo_x vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPmoa ck0 ckt vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPmob ck0 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
 .ic v(xr0.p1)=0 v(xr0.n1)=0.8 v(xr1.p1)=0 v(xr1.n1)=0.8 v(xr2.p1)=0 v(xr2.n1)=1.0
 + v(xr3.p1)=0 v(xr3.n1)=1.0 v(xr4.p1)=0 v(xr4.n1)=1.2 v(xr5.p1)=0 v(xr5.n1)=1.2
 

@@ -1,5 +1,6 @@
 # Known-answer tests of the divider bench's measurements
 import importlib.util
+import math
 import sys
 from pathlib import Path
 
@@ -697,3 +698,18 @@ SIGNOFF FAIL foyl_ilfd (not signed off): 2 passed; failed: lvs; not run: lock, l
 def test_the_planted_crossed_gate_fails_lvs_in_the_line():
     line, ok = bench.drawn_checks(CROSSED_GATE)
     assert not ok and line == "drawn checks: DRC passed, LVS FAIL (0 of 1 items passed, 2 s), parasitics passed"
+
+
+def test_rise_time_of_a_sine_and_of_a_ramped_square():
+    t = np.linspace(0, 20e-9, 20001)
+    sine = 0.5 + 0.5 * np.sin(2 * np.pi * 640e6 * t)          # 10-90 %: asin(0.8)/pi of a period
+    assert bench.rise_time(t, sine, 1.0) == pytest.approx(np.arcsin(0.8) / np.pi / 640e6, rel=2e-3)
+    per, e = 1.25e-9, 300e-12                                  # 0..1.2 V ramps of 300 ps: 240 ps 10-90
+    ph = np.mod(t, per)
+    sq = 1.2 * np.clip(np.minimum(ph / e, (per / 2 + e - ph) / e), 0, 1)
+    assert bench.rise_time(t, sq, 1.2) == pytest.approx(0.8 * e, rel=2e-3)
+
+
+def test_rise_time_with_too_few_edges_is_not_a_number():
+    t = np.linspace(0, 2e-9, 2001)
+    assert math.isnan(bench.rise_time(t, 0.5 + 0.5 * np.sin(2 * np.pi * 640e6 * t), 1.0))

@@ -51,3 +51,45 @@ def test_missing_pair_is_an_error():
         bench.input_pair(bench.ilfd_subckt(SCHEMATIC.replace("qp tii", "qp tix")))
     with pytest.raises(bench.BenchError):
         bench.ilfd_subckt("* nothing here\n")
+
+
+RING = """.subckt ring vreg b0 b1 b2 op on vss
+XMNP2 p2 p1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 ad='x'
++ ps='y' m=3
+XMNP3 op p2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 ad='x'
++ ps='y' m=3
+XMPP3f1 op p2 spP31 vreg sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.4 nf=1 m=2
+XMNN3 on n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 m=3
+XMCN2ab n2 p2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 m=1
+XMNP1 p1 op vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 m=3
+Cwp2 p2 vss 7f m=1
+.ends
+"""
+
+
+def test_open_ring_cuts_only_the_last_stage_gates():
+    opened = bench.open_ring(bench.ring_subckt(RING))
+    assert opened.startswith(".subckt ring_open dp dn vreg b0 b1 b2 op on vss")
+    rows = {ln.split()[0]: ln.split() for ln in opened.splitlines() if ln[:1] in "XxCc"}
+    assert rows["XMNP3"][2] == "dp" and rows["XMPP3f1"][2] == "dp" and rows["XMNN3"][2] == "dn"
+    assert rows["XMNP2"][2] == "p1" and rows["XMCN2ab"][2] == "p2"      # the coupler at p2 stays
+    assert rows["XMNP1"][2] == "op" and rows["Cwp2"][1] == "p2"         # the next stage's gates stay
+    assert "+ ps='y' m=3" in opened                                     # continuation lines kept
+
+
+def test_open_ring_without_its_last_stage_is_an_error():
+    with pytest.raises(bench.BenchError):
+        bench.open_ring(bench.ring_subckt(RING.replace("XMNN3 on n2", "XMNN3 on n1")))
+    with pytest.raises(bench.BenchError):
+        bench.ring_subckt("* nothing here\n")
+
+
+def test_the_ring_netlist_opens_at_its_last_stage():
+    ring = ROOT / "build/netlist/ring.spice"
+    if not ring.exists():
+        pytest.fail("build/netlist/ring.spice is missing (make netlists)")
+    rows = [ln.split() for ln in bench.open_ring(bench.ring_subckt(ring.read_text())).splitlines()
+            if ln[:1] in "Xx" and "fet" in ln]
+    cut = [f[0] for f in rows if f[2] in ("dp", "dn")]
+    assert len(cut) == 16 and all(f[1] in ("op", "on") for f in rows if f[2] in ("dp", "dn"))
+    assert not any(f[2] in ("p2", "n2") and ("op" in (f[1], f[3]) or "on" in (f[1], f[3])) for f in rows)
