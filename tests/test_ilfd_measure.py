@@ -668,6 +668,7 @@ def test_a_test_whose_session_fails_runs_alone(tmp_path, capsys):
     sim.run = run
     b = bench.Bench.__new__(bench.Bench)
     b.sim, b.vdd, b.vreg, b.edge, b.sessions, b.opened = sim, 1.71, 0.94, 420e-12, {}, {}
+    b.band, b.ring_open = 7, ".subckt ring_open dp dn vreg b0 b1 b2 op on vss\n.ends"   # the driver
     s = BrokenSession()
     t, v, cur = b.tran("free3", 3, None, 110e-9, ["v(ip)", "v(in)"], 20e-12, s)
     assert sim.ran == ["free3"] and s.broken and s.closed
@@ -713,3 +714,34 @@ def test_rise_time_of_a_sine_and_of_a_ramped_square():
 def test_rise_time_with_too_few_edges_is_not_a_number():
     t = np.linspace(0, 2e-9, 2001)
     assert math.isnan(bench.rise_time(t, 0.5 + 0.5 * np.sin(2 * np.pi * 640e6 * t), 1.0))
+
+
+def drive_bench(band=5):
+    b = bench.Bench.__new__(bench.Bench)
+    b.vdd, b.vreg, b.edge, b.band = 1.8, 1.0, 280e-12, band
+    b.ring_open = ".subckt ring_open dp dn vreg b0 b1 b2 op on vss\n.ends"
+    return b
+
+
+def test_the_divider_is_driven_by_the_ring_stage_on_supplies_of_its_own():
+    c = drive_bench(5).circuit(3, 800e6)
+    assert "Xr dp dn vreg_d b0 b1 b2 injp injn 0 ring_open" in c
+    assert "Xtap injp ip in qp qn vreg_d vdd_d 0 tap_o q0 q1 tap" in c
+    assert "Vb0 b0 0 1.8" in c and "Vb1 b1 0 0" in c and "Vb2 b2 0 1.8" in c      # band 5
+    # dp falls at 0 (op rises), dn the complement; 280 ps ramps, 1.25 ns period
+    assert "Vdp dp 0 pulse(1.0 0 0 2.8e-10 2.8e-10 3.45e-10 1.25e-09)" in c
+    assert "Vdn dn 0 pulse(0 1.0 0 2.8e-10 2.8e-10 3.45e-10 1.25e-09)" in c
+    assert not any(ln.split()[1:2] == ["injp"] for ln in c.splitlines() if ln[:1] == "V")   # no source on op
+
+
+def test_the_held_drive_keeps_op_low_and_on_high():
+    c = drive_bench().circuit(0, None)
+    assert "Vdp dp 0 1.0" in c and "Vdn dn 0 0" in c
+
+
+def test_the_alters_set_the_same_pulses_as_the_deck():
+    b = drive_bench()
+    cmds = b.sources(3, 800e6)
+    dp, dn = b.pulses(800e6)
+    assert f"alter @vdp[pulse] = [ {dp} ]" in cmds and f"alter @vdn[pulse] = [ {dn} ]" in cmds
+    assert f"pulse({dp})" in b.circuit(3, 800e6)

@@ -357,6 +357,14 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     search from the rule's guess on the same 0.3125 % grid: ss 400 765 → 502 CPU-s on a loaded
     machine, six points 2916 CPU-s (run H 3396), figures identical. Unmet: 5 CPU-minutes a point
     under run H's load (about 288–386 s by the ss 400 ratio); free runs left (design notes, Cost).
+34. **The drive through the ring's last stage (R43) costs 2.5-2.9 times the ideal pulses**
+    (`signoff sim signoff/foyl_ilfd.toml ilfd --corner ss --at rate=R -j 1` on b7741a1's benches:
+    722.7 / 724.8 CPU-s at ss 320 / 400 against 246.4 / 284.8 in CI run Q, 73a695f). Cause: each
+    time point evaluates the opened ring's 108 devices and the tap's 88 beside the divider's 45 and
+    the converters' 76 (one lock test at ss 320, code 7, 160 ns, scratch: 20.8 CPU-s, 13.0 without
+    the tap, 8.2 on the ideal pulses, 7250-7374 points each). Tried: the tap's input alone (MIM,
+    resistor, first inverter) in its place: its operating point failed (gmin and source stepping)
+    and the transient's ran 5.7 CPU-minutes before it was stopped; not taken. Unmet: `ilfd-cost`.
 
 ### ilfd layout (layout/ilfd.tcl)
 
@@ -627,6 +635,23 @@ Each entry: what failed, the run that showed it, the cause, the fix (or that it 
   ring at ff -40 C: band 7 at 1.2 V 1938.7 MHz (1615.6 at tt -40 C) on its 20 ps step, 25.8 a cycle.
 - Cause: the steps were set for 1 GHz (ring) and the tt ring (tap). Fix: the tap at 9.5 ps at most
   (cost.md); the ring's step by the band's own frequency is open (`ring-step`).
+
+### tap bench: the locked pair at 1.0 V settles past 20 ns at ff with the part's drive (R43)
+- Run: `signoff sim signoff/foyl.toml tap --corner ff -j 1` on b7741a1 (the clock through the opened
+  ring, the divider's outputs from copies of its output stages): quadrant_steady 0, the other rows met;
+  tt and ss met (docs/design/tap.md, The drive and loads of the part).
+- Seen (the locked cases alone, scratch copy of that run's deck): at vreg 1.0 V q1 changes once, at
+  22.2 ns, and holds to 80 ns; 0.8 and 1.2 V hold. I at out's rising edges drifts from -9.4 to -27.4 mV
+  (of 73 mV) over 2-72 ns: the copies' tails and the samplers' coupling still settle from the
+  operating point, and the sample sits nearer a quadrant boundary than the bench's 45 deg meant.
+- Cause not traced further; not mended: a listed miss (`foyl:spec:tap_quadrant_steady`). Next: start
+  the copies' tail nodes at their running values, and place the locked pairs by the measured sample.
+
+### tap bench: the drive and loads of the part nearly double its CPU (R43)
+- Run: the same runs at tt / ss / ff: 650.7 / 601.6 / 692.6 CPU-s against 368.8 / 338.9 / 392.0 in
+  CI run Q (73a695f). Cause: six copies of the opened ring (108 devices each), twelve copies of the
+  divider's output stages (27 elements), twelve mux inputs (8). A driver cannot serve the locked and
+  slipping taps together without two taps on one op. Not mended: `block-bench-cost`.
 
 ## Failures: behavioural views and loop
 

@@ -56,4 +56,4 @@ names the item of `signoff/pending` that holds it.
 | R40 | the quadrature detector stood before most of the error | the plan's step 7 (quadrature self-calibration) | — | open |
 | R41 | chopping against I XOR Q-bar left the detector's offsets in | the plan's step 7 | — | open |
 | R42 | the ten transistor cycles start with three slow states away from their running values | the settling run's ring fitted at the picked code; the ten cycles' decks with the pump enabled at the operating point (its detector reset there), a free run giving the nodes' running values (`vbi`, `vbq`, `va`, `vab` by `.ic`) and the ring's offset (vctrl and C1 moved by −Δf/(Kvco·Kreg)), two probes giving the transistors' rest (no charge a cycle) and the slope of up − dn on fb − ref, eight cycles before the step with the drift judged over the last four, the free run, probes and ten cycles at a 15 ps step (`REST_STEP`: at 25 ps the ring's period jittered from cycle to cycle at ff 400) (`start_at_rest`, benches/foyl.py; docs/design/model.md, "The ten cycles from rest") | `loop` bench in CI: tencyc_drift_ps and step_err_pct at the five two-run points (README); tests/test_loop_judge.py (running values, ring frequency, probe slope, rest pulse, a dead or busy detector, each rest deck at REST_STEP) | met: CI run Q (73a695f), every two-run point at rest (tencyc_drift_ps 0.12–0.48), model_agreement 5.40–11.62 % at its six points, foyl SIGNOFF PASS |
-| R43 | block benches fed from ideal sources and loaded with lumped capacitors | — | — | open |
+| R43 | block benches fed from ideal sources and loaded with lumped capacitors | the divider and tap benches: `injp`/`injn` and the tap's `in` through a copy of the ring opened before its last stage (`ring_open`, `benches/ilfd.py --ring-open`, `make netlists`), driven at p2 / n2 from the ideal edge (the ring bench's own edge there, `edge_cut_ps`), with the node's whole load (next stage, couplers, dummy, tap, the divider's injection inverters, route); the tap's divider outputs through a copy of the divider's output stages, its out on psdiv's mux input (docs/design/ilfd.md, docs/design/tap.md) | `signoff sim` ilfd at tt/ss/ff × 320/400 and foyl_ilfd at ss 320/400, tap at tt/ss/ff, on b7741a1, before/after against CI run Q in the design notes; tests/test_ilfd_netlist.py (the cut), test_ilfd_measure.py (the op edge) | in part: the divider's and tap's benches mended; tap_quadrant_steady missed at ff and both benches' CPU up (pending); the pfd, cp, psdiv and obuf benches not in this change |

@@ -47,7 +47,19 @@ area (W·L·mult summed over the schematic): 966.5 µm² against 308.6 µm² in 
 13.5 against 9.0, buffers 9.0 (new).
 
 ## Measurements (bench `benches/ilfd.py`)
-- Free-running: tails at their DC bias (the buffers static, `injp` low and `injn` high), a 0.5 ns
+- The drive (R43): `injp` and `injn` are the ring's `op` and `on`, driven by a copy of the ring
+  opened before its last stage (`ring_open`: every MOS with its gate on p2 or n2 and its drain on
+  op or on, the stage's base inverter and its band fingers, gated from two new ports; made from
+  the ring's netlist at run time, and by `make netlists` for the tap bench), in the band the ring
+  bench picked, on its own vreg source at the bench's vreg. Its inputs take ideal pulses with the
+  ring bench's own 10–90 % edge at p2 (`edge_cut_ps`, measured in the same lock-vctrl run as
+  `edge_ps`), so `op` and `on` carry their whole load as in the loop: the ring's next stage with
+  its fingers, the last stage's couplers, the tap's dummy on `on`, the real tap on `op` (its
+  samplers on the divider's outputs), the divider's injection inverters and 12 fF of route each.
+  Every sweep and phase step is in the pulses ahead of the stage. The lock run at the picked code
+  prints `op` as the divider gets it: `edge_op_ps` (its median 10–90 % rise) and `duty_op_pct`.
+- Free-running: tails at their DC bias (the buffers static: the stage's inputs held, `injp` low
+  and `injn` high), a 0.5 ns
   kick, counted 30–110 ns, for every code; span, steps and the least swing over the run of
   matching codes.
 - The sequencer's rule (`model/trim.py`) at exactly the target picks the code; the lock run there
@@ -56,7 +68,8 @@ area (W·L·mult summed over the schematic): 966.5 µm² against 308.6 µm² in 
   share of DC (`itail_min_pct`, R32); `m_tail` is that current's 2f over DC (the old `m`, R29).
 - `m_paper`, `phi_max_deg` (section 2.2, R29): stage I opened before its input pair and driven by
   a sine at the target with the locked amplitude and common mode of stage Q's outputs (the lock
-  run at the picked code); once with the buffers static (V1), then with the ring's drive at 2f
+  run at the picked code); once with the buffers static (V1), then with the ring's drive (the
+  stage's input pulses) at 2f
   delayed in twelve steps of 30° of 2f, each after 60 ns for the AC coupling. m = |v2|/|V1|, with
   v2 the part of the output phasor that turns once as the injection's phase turns once (either
   sense), and φmax the largest phase the injection adds to V1 over the twelve. `quad_gain` is

@@ -44,18 +44,35 @@ Ports, in order: `in ip in_ qp qn vreg vdd vss out q0 q1` (`in` is the ring's op
 bench `benches/tap.sp`, known-answer tests of the bench's figures `tests/test_tap_bench.py`
 (cases in `tests/cases/tap_bench.json`).
 
-## The bench (round 4: one run a corner, 80 ns)
+## The bench (round 4: one run a corner, 80 ns; drive and loads of the part since R43)
 
 tap_ratio from six taps each driven by the transistor ring (cell `ring` on an ideal vreg, 12 fF on op
-and on, no ilfd, so a little faster than in the product) at vreg = 0.8, 1.0, 1.2 V in bands 0 and 7,
-the worst of the six; the ring is now kicked on its inner nodes p1 and n1 so op starts from its own
-mid level, and op's and out's edges are counted after 15 ns. The quadrant cases and the power from an
-ideal sine clock 0..vreg (400 MHz at 0.8 V, 800 MHz at 1.0 and 1.2 V) with each divider output a
-sine of 75 mV peak to peak (the least swing) about a common mode of vreg − 0.3 V that carries a
-50 mV 2f ripple (an assumed figure), a locked (half the clock) and a slipping pair at each vreg. The
-slip is now 40 MHz (one turn in 25 ns, 36° a sample at 0.8 V and 18° at 1.0 and 1.2 V, so no sample
-can skip a quadrant), so six steps fit in 20–80 ns; steadiness, duty and power are read over
-20–80 ns. The run stops at 80 ns instead of 260 ns, the same rows from the same twelve taps.
+and on) at vreg = 0.8, 1.0, 1.2 V in bands 0 and 7, the worst of the six; the ring is kicked on its
+inner nodes p1 and n1 so op starts from its own mid level, and op's and out's edges are counted after
+15 ns. Since R43 op and on carry the divider's injection inverters (in `ilfd_out`, below) beside the
+tap and the route, so these rings run 3.2–5.0 % slower than before (table below), and each tap's samplers sit on the
+copy's outputs (one level, its pairs' gates held) and its out on psdiv's mux input.
+
+The quadrant cases and the power (R43): each tap's `in` is the ring's op from its own copy of the ring
+opened before its last stage (`ring_open`, `build/netlist/ring_open.spice`, made by `make netlists`
+with `benches/ilfd.py --ring-open`, as the divider bench makes its own), its last stage driven at p2 /
+n2 by the ideal sine clock 0..vreg (400 MHz at 0.8 V, 800 MHz at 1.0 and 1.2 V; the sine stays the
+source ahead of the stage), in band 7 at 0.8 V (the band that reaches 400 MHz there at ss), band 5 at
+1.0 V (the band picked for 800 MHz at tt, vreg 1.00 V) and band 2 at 1.2 V (ff's for 800 MHz, vreg
+1.08 V). op and on carry their whole load: the ring's next stage and couplers, the dummy on on, the
+tap on op, the divider's injection inverters and 12 fF of route each. The divider's outputs come from
+`ilfd_out`, a copy of its two output stages as `xschem/ilfd.sch` draws them less the cross-coupled
+pairs: injection inverters, MIM, tail (the bias unit and the trim's code-8 unit), input pair and
+res_high_po loads, fed 10 µA; its input pairs take the ideal sines (16 mV a gate, about 75 mV peak
+to peak a side at the outputs: gain 2.37 / 2.35 / 2.27 at tt / ss / ff, vreg 1.0 V, scratch), about
+a gate common mode of vreg − 0.3 V with the assumed 50 mV 2f ripple; the outputs' own common mode
+(vreg − 0.13 V at 1.0 V, tt) carries the 2f that the ring's drive puts on the tail, and 8 fF of
+route each. A locked (half the clock) and a slipping pair at each vreg, each with its own driver and
+copy. out carries psdiv's mux input (`mux_in`: its NAND of tap and sel_tap, sel_tap high, into the
+output NAND's gates) beside its 21 fF of route. The slip is 40 MHz (one turn in 25 ns, 36° a sample
+at 0.8 V and 18° at 1.0 and 1.2 V, so no sample can skip a quadrant), so six steps fit in 20–80 ns;
+steadiness, duty and power are read over 20–80 ns; the drivers and copies have supplies of their own,
+so tap_power is still the tap's alone.
 
 CPU time of one run (ngspice's own `Total analysis time`, `signoff sim signoff/foyl.toml tap
 --corner C -j 1`): tt 731 s before (the round-3 bench and tap of bb72d23, `build/work/tapB/so_old_tt`) and 228 s
@@ -112,11 +129,48 @@ seed 2 (code 9, band 5, vctrl 0.9931 V, scratch `build/work/tapB/exp/exp.py`, th
 (2/0.3), the bench itself (`build/work/tapB/iq_s2`), −0.314 / −1.381° (1.07° apart); latch pair 1/0.15 −0.533 / −0.854° (0.32°); comparators held off −0.696 / −0.698°
 (0.002°); with the preamps −0.945 / −0.878° (0.067°).
 
+## The drive and loads of the part (R43)
+
+Before: CI run Q (73a695f; the tap, ring and bench as on this branch's base 374be1a). After:
+`signoff sim signoff/foyl.toml tap --corner C -j 1 --out /work/runs/ringdrive/tap_C_a` on b7741a1
+(the bench above), C = tt, ss, ff, on a machine shared with other runs (run Q's CPU was under CI's
+own load).
+
+| row / figure | tt | ss | ff |
+|---|---|---|---|
+| quadrant_steady (all three vreg; at least 1) | 1 → 1 | 1 → 1 | 1 → 0 |
+| quadrant_turns (all three vreg; at least 1) | 1 → 1 | 1 → 1 | 1 → 1 |
+| tap_ratio (worst of six ring points; 1.99–2.01) | 2 → 2 | 2 → 2 | 2 → 2 |
+| tap_power_mw (vreg 1.0 V, 800 MHz, locked; at most 0.3) | 0.194 → 0.197 | 0.177 → 0.178 | 0.218 → 0.221 |
+| ring at 0.8 V band 0, MHz (tap_fin_mhz_0) | 143.6 → 138.1 | 105.2 → 101.2 | 201.3 → 193.4 |
+| ring at 0.8 V band 7, MHz (tap_fin_mhz_1) | 530.3 → 512.9 | 410.4 → 397.2 | 714.6 → 690.5 |
+| ring at 1.0 V band 0, MHz (tap_fin_mhz_2) | 299.7 → 286.8 | 216.5 → 207.7 | 405.6 → 387.3 |
+| ring at 1.0 V band 7, MHz (tap_fin_mhz_3) | 1071.1 → 1033.7 | 809.1 → 781.5 | 1411.2 → 1360.8 |
+| ring at 1.2 V band 0, MHz (tap_fin_mhz_4) | 458.2 → 436.5 | 329.5 → 314.8 | 611.3 → 580.9 |
+| ring at 1.2 V band 7, MHz (tap_fin_mhz_5) | 1602.0 → 1543.2 | 1200.1 → 1156.9 | 2099.7 → 2021.0 |
+| slip_turn_ns (0.8 V) | 24.46 → 24.40 | 24.46 → 24.95 | 24.46 → 24.42 |
+| tap_duty_pct_v08 | 51.30 → 51.30 | 51.95 → 52.06 | 50.84 → 50.88 |
+| tap_duty_pct (1.0 V) | 52.51 → 52.54 | 53.84 → 53.93 | 51.65 → 51.64 |
+| tap_duty_pct_v12 | 52.51 → 52.54 | 53.84 → 53.88 | 51.65 → 51.65 |
+| quadrant_locked_gray_v08 | 2 → 2 | 2 → 2 | 2 → 2 |
+| CPU s (the run's cpu_seconds.txt) | 368.8 → 650.7 | 338.9 → 601.5 | 392.0 → 692.6 |
+
+At ff the locked pair at 1.0 V changes its Q bit once, at 22.2 ns, and then holds: a settle past the
+row's 20 ns, not a wandering decision; I at out's edges drifts from −9.4 to −27.4 mV over 2–72 ns
+(the locked cases alone, scratch copy of the ff run's deck; docs/failures.md, tap bench items on
+R43). tap_quadrant_steady at ff is a listed miss on signoff/pending (`foyl:spec:tap_quadrant_steady`).
+The bench's CPU rises 1.77× (1944.9 CPU-s for the three against 1099.7 in run Q): pending
+`block-bench-cost`. Not run: the ring bench with the divider copy's injection load (the ring
+bench already holds the real divider), and the quadrant cases at the opposite temperatures.
+
 ## Status
 
-At tt, ss and ff every row of the tap is met on the schematic (table). Both tap starts within 0.2° of each
+With the part's drive and loads (R43, the table above) every row is met at tt and ss; at ff
+tap_quadrant_steady is missed (a settle of the 1.0 V locked pair past 20 ns), the other three met.
+Before R43, on the ideal clock and sines, every row was met at tt, ss and ff (round-4 table).
+Both tap starts within 0.2° of each
 other on every seed run (four at tt 400, one each at ss and ff 400). Not run: the tap bench at ss or ff at the
-opposite temperature, the tap bench's ring points with the ilfd as load, the tap's own mismatch
+opposite temperature, the tap bench's ring points with the whole divider as load (they carry its injection inverters), the tap's own mismatch
 beyond the iq seeds, the iq bench with the re-cut divider, and the layout.
 
 ## Earlier rounds
