@@ -357,9 +357,10 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     search from the rule's guess on the same 0.3125 % grid: ss 400 765 → 502 CPU-s on a loaded
     machine, six points 2916 CPU-s (run H 3396), figures identical. Unmet: 5 CPU-minutes a point
     under run H's load (about 288–386 s by the ss 400 ratio); free runs left (design notes, Cost).
-34. **The drive through the ring's last stage (R43) costs 2.5-2.9 times the ideal pulses**
+34. **The drive through the ring's last stage (R43) costs 2.4-3.0 times the ideal pulses**
     (`signoff sim signoff/foyl_ilfd.toml ilfd --corner ss --at rate=R -j 1` on b7741a1's benches:
-    722.7 / 724.8 CPU-s at ss 320 / 400 against 246.4 / 284.8 in CI run Q, 73a695f). Cause: each
+    722.7 / 724.8 CPU-s at ss 320 / 400 against 246.4 / 284.8 in CI run Q, 73a695f; foyl's six
+    points 4861.8 against 1782.3, docs/design/ilfd.md). Cause: each
     time point evaluates the opened ring's 108 devices and the tap's 88 beside the divider's 45 and
     the converters' 76 (one lock test at ss 320, code 7, 160 ns, scratch: 20.8 CPU-s, 13.0 without
     the tap, 8.2 on the ideal pulses, 7250-7374 points each). Tried: the tap's input alone (MIM,

@@ -169,6 +169,65 @@ temp=-40,125 -j 1` (on 29c28f2): band_high 1367.8 MHz at −40 °C and 1165.2 MH
 at 125 °C (README, before: 1279 / 1114), band_low 57.6 / 106.1 MHz, band_overlap at least
 111.8 %. Not run: the ring bench at tt and ff.
 
+## The drive through the ring's last stage (R43)
+
+Before R43 the bench drove `injp` and `injn` from ideal complementary pulses with the ring's swing
+and op's edge (`edge_ps`); now from the ring's last stage with the node's whole load (Measurements,
+the first item). Before: CI run Q (73a695f; the divider, ring, tap and converters as on this
+branch's base 374be1a). After: `signoff sim signoff/foyl.toml ilfd --corner C --at rate=R -j 1
+--out /work/runs/ringdrive/b_foyl_CR` and `signoff sim signoff/foyl_ilfd.toml ilfd --corner ss
+--at rate=400 -j 1` on b7741a1, and foyl_ilfd at ss 320 on b7741a1's benches less its
+`edge_op_ps` and `duty_op_pct` lines (the run began before they were added; the circuit and every
+other line the same), on a machine shared with other runs; every run on the drawn divider
+(`cells.spice` reads "* ilfd, extracted by the project"). Cells "before → after"; the ring's point
+(band, vreg, `edge_ps`) is the same run on the same ring in both.
+
+| figure | tt 320 | tt 400 | ss 320 | ss 400 | ff 320 | ff 400 | foyl_ilfd ss 320 | foyl_ilfd ss 400 |
+|---|---|---|---|---|---|---|---|---|
+| ring band | 3 | 5 | 7 | 7 | 1 | 2 | 7 | 7 |
+| vreg V | 1.0270 | 1.0000 | 0.9407 | 1.0272 | 1.0940 | 1.0835 | 0.9407 | 1.0272 |
+| op's edge on the ring bench, ps (`edge_ps`) | 509.4 | 385.9 | 420.5 | 360.6 | 547.4 | 437.0 | 420.5 | 360.6 |
+| p2's edge on the ring bench, ps (`edge_cut_ps`, the pulses') | 384.5 | 280.9 | 310.8 | 265.6 | 423.4 | 333.5 | 310.8 | 265.6 |
+| op's edge as the divider gets it, ps (`edge_op_ps`) | 525.7 | 387.6 | 410.6 | 358.7 | 550.2 | 435.4 | — | 358.7 |
+| op's duty, % (`duty_op_pct`) | 48.63 | 47.81 | 51.72 | 50.20 | 47.10 | 46.67 | — | 50.20 |
+| picked_code | 4 → 5 | 7 → 8 | 7 → 7 | 11 → 11 | 4 → 5 | 6 → 7 | 7 → 7 | 11 → 11 |
+| matching codes | 1–8 → 2–9 | 4–11 → 4–13 | 4–10 → 4–11 | 7–15 → 7–15 | 0–9 → 0–10 | 2–11 → 2–12 | 4–10 → 4–11 | 7–15 → 7–15 |
+| **lock_below_pct** | 43.12 → 37.81 | 30.31 → 27.50 | 14.06 → 16.56 | 17.81 → 20.00 | 39.06 → 33.44 | 41.25 → 36.88 | 14.06 → 16.56 | 17.81 → 20.00 |
+| **lock_above_pct** | 31.56 → 35.62 | 23.12 → 24.69 | 16.56 → 16.88 | 17.19 → 15.94 | 58.12 → 57.81 | 43.75 → 42.19 | 16.56 → 16.88 | 17.19 → 15.94 |
+| quad_deg | 90.48 → 90.46 | 90.52 → 90.27 | 90.49 → 90.42 | 90.37 → 90.36 | 90.11 → 90.15 | 90.27 → 90.30 | 90.49 → 90.42 | 90.37 → 90.36 |
+| m_paper | 0.245 → 0.241 | 0.212 → 0.210 | 0.144 → 0.146 | 0.157 → 0.159 | 0.258 → 0.259 | 0.254 → 0.256 | 0.144 → 0.146 | 0.157 → 0.159 |
+| itail_min_pct | 16.5 → 18.1 | 10.2 → 12.1 | 17.1 → 17.6 | 12.5 → 13.0 | 31.7 → 36.6 | 15.7 → 17.0 | 17.1 → 17.6 | 12.5 → 13.0 |
+| duty I / Q % | 49.72 / 49.73 → 49.70 / 49.71 | 49.67 / 49.67 → 49.66 / 49.68 | 49.88 / 49.89 → 49.87 / 49.88 | 49.87 / 49.88 → 49.87 / 49.88 | 49.67 / 49.66 → 49.65 / 49.66 | 49.60 / 49.60 → 49.60 / 49.60 | 49.88 / 49.89 → 49.87 / 49.88 | 49.87 / 49.88 → 49.87 / 49.88 |
+| swing_picked_mv | 285.9 → 300.4 | 279.5 → 286.2 | 323.9 → 315.9 | 341.0 → 329.4 | 283.6 → 294.9 | 277.3 → 284.5 | 323.9 → 315.9 | 341.0 → 329.4 |
+| ilfd_power_mw | 1.571 → 1.624 | 1.800 → 1.848 | 1.550 → 1.551 | 1.940 → 1.936 | 1.682 → 1.737 | 1.918 → 1.973 | 1.550 → 1.551 | 1.940 → 1.936 |
+| trim_step_over_lock | 0.255 → 0.261 | 0.355 → 0.365 | 0.589 → 0.543 | 0.532 → 0.521 | 0.195 → 0.208 | 0.223 → 0.240 | 0.589 → 0.543 | 0.532 → 0.521 |
+| CPU s (cpu_seconds.txt) | 280.45 → 725.65 | 306.48 → 745.55 | 250.81 → 654.47 | 271.76 → 746.66 | 337.11 → 979.03 | 335.72 → 1010.39 | 246.37 → 722.73 | 284.82 → 724.80 |
+
+The foyl_ilfd ss 320 run printed no `edge_op_ps` or `duty_op_pct` (above); foyl's ss 320 run, the
+same deck, gives them.
+
+- The stage gives op the ring's own edge: `edge_op_ps` is within 3.2 % of the ring bench's
+  `edge_ps` at every point, from pulses of the ring's p2 edge (`edge_cut_ps`, 23–27 % faster than
+  op's, since p2 carries only the last stage's gates and its couplers). R43's scratch copy read op's
+  edge 389 ps at ss 400 (the edge of its pulses at the cut is not recorded there); here 358.7 ps
+  against the ring bench's 360.6. op's duty at vreg / 2 is
+  46.7–51.7 %: the stage's pull-up and pull-down are not matched, which the ideal pulses (50 %)
+  did not show.
+- Every lock row holds: the least is 15.94 % above at ss 400 (17.19 before); the rows move from
+  −5.62 (ff 320 below) to +4.06 points (tt 320 above), most at tt and ff, where the ranges are
+  widest. At ss the locked rows on the drawn divider (foyl_ilfd) move by +2.50 / +0.32 points at
+  320 (below / above) and +2.19 / −1.25 at 400; foyl's ss runs, on the same drawn divider (signoff
+  labels them "schematic", pending `values-netlist-label`), read the same.
+- The picked code moves one up at tt 320, tt 400, ff 320 and ff 400 and stays at ss (the rule's
+  tests at the target see a slightly different drive); quad_deg moves within 0.25° (90.15–90.46°
+  after, 90.11–90.52° before), m_paper and the tail floor a little (pending `ilfd-m`,
+  `ilfd-tail-floor`, `ilfd-quad` and `ilfd-step` keep CI run K's figures).
+- CPU: the six foyl points 4861.8 CPU-s (81.0 CPU-minutes) against 1782.3 (29.7) in run Q,
+  foyl_ilfd's two 1447.5 (24.1) against 531.2 (8.9): 2.4–3.0 times a point (a shared machine here,
+  CI's own load in run Q; docs/failures.md, ilfd item 34; pending `ilfd-cost`).
+- Not run: the iq and loop benches (they hold the whole ring and need no driver), the divider under
+  mismatch with this drive.
+
 ## Cost
 The six `ilfd` runs took 1620 CPU-seconds (27.0 CPU-minutes; 232–328 s a point), against the 30
 the Budgets give the bench. `trtol=1` (item 28) and the twelve opened-stage runs of m_paper are in
