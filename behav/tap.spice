@@ -1,6 +1,6 @@
 * tap (behavioural view)
 .param tap_td=20p tap_tr=30p tap_iq=50u
-.subckt tap in ip in_ qp qn vreg vdd vss out q0 q1
+.subckt tap in ip in_ qp qn pd vreg vdd vss out q0 q1
 * divide-by-two of the ring (in, 0..vreg) to out (0..vdd), and the quadrant of the divider:
 * on each rising edge of the divide-by-two it samples ip against in_ and qp against qn:
 * q1 = not(Q > 0), q0 = not(I > 0), which is the Gray code 00, 01, 11,
@@ -14,7 +14,9 @@ Adiv db dc null null dt db tap_ff                $ TSPC divide-by-two: D = not Q
 Aq0 ~di dt null null dq0 null tap_ff              $ I sampled on the tap's edge
 Aq1 ~dq dt null null dq1 null tap_ff              $ Q sampled on the tap's edge
 Aout [dt dq0 dq1] [at a0 a1] tap_dac
-Bout out vss V = {v(vdd,vss)*v(at,vss)}
+* pd = 1 (above vdd/2): out parked low, as the transistor view (q0 and q1 are held)
+Ben en vss V = {v(pd,vss) < 0.5*v(vdd,vss) ? 1 : 0}
+Bout out vss V = {v(en,vss)*v(vdd,vss)*v(at,vss)}
 Bq0  q0  vss V = {v(vdd,vss)*v(a0,vss)}
 Bq1  q1  vss V = {v(vdd,vss)*v(a1,vss)}
 Bsup vreg vss I = {tap_iq*0.5*(1 + tanh((v(vreg,vss) - 0.5)/0.03))}   $ divide-by-two on vreg

@@ -76,7 +76,7 @@ def deck(n, f, cm, amp, cm2, cm2_deg, load, vdd, t_stop, step):
                   f"Vn{k} in{k} c2 sin(0 {-amp / 2} {f:.6g})",
                   f"Vdd{k} vd{k} 0 {vdd}",
                   f"Iib{k} vd{k} ib{k} 10u",
-                  f"X{k} ip{k} in{k} o{k} ib{k} vd{k} 0 cml2cmos",
+                  f"X{k} ip{k} in{k} o{k} ib{k} 0 vd{k} 0 cml2cmos",
                   f"Cl{k} o{k} 0 {load}"]
     cols = ["v(ip0)", "v(in0)", "v(c2)"]
     for k in range(n):

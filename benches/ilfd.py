@@ -225,8 +225,8 @@ Iib vbs ibd 10u
 Iic vbs ibi 10u
 Iiq vbs ibq 10u
 Xd injp injn t0 t1 t2 t3 ibd ip in qp qn vreg 0 ilfd
-Xci ip in iclk ibi vdd 0 cml2cmos
-Xcq qp qn qclk ibq vdd 0 cml2cmos
+Xci ip in iclk ibi 0 vdd 0 cml2cmos
+Xcq qp qn qclk ibq 0 vdd 0 cml2cmos
 Cip ip 0 8f
 Cin in 0 8f
 Cqp qp 0 8f
@@ -401,7 +401,7 @@ By xn 0 V=v(cmx) + 0.5*v(ac1)
 Vac ac1 0 dc 0 ac 1
 Bcm cmx 0 V=0.5*(v(qp)+v(qn))
 Xd xn xp injp injn t0 t1 t2 t3 ibd ip in qp qn vreg 0 ilfd_open
-Xci ip in iclk ibi vdd 0 cml2cmos
+Xci ip in iclk ibi 0 vdd 0 cml2cmos
 Cip ip 0 8f
 Cin in 0 8f
 Cic iclk 0 25f
@@ -487,7 +487,7 @@ Iic vbs ibi 10u
 Vx xn 0 sin({cm} {amp / 2} {f0})
 Vy xp 0 sin({cm} {-amp / 2} {f0})
 Xd xn xp injp injn t0 t1 t2 t3 ibd ip in qp qn vreg 0 ilfd_open
-Xci ip in iclk ibi vdd 0 cml2cmos
+Xci ip in iclk ibi 0 vdd 0 cml2cmos
 Cip ip 0 8f
 Cin in 0 8f
 Cic iclk 0 25f

@@ -48,13 +48,13 @@ def circuit(sim, band, vctrl, loads=True, trim=8):
     if loads:
         lines += [f"Vt{k} t{k} 0 {vdd * tbits[k]}" for k in range(4)]
         lines += ["Xilfd op on t0 t1 t2 t3 ib_ilfd ip in qp qn vreg vss ilfd",
-                  "Xci ip in iclk ib_conv vdd vss cml2cmos",
-                  "Xcq qp qn qclk ib_conv vdd vss cml2cmos",
+                  "Xci ip in iclk ib_conv pd vdd vss cml2cmos",
+                  "Xcq qp qn qclk ib_conv pd vdd vss cml2cmos",
                   "Cqdum qclk vss 3f", "Cpsd iclk vss 3f",
                   "Cw_ip ip vss 8f", "Cw_in in vss 8f", "Cw_qp qp vss 8f", "Cw_qn qn vss 8f",
                   "Cw_iclk iclk vss 22f", "Cw_qclk qclk vss 22f"]
         if _has(sim, "tap"):
-            lines += ["Xtap op ip in qp qn vreg vdd vss tap_o q0 q1 tap", "Cw_tap tap_o vss 21f"]
+            lines += ["Xtap op ip in qp qn pd vreg vdd vss tap_o q0 q1 tap", "Cw_tap tap_o vss 21f"]
         else:  # the tap's input gates until its netlist exists
             lines += ["Ctap_op op vss 3f", "Ctap_ip ip vss 1f", "Ctap_in in vss 1f",
                       "Ctap_qp qp vss 1f", "Ctap_qn qn vss 1f"]

@@ -20,10 +20,10 @@ Vsr vreg vreg_r 0
 Xring vreg_r b0 b1 b2 op on vss ring
 Xilfd op on t0 t1 t2 t3 ib_ilfd ip in qp qn vreg vss ilfd
 * tap: clock input on op, samplers on ip against in and qp against qn
-Xtap op ip in qp qn vreg vdd vss tap_o q0 q1 tap
+Xtap op ip in qp qn pd vreg vdd vss tap_o q0 q1 tap
 Cw_tap tap_o vss 21f
-Xci ip in iclk ib_conv vdd vss cml2cmos
-Xcq qp qn qclk ib_conv vdd vss cml2cmos
+Xci ip in iclk ib_conv pd vdd vss cml2cmos
+Xcq qp qn qclk ib_conv pd vdd vss cml2cmos
 * the Q converter's dummy for psdiv's load, and psdiv's and the I obuf's gates on iclk
 Cqdum qclk vss 3f
 Cpsd iclk vss 3f

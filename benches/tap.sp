@@ -51,12 +51,12 @@ Vjs3 js3 cm3 sin(0 {-a} {fs} 0 0 45)
 Vqs3 qs3 cm3 sin(0 {a} {fs} 0 0 -45)
 Vrs3 rs3 cm3 sin(0 {-a} {fs} 0 0 -45)
 
-XL1 in1 il1 jl1 ql1 rl1 vr1 vdx 0 out1 a01 a11 tap
-XL2 in2 il2 jl2 ql2 rl2 vr2 vd2 0 out2 a02 a12 tap
-XL3 in3 il3 jl3 ql3 rl3 vr3 vdx 0 out3 a03 a13 tap
-XS1 in1 is1 js1 qs1 rs1 vr1 vdx 0 os1 b01 b11 tap
-XS2 in2 is2 js2 qs2 rs2 vr2 vdx 0 os2 b02 b12 tap
-XS3 in3 is3 js3 qs3 rs3 vr3 vdx 0 os3 b03 b13 tap
+XL1 in1 il1 jl1 ql1 rl1 0 vr1 vdx 0 out1 a01 a11 tap
+XL2 in2 il2 jl2 ql2 rl2 0 vr2 vd2 0 out2 a02 a12 tap
+XL3 in3 il3 jl3 ql3 rl3 0 vr3 vdx 0 out3 a03 a13 tap
+XS1 in1 is1 js1 qs1 rs1 0 vr1 vdx 0 os1 b01 b11 tap
+XS2 in2 is2 js2 qs2 rs2 0 vr2 vdx 0 os2 b02 b12 tap
+XS3 in3 is3 js3 qs3 rs3 0 vr3 vdx 0 os3 b03 b13 tap
 * out: 21 fF of route and psdiv's mux
 C1 out1 0 21f
 C2 out2 0 21f
@@ -81,42 +81,42 @@ XR0 vrr0 0 0 0 rop0 ron0 0 ring
 Cop0 rop0 0 12f
 Con0 ron0 0 12f
 Vrp0 rip0 0 0.5
-XT0 rop0 rip0 rip0 rip0 rip0 vrr0 vdx 0 rout0 r00 r10 tap
+XT0 rop0 rip0 rip0 rip0 rip0 0 vrr0 vdx 0 rout0 r00 r10 tap
 Cro0 rout0 0 21f
 Vrr1 vrr1 0 0.8
 XR1 vrr1 vdx vdx vdx rop1 ron1 0 ring
 Cop1 rop1 0 12f
 Con1 ron1 0 12f
 Vrp1 rip1 0 0.5
-XT1 rop1 rip1 rip1 rip1 rip1 vrr1 vdx 0 rout1 r01 r11 tap
+XT1 rop1 rip1 rip1 rip1 rip1 0 vrr1 vdx 0 rout1 r01 r11 tap
 Cro1 rout1 0 21f
 Vrr2 vrr2 0 1.0
 XR2 vrr2 0 0 0 rop2 ron2 0 ring
 Cop2 rop2 0 12f
 Con2 ron2 0 12f
 Vrp2 rip2 0 0.7
-XT2 rop2 rip2 rip2 rip2 rip2 vrr2 vdx 0 rout2 r02 r12 tap
+XT2 rop2 rip2 rip2 rip2 rip2 0 vrr2 vdx 0 rout2 r02 r12 tap
 Cro2 rout2 0 21f
 Vrr3 vrr3 0 1.0
 XR3 vrr3 vdx vdx vdx rop3 ron3 0 ring
 Cop3 rop3 0 12f
 Con3 ron3 0 12f
 Vrp3 rip3 0 0.7
-XT3 rop3 rip3 rip3 rip3 rip3 vrr3 vdx 0 rout3 r03 r13 tap
+XT3 rop3 rip3 rip3 rip3 rip3 0 vrr3 vdx 0 rout3 r03 r13 tap
 Cro3 rout3 0 21f
 Vrr4 vrr4 0 1.2
 XR4 vrr4 0 0 0 rop4 ron4 0 ring
 Cop4 rop4 0 12f
 Con4 ron4 0 12f
 Vrp4 rip4 0 0.9
-XT4 rop4 rip4 rip4 rip4 rip4 vrr4 vdx 0 rout4 r04 r14 tap
+XT4 rop4 rip4 rip4 rip4 rip4 0 vrr4 vdx 0 rout4 r04 r14 tap
 Cro4 rout4 0 21f
 Vrr5 vrr5 0 1.2
 XR5 vrr5 vdx vdx vdx rop5 ron5 0 ring
 Cop5 rop5 0 12f
 Con5 ron5 0 12f
 Vrp5 rip5 0 0.9
-XT5 rop5 rip5 rip5 rip5 rip5 vrr5 vdx 0 rout5 r05 r15 tap
+XT5 rop5 rip5 rip5 rip5 rip5 0 vrr5 vdx 0 rout5 r05 r15 tap
 Cro5 rout5 0 21f
 .ic v(xr0.p1)=0 v(xr0.n1)=0.8 v(xr1.p1)=0 v(xr1.n1)=0.8 v(xr2.p1)=0 v(xr2.n1)=1.0
 + v(xr3.p1)=0 v(xr3.n1)=1.0 v(xr4.p1)=0 v(xr4.n1)=1.2 v(xr5.p1)=0 v(xr5.n1)=1.2

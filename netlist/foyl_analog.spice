@@ -13,10 +13,10 @@ Xreg vctrl vreg pd ib_reg vdd vss reg
 Xring vreg b0 b1 b2 op on vss ring
 * the ring's complementary outputs drive the divider's tails
 Xilfd op on t0 t1 t2 t3 ib_ilfd ip in qp qn vreg vss ilfd
-Xtap op ip in qp qn vreg vdd vss tap_o q0 q1 tap
+Xtap op ip in qp qn pd vreg vdd vss tap_o q0 q1 tap
 * converters: I feeds psdiv and the I buffer, Q carries a dummy equal to psdiv's load on I
-Xci ip in iclk ib_conv vdd vss cml2cmos
-Xcq qp qn qclk ib_conv vdd vss cml2cmos
+Xci ip in iclk ib_conv pd vdd vss cml2cmos
+Xcq qp qn qclk ib_conv pd vdd vss cml2cmos
 Cqdum qclk vss 2f    $ equal to psdiv's iclk input, 1.9 fF (psdiv bench, iclk_cap_ff)
 Xps iclk tap_o sel_tap s0 s1 rst_div fb vdd vss psdiv
 Xoi iclk ref byp en_o clk_i vdd vss obuf

@@ -1,4 +1,4 @@
-# Foyl cal bench figures: failures and lock_us from the cases' records.
+# Foyl cal bench figures: failures, lock_us and the standby case's wake_us from the cases' records.
 import json
 import sys
 
@@ -22,6 +22,19 @@ CASES = RATE_CASES + [
 
 class ReportError(Exception):
     pass
+
+
+def wake_us(text):
+    """The standby case's wake to lock (us, its record's info wake_us), or None when it has none."""
+    for line in text.splitlines():
+        try:
+            r = json.loads(line)
+        except ValueError:
+            continue
+        if isinstance(r, dict) and r.get("case") == "standby_wake":
+            t = (r.get("info") or {}).get("wake_us")
+            return float(t) if isinstance(t, (int, float)) and t == t and t > 0 else None
+    return None
 
 
 def summarize(text):
@@ -57,7 +70,8 @@ def summarize(text):
 def main(path):
     try:
         with open(path) as f:
-            failures, lock_us, misses = summarize(f.read())
+            text = f.read()
+        failures, lock_us, misses = summarize(text)
     except (OSError, ReportError) as e:
         print(f"cal: {e}", file=sys.stderr)
         return 1
@@ -69,6 +83,11 @@ def main(path):
         print("cal: a rate case never locked: lock_us not computed", file=sys.stderr)
         return 1
     print(f"lock_us = {lock_us:.3f}")
+    wake = wake_us(text)
+    if wake is None:
+        print("cal: the standby case recorded no wake time", file=sys.stderr)
+    else:
+        print(f"wake_us = {wake:.3f}")
     return 0
 
 

@@ -86,3 +86,23 @@ def test_register_and_request_cases_counted(case):
     n, lock_us, misses = summarize(log(fail=(case,)))
     assert n == 1 and misses == [(case, "x")]
     assert lock_us == pytest.approx(10.0 + (len(RATE_CASES) - 1) / 10)
+
+
+def test_wake_time_of_the_standby_case(tmp_path, capsys):
+    text = log().replace('"case": "standby_wake", "ok": true, "why": "ok", "lock_us": null',
+                         '"case": "standby_wake", "ok": true, "why": "ok", "lock_us": null, '
+                         '"info": {"wake_us": 6.125}')
+    assert cal_report.wake_us(text) == 6.125
+    f = tmp_path / "r.jsonl"
+    f.write_text(text)
+    assert cal_report.main(str(f)) == 0
+    assert "wake_us = 6.125" in capsys.readouterr().out
+
+
+def test_no_wake_time_prints_no_figure(tmp_path, capsys):
+    assert cal_report.wake_us(log()) is None
+    f = tmp_path / "r.jsonl"
+    f.write_text(log())
+    assert cal_report.main(str(f)) == 0
+    got = capsys.readouterr()
+    assert "wake_us" not in got.out and "no wake time" in got.err

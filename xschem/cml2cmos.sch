@@ -8,6 +8,7 @@ C {devices/ipin.sym} -400 0 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -400 40 0 0 {name=p1 lab=inn}
 C {devices/opin.sym} -400 80 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=ib}
+C {devices/ipin.sym} -400 140 0 0 {name=p6 lab=pd}
 C {devices/iopin.sym} -400 160 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=vss}
 T {cml2cmos: CML to CMOS converter with a duty-correction loop} -400 -120 0 0 0.3 0.3 {}
@@ -47,12 +48,12 @@ C {devices/lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {equal to RL1} 1940 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=RB1 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 270 0 0 {name=l23 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 200 330 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 330 0 0 {name=l24 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 180 300 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {load to vss, W 1 L 75 (24.7 kOhm): pulls the output common mode down to the slicer's best range; 54 uA through RL1-RB1} 140 350 0 0 0.15 0.15 {}
+T {load to vss, W 1 L 75 (24.7 kOhm): pulls the output common mode down to the slicer's best range; 54 uA through RL1-RB1, to vss through MSB} 140 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 560 300 0 0 {name=RB2 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 270 0 0 {name=l26 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 560 330 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 330 0 0 {name=l27 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 540 300 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {equal to RB1} 500 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 300 0 0 {name=MTA L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -235,3 +236,34 @@ C {devices/capa.sym} 1280 1800 0 0 {name=CW2 m=1 value=2f footprint=1206 device=
 C {devices/lab_pin.sym} 1280 1770 0 0 {name=l143 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 1280 1830 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {equal to CW1} 1220 1850 0 0 0.15 0.15 {}
+T {power-down: pd = 1 cuts every current and parks out low; off the signal path, the same in both converters} 140 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2100 0 0 {name=MIPn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2070 0 0 {name=lMIPnd sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 180 2100 0 1 {name=lMIPng sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 220 2130 0 0 {name=lMIPns sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 2100 0 0 {name=lMIPnb sig_type=std_logic lab=vss}
+T {pd inverter (min): pdb for the load switch; static, no current at either level} 140 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 2100 0 0 {name=MIPp L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 2070 0 0 {name=lMIPps sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 2100 0 1 {name=lMIPpg sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 580 2130 0 0 {name=lMIPpd sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 580 2100 0 0 {name=lMIPpb sig_type=std_logic lab=vdd}
+T {PMOS twice the NMOS} 500 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 2100 0 0 {name=MSB L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 2070 0 0 {name=lMSBd sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 900 2100 0 1 {name=lMSBg sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 940 2130 0 0 {name=lMSBs sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 2100 0 0 {name=lMSBb sig_type=std_logic lab=vss}
+T {load switch, W 8 L 0.15 (about 55 Ohm on, 4 mV under the 80 uA of RB1 and RB2): common to both loads, so it moves ap and an alike; off in standby, ap and an go to vdd through RL1/RL2} 860 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 2100 0 0 {name=MZa L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2070 0 0 {name=lMZad sig_type=std_logic lab=vba}
+C {devices/lab_pin.sym} 1260 2100 0 1 {name=lMZag sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1300 2130 0 0 {name=lMZas sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 2100 0 0 {name=lMZab sig_type=std_logic lab=vss}
+T {pulls slicer a's self-bias node low in standby (min, 0.3 fF on vba otherwise): both tails off, o1a low through MN1a/MN2a, so o2a high and out low} 1220 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 2100 0 0 {name=MZb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 2070 0 0 {name=lMZbd sig_type=std_logic lab=vbb}
+C {devices/lab_pin.sym} 1620 2100 0 1 {name=lMZbg sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1660 2130 0 0 {name=lMZbs sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 2100 0 0 {name=lMZbb sig_type=std_logic lab=vss}
+T {the same on slicer b, so ap and an keep equal loads} 1580 2150 0 0 0.15 0.15 {}

@@ -9,6 +9,7 @@ C {devices/ipin.sym} -200 -370 0 0 {name=p2 lab=ip}
 C {devices/ipin.sym} -200 -355 0 0 {name=p10 lab=in_}
 C {devices/ipin.sym} -200 -340 0 0 {name=p3 lab=qp}
 C {devices/ipin.sym} -200 -325 0 0 {name=p11 lab=qn}
+C {devices/ipin.sym} -200 -310 0 0 {name=p12 lab=pd}
 C {devices/iopin.sym} -80 -310 0 0 {name=p4 lab=vreg}
 C {devices/iopin.sym} -80 -280 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -80 -250 0 0 {name=p6 lab=vss}
@@ -34,7 +35,7 @@ T {~400 kOhm: holds xi at the inverter's own trip point; with the gain, the high
 C {sky130_fd_pr/nfet_01v8.sym} 840 -1600 0 0 {name=MA1n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 -1630 2 0 {name=lx6 lab=x1}
 C {devices/lab_pin.sym} 820 -1600 0 0 {name=lx7 lab=xi}
-C {devices/lab_pin.sym} 860 -1570 2 0 {name=lx8 lab=vss}
+C {devices/lab_pin.sym} 860 -1570 2 0 {name=lx8 lab=xs}
 C {devices/lab_pin.sym} 860 -1600 2 0 {name=lx9 lab=vss}
 T {W=0.42 (min): input inverter on vdd, biased at its trip point; least gate load on op} 900 -1660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -1600 0 0 {name=MA1p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -198,10 +199,10 @@ C {devices/lab_pin.sym} 2520 770 0 0 {name=l139 lab=ck}
 C {devices/lab_pin.sym} 2520 830 0 0 {name=l140 lab=vss}
 T {5 fF: 15 um, 2 tails and 8 reset gates' share} 2580 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2940 800 0 0 {name=RB1 W=0.35 L=97 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 2940 770 0 0 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 2940 770 0 0 {name=l141 lab=vbs}
 C {devices/lab_pin.sym} 2940 830 0 0 {name=l142 lab=vb}
 C {devices/lab_pin.sym} 2920 800 0 0 {name=l143 lab=vss}
-T {90 kOhm (0.35 x 97 um): vb = 0.55 vdd, 9 uA} 3000 740 0 0 0.15 0.15 {}
+T {90 kOhm (0.35 x 97 um): vb = 0.55 vdd, 9 uA; from vdd through MPB} 3000 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RB2 W=0.35 L=118 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l144 lab=vb}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l145 lab=vss}
@@ -602,3 +603,52 @@ C {devices/capa.sym} 2520 3100 0 0 {name=CWpbq m=1 value=2f footprint=1206 devic
 C {devices/lab_pin.sym} 2520 3070 0 0 {name=lpq14a lab=pbq}
 C {devices/lab_pin.sym} 2520 3130 0 0 {name=lpq14b lab=vss}
 T {2 fF: 5 um and one latch gate} 2580 3040 0 0 0.15 0.15 {}
+T {Power-down: pd = 1 cuts every current (input inverter, vb divider and so the preamps) and parks x1 high, cl low, t high, out and ck low (comparators in reset); nothing floats.} 0 3340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=MIPn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3470 2 0 {name=lMIPnd lab=pdb}
+C {devices/lab_pin.sym} -20 3500 0 0 {name=lMIPng lab=pd}
+C {devices/lab_pin.sym} 20 3530 2 0 {name=lMIPns lab=vss}
+C {devices/lab_pin.sym} 20 3500 2 0 {name=lMIPnb lab=vss}
+T {W=0.42: pd inverter (min), pdb for the switches; static} 60 3440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3500 0 0 {name=MIPp L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 3470 2 0 {name=lMIPps lab=vdd}
+C {devices/lab_pin.sym} 400 3500 0 0 {name=lMIPpg lab=pd}
+C {devices/lab_pin.sym} 440 3530 2 0 {name=lMIPpd lab=pdb}
+C {devices/lab_pin.sym} 440 3500 2 0 {name=lMIPpb lab=vdd}
+T {W=0.84: PMOS twice the NMOS} 480 3440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 3500 0 0 {name=MSX L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 3470 2 0 {name=lMSXd lab=xs}
+C {devices/lab_pin.sym} 820 3500 0 0 {name=lMSXg lab=pdb}
+C {devices/lab_pin.sym} 860 3530 2 0 {name=lMSXs lab=vss}
+C {devices/lab_pin.sym} 860 3500 2 0 {name=lMSXb lab=vss}
+T {W=1.26 (3x MA1n): in series with the input NMOS, on (about 0.35 kOhm) but in standby; the ring's dummy carries a copy, so on is still loaded as op} 900 3440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 3500 0 0 {name=MPX L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 3470 2 0 {name=lMPXs lab=vdd}
+C {devices/lab_pin.sym} 1240 3500 0 0 {name=lMPXg lab=pdb}
+C {devices/lab_pin.sym} 1280 3530 2 0 {name=lMPXd lab=x1}
+C {devices/lab_pin.sym} 1280 3500 2 0 {name=lMPXb lab=vdd}
+T {W=0.42 (min): parks x1 high in standby; RF then takes xi to vdd too, so no current flows in RF; a copy in the ring's dummy} 1320 3440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 3500 0 0 {name=MPT L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 3470 2 0 {name=lMPTs lab=vdd}
+C {devices/lab_pin.sym} 1660 3500 0 0 {name=lMPTg lab=pdb}
+C {devices/lab_pin.sym} 1700 3530 2 0 {name=lMPTd lab=t}
+C {devices/lab_pin.sym} 1700 3500 2 0 {name=lMPTb lab=vdd}
+T {W=0.42 (min): holds t high in standby, where cl is low and the TSPC would leave t floating; n1 low, n2 high, yb low} 1740 3440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3500 0 0 {name=MPB L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 3470 2 0 {name=lMPBs lab=vdd}
+C {devices/lab_pin.sym} 2080 3500 0 0 {name=lMPBg lab=pd}
+C {devices/lab_pin.sym} 2120 3530 2 0 {name=lMPBd lab=vbs}
+C {devices/lab_pin.sym} 2120 3500 2 0 {name=lMPBb lab=vdd}
+T {W=4: the vb divider's switch (about 0.7 kOhm on, vb 2.5 mV lower); off in standby, RB2 takes vb to vss and the preamps' pairs are off} 2160 3440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3700 0 0 {name=MRi L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3670 2 0 {name=lMRid lab=qmi}
+C {devices/lab_pin.sym} -20 3700 0 0 {name=lMRig lab=pd}
+C {devices/lab_pin.sym} 20 3730 2 0 {name=lMRis lab=vss}
+C {devices/lab_pin.sym} 20 3700 2 0 {name=lMRib lab=vss}
+T {W=0.42 (min): sets I's NAND latch in standby (qmi low, qpi high, q0 low), where both its set inputs are held high by the reset: no latch rests between its states; the sequencer aligns the tap again after a wake} 60 3640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 3700 0 0 {name=MRq L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 3670 2 0 {name=lMRqd lab=qmq}
+C {devices/lab_pin.sym} 400 3700 0 0 {name=lMRqg lab=pd}
+C {devices/lab_pin.sym} 440 3730 2 0 {name=lMRqs lab=vss}
+C {devices/lab_pin.sym} 440 3700 2 0 {name=lMRqb lab=vss}
+T {W=0.42: the same on Q's latch (q1 low)} 480 3640 0 0 0.15 0.15 {}
