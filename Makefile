@@ -6,6 +6,7 @@
 # make datasheet [RUN='...']                         docs/datasheet.md from a finished run
 # make layout                                       the divider drawn, extracted and checked
 # make flow [FLOW_CORES=1]                          the logic through OpenROAD, with LVS; its rows
+# make wake [CORNER=tt]                             I and Q back from standby (outside CI)
 SHELL := /bin/bash
 CORNER ?= tt
 RATE ?= 400
@@ -15,7 +16,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias pfd cp lpf reg ring tap ilfd cml2cmos psdiv obuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: setup netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet flow crossings drift test clean
+.PHONY: setup netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet flow crossings drift wake test clean
 
 netlists: $(NETLISTS)
 
@@ -107,6 +108,15 @@ plots:
 cal: $(PIP_STAMP)
 	$(PYTHON) -m pytest -q tests/test_cal_report.py
 	$(PYTHON) tb/cal.py
+
+# The analog top's wake from standby at one corner, 400 MHz, with the codes the sequencer keeps:
+# pd falls and preset rises as the sequencer leaves STANDBY, and the run goes on through the bias
+# and preset waits (2 us). It prints wake_us, from pd's fall to I and Q inside 50 +- 2 % duty and
+# 3 deg of quadrature at the converters' outputs, and exits non-zero past the wait. About 30
+# CPU-minutes at tt (docs/design/standby.md), so outside CI.
+wake: setup netlists
+	@w=build/work/wake/$(CORNER); mkdir -p $$w; set -o pipefail; \
+	  $(PYTHON) benches/wake.py --corner $(CORNER) --rate 400 --work $$w | tee $$w/figures.txt
 
 # The divider drawn: Magic runs layout/ilfd.tcl (the kit's device generators, wired by hand) and
 # writes build/layout/ilfd.gds; then signoff extracts it (build/extracted/ilfd.spice), its parallel
