@@ -592,8 +592,59 @@ def standby_section(run, root):
         out.append(f"| {corner} | {fmt(v) + ' µW' if v is not None else 'not in this run'} | "
                    f"{fmt(p.get('standby_vreg_mv'))} | {fmt(p.get('standby_clk_i_mv'))} | "
                    f"{'`standby/' + corner + '`' if d.is_dir() else '—'} |")
+    out += ["", "**Wake-up.** " + wake_text(run, root), ""]
+    wake = wake_rows(root)
+    if wake:
+        out += ["| Corner | I and Q back (µs after pd falls) | Run length | Run |", "|---|---|---|---|"]
+        out += [f"| {w['corner']} | {w['wake_us']} | {w['length']} | {w['run']} |" for w in wake]
+    else:
+        out.append("No wake run is recorded in docs/design/standby.md.")
     out.append("")
     return out
+
+
+def wait_us(root):
+    """The sequencer's bias and preset waits after a wake (rtl/foyl_pkg.sv), in us, or None."""
+    k = {n: v for n, v, _c in package_constants(root)}
+    try:
+        return (int(k["T_BIAS"]) + int(k["T_PRESET"])) * 0.025
+    except (KeyError, ValueError):
+        return None
+
+
+def wake_text(run, root):
+    """What the sequencer does on a wake, and the cal bench's standby case from this run."""
+    c = run["configs"]["foyl"]
+    logs = sorted((c["spec"] / "cal").glob("*/command.log")) if (c["spec"] / "cal").is_dir() else []
+    cal = printed(logs[0]).get("wake_us") if logs else None
+    w = wait_us(root)
+    txt = ("Standby keeps band, trim and the pump code. Leaving it, the sequencer waits for the bias and "
+           "the regulator (`T_BIAS` and `T_PRESET`, "
+           f"{fmt(w) + ' µs' if w is not None else 'not found in rtl/foyl_pkg.sv'} in all), with "
+           "`preset` driving vctrl to vmid, then aligns the tap and closes the loop on the kept codes "
+           "(steps 3 and 5, no search). The cal bench's standby case, wake to lock: "
+           f"{fmt(cal) + ' µs' if cal is not None else 'not printed in this run'}. "
+           "The converters and the tap come back inside the wait: I and Q within 50 ± 2 % duty and "
+           "3° of quadrature at the converters' outputs (the buffers are gated until lock), from the "
+           "analog top's wake run (`make wake`, outside CI; docs/design/standby.md, Wake):")
+    return txt
+
+
+def wake_rows(root):
+    """The wake runs recorded in docs/design/standby.md's Wake table."""
+    f = root / "docs" / "design" / "standby.md"
+    if not f.exists():
+        return []
+    text = f.read_text()
+    if "## Wake" not in text:
+        return []
+    rows = []
+    for line in text.split("## Wake", 1)[1].splitlines():
+        cells = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(cells) >= 8 and cells[0] in ("tt", "ss", "ff") and re.match(r"^[0-9.]+$", cells[1]):
+            rows.append({"corner": cells[0], "wake_us": cells[1], "length": cells[2],
+                         "run": cells[-1]})
+    return rows
 
 
 def power_section(run, build, root):

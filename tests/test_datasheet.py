@@ -148,6 +148,9 @@ def test_standby_levels_and_figures(sheet):
     assert "| tt | 1036 µW | 0.74 | 0.0005 | `standby/tt` |" in sb
     assert "| ss | 922 µW | 12.6 | 0.0006 | `standby/ss` |" in sb
     assert "| ff | not in this run | — | — | — |" in sb
+    assert "**Wake-up.** Standby keeps band, trim and the pump code." in sb
+    assert "(`T_BIAS` and `T_PRESET`, 2 µs in all)" in sb
+    assert "| tt | 0.217 | 2.0 µs (the whole wait) |" in sb
 
 
 def test_standby_levels_against_a_bench_that_differs(tmp_path):
@@ -165,7 +168,7 @@ def test_logic_ports_and_the_rate_encoding(sheet):
     assert "| `paddr` | input | [3:0] | the register bus and reset | byte address: 0 CTRL, 4 OVR, 8 STATUS |" in sheet
     assert "| `ref_clk` | input | 1 | from foyl_analog | 40 MHz reference |" in sheet
     assert "| `pslverr` | output | 1 | the register bus and reset | APB slave error: a refused write |" in sheet
-    assert "| `pd` | output | 1 | to foyl_analog, in its port order | the analog top's `pd` (Xbias.pd, Xreg.pd) |" in sheet
+    assert "| `pd` | output | 1 | to foyl_analog, in its port order | the analog top's `pd` (Xbias.pd, Xreg.pd, Xtap.pd, Xci.pd, Xcq.pd) |" in sheet
     assert "| `lock` | output | 1 | to the PHY | `assign lock = lock_s & ~lor` |" in sheet
     enc = sheet.split("### CTRL.rate")[1].split("###")[0]
     for s, f in ((0, 320), (1, 360), (2, 400)):

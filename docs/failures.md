@@ -1260,5 +1260,14 @@ table in docs/design/crossings.md). Not re-designed yet; each is a pending row.
 1. **Standby draws about 1 mW: the analog is not off.** standby_power_uw 1036 / 922 / 1394 µW at
    tt / ss / ff (signoff sim standby, 6701dd7, 2026-12-24). Cause: pd reaches only the bias and the
    regulator; an operating point at tt splits vdd's 545 µA into 188 µA in each converter (its
-   resistor loads and self-biased slicers have no enable) and 168 µA in the tap, vreg at 0.7 mV. Not
-   mended here (cml2cmos and tap are other blocks): a pd-gated tail and load in each, then the row's figure.
+   resistor loads and self-biased slicers have no enable) and 168 µA in the tap, vreg at 0.7 mV. Fix
+   (ad1e13c): `pd` into both converters and the tap, each cutting its loads, slicers, input inverter
+   and vb divider: 26.25 / 36.11 / 27.24 µW (signoff sim standby; docs/design/standby.md).
+2. **The tap's NAND latches rested at their balance point.** Seen: the operating point of the
+   standby deck on the first cut of the power-down (tt) gave the tap 42 µA, q0 and q1 at 0.83 V.
+   Cause: the comparators' reset holds both set inputs high, and the op picked the latch's middle.
+   Fix: MRi/MRq set both latches in standby (q0 = q1 = 0); the transient's figure did not move.
+3. **quadrant_steady lost at ss.** Seen: signoff sim tap at ss on ad1e13c, quadrant_steady 0 (CI
+   run Q 1). Cause: the locked case at vreg 1.0 V samples Q within a few mV of its zero crossing;
+   the power-down's input and t devices make ck 20 ps later, and q1 flips once at 70 ns. Not
+   mended: on signoff/pending (`foyl:spec:tap_quadrant_steady`; docs/design/tap.md, Power-down).

@@ -300,3 +300,23 @@ is 72 kΩ (0.72 V at 10 µA). `python3 benches/foyl.py loop --view behav --rate 
 (at ebc089e): locked, 320.014 MHz, −0.036°, 6.47 mW; `--rate 360`: locked, 359.994 MHz, 0.084°,
 6.81 mW. (A first 320 / 360 pair run side by side shared the loop's work folder and its 360
 figures, 0.043° and 6.31 mW, were not its own; each rate was then run alone.)
+
+## Round 6: power-down from pd (standby)
+
+Ports, in order: `inp inn out ib pd vdd vss`. In standby each converter drew 188 µA at tt
+(docs/failures.md, standby item 1): 108 µA through the Thevenin loads RL/RB, which have no
+enable, and the two self-biased slicers. `pd` now cuts both (docs/design/standby.md):
+
+- **Loads.** RB1 and RB2 meet at `nb`, which MSB (nfet W 8 L 0.15, on `pdb` from a minimum
+  inverter) takes to vss: about 55 Ω on, 4 mV under their 80 µA, common to both loads, so it
+  moves `ap` and `an` alike and the same in both converters. Off, `ap` and `an` rise to vdd
+  through RL1/RL2 (the pair and the correction pair have no tail current without `ib`).
+- **Slicers.** MZa and MZb (nfet 0.42/0.15 on `pd`) pull the self-bias nodes vba and vbb to vss:
+  both tails of each slicer are off, o1a and o1b go low through the NMOS pairs (their gates at
+  vdd), o2a and o2b high, `out` low. One on each slicer, so `ap` and `an` keep equal loads; in
+  use each adds about 0.3 fF to a node of some 30 fF of tail gates.
+- **Duty loop.** Nothing is added: with `ib` off its pairs carry nothing; va rests at 0 and vab at
+  vdd (the averages of `out` and o2a), and come back with τ 130 ns on wake.
+
+Standby: 0.034 µA from vdd a converter at tt, against 188 µA (docs/design/standby.md, split).
+The wake, judged at the converters' outputs: docs/design/standby.md, Wake.

@@ -39,10 +39,56 @@
 
 ## Ports and files
 
-Ports, in order: `in ip in_ qp qn vreg vdd vss out q0 q1` (`in` is the ring's op; `ip in_` and
-`qp qn` are the divider's I and Q pairs). Schematic `xschem/tap.sch`, symbol `xschem/tap.sym`,
+Ports, in order: `in ip in_ qp qn pd vreg vdd vss out q0 q1` (`in` is the ring's op; `ip in_` and
+`qp qn` are the divider's I and Q pairs; `pd` the sequencer's power-down, 1 in standby). Schematic `xschem/tap.sch`, symbol `xschem/tap.sym`,
 bench `benches/tap.sp`, known-answer tests of the bench's figures `tests/test_tap_bench.py`
 (cases in `tests/cases/tap_bench.json`).
+
+## Power-down (round 5)
+
+In standby the tap drew 168 µA at tt (docs/failures.md, standby item 1): the self-biased input
+inverter at its trip point, the second inverter and the TSPC on a mid-level clock, the vb divider
+(9 µA) and the preamps (11 µA). `pd` now cuts each (docs/design/standby.md):
+
+- **Input.** MSX (nfet 1.26/0.15, 3× the input NMOS, about 0.35 kΩ on) in series with MA1n's
+  source, and MPX (pfet 0.42/0.15) from x1 to vdd, both on `pdb`: in standby x1 goes high, RF
+  takes xi to vdd with it, and no current flows in the inverter or in RF; cl is low. The ring's
+  dummy copies both (MDS in series with its input NMOS, gate on vreg; MDX off on dx1). Seen from
+  op at tt, vreg 1.0 V, 800 MHz (a sine 0..vreg, the fundamental of the source current, gear 2 ps;
+  scratch `/work/runs/standby/adm`): the tap's input 3.391 → 3.344 fF, 6.21 → 6.17 µS; the dummy
+  3.160 → 3.143 fF, 3.29 → 3.06 µS; the gap between them 0.231 → 0.201 fF (this method reads
+  about 1 fF under the round-4 note's; only the differences are compared).
+- **Divide-by-two.** With cl low the TSPC would leave t floating; MPT (pfet 0.42/0.15 on `pdb`)
+  holds t high, so n1 is low, n2 high, yb low, `out` low and `ck` low: the comparators sit in
+  reset, their tails off.
+- **Quadrant.** MPB (pfet 4/0.15, about 0.7 kΩ on, vb 2.5 mV lower) opens the vb divider's top:
+  vb goes to vss through RB2 and the preamps' pairs are off. MRi and MRq (nfet 0.42/0.15 on `pd`)
+  pull qmi and qmq low: with both set inputs held high by the reset, the operating point left
+  each NAND latch at its balance point (both outputs at 0.83 V and q0, q1 drawing 9 µA each; the
+  deck's transient settled it), so the latches are set, q0 = q1 = 0.
+
+**Standby.** 0.003 µA from vdd at tt (docs/design/standby.md, split), against 168 µA.
+
+**The tap bench after the change** (`signoff sim signoff/foyl.toml tap --corner C -j 1`, folders
+`/work/runs/standby/tap_C`, on ad1e13c's circuit; before: CI run Q, 73a695f):
+
+| figure | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| quadrant_steady | 1 / 1 | 1 / **0** | 1 / 1 |
+| quadrant_turns | 1 / 1 | 1 / 1 | 1 / 1 |
+| tap_ratio | 2 / 2 | 2 / 2 | 2 / 2 |
+| tap_duty_pct_v08 / tap_duty_pct / _v12 | 51.30 / 52.51 / 52.51 → 51.29 / 52.52 / 52.54 | 51.95 / 53.84 / 53.84 → 51.95 / 53.85 / 53.87 | 50.84 / 51.65 / 51.65 → 50.86 / 51.70 / 51.70 |
+| tap_power_mw | 0.1941 / 0.1947 | 0.1769 / 0.1785 | 0.2182 / 0.2185 |
+| CPU (s) | 368.8 / 357.2 | 338.9 / 323.8 | 392.0 / 371.8 |
+
+**quadrant_steady at ss is lost** (pending `foyl:spec:tap_quadrant_steady`; docs/failures.md,
+standby item 3). In the locked case at vreg 1.0 V the bench samples Q on its zero crossing at ss:
+at `ck`'s rising edge Q's preamp output reads −6 mV before and −1.5 mV after the change, and
+crosses zero some 30 ps later (copies of the ss deck with the locked taps alone, the old tap and
+the new, 80 and 160 ns; scratch `/work/runs/standby/tapdbg*`). The new input and t devices make
+`ck` 20 ps later, so that decision now lands on the other side: q1 starts as before, flips once
+at 70 ns as the preamp's coupling settles, and then holds (to 160 ns). The row is a window of
+the locked code's steadiness; the case sat within a few mV of Q's boundary before the change too.
 
 ## The bench (round 4: one run a corner, 80 ns)
 

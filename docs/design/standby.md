@@ -1,0 +1,76 @@
+# standby: the analog off, and the wake
+
+## What pd reaches
+
+`pd` (the sequencer's STANDBY and OFF, `rtl/foyl_seq.sv`) now reaches the bias, the regulator,
+both converters and the tap. In each converter and in the tap an inverter on vdd makes `pdb`;
+every added device is static at either level of `pd` and sits off the matched path or is the same
+in both converters (docs/design/cml2cmos.md and docs/design/tap.md, Power-down):
+
+| block | cut in standby | parked |
+|---|---|---|
+| cml2cmos (each) | MSB (W 8 L 0.15, common to RB1 and RB2) opens the Thevenin loads' path to vss (108 µA at tt); MZa/MZb pull the slicers' self-bias nodes vba/vbb to vss, so both slicer tails are off (their 37 µA) | ap, an at vdd through RL1/RL2; o1a, o1b low through the NMOS pairs; o2a, o2b high; `out` low; the duty averages va at 0 and vab at vdd |
+| tap | MSX (in series with the input inverter's NMOS) and MPX (x1 to vdd): the self-biased input inverter carries nothing, and RF none since xi follows x1 to vdd; MPB opens the vb divider (9 µA), so vb goes to vss and the preamps' pairs are off (11 µA) | x1 high, cl low, t high (MPT: the TSPC leaves t floating with cl low), yb low, `out` low, `ck` low (comparators in reset); MRi/MRq set both NAND latches, `q0` = `q1` = 0 |
+| bias, regulator | as before | vreg near 0 |
+
+The ring's dummy on `on` copies the tap's two new input devices (docs/design/ring.md).
+
+## standby_power
+
+`signoff sim signoff/foyl.toml standby --corner C -j 1` (folders `/work/runs/standby/sb2_C`) on
+the circuit of ad1e13c (its export, device for device), against CI run Q (73a695f):
+
+| corner | before, CI run Q (µW) | after (µW) | vreg (mV) | clk_i swing (mV) | CPU before / after (s) |
+|---|---|---|---|---|---|
+| tt | 1036.08 | 26.25 | 0.73 | 0.0005 | 22.0 / 9.2 |
+| ss | 922.15 | 36.11 | 12.58 | 0.0005 | 25.2 / 6.3 |
+| ff | 1393.73 | 27.24 | 0.08 | 0.0004 | 43.2 / 8.9 |
+
+Every corner is under 50 µW. What is left, split at tt (a copy of the standby deck with a 0 V
+source in each block's vdd, the same 13–38 ns window; scratch `/work/runs/standby/split`):
+detector 2.97 µA, each output buffer 5.58 µA, regulator 0.38 µA, each converter 0.034 µA, tap
+0.003 µA, bias, pump and psdiv under 0.005 µA each; 14.58 µA in all. 24 of the 26 µW are the
+running reference's switching in the detector and the buffers' reference-side retiming, not
+standing current. The CPU column is ngspice's own (`cpu_seconds.txt`); the after runs had
+less to settle at the operating point.
+
+The standby window (one reference cycle, 13–38 ns) was chosen on the 1 mW circuit
+(benches/standby.sp); on this circuit it was checked once (below, Window).
+
+## Wake
+
+**What the sequencer does.** Leaving STANDBY with the codes kept, the sequencer goes BIAS
+(`T_BIAS`, 40 reference cycles, 1 µs) and PRESET (`T_PRESET`, 1 µs), then aligns the tap (step 3)
+and closes the loop (step 5), with no band or trim search. In BIAS and PRESET `pd` = 0, `preset`
+= 1, the pump and detector off, psdiv held, the outputs gated. So the converters and the tap have
+2 µs to come back before the tap is read.
+
+**Bench.** `make wake CORNER=C` (benches/wake.py; known answers `tests/test_wake_measure.py`): the
+analog top (schematic netlists) with the strobe routes, the reference running; the standby levels
+(the standby bench's) and the codes the sequencer keeps at 400 MHz (the loop bench's picks in CI
+run Q: tt band 5 trim 8, ss band 7 trim 11, ff band 2 trim 6), from the standby operating point;
+at 20 ns `pd` falls and `preset` rises. Each whole I cycle after that is judged for I's and Q's
+duty and Q's next rising edge against 90°; `wake_us` runs from pd's fall to the end of the last
+cycle outside 50 ± 2 % or 3°. Judged **at the converters' outputs**: in BIAS and PRESET the
+output buffers are gated (`en_o` = 0), so the strobe routes' far ends carry nothing until the
+loop has locked; the buffers are not powered down and add only their own delay to what the
+converters give. 25 ps largest step (the loop bench's), trap.
+
+| corner | wake_us | run length | I / Q duty, last 100 ns (%) | quad error, last 100 ns (°) | vreg at the run's end (V) | CPU (s) | run |
+|---|---|---|---|---|---|---|---|
+| tt | 0.217 | 2.0 µs (the whole wait) | 49.51 / 49.50 | −0.007 | 1.0045 | 1763 | benches/wake.py --corner tt (make wake's command) on ad1e13c |
+
+At tt, vctrl sits at 0.41 V in standby (the filter's leakage); preset brings it to vmid and vreg
+follows from about 100 ns after pd's fall; the first I cycles after the ring starts are 30–90 %
+duty and 10–90° off; from 0.217 µs every cycle of the remaining 1.78 µs is inside 50 ± 2 % and
+3° (`cycles.csv` in the run folder). The duty averages (τ 130 ns) and the tap's AC-coupled input
+come back while vreg is still rising: the 2 µs wait holds the wake with about 1.8 µs to spare,
+so the RTL's waits are unchanged.
+
+A wake run costs about 30 CPU-minutes at one corner (1763 s at tt for 2 µs), far over 3, so it is
+`make wake`, outside CI.
+
+## Not run
+
+The wake with a filter fully discharged (vctrl at 0 after a longer standby than the operating
+point gives) and the wake on the drawn divider were not run; the wake runs hold no mismatch.
