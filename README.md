@@ -30,6 +30,9 @@ its state, from the run named here:
   processes.
 - foyl **SIGNOFF PASS**, 68 of its 68 spec items passed; foyl_ilfd **SIGNOFF PASS**; the three
   planted faults were caught; 540 known-answer tests passed.
+- Since run Q: the converters' and the tap's power-down (ad1e13c) was run on its own benches, not
+  in CI; it loses `tap_quadrant_steady` at ss (0; tt and ff 1), on signoff/pending with its cause
+  (docs/design/tap.md, Power-down).
 
 The divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x)
 comes from a bench that holds the divider and simulated its extraction** (the merged netlist:
@@ -61,7 +64,7 @@ Where a row runs at several points, the figure is the worst; the generated datas
 | power (400) (x) | ≤ 14 mW | 6.89 mW (the whole transistor run) | — | — | met |
 | static_phase_error (stretch; tt only, 320 / 360 / 400) (x) | ≤ 30 ps | 18.4 / 14.7 / 11.9 | — | — | met |
 | power_stretch (stretch) (x) | ≤ 10 mW | 6.89 mW | — | — | met |
-| standby_power (stretch, the project's row; no limit in the specification) (x) | — | 1036 µW | 922 µW | 1394 µW | printed; the converters and the tap stay on (pending `standby-analog-on`) |
+| standby_power (stretch, the project's row; no limit in the specification) (x) | — | 26.25 µW (run Q: 1036) | 36.11 µW (922) | 27.24 µW (1394) | printed; `pd` powers the converters and the tap down since ad1e13c (signoff sim standby on ad1e13c, not yet a CI run); I and Q back 0.217 µs after a wake at tt, inside the 2 µs bias and preset wait (make wake, docs/design/standby.md) |
 | cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs (the cal bench) | — | — | met (RTL around the plant) |
 | reset_unknowns | 0 | 0 | — | — | met |
 | flow_ref_period / flow_apb_period | ≤ 25 / ≤ 10 ns | 25 / 10 | — | — | met (the flow) |
