@@ -19,6 +19,7 @@ T_WAIT = 2.0e-6          # rtl/foyl_pkg.sv: T_BIAS + T_PRESET, 80 reference cycl
 STEP = 25e-12            # the loop bench's largest step (benches/foyl.py STEP)
 DUTY_TOL = 2.0           # %, the duty rows' 50 +- 2
 QUAD_TOL = 3.0           # deg, the quadrature row
+N_HELD = 40              # cycles (100 ns at 400 MHz) in a row inside the limits: "first back"
 NODES = ["iclk", "qclk", "vreg", "vctrl"]
 
 
@@ -83,11 +84,24 @@ def cycles(t, vi, vq, vdd):
     return out
 
 
+def inside(r):
+    return abs(r[2] - 50) <= DUTY_TOL and abs(r[3] - 50) <= DUTY_TOL and abs(r[4]) <= QUAD_TOL
+
+
+def first_back(rows, n=N_HELD):
+    """From pd's fall to the start of the first n cycles in a row inside the limits, or None."""
+    run = 0
+    for k, r in enumerate(rows):
+        run = run + 1 if inside(r) else 0
+        if run == n:
+            return rows[k - n + 1][0] - T_PD
+    return None
+
+
 def judge(rows, t_end):
     """The wake time: from pd's fall to the end of the last cycle outside 50 +- 2 % (I or Q) or
     3 deg of quadrature; None when the last whole cycle before t_end is itself outside."""
-    bad = [r for r in rows if not (abs(r[2] - 50) <= DUTY_TOL and abs(r[3] - 50) <= DUTY_TOL
-                                   and abs(r[4]) <= QUAD_TOL)]
+    bad = [r for r in rows if not inside(r)]
     if not rows or rows[-1] in bad or rows[-1][1] < t_end - 10e-9:
         return None
     return (bad[-1][1] if bad else rows[0][0]) - T_PD
@@ -131,6 +145,13 @@ def main():
         print(f"wake_duty_q_last_pct = {np.nanmean(arr[:, 1]):.3f}")
         print(f"wake_quad_err_last_deg = {np.nanmean(arr[:, 2]):.3f}")
     print(f"wake_cpu_s = {cpu:.1f}")
+    t_first = first_back(rows)
+    if t_first is not None:
+        print(f"wake_first_us = {t_first * 1e6:.4f}")
+    else:
+        print(f"wake: never {N_HELD} cycles in a row inside 50 +- 2 % and 3 deg; no wake_first_us")
+    vc = np.interp(a.t_stop, w["time"], w["vctrl"])
+    print(f"wake_vctrl_end_v = {vc:.4f}")
     if t_wake is None:
         print("wake: I and Q not back within 50 +- 2 % and 3 deg by the run's end; no wake_us")
         return 1

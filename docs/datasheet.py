@@ -595,8 +595,10 @@ def standby_section(run, root):
     out += ["", "**Wake-up.** " + wake_text(run, root), ""]
     wake = wake_rows(root)
     if wake:
-        out += ["| Corner | I and Q back (µs after pd falls) | Run length | Run |", "|---|---|---|---|"]
-        out += [f"| {w['corner']} | {w['wake_us']} | {w['length']} | {w['run']} |" for w in wake]
+        out += ["| Corner | First back, 100 ns held (µs after pd falls) | Back to the run's end (µs) | "
+                "Run length | Run |", "|---|---|---|---|---|"]
+        out += [f"| {w['corner']} | {w['first_us']} | {w['wake_us']} | {w['length']} | {w['run']} |"
+                for w in wake]
     else:
         out.append("No wake run is recorded in docs/design/standby.md.")
     out.append("")
@@ -624,9 +626,10 @@ def wake_text(run, root):
            "`preset` driving vctrl to vmid, then aligns the tap and closes the loop on the kept codes "
            "(steps 3 and 5, no search). The cal bench's standby case, wake to lock: "
            f"{fmt(cal) + ' µs' if cal is not None else 'not printed in this run'}. "
-           "The converters and the tap come back inside the wait: I and Q within 50 ± 2 % duty and "
-           "3° of quadrature at the converters' outputs (the buffers are gated until lock), from the "
-           "analog top's wake run (`make wake`, outside CI; docs/design/standby.md, Wake):")
+           "The converters and the tap against that wait: I and Q within 50 ± 2 % duty and 3° of "
+           "quadrature at the converters' outputs (the buffers are gated until lock), from the analog "
+           "top's wake runs (`make wake`, outside CI; docs/design/standby.md, Wake, which says why "
+           "ss leaves the limits again at vmid):")
     return txt
 
 
@@ -641,9 +644,9 @@ def wake_rows(root):
     rows = []
     for line in text.split("## Wake", 1)[1].splitlines():
         cells = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(cells) >= 8 and cells[0] in ("tt", "ss", "ff") and re.match(r"^[0-9.]+$", cells[1]):
-            rows.append({"corner": cells[0], "wake_us": cells[1], "length": cells[2],
-                         "run": cells[-1]})
+        if len(cells) >= 9 and cells[0] in ("tt", "ss", "ff") and re.match(r"^[0-9.]+$", cells[1]):
+            rows.append({"corner": cells[0], "first_us": cells[1], "wake_us": cells[2],
+                         "length": cells[3], "run": cells[-1]})
     return rows
 
 

@@ -150,7 +150,8 @@ def test_standby_levels_and_figures(sheet):
     assert "| ff | not in this run | — | — | — |" in sb
     assert "**Wake-up.** Standby keeps band, trim and the pump code." in sb
     assert "(`T_BIAS` and `T_PRESET`, 2 µs in all)" in sb
-    assert "| tt | 0.217 | 2.0 µs (the whole wait) |" in sb
+    assert "| tt | 0.217 | 0.217 | 2.0 µs (the whole wait) |" in sb
+    assert "| ss | 0.259 | none | 1.0 µs |" in sb
 
 
 def test_standby_levels_against_a_bench_that_differs(tmp_path):

@@ -59,3 +59,11 @@ def test_a_quadrature_error_alone_delays_the_wake():
 def test_not_back_by_the_end_gives_no_time():
     t, vi, vq = waves(1.0, duty_bad=0.40)          # bad to the end
     assert wake.judge(wake.cycles(t, vi, vq, VDD), t[-1]) is None
+
+
+def test_first_back_is_the_start_of_the_first_held_stretch():
+    t_bad = wake.T_PD + 210e-9
+    t, vi, vq = waves(t_bad, duty_bad=0.40)
+    rows = wake.cycles(t, vi, vq, VDD)
+    assert wake.first_back(rows) == pytest.approx(t_bad - wake.T_PD, abs=T + 0.1e-9)
+    assert wake.first_back(rows[:30]) is None        # never 40 in a row

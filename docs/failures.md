@@ -1271,3 +1271,7 @@ table in docs/design/crossings.md). Not re-designed yet; each is a pending row.
    run Q 1). Cause: the locked case at vreg 1.0 V samples Q within a few mV of its zero crossing;
    the power-down's input and t devices make ck 20 ps later, and q1 flips once at 70 ns. Not
    mended: on signoff/pending (`foyl:spec:tap_quadrant_steady`; docs/design/tap.md, Power-down).
+4. **The ss wake leaves the limits again at vmid.** Seen: benches/wake.py at ss on ad1e13c (1 µs):
+   I and Q inside 50 ± 2 % and 3° from 0.259 µs to 424 ns, then ±16° and 44–55 % to the end. Cause
+   (not traced): with preset's vctrl at vmid (0.948 V) band 7's ring is slower than its lock point
+   (1.0215 V) and the divider beats. Not mended: pending `standby-wake-ss`.
