@@ -23,7 +23,7 @@ load (the divider's two tails are equal).
 | NMOS switches | nfet_01v8 1.8/0.15 | gate at vdd: low on-resistance at minimum length |
 | PMOS switches | pfet_01v8_lvt 4.8/0.35 | twice the finger: their Vgs is only vreg |
 | couplers | lvt 0.6/0.15 and 1.6/0.35 | one third of the band 0 base: antiphase without latching |
-| dummy on `on` | a copy of the tap's input on `op`: 7 × 7 µm MIM into dxi, 0.35 × 70 µm xhigh_po from dx1, inverters nfet 0.42/0.15 with pfet 1.26/0.15, then 0.42/0.84, on vreg | the ring has no vdd, so the copy runs on vreg; its first PMOS is 1.26 µm, not the tap's 0.84, so that on is loaded as the tap loads op: 4.20–4.39 fF against 4.25–4.38 fF at 640–800 MHz, vreg 0.85–1.2 V, tt; 4.67–4.89 against 4.59–4.75 at ss; 3.75–3.94 against 3.98–4.06 at ff (scratch `build/work/tapB/adm/run2.py C 0.42 1.26`); it draws 5.7 µA from vreg (tt, 1.0 V, 800 MHz); the 1/0.15 inverter it replaces loaded 1.78–2.09 fF. The loss is not matched (about 2–4 µS against 5.4–6.5 µS) |
+| dummy on `on` | a copy of the tap's input on `op`: 7 × 7 µm MIM into dxi, 0.35 × 70 µm xhigh_po from dx1, inverters nfet 0.42/0.15 with pfet 1.26/0.15, then 0.42/0.84, on vreg; since the tap's power-down, MDS (nfet 1.26/0.15, gate on vreg) in series with the first NMOS and MDX (pfet 0.42/0.15, off) on dx1, copies of the tap's MSX and MPX | the ring has no vdd, so the copy runs on vreg; its first PMOS is 1.26 µm, not the tap's 0.84, so that on is loaded as the tap loads op: 4.20–4.39 fF against 4.25–4.38 fF at 640–800 MHz, vreg 0.85–1.2 V, tt; 4.67–4.89 against 4.59–4.75 at ss; 3.75–3.94 against 3.98–4.06 at ff (scratch `build/work/tapB/adm/run2.py C 0.42 1.26`); it draws 5.7 µA from vreg (tt, 1.0 V, 800 MHz); the 1/0.15 inverter it replaces loaded 1.78–2.09 fF. The loss is not matched (about 2–4 µS against 5.4–6.5 µS) |
 
 **Notes in the schematic.** Every note beside a device now states what is drawn: L = 0.15 for the
 NMOS and 0.35 (the lvt minimum) for the PMOS, fingers in base units (1.5, 3, 6), the base PMOS
@@ -199,3 +199,15 @@ CPU-minutes, against run A's 17.0 (cost notes, "Cost by bench and corner") and t
 `ring_freq`, `band_search` (3 counts + 1 at the bias's vmid) and `lock_vctrl` (secant on ln f,
 ≤ 5 runs, 0.2 %). They have not been run yet in this cut; the first run is
 `python3 benches/measure.py --corner tt --rate 400`.
+
+**With the tap's and the converters' power-down** (ad1e13c; the dummy's two added devices;
+`signoff sim signoff/foyl.toml ring --corner tt -j 1`, folder `/work/runs/standby/ring_tt`, tt
+alone), against CI run Q (73a695f):
+
+| tt, temp | f_low_mhz | f_high_mhz | overlap_pct | ring_p800_mw | CPU (s) |
+|---|---|---|---|---|---|
+| −40 °C, run Q / after | 116.657 / 116.657 | 1618.55 / 1618.64 | 192.55 / 192.55 | 0.9171 / 0.9170 | 126.2 / 140.4 |
+| 125 °C, run Q / after | 148.798 / 148.828 | 1340.29 / 1340.38 | 74.84 / 74.83 | 1.1622 / 1.1619 | 91.0 / 93.4 |
+
+The tap's input and the dummy moved by 0.047 and 0.017 fF at 800 MHz (docs/design/tap.md,
+Power-down); ss and ff were not rerun.
