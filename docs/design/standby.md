@@ -59,18 +59,22 @@ converters give. 25 ps largest step (the loop bench's), trap.
 The bench prints two times: `wake_first_us`, from pd's fall to the first 40 cycles in a row
 (100 ns) inside both limits, when the converters and the tap are back; and `wake_us`, to the end of
 the last cycle outside them, so that every cycle after it to the run's end is inside (none when
-the run ends outside).
+the run ends outside). The three runs came before `wake_first_us` was printed; theirs is the
+bench's `first_back` on each run's `cycles.csv`.
 
 | corner | wake_first_us | wake_us | run length | I / Q duty, last 100 ns (%) | quad error, last 100 ns (°) | vctrl at the run's end (V) | CPU (s) | run |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.217 | 0.217 | 2.0 µs (the whole wait) | 49.51 / 49.50 | −0.007 | 0.998 | 1763 | benches/wake.py --corner tt (make wake's command) on ad1e13c |
 | ss | 0.259 | none | 1.0 µs | 49.63 / 49.77 (means of cycles 44–55 %) | −0.20 (mean of ±16°) | 0.948 | 803 | benches/wake.py --corner ss --t-stop 1.02e-6 on ad1e13c |
-FFROW
+| ff | 0.188 | 0.188 | 1.0 µs | 49.51 / 49.50 | −0.048 | 1.048 | 995 | benches/wake.py --corner ff --t-stop 1.02e-6 on ad1e13c |
+
 tt: vctrl sits at 0.41 V in standby (the filter's leakage); preset brings it to vmid and vreg
 follows from about 100 ns after pd's fall; the first I cycles after the ring starts are 30–90 %
 duty and 10–90° off; from 0.217 µs every cycle of the remaining 1.78 µs is inside 50 ± 2 % and
 3° (`cycles.csv` in the run folder). The duty averages (τ 130 ns) and the tap's AC-coupled input
 come back while vreg is still rising.
+
+ff: vctrl at 0.46 V in standby; back from 0.188 µs and held to the run's end (1 µs).
 
 ss: vctrl sits at 1.59 V in standby (the leakage at 125 °C) and preset brings it down to vmid
 (0.948 V at 1.71 V) by about 600 ns. I and Q are inside the limits from 0.259 µs (59 cycles,
@@ -84,7 +88,7 @@ needs no divider lock, and moves vctrl to the lock point before step 5 uses I. P
 `standby-wake-ss`; the RTL's waits are unchanged.
 
 A wake run costs about 30 CPU-minutes at one corner for the whole 2 µs (1763 s at tt; 803 s at ss
-for 1 µs), far over 3, so it is `make wake`, outside CI. ss and ff ran for 1 µs only, for time.
+for 1 µs), far over 3, so it is `make wake`, outside CI. ss and ff ran for 1 µs only (995 s at ff), for time: at ff the wait's last microsecond was not run.
 
 ## Not run
 
