@@ -1275,3 +1275,6 @@ table in docs/design/crossings.md). Not re-designed yet; each is a pending row.
    I and Q inside 50 ± 2 % and 3° from 0.259 µs to 424 ns, then ±16° and 44–55 % to the end. Cause
    (not traced): with preset's vctrl at vmid (0.948 V) band 7's ring is slower than its lock point
    (1.0215 V) and the divider beats. Not mended: pending `standby-wake-ss`.
+5. **The standby window over-reads by a third.** Seen: the tt standby deck run to 188 ns on
+   ad1e13c, 26.07 µW over 13–38 ns against 19.55 over 88–188 ns. Cause: at 26 µW the first cycle
+   after the operating point weighs; at 1 mW it did not. Not mended: pending `standby-window`.

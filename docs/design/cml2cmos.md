@@ -320,3 +320,11 @@ enable, and the two self-biased slicers. `pd` now cuts both (docs/design/standby
 
 Standby: 0.034 µA from vdd a converter at tt, against 188 µA (docs/design/standby.md, split).
 The wake, judged at the converters' outputs: docs/design/standby.md, Wake.
+
+The converter alone before and after (`python3 benches/cml2cmos_mm.py --corner tt --seed 0 --cm
+0.75 --amp 0.256`, no mismatch; before: the round-5 netlist of 374be1a, wrapped to take `pd`;
+folders `/work/runs/standby/conv_before` and `conv_after`, on ad1e13c): duty 49.6543 → 49.6539 %,
+rising delay 74.386 → 74.379°, falling 73.121 → 73.112°, power 0.5674 → 0.5661 mW, input C 16.62 /
+16.75 fF on inp / inn both times. ss and ff, and the mismatch seeds, were not run: the added
+devices shift the kit's mismatch draws of every device after them in a deck, so a seed's sample is
+not the one of CI run Q.

@@ -34,8 +34,12 @@ running reference's switching in the detector and the buffers' reference-side re
 standing current. The CPU column is ngspice's own (`cpu_seconds.txt`); the after runs had
 less to settle at the operating point.
 
-The standby window (one reference cycle, 13–38 ns) was chosen on the 1 mW circuit
-(benches/standby.sp); on this circuit it was checked once (below, Window).
+**Window.** The bench's window (one reference cycle, 13–38 ns from the operating point) was
+chosen on the 1 mW circuit, where it read within 1 % of four cycles from 88 ns. On this circuit
+it does not: a copy of the tt deck run to 188 ns (scratch `/work/runs/standby/window`, on
+ad1e13c's netlists) reads 26.07 µW over 13–38 ns and 19.55 µW over 88–188 ns, so the
+one-cycle figure is a third high (the first cycle after the operating point); it over-reads, and
+every corner is under 50 µW either way. The window was not changed (pending `standby-window`).
 
 ## Wake
 
