@@ -40,7 +40,8 @@ Xrq clk_q_n clk_q 0 strobe_route
 * rise to settle and one whole cycle measured from its first fall (13-38 ns): the first rise from
 * the operating point draws less than those after it, the cycles after it scatter about 1 % one
 * to the next, and this one reads within 1 % of four from 88 ns (tests/test_standby_bench.py, on
-* a saved tt run of 200 ns). The step is at most 0.5 ns, 50 steps of the 25 ns reference cycle,
+* a saved tt run of 200 ns) on the 1 mW circuit; since the power-down of the converters and the
+* tap it reads about a third high (docs/design/standby.md, Window). The step is at most 0.5 ns, 50 steps of the 25 ns reference cycle,
 * the fastest signal in standby.
 * the operating point by source stepping: at ss, gmin stepping hits a model overflow (an ngspice
 * error, which voids the run) before it falls back
