@@ -18,7 +18,7 @@ In the subcircuit's order. The direction is read from the pins each port meets (
 | Port | Direction | Meets (instance.pin) |
 |---|---|---|
 | `ref` | input | Xpfd.ref, Xoi.ref, Xoq.ref |
-| `pd` | input, from the logic | Xbias.pd, Xreg.pd |
+| `pd` | input, from the logic | Xbias.pd, Xreg.pd, Xtap.pd, Xci.pd, Xcq.pd |
 | `en_cp` | input, from the logic | Xpfd.en, Xcp.en |
 | `preset` | input, from the logic | Xcp.preset |
 | `i0` | input, from the logic | Xcp.i0 |
@@ -72,7 +72,7 @@ In the module's order, each with its comment in the RTL; the register bus's own 
 | `q0` | input | 1 | from foyl_analog | the analog top's `q0` (Xtap.q0) |
 | `q1` | input | 1 | from foyl_analog | the analog top's `q1` (Xtap.q1) |
 | `tap_o` | input | 1 | from foyl_analog | the analog top's `tap_o` (Xtap.out, Xps.tap) |
-| `pd` | output | 1 | to foyl_analog, in its port order | the analog top's `pd` (Xbias.pd, Xreg.pd) |
+| `pd` | output | 1 | to foyl_analog, in its port order | the analog top's `pd` (Xbias.pd, Xreg.pd, Xtap.pd, Xci.pd, Xcq.pd) |
 | `en_cp` | output | 1 | to foyl_analog, in its port order | the analog top's `en_cp` (Xpfd.en, Xcp.en) |
 | `preset` | output | 1 | to foyl_analog, in its port order | the analog top's `preset` (Xcp.preset) |
 | `i0` | output | 1 | to foyl_analog, in its port order | the analog top's `i0` (Xcp.i0) |
@@ -330,6 +330,14 @@ The band, trim, pump and swallow codes are held as they were (off, they set leak
 | tt | 1036 µW | 0.7376 | 0.0004877 | `standby/tt` |
 | ss | 922.2 µW | 12.58 | 0.0005869 | `standby/ss` |
 | ff | 1394 µW | 0.09666 | 0.0003271 | `standby/ff` |
+
+**Wake-up.** Standby keeps band, trim and the pump code. Leaving it, the sequencer waits for the bias and the regulator (`T_BIAS` and `T_PRESET`, 2 µs in all), with `preset` driving vctrl to vmid, then aligns the tap and closes the loop on the kept codes (steps 3 and 5, no search). The cal bench's standby case, wake to lock: not printed in this run. The converters and the tap against that wait: I and Q within 50 ± 2 % duty and 3° of quadrature at the converters' outputs (the buffers are gated until lock), from the analog top's wake runs (`make wake`, outside CI; docs/design/standby.md, Wake, which says why ss leaves the limits again at vmid):
+
+| Corner | First back, 100 ns held (µs after pd falls) | Back to the run's end (µs) | Run length | Run |
+|---|---|---|---|---|
+| tt | 0.217 | 0.217 | 2.0 µs (the whole wait) | benches/wake.py --corner tt (make wake's command) on ad1e13c |
+| ss | 0.259 | none | 1.0 µs | benches/wake.py --corner ss --t-stop 1.02e-6 on ad1e13c |
+| ff | 0.188 | 0.188 | 1.0 µs | benches/wake.py --corner ff --t-stop 1.02e-6 on ad1e13c |
 
 ### By block
 

@@ -49,6 +49,10 @@ and closes the loop (step 5), with no band or trim search. In BIAS and PRESET `p
 = 1, the pump and detector off, psdiv held, the outputs gated. So the converters and the tap have
 2 µs to come back before the tap is read.
 
+**The sequencer around it.** `python3 tb/cal.py` (Icarus, the logic around the plant model) on
+3fdf3c8: failures 0, lock_us 22.250, and now `wake_us = 6.725`, the standby case's wake to lock
+on the kept codes (the same as CI run Q's record of that case).
+
 **Bench.** `make wake CORNER=C` (benches/wake.py; known answers `tests/test_wake_measure.py`): the
 analog top (schematic netlists) with the strobe routes, the reference running; the standby levels
 (the standby bench's) and the codes the sequencer keeps at 400 MHz (the loop bench's picks in CI
