@@ -98,6 +98,24 @@ needs no divider lock, and moves vctrl to the lock point before step 5 uses I. P
 A wake run costs about 30 CPU-minutes at one corner for the whole 2 µs (1763 s at tt; 803 s at ss
 for 1 µs), far over 3, so it is `make wake`, outside CI. ss and ff ran for 1 µs only (995 s at ff), for time: at ff the wait's last microsecond was not run.
 
+## The rows the change can move
+
+- **Quadrature and duty (iq).** `python3 benches/iq.py --corner tt --rate 400 --seed 0` (the
+  trim sweep with no mismatch, outside signoff, so on the schematic divider), on ad1e13c and, for
+  the before, on a copy of 374be1a (`/work/runs/standby/iq_s0` and `iq_s0_base`): both lock codes
+  2–8 and pick code 5; trim_quad_err_deg 0.827 → 0.823, trim_quad_fall_err_deg 0.874 → 0.857,
+  trim_duty_err_pct 0.727 → 0.723, the picked code's duty 49.279–49.280 → 49.279–49.282 %; every
+  code's quadrature within 0.02° of before. CPU 19.7 (2 jobs) → 21.4 CPU-minutes (1 job). CI run Q
+  reads 0.964° / 0.721 % / 0.906° at tt 400 on the drawn divider (codes 4–12, pick 8), which this
+  run did not use. The 30 seeds were not run (about 150 CPU-minutes; a seed's draws move with the
+  added devices anyway, docs/design/cml2cmos.md, Round 6).
+- **The converter alone**, **the tap bench** (tt, ss, ff) and **the ring bench** (tt):
+  docs/design/cml2cmos.md (Round 6), docs/design/tap.md (Power-down) and docs/design/ring.md.
+  The tap bench loses quadrant_steady at ss (pending `foyl:spec:tap_quadrant_steady`).
+- **The behavioural views** take `pd` and park their outputs (a scratch deck of both views:
+  `out` and the tap's `out` swing 1.8 V before pd and 0 after; vdd's current 297 → 10 µA, the
+  10 µA being the deck's bias source).
+
 ## Not run
 
 The wake with a filter fully discharged (vctrl at 0 after a longer standby than the operating
