@@ -127,12 +127,12 @@ Cjs3 js3 0 8f
 Cqs3 qs3 0 8f
 Crs3 rs3 0 8f
 
-XL1 inl1 il1 jl1 ql1 rl1 vr1 vdx 0 out1 a01 a11 tap
-XL2 inl2 il2 jl2 ql2 rl2 vr2 vd2 0 out2 a02 a12 tap
-XL3 inl3 il3 jl3 ql3 rl3 vr3 vdx 0 out3 a03 a13 tap
-XS1 ins1 is1 js1 qs1 rs1 vr1 vdx 0 os1 b01 b11 tap
-XS2 ins2 is2 js2 qs2 rs2 vr2 vdx 0 os2 b02 b12 tap
-XS3 ins3 is3 js3 qs3 rs3 vr3 vdx 0 os3 b03 b13 tap
+XL1 inl1 il1 jl1 ql1 rl1 0 vr1 vdx 0 out1 a01 a11 tap
+XL2 inl2 il2 jl2 ql2 rl2 0 vr2 vd2 0 out2 a02 a12 tap
+XL3 inl3 il3 jl3 ql3 rl3 0 vr3 vdx 0 out3 a03 a13 tap
+XS1 ins1 is1 js1 qs1 rs1 0 vr1 vdx 0 os1 b01 b11 tap
+XS2 ins2 is2 js2 qs2 rs2 0 vr2 vdx 0 os2 b02 b12 tap
+XS3 ins3 is3 js3 qs3 rs3 0 vr3 vdx 0 os3 b03 b13 tap
 * out: psdiv's mux input (mux_in) and 21 fF of route (netlist/foyl_analog.spice)
 C1 out1 0 21f
 C2 out2 0 21f
@@ -167,7 +167,7 @@ Con0 ron0 0 12f
 Vrp0 rip0 0 0.5
 XO0 rop0 ron0 rip0 rip0 rip0 rip0 ri0 rj0 rq0 rr0 vrr0 vdx 0 rb0 ilfd_out
 Ib0 vdx rb0 10u
-XT0 rop0 ri0 rj0 rq0 rr0 vrr0 vdx 0 rout0 r00 r10 tap
+XT0 rop0 ri0 rj0 rq0 rr0 0 vrr0 vdx 0 rout0 r00 r10 tap
 Cro0 rout0 0 21f
 XMR0 rout0 vdx 0 mux_in
 Vrr1 vrr1 0 0.8
@@ -177,7 +177,7 @@ Con1 ron1 0 12f
 Vrp1 rip1 0 0.5
 XO1 rop1 ron1 rip1 rip1 rip1 rip1 ri1 rj1 rq1 rr1 vrr1 vdx 0 rb1 ilfd_out
 Ib1 vdx rb1 10u
-XT1 rop1 ri1 rj1 rq1 rr1 vrr1 vdx 0 rout1 r01 r11 tap
+XT1 rop1 ri1 rj1 rq1 rr1 0 vrr1 vdx 0 rout1 r01 r11 tap
 Cro1 rout1 0 21f
 XMR1 rout1 vdx 0 mux_in
 Vrr2 vrr2 0 1.0
@@ -187,7 +187,7 @@ Con2 ron2 0 12f
 Vrp2 rip2 0 0.7
 XO2 rop2 ron2 rip2 rip2 rip2 rip2 ri2 rj2 rq2 rr2 vrr2 vdx 0 rb2 ilfd_out
 Ib2 vdx rb2 10u
-XT2 rop2 ri2 rj2 rq2 rr2 vrr2 vdx 0 rout2 r02 r12 tap
+XT2 rop2 ri2 rj2 rq2 rr2 0 vrr2 vdx 0 rout2 r02 r12 tap
 Cro2 rout2 0 21f
 XMR2 rout2 vdx 0 mux_in
 Vrr3 vrr3 0 1.0
@@ -197,7 +197,7 @@ Con3 ron3 0 12f
 Vrp3 rip3 0 0.7
 XO3 rop3 ron3 rip3 rip3 rip3 rip3 ri3 rj3 rq3 rr3 vrr3 vdx 0 rb3 ilfd_out
 Ib3 vdx rb3 10u
-XT3 rop3 ri3 rj3 rq3 rr3 vrr3 vdx 0 rout3 r03 r13 tap
+XT3 rop3 ri3 rj3 rq3 rr3 0 vrr3 vdx 0 rout3 r03 r13 tap
 Cro3 rout3 0 21f
 XMR3 rout3 vdx 0 mux_in
 Vrr4 vrr4 0 1.2
@@ -207,7 +207,7 @@ Con4 ron4 0 12f
 Vrp4 rip4 0 0.9
 XO4 rop4 ron4 rip4 rip4 rip4 rip4 ri4 rj4 rq4 rr4 vrr4 vdx 0 rb4 ilfd_out
 Ib4 vdx rb4 10u
-XT4 rop4 ri4 rj4 rq4 rr4 vrr4 vdx 0 rout4 r04 r14 tap
+XT4 rop4 ri4 rj4 rq4 rr4 0 vrr4 vdx 0 rout4 r04 r14 tap
 Cro4 rout4 0 21f
 XMR4 rout4 vdx 0 mux_in
 Vrr5 vrr5 0 1.2
@@ -217,7 +217,7 @@ Con5 ron5 0 12f
 Vrp5 rip5 0 0.9
 XO5 rop5 ron5 rip5 rip5 rip5 rip5 ri5 rj5 rq5 rr5 vrr5 vdx 0 rb5 ilfd_out
 Ib5 vdx rb5 10u
-XT5 rop5 ri5 rj5 rq5 rr5 vrr5 vdx 0 rout5 r05 r15 tap
+XT5 rop5 ri5 rj5 rq5 rr5 0 vrr5 vdx 0 rout5 r05 r15 tap
 Cro5 rout5 0 21f
 XMR5 rout5 vdx 0 mux_in
 .subckt ilfd_out injp injn xip xin xqp xqn ip in qp qn vreg vdd vss ib
