@@ -17,6 +17,7 @@ from spice import Sim, SimError, op_stepping_failed  # noqa: E402
 from trim import trim_pick, lock_test, DRIFT_MAX  # noqa: E402
 import ngsession  # noqa: E402
 import waves  # noqa: E402
+import measure  # noqa: E402
 
 SETTLE = 60e-9         # injection locking settles within a few tens of ns (lock bandwidth tens of MHz)
 WINDOW = 200e-9        # the picked code's run: 64-80 I cycles for quadrature, duty and the tail current
@@ -227,6 +228,21 @@ def lost_already(t, vi, vinj, level, t_from=SETTLE):
     return info["drift_turns"] >= DRIFT_MAX
 
 
+def bias_lines(two_converters=True):
+    """The real bias on its own supply vbs (so the vdd current stays the divider's and converters'),
+    pd low: ib_ilfd into the divider (ibd), ib_conv's 20 uA shared by the converters (ibc) as in
+    netlist/foyl_analog.spice; its other outputs into the diodes of the blocks that take them
+    (the pump's and the regulator's), and, where a deck holds the I converter alone, the Q
+    converter's input diode (4/1) takes its half."""
+    lines = ["Xbias 0 vmid_b ib_cpb ib_regb ibd ibc vbs 0 bias",
+             measure.diode("XDcp", "ib_cpb", 2).replace(" vss vss ", " 0 0 "),
+             measure.diode("XDrg", "ib_regb", 2).replace(" vss vss ", " 0 0 "),
+             "Cw_vmid vmid_b 0 10f", "Cw_ibil ibd 0 10f", "Cw_ibcv ibc 0 20f"]
+    if not two_converters:
+        lines.append(measure.diode("XDcq", "ibc", 4).replace(" vss vss ", " 0 0 "))
+    return "\n".join(lines)
+
+
 class Bench:
     def __init__(self, sim, rate, vreg, edge_ps, band):
         self.sim, self.rate, self.vreg, self.edge, self.band = sim, rate, vreg, edge_ps * 1e-12, band
@@ -277,12 +293,10 @@ Vbs vbs 0 {vdd}
 Vreg vreg 0 {vr}
 {bits}
 {drive}
-Iib vbs ibd 10u
-Iic vbs ibi 10u
-Iiq vbs ibq 10u
+{bias_lines()}
 Xd injp injn t0 t1 t2 t3 ibd ip in qp qn vreg 0 ilfd
-Xci ip in iclk ibi 0 vdd 0 cml2cmos
-Xcq qp qn qclk ibq 0 vdd 0 cml2cmos
+Xci ip in iclk ibc 0 vdd 0 cml2cmos
+Xcq qp qn qclk ibc 0 vdd 0 cml2cmos
 Cip ip 0 8f
 Cin in 0 8f
 Cqp qp 0 8f
@@ -448,14 +462,13 @@ Vbs vbs 0 {vdd}
 Vreg vreg 0 {self.vreg}
 {bits}
 {self.driver(None)}
-Iib vbs ibd 10u
-Iic vbs ibi 10u
+{bias_lines(two_converters=False)}
 Bx xp 0 V=v(cmx) - 0.5*v(ac1)
 By xn 0 V=v(cmx) + 0.5*v(ac1)
 Vac ac1 0 dc 0 ac 1
 Bcm cmx 0 V=0.5*(v(qp)+v(qn))
 Xd xn xp injp injn t0 t1 t2 t3 ibd ip in qp qn vreg 0 ilfd_open
-Xci ip in iclk ibi 0 vdd 0 cml2cmos
+Xci ip in iclk ibc 0 vdd 0 cml2cmos
 Cip ip 0 8f
 Cin in 0 8f
 Cic iclk 0 25f
@@ -530,12 +543,11 @@ Vbs vbs 0 {vdd}
 Vreg vreg 0 {self.vreg}
 {bits}
 {drive}
-Iib vbs ibd 10u
-Iic vbs ibi 10u
+{bias_lines(two_converters=False)}
 Vx xn 0 sin({cm} {amp / 2} {f0})
 Vy xp 0 sin({cm} {-amp / 2} {f0})
 Xd xn xp injp injn t0 t1 t2 t3 ibd ip in qp qn vreg 0 ilfd_open
-Xci ip in iclk ibi 0 vdd 0 cml2cmos
+Xci ip in iclk ibc 0 vdd 0 cml2cmos
 Cip ip 0 8f
 Cin in 0 8f
 Cic iclk 0 25f

@@ -95,12 +95,12 @@ XOS2 ins2 ons2 gis2 gjs2 gqs2 grs2 is2 js2 qs2 rs2 vrd2 vdx 0 bs2 ilfd_out
 XOL3 inl3 onl3 gil3 gjl3 gql3 grl3 il3 jl3 ql3 rl3 vrd3 vdx 0 bl3 ilfd_out
 XOS3 ins3 ons3 gis3 gjs3 gqs3 grs3 is3 js3 qs3 rs3 vrd3 vdx 0 bs3 ilfd_out
 * the divider's bias current, 10 uA each (the bias block's ib_ilfd)
-Ibl1 vdx bl1 10u
-Ibs1 vdx bs1 10u
-Ibl2 vdx bl2 10u
-Ibs2 vdx bs2 10u
-Ibl3 vdx bl3 10u
-Ibs3 vdx bs3 10u
+XIbl1 bl1 vdx 0 ibias
+XIbs1 bs1 vdx 0 ibias
+XIbl2 bl2 vdx 0 ibias
+XIbs2 bs2 vdx 0 ibias
+XIbl3 bl3 vdx 0 ibias
+XIbs3 bs3 vdx 0 ibias
 * 8 fF of route on each divider output (netlist/foyl_analog.spice)
 Cil1 il1 0 8f
 Cjl1 jl1 0 8f
@@ -166,7 +166,7 @@ Cop0 rop0 0 12f
 Con0 ron0 0 12f
 Vrp0 rip0 0 0.5
 XO0 rop0 ron0 rip0 rip0 rip0 rip0 ri0 rj0 rq0 rr0 vrr0 vdx 0 rb0 ilfd_out
-Ib0 vdx rb0 10u
+XIb0 rb0 vdx 0 ibias
 XT0 rop0 ri0 rj0 rq0 rr0 0 vrr0 vdx 0 rout0 r00 r10 tap
 Cro0 rout0 0 21f
 XMR0 rout0 vdx 0 mux_in
@@ -176,7 +176,7 @@ Cop1 rop1 0 12f
 Con1 ron1 0 12f
 Vrp1 rip1 0 0.5
 XO1 rop1 ron1 rip1 rip1 rip1 rip1 ri1 rj1 rq1 rr1 vrr1 vdx 0 rb1 ilfd_out
-Ib1 vdx rb1 10u
+XIb1 rb1 vdx 0 ibias
 XT1 rop1 ri1 rj1 rq1 rr1 0 vrr1 vdx 0 rout1 r01 r11 tap
 Cro1 rout1 0 21f
 XMR1 rout1 vdx 0 mux_in
@@ -186,7 +186,7 @@ Cop2 rop2 0 12f
 Con2 ron2 0 12f
 Vrp2 rip2 0 0.7
 XO2 rop2 ron2 rip2 rip2 rip2 rip2 ri2 rj2 rq2 rr2 vrr2 vdx 0 rb2 ilfd_out
-Ib2 vdx rb2 10u
+XIb2 rb2 vdx 0 ibias
 XT2 rop2 ri2 rj2 rq2 rr2 0 vrr2 vdx 0 rout2 r02 r12 tap
 Cro2 rout2 0 21f
 XMR2 rout2 vdx 0 mux_in
@@ -196,7 +196,7 @@ Cop3 rop3 0 12f
 Con3 ron3 0 12f
 Vrp3 rip3 0 0.7
 XO3 rop3 ron3 rip3 rip3 rip3 rip3 ri3 rj3 rq3 rr3 vrr3 vdx 0 rb3 ilfd_out
-Ib3 vdx rb3 10u
+XIb3 rb3 vdx 0 ibias
 XT3 rop3 ri3 rj3 rq3 rr3 0 vrr3 vdx 0 rout3 r03 r13 tap
 Cro3 rout3 0 21f
 XMR3 rout3 vdx 0 mux_in
@@ -206,7 +206,7 @@ Cop4 rop4 0 12f
 Con4 ron4 0 12f
 Vrp4 rip4 0 0.9
 XO4 rop4 ron4 rip4 rip4 rip4 rip4 ri4 rj4 rq4 rr4 vrr4 vdx 0 rb4 ilfd_out
-Ib4 vdx rb4 10u
+XIb4 rb4 vdx 0 ibias
 XT4 rop4 ri4 rj4 rq4 rr4 0 vrr4 vdx 0 rout4 r04 r14 tap
 Cro4 rout4 0 21f
 XMR4 rout4 vdx 0 mux_in
@@ -216,10 +216,25 @@ Cop5 rop5 0 12f
 Con5 ron5 0 12f
 Vrp5 rip5 0 0.9
 XO5 rop5 ron5 rip5 rip5 rip5 rip5 ri5 rj5 rq5 rr5 vrr5 vdx 0 rb5 ilfd_out
-Ib5 vdx rb5 10u
+XIb5 rb5 vdx 0 ibias
 XT5 rop5 ri5 rj5 rq5 rr5 0 vrr5 vdx 0 rout5 r05 r15 tap
 Cro5 rout5 0 21f
 XMR5 rout5 vdx 0 mux_in
+* ibias: the divider copy's 10 uA from the real bias (its ib_ilfd, pd low), as the divider takes it
+* in the part; the bias's other outputs into the diodes of the blocks that take them (the pump's
+* and the regulator's 2/1, the converters' two 4/1), with their routes
+.subckt ibias ib vdd vss
+Xbias vss vmid ib_cp ib_reg ib ib_conv vdd vss bias
+XDcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XDcv ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=2 m=2
+Cw_vmid vmid vss 10f
+Cw_ib ib vss 10f
+.ends
+
 .subckt ilfd_out injp injn xip xin xqp xqn ip in qp qn vreg vdd vss ib
 * the divider's output stages as xschem/ilfd.sch draws them, less the cross-coupled pairs: each
 * stage's injection inverters (its load on op / on), MIM and tail (the bias unit, the trim's code-8

@@ -726,7 +726,7 @@ def drive_bench(band=5):
 def test_the_divider_is_driven_by_the_ring_stage_on_supplies_of_its_own():
     c = drive_bench(5).circuit(3, 800e6)
     assert "Xr dp dn vreg_d b0 b1 b2 injp injn 0 ring_open" in c
-    assert "Xtap injp ip in qp qn vreg_d vdd_d 0 tap_o q0 q1 tap" in c
+    assert "Xtap injp ip in qp qn 0 vreg_d vdd_d 0 tap_o q0 q1 tap" in c
     assert "Vb0 b0 0 1.8" in c and "Vb1 b1 0 0" in c and "Vb2 b2 0 1.8" in c      # band 5
     # dp falls at 0 (op rises), dn the complement; 280 ps ramps, 1.25 ns period
     assert "Vdp dp 0 pulse(1.0 0 0 2.8e-10 2.8e-10 3.45e-10 1.25e-09)" in c

@@ -56,7 +56,10 @@ area (W·L·mult summed over the schematic): 966.5 µm² against 308.6 µm² in 
   `edge_ps`), so `op` and `on` carry their whole load as in the loop: the ring's next stage with
   its fingers, the last stage's couplers, the tap's dummy on `on`, the real tap on `op` (its
   samplers on the divider's outputs), the divider's injection inverters and 12 fF of route each.
-  Every sweep and phase step is in the pulses ahead of the stage. The lock run at the picked code
+  Every sweep and phase step is in the pulses ahead of the stage. The divider and the converters
+  take their currents from the real bias on a supply of its own (`ib_ilfd`; `ib_conv`'s 20 µA
+  shared by the two converters as in the part, the Q converter's input diode standing for it
+  where a deck holds the I converter alone), where ideal 10 µA sources stood before. The lock run at the picked code
   prints `op` as the divider gets it: `edge_op_ps` (its median 10–90 % rise) and `duty_op_pct`.
 - Free-running: tails at their DC bias (the buffers static: the stage's inputs held, `injp` low
   and `injn` high), a 0.5 ns
