@@ -631,7 +631,7 @@ def circuit(sim, band, vctrl, code, rate, ref_delay=5e-9):
     s = foyl.swallow(rate)
     vdd = sim.cond["vdd"]
     lines += [
-        "Cqdum qclk vss 2f",                       # Q's dummy: psdiv's iclk input, 1.9 fF
+        "Cqdum qclk vss 2.3f",                     # Q's dummy: psdiv's iclk input, 2.24-2.29 fF
         f"Vref ref 0 PULSE(0 {vdd} {ref_delay:.5g} 100p 100p 12.4n 25n)",   # 40 MHz, obufs' bypass
         "Vsel sel_tap 0 0",                        # psdiv counts the I clock
         f"Vs0 s0 0 {vdd if s & 1 else 0}", f"Vs1 s1 0 {vdd if s & 2 else 0}",

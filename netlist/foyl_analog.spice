@@ -17,7 +17,7 @@ Xtap op ip in qp qn pd vreg vdd vss tap_o q0 q1 tap
 * converters: I feeds psdiv and the I buffer, Q carries a dummy equal to psdiv's load on I
 Xci ip in iclk ib_conv pd vdd vss cml2cmos
 Xcq qp qn qclk ib_conv pd vdd vss cml2cmos
-Cqdum qclk vss 2f    $ equal to psdiv's iclk input, 1.9 fF (psdiv bench, iclk_cap_ff)
+Cqdum qclk vss 2.3f  $ equal to psdiv's iclk input, 2.24-2.29 fF (psdiv bench, iclk_cap_ff, on its driver since R43)
 Xps iclk tap_o sel_tap s0 s1 rst_div fb vdd vss psdiv
 Xoi iclk ref byp en_o clk_i vdd vss obuf
 Xoq qclk ref byp en_o clk_q vdd vss obuf
