@@ -93,7 +93,8 @@ cost cut below they are one period, the 2nd fb edge to the 3rd (exact to four di
 **Input capacitance of iclk**: 1.90–1.91 fF (charge drawn through iclk on one rising edge over the
 supply, from the ideal 50 ps edge), unchanged by the TSPC since iclk sees only the mux's NAND input.
 The Q converter's dummy `Cqdum` in `netlist/foyl_analog.spice` (2 fF) was set equal to it. From the
-converter's own edge (R43, below) the same charge reads 2.24–2.29 fF; the dummy was not changed. The bench printed this figure only
+converter's own edge (R43, below) the same charge reads 2.24–2.29 fF, and the dummy follows it
+(2.3 fF). The bench printed this figure only
 outside signoff before (`{vdd}` inside `.control`, see docs/failures.md); it now reads the supply
 from its node.
 
