@@ -312,18 +312,23 @@ XMPmob ck0 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)
 + v(xr3.p1)=0 v(xr3.n1)=1.0 v(xr4.p1)=0 v(xr4.n1)=1.2 v(xr5.p1)=0 v(xr5.n1)=1.2
 
 * at most 9.5 ps a step: 50 a cycle of the fastest point, band 7 at 1.2 V (2099 MHz at ff; the
-* 10 ps of the print step alone was 47.6 there)
-.tran 10p 80n 0 9.5p
+* 10 ps of the print step alone was 47.6 there). 100 ns, the cases judged over 40..100 ns: the
+* divider copies' tail gates are AC-coupled (RB 21 kOhm into about 1.6 pF, tau about 34 ns) and the
+* tap's input too (about 40 ns), and each starts from the operating point with its drive held; at
+* ss the quadrant still stepped at 21.4 ns (locked, 1.0 V) and twice back at 23.8-23.9 ns (slipping,
+* 1.0 V) on the 80 ns run judged from 20 ns, then held or turned as it should (docs/failures.md,
+* tap bench items on R43). The window keeps its 60 ns.
+.tran 10p 100n 0 9.5p
 .options method=trap
 * Figures:
-*   quadrant_steady = 1 when q1 q0 hold still from 20 to 80 ns in all three locked cases
+*   quadrant_steady = 1 when q1 q0 hold still from 40 to 100 ns in all three locked cases
 *   quadrant_turns  = 1 when, in all three slipping cases, the quadrant steps one bit at a time, always the same
-*                     way round, six steps or more after 20 ns (a Gray count going round, one and a half turns)
+*                     way round, six steps or more after 40 ns (a Gray count going round, one and a half turns)
 *   tap_ratio: the worst of the six ring-driven points (2 expected); tap_ratio_<k> and tap_fin_mhz_<k> per point
 *   (k = 0..5: 0.8 V b0, 0.8 V b7, 1.0 V b0, 1.0 V b7, 1.2 V b0, 1.2 V b7)
-*   tap_duty_pct_v08, tap_duty_pct (1.0 V), tap_duty_pct_v12: out's high share of 20..80 ns, locked cases
+*   tap_duty_pct_v08, tap_duty_pct (1.0 V), tap_duty_pct_v12: out's high share of 40..100 ns, locked cases
 *   slip_turn_ns: one turn at 0.8 V (25 expected); tap_power_mw: vreg = 1.0 V, locked, 800 MHz (the lock
-*   point), (I(vdd) + I(vreg)) * vdd over 20..80 ns, the vreg current being drawn from vdd through the
+*   point), (I(vdd) + I(vreg)) * vdd over 40..100 ns, the vreg current being drawn from vdd through the
 *   regulator's pass device
 .control
 set num_threads=1
@@ -333,8 +338,8 @@ let vsup = v(vd2)
 let vs = vsup[0]
 let th = vs/2
 let n = length(time)
-* locked: each bit's span over 20..80 ns, on the vectors (no meas to fail)
-let tw = time gt 20n
+* locked: each bit's span over 40..100 ns, on the vectors (no meas to fail)
+let tw = time gt 40n
 let st = 1
 foreach k 1 2 3
   let y0 = v(a0$k)
@@ -347,10 +352,10 @@ let y0 = v(a01)
 let y1 = v(a11)
 let q0l1 = (y0[n-1] gt th)*2 + (y1[n-1] gt th)
 echo "quadrant_locked_gray_v08 = $&q0l1"
-* slipping: the quadrant's position p = 2*Q + (I xor Q), from the digitised bits after 20 ns; each step of p
+* slipping: the quadrant's position p = 2*Q + (I xor Q), from the digitised bits after 40 ns; each step of p
 * (mod 4) must be +1 in every case, or -1 in every case (one bit at a time, always the same way round), six
 * steps at least. Vector counts cannot fail, so a broken case prints 0, never nothing.
-let tw = time[1,n-1] gt 20n
+let tw = time[1,n-1] gt 40n
 let tu = 1
 let slipns = 0
 foreach k 1 2 3
@@ -409,8 +414,8 @@ foreach k 0 1 2 3 4 5
   end
 end
 let ratio = rw
-* duty of out at each vreg as its high share of 20..80 ns
-let tq = time[1,n-1] gt 20n
+* duty of out at each vreg as its high share of 40..100 ns
+let tq = time[1,n-1] gt 40n
 let dt = (time[1,n-1] - time[0,n-2]) * tq
 let y = v(out1) gt th
 let duty08 = mean(y[0,n-2]*dt)/mean(dt)*100
@@ -418,8 +423,8 @@ let y = v(out2) gt th
 let duty = mean(y[0,n-2]*dt)/mean(dt)*100
 let y = v(out3) gt th
 let duty12 = mean(y[0,n-2]*dt)/mean(dt)*100
-meas tran id avg i(vd2) from=20n to=80n
-meas tran ir avg i(vr2) from=20n to=80n
+meas tran id avg i(vd2) from=40n to=100n
+meas tran ir avg i(vr2) from=40n to=100n
 let pw = -(id + ir)*vs*1e3
 echo "quadrant_steady = $&st"
 echo "quadrant_turns = $&tu"

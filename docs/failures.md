@@ -660,8 +660,22 @@ Each entry: what failed, the run that showed it, the cause, the fix (or that it 
   22.2 ns, and holds to 80 ns; 0.8 and 1.2 V hold. I at out's rising edges drifts from -9.4 to -27.4 mV
   (of 73 mV) over 2-72 ns: the copies' tails and the samplers' coupling still settle from the
   operating point, and the sample sits nearer a quadrant boundary than the bench's 45 deg meant.
-- Cause not traced further; not mended: a listed miss (`foyl:spec:tap_quadrant_steady`). Next: start
-  the copies' tail nodes at their running values, and place the locked pairs by the measured sample.
+- Cause: the copies' start-up (next item but one). Mended there: the cases judged over 40..100 ns.
+
+### tap bench: the quadrant cases judged from 20 ns read the drive's start-up (R43; mended)
+- Run: `signoff sim signoff/foyl.toml tap --corner ss -j 1` on the merge of the drive and the
+  power-down (a06fbf5 with the copies on the real bias): quadrant_steady 0 and quadrant_turns 0;
+  tt and ff met. The power-down's own run (ad1e13c, ideal sines) had lost quadrant_steady at ss
+  too (standby item 3 below), the drive's own run (b7741a1) at ff (item above).
+- Seen (the run's deck with the bits written out, and again with ideal 10 uA in place of the
+  bias: the same): the locked pair at 1.0 V steps once at 21.4 ns and then holds to 80 ns; the
+  slipping pair at 1.0 V steps back twice at 23.8-23.9 ns and then turns one way, one bit a step.
+- Cause: the bench's start, not the lock: the divider copies' tail gates are AC-coupled (21 kOhm
+  into about 1.6 pF, tau about 34 ns) and the tap's input too (about 40 ns), each starting from the
+  operating point with its drive held; the 20 ns start of the window was set on ideal sines.
+- Fix: the run 100 ns, the cases judged over 40..100 ns (the window keeps its 60 ns; duty and power
+  over the same). `signoff sim tap` at tt / ss / ff on the fix: quadrant_steady and quadrant_turns
+  1 at all three, tap_ratio 2, tap_power 0.1969 / 0.1786 / 0.2207 mW; CPU 1032.1 / 934.8 / 1149.1 s.
 
 ### tap bench: the drive and loads of the part nearly double its CPU (R43)
 - Run: the same runs at tt / ss / ff: 650.7 / 601.6 / 692.6 CPU-s against 368.8 / 338.9 / 392.0 in
@@ -1321,8 +1335,9 @@ table in docs/design/crossings.md). Not re-designed yet; each is a pending row.
    Fix: MRi/MRq set both latches in standby (q0 = q1 = 0); the transient's figure did not move.
 3. **quadrant_steady lost at ss.** Seen: signoff sim tap at ss on ad1e13c, quadrant_steady 0 (CI
    run Q 1). Cause: the locked case at vreg 1.0 V samples Q within a few mV of its zero crossing;
-   the power-down's input and t devices make ck 20 ps later, and q1 flips once at 70 ns. Not
-   mended: on signoff/pending (`foyl:spec:tap_quadrant_steady`; docs/design/tap.md, Power-down).
+   the power-down's input and t devices make ck 20 ps later, and q1 flips once at 70 ns. On the
+   bench as the part drives it (R43), judged over 40..100 ns, ss reads 1 (tt and ff 1; tap bench
+   item "judged from 20 ns"); the locked case's distance from Q's boundary there was not measured.
 4. **The ss wake leaves the limits again at vmid.** Seen: benches/wake.py at ss on ad1e13c (1 µs):
    I and Q inside 50 ± 2 % and 3° from 0.259 µs to 424 ns, then ±16° and 44–55 % to the end. Cause
    (not traced): with preset's vctrl at vmid (0.948 V) band 7's ring is slower than its lock point

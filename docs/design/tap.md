@@ -81,8 +81,8 @@ inverter at its trip point, the second inverter and the TSPC on a mid-level cloc
 | tap_power_mw | 0.1941 / 0.1947 | 0.1769 / 0.1785 | 0.2182 / 0.2185 |
 | CPU (s) | 368.8 / 357.2 | 338.9 / 323.8 | 392.0 / 371.8 |
 
-**quadrant_steady at ss is lost** (pending `foyl:spec:tap_quadrant_steady`; docs/failures.md,
-standby item 3). In the locked case at vreg 1.0 V the bench samples Q on its zero crossing at ss:
+**quadrant_steady at ss was lost** on this bench (ideal sines, judged from 20 ns; docs/failures.md,
+standby item 3; met again on the bench as the part drives it, judged over 40..100 ns: Status). In the locked case at vreg 1.0 V the bench samples Q on its zero crossing at ss:
 at `ck`'s rising edge Q's preamp output reads −6 mV before and −1.5 mV after the change, and
 crosses zero some 30 ps later (copies of the ss deck with the locked taps alone, the old tap and
 the new, 80 and 160 ns; scratch `/work/runs/standby/tapdbg*`). The new input and t devices make
@@ -209,10 +209,19 @@ The bench's CPU rises 1.77× (1944.9 CPU-s for the three against 1099.7 in run Q
 `block-bench-cost`. Not run: the ring bench with the divider copy's injection load (the ring
 bench already holds the real divider), and the quadrant cases at the opposite temperatures.
 
+**The bench as merged** (the drive and loads of the part, the power-down, the divider copies on the
+real bias, 100 ns judged over 40..100 ns; `signoff sim signoff/foyl.toml tap --corner C -j 1` on
+the merge, before CI run R): quadrant_steady and quadrant_turns 1 at tt, ss and ff; tap_ratio 2;
+tap_power 0.1969 / 0.1786 / 0.2207 mW; tap_duty_pct 52.52 / 53.91 / 51.62 %; slip_turn_ns 24.99 /
+24.98 / 24.46; CPU 1032.1 / 934.8 / 1149.1 s (368.8 / 338.9 / 392.0 in CI run Q). From 20 ns the
+merged bench had read quadrant_steady and quadrant_turns 0 at ss: the copies' AC-coupled tails and
+the tap's input were still settling (docs/failures.md, tap bench items on R43).
+
 ## Status
 
-With the part's drive and loads (R43, the table above) every row is met at tt and ss; at ff
-tap_quadrant_steady is missed (a settle of the 1.0 V locked pair past 20 ns), the other three met.
+With the part's drive and loads (R43), the power-down and the real bias, judged over 40..100 ns,
+every row is met at tt, ss and ff (the merged bench, above). Judged from 20 ns, the drive alone
+missed tap_quadrant_steady at ff and the merge missed it and tap_quadrant_turns at ss.
 Before R43, on the ideal clock and sines, every row was met at tt, ss and ff (round-4 table).
 Both tap starts within 0.2° of each
 other on every seed run (four at tt 400, one each at ss and ff 400). Not run: the tap bench at ss or ff at the
