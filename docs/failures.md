@@ -1257,6 +1257,20 @@ runs at 15 ps (loop bench item 22), took 82 min 57 s and 615.8 CPU-minutes: foyl
 68 of 68 items, foyl_ilfd SIGNOFF PASS, 540 tests passed; the six points 26.9-31.6 CPU-minutes,
 their ten cycles' runs 1137-1333 CPU-s (1.4 times run O's at 25 ps in CI, 1.13 alone at ff 400).
 
+### CI: run R, the first with R43's drives and the power-down, failed on the quadrature rows
+Seen: CI run R (`bash .ci/run` on a clean clone of f611fd1, empty HOME, 8 cores, nothing else
+running, 20:15-22:09 UTC 2026-12-25) exited 2 in 113 min 41 s with 806.7 CPU-minutes: foyl
+SIGNOFF FAIL, 64 of 68 spec items (quadrature 3.25 and 4.13 deg at seeds 17 and 18 against 3;
+seed 28 gave no value for quadrature, duty_low, duty_high and quadrature_fall: its divider-alone
+trim test at code 11 stopped at 6 fs on "timestep too small" at xcq.ne, four tries); foyl_ilfd
+SIGNOFF PASS; 3 of 3 faults caught; 556 tests passed. Every other row met, the tap's at all three
+corners. Cause: the power-down's devices sit ahead of later devices in the netlist, so each later
+device draws a new mismatch in every seed (run Q's worst 2.67 deg, seed 20): the row's margin is
+thin; the seed-28 stop is a start-up convergence of that seed's converter. The cost: R43's drives
+and loads (ilfd 29.7 -> 103.0, tap 18.3 -> 45.9 CPU-minutes; the tap decks ran last, 91-108 min,
+near the benches' 110-minute time-out). Not mended (pending foyl:spec:quadrature and the three
+seed-28 rows, R19-ci-budget, R31-ci-wall).
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs of 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
