@@ -4,59 +4,19 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vc vc 0 1.0
 
-* Drivers and loads of the part, on the kit's devices with the junction areas its symbols give
-* at nf = 1 (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
-* inv: the detector's output inverter (1.0 N, 2.0 P, xschem/pfd.sch), the driver of up, upb, dn
-* and dnb in the part
-.subckt inv a y vdd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-.ends
-* invh: the logic's output, a sky130_fd_sc_hd__inv_1's devices (0.65 N, 1.0 hvt P), the
-* weakest stage the flow leaves on an output (en, preset, the pump code, the bias's pd)
-.subckt invh a y vdd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88
-+ ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58
-+ ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-.ends
-* biasld: what the bias's other outputs feed in the part (netlist/foyl_analog.spice): the
-* regulator's 2/1 diode on ib_reg, the divider's 8/1 on ib_ilfd, the two converters' 4/1 on
-* ib_conv, with their routes; and 50 um (10 fF) on ib_cp and on vmid
-.subckt biasld ib_cp vmid ib_reg ib_ilfd ib_conv vss
-XMBrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
-+ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58
-+ ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-XMDci ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
-+ ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMDcq ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
-+ ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-Cw_ibcp ib_cp vss 10f
-Cw_vmid vmid vss 10f
-Cw_ibrg ib_reg vss 10f
-Cw_ibil ib_ilfd vss 10f
-Cw_ibcv ib_conv vss 20f
-.ends
-* vcld: vctrl's other reader, the regulator's input device (lvt 4/1), channel at vss (its whole
-* gate capacitance, a little more than the saturated device's), and 50 um of route (10 fF)
-.subckt vcld vctrl vss
-XM2 vss vctrl vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-Cw vctrl vss 10f
-.ends
+* The drivers and loads of the part (inv, invh, biasld, vcld)
+.include $ROOT/benches/drivers.spice
 
 * unit: one pump as in the part, on its own bias (pd held low by the logic); every input through
-* its driver from the level or edge ahead of it (the drivers invert: ua is up's complement, and so
-* on), with the routes: 20 um pfd to cp (5 fF) on up, upb, dn and dnb, 100 um from the logic
+* its driver from the level or edge ahead of it (up, upb, dn and dnb through the detector's output
+* inverter, 1.0 N 2.0 P as xschem/pfd.sch has it; the rest through the logic's; the drivers invert:
+* ua is up's complement, and so on), with the routes: 20 um pfd to cp (5 fF) on up, upb, dn and dnb, 100 um from the logic
 * (20 fF) on en, preset, i0 and i1
 .subckt unit ua uba da dba ena pra c0a c1a vctrl vmid vdd vss
-Xu ua up vdd vss inv
-Xub uba upb vdd vss inv
-Xd da dn vdd vss inv
-Xdb dba dnb vdd vss inv
+Xu ua up vdd vss inv wn=1.0 wp=2.0
+Xub uba upb vdd vss inv wn=1.0 wp=2.0
+Xd da dn vdd vss inv wn=1.0 wp=2.0
+Xdb dba dnb vdd vss inv wn=1.0 wp=2.0
 Xe ena en vdd vss invh
 Xp pra pr vdd vss invh
 Xc0 c0a i0 vdd vss invh

@@ -11,8 +11,12 @@ XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={0.29*wp} as={0.29
 .ends
 
 * refdrv: ref from the pad through the clock tree, 200 um of route to the detector and both
-* buffers (42 fF, netlist/foyl_analog.spice); the pair 0.6/1.2 into 1.8/3.6, 1.43 times fbdrv's,
-* so that ref and fb arrive at the detector together (ref's route is twice fb's)
+* buffers (42 fF, netlist/foyl_analog.spice); the pair 0.6/1.2 into 1.8/3.6, fbdrv's 1.43 times
+* as wide (a clock-tree buffer's strength): its route is twice fb's but the detector's ref pin has
+* 6.3 um of gate against fb's 10.1; at 1.43, found by trial (docs/failures.md, pfd, cp, lpf item
+* 16), ref and fb arrive together at every corner (rising edges within 3.2 ps, falling within
+* 5.7 ps at tt, ss and ff; the pfd bench prints in_skew_*_ps). Svt PMOS on both, as psdiv's: a
+* clock-tree cell's hvt PMOS would track psdiv's svt differently over corners
 .subckt refdrv a y vdd vss
 X1 a n vdd vss inv wn=0.6 wp=1.2
 X2 n y vdd vss inv wn=1.8 wp=3.6
@@ -28,13 +32,12 @@ Cw y vss 21f
 .ends
 
 * invh: the logic's output, a sky130_fd_sc_hd__inv_1's devices (0.65 N, 1.0 hvt P), the weakest
-* stage the flow leaves on an output (enables, codes, pd); 100 um of route (20 fF)
+* stage the flow leaves on an output (enables, codes, pd); its route is the deck's
 .subckt invh a y vdd vss
 XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88
 + ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58
 + ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-Cw y vss 20f
 .ends
 
 * ffd: the logic's synchroniser input on late and miss: a sky130_fd_sc_hd__dfrtp_1's D devices
@@ -63,4 +66,31 @@ Cu up vss 5f
 Cub upb vss 5f
 Cd dn vss 5f
 Cdb dnb vss 5f
+.ends
+
+* biasld: what the bias's other outputs feed in the part (netlist/foyl_analog.spice): the
+* regulator's 2/1 diode on ib_reg, the divider's 8/1 on ib_ilfd, the two converters' 4/1 on
+* ib_conv, with their routes; and 50 um (10 fF) on ib_cp and on vmid
+.subckt biasld ib_cp vmid ib_reg ib_ilfd ib_conv vss
+XMBrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
++ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58
++ ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+XMDci ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
++ ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMDcq ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
++ ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+Cw_ibcp ib_cp vss 10f
+Cw_vmid vmid vss 10f
+Cw_ibrg ib_reg vss 10f
+Cw_ibil ib_ilfd vss 10f
+Cw_ibcv ib_conv vss 20f
+.ends
+
+* vcld: vctrl's other reader, the regulator's input device (lvt 4/1), channel at vss (its whole
+* gate capacitance, a little more than the saturated device's), and 50 um of route (10 fF)
+.subckt vcld vctrl vss
+XM2 vss vctrl vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+Cw vctrl vss 10f
 .ends

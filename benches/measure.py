@@ -188,7 +188,7 @@ def lock_vctrl(sim, band, rate, tol=0.002, runs=5):
         pts.append((x1, r1))
         if abs(r1["f_mhz"] / target - 1) <= tol:
             return {"vctrl": x1, "vreg": r1["vreg"], "edge_ps": r1["edge_ps"], "f_mhz": r1["f_mhz"],
-                        "edge_cut_ps": r1["edge_cut_ps"]}
+                    "edge_cut_ps": r1["edge_cut_ps"]}
         (xa, ra), (xb, rb) = pts[-2], pts[-1]
         la, lb = math.log(ra["f_mhz"]), math.log(rb["f_mhz"])
         slope = (lb - la) / (xb - xa) if xb != xa else 2.5
@@ -517,6 +517,7 @@ def pfd_reset(sim):
              f"Vr rs 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)",
              f"Vf fs 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)",
              "Xdr rs ref vdd vss refdrv", "Xdf fs fb vdd vss fbdrv", "Xde enb en vdd vss invh",
+             "Cw_en en vss 20f",
              "Xpfd ref fb en up upb dn dnb late miss vdd vss pfd",
              "Xsw up upb dn dnb vdd vss cpsw", "Xlt late vdd vss ffd", "Xms miss vdd vss ffd",
              ".options method=trap", ".control", "set num_threads=1",
@@ -574,6 +575,7 @@ def pfd_limit(sim, icode, vctrl):
              "Xde enb en vdd vss invh", "Xdp hi pd vdd vss invh", "Xdpr hi pr vdd vss invh",
              f"Xd0 {'lo' if icode & 1 else 'hi'} a0 vdd vss invh",
              f"Xd1 {'lo' if icode >> 1 & 1 else 'hi'} a1 vdd vss invh"]
+    lines += [f"Cw_{n} {n} vss 20f" for n in ("en", "pd", "pr", "a0", "a1")]
     ic = []
     for k, (c, e) in enumerate(PFD_CASES.items()):
         lines += [f"Vf{k} fs{k} 0 PULSE(0 {vdd} {25e-9 + e:.5g} 50p 50p 12.45n 25n)",

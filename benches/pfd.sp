@@ -4,81 +4,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vh  half 0 {vdd/2}
 
-* Drivers and loads of the part, on the kit's devices with the junction areas its symbols give
-* at nf = 1 (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
-* inv: svt inverter. fb's driver is psdiv's output pair (0.42/0.84 into 1.26/2.52, its fbn and
-* fb stages). ref's is the same pair 1.43 times as wide (0.6/1.2 into 1.8/3.6, a clock-tree
-* buffer's strength): its route is twice fb's (42 fF against 21) but the detector's ref pin has
-* 6.3 um of gate against fb's 10.1; at 1.43, found by trial (docs/failures.md, pfd, cp, lpf
-* item 16), ref and fb arrive together at every corner (rising edges within 3.2 ps, falling
-* within 5.7 ps at tt, ss and ff; printed as in_skew_*_ps) and the cases' offsets stand at the
-* detector's pins. Svt PMOS on both, as psdiv's: a clock-tree cell's hvt PMOS would track psdiv's svt
-* differently over corners and skew the two by corner.
-.subckt inv a y vdd vss wn=0.42 wp=0.84
-XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={0.29*wn} as={0.29*wn}
-+ pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={0.29*wp} as={0.29*wp}
-+ pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
-.ends
-* invh: the logic's output, a sky130_fd_sc_hd__inv_1's devices (0.65 N, 1.0 hvt P), the
-* weakest stage the flow leaves on an output (en, preset, the pump code, the bias's pd)
-.subckt invh a y vdd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88
-+ ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58
-+ ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-.ends
-* ffd: the logic's synchroniser input on late and miss (rtl/foyl_logic.sv, foyl_sync): a
-* sky130_fd_sc_hd__dfrtp_1's D devices (0.42 N, 0.42 hvt P) and 100 um of route (20 fF)
-.subckt ffd d vdd vss
-XMN x d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
-+ ps=1.42 nrd=0.690 nrs=0.690 sa=0 sb=0 sd=0 mult=1 m=1
-XMP x d vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
-+ ps=1.42 nrd=0.690 nrs=0.690 sa=0 sb=0 sd=0 mult=1 m=1
-Cw d vss 20f
-.ends
-* cpsw: the pump's inputs where the case holds no pump: its four steering switches (xschem/cp.sch,
-* 4/0.15 PMOS on up and upb, 2/0.15 NMOS on dn and dnb), channels at the rail their current
-* source sits near, and 20 um of route each (5 fF, netlist/foyl_analog.spice)
-.subckt cpsw up upb dn dnb vdd vss
-XMPud vdd up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMPup vdd upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMNdn vss dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMNdd vss dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-Cu up vss 5f
-Cub upb vss 5f
-Cd dn vss 5f
-Cdb dnb vss 5f
-.ends
-* biasld: what the bias's other outputs feed in the part (netlist/foyl_analog.spice): the
-* regulator's 2/1 diode on ib_reg, the divider's 8/1 on ib_ilfd, the two converters' 4/1 on
-* ib_conv, with their routes; and 50 um (10 fF) on ib_cp and on vmid
-.subckt biasld ib_cp vmid ib_reg ib_ilfd ib_conv vss
-XMBrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
-+ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMDil ib_ilfd ib_ilfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58
-+ ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-XMDci ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
-+ ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMDcq ib_conv ib_conv vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
-+ ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-Cw_ibcp ib_cp vss 10f
-Cw_vmid vmid vss 10f
-Cw_ibrg ib_reg vss 10f
-Cw_ibil ib_ilfd vss 10f
-Cw_ibcv ib_conv vss 20f
-.ends
-* vcld: vctrl's other reader, the regulator's input device (lvt 4/1), channel at vss (its whole
-* gate capacitance, a little more than the saturated device's), and 50 um of route (10 fF)
-.subckt vcld vctrl vss
-XM2 vss vctrl vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-Cw vctrl vss 10f
-.ends
+* The drivers and loads of the part (inv, invh, ffd, cpsw, biasld, vcld, refdrv, fbdrv)
+.include $ROOT/benches/drivers.spice
 
 * The ideal edges, ahead of the drivers. en rises at 5 ns (its driver's input falls): every
 * flip-flop starts from its reset.
@@ -104,13 +31,9 @@ Vf6  fs6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
 * Each detector has its own ref, fb and en drivers and routes, as the one in the part: ref
 * 200 um from the pad (42 fF), fb 100 um from psdiv (21 fF), en 100 um from the logic (20 fF).
 .subckt drive rs fs enb ref fb en vdd vss
-Xr1 rs rn vdd vss inv wn=0.6 wp=1.2
-Xr2 rn ref vdd vss inv wn=1.8 wp=3.6
-Xf1 fs fn vdd vss inv wn=0.42 wp=0.84
-Xf2 fn fb vdd vss inv wn=1.26 wp=2.52
+Xr rs ref vdd vss refdrv
+Xf fs fb vdd vss fbdrv
 Xen enb en vdd vss invh
-Cw_ref ref vss 42f
-Cw_fb fb vss 21f
 Cw_en en vss 20f
 .ends
 

@@ -118,6 +118,11 @@ Xden lo en vdd vss invh
 Xdpr hi preset vdd vss invh
 Xdi0 {'lo' if i0 else 'hi'} i0 vdd vss invh
 Xdi1 {'lo' if i1 else 'hi'} i1 vdd vss invh
+Cw_pd pd vss 20f
+Cw_en en vss 20f
+Cw_pre preset vss 20f
+Cw_i0 i0 vss 20f
+Cw_i1 i1 vss 20f
 Xbias pd vmid ib_cp ib_reg ib_ilfd ib_conv vdd vss bias
 * the bias's other outputs into diodes, as the regulator, divider and converters take them
 {measure.diode("XDrg", "ib_reg", 2)}
