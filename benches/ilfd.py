@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from spice import Sim, SimError, op_stepping_failed  # noqa: E402
+from spice import Sim, SimError, op_stepping_failed, solver  # noqa: E402
 from trim import trim_pick, lock_test, DRIFT_MAX  # noqa: E402
 import ngsession  # noqa: E402
 import waves  # noqa: E402
@@ -151,7 +151,7 @@ class Session(ngsession.Session):
         super().__init__(sim, tag=name)
         self.name, self.broken = name, False
         deck = (f"* Foyl {name}\n.include {sim.header}\n.include {sim.netlist}\n"
-                + body.strip() + "\n.end\n")
+                + "".join(x + "\n" for x in solver(body)) + body.strip() + "\n.end\n")
         (sim.dir / f"{name}.sp").write_text(deck)
         self.log = open(sim.dir / f"{name}.log", "w")
         self._start()

@@ -131,7 +131,7 @@ class Session:
         """One run; returns (figures, CPU seconds of the process in it). SessionError where it
         printed an error or the process ended: the session is then closed."""
         inc = [f".include {self.sim.header}", f".include {netlist or self.sim.netlist}"]
-        inc += [f".include {spice.ROOT / lv}" for lv in levels]
+        inc += [f".include {spice.ROOT / lv}" for lv in levels] + spice.solver(body)
         circ, ctl = split_deck(body)
         circ = inc + circ
         # the deck this run is, for reading and for running alone

@@ -24,6 +24,19 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 # each of those decks with no error.
 OP_SOURCE = ".options gminsteps=0"
 
+# The matrix solver of every deck a command bench writes: ngspice's KLU, which factors the same
+# matrix as its default (Sparse 1.3) solver and gives the same figures to the digit at a fifth to
+# a third less CPU (docs/failures.md, CI items). ngspice-45 has no noise analysis with it ("Noise
+# simulation is not (yet) supported with 'option KLU'"), so a deck with one keeps the default.
+KLU = ".options klu"
+NOISE = re.compile(r"^\s*\.?noise\s", re.I | re.M)
+
+
+def solver(body):
+    """The solver line for a deck body: KLU, none (the default solver) where it holds a noise
+    analysis."""
+    return [] if NOISE.search(body) else [KLU]
+
 
 def op_stepping_failed(log_text):
     """True where the log shows a failed gmin-stepping homotopy of the operating point, or a
@@ -158,7 +171,7 @@ class Sim:
         netlist replaces the leaf cells (a mixed view for the settling run).
         """
         inc = [f".include {self.header}", f".include {netlist or self.netlist}"]
-        inc += [f".include {ROOT / lv}" for lv in levels]
+        inc += [f".include {ROOT / lv}" for lv in levels] + solver(body)
         sp = self.dir / f"{name}.sp"
         log = self.dir / f"{name}.log"
         env = ngspice_env(self.dir / "spiceinit")

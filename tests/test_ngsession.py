@@ -64,7 +64,9 @@ STOPPED = "stop when time gt 20n\nrun\nlet going = 0"
 
 
 def batch(tmp_path, name, body):
-    (tmp_path / f"{name}.sp").write_text(f"* {name}\n{body}\n.end\n")
+    """The deck run alone, with the solver line a session's deck gets (spice.solver)."""
+    solver = "".join(x + "\n" for x in spice.solver(body))
+    (tmp_path / f"{name}.sp").write_text(f"* {name}\n{solver}{body}\n.end\n")
     p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True,
                        env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path / "spiceinit")})
     assert p.returncode == 0 and "rror" not in p.stdout + p.stderr
@@ -223,3 +225,10 @@ def test_a_transient_stopped_at_its_first_point_voids_the_run():
             "run simulation(s) aborted\n")
     assert ngsession.bad_lines(text) == [text.splitlines()[1]]
     assert ngsession.bad_lines("No. of Data Rows : 7125\n") == []
+
+
+def test_the_solver_is_klu_but_where_a_deck_holds_a_noise_analysis():
+    assert spice.solver(DECK) == [".options klu"]
+    assert spice.solver("R1 a 0 1k\n.noise v(a) v1 dec 10 1 1e6\n") == []
+    assert spice.solver(".control\n  noise v(out) vin dec 10 1e3 1e9\n.endc\n") == []
+    assert spice.solver(".control\nprint onoise_total\n.endc\n") == [".options klu"]

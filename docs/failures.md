@@ -1271,6 +1271,19 @@ and loads (ilfd 29.7 -> 103.0, tap 18.3 -> 45.9 CPU-minutes; the tap decks ran l
 near the benches' 110-minute time-out). Not mended (pending foyl:spec:quadrature and the three
 seed-28 rows, R19-ci-budget, R31-ci-wall).
 
+### CI: KLU again, on the command benches' decks (R19, R31)
+Seen: run R's 806.7 CPU-minutes, 90 % of them in the command benches' ngspice runs. KLU had been
+taken out twice (items 7 of the iq bench and the CI item of run H): its gmin stepping drove the
+xhigh_po resistor's body out of range, and ngspice-45 has no noise analysis with it (`signoff sim`
+of model and loop with `klu` in the header's options: "Noise simulation is not (yet) supported
+with 'option KLU'"). Fix: `.options klu` in every deck a command bench writes but those with a
+noise analysis (benches/spice.py `solver`); a failed gmin stepping is repeated by source stepping
+(`OP_SOURCE`). Same decks, KLU against the default solver, on df724a7 at a load of 8-11: loop tt
+320 1645 / 2066 CPU-s, step_err_pct 6.95056 / 6.95081, tencyc_drift_ps 0.2623 / 0.2633; iq seed 5
+(tt 400) 5.79 / 7.10 CPU-min, every printed figure the same; ilfd tt 400 873 / 1027, values the
+same; spur tt 400 79.2 / 93.3 CPU-s, static_phase 34.2852 / 34.2854 ps. The deck benches keep the
+default: psdiv and obuf ran no faster with it (323 / 330 and 412 / 372 CPU-s over tt, ss, ff).
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs of 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and

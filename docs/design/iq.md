@@ -154,7 +154,7 @@ code off costs at most as many runs as the rule's questions; with no locking cod
 run. Where the matching codes were not contiguous, the rule and this would both take them as
 contiguous, but could then pick differently; the rule's premise is the bench's.
 
-**Tried and taken out: KLU.** With `klu` added to `.options` of the trim and iq runs, ngspice
+**KLU, taken out, then taken again.** With `klu` added to `.options` of the trim and iq runs, ngspice
 factors the same matrix with KLU instead of its default sparse solver. Outside signoff it gave
 the same figures and cost less (scratch decks `build/work/iq/klu/`, seed 1's decks of the old
 bench with and without `klu`, back to back: the trim run at code 8 41.1 s against 32.0 s, the
@@ -164,7 +164,11 @@ tap start 0, 82.4 s against 52.9 s, every figure of `judge` the same to six digi
 --samples 0 -j 1 --out build/work/iq/so_sweep_tt`, header with `.option method=trap`, no
 mismatch) the first trim run, code 8, printed `Error: 1.36486e+155, 2 out of range for ^` in
 the xhigh_po resistor's body expression during gmin stepping of its operating point, and the
-bench refused it, as it must. So the solver stays ngspice's default (docs/failures.md).
+bench refused it, as it must. So the solver went back to ngspice's default (docs/failures.md).
+Since a failed gmin stepping is repeated by source stepping (benches/spice.py, `OP_SOURCE`),
+every deck the bench writes runs on KLU again: seed 5 at tt 400 on df724a7 read every figure the same as on the default solver,
+in 5.79 CPU-minutes against 7.10 (trim tests 2.50 / 2.91, the iq run 2.26 / 2.97, the ring point
+0.98 / 1.16; the two beside each other at a load of 8-11; docs/failures.md, CI items).
 
 **Not cut: the trim test's settling.** The I-against-ring phase in the old bench's saved trim
 runs shows how late the lowest locking code pulls in: seed 1 code 3 slipped about 1.3 I turns
