@@ -1282,7 +1282,9 @@ noise analysis (benches/spice.py `solver`); a failed gmin stepping is repeated b
 320 1645 / 2066 CPU-s, step_err_pct 6.95056 / 6.95081, tencyc_drift_ps 0.2623 / 0.2633; iq seed 5
 (tt 400) 5.79 / 7.10 CPU-min, every printed figure the same; ilfd tt 400 873 / 1027, values the
 same; spur tt 400 79.2 / 93.3 CPU-s, static_phase 34.2852 / 34.2854 ps. The deck benches keep the
-default: psdiv and obuf ran no faster with it (323 / 330 and 412 / 372 CPU-s over tt, ss, ff).
+default, which signoff runs once: with `klu` in the header's options (`signoff sim` of ring, pfd,
+obuf, psdiv and cp at tt, ss and ff) the ring deck at ss -40 C stopped on "3.71613e+179, 2 out of
+range for ^" in its gmin stepping, and psdiv and obuf ran no faster (323 / 330, 412 / 372 CPU-s).
 
 ## Failures: the logic's OpenROAD flow (flow/)
 
