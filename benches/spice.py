@@ -171,13 +171,13 @@ class Sim:
         netlist replaces the leaf cells (a mixed view for the settling run).
         """
         inc = [f".include {self.header}", f".include {netlist or self.netlist}"]
-        inc += [f".include {ROOT / lv}" for lv in levels] + solver(body)
+        inc += [f".include {ROOT / lv}" for lv in levels]
         sp = self.dir / f"{name}.sp"
         log = self.dir / f"{name}.log"
         env = ngspice_env(self.dir / "spiceinit")
-        op = []
+        op, klu = [], solver(body)
         while True:
-            deck = (f"* Foyl {name}\n" + "\n".join(inc + op) + "\n" + body.strip()
+            deck = (f"* Foyl {name}\n" + "\n".join(inc + klu + op) + "\n" + body.strip()
                     + "\n.end\n")
             sp.write_text(deck)
             with slots.slot(None if self.pooled else 0):
@@ -190,8 +190,16 @@ class Sim:
             if (p.returncode != 0 or bad) and not op and op_stepping_failed(p.stdout + p.stderr):
                 op = [OP_SOURCE]        # once, with the operating point by source stepping
                 # the failed run's deck and log stay beside the repeat's, for reading
-                sp.replace(sp.with_name(f"{name}_gmin.sp"))
-                log.replace(log.with_name(f"{name}_gmin.log"))
+                tag = "_gmin" if klu else "_default_gmin"
+                sp.replace(sp.with_name(f"{name}{tag}.sp"))
+                log.replace(log.with_name(f"{name}{tag}.log"))
+                continue
+            if (p.returncode != 0 or bad) and op and klu:
+                # KLU failed by both homotopies: the deck again on the default solver, whose
+                # figures are KLU's to a few digits, with its own gmin and source stepping
+                op, klu = [], []
+                sp.replace(sp.with_name(f"{name}_klu.sp"))
+                log.replace(log.with_name(f"{name}_klu.log"))
                 continue
             break
         if p.returncode != 0 or bad:

@@ -1278,7 +1278,8 @@ xhigh_po resistor's body out of range, and ngspice-45 has no noise analysis with
 of model and loop with `klu` in the header's options: "Noise simulation is not (yet) supported
 with 'option KLU'"). Fix: `.options klu` in every deck a command bench writes but those with a
 noise analysis (benches/spice.py `solver`); a failed gmin stepping is repeated by source stepping
-(`OP_SOURCE`). Same decks, KLU against the default solver, on df724a7 at a load of 8-11: loop tt
+(`OP_SOURCE`), and a deck that KLU failed both ways runs again on the default solver
+(tests/test_spice_run.py). Same decks, KLU against the default solver, on df724a7 at a load of 8-11: loop tt
 320 1645 / 2066 CPU-s, step_err_pct 6.95056 / 6.95081, tencyc_drift_ps 0.2623 / 0.2633; iq seed 5
 (tt 400) 5.79 / 7.10 CPU-min, every printed figure the same; ilfd tt 400 873 / 1027, values the
 same; spur tt 400 79.2 / 93.3 CPU-s, static_phase 34.2852 / 34.2854 ps. The deck benches keep the
