@@ -18,12 +18,17 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: setup netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet flow crossings drift wake test clean
 
-netlists: $(NETLISTS) build/netlist/ring_open.spice
+netlists: $(NETLISTS) build/netlist/ring_open.spice build/netlist/ring_drive.spice
 
 # The ring opened before its last stage, a text copy of its netlist (benches/ilfd.py --ring-open):
-# the tap bench drives its clock through it (benches/tap.sp), as the divider bench does its own.
+# the divider bench makes its own at run time.
 build/netlist/ring_open.spice: build/netlist/ring.spice benches/ilfd.py | $(PIP_STAMP)
 	@$(PYTHON) benches/ilfd.py --ring-open $< $@ && echo "netlist $@"
+
+# ring_open less its second stage, which nothing reads once the ring is opened (benches/ilfd.py
+# --ring-drive): the tap bench's drivers, the ring's last stage with op's and on's whole load.
+build/netlist/ring_drive.spice: build/netlist/ring.spice benches/ilfd.py | $(PIP_STAMP)
+	@$(PYTHON) benches/ilfd.py --ring-drive $< $@ && echo "netlist $@"
 
 # The set-up a fresh machine needs, done by the targets that need it: the Python packages of
 # requirements.txt (once; the stamp in build/ is remade when the list changes) and xschem's state
@@ -179,7 +184,7 @@ datasheet:
 # a bench and corner, CROSS_CORES at a time, longest first; logs in build/crossings/, and the
 # table docs/design/crossings.md is rewritten from them (benches/crossings.py).
 CROSS_CORES ?= 3
-CROSS_BENCHES ?= ilfd ring pfd tap reg cp obuf psdiv
+CROSS_BENCHES ?= ilfd ring pfd tap tap_ring reg cp obuf psdiv
 CROSS_CORNERS ?= ss_cold:-40 ff_hot_lowv:125 ss_rc_low:125 ff_rc_high:-40
 crossings: netlists layout
 	@mkdir -p build/crossings

@@ -7,7 +7,7 @@ from pathlib import Path
 CORNERS = ("ss_cold", "ff_hot_lowv", "ss_rc_low", "ff_rc_high")
 HEADS = {"ss_cold": "ss -40 C 1.71 V, R/C high", "ff_hot_lowv": "ff 125 C 1.71 V, R/C low",
          "ss_rc_low": "ss 125 C 1.71 V, R/C low", "ff_rc_high": "ff -40 C 1.89 V, R/C high"}
-BLOCKS = ("ring", "ilfd", "reg", "pfd", "cp", "tap", "psdiv", "obuf")
+BLOCKS = ("ring", "ilfd", "reg", "pfd", "cp", "tap", "tap_ring", "psdiv", "obuf")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.+?) \((.*)\) at (.*)$")
 BEGIN, END = "<!-- make crossings: from here -->", "<!-- make crossings: to here -->"
 

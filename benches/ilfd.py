@@ -95,6 +95,35 @@ def open_ring(sub):
     return re.sub(r"^\.subckt ring ", ".subckt ring_open dp dn ", "\n".join(lines), count=1, flags=re.I | re.M)
 
 
+def drive_ring(opened):
+    """ring_open less its second stage: every MOS with a drain or source on p2 or n2 (the base
+    inverters, the band fingers and their switches, the couplers on p2 and n2) and the route on
+    them. Nothing reaches op or on from there once the ring is opened; the first stage stays, its
+    gates being op's and on's load, with the couplers and route on p1 and n1 (the tap bench)."""
+    lines = []
+    for line in opened.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    gone, nets, more = set(), {"p2", "n2"}, True
+    while more:
+        more = False
+        for i, line in enumerate(lines):
+            f = line.split()
+            if i in gone or len(f) < 6 or f[0][0] not in "Xx" or "fet" not in f[5].lower():
+                continue
+            if f[1].lower() in nets or f[3].lower() in nets:
+                gone.add(i)
+                more = True
+                nets |= {n.lower() for n in (f[1], f[3])} - {"vss", "vreg", "op", "on"}
+    if not gone:
+        raise BenchError("the ring's second stage (drains on p2 and n2) not found in ring_open")
+    keep = [line for i, line in enumerate(lines) if i not in gone
+            and not (line[:1] in "Cc" and len(line.split()) > 2 and line.split()[1].lower() in nets)]
+    return re.sub(r"^\.subckt ring_open ", ".subckt ring_drive ", "\n".join(keep), count=1, flags=re.I | re.M)
+
+
 def input_pair(sub):
     """Stage I's input pair in the divider's netlist, schematic or extracted (where each finger is
     a device of its own, named by the extractor): every MOS whose gate is qn or qp and whose drain
@@ -854,11 +883,18 @@ def main():
     ap.add_argument("--checks-of", default=None, help="the drawn checks' line from signoff's output, run nothing")
     ap.add_argument("--ring-open", nargs=2, metavar=("RING", "OUT"), default=None,
                     help="write the ring opened before its last stage (ring_open) from the ring's netlist, run nothing")
+    ap.add_argument("--ring-drive", nargs=2, metavar=("RING", "OUT"), default=None,
+                    help="write ring_open less its second stage (ring_drive) from the ring's netlist, run nothing")
     args = ap.parse_args()
     if args.ring_open:
         src, dst = args.ring_open
         Path(dst).write_text("* The ring opened before its last stage (benches/ilfd.py --ring-open)\n"
                              + open_ring(ring_subckt(Path(src).read_text())) + "\n")
+        return 0
+    if args.ring_drive:
+        src, dst = args.ring_drive
+        Path(dst).write_text("* The ring's last stage and its load (benches/ilfd.py --ring-drive)\n"
+                             + drive_ring(open_ring(ring_subckt(Path(src).read_text()))) + "\n")
         return 0
     if args.rows_of or args.checks_of:
         return report(args)

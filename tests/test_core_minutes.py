@@ -105,7 +105,7 @@ def cpu_lines(deck):
 
 def test_every_deck_writes_its_cpu_time():
     decks = deck_benches()
-    assert len(decks) == 8
+    assert len(decks) == 9                 # tap and tap_ring among them
     lines = {d: cpu_lines(d) for d in decks}
     first = lines[decks[0]]
     assert len(first) == 3 and "cpu_seconds.txt" in first[1]

@@ -93,3 +93,22 @@ def test_the_ring_netlist_opens_at_its_last_stage():
     cut = [f[0] for f in rows if f[2] in ("dp", "dn")]
     assert len(cut) == 16 and all(f[1] in ("op", "on") for f in rows if f[2] in ("dp", "dn"))
     assert not any(f[2] in ("p2", "n2") and ("op" in (f[1], f[3]) or "on" in (f[1], f[3])) for f in rows)
+
+
+def test_drive_ring_drops_only_the_second_stage():
+    drive = bench.drive_ring(bench.open_ring(bench.ring_subckt(RING)))
+    assert drive.startswith(".subckt ring_drive dp dn vreg b0 b1 b2 op on vss")
+    names = {ln.split()[0] for ln in drive.splitlines() if ln[:1] in "XxCc"}
+    assert names == {"XMNP3", "XMPP3f1", "XMNN3", "XMNP1"}               # stage 2, its coupler and route gone
+    assert any(ln.startswith("XMNP3 op dp") and ln.endswith("ps='y' m=3") for ln in drive.splitlines())
+
+
+def test_the_ring_netlist_drives_without_its_second_stage():
+    ring = ROOT / "build/netlist/ring.spice"
+    if not ring.exists():
+        pytest.fail("build/netlist/ring.spice is missing (make netlists)")
+    opened = bench.open_ring(bench.ring_subckt(ring.read_text()))
+    rows = [ln.split() for ln in bench.drive_ring(opened).splitlines() if ln[:1] in "Xx" and "fet" in ln]
+    assert len(rows) == 76                                              # 108 less 32
+    assert not any(n in ("p2", "n2") for f in rows for n in f[1:5])
+    assert sum(f[2] in ("op", "on") for f in rows) > 0                  # the first stage's gates stay

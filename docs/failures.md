@@ -681,7 +681,17 @@ Each entry: what failed, the run that showed it, the cause, the fix (or that it 
 - Run: the same runs at tt / ss / ff: 650.7 / 601.6 / 692.6 CPU-s against 368.8 / 338.9 / 392.0 in
   CI run Q (73a695f). Cause: six copies of the opened ring (108 devices each), twelve copies of the
   divider's output stages (27 elements), twelve mux inputs (8). A driver cannot serve the locked and
-  slipping taps together without two taps on one op. Not mended: `block-bench-cost`.
+  slipping taps together without two taps on one op. Mended since CI run R (45.9 CPU-minutes):
+  one tap a vreg runs the locked case and then the slipping one, the drivers lose the opened ring's
+  second stage, and the ring points are a deck of their own (tap_ring); docs/design/tap.md, The
+  bench's cost.
+
+### tap bench: the slipping pair's gates stood still from the switch (fixed)
+- Run: a scratch run of the two-case tap deck at tt: quadrant_turns 0, slip_turn_ns 0.152.
+- Seen: from 100 ns the gates' B sources printed one value at every step; in a scratch deck
+  `{fs-fd}*1e-6` inside a B source read 4.399996e8, so the slip term ran near 4.4e14 Hz.
+- Fix: the slip as a parameter of its own (`fsl`, 40 MHz); the B source then matches the SIN
+  sources within 2e-15 V before and after the switch (scratch check).
 
 ## Failures: behavioural views and loop
 

@@ -123,7 +123,10 @@ here).
   cycle there, so it is now capped at 9.5 ps (run C against run A: every 0/1 figure and
   tap_ratio_k the same, tap_fin_mhz_k within 0.021 %, slip_turn_ns within 0.012 %, tap_power_mw
   within 0.004 %, the duty figures, which no row reads, within 0.31 %, from 53.6722 to 53.8367 %
-  at ss 1.2 V; CPU within the load's spread).
+  at ss 1.2 V; CPU within the load's spread). Since CI run R (100 ns for the copies' settling,
+  45.9 CPU-minutes) two decks: tap, 160 ns (locked over 40..100 ns, then slipping over
+  100..160 ns on the same driver, copy and tap), and tap_ring, the ring points' 100 ns, side by
+  side (docs/design/tap.md, The bench's cost).
 - **obuf**: 800 ns, the switch schedule's last event (en low at 732 ns, held low from 760 ns).
 - **psdiv**: 80 ns, the third fb edge of S = 2 on the tap near 73 ns (cut from 110 ns before run I).
 - **ring**: each point already ends once its 14 rises are in (since run I).

@@ -41,7 +41,7 @@
 
 Ports, in order: `in ip in_ qp qn pd vreg vdd vss out q0 q1` (`in` is the ring's op; `ip in_` and
 `qp qn` are the divider's I and Q pairs; `pd` the sequencer's power-down, 1 in standby). Schematic `xschem/tap.sch`, symbol `xschem/tap.sym`,
-bench `benches/tap.sp`, known-answer tests of the bench's figures `tests/test_tap_bench.py`
+benches `benches/tap.sp` (quadrant and power) and `benches/tap_ring.sp` (divide-by-two on the ring), known-answer tests of their figures `tests/test_tap_bench.py`
 (cases in `tests/cases/tap_bench.json`).
 
 ## Power-down (round 5)
@@ -216,6 +216,75 @@ tap_power 0.1969 / 0.1786 / 0.2207 mW; tap_duty_pct 52.52 / 53.91 / 51.62 %; sli
 24.98 / 24.46; CPU 1032.1 / 934.8 / 1149.1 s (368.8 / 338.9 / 392.0 in CI run Q). From 20 ns the
 merged bench had read quadrant_steady and quadrant_turns 0 at ss: the copies' AC-coupled tails and
 the tap's input were still settling (docs/failures.md, tap bench items on R43).
+
+## The bench's cost: two decks (since CI run R)
+
+In CI run R the bench cost 45.9 CPU-minutes, one run a corner of 12 circuits over 100 ns, and its
+runs were CI's last. Now two benches, side by side under `make test`, with the same rows:
+
+- **tap** (`benches/tap.sp`): the quadrant cases and the power. One driver, one divider copy, one
+  bias and one tap a vreg, where each case had its own: the locked case judged over 40..100 ns as
+  before, then from 100 ns the pair's gates run on at fd + 40 MHz, the phase continuous, and the
+  slipping case is judged over 100..160 ns (its window keeps its 60 ns). The clock, band and bias
+  are the same in both cases, and the switch moves neither the copy's tails nor the tap's
+  couplings, so the slipping case starts settled. The drivers are `ring_drive`
+  (`build/netlist/ring_drive.spice`, `benches/ilfd.py --ring-drive`): ring_open less its second
+  stage, which only follows once the ring is opened (32 of its 108 MOS); the first stage's gates,
+  the couplers and the dummy still load op and on.
+- **tap_ring** (`benches/tap_ring.sp`): the six ring points (tap_ratio, tap_ratio_k,
+  tap_fin_mhz_k) as they were, 100 ns at 9.5 ps at most. On the 100 ns run at tt each point's
+  frequency over 15..80 ns and over 35..100 ns is within 0.016 % of 15..100 ns, so the rings
+  are settled from 15 ns; the window still ends at 100 ns, since band 0 at 0.8 V gives out only
+  4 rising edges in 15..100 ns at ss (101 MHz) and tap_ratio needs 3.
+- The divider copy (`ilfd_out`), its bias (`ibias`) and psdiv's mux input (`mux_in`) moved to
+  `benches/drivers.spice`, which both decks include.
+
+Runs: before, `signoff sim signoff/foyl.toml tap --corner C -j 1 --out /work/runs/taplean/before_C`
+on df724a7; after, `signoff sim signoff/foyl.toml tap --corner C -j 1` and `... tap_ring --corner
+C -j 1` on this change, C = tt, ss, ff, on a machine shared with other runs (load about 8 on 8
+cores). CPU is the run's cpu_seconds.txt; wall is /usr/bin/time's elapsed.
+
+| figure | tt before → after | ss before → after | ff before → after |
+|---|---|---|---|
+| quadrant_steady | 1 → 1 | 1 → 1 | 1 → 1 |
+| quadrant_turns | 1 → 1 | 1 → 1 | 1 → 1 |
+| tap_ratio | 2 → 2 | 2 → 2 | 2 → 2 |
+| tap_ratio_0 | 2 → 2 | 2 → 2 | 2 → 2 |
+| tap_ratio_1 | 2 → 2 | 2 → 2 | 2 → 2 |
+| tap_ratio_2 | 2 → 2 | 2 → 2 | 2 → 2 |
+| tap_ratio_3 | 2 → 2 | 2 → 2 | 2 → 2 |
+| tap_ratio_4 | 2 → 2 | 2 → 2 | 2 → 2 |
+| tap_ratio_5 | 2 → 2 | 2 → 2 | 2 → 2 |
+| tap_fin_mhz_0 | 138.058 → 138.058 | 101.256 → 101.256 | 193.404 → 193.404 |
+| tap_fin_mhz_1 | 512.943 → 512.943 | 397.174 → 397.174 | 690.563 → 690.563 |
+| tap_fin_mhz_2 | 286.821 → 286.821 | 207.692 → 207.692 | 387.308 → 387.308 |
+| tap_fin_mhz_3 | 1033.88 → 1033.88 | 781.508 → 781.508 | 1360.91 → 1360.91 |
+| tap_fin_mhz_4 | 436.525 → 436.525 | 314.833 → 314.833 | 580.963 → 580.963 |
+| tap_fin_mhz_5 | 1543.62 → 1543.62 | 1157.13 → 1157.26 | 2021.34 → 2021.34 |
+| tap_power_mw | 0.196871 → 0.196865 | 0.178582 → 0.178618 | 0.220684 → 0.220677 |
+| slip_turn_ns | 24.985 → 24.4382 | 24.9802 → 24.4213 | 24.4551 → 24.9992 |
+| tap_duty_pct_v08 | 51.3297 → 51.2747 | 52.0422 → 52.0032 | 50.7914 → 50.7997 |
+| tap_duty_pct | 52.5172 → 52.4624 | 53.911 → 53.8084 | 51.6147 → 51.5598 |
+| tap_duty_pct_v12 | 52.4855 → 52.5099 | 53.9263 → 53.8242 | 51.6147 → 51.639 |
+| quadrant_locked_gray_v08 | 2 → 2 | 2 → 2 | 2 → 2 |
+
+| corner | CPU s before (tap) | CPU s after: tap + tap_ring = sum | after / before | wall s before | wall s after: tap / tap_ring (longest / before) |
+|---|---|---|---|---|---|
+| tt | 1059.2 | 134.4 + 346.1 = 480.5 | 0.45 | 1073 | 136 / 349 (0.33) |
+| ss | 953.6 | 114.5 + 292.4 = 406.9 | 0.43 | 978 | 117 / 295 (0.30) |
+| ff | 1212.2 | 122.0 + 394.7 = 516.7 | 0.43 | 1283 | 124 / 398 (0.31) |
+| all three | 3225.0 (53.7 min) | 1404.2 (23.4 min) | 0.44 | | |
+
+Every row holds at tt, ss and ff, and every 0/1 figure, tap_ratio_k and quadrant_locked_gray_v08
+is the same. tap_fin_mhz_k is identical but at ss 1.2 V band 7 (1157.13 → 1157.26 MHz, 0.011 %:
+the deck's time points, no longer shared with the quadrant cases). tap_power_mw moves by 0.02 %
+at most. The duty figures (no row reads them) move by 0.10 points at most, nearly all from the
+dropped second stage (at tt, on a scratch copy of the two-case deck: 52.5172 one deck, 52.5099
+two cases on one tap, 52.4624 with ring_drive; power 0.196871, 0.196892, 0.196865): p1 now
+carries only the couplers and its route, so op's Miller load from the first stage changes a
+little. slip_turn_ns steps between about 24.44 and 24.99 with where the window falls on the
+0.8 V case's 5 ns samples: nine steps over 55 ns read 55/9 × 4 = 24.44, eight over 50 ns 25.0
+(before: 24.99 at tt and ss, 24.46 at ff).
 
 ## Status
 
