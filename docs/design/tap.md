@@ -241,7 +241,7 @@ runs were CI's last. Now two benches, side by side under `make test`, with the s
 
 Runs: before, `signoff sim signoff/foyl.toml tap --corner C -j 1 --out /work/runs/taplean/before_C`
 on df724a7; after, `signoff sim signoff/foyl.toml tap --corner C -j 1` and `... tap_ring --corner
-C -j 1` on this change, C = tt, ss, ff, on a machine shared with other runs (load about 8 on 8
+C -j 1` on 5c60599 (its decks; this note came after), C = tt, ss, ff, on a machine shared with other runs (load about 8 on 8
 cores). CPU is the run's cpu_seconds.txt; wall is /usr/bin/time's elapsed.
 
 | figure | tt before → after | ss before → after | ff before → after |
