@@ -95,6 +95,205 @@ def open_ring(sub):
     return re.sub(r"^\.subckt ring ", ".subckt ring_open dp dn ", "\n".join(lines), count=1, flags=re.I | re.M)
 
 
+def cards(sub):
+    """A subcircuit's element cards, each with its continuation lines; comments and the
+    .subckt / .ends lines left out."""
+    out = []
+    for line in sub.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += "\n" + line
+        elif line.strip() and line.lstrip()[0] not in "*." :
+            out.append(line)
+    return out
+
+
+def card_nodes(card):
+    """An element card's nodes in order (a kit device's: those before its model name, the
+    first word followed by parameters) and whether it is a MOS (then d, g, s, b)."""
+    f = card.split()
+    if f[0][0] in "Xx":
+        end = next((i for i, x in enumerate(f) if "=" in x), len(f)) - 1
+        return [n.lower() for n in f[1:end]], "fet" in f[end].lower()
+    return [n.lower() for n in f[1:3]], False
+
+
+def as_gate_load(card):
+    """A MOS kept only for its gate: drain and source on its bulk, so the gate sees its own
+    capacitance (inversion or depletion as its gate swings) and the device draws no current."""
+    lines = card.splitlines()
+    f = lines[0].split()
+    f[1] = f[3] = f[4]
+    return "\n".join([" ".join(f)] + lines[1:])
+
+
+def dangling_pruned(kept, ports):
+    """kept less every card with a node (not a port) that no other card touches, until none is
+    left: a finger's switch whose finger is gone, a wire cap on a node no longer driven."""
+    ports = {p.lower() for p in ports}
+    while True:
+        count = {}
+        for c in kept:
+            for n in set(card_nodes(c)[0]):
+                count[n] = count.get(n, 0) + 1
+        left = [c for c in kept if not any(count[n] == 1 and n not in ports for n in set(card_nodes(c)[0]))]
+        if len(left) == len(kept):
+            return kept
+        kept = left
+
+
+def floating(sub):
+    """The inner nodes of a subcircuit that no element holds at DC: touched only by capacitors
+    and gates (an operating point has nothing to set them by)."""
+    ports = {p.lower() for p in subckt_ports(sub)}
+    held, seen = set(), set()
+    for c in cards(sub):
+        nodes, mos = card_nodes(c)
+        seen.update(nodes)
+        cap = c[0] in "Cc" or (c[0] in "Xx" and "cap_" in c.split()[len(nodes) + 1].lower())
+        if mos:
+            held.update([nodes[0], nodes[2], nodes[3]])
+        elif not cap:
+            held.update(nodes)
+    return sorted(seen - held - ports)
+
+
+def subckt_ports(sub):
+    return sub.splitlines()[0].split()[2:]
+
+
+def _mult(card):
+    m = re.search(r"(?<![\w.])m=(\d+)", card)
+    return int(m.group(1)) if m else 1
+
+
+def _with_mult(card, m):
+    card = re.sub(r"(?<![\w.])m=\d+", f"m={m}", card)
+    return re.sub(r"(?<![\w.])mult=\d+", f"mult={m}", card)
+
+
+def _shape(card):
+    """A MOS card's model and parameters, less its multiplicity."""
+    f = card.split()
+    return tuple([f[5].lower()] + sorted(x for x in f[6:] if x != "+" and not re.match(r"(m|mult)=", x)))
+
+
+def merged_fingers(kept, band):
+    """Band fingers merged where they are one circuit: each finger of a stage is a MOS (drain on
+    the output, gate on the input) in series with its band switch (gate on b_k for an NMOS,
+    bb_k = not b_k for a PMOS), the finger and switch of bit k both of multiplicity 2^k; the
+    chains of the bits that are on (or off) at this band carry equal voltages at their inner
+    nodes, so each group is one chain of their summed multiplicity, exactly. Gate loads (drain,
+    source and bulk on one node) of one gate and shape merge the same way. Fewer devices to
+    evaluate at each time point, the same equations."""
+    def level(g):
+        m = re.fullmatch(r"(bb|b)(\d)", g)
+        if not m:
+            return None
+        on = (band >> int(m.group(2))) & 1
+        return on if m.group(1) == "b" else 1 - on
+    nodes = [card_nodes(c) for c in kept]
+    touch = {}
+    for i, (ns, mos) in enumerate(nodes):
+        for n in set(ns):
+            touch.setdefault(n, []).append(i)
+    groups, drop = {}, set()
+    for n, idx in touch.items():          # a chain: two MOS alone on an inner node, finger then switch
+        if len(idx) != 2 or not all(nodes[i][1] for i in idx):
+            continue
+        f, w = sorted(idx, key=lambda i: nodes[i][0][2] != n)   # the finger's source is the inner node
+        fd, fg, fs, fb = nodes[f][0]
+        wd, wg, ws, wb = nodes[w][0]
+        if fs != n or wd != n or level(wg) is None or _mult(kept[f]) != _mult(kept[w]):
+            continue
+        key = ("chain", fd, fg, fb, _shape(kept[f]), ws, wb, _shape(kept[w]), level(wg))
+        groups.setdefault(key, []).append((f, w))
+    for i, (ns, mos) in enumerate(nodes):
+        if mos and ns[0] == ns[2] == ns[3]:
+            groups.setdefault(("load", ns[1], ns[3], _shape(kept[i])), []).append((i,))
+    out = list(kept)
+    for key, members in groups.items():
+        if len(members) < 2:
+            continue
+        total = sum(_mult(kept[m[0]]) for m in members)
+        for j in members[0]:
+            out[j] = _with_mult(kept[j], total)
+        drop.update(j for m in members[1:] for j in m)
+    return [c for i, c in enumerate(out) if i not in drop]
+
+
+def lean_ring(opened, band=None):
+    """The opened ring (open_ring) as the load of op and on alone, as ring_lean: its last stage
+    whole (base inverter, band fingers and their switches, on dp / dn), the couplers between op
+    and on, the dummy, and the next stage's gates on op and on with their drains p1 / n1 swinging
+    as in the loop (the stage whole, its couplers between p1 and n1); of the stage after it only
+    its gates on p1 and n1 stay, as gate loads (as_gate_load), and its outputs p2 / n2, which
+    after the cut drive nothing but its couplers, go with their switches and wires."""
+    ports = subckt_ports(opened)
+    kept = []
+    for c in cards(opened):
+        nodes, mos = card_nodes(c)
+        if mos and ({nodes[0], nodes[2]} & set(CUT_GATES)):
+            if nodes[1] in ("p1", "n1"):
+                kept.append(as_gate_load(c))        # stage 2's gates: p1 / n1 keep their load
+            continue                                 # stage 2's couplers: gates on p2 / n2
+        kept.append(c)
+    kept = dangling_pruned(kept, ports)
+    if band is not None:
+        kept = merged_fingers(kept, band)
+    head = opened.splitlines()[0].replace(".subckt ring_open ", ".subckt ring_lean ", 1)
+    lean = "\n".join([head] + kept + [".ends"])
+    if floating(lean):
+        raise BenchError(f"the ring cut to its last stage's load leaves {', '.join(floating(lean))} without a DC path")
+    return lean
+
+
+def tap_subckt(text):
+    sub = re.search(r"^\.subckt tap .*?^\.ends", text, re.S | re.M | re.I)
+    if not sub:
+        raise BenchError("no .subckt tap in the netlist")
+    return sub.group(0)
+
+
+# The tap's input networks, the load it puts on op and on the divider's outputs (its cards by name):
+TAP_INPUT = [
+    "XCC", "XRF", "CW_xi", "XMA1n", "XMA1p",    # op's input: the MIM into the first inverter, self-biased by RF
+    "XMSX", "XMPX", "XMIPn", "XMIPp",           # its power-down switches (xs, x1) and their gate pdb, pd low
+    "XMA2n", "XMA2p", "CW_cl",                  # x1's load, the second inverter, so x1 swings as in the tap
+    "XMPB", "XRB1", "XRB2", "XCB",              # vb, the bias of the comparators' preamps (DC of cii .. crq)
+    "XCIi", "XRIi", "XCRi", "XRRi", "CW_cii", "CW_cri",       # ip / in into the I preamp's gates
+    "XMPi1", "XMPi2", "XRLi1", "XRLi2", "XRTi", "CWpai", "CWpbi",   # the I preamp, its drains swinging
+    "XCIq", "XRIq", "XCRq", "XRRq", "CW_ciq", "CW_crq",       # qp / qn, the same
+    "XMPq1", "XMPq2", "XRLq1", "XRLq2", "XRTq", "CWpaq", "CWpbq",
+]
+
+
+def lean_tap(sub):
+    """The tap as the load of its inputs alone, as tap_in (ports in ip in_ qp qn pd vdd vss):
+    the input networks (TAP_INPUT), each with what sets its DC, and as gate loads (as_gate_load)
+    the devices gated by their inner nodes (cl's divide-by-two clock gates, the comparators'
+    input gates on the preamps' drains); the divide-by-two, the comparators, the latches and the
+    output buffers, whose nodes none of its inputs sees but through a gate, go. No port is left
+    on a node that only a capacitor holds (the tap's out, q0 and q1 leave the deck)."""
+    ports = {p.lower() for p in subckt_ports(sub)}
+    named = {c.split()[0]: c for c in cards(sub)}
+    missing = [n for n in TAP_INPUT if n not in named]
+    if missing:
+        raise BenchError(f"the tap's input cards {', '.join(missing)} not found in its netlist")
+    kept = [named[n] for n in TAP_INPUT]
+    inner = {n for c in kept for n in card_nodes(c)[0]} - ports
+    for name, c in named.items():
+        nodes, mos = card_nodes(c)
+        if name not in TAP_INPUT and mos and nodes[1] in inner:
+            kept.append(as_gate_load(c))
+    bad = {n for c in kept for n in card_nodes(c)[0]} & {"out", "q0", "q1", "vreg"}
+    if bad:
+        raise BenchError(f"the tap's input networks reach {', '.join(sorted(bad))}")
+    lean = "\n".join([".subckt tap_in in ip in_ qp qn pd vdd vss"] + kept + [".ends"])
+    if floating(lean):
+        raise BenchError(f"the tap's input networks leave {', '.join(floating(lean))} without a DC path")
+    return lean
+
+
 def input_pair(sub):
     """Stage I's input pair in the divider's netlist, schematic or extracted (where each finger is
     a device of its own, named by the extractor): every MOS whose gate is qn or qp and whose drain
@@ -246,7 +445,9 @@ def bias_lines(two_converters=True):
 class Bench:
     def __init__(self, sim, rate, vreg, edge_ps, band):
         self.sim, self.rate, self.vreg, self.edge, self.band = sim, rate, vreg, edge_ps * 1e-12, band
-        self.ring_open = open_ring(ring_subckt(Path(sim.netlist).read_text()))
+        text = Path(sim.netlist).read_text()
+        self.ring_lean = lean_ring(open_ring(ring_subckt(text)), band)
+        self.tap_in = lean_tap(tap_subckt(text))
         self.vdd = sim.cond["vdd"]
         self.ftarget = rate * 1e6          # the I clock's target; the ring runs at twice it
         self.tail = tail_probes(ilfd_subckt(Path(sim.netlist).read_text()))
@@ -261,20 +462,21 @@ class Bench:
         else:
             src = f"Vdp dp 0 pulse({pulses[0]})\nVdn dn 0 pulse({pulses[1]})"
         bits = "\n".join(f"Vb{k} b{k} 0 {vdd if (self.band >> k) & 1 else 0}" for k in range(3))
-        return f"""{self.ring_open}
-* the ring opened before its last stage (ring_open): p2 / n2 from the ideal edges, at the ring
-* bench's own 10-90 % edge there; op / on carry the next stage and couplers, the dummy, the tap,
-* the divider's injection inverters and 12 fF of route each (netlist/foyl_analog.spice); the
-* ring and the tap on supplies of their own, so the divider's and converters' currents stay apart
+        return f"""{self.ring_lean}
+{self.tap_in}
+* the ring's last stage (ring_lean, the ring opened before it and cut to op's and on's load): p2 / n2
+* from the ideal edges, at the ring bench's own 10-90 % edge there; op / on carry the next stage and
+* couplers, the dummy, the tap's input (tap_in), the divider's injection inverters and 12 fF of route
+* each (netlist/foyl_analog.spice); the ring and the tap on supplies of their own, so the divider's
+* and converters' currents stay apart
 {src}
 {bits}
 Vregd vreg_d 0 {vr}
 Vddd vdd_d 0 {vdd}
-Xr dp dn vreg_d b0 b1 b2 injp injn 0 ring_open
-Xtap injp ip in qp qn 0 vreg_d vdd_d 0 tap_o q0 q1 tap
+Xr dp dn vreg_d b0 b1 b2 injp injn 0 ring_lean
+Xtap injp ip in qp qn 0 vdd_d 0 tap_in
 Cw_op injp 0 12f
 Cw_on injn 0 12f
-Cw_tap tap_o 0 21f
 """
 
     def pulses(self, fin, delay=0.0):
@@ -306,9 +508,11 @@ Ciq qclk 0 25f
 Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)
 """
 
-    # trtol=1: with the default 7 a lock run at ss 400 (code 7, +25 %) stopped on "timestep too
-    # small" at a corner of the drive's edge; a tighter truncation-error bound costs about 1.5x
-    OPTIONS = ".options method=trap trtol=1"
+    # ngspice's own trtol (7): trtol=1 was set when ideal pulses drove injp, where a lock run at ss
+    # 400 (code 7, +25 %) stopped on "timestep too small" at a corner of the pulses; with the ring's
+    # stage between the pulses and op that run ends at trtol 7, and a lock test at ss 320 (code 7,
+    # 160 ns) reads as at trtol 1 (op's edges within 0.2 ps, the I output within 0.3 mV) on 12 % fewer points
+    OPTIONS = ".options method=trap"
     SETS = "set num_threads=1\nset wr_singlescale\nset wr_vecnames"
 
     def sources(self, code, fin):

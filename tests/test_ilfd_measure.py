@@ -668,7 +668,8 @@ def test_a_test_whose_session_fails_runs_alone(tmp_path, capsys):
     sim.run = run
     b = bench.Bench.__new__(bench.Bench)
     b.sim, b.vdd, b.vreg, b.edge, b.sessions, b.opened = sim, 1.71, 0.94, 420e-12, {}, {}
-    b.band, b.ring_open = 7, ".subckt ring_open dp dn vreg b0 b1 b2 op on vss\n.ends"   # the driver
+    b.band, b.ring_lean = 7, ".subckt ring_lean dp dn vreg b0 b1 b2 op on vss\n.ends"   # the driver
+    b.tap_in = ".subckt tap_in in ip in_ qp qn pd vdd vss\n.ends"
     s = BrokenSession()
     t, v, cur = b.tran("free3", 3, None, 110e-9, ["v(ip)", "v(in)"], 20e-12, s)
     assert sim.ran == ["free3"] and s.broken and s.closed
@@ -719,14 +720,16 @@ def test_rise_time_with_too_few_edges_is_not_a_number():
 def drive_bench(band=5):
     b = bench.Bench.__new__(bench.Bench)
     b.vdd, b.vreg, b.edge, b.band = 1.8, 1.0, 280e-12, band
-    b.ring_open = ".subckt ring_open dp dn vreg b0 b1 b2 op on vss\n.ends"
+    b.ring_lean = ".subckt ring_lean dp dn vreg b0 b1 b2 op on vss\n.ends"
+    b.tap_in = ".subckt tap_in in ip in_ qp qn pd vdd vss\n.ends"
     return b
 
 
 def test_the_divider_is_driven_by_the_ring_stage_on_supplies_of_its_own():
     c = drive_bench(5).circuit(3, 800e6)
-    assert "Xr dp dn vreg_d b0 b1 b2 injp injn 0 ring_open" in c
-    assert "Xtap injp ip in qp qn 0 vreg_d vdd_d 0 tap_o q0 q1 tap" in c
+    assert "Xr dp dn vreg_d b0 b1 b2 injp injn 0 ring_lean" in c
+    assert "Xtap injp ip in qp qn 0 vdd_d 0 tap_in" in c
+    assert "tap_o" not in c                       # no node that only a capacitor would hold
     assert "Vb0 b0 0 1.8" in c and "Vb1 b1 0 0" in c and "Vb2 b2 0 1.8" in c      # band 5
     # dp falls at 0 (op rises), dn the complement; 280 ps ramps, 1.25 ns period
     assert "Vdp dp 0 pulse(1.0 0 0 2.8e-10 2.8e-10 3.45e-10 1.25e-09)" in c

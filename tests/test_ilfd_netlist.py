@@ -93,3 +93,50 @@ def test_the_ring_netlist_opens_at_its_last_stage():
     cut = [f[0] for f in rows if f[2] in ("dp", "dn")]
     assert len(cut) == 16 and all(f[1] in ("op", "on") for f in rows if f[2] in ("dp", "dn"))
     assert not any(f[2] in ("p2", "n2") and ("op" in (f[1], f[3]) or "on" in (f[1], f[3])) for f in rows)
+
+
+def _netlist(name):
+    f = ROOT / "build/netlist" / f"{name}.spice"
+    if not f.exists():
+        pytest.fail(f"build/netlist/{name}.spice is missing (make netlists)")
+    return f.read_text()
+
+
+def test_the_lean_ring_keeps_every_card_on_op_and_on():
+    opened = bench.open_ring(bench.ring_subckt(_netlist("ring")))
+    lean = bench.lean_ring(opened)
+    assert lean.startswith(".subckt ring_lean dp dn vreg b0 b1 b2 op on vss")
+    on_out = [c for c in bench.cards(opened) if {"op", "on"} & set(bench.card_nodes(c)[0])]
+    assert on_out and all(c in lean for c in on_out)                 # last stage, next stage, couplers, dummy
+    nodes = {n for c in bench.cards(lean) for n in bench.card_nodes(c)[0]}
+    assert not {"p2", "n2"} & nodes and {"p1", "n1"} <= nodes        # stage 2's outputs go, p1 / n1 swing
+    loads = [bench.card_nodes(c)[0] for c in bench.cards(lean) if bench.card_nodes(c)[0][1] in ("p1", "n1")
+             and bench.card_nodes(c)[0][0] not in ("p1", "n1")]
+    assert len(loads) == 16 and all(d == s == b for d, g, s, b in loads)   # stage 2's gates, channels on bulk
+    assert bench.floating(lean) == []
+
+
+def test_the_tap_input_keeps_its_inputs_and_their_dc():
+    tap = bench.tap_subckt(_netlist("tap"))
+    lean = bench.lean_tap(tap)
+    assert lean.startswith(".subckt tap_in in ip in_ qp qn pd vdd vss")
+    on_in = [c for c in bench.cards(tap) if {"in", "ip", "in_", "qp", "qn"} & set(bench.card_nodes(c)[0])]
+    assert len(on_in) == 5 and all(c in lean for c in on_in)         # the five input MIMs
+    assert bench.floating(lean) == []
+    assert bench.floating(lean.replace("XRF x1 xi vss", "XRF x1 x1 vss")) == ["xi"]   # RF sets xi's DC
+    with pytest.raises(bench.BenchError):
+        bench.lean_tap(tap.replace("XMA1n ", "XMA1x "))
+
+
+def test_the_band_fingers_merge_by_their_switches_state():
+    opened = bench.open_ring(bench.ring_subckt(_netlist("ring")))
+    whole = bench.lean_ring(opened)
+    mos = lambda sub: [c for c in bench.cards(sub) if bench.card_nodes(c)[1]]
+    total = lambda sub, d, g: sum(bench._mult(c) for c in mos(sub) if bench.card_nodes(c)[0][:2] == [d, g])
+    for band, n in ((7, 52), (5, 68), (0, 52)):
+        lean = bench.lean_ring(opened, band)
+        assert len(mos(lean)) == n and bench.floating(lean) == []
+        assert total(lean, "op", "dp") == total(whole, "op", "dp")       # every finger's share kept
+        on = [c for c in mos(lean) if bench.card_nodes(c)[0][1] == "b0" and bench.card_nodes(c)[0][0].startswith("snp3")]
+        assert bench._mult(on[0]) == (1 + 2 * ((band >> 1) & 1) + 4 * ((band >> 2) & 1) if band & 1 else
+                                      1 + 2 * (1 - ((band >> 1) & 1)) + 4 * (1 - ((band >> 2) & 1)))
