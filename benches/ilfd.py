@@ -464,11 +464,13 @@ class Bench:
         bits = "\n".join(f"Vb{k} b{k} 0 {vdd if (self.band >> k) & 1 else 0}" for k in range(3))
         return f"""{self.ring_lean}
 {self.tap_in}
-* the ring's last stage (ring_lean, the ring opened before it and cut to op's and on's load): p2 / n2
-* from the ideal edges, at the ring bench's own 10-90 % edge there; op / on carry the next stage and
-* couplers, the dummy, the tap's input (tap_in), the divider's injection inverters and 12 fF of route
-* each (netlist/foyl_analog.spice); the ring and the tap on supplies of their own, so the divider's
-* and converters' currents stay apart
+* the ring's last stage (ring_lean: the ring opened before it, cut to op's and on's load, its band
+* fingers merged by state): p2 / n2 from the ideal edges, at the ring bench's own 10-90 % edge there;
+* op / on carry the next stage and couplers, the dummy, the tap's input networks (tap_in: its
+* divide-by-two and samplers, seen by op and the outputs only through gates, as gate loads), the
+* divider's injection inverters and 12 fF of route each (netlist/foyl_analog.spice); the tap's out,
+* q0 and q1 and their route go (a node that only a capacitor holds); the ring and the tap on
+* supplies of their own, so the divider's and converters' currents stay apart
 {src}
 {bits}
 Vregd vreg_d 0 {vr}
@@ -508,11 +510,12 @@ Ciq qclk 0 25f
 Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)
 """
 
-    # ngspice's own trtol (7): trtol=1 was set when ideal pulses drove injp, where a lock run at ss
-    # 400 (code 7, +25 %) stopped on "timestep too small" at a corner of the pulses; with the ring's
-    # stage between the pulses and op that run ends at trtol 7, and a lock test at ss 320 (code 7,
-    # 160 ns) reads as at trtol 1 (op's edges within 0.2 ps, the I output within 0.3 mV) on 12 % fewer points
-    OPTIONS = ".options method=trap"
+    # trtol=1: with the default 7 a lock run at ss 400 (code 7, +25 %) stopped on "timestep too
+    # small" at a corner of the drive's edge; a tighter truncation-error bound costs about 1.5x. With
+    # the ring's stage driving op that run ends at trtol 7, but a lock test at the edge reads
+    # otherwise: tt 400, code 8, 23.125 % below holds lock at trtol 1 (drift 0.009 turn with the
+    # whole drive, 0.014 with the cut one) and slips at 7 (0.46 and 0.48), so trtol 1 stays
+    OPTIONS = ".options method=trap trtol=1"
     SETS = "set num_threads=1\nset wr_singlescale\nset wr_vecnames"
 
     def sources(self, code, fin):

@@ -54,9 +54,13 @@ area (W·L·mult summed over the schematic): 966.5 µm² against 308.6 µm² in 
   bench picked, on its own vreg source at the bench's vreg. Its inputs take ideal pulses with the
   ring bench's own 10–90 % edge at p2 (`edge_cut_ps`, measured in the same lock-vctrl run as
   `edge_ps`), so `op` and `on` carry their whole load as in the loop: the ring's next stage with
-  its fingers, the last stage's couplers, the tap's dummy on `on`, the real tap on `op` (its
-  samplers on the divider's outputs), the divider's injection inverters and 12 fF of route each.
-  Every sweep and phase step is in the pulses ahead of the stage. The divider and the converters
+  its fingers, the last stage's couplers, the tap's dummy on `on`, the tap's input on `op` (its
+  samplers' input networks on the divider's outputs), the divider's injection inverters and 12 fF
+  of route each. The bench holds only what that load is made of (`ring_lean`, `tap_in`; The drive
+  cut to its node's load, below): of the ring, the last stage, the next stage whole (so p1 / n1
+  swing as in the loop) with its couplers, the third stage's gates on p1 / n1 as gate loads, the
+  dummy; of the tap, its input networks with what sets their DC and, as gate loads, the gates
+  their inner nodes drive. Every sweep and phase step is in the pulses ahead of the stage. The divider and the converters
   take their currents from the real bias on a supply of its own (`ib_ilfd`; `ib_conv`'s 20 µA
   shared by the two converters as in the part, the Q converter's input diode standing for it
   where a deck holds the I converter alone), where ideal 10 µA sources stood before. The lock run at the picked code
