@@ -227,7 +227,8 @@ def lean_ring(opened, band=None):
     and on, the dummy, and the next stage's gates on op and on with their drains p1 / n1 swinging
     as in the loop (the stage whole, its couplers between p1 and n1); of the stage after it only
     its gates on p1 and n1 stay, as gate loads (as_gate_load), and its outputs p2 / n2, which
-    after the cut drive nothing but its couplers, go with their switches and wires."""
+    after the cut drive nothing but its couplers, go with their switches and wires. With the
+    ring's band, its fingers merged by their switches' state (merged_fingers)."""
     ports = subckt_ports(opened)
     kept = []
     for c in cards(opened):

@@ -365,7 +365,16 @@ committed, at a fixed vreg and 370 ps edges unless a bench is named):
     the converters' 76 (one lock test at ss 320, code 7, 160 ns, scratch: 20.8 CPU-s, 13.0 without
     the tap, 8.2 on the ideal pulses, 7250-7374 points each). Tried: the tap's input alone (MIM,
     resistor, first inverter) in its place: its operating point failed (gmin and source stepping)
-    and the transient's ran 5.7 CPU-minutes before it was stopped; not taken. Unmet: `ilfd-cost`.
+    and the transient's ran 5.7 CPU-minutes before it was stopped; not taken. That try's cause was
+    not traced. Fix (7d6f412, bfd7647): the drive holds only op's and on's load, cut from the
+    blocks' netlists at run time (`ring_lean`: the last stage, the next stage whole with its
+    couplers, stage 2's gates on p1 / n1 as gate loads, the dummy, band fingers merged by their
+    switches' state, 52-68 MOS; `tap_in`: the tap's input networks with what sets their DC, the
+    gates they drive as gate loads, 22 MOS, no port left on a capacitor alone; every inner node
+    checked for a DC path): a lock test 25.0 -> 14.6 CPU-s side by side, op's edges within 0.6 ps;
+    at ss 320 / ss 400 / tt 400 every lock row, code and quad_deg the same, a point's CPU 807.5 /
+    603.6 / 694.7 -> 427.4 / 538.4 / 592.6 s on a shared machine. trtol=1 stays: at 7 tt 400's test 23.125 % below slipped with either drive
+    (lock_below 23.12 -> 22.81). Unmet: `ilfd-cost` (docs/design/ilfd.md, The drive cut to its node's load).
 
 ### ilfd layout (layout/ilfd.tcl)
 

@@ -57,9 +57,9 @@ area (W·L·mult summed over the schematic): 966.5 µm² against 308.6 µm² in 
   its fingers, the last stage's couplers, the tap's dummy on `on`, the tap's input on `op` (its
   samplers' input networks on the divider's outputs), the divider's injection inverters and 12 fF
   of route each. The bench holds only what that load is made of (`ring_lean`, `tap_in`; The drive
-  cut to its node's load, below): of the ring, the last stage, the next stage whole (so p1 / n1
-  swing as in the loop) with its couplers, the third stage's gates on p1 / n1 as gate loads, the
-  dummy; of the tap, its input networks with what sets their DC and, as gate loads, the gates
+  cut to its node's load, below): of the ring, the last stage, the next one whole (so p1 / n1
+  swing as in the loop) with its couplers, the gates of the one after it on p1 / n1 as gate
+  loads, the dummy; of the tap, its input networks with what sets their DC and, as gate loads, the gates
   their inner nodes drive. Every sweep and phase step is in the pulses ahead of the stage. The divider and the converters
   take their currents from the real bias on a supply of its own (`ib_ilfd`; `ib_conv`'s 20 µA
   shared by the two converters as in the part, the Q converter's input diode standing for it
@@ -231,9 +231,94 @@ same deck, gives them.
   `ilfd-tail-floor`, `ilfd-quad` and `ilfd-step` keep CI run K's figures).
 - CPU: the six foyl points 4861.8 CPU-s (81.0 CPU-minutes) against 1782.3 (29.7) in run Q,
   foyl_ilfd's two 1447.5 (24.1) against 531.2 (8.9): 2.4–3.0 times a point (a shared machine here,
-  CI's own load in run Q; docs/failures.md, ilfd item 34; pending `ilfd-cost`).
+  CI's own load in run Q; docs/failures.md, ilfd item 34; pending `ilfd-cost`); since cut to the
+  node's load (below).
 - Not run: the iq and loop benches (they hold the whole ring and need no driver), the divider under
   mismatch with this drive.
+
+### The drive cut to its node's load (cost)
+
+R43's drive held the whole opened ring (108 MOS) and the whole tap (77 MOS, its divide-by-two,
+samplers, latches and buffers) for the load of `op` and `on`; a point cost 2.4–3.0 times the ideal
+pulses' (failures, ilfd item 34). The bench now holds only what that load is made of, each
+cut made from the blocks' own netlists at run time (`benches/ilfd.py`: `lean_ring`, `lean_tap`):
+- `ring_lean` (the ring's stages by its netlist: 1 op → p1, 2 p1 → p2, 3 p2 → op): stage 3, the
+  last, whole (base inverter, band fingers and their switches, on dp / dn); stage 1 whole, so p1 /
+  n1 swing as in the loop and its gates' Miller share on op / on is the loop's, with its couplers
+  and 7 fF wires; stage 2 only as its gates on p1 / n1 (drain and source on its bulk: a gate load,
+  the capacitance it puts on p1 with its swing); the couplers between op and on; the dummy on on.
+  p2 / n2, which in the opened ring stage 2 drives for its couplers only, go with them and stage
+  2's band switches. The band fingers that are on (or off)
+  at the ring's band are one chain of their summed multiplicity (their inner nodes carry equal
+  voltages: an exact merge, the kit's `mult` only scaling mismatch): 108 MOS → 92, 52 at band 7
+  and 68 at bands 2 and 5.
+- `tap_in`: the tap's input on op (the 7 × 7 µm MIM, RF's self-bias, the first inverter with its
+  power-down switches and their gate, the second inverter as x1's load) and its samplers' input
+  networks on ip / in / qp / qn (the 4.5 µm MIMs, the bias vb with its divider and MIM, the preamp
+  pairs with their loads and tail resistors); as gate loads the gates these inner nodes drive (the
+  divide-by-two's clock gates on cl, the comparators' input gates on the preamps' drains). The
+  tap's out, q0 and q1 and out's 21 fF route go: no node is left that only a capacitor holds.
+  77 MOS → 22 (13 and 9 gate loads), its 19 resistors and MIMs kept.
+- Every inner node of both has a DC path (`floating`, checked at run time and in
+  tests/test_ilfd_netlist.py).
+
+The load is the same (one lock test, ss 320, code 7, 640 MHz, 160 ns, decks from the bench's own
+circuit, scratch): op's 10–90 % rise 410.8 → 411.2 ps, fall 271.3 → 271.2 ps, dp-to-op delay
+235.6 → 236.2 ps, duty 51.71 → 51.66 %, the divider's I output within 0.2 mV of the whole drive's
+at every point and its phase against the injection 0.8944 → 0.8940 turn. Without stage 2's
+gate loads p1 / n1 ran faster and op's fall read 285.8 ps, its delay 242.4 ps and the I
+output 5.3 mV off: they stay. On the same test ngspice's own counts (`rusage`): transient load
+time 16.5 s with the whole drive, 11.4 with the cut one (unmerged), 9.0 without the tap's input,
+5.9 on the ideal pulses; 1788 / 1388 / 1247 / 754 equations; 7385 / 7261 / 7205 / 7399 points.
+CPU of one lock test, run side by side (pairs on the shared machine, user seconds): ss 320 code 7
+whole 25.03 against cut 11.75 at trtol 7 and 14.60 at trtol 1 (merged); tt 400 code 8, 615 MHz,
+whole 26.02 against cut 14.86 (trtol 1).
+
+trtol: with the default 7 the run that stopped at ss 400 (code 7, +25 %; failures, ilfd item 28) now
+ends, and the ss 320 test reads as at trtol 1 on 12 % fewer points; but a whole bench at trtol 7
+(scratch `signoff sim` runs on 7d6f412) moved tt 400's lock_below_pct from 23.12 to 22.81: the
+test at 23.125 % below (code 8) holds lock at trtol 1 with the whole drive and the cut one (drift
+0.009 / 0.014 turn) and slips at trtol 7 with either (0.46 / 0.48). The tolerance, not the load,
+moved it, so trtol 1 stays.
+
+Before (df724a7) and after (bfd7647), `cd /work/wt/ilfdlean && /usr/bin/time -f "%U %S %e" signoff
+sim signoff/foyl_ilfd.toml ilfd --corner ss --at rate=R -j 1 --out DIR` for ss 320 and ss 400
+and the same on signoff/foyl.toml at tt 400, one after another on the shared machine (load 7–11
+of 8 from other runs); CPU is the run's `cpu_seconds`:
+
+| figure | ss 320 (foyl_ilfd) | ss 400 (foyl_ilfd) | tt 400 (foyl) |
+|---|---|---|---|
+| ring band, vreg V, op's edge on the ring bench ps (`edge_ps`) | 7, 0.9407, 420.6 | 7, 1.0271, 360.5 | 5, 1.0000, 385.8 |
+| op's edge as the divider gets it, ps (`edge_op_ps`) | 410.5 → 410.8 | 358.7 → 358.7 | 387.4 → 387.4 |
+| op's duty, % (`duty_op_pct`) | 51.72 → 51.66 | 50.16 → 50.16 | 47.79 → 47.78 |
+| picked_code, matching codes | 7, 4–11 → the same | 11, 7–15 → the same | 8, 4–12 → the same |
+| **lock_below_pct / lock_above_pct** | 16.56 / 16.56 → the same | 20.00 / 15.94 → the same | 23.12 / 25.31 → the same |
+| quad_deg | 90.44 → 90.43 | 90.34 → 90.34 | 90.28 → 90.28 |
+| m_paper, itail_min_pct | 0.147, 17.6 → the same | 0.160, 13.0 → the same | 0.201, 11.6 → the same |
+| ilfd_power_mw, conv_power_mw | 1.545, 0.465 → the same | 1.929, 0.486 → the same | 1.911, 0.543 → the same |
+| duty I / Q % | 49.87 / 49.89 → the same | 49.88 / 49.89 → the same | 49.65 / 49.66 → the same |
+| figures printed the same, of 80 | 74 | 80 | 78 |
+| cpu_seconds | 807.45 → 427.41 | 603.63 → 538.35 | 694.67 → 592.62 |
+| `time`: user + sys, wall s | 811.3, 565.5 → 430.1, 297.5 | 606.9, 418.9 → 541.5, 374.7 | 698.1, 469.6 → 595.8, 398.5 |
+
+The other figures that moved: ss 320 ls_t0 2.757 → 2.756, ls_fz_mhz 1297.8 → 1298.1,
+lock_pred_meas_pct 26.0 → 26.1; tt 400 ls_f0_mhz 501.2 → 501.1. Every free-running frequency and
+swing, every rule and edge test's verdict, and the edge searches' tests are the same at the three
+points. op's edge as the divider gets it is within 0.3 ps of the whole drive's (410.8 / 358.7 /
+387.4 ps, against the ring bench's 420.6 / 360.5 / 385.8), its duty within 0.06 points.
+
+CPU: the three points ran one after another among other runs, and a run's CPU moved with the
+machine's load as much as with the drive: from the files' times, at ss 320 each part of the run
+(free runs, rule, picked run, stage, searches) took 45–54 % less wall time, at ss 400 and tt 400
+4–23 % less, with the same simulations in each (ss 400's two reruns aside, below). The pair of lock tests run side by side (above:
+25.0 → 14.6 and 26.0 → 14.9 CPU-s, 42–43 % less) is the cut's own measure.
+
+At ss 400 after the cut the free run of code 3 and the rule's test at code 3 failed in their
+sessions (dynamic gmin stepping: "singular matrix: check node xci.vab", the I converter's duty
+loop; then "too many iterations without convergence") and ran alone, as the bench does with a
+void session run (Session); alone they converged and printed the whole drive's figures. The two
+sessions were opened again (`s_free0_2`, `s_rule_2`), part of that point's CPU.
+
 
 ## Cost
 The six `ilfd` runs took 1620 CPU-seconds (27.0 CPU-minutes; 232–328 s a point), against the 30
