@@ -361,7 +361,14 @@ def alone_circuit(sim, lk, code, rate):
     the target with the ring's swing (vreg) and 10-90 % edge (at most 0.36 of its half period),
     vreg a source at the ring's point
     (benches/ilfd.py's drive). The regulator's bias input keeps its load, a diode after the
-    blocks that keep the seed's draws."""
+    blocks that keep the seed's draws.
+
+    The converters' duty-loop averages (va, vab) start at the slicer's mid-rail, as in the iq
+    run (CONV_AVG) and as the settled loop holds them when the sequencer trims. Left to the
+    operating point, each sits on a 0.34 MOhm xhigh_po resistor into a MIM, a node that only that
+    resistor's body expression ties down at DC: on seed 28 at code 11 (tt 400, the drawn divider)
+    dynamic gmin stepping ended with xcq.va at 6.8e14 V and qclk at -0.88 V, and the transient
+    stopped at 6 fs on xcq.ne (docs/failures.md)."""
     per = 1.0 / (2e6 * rate)
     vr, e = lk["vreg"], min(lk["edge_ps"] * 1e-12 / 0.8, 0.45 * per)   # 0-100 % for the 10-90 %
     drop = ("xreg", "xring", "vsr", "vctl", "rpre", "cw_vctl", "vb0", "vb1", "vb2")
@@ -370,7 +377,9 @@ def alone_circuit(sim, lk, code, rate):
               f"Vop op 0 pulse(0 {vr:.5f} 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
               f"Von on 0 pulse({vr:.5f} 0 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
               "XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
-              "Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)"]
+              "Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)",
+              # the converters' duty-loop averages start as the iq run starts them (CONV_AVG)
+              ".ic " + " ".join(f"v({n})={CONV_MID * sim.cond['vdd']:.4f}" for n in CONV_AVG)]
     return lines
 
 
@@ -824,14 +833,16 @@ def bench(args):
     else:
         corner, rate, seed = args.corner, args.rate, args.seed
         work = Path(args.work) if args.work else (
-            ROOT / "build/work/iq" / f"{corner}_{rate}" / (f"split_{args.split}" if args.split else "")
+            ROOT / "build/work/iq" / (f"{corner}_{rate}" + ("_drawn" if args.extracted else ""))
+            / (f"split_{args.split}" if args.split else "")
             / (f"seed{seed}" if seed else "nominal"))
     if rate not in spice.RATES:
         raise SystemExit(f"unknown rate {rate}: valid rates are {', '.join(map(str, spice.RATES))}")
     if args.split and not seed:
         raise SystemExit("--split needs a mismatch seed (--seed N or --mc N)")
     sim = BenchSim(work, corner=corner, rate=rate, split=args.split,
-                   cells=["bias", "reg", "ring", "ilfd", "cml2cmos", "tap", "psdiv", "obuf"])
+                   cells=["bias", "reg", "ring", "ilfd", "cml2cmos", "tap", "psdiv", "obuf"],
+                   extracted=("ilfd",) if args.extracted else ())
     if seed and not spice.under_signoff():      # signoff's header carries its own seed
         sim.cond = spice.write_header(sim.header, corner, rate, seed=str(seed))
     t0, c0 = time.time(), spice.cpu_seconds()
@@ -887,7 +898,7 @@ def mc(args):
     """The fixed-seed run outside signoff: seeds 1..N (or --seeds), args.parallel at a time, one
     ngspice each; with --split, the same seeds with mismatch on each contributor named alone."""
     seeds = [int(s) for s in args.seeds.split(",")] if args.seeds else list(range(1, args.mc + 1))
-    base = ROOT / "build/work/iq" / f"{args.corner}_{args.rate}"
+    base = ROOT / "build/work/iq" / (f"{args.corner}_{args.rate}" + ("_drawn" if args.extracted else ""))
     splits = [None if g == "all" else g for g in args.split.split(",")] if args.split else [None]
     for g in splits:
         if g is not None and g not in GROUPS and g != "none":
@@ -900,6 +911,7 @@ def mc(args):
         cmd = [sys.executable, str(Path(__file__).resolve()), "--corner", args.corner,
                "--rate", str(args.rate), "--seed", str(seed), "--jobs", "1", "--work", str(d)]
         cmd += ["--split", g] if g else []
+        cmd += ["--extracted"] if args.extracted else []
         p = subprocess.run(cmd, capture_output=True, text=True, env={
             k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")})
         (d / "bench.log").write_text(p.stdout + p.stderr)
@@ -959,6 +971,8 @@ def main():
     ap.add_argument("--parallel", type=int, default=2, help="seeds at once with --mc")
     ap.add_argument("--jobs", type=int, default=0, help="ngspice runs at once within a run")
     ap.add_argument("--work", default=None)
+    ap.add_argument("--extracted", action="store_true", help="the drawn divider "
+                    "(build/extracted/ilfd_merged.spice), as signoff simulates it, outside signoff")
     args = ap.parse_args()
     if not spice.under_signoff() and args.corner not in spice.corners():
         raise SystemExit(f"unknown corner '{args.corner}': valid corners are "

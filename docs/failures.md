@@ -1101,6 +1101,14 @@ inside the detector, so its flip-flops see equal edges whatever drives the pins.
    threads' sessions wrote their circuit to the same `session_1.sp` in the run folder before
    sourcing it, so one sourced the other's and then altered only the sources it thought changed.
    Fix: a file per session (`session_TAG_N.sp`); a test runs two sessions in one folder at once.
+17. **Seed 28's divider-alone trim test at code 11 stopped at 6 fs** (CI run R, f611fd1; again with
+   `python3 benches/iq.py --corner tt --rate 400 --seed 28 --jobs 1 --extracted` on df724a7): "Timestep
+   too small; time = 6.1e-18 ... node xcq.ne", four tries, so "the injection gave too few edges".
+   Cause: dynamic gmin stepping "completed" on a false operating point, xcq.va at 6.8e14 V and qclk
+   at -0.88 V: the duty loop's average hangs on its xhigh_po resistor alone at DC (the MIM is open),
+   and item 13's repeat did not fire, as the message is not "initial timepoint". Fix: the trim
+   test starts both converters' averages at the slicer's mid-rail by `.ic`, as the iq run does
+   (item 11); seed 28 then trims to code 7 and reads 0.78 deg (docs/design/iq.md, After run R).
 
 ### CI: foyl_ilfd timed out beside foyl (CI run H)
 Run H (`bash .ci/run` on a clean clone of 92579e6) ended foyl_ilfd in SIGNOFF FAIL: its `ilfd`
