@@ -730,3 +730,93 @@ cores only where the un-niced runs leave them, which with every run started at o
 of the run, where run K's sweeps ended last. What that costs in CPU-minutes when the cores are
 oversubscribed (run K's block benches took about twice their CPU at -j 16) is the CI schedule's
 to measure; no run here measured it.
+
+## After run R: seed 28's start, seeds 17 and 18, the buffers' re-cut
+
+CI run R (f611fd1) missed the quadrature row: seeds 17 and 18 read 3.25 and 4.13°, and seed 28
+gave no value. The runs below were made outside signoff with the divider drawn, as signoff
+simulates it (`--extracted`, new on this bench: `build/extracted/ilfd_merged.spice`), one
+ngspice a run, three at a time: `python3 benches/iq.py --corner tt --rate 400 --seed N --jobs 1
+--extracted --work DIR` (and `--split G`). On df724a7 they read run R's figures to the digit
+(seed 17 3.2471°, seed 18 4.13349°, seed 28 stopped at its trim test at code 11).
+
+**Seed 28: a false operating point (commit 0b6a4d6).** Its divider-alone trim test at code 11
+stopped at 6 fs ("timestep too small ... xcq.ne") after dynamic gmin stepping had "completed" on
+xcq.va = 6.8e14 V and qclk = −0.88 V: the duty loop's average (va, vab) is tied down at DC only
+through its 0.34 MΩ xhigh_po resistor, the MIM being open, and `Sim.run`'s source-stepping repeat
+did not fire (the message is not "initial timepoint"; nor does a session run print an error).
+The same deck ran clean with the op by source stepping (xcq.va 0.858 V) and with `.ic` on the
+four averages at the slicer's mid-rail. The trim test now starts them there by `.ic`, as the iq
+run has since the duty loops' start was mended (docs/failures.md, iq items 11 and 17): that is
+where the settled loop holds them when the sequencer trims. Seed 28 then tests codes 8, 3, 4, 12,
+11 (11 locks at 399.7 MHz), picks code 7 and reads 0.783° (falling 1.451°, duty 49.04–49.56 %).
+On seeds 17 and 18 the trim tests with the `.ic` gave the answers and codes of the runs without
+it (the one figure that moved: seed 18's failing code 12 at 434.1 against 434.2 MHz); the iq run
+itself is unchanged.
+
+**Why seeds 17 and 18 are high.** Neither trim code is at an edge: seed 17 locks codes 4–12 and
+picks 8, seed 18 locks 4–11 and picks 7. The split (`--split divider`, `converters`, `buffers`,
+`rest`, `none`; each run the seed's whole procedure with mismatch on one contributor, the draws
+check passed on each), signed mean error of the window, rising edges:
+
+| seed | none | divider | converters | buffers and routes | rest | whole |
+|---|---|---|---|---|---|---|
+| 17 | +0.665 (code 8) | +1.088 (7) | +1.322 (8) | +1.579 (8) | +0.897 (8) | +2.972 (8), worst 3.247 |
+| 18 | +0.665 (8) | +1.602 (7) | +1.668 (8) | +2.221 (8) | +0.751 (7) | +3.941 (7), worst 4.133 |
+
+Over the no-mismatch +0.665°, seed 17's parts add +0.42 / +0.66 / +0.91 / +0.23° (sum with the
+nominal 2.89° against 2.97° whole), seed 18's +0.94 / +1.00 / +1.56 / +0.09° (4.25° against
+3.94°). So no single draw: on both seeds the divider, the converters and the buffers all fall
+the same way, on top of the systematic +0.665°, and the buffers are the largest part (seed 18's
++1.56° is 1.7 of their σ of 0.93°).
+
+**Where the buffers' spread comes from** (scratch decks beside the runs, not in the tree: eight
+obufs with their strobe routes, each behind a copy of the converter's last two inverters without
+mismatch and its 24 fF, from one ideal 400 MHz source, seed 1, 16 ns; σ over the eight of the far
+end's rising edge, and I − Q as √2 of it). The first-cut obuf: 4.85 ps, 0.99° of I − Q (falling
+2.51 ps), as the split's 0.93° over ten seeds. With an ideal 80 ps input the same obufs read
+2.69 ps: the converter's slow rising edge (123 ps) makes most of it. With the draws of the clock
+path's devices alone kept (the same draws, the others' mismatch off): the NANDs 2.26 ps, the
+predriver and driver 1.47 ps (2.79 ps all). Sized up, the same draws: the input NAND alone ×4,
+4.23 ps; that NAND ×4 and the second ×2, 3.14 ps; both NANDs, the predriver and the driver ×2,
+2.42 ps (0.49°); the NANDs ×4 with them, 1.73 ps (0.35°). The second NAND drives the predriver
+with a slow edge and the predriver and driver then carry the route, so the whole path is sized.
+
+**The re-cut (xschem/obuf.sch).** Both switch NANDs on the clock's path (ga, m) W 0.84 → 1.68,
+the predriver 2 / 3.3 → 4 / 6.6 µm, the route driver 4 → 8 fingers, its PMOS 3.7 → 3.4 µm a
+finger (2.3× the NMOS), which keeps the far-end duty centred (the scratch deck, no mismatch,
+tt / ss / ff: 49.78 / 51.48 / 49.15 % before, 50.10 / 51.24 / 49.75 % with 8 × 3.7, 49.74 / 50.84 /
+49.42 % with 8 × 3.4). The delay in → far end falls from 411 to 317 ps at tt; the scratch deck's
+supply current a copy (obuf, route and the converter stage) rises from 0.365 to 0.402 mA.
+
+**Seeds, before and after** (tt 400, drawn divider; "before" is CI run R for 17 and 18 and the
+bench on 0b6a4d6 with the first-cut obuf for 1–5 and 28; "after" the same bench with the re-cut
+obuf):
+
+| seed | code | quadrature, ° before → after | signed mean, ° | falling edges, ° | duty, % before → after | CPU (time(1) user, s) |
+|---|---|---|---|---|---|---|
+| 1 | 8 | 0.496 → 0.366 | −0.34 → −0.23 | 1.185 → 1.190 | 49.45–49.62 → 49.31–49.52 | 290 → 287 |
+| 2 | 8 | 0.537 → 0.663 | +0.32 → +0.44 | 0.629 → 0.181 | 49.25–49.46 → 49.30–49.42 | 316 → 327 |
+| 3 | 8 | 1.087 → 0.665 | −0.88 → −0.44 | 0.714 → 0.582 | 48.98–49.37 → 49.12–49.35 | 293 → 303 |
+| 4 | 7 | 2.180 → 1.834 | +1.97 → +1.60 | 1.295 → 1.518 | 48.92–49.15 → 49.14–49.21 | 300 → 310 |
+| 5 | 7 | 2.517 → 1.943 | +2.32 → +1.74 | 2.206 → 1.733 | 49.35–49.44 → 49.30–49.35 | 293 → 281 |
+| 17 | 8 | 3.247 → **2.802** | +2.97 → +2.52 | 0.556 → 1.141 | 49.05–49.75 → 49.16–49.58 | 350 → 333 |
+| 18 | 7 | 4.133 → **3.297** | +3.94 → +3.12 | 2.900 → 2.624 | 49.32–49.65 → 49.28–49.46 | 355 → 334 |
+| 28 | 7 | no value (run R); 0.783 with the `.ic` → 0.173 | −0.61 → +0.05 | 1.451 → 1.255 | 49.04–49.56 → 49.13–49.41 | 312 → 343 |
+
+Seeds 4 and 5 on the bench of 0b6a4d6 read run R's figures (seed 4's duty 48.92 %, the duty_low
+row's worst; seed 5 2.52°), so the `.ic` left them as they were. With no mismatch (`--split none
+--seed 17`: every block nominal, code 8) the quadrature reads 0.900° before and 0.926° after
+(signed mean +0.665 → +0.648°, falling edges 0.748 → 0.798°): both obufs are alike, and the
+re-cut moves the systematic offset by nothing but the converters' heavier load. The seeds' CPU
+is that of a seed (4.7–5.7 CPU-minutes) as before: the obuf has the same devices.
+
+**What stays open.** Seed 18 still reads 3.30° against 3 (signed +3.12°): on it the divider
+(+0.94° over nominal), the converters (+1.00°) and the systematic +0.65° remain. The buffers'
+next step measured on the scratch deck (the NANDs at 3.36 µm with the same predriver and driver:
+σ 1.73 ps, 0.35° of I − Q; far-end duty 50.37 / 51.34 / 50.10 % at tt / ss / ff with 8 × 3.4)
+would take, in proportion, about 0.2° more off seed 18, not enough alone. The systematic offset
+is the larger lever: the drawn divider with its converters reads 90.52° alone (pending
+ilfd-quad) against 90.23° on the schematic, and the whole circuit +0.65°; its share from the drawn
+outputs (Q's nodes 0.55 fF heavier than I's on average) is measured below where it was run.
+The 30 seeds were not rerun here.

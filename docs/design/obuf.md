@@ -100,6 +100,37 @@ the machine's load moves a run by up to 30 %, so only these pairs compare: 29–
 transistors added to the two obufs' 328 (the equations 2134 against 1837 and the iterations 4 %
 more in a 100 ns probe).
 
+## Re-cut for the I/Q skew (after CI run R)
+
+The two obufs' mismatch was the largest part of the quadrature's spread (the `iq` bench's split:
+0.93° σ of I − Q over ten seeds against a budget of 0.3°; seed 18's +1.56°, docs/design/iq.md,
+After run R). A scratch deck of eight obufs behind the converter's last stage (seed 1) put most
+of it on the clock path's second NAND, which drives the predriver with a slow edge, and on the
+predriver and driver that then carry the route; the input NAND alone upsized did little. So the
+whole path is doubled: both switch NANDs on the PLL clock's side (ga, m) W 0.84 → 1.68, the
+predriver 2 / 3.3 → 4 / 6.6 µm, the driver 4 → 8 fingers with its PMOS 3.7 → 3.4 µm a finger
+(2.3× the NMOS, which keeps the far-end duty centred: 8 × 3.7 read 50.1 / 51.2 / 49.8 % at tt /
+ss / ff in the scratch deck). The ref side's gates are as before. σ of the far end's rising edge
+over the eight: 4.85 → 2.42 ps (0.99 → 0.49° of I − Q at 400 MHz).
+
+`signoff sim signoff/foyl.toml obuf --corner C -j 1 --out DIR` on the re-cut (branch quad), one
+run a corner beside two other runs; before: the table above (500d899):
+
+| figure | tt before → after | ss before → after | ff before → after |
+|---|---|---|---|
+| obuf_min_pulse (≥ 45 %) | 49.8946 → 49.919 | 48.2152 → 48.842 | 49.458 → 49.748 |
+| obuf_switched_dead (1) | 1 → 1 | 1 → 1 | 1 → 1 |
+| the 5th ref edge on XD's out (ns, by 550) | 503.74 → 503.68 | 528.90 → 528.82 | 503.62 → 503.56 |
+| obuf_en_low (1) | 1 → 1 | 1 → 1 | 1 → 1 |
+| obuf_duty_far (48–52 %) | 50.0708 → 50.012 | 51.764 → 51.118 | 49.4396 → 49.706 |
+| obuf_delay_ps | 407.42 → 316.21 | 495.87 → 384.27 | 336.86 → 258.31 |
+| obuf_power (≤ 1 mW) | 0.598338 → 0.671288 | 0.544353 → 0.613376 | 0.656834 → 0.73441 |
+| CPU (s) | 124.42 → 115.9 | 128.23 → 128.8 | 124.81 → 149.8 |
+
+Every row holds; the ss duty's margin grows from 0.24 to 0.88 points, the delay falls by about
+a quarter, and the power rises 0.07–0.08 mW a buffer (0.15 mW for both at tt, on the part's 6.89 mW of CI
+run R).
+
 ## Not done
 
 - No mismatch run; no run with ref dead while leaving bypass (the design is symmetric and
