@@ -17,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import foyl  # noqa: E402  divider_locked (the trim test), swallow
+import ilfd  # noqa: E402  lean_ring, the divider bench's drive
 import measure  # noqa: E402  circuit, band_search, lock_vctrl
 import ngsession  # noqa: E402
 import spice  # noqa: E402
@@ -355,13 +356,31 @@ def in_draw_order(body):
     return "\n".join(lines)
 
 
+def ring_lean_file(sim, band):
+    """The ring cut to op's and on's load (benches/ilfd.py's ring_lean: its last stage with its
+    band fingers merged by state, the next stage and couplers, the gates after them, the dummy),
+    from this run's netlist, written once a band into the run folder; the split's netlist carries
+    its mismatch_factor on the ring's .subckt line, and so on ring_lean's."""
+    path = Path(sim.dir) / f"ring_lean_b{band}.spice"
+    if not path.exists():
+        text = Path(sim.netlist).read_text()
+        lean = ilfd.lean_ring(ilfd.open_ring(ilfd.ring_subckt(text)), band)
+        tmp = path.with_name(f"{path.name}.{threading.get_ident()}")    # threads share the folder
+        tmp.write_text(f"* The ring cut to op's and on's load at band {band} (benches/iq.py from "
+                       f"benches/ilfd.py's lean_ring)\n{lean}\n")
+        os.replace(tmp, path)
+    return path
+
+
 def alone_circuit(sim, lk, code, rate):
     """The divider at this code with both converters and the tap, on the bias as in the whole
-    circuit (benches/measure.py's circuit), driven by an ideal complementary pair at exactly twice
-    the target with the ring's swing (vreg) and 10-90 % edge (at most 0.36 of its half period),
-    vreg a source at the ring's point
-    (benches/ilfd.py's drive). The regulator's bias input keeps its load, a diode after the
-    blocks that keep the seed's draws.
+    circuit (benches/measure.py's circuit), op and on driven as the divider bench drives them
+    (benches/ilfd.py): the ring's last stage at the ring's band on vreg, cut to the nodes' load
+    (ring_lean_file), its inputs p2 / n2 from an ideal complementary pair at exactly twice the
+    target with the ring's swing (vreg) and, as their ramp, p2's 10-90 % edge on the ring bench
+    (edge_cut_ps, at most 0.45 of its half period); op and on keep their route and the tap, vreg a
+    source at the ring's point. The regulator's bias input keeps its load, a diode after the
+    blocks that keep the seed's draws; the ring's stage is drawn after them (ORDER's xring).
 
     The converters' duty-loop averages (va, vab) start at the slicer's mid-rail, as in the iq
     run (CONV_AVG) and as the settled loop holds them when the sequencer trims. Left to the
@@ -370,12 +389,16 @@ def alone_circuit(sim, lk, code, rate):
     dynamic gmin stepping ended with xcq.va at 6.8e14 V and qclk at -0.88 V, and the transient
     stopped at 6 fs on xcq.ne (docs/failures.md)."""
     per = 1.0 / (2e6 * rate)
-    vr, e = lk["vreg"], min(lk["edge_ps"] * 1e-12 / 0.8, 0.45 * per)   # 0-100 % for the 10-90 %
-    drop = ("xreg", "xring", "vsr", "vctl", "rpre", "cw_vctl", "vb0", "vb1", "vb2")
-    lines = [l for l in measure.circuit(sim, 0, 1.0, True, code) if l.split()[0].lower() not in drop]
-    lines += [f"Vreg vreg 0 {vr:.5f}",
-              f"Vop op 0 pulse(0 {vr:.5f} 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
-              f"Von on 0 pulse({vr:.5f} 0 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
+    vr, e = lk["vreg"], min(lk["edge_cut_ps"] * 1e-12, 0.45 * per)
+    drop = ("xreg", "xring", "vsr", "vctl", "rpre", "cw_vctl")
+    lines = [l for l in measure.circuit(sim, lk["band"], 1.0, True, code)
+             if l.split()[0].lower() not in drop]
+    lines += [f".include {ring_lean_file(sim, lk['band'])}",
+              f"Vreg vreg 0 {vr:.5f}",
+              # p2 falls as op rises, a stage's delay later; the lock test reads op's own edges
+              f"Vdp dp 0 pulse({vr:.5f} 0 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
+              f"Vdn dn 0 pulse(0 {vr:.5f} 0 {e:.4g} {e:.4g} {per / 2 - e:.4g} {per:.6g})",
+              "Xring dp dn vreg b0 b1 b2 op on vss ring_lean",
               "XDrg ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 L=1 W=2",
               "Ikick ip in pulse(0 100u 0.5n 0.1n 0.1n 0.5n 1)",
               # the converters' duty-loop averages start as the iq run starts them (CONV_AVG)
@@ -497,8 +520,8 @@ echo "done = 1"
 
 
 def divider_alone_locked(sim, lk, code, rate, tag):
-    """One trim test on the divider alone: I judged against the ideal drive, whose edges are
-    where it crosses vreg/2, as foyl.divider_locked judges it against the ring."""
+    """One trim test on the divider alone: I judged against op as the ring's last stage drives
+    it, its edges where it crosses vreg/2, as foyl.divider_locked judges it against the ring."""
     return trim_run(sim, tag, alone_circuit(sim, lk, code, rate), rate * 1e6,
                     lambda t, op: waves.crossings(t, op, lk["vreg"] / 2))
 
@@ -579,6 +602,7 @@ class BenchSim(spice.Sim):
                 raise SystemExit("the split runs outside signoff")
             path = self.dir / "cells_split.spice"
             text, self.leaves = with_factor(Path(self.netlist).read_text())
+            self.leaves.add("ring_lean")        # the trim test's drive, cut from the ring (ring_lean_file)
             path.write_text(text)
             self.netlist = str(path)
 
@@ -714,10 +738,12 @@ def ring_point(sim, rate):
     band = measure.band_search(sim, rate)
     lk = dict(measure.lock_vctrl(sim, band, rate))
     per = 1e6 / float(lk["f_mhz"])              # ring period, ps
-    lk["edge_ps"] = float(lk["edge_ps"]) % per  # measure.py may take an earlier edge's 90 % point
-    if not 0 < lk["edge_ps"] < per / 2:
-        raise MeasureError(f"ring edge {lk['edge_ps']:.0f} ps is not a rising edge of a "
-                           f"{per:.0f} ps cycle")
+    for key in ("edge_ps", "edge_cut_ps"):      # op's edge, and p2's (the trim test's drive)
+        lk[key] = float(lk[key]) % per          # measure.py may take an earlier edge's 90 % point
+        if not 0 < lk[key] < per / 2:
+            raise MeasureError(f"ring {key} {lk[key]:.0f} ps is not a rising edge of a "
+                               f"{per:.0f} ps cycle")
+    lk["band"] = band
     log(f"band {band}; ring at {lk['f_mhz']:.1f} MHz with vctrl {lk['vctrl']:.4f} V "
         f"(vreg {lk['vreg']:.4f} V, edge {lk['edge_ps']:.0f} ps)")
     return band, lk

@@ -664,3 +664,24 @@ def test_the_ring_edges_are_taken_at_the_middle_of_its_settled_swing():
     e = iq.ring_edges(t, op)
     assert len(e) == len(np.arange(20e-9, 200e-9, 1.25e-9))
     assert iq.ring_edges(t[t < 90e-9], op[t < 90e-9]).size == 0
+
+
+def test_the_divider_alone_is_driven_by_the_rings_last_stage(tmp_path):
+    """The trim test's op and on come from the ring's last stage at the ring's band (ring_lean),
+    its inputs from the pulses at p2's edge; no source drives op or on."""
+    ring = Path(__file__).resolve().parent.parent / "build/netlist/ring.spice"
+    if not ring.exists():
+        pytest.fail("build/netlist/ring.spice is missing (make netlists)")
+    sim = DeckSim(tmp_path)
+    sim.netlist.write_text(ring.read_text() + ".subckt tap a b\n.ends\n")
+    lk = {"vreg": 1.0, "edge_ps": 390.0, "edge_cut_ps": 350.0, "band": 5}
+    lines = iq.alone_circuit(sim, lk, 8, 400)
+    inst = {ln.split()[0].lower(): ln.split() for ln in lines if ln[:1] in "VvXx"}
+    assert "vop" not in inst and "von" not in inst
+    assert inst["xring"][1:9] == ["dp", "dn", "vreg", "b0", "b1", "b2", "op", "on"]
+    assert inst["xring"][-1] == "ring_lean"
+    assert [inst[f"vb{k}"][3] for k in range(3)] == ["1.8", "0.0", "1.8"]    # band 5
+    assert "pulse(1.00000 0 0 3.5e-10 3.5e-10" in " ".join(inst["vdp"])      # p2 falls as op rises
+    inc = [ln.split()[1] for ln in lines if ln.startswith(".include")]
+    assert inc == [str(tmp_path / "ring_lean_b5.spice")]
+    assert ".subckt ring_lean dp dn vreg b0 b1 b2 op on vss" in Path(inc[0]).read_text()
