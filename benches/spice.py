@@ -194,9 +194,11 @@ class Sim:
                 sp.replace(sp.with_name(f"{name}{tag}.sp"))
                 log.replace(log.with_name(f"{name}{tag}.log"))
                 continue
-            if (p.returncode != 0 or bad) and op and klu:
-                # KLU failed by both homotopies: the deck again on the default solver, whose
-                # figures are KLU's to a few digits, with its own gmin and source stepping
+            if (p.returncode != 0 or bad) and klu:
+                # KLU failed by both homotopies, or past its operating point (a seed's ring run
+                # at tt 400 stopped in its transient on "2.57335e+163, 2 out of range for ^"):
+                # the deck again on the default solver, whose figures are KLU's to a few digits,
+                # with its own gmin and source stepping
                 op, klu = [], []
                 sp.replace(sp.with_name(f"{name}_klu.sp"))
                 log.replace(log.with_name(f"{name}_klu.log"))

@@ -64,3 +64,20 @@ def test_a_noise_deck_runs_on_the_default_solver(tmp_path, monkeypatch):
     sim, decks = fake_sim(tmp_path, monkeypatch, [("f = 2\n", 0)])
     sim.run("a", "R1 a 0 1k\nV1 a 0 dc 0 ac 1\n.control\nnoise v(a) V1 dec 1 1 10\n.endc", levels=())
     assert spice.KLU not in decks[0]
+
+
+def test_klu_failing_past_its_operating_point_goes_to_the_default_solver(tmp_path, monkeypatch):
+    sim, decks = fake_sim(tmp_path, monkeypatch,
+                          [("Initial Transient Solution\nError: 2.57335e+163, 2 out of range for ^\n", 0),
+                           ("f = 2\n", 0)])
+    assert sim.run("a", BODY, levels=()) == {"f": 2.0}
+    assert len(decks) == 2 and spice.KLU not in decks[1] and spice.OP_SOURCE not in decks[1]
+    assert (tmp_path / "a_klu.log").exists()
+
+
+def test_a_default_solver_failure_past_its_operating_point_is_not_repeated(tmp_path, monkeypatch):
+    body = "R1 a 0 1k\nV1 a 0 dc 0 ac 1\n.control\nnoise v(a) V1 dec 1 1 10\n.endc"
+    sim, decks = fake_sim(tmp_path, monkeypatch, [("Error: timestep too small\n", 1)])
+    with pytest.raises(spice.SimError):
+        sim.run("b", body, levels=())
+    assert len(decks) == 1
