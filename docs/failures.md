@@ -1107,7 +1107,9 @@ inside the detector, so its flip-flops see equal edges whatever drives the pins.
    sweep): codes 5–13 lock alone, 5–12 on the ring (code 13 there ran at 401.97 MHz and drifted
    0.49 turns). Cause: the ring is pulled by the divider in the whole circuit, the ideal drive is
    not. Fix: none needed for a seed; the no-mismatch sweeps keep the ring's test, which now stops
-   where its lock test has already failed (docs/design/iq.md).
+   where its lock test has already failed (docs/design/iq.md). Since the trim test drives op and
+   on through the ring's last stage (63a586a), on the drawn divider the two tests agree on every
+   code run at tt, ss and ff 400 (docs/design/iq.md, The trim test through the ring's last stage).
 15. **A session's ngspice drew another mismatch** (R37's cost work, seed 1 at tt 400, the band-5 ring
    deck piped into `ngspice -p -n`): 840.004 MHz and delvto 0.01378 V on xring.xmbn1 against the
    deck run alone's 851.04 MHz and -0.06336 V. Cause: `-n` reads neither spinit nor the
@@ -1297,6 +1299,15 @@ thin; the seed-28 stop is a start-up convergence of that seed's converter. The c
 and loads (ilfd 29.7 -> 103.0, tap 18.3 -> 45.9 CPU-minutes; the tap decks ran last, 91-108 min,
 near the benches' 110-minute time-out). Not mended (pending foyl:spec:quadrature and the three
 seed-28 rows, R19-ci-budget, R31-ci-wall).
+Attempts on the quadrature rows, each on the 30 seeds or the seeds named (tt 400, drawn divider,
+`python3 benches/iq.py --seed N --extracted`, outside signoff): (1) seed 28's trim test started
+from the duty loops' mid-rail (0b6a4d6, iq item 17): seed 28 reads 0.78 deg; (2) the buffers'
+clock path doubled (6d16820): seed 18 4.13 -> 3.30, seed 17 3.25 -> 2.80, seed 28 0.17; (3) with
+the trim test driven through the ring's last stage (63a586a, 245204d) all 30 seeds: quadrature at
+most 3.30 (seed 18, the only one over 3), falling 2.62, duty 49.09-49.58 %, so the three seed-28
+rows leave the pending list and quadrature stays. The outputs' 0.55 fF imbalance is not the
+systematic +0.65 deg: +1 fF on ip and in moved it by -0.03 deg (docs/design/iq.md, The trim test
+through the ring's last stage).
 
 ### CI: KLU again, on the command benches' decks (R19, R31)
 Seen: run R's 806.7 CPU-minutes, 90 % of them in the command benches' ngspice runs. KLU had been
@@ -1313,6 +1324,18 @@ same; spur tt 400 79.2 / 93.3 CPU-s, static_phase 34.2852 / 34.2854 ps. The deck
 default, which signoff runs once: with `klu` in the header's options (`signoff sim` of ring, pfd,
 obuf, psdiv and cp at tt, ss and ff) the ring deck at ss -40 C stopped on "3.71613e+179, 2 out of
 range for ^" in its gmin stepping, and psdiv and obuf ran no faster (323 / 330, 412 / 372 CPU-s).
+
+### CI: KLU failing past its operating point (seeds 7 and 15)
+Seen: `python3 benches/iq.py --seed 7 --corner tt --rate 400 --jobs 1 --extracted` on the merge of
+the lean drives (f403f4a and the iq change after it): seeds 7 and 15 stopped at the ring point,
+`ring_b4_vmid` "Error: 2.57335e+163, 2 out of range for ^" (1.18e+275 on seed 15), its session run
+void and the deck made again, both on KLU; the operating point had passed ("Initial Transient
+Solution"), so `Sim.run`'s repeat, which took only a failed gmin stepping, did not fire. Cause: KLU
+past the operating point, in the transient, on the kit's expressions. Fix: any failure of a deck
+on KLU runs it again on the default solver (benches/spice.py; tests/test_spice_run.py), a failed
+gmin stepping first by source stepping as before. Made again on 245204d, seeds 7, 15 and 25 ran
+to their end (0.19, 1.79 and 0.41 deg), their ring runs that failed on KLU each once more on the
+default solver (`*_klu.log` beside them).
 
 ## Failures: the logic's OpenROAD flow (flow/)
 

@@ -56,4 +56,4 @@ names the item of `signoff/pending` that holds it.
 | R40 | the quadrature detector stood before most of the error | the plan's step 7 (quadrature self-calibration) | — | open |
 | R41 | chopping against I XOR Q-bar left the detector's offsets in | the plan's step 7 | — | open |
 | R42 | the ten transistor cycles start with three slow states away from their running values | the settling run's ring fitted at the picked code; the ten cycles' decks with the pump enabled at the operating point (its detector reset there), a free run giving the nodes' running values (`vbi`, `vbq`, `va`, `vab` by `.ic`) and the ring's offset (vctrl and C1 moved by −Δf/(Kvco·Kreg)), two probes giving the transistors' rest (no charge a cycle) and the slope of up − dn on fb − ref, eight cycles before the step with the drift judged over the last four, the free run, probes and ten cycles at a 15 ps step (`REST_STEP`: at 25 ps the ring's period jittered from cycle to cycle at ff 400) (`start_at_rest`, benches/foyl.py; docs/design/model.md, "The ten cycles from rest") | `loop` bench in CI: tencyc_drift_ps and step_err_pct at the five two-run points (README); tests/test_loop_judge.py (running values, ring frequency, probe slope, rest pulse, a dead or busy detector, each rest deck at REST_STEP) | met: CI run Q (73a695f), every two-run point at rest (tencyc_drift_ps 0.12–0.48), model_agreement 5.40–11.62 % at its six points, foyl SIGNOFF PASS |
-| R43 | block benches fed from ideal sources and loaded with lumped capacitors | the divider and tap benches: `injp`/`injn` and the tap's `in` through a copy of the ring opened before its last stage (`ring_open`, `make netlists`), driven at p2 / n2 from the ideal edge (the ring bench's own edge there, `edge_cut_ps`) with the node's whole load (next stage, couplers, dummy, tap, the divider's injection inverters, route); the tap's divider outputs through a copy of the divider's output stages, its out on psdiv's mux input; the divider, the converters and the copies on the real bias; the pfd and cp benches: ref and fb through the clock tree's and psdiv's output pairs, every logic input through the logic's output cell, the pumps' switches, the synchronisers' inputs and the regulator's input as loads, each pump on the real bias; psdiv and obuf: iclk, tap, ref and the PLL clock through copies of their drivers (the converter's and the tap's last inverters, the pad's pair), the logic's levels through its port buffer, fb on the pfd's and logic's inputs; the model's detector decks and the spur bench: ref and fb through their drivers, the logic's levels through its output cell (benches/drivers.spice) (docs/design/ilfd.md, tap.md, pfd.md, cp.md, psdiv.md, obuf.md, spur.md: each changed row before and after at its corners) | the block benches in CI run R; `signoff sim` of each changed bench at tt/ss/ff before CI (the design notes); tests/test_ilfd_netlist.py (the cut), test_ilfd_measure.py (the drive's deck), test_pfd_bench.py (the pins' skew), test_psdiv_bench.py | in part: every block bench's clocks and data through a driver and every bias from the bias block; open: the iq bench's divider-alone trim tests (pending `iq-alone-drive`) and the logic's static levels in the decks that hold the blocks (`static-levels`); in CI run R (f611fd1) every block bench's row met at its corners (tap's over 40..100 ns, docs/failures.md), the static phase error past its stretch limit (`static-phase-drive`), the benches' CPU up (`ilfd-cost`, `block-bench-cost`, R19-ci-budget) |
+| R43 | block benches fed from ideal sources and loaded with lumped capacitors | the divider and tap benches: `injp`/`injn` and the tap's `in` through a copy of the ring opened before its last stage (`ring_open`, `make netlists`), driven at p2 / n2 from the ideal edge (the ring bench's own edge there, `edge_cut_ps`) with the node's whole load (next stage, couplers, dummy, tap, the divider's injection inverters, route); the tap's divider outputs through a copy of the divider's output stages, its out on psdiv's mux input; the divider, the converters and the copies on the real bias; the pfd and cp benches: ref and fb through the clock tree's and psdiv's output pairs, every logic input through the logic's output cell, the pumps' switches, the synchronisers' inputs and the regulator's input as loads, each pump on the real bias; psdiv and obuf: iclk, tap, ref and the PLL clock through copies of their drivers (the converter's and the tap's last inverters, the pad's pair), the logic's levels through its port buffer, fb on the pfd's and logic's inputs; the model's detector decks and the spur bench: ref and fb through their drivers, the logic's levels through its output cell (benches/drivers.spice); the iq bench's divider-alone trim tests: op and on through the ring's last stage cut to their load (ring_lean, as in the divider bench), at the ring's band, from p2's edge (benches/iq.py alone_circuit) (docs/design/ilfd.md, tap.md, pfd.md, cp.md, psdiv.md, obuf.md, spur.md: each changed row before and after at its corners) | the block benches in CI run R; `signoff sim` of each changed bench at tt/ss/ff before CI (the design notes); tests/test_ilfd_netlist.py (the cut), test_ilfd_measure.py (the drive's deck), test_pfd_bench.py (the pins' skew), test_psdiv_bench.py, test_iq_measure.py (the trim test's drive) | in part: every block bench's clocks and data through a driver and every bias from the bias block; open: the iq bench's divider-alone trim tests (pending `iq-alone-drive`) and the logic's static levels in the decks that hold the blocks (`static-levels`); in CI run R (f611fd1) every block bench's row met at its corners (tap's over 40..100 ns, docs/failures.md), the static phase error past its stretch limit (`static-phase-drive`), the benches' CPU up (`ilfd-cost`, `block-bench-cost`, R19-ci-budget) |

@@ -39,9 +39,11 @@ from the seed, as in a fresh process) and the runs on it differ only in sources 
 which draws nothing (Cost (R37); `trims_kept` checks it on every seed).
 
 **The trim test on the divider alone (R31, R36).** The divider at the code with both converters
-and the tap, on the real bias, driven by an ideal complementary pair at exactly twice the target
-with the ring's swing (vreg) and 10–90 % edge, vreg a source at the ring's point, as the `ilfd`
-bench drives it; I is judged against the drive by `trim.lock_test` over the same 100 + 200 ns as
+and the tap, on the real bias, op and on driven as the `ilfd` bench drives them: the ring's last
+stage at the ring's band, cut to the nodes' load (`ring_lean`), its inputs from an ideal
+complementary pair at exactly twice the target with the ring's swing (vreg) and p2's edge, vreg a
+source at the ring's point (until 63a586a an ideal pair on op and on themselves; The trim test
+through the ring's last stage, below); I is judged against the drive by `trim.lock_test` over the same 100 + 200 ns as
 `foyl.divider_locked`. `alone_check` runs on every seed before the trim: both decks are expanded
 by ngspice, each device's drawn parameter printed (MOSFET `delvto`, resistor `r`, capacitor `c`),
 and every device of the six kept blocks must carry the value it has in the seed's whole iq deck
@@ -50,8 +52,8 @@ not work: a subcircuit's `.param` with four AGAUSS calls took one draw, not four
 docs/failures.md), so the order is what keeps the draws. Where the divider alone and the ring's
 test differ: at tt 400 with no mismatch the divider alone does not lock code 3 (I free at
 300.1 MHz), which the ring's test locks (runs below); codes 2 and 15 agree. The ring is pulled by
-the divider in the whole circuit and the ideal drive is not, so the divider alone sees a narrower
-range at its edges; the rule's centre moves by at most one code when one end moves by one. The
+the divider in the whole circuit and the ideal drive was not, so the divider alone saw a narrower
+range at its edges (through the ring's stage the two agree on every code tested, below); the rule's centre moves by at most one code when one end moves by one. The
 no-mismatch sweep, which has no draw to keep and whose rows cover every locking code, keeps the
 ring's test. On the re-cut divider (after CI run H) the two agree at tt (codes 2–8) and differ
 the other way at ss: the divider alone locks codes 5–13, the ring's test 5–12 (below).
@@ -824,3 +826,79 @@ is the larger lever: the drawn divider with its converters reads 90.52° alone (
 ilfd-quad) against 90.23° on the schematic, and the whole circuit +0.65°; its share from the drawn
 outputs (Q's nodes 0.55 fF heavier than I's on average) is measured below where it was run.
 The 30 seeds were not rerun here.
+
+## The trim test through the ring's last stage (R43)
+
+The divider-alone trim test drove op and on from an ideal pair (R43's last open block drive). It
+now drives them as the divider bench does (benches/ilfd.py, The drive cut to its node's load):
+the ring opened before its last stage and cut to op's and on's load (`ring_lean`: the last stage
+with its band fingers merged by their switches' state at the ring's band, the next stage with its
+couplers, the gates after it, the dummy on on), written once a band into the run folder
+(`ring_lean_file`) and instanced as `xring`, after the six blocks whose draws the test keeps;
+its inputs p2 / n2 from the ideal pair at the ring's swing, with p2's 10–90 % edge on the ring
+bench (`edge_cut_ps`) as their ramp. op keeps its route and the tap; the lock test reads op's own
+edges, so the stage's delay is no error. Under the split, `ring_lean` carries the mismatch factor
+of the ring it is cut from (the rest). Known answer: tests/test_iq_measure.py (no source on op or
+on, the band's bits, the pulse, the include).
+
+**Before and after, the same seeds** (tt 400, drawn divider, `python3 benches/iq.py --seed N
+--corner tt --rate 400 --jobs 1 --extracted`, one ngspice a run, five to eight runs at a time on
+8 cores; "ideal" on f403f4a, "ring's stage" on 63a586a's tree):
+
+| seed | trim codes tested, ideal → ring's stage | code | quadrature, ° | falling, ° | duty, % | trim tests, CPU-min | seed, CPU-min |
+|---|---|---|---|---|---|---|---|
+| 17 | 8, 3, 4, 12, 13 → the same (13: I 448.7 → 430.4 MHz) | 8 → 8 | 2.802 → 2.802 | 1.141 → 1.141 | 49.16–49.58 → the same | 1.61 → 2.14 | 3.44 → 3.97 |
+| 18 | 8, 3, 4, 12, 11 → the same (12: 434.1 → 418.5 MHz) | 7 → 7 | 3.297 → 3.297 | 2.624 → 2.624 | 49.28–49.46 → the same | 1.63 → 2.37 | 3.60 → 4.19 |
+| 28 | 8, 3, 4, 12, 11 → the same | 7 → 7 | 0.173 → 0.173 | 1.255 → 1.255 | 49.13–49.41 → the same | 1.61 → 2.32 | 3.35 → 4.14 |
+
+A code's figures come from the whole circuit, so a seed moves only where its code moves. Through
+the ring's stage a failing code beats closer to the target (seed 17's code 13: 430.4 against
+448.7 MHz), as on the ring, where the divider pulls the stage that drives it. Seed 4 moved: code 12
+locks through the ring's stage, so it trims to 8 (codes 4–12) where the ideal pair gave 7
+(1.834° on 6d16820's bench), and reads 1.713°. The trim tests cost 33–45 % more; a seed 15–25 %.
+
+**The 30 seeds** (the same command, seeds 1–30, the ring's stage; seeds 7, 15 and 25 made again
+after 245204d, their first runs having stopped in a ring run on KLU, docs/failures.md): code 8
+on 26 seeds and 7 on four (5, 18, 19 and 28); quadrature at most 3.297° (seed 18, the only one over 3; then 2.802 seed 17,
+2.007 seed 24, 1.943 seed 5), falling at most 2.624° (seed 18), duty 49.09 % (seed 10) to 49.58 %
+(seed 17). 133.4 CPU-minutes for the 30, 72.8 of them the trim tests, at a load of 6–9 on 8 cores.
+So duty_low, duty_high and quadrature_fall are met on every seed, and quadrature misses at seed 18.
+
+**The divider alone against the ring's test, no mismatch, every code** (the sweep's own ring point,
+`divider_alone_locked` and `ring_locked` on each code, a scratch driver around the bench's
+functions outside the tree, two at a time, the drawn divider, 245204d's tree):
+
+| corner | ring point | divider alone (ring's stage) locks | ring's test locks | same? |
+|---|---|---|---|---|
+| tt 400 | band 5, vctrl 0.99474 V | 4–12 of 1–14 | 4–12 of 1–14 | yes, every code |
+| ss 400 | band 7, vctrl 1.02143 V | 7–14 of 4–14 | 7–14 of 4–14 | yes, every code |
+| ff 400 | band 2, vctrl 1.07868 V | 2–11 of 0–13 | 2–11 of 0–13 | yes, every code |
+
+Code 15 was not run at ss, nor 0 at tt. On the old divider with the ideal pair the divider alone
+added code 13 at ss (above); through the ring's stage on the drawn divider no code differs, and a
+failing code's beat is within a few percent of the ring's (tt code 13: 431.9 against 430.7 MHz;
+ff code 12: 452.1 against 433.4). The sweeps keep the ring's test all the same (they have no draw
+to keep).
+
+**Where the systematic +0.65° comes from** (seed 17's split with no mismatch read +0.648°). One
+iq run at tt 400, code 8, no mismatch (scratch deck from the bench's circuit, the tap's start as
+the bench's), with the mean of Q − I − 90° over the window read at three places: the divider's
+outputs (zero crossings of ip − in and qp − qn), the converters' outputs and the far end:
+
+| variant | divider | converters | far end |
+|---|---|---|---|
+| the circuit as it is | +0.550 | +0.705 | +0.648 |
+| no tap (its loads on op, ip, in, qp, qn gone; the dummy on on kept) | +0.927 | +1.106 | +1.121 |
+| +3 fF on op | +0.244 | +0.219 | +0.227 |
+| +3 fF on on | +0.919 | +1.093 | +1.095 |
+| +1 fF on ip and on in | +0.518 | +0.672 | +0.632 |
+| +2 fF on ip and on in | +0.487 | +0.638 | +0.615 |
+
+The divider's outputs carry most of it (+0.55°); the converters add +0.16° and the buffers take
+off 0.06°. The drawn outputs' imbalance (Q's 0.55 fF heavier) is not it: a fF on I's outputs
+moves it by 0.03°. The balance of op and on is: 0.14° a fF either way, and without the tap, whose
+load on op the dummy on on matches in capacitance, it rises by 0.38°, as 3 fF more on on does. So
+the quadrature rests on how alike op and on reach the divider's two injection inputs; what in the
+balanced drive leaves +0.55° is not found here. A 4–5 fF load on op would null it at tt 400, a
+trim of the ring's loads for one corner that was not made: the ring's loads are re-sized with its
+drawing (R39), where op's and on's balance can be set by design rather than by a trim.
