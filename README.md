@@ -25,18 +25,17 @@ complete the loop.
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
 its state, from the run named here:
 
-- **Run R**, CI's run: `bash .ci/run` on a clean clone of f611fd1 with an empty HOME and nothing
-  else running, 8 cores, 20:15-22:09 UTC on 2026-12-25: 113 min 41 s, 806.7 CPU-minutes in all
-  processes, exit 2 (the first run with every block bench driven and loaded as in the part, R43,
-  and the converters' and the tap's power-down).
-- foyl **SIGNOFF FAIL**, 64 of its 68 spec items passed: quadrature misses (seeds 17 and 18 at
-  3.25° and 4.13°; the power-down's devices change every later device's mismatch draw) and seed
-  28 gave no value for the four iq rows (its trim test stopped at the start); foyl_ilfd **SIGNOFF
-  PASS**; the three planted faults were caught; 556 known-answer tests passed. Each miss is on
-  `signoff/pending` with its cause.
-- **Run Q** (73a695f, before R43 and the power-down): foyl SIGNOFF PASS, 68 of 68. Rows below
-  marked "run R" come from run R; the others are run Q's (the datasheet gives run R's at every
-  point, all met).
+- **Run S**, CI's run: `bash .ci/run` on a clean clone of 81ead66 with an empty HOME and nothing
+  else running, 8 cores, 02:39-04:04 UTC on 2026-12-26: 84 min 49 s, 626.3 CPU-minutes in all
+  processes, exit 0 (every block bench driven and loaded as in the part, R43, the divider-alone
+  trim tests among them; the output buffers' clock path re-cut).
+- foyl **SIGNOFF OPEN**, 67 of its 68 spec items passed: quadrature misses at one seed of 30
+  (seed 18, 3.30° against 3°; the next 2.80°, seed 17), which `signoff/pending` holds with its
+  cause and attempts; foyl_ilfd **SIGNOFF PASS**; the three planted faults were caught; 570
+  known-answer tests passed. Every figure below is run S's; the datasheet gives each point.
+- Before it: run R (f611fd1, 113 min 41 s, 806.7 CPU-minutes) failed on the quadrature rows
+  (seeds 17 and 18 at 3.25° and 4.13°, seed 28 no value); run Q (73a695f, before R43 and the
+  power-down) passed 68 of 68.
 
 The divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x)
 comes from a bench that holds the divider and simulated its extraction** (the merged netlist:
@@ -44,31 +43,31 @@ each run folder's `cells.spice`, under signoff's title line "* The cells of benc
 "* ilfd, extracted by the project"; the `values.csv` of foyl's run labels every row
 "schematic", pending `values-netlist-label`); the rest are on schematics (blocks not drawn).
 Where a row runs at several points, the figure is the worst; the generated datasheet
-(`docs/datasheet.md`, from run R) gives every point.
+(`docs/datasheet.md`, from run S) gives every point.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
 | band_low (−40 / 125 °C) (x) | ≤ 640 MHz | 116.7 / 148.8 | 53.53 / 101.5 | 189.5 / 209.9 | met |
 | band_high (−40 / 125 °C) (x) | ≥ 800 MHz | 1619 / 1340 | 1300 / 1119 | 1945 / 1592 | met |
 | band_overlap (−40 / 125 °C) (x) | ≥ 10 % | 192.6 / 74.84 | 385.5 / 111.7 | 114.1 / 48.04 | met |
-| ilfd_lock_below (320 / 400) (x) | ≥ 12 % | 35.31 / 23.12 | 16.56 / 20.00 | 38.12 / 40.00 | met (run R, driven by the ring's last stage) |
-| ilfd_lock_above (320 / 400) (x) | ≥ 12 % | 37.50 / 25.94 | 16.56 / 16.25 | 52.50 / 39.06 | met (run R) |
-| ilfd_lock_*_extracted (foyl_ilfd, 320 / 400) (x) | ≥ 12 % at ss | — | 16.56 / 20.00 below, 16.56 / 16.25 above | — | met (run R, SIGNOFF PASS) |
-| quadrature (30 seeds, 400) (x) | ≤ 3° | 4.13° (seed 18; 3.25° seed 17; seed 28 no value) | — | — | **missed** in run R (pending; run Q 2.67°) |
-| duty_low / duty_high (30 seeds, 400) (x) | ≥ 48 %, ≤ 52 % | 48.92 % (seed 4) / 50.95 % (29 seeds) | — | — | no value at seed 28 in run R (pending) |
-| quadrature_fall (own row, 30 seeds, 400) (x) | ≤ 3° | 2.90° (seed 18, 29 seeds) | — | — | no value at seed 28 in run R (pending) |
-| trim_phase / trim_duty (400) (x) | ≤ 3°, ≤ 2 % | 0.96° / 0.72 % | 0.67° / 0.96 % | 0.88° / 1.32 % | met |
+| ilfd_lock_below (320 / 400) (x) | ≥ 12 % | 35.31 / 23.12 | 16.56 / 20.00 | 38.12 / 40.00 | met (driven by the ring's last stage) |
+| ilfd_lock_above (320 / 400) (x) | ≥ 12 % | 37.50 / 25.31 | 16.56 / 15.94 | 53.12 / 39.38 | met |
+| ilfd_lock_*_extracted (foyl_ilfd, 320 / 400) (x) | ≥ 12 % at ss | — | 16.56 / 20.00 below, 16.56 / 15.94 above | — | met (SIGNOFF PASS) |
+| quadrature (30 seeds, 400) (x) | ≤ 3° | 3.30° (seed 18; 2.80° seed 17, the other 28 at most 2.01°) | — | — | **missed** at one seed (pending; run R 4.13°, run Q 2.67°) |
+| duty_low / duty_high (30 seeds, 400) (x) | ≥ 48 %, ≤ 52 % | 49.09 % (seed 10) / 49.58 % (seed 17) | — | — | met |
+| quadrature_fall (own row, 30 seeds, 400) (x) | ≤ 3° | 2.62° (seed 18) | — | — | met |
+| trim_phase / trim_duty (400) (x) | ≤ 3°, ≤ 2 % | 1.09° / 0.74 % | 0.78° / 0.35 % | 1.00° / 1.01 % | met |
 | bandwidth (320/360/400) (x) | 1–3 MHz | 2.00 / 2.06 / 2.08 | 2.56 / 2.27 / 2.69 | 1.92 / 2.19 / 1.97 | met (model) |
 | phase_margin (x) | ≥ 50° | 63.0–63.2 | 60.7–62.9 | 60.4–60.7 | met (model) |
-| jitter (ss 400) (x) | ≤ 15 ps | — | 9.08 | — | met (model) |
+| jitter (ss 400) (x) | ≤ 15 ps | — | 9.06 | — | met (model) |
 | lock_time (x) | ≤ 25 µs | 18.0–18.1 | 17.9–18.0 | 18.0–18.1 | met (model) |
-| ref_spur (320/360/400) (x) | ≤ −35 dBc | −77.3 / −72.9 / −72.6 | −76.5 / −75.0 / −72.1 | −82.5 / −73.6 / −79.2 | met (run R, ref and fb through their drivers) |
+| ref_spur (320/360/400) (x) | ≤ −35 dBc | −77.3 / −72.9 / −72.6 | −76.5 / −74.6 / −70.8 | −74.6 / −73.9 / −73.0 | met (ref and fb through their drivers) |
 | loop_lock (320 / 400; tt 360 swallow) (x) | 1 | 1 / 1; 1 | 1 / 1 | 1 / 1 | met |
-| model_agreement (320 / 400) (x) | ≤ 20 % | 6.95 / 6.92 (whole run) | 11.14 / 11.62 | 5.40 / 5.55 | met: each two-run point at rest before its step (tencyc_drift_ps 0.12–0.48 ps a cycle against 2; tt 360, not a point of the row, 7.10 %) |
-| power (400) (x) | ≤ 14 mW | 6.89 mW (the whole transistor run) | — | — | met |
-| static_phase_error (stretch; tt only, 320 / 360 / 400) (x) | ≤ 30 ps | 37.4 / 35.3 / 34.3 | — | — | missed (run R; pending `static-phase-drive`; run Q 18.4 / 14.7 / 11.9 on ideal edges) |
-| power_stretch (stretch) (x) | ≤ 10 mW | 6.89 mW | — | — | met |
-| standby_power (stretch, the project's row; no limit in the specification) (x) | — | 26.25 µW | 36.11 µW | 27.24 µW | printed (run R; run Q 1036 / 922 / 1394 µW before `pd` reached the converters and the tap); I and Q back 0.217 µs after a wake at tt, inside the 2 µs bias and preset wait (make wake, docs/design/standby.md) |
+| model_agreement (320 / 400) (x) | ≤ 20 % | 6.96 / 7.06 (whole run) | 11.14 / 11.62 | 5.40 / 5.57 | met: each two-run point at rest before its step (tencyc_drift_ps 0.12–0.48 ps a cycle against 2; tt 360, not a point of the row, 7.10 %) |
+| power (400) (x) | ≤ 14 mW | 7.04 mW (the whole transistor run) | — | — | met |
+| static_phase_error (stretch; tt only, 320 / 360 / 400) (x) | ≤ 30 ps | 37.4 / 35.3 / 34.3 | — | — | missed (pending `static-phase-drive`; run Q 18.4 / 14.7 / 11.9 on ideal edges) |
+| power_stretch (stretch) (x) | ≤ 10 mW | 7.04 mW | — | — | met |
+| standby_power (stretch, the project's row; no limit in the specification) (x) | — | 26.26 µW | 36.25 µW | 27.24 µW | printed (run Q 1036 / 922 / 1394 µW before `pd` reached the converters and the tap); I and Q back 0.217 µs after a wake at tt, inside the 2 µs bias and preset wait (make wake, docs/design/standby.md) |
 | cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs (the cal bench) | — | — | met (RTL around the plant) |
 | reset_unknowns | 0 | 0 | — | — | met |
 | flow_ref_period / flow_apb_period | ≤ 25 / ≤ 10 ns | 25 / 10 | — | — | met (the flow) |
@@ -77,7 +76,7 @@ Where a row runs at several points, the figure is the worst; the generated datas
 
 ![The divider as drawn (make layout-plot)](docs/plots/ilfd_layout.png)
 
-![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run Q)](docs/plots/lock_transient_tt_400.png)
+![The whole loop on transistors at tt 400 MHz after the 1 ns reference step, against the model (run S)](docs/plots/lock_transient_tt_400.png)
 
 The README shows these two plots; the datasheet's Plots shows every committed plot (the tuning
 curves, the lock transient, the model's step against transistors, the spur, the phase noise by
@@ -104,10 +103,10 @@ both sign-off configurations, simulates its extraction (`VIEW=behav` needs neith
 tt 400 (the loop bench's run on 77180f1). `make loop CORNER=ss RATE=320` picks another corner
 (tt, ss, ff) and rate (320, 360, 400); an unknown one stops at once with the valid list (`make
 point` checks a pair alone). `python3 benches/foyl.py loop --two-runs` runs CI's settling run and
-ten transistor cycles instead (26.9–31.6 CPU-minutes a point in run Q, the cores full). `make
+ten transistor cycles instead (23.9–26.5 CPU-minutes a point in run S, the cores full). `make
 loop VIEW=behav` runs the behavioural loop (no kit, no netlists; 42.5 CPU-seconds, Quick targets).
 
-**`make test`** took 113 min 41 s on 8 cores and 806.7 CPU-minutes in run R (82 min 57 s and 615.8 in run Q) (CI's cost by bench:
+**`make test`** took 84 min 49 s on 8 cores and 626.3 CPU-minutes in run S (113 min 41 s and 806.7 in run R, 82 min 57 s and 615.8 in run Q) (CI's cost by bench:
 docs/design/cost.md, section "CI's cost"). It runs `make layout`, then `signoff run
 signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once
 (56 runs in flight, every ngspice run taking one of the cores' slots), and beside them the

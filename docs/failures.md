@@ -1337,6 +1337,18 @@ gmin stepping first by source stepping as before. Made again on 245204d, seeds 7
 to their end (0.19, 1.79 and 0.41 deg), their ring runs that failed on KLU each once more on the
 default solver (`*_klu.log` beside them).
 
+### CI: run S took 84 minutes (R19, R31)
+Seen: CI run S (`bash .ci/run` on a clean clone of 81ead66, empty HOME, 8 cores, nothing else
+running, 02:39-04:04 UTC 2026-12-26) exited 0 in 84 min 49 s with 626.3 CPU-minutes: foyl SIGNOFF
+OPEN, 67 of 68 spec items (quadrature 3.29689 deg at seed 18, pending), foyl_ilfd SIGNOFF PASS,
+3 of 3 faults, 570 tests. Against run R's 113 min 41 s and 806.7: the three cuts since (KLU on
+the command benches' decks; the tap bench as two decks; the divider bench's drive cut to its
+node's load) took the loop 268.8 -> 191.0, ilfd 134.3 -> 73.0 and the tap 45.9 -> 24.3
+CPU-minutes; the iq bench's trim tests through the ring's last stage (R43) kept it at 234.4.
+Cause of the rest: iq (30 seeds at 4.5-7.0, three sweeps at 24-28) and the loop (six points at
+24-27, the whole run 41.4) are two thirds of it. Not mended: under 70 minutes needs about 110
+CPU-minutes less (pending R19-ci-budget, R31-ci-wall; docs/design/cost.md, CI's cost (CI run S)).
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs of 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and

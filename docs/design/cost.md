@@ -151,6 +151,26 @@ here).
   CPU-minutes for the six runs (run D: 2026-12-24, 16:41-17:05 UTC, `signoff sim ... ring -j 1`
   at each corner on two cores), f_high at ff -40 C 1938.67 -> 1945.02 MHz.
 
+## CI's cost (CI run S)
+
+CI run S (`bash .ci/run` on a clean clone of 81ead66, empty HOME, 8 cores, nothing else running,
+02:39-04:04 UTC 2026-12-26) took 84 min 49 s and 626.3 CPU-minutes in all processes against run
+R's 113 min 41 s and 806.7 (f611fd1, the first run with R43's drives), the 70 minutes aimed at
+after R43 and R37's 60 and 450. Its bench table, each run's own CPU time (588.8 in all): iq 234.4
+(the 30 seeds 156.6, 4.5-7.0 each; the sweeps tt / ss / ff 23.9 / 25.9 / 28.0), the loop 191.0
+(the whole tt 400 run 41.4, the six two-run points 23.9-26.5 each), ilfd 57.2 (7.5-11.5 a point)
+and 15.8 in foyl_ilfd, tap 6.1 and tap_ring 18.2, model 13.9, pfd 13.9, ring 13.0, spur 8.5,
+obuf 6.4, psdiv 5.7, cp 3.4, cal 0.7, standby 0.5, reg 0.2; the faults 278 s; at most 11.8 GB in
+use. Against run R: KLU on the command benches' decks (b8976e2, 4229669, 245204d), the tap bench
+as two decks (5c60599) and the divider bench's drive cut to its node's load (7d6f412): loop 268.8
+-> 191.0, ilfd 103.0 -> 57.2 and 31.3 -> 15.8, tap 45.9 -> 24.3; iq 244.3 -> 234.4, where the trim
+tests' drive through the ring's last stage (63a586a, a seed's trim tests 33-45 % more) took back
+most of what KLU gave. The last runs ended at 79.7 minutes (the pfd decks), the faults after them.
+Under 70 minutes at this load needs about 110 CPU-minutes less (pending R19-ci-budget,
+R31-ci-wall and the cost rows). The model bench's 13.9 CPU-minutes for its nine points sit under
+its share of 20 with the cores full, so `model-cost` left the pending list; the other shares
+stay missed.
+
 ## CI's cost (CI run Q)
 
 CI run Q (`bash .ci/run` on a clean clone of 73a695f, empty HOME, 8 cores, nothing else running)

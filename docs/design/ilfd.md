@@ -319,6 +319,12 @@ loop; then "too many iterations without convergence") and ran alone, as the benc
 void session run (Session); alone they converged and printed the whole drive's figures. The two
 sessions were opened again (`s_free0_2`, `s_rule_2`), part of that point's CPU.
 
+With KLU as well (benches/spice.py, merged with the cut at f403f4a): `signoff sim signoff/foyl.toml
+ilfd --corner tt --at rate=400 -j 1` and `signoff sim signoff/foyl_ilfd.toml ilfd --corner ss --at
+rate=400 -j 1`, side by side at a load of 6–8 on 8 cores, printed every figure of the table's tt 400
+and ss 400 columns again (codes, lock rows, quad_deg, m_paper, itail_min_pct, powers) in 520.2
+and 444.6 CPU-s (cpu_seconds) against 592.6 and 538.4 on bfd7647.
+
 
 ## Cost
 The six `ilfd` runs took 1620 CPU-seconds (27.0 CPU-minutes; 232–328 s a point), against the 30

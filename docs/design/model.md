@@ -569,6 +569,10 @@ was never kicked, against 5 mrad from the largest kick (9.9 mrad/fC at 0.5 fC); 
 readings moved by up to 2.3 mrad between the runs. The ring's share is known to about ±10 %
 until the reading is mended (pending `model-isf-floor`).
 
+In CI run S (81ead66, the cores full, KLU on the bench's decks) the nine points took 13.9
+CPU-minutes (0.7-4.0 a point, ss 400 with its tuning curves the most), under the share of 20
+(docs/design/cost.md, CI's cost (CI run S)); jitter_ps read 9.05668 at ss 400.
+
 ## Limits of the model
 
 - The pulse limit is in the loop bench's model (measured in its run) but not yet in the model
