@@ -184,7 +184,7 @@ Run folders under `build/signoff/foyl/spec/`.
 |  |  | rate=400 | 23.12 | 20 | 40 | extracted | `ilfd/{tt,ss,ff}_rate_400` |  |
 | **ilfd_lock_above**: lock kept up to this far above the target, at the trim code that calibration picks | ≥ 12 % | rate=320 | 37.5 | 16.56 | 53.12 | extracted | `ilfd/{tt,ss,ff}_rate_320` | met |
 |  |  | rate=400 | 25.31 | 15.94 | 39.38 | extracted | `ilfd/{tt,ss,ff}_rate_400` |  |
-| **quadrature**: \|Q - I - 90 deg\|, worst of the fixed-seed mismatch run | ≤ 3 deg | rate=400 | 3.297 (worst of 30, sample 18) **outside** | — | — | extracted | `iq/tt_rate_400_sample_N` | missed: 3.29689 deg (at most 3) at tt rate=400 sample 18; 30 values from 0.17328 to 3.2969, 1 outside; pending: unmet: seed 18 reads 3.29689 deg against 3 in CI run S (clean clone of 81ead66; signed mean +3.12 deg; the next 2.80, seed 17; the 30 seeds the same to the digit outside signoff, python3 benches/iq.py --seed N --extracted on 245204d's tree; CI run R read 4.13 at seed 18 and no value at seed 28). Cause: on seed 18 the divider (+0.94 deg over nominal), the converters (+1.00) and the buffers (+1.56 before their re-cut) all fall the same way, on the whole circuit's systematic +0.65 deg (no mismatch), which the divider's outputs already carry (+0.55; the converters +0.16, the buffers -0.06) and which op's and on's balance moves by 0.14 deg a fF (docs/design/iq.md, After run R and The trim test through the ring's last stage). Attempts: the buffers' clock path doubled (6d16820: seed 18 4.13 -> 3.30, seed 17 3.25 -> 2.80); the outputs' 0.55 fF imbalance measured and ruled out (+1 fF on I's outputs moves -0.03 deg); the buffers' next step (NANDs x4) reckoned at -0.2 deg, not run (docs/failures.md, CI item run R) |
+| **quadrature**: \|Q - I - 90 deg\|, worst of the fixed-seed mismatch run | ≤ 3 deg | rate=400 | 3.297 (worst of 30, sample 18) **outside** | — | — | extracted | `iq/tt_rate_400_sample_N` | missed: 3.29689 deg (at most 3) at tt rate=400 sample 18; 30 values from 0.17328 to 3.2969, 1 outside; pending: unmet: seed 18 reads 3.29689 deg against 3 in CI run S (clean clone of 81ead66; signed mean +3.12 deg; the next 2.80, seed 17; the 30 seeds the same to the digit outside signoff, python3 benches/iq.py --seed N --extracted on 245204d's tree; CI run R read 4.13 at seed 18 and no value at seed 28). Cause: on seed 18 the divider (+0.94 deg over nominal), the converters (+1.00) and the buffers (+1.56 before their re-cut) all fall the same way, on the whole circuit's systematic +0.65 deg (no mismatch), which the divider's outputs already carry (+0.55; the converters +0.16, the buffers -0.06) and which op's and on's balance moves by 0.14 deg a fF (docs/design/iq.md, After run R and The trim test through the ring's last stage). Attempts: the buffers' clock path doubled (6d16820: seed 18 4.13 -> 3.30, seed 17 3.25 -> 2.80); the outputs' 0.55 fF imbalance measured and ruled out (+1 fF on I's outputs moves -0.03 deg); the tap's loss against the dummy's ruled out (3 uS on op or on moves it 0.02 deg); the buffers' clock-path NANDs 1.68 -> 3.36 um (scratch, on 4671415): seed 18 3.15 deg, seed 17 2.56, not taken (docs/failures.md, CI item run R). Next: the divider's +0.55 deg at its outputs, equivalent to 4-5 fF more on op than on, with the ring's re-sizing (R39) |
 | **duty_low**: lower of the I and Q duty cycles, worst of the mismatch run | ≥ 48 % | rate=400 | 49.09 (worst of 30, sample 10) | — | — | extracted | `iq/tt_rate_400_sample_N` | met |
 | **duty_high**: higher of the I and Q duty cycles, worst of the mismatch run | ≤ 52 % | rate=400 | 49.58 (worst of 30, sample 17) | — | — | extracted | `iq/tt_rate_400_sample_N` | met |
 | **trim_phase**: worst quadrature error over every trim code that locks at the target: the trim sets frequency only | ≤ 3 deg | rate=400 | 1.086 | 0.7757 | 1 | extracted | `iq/{tt,ss,ff}_rate_400` | met |

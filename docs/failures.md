@@ -1306,8 +1306,10 @@ clock path doubled (6d16820): seed 18 4.13 -> 3.30, seed 17 3.25 -> 2.80, seed 2
 the trim test driven through the ring's last stage (63a586a, 245204d) all 30 seeds: quadrature at
 most 3.30 (seed 18, the only one over 3), falling 2.62, duty 49.09-49.58 %, so the three seed-28
 rows leave the pending list and quadrature stays. The outputs' 0.55 fF imbalance is not the
-systematic +0.65 deg: +1 fF on ip and in moved it by -0.03 deg (docs/design/iq.md, The trim test
-through the ring's last stage).
+systematic +0.65 deg: +1 fF on ip and in moved it by -0.03 deg, 3 uS of loss on op or on by 0.02,
+3 fF on op or on by 0.42 (docs/design/iq.md, The trim test through the ring's last stage). (4) The
+buffers' clock-path NANDs 1.68 -> 3.36 um (scratch branch on 4671415): seed 18 3.15 deg, seed 17
+2.56, obuf rows met (ss duty 51.61 %); not taken, seed 18 still over 3.
 
 ### CI: KLU again, on the command benches' decks (R19, R31)
 Seen: run R's 806.7 CPU-minutes, 90 % of them in the command benches' ngspice runs. KLU had been

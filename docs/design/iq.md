@@ -893,12 +893,25 @@ outputs (zero crossings of ip − in and qp − qn), the converters' outputs and
 | +3 fF on on | +0.919 | +1.093 | +1.095 |
 | +1 fF on ip and on in | +0.518 | +0.672 | +0.632 |
 | +2 fF on ip and on in | +0.487 | +0.638 | +0.615 |
+| 3 µS from on to vreg/2 (loss, no capacitance) | +0.532 | +0.635 | +0.671 |
+| 3 µS from op to vreg/2 | +0.567 | +0.677 | +0.703 |
 
 The divider's outputs carry most of it (+0.55°); the converters add +0.16° and the buffers take
 off 0.06°. The drawn outputs' imbalance (Q's 0.55 fF heavier) is not it: a fF on I's outputs
-moves it by 0.03°. The balance of op and on is: 0.14° a fF either way, and without the tap, whose
+moves it by 0.03°. Nor is the tap's loss against the dummy's (pending `tap-dummy-loss`): 3 µS on
+either side moves it by 0.02° at most. The balance of op's and on's capacitance is: 0.14° a fF either way, and without the tap, whose
 load on op the dummy on on matches in capacitance, it rises by 0.38°, as 3 fF more on on does. So
 the quadrature rests on how alike op and on reach the divider's two injection inputs; what in the
 balanced drive leaves +0.55° is not found here. A 4–5 fF load on op would null it at tt 400, a
 trim of the ring's loads for one corner that was not made: the ring's loads are re-sized with its
 drawing (R39), where op's and on's balance can be set by design rather than by a trim.
+
+**The buffers' switch NANDs once more (not taken).** The next step measured on the scratch deck
+(After run R, above): both clock-path NANDs (MNgaa, MNgab, MPgaa, MPgab, MNgma, MNgmb, MPgma,
+MPgmb) W 1.68 → 3.36 µm, the predriver and driver as re-cut, on 4671415's tree (a scratch
+branch; the same command as the 30 seeds): seed 18 3.297 → 3.147° (signed mean +2.93°), seed 17
+2.802 → 2.560, seed 24 2.007 → 2.040, seed 5 1.943 → 1.685; duty 49.9–50.2 % on the four.
+`signoff sim signoff/foyl.toml obuf -j 1` at tt / ss / ff: every row met, obuf_duty_far 50.67 /
+51.61 / 50.40 % (the ss margin 0.39 points against 0.88), power 0.688 / 0.629 / 0.753 mW, delay
+271 / 332 / 219 ps. Seed 18 stays over 3°, so the NANDs stay at 1.68 µm: the buffers' share left
+is about 0.15° on seed 18, and the row needs the divider's +0.55° or the draws' sum.
