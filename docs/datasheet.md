@@ -447,7 +447,7 @@ The parts of the specification not built yet and the design-review targets misse
 - `tap-dummy-loss`: open: the ring's dummy on on matches the tap's capacitance on op within 0.3 fF (tt/ss/ff, 640-800 MHz) but not its loss (2-4.5 uS against 4.6-8 uS; docs/design/ring.md)
 - `iq-draws-correlation`: open: the Q stage's input pair drew a positive delvto on 8 of 8 samples looked at (+1.0 to +12.6 mV, seeds 2, 3, 5, 11, both instance orders, old divider); not traced
 - `iq-repeatability`: open: after settling, the worst-cycle quadrature at tt 400 with no mismatch wandered +-0.04 deg between windows (0.637-0.718 deg, 120-225 ns; settling runs on the round-4 blocks, code 9); not re-measured on the re-cut
-- `iq-split-budget`: unmet: sigma of quadrature by contributor over 10 seeds at tt 400 (benches/iq.py --split, clean clone of 76141a8): converters 0.67 deg against 0.35, buffers and routes 0.93 against 0.30, rest (bias, reg, ring, tap, psdiv) 0.59 against 0.20; the divider 0.35 against 0.58 is within; the quadrature row is met (2.45 deg, run H), so nothing was re-cut (docs/design/iq.md)
+- `iq-split-budget`: unmet: sigma of quadrature by contributor over 10 seeds at tt 400 (benches/iq.py --split, clean clone of 76141a8): converters 0.67 deg against 0.35, buffers and routes 0.93 against 0.30, rest (bias, reg, ring, tap, psdiv) 0.59 against 0.20; the divider 0.35 against 0.58 is within; the quadrature row is met (2.45 deg, run H), so nothing was re-cut (docs/design/iq.md); since then the buffers' clock path was doubled (6d16820: sigma of I - Q from the buffers 0.99 -> 0.49 deg in an eight-copy scratch deck, docs/design/obuf.md), the split not run again
 - `values-netlist-label`: tool: the values.csv of `signoff run signoff/foyl.toml` (kind models) labels every row's netlist "schematic" in CI run J, though each bench holding the divider simulated its extraction (each run folder's cells.spice reads "* The cells of bench NAME" and then "* ilfd, extracted by the project"; foyl_ilfd's values.csv reads "layout"); the README marks the rows from the run folders
 - `static-phase-drive`: unmet in CI run S (81ead66): 37.43 / 35.34 / 34.29 ps at 320 / 360 / 400 MHz against 30, as in run R (stretch row static_phase_error, tt); before: with ref and fb through their drivers in the part (R43) the spur bench reads 35.1 / 32.6 / 31.5 ps at 320 / 360 / 400 MHz against 30 (18.4 / 14.7 / 11.9 on ideal edges, CI run Q): the detector answers ref 26 ps slower than fb under the real drive; not mended (docs/failures.md, the logic and the spur bench)
 - `static-levels`: open (R43): the logic's static levels (band, trim, pump code, pd, preset, sel_tap, S) come from the bench's sources in the ring, reg, ilfd, tap, iq, model, spur's ring runs, loop and standby decks; the pfd, cp, psdiv, obuf and spur loop decks take them through the logic's output cell; the top-level decks (loop, standby, iq) drive the IP's ref pin from the bench's pulse, as the SoC's clock reaches the pad
