@@ -106,7 +106,7 @@ point` checks a pair alone). `python3 benches/foyl.py loop --two-runs` runs CI's
 ten transistor cycles instead (23.9–26.5 CPU-minutes a point in run S, the cores full). `make
 loop VIEW=behav` runs the behavioural loop (no kit, no netlists; 42.5 CPU-seconds, Quick targets).
 
-**`make test`** took 84 min 49 s on 8 cores and 626.3 CPU-minutes in run S (113 min 41 s and 806.7 in run R, 82 min 57 s and 615.8 in run Q) (CI's cost by bench:
+**`make test`** took 84 min 49 s on 8 cores and 626.3 CPU-minutes in run S, and 75 min 6 s and 579.4 in run T (2086a25: run S's benches, with notes since; the same verdicts) (113 min 41 s and 806.7 in run R, 82 min 57 s and 615.8 in run Q) (CI's cost by bench:
 docs/design/cost.md, section "CI's cost"). It runs `make layout`, then `signoff run
 signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once
 (56 runs in flight, every ngspice run taking one of the cores' slots), and beside them the

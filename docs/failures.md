@@ -1350,6 +1350,7 @@ CPU-minutes; the iq bench's trim tests through the ring's last stage (R43) kept 
 Cause of the rest: iq (30 seeds at 4.5-7.0, three sweeps at 24-28) and the loop (six points at
 24-27, the whole run 41.4) are two thirds of it. Not mended: under 70 minutes needs about 110
 CPU-minutes less (pending R19-ci-budget, R31-ci-wall; docs/design/cost.md, CI's cost (CI run S)).
+CI run T on 2086a25 (the same benches) took 75 min 6 s and 579.4 with the same verdicts.
 
 ## Failures: the logic's OpenROAD flow (flow/)
 

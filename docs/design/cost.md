@@ -169,7 +169,11 @@ most of what KLU gave. The last runs ended at 79.7 minutes (the pfd decks), the 
 Under 70 minutes at this load needs about 110 CPU-minutes less (pending R19-ci-budget,
 R31-ci-wall and the cost rows). The model bench's 13.9 CPU-minutes for its nine points sit under
 its share of 20 with the cores full, so `model-cost` left the pending list; the other shares
-stay missed.
+stay missed. CI run T, on 2086a25 (run S's benches, notes and the pending list's text since),
+took 75 min 6 s and 579.4 CPU-minutes (bench table 545.8: iq 212.5, loop 181.6, ilfd 55.0 and
+15.8, tap 4.4 and tap_ring 14.7, model 15.0, pfd 12.1, ring 12.8, spur 8.5, obuf 5.3, psdiv 4.4,
+cp 2.4; the faults 201 s) with every verdict and figure of run S: the same work's CPU moves by
+7-8 % from one run to the next.
 
 ## CI's cost (CI run Q)
 
