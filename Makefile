@@ -18,15 +18,11 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: setup netlists xschem-setup point loop ilfd cal layout layout-draw layout-plot model plots datasheet flow crossings drift wake test clean
 
-netlists: $(NETLISTS) build/netlist/ring_open.spice build/netlist/ring_drive.spice
+netlists: $(NETLISTS) build/netlist/ring_drive.spice
 
-# The ring opened before its last stage, a text copy of its netlist (benches/ilfd.py --ring-open):
-# the divider bench makes its own at run time.
-build/netlist/ring_open.spice: build/netlist/ring.spice benches/ilfd.py | $(PIP_STAMP)
-	@$(PYTHON) benches/ilfd.py --ring-open $< $@ && echo "netlist $@"
-
-# ring_open less its second stage, which nothing reads once the ring is opened (benches/ilfd.py
-# --ring-drive): the tap bench's drivers, the ring's last stage with op's and on's whole load.
+# The ring opened before its last stage (benches/ilfd.py's ring_open; the divider and iq benches
+# cut their own at run time) less its second stage, which nothing reads once the ring is opened
+# (benches/ilfd.py --ring-drive): the tap bench's drivers, the ring's last stage with its load.
 build/netlist/ring_drive.spice: build/netlist/ring.spice benches/ilfd.py | $(PIP_STAMP)
 	@$(PYTHON) benches/ilfd.py --ring-drive $< $@ && echo "netlist $@"
 

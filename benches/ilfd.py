@@ -122,6 +122,8 @@ def drive_ring(opened):
     keep = [line for i, line in enumerate(lines) if i not in gone
             and not (line[:1] in "Cc" and len(line.split()) > 2 and line.split()[1].lower() in nets)]
     return re.sub(r"^\.subckt ring_open ", ".subckt ring_drive ", "\n".join(keep), count=1, flags=re.I | re.M)
+
+
 def cards(sub):
     """A subcircuit's element cards, each with its continuation lines; comments and the
     .subckt / .ends lines left out."""
@@ -1087,16 +1089,9 @@ def main():
     ap.add_argument("--work", default=None, help="work folder (default build/work/ilfd/CORNER_RATE)")
     ap.add_argument("--rows-of", default=None, help="judge the locked rows on a finished run's output, run nothing")
     ap.add_argument("--checks-of", default=None, help="the drawn checks' line from signoff's output, run nothing")
-    ap.add_argument("--ring-open", nargs=2, metavar=("RING", "OUT"), default=None,
-                    help="write the ring opened before its last stage (ring_open) from the ring's netlist, run nothing")
     ap.add_argument("--ring-drive", nargs=2, metavar=("RING", "OUT"), default=None,
                     help="write ring_open less its second stage (ring_drive) from the ring's netlist, run nothing")
     args = ap.parse_args()
-    if args.ring_open:
-        src, dst = args.ring_open
-        Path(dst).write_text("* The ring opened before its last stage (benches/ilfd.py --ring-open)\n"
-                             + open_ring(ring_subckt(Path(src).read_text())) + "\n")
-        return 0
     if args.ring_drive:
         src, dst = args.ring_drive
         Path(dst).write_text("* The ring's last stage and its load (benches/ilfd.py --ring-drive)\n"

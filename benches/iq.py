@@ -378,7 +378,7 @@ def alone_circuit(sim, lk, code, rate):
     (benches/ilfd.py): the ring's last stage at the ring's band on vreg, cut to the nodes' load
     (ring_lean_file), its inputs p2 / n2 from an ideal complementary pair at exactly twice the
     target with the ring's swing (vreg) and, as their ramp, p2's 10-90 % edge on the ring bench
-    (edge_cut_ps, at most 0.45 of its half period); op and on keep their route and the tap, vreg a
+    (edge_cut_ps, at most 0.45 of the ring's period); op and on keep their route and the tap, vreg a
     source at the ring's point. The regulator's bias input keeps its load, a diode after the
     blocks that keep the seed's draws; the ring's stage is drawn after them (ORDER's xring).
 

@@ -112,6 +112,8 @@ def test_the_ring_netlist_drives_without_its_second_stage():
     assert len(rows) == 76                                              # 108 less 32
     assert not any(n in ("p2", "n2") for f in rows for n in f[1:5])
     assert sum(f[2] in ("op", "on") for f in rows) > 0                  # the first stage's gates stay
+
+
 def _netlist(name):
     f = ROOT / "build/netlist" / f"{name}.spice"
     if not f.exists():

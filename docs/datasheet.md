@@ -450,6 +450,7 @@ The parts of the specification not built yet and the design-review targets misse
 - `iq-split-budget`: unmet: sigma of quadrature by contributor over 10 seeds at tt 400 (benches/iq.py --split, clean clone of 76141a8): converters 0.67 deg against 0.35, buffers and routes 0.93 against 0.30, rest (bias, reg, ring, tap, psdiv) 0.59 against 0.20; the divider 0.35 against 0.58 is within; the quadrature row is met (2.45 deg, run H), so nothing was re-cut (docs/design/iq.md); since then the buffers' clock path was doubled (6d16820: sigma of I - Q from the buffers 0.99 -> 0.49 deg in an eight-copy scratch deck, docs/design/obuf.md), the split not run again
 - `values-netlist-label`: tool: the values.csv of `signoff run signoff/foyl.toml` (kind models) labels every row's netlist "schematic" in CI run J, though each bench holding the divider simulated its extraction (each run folder's cells.spice reads "* The cells of bench NAME" and then "* ilfd, extracted by the project"; foyl_ilfd's values.csv reads "layout"); the README marks the rows from the run folders
 - `static-phase-drive`: unmet in CI run S (81ead66): 37.43 / 35.34 / 34.29 ps at 320 / 360 / 400 MHz against 30, as in run R (stretch row static_phase_error, tt); before: with ref and fb through their drivers in the part (R43) the spur bench reads 35.1 / 32.6 / 31.5 ps at 320 / 360 / 400 MHz against 30 (18.4 / 14.7 / 11.9 on ideal edges, CI run Q): the detector answers ref 26 ps slower than fb under the real drive; not mended (docs/failures.md, the logic and the spur bench)
+- `drive-two-cuts`: open (R43): the ring's last stage is cut two ways for the same node: the tap bench's ring_drive (benches/ilfd.py drive_ring: ring_open less its second stage, 76 MOS, its gates on p1 / n1 gone with it) and the divider and iq benches' ring_lean (lean_ring: those gates kept as gate loads, fingers merged by band, 52-68 MOS); without those gate loads op's fall read 285.8 against 271.2 ps in a divider-bench lock test (docs/design/ilfd.md, The drive cut to its node's load); the tap bench's rows met in CI runs S and T on ring_drive; one cut for the three benches was not made, the tap bench's figures would move without a whole CI run to show them
 - `static-levels`: open (R43): the logic's static levels (band, trim, pump code, pd, preset, sel_tap, S) come from the bench's sources in the ring, reg, ilfd, tap, iq, model, spur's ring runs, loop and standby decks; the pfd, cp, psdiv, obuf and spur loop decks take them through the logic's output cell; the top-level decks (loop, standby, iq) drive the IP's ref pin from the bench's pulse, as the SoC's clock reaches the pad
 - `standby-wake-ss`: unmet at ss: after a wake with the kept codes (band 7, trim 11), I and Q are inside 50 +- 2 % and 3 deg from 0.259 us after pd falls (the converters and the tap back), but leave them once preset has vctrl at vmid (0.948 V, from about 0.45 us): +-16 deg and 44-55 % to the run's end at 1 us, as a divider out of lock with band 7's ring below its lock point (1.0215 V) would; the divider's outputs were not saved (benches/wake.py --corner ss on ad1e13c; docs/design/standby.md, Wake; docs/failures.md, standby item 4); tt is back at 0.217 us and held to 2 us
 - `standby-window`: open: benches/standby.sp's one-cycle window (13-38 ns) read within 1 % of four cycles from 88 ns on the 1 mW circuit; since the power-down (ad1e13c) it reads a third high at tt (26.07 against 19.55 uW over 88-188 ns, a 188 ns copy of the deck); the row's figure over-reads; the window and its saved-run test (tests/test_standby_bench.py) were not changed (docs/design/standby.md, Window)

@@ -100,8 +100,8 @@ tap and the route, so these rings run 3.2–5.0 % slower than before (table belo
 copy's outputs (one level, its pairs' gates held) and its out on psdiv's mux input.
 
 The quadrant cases and the power (R43): each tap's `in` is the ring's op from its own copy of the ring
-opened before its last stage (`ring_open`, `build/netlist/ring_open.spice`, made by `make netlists`
-with `benches/ilfd.py --ring-open`, as the divider bench makes its own), its last stage driven at p2 /
+opened before its last stage (`ring_open`, from `benches/ilfd.py`, as the divider bench makes its
+own; since the split below, `ring_drive`), its last stage driven at p2 /
 n2 by the ideal sine clock 0..vreg (400 MHz at 0.8 V, 800 MHz at 1.0 and 1.2 V; the sine stays the
 source ahead of the stage), in band 7 at 0.8 V (the band that reaches 400 MHz there at ss), band 5 at
 1.0 V (the band picked for 800 MHz at tt, vreg 1.00 V) and band 2 at 1.2 V (ff's for 800 MHz, vreg
