@@ -175,13 +175,13 @@ datasheet:
 	@$(PYTHON) docs/datasheet.py $(if $(RUN),--run "$(RUN)")
 
 # The crossings of the specification's ranges (benches/crossings.toml, never CI): each block's
-# bench once at each of the four crossing corners at that corner's own temperature (the ring's
+# bench once at each of the five crossing corners at that corner's own temperature (the ring's
 # and regulator's rows would sweep -40 and 125 C), the divider at 400 MHz alone. One signoff sim
 # a bench and corner, CROSS_CORES at a time, longest first; logs in build/crossings/, and the
 # table docs/design/crossings.md is rewritten from them (benches/crossings.py).
 CROSS_CORES ?= 3
 CROSS_BENCHES ?= ilfd ring pfd tap tap_ring reg cp obuf psdiv
-CROSS_CORNERS ?= ss_cold:-40 ff_hot_lowv:125 ss_rc_low:125 ff_rc_high:-40
+CROSS_CORNERS ?= ss_cold:-40 ss_zero:0 ff_hot_lowv:125 ss_rc_low:125 ff_rc_high:-40
 crossings: netlists layout
 	@mkdir -p build/crossings
 	@echo "make crossings (signoff sim benches/crossings.toml BENCH --corner CROSSING --at temp=T [--at rate=400] -j 1) on $$(git describe --always --dirty), started $$(date -u '+%Y-%m-%d %H:%M UTC')" > build/crossings/run.txt

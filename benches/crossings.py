@@ -4,8 +4,9 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ("ss_cold", "ff_hot_lowv", "ss_rc_low", "ff_rc_high")
-HEADS = {"ss_cold": "ss -40 C 1.71 V, R/C high", "ff_hot_lowv": "ff 125 C 1.71 V, R/C low",
+CORNERS = ("ss_cold", "ss_zero", "ff_hot_lowv", "ss_rc_low", "ff_rc_high")
+HEADS = {"ss_cold": "ss -40 C 1.71 V, R/C high", "ss_zero": "ss 0 C 1.71 V, R/C high",
+         "ff_hot_lowv": "ff 125 C 1.71 V, R/C low",
          "ss_rc_low": "ss 125 C 1.71 V, R/C low", "ff_rc_high": "ff -40 C 1.89 V, R/C high"}
 BLOCKS = ("ring", "ilfd", "reg", "pfd", "cp", "tap", "tap_ring", "psdiv", "obuf")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.+?) \((.*)\) at (.*)$")
@@ -54,6 +55,8 @@ def table(folder):
                     s = float(m.group(1)) + float(m.group(2))
                     cpu_total += s
                     cpu.append(f"{b} {c} {s / 60:.1f}")
+        if all(per[c] is None for c in CORNERS):   # a block this run left out (CROSS_BENCHES)
+            continue
         names = []
         for c in CORNERS:
             for n in (per[c] or {}):

@@ -883,6 +883,11 @@ def bench(args):
         jobs = args.jobs or 1
     elif spice.under_signoff():
         jobs = args.jobs or 4
+        # The sweeps (about 40 CPU-minutes each) take make test's slots after the loop's runs
+        # (rank -3 against the loop's -10 and -5; benches/slots.py) and ahead of the seeds, so
+        # that CI does not end on them (CI run V: ss and ff 400 waited behind 16 runs of seeds).
+        import slots
+        slots.rank = -3
     else:
         jobs = args.jobs or 2
     out = {}

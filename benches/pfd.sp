@@ -1,4 +1,5 @@
-* Foyl pfd bench: reset pulse, late (R9), miss (R8), vctrl after a lost reference (R8, R21)
+* Foyl pfd bench: reset pulse, late (R9), miss (R8), vctrl after a lost reference (R8, R21),
+* one set a reference edge and the sign of the net pulse
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -24,6 +25,12 @@ Vf5  fs5 0 PWL(0 0 25.010n 0 25.060n {vdd} 37.510n {vdd} 37.560n 0 49.990n 0 50.
 + 100.040n {vdd} 112.490n {vdd} 112.540n 0 125.010n 0 125.060n {vdd} 137.510n {vdd} 137.560n 0
 + 149.990n 0 150.040n {vdd} 162.490n {vdd} 162.540n 0 175.010n 0 175.060n {vdd} 187.510n {vdd}
 + 187.560n 0 199.990n 0 200.040n {vdd} 212.490n {vdd} 212.540n 0)
+* F: the sign of up - dn: fb with ref at 25 ns, then 200 and 100 ps early and 100 and 200 ps late
+* at the edges of 50, 75, 100 and 125 ns, with ref again at 150 ns (each edge's pulses end well
+* inside its cycle, so the cycles are independent)
+Vf8  fs8 0 PWL(0 0 25n 0 25.05n {vdd} 37.5n {vdd} 37.55n 0 49.8n 0 49.85n {vdd} 62.3n {vdd}
++ 62.35n 0 74.9n 0 74.95n {vdd} 87.4n {vdd} 87.45n 0 100.1n 0 100.15n {vdd} 112.6n {vdd} 112.65n 0
++ 125.2n 0 125.25n {vdd} 137.7n {vdd} 137.75n 0 150n 0 150.05n {vdd} 162.5n {vdd} 162.55n 0)
 * E: locked loop piece (pfd, cp at 20 uA, lpf at 1.0 V); the last ref edge is at 75 ns
 Vr6  rs6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n 3)
 Vf6  fs6 0 PULSE(0 {vdd} 25n 50p 50p 12.45n 25n)
@@ -45,6 +52,7 @@ XDc4 rs  fs4 enb rc4 fb4 en4 vdd vss drive
 XDd5 rs  fs5 enb rd5 fb5 en5 vdd vss drive
 XDe6 rs6 fs6 enb re6 fb6 en6 vdd vss drive
 XDe7 rs6 fs6 enb re7 fb7 en7 vdd vss drive
+XDf8 rs  fs8 enb rf8 fb8 en8 vdd vss drive
 
 Xa  ra  fb0 en0 up0 upb0 dn0 dnb0 late0 miss0 vdd vss pfd
 Xb1 rb1 fb1 en1 up1 upb1 dn1 dnb1 late1 miss1 vdd vss pfd
@@ -54,13 +62,15 @@ Xc4 rc4 fb4 en4 up4 upb4 dn4 dnb4 late4 miss4 vdd vss pfd
 Xd5 rd5 fb5 en5 up5 upb5 dn5 dnb5 late5 miss5 vdd vss pfd
 Xe6 re6 fb6 en6 up6 upb6 dn6 dnb6 late6 miss6 vdd vss pfd
 Xe7 re7 fb7 en7 up7 upb7 dn7 dnb7 late7 miss7 vdd vss pfd
-* A to D hold no pump: its switches load up, upb, dn and dnb
+Xf8 rf8 fb8 en8 up8 upb8 dn8 dnb8 late8 miss8 vdd vss pfd
+* A to D and F hold no pump: its switches load up, upb, dn and dnb
 XSa  up0 upb0 dn0 dnb0 vdd vss cpsw
 XSb1 up1 upb1 dn1 dnb1 vdd vss cpsw
 XSb2 up2 upb2 dn2 dnb2 vdd vss cpsw
 XSc3 up3 upb3 dn3 dnb3 vdd vss cpsw
 XSc4 up4 upb4 dn4 dnb4 vdd vss cpsw
 XSd5 up5 upb5 dn5 dnb5 vdd vss cpsw
+XSf8 up8 upb8 dn8 dnb8 vdd vss cpsw
 XLa  late0 vdd vss ffd
 XMa  miss0 vdd vss ffd
 XLb1 late1 vdd vss ffd
@@ -77,6 +87,8 @@ XLe6 late6 vdd vss ffd
 XMe6 miss6 vdd vss ffd
 XLe7 late7 vdd vss ffd
 XMe7 miss7 vdd vss ffd
+XLf8 late8 vdd vss ffd
+XMf8 miss8 vdd vss ffd
 
 * E holds the pump at code 01 (20 uA) on its own bias, as in the part; the same at the largest
 * code, 11 = 30 uA (R8), on a second bias. The logic holds pd, preset and the code through its
@@ -121,6 +133,7 @@ XV7 vctrl7 vss vcld
 .control
 set num_threads=1
 save half ra fb0 up0 dn0 up4 dn3 late1 late2 late3 late4 miss5 miss6 vctrl vctrl7
++ up8 dn8 xa.qu xa.qd xb1.qu xb1.qd xb2.qu xb2.qd xc3.qu xc3.qd xc4.qu xc4.qd xf8.qu xf8.qd
 * 25 ps at most a step (1000 a reference cycle; the edges take the truncation error's own
 * steps): half the CPU of the 10 ps cap, the pulse widths within 1.1 %, the lost-ref steps
 * within 1.2 % (5 uV) of its figures at tt, ss and ff (docs/design/cost.md)
@@ -186,6 +199,46 @@ end
 if 1e3 * abs(vlo7 - v70) gt lost_ref_peak_mv
   let lost_ref_peak_mv = 1e3 * abs(vlo7 - v70)
 end
+* A, B, C and F: each flip-flop sets once at each of the reference edges at 50 to 150 ns (ref
+* and, 1.5 ns either side at most, fb): rising crossings of qu and qd counted in a window from
+* 5 ns before each edge to 20 ns after it; the fewest and the most at any edge of any case
+let pfd_sets_min = 99
+let pfd_sets_max = 0
+let nt = length(time)
+let tt = time[1,nt-1]
+foreach q xa.qu xa.qd xb1.qu xb1.qd xb2.qu xb2.qd xc3.qu xc3.qd xc4.qu xc4.qd xf8.qu xf8.qd
+  let qh = v($q) gt h
+  let qr = (qh[1,nt-1] - qh[0,nt-2]) gt 0.5
+  let k = 0
+  while k lt 5
+    let t0 = 45n + k * 25n
+    let w = qr * (tt gt t0) * (tt le t0 + 25n)
+    let sets = floor(mean(w) * length(w) + 0.5)
+    if sets lt pfd_sets_min
+      let pfd_sets_min = sets
+    end
+    if sets gt pfd_sets_max
+      let pfd_sets_max = sets
+    end
+    let k = k + 1
+  end
+end
+* F: net up - dn at each offset's edge (ps), in that edge's window; its sign follows fb - ref
+meas tran nua integ v(up8) from=45n to=70n
+meas tran nda integ v(dn8) from=45n to=70n
+meas tran nub integ v(up8) from=70n to=95n
+meas tran ndb integ v(dn8) from=70n to=95n
+meas tran nuc integ v(up8) from=95n to=120n
+meas tran ndc integ v(dn8) from=95n to=120n
+meas tran nud integ v(up8) from=120n to=145n
+meas tran ndd integ v(dn8) from=120n to=145n
+let pfd_net_m200_ps = 1e12 * (nua - nda) / (2 * h)
+let pfd_net_m100_ps = 1e12 * (nub - ndb) / (2 * h)
+let pfd_net_p100_ps = 1e12 * (nuc - ndc) / (2 * h)
+let pfd_net_p200_ps = 1e12 * (nud - ndd) / (2 * h)
+let pfd_sign_fb_early = (pfd_net_m200_ps lt 0) * (pfd_net_m100_ps lt 0)
+let pfd_sign_fb_late = (pfd_net_p100_ps gt 0) * (pfd_net_p200_ps gt 0)
+print pfd_sets_min pfd_sets_max pfd_sign_fb_early pfd_sign_fb_late pfd_net_m200_ps pfd_net_m100_ps pfd_net_p100_ps pfd_net_p200_ps
 print pfd_reset_ps late_fb_early late_fb_late late_in_lock miss_in_lock miss_on_lost_ref lost_ref_step_mv lost_ref_step_c3_mv lost_ref_peak_mv pfd_pulse_max_ps in_skew_rise_ps in_skew_fall_ps
 * the run's own CPU accounting, read by benches/core_minutes.py: ngspice's user + system time
 * from /proc/<its pid>/stat into cpu_seconds.txt in the run folder (rusage's analysis time is

@@ -341,7 +341,8 @@ def standby_levels(root):
 
 def crossings_state(root):
     """The crossings' table of docs/design/crossings.md (between its make crossings marks): its Run
-    line, the figures, and each missed one."""
+    line, the figures, each missed one, and each one the run printed but did not judge (a bold
+    cell that is not MISSED: benches/crossings.py's cell for any other status)."""
     f = root / "docs" / "design" / "crossings.md"
     text = f.read_text() if f.exists() else ""
     a, b = "<!-- make crossings: from here -->", "<!-- make crossings: to here -->"
@@ -352,14 +353,16 @@ def crossings_state(root):
     rows = [l for l in part.splitlines() if l.startswith("| ") and not l.startswith("| Block")]
     head = next(l for l in part.splitlines() if l.startswith("| Block"))
     cols = [c.strip() for c in head.strip("|").split("|")][3:]
-    n, missed = 0, []
+    n, missed, unjudged = 0, [], []
     for l in rows:
         c = [x.strip() for x in l.strip("|").split("|")]
         for name, cell in zip(cols, c[3:]):
             n += 1
             if "MISSED" in cell:
                 missed.append((c[0], c[1], c[2], name, cell.replace("**", "").replace(" MISSED", "")))
-    return {"run": run, "figures": n, "missed": missed}
+            elif cell.startswith("**"):
+                unjudged.append((c[0], c[1], c[2], name, cell.replace("**", "")))
+    return {"run": run, "figures": n, "missed": missed, "unjudged": unjudged}
 
 
 # ---- the rows ----
@@ -833,10 +836,12 @@ def build_datasheet(root, build, run_label=None, pending_path=None):
     L += model_section(run, build)
     cs = crossings_state(root)
     L += ["## The crossings (docs/design/crossings.md)", "",
-          f"Outside CI, each block's bench at the four crossings of the specification's ranges that "
-          f"the corners do not hold. Run: {cs['run']}. {len(cs['missed'])} of {cs['figures']} figures "
-          f"miss" + (":" if cs["missed"] else "."), ""]
+          f"Outside CI, each block's bench at five crossings: the four pairings of the specification's "
+          f"ranges that the corners do not hold, and ss at 1.71 V and 0 C. Run: {cs['run']}. "
+          f"{len(cs['missed'])} of {cs['figures']} figures miss" + (f" and {len(cs['unjudged'])} were not judged" if cs["unjudged"] else "")
+          + (":" if cs["missed"] or cs["unjudged"] else "."), ""]
     L += [f"- {b} `{r}` at {x}: {v} ({lim})" for b, r, lim, x, v in cs["missed"]]
+    L += [f"- {b} `{r}` at {x}, not judged: {v} ({lim})" for b, r, lim, x, v in cs["unjudged"]]
     L.append("")
     L += ["## Plots", ""]
     for name, cap in PLOTS:

@@ -22,8 +22,12 @@ def test_broken_and_missing_logs_are_shown_not_dropped(tmp_path):
     # a bench that crashed (no row line), one crossing's log missing, and an odd row line
     (tmp_path / "ring.ss_cold.log").write_text("ngspice: error: could not find a valid modelname\n")
     (tmp_path / "tap.ss_cold.log").write_text("row tap_ratio, could not be judged\n")
+    (tmp_path / "tap.ss_cold.time").write_text("Command exited with non-zero status 1\ncpu_s = 90.00 6.00\n")
     text = crossings.table(tmp_path)
-    assert "| ring | (no row printed) | | bench failed | not run | not run | not run |" in text
+    assert "| ring | (no row printed) | | bench failed | not run | not run | not run | not run |" in text
     assert "- ring at ss_cold: no row printed; its log ends: `ngspice: error" in text
     assert "| tap | tap_ratio |  | **-** (could not be judged) | not run |" in text
     assert "(no run.txt)" in text
+    assert "1.6 CPU-minutes in all; by bench and crossing: tap ss_cold 1.6." in text
+    # a block with no log at any crossing was not in the run (CROSS_BENCHES): no row for it
+    assert "| psdiv |" not in text

@@ -195,7 +195,8 @@ def test_corners_from_the_limits_file(sheet):
 
 def test_crossings_state_and_a_missing_table(tmp_path):
     cs = datasheet.crossings_state(ROOT)
-    assert cs["figures"] == 168 and len(cs["missed"]) == 7 and cs["run"].startswith("make crossings")
+    assert cs["figures"] == 230 and len(cs["missed"]) == 28 and cs["run"].startswith("make crossings")
+    assert [(u[0], u[1], u[3]) for u in cs["unjudged"]] == [("cp", "cp_preset_settle", "ss 0 C 1.71 V, R/C high")]
     (tmp_path / "docs/design").mkdir(parents=True)
     (tmp_path / "docs/design/crossings.md").write_text("# Crossings\n\nno table yet\n")
     with pytest.raises(datasheet.Missing, match="no table between"):

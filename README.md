@@ -33,7 +33,22 @@ its state, from the run named here:
   (seed 18, 3.30° against 3°; the next 2.80°, seed 17), which `signoff/pending` holds with its
   cause and attempts; foyl_ilfd **SIGNOFF PASS**; the three planted faults were caught; 570
   known-answer tests passed. Every figure below is run S's; the datasheet gives each point.
-- Before it: run R (f611fd1, 113 min 41 s, 806.7 CPU-minutes) failed on the quadrature rows
+- After it: run U (45db309, 133 min 7 s, 963.7 CPU-minutes) ran the detector with a reset held
+  until both masters are cleared, which is not kept: loop_lock missed at tt and ff 320 MHz and the
+  tt 360 point stopped (docs/failures.md, pfd, cp, lpf item 19), and runs of two benches (iq, spur)
+  stopped at their 110 minutes on a machine running 1.5-2 times slower than in run S.
+- Then run V (2d49d38, the detector's master clear widened, 22:17-00:17 UTC on 2026-12-26) was
+  stopped by hand at 120 min 31 s, CI's bound, with 66 of 105 sign-off runs ended (747.2
+  CPU-minutes in them): each run took 1.5-1.7 times its CPU in run S (the loop's points 2227-2678
+  CPU-s against 1476-1590). All seven loop runs locked (model_agreement 5.2-10.7 %, power 7.04 mW
+  at tt 400); at tt the spur bench read -75.2 / -75.3 / -74.0 dBc and a static phase error of 36.6
+  / 32.2 / 30.3 ps at 320 / 360 / 400 MHz; the detector's own rows were taken by `signoff sim`
+  (docs/design/pfd.md, One set an edge).
+- CI's own run of 21bd082 (01:21-03:21 UTC on 2026-12-27) stopped at its 120 minutes. Runs W to
+  AB, on clean clones of it and of the notes' commits since (03:39-06:14 UTC), were stopped by hand
+  once their ring runs had ended: the six took 1802 to 2286 CPU-s against run V's 1199 and run S's
+  780. At that speed CI's work takes three to four hours on 8 cores (docs/failures.md, CI items).
+- Before run S: run R (f611fd1, 113 min 41 s, 806.7 CPU-minutes) failed on the quadrature rows
   (seeds 17 and 18 at 3.25° and 4.13°, seed 28 no value); run Q (73a695f, before R43 and the
   power-down) passed 68 of 68.
 

@@ -499,6 +499,26 @@ a bench is named.
     benches/crossings.toml pfd --corner ss_rc_low` on 9da1015; the deck of 73a695f on the same
     cells 49.1 mV, met). Cause: the pump's current is now the bias's, 12 % high there (item 17).
     Fix: none yet, the same as item 17's; pending `crossings-pfd-ss-rc-low`.
+19. **Two sets a reference edge with slow transistors at 1.71 V below about 0 °C** (the pfd
+    bench's rows pfd_sets_min/max and pfd_sign_fb_early/late, added for it; make crossings: at ss
+    −40 °C R/C high sets 0 and 2, both signs wrong; at 0 °C sets 0 and 2, the sign with fb late
+    wrong; met at tt, ss and ff). Cause: the reset ends once qu and qd fall, 178 ps before the
+    master's inverter raised mbu at ss −40 °C (scratch deck, one detector), so with ref still high
+    the master sets again, and its slave; the bench had read only each case's first pulse.
+    Attempt 1 (branch pfd-reset-hold, 45db309, not kept): rst held until mbu and mbd are both high
+    (a hold NAND on a third input of the reset NAND): one set an edge at every corner and crossing,
+    reset 25 / 29 / 21 ps longer at tt / ss / ff, but in CI run U loop_lock read 0 at tt 320 and ff
+    320 (the settling run's fb up to 54.4 ps from ref against 50, still moving 10 ps a cycle) and
+    the tt 360 point's probe saw no pulse in its first cycle; not traced. Fix (attempt 2): the
+    masters clear faster than the loop, the clear NMOS 0.42 → 1.26 µm and the master's inverter
+    0.42/0.84 → 0.84/1.68: mbu now rises 106 ps before rst falls at ss −40 °C; one set an edge and
+    the right sign at tt, ss, ff and the five crossings, reset 16 / 21 / 14 ps longer; the loop bench
+    (`signoff sim signoff/foyl.toml loop --corner C --at rate=R -j 1`) locks at tt 320, ff 320 and
+    tt 360, its settling run's fb at most 43.6 / 32.3 / 37.6 ps from ref in the last ten cycles
+    (31.7 at tt 320 with the narrow clear).
+    That figure moves up to 20 ps from cycle to cycle at the settling run's 50 ps step (the
+    behavioural divider's edges), so attempt 1's 54.4 ps may have been that noise as much as the
+    hold (docs/design/pfd.md, One set an edge).
 
 ## Design failures: tap, psdiv, obuf (digital-edge leaves)
 
@@ -1352,6 +1372,35 @@ Cause of the rest: iq (30 seeds at 4.5-7.0, three sweeps at 24-28) and the loop 
 CPU-minutes less (pending R19-ci-budget, R31-ci-wall; docs/design/cost.md, CI's cost (CI run S)).
 CI run T on 2086a25 (the same benches) took 75 min 6 s and 579.4 with the same verdicts.
 
+### CI: the CI of 402302b and run V stopped at their 120 minutes (R31)
+Seen: CI's run of 402302b (18:57-20:57 UTC 2026-12-26) was stopped at 119 min 57 s while it waited
+for the sign-off runs, so it did not land (its last line counted 31.2 CPU-minutes, the runs not yet
+reaped); run V (`bash .ci/run` on a clean clone of 2d49d38, 22:17 UTC) was stopped by hand at 120
+min 31 s with 66 of 105 sign-off runs ended, every loop run locked. Cause: the machine: each run took
+1.5-1.7 times its CPU in run S (the loop's points 2227-2678 CPU-s against 1476-1590; in run U two
+hours before, the ring 27.0 CPU-minutes against 13.0), and a Python loop took up to 1.6 times its
+lone CPU with eight copies at once (21:00 UTC). In run V the iq sweeps at ss and ff 400 (about 40
+CPU-minutes each) waited behind 16 seed runs. Fix: the sweeps now take the slots after the loop's
+runs (rank -3, benches/iq.py), so that they no longer wait behind the seeds (not yet run in a
+CI run); the work itself is not cut (R19, R31 pending).
+
+### CI: CI's run of 21bd082 stopped at its 120 minutes; runs W to AB read 1.5-1.9 times run V's CPU (R31)
+Seen: CI's run of 21bd082 (01:21-03:21 UTC 2026-12-27) was stopped at 119 min 56 s while it waited
+for the sign-off runs. Runs W and X (`bash .ci/run` on clean clones of 21bd082, empty HOME, nothing
+else running, from 03:39 and 03:56 UTC) were stopped by hand at 10 and 20 minutes, once their six
+ring runs had ended: 2134 and 2286 CPU-s against run V's 1199 and run S's 780 (the ring's tt -40 C
+run 406 and 470 against 230 in run V). Alone, that deck took 311 CPU-s at 03:23 (`signoff sim`) and
+219 at 03:55 UTC (`ngspice -b`), and a divider-alone trim deck 53-64 alone and 54-70 with eight
+copies at once (04:17-04:21 UTC): eight runs at once cost each about what one costs alone; the
+machine as a whole runs slower, and its speed moves by a third within minutes. At run X's speed (2.9
+times run S's on the ring) CI's work, 626 CPU-minutes in run S, is about 1800, some four hours on 8
+cores, and the loop's whole run (68 CPU-minutes in run V) passes its 110-minute time-out. Tried: a
+seed's runs at a 40 ps max step for 20, a third less CPU, moved its quadrature error
+(docs/design/cost.md, Tried and not taken); no cut that keeps every row's method was found. Runs Y
+and Z (on 345d4f6, from 04:37 and 05:19 UTC), AA (on 11fb90a, 05:52 UTC) and AB (on b736a4c, 06:03
+UTC) were stopped the same way: their ring runs took 1816 and 1802 CPU-s, and 1818 and 1870 for five
+of the six. Not mended (R19, R31).
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs of 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and
@@ -1384,8 +1433,9 @@ flow/flow.tcl` on the tree after each cut of the tap logic (docs/design/flow.md,
 
 ## Failures: the crossings (make crossings, benches/crossings.toml)
 
-Runs: `make crossings` on 569fc10 with benches/crossings.toml (2026-12-24, build/crossings/; the
-table in docs/design/crossings.md). Not re-designed yet; each is a pending row.
+Runs: `make crossings` on 569fc10 with benches/crossings.toml (2026-12-24, build/crossings/),
+items 1-5, and on 40c8ab3 at five crossings with ss 0 C (2026-12-26; the table in
+docs/design/crossings.md), items 6-8. Not re-designed yet; each is a pending row.
 
 1. **tap at ss -40 C 1.71 V (R/C high): tap_ratio 0, tap_quadrant_steady 0.** In band 0 at vreg
    0.8 V the ring runs at 56.4 MHz and the tap gave under three output edges (no division); band 7
@@ -1394,7 +1444,7 @@ table in docs/design/crossings.md). Not re-designed yet; each is a pending row.
    crossing the band search picks band 7 at 1.0 V (the divider's run), where the tap divides.
    Which of the three locked quadrant cases moved the bench does not print; not traced.
 2. **tap at ss 125 C 1.71 V (R/C low): tap_quadrant_steady 0** (tap_ratio 2 at all six points);
-   not traced, as in item 1.
+   not traced, as in item 1. Met in the run on 40c8ab3, with R43's drive in the tap bench.
 3. **cp at ss -40 C: cp_preset_settle 24.6 mV against 5** (from a discharged filter; 5.9 mV from
    the high side; 0.25-1.14 mV at the other crossings). The preset follower is slower cold and
    slow; its settling was not re-timed.
@@ -1406,6 +1456,14 @@ table in docs/design/crossings.md). Not re-designed yet; each is a pending row.
 5. **pfd at ss 125 C (R/C low): lost_ref_peak 51.5 mV against 50** (20.2-39.5 mV at the other
    crossings). Probably the filter's capacitors at their low corner under the same pulse-limited
    charge; not checked by a run.
+6. **tap at ss -40 C (R/C high): tap_quadrant_turns 0** in the tap bench since R43's drive
+   (tap_quadrant_steady met there now), and tap_ratio 0 in the tap_ring bench at band 0 (54.2
+   MHz in), as in item 1. Not traced.
+7. **tap_ring at ss 0 C (R/C high): tap_ratio 2.0204 against 1.99-2.01** at its top point (band 5
+   at 1.2 V, 1306.6 MHz in; 2 at the other five): the output lost about one edge in a hundred at the
+   fastest input. Not traced.
+8. **obuf at ss 0 C (R/C high): obuf_switched_dead 0**, as item 4 at the other two R/C-high
+   crossings. Not traced.
 
 ## Failures: the drift bench (make drift, benches/drift.py, R10)
 

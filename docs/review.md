@@ -2,7 +2,7 @@
 
 Each finding of the plan's design review (R1–R13, "Foyl design review of the plan", first round;
 R14–R25, its second round on the first transistor loop; R26–R36, its third round on the quadrature chain; R37–R41, its fourth round; R42–R43, its fifth) and each case of the second review of the
-plan (S1–S5), the register faults the cal bench found (RF1), the test or run that shows it handled, and its state. "Done" means the named test ran in this tree and shows it; "in block" means the fix is
+plan (S1–S5), the register faults the cal bench found (RF1), the detector fault its bench found (PF1), the test or run that shows it handled, and its state. "Done" means the named test ran in this tree and shows it; "in block" means the fix is
 built into the block and the named test is planned with the part that will run it; "pending"
 names the item of `signoff/pending` that holds it.
 
@@ -50,6 +50,7 @@ names the item of `signoff/pending` that holds it.
 | R35 | stronger injection loaded the ring | two lvt inverters a side on vreg inside the divider drive its coupling MIMs | each ring output sees 7.6–18.3 fF (tt .ac at 800 MHz); `ring` bench at ss: band_high 1367.8 / 1165.2 MHz at −40 / 125 °C; band rows at every corner in CI (README) | done at ss; see the README |
 | R36 | the iq bench's share was below its own floor | seeds eight at a time (`signoff run -j` on every core), one tap start a seed, trim tests of a seed on the divider alone with the same draws (`alone_check`) | `iq` bench's CPU-minutes by kind (ring, trim, iq, checks); `.ci/run`'s wall time | unmet: the iq bench's trim tests stop where their lock test has failed (the same answers at tt, ss and ff; `tests/test_iq_measure.py`); pending iq-cost; figures in the README |
 | RF1 | three register faults: an S = 3 override taken, two recalibrates 30 ns apart cancelled, a refused CTRL write changed fields | foyl_regs refuses S = 3 in OVR as in CTRL, a refused write changes nothing, a recalibrate is held in pclk until the reference domain has taken the one before; foyl_seq no longer drops a write in the bias wait or with standby | cal cases override_s_undefined, refused_ctrl, recal_pairs, recal_in_wake_bias, rate_in_wake_bias, recal_with_standby: each missed on the unmended RTL and passes on the mended (make cal, runs M1 and M5 of docs/design/logic.md) | done |
+| PF1 | two sets an edge with slow transistors below 0 °C | masters clear faster than the reset loop (clear NMOS 1.26 µm, inverter 0.84/1.68) | pfd rows pfd_sets_min/max, pfd_sign_fb_early/late at tt, ss, ff and five crossings | done |
 | R37 | the sign-off's cost shares could not hold their runs | each bench costed bottom up (docs/design/iq.md, ilfd.md, model.md, spur.md, cost.md: "Cost (R37)"); the decks' CPU from ngspice's own utime + stime (the table had counted their wall time); every ngspice run of the sign-off in one of the cores' slots, a deck's from its init (benches/slots.py, signoff/foyl.toml [spice] init), served by rank (the loop's whole run, then its points) and first ask, -j 56; one ngspice session a search (benches/ngsession.py) | CI run Q: 82 min 57 s and 615.8 CPU-minutes against 60 and 450 (run O 74 min 17 s, 561.0; run N 86 min 48 s, 665.8); the bench table against .ci/run's count; the two-core case stated in the README | unmet: pending R19-ci-budget, R31-ci-wall and the cost rows |
 | R38 | the fix for model_agreement lengthened a run the ten cycles never see | the ten cycles from the settling run's filter state, the lock vctrl within 80 ppm, the drift before the step printed and required under 2 ps, q_sw in the model (benches/foyl.py, model/loop.py) | `loop` bench in CI runs L and N: tencyc_drift_ps 25.5–77.0 at the six two-run points, so no step_err_pct; tests/test_loop_judge.py, test_loop_settle_cut.py | met with R42: every two-run point at rest and model_agreement met in CI run Q (see R42) |
 | R39 | the ring's re-size target asked for nothing | the plan's next step: the ring drawn in Magic Tcl | — | open |

@@ -112,6 +112,10 @@ here).
   ratio_s2 10 -> 10.0004, ratio_tap_s2 10 -> 9.99946, fb_delay_ns 0.74442 -> 0.75041,
   iclk_cap_ff 1.9003 -> 1.86994; the psdiv notes kept 10 ps when 20 ps moved fb_delay_ns by
   3 ps (docs/design/psdiv.md, "Bench cost"). Not taken: about 1.2 CPU-minutes for three corners.
+- **A seed's runs at a 40 ps step** (seed 1 at tt 400, run V's decks of 2d49d38 under `ngspice -b`,
+  2026-12-27): the iq run 154.8 -> 99.8 CPU-s and the divider-alone trim test at
+  code 8 56.5 -> 38.0, but quad_err_deg 0.7515 -> 0.9270 and quad_fall_err_deg 0.8908 -> 1.3903;
+  ngspice's own step is at the 20 ps cap nearly everywhere (7344 points in 145 ns). Not taken.
 
 ## Windows that stay
 

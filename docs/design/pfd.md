@@ -55,7 +55,9 @@ wire loads of the developers' guide on every inner net (1 fF a gate input + 2 fF
 | inverters | 0.42/0.15 N, 0.84/0.15 P | minimum, PMOS twice for equal edges |
 | NAND2 | 0.84 N stacked, 0.84 P | stacked NMOS twice as wide |
 | NOR2 | 0.42 N, 1.68 P stacked | stacked PMOS four times |
-| AOI21 | 0.84 N stack, 0.42 N, 1.68 P | as NAND/NOR |
+| AOI21 | 0.84 N stack, 0.42 N, 1.68 P | as NAND/NOR (the master's reset input: below) |
+| master clear (the AOI21's reset input) | 1.26/0.15 N | the master clears while the reset lasts: at ss −40 °C 1.71 V mbu rises 106 ps before rst falls (178 ps after it at 0.42 µm, when the master set again) |
+| master inverter (mbu, mbd) | 0.84 N, 1.68 P | twice the minimum, for the same race |
 | slave NOR | 0.84 N, 2.5 P | short reset: its fall ends the reset pulse |
 | reset NANDs | 1.68/0.15 N and P | drive the four reset inputs quickly |
 | late line | 4 × 0.42/0.35 N, 0.84/0.35 P after two minimum inverters | the pulse limit and `late`: 0.98 ns at tt, 1.29 at ss, 0.75 at ff on the pulse (1.07 ns at L = 0.5 and ~1 ns at 0.45 in the first cut; 0.35 keeps the lost-reference peak under 50 mV at ss) |
@@ -63,11 +65,18 @@ wire loads of the developers' guide on every inner net (1 fF a gate input + 2 fF
 
 ## Figures
 
-Bench `benches/pfd.sp`: eight detectors, one a case (A: ref and fb together; B: fb 50 ps late and
+Bench `benches/pfd.sp`: nine detectors, one a case (A: ref and fb together; B: fb 50 ps late and
 early; C: fb 1.5 ns early and late; D: ref, fb, fb, ref at ±10 ps; E: the reference lost after
 75 ns, with the pump at code 01 = 20 µA and, in a second copy, at code 11 = 30 µA, and the
-filter), `tran 10p 175n 0 25p` (a 25 ps cap since the R37 cost cut; the 10 ps figures in the
-section below). Each detector is driven and loaded as in the part (R43):
+filter; F: fb 200 and 100 ps early and 100 and 200 ps late at the edges of 50, 75, 100 and
+125 ns, each cycle's pulses over well inside it), `tran 10p 175n 0 25p` (a 25 ps cap since the
+R37 cost cut; the 10 ps figures in the section below). In A, B, C and F the deck counts the
+rising crossings of qu and qd in a window from 5 ns before each reference edge of 50 to 150 ns
+to 20 ns after it, and prints the fewest and the most (rows pfd_sets_min and pfd_sets_max:
+exactly one set an edge); in F it integrates up − dn over each edge's window (pfd_net_*_ps) and
+prints whether its sign follows fb − ref (rows pfd_sign_fb_early and pfd_sign_fb_late). Case F
+costs 1.23 times the eight-detector deck: 489.3 against 396.6 CPU-s at tt, side by side on the
+same cells. Each detector is driven and loaded as in the part (R43):
 
 - **ref and fb**: the ideal edges (the cases' offsets) go through kit inverter pairs, each
   detector its own. fb's is psdiv's output pair (0.42/0.84 into 1.26/2.52 µm, xschem/psdiv.sch)
@@ -147,6 +156,41 @@ The same run with the final line (L = 0.35): locked = 1, power 5.65 mW, quadratu
 within 11.1 ps of ref in the last ten cycles, first-cycle phase error −707 ps, step_err_pct 41.5:
 the loop locks, but `model_agreement` needs the limit in the model.
 
+**One set an edge.** In cases A, B, C and F each flip-flop sets once a reference edge and the net
+pulse's sign follows fb − ref at tt, ss and ff and at the five crossings of the ranges
+(`signoff sim signoff/foyl.toml pfd --corner C -j 1` and `signoff sim benches/crossings.toml pfd
+--corner X --at temp=T -j 1` with xschem/pfd.sch of 18b6ed4, 2026-12-26, with other runs beside;
+the crossings' whole table in docs/design/crossings.md):
+
+| figure | tt | ss | ff | ss −40 °C | ss 0 °C | ff 125 °C 1.71 V | ss 125 °C R/C low | ff −40 °C R/C high | want |
+|---|---|---|---|---|---|---|---|---|---|
+| pfd_reset_ps | 299.3 | 389.6 | 239.9 | 381.7 | 382.1 | 294.1 | 389.6 | 239.9 | ≥ 150 |
+| pfd_sets_min / max | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| pfd_sign_fb_early / late | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| late and miss rows (five) | met | met | met | met | met | met | met | met | |
+| lost_ref_step_mv / _c3_mv | 0.421 / 0.636 | 0.440 / 0.678 | 0.384 / 0.572 | 0.496 / 0.388 | 0.327 / 0.447 | 0.517 / 0.776 | 0.666 / 1.005 | 0.186 / 0.283 | ≤ 15 |
+| lost_ref_peak_mv | 38.21 | 42.13 | 33.26 | 18.26 | 27.42 | 44.46 | **54.52** | 19.43 | ≤ 50 |
+
+The race these rows guard: the reset ends once qu and qd fall, and by then each master must be
+held cleared, its inverter having raised mbu (mbd); a master left uncleared with ref (fb) still
+high sets again, and its slave with it. With the master's clear NMOS at 0.42 µm and its inverter
+at the minimum, mbu rose 178 ps after rst fell at ss −40 °C 1.71 V and the flip-flops set twice
+at ss −40 °C and 0 °C (docs/failures.md, pfd, cp, lpf item 19); at 1.26 µm and 0.84/1.68 it
+rises 106 ps before rst falls there and 96 ps before at tt (a scratch deck of one detector, ref and
+fb together, driven and loaded as in the bench). The reset pulse is 14–21 ps longer for it
+(283.0 / 368.9 / 225.4 ps at tt / ss / ff before). The loop bench locks with it at tt 320, ff 320
+and tt 360 MHz (`signoff sim signoff/foyl.toml loop --corner C --at rate=R -j 1`): its settling
+run rests with fb 31.3 / 29.7 / 31.5 ps after ref (30.3 at tt 320 with the narrow clear, run side
+by side) and at most 43.6 / 32.3 / 37.6 ps in the last ten cycles, against 50; in CI run V
+(2d49d38) every loop run locked, model_agreement 5.2-10.7 %. The spur bench (run V at tt;
+`signoff sim signoff/foyl.toml spur --corner C -j 3` on 2d49d38 at ss and ff) reads ref_spur
+−75.2 / −75.3 / −74.0 dBc at tt, −74.8 / −73.3 / −69.5 at ss and −74.2 / −85.5 / −73.3 at ff
+(320 / 360 / 400 MHz), and a static phase error of 36.6 / 32.2 / 30.3 ps at tt (37.4 / 35.3 /
+34.3 in run S; pending `static-phase-drive`). The model bench in run V: bandwidth 1.92–2.69
+MHz, phase margin 60.4–63.2°, lock time 17.9–18.1 µs, jitter 9.12 ps at ss 400 (9.06 in run S),
+of which the pump's share, which follows the detector's on-time, 4.49 ps. The lost-reference
+peak at ss 125 °C with low R/C misses as before (below).
+
 ## Bench cost (run H): not cut
 
 Run H took 19.8 CPU-minutes for the three corners (up to 6.9 a run): eight detectors, two pumps
@@ -177,20 +221,11 @@ to the 10 ps figures at this cost (docs/design/cost.md).
 
 ## Limits of this cut
 
-- The crossings with the real bias (`signoff sim benches/crossings.toml pfd --corner X` on the
-  tree of 9da1015, one at a time; the table of docs/design/crossings.md is not regenerated here):
-
-  | figure | ss −40 °C 1.71 V R/C high | ff 125 °C 1.71 V R/C low | ss 125 °C 1.71 V R/C low | ff −40 °C 1.89 V R/C high | want |
-  |---|---|---|---|---|---|
-  | pfd_reset_ps | 358.5 | 279.7 | 368.9 | 225.4 | ≥ 150 |
-  | late and miss rows (five) | met | met | met | met | |
-  | lost_ref_step_mv / _c3_mv | 0.366 / 0.303 | 0.516 / 0.773 | 0.664 / 1.003 | 0.181 / 0.276 | ≤ 15 |
-  | lost_ref_peak_mv | 18.25 | 44.42 | **54.53** | 19.43 | ≤ 50 |
-
-  At ss 125 °C R/C low the peak misses: the deck of 73a695f on the same cells read 49.1 mV
-  there, so the bias's current, 12 % high at that crossing (docs/design/cp.md, Not yet shown),
-  takes the row past its limit (pending `crossings-pfd-ss-rc-low`; make crossings on 569fc10
-  had read 51.5 mV on older cells). At ff 125 °C R/C low the peak is 44.4 mV (39.5 in that run).
+- The crossings with the real bias: the table of "One set an edge" above. At ss 125 °C R/C low
+  the peak misses: the deck of 73a695f on the cells of 9da1015 read 49.1 mV there, so the bias's
+  current, 12 % high at that crossing (docs/design/cp.md, Not yet shown), takes the row past its
+  limit (pending `crossings-pfd-ss-rc-low`; make crossings on 569fc10 had read 51.5 mV on older
+  cells). At ff 125 °C R/C low the peak is 44.5 mV (39.5 in that run).
 - The detector's gain saturates at ±τ, the line's length (0.75–1.29 ns over corners), and the
   pump's net pulse at ±(τ − reset): +509 / −532 ps at ff and +680 / −706 ps at tt 400, +910 /
   −942 ps at ss (the loop bench's pfd deck, `measure.pfd_limit`; ff and tt in the loop runs of
