@@ -25,31 +25,24 @@ complete the loop.
 Every binding row of the specification, its limit, its figure at each corner where it ran, and
 its state, from the run named here:
 
-- **Run S**, CI's run: `bash .ci/run` on a clean clone of 81ead66 with an empty HOME and nothing
-  else running, 8 cores, 02:39-04:04 UTC on 2026-12-26: 84 min 49 s, 626.3 CPU-minutes in all
-  processes, exit 0 (every block bench driven and loaded as in the part, R43, the divider-alone
-  trim tests among them; the output buffers' clock path re-cut).
-- foyl **SIGNOFF OPEN**, 67 of its 68 spec items passed: quadrature misses at one seed of 30
+- **Run AD**, CI's run: `bash .ci/run` on a clean clone of 212cf73 with an empty HOME and
+  nothing else running, 8 cores, 08:39-10:36 UTC on 2026-12-27: 116 min 24 s, 874.5 CPU-minutes in
+  all processes, exit 0 (the detector's masters cleared before its reset ends, with its rows of
+  one set an edge and the net charge's sign).
+- foyl **SIGNOFF OPEN**, 71 of its 72 spec items passed: quadrature misses at one seed of 30
   (seed 18, 3.30° against 3°; the next 2.80°, seed 17), which `signoff/pending` holds with its
-  cause and attempts; foyl_ilfd **SIGNOFF PASS**; the three planted faults were caught; 570
-  known-answer tests passed. Every figure below is run S's; the datasheet gives each point.
-- After it: run U (45db309, 133 min 7 s, 963.7 CPU-minutes) ran the detector with a reset held
-  until both masters are cleared, which is not kept: loop_lock missed at tt and ff 320 MHz and the
-  tt 360 point stopped (docs/failures.md, pfd, cp, lpf item 19), and runs of two benches (iq, spur)
-  stopped at their 110 minutes on a machine running 1.5-2 times slower than in run S.
-- Then run V (2d49d38, the detector's master clear widened, 22:17-00:17 UTC on 2026-12-26) was
-  stopped by hand at 120 min 31 s, CI's bound, with 66 of 105 sign-off runs ended (747.2
-  CPU-minutes in them): each run took 1.5-1.7 times its CPU in run S (the loop's points 2227-2678
-  CPU-s against 1476-1590). All seven loop runs locked (model_agreement 5.2-10.7 %, power 7.04 mW
-  at tt 400); at tt the spur bench read -75.2 / -75.3 / -74.0 dBc and a static phase error of 36.6
-  / 32.2 / 30.3 ps at 320 / 360 / 400 MHz; the detector's own rows were taken by `signoff sim`
-  (docs/design/pfd.md, One set an edge).
-- CI's own run of 21bd082 (01:21-03:21 UTC on 2026-12-27) stopped at its 120 minutes. Runs W to
-  AB, on clean clones of it and of the notes' commits since (03:39-06:14 UTC), were stopped by hand
-  once their ring runs had ended: the six took 1802 to 2286 CPU-s against run V's 1199 and run S's
-  780. At that speed CI's work takes three to four hours on 8 cores (docs/failures.md, CI items).
-- Before run S: run R (f611fd1, 113 min 41 s, 806.7 CPU-minutes) failed on the quadrature rows
-  (seeds 17 and 18 at 3.25° and 4.13°, seed 28 no value); run Q (73a695f, before R43 and the
+  cause and attempts; foyl_ilfd **SIGNOFF PASS**; the three planted faults were caught; 571
+  known-answer tests passed. Every figure below is run AD's; the datasheet gives each point.
+- Run AD held CI's 120 minutes by 3.6: its benches, run S's but for the detector's deck, took
+  1.4 times run S's CPU (a bench table of 815.4 CPU-minutes against 588.8; the ring's six runs 22.1
+  against 13.0). CI's own runs of 402302b, 21bd082 and b364752, on the detector's fix and the notes
+  since, stopped at their 120 minutes; run V was stopped by hand at 120 minutes, and runs W to AC
+  at 10-20 minutes once their ring runs showed a slower machine (docs/failures.md, CI items;
+  pending R19-ci-budget, R31-ci-wall).
+- Before: run S (81ead66, 84 min 49 s, 626.3 CPU-minutes), on the detector that set twice an edge
+  below about 0 °C at ss 1.71 V (docs/failures.md, pfd, cp, lpf item 19), had run AD's verdicts on
+  the 68 rows it had; run R (f611fd1, 113 min 41 s, 806.7 CPU-minutes) failed on the quadrature
+  rows (seeds 17 and 18 at 3.25° and 4.13°, seed 28 no value); run Q (73a695f, before R43 and the
   power-down) passed 68 of 68.
 
 The divider is drawn (`layout/ilfd.tcl`, docs/plots/ilfd_layout.png): **every figure marked (x)
@@ -58,7 +51,7 @@ each run folder's `cells.spice`, under signoff's title line "* The cells of benc
 "* ilfd, extracted by the project"; the `values.csv` of foyl's run labels every row
 "schematic", pending `values-netlist-label`); the rest are on schematics (blocks not drawn).
 Where a row runs at several points, the figure is the worst; the generated datasheet
-(`docs/datasheet.md`, from run S) gives every point.
+(`docs/datasheet.md`, from run AD) gives every point.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -74,13 +67,13 @@ Where a row runs at several points, the figure is the worst; the generated datas
 | trim_phase / trim_duty (400) (x) | ≤ 3°, ≤ 2 % | 1.09° / 0.74 % | 0.78° / 0.35 % | 1.00° / 1.01 % | met |
 | bandwidth (320/360/400) (x) | 1–3 MHz | 2.00 / 2.06 / 2.08 | 2.56 / 2.27 / 2.69 | 1.92 / 2.19 / 1.97 | met (model) |
 | phase_margin (x) | ≥ 50° | 63.0–63.2 | 60.7–62.9 | 60.4–60.7 | met (model) |
-| jitter (ss 400) (x) | ≤ 15 ps | — | 9.06 | — | met (model) |
+| jitter (ss 400) (x) | ≤ 15 ps | — | 9.12 | — | met (model) |
 | lock_time (x) | ≤ 25 µs | 18.0–18.1 | 17.9–18.0 | 18.0–18.1 | met (model) |
-| ref_spur (320/360/400) (x) | ≤ −35 dBc | −77.3 / −72.9 / −72.6 | −76.5 / −74.6 / −70.8 | −74.6 / −73.9 / −73.0 | met (ref and fb through their drivers) |
+| ref_spur (320/360/400) (x) | ≤ −35 dBc | −75.2 / −75.3 / −74.0 | −74.8 / −73.3 / −69.5 | −74.2 / −85.5 / −73.3 | met (ref and fb through their drivers) |
 | loop_lock (320 / 400; tt 360 swallow) (x) | 1 | 1 / 1; 1 | 1 / 1 | 1 / 1 | met |
-| model_agreement (320 / 400) (x) | ≤ 20 % | 6.96 / 7.06 (whole run) | 11.14 / 11.62 | 5.40 / 5.57 | met: each two-run point at rest before its step (tencyc_drift_ps 0.12–0.48 ps a cycle against 2; tt 360, not a point of the row, 7.10 %) |
+| model_agreement (320 / 400) (x) | ≤ 20 % | 6.05 / 5.94 (whole run) | 10.56 / 10.74 | 5.23 / 5.56 | met: each two-run point at rest before its step (tencyc_drift_ps 0.11–0.56 ps a cycle against 2; tt 360, not a point of the row, 6.35 %) |
 | power (400) (x) | ≤ 14 mW | 7.04 mW (the whole transistor run) | — | — | met |
-| static_phase_error (stretch; tt only, 320 / 360 / 400) (x) | ≤ 30 ps | 37.4 / 35.3 / 34.3 | — | — | missed (pending `static-phase-drive`; run Q 18.4 / 14.7 / 11.9 on ideal edges) |
+| static_phase_error (stretch; tt only, 320 / 360 / 400) (x) | ≤ 30 ps | 36.6 / 32.2 / 30.3 | — | — | missed (pending `static-phase-drive`; run Q 18.4 / 14.7 / 11.9 on ideal edges) |
 | power_stretch (stretch) (x) | ≤ 10 mW | 7.04 mW | — | — | met |
 | standby_power (stretch, the project's row; no limit in the specification) (x) | — | 26.26 µW | 36.25 µW | 27.24 µW | printed (run Q 1036 / 922 / 1394 µW before `pd` reached the converters and the tap); I and Q back 0.217 µs after a wake at tt, inside the 2 µs bias and preset wait (make wake, docs/design/standby.md) |
 | cal_failures, cal_lock_time | 0, ≤ 25 µs | 0, 22.25 µs (the cal bench) | — | — | met (RTL around the plant) |
@@ -118,10 +111,10 @@ both sign-off configurations, simulates its extraction (`VIEW=behav` needs neith
 tt 400 (the loop bench's run on 77180f1). `make loop CORNER=ss RATE=320` picks another corner
 (tt, ss, ff) and rate (320, 360, 400); an unknown one stops at once with the valid list (`make
 point` checks a pair alone). `python3 benches/foyl.py loop --two-runs` runs CI's settling run and
-ten transistor cycles instead (23.9–26.5 CPU-minutes a point in run S, the cores full). `make
+ten transistor cycles instead (27.5–32.4 CPU-minutes a point in run AD, the cores full). `make
 loop VIEW=behav` runs the behavioural loop (no kit, no netlists; 42.5 CPU-seconds, Quick targets).
 
-**`make test`** took 84 min 49 s on 8 cores and 626.3 CPU-minutes in run S, and 75 min 6 s and 579.4 in run T (2086a25: run S's benches, with notes since; the same verdicts) (113 min 41 s and 806.7 in run R, 82 min 57 s and 615.8 in run Q) (CI's cost by bench:
+**`make test`** took 116 min 24 s on 8 cores and 874.5 CPU-minutes in run AD (on a machine that ran the same benches at 1.4 times run S's CPU), 84 min 49 s and 626.3 in run S, and 75 min 6 s and 579.4 in run T (2086a25: run S's benches, with notes since; the same verdicts) (113 min 41 s and 806.7 in run R, 82 min 57 s and 615.8 in run Q) (CI's cost by bench:
 docs/design/cost.md, section "CI's cost"). It runs `make layout`, then `signoff run
 signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once
 (56 runs in flight, every ngspice run taking one of the cores' slots), and beside them the

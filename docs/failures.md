@@ -1401,6 +1401,17 @@ and Z (on 345d4f6, from 04:37 and 05:19 UTC), AA (on 11fb90a, 05:52 UTC) and AB 
 UTC) were stopped the same way: their ring runs took 1816 and 1802 CPU-s, and 1818 and 1870 for five
 of the six. Not mended (R19, R31).
 
+### CI: run AD took 116 minutes on the slower machine (R31)
+Seen: CI run AD (`bash .ci/run` on a clean clone of 212cf73, empty HOME, 8 cores, nothing else
+running, 08:39-10:36 UTC 2026-12-27) exited 0 in 116 min 24 s with 874.5 CPU-minutes: foyl SIGNOFF
+OPEN, 71 of 72 spec items (quadrature 3.29689 deg at seed 18, pending), foyl_ilfd SIGNOFF PASS, 3
+of 3 faults, 571 tests. Its bench table, 815.4 CPU-minutes (iq 337.0, loop 223.0, ilfd 102.5 +
+28.7, ring 22.1), is 1.4 times run S's 588.8 on run S's benches but for the detector's deck; the
+faults ran last (444 s), with one ngspice run at the end. CI's own run of b364752 (06:16-08:16 UTC)
+stopped at 119 min 57 s, and run AC (212cf73, from 08:22 UTC) was stopped by hand at 10 minutes,
+its six ring runs at 1370 CPU-s. Cause: the machine, as in the item above. Not mended: at run AD's
+speed CI holds its 120 minutes by 3.6, and not at all at runs W to AB's (R19, R31).
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs of 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and

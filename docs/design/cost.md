@@ -179,6 +179,15 @@ took 75 min 6 s and 579.4 CPU-minutes (bench table 545.8: iq 212.5, loop 181.6, 
 cp 2.4; the faults 201 s) with every verdict and figure of run S: the same work's CPU moves by
 7-8 % from one run to the next.
 
+CI run AD (`bash .ci/run` on a clean clone of 212cf73, empty HOME, 8 cores, nothing else running,
+08:39-10:36 UTC 2026-12-27) took 116 min 24 s and 874.5 CPU-minutes in all processes, on run S's
+benches but for the detector's deck (its case F and four rows). Its bench table, 815.4: iq 337.0,
+loop 223.0 (the whole tt 400 run 46.0, the six two-run points 27.5-32.4 each), ilfd 102.5 and 28.7
+in foyl_ilfd, model 23.1, ring 22.1, tap_ring 18.2 and tap 7.5, spur 15.5, pfd 15.1, obuf 11.8,
+psdiv 5.3, cp 3.4, cal 1.5, standby 0.5, reg 0.3; the faults 444 s. Against run S the same benches
+took 1.2 (the loop) to 1.8 (ilfd, spur) times the CPU: the machine, not the work (docs/failures.md,
+CI items).
+
 ## CI's cost (CI run Q)
 
 CI run Q (`bash .ci/run` on a clean clone of 73a695f, empty HOME, 8 cores, nothing else running)

@@ -181,14 +181,14 @@ fb together, driven and loaded as in the bench). The reset pulse is 14–21 ps l
 (283.0 / 368.9 / 225.4 ps at tt / ss / ff before). The loop bench locks with it at tt 320, ff 320
 and tt 360 MHz (`signoff sim signoff/foyl.toml loop --corner C --at rate=R -j 1`): its settling
 run rests with fb 31.3 / 29.7 / 31.5 ps after ref (30.3 at tt 320 with the narrow clear, run side
-by side) and at most 43.6 / 32.3 / 37.6 ps in the last ten cycles, against 50; in CI run V
-(2d49d38) every loop run locked, model_agreement 5.2-10.7 %. The spur bench (run V at tt;
-`signoff sim signoff/foyl.toml spur --corner C -j 3` on 2d49d38 at ss and ff) reads ref_spur
-−75.2 / −75.3 / −74.0 dBc at tt, −74.8 / −73.3 / −69.5 at ss and −74.2 / −85.5 / −73.3 at ff
-(320 / 360 / 400 MHz), and a static phase error of 36.6 / 32.2 / 30.3 ps at tt (37.4 / 35.3 /
-34.3 in run S; pending `static-phase-drive`). The model bench in run V: bandwidth 1.92–2.69
-MHz, phase margin 60.4–63.2°, lock time 17.9–18.1 µs, jitter 9.12 ps at ss 400 (9.06 in run S),
-of which the pump's share, which follows the detector's on-time, 4.49 ps. The lost-reference
+by side) and at most 43.6 / 32.3 / 37.6 ps in the last ten cycles, against 50. In CI run AD
+(212cf73) every loop run locked, model_agreement 5.23–10.74 % (6.35 % at tt 360), power 7.04 mW at
+tt 400; the spur bench read ref_spur −75.2 / −75.3 / −74.0 dBc at tt, −74.8 / −73.3 / −69.5 at ss
+and −74.2 / −85.5 / −73.3 at ff (320 / 360 / 400 MHz), and a static phase error of 36.6 / 32.2 /
+30.3 ps at tt (37.4 / 35.3 / 34.3 in run S; pending `static-phase-drive`); the model bench:
+bandwidth 1.92–2.69 MHz, phase margin 60.4–63.2°, lock time 17.9–18.1 µs, jitter 9.12 ps at ss
+400 (9.06 in run S), of which the pump's share, which follows the detector's on-time, 4.49 ps.
+Run AD's pfd rows are the table's tt, ss and ff columns. The lost-reference
 peak at ss 125 °C with low R/C misses as before (below).
 
 ## Bench cost (run H): not cut
