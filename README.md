@@ -36,9 +36,10 @@ its state, from the run named here:
 - Run AD held CI's 120 minutes by 3.6: its benches, run S's but for the detector's deck, took
   1.4 times run S's CPU (a bench table of 815.4 CPU-minutes against 588.8; the ring's six runs 22.1
   against 13.0). CI's own runs of 402302b, 21bd082 and b364752, on the detector's fix and the notes
-  since, stopped at their 120 minutes; run V was stopped by hand at 120 minutes, and runs W to AC
-  at 10-20 minutes once their ring runs showed a slower machine (docs/failures.md, CI items;
-  pending R19-ci-budget, R31-ci-wall).
+  since, stopped at their 120 minutes; runs V and AE (ec324e9, run AD's benches; its later runs at
+  1.2-1.7 times run AD's CPU) were stopped by hand at 120 minutes, and runs W to AC at 10-20
+  minutes once their ring runs showed a slower machine (docs/failures.md, CI items; pending
+  R19-ci-budget, R31-ci-wall).
 - Before: run S (81ead66, 84 min 49 s, 626.3 CPU-minutes), on the detector that set twice an edge
   below about 0 °C at ss 1.71 V (docs/failures.md, pfd, cp, lpf item 19), had run AD's verdicts on
   the 68 rows it had; run R (f611fd1, 113 min 41 s, 806.7 CPU-minutes) failed on the quadrature

@@ -1409,8 +1409,12 @@ of 3 faults, 571 tests. Its bench table, 815.4 CPU-minutes (iq 337.0, loop 223.0
 28.7, ring 22.1), is 1.4 times run S's 588.8 on run S's benches but for the detector's deck; the
 faults ran last (444 s), with one ngspice run at the end. CI's own run of b364752 (06:16-08:16 UTC)
 stopped at 119 min 57 s, and run AC (212cf73, from 08:22 UTC) was stopped by hand at 10 minutes,
-its six ring runs at 1370 CPU-s. Cause: the machine, as in the item above. Not mended: at run AD's
-speed CI holds its 120 minutes by 3.6, and not at all at runs W to AB's (R19, R31).
+its six ring runs at 1370 CPU-s. Run AE (a clean clone of ec324e9, run AD's tree with text only
+changed, 10:42 UTC) was stopped by hand at 120 minutes with 55 of 105 sign-off runs ended (733.4
+CPU-minutes in them): its ring runs took 0.85-1.05 times run AD's CPU, its later runs 1.2-1.7
+times (the loop's seven 1.31-1.49). Cause: the machine, as in the item above, its speed moving by
+half within two hours. Not mended: at run AD's speed CI holds its 120 minutes by 3.6, and not at
+run AE's or runs W to AB's (R19, R31).
 
 ## Failures: the logic's OpenROAD flow (flow/)
 
