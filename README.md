@@ -33,12 +33,9 @@ its state, from the run named here:
   (seed 18, 3.30° against 3°; the next 2.80°, seed 17), which `signoff/pending` holds with its
   cause and attempts; foyl_ilfd **SIGNOFF PASS**; the three planted faults were caught; 571
   known-answer tests passed. Every figure below is run AD's; the datasheet gives each point.
-- Run AD held CI's 120 minutes by 3.6: its benches, run S's but for the detector's deck, took
-  1.4 times run S's CPU (a bench table of 815.4 CPU-minutes against 588.8; the ring's six runs 22.1
-  against 13.0). CI's own runs of 402302b, 21bd082 and b364752, on the detector's fix and the notes
-  since, stopped at their 120 minutes; runs V and AE (ec324e9, run AD's benches; its later runs at
-  1.2-1.7 times run AD's CPU) were stopped by hand at 120 minutes, and runs W to AC at 10-20
-  minutes once their ring runs showed a slower machine (docs/failures.md, CI items; pending
+- Run AD held CI's 120 minutes by 3.6 on a machine that ran run S's benches at 1.4 times their
+  CPU; on slower machines CI's runs of this tree's benches stopped at 120 minutes (runs V and AE,
+  and CI's own runs of 402302b, 21bd082 and b364752; docs/failures.md, CI items; pending
   R19-ci-budget, R31-ci-wall).
 - Before: run S (81ead66, 84 min 49 s, 626.3 CPU-minutes), on the detector that set twice an edge
   below about 0 °C at ss 1.71 V (docs/failures.md, pfd, cp, lpf item 19), had run AD's verdicts on
@@ -115,7 +112,7 @@ point` checks a pair alone). `python3 benches/foyl.py loop --two-runs` runs CI's
 ten transistor cycles instead (27.5–32.4 CPU-minutes a point in run AD, the cores full). `make
 loop VIEW=behav` runs the behavioural loop (no kit, no netlists; 42.5 CPU-seconds, Quick targets).
 
-**`make test`** took 116 min 24 s on 8 cores and 874.5 CPU-minutes in run AD (on a machine that ran the same benches at 1.4 times run S's CPU), 84 min 49 s and 626.3 in run S, and 75 min 6 s and 579.4 in run T (2086a25: run S's benches, with notes since; the same verdicts) (113 min 41 s and 806.7 in run R, 82 min 57 s and 615.8 in run Q) (CI's cost by bench:
+**`make test`** took 116 min 24 s on 8 cores and 874.5 CPU-minutes in run AD, 84 min 49 s and 626.3 in run S, and 75 min 6 s and 579.4 in run T (2086a25: run S's benches, with notes since; the same verdicts) (113 min 41 s and 806.7 in run R, 82 min 57 s and 615.8 in run Q) (CI's cost by bench:
 docs/design/cost.md, section "CI's cost"). It runs `make layout`, then `signoff run
 signoff/foyl.toml` and `signoff run signoff/foyl_ilfd.toml` (the divider alone as drawn) at once
 (56 runs in flight, every ngspice run taking one of the cores' slots), and beside them the
