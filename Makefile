@@ -94,18 +94,22 @@ model: point netlists
 
 # The committed plots (docs/plots/), redrawn from what a finished run left in build/: the loop,
 # spur and model benches of `signoff run signoff/foyl.toml` (by CI: .ci/run names it in
-# build/ci_run.txt; else RUN='...' names it), the model bench's tuning curves at ss 400 among
-# them, and the cal bench's start-up trace, run here on this tree. Each caption names its run;
-# the tree's name is read before anything is written (a name read after would carry -dirty).
+# build/ci_run.txt; else RUN='...' names it), and, run here on this tree, the ring's tuning
+# curves at ss 400 (make model, which the sign-off run leaves them out of) and the cal bench's
+# start-up trace. Each caption names its run; the tree's name is read before anything is
+# written (a name read after would carry -dirty).
 # PLOTS_FROM: the run's spec/ folders (signoff sim's build/signoff/foyl.sim.BENCH/spec too).
 RUN ?= $(shell cat build/ci_run.txt 2>/dev/null)
 PLOTS_FROM ?= build/signoff/foyl/spec
-plots:
+plots: netlists
 	@at=$$(git describe --always --dirty 2>/dev/null || echo 'a tree outside git'); st=0; \
 	  mkdir -p build/cal; rm -f build/cal/trace_rate_400.csv; \
 	  CAL_TRACE=1 CAL_CASE='test_rate_400$$' $(PYTHON) tb/cal.py > build/cal_trace.txt 2>&1 \
 	    || { echo "the cal bench's trace run failed: see build/cal_trace.txt"; st=1; }; \
-	  $(PYTHON) docs/plots.py --run "$(RUN)" $(PLOTS_FROM:%=--spec %) \
+	  $(PYTHON) benches/foyl.py model --corner ss --rate 400 --noise --plots build/model/ss_400 \
+	    > build/model_ss_400.txt 2>&1 \
+	    || { echo "make model at ss 400 (the tuning curves) failed: see build/model_ss_400.txt"; st=1; }; \
+	  $(PYTHON) docs/plots.py --run "$(RUN)" $(PLOTS_FROM:%=--spec %) --tuning build/model/ss_400 \
 	    --cal-trace build/cal/trace_rate_400.csv --cal-run "make plots on $$at" || st=1; \
 	  exit $$st
 

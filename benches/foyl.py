@@ -291,9 +291,9 @@ echo "done = 1"
 # which runs the guessed ends instead of the rule's inner questions. The two-run points' ends are
 # those the loop bench's own trim runs found under `signoff sim` with 039fc4e's blocks (ff 320 0-9, ff 400
 # 2-11, ss 320 5-11, ss 400 7-15, tt 320 1-8, tt 360 3-9: 39 runs with the guesses before, 27 with
-# these); tt 400 from the loop bench's runs with the balanced divider of run K (2-8). A wrong
-# guess costs runs, never the answer (model/trim.py).
-TRIM_GUESS = {("tt", 320): (1, 8), ("tt", 360): (3, 9), ("tt", 400): (2, 8),
+# these), and each the same in CI run AD; tt 400 from CI run AD's whole run (4-12, where the guess
+# of run K's 2-8 took 10 runs). A wrong guess costs runs, never the answer (model/trim.py).
+TRIM_GUESS = {("tt", 320): (1, 8), ("tt", 360): (3, 9), ("tt", 400): (4, 12),
               ("ss", 320): (5, 11), ("ss", 400): (7, 15), ("ff", 320): (0, 9), ("ff", 400): (2, 11)}
 
 
@@ -1229,10 +1229,11 @@ def cmd_model(args):
         print("\njitter by source (I clock, 10 kHz-20 MHz, ps rms):", file=sys.stderr)
         for k, v in rows.items():
             print(f"  {k:16s} {v * 1e12:7.2f}", file=sys.stderr)
-    # the tuning curves of the committed plot, at the jitter row's point only (ss 400) or when
-    # plots are asked for: every band at TUNE_VCTRL, in one ngspice process
+    # the tuning curves, when plots are asked for (make model; make plots draws the committed
+    # one from make model at ss 400): every band at TUNE_VCTRL, in one ngspice process. No row
+    # reads them, so the sign-off run leaves them out.
     tune = None
-    if (corner, rate) == TUNE_AT or args.plots:
+    if args.plots:
         tune = measure.tuning_curves(sim)
         write_tuning(workdir / "tuning_curves.csv", tune)
         # run: a note of where the curves were measured, which make plots' caption carries
@@ -1251,9 +1252,6 @@ def cmd_model(args):
         log(f"cost: {k}: {n} runs{f' (+{rep} repeats answered)' if rep else ''}, {c:.1f} CPU-s")
     log(f"{sim.runs} transistor runs, {spice.cpu_seconds():.0f} CPU-s in all")
     return 0
-
-
-TUNE_AT = ("ss", 400)      # the committed tuning-curve plot's point (docs/plots.py)
 
 
 def write_tuning(path, tune):

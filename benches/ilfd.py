@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 from spice import Sim, SimError, op_stepping_failed, solver  # noqa: E402
-from trim import trim_pick, lock_test, DRIFT_MAX  # noqa: E402
+from trim import trim_pick, lock_test, DRIFT_MAX, Guessed  # noqa: E402
 import ngsession  # noqa: E402
 import waves  # noqa: E402
 import measure  # noqa: E402
@@ -42,6 +42,18 @@ ROWS_PER_STEP = 1.4    # time points a step of the limit, first guess for placin
                        # edges add points: 7192 for 5120 steps, ss 320); then from the points so far
 PHASES = 12            # injection phases of the opened stage (section 2.2's angle), 30 degrees of 2f apart
 PARALLEL = 2           # ngspice processes at once (this bench's share of the machine)
+# The matching codes' ends on the drawn divider at CI's points, as this bench's rule found them in
+# CI run AD: a guess for trim.Guessed, which runs the guessed ends in place of the rule's inner
+# questions. A wrong guess costs runs, never the answer (model/trim.py); elsewhere the rule runs
+# every question it asks.
+RULE_GUESS = {("tt", 320): (2, 8), ("tt", 400): (4, 12), ("ss", 320): (4, 11), ("ss", 400): (7, 15),
+              ("ff", 320): (0, 9), ("ff", 400): (2, 11)}
+# The lock range's edges on the drawn divider at CI's points (picked code, below, above; %), as
+# this bench found them in CI run AD: search_edge_from tests each edge and the grid point past it
+# first, and only where those two do not bracket it searches as before.
+EDGE_AT = {("tt", 320): (5, 35.3125, 37.5), ("tt", 400): (8, 23.125, 25.3125),
+           ("ss", 320): (7, 16.5625, 16.5625), ("ss", 400): (11, 20.0, 15.9375),
+           ("ff", 320): (4, 38.125, 53.125), ("ff", 400): (6, 40.0, 39.375)}
 RING_LEAVES = ["bias", "reg", "ring", "tap", "ilfd", "cml2cmos"]
 PAIR_GATES = {"qn": "xn", "qp": "xp"}   # stage I's input pair: gates on stage Q's outputs, sources on tii
 CUT_GATES = {"p2": "dp", "n2": "dn"}     # the ring's last stage: gates on p2 / n2, drains on op / on
@@ -676,16 +688,16 @@ wrdata {name}.txt {cols}
             raise BenchError(f"code {code} does not free-run ({len(e)} edges, swing {1e3 * swing:.1f} mV)")
         return 1.0 / waves.mean_period(e), 1e3 * swing
 
-    def edge_search(self, code, sign, guess):
+    def edge_search(self, code, sign, guess, edge=None):
         """How far the injection moves from the target, one way, with the divider still locked
-        (the tests of a side in one session)."""
+        (the tests of a side in one session); edge: a recorded edge to test first (search_edge_from)."""
         side = "lo" if sign < 0 else "hi"
 
         def locked(pct):
             tag = f"edge_{side}_{pct:.3f}".replace(".", "p")
             fin = 2 * self.ftarget * (1 + sign * pct / 100)
             return self.lock_run(tag, code, fin, session=self.session(f"edge_{side}", fin))[0]
-        return search_edge(locked, guess, limit=LIMIT_PCT[sign])
+        return search_edge_from(locked, edge, guess, limit=LIMIT_PCT[sign])
 
     def stage_ac(self, code):
         """Small-signal T(jw) of stage I at the balanced point, the ring opened before its input
@@ -845,6 +857,26 @@ def search_edge(locked, guess, limit=300.0, unit=UNIT_PCT, step=STEP_UNITS, step
         else:
             hi = mid
     return lo * unit
+
+
+def search_edge_from(locked, edge, guess, **kw):
+    """search_edge, a recorded edge (%) tested first: where the grid point nearest it locks and the
+    next one out does not, that point is what search_edge returns (lock held up to the edge and
+    lost past it), in two tests; else search_edge runs from guess, those tests not run again."""
+    unit = kw.get("unit", UNIT_PCT)
+    top = int(round(kw.get("limit", 300.0) / unit))
+    seen = {}
+
+    def once(pct):
+        k = int(round(pct / unit))
+        if k not in seen:
+            seen[k] = bool(locked(k * unit))
+        return seen[k]
+    if edge is not None and math.isfinite(edge):
+        k = int(round(edge / unit))
+        if 1 <= k < top and once(k * unit) and not once((k + 1) * unit):
+            return k * unit
+    return search_edge(once, guess, **kw)
 
 
 def edge_guesses(f, code, low, high):
@@ -1145,7 +1177,7 @@ def figures(args, b):
     def matches(c):
         tests[c] = b.lock_run(f"code{c}", c, ft, session=b.session("rule", ft))
         return tests[c][0]
-    code, tested = trim_pick(matches)
+    code, tested = trim_pick(Guessed(matches, RULE_GUESS.get((b.sim.cond["corner"], b.rate), (None, None))))
     out(f"codes_tested = {len(tested)}")
     if code is None:
         raise BenchError("calibration failed: no trim code locks at the target")
@@ -1201,7 +1233,9 @@ def figures(args, b):
     out(f"quad_gain = {(1 + m) / m:.2f}")
 
     guess = dict(zip((-1, 1), edge_guesses(ff, code, min(matching), max(matching))))
-    below, above = in_workers(lambda w, s: b.edge_search(code, s, guess[s]), (-1, 1))
+    at = EDGE_AT.get((b.sim.cond["corner"], b.rate))
+    edge = dict(zip((-1, 1), at[1:] if at and at[0] == code else (None, None)))
+    below, above = in_workers(lambda w, s: b.edge_search(code, s, guess[s], edge[s]), (-1, 1))
     out(f"lock_below_pct = {below:.2f}")
     out(f"lock_above_pct = {above:.2f}")
     lock_total = below + above

@@ -26,6 +26,16 @@ import waves  # noqa: E402
 
 FREF = 40e6
 STEP = 20e-12          # 50 steps a ring cycle at 1 GHz, as the ring and trim runs use
+# The divider-alone trim test's drive is an ideal pair at exactly twice the target, so its step is
+# the kit notes' 50 steps of that cycle (25 ps at 400 MHz): the ilfd bench's lock tests' step.
+ALONE_STEPS = 50
+
+
+def alone_step(rate):
+    """The divider-alone trim test's largest step (s) at rate (MHz): ALONE_STEPS a drive cycle."""
+    return 1.0 / (2 * rate * 1e6) / ALONE_STEPS
+
+
 # The ring starts from its .ic kick and the regulator settles within ~20 ns (benches/measure.py);
 # the slowest node after that is the tap's AC-coupled input (7 x 7 um MIM into a W 0.35 L 70
 # xhigh_po feedback resistor, tau ~40 ns); psdiv is released once iclk runs. After 120 ns the
@@ -471,24 +481,24 @@ def alone_control(rate, t_stop, looks=T_LOOKS, stop=DRIFT_STOP, t_from=None):
     ]
 
 
-def trim_deck(lines):
+def trim_deck(lines, step=STEP):
     """A trim test's circuit: lines, with the run's options, transient and saved nodes."""
     return lines + [".options method=trap",
-                    f".tran {STEP:.4g} {foyl.T_TRIM_SET + foyl.T_TRIM_WIN:.4g} 0 {STEP:.4g}",
+                    f".tran {step:.4g} {foyl.T_TRIM_SET + foyl.T_TRIM_WIN:.4g} 0 {step:.4g}",
                     ".save v(op) v(ip) v(in) v(qp) v(qn)"]
 
 
-def trim_run(sim, tag, lines, f_target, injection):
+def trim_run(sim, tag, lines, f_target, injection, step=STEP):
     """One trim test's run and its lock test (model/trim.py) over T_TRIM_WIN after T_TRIM_SET:
     lines, the circuit and its .ic; f_target, I's frequency when locked (Hz); injection(t, op),
-    the injection's rising edges. The run stops at the first look where I + jQ has drifted past
-    DRIFT_STOP (alone_control); stopped where the lock test has failed on the part run, the
-    code fails, and stopped where it has not, the run is made again whole."""
+    the injection's rising edges; step, the largest step. The run stops at the first look where
+    I + jQ has drifted past DRIFT_STOP (alone_control); stopped where the lock test has failed on
+    the part run, the code fails, and stopped where it has not, the run is made again whole."""
     t_stop = foyl.T_TRIM_SET + foyl.T_TRIM_WIN
     for whole in (False, True):
         name = tag + ("_whole" if whole else "")
         run = ["run"] if whole else alone_control(f_target / 1e6, t_stop)
-        body = "\n".join(trim_deck(lines)) + f"""
+        body = "\n".join(trim_deck(lines, step)) + f"""
 .control
 set num_threads=1
 """ + "\n".join(run) + f"""
@@ -523,7 +533,7 @@ def divider_alone_locked(sim, lk, code, rate, tag):
     """One trim test on the divider alone: I judged against op as the ring's last stage drives
     it, its edges where it crosses vreg/2, as foyl.divider_locked judges it against the ring."""
     return trim_run(sim, tag, alone_circuit(sim, lk, code, rate), rate * 1e6,
-                    lambda t, op: waves.crossings(t, op, lk["vreg"] / 2))
+                    lambda t, op: waves.crossings(t, op, lk["vreg"] / 2), alone_step(rate))
 
 
 def ring_circuit(sim, lk, code):
@@ -564,7 +574,7 @@ def trims_kept(sim, lk, rate, alone):
     carries every device's parameter as the divider-alone deck drew it (alone_check's). Returns
     the number of devices."""
     n0 = sum(s.sources for s in sim._sessions)
-    body = in_draw_order("\n".join(trim_deck(alone_circuit(sim, lk, 8, rate))))
+    body = in_draw_order("\n".join(trim_deck(alone_circuit(sim, lk, 8, rate), alone_step(rate))))
     after = deck_params(sim, "trim_draws", body, sim.netlist, levels=())
     resourced = sum(s.sources for s in sim._sessions) - n0
     bad = [n for n in alone if n not in after or not math.isclose(after[n], alone[n], rel_tol=1e-9,

@@ -181,7 +181,8 @@ def read_tuning(path):
 
 
 def tuning_plot(folder, out, corner, run):
-    """The ring's tuning curves that the model bench measured at the corner, 400 MHz."""
+    """The ring's tuning curves that the model bench measured at the corner, 400 MHz (make model,
+    which runs them with its plots; the sign-off run does not)."""
     import measure
     tc = read_tuning(Path(folder) / "tuning_curves.npz")
     measure.plot_tuning(tc, out, corner, run=f"{run}; {tc['run']}")
@@ -227,6 +228,8 @@ def main(argv=None):
     ap.add_argument("--cal-run", default="", help="the cal trace's run, as its caption names it")
     ap.add_argument("--loop", default="build/loop/tt_400",
                     help="the folder of make loop (tt 400), if the sign-off run has no loop bench")
+    ap.add_argument("--tuning", default="build/model/ss_400",
+                    help="the folder of make model (ss 400), whose tuning curves the plot draws")
     ap.add_argument("--to", default="docs/plots")
     a = ap.parse_args(argv)
     if not a.run.strip():
@@ -248,8 +251,7 @@ def main(argv=None):
             run_folder(spec, "model", "ss", 400, ["noise_by_source.npz"]), p, "ss",
             f"model bench, {a.run}"),
         "tuning_curves.png": lambda p: tuning_plot(
-            run_folder(spec, "model", "ss", 400, ["tuning_curves.npz"]), p, "ss",
-            f"model bench, {a.run}"),
+            a.tuning, p, "ss", run_name(a.tuning, "make model CORNER=ss RATE=400")),
     }
     if a.cal_trace:
         jobs["cal_startup_tt_400.png"] = lambda p: cal_plot(a.cal_trace, p, a.cal_run or a.run)

@@ -129,8 +129,11 @@ class Guessed:
     above the guessed lowest match, that guessed code; below it, the code just under the guess
     (the high side alike). A run that does not settle the question moves the guess one code the
     way the run showed, and after GUESS_RUNS such runs on a side the code asked is run itself. The
-    rule's answer, its questions and their number are what they would be with every question run;
-    only the runs are fewer with a right guess, and at most 2 GUESS_RUNS more with a wrong one.
+    rule's first question, asked before any code has matched, is settled the same way where it lies
+    between the guessed ends: both ends are run (the edges need them anyway), and the code between
+    them matches once both do; where an end fails, the code asked is run itself. The rule's answer,
+    its questions and their number are what they would be with every question run; only the runs
+    are fewer with a right guess, and at most 2 GUESS_RUNS more with a wrong one.
     """
 
     def __init__(self, run, guess=(None, None)):
@@ -143,6 +146,7 @@ class Guessed:
         self.guess = {"low": guess[0], "high": guess[1]}
         self.spent = {"low": 0, "high": 0}
         self.ok = {}
+        self.first_asked = False
 
     def run(self, code):
         self.ok[code] = bool(self.run_test(code))
@@ -167,7 +171,10 @@ class Guessed:
         while k is None:
             hits = [c for c, v in self.ok.items() if v]
             if not hits:               # the rule's outward search for its first match
-                return self.run(code)
+                if not self.first_ends(code):
+                    return self.run(code)
+                k = self.known(code)
+                continue
             side = "low" if code < min(hits) else "high"
             g, step = self.guess[side], (-1 if side == "low" else 1)
             if g is None or self.spent[side] >= GUESS_RUNS:
@@ -184,6 +191,27 @@ class Guessed:
                 self.guess[side] = g - step
             k = self.known(code)
         return k
+
+    def first_ends(self, code):
+        """For the rule's first question, once: run the guessed ends where code lies between
+        them, low end first, stopping at a failed end (the guess then moves one code in). Returns
+        whether it ran any."""
+        lo, hi = self.guess["low"], self.guess["high"]
+        if self.first_asked or lo is None or hi is None or not lo <= code <= hi:
+            return False
+        self.first_asked = True
+        ran = False
+        for side, g, step in (("low", lo, -1), ("high", hi, 1)):
+            if g in self.ok:
+                if not self.ok[g]:
+                    break
+                continue
+            self.spent[side] += 1
+            ran = True
+            if not self.run(g):
+                self.guess[side] = g - step
+                break
+        return ran
 
 
 if __name__ == "__main__":

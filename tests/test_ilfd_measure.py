@@ -184,6 +184,21 @@ def test_edge_search_costs_less_than_halving_from_the_guess():
     assert now < 0.9 * then
 
 
+@pytest.mark.parametrize("edge", [0.3, 17.3, 19.69, 33.1, 55.0])
+@pytest.mark.parametrize("recorded", [None, 0.0, 10.0, 17.1875, 19.6875, 20.0, 33.125, 54.6875, 54.9, 299.9])
+def test_edge_search_from_a_recorded_edge_returns_the_search_figure(edge, recorded):
+    seen = []
+    got = bench.search_edge_from(lambda p: seen.append(p) or p <= edge, recorded, 19.0)
+    assert got == bench.search_edge(lambda p: p <= edge, 19.0)
+    assert len(seen) == len(set(seen))                   # no grid point tested twice
+
+
+def test_a_right_recorded_edge_takes_two_tests():
+    seen = []
+    assert bench.search_edge_from(lambda p: seen.append(p) or p <= 23.2, 23.125, 30.0) == 23.125
+    assert seen == [23.125, 23.4375]
+
+
 def test_edge_search_still_locked_at_its_limit_fails():
     with pytest.raises(bench.BenchError):
         bench.search_edge(lambda p: True, 30.0, limit=95.0)

@@ -152,11 +152,12 @@ def test_trim_tests_refuse_an_inverted_guess(monkeypatch):
         fake_tests(3, 9, (12, 2), monkeypatch)
 
 
-def test_trim_tests_with_the_right_guess_take_four_runs(monkeypatch):
+def test_trim_tests_with_the_right_guess_take_three_runs(monkeypatch):
+    # the rule's first question (code 8) lies between the guessed ends, whose runs settle it
     tests, runs = fake_tests(3, 15, (3, 15), monkeypatch)
     assert iq.trim.trim_pick(tests)[0] == 9
-    assert sorted(runs) == [2, 3, 8, 15]
-    assert tests.locking() == list(range(3, 16)) and sorted(runs) == [2, 3, 8, 15]
+    assert runs == [3, 15, 2]
+    assert tests.locking() == list(range(3, 16)) and runs == [3, 15, 2]
 
 
 def test_trim_tests_a_wrong_guess_costs_runs_not_the_answer(monkeypatch):
@@ -168,7 +169,7 @@ def test_trim_tests_a_wrong_guess_costs_runs_not_the_answer(monkeypatch):
 def test_trim_tests_follow_a_guess_one_code_off(monkeypatch):
     tests, runs = fake_tests(4, 14, (3, 15), monkeypatch)
     assert iq.trim.trim_pick(tests)[0] == 9
-    assert runs == [8, 3, 4, 15, 14]
+    assert runs == [3, 8, 4, 15, 14]            # the low end failed: code 8 is run itself
 
 
 def test_trim_tests_no_locking_code(monkeypatch):
@@ -685,3 +686,11 @@ def test_the_divider_alone_is_driven_by_the_rings_last_stage(tmp_path):
     inc = [ln.split()[1] for ln in lines if ln.startswith(".include")]
     assert inc == [str(tmp_path / "ring_lean_b5.spice")]
     assert ".subckt ring_lean dp dn vreg b0 b1 b2 op on vss" in Path(inc[0]).read_text()
+
+
+def test_the_divider_alone_trim_step_is_fifty_a_drive_cycle():
+    assert iq.alone_step(400) == pytest.approx(25e-12)          # the drive at 800 MHz
+    assert iq.alone_step(320) == pytest.approx(31.25e-12)
+    deck = iq.trim_deck(["* circuit"], iq.alone_step(400))
+    assert ".tran 2.5e-11 3e-07 0 2.5e-11" in deck
+    assert ".tran 2e-11 3e-07 0 2e-11" in iq.trim_deck(["* circuit"])   # the ring's test keeps STEP

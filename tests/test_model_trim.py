@@ -42,10 +42,23 @@ def test_the_loop_guesses_save_runs_at_their_own_ranges():
 
 
 def test_tt_400_takes_four_runs_for_seven_tests():
+    tests, runs = fake(4, 12, (4, 12))
+    code, tested = trim.trim_pick(tests)
+    assert code == 8 and tested == [8, 3, 5, 4, 12, 14, 13]
+    assert runs == [4, 12, 3, 13]                  # code 8, the first question, lies between
+
+
+def test_the_first_question_at_a_guessed_end_is_that_run():
     tests, runs = fake(2, 8, (2, 8))
     code, tested = trim.trim_pick(tests)
     assert code == 5 and tested == [8, 3, 1, 2, 12, 10, 9]
-    assert runs == [8, 2, 1, 9]
+    assert runs == [2, 8, 1, 9]
+
+
+def test_a_failed_guessed_end_leaves_the_first_question_to_its_own_run():
+    tests, runs = fake(5, 12, (4, 12))
+    assert trim.trim_pick(tests) == trim.trim_pick(lambda c: 5 <= c <= 12)
+    assert runs == [4, 8, 5, 12, 13]
 
 
 def test_a_wrong_guess_costs_runs_not_the_answer():

@@ -156,7 +156,7 @@ header; with no run it fails, naming what is missing), `make flow` (the logic th
 sky130hd with Magic's DRC and Netgen's LVS, about 14 minutes on one thread), `make crossings` and
 `make drift` (outside CI: each block's bench at the crossings of the specification's ranges, and
 the drift bench of R10; docs/design/crossings.md), `make plots` (redraws `docs/plots/` from a
-finished run, the model bench's tuning curves at ss 400 among them, and the cal start-up, which it
+finished run, and the ring's tuning curves at ss 400 (`make model`) and the cal start-up, which it
 runs; each caption names its run, read before anything is written) and `make layout-plot`
 (`docs/plots/ilfd_layout.png` from the GDS, KLayout's Python module).
 

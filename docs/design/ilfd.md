@@ -467,6 +467,24 @@ items passed, 2 s)" in the line, with signoff's exit 1.
 the run's own cpu_seconds 347.73 (the sessions' ngspice counted, waited for at the bench's end),
 both drawn lock rows met at 14.06 / 16.56 %, every figure as above.
 
+**The rule's guessed ends and the recorded edges (after CI run AD).** Run AD's six points took
+7-8 rule tests and 12-18 edge tests each (102.5 CPU-minutes, and 28.7 in foyl_ilfd), on the
+same drawn divider at every run. Two changes, each of which runs other tests and returns the
+same answer while lock holds up to an edge and is lost past it (the search's premise above):
+- The rule asks through `trim.Guessed` with the matching codes' ends that run AD found at each
+  CI point (`RULE_GUESS`): at tt 400 the runs are 4, 12, 3, 13 for the rule's 7 questions
+  (8, 3, 5, 4, 12, 14, 13). `codes_tested` stays the rule's count.
+- Each side's search first tests run AD's edge at that point and code (`EDGE_AT`) and the grid
+  point past it (`search_edge_from`); where the first locks and the second does not, that is the
+  edge, in two tests; else `search_edge` runs as before from the rule's guess, the two tests
+  kept (`tests/test_ilfd_measure.py`: for ten recorded edges, right and wrong, and five edges,
+  the figure search_edge returns).
+`signoff sim signoff/foyl.toml ilfd --corner C --at rate=400 -j 1` at tt and ff on the tree after
+38ba2bd (2026-12-27, 15:05-15:18 UTC, four to six runs on 8 cores): every printed line the same
+as run AD's, in 4 rule runs and 4 edge tests at each (run AD: 7 and 15); 1008.9 and 1103.0 CPU-s
+against run AD's 1062.8 and 1279.9 in CI, on a machine whose iq seed runs took 1.4-2 times run
+AD's that hour, so not a like-for-like figure (the CI run after it gives one).
+
 ## Open
 - The lock rows hold at all six points (least 15.00 %, ss 400 below), but ss 400 has 3 points of
   margin for the extracted layout's rows.

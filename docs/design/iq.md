@@ -144,9 +144,14 @@ premise, one contiguous run of matching codes, settles it (a code between two ma
 a code beyond a failure, seen from a match, fails), and otherwise chooses the run from a guess
 of the lock range's ends, `EDGE_GUESS` = (3, 15), the sweep's ends at tt 400 with no mismatch.
 A run that does not settle the question moves the guess a code; after three such runs on a side
-the code asked is run itself. The rule's picked code, its questions and their number
-(`trim_tests`) are what they were; `trim_runs` prints the runs made. With the lock range at
-3–15 the runs are 8, 3, 2, 15 where the rule tested 8, 3, 1, 2, 12, 14, 15. The sweep takes its
+the code asked is run itself. The rule's first question (code 8, before any code has matched)
+is settled the same way where it lies between the guessed ends: both ends are run, and it
+matches once both do (since CI run AD; before, code 8 was run itself, a whole lock test a seed).
+The rule's picked code, its questions and their number (`trim_tests`) are what they were;
+`trim_runs` prints the runs made. With the lock range at 3–15 the runs are 3, 15, 2 where the
+rule tested 8, 3, 1, 2, 12, 14, 15; at 4–12 with `EDGE_GUESS` (4, 12), 4, 12, 3, 13 (seeds 17
+and 18 at tt 400 outside signoff, `python3 benches/iq.py --seed N --extracted` on the tree
+after 38ba2bd: 4 runs against run AD's 5, codes 8 and 7 and every printed figure as in run AD). The sweep takes its
 locking codes from the same answers: every code is settled once the rule has found both ends,
 and each locking code is then run on the whole circuit, whose judge refuses a divider that is
 not locked. Known answers (`tests/test_iq_measure.py`): for every contiguous run of matching
@@ -718,7 +723,13 @@ run's 120 ns settling and 25 ns window are R19's (above: the worst-cycle error s
 0.03° from 91 to 116 ns); a ring run's twelve counted cycles after 22 ns end at 37.5 ns of its
 40 at 800 MHz, 6 % of a ring run, 0.05 CPU-minutes a seed, not worth a look that would have to be
 shown on a saved waveform. The step stays 20 ps (50 steps of the 1 GHz cycle the ring runs make
-in the high bands). `EDGE_GUESS` stays the drawn divider's (4–12), which signoff simulates.
+in the high bands), but for the divider-alone trim test, whose drive is an ideal pair at exactly
+twice the target: since CI run AD its step is 50 of that cycle (`alone_step`, 25 ps at 400 MHz,
+the ilfd bench's lock-test step). On seed 1's decks of run AD under `ngspice -b` side by side,
+codes 3, 4, 12 and 13 ran 12-14 % less CPU at 25 ps (67.1-68.4 s against 77.7-78.7 s whole) and
+the drift looks (`bpx`, `bpn`, `bmx`, `bmn`) agreed to 1e-4 rad; seeds 17 and 18 picked codes 8 and
+7 and read every figure as in run AD. `EDGE_GUESS` stays the drawn divider's (4–12), which
+signoff simulates.
 
 **Against the plan's share.** A seed at most 3 CPU-minutes: 5.4–6.2 here, of which the trim
 tests 3.0–3.5 (three whole runs of about 40 s and five stopped of about 15 s with the schematic's

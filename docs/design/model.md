@@ -150,11 +150,14 @@ Pump up/dn mismatch at the lock vctrl: 0.14–0.51 % (tt, ss), 1.10–1.21 % (ff
 9.55 / 6.72 kΩ, C1 45.5 / 51.0 / 40.2 pF, C2 0.59 / 0.66 / 0.52 pF at tt / ss / ff.
 
 The phase-noise plot and the tuning curves are `make plots` on CI run Q's run folder of the model
-bench at ss 400 (its `noise_by_source.npz` and `tuning_curves.npz`, which the bench writes at
-every 400 MHz point and, for the curves, at ss 400: three points a band, section "The model
-bench's cost (R37)"): jitter 9.08 ps, the ring 3.38, the regulator's OTA 5.19, the filter
-resistor 4.72 and the pump 4.41 ps. `make model` draws both plots into `build/model/CORNER_RATE/`
-with the data, and `make plots` redraws them into `docs/plots/`.
+bench at ss 400 (its `noise_by_source.npz` and `tuning_curves.npz`; three points a band, section
+"The model bench's cost (R37)"): jitter 9.08 ps, the ring 3.38, the regulator's OTA 5.19, the
+filter resistor 4.72 and the pump 4.41 ps. The bench writes the noise at every 400 MHz point.
+Since CI run AD the tuning curves, which no row reads, run only where plots are asked for
+(`make model`): they were 166 of the 409 CPU-s of the model bench's ss 400 run in the planted
+fault `lpf_r_half`, the last run of CI. `make model` draws both plots into
+`build/model/CORNER_RATE/` with the data, and `make plots` runs `make model CORNER=ss RATE=400`
+for the curves and redraws both into `docs/plots/`.
 
 ![phase noise by source, ss 400 MHz](../plots/phase_noise_by_source.png)
 ![ring tuning curves, ss](../plots/tuning_curves.png)
@@ -407,7 +410,10 @@ CPU-s, ss 400 1601 (seven trim tests of 51–60 s, pulse limit 101, settling run
   by running the guessed end of the run instead (`foyl.TRIM_GUESS`: run H's ends at CI's seven
   points). The code, the questions and `trim_tests` are the rule's; a wrong guess costs runs,
   never the answer (tests/test_model_trim.py). Runs at CI's points 44 → 33 (tt 400 7 → 4, ss
-  400 7 → 5); `trim_runs` is printed beside `trim_tests`.
+  400 7 → 5); `trim_runs` is printed beside `trim_tests`. In CI run AD the whole tt 400 run took
+  10 runs (672 CPU-s) on run K's stale guess of 2-8 where the codes were 4-12; the guess is now
+  run AD's 4-12, and the rule's first question (code 8) is settled by the two guessed ends where
+  it lies between them, one whole trim test less at each of CI's seven points (model/trim.py).
 - **The settling run at xtrtol=7 and a 50 ps step** (docs/failures.md, loop bench items 8–10):
   its XSPICE views had cut ngspice's trtol to 1 for the whole deck. Its lock is judged on it
   (R24); the whole run and the ten cycles keep 25 ps (`foyl.STEP`; at 50 ps the whole run lost
@@ -515,7 +521,7 @@ as much; run K's 34.8 is about twice that, as −j 16 doubled the block benches'
   notes' 20–50); the detector's 60 ns (52 would do: under 1 CPU-s).
 
 **The tuning curves added at ss 400** (`measure.tuning_curves`, the data of the committed plot,
-`TUNE_AT` in `benches/foyl.py`): every band at vctrl 1.2, 1.0 and 0.8 V, one ngspice run a band
+then run by the sign-off run at ss 400, now by `make model` alone): every band at vctrl 1.2, 1.0 and 0.8 V, one ngspice run a band
 with vctrl stepped down a staircase: the first plateau 22 ns from `.ic` (as `ring_freq`), each
 step 1 ns and then a 30 ns hold (the regulator slews about 20 mV/ns and creeps; at 0.8 V band 7
 is within 0.2 % only about 33 ns after its step), then a count window. Band 0 counts three of its
