@@ -35,8 +35,10 @@ its state, from the run named here:
   known-answer tests passed. Every figure below is run AD's; the datasheet gives each point.
 - Run AD held CI's 120 minutes by 3.6 on a machine that ran run S's benches at 1.4 times their
   CPU; on slower machines CI's runs of this tree's benches stopped at 120 minutes (runs V and AE,
-  and CI's own runs of 402302b, 21bd082 and b364752; docs/failures.md, CI items; pending
-  R19-ci-budget, R31-ci-wall).
+  and CI's own runs of 402302b, 21bd082, b364752 and adbd8ef; docs/failures.md, CI items; pending
+  R19-ci-budget, R31-ci-wall). Run AF (f1fb823, trim and edge tests that the runs already settle
+  left out, every figure that ran run AD's) ran at 1.3-1.8 times run AD's CPU a run and ended
+  SIGNOFF FAIL in 131 minutes on 25 runs stopped at their 110-minute time-out.
 - Before: run S (81ead66, 84 min 49 s, 626.3 CPU-minutes), on the detector that set twice an edge
   below about 0 °C at ss 1.71 V (docs/failures.md, pfd, cp, lpf item 19), had run AD's verdicts on
   the 68 rows it had; run R (f611fd1, 113 min 41 s, 806.7 CPU-minutes) failed on the quadrature

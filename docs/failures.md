@@ -1416,6 +1416,25 @@ times (the loop's seven 1.31-1.49). Cause: the machine, as in the item above, it
 half within two hours. Not mended: at run AD's speed CI holds its 120 minutes by 3.6, and not at
 run AE's or runs W to AB's (R19, R31).
 
+### CI: CI's run of adbd8ef stopped at 120 minutes; run AF's runs stopped at their time-outs (R31)
+Seen: CI's own run of adbd8ef (12:53-14:53 UTC 2026-12-27) was stopped at 119 min 56 s while it
+waited for the sign-off runs. Run AF (`bash .ci/run` on a clean clone of f1fb823, empty HOME, 8
+cores, nothing else running, 15:27-17:38 UTC) exited 2 in 131 min 16 s with 919.3 CPU-minutes:
+foyl SIGNOFF FAIL, 65 of 72 spec items, the other seven for runs stopped at the benches'
+110-minute time-out (21 of 30 iq seeds, which had waited for the slots since the start; ilfd at ff
+320 and 400; spur at ss 360 and ff 320), foyl_ilfd SIGNOFF PASS, 3 of 3 faults, 625 tests.
+Every figure that ran is run AD's (the report's worst values, each ilfd point's printed lines, 9
+seeds and 3 sweeps, the loop's codes). Cause: the machine: each run took 1.3-1.8 times its CPU in
+run AD (ring 31.5 against 22.1 CPU-minutes, the loop's ten cycles 1657-1833 CPU-s against
+880-1003, the whole run's transient 3422 against 1926), about 2.2 times run S's. Cut (f1fb823), each
+answer the same: the trim rule's first question settled by the guessed ends (a seed 5 -> 4 runs),
+the loop's tt 400 guess run AD's 4-12 (10 -> 4 runs; the seven points 37 -> 26), the ilfd bench's
+rule guessed and its edges tested first at run AD's (7-8 -> 4 rule runs, 12-18 -> 4 edge tests a
+point; its four points that ran took run AD's 61.6 CPU-minutes on the slower machine), the
+divider-alone trim test at 50 steps of its drive, the tuning curves out of the sign-off run (the
+faults 444 -> 390 s). Not mended: at this speed CI's work, about 1100 CPU-minutes with the cut,
+does not fit 120 minutes on 8 cores (R19, R31, R37).
+
 ## Failures: the logic's OpenROAD flow (flow/)
 
 Runs of 2026-12-24: **T1** the flow's ORFS part alone with `tap_clk` at 1.0 ns and

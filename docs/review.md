@@ -31,7 +31,7 @@ names the item of `signoff/pending` that holds it.
 | R16 | band search before vctrl settled | a buffer of vmid drives vctrl while preset | `cp` bench row cp_preset_settle (≤ 5 mV 0.5 µs after preset from a discharged filter, tt/ss/ff); the sequencer waits for it (`foyl_seq`, cal cases) | done |
 | R17 | one pump current could not hold the margin at ss | C2 ≈ 0.7 pF; the `cp_i` table by rate and band in `foyl_pkg` | `model` bench: bandwidth 1.97–2.69 MHz, margin 60.5–63.1° at every corner and rate (run M); Icp·Kvco/N spread 1.37× | done |
 | R18 | the lock test could not see an open loop | lock from ref and fb edge times, the detector's pulse on both outputs in every cycle | `benches/foyl.py` `judge_lock`; `tests/test_loop_judge.py` (a dead detector, one missing pulse on either output, 60 ps either side, a slipping fb) | done |
-| R19 | CI could not hold seven whole-loop runs | the whole run at tt 400 alone; elsewhere the settling run and ten transistor cycles | `loop` bench: whole run at tt 400; two runs at the other six points; `.ci/run` prints CPU-minutes by bench from each run's own accounting (`benches/core_minutes.py`, `tests/test_core_minutes.py`) | unmet: 874.5 CPU-minutes in CI run AD (212cf73, on a machine at 1.4 times run S's CPU; run S 626.3, run R 806.7, run K 896.4) against 450 (pending R19-ci-budget; docs/design/cost.md, CI's cost (CI run S)); the whole run keeps the 25 ps step (at 50 or 100 ps the tt 400 step response and quadrature were lost; docs/failures.md, CI items) |
+| R19 | CI could not hold seven whole-loop runs | the whole run at tt 400 alone; elsewhere the settling run and ten transistor cycles | `loop` bench: whole run at tt 400; two runs at the other six points; `.ci/run` prints CPU-minutes by bench from each run's own accounting (`benches/core_minutes.py`, `tests/test_core_minutes.py`) | unmet: 919.3 CPU-minutes in CI run AF (f1fb823, the trim and edge tests the runs already settle cut; its runs at 1.3-1.8 times run AD's CPU, 25 stopped at their time-out) and 874.5 in CI run AD (212cf73, on a machine at 1.4 times run S's CPU; run S 626.3, run R 806.7, run K 896.4) against 450 (pending R19-ci-budget; docs/design/cost.md, CI's cost (CI run S)); the whole run keeps the 25 ps step (at 50 or 100 ps the tt 400 step response and quadrature were lost; docs/failures.md, CI items) |
 | R20 | the jitter row rested on an unmeasured ring | noise by source first; re-bias the ring only if over 15 ps | `model` bench at ss 400: 9.04 ps, the ring 3.27 ps (run M) | done: no re-bias needed |
 | R21 | a lost reference still swung vctrl | measure the peak; stop the pump sooner if the divider would unlock | `pfd` bench row lost_ref_peak (≤ 50 mV) and lost_ref_step_c3 at the largest pump code ; the loop model carries the resulting pulse limit, Icp·clip(e) with the limit measured at the corner in the loop bench (`model/loop.py`, `tests/test_model_loop.py`); the behavioural view does not yet (pending pfd-limit-behav) | see docs/design/pfd.md |
 | R22 | ±10 % and a 1.8× trim could not hold together | ≥ 2.5× span in steps under a quarter of the measured lock range | `ilfd` bench: span 2.61–4.15×; largest step 0.21–0.31 of the lock range | partly: step over 0.25 at ss and ff 400 (pending ilfd-step) |
@@ -43,7 +43,7 @@ names the item of `signoff/pending` that holds it.
 | R28 | the tap sampled the divider single-ended; the ring's dummy was not a copy of its input | the tap samples ip against in and qp against qn through always-on preamps; the dummy on `on` a copy of the tap's MIM input, on vreg | `iq` bench: the two tap starts 0.035–0.089° apart (seeds 2, 3, 7, 11 at tt 400, seed 2 at ss and ff, old divider); tap rows at tt/ss/ff; the `iq` bench now runs one start a seed and refuses a start not kept (`start_kept`, tests/test_iq_measure.py) | done; the dummy's loss is not matched (pending tap-dummy-loss) |
 | R29 | the bench's m was not the paper's, and its lock range was clipped | m and φmax on the opened stage at the locked amplitude, the injection stepped through 12 phases; the edge search grows until lock is lost and fails if still locked at 95 % below or 300 % above | `ilfd` bench prints m_paper (0.179–0.241), phi_max_deg and unclipped edges at six points; `tests/test_ilfd_measure.py` | measurement done; m itself is under the budget's 0.5 (pending ilfd-m) |
 | R30 | duty walked with the trim code; the falling edge was not judged | duty-correction loop in each converter; `quadrature_fall` as the project's own row | converter alone: duty 49.59–49.95 %, its walk ≤ 0.05 % with ±100 mV DC or 55 mV at 2f at tt/ss/ff; CI run H: trim_duty 0.73 / 0.95 / 1.30 % and trim_phase 0.88 / 0.95 / 0.74° at tt / ss / ff, duty 48.81–49.99 % and quadrature_fall 2.40° over 30 seeds | done |
-| R31 | CI had no room for the layout and the flow | foyl's sign-off run started first on every core, tests, behavioural loop and foyl_ilfd beside it; tap bench cut to 80 ns windows (12.4 CPU-minutes, was 30.7); a seed 3.7 CPU-minutes (was 6.4) | `.ci/run` prints its wall time, the CPU-minutes by bench with each bench's longest run and span, and in all (`benches/core_minutes.py`, `tests/test_core_minutes.py`) | unmet: the wall time (pending R31-ci-wall): CI run AD (212cf73) took 116 min 24 s on 8 cores on a machine at 1.4 times run S's CPU (run S 84 min 49 s, run R 113 min 41 s). Before: run J (the drawn divider as extracted) took 134 min 34 s; the CI run of 569fc10 was stopped at 120; run K (the extraction's parallel devices merged, twice the cores' runs in flight, the loop's whole run at a higher priority, the flow added) took 113 min 47 s and 896.4 CPU-minutes; the iq sweeps four at a time at nice 5 came after run K (pending iq-cost, ilfd-cost, loop-cost, block-bench-cost; docs/failures.md, CI items); figures in the README |
+| R31 | CI had no room for the layout and the flow | foyl's sign-off run started first on every core, tests, behavioural loop and foyl_ilfd beside it; tap bench cut to 80 ns windows (12.4 CPU-minutes, was 30.7); a seed 3.7 CPU-minutes (was 6.4) | `.ci/run` prints its wall time, the CPU-minutes by bench with each bench's longest run and span, and in all (`benches/core_minutes.py`, `tests/test_core_minutes.py`) | unmet: the wall time (pending R31-ci-wall): CI run AF (f1fb823) took 131 min 16 s and failed on runs stopped at their 110-minute time-out, on a machine at 1.3-1.8 times run AD's CPU a run; CI run AD (212cf73) took 116 min 24 s on 8 cores on a machine at 1.4 times run S's CPU (run S 84 min 49 s, run R 113 min 41 s). Before: run J (the drawn divider as extracted) took 134 min 34 s; the CI run of 569fc10 was stopped at 120; run K (the extraction's parallel devices merged, twice the cores' runs in flight, the loop's whole run at a higher priority, the flow added) took 113 min 47 s and 896.4 CPU-minutes; the iq sweeps four at a time at nice 5 came after run K (pending iq-cost, ilfd-cost, loop-cost, block-bench-cost; docs/failures.md, CI items); figures in the README |
 | R32 | (1 + m)/m of 3 needed a tail that cuts off | injection as strong as the tail allows through 7 µm MIMs; the bench prints the least tail current over the cycle | `ilfd` bench in CI run H: itail_min_pct 11.7–46.4 % | partly: under 20 % at ss 400 and tt 400 (pending ilfd-tail-floor); the floor was kept in one attempt at the cost of ss 320's lock (docs/failures.md, ilfd item 32) |
 | R33 | the quadrature budget's parts did not add up | pairs at 13.8×, converters sized for delay σ (round 5) | converter alone: delay σ 0.46° over 30 instances (tt 400) against 0.25°; the `iq` split | partly: the divider's share met in the split (0.35°); pending conv-delay-sigma, iq-split-budget |
 | R34 | the re-cut used up the divider's speed | current about 1.5×, loads 1.34 kΩ (÷ 1.6), no load MIM | `ilfd` bench: code 15 at ss 400 free-runs at 489.9 MHz, 22.5 % above the target (the run on 29c28f2); drawn (run J): the extraction slows the divider 14–18 % at a fixed code (code 15 at ss 400: 436.0 MHz, 9.0 % above), the rule picks code 11, and the extracted lock rows hold at ss: 15.62 / 16.56 % (320), 19.06 / 16.25 % (400) in CI run J (foyl_ilfd SIGNOFF PASS) | done |

@@ -188,6 +188,24 @@ psdiv 5.3, cp 3.4, cal 1.5, standby 0.5, reg 0.3; the faults 444 s. Against run 
 took 1.2 (the loop) to 1.8 (ilfd, spur) times the CPU: the machine, not the work (docs/failures.md,
 CI items).
 
+**The cut after run AD (f1fb823), every answer the same.** Trim tests and edge tests that the
+runs already settle: the rule's first question (code 8) answered by the two guessed ends where it
+lies between them (model/trim.py; a seed's trim runs 5 -> 4, one whole lock test), the loop's tt
+400 guess run AD's codes 4-12 (its 10 runs -> 4; the seven points 37 -> 26), the ilfd bench's rule
+through the same guesses and each side's edge tested first at run AD's with the grid point past it
+(`EDGE_AT`; a point's 7-8 rule runs and 12-18 edge tests -> 4 and 4), the divider-alone trim test
+at 50 steps of its drive (25 ps at 400 MHz, 12-14 % a test), and the tuning curves out of the
+sign-off run (166 CPU-s at ss 400, and as much in the planted fault `lpf_r_half`, CI's last run).
+CI run AF on it (`bash .ci/run` on a clean clone, 15:27-17:38 UTC 2026-12-27) read every figure
+that ran as run AD did, but on a machine at 1.3-1.8 times run AD's CPU a run: 131 min 16 s and
+919.3 CPU-minutes, its bench table 838.8 for the runs that ended (iq 245.1 for 12 of 33, loop
+343.6, ilfd 61.8 for 4 of 6 and 28.1 in foyl_ilfd, ring 31.5, model 29.3, tap_ring 24.1, pfd 21.4,
+spur 14.5 for 7 of 9, obuf 13.7, tap 10.1, psdiv 8.2, cp 4.5), 21 iq seeds, two ilfd and two spur
+points stopped at their 110-minute time-out (docs/failures.md, CI items). The ilfd bench's four
+points that ended took 61.8 CPU-minutes against run AD's 61.6 for the same four, and the nine
+seeds that ended 4815.8 CPU-s against run AD's 4080.9 for the same nine (1.18 times), where the
+runs not cut took 1.3-1.8 times run AD's.
+
 ## CI's cost (CI run Q)
 
 CI run Q (`bash .ci/run` on a clean clone of 73a695f, empty HOME, 8 cores, nothing else running)
