@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("foyl", "foyl_ilfd")           # the sign-off configurations in signoff/
 # every committed plot (docs/plots/), each shown here or in the README (tests/test_plots.py)
-PLOTS = (("tuning_curves.png", "Ring tuning curves, every band, ss 400 MHz (the model bench, make model)"),
+PLOTS = (("tuning_curves.png", "Ring tuning curves, every band, ss 400 MHz (the model bench)"),
          ("lock_transient_tt_400.png", "Lock transient, whole loop on transistors, tt 400 MHz"),
          ("model_step_pulse_limit.png", "The 1 ns step: the model with the pulse limit against transistors"),
          ("spur_tt_400.png", "The reference spur at tt 400 MHz (the spur bench)"),

@@ -497,5 +497,5 @@ The parts of the specification not built yet and the design-review targets misse
 - `spur-cost`: unmet in CI run S (81ead66, the cores full): 8.5 CPU-minutes for the nine points against 8 (run R 10.4). Before: unmet: the spur bench about 11.5 CPU-minutes for nine points bottom up (75.0 / 77.4 CPU-s at ss 400 / ff 320, 8 ngspice runs a point) against 8: 6-7 of the runs a point are the band search and lock vctrl's ring runs (8.1-9.7 CPU-s each), the bench's own gain run and loop 22-24 CPU-s (docs/design/spur.md, Cost (R37))
 - `model-isf-floor`: open: the ring's ISF reads 0.0-1.6 mrad from the unkicked ring (its period alternating 1249.17 / 1249.33 ps at ss 400, likely the divider's load) against 5 mrad from the largest 0.5 fC kick; jitter_ps moved 9.197 -> 9.080 (the ring's share 3.68 -> 3.38 ps) when the kicks came 30 ns earlier (signoff sim model at ss 400, before and after 9e307bb; docs/failures.md, model item 13)
 - `block-bench-cost`: unmet in CI run S (81ead66, the cores full, each deck's ngspice CPU): pfd 13.9, cp 3.4, tap 6.1 and tap_ring 18.2, obuf 6.4, psdiv 5.7, reg 0.2, 53.9 in all against 30 (in run R: tap 45.9 for the one deck). Before: unmet: pfd, cp, tap, obuf, psdiv and reg 33.2 CPU-minutes (ngspice's own CPU, alone under signoff sim -j 1; runs A/B/C of docs/design/cost.md; 43.4 before the pfd's 25 ps step cap) against 30; R43's drivers, loads and bias raise it: psdiv 3.79 -> 5.08 and obuf 4.53 -> 6.29 CPU-minutes for tt, ss and ff (after-runs on 500d899, each beside CI run Q's own deck run just before it), pfd x 1.23 and cp x 3.4 beside the decks of 73a695f at one load (pfd 280.0 / 244.8 / 287.3 CPU-s, cp 48.93 / 41.53 / 94.31 at tt / ss / ff on 9da1015), about 38.7 in all by scaling, not a run alone (docs/design/cost.md; docs/design/psdiv.md and obuf.md); the ring's six runs 17.0 against 25 (met); next: the pfd's cases A-D (about 100 ns) and E (175 ns) as two decks, which would also give back its 10 ps figures, and the cp sweep's gmin fall-back at every point (the dn-held pumps); since R43 the tap bench holds the part's drive and loads (six opened rings, twelve copies of the divider's output stages, twelve mux inputs): 650.7 / 601.5 / 692.6 CPU-s at tt / ss / ff against 368.8 / 338.9 / 392.0 in CI run Q, 1.77 times, which on run C's 12.55 CPU-minutes puts the six at about 42.9 (signoff sim tap -j 1 on b7741a1; docs/design/tap.md, The drive and loads of the part; docs/failures.md, tap bench items on R43); since CI run R (tap 45.9 CPU-minutes) the tap bench is two decks side by side, tap (the quadrant cases, one driver a vreg for both cases, 160 ns) and tap_ring (the ring points): 480.5 / 406.9 / 516.7 CPU-s at tt / ss / ff for both against 1059.2 / 953.6 / 1212.2 for the one deck, its longest run 398 s wall against 1283 (signoff sim tap and tap_ring -j 1; docs/design/tap.md, The bench's cost)
-- `R19-ci-budget`: unmet: CI run AD (clean clone of 212cf73, the detector's masters cleared before its reset ends, nothing else running, 08:39-10:36 UTC 2026-12-27) counted 874.5 CPU-minutes in all processes against 450, its bench table 815.4 (iq 337.0, loop 223.0, ilfd 102.5 + 28.7, ring 22.1, model 23.1, tap_ring 18.2, spur 15.5, pfd 15.1), 1.4 times run S's 588.8 on run S's benches but for the detector's deck; CI's own run of b364752 (06:16-08:16 UTC) was stopped at 119 min 57 s; CI's run of 21bd082 (01:21-03:21 UTC 2026-12-27) was stopped at 119 min 56 s, and runs W to AB (clean clones of 21bd082, 345d4f6, 11fb90a and b736a4c, nothing else running, 03:39-06:14 UTC) were stopped by hand once their ring runs had ended: the six took 2134, 2286, 1816 and 1802 CPU-s (runs AA and AB 1818 and 1870 for five) against run V's 1199 and run S's 780, so CI's work at that speed is about 1400-1800 CPU-minutes, three to four hours on 8 cores (docs/failures.md, CI items); CI run V (clean clone of 2d49d38, the detector's master clear widened, nothing else running, 22:17-00:17 UTC 2026-12-26) was stopped by hand at 120 min 31 s, CI's bound, with 66 of 105 sign-off runs ended (747.2 CPU-minutes in them; iq 23 of 33, spur 4 of 9, pfd 0 of 3, tap_ring 0 of 3, foyl_ilfd's 0 of 2): each run took 1.5-1.7 times its CPU in run S (the loop's points 2227-2678 CPU-s against 1476-1590), and CI's own run of 402302b (18:57-20:57 UTC) was stopped at 119 min 57 s the same way; its benches are run S's but for the pfd deck's case F (1.23 times that deck) and the detector's wider clear; CI run U (clean clone of 45db309, the detector's reset hold since taken out, nothing else running, 16:18-18:31 UTC 2026-12-26) took 133 min 7 s and 963.7 CPU-minutes in all processes, its bench table 879.5 (iq 324.8, loop 286.0, ilfd 95.0 + 26.6, ring 27.0, model 25.7), and runs of two benches stopped at their 110 minutes (iq at tt 400 seeds and at ss 400, spur at ff 320): benches the change did not touch took 1.5 to 2 times run S's CPU (ring 27.0 against 13.0, ilfd 95.0 against 57.2, model 25.7 against 13.9), so the machine ran slower than in runs S and T; CI run T (clean clone of 2086a25, the benches of run S with notes since, nothing else running, 04:23-05:38 UTC 2026-12-26) took 75 min 6 s and 579.4 CPU-minutes in all processes, its bench table 545.8 (iq 212.5, loop 181.6, ilfd 55.0 + 15.8), every verdict as in run S: the same work read 7-8 % less CPU from one run to the next; CI run S (clean clone of 81ead66, nothing else running, 02:39-04:04 UTC 2026-12-26) counted 626.3 CPU-minutes in all processes against 450, its bench table 588.8 (iq 234.4, loop 191.0, ilfd 57.2 + 15.8, tap 6.1 + tap_ring 18.2, model 13.9, pfd 13.9, ring 13.0, spur 8.5, obuf 6.4, psdiv 5.7, cp 3.4; docs/design/cost.md, CI's cost (CI run S)); CI run R (clean clone of f611fd1, nothing else running, 20:15-22:09 UTC) counted 806.7 CPU-minutes in all processes, its bench table 765.2 (loop 268.8, iq 244.3, ilfd 103.0 + 31.3, tap 45.9, model 18.4, ring 13.5, pfd 13.4, spur 10.4, obuf 6.2, psdiv 5.5, cp 3.1), R43's drives and loads the rise from run Q; CI run Q (clean clone of 73a695f, empty HOME, 8 cores, nothing else running, -j 56, every ngspice run in the 8 slots) counted 615.8 CPU-minutes in all processes (.ci/run's last line) against R37's 450; its bench table 576.4 (iq 232.1, the loop 224.9: the whole run 50.3, the six points 26.9-31.6 each; ilfd 29.7 + 8.9, tap 18.3, model 14.8, pfd 13.7, ring 10.7, spur 9.6, obuf 5.3, psdiv 4.6); run O (5fcefb8, the ten cycles at 25 ps) 561.0, run N 665.8, run M 727.7. Over their shares: iq (130), the loop's points (6 x 18) and whole run (40); the CI's cost rows below; R43's drive and loads (after run Q) add about 80 CPU-minutes more by the block runs alone: ilfd 29.7 -> 81.0, foyl_ilfd 8.9 -> 24.1, tap 18.3 -> 32.4 (signoff sim -j 1 on b7741a1, a shared machine; docs/design/ilfd.md and tap.md)
-- `R31-ci-wall`: unmet: CI run AD (clean clone of 212cf73, nothing else running) took 116 min 24 s on 8 cores against 60, within CI's 120 by 3.6 on a machine at 1.4 times run S's CPU, the faults last (444 s); run AE (clean clone of ec324e9, the same benches) and CI's own run of b364752 were stopped at 120 minutes (figures in R19-ci-budget and docs/failures.md, CI items); CI's run of 21bd082 was stopped at 119 min 56 s, and runs W to AB at 10-20 minutes, their ring runs at 1.5-1.9 times run V's CPU (figures in R19-ci-budget); CI run V (clean clone of 2d49d38, the detector's master clear widened, nothing else running, 22:17-00:17 UTC 2026-12-26) was stopped by hand at 120 min 31 s, CI's bound, with 66 of 105 sign-off runs ended (747.2 CPU-minutes in them; iq 23 of 33, spur 4 of 9, pfd 0 of 3, tap_ring 0 of 3, foyl_ilfd's 0 of 2): each run took 1.5-1.7 times its CPU in run S (the loop's points 2227-2678 CPU-s against 1476-1590), and CI's own run of 402302b (18:57-20:57 UTC) was stopped at 119 min 57 s the same way; its benches are run S's but for the pfd deck's case F (1.23 times that deck) and the detector's wider clear; CI run U (clean clone of 45db309, the detector's reset hold since taken out, nothing else running, 16:18-18:31 UTC 2026-12-26) took 133 min 7 s and 963.7 CPU-minutes in all processes, its bench table 879.5 (iq 324.8, loop 286.0, ilfd 95.0 + 26.6, ring 27.0, model 25.7), and runs of two benches stopped at their 110 minutes (iq at tt 400 seeds and at ss 400, spur at ff 320): benches the change did not touch took 1.5 to 2 times run S's CPU (ring 27.0 against 13.0, ilfd 95.0 against 57.2, model 25.7 against 13.9), so the machine ran slower than in runs S and T; CI run T (clean clone of 2086a25, the benches of run S with notes since, nothing else running, 04:23-05:38 UTC 2026-12-26) took 75 min 6 s and 579.4 CPU-minutes in all processes, its bench table 545.8 (iq 212.5, loop 181.6, ilfd 55.0 + 15.8), every verdict as in run S: the same work read 7-8 % less CPU from one run to the next; CI run S (clean clone of 81ead66, nothing else running) took 84 min 49 s on 8 cores against 60 (and the 70 aimed at after R43), its last runs the pfd decks (ended 79.7 minutes in), then the faults (278 s); about 110 CPU-minutes less would bring it under 70 at its load; CI run R (clean clone of f611fd1) took 113 min 41 s on 8 cores, its last runs (the tap decks, 91-108 min) within minutes of the benches' 110-minute time-out; CI run Q (clean clone of 73a695f, nothing else running) took 82 min 57 s on 8 cores against R37's 60 (run O on 5fcefb8, the ten cycles at 25 ps, 74 min 17 s; run N 86 min 48 s, run M 105 min 50 s): the loop's whole run from 5 to 61 minutes (15:00:52-15:56:29 UTC), the block decks last, then the faults (318 s); 10.6 GB in use at most; 615.8 CPU-minutes on 8 cores for 83 minutes kept them 93 % busy, so the wall time is the CPU-minutes': 60 minutes at that load holds about 450 (docs/failures.md, CI items). Two cores: at 616 CPU-minutes CI would take over five hours, beyond its 120 minutes while it costs more than about 220
+- `R19-ci-budget`: unmet: CI run AF (clean clone of f1fb823, the trim and edge tests the runs already settle cut and the tuning curves out of the sign-off run, every figure that ran run AD's, nothing else running, 15:27-17:38 UTC 2026-12-27) counted 919.3 CPU-minutes in all processes, its runs at 1.3-1.8 times run AD's CPU, 25 of them stopped at the benches' 110-minute time-out (21 iq seeds, ilfd at ff 320 and 400, spur at ss 360 and ff 320); CI's own run of adbd8ef (12:53-14:53 UTC) was stopped at 119 min 56 s (docs/failures.md, CI items; docs/design/cost.md, The cut after run AD); CI run AD (clean clone of 212cf73, the detector's masters cleared before its reset ends, nothing else running, 08:39-10:36 UTC 2026-12-27) counted 874.5 CPU-minutes in all processes against 450, its bench table 815.4 (iq 337.0, loop 223.0, ilfd 102.5 + 28.7, ring 22.1, model 23.1, tap_ring 18.2, spur 15.5, pfd 15.1), 1.4 times run S's 588.8 on run S's benches but for the detector's deck; CI's own run of b364752 (06:16-08:16 UTC) was stopped at 119 min 57 s; CI's run of 21bd082 (01:21-03:21 UTC 2026-12-27) was stopped at 119 min 56 s, and runs W to AB (clean clones of 21bd082, 345d4f6, 11fb90a and b736a4c, nothing else running, 03:39-06:14 UTC) were stopped by hand once their ring runs had ended: the six took 2134, 2286, 1816 and 1802 CPU-s (runs AA and AB 1818 and 1870 for five) against run V's 1199 and run S's 780, so CI's work at that speed is about 1400-1800 CPU-minutes, three to four hours on 8 cores (docs/failures.md, CI items); CI run V (clean clone of 2d49d38, the detector's master clear widened, nothing else running, 22:17-00:17 UTC 2026-12-26) was stopped by hand at 120 min 31 s, CI's bound, with 66 of 105 sign-off runs ended (747.2 CPU-minutes in them; iq 23 of 33, spur 4 of 9, pfd 0 of 3, tap_ring 0 of 3, foyl_ilfd's 0 of 2): each run took 1.5-1.7 times its CPU in run S (the loop's points 2227-2678 CPU-s against 1476-1590), and CI's own run of 402302b (18:57-20:57 UTC) was stopped at 119 min 57 s the same way; its benches are run S's but for the pfd deck's case F (1.23 times that deck) and the detector's wider clear; CI run U (clean clone of 45db309, the detector's reset hold since taken out, nothing else running, 16:18-18:31 UTC 2026-12-26) took 133 min 7 s and 963.7 CPU-minutes in all processes, its bench table 879.5 (iq 324.8, loop 286.0, ilfd 95.0 + 26.6, ring 27.0, model 25.7), and runs of two benches stopped at their 110 minutes (iq at tt 400 seeds and at ss 400, spur at ff 320): benches the change did not touch took 1.5 to 2 times run S's CPU (ring 27.0 against 13.0, ilfd 95.0 against 57.2, model 25.7 against 13.9), so the machine ran slower than in runs S and T; CI run T (clean clone of 2086a25, the benches of run S with notes since, nothing else running, 04:23-05:38 UTC 2026-12-26) took 75 min 6 s and 579.4 CPU-minutes in all processes, its bench table 545.8 (iq 212.5, loop 181.6, ilfd 55.0 + 15.8), every verdict as in run S: the same work read 7-8 % less CPU from one run to the next; CI run S (clean clone of 81ead66, nothing else running, 02:39-04:04 UTC 2026-12-26) counted 626.3 CPU-minutes in all processes against 450, its bench table 588.8 (iq 234.4, loop 191.0, ilfd 57.2 + 15.8, tap 6.1 + tap_ring 18.2, model 13.9, pfd 13.9, ring 13.0, spur 8.5, obuf 6.4, psdiv 5.7, cp 3.4; docs/design/cost.md, CI's cost (CI run S)); CI run R (clean clone of f611fd1, nothing else running, 20:15-22:09 UTC) counted 806.7 CPU-minutes in all processes, its bench table 765.2 (loop 268.8, iq 244.3, ilfd 103.0 + 31.3, tap 45.9, model 18.4, ring 13.5, pfd 13.4, spur 10.4, obuf 6.2, psdiv 5.5, cp 3.1), R43's drives and loads the rise from run Q; CI run Q (clean clone of 73a695f, empty HOME, 8 cores, nothing else running, -j 56, every ngspice run in the 8 slots) counted 615.8 CPU-minutes in all processes (.ci/run's last line) against R37's 450; its bench table 576.4 (iq 232.1, the loop 224.9: the whole run 50.3, the six points 26.9-31.6 each; ilfd 29.7 + 8.9, tap 18.3, model 14.8, pfd 13.7, ring 10.7, spur 9.6, obuf 5.3, psdiv 4.6); run O (5fcefb8, the ten cycles at 25 ps) 561.0, run N 665.8, run M 727.7. Over their shares: iq (130), the loop's points (6 x 18) and whole run (40); the CI's cost rows below; R43's drive and loads (after run Q) add about 80 CPU-minutes more by the block runs alone: ilfd 29.7 -> 81.0, foyl_ilfd 8.9 -> 24.1, tap 18.3 -> 32.4 (signoff sim -j 1 on b7741a1, a shared machine; docs/design/ilfd.md and tap.md)
+- `R31-ci-wall`: unmet: CI run AF (clean clone of f1fb823, nothing else running) took 131 min 16 s on 8 cores and ended SIGNOFF FAIL on runs stopped at their 110-minute time-out, on a machine at 1.3-1.8 times run AD's CPU a run, and CI's own run of adbd8ef was stopped at 119 min 56 s (figures in R19-ci-budget); CI run AD (clean clone of 212cf73, nothing else running) took 116 min 24 s on 8 cores against 60, within CI's 120 by 3.6 on a machine at 1.4 times run S's CPU, the faults last (444 s); run AE (clean clone of ec324e9, the same benches) and CI's own run of b364752 were stopped at 120 minutes (figures in R19-ci-budget and docs/failures.md, CI items); CI's run of 21bd082 was stopped at 119 min 56 s, and runs W to AB at 10-20 minutes, their ring runs at 1.5-1.9 times run V's CPU (figures in R19-ci-budget); CI run V (clean clone of 2d49d38, the detector's master clear widened, nothing else running, 22:17-00:17 UTC 2026-12-26) was stopped by hand at 120 min 31 s, CI's bound, with 66 of 105 sign-off runs ended (747.2 CPU-minutes in them; iq 23 of 33, spur 4 of 9, pfd 0 of 3, tap_ring 0 of 3, foyl_ilfd's 0 of 2): each run took 1.5-1.7 times its CPU in run S (the loop's points 2227-2678 CPU-s against 1476-1590), and CI's own run of 402302b (18:57-20:57 UTC) was stopped at 119 min 57 s the same way; its benches are run S's but for the pfd deck's case F (1.23 times that deck) and the detector's wider clear; CI run U (clean clone of 45db309, the detector's reset hold since taken out, nothing else running, 16:18-18:31 UTC 2026-12-26) took 133 min 7 s and 963.7 CPU-minutes in all processes, its bench table 879.5 (iq 324.8, loop 286.0, ilfd 95.0 + 26.6, ring 27.0, model 25.7), and runs of two benches stopped at their 110 minutes (iq at tt 400 seeds and at ss 400, spur at ff 320): benches the change did not touch took 1.5 to 2 times run S's CPU (ring 27.0 against 13.0, ilfd 95.0 against 57.2, model 25.7 against 13.9), so the machine ran slower than in runs S and T; CI run T (clean clone of 2086a25, the benches of run S with notes since, nothing else running, 04:23-05:38 UTC 2026-12-26) took 75 min 6 s and 579.4 CPU-minutes in all processes, its bench table 545.8 (iq 212.5, loop 181.6, ilfd 55.0 + 15.8), every verdict as in run S: the same work read 7-8 % less CPU from one run to the next; CI run S (clean clone of 81ead66, nothing else running) took 84 min 49 s on 8 cores against 60 (and the 70 aimed at after R43), its last runs the pfd decks (ended 79.7 minutes in), then the faults (278 s); about 110 CPU-minutes less would bring it under 70 at its load; CI run R (clean clone of f611fd1) took 113 min 41 s on 8 cores, its last runs (the tap decks, 91-108 min) within minutes of the benches' 110-minute time-out; CI run Q (clean clone of 73a695f, nothing else running) took 82 min 57 s on 8 cores against R37's 60 (run O on 5fcefb8, the ten cycles at 25 ps, 74 min 17 s; run N 86 min 48 s, run M 105 min 50 s): the loop's whole run from 5 to 61 minutes (15:00:52-15:56:29 UTC), the block decks last, then the faults (318 s); 10.6 GB in use at most; 615.8 CPU-minutes on 8 cores for 83 minutes kept them 93 % busy, so the wall time is the CPU-minutes': 60 minutes at that load holds about 450 (docs/failures.md, CI items). Two cores: at 616 CPU-minutes CI would take over five hours, beyond its 120 minutes while it costs more than about 220
