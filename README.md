@@ -39,6 +39,7 @@ its state, from the run named here:
   R19-ci-budget, R31-ci-wall). Run AF (f1fb823, trim and edge tests that the runs already settle
   left out, every figure that ran run AD's) ran at 1.3-1.8 times run AD's CPU a run and ended
   SIGNOFF FAIL in 131 minutes on 25 runs stopped at their 110-minute time-out.
+  Run AG (4b8fd2d, the same benches, 17:49-19:47 UTC 2026-12-27, clean clone, nothing else running) exited 0 in 117 min 41 s with 893.5 CPU-minutes at about 1.13 times run AD's CPU a run: foyl SIGNOFF OPEN 71 of 72 (quadrature at seed 18, pending), foyl_ilfd PASS, 3 of 3 faults, 625 tests, all 33 iq runs run AD's figures.
 - Before: run S (81ead66, 84 min 49 s, 626.3 CPU-minutes), on the detector that set twice an edge
   below about 0 °C at ss 1.71 V (docs/failures.md, pfd, cp, lpf item 19), had run AD's verdicts on
   the 68 rows it had; run R (f611fd1, 113 min 41 s, 806.7 CPU-minutes) failed on the quadrature

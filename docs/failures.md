@@ -1433,7 +1433,7 @@ rule guessed and its edges tested first at run AD's (7-8 -> 4 rule runs, 12-18 -
 point; its four points that ran took run AD's 61.6 CPU-minutes on the slower machine), the
 divider-alone trim test at 50 steps of its drive, the tuning curves out of the sign-off run (the
 faults 444 -> 390 s). Not mended: at this speed CI's work, about 1100 CPU-minutes with the cut,
-does not fit 120 minutes on 8 cores (R19, R31, R37).
+does not fit 120 minutes on 8 cores (R19, R31, R37). Run AG (4b8fd2d, the same benches, 17:49-19:47 UTC 2026-12-27, clean clone, nothing else running) exited 0 in 117 min 41 s with 893.5 CPU-minutes at about 1.13 times run AD's CPU a run: foyl SIGNOFF OPEN 71 of 72 (quadrature at seed 18, pending), foyl_ilfd PASS, 3 of 3 faults, 625 tests, all 33 iq runs run AD's figures.
 
 ## Failures: the logic's OpenROAD flow (flow/)
 
